@@ -1,0 +1,18 @@
+"""Command benches `loop` and `loop_transistor` of signoff/pll.toml."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import loop_bench  # noqa: E402
+from model.spice_run import SimulationError  # noqa: E402
+
+if __name__ == "__main__":
+    mode = sys.argv[1] if len(sys.argv) > 1 else ""
+    if mode not in ("loop", "loop_transistor"):
+        sys.exit("usage: python3 model/bench.py loop|loop_transistor")
+    try:
+        loop_bench.main(mode)
+    except (SimulationError, ValueError) as error:
+        sys.exit(f"{mode} bench failed: {error}")

@@ -1,0 +1,75 @@
+"""Tuning span and band overlap from the DCO bench's table."""
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model.measure import band_overlap  # noqa: E402
+
+TABLE = "dco_table.txt"
+HEADER = ["range", "band", "fine", "freq_hz"]
+FINE_ENDS = (0, 63)
+
+
+def read_table(path):
+    """Read the bench table into {(range, band): (f_fine0_hz, f_fine63_hz)}."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != HEADER:
+        raise ValueError(f"{path}: first line must be {' '.join(HEADER)}")
+
+    points = {}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != 4:
+            raise ValueError(f"{path}:{number}: expected 4 fields, got {len(fields)}")
+        try:
+            setting, band, fine = (int(field) for field in fields[:3])
+            freq = float(fields[3])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: cannot parse {' '.join(fields)!r}") from None
+        if fine not in FINE_ENDS:
+            raise ValueError(f"{path}:{number}: fine code {fine} is not 0 or 63")
+        key = (setting, band, fine)
+        if key in points:
+            raise ValueError(f"{path}:{number}: range {setting}, band {band}, fine {fine} appears twice")
+        points[key] = freq
+
+    table = {}
+    for setting, band in sorted({key[:2] for key in points}):
+        missing = [fine for fine in FINE_ENDS if (setting, band, fine) not in points]
+        if missing:
+            raise ValueError(f"{path}: range {setting}, band {band} has no fine {missing[0]} entry")
+        table[(setting, band)] = tuple(points[(setting, band, fine)] for fine in FINE_ENDS)
+    return table
+
+
+def figures(table):
+    result = band_overlap(table)
+    return {
+        "f_min_mhz": result["f_min_hz"] / 1e6,
+        "f_max_mhz": result["f_max_hz"] / 1e6,
+        "overlap_pct": result["overlap_pct"],
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("SIGNOFF_DIR is not set", file=sys.stderr)
+        return 1
+    try:
+        values = figures(read_table(Path(folder) / TABLE))
+    except ValueError as error:
+        print(f"dco_post: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,270 @@
+import numpy as np
+
+EDGES = ("rise", "fall")
+BANDS = 16
+
+
+def _vector(name, values, minimum=1):
+    if values is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise ValueError(f"{name} is not numeric: {error}") from None
+    if array.ndim != 1:
+        raise ValueError(f"{name} must be one-dimensional, got shape {array.shape}")
+    if array.size < minimum:
+        raise ValueError(f"{name} needs at least {minimum} values, got {array.size}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} contains NaN or infinity")
+    return array
+
+
+def _scalar(name, value):
+    if value is None:
+        raise ValueError(f"{name} is missing")
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not a number: {value!r}") from None
+    if not np.isfinite(number):
+        raise ValueError(f"{name} is not finite: {value!r}")
+    return number
+
+
+def _time_axis(t, minimum=2):
+    t = _vector("t", t, minimum)
+    if np.any(np.diff(t) < 0):
+        raise ValueError("t is not monotonic")
+    if t[-1] <= t[0]:
+        raise ValueError("t spans no time")
+    return t
+
+
+def _same_length(t, name, values):
+    if values.size != t.size:
+        raise ValueError(f"{name} has {values.size} points but t has {t.size}")
+
+
+def _edge_times(edges, minimum=3):
+    edges = _vector("edges", edges)
+    if edges.size < minimum:
+        raise ValueError(f"need at least {minimum} edges, got {edges.size}")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edge times are not strictly increasing")
+    return edges
+
+
+# crossings and edges
+
+def crossings(t, v, level, edge="rise"):
+    """Times where v crosses level in the given direction, linearly interpolated."""
+    if edge not in EDGES:
+        raise ValueError(f"edge must be 'rise' or 'fall', got {edge!r}")
+    t = _time_axis(t)
+    v = _vector("v", v)
+    _same_length(t, "v", v)
+    level = _scalar("level", level)
+
+    # a sample exactly on the level counts as high, so a touch gives one edge
+    high = v >= level
+    if edge == "rise":
+        index = np.nonzero(~high[:-1] & high[1:])[0]
+    else:
+        index = np.nonzero(high[:-1] & ~high[1:])[0]
+    if index.size == 0:
+        raise ValueError(f"v never crosses {level:g} on a {edge} edge")
+
+    v0, v1 = v[index], v[index + 1]
+    t0, t1 = t[index], t[index + 1]
+    return t0 + (level - v0) / (v1 - v0) * (t1 - t0)
+
+
+def frequency_hz(edges):
+    """Mean frequency from edge times, by the least-squares slope of time on index."""
+    edges = _edge_times(edges)
+    index = np.arange(edges.size, dtype=float)
+    period = np.polyfit(index, edges - edges[0], 1)[0]
+    return 1.0 / period
+
+
+def tie_pp_s(edges, period=None):
+    """Peak-to-peak time interval error of edges.
+
+    Without a period the ideal clock is the least-squares line through the
+    edges. With a period the ideal clock has that period, and its offset
+    drops out of the peak-to-peak value.
+    """
+    edges = _edge_times(edges)
+    index = np.arange(edges.size, dtype=float)
+    relative = edges - edges[0]
+    if period is None:
+        slope, offset = np.polyfit(index, relative, 1)
+        error = relative - (offset + slope * index)
+    else:
+        period = _scalar("period", period)
+        if period <= 0:
+            raise ValueError(f"period must be positive, got {period!r}")
+        error = relative - period * index
+    return float(np.max(error) - np.min(error))
+
+
+def time_error_s(reference_edges, feedback_edges):
+    """Time of each feedback edge minus the nearest reference edge (positive = late)."""
+    reference = _edge_times(reference_edges, minimum=2)
+    feedback = _vector("feedback_edges", feedback_edges)
+    position = np.clip(np.searchsorted(reference, feedback), 1, reference.size - 1)
+    before = reference[position - 1]
+    after = reference[position]
+    nearest = np.where(feedback - before <= after - feedback, before, after)
+    return feedback - nearest
+
+
+def block_means(values, size=8):
+    """Means of consecutive whole blocks of size values; a partial tail is dropped."""
+    values = _vector("values", values)
+    size = int(size)
+    if size < 1:
+        raise ValueError(f"block size must be at least 1, got {size}")
+    count = values.size // size
+    if count == 0:
+        raise ValueError(f"fewer than {size} values for one block")
+    return values[: count * size].reshape(count, size).mean(axis=1)
+
+
+# power
+
+def average_power_w(t, current, volts):
+    """Mean power delivered by a source over the window.
+
+    current is ngspice's branch current of the source, which flows into its
+    + node, so a source that supplies power shows a negative current and the
+    delivered power is -v*i. volts is a constant or a waveform on t.
+    """
+    t = _time_axis(t)
+    current = _vector("current", current)
+    _same_length(t, "current", current)
+    if np.ndim(volts) == 0:
+        volts = np.full(t.size, _scalar("volts", volts))
+    else:
+        volts = _vector("volts", volts)
+        _same_length(t, "volts", volts)
+
+    power = -volts * current
+    energy = np.sum(0.5 * (power[1:] + power[:-1]) * np.diff(t))
+    return float(energy / (t[-1] - t[0]))
+
+
+# tuning table
+
+def _tuning_table(table):
+    if not isinstance(table, dict) or not table:
+        raise ValueError("tuning table must be a non-empty dict {(range, band): (f_fine0, f_fine63)}")
+    for key in table:
+        if (not isinstance(key, tuple) or len(key) != 2
+                or not all(isinstance(k, (int, np.integer)) for k in key)):
+            raise ValueError(f"tuning table key {key!r} is not an integer pair (range, band)")
+
+    ranges = sorted({int(k[0]) for k in table})
+    if ranges != list(range(len(ranges))):
+        raise ValueError(f"range settings must run from 0 without a gap, got {ranges}")
+
+    frequencies = {}
+    for setting in ranges:
+        for band in range(BANDS):
+            if (setting, band) not in table:
+                raise ValueError(f"tuning table has no entry for range {setting}, band {band}")
+            entry = table[(setting, band)]
+            try:
+                f0, f63 = (float(f) for f in entry)
+            except (TypeError, ValueError):
+                raise ValueError(f"range {setting}, band {band}: entry {entry!r} is not a frequency pair") from None
+            if not (np.isfinite(f0) and np.isfinite(f63)) or f0 <= 0 or f63 <= 0:
+                raise ValueError(f"range {setting}, band {band}: frequencies must be positive, got {entry!r}")
+            if f63 <= f0:
+                raise ValueError(f"range {setting}, band {band}: fine 63 ({f63:g} Hz) is not above fine 0 ({f0:g} Hz)")
+            frequencies[(setting, band)] = (f0, f63)
+    extra = set(table) - set(frequencies)
+    if extra:
+        raise ValueError(f"tuning table has bands outside 0..{BANDS - 1}: {sorted(extra)}")
+
+    for setting in ranges:
+        for band in range(BANDS - 1):
+            if frequencies[(setting, band + 1)][0] >= frequencies[(setting, band)][0]:
+                raise ValueError(f"range {setting}: band {band + 1} is not below band {band} at fine 0")
+    return ranges, frequencies
+
+
+def band_overlaps(table):
+    """Overlap in percent of every adjacent band pair, keyed by (range, lower band number)."""
+    ranges, frequencies = _tuning_table(table)
+    overlaps = {}
+    for setting in ranges:
+        for band in range(BANDS - 1):
+            upper0, _ = frequencies[(setting, band)]
+            lower0, lower63 = frequencies[(setting, band + 1)]
+            overlaps[(setting, band)] = (lower63 - upper0) / (upper0 - lower0) * 100.0
+    return overlaps
+
+
+def band_overlap(table):
+    """Tuning span and the least band overlap of a (range, band) table."""
+    _, frequencies = _tuning_table(table)
+    overlaps = band_overlaps(table)
+    return {
+        "f_min_hz": min(f0 for f0, _ in frequencies.values()),
+        "f_max_hz": max(f63 for _, f63 in frequencies.values()),
+        "overlap_pct": min(overlaps.values()),
+    }
+
+
+def worst_band_pair(table):
+    """The (range, band) pair whose overlap with band + 1 is least."""
+    overlaps = band_overlaps(table)
+    return min(overlaps, key=overlaps.get)
+
+
+# digital flags and buses
+
+def lock_from_flag(t, flag, hold_s, level=0.9):
+    """Time the flag last rose if it then stayed high to the end for at least hold_s.
+
+    Returns None when the flag never rose, fell again, or was high for less
+    than hold_s before the end of the window.
+    """
+    t = _time_axis(t)
+    flag = _vector("flag", flag)
+    _same_length(t, "flag", flag)
+    hold_s = _scalar("hold_s", hold_s)
+    if hold_s < 0:
+        raise ValueError(f"hold_s must not be negative, got {hold_s!r}")
+    level = _scalar("level", level)
+
+    high = flag >= level
+    if not high[-1]:
+        return None
+    low = np.nonzero(~high)[0]
+    if low.size == 0:
+        return None
+    rise = float(crossings(t[low[-1]:], flag[low[-1]:], level, "rise")[0])
+    if t[-1] - rise < hold_s:
+        return None
+    return rise
+
+
+def sample_bus(t, bits, times, level=0.9):
+    """Integer value of a bus at the given times; bits are waveforms, least significant first."""
+    t = _time_axis(t)
+    if bits is None or len(bits) == 0:
+        raise ValueError("bits is missing")
+    times = _vector("times", np.atleast_1d(times))
+    if times.min() < t[0] or times.max() > t[-1]:
+        raise ValueError("sample times lie outside the waveform")
+    level = _scalar("level", level)
+
+    value = np.zeros(times.size, dtype=np.int64)
+    for weight, bit in enumerate(bits):
+        bit = _vector(f"bit {weight}", bit)
+        _same_length(t, f"bit {weight}", bit)
+        value += (np.interp(times, t, bit) >= level).astype(np.int64) << weight
+    return value

@@ -1,0 +1,88 @@
+`timescale 1ns/1ps
+
+module tb_reset;
+
+  logic        ref_clk = 1'b0;
+  logic        efm_clk = 1'b0;
+  logic        up = 1'b0;
+  logic        rst_n = 1'b1;
+  logic [4:0]  ratio = 5'd16;
+  logic [3:0]  preset_band = 4'd7;
+  logic [1:0]  preset_range = 2'd1;
+  logic [13:0] preset_word = 14'd8192;
+
+  logic        bias_en;
+  logic        out_en;
+  logic [3:0]  band;
+  logic [1:0]  range;
+  logic [5:0]  fine;
+  logic [3:0]  p;
+  logic        ext;
+  logic        div_rstb;
+  logic [1:0]  efm_sel;
+  logic        lock;
+  logic        ratio_error;
+  logic [13:0] word;
+
+  pll_logic dut (
+    .\ref         (ref_clk),
+    .efm_clk      (efm_clk),
+    .up           (up),
+    .rst_n        (rst_n),
+    .ratio        (ratio),
+    .preset_band  (preset_band),
+    .preset_range (preset_range),
+    .preset_word  (preset_word),
+    .bias_en      (bias_en),
+    .out_en       (out_en),
+    .band         (band),
+    .range        (range),
+    .fine         (fine),
+    .p            (p),
+    .ext          (ext),
+    .div_rstb     (div_rstb),
+    .efm_sel      (efm_sel),
+    .lock         (lock),
+    .ratio_error  (ratio_error),
+    .word         (word)
+  );
+
+  always #12.5 ref_clk = !ref_clk;
+  always #2.35 efm_clk = !efm_clk;
+
+  logic [11:0] unknown = '0;
+
+  // one bit an output, set when any of its bits is X or Z
+  task automatic sample(input string when);
+    logic [11:0] now;
+    now = {$isunknown(bias_en), $isunknown(out_en), $isunknown(band), $isunknown(range),
+           $isunknown(fine), $isunknown(p), $isunknown(ext), $isunknown(div_rstb),
+           $isunknown(efm_sel), $isunknown(lock), $isunknown(ratio_error), $isunknown(word)};
+    if (now != '0)
+      $display("unknown outputs %s: %b", when, now);
+    unknown = unknown | now;
+  endtask
+
+  int unknown_count;
+
+  initial begin
+    #1;
+    rst_n = 1'b0;
+    #40;
+    sample("in reset");
+    #10 rst_n = 1'b1;
+    repeat (4) @(posedge ref_clk);
+    #1;
+    sample("after four reference cycles");
+    repeat (100) @(posedge ref_clk);
+    #1;
+    sample("after the start-up wait");
+
+    unknown_count = $countones(unknown);
+    $display("reset_unknowns = %0d", unknown_count);
+    if (unknown_count > 0)
+      $stop(0);
+    $finish(0);
+  end
+
+endmodule

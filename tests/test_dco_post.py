@@ -1,0 +1,103 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import dco_post  # noqa: E402
+
+
+def write_table(folder, overlaps=(40.0, 40.0), top=700e6, step=0.08, span=0.15):
+    """Two range settings whose bands step down by `step`, with the band 3 to 4 overlap set."""
+    table = {}
+    for setting in range(len(overlaps)):
+        f0 = top * (1 + 0.1 * setting)
+        for band in range(16):
+            table[(setting, band)] = (f0, f0 * (1 + span))
+            f0 /= 1 + step
+
+    # band 4 at fine 63 sets the overlap of bands 3 and 4
+    for setting, overlap in enumerate(overlaps):
+        upper0, _ = table[(setting, 3)]
+        lower0, _ = table[(setting, 4)]
+        table[(setting, 4)] = (lower0, upper0 + overlap / 100 * (upper0 - lower0))
+
+    lines = ["range band fine freq_hz"]
+    for (setting, band), (f0, f63) in sorted(table.items()):
+        lines.append(f"{setting} {band} 63 {f63:.12g}")
+        lines.append(f"{setting} {band} 0 {f0:.12g}")
+    path = Path(folder) / dco_post.TABLE
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_known_answer(tmp_path):
+    path = write_table(tmp_path, overlaps=(30.0, 30.0), top=700e6, step=0.08, span=0.15)
+    values = dco_post.figures(dco_post.read_table(path))
+
+    # band 15 of range 0 sits 15 steps below 700 MHz
+    assert values["f_min_mhz"] == pytest.approx(700 / 1.08**15, rel=1e-6)
+    assert values["f_max_mhz"] == pytest.approx(770 * 1.15, rel=1e-6)
+    assert values["overlap_pct"] == pytest.approx(30.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("overlaps", [(27.0, 45.0), (45.0, 27.0)])
+def test_worst_range_setting_either_order(tmp_path, overlaps):
+    path = write_table(tmp_path, overlaps=overlaps)
+    values = dco_post.figures(dco_post.read_table(path))
+    assert values["overlap_pct"] == pytest.approx(27.0, abs=1e-6)
+
+
+def test_missing_table(tmp_path):
+    with pytest.raises(ValueError, match="missing"):
+        dco_post.read_table(tmp_path / dco_post.TABLE)
+
+
+def test_garbled_line(tmp_path):
+    path = write_table(tmp_path)
+    path.write_text(path.read_text() + "1 2 zero 5e8\n")
+    with pytest.raises(ValueError, match="cannot parse"):
+        dco_post.read_table(path)
+
+
+def test_missing_fine_end(tmp_path):
+    path = write_table(tmp_path)
+    kept = [line for line in path.read_text().splitlines() if not line.startswith("1 15 63 ")]
+    path.write_text("\n".join(kept) + "\n")
+    with pytest.raises(ValueError, match="band 15 has no fine 63"):
+        dco_post.read_table(path)
+
+
+def test_missing_band_fails_in_overlap(tmp_path):
+    path = write_table(tmp_path)
+    kept = [line for line in path.read_text().splitlines() if not line.startswith("1 7 ")]
+    path.write_text("\n".join(kept) + "\n")
+    with pytest.raises(ValueError, match="range 1, band 7"):
+        dco_post.figures(dco_post.read_table(path))
+
+
+def test_wrong_header(tmp_path):
+    path = write_table(tmp_path)
+    path.write_text("band range fine freq_hz\n" + "\n".join(path.read_text().splitlines()[1:]))
+    with pytest.raises(ValueError, match="first line"):
+        dco_post.read_table(path)
+
+
+def test_script_prints_figures_and_fails_without_table(tmp_path):
+    write_table(tmp_path, overlaps=(33.0, 36.0))
+    script = ROOT / "model" / "dco_post.py"
+    run = subprocess.run([sys.executable, str(script)], env={"SIGNOFF_DIR": str(tmp_path)},
+                         capture_output=True, text=True, cwd=ROOT)
+    assert run.returncode == 0, run.stderr
+    printed = dict(line.split(" = ") for line in run.stdout.splitlines())
+    assert set(printed) == {"f_min_mhz", "f_max_mhz", "overlap_pct"}
+    assert float(printed["overlap_pct"]) == pytest.approx(33.0, abs=1e-4)
+
+    (tmp_path / dco_post.TABLE).unlink()
+    run = subprocess.run([sys.executable, str(script)], env={"SIGNOFF_DIR": str(tmp_path)},
+                         capture_output=True, text=True, cwd=ROOT)
+    assert run.returncode != 0
+    assert "missing" in run.stderr

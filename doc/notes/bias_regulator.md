@@ -1,0 +1,69 @@
+# Bias and regulator
+
+## Design
+
+The bias block is a beta multiplier in weak inversion. Two NMOS devices of ratio 8 (xn1, xn2) share a PMOS mirror, and a high_po poly resistor (xrs, about 7.6 kohm) in the source of xn2 sets about 10 uA a branch at 27 °C. In weak inversion the current is the thermal voltage times ln 8 over that resistor, so it rises with absolute temperature and depends on the mobility only weakly. PMOS copies from vdd give `iref_reg` (10 uA) and `iref_dco` (20 uA). About 20 pF from the PMOS gate line (pb) to vdd holds the gate-source voltage of the output mirrors when the rail carries ripple. While the core current is below about 2 uA, a start-up device pulls pb to ground, and `bias_en` low holds the mirrors and the core off.
+
+The regulator forms its reference from `iref_reg` through a high_po resistor (about 53 kohm) in series with a diode-connected PNP (sky130_fd_pr__pnp_05v5_W3p40L3p40). The resistor voltage is the ratio of two resistors of the same poly times a PTAT voltage, so it rises with temperature at about the rate the emitter-base voltage falls, and it does not follow the resistor corner. The reference is about 1.25 V and falls by about 0.2 mV/K. An RC filter (68 kohm, 0.8 pF) takes it to a degenerated NMOS-input error amplifier with lvt PMOS loads, whose other input is `vreg` divided by about 1.11 in high_po units. The amplifier drives an NMOS stage into a PMOS diode that mirrors 1:40 into the pass device (640/1 um), so the pass gate follows vdd. The dominant pole is at the amplifier output (20 kohm in series with 15 pF), and about 270 pF of NMOS capacitance decouples `vreg`.
+
+| Port | Block | Direction | Description |
+|---|---|---|---|
+| `vdd`, `vss` | both | supply | tile rail and ground |
+| `bias_en` | bias | input | high enables the bias, 1.8 V CMOS |
+| `iref_reg` | bias | output | about 10 uA from vdd into the regulator reference |
+| `iref_dco` | bias | output | about 20 uA from vdd into the DCO input diode |
+| `iref` | regulator | input | reference current, the node carries the reference voltage |
+| `vreg` | regulator | output | 1.40 V for the DCO and the level shifter, up to 2 mA |
+
+## Results
+
+The figures are schematic figures from the `regulator` bench. Its load is a high_po resistor that draws 2 mA at the high-resistance corner (1.6 mA at ss, 2.4 mA at ff). Start-up runs from `bias_en` crossing half the rail to the last exit of `vreg` from a 1 % band around its settled value. Rail rejection is the ratio of the 10 MHz components of vdd and `vreg` over eight periods of a 20 mV sine.
+
+| Corner | Temperature (°C) | vreg (V) | Reference (V) | iref_reg (uA) | iref_dco (uA) | Start-up (ns) | Power (mW) | Rejection at 10 MHz (dB) |
+|---|---|---|---|---|---|---|---|---|
+| tt, 1.80 V | 27 | 1.399 | 1.248 | 10.6 | 21.3 | 1955 | 0.211 | 30.2 |
+| tt, 1.80 V | -40 | 1.413 | 1.265 | 9.0 | 18.0 | 1939 | 0.200 | 29.2 |
+| tt, 1.80 V | 125 | 1.388 | 1.231 | 13.0 | 26.1 | 1804 | 0.227 | 30.3 |
+| ss, 1.71 V | 125 | 1.373 | 1.224 | 11.6 | 23.4 | 1119 | 0.191 | 26.2 |
+| ss, 1.71 V | -40 | 1.395 | 1.257 | 8.0 | 16.0 | 2147 | 0.166 | 26.2 |
+| ff, 1.89 V | -40 | 1.430 | 1.274 | 10.4 | 20.9 | 1757 | 0.246 | 30.1 |
+| ff, 1.89 V | 125 | 1.400 | 1.235 | 14.8 | 29.8 | 1787 | 0.276 | 31.9 |
+
+Two crossings were run once outside sign-off. At ff, 1.71 V and 125 °C `vreg` is 1.377 V and the rail rejection is 20.0 dB, because the pass device is in triode with 2.2 mA and 0.33 V of headroom. At ss, 1.89 V and -40 °C `vreg` is 1.418 V and the rejection is 33.2 dB.
+
+The loop gain was simulated with the loop broken at the amplifier input by a large inductor, with resistive loads.
+
+| Corner | Load (mA) | DC gain (dB) | Crossover (MHz) | Phase margin (°) |
+|---|---|---|---|---|
+| tt, 27 °C | 0.2 / 0.4 / 1.0 / 2.0 | 34 / 36 / 33 / 30 | 0.59 / 0.79 / 1.04 / 1.07 | 28 / 44 / 67 / 90 |
+| ss, 125 °C | 0.2 / 0.4 / 1.0 / 2.0 | 15 / 29 / 29 / 23 | 0.41 / 0.63 / 0.77 / 0.41 | 37 / 47 / 75 / 105 |
+| ff, -40 °C | 0.2 / 0.4 / 1.0 / 2.0 | 39 / 39 / 37 / 34 | 0.72 / 0.96 / 1.33 / 1.58 | 27 / 41 / 62 / 80 |
+
+The DCO draws about 0.8 mA at band 8, fine 32 and range 1 (tt), and at most about 1.5 mA by its budget, where the margin is above 40°. Below 0.4 mA the margin falls under 40°, and at ss and 125 °C the amplifier output approaches the floor set by the input pair, so `vreg` rises by about 30 mV at 0.2 mA and stays inside the window.
+
+## Supply ripple
+
+The `supply` bench runs bias, regulator, DCO (band 8, fine 32, range 1) and level shifter with its 250 fF load, and adds a 20 mV, 10 MHz sine to the tile rail from 2 us on. It compares 150 edges of `clk` with and without the sine, as four-cycle period averages. At tt the period is 2.23 ns and the largest change is 0.23 % against the 0.4 % limit. With 1.6 pF on pb, when `iref_dco` carried 1.15 % of current ripple, the change was 0.63 %.
+
+## Known limits
+
+- The decoupling is about 32000 um² of MOS capacitance, set by the rail rejection at ss where the pass device works in triode.
+- Rail rejection at the ff, 1.71 V, 125 °C crossing is 20.0 dB.
+- Start-up takes up to 2.15 us (ss, -40 °C) and 1.96 us at tt, against the 2 us that the sequencer waits after `bias_en`. The 20 pF on pb, needed for the supply ripple, sets most of it.
+
+## Design failures met
+
+| Failure | Cause | Fix |
+|---|---|---|
+| Reference followed the rail (-11 dB at 10 MHz) | three MOS capacitors had gate and drain swapped, so they were only junctions | gate on the node, source, drain and body on the return |
+| Rail rejection 7 dB at 10 MHz | the pass gate was driven by the amplifier output, which carried the ripple | NMOS stage into a PMOS diode mirroring the pass device, so the gate follows vdd |
+| Operating point with `vreg` at -1.7 V | the xhigh poly model depends on its own voltage, and the divider converged to a false solution | divider in high_po, whose model is linear |
+| Phase margin near zero at light load | the output pole falls with the load current below the crossover | series resistor with the compensation capacitor and a degenerated input pair |
+| Start-up over 3 us | a 1.3 uA tail slewing 50 pF, and a slow reference filter | 5 uA tail with source degeneration, 15 pF, smaller reference capacitor and filter |
+| Bias stuck at 1.4 uA at -40 °C | the start-up device pulled the PMOS gate toward nb and held a second equilibrium with the two equal | start-up device pulls to ground |
+| ngspice fatal error at ss and -40 °C | the start-up pull-up at l=20 falls in a PMOS model bin with negative pclm | l=8 |
+| `vreg` at 1.484 V at ff and 125 °C | a core in moderate inversion depends on mobility, and an xhigh core resistor against a high_po reference resistor does not track | core in weak inversion with the same poly as the reference resistor, spread now ±2 mV in the reference |
+| `vreg` 45 mV low at ss, 1.71 V, -40 °C | the PMOS loads needed so much gate voltage that the input pair left saturation | lvt PMOS loads |
+| `vreg` 30 mV high at light load | with a wide gate driver the amplifier output had to fall below the floor of the input pair | three driver units instead of eight |
+| DCO period moved by 0.63 % at tt in the `supply` bench | the drain capacitance of xn2 kept pb from following vdd (8 % short at 10 MHz), so `iref_dco` carried 1.15 % of ripple | pb capacitor to vdd raised from 1.6 pF to 20 pF, ripple on `iref_dco` 0.24 % |
+| Start-up 2.4 us at ss after the pb capacitor grew | a strong start-up device drove pb to 0.2 V, and the core and the reference then recovered from three times their current | start-up device back to w=1 |
