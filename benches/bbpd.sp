@@ -35,11 +35,15 @@ cup_wire up 0 10f
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
 set lead = -50e-12
 set lag = 50e-12
 
 * Each search step decides from the sr latch 1.5 ns after the second ref edge, to keep the run
 * at 6.5 ns with a 1 ps step. A 5 ps step moves the flip by about 3 ps.
+echo "phase delay_s up" > bbpd_search.txt
 alterparam tdiv = $lead
 reset
 tran 1p 6.5n 0 1p
@@ -47,11 +51,13 @@ let half = v(vdd)[0]/2
 set half = "$&half"
 let lead_up = v(xdut.q)[length(time)-1] gt $half
 set lead_up = "$&lead_up"
+echo "lead $lead $lead_up" >> bbpd_search.txt
 alterparam tdiv = $lag
 reset
 tran 1p 6.5n 0 1p
 let lag_up = v(xdut.q)[length(time)-1] gt $half
 set lag_up = "$&lag_up"
+echo "lag $lag $lag_up" >> bbpd_search.txt
 
 if ($lead_up = 0) and ($lag_up = 1)
 
@@ -63,6 +69,8 @@ if ($lead_up = 0) and ($lag_up = 1)
     reset
     tran 1p 6.5n 0 1p
     let decision = v(xdut.q)[length(time)-1] gt $half
+    set decision = "$&decision"
+    echo "search $middle $decision" >> bbpd_search.txt
     if decision
       set lag = "$middle"
     else
@@ -73,66 +81,36 @@ if ($lead_up = 0) and ($lag_up = 1)
   let balance = ($lead + $lag)/2
   set balance = "$&balance"
 
-* offset at the pins
+* pins at the balance
   alterparam tdiv = $balance
   reset
   tran 1p 6.5n 0 1p
-  meas tran ref_time when v(ref)=$half rise=2
-  meas tran div_time when v(div)=$half rise=1
-  let low_limit = 0.1*v(vdd)[0]
-  let high_limit = 0.9*v(vdd)[0]
-  set low_limit = "$&low_limit"
-  set high_limit = "$&high_limit"
-  meas tran ref_edge trig v(ref) val=$low_limit rise=2 targ v(ref) val=$high_limit rise=2
-  let offset_ps = (div_time - ref_time)*1e12
-  meas tran div_edge trig v(div) val=$low_limit rise=1 targ v(div) val=$high_limit rise=1
-  let ref_edge_ps = ref_edge*1e12
-  let div_edge_ps = div_edge*1e12
-  set div_edge = "$&div_edge_ps"
-  set offset = "$&offset_ps"
-  set ref_edge = "$&ref_edge_ps"
+  wrdata bbpd_balance.txt v(vdd) v(ref) v(div)
 
-* 1 ps lead and lag, up preset to the opposite answer, sr latch checked 12 ns after ref
+* 1 ps lead and lag, up preset to the opposite answer
   let lead_delay = $balance - 1e-12
   set lead_delay = "$&lead_delay"
   alterparam tdiv = $lead_delay
   alterparam predecide = 0
   reset
   tran 1p 19n 0 1p
-  meas tran lead_ref when v(ref)=$half rise=2
-  let lead_check = lead_ref + 12e-9
-  set lead_check = "$&lead_check"
-  meas tran lead_latch find v(xdut.q) at=$lead_check
-  let lead_ok = (lead_latch lt $low_limit) and (v(up)[length(time)-1] lt $low_limit)
-  set lead_ok = "$&lead_ok"
+  wrdata bbpd_lead.txt v(vdd) v(ref) v(xdut.q) v(up)
   let lag_delay = $balance + 1e-12
   set lag_delay = "$&lag_delay"
   alterparam tdiv = $lag_delay
   alterparam predecide = 1
   reset
   tran 1p 19n 0 1p
-  meas tran lag_ref when v(ref)=$half rise=2
-  let lag_check = lag_ref + 12e-9
-  set lag_check = "$&lag_check"
-  meas tran lag_latch find v(xdut.q) at=$lag_check
-  let lag_ok = (lag_latch gt $high_limit) and (v(up)[length(time)-1] gt $high_limit)
-  set lag_ok = "$&lag_ok"
+  wrdata bbpd_lag.txt v(vdd) v(ref) v(xdut.q) v(up)
 
-* power over one 40 MHz cycle with up rising
+* one 40 MHz cycle with up rising
   let power_delay = $balance + 20e-12
   set power_delay = "$&power_delay"
   alterparam tdiv = $power_delay
   alterparam predecide = 1
   reset
   tran 2p 30n 0 5p
-  meas tran dut_current avg i(vdut) from=4.9n to=29.9n
-  let power_uw = -dut_current*v(vdd)[0]*1e6
-  let resolve_ok = $lead_ok and $lag_ok
-
-  echo "offset_ps = $offset"
-  echo "ref_edge_ps = $ref_edge"
-  echo "div_edge_ps = $div_edge"
-  print resolve_ok power_uw
+  wrdata bbpd_power.txt v(vdd) i(vdut)
 else
   echo "bbpd: no flip between -50 ps and 50 ps of div delay (sr latch $lead_up and $lag_up)"
 end

@@ -49,102 +49,23 @@ cefm efm_clk 0 20f $ logic clock root and wire estimate
 
 .control
 set num_threads=1
-compose release values 10.75 41.75 81.75 133.75
-compose ratio values 8 11 15 16
-compose prescale values 2 3 4 3
-set errors = 0
-set glitches = 0
-set fmax = 0
-set failing = 0
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
 
-foreach f 250e6 640e6 1000e6
-  alterparam fclk=$f
+* ngspice reads a dot after a variable as part of its name, so the suffix is a variable too
+set suffix = .txt
+
+* 190 clk periods at each test frequency
+foreach fmhz 250 640 1000
+  let f = $fmhz*1e6
+  alterparam fclk=$&f
   reset
-  let tc = 1/$f
+  let tc = 1/f
   let tstop = 190*tc
   let tstep = tc/50
   tran $&tstep $&tstop
-  let half = v(vdd)[0]/2
-  let bad = 0
-
-* div periods, and clk edges from the release to the first div edge
-  let hc = v(clk) gt half
-  let nc = length(hc)
-  let clkedges = (hc[1,nc-1] - hc[0,nc-2]) gt 0.5
-  let s = 0
-  while s lt 4
-    let t = (release[s] - 1)*tc
-    let n = ratio[s]
-    meas tran trel when v(rstb)=$&half rise=1 td=$&t
-    let t = trel
-    meas tran d1 when v(div)=$&half rise=1 td=$&t
-    meas tran d2 when v(div)=$&half rise=2 td=$&t
-    meas tran d3 when v(div)=$&half rise=3 td=$&t
-    let bad = bad + (abs((d2-d1)/tc - n) gt 0.25) + (abs((d3-d2)/tc - n) gt 0.25)
-    let window = (time[1,nc-1] gt trel) * (time[1,nc-1] lt d1)
-    let lag = mean(clkedges*window)*length(window)
-    let bad = bad + (lag - n ne 1)
-    let s = s + 1
-  end
-
-* prescaler periods while the select is steady
-  let s = 0
-  while s lt 4
-    let t = (release[s] + 6)*tc
-    let m = prescale[s]
-    meas tran e1 when v(efm_clk)=$&half rise=1 td=$&t
-    meas tran e2 when v(efm_clk)=$&half rise=2 td=$&t
-    meas tran e3 when v(efm_clk)=$&half rise=3 td=$&t
-    meas tran e4 when v(efm_clk)=$&half rise=4 td=$&t
-    let bad = bad + (abs((e2-e1)/tc - m) gt 0.25) + (abs((e3-e2)/tc - m) gt 0.25) + (abs((e4-e3)/tc - m) gt 0.25)
-    let s = s + 1
-  end
-
-* every efm_clk phase after start-up, select changes included
-  let hi = v(efm_clk) gt half
-  let n = length(hi)
-  let late = time gt 8*tc
-  let edges = ((hi[1,n-1] - hi[0,n-2]) gt 0.5) * late[1,n-1]
-  let count = mean(edges)*length(edges) - 1
-  let t = 8*tc
-  let short = 0
-  let k = 1
-  while k le count
-    meas tran er when v(efm_clk)=$&half rise=$&k td=$&t
-    meas tran ef when v(efm_clk)=$&half fall=1 td=$&er
-    meas tran en when v(efm_clk)=$&half rise=1 td=$&ef
-    let short = short + ((ef - er) lt 0.8*tc) + ((en - ef) lt 0.8*tc)
-    let k = k + 1
-  end
-
-  let total = $errors + bad
-  set errors = "$&total"
-  let total = $glitches + short
-  set glitches = "$&total"
-  let fmhz = $f/1e6
-  echo "count_errors_$&fmhz = $&bad"
-  if bad gt 0
-    set failing = 1
-  end
-  if $failing eq 0
-    set fmax = "$&fmhz"
-  end
-
-* power over one N = 16 period at 640 MHz, prescaler at /3
-  if fmhz eq 640
-    let t0 = 152*tc
-    let t1 = 168*tc
-    meas tran idv avg i(vdv) from=$&t0 to=$&t1
-    let power = -idv*v(vdd)[0]*1e3
-    set power = "$&power"
-    set lag = "$&lag"
-  end
+  wrdata divider_$fmhz$suffix v(vdd) v(clk) v(rstb) v(div) v(efm_clk) i(vdv)
 end
-
-echo "count_errors = $errors"
-echo "efm_glitches = $glitches"
-echo "f_max_ok_mhz = $fmax"
-echo "power_mw = $power"
-echo "release_clk_edges = $lag"
 .endc
 .end

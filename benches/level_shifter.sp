@@ -33,68 +33,26 @@ cefm efm_clk 0 20f
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
 
 * duty cycle and power at 640 MHz, gate open
 alterparam fosc=640e6
 reset
 tran 20p 32n
-let vsup = v(vdd)[0]
-let half = vsup/2
-let quarter = vsup/4
-set half = "$&half"
-set quarter = "$&quarter"
-set vsup = "$&vsup"
-meas tran th trig v(clk_out) val=$half rise=10 targ v(clk_out) val=$half fall=10
-meas tran tp trig v(clk_out) val=$half rise=10 targ v(clk_out) val=$half rise=18
-meas tran t0 when v(clk_out)=$half rise=10
-let t1 = t0 + tp
-meas tran ivdd avg i(vdd) from=$&t0 to=$&t1
-meas tran ivreg avg i(vreg) from=$&t0 to=$&t1
-let duty = 100*th/(tp/8)
-let power = -(ivdd+ivreg)*vsup*1e3
-set duty640 = "$&duty"
-set power = "$&power"
+wrdata level_shifter_640.txt v(vdd) v(clk_out) i(vdd) i(vreg)
 
 * duty cycle at 320 MHz
 alterparam fosc=320e6
 reset
 tran 20p 40n
-meas tran th trig v(clk_out) val=$half rise=5 targ v(clk_out) val=$half fall=5
-meas tran tp trig v(clk_out) val=$half rise=5 targ v(clk_out) val=$half rise=9
-let duty = 100*th/(tp/4)
-set duty320 = "$&duty"
+wrdata level_shifter_320.txt v(vdd) v(clk_out)
 
-* gating at 640 MHz, every pulse timed at a low threshold
+* gating at 640 MHz
 alterparam fosc=640e6
 reset
 tran 20p 128n
-let hi = v(clk_out) gt $quarter
-let n = length(hi)
-let late = time gt 40n
-let edges = ((hi[1,n-1] - hi[0,n-2]) gt 0.5) * late[1,n-1]
-let pulses = mean(edges)*length(edges)
-let runts = 0
-let shortest = 1
-let k = 1
-while k le pulses
-  meas tran trise when v(clk_out)=$quarter td=40n rise=$&k
-  meas tran tfall when v(clk_out)=$quarter td=$&trise fall=1
-  let width = tfall - trise
-  if width lt 0.4/640e6
-    let runts = runts + 1
-  end
-  if width lt shortest
-    let shortest = width
-  end
-  let k = k + 1
-end
-let shortest_pct = 100*shortest*640e6
-
-echo "duty_pct = $duty640"
-echo "duty_320_pct = $duty320"
-echo "power_mw = $power"
-echo "runt_pulses = $&runts"
-echo "gated_pulses = $&pulses"
-echo "shortest_pulse_pct = $&shortest_pct"
+wrdata level_shifter_gate.txt v(vdd) v(clk_out)
 .endc
 .end

@@ -45,48 +45,19 @@ rrange1 low_drive range1 1k
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
 
-* clk edges from the start of the sine, without and with it
-set edges = 150
-set runs = ( )
-foreach amplitude 0 20m
-  alterparam ripple=$amplitude
-  reset
-  run
-  let half = v(vdd)[0]/2
-  set half = "$&half"
-  let times = vector($edges)
-  let k = 0
-  while k < $edges
-    let count = k + 1
-    set count = "$&count"
-    meas tran edge when v(clk)=$half rise=$count from=2u
-    let times[k] = edge
-    let k = k + 1
-  end
-  set runs = ( $runs $curplot )
-end
-
-* period over four cycles, largest change against the clean run
-setplot const
-let clean = {$runs[1]}.times
-let rippled = {$runs[2]}.times
-let average = 4
-let worst = 0
-let k = 0
-while k < $edges - average
-  let period_clean = (clean[k + average] - clean[k])/average
-  let period_rippled = (rippled[k + average] - rippled[k])/average
-  let shift = abs(period_rippled - period_clean)/period_clean
-  if shift > worst
-    let worst = shift
-  end
-  let k = k + 1
-end
-let period_ns = (clean[$edges - 1] - clean[0])/($edges - 1)*1e9
-let period_shift_pct = worst*100
-echo "period_ns = $&period_ns"
-echo "period_shift_pct = $&period_shift_pct"
+* clean rail, then the sine from tripple on
+alterparam ripple=0
+reset
+run
+wrdata supply_clean.txt v(vdd) v(clk)
+alterparam ripple=20m
+reset
+run
+wrdata supply_ripple.txt v(vdd) v(clk)
 .endc
 
 .end

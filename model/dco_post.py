@@ -11,6 +11,7 @@ from model.measure import band_overlap  # noqa: E402
 TABLE = "dco_table.txt"
 HEADER = ["range", "band", "fine", "freq_hz"]
 FINE_ENDS = (0, 63)
+RANGE_SETTINGS = (0, 1, 2, 3)
 
 
 def read_table(path):
@@ -37,6 +38,10 @@ def read_table(path):
         if key in points:
             raise ValueError(f"{path}:{number}: range {setting}, band {band}, fine {fine} appears twice")
         points[key] = freq
+
+    settings = tuple(sorted({key[0] for key in points}))
+    if settings != RANGE_SETTINGS:
+        raise ValueError(f"{path}: range settings {list(settings)} found, expected 0 to 3")
 
     table = {}
     for setting, band in sorted({key[:2] for key in points}):

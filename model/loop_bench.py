@@ -184,9 +184,9 @@ xpll vdd 0 ref_in rst_n clk_out lock_flag pll
 xspine clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 * the ring's operating point is balanced, so one node is pulled low to start it
 .ic v(xpll.xdco.ring1)=0
-* the tile is powered before the run starts: the operating point is found with bias_en high,
-* which the logic drives from its first event on
-.ic v(xpll.bias_en)={vdd_value}
+* the tile is powered and at the stored codes before the run starts: the operating point is found
+* with them, and the logic drives the same levels from its first event on
+{stored_levels}
 .options method=trap
 .control
 save {vectors}
@@ -252,11 +252,16 @@ def transistor_run(corner, state, stop, vectors, name):
     step = 1 / (RATIO * REFERENCE_HZ) / 50
     deck = corner.folder / f"{name}.sp"
     deck.write_text(TRANSISTOR_DECK.format(ratio=RATIO, includes=corner.includes(), top=ROOT / "spice/pll.spice", vvp=vvp.name,
-                                           vdd_value=corner.vdd,
+                                           stored_levels=stored_levels(corner.vdd, range_trim, band, word),
                                            half=period / 2 - 100e-12, period=period, step=step, stop=stop,
                                            vectors=" ".join(vectors.values()), data=f"{name}.dat"))
     ngspice(deck, corner.folder / f"{name}.log")
     return read_columns(corner.folder / f"{name}.dat", list(vectors))
+
+
+def stored_levels(vdd, range_trim, band, word):
+    levels = code_levels(range_trim, band, word >> 8) | {"bias_en": 1, "efm_sel0": 1, "efm_sel1": 0}
+    return "\n".join(f".ic v(xpll.{pin})={vdd * level}" for pin, level in levels.items())
 
 
 SHORT_VECTORS = {"clk": "v(xpll.clk)", "div": "v(xpll.div)", "ref": "v(xpll.ref)", "rstb": "v(xpll.rstb)", "supply_current": "i(vdd)"}
@@ -301,9 +306,13 @@ def transistor_figures(waves, vdd, expected_step_s):
     falls = div_fall[div_fall > div[0]]
     high_edges = int(round((falls[0] - div[0]) * RATIO * REFERENCE_HZ)) if len(falls) else 0
     errors = measure.time_error_s(ref, div)
-    steps = np.diff(errors[:4])
-    sign_right = bool(errors[0] > 0 and np.all(steps < 0)
-                      and 0.5 * expected_step_s < -np.mean(steps) < 2.0 * expected_step_s)
+
+    # a late div must be pulled in: after the loop's latency the error falls on every cycle while
+    # it is positive, by at least two proportional steps over the run
+    later = np.diff(errors[len(errors) // 2:])
+    falling = later[errors[len(errors) // 2:-1] > 0]
+    sign_right = bool(errors[0] > 0 and errors[-1] < errors[0] - 2 * expected_step_s
+                      and len(falling) and np.all(falling < 0))
     last = time >= div[-1] - 4 / REFERENCE_HZ
     power = measure.average_power_w(time[last], waves["supply_current"][last], vdd)
     return {"counts": counts, "count_right": all(count == RATIO for count in counts), "errors_ps": errors * 1e12,

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 
 EDGES = ("rise", "fall")
@@ -268,3 +270,178 @@ def sample_bus(t, bits, times, level=0.9):
         _same_length(t, f"bit {weight}", bit)
         value += (np.interp(times, t, bit) >= level).astype(np.int64) << weight
     return value
+
+
+# windows and settling
+
+def _window(t, start, stop):
+    start = _scalar("start", start)
+    stop = _scalar("stop", stop)
+    if stop <= start:
+        raise ValueError(f"window stop {stop:g} s is not after start {start:g} s")
+    if start < t[0] or stop > t[-1]:
+        raise ValueError(f"window {start:g} s to {stop:g} s lies outside the waveform ({t[0]:g} s to {t[-1]:g} s)")
+    return start, stop
+
+
+def _clip(t, v, start, stop):
+    inside = (t > start) & (t < stop)
+    times = np.concatenate([[start], t[inside], [stop]])
+    values = np.concatenate([[np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]])
+    return times, values
+
+
+def window_mean(t, v, start, stop):
+    """Time-weighted mean of v from start to stop.
+
+    Both ends are interpolated. ngspice's meas avg drops the part steps at
+    each end instead, which reads a spiky supply current up to 1 % apart.
+    """
+    t = _time_axis(t)
+    v = _vector("v", v)
+    _same_length(t, "v", v)
+    start, stop = _window(t, start, stop)
+    times, values = _clip(t, v, start, stop)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (stop - start))
+
+
+def settle_time_s(t, v, final, tolerance, stop=None):
+    """Last time before stop at which v enters the band final +- tolerance.
+
+    v must lie inside the band at stop, and outside it somewhere before.
+    """
+    t = _time_axis(t)
+    v = _vector("v", v)
+    _same_length(t, "v", v)
+    final = _scalar("final", final)
+    tolerance = _scalar("tolerance", tolerance)
+    if tolerance <= 0:
+        raise ValueError(f"tolerance must be positive, got {tolerance!r}")
+    if stop is not None:
+        _, stop = _window(t, t[0], stop)
+        t, v = _clip(t, v, t[0], stop)
+
+    # positive outside the band, so entering it is a falling crossing
+    outside = np.abs(v - final) - tolerance
+    if outside[-1] > 0:
+        raise ValueError(f"v is outside {final:g} +- {tolerance:g} at the end of the window")
+    if np.all(outside <= 0):
+        raise ValueError(f"v never leaves {final:g} +- {tolerance:g}")
+    return float(crossings(t, outside, 0.0, "fall")[-1])
+
+
+def tone_amplitude(t, v, frequency, start, stop):
+    """Amplitude of the sine at frequency in v, by correlation over whole periods from start to stop."""
+    t = _time_axis(t)
+    v = _vector("v", v)
+    _same_length(t, "v", v)
+    frequency = _scalar("frequency", frequency)
+    if frequency <= 0:
+        raise ValueError(f"frequency must be positive, got {frequency!r}")
+    start, stop = _window(t, start, stop)
+    periods = (stop - start) * frequency
+    if round(periods) < 1 or abs(periods - round(periods)) > 1e-3:
+        raise ValueError(f"window holds {periods:.4g} periods of {frequency:g} Hz, not a whole number")
+
+    times, values = _clip(t, v, start, stop)
+    values = values - window_mean(times, values, start, stop)
+    omega = 2 * np.pi * frequency
+
+    def integral(weight):
+        product = values * weight
+        return np.sum(0.5 * (product[1:] + product[:-1]) * np.diff(times))
+
+    in_phase = integral(np.sin(omega * times))
+    quadrature = integral(np.cos(omega * times))
+    return float(2 / (stop - start) * np.hypot(in_phase, quadrature))
+
+
+# pulses and periods
+
+def pulse_widths_s(t, v, level, start=None):
+    """Width of every high pulse that rises after start, each to its next fall."""
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    if start is not None:
+        start = _scalar("start", start)
+        rises = rises[rises > start]
+    if rises.size == 0:
+        return np.zeros(0)
+    ends = np.searchsorted(falls, rises, side="right")
+    if ends[-1] >= falls.size:
+        raise ValueError(f"the pulse rising at {rises[-1]:g} s does not fall before the end")
+    return falls[ends] - rises
+
+
+def duty_pct(t, v, level, skip, cycles):
+    """Duty cycle in percent of the pulse at rise number skip (from 0), against the mean of the next cycles periods."""
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    skip, cycles = int(skip), int(cycles)
+    if skip < 0 or cycles < 1:
+        raise ValueError(f"need skip >= 0 and cycles >= 1, got {skip} and {cycles}")
+    if rises.size < skip + cycles + 1:
+        raise ValueError(f"need {skip + cycles + 1} rising edges, got {rises.size}")
+    start = rises[skip]
+    after = falls[falls > start]
+    if after.size == 0:
+        raise ValueError(f"no falling edge after the rise at {start:g} s")
+    period = (rises[skip + cycles] - start) / cycles
+    return float(100 * (after[0] - start) / period)
+
+
+def period_shift(reference_edges, edges, average=4):
+    """Largest change of the period, each taken over average cycles, against the reference edges.
+
+    Edges are paired by index, so both lists must start on the same cycle.
+    Returns the change as a fraction of the reference period.
+    """
+    reference = _edge_times(reference_edges, minimum=2)
+    edges = _edge_times(edges, minimum=2)
+    average = int(average)
+    if average < 1:
+        raise ValueError(f"average must be at least 1, got {average}")
+    if reference.size != edges.size:
+        raise ValueError(f"{edges.size} edges against {reference.size} reference edges")
+    if edges.size <= average:
+        raise ValueError(f"need more than {average} edges, got {edges.size}")
+    period_reference = (reference[average:] - reference[:-average]) / average
+    period = (edges[average:] - edges[:-average]) / average
+    return float(np.max(np.abs(period - period_reference) / period_reference))
+
+
+# ngspice tables
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns {name: array} for the requested names; the first column is the scale.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].split():
+        raise ValueError(f"{path} has no header line")
+    header = lines[0].split()
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise ValueError(f"{path}: no column {missing[0]!r} in header {' '.join(header)!r}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(header):
+            raise ValueError(f"{path}:{number}: expected {len(header)} fields, got {len(fields)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: cannot parse {line.strip()!r}") from None
+    if len(rows) < 2:
+        raise ValueError(f"{path} holds fewer than two rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path} contains NaN or infinity")
+    return {name: data[:, header.index(name)] for name in names}

@@ -11,12 +11,12 @@ xpa iref_pa iref_pa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.2
 
 * base current and fine dac
 xbase nbias iref_pa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=48 $ four times the trimmed reference
-xfine0 fine_leg0 iref_pa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ one lsb, 1/36 of the trimmed reference
-xfine1 fine_leg1 iref_pa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ binary unit cells
-xfine2 fine_leg2 iref_pa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ binary unit cells
-xfine3 fine_leg3 iref_pa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ binary unit cells
-xfine4 fine_leg4 iref_pa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 $ binary unit cells
-xfine5 fine_leg5 iref_pa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 $ binary unit cells
+xfine0 fine_leg0 iref_pa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1 $ one lsb, 1/60 of the trimmed reference, for 0.23 % of frequency
+xfine1 fine_leg1 iref_pa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ binary unit cells
+xfine2 fine_leg2 iref_pa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 $ binary unit cells
+xfine3 fine_leg3 iref_pa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 $ binary unit cells
+xfine4 fine_leg4 iref_pa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=16 $ binary unit cells
+xfine5 fine_leg5 iref_pa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=32 $ binary unit cells
 xfine0_switch nbias fine0 fine_leg0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 $ one unit per lsb, so every switch drops the same few mV
 xfine1_switch nbias fine1 fine_leg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ scaled with its cell
 xfine2_switch nbias fine2 fine_leg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ scaled with its cell
@@ -55,9 +55,9 @@ cw_sn2 sn2 vss 3f $ wire estimate
 cw_sn3 sn3 vss 3f $ wire estimate
 
 * fixed load, mostly mim so the band ratio tracks the mim corner
-xfixed1 ring1 vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ 64 fF
-xfixed2 ring2 vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ 64 fF
-xfixed3 ring3 vss sky130_fd_pr__cap_mim_m3_1 w=5.5 l=5.5 $ 64 fF
+xfixed1 ring1 vss sky130_fd_pr__cap_mim_m3_1 w=6.65 l=6.65 $ 93 fF, keeps the band 0 step within the fine range at ss
+xfixed2 ring2 vss sky130_fd_pr__cap_mim_m3_1 w=6.65 l=6.65 $ 93 fF, keeps the band 0 step within the fine range at ss
+xfixed3 ring3 vss sky130_fd_pr__cap_mim_m3_1 w=6.65 l=6.65 $ 93 fF, keeps the band 0 step within the fine range at ss
 
 * band banks
 xbank1 ring1 vss band0 band1 band2 band3 dco_bank
@@ -76,7 +76,7 @@ cw_osc osc vss 10f $ wire estimate, route to the level shifter
 
 * binary mim bank on one ring node
 .subckt dco_bank node vss band0 band1 band2 band3
-xcap0 node plate0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=1 $ 14 fF unit, 0.08 of the band 0 node load
+xcap0 node plate0 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=1 $ 14 fF unit, 0.07 of the band 0 node load
 xcap1 node plate1 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=2
 xcap2 node plate2 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=4
 xcap3 node plate3 sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5 m=8

@@ -31,10 +31,21 @@ module pll_logic_cosim #(
     .ratio_error(ratio_error), .word(word)
   );
 
-  // the run starts from the stored state of a powered tile: bias on from the first instant
-  // and the divider released late, so the detector sees a known phase error
+  // the run starts from the stored state of a powered tile: bias on and the DCO at the stored
+  // codes from the first instant, as the operating point has them, so the regulator starts settled;
+  // the logic's own codes take over when it releases the divider, late, so the detector sees a
+  // known phase error
   logic div_rstb_late;
+  logic released = 1'b0;
   always @(div_rstb) div_rstb_late <= #(RELEASE_LATE_NS) div_rstb;
+  always @(posedge div_rstb) released <= 1'b1;
 
-  assign outputs = {1'b1, out_en, band, range_trim, fine, p, ext, div_rstb_late, efm_sel, lock, ratio_error};
+  logic [3:0] band_out;
+  logic [1:0] range_out;
+  logic [5:0] fine_out;
+  assign band_out = released ? band : 4'(PRESET_BAND);
+  assign range_out = released ? range_trim : 2'(PRESET_RANGE);
+  assign fine_out = released ? fine : 6'(PRESET_WORD >> 8);
+
+  assign outputs = {1'b1, out_en, band_out, range_out, fine_out, p, ext, div_rstb_late, efm_sel, lock, ratio_error};
 endmodule

@@ -10,8 +10,8 @@ sys.path.insert(0, str(ROOT))
 from model import dco_post  # noqa: E402
 
 
-def write_table(folder, overlaps=(40.0, 40.0), top=700e6, step=0.08, span=0.15):
-    """Two range settings whose bands step down by `step`, with the band 3 to 4 overlap set."""
+def write_table(folder, overlaps=(40.0, 40.0, 40.0, 40.0), top=700e6, step=0.08, span=0.15):
+    """Four range settings whose bands step down by `step`, with the band 3 to 4 overlap set."""
     table = {}
     for setting in range(len(overlaps)):
         f0 = top * (1 + 0.1 * setting)
@@ -35,16 +35,16 @@ def write_table(folder, overlaps=(40.0, 40.0), top=700e6, step=0.08, span=0.15):
 
 
 def test_known_answer(tmp_path):
-    path = write_table(tmp_path, overlaps=(30.0, 30.0), top=700e6, step=0.08, span=0.15)
+    path = write_table(tmp_path, overlaps=(30.0, 30.0, 30.0, 30.0), top=700e6, step=0.08, span=0.15)
     values = dco_post.figures(dco_post.read_table(path))
 
     # band 15 of range 0 sits 15 steps below 700 MHz
     assert values["f_min_mhz"] == pytest.approx(700 / 1.08**15, rel=1e-6)
-    assert values["f_max_mhz"] == pytest.approx(770 * 1.15, rel=1e-6)
+    assert values["f_max_mhz"] == pytest.approx(910 * 1.15, rel=1e-6)
     assert values["overlap_pct"] == pytest.approx(30.0, abs=1e-6)
 
 
-@pytest.mark.parametrize("overlaps", [(27.0, 45.0), (45.0, 27.0)])
+@pytest.mark.parametrize("overlaps", [(27.0, 45.0, 45.0, 45.0), (45.0, 45.0, 45.0, 27.0)])
 def test_worst_range_setting_either_order(tmp_path, overlaps):
     path = write_table(tmp_path, overlaps=overlaps)
     values = dco_post.figures(dco_post.read_table(path))
@@ -71,6 +71,14 @@ def test_missing_fine_end(tmp_path):
         dco_post.read_table(path)
 
 
+def test_missing_range_setting(tmp_path):
+    path = write_table(tmp_path)
+    kept = [line for line in path.read_text().splitlines() if not line.startswith("3 ")]
+    path.write_text("\n".join(kept) + "\n")
+    with pytest.raises(ValueError, match="expected 0 to 3"):
+        dco_post.read_table(path)
+
+
 def test_missing_band_fails_in_overlap(tmp_path):
     path = write_table(tmp_path)
     kept = [line for line in path.read_text().splitlines() if not line.startswith("1 7 ")]
@@ -87,7 +95,7 @@ def test_wrong_header(tmp_path):
 
 
 def test_script_prints_figures_and_fails_without_table(tmp_path):
-    write_table(tmp_path, overlaps=(33.0, 36.0))
+    write_table(tmp_path, overlaps=(36.0, 33.0, 36.0, 36.0))
     script = ROOT / "model" / "dco_post.py"
     run = subprocess.run([sys.executable, str(script)], env={"SIGNOFF_DIR": str(tmp_path)},
                          capture_output=True, text=True, cwd=ROOT)

@@ -55,7 +55,7 @@ def test_missing_edges_fail():
         loop_bench.figures(waves, edges[:10], VDD)
 
 
-def transistor(count=16, step=-250e-12, current=-5e-3, start_error=1e-9, every=None):
+def transistor(count=16, step=-250e-12, current=-5e-3, start_error=3e-9, every=None):
     """Ten reference cycles: clk at 640 MHz, div every `count` clk edges, its error falling by `step` a cycle."""
     time = np.arange(0, 450e-9, 20e-12)
     release = 160.3e-9
@@ -85,7 +85,7 @@ def test_transistor_run_right_count_and_sign():
     result = loop_bench.transistor_figures(transistor(), VDD, 250e-12)
     assert result["sign_right"]
     assert result["power_mw"] == pytest.approx(9.0, rel=1e-3)
-    assert result["errors_ps"][0] > 900
+    assert result["errors_ps"][0] > 2900
 
 
 def test_transistor_run_wrong_count():
@@ -96,7 +96,7 @@ def test_transistor_run_wrong_count():
 
 def test_transistor_run_wrong_sign_or_size():
     assert not loop_bench.transistor_figures(transistor(step=250e-12), VDD, 250e-12)["sign_right"]
-    assert not loop_bench.transistor_figures(transistor(step=-600e-12 / 4), VDD, 600e-12)["sign_right"]
+    assert not loop_bench.transistor_figures(transistor(step=-50e-12), VDD, 600e-12)["sign_right"]
 
 
 def test_power_scale():

@@ -275,3 +275,183 @@ def test_sample_bus_bit_order():
         measure.sample_bus(t, bits, [3.0])
     with pytest.raises(ValueError):
         measure.sample_bus(t, [], [1.0])
+
+
+# windows and settling
+
+def test_window_mean_of_ramp_between_samples():
+    t = np.linspace(0, 1e-6, 11)
+    v = t * 1e6
+    assert measure.window_mean(t, v, 0.25e-6, 0.65e-6) == pytest.approx(0.45, rel=1e-12)
+
+
+def test_window_mean_weights_by_time():
+    t = np.concatenate([np.linspace(0, 1e-6, 1001), [4e-6]])
+    v = np.zeros(t.size)
+    v[-1] = 3.0
+    # a 0 V to 3 V ramp over the last 3 us averages 1.5 V there
+    assert measure.window_mean(t, v, 0, 4e-6) == pytest.approx(1.5 * 3 / 4, rel=1e-12)
+
+
+@pytest.mark.parametrize("start, stop", [
+    (0.5e-6, 0.5e-6), (0.6e-6, 0.4e-6), (-1e-9, 0.5e-6), (0.5e-6, 2e-6), (None, 1e-6),
+])
+def test_window_mean_rejects_bad_window(start, stop):
+    t = np.linspace(0, 1e-6, 11)
+    with pytest.raises(ValueError):
+        measure.window_mean(t, np.ones(11), start, stop)
+
+
+def step_response(tau=100e-9, final=1.4, stop=2e-6, ring=None):
+    t = np.linspace(0, stop, 20001)
+    v = final * (1 - np.exp(-t / tau))
+    if ring is not None:
+        when, height = ring
+        v = v + height * np.exp(-((t - when) / 20e-9) ** 2)
+    return t, v
+
+
+def test_settle_time_of_exponential():
+    t, v = step_response(tau=100e-9)
+    # 1 % band of an exponential is reached after ln(100) time constants
+    assert measure.settle_time_s(t, v, 1.4, 0.014) == pytest.approx(100e-9 * np.log(100), rel=1e-4)
+
+
+def test_settle_time_takes_the_last_entry():
+    t, v = step_response(tau=100e-9, ring=(1.2e-6, 0.05))
+    settle = measure.settle_time_s(t, v, 1.4, 0.014)
+    assert 1.2e-6 < settle < 1.3e-6
+
+
+def test_settle_time_ignores_disturbance_after_stop():
+    t, v = step_response(tau=100e-9, ring=(1.8e-6, 0.05))
+    assert measure.settle_time_s(t, v, 1.4, 0.014, stop=1.5e-6) == pytest.approx(100e-9 * np.log(100), rel=1e-4)
+
+
+@pytest.mark.parametrize("final, tolerance", [(1.2, 0.014), (1.4, 0.0), (1.4, -0.01), (1.4, 5.0)])
+def test_settle_time_fails_without_a_settling(final, tolerance):
+    t, v = step_response()
+    with pytest.raises(ValueError):
+        measure.settle_time_s(t, v, final, tolerance)
+
+
+def test_tone_amplitude_and_phase_independence():
+    t = np.linspace(0, 1e-6, 4001)
+    for phase in (0.0, 1.0, 2.5):
+        v = 1.4 + 3e-3 * np.sin(2 * np.pi * 10e6 * t + phase) + 1e-3 * np.sin(2 * np.pi * 30e6 * t)
+        assert measure.tone_amplitude(t, v, 10e6, 0.2e-6, 1.0e-6) == pytest.approx(3e-3, rel=1e-4)
+
+
+def test_tone_amplitude_on_uneven_samples():
+    t = np.sort(np.concatenate([np.linspace(0, 1e-6, 3001), np.linspace(0.3e-6, 0.35e-6, 500)]))
+    v = 20e-3 * np.cos(2 * np.pi * 10e6 * t)
+    assert measure.tone_amplitude(t, v, 10e6, 0.2e-6, 1.0e-6) == pytest.approx(20e-3, rel=1e-4)
+
+
+@pytest.mark.parametrize("frequency, start, stop", [
+    (10e6, 0.2e-6, 0.95e-6), (0.0, 0.2e-6, 1e-6), (10e6, 0.2e-6, 1.1e-6), (10e6, 0.2e-6, 0.25e-6),
+])
+def test_tone_amplitude_rejects_bad_window(frequency, start, stop):
+    t = np.linspace(0, 1e-6, 4001)
+    with pytest.raises(ValueError):
+        measure.tone_amplitude(t, np.sin(2 * np.pi * 10e6 * t), frequency, start, stop)
+
+
+# pulses and periods
+
+def test_pulse_widths_of_high_pulses_not_low():
+    t, v = square(duty=0.25, cycles=10)
+    widths = measure.pulse_widths_s(t, v, 0.45)
+    assert widths.size == 10
+    # the edges are 50 ps ramps, so a quarter-height level widens each pulse by 25 ps
+    assert np.allclose(widths, 0.25 * T_CLK + 25e-12, atol=1e-14)
+
+
+def test_pulse_widths_after_start_and_short_pulse():
+    t = np.linspace(0, 100e-9, 100001)
+    v = np.zeros_like(t)
+    for rise, width in ((10e-9, 2e-9), (30e-9, 0.3e-9), (60e-9, 1e-9)):
+        v[(t >= rise) & (t < rise + width)] = 1.8
+    widths = measure.pulse_widths_s(t, v, 0.45, start=20e-9)
+    assert np.allclose(widths, [0.3e-9, 1e-9], atol=2e-12)
+    assert measure.pulse_widths_s(t, v, 0.45, start=70e-9).size == 0
+
+
+def test_pulse_widths_fail_on_an_open_pulse():
+    t = np.linspace(0, 10e-9, 1001)
+    v = np.where(t > 5e-9, 1.8, 0.0)
+    v[:100] = 1.8
+    with pytest.raises(ValueError, match="does not fall"):
+        measure.pulse_widths_s(t, v, 0.9)
+
+
+@pytest.mark.parametrize("duty", [0.3, 0.7])
+def test_duty_known_answer_and_not_inverted(duty):
+    t, v = square(duty=duty, cycles=20, edge_s=20e-12)
+    # ramps are symmetric, so the 50 % level keeps the duty exact
+    assert measure.duty_pct(t, v, 0.9, 9, 8) == pytest.approx(100 * duty, abs=0.02)
+
+
+def test_duty_needs_enough_edges():
+    t, v = square(duty=0.5, cycles=10)
+    with pytest.raises(ValueError, match="rising edges"):
+        measure.duty_pct(t, v, 0.9, 9, 8)
+    with pytest.raises(ValueError):
+        measure.duty_pct(t, v, 0.9, 0, 0)
+
+
+def test_period_shift_known_answer():
+    reference = np.arange(100) * 2e-9
+    edges = reference.copy()
+    # one edge late by 8 ps lengthens one four-cycle period by 2 ps in 2 ns
+    edges[50:] += 8e-12
+    assert measure.period_shift(reference, edges, 4) == pytest.approx(1e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("early, late", [(-4e-12, 8e-12), (8e-12, -4e-12)])
+def test_period_shift_worst_in_either_order_and_sign(early, late):
+    reference = np.arange(100) * 2e-9
+    edges = reference.copy()
+    edges[20:] += early
+    edges[70:] += late
+    shift = max(abs(early), abs(late)) / 4 / 2e-9
+    assert measure.period_shift(reference, edges, 4) == pytest.approx(shift, rel=1e-6)
+
+
+@pytest.mark.parametrize("reference, edges, average", [
+    (np.arange(10) * 1.0, np.arange(9) * 1.0, 4),
+    (np.arange(4) * 1.0, np.arange(4) * 1.0, 4),
+    (np.arange(10) * 1.0, np.arange(10) * 1.0, 0),
+    (np.arange(10) * 1.0, np.arange(10)[::-1] * 1.0, 4),
+    (None, np.arange(10) * 1.0, 4),
+])
+def test_period_shift_rejects_bad_edges(reference, edges, average):
+    with pytest.raises(ValueError):
+        measure.period_shift(reference, edges, average)
+
+
+# ngspice tables
+
+def test_read_wrdata_columns(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text(" time  v(a)  i(vdd)\n 0.0 1.0 -2e-3\n 1e-9 1.5 -3e-3 \n\n 2e-9 1.8 -1e-3\n")
+    wave = measure.read_wrdata(path, ["time", "i(vdd)"])
+    assert wave["time"].tolist() == [0.0, 1e-9, 2e-9]
+    assert wave["i(vdd)"].tolist() == [-2e-3, -3e-3, -1e-3]
+
+
+@pytest.mark.parametrize("text, match", [
+    (None, "missing"),
+    ("", "header"),
+    ("time v(a)\n0 1\n1 2\n", "no column"),
+    ("time v(a) i(vdd)\n0 1 2\n", "fewer than two"),
+    ("time v(a) i(vdd)\n0 1 2\n1 2\n", "expected 3 fields"),
+    ("time v(a) i(vdd)\n0 1 2\n1 2 x\n", "cannot parse"),
+    ("time v(a) i(vdd)\n0 1 2\n1 2 nan\n", "NaN"),
+])
+def test_read_wrdata_rejects_bad_files(tmp_path, text, match):
+    path = tmp_path / "wave.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(ValueError, match=match):
+        measure.read_wrdata(path, ["time", "i(vdd)"])

@@ -50,6 +50,7 @@ The `supply` bench runs bias, regulator, DCO (band 8, fine 32, range 1) and leve
 - The decoupling is about 32000 um² of MOS capacitance, set by the rail rejection at ss where the pass device works in triode.
 - Rail rejection at the ff, 1.71 V, 125 °C crossing is 20.0 dB.
 - Start-up takes up to 2.15 us (ss, -40 °C) and 1.96 us at tt, against the 2 us that the sequencer waits after `bias_en`. The 20 pF on pb, needed for the supply ripple, sets most of it.
+- The regulator recovers slowly from a step of the DCO's current. In a debug run of the loop bench's transistor deck at tt, the codes stepped from the logic's reset values (band 0, range 0) to band 2, range 1 within the first 100 ns, and `vreg` fell from 1.407 V to 1.339 V over 200 ns and was back at 1.397 V only 440 ns after the start. The DCO followed it from 631 MHz to 665 MHz. A band change on a ratio write will do the same, so relock must allow for it or the regulator's loop must be made faster. The loop bench now starts with the stored codes in the operating point, so its runs begin with `vreg` settled.
 
 ## Design failures met
 
