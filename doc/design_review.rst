@@ -84,9 +84,9 @@ Second review
      - Before the fine code reaches its limit, the logic must move to the overlapping neighbour band with a word computed from the measured band step and gain, keeping ``out_en`` high.
      - Pending: band step in lock and a temperature-ramp case in the logic bench.
    * - 12
-     - Stored words go stale with temperature. After 3 K of warming a word written back at N = 16 is about 1 % off, the integral is frozen in the gears and tracks only 0.25 unit a cycle, so relock misses 4 us. The model confirms the weakness: a stored word more than about 20 units off does not lock within 4 us, and a quarter code off does not lock at all.
+     - Stored words go stale with temperature. After 3 K of warming a word written back at N = 16 is about 1 % off, the integral is frozen in the gears and tracks only 0.25 unit a cycle, so relock misses 4 us. The loop model confirms the weakness (``python3 model/acquisition.py``): from a word 5 units off lock takes 3.17 us, from 20 units 7.17 us, and from 64 units (a quarter code) the loop does not lock within 10 us.
      - breaks relock
-     - On each write the stored band and word must be corrected by the active ratio's drift since calibration, and the acquisition needs a geared integral path whose damping holds over the gears. A plain geared integral (KP_now/16 to KP_now/128) was tried in the model and locked erratically, so it is not taken.
+     - On each write the stored band and word must be corrected by the active ratio's drift since calibration, and the acquisition needs a geared integral path whose damping holds over the gears. A plain geared integral, stepping by KP_now/16 or KP_now/64 in the gears, was tried in the same run and locked erratically (not even from the exact word), so it is not taken.
      - Pending: ``relock`` row after a temperature change.
    * - 13
      - A reference made of a PTAT current through a poly resistor rises to 1.86 V at 125 °C and falls to 1.09 V at -40 °C, so ``vreg`` leaves 1.35 to 1.45 V.

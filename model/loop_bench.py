@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -174,18 +175,32 @@ def stored_state(corner, target_hz):
 TRANSISTOR_DECK = """* closed loop on transistors at N = {ratio}
 {includes}
 .include "{top}"
-.model pll_logic_cosim d_cosim simulation="ivlng" sim_args=["{vvp}"]
 vdd vdd 0 {{vdd}}
 vref ref_source 0 pulse(0 {{vdd}} 0 100p 100p {half:.6g} {period:.6g})
 rref ref_source ref_in 200
+xref_buffer ref_in 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
 vreset reset_source 0 pwl(0 0 2n 0 2.1n {{vdd}})
 rreset reset_source rst_n 1k
-xpll vdd 0 ref_in rst_n clk_out lock_flag pll
+xpll vdd 0 ref div up efm_clk clk_out {pins} pll
 xspine clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+
+* logic, co-simulated; its first gates load ref, efm_clk and up
+{logic_loads}
+.model pll_logic_cosim d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=200p
+alogic_in [ref efm_clk up rst_n] [ref_d efm_clk_d up_d rst_n_d] logic_in
+.model logic_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=20p fall_delay=20p
+alogic [ref_d efm_clk_d up_d rst_n_d] [{logic_outputs}] pll_logic_cosim
+alogic_out [{bridge_inputs}] [{bridge_outputs}] logic_out
+.model logic_out dac_bridge out_low=0 out_high={{vdd}} t_rise=80p t_fall=80p
+
+* kit cells drive the analog inputs
+{drivers}
+
 * the ring's operating point is balanced, so one node is pulled low to start it
 .ic v(xpll.xdco.ring1)=0
 * the tile is powered and at the stored codes before the run starts: the operating point is found
-* with them, and the logic drives the same levels from its first event on
+* with them, and each bridge inverts where the pin starts high, so the logic's outputs, all low
+* until its first event, already give those levels
 {stored_levels}
 .options method=trap
 .control
@@ -197,9 +212,31 @@ wrdata {data} {vectors}
 .end
 """
 
+LOGIC_PINS = ["bias_en", "out_en", "band3", "band2", "band1", "band0", "range1", "range0", "fine5", "fine4", "fine3",
+              "fine2", "fine1", "fine0", "p3", "p2", "p1", "p0", "ext", "rstb", "efm_sel1", "efm_sel0", "lock", "ratio_error"]
+PLL_PINS = ["bias_en", "out_en", "band0", "band1", "band2", "band3", "fine0", "fine1", "fine2", "fine3", "fine4", "fine5",
+            "range0", "range1", "p0", "p1", "p2", "p3", "ext", "rstb", "efm_sel0", "efm_sel1"]
+
+
+def start_levels(range_trim, band, word):
+    """Pin levels of the stored state at N = 16, which the operating point starts from."""
+    levels = {pin: 0 for pin in LOGIC_PINS}
+    return levels | code_levels(range_trim, band, word >> 8) | {"bias_en": 1, "efm_sel0": 1}
+
+
+def logic_netlist(levels):
+    """Bridge and driver lines, the logic's output vector in the wrapper's order (most significant first)."""
+    outputs = " ".join(("" if levels[pin] else "~") + f"{pin}_d" for pin in LOGIC_PINS)
+    drivers = "\n".join(f"xdrive_{pin} {pin}_b 0 0 vdd vdd {pin} sky130_fd_sc_hd__inv_1" for pin in LOGIC_PINS)
+    loads = "\n".join(f"xload_{name} {name} 0 0 vdd vdd load_{name} sky130_fd_sc_hd__inv_1" for name in ("ref", "efm_clk", "up"))
+    return {"logic_outputs": outputs, "bridge_inputs": " ".join(f"{pin}_d" for pin in LOGIC_PINS),
+            "bridge_outputs": " ".join(f"{pin}_b" for pin in LOGIC_PINS), "drivers": drivers, "logic_loads": loads,
+            "pins": " ".join(PLL_PINS)}
+
+
 SETTLING_DECK = """* settling run, behavioural oscillator and dividers, at N = {ratio}
 {includes}
-.model settling_cosim d_cosim simulation="ivlng" sim_args=["{vvp}"]
+.model settling_cosim d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1p
 vdd vdd 0 {{vdd}}
 vref ref_source 0 pulse(0 {{vdd}} 0 100p 100p {half:.6g} {period:.6g})
 rref ref_source ref_in 200
@@ -246,27 +283,23 @@ def compile_logic(corner, top, name, parameters):
 def transistor_run(corner, state, stop, vectors, name):
     """The whole transistor deck from the stored state, the divider released late."""
     range_trim, band, word = state
-    vvp = compile_logic(corner, "pll_logic_cosim", "logic.vvp",
-                        {"RATIO": RATIO, "PRESET_BAND": band, "PRESET_RANGE": range_trim, "PRESET_WORD": word})
+    levels = start_levels(range_trim, band, word)
+    mask = int("".join(str(levels[pin]) for pin in LOGIC_PINS), 2)
+    vvp = compile_logic(corner, "pll_logic_cosim", "logic.vvp", {"RATIO": RATIO, "PRESET_BAND": band, "PRESET_RANGE": range_trim,
+                                                                   "PRESET_WORD": word, "START_LEVELS": mask})
     period = 1 / REFERENCE_HZ
     step = 1 / (RATIO * REFERENCE_HZ) / 50
+    stored = "\n".join(f".ic v({pin})={corner.vdd * level}" for pin, level in levels.items() if pin in PLL_PINS)
     deck = corner.folder / f"{name}.sp"
     deck.write_text(TRANSISTOR_DECK.format(ratio=RATIO, includes=corner.includes(), top=ROOT / "spice/pll.spice", vvp=vvp.name,
-                                           stored_levels=stored_levels(corner.vdd, range_trim, band, word),
-                                           half=period / 2 - 100e-12, period=period, step=step, stop=stop,
-                                           vectors=" ".join(vectors.values()), data=f"{name}.dat"))
+                                           stored_levels=stored, half=period / 2 - 100e-12, period=period, step=step, stop=stop,
+                                           vectors=" ".join(vectors.values()), data=f"{name}.dat", **logic_netlist(levels)))
     ngspice(deck, corner.folder / f"{name}.log")
     return read_columns(corner.folder / f"{name}.dat", list(vectors))
 
 
-def stored_levels(vdd, range_trim, band, word):
-    levels = code_levels(range_trim, band, word >> 8) | {"bias_en": 1, "efm_sel0": 1, "efm_sel1": 0}
-    return "\n".join(f".ic v(xpll.{pin})={vdd * level}" for pin, level in levels.items())
-
-
-SHORT_VECTORS = {"clk": "v(xpll.clk)", "div": "v(xpll.div)", "ref": "v(xpll.ref)", "rstb": "v(xpll.rstb)", "supply_current": "i(vdd)"}
-LONG_VECTORS = {"clk_out": "v(clk_out)", "lock_flag": "v(lock_flag)", "div": "v(xpll.div)", "ref": "v(xpll.ref)",
-                "supply_current": "i(vdd)"}
+SHORT_VECTORS = {"clk": "v(xpll.clk)", "div": "v(div)", "ref": "v(ref)", "rstb": "v(rstb)", "supply_current": "i(vdd)"}
+LONG_VECTORS = {"clk_out": "v(clk_out)", "lock_flag": "v(lock)", "div": "v(div)", "ref": "v(ref)", "supply_current": "i(vdd)"}
 
 
 def whole_run_figures(waves, vdd):
@@ -416,6 +449,8 @@ def main(mode):
             print(f"tie_pp_ps = {whole['tie_pp_ps']:.3f}")
             print(f"power_mw = {whole['power_mw']:.4f}")
     finally:
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        report.append(f"cpu time of the simulations: {(used.ru_utime + used.ru_stime) / 60:.1f} minutes")
         (corner.folder / "loop_report.txt").write_text("\n".join(report) + "\n")
         print("\n".join(report), file=sys.stderr)
 

@@ -1,14 +1,17 @@
 `timescale 1ns/1ps
 
 // one input and one output vector, because d_cosim maps ports by position (first
-// element of the instance's list is the vector's most significant bit)
+// element of the instance's list is the vector's most significant bit); the outputs are
+// flipped where START_LEVELS is set and the deck drops its inversion there, so the all-low
+// outputs of the operating point already give the stored levels
 module pll_logic_cosim #(
   parameter int RATIO = 16,
   parameter int PRESET_BAND = 8,
   parameter int PRESET_RANGE = 1,
   parameter int PRESET_WORD = 32 * 256,
   parameter int STARTUP_CYCLES = 4,
-  parameter real RELEASE_LATE_NS = 1.0
+  parameter real RELEASE_LATE_NS = 1.0,
+  parameter logic [23:0] START_LEVELS = '0
 ) (
   input  logic [3:0]  inputs,
   output logic [23:0] outputs
@@ -47,5 +50,5 @@ module pll_logic_cosim #(
   assign range_out = released ? range_trim : 2'(PRESET_RANGE);
   assign fine_out = released ? fine : 6'(PRESET_WORD >> 8);
 
-  assign outputs = {1'b1, out_en, band_out, range_out, fine_out, p, ext, div_rstb_late, efm_sel, lock, ratio_error};
+  assign outputs = START_LEVELS ^ {1'b1, out_en, band_out, range_out, fine_out, p, ext, div_rstb_late, efm_sel, lock, ratio_error};
 endmodule

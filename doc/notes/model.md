@@ -47,9 +47,9 @@ A noiseless 20 us run gives 27.7 ps of TIE. For a stored word within ±3 units, 
 
 ### Stored word more than a few units off
 
-With the integral frozen in the gears and stepping 0.25 unit a cycle in tracking, the loop cannot follow a frequency error larger than the tracking step of 6 units (0.023 fine code). A word 20 units off locks after 5.6 to 6.4 us, and a word 64 units (a quarter code) or more off does not lock within 8 us, because every unbalanced window restarts the gear shift and freezes the integral again. KI = 256 brings ±20 units within 4.8 us but still misses 64 units, and from KI = 1024 on the tracking loop no longer locks even from an exact word.
+With the integral frozen in the gears and stepping 0.25 unit a cycle in tracking, the loop cannot follow a frequency error larger than the tracking step of 6 units (0.023 fine code). The first runs of the model restarted the gear shift on every unbalanced window, as an early reading of the lock rules had it, and then a word 64 units off never locked. With the logic's rule, which restarts the gears only when lock is cleared, `python3 model/acquisition.py` gives 3.17 us from a word 5 units off, 7.17 us from 20 units, and no lock within 10 us from 64 units (a quarter code). KI = 256 shortens the 20-unit case to 5.58 us and does not help at 64 units. An integral geared with the proportional step (KP_now/16 or KP_now/64 in the gears) locked erratically, not even from the exact word, so it was not taken.
 
-Letting the integral step by `(KP_now << 8) >> 4` in the gears locks a word up to 3 codes low and 1 code high within 4.8 us, and a shift of 5 with KI = 128 locks every error up to ±3 codes within 5.6 us, both still outside 3 us. Until the logic adopts one of these, the transistor run must start from a word within ±5 units of the settled word. An interpolation of the tuning curve between fine codes 16 and 48 is not accurate enough for that, so the stored word for the loop bench should be the settled word of a model run on the measured tuning table.
+The transistor run must therefore start from a word within a few units of the settled word. An interpolation of the tuning curve between fine codes 16 and 48 is not accurate enough for that, so the loop bench solves the word from the periods of the codes around the target, weighted as the modulator visits them.
 
 ### Bandwidth above the estimate
 
