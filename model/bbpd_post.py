@@ -1,6 +1,5 @@
 """Offset search check, offset, edges, resolution and power from the bbpd bench."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -9,6 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model.measure import crossings, read_wrdata, window_mean  # noqa: E402
+from model import post  # noqa: E402
 
 SEARCH = "bbpd_search.txt"
 HEADER = ["phase", "delay_s", "up"]
@@ -152,18 +152,7 @@ def read_tables(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        values = figures(*read_tables(folder))
-    except ValueError as error:
-        print(f"bbpd_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run("bbpd_post", lambda folder: figures(*read_tables(folder)))
 
 
 if __name__ == "__main__":

@@ -1,12 +1,12 @@
 """Tuning span and band overlap from the DCO bench's table."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model.measure import band_overlap  # noqa: E402
+from model import post  # noqa: E402
 
 TABLE = "dco_table.txt"
 HEADER = ["range", "band", "fine", "freq_hz"]
@@ -62,18 +62,7 @@ def figures(table):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        values = figures(read_table(Path(folder) / TABLE))
-    except ValueError as error:
-        print(f"dco_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run("dco_post", lambda folder: figures(read_table(folder / TABLE)))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,5 @@
 """Duty cycle, power and gating pulses from the level shifter bench."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -9,6 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model.measure import crossings, duty_pct, pulse_widths_s, read_wrdata, window_mean  # noqa: E402
+from model import post  # noqa: E402
 
 TABLES = {"640": "level_shifter_640.txt", "320": "level_shifter_320.txt", "gate": "level_shifter_gate.txt"}
 COLUMNS = {
@@ -69,18 +69,7 @@ def read_tables(folder):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        values = figures(read_tables(folder))
-    except ValueError as error:
-        print(f"level_shifter_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run("level_shifter_post", lambda folder: figures(read_tables(folder)))
 
 
 if __name__ == "__main__":

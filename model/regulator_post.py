@@ -1,6 +1,5 @@
 """Output, start-up, reference currents, power and rail rejection from the regulator bench."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -9,6 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model.measure import crossings, read_wrdata, settle_time_s, tone_amplitude, window_mean  # noqa: E402
+from model import post  # noqa: E402
 
 TABLE = "regulator.txt"
 COLUMNS = ["time", "v(vdd)", "v(bias_en)", "v(vreg)", "v(iref_reg_in)",
@@ -56,18 +56,7 @@ def figures(wave):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        values = figures(read_wrdata(Path(folder) / TABLE, COLUMNS))
-    except ValueError as error:
-        print(f"regulator_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run("regulator_post", lambda folder: figures(read_wrdata(folder / TABLE, COLUMNS)))
 
 
 if __name__ == "__main__":

@@ -1,12 +1,12 @@
 """Period change of clk under rail ripple, from the supply bench's two runs."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model.measure import crossings, period_shift, read_wrdata  # noqa: E402
+from model import post  # noqa: E402
 
 TABLES = {"clean": "supply_clean.txt", "ripple": "supply_ripple.txt"}
 COLUMNS = ["time", "v(vdd)", "v(clk)"]
@@ -35,19 +35,7 @@ def figures(clean, ripple):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        print("SIGNOFF_DIR is not set", file=sys.stderr)
-        return 1
-    try:
-        waves = {name: read_wrdata(Path(folder) / table, COLUMNS) for name, table in TABLES.items()}
-        values = figures(waves["clean"], waves["ripple"])
-    except ValueError as error:
-        print(f"supply_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post.run("supply_post", lambda folder: figures(*(read_wrdata(folder / TABLES[name], COLUMNS) for name in ("clean", "ripple"))))
 
 
 if __name__ == "__main__":
