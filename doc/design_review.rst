@@ -59,12 +59,12 @@ First review
      - The fine range is 63 LSBs and the MIM density rises 11.6 % at the high-capacitance corner, so the band overlap fell to 10 % at ss and one range setting covered only ±14 % of spread.
      - breaks ``band_overlap``
      - Bank sized at the high-capacitance corner (Cu/C_min at most 0.104) and a 2-bit range trim.
-     - ``band_overlap``, ``range_low`` and ``range_high`` rows at every corner (``dco`` bench).
+     - ``band_overlap``, ``range_low`` and ``range_high`` rows at every corner (``dco`` bench), met at tt, ss and ff on the schematic.
    * - 10
      - A 3.5 us transistor run could not hold lock, a representative TIE window and the step response, and a longer one would take 28 to 70 minutes a corner.
      - rows measure less than they claim
      - The run starts from the stored state with the divider released 1 ns late, settles, locks and holds a 1.6 us TIE window, about 5 us in all.
-     - ``lock_typical``, ``lock_every_corner`` and ``tie`` rows (``loop`` bench). Pending: ``model_agreement``.
+     - ``lock_typical``, ``lock_every_corner`` and ``tie`` rows (``loop`` bench). The whole run takes over an hour a corner, so the bench runs the settling run on a behavioural oscillator and dividers and ten reference cycles on transistors, as the specification allows. Met at tt and ff. Pending: ss (gain trim), ``model_agreement``.
 
 Second review
 -------------
@@ -92,7 +92,7 @@ Second review
      - A reference made of a PTAT current through a poly resistor rises to 1.86 V at 125 °C and falls to 1.09 V at -40 °C, so ``vreg`` leaves 1.35 to 1.45 V.
      - breaks the regulator budget and the rail rejection
      - A diode-connected kit PNP in series with the poly resistor cancels the slope.
-     - ``vreg_over_temperature`` row of the project's configuration (``regulator`` bench at -40 and 125 °C at every corner).
+     - ``vreg_over_temperature`` row of the project's configuration (``regulator`` bench at -40 and 125 °C at every corner), met: 1.373 to 1.430 V.
    * - 14
      - A ratio write from 8 to 16 loads the DCO codes before ``efm_sel`` changes, so ``efm_clk`` briefly runs at 320 MHz against the logic's 3.6 ns timing. The reverse order breaks the change from 16 to 8.
      - wrong fine code while the tile is clocked

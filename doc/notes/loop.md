@@ -39,3 +39,7 @@ The logic's outputs are all low in the operating point, because d_cosim reports 
 ### DCO drifting after the codes settled
 
 With the codes stepping from the logic's reset values to the stored ones in the first 100 ns, `vreg` sagged by 68 mV and recovered over about 400 ns, and the DCO drifted from 631 to 665 MHz while the ten-cycle run was measuring its correction. The run now starts with the stored codes in the operating point and the wrapper holding them until the release. The regulator's slow recovery is an open point of the regulator (doc/notes/bias_regulator.md).
+
+### No lock at ss
+
+At ss the start error is 3.9 ns and the DCO gain 1.08 MHz a code, 16 % below the 1.29 MHz of tt, so the fixed proportional steps of the gear shift are worth less phase and leave about 0.9 ns when tracking begins. The tracking step of 1.4 ps a cycle and the integral's quarter unit a cycle do not remove that within the run, and lock is not set (settling run of the loop bench at ss, in the run of `make test` recorded in the README). The gain trim, which scales the steps with the measured DCO gain, is the fix and is not built yet.
