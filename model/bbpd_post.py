@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.measure import crossings, read_wrdata, window_mean  # noqa: E402
+from model.measure import crossings, read_wrdata, table_rows, window_mean  # noqa: E402
 from model import post  # noqa: E402
 
 SEARCH = "bbpd_search.txt"
@@ -33,15 +33,10 @@ POWER_WINDOW_S = (4.9e-9, 29.9e-9)
 
 def read_search(path):
     """Read the search record into a list of (phase, delay_s, up)."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != HEADER:
-        raise ValueError(f"{path}: first line must be {' '.join(HEADER)}")
+    rows = table_rows(path, HEADER)
 
     record = []
-    for number, fields in enumerate(lines[1:], start=2):
+    for number, fields in enumerate(rows, start=2):
         if len(fields) != 3:
             raise ValueError(f"{path}:{number}: expected 3 fields, got {len(fields)}")
         phase = fields[0]

@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.measure import band_overlap  # noqa: E402
+from model.measure import band_overlap, table_rows  # noqa: E402
 from model import post  # noqa: E402
 
 TABLE = "dco_table.txt"
@@ -16,15 +16,10 @@ RANGE_SETTINGS = (0, 1, 2, 3)
 
 def read_table(path):
     """Read the bench table into {(range, band): (f_fine0_hz, f_fine63_hz)}."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != HEADER:
-        raise ValueError(f"{path}: first line must be {' '.join(HEADER)}")
+    rows = table_rows(path, HEADER)
 
     points = {}
-    for number, fields in enumerate(lines[1:], start=2):
+    for number, fields in enumerate(rows, start=2):
         if len(fields) != 4:
             raise ValueError(f"{path}:{number}: expected 4 fields, got {len(fields)}")
         try:

@@ -412,6 +412,17 @@ def period_shift(reference_edges, edges, average=4):
 
 # ngspice tables
 
+def table_rows(path, header):
+    """Whitespace-split rows of a text table whose first line must be the given header."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != list(header):
+        raise ValueError(f"{path}: first line must be {' '.join(header)}")
+    return lines[1:]
+
+
 def read_wrdata(path, names):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
