@@ -50,7 +50,7 @@ Relock, bandwidth, random jitter, the model's agreement with the transistors, th
 
 ### The closed-loop runs
 
-The whole transistor deck (about 400 kit devices and the logic in d_cosim) runs at about 27 ms of CPU a time step at tt (a 150 ns run of it took 135 s), so the 5 us run of the plan at 50 steps a DCO cycle takes over an hour of CPU a corner, and more than two with 200 steps a cycle in the TIE window. That is more than 30 minutes a corner, so the `loop` bench uses the two runs that the specification allows in its place:
+The whole transistor deck (about 400 kit devices and the logic in d_cosim) runs at about 27 ms of CPU a time step at tt (a 150 ns run of it took 135 s), so the 5 us run of "Tile clock generator architecture", section Verification, at 50 steps a DCO cycle takes over an hour of CPU a corner, and more than two with 200 steps a cycle in the TIE window. That is more than 30 minutes a corner, so the `loop` bench uses the two runs that the specification allows in its place:
 
 | Run | Contents | Figures |
 |---|---|---|

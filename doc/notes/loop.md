@@ -26,7 +26,7 @@ The behavioural oscillator reads a period for each fine code from the periods me
 
 ### The whole transistor run is too slow for a bench
 
-The whole deck costs about 27 ms of CPU a time step at tt (150 ns took 135 s in a scratch run of the deck), so 5 us at 50 steps a DCO cycle takes over an hour, and the plan's 200 steps a cycle in the TIE window more than two. The bench therefore uses the settling run and the ten-cycle transistor run, as the specification allows for runs over 30 minutes.
+The whole deck costs about 27 ms of CPU a time step at tt (150 ns took 135 s in a scratch run of the deck), so 5 us at 50 steps a DCO cycle takes over an hour, and the 200 steps a cycle in the TIE window that "Tile clock generator architecture" (Verification) asks for more than two. The bench therefore uses the settling run and the ten-cycle transistor run, as the specification allows for runs over 30 minutes.
 
 ### Stored word not accurate enough
 
