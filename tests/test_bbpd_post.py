@@ -1,4 +1,3 @@
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,16 +8,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import bbpd_post  # noqa: E402
+from tests.bench_files import run_post, write_wrdata  # noqa: E402
 
 REF_EDGE = 100e-12
 DIV_EDGE = 60e-12
-
-
-def write_wrdata(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def search(flip=3.7e-12, steps=11):
@@ -204,16 +197,13 @@ def test_missing_run(tmp_path, name):
 
 def test_script_prints_figures_and_fails_on_a_bad_search(tmp_path):
     write_bench(tmp_path)
-    script = ROOT / "model" / "bbpd_post.py"
-    run = subprocess.run([sys.executable, str(script)], env={"SIGNOFF_DIR": str(tmp_path)},
-                         capture_output=True, text=True, cwd=ROOT)
+    run = run_post("bbpd_post", tmp_path)
     assert run.returncode == 0, run.stderr
     printed = dict(line.split(" = ") for line in run.stdout.splitlines())
     assert list(printed) == ["offset_ps", "ref_edge_ps", "div_edge_ps", "resolve_ok", "power_uw"]
     assert float(printed["offset_ps"]) == pytest.approx(4.0, abs=1e-4)
 
     write_search(tmp_path, search(steps=6))
-    run = subprocess.run([sys.executable, str(script)], env={"SIGNOFF_DIR": str(tmp_path)},
-                         capture_output=True, text=True, cwd=ROOT)
+    run = run_post("bbpd_post", tmp_path)
     assert run.returncode != 0
     assert "bracket" in run.stderr

@@ -1,4 +1,3 @@
-import subprocess
 import sys
 from pathlib import Path
 
@@ -8,6 +7,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import dco_post  # noqa: E402
+from tests.bench_files import run_post  # noqa: E402
 
 
 def write_table(folder, overlaps=(40.0, 40.0, 40.0, 40.0), top=700e6, step=0.08, span=0.15):
@@ -96,16 +96,13 @@ def test_wrong_header(tmp_path):
 
 def test_script_prints_figures_and_fails_without_table(tmp_path):
     write_table(tmp_path, overlaps=(36.0, 33.0, 36.0, 36.0))
-    script = ROOT / "model" / "dco_post.py"
-    run = subprocess.run([sys.executable, str(script)], env={"SIGNOFF_DIR": str(tmp_path)},
-                         capture_output=True, text=True, cwd=ROOT)
+    run = run_post("dco_post", tmp_path)
     assert run.returncode == 0, run.stderr
     printed = dict(line.split(" = ") for line in run.stdout.splitlines())
     assert set(printed) == {"f_min_mhz", "f_max_mhz", "overlap_pct"}
     assert float(printed["overlap_pct"]) == pytest.approx(33.0, abs=1e-4)
 
     (tmp_path / dco_post.TABLE).unlink()
-    run = subprocess.run([sys.executable, str(script)], env={"SIGNOFF_DIR": str(tmp_path)},
-                         capture_output=True, text=True, cwd=ROOT)
+    run = run_post("dco_post", tmp_path)
     assert run.returncode != 0
     assert "missing" in run.stderr

@@ -1,4 +1,3 @@
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import divider_post  # noqa: E402
+from tests.bench_files import run_post, write_wrdata  # noqa: E402
 
 RAMP = 0.02
 SUPPLY_MA = 0.5
@@ -18,13 +18,6 @@ RSTB = [(10.8, 38.35), (41.8, 78.35), (81.8, 130.35), (133.8, 190.0)]
 
 # prescaler ratio from each time on, in clk periods
 PRESCALER = [(0, 2), (39, 3), (79, 4), (131, 3)]
-
-
-def write_wrdata(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def pulses(pairs, tc):
@@ -178,9 +171,7 @@ def test_missing_reset(tmp_path):
 
 def test_script_prints_figures_and_fails_on_a_garbled_run(tmp_path):
     write_bench(tmp_path)
-    script = ROOT / "model" / "divider_post.py"
-    run = subprocess.run([sys.executable, str(script)], env={"SIGNOFF_DIR": str(tmp_path)},
-                         capture_output=True, text=True, cwd=ROOT)
+    run = run_post("divider_post", tmp_path)
     assert run.returncode == 0, run.stderr
     printed = dict(line.split(" = ") for line in run.stdout.splitlines())
     assert list(printed) == ["count_errors_250", "count_errors_640", "count_errors_1000", "count_errors",
@@ -189,7 +180,6 @@ def test_script_prints_figures_and_fails_on_a_garbled_run(tmp_path):
 
     path = tmp_path / divider_post.table_name(1000)
     path.write_text(path.read_text().replace("e-", "e_", 3))
-    run = subprocess.run([sys.executable, str(script)], env={"SIGNOFF_DIR": str(tmp_path)},
-                         capture_output=True, text=True, cwd=ROOT)
+    run = run_post("divider_post", tmp_path)
     assert run.returncode != 0
     assert "cannot parse" in run.stderr

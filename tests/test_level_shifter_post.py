@@ -1,4 +1,3 @@
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,17 +8,11 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import level_shifter_post  # noqa: E402
+from tests.bench_files import run_post, write_wrdata  # noqa: E402
 
 T640 = 1 / 640e6
 T320 = 1 / 320e6
 RAMP = 20e-12
-
-
-def write_wrdata(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def pulses(pairs, stop):
@@ -136,9 +129,7 @@ def test_missing_current(tmp_path):
 
 def test_script_prints_figures_and_fails_on_a_garbled_run(tmp_path):
     write_bench(tmp_path)
-    script = ROOT / "model" / "level_shifter_post.py"
-    run = subprocess.run([sys.executable, str(script)], env={"SIGNOFF_DIR": str(tmp_path)},
-                         capture_output=True, text=True, cwd=ROOT)
+    run = run_post("level_shifter_post", tmp_path)
     assert run.returncode == 0, run.stderr
     printed = dict(line.split(" = ") for line in run.stdout.splitlines())
     assert list(printed) == ["duty_pct", "duty_320_pct", "power_mw", "runt_pulses", "gated_pulses",
@@ -149,7 +140,6 @@ def test_script_prints_figures_and_fails_on_a_garbled_run(tmp_path):
     lines = path.read_text().splitlines()
     lines[5] = lines[5] + " 1.0"
     path.write_text("\n".join(lines) + "\n")
-    run = subprocess.run([sys.executable, str(script)], env={"SIGNOFF_DIR": str(tmp_path)},
-                         capture_output=True, text=True, cwd=ROOT)
+    run = run_post("level_shifter_post", tmp_path)
     assert run.returncode != 0
     assert "expected 3 fields" in run.stderr

@@ -1,4 +1,3 @@
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,16 +8,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import regulator_post  # noqa: E402
+from tests.bench_files import run_post, write_wrdata  # noqa: E402
 
 TAU = 100e-9
 ENABLE = 50.05e-9
-
-
-def write_wrdata(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def write_bench(folder, rail_mv=20.0, output_mv=0.2, supply_ma=2.2, load_ma=2.0):
@@ -92,9 +85,7 @@ def test_garbled_row(tmp_path):
 
 def test_script_prints_figures_and_fails_without_table(tmp_path):
     write_bench(tmp_path)
-    script = ROOT / "model" / "regulator_post.py"
-    run = subprocess.run([sys.executable, str(script)], env={"SIGNOFF_DIR": str(tmp_path)},
-                         capture_output=True, text=True, cwd=ROOT)
+    run = run_post("regulator_post", tmp_path)
     assert run.returncode == 0, run.stderr
     printed = dict(line.split(" = ") for line in run.stdout.splitlines())
     assert list(printed) == ["vreg_v", "vref_v", "startup_ns", "iref_reg_ua", "iref_dco_ua",
@@ -102,7 +93,6 @@ def test_script_prints_figures_and_fails_without_table(tmp_path):
     assert float(printed["vreg_v"]) == pytest.approx(1.4, abs=1e-5)
 
     (tmp_path / regulator_post.TABLE).unlink()
-    run = subprocess.run([sys.executable, str(script)], env={"SIGNOFF_DIR": str(tmp_path)},
-                         capture_output=True, text=True, cwd=ROOT)
+    run = run_post("regulator_post", tmp_path)
     assert run.returncode != 0
     assert "missing" in run.stderr

@@ -1,4 +1,3 @@
-import subprocess
 import sys
 from pathlib import Path
 
@@ -9,16 +8,10 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import supply_post  # noqa: E402
+from tests.bench_files import run_post, write_wrdata  # noqa: E402
 
 PERIOD = 2.2e-9
 STOP = 2.5e-6
-
-
-def write_wrdata(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in rows]
-    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def clock(rises, ramp=20e-12):
@@ -85,17 +78,14 @@ def test_too_few_edges(tmp_path):
 
 def test_script_prints_figures_and_fails_without_a_run(tmp_path):
     figures(tmp_path, ripple=[(2.1e-6, 4.4e-12)])
-    script = ROOT / "model" / "supply_post.py"
-    run = subprocess.run([sys.executable, str(script)], env={"SIGNOFF_DIR": str(tmp_path)},
-                         capture_output=True, text=True, cwd=ROOT)
+    run = run_post("supply_post", tmp_path)
     assert run.returncode == 0, run.stderr
     printed = dict(line.split(" = ") for line in run.stdout.splitlines())
     assert list(printed) == ["period_ns", "period_shift_pct"]
     assert float(printed["period_shift_pct"]) == pytest.approx(0.05, rel=1e-5)
 
     (tmp_path / supply_post.TABLES["ripple"]).unlink()
-    run = subprocess.run([sys.executable, str(script)], env={"SIGNOFF_DIR": str(tmp_path)},
-                         capture_output=True, text=True, cwd=ROOT)
+    run = run_post("supply_post", tmp_path)
     assert run.returncode != 0
     assert "missing" in run.stderr
 
