@@ -1,27 +1,41 @@
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+VENV := build/venv
 
-.PHONY: test pytest signoff loop loop-transistor dsm logic-bench lock clean
+# every python3 below, and the one signoff starts for a command bench, is the project's venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+export PIP_NO_CACHE_DIR := 1
+
+.PHONY: test pytest signoff loop loop-transistor dsm logic-bench venv lock clean
 
 test: pytest signoff
 
-pytest:
+venv: $(VENV)/installed
+
+# the stamp is made last, so an interrupted install runs again in full
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install -q -r requirements.txt
+	touch $@
+
+pytest: venv
 	python3 -m pytest -q tests
 
-signoff:
+signoff: venv
 	@status=0; \
 	for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
-loop:
+loop: venv
 	signoff sim signoff/pll.toml loop --corner $(CORNER) --out build/signoff/loop-$(CORNER)
 
-loop-transistor:
+loop-transistor: venv
 	signoff sim signoff/pll.toml loop_transistor --corner $(CORNER) --out build/signoff/loop-transistor-$(CORNER)
 
-dsm:
+dsm: venv
 	python3 model/dsm.py
 
 # the benches exit non-zero on a failed check, so the figure lines decide; a missing line fails
