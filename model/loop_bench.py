@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -12,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from model import efm, measure
-from model.spice_run import SimulationError, kit_cells, ngspice, read_columns
+from model.spice_run import CPU_SECONDS, SimulationError, children_cpu_s, kit_cells, ngspice, read_columns, read_raw
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 40e6
@@ -20,6 +19,8 @@ RATIO = 16
 STOP_S = 5.0e-6
 WINDOW_S = 1.6e-6
 KP_ACQ = 1140
+KP_TRACK = 6
+KI = 64
 KIT_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"]
 
 
@@ -62,13 +63,17 @@ xdivider_input clk 0 0 vdd vdd divider_input sky130_fd_sc_hd__inv_2
 {codes}
 * the ring's operating point is balanced, so one node is pulled low to start it
 .ic v(xdco.ring1)=0
-.options method=trap
+.options method=trap klu
 .control
 set wr_singlescale
 {points}
 .endc
 .end
 """
+
+BLOCKS_STOP_S = 1.5e-6
+CODE_SETTLE_S = 0.8e-6
+BLOCKS_TAIL_S = 60e-9
 
 CODE_PINS = ["band0", "band1", "band2", "band3", "fine0", "fine1", "fine2", "fine3", "fine4", "fine5", "range0", "range1"]
 
@@ -120,11 +125,14 @@ def mean_period(word, periods):
 
 
 def stored_state(corner, target_hz):
-    """Range, band and 14-bit word that the calibration would have stored for the target frequency.
+    """Range, band and 14-bit word that the calibration would have stored for the target frequency, with
+    the periods of the codes around it and the settled node voltages of the analog blocks at the word.
 
-    The loop's integral is frozen in the gears and steps a quarter unit a cycle in tracking, so the
-    stored word must sit within a few units of the settled one: the word is solved from the periods
-    of the codes the modulator visits, weighted as the modulator visits them.
+    The search runs each point from the operating point, where the regulator overshoots by about 2 % of
+    the DCO's frequency for a microsecond, so it only picks range and band. The word is solved from the
+    periods of the codes the modulator visits, weighted as the modulator visits them, each measured from
+    the settled state, because the loop's integral is frozen in the gears and steps a quarter unit a
+    cycle in tracking, so the stored word must sit within a few units of the settled one.
     """
     for range_trim in (1, 2, 0, 3):
         ends = tuning(corner, [(range_trim, 0, 63), (range_trim, 15, 0)], below_ok=True)
@@ -150,12 +158,23 @@ def stored_state(corner, target_hz):
     low, high = slope[(range_trim, band, 16)], slope[(range_trim, band, 48)]
     if not high > low:
         raise SimulationError(f"fine code does not raise the frequency in band {band}: {low:.4g} Hz, {high:.4g} Hz")
-    centre = int(np.clip(round(16 + 32 * (target_hz - low) / (high - low)), 5, 58))
+    hz_per_code = (high - low) / 32
+
+    # settle at the estimate, then at the code whose settled frequency lies just below the target
+    estimate = int(np.clip(round(16 + (target_hz - low) / hz_per_code), 5, 58))
+    settled, tail = settled_blocks(corner, start_levels(range_trim, band, estimate << 8), BLOCKS_STOP_S, BLOCKS_TAIL_S,
+                                   name="blocks_estimate")
+    estimate_hz = measure.frequency_hz(tail)
+    centre = int(np.clip(estimate + math.floor((target_hz - estimate_hz) / hz_per_code), 5, 58))
+    if centre != estimate:
+        settled, tail = settled_blocks(corner, start_levels(range_trim, band, centre << 8), CODE_SETTLE_S, BLOCKS_TAIL_S,
+                                       start=settled, name="blocks_centre")
+    settled_code = centre
+
     periods = {}
     for _ in range(4):
         codes = [code for code in range(centre - 3, centre + 4) if code not in periods]
-        measured = tuning(corner, [(range_trim, band, code) for code in codes], cycles=60, slowest_hz=0.8 * target_hz)
-        periods.update({code: 1 / measured[(range_trim, band, code)] for code in codes})
+        periods.update(code_periods(corner, range_trim, band, codes, settled))
         words = np.arange((centre - 2) * 256, (centre + 2) * 256)
         errors = np.array([mean_period(int(word), periods) for word in words]) - 1 / target_hz
         crossing = np.nonzero(np.diff(np.sign(errors)))[0]
@@ -165,9 +184,117 @@ def stored_state(corner, target_hz):
     else:
         raise SimulationError(f"no word in band {band} gives {target_hz / 1e6:.1f} MHz near fine code {centre}")
     word = int(words[crossing[0]] if abs(errors[crossing[0]]) < abs(errors[crossing[0] + 1]) else words[crossing[0] + 1])
-    periods.setdefault(16, 1 / low)
-    periods.setdefault(48, 1 / high)
-    return range_trim, band, word, (high - low) / 32, periods
+    if word >> 8 != settled_code:
+        settled, tail = settled_blocks(corner, start_levels(range_trim, band, word), CODE_SETTLE_S, BLOCKS_TAIL_S,
+                                       start=settled, name="blocks_word")
+
+    # the slope points ran before the regulator settled, so they are scaled to the settled periods
+    # before they extend the table for the codes that acquisition reaches
+    scale = periods[settled_code] * (low + (settled_code - 16) * hz_per_code)
+    table = dict(periods) | {16: scale / low, 48: scale / high}
+    return {"range": range_trim, "band": band, "word": word, "hz_per_code": hz_per_code, "periods": periods,
+            "table": table, "settled": settled, "tail": tail, "estimate_hz": estimate_hz, "estimate": estimate}
+
+
+# settled state of the analog blocks
+
+BLOCK_PINS = ["bias_en", "out_en", *CODE_PINS]
+
+SETTLING_BLOCKS_DECK = """* analog blocks at the stored codes, run to their steady state
+{includes}
+.subckt analog_blocks vdd vss {pins} clk_out
+xbias vdd vss bias_en iref_reg iref_dco bias
+xregulator vdd vss iref_reg vreg regulator
+xdco vreg vss iref_dco band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 range0 range1 osc dco
+xlevel_shifter vreg vdd vss osc out_en clk clk_out level_shifter
+xdivider_input clk vss vss vdd vdd divider_input sky130_fd_sc_hd__inv_2
+.ends analog_blocks
+vdd vdd 0 {{vdd}}
+{sources}
+xpll vdd 0 {pins} clk_out analog_blocks
+xspine clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+{start}
+.options method=trap klu
+.control
+{control}
+.endc
+.end
+"""
+
+# instances and nets of the pll subcircuit that the run above shares with the whole deck
+SHARED_PREFIXES = ("xpll.xbias.", "xpll.xregulator.", "xpll.xdco.", "xpll.xlevel_shifter.")
+SHARED_NETS = ("xpll.iref_reg", "xpll.iref_dco", "xpll.vreg", "xpll.osc", "xpll.clk", "clk_out")
+
+
+def node_name(vector):
+    name = vector[2:-1] if vector.lower().startswith("v(") and vector.endswith(")") else vector
+    return name.lower()
+
+
+def shared_nodes(vectors):
+    """Last value of every node that the whole deck also has, keyed by its name there."""
+    nodes = {}
+    for vector, values in vectors.items():
+        name = node_name(vector)
+        if "#" in name or name == "time":
+            continue
+        if name.startswith(SHARED_PREFIXES) or name in SHARED_NETS:
+            nodes[name] = float(values[-1])
+    return nodes
+
+
+def blocks_deck(corner, levels, start, control):
+    sources = "\n".join(f"v{pin} {pin}_source 0 {corner.vdd * levels[pin]}\nr{pin} {pin}_source {pin} 1k" for pin in BLOCK_PINS)
+    if start is None:
+        start_lines = ("* the ring's operating point is balanced, so one node is pulled low to start it\n"
+                       ".ic v(xpll.xdco.ring1)=0")
+    else:
+        start_lines = "\n".join(f".ic v({node})={value:.9g}" for node, value in sorted(start.items()))
+    return SETTLING_BLOCKS_DECK.format(includes=corner.includes(), pins=" ".join(BLOCK_PINS), sources=sources,
+                                       start=start_lines, control=control)
+
+
+def settled_blocks(corner, levels, stop, tail, start=None, name="blocks"):
+    """Run the analog blocks at the given pin levels for stop seconds, from the operating point or from the
+    node voltages start; return their node voltages at the end and the rising edges of clk over the last
+    tail seconds."""
+    step = 1 / (RATIO * REFERENCE_HZ) / 50
+    control = f"set filetype=binary\ntran {step:.4g} {stop:.6g} {stop - tail:.6g} {step:.4g}\nwrite {name}.raw"
+    deck = corner.folder / f"{name}.sp"
+    deck.write_text(blocks_deck(corner, levels, start, control))
+    ngspice(deck, deck.with_suffix(".log"))
+    vectors = read_raw(corner.folder / f"{name}.raw")
+    nodes = shared_nodes(vectors)
+    missing = [name for name in SHARED_NETS if name not in nodes]
+    if missing or not any(name.startswith("xpll.xdco.") for name in nodes):
+        raise SimulationError(f"the settled run saved no {', '.join(missing) or 'dco node'}")
+    clk = next(values for vector, values in vectors.items() if node_name(vector) == "xpll.clk")
+    edges = measure.crossings(vectors["time"], clk, corner.vdd / 2, "rise")
+    return nodes, edges
+
+
+def code_periods(corner, range_trim, band, codes, start, cycles=40):
+    """DCO period at each fine code, each run from the settled node voltages start, so that the
+    regulator begins at its settled level and the code step alone moves it."""
+    level = corner.vdd / 2
+    step = 1 / (RATIO * REFERENCE_HZ) / 50
+    stop = 2e-9 + (cycles + 3) / (0.8 * RATIO * REFERENCE_HZ)
+    runs = []
+    for index, code in enumerate(codes):
+        alters = "\n".join(f"alter v{pin} = {corner.vdd * value}" for pin, value in code_levels(range_trim, band, code).items())
+        runs.append(f"{alters}\ntran {step:.4g} {stop:.4g} 0 {step:.4g}\n"
+                    f"meas tran period_{index} trig v(xpll.clk) val={level} rise=2 targ v(xpll.clk) val={level} rise={2 + cycles}\n"
+                    f"destroy all")
+    levels = start_levels(range_trim, band, codes[0] << 8)
+    name = f"codes{len(list(corner.folder.glob('codes*.sp')))}"
+    deck = corner.folder / f"{name}.sp"
+    deck.write_text(blocks_deck(corner, levels, start, "\n".join(runs)))
+    text = ngspice(deck, deck.with_suffix(".log"))
+    found = {int(index): float(value) for index, value in re.findall(r"(?m)^period_(\d+)\s*=\s*(\S+)", text)}
+    missing = [codes[index] for index in range(len(codes)) if index not in found]
+    if missing:
+        raise SimulationError(f"no period measured at fine codes {missing}; see {deck.with_suffix('.log')}")
+    return {code: found[index] / cycles for index, code in enumerate(codes)}
 
 
 # ten reference cycles on transistors
@@ -196,14 +323,17 @@ alogic_out [{bridge_inputs}] [{bridge_outputs}] logic_out
 * kit cells drive the analog inputs
 {drivers}
 
-* the ring's operating point is balanced, so one node is pulled low to start it
-.ic v(xpll.xdco.ring1)=0
-* the tile is powered and at the stored codes before the run starts: the operating point is found
-* with them, and each bridge inverts where the pin starts high, so the logic's outputs, all low
-* until its first event, already give those levels
+* the analog blocks start from their settled state at the stored codes, ring nodes included, so the
+* ring carries on in phase; the operating point is found with the stored pin levels, and each bridge
+* inverts where the pin starts high, so the logic's outputs, all low until its first event, already
+* give those levels
+{settled_nodes}
 {stored_levels}
-.options method=trap
+.options method=trap klu
 .control
+* the bridges would cut trtol to 1 and add half again as many time steps; the step limit of 50 a
+* cycle holds the accuracy, so the analog default is kept
+set xtrtol=7
 save {vectors}
 tran {step:.4g} {stop:.6g} 0 {step:.4g}
 set wr_singlescale
@@ -253,8 +383,11 @@ xlock_driver lock_b 0 0 vdd vdd lock_flag sky130_fd_sc_hd__inv_1
 xbbpd vdd 0 ref div up bbpd
 xload_up up 0 0 vdd vdd load_up sky130_fd_sc_hd__inv_1
 xload_ref ref 0 0 vdd vdd load_ref sky130_fd_sc_hd__inv_1
-.options method=trap
+.options method=trap klu
 .control
+* nothing analog runs between the edges, so the step limit is wide and the truncation error sets the
+* steps at the edges, with the analog trtol as in the transistor run
+set xtrtol=7
 save v(ref) v(div) v(lock_flag)
 tran {step:.4g} {stop:.6g} 0 {step:.4g}
 set wr_singlescale
@@ -264,7 +397,10 @@ wrdata {data} v(ref) v(div) v(lock_flag)
 """
 
 TRANSISTOR_CYCLES = 10
-SETTLING_STEP_S = 50e-12
+SETTLING_STEP_S = 500e-12
+STARTUP_CYCLES = 1
+START_CYCLES = 20
+START_MATCH = 1e-3
 
 
 def compile_logic(corner, top, name, parameters):
@@ -280,20 +416,31 @@ def compile_logic(corner, top, name, parameters):
     return vvp
 
 
-def transistor_run(corner, state, stop, vectors, name):
-    """The whole transistor deck from the stored state, the divider released late."""
+def logic_parameters(state, trim=None):
+    """Parameters of both co-simulation wrappers for the stored state; trim is the gain trim's count."""
+    range_trim, band, word = state
+    parameters = {"RATIO": RATIO, "PRESET_BAND": band, "PRESET_RANGE": range_trim, "PRESET_WORD": word}
+    if trim is not None:
+        parameters["PRESET_TRIM"] = int(trim)
+    return parameters
+
+
+def transistor_run(corner, state, settled, stop, vectors, name, trim=None):
+    """The whole transistor deck from the settled state of its analog blocks, the divider released late."""
     range_trim, band, word = state
     levels = start_levels(range_trim, band, word)
     mask = int("".join(str(levels[pin]) for pin in LOGIC_PINS), 2)
-    vvp = compile_logic(corner, "pll_logic_cosim", "logic.vvp", {"RATIO": RATIO, "PRESET_BAND": band, "PRESET_RANGE": range_trim,
-                                                                   "PRESET_WORD": word, "START_LEVELS": mask})
+    vvp = compile_logic(corner, "pll_logic_cosim", "logic.vvp",
+                        logic_parameters(state, trim) | {"STARTUP_CYCLES": STARTUP_CYCLES, "START_LEVELS": mask})
     period = 1 / REFERENCE_HZ
     step = 1 / (RATIO * REFERENCE_HZ) / 50
     stored = "\n".join(f".ic v({pin})={corner.vdd * level}" for pin, level in levels.items() if pin in PLL_PINS)
+    nodes = "\n".join(f".ic v({node})={value:.9g}" for node, value in sorted(settled.items()))
     deck = corner.folder / f"{name}.sp"
     deck.write_text(TRANSISTOR_DECK.format(ratio=RATIO, includes=corner.includes(), top=ROOT / "spice/pll.spice", vvp=vvp.name,
-                                           stored_levels=stored, half=period / 2 - 100e-12, period=period, step=step, stop=stop,
-                                           vectors=" ".join(vectors.values()), data=f"{name}.dat", **logic_netlist(levels)))
+                                           settled_nodes=nodes, stored_levels=stored, half=period / 2 - 100e-12, period=period,
+                                           step=step, stop=stop, vectors=" ".join(vectors.values()), data=f"{name}.dat",
+                                           **logic_netlist(levels)))
     ngspice(deck, corner.folder / f"{name}.log")
     return read_columns(corner.folder / f"{name}.dat", list(vectors))
 
@@ -320,11 +467,16 @@ def whole_run_figures(waves, vdd):
             "lock_us": lock_rises[0] * 1e6 if len(lock_rises) else float("nan"), "errors_ps": errors * 1e12}
 
 
-def transistor_figures(waves, vdd, expected_step_s):
-    """Count, correction sign, divider timing and power from the short transistor run."""
+def transistor_figures(waves, vdd, expected_step_s, settled_hz):
+    """Count, correction sign, start frequency, divider timing and power from the short transistor run."""
     time, level = waves["time"], vdd / 2
     release = measure.crossings(time, waves["rstb"], level, "rise")[0]
     clk = measure.crossings(time, waves["clk"], level, "rise")
+    held = clk[clk < release]
+    if len(held) < 2 * START_CYCLES + 2:
+        raise ValueError(f"only {len(held)} clk edges before the release")
+    start_hz = measure.frequency_hz(held[:START_CYCLES + 1])
+    release_hz = measure.frequency_hz(held[-START_CYCLES - 1:])
     div = measure.crossings(time, waves["div"], level, "rise")
     div = div[div > release]
     div_fall = measure.crossings(time, waves["div"], level, "fall")
@@ -350,7 +502,8 @@ def transistor_figures(waves, vdd, expected_step_s):
     power = measure.average_power_w(time[last], waves["supply_current"][last], vdd)
     return {"counts": counts, "count_right": all(count == RATIO for count in counts), "errors_ps": errors * 1e12,
             "sign_right": sign_right, "first_edges": first_edges, "div_delay_s": div_delay, "high_edges": high_edges,
-            "power_mw": power * 1e3}
+            "power_mw": power * 1e3, "start_hz": start_hz, "release_hz": release_hz,
+            "start_right": bool(abs(start_hz / settled_hz - 1) < START_MATCH)}
 
 
 # settling run on the behavioural oscillator and dividers
@@ -366,13 +519,12 @@ def period_table(periods):
     return table
 
 
-def settling_run(corner, state, periods, divider):
-    range_trim, band, word = state
+def settling_run(corner, state, periods, divider, trim=None):
     (corner.folder / "dco_periods.txt").write_text("".join(f"{period * 1e9:.9f}\n" for period in period_table(periods)))
-    parameters = {"RATIO": RATIO, "PRESET_BAND": band, "PRESET_RANGE": range_trim, "PRESET_WORD": word,
-                  "FIRST_EDGES": divider["first_edges"], "HIGH_EDGES": max(divider["high_edges"], 1),
-                  "DIV_DELAY_NS": f"{divider['div_delay_s'] * 1e9:.6f}", "EFM_DELAY_NS": f"{divider['div_delay_s'] * 1e9:.6f}",
-                  "RECORD_FROM_NS": f"{(STOP_S - WINDOW_S) * 1e9 - 5:.3f}"}
+    parameters = logic_parameters(state, trim) | {
+        "FIRST_EDGES": divider["first_edges"], "HIGH_EDGES": max(divider["high_edges"], 1),
+        "DIV_DELAY_NS": f"{divider['div_delay_s'] * 1e9:.6f}", "EFM_DELAY_NS": f"{divider['div_delay_s'] * 1e9:.6f}",
+        "RECORD_FROM_NS": f"{(STOP_S - WINDOW_S) * 1e9 - 5:.3f}"}
     vvp = compile_logic(corner, "settling_cosim", "settling.vvp", parameters)
     period = 1 / REFERENCE_HZ
     deck = corner.folder / "settling.sp"
@@ -415,42 +567,117 @@ def figures(waves, edges, vdd):
             "lock_us": lock_rises[0] * 1e6 if len(lock_rises) else float("nan"), "errors_ps": errors * 1e12}
 
 
+def read_words(folder):
+    """The settling run's words.txt: time in seconds, word, lock and up at every reference edge.
+
+    The logic's outputs are unknown (x) until its reset ends, so leading rows that hold an x are
+    dropped; an x after the first whole row fails.
+    """
+    path = folder / "words.txt"
+    if not path.is_file():
+        raise SimulationError(f"the settling run wrote no {path.name}")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if len(fields) != 4:
+            raise SimulationError(f"{path.name}:{number} holds {len(fields)} fields, expected 4")
+        if not rows and any(field.lower() in ("x", "z") for field in fields[1:]):
+            continue
+        try:
+            rows.append([float(fields[0]), *(int(field) for field in fields[1:])])
+        except ValueError:
+            raise SimulationError(f"{path.name}:{number} cannot be read: {line.strip()!r}") from None
+    if len(rows) < 3:
+        raise SimulationError(f"{path.name} holds {len(rows)} readable rows")
+    table = np.array(rows)
+    return {"time_s": table[:, 0] * 1e-9, "word": table[:, 1].astype(int), "lock": table[:, 2].astype(int),
+            "up": table[:, 3].astype(int)}
+
+
+def stored_report(corner, stored, report):
+    word, periods = stored["word"], stored["periods"]
+    report.append(f"corner {corner.name}: range {stored['range']}, band {stored['band']}, word {word} ({word / 256:.3f}), "
+                  f"{stored['hz_per_code'] / 1e6:.3f} MHz a fine code")
+    report.append(f"analog blocks settled at fine {stored['estimate']}: clk {stored['estimate_hz'] / 1e6:.4f} MHz "
+                  f"({BLOCKS_STOP_S * 1e9:.0f} ns from the operating point)")
+    report.append("fine code periods from the settled state: "
+                  + ", ".join(f"{code} {1e-6 / period:.4f} MHz" for code, period in sorted(periods.items())))
+    tail = stored["tail"]
+    settled_hz = measure.frequency_hz(tail)
+    half = len(tail) // 2
+    drift = measure.frequency_hz(tail[half:]) / measure.frequency_hz(tail[:half + 1]) - 1
+    report.append(f"analog blocks at the stored codes: clk {settled_hz / 1e6:.4f} MHz over the last {BLOCKS_TAIL_S * 1e9:.0f} ns, "
+                  f"{drift * 1e6:+.0f} ppm from the first half of that to the second")
+    return settled_hz
+
+
+def closed_loop(corner, report, trim_count=None):
+    """Both runs of the loop bench at the corner, their figures, and the data that the model comparison
+    and the lock-transient plot read. trim_count(hz_per_code, ratio) gives the wrappers' PRESET_TRIM."""
+    stored = stored_state(corner, RATIO * REFERENCE_HZ)
+    state = (stored["range"], stored["band"], stored["word"])
+    hz_per_code = stored["hz_per_code"]
+    settled_hz = stored_report(corner, stored, report)
+    trim = trim_count(hz_per_code, RATIO) if trim_count else None
+    if trim is not None:
+        report.append(f"gain trim count {trim}")
+
+    expected_step = KP_ACQ / 256 * hz_per_code / (RATIO * REFERENCE_HZ) / REFERENCE_HZ
+    stop = (STARTUP_CYCLES + 4 + TRANSISTOR_CYCLES) / REFERENCE_HZ
+    waves = transistor_run(corner, state, stored["settled"], stop, SHORT_VECTORS, "transistor", trim)
+    short = transistor_figures(waves, corner.vdd, expected_step, settled_hz)
+    report.append(f"transistor run: clk {short['start_hz'] / 1e6:.4f} MHz over its first {START_CYCLES} cycles "
+                  f"({(short['start_hz'] / settled_hz - 1) * 100:+.3f} % from the settled blocks, limit "
+                  f"{START_MATCH * 100:.1f} %), {short['release_hz'] / 1e6:.4f} MHz over the {START_CYCLES} before the release")
+    report.append(f"transistor run: clk edges a div period {short['counts']}, detector error "
+                  f"{np.round(short['errors_ps'], 1).tolist()} ps, expected step {expected_step * 1e12:.0f} ps, "
+                  f"first div after {short['first_edges']} clk edges, delay {short['div_delay_s'] * 1e12:.0f} ps, "
+                  f"high for {short['high_edges']} edges, power {short['power_mw']:.3f} mW")
+
+    waves, edges = settling_run(corner, state, stored["table"], short, trim)
+    settle = figures(waves, edges, corner.vdd)
+    report.append(f"settling run: lock at {settle['lock_us']:.3f} us, {settle['frequency_mhz']:.4f} MHz over the window, "
+                  f"TIE {settle['tie_pp_ps']:.2f} ps, detector error in 8-cycle means "
+                  f"{np.round(measure.block_means(settle['errors_ps'], 8), 1).tolist()} ps")
+
+    locked = settle["locked"] and short["count_right"] and short["sign_right"] and short["start_right"]
+    steps = {"kp_acq": KP_ACQ, "kp_track": KP_TRACK, "ki": KI}
+    return {"locked": int(locked), "tie_pp_ps": settle["tie_pp_ps"], "power_mw": short["power_mw"],
+            "hz_per_code": hz_per_code, "settled_hz": settled_hz,
+            "comparison": {"errors_s": short["errors_ps"] * 1e-12, "word": stored["word"], "periods_s": dict(stored["periods"]),
+                           "ratio": RATIO, "steps": steps, "first_error_s": short["errors_ps"][0] * 1e-12},
+            "words": read_words(corner.folder), "edges_s": edges}
+
+
+def whole_loop(corner, report, trim_count=None):
+    """The whole transistor deck for the full run, from the same settled state."""
+    stored = stored_state(corner, RATIO * REFERENCE_HZ)
+    state = (stored["range"], stored["band"], stored["word"])
+    stored_report(corner, stored, report)
+    trim = trim_count(stored["hz_per_code"], RATIO) if trim_count else None
+    whole = whole_run_figures(transistor_run(corner, state, stored["settled"], STOP_S, LONG_VECTORS, "whole", trim), corner.vdd)
+    report.append(f"whole transistor run: lock at {whole['lock_us']:.3f} us, {whole['frequency_mhz']:.4f} MHz over the window, "
+                  f"TIE {whole['tie_pp_ps']:.2f} ps, power {whole['power_mw']:.3f} mW, detector error in 8-cycle means "
+                  f"{np.round(measure.block_means(whole['errors_ps'], 8), 1).tolist()} ps")
+    return whole
+
+
 def main(mode):
     corner = Corner.from_environment()
     kit_cells(KIT_CELLS, corner.folder / "kit_cells.spice")
-    range_trim, band, word, hz_per_code, periods = stored_state(corner, RATIO * REFERENCE_HZ)
-    report = [f"corner {corner.name}: range {range_trim}, band {band}, word {word} ({word / 256:.3f}), "
-              f"{hz_per_code / 1e6:.3f} MHz a fine code"]
+    report = []
     try:
         if mode == "loop":
-            state = (range_trim, band, word)
-            expected_step = KP_ACQ / 256 * hz_per_code / (RATIO * REFERENCE_HZ) / REFERENCE_HZ
-            stop = (8 + TRANSISTOR_CYCLES) / REFERENCE_HZ
-            short = transistor_figures(transistor_run(corner, state, stop, SHORT_VECTORS, "transistor"), corner.vdd, expected_step)
-            report.append(f"transistor run: clk edges a div period {short['counts']}, detector error "
-                          f"{np.round(short['errors_ps'], 1).tolist()} ps, expected step {expected_step * 1e12:.0f} ps, "
-                          f"first div after {short['first_edges']} clk edges, delay {short['div_delay_s'] * 1e12:.0f} ps, "
-                          f"high for {short['high_edges']} edges, power {short['power_mw']:.3f} mW")
-            waves, edges = settling_run(corner, state, periods, short)
-            settle = figures(waves, edges, corner.vdd)
-            report.append(f"settling run: lock at {settle['lock_us']:.3f} us, {settle['frequency_mhz']:.4f} MHz over the window, "
-                          f"TIE {settle['tie_pp_ps']:.2f} ps, detector error in 8-cycle means "
-                          f"{np.round(measure.block_means(settle['errors_ps'], 8), 1).tolist()} ps")
-            locked = settle["locked"] and short["count_right"] and short["sign_right"]
-            print(f"locked = {int(locked)}")
-            print(f"tie_pp_ps = {settle['tie_pp_ps']:.3f}")
-            print(f"power_mw = {short['power_mw']:.4f}")
-        elif mode == "loop_transistor":
-            whole = whole_run_figures(transistor_run(corner, (range_trim, band, word), STOP_S, LONG_VECTORS, "whole"), corner.vdd)
-            report.append(f"whole transistor run: lock at {whole['lock_us']:.3f} us, {whole['frequency_mhz']:.4f} MHz over the window, "
-                          f"TIE {whole['tie_pp_ps']:.2f} ps, power {whole['power_mw']:.3f} mW, detector error in 8-cycle means "
-                          f"{np.round(measure.block_means(whole['errors_ps'], 8), 1).tolist()} ps")
-            print(f"locked = {whole['locked']}")
-            print(f"tie_pp_ps = {whole['tie_pp_ps']:.3f}")
-            print(f"power_mw = {whole['power_mw']:.4f}")
+            run = closed_loop(corner, report)
+        else:
+            run = whole_loop(corner, report)
+        print(f"locked = {run['locked']}")
+        print(f"tie_pp_ps = {run['tie_pp_ps']:.3f}")
+        print(f"power_mw = {run['power_mw']:.4f}")
     finally:
-        used = resource.getrusage(resource.RUSAGE_CHILDREN)
-        report.append(f"cpu time of the simulations: {(used.ru_utime + used.ru_stime) / 60:.1f} minutes")
+        for name, seconds in CPU_SECONDS.items():
+            report.append(f"cpu time of {name}: {seconds / 60:.2f} minutes")
+        report.append(f"cpu time of the simulations: {children_cpu_s() / 60:.1f} minutes")
         (corner.folder / "loop_report.txt").write_text("\n".join(report) + "\n")
         print("\n".join(report), file=sys.stderr)
 

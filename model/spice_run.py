@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -16,13 +17,24 @@ class SimulationError(RuntimeError):
     pass
 
 
+# cpu seconds of every ngspice run of this process, by deck name
+CPU_SECONDS = {}
+
+
+def children_cpu_s():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return used.ru_utime + used.ru_stime
+
+
 def ngspice(deck, log, steps_limit=None):
     """Run a deck in batch mode in its own folder and return the log's text; any ngspice failure raises."""
     deck, log = Path(deck), Path(log)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
+    before = children_cpu_s()
     with open(log, "w") as output:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output, stderr=subprocess.STDOUT,
                               env=environment)
+    CPU_SECONDS[deck.name] = CPU_SECONDS.get(deck.name, 0.0) + children_cpu_s() - before
     text = log.read_text(errors="replace")
     fatal = FATAL.search(text)
     if done.returncode or fatal:
@@ -60,3 +72,33 @@ def read_columns(path, names):
     if not np.all(np.isfinite(table)):
         raise SimulationError(f"{path} holds values that are not numbers")
     return {"time": table[:, 0], **{name: table[:, index + 1] for index, name in enumerate(names)}}
+
+
+def read_raw(path):
+    """Vectors of a binary ngspice raw file of one real transient plot, as {name: array}."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no raw file {path}")
+    data = path.read_bytes()
+    marker = data.find(b"Binary:\n")
+    if marker < 0:
+        raise SimulationError(f"{path} is not a binary raw file")
+    header = data[:marker].decode(errors="replace").splitlines()
+    fields = {line.split(":", 1)[0].strip(): line.split(":", 1)[1].strip() for line in header if ":" in line}
+    try:
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise SimulationError(f"{path} has no variable or point count") from None
+    if "complex" in fields.get("Flags", ""):
+        raise SimulationError(f"{path} holds a complex plot")
+    start = header.index("Variables:") + 1 if "Variables:" in header else None
+    if start is None or len(header) < start + count:
+        raise SimulationError(f"{path} lists fewer than {count} variables")
+    names = [line.split()[1] for line in header[start:start + count]]
+    body = data[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points or points < 1:
+        raise SimulationError(f"{path} holds {len(body)} bytes for {points} points of {count} variables")
+    table = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise SimulationError(f"{path} holds values that are not numbers")
+    return {name: table[:, index] for index, name in enumerate(names)}

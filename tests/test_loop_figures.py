@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from model import loop_bench
-from model.spice_run import SimulationError, read_columns
+from model.spice_run import SimulationError, read_columns, read_raw
 
 VDD = 1.8
 F_OUT = 640e6
@@ -82,25 +82,41 @@ def transistor(count=16, step=-250e-12, current=-5e-3, start_error=3e-9, every=N
 
 
 def test_transistor_run_right_count_and_sign():
-    result = loop_bench.transistor_figures(transistor(), VDD, 250e-12)
+    result = loop_bench.transistor_figures(transistor(), VDD, 250e-12, F_OUT)
     assert result["sign_right"]
     assert result["power_mw"] == pytest.approx(9.0, rel=1e-3)
     assert result["errors_ps"][0] > 2900
 
 
 def test_transistor_run_wrong_count():
-    assert loop_bench.transistor_figures(transistor(every=16), VDD, 250e-12)["count_right"]
-    assert not loop_bench.transistor_figures(transistor(every=15), VDD, 250e-12)["count_right"]
-    assert not loop_bench.transistor_figures(transistor(every=17), VDD, 250e-12)["count_right"]
+    assert loop_bench.transistor_figures(transistor(every=16), VDD, 250e-12, F_OUT)["count_right"]
+    assert not loop_bench.transistor_figures(transistor(every=15), VDD, 250e-12, F_OUT)["count_right"]
+    assert not loop_bench.transistor_figures(transistor(every=17), VDD, 250e-12, F_OUT)["count_right"]
 
 
 def test_transistor_run_wrong_sign_or_size():
-    assert not loop_bench.transistor_figures(transistor(step=250e-12), VDD, 250e-12)["sign_right"]
-    assert not loop_bench.transistor_figures(transistor(step=-50e-12), VDD, 600e-12)["sign_right"]
+    assert not loop_bench.transistor_figures(transistor(step=250e-12), VDD, 250e-12, F_OUT)["sign_right"]
+    assert not loop_bench.transistor_figures(transistor(step=-50e-12), VDD, 600e-12, F_OUT)["sign_right"]
+
+
+def test_transistor_run_start_frequency():
+    result = loop_bench.transistor_figures(transistor(), VDD, 250e-12, F_OUT * 1.0005)
+    assert result["start_hz"] == pytest.approx(F_OUT, rel=1e-5)
+    assert result["release_hz"] == pytest.approx(F_OUT, rel=1e-5)
+    assert result["start_right"]
+    assert not loop_bench.transistor_figures(transistor(), VDD, 250e-12, F_OUT * 1.002)["start_right"]
+    assert not loop_bench.transistor_figures(transistor(), VDD, 250e-12, F_OUT / 1.002)["start_right"]
+
+
+def test_transistor_run_without_cycles_before_release():
+    waves = transistor()
+    waves["rstb"] = np.where(waves["time"] > 20e-9, VDD, 0.0)
+    with pytest.raises(ValueError):
+        loop_bench.transistor_figures(waves, VDD, 250e-12, F_OUT)
 
 
 def test_power_scale():
-    assert loop_bench.transistor_figures(transistor(current=-2.5e-3), VDD, 250e-12)["power_mw"] == pytest.approx(4.5, rel=1e-3)
+    assert loop_bench.transistor_figures(transistor(current=-2.5e-3), VDD, 250e-12, F_OUT)["power_mw"] == pytest.approx(4.5, rel=1e-3)
 
 
 def test_waveform_file_checks(tmp_path):
@@ -141,3 +157,68 @@ def test_whole_run_figures():
 def test_whole_run_not_locked():
     assert loop_bench.whole_run_figures(whole(lock_at=4e-6), VDD)["locked"] == 0
     assert loop_bench.whole_run_figures(whole(frequency=F_OUT * 1.002), VDD)["locked"] == 0
+
+
+def raw_file(path, names, table, points=None):
+    header = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
+              f"No. Points: {points if points is not None else len(table)}", "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + np.asarray(table, dtype="<f8").tobytes())
+    return path
+
+
+def test_raw_file(tmp_path):
+    table = [[0.0, 1.1, 0.2], [1e-9, 1.3, 0.4], [2e-9, 1.5, 0.1]]
+    vectors = read_raw(raw_file(tmp_path / "good.raw", ["time", "v(xpll.vreg)", "xpll.xdco.ring1"], table))
+    assert vectors["v(xpll.vreg)"][-1] == 1.5 and vectors["xpll.xdco.ring1"][1] == 0.4
+    assert vectors["time"][1] == 1e-9
+
+
+def test_raw_file_garbled(tmp_path):
+    table = [[0.0, 1.1], [1e-9, 1.3]]
+    with pytest.raises(SimulationError):
+        read_raw(tmp_path / "absent.raw")
+    with pytest.raises(SimulationError):
+        read_raw(raw_file(tmp_path / "short.raw", ["time", "vreg"], table, points=3))
+    with pytest.raises(SimulationError):
+        read_raw(raw_file(tmp_path / "names.raw", ["time", "vreg", "clk"], [[0.0, 1.1], [1e-9, 1.3], [2e-9, 1.2]]))
+    text = tmp_path / "text.raw"
+    text.write_text("Title: test\nNo. Variables: 2\nNo. Points: 2\nValues:\n0 0\n")
+    with pytest.raises(SimulationError):
+        read_raw(text)
+    with pytest.raises(SimulationError):
+        read_raw(raw_file(tmp_path / "nan.raw", ["time", "vreg"], [[0.0, np.nan], [1e-9, 1.3]]))
+
+
+def test_shared_nodes_keep_the_blocks_of_the_whole_deck():
+    last = np.array([0.0, 0.5])
+    vectors = {"time": last, "v(xpll.xdco.ring1)": last + 1, "xpll.vreg": last + 0.9, "V(XPLL.CLK)": last + 0.2,
+               "clk_out": last, "xpll.xdivider_input.a": last, "bias_en": last, "vdd#branch": last,
+               "xpll.xdco.xin1.msky130_fd_pr__nfet_01v8#body": last, "xpll.xlevel_shifter.x": last + 0.3}
+    nodes = loop_bench.shared_nodes(vectors)
+    assert nodes == {"xpll.xdco.ring1": 1.5, "xpll.vreg": 1.4, "xpll.clk": 0.7, "clk_out": 0.5, "xpll.xlevel_shifter.x": 0.8}
+
+
+def test_trim_reaches_both_wrappers_only_when_given():
+    base = loop_bench.logic_parameters((2, 0, 4274))
+    assert base == {"RATIO": 16, "PRESET_BAND": 0, "PRESET_RANGE": 2, "PRESET_WORD": 4274}
+    assert loop_bench.logic_parameters((2, 0, 4274), 37) == base | {"PRESET_TRIM": 37}
+
+
+def test_words_after_reset(tmp_path):
+    (tmp_path / "words.txt").write_text("0.000 x x 0\n12.644 8192 0 1\n37.644 8196 0 0\n62.644 8190 1 1\n")
+    words = loop_bench.read_words(tmp_path)
+    assert words["word"].tolist() == [8192, 8196, 8190]
+    assert words["lock"].tolist() == [0, 0, 1] and words["up"].tolist() == [1, 0, 1]
+    assert words["time_s"][0] == pytest.approx(12.644e-9)
+
+
+def test_words_garbled(tmp_path):
+    with pytest.raises(SimulationError):
+        loop_bench.read_words(tmp_path)
+    (tmp_path / "words.txt").write_text("12.644 8192 0 1\n37.644 x 0 0\n62.644 8190 1 1\n87.6 8190 1 1\n")
+    with pytest.raises(SimulationError):
+        loop_bench.read_words(tmp_path)
+    (tmp_path / "words.txt").write_text("12.644 8192 0 1\n37.644 8192 0\n62.644 8190 1 1\n87.6 8190 1 1\n")
+    with pytest.raises(SimulationError):
+        loop_bench.read_words(tmp_path)
