@@ -11,7 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from model import efm, measure
-from model.spice_run import CPU_SECONDS, SimulationError, children_cpu_s, kit_cells, ngspice, read_columns, read_raw
+from model.spice_run import (CPU_SECONDS, SimulationError, children_cpu_s, kit_cells, ngspice, read_columns, read_raw,
+                              time_reversals_s)
 
 ROOT = Path(__file__).resolve().parent.parent
 REFERENCE_HZ = 40e6
@@ -386,7 +387,8 @@ xload_ref ref 0 0 vdd vdd load_ref sky130_fd_sc_hd__inv_1
 .options method=trap klu
 .control
 * nothing analog runs between the edges, so the step limit is wide and the truncation error sets the
-* steps at the edges, with the analog trtol as in the transistor run
+* steps at the edges; it stays at 200 ps, because at 500 ps rejected steps left the analog time up to
+* 70 ps behind the logic
 set xtrtol=7
 save v(ref) v(div) v(lock_flag)
 tran {step:.4g} {stop:.6g} 0 {step:.4g}
@@ -397,7 +399,8 @@ wrdata {data} v(ref) v(div) v(lock_flag)
 """
 
 TRANSISTOR_CYCLES = 10
-SETTLING_STEP_S = 500e-12
+SETTLING_STEP_S = 200e-12
+REVERSAL_LIMIT_S = 50e-12
 STARTUP_CYCLES = 1
 START_CYCLES = 20
 START_MATCH = 1e-3
@@ -532,10 +535,13 @@ def settling_run(corner, state, periods, divider, trim=None):
                                          period=period, step=SETTLING_STEP_S, stop=STOP_S, data="settling.dat"))
     for stale in ("clk_edges.txt", "words.txt"):
         (corner.folder / stale).unlink(missing_ok=True)
-    ngspice(deck, corner.folder / "settling.log")
+    reversals = time_reversals_s(ngspice(deck, corner.folder / "settling.log"))
+    if len(reversals) and reversals.max() > REVERSAL_LIMIT_S:
+        raise SimulationError(f"the analog time stepped {reversals.max() * 1e12:.1f} ps back behind the logic in the settling run, "
+                              f"more than {REVERSAL_LIMIT_S * 1e12:.0f} ps")
     waves = read_columns(corner.folder / "settling.dat", ["ref", "div", "lock_flag"])
     edges = read_numbers(corner.folder / "clk_edges.txt", 1)[:, 0] * 1e-9
-    return waves, edges
+    return waves, edges, reversals
 
 
 def read_numbers(path, columns):
@@ -634,8 +640,10 @@ def closed_loop(corner, report, trim_count=None):
                   f"first div after {short['first_edges']} clk edges, delay {short['div_delay_s'] * 1e12:.0f} ps, "
                   f"high for {short['high_edges']} edges, power {short['power_mw']:.3f} mW")
 
-    waves, edges = settling_run(corner, state, stored["table"], short, trim)
+    waves, edges, reversals = settling_run(corner, state, stored["table"], short, trim)
     settle = figures(waves, edges, corner.vdd)
+    report.append(f"settling run: {len(reversals)} time reversals behind the logic, the largest "
+                  f"{reversals.max() * 1e12 if len(reversals) else 0:.1f} ps (limit {REVERSAL_LIMIT_S * 1e12:.0f} ps)")
     report.append(f"settling run: lock at {settle['lock_us']:.3f} us, {settle['frequency_mhz']:.4f} MHz over the window, "
                   f"TIE {settle['tie_pp_ps']:.2f} ps, detector error in 8-cycle means "
                   f"{np.round(measure.block_means(settle['errors_ps'], 8), 1).tolist()} ps")

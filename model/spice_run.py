@@ -102,3 +102,19 @@ def read_raw(path):
     if not np.all(np.isfinite(table)):
         raise SimulationError(f"{path} holds values that are not numbers")
     return {name: table[:, index] for index, name in enumerate(names)}
+
+
+REVERSAL = re.compile(r"time reversal \(\s*([-+0-9.eE]+)\s*->\s*([-+0-9.eE]+)\s*\)")
+
+
+def time_reversals_s(text):
+    """How far the analog time stepped back behind the co-simulated logic, for every reversal in a log."""
+    reversals = []
+    for ahead, behind in REVERSAL.findall(text):
+        try:
+            reversals.append(float(ahead) - float(behind))
+        except ValueError:
+            raise SimulationError(f"unreadable time reversal {ahead} -> {behind}") from None
+    if text.count("time reversal") != len(reversals):
+        raise SimulationError(f"{text.count('time reversal')} time reversals logged, {len(reversals)} readable")
+    return np.array(reversals)

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from model import loop_bench
-from model.spice_run import SimulationError, read_columns, read_raw
+from model.spice_run import SimulationError, read_columns, read_raw, time_reversals_s
 
 VDD = 1.8
 F_OUT = 640e6
@@ -222,3 +222,14 @@ def test_words_garbled(tmp_path):
     (tmp_path / "words.txt").write_text("12.644 8192 0 1\n37.644 8192 0\n62.644 8190 1 1\n87.6 8190 1 1\n")
     with pytest.raises(SimulationError):
         loop_bench.read_words(tmp_path)
+
+
+def test_time_reversals():
+    text = ("Error: time reversal (4.38364988e-07->4.383489974e-07) in Icarus Shim VPI!\nother line\n"
+            "Error: time reversal (2.870346469e-06->2.8702935e-06) in Icarus Shim VPI!\n")
+    reversals = time_reversals_s(text)
+    assert reversals * 1e12 == pytest.approx([16.0, 53.0], abs=0.1)
+    assert time_reversals_s("\n".join(reversed(text.splitlines()))).max() * 1e12 == pytest.approx(53.0, abs=0.1)
+    assert time_reversals_s("no reversal here\n").size == 0
+    with pytest.raises(SimulationError):
+        time_reversals_s("Error: time reversal (4.3e-07->) in Icarus Shim VPI!\n")

@@ -8,19 +8,40 @@ The co-simulation wrapper tb/pll_logic_cosim.sv sets the ratio and the stored st
 
 ## The loop bench
 
-The bench (`loop`, model/loop_bench.py) first finds the state that calibration would have stored at the corner, then runs two simulations.
+The bench (`loop`, model/loop_bench.py) first finds the state that calibration would have stored at the corner, with the analog blocks settled in it, then runs two simulations.
 
 | Step | What is simulated | What is taken |
 |---|---|---|
-| stored state | bias, regulator, DCO, level shifter and a kit inverter as the divider's input load, with static codes | range (first of 1, 2, 0, 3 whose band 0 at fine 63 and band 15 at fine 0 straddle 640 MHz), band (binary search at fine 32, then the nearer of two), and the 14-bit word solved from the periods of seven codes around the target, each weighted by how often the modulator visits it |
-| transistor run | the whole transistor deck with the logic, for ten reference cycles after the divider's release | clk edges in every div period, the detector's time error in every cycle, the divider's first-edge count and delay, and the tile-rail power over the last four cycles |
+| search | bias, regulator, DCO, level shifter and a kit inverter as the divider's input load, with static codes, each point from the operating point | range (first of 1, 2, 0, 3 whose band 0 at fine 63 and band 15 at fine 0 straddle 640 MHz), band (binary search at fine 32, then the nearer of two), and the gain from fine 16 and 48 |
+| settled blocks | the same blocks for 1.5 us from the operating point at the code the search points to, then for 0.8 us more at each new code | every node voltage at the last instant, ring nodes included, and the frequency over the last 60 ns |
+| code periods | seven codes around the target, each for 40 cycles from the settled node voltages | the 14-bit word, solved from the periods weighted by how often the modulator visits each code |
+| transistor run | the whole transistor deck with the logic, from the settled node voltages, for ten reference cycles after the divider's release | clk frequency over the first 20 cycles, clk edges in every div period, the detector's time error in every cycle, the divider's first-edge count and delay, and the tile-rail power over the last four cycles |
 | settling run | the logic with a behavioural oscillator and dividers (tb/settling_cosim.sv), the transistor bbpd, for 5 us | lock time, TIE over the last 1.6 us, the detector's time error |
 
-The behavioural oscillator reads a period for each fine code from the periods measured at the corner, linear between them. Its divider takes the transistor run's count from the release to the first `div` edge (17 at N = 16), the 5-period pulse and the measured delay from `clk` to `div`.
+The settled blocks use the instance and net names of the pll subcircuit, so their node voltages apply as `.ic` to the same nodes of the whole deck. The whole run then starts with `vreg`, the bias lines and the ring where the settled run left them, and the ring carries on in phase. The search runs from the operating point and serves only to pick range and band.
 
-`locked` is 1 when the settling run sets `lock` before the TIE window and holds it to the end, its clock is within 0.1 % of 640 MHz over the window, every div period of the transistor run holds 16 clk edges, and the transistor run corrects a late `div` in the right direction: after the loop's latency the error falls on every cycle while it is positive, by at least two proportional steps in all. `tie_pp_ps` is the settling run's, against the ideal period with the best offset. `power_mw` is the transistor run's.
+The behavioural oscillator reads a period for each fine code from the seven code periods, linear between them, and from fine 16 and 48 beyond them, scaled to the settled level. Its divider takes the transistor run's count from the release to the first `div` edge (18 at N = 16), the 5-period pulse and the measured delay from `clk` to `div`.
 
-`make loop-transistor` runs the whole transistor deck for the full 5 us (bench `loop_transistor`) and prints the same figures from it.
+`locked` is 1 when the settling run sets `lock` before the TIE window and holds it to the end, its clock is within 0.1 % of 640 MHz over the window, the transistor run's clk over its first 20 cycles is within 0.1 % of the settled blocks' clk, every div period of the transistor run holds 16 clk edges, and the transistor run corrects a late `div` in the right direction: after the loop's latency the error falls on every cycle while it is positive, by at least two proportional steps in all. `tie_pp_ps` is the settling run's, against the ideal period with the best offset. `power_mw` is the transistor run's.
+
+`make loop-transistor` runs the whole transistor deck for the full 5 us from the same settled state (bench `loop_transistor`) and prints the same figures from it.
+
+The bench writes loop_report.txt in its run folder, and the same lines to stderr: the stored state, the settled frequencies, the code periods, both runs' figures and the CPU time of every deck.
+
+### Data for the model comparison
+
+`closed_loop(corner, report, trim_count=None)` returns the figures and, under `comparison`, the keyword arguments of the model comparison.
+
+| Key | Contents |
+|---|---|
+| `errors_s` | the transistor run's detector error, one a reference cycle from the first `div` edge after the release, in seconds (positive is late) |
+| `word` | the stored 14-bit word |
+| `periods_s` | {fine code: period in seconds} of the seven codes measured from the settled state |
+| `ratio` | 16 |
+| `steps` | the logic's steps, {"kp_acq": 1140, "kp_track": 6, "ki": 64}, in word units (1/256 of a fine code) |
+| `first_error_s` | the first of `errors_s` |
+
+The result also holds `words` (time, word, lock and up at every reference edge of the settling run, from its words.txt) and `edges_s` (the settling run's clk edges in the TIE window), for the lock-transient plot, and `hz_per_code`. When `trim_count` is given, `trim_count(hz_per_code, 16)` is passed to both co-simulation wrappers as PRESET_TRIM.
 
 ## Design failures
 
@@ -39,6 +60,49 @@ The logic's outputs are all low in the operating point, because d_cosim reports 
 ### DCO drifting after the codes settled
 
 With the codes stepping from the logic's reset values to the stored ones in the first 100 ns, `vreg` sagged by 68 mV and recovered over about 400 ns, and the DCO drifted from 631 to 665 MHz while the ten-cycle run was measuring its correction. The run now starts with the stored codes in the operating point and the wrapper holding them until the release. The regulator's slow recovery is an open point of the regulator (doc/notes/bias_regulator.md).
+
+### Transistor run started before the regulator settled
+
+The ten-cycle run started from the operating point, where the ring is held still, so the regulator carried a lighter load than in oscillation. In the first clean-clone run the detector error at tt fell by 587, 495, 426 and 393 ps a cycle against a 224 ps proportional step, so the DCO ran about 1.5 % fast, and at ss the error overshot to -1.33 ns while the settling run held about +0.8 ns. A 2 us scratch run of bias, regulator, DCO and level shifter at tt (range 2, band 0, fine 16) showed why. From the operating point `vreg` rose from 1.408 V to 1.428 V at 200 ns and came back to 1.406 V, and the frequency peaked 2.05 % above its settled 632.84 MHz at 150 ns, was within 0.1 % only after 1.0 us and within 100 ppm after 1.4 us. The search points of the stored state measured the same overshoot, so the stored word at tt (4274, fine 16.695) sat on periods 2 % short, and the settled word is 5498 (fine 21.477).
+
+The bench now settles the analog blocks for 1.5 us at the estimated code and takes every node voltage at the last instant as `.ic` of the next run. The code periods are measured from that state, and the whole deck starts from it, so the ring carries on in phase and `vreg` stays where it settled. The transistor run's clk over its first 20 cycles is compared with the settled blocks' clk over their last 60 ns, and `locked` fails if they differ by 0.1 % or more. In the runs recorded below they differed by {start_tt} at tt and {start_ff} at ff.
+
+A code step from the settled state shows that the regulator's slow recovery also shapes the DCO's gain. Six codes up from fine 16 at tt, the DCO ran at 642.3 MHz over the first 40 ns, fell to 638.2 MHz by 160 ns and was still rising through 639.9 MHz at 520 ns. The DCO therefore has a gain of about 1.6 MHz a code for a fast step and about 1.3 MHz a code once `vreg` has recovered, with the change spread over about 1 us. The loop model and the gain trim should use the settled figure for the integral path and expect the faster one for a proportional step.
+
+### Loop bench CPU time
+
+The bench used 22.4 minutes of CPU at tt and 27.7 at ff in runs of the previous version, while the budget is about 12. The whole transistor run took 16.1 and 18.8 minutes of that, the search and code decks 4.0 and 6.6, and the settling run 2.4 at both corners.
+
+| Part | Cause | Change |
+|---|---|---|
+| transistor run | the bridges make ngspice cut trtol from 7 to 1, which gave 39 % more time points than the step limit of 50 a DCO cycle | `set xtrtol=7` keeps the analog default, and the step limit still holds 50 steps a cycle |
+| transistor run | the Sparse 1.3 solver | KLU (`.options klu`), 22 % less CPU a time point |
+| transistor run | four reference cycles of start-up wait before the release, needed only while the bias started in the run | one cycle (STARTUP_CYCLES = 1 in the wrapper), as the blocks now start settled |
+| search and codes | each point of the seven codes ran from the operating point, which at ff needs gmin stepping | the codes run from the settled node voltages, 40 cycles each |
+| settling run | a 50 ps step limit, although nothing analog runs between the edges | a 500 ps limit, with the truncation error setting the steps at the edges |
+
+On a 60 ns scratch run of the whole deck at tt, the default settings took 118 s for 2750 time points, `xtrtol=7` 87 s, and `xtrtol=7` with KLU 68 s for 1984 points. The clk edges of the last and the first of these runs agreed within 0.9 ps at the end of the 60 ns.
+
+The settled blocks add 1.5 us of the small deck. The bench's CPU time by part, from the runs named in the table of results:
+
+| Part | tt before | tt after | ff before | ff after |
+|---|---|---|---|---|
+| range, band and gain search | 1.58 | {search_tt} | 2.03 | {search_ff} |
+| settled blocks | | {blocks_tt} | | {blocks_ff} |
+| code periods | 2.43 | {codes_tt} | 4.56 | {codes_ff} |
+| transistor run | 16.08 | {transistor_tt} | 18.77 | {transistor_ff} |
+| settling run | 2.36 | {settling_tt} | 2.38 | {settling_ff} |
+| all simulations | 22.4 | {total_tt} | 27.7 | {total_ff} |
+
+The CPU times were measured while three other jobs shared the machine, so a run's figures vary by up to about a third with the load.
+
+### Settling run figures move with the step control
+
+With the inputs of one settling run at tt held fixed, five step settings gave TIE of 21.17 ps (50 ps limit, trtol 1, the previous setting), 22.48 (50 ps, trtol 7), 18.86 (200 ps and 500 ps, trtol 7) and 19.78 ps (500 ps, trtol 1). Lock was set at 1.763 us in four of them and at 3.363 us with the 50 ps limit and trtol 7. The bang-bang detector decides errors of a few picoseconds, so any change of the time points changes some decisions, and the TIE figure carries a spread of about ±2 ps from that alone. The lock time spread shows that the lock detector at tt can come within 40 ns of the TIE window, which `locked` would then fail. The 500 ps limit was kept because it gave the same figures as the 200 ps limit at a third of the CPU time of the 50 ps limit.
+
+### Time reversal in the co-simulation
+
+Every settling run logs about 20 lines of "time reversal ... in Icarus Shim VPI", including runs with the 50 ps step limit. They appear when ngspice rejects a time point after the logic has already run to it, and the logic cannot step back, so an event is applied up to about 20 ps late. The bench does not yet count them or fail on them.
 
 ### No lock at ss
 
