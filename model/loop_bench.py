@@ -46,7 +46,7 @@ class Corner:
         return f'.include "{self.header}"\n.include "{self.netlist}"\n.include "{self.folder / "kit_cells.spice"}"\n'
 
 
-# dco tuning at the corner
+# dco search at the corner
 
 TUNING_DECK = """* dco tuning points
 {includes}
@@ -201,7 +201,7 @@ def stored_state(corner, target_hz):
 
 BLOCK_PINS = ["bias_en", "out_en", *CODE_PINS]
 
-SETTLING_BLOCKS_DECK = """* analog blocks at the stored codes, run to their steady state
+BLOCKS_DECK = """* analog blocks at the stored codes, run to their steady state
 {includes}
 .subckt analog_blocks vdd vss {pins} clk_out
 xbias vdd vss bias_en iref_reg iref_dco bias
@@ -251,7 +251,7 @@ def blocks_deck(corner, levels, start, control):
                        ".ic v(xpll.xdco.ring1)=0")
     else:
         start_lines = "\n".join(f".ic v({node})={value:.9g}" for node, value in sorted(start.items()))
-    return SETTLING_BLOCKS_DECK.format(includes=corner.includes(), pins=" ".join(BLOCK_PINS), sources=sources,
+    return BLOCKS_DECK.format(includes=corner.includes(), pins=" ".join(BLOCK_PINS), sources=sources,
                                        start=start_lines, control=control)
 
 
@@ -266,8 +266,8 @@ def settled_blocks(corner, levels, stop, tail, start=None, name="blocks"):
     ngspice(deck, deck.with_suffix(".log"))
     vectors = read_raw(corner.folder / f"{name}.raw")
     nodes = shared_nodes(vectors)
-    missing = [name for name in SHARED_NETS if name not in nodes]
-    if missing or not any(name.startswith("xpll.xdco.") for name in nodes):
+    missing = [net for net in SHARED_NETS if net not in nodes]
+    if missing or not any(node.startswith("xpll.xdco.") for node in nodes):
         raise SimulationError(f"the settled run saved no {', '.join(missing) or 'dco node'}")
     clk = next(values for vector, values in vectors.items() if node_name(vector) == "xpll.clk")
     edges = measure.crossings(vectors["time"], clk, corner.vdd / 2, "rise")

@@ -51,7 +51,7 @@ The whole deck costs about 27 ms of CPU a time step at tt (150 ns took 135 s in 
 
 ### Stored word not accurate enough
 
-The model showed that, with the integral frozen in the gears and stepping a quarter unit a cycle in tracking, the loop locks in time only from a word within a few units of the settled one. A word interpolated between fine codes 16 and 48 is tens of units off, because the DAC is not linear over that span. The bench now measures seven codes around the target over 60 cycles each and solves the word from their periods weighted by the modulator's code distribution. The first transistor run after that change held the detector's error within 110 ps over the five cycles before the correction began, so the DCO ran at the stored word's frequency.
+The model showed that, with the integral frozen in the gears and stepping a quarter unit a cycle in tracking, the loop locks in time only from a word within a few units of the settled one. A word interpolated between fine codes 16 and 48 is tens of units off, because the DAC is not linear over that span. The bench then measured seven codes around the target over 60 cycles each and solved the word from their periods weighted by the modulator's code distribution. The first transistor run after that change held the detector's error within 110 ps over the five cycles before the correction began, so the DCO ran at the stored word's frequency.
 
 ### Bias off in the operating point
 
@@ -69,6 +69,10 @@ The bench now settles the analog blocks for 1.5 us at the estimated code and tak
 
 A code step from the settled state shows that the regulator's slow recovery also shapes the DCO's gain. Six codes up from fine 16 at tt, the DCO ran at 642.3 MHz over the first 40 ns, fell to 638.2 MHz by 160 ns and was still rising through 639.9 MHz at 520 ns. The DCO therefore has a gain of about 1.6 MHz a code for a fast step and about 1.3 MHz a code once `vreg` has recovered, with the change spread over about 1 us. The loop model and the gain trim should use the settled figure for the integral path and expect the faster one for a proportional step.
 
+The code periods are taken within 70 ns of each code step, so the codes away from the settled one carry the fast gain, as the modulator's dither does. Two runs at tt that differed only in the cycles counted a code read fine 18 at 635.53 MHz (60 cycles) and 635.12 MHz (40 cycles), and solved the word as 5498 and 5485.
+
+The calibration's band search will meet the same slow mode in silicon. At tt a count taken within about 1 us of the DCO starting reads up to 2 % high, and one taken soon after a six-code step up to 0.5 % off, so the search must wait for `vreg` to recover before it counts.
+
 ### Loop bench CPU time
 
 The bench used 22.4 minutes of CPU at tt and 27.7 at ff in runs of the previous version, while the budget is about 12. The whole transistor run took 16.1 and 18.8 minutes of that, the search and code decks 4.0 and 6.6, and the settling run 2.4 at both corners.
@@ -79,7 +83,7 @@ The bench used 22.4 minutes of CPU at tt and 27.7 at ff in runs of the previous 
 | transistor run | the Sparse 1.3 solver | KLU (`.options klu`), 22 % less CPU a time point |
 | transistor run | four reference cycles of start-up wait before the release, needed only while the bias started in the run | one cycle (STARTUP_CYCLES = 1 in the wrapper), as the blocks now start settled |
 | search and codes | each point of the seven codes ran from the operating point, which at ff needs gmin stepping | the codes run from the settled node voltages, 40 cycles each |
-| settling run | a 50 ps step limit, although nothing analog runs between the edges | a 500 ps limit, with the truncation error setting the steps at the edges |
+| settling run | a 50 ps step limit, although nothing analog runs between the edges | a 200 ps limit, with the truncation error setting the steps at the edges |
 
 On a 60 ns scratch run of the whole deck at tt, the default settings took 118 s for 2750 time points, `xtrtol=7` 87 s, and `xtrtol=7` with KLU 68 s for 1984 points. The clk edges of the last and the first of these runs agreed within 0.9 ps at the end of the 60 ns.
 
@@ -98,11 +102,11 @@ The CPU times were measured while three other jobs shared the machine, so a run'
 
 ### Settling run figures move with the step control
 
-With the inputs of one settling run at tt held fixed, five step settings gave TIE of 21.17 ps (50 ps limit, trtol 1, the previous setting), 22.48 (50 ps, trtol 7), 18.86 (200 ps and 500 ps, trtol 7) and 19.78 ps (500 ps, trtol 1). Lock was set at 1.763 us in four of them and at 3.363 us with the 50 ps limit and trtol 7. The bang-bang detector decides errors of a few picoseconds, so any change of the time points changes some decisions, and the TIE figure carries a spread of about ±2 ps from that alone. The lock time spread shows that the lock detector at tt can come within 40 ns of the TIE window, which `locked` would then fail. The 500 ps limit was kept because it gave the same figures as the 200 ps limit at a third of the CPU time of the 50 ps limit.
+With the inputs of one settling run at tt held fixed, five step settings gave TIE of 21.17 ps (50 ps limit, trtol 1, the previous setting), 22.48 (50 ps, trtol 7), 18.86 (200 ps and 500 ps, trtol 7) and 19.78 ps (500 ps, trtol 1). Lock was set at 1.763 us in four of them and at 3.363 us with the 50 ps limit and trtol 7. The bang-bang detector decides errors of a few picoseconds, so any change of the time points changes some decisions, and the TIE figure carries a spread of about ±2 ps from that alone. The lock time spread shows that the lock detector at tt can come within 40 ns of the TIE window, which `locked` would then fail. The bench uses the 200 ps limit, which took 57 s of CPU against 140 s for the 50 ps limit. The 500 ps limit gave the same figures in 39 s, but its rejected steps left the analog time up to 53 ps (71 ps in a later run) behind the logic, against 16 to 21 ps for the 50 and 200 ps limits.
 
 ### Time reversal in the co-simulation
 
-Every settling run logs about 20 lines of "time reversal ... in Icarus Shim VPI", including runs with the 50 ps step limit. They appear when ngspice rejects a time point after the logic has already run to it, and the logic cannot step back, so an event is applied up to about 20 ps late. The bench does not yet count them or fail on them.
+Every settling run logs between 6 and 25 lines of "time reversal ... in Icarus Shim VPI", the runs with the 50 ps step limit included. They appear when ngspice rejects a time point after the logic has already run to it. The logic cannot step back, so an input reaches it up to that interval late. The settling run reports their number and the largest interval, and the bench fails when one exceeds 50 ps. The transistor runs have logged none.
 
 ### No lock at ss
 
