@@ -155,18 +155,26 @@ def stored_state(corner, target_hz):
     middles.update(tuning(corner, [(range_trim, band, 32) for band in candidates if (range_trim, band, 32) not in middles], below_ok=True))
     band = min(candidates, key=lambda band: abs(middles[(range_trim, band, 32)] - target_hz))
 
-    slope = tuning(corner, [(range_trim, band, 16), (range_trim, band, 48)], slowest_hz=0.7 * target_hz)
-    low, high = slope[(range_trim, band, 16)], slope[(range_trim, band, 48)]
-    if not high > low:
-        raise SimulationError(f"fine code does not raise the frequency in band {band}: {low:.4g} Hz, {high:.4g} Hz")
-    hz_per_code = (high - low) / 32
-
-    # settle at the estimate, then at the code whose settled frequency lies just below the target
-    estimate = int(np.clip(round(16 + (target_hz - low) / hz_per_code), 5, 58))
-    settled, tail = settled_blocks(corner, start_levels(range_trim, band, estimate << 8), BLOCKS_STOP_S, BLOCKS_TAIL_S,
-                                   name="blocks_estimate")
-    estimate_hz = measure.frequency_hz(tail)
-    centre = int(np.clip(estimate + math.floor((target_hz - estimate_hz) / hz_per_code), 5, 58))
+    # settle at the estimate, then at the code whose settled frequency lies just below the target; the
+    # search reads every point up to 2 % fast, so the band is stepped when that code leaves the fine range
+    settled, first_band = None, band
+    while True:
+        slope = tuning(corner, [(range_trim, band, 16), (range_trim, band, 48)], slowest_hz=0.7 * target_hz)
+        low, high = slope[(range_trim, band, 16)], slope[(range_trim, band, 48)]
+        if not high > low:
+            raise SimulationError(f"fine code does not raise the frequency in band {band}: {low:.4g} Hz, {high:.4g} Hz")
+        hz_per_code = (high - low) / 32
+        estimate = int(np.clip(round(16 + (target_hz - low) / hz_per_code), 5, 58))
+        settled, tail = settled_blocks(corner, start_levels(range_trim, band, estimate << 8),
+                                       BLOCKS_STOP_S if settled is None else CODE_SETTLE_S, BLOCKS_TAIL_S, start=settled,
+                                       name=f"blocks_band{band}")
+        estimate_hz = measure.frequency_hz(tail)
+        centre = estimate + math.floor((target_hz - estimate_hz) / hz_per_code)
+        if 5 <= centre <= 58:
+            break
+        band += -1 if centre > 58 else 1
+        if not 0 <= band <= 15 or abs(band - first_band) > 2:
+            raise SimulationError(f"no band near band {first_band} settles at {target_hz / 1e6:.1f} MHz within fine codes 5 to 58")
     if centre != estimate:
         settled, tail = settled_blocks(corner, start_levels(range_trim, band, centre << 8), CODE_SETTLE_S, BLOCKS_TAIL_S,
                                        start=settled, name="blocks_centre")
@@ -175,6 +183,8 @@ def stored_state(corner, target_hz):
     periods = {}
     for _ in range(4):
         codes = [code for code in range(centre - 3, centre + 4) if code not in periods]
+        if not codes:
+            break
         periods.update(code_periods(corner, range_trim, band, codes, settled))
         words = np.arange((centre - 2) * 256, (centre + 2) * 256)
         errors = np.array([mean_period(int(word), periods) for word in words]) - 1 / target_hz
@@ -182,7 +192,7 @@ def stored_state(corner, target_hz):
         if len(crossing):
             break
         centre = int(np.clip(centre + (3 if errors[0] > 0 else -3), 5, 58))
-    else:
+    if not len(crossing):
         raise SimulationError(f"no word in band {band} gives {target_hz / 1e6:.1f} MHz near fine code {centre}")
     word = int(words[crossing[0]] if abs(errors[crossing[0]]) < abs(errors[crossing[0] + 1]) else words[crossing[0] + 1])
     if word >> 8 != settled_code:
@@ -604,8 +614,7 @@ def stored_report(corner, stored, report):
     word, periods = stored["word"], stored["periods"]
     report.append(f"corner {corner.name}: range {stored['range']}, band {stored['band']}, word {word} ({word / 256:.3f}), "
                   f"{stored['hz_per_code'] / 1e6:.3f} MHz a fine code")
-    report.append(f"analog blocks settled at fine {stored['estimate']}: clk {stored['estimate_hz'] / 1e6:.4f} MHz "
-                  f"({BLOCKS_STOP_S * 1e9:.0f} ns from the operating point)")
+    report.append(f"analog blocks settled at fine {stored['estimate']}: clk {stored['estimate_hz'] / 1e6:.4f} MHz")
     report.append("fine code periods from the settled state: "
                   + ", ".join(f"{code} {1e-6 / period:.4f} MHz" for code, period in sorted(periods.items())))
     tail = stored["tail"]

@@ -65,7 +65,7 @@ With the codes stepping from the logic's reset values to the stored ones in the 
 
 The ten-cycle run started from the operating point, where the ring is held still, so the regulator carried a lighter load than in oscillation. In the first clean-clone run the detector error at tt fell by 587, 495, 426 and 393 ps a cycle against a 224 ps proportional step, so the DCO ran about 1.5 % fast, and at ss the error overshot to -1.33 ns while the settling run held about +0.8 ns. A 2 us scratch run of bias, regulator, DCO and level shifter at tt (range 2, band 0, fine 16) showed why. From the operating point `vreg` rose from 1.408 V to 1.428 V at 200 ns and came back to 1.406 V, and the frequency peaked 2.05 % above its settled 632.84 MHz at 150 ns, was within 0.1 % only after 1.0 us and within 100 ppm after 1.4 us. The search points of the stored state measured the same overshoot, so the stored word at tt (4274, fine 16.695) sat on periods 2 % short, and the settled word is 5498 (fine 21.477).
 
-The bench now settles the analog blocks for 1.5 us at the estimated code and takes every node voltage at the last instant as `.ic` of the next run. The code periods are measured from that state, and the whole deck starts from it, so the ring carries on in phase and `vreg` stays where it settled. The transistor run's clk over its first 20 cycles is compared with the settled blocks' clk over their last 60 ns, and `locked` fails if they differ by 0.1 % or more. In the runs recorded below they differed by {start_tt} at tt and {start_ff} at ff.
+The bench now settles the analog blocks for 1.5 us at the estimated code and takes every node voltage at the last instant as `.ic` of the next run. The code periods are measured from that state, and the whole deck starts from it, so the ring carries on in phase and `vreg` stays where it settled. The transistor run's clk over its first 20 cycles is compared with the settled blocks' clk over their last 60 ns, and `locked` fails if they differ by 0.1 % or more. In the bench's runs at tt and ff of the CPU table below they differed by -0.012 % and -0.003 %.
 
 A code step from the settled state shows that the regulator's slow recovery also shapes the DCO's gain. Six codes up from fine 16 at tt, the DCO ran at 642.3 MHz over the first 40 ns, fell to 638.2 MHz by 160 ns and was still rising through 639.9 MHz at 520 ns. The DCO therefore has a gain of about 1.6 MHz a code for a fast step and about 1.3 MHz a code once `vreg` has recovered, with the change spread over about 1 us. The loop model and the gain trim should use the settled figure for the integral path and expect the faster one for a proportional step.
 
@@ -87,18 +87,18 @@ The bench used 22.4 minutes of CPU at tt and 27.7 at ff in runs of the previous 
 
 On a 60 ns scratch run of the whole deck at tt, the default settings took 118 s for 2750 time points, `xtrtol=7` 87 s, and `xtrtol=7` with KLU 68 s for 1984 points. The clk edges of the last and the first of these runs agreed within 0.9 ps at the end of the 60 ns.
 
-The settled blocks add 1.5 us of the small deck. The bench's CPU time by part, from the runs named in the table of results:
+The settled blocks add 1.5 us of the small deck. The CPU minutes by part, before from runs of the previous version and after from runs of this one, each made with `signoff sim signoff/pll.toml loop --corner tt` (or `ff`):
 
 | Part | tt before | tt after | ff before | ff after |
 |---|---|---|---|---|
-| range, band and gain search | 1.58 | {search_tt} | 2.03 | {search_ff} |
-| settled blocks | | {blocks_tt} | | {blocks_ff} |
-| code periods | 2.43 | {codes_tt} | 4.56 | {codes_ff} |
-| transistor run | 16.08 | {transistor_tt} | 18.77 | {transistor_ff} |
-| settling run | 2.36 | {settling_tt} | 2.38 | {settling_ff} |
-| all simulations | 22.4 | {total_tt} | 27.7 | {total_ff} |
+| range, band and gain search | 1.58 | 1.74 | 2.03 | 2.25 |
+| settled blocks | | 2.39 | | 3.09 |
+| code periods | 2.43 | 0.84 | 4.56 | 1.15 |
+| transistor run | 16.08 | 4.97 | 18.77 | 9.31 |
+| settling run | 2.36 | 0.65 | 2.38 | 1.23 |
+| all simulations | 22.4 | 10.6 | 27.7 | 17.0 |
 
-The CPU times were measured while three other jobs shared the machine, so a run's figures vary by up to about a third with the load.
+The CPU times were measured while other jobs shared the machine, so a run's figures vary with the load. An earlier run of this version took 6.71 minutes for the transistor run at tt and 11.31 at ff. At ff the whole deck costs 1.6 to 1.9 times as much CPU a time step as at tt, so the bench stays at about 17 minutes there, above the budget of about 12. The transistor run simulates 15 reference cycles of the whole deck, about 3.4 of them before the release, at about 0.33 to 0.45 minutes a cycle at tt and 0.62 to 0.75 at ff.
 
 ### Settling run figures move with the step control
 
