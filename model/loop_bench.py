@@ -125,22 +125,15 @@ def mean_period(word, periods):
     return sum(weight * periods[(word >> 8) + value] for value, weight in share.items() if weight)
 
 
-def stored_state(corner, target_hz):
-    """Range, band and 14-bit word that the calibration would have stored for the target frequency, with
-    the periods of the codes around it and the settled node voltages of the analog blocks at the word.
-
-    The search runs each point from the operating point, where the regulator overshoots by about 2 % of
-    the DCO's frequency for a microsecond, so it only picks range and band. The word is solved from the
-    periods of the codes the modulator visits, weighted as the modulator visits them, each measured from
-    the settled state, because the loop's integral is frozen in the gears and steps a quarter unit a
-    cycle in tracking, so the stored word must sit within a few units of the settled one.
-    """
-    for range_trim in (1, 2, 0, 3):
+def search(corner, target_hz, ranges):
+    """Range and band for the target from points run from the operating point: the first of ranges whose
+    band 0 at fine 63 and band 15 at fine 0 straddle the target, then the band whose fine 32 is nearest."""
+    for range_trim in ranges:
         ends = tuning(corner, [(range_trim, 0, 63), (range_trim, 15, 0)], below_ok=True)
         if ends[(range_trim, 0, 63)] > target_hz > ends[(range_trim, 15, 0)]:
             break
     else:
-        raise SimulationError(f"no range setting reaches {target_hz / 1e6:.1f} MHz")
+        raise SimulationError(f"no range setting of {list(ranges)} reaches {target_hz / 1e6:.1f} MHz")
 
     # binary search for the slowest band still at or above the target at fine 32
     low_band, high_band, middles = 0, 15, {}
@@ -154,11 +147,26 @@ def stored_state(corner, target_hz):
     candidates = [band for band in (low_band, low_band + 1) if band <= 15]
     middles.update(tuning(corner, [(range_trim, band, 32) for band in candidates if (range_trim, band, 32) not in middles], below_ok=True))
     band = min(candidates, key=lambda band: abs(middles[(range_trim, band, 32)] - target_hz))
+    return range_trim, band
+
+
+def stored_state(corner, target_hz):
+    """Range, band and 14-bit word that the calibration would have stored for the target frequency, with
+    the periods of the codes around it and the settled node voltages of the analog blocks at the word.
+
+    The search runs each point from the operating point, where the regulator overshoots by about 2 % of
+    the DCO's frequency for a microsecond, so it only picks range and band. The word is solved from the
+    periods of the codes the modulator visits, weighted as the modulator visits them, each measured from
+    the settled state, because the loop's integral is frozen in the gears and steps a quarter unit a
+    cycle in tracking, so the stored word must sit within a few units of the settled one.
+    """
+    range_trim, band = search(corner, target_hz, (1, 2, 0, 3))
 
     # settle at the estimate, then at the code whose settled frequency lies just below the target; the
-    # search reads every point up to 2 % fast, so the band is stepped when that code leaves the fine range
-    settled, first_band = None, band
-    while True:
+    # search reads every point up to 2 % fast, so the band, or past its end the range, is stepped when
+    # that code leaves the fine range
+    settled = None
+    for _ in range(6):
         slope = tuning(corner, [(range_trim, band, 16), (range_trim, band, 48)], slowest_hz=0.7 * target_hz)
         low, high = slope[(range_trim, band, 16)], slope[(range_trim, band, 48)]
         if not high > low:
@@ -167,14 +175,19 @@ def stored_state(corner, target_hz):
         estimate = int(np.clip(round(16 + (target_hz - low) / hz_per_code), 5, 58))
         settled, tail = settled_blocks(corner, start_levels(range_trim, band, estimate << 8),
                                        BLOCKS_STOP_S if settled is None else CODE_SETTLE_S, BLOCKS_TAIL_S, start=settled,
-                                       name=f"blocks_band{band}")
+                                       name=f"blocks_range{range_trim}_band{band}")
         estimate_hz = measure.frequency_hz(tail)
         centre = estimate + math.floor((target_hz - estimate_hz) / hz_per_code)
         if 5 <= centre <= 58:
             break
         band += -1 if centre > 58 else 1
-        if not 0 <= band <= 15 or abs(band - first_band) > 2:
-            raise SimulationError(f"no band near band {first_band} settles at {target_hz / 1e6:.1f} MHz within fine codes 5 to 58")
+        if not 0 <= band <= 15:
+            range_trim += 1 if centre > 58 else -1
+            if not 0 <= range_trim <= 3:
+                break
+            range_trim, band = search(corner, target_hz, (range_trim,))
+    if not 5 <= centre <= 58:
+        raise SimulationError(f"no band or range settles at {target_hz / 1e6:.1f} MHz within fine codes 5 to 58")
     if centre != estimate:
         settled, tail = settled_blocks(corner, start_levels(range_trim, band, centre << 8), CODE_SETTLE_S, BLOCKS_TAIL_S,
                                        start=settled, name="blocks_centre")
