@@ -56,8 +56,12 @@ rrange1 range1_drive range1 1k
 .control
 echo "range band fine freq_hz" > dco_table.txt
 set fine_ratio = 0.87
+set range_offset = 100
+set cal_range = -1
 
 foreach r 0 1 2 3
+  set band_distance = 100
+  set range_band = -1
   foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     foreach f 63 0
       alterparam rcode = $r
@@ -137,7 +141,99 @@ foreach r 0 1 2 3
         end
         set last63 = $top63
         set last0 = $&freq
+
+        * band of this range that reaches 640 MHz nearest fine 32
+        if freq > 0
+          let fine_target = 63*(640e6 - freq)/($top63 - freq)
+          if fine_target >= 0
+            if fine_target <= 63
+              let distance = abs(fine_target - 32)
+              if distance < $band_distance
+                let fine_target = floor(fine_target + 0.5)
+                set band_distance = $&distance
+                set range_band = $b
+                set range_fine = $&fine_target
+                set range_fine0_hz = $&freq
+                set range_fine63_hz = $top63
+              end
+            end
+          end
+        end
       end
+    end
+  end
+
+  * range that centres 640 MHz best, with 3 % to spare at band 0, fine 63 and band 15, fine 0
+  if $range_band >= 0
+    let margin_high = $range_top/640e6
+    let margin_low = 640e6/$last0
+    if margin_high >= 1.03
+      if margin_low >= 1.03
+        let offset = abs(ln(margin_high/margin_low))
+        if offset < $range_offset
+          set range_offset = $&offset
+          set cal_range = $r
+          set cal_band = $range_band
+          set cal_fine = $range_fine
+          set cal_fine0_hz = $range_fine0_hz
+          set cal_fine63_hz = $range_fine63_hz
+        end
+      end
+    end
+  end
+end
+
+* drift of the 640 MHz codes: found at the corner's temperature, one correction, then both ends
+echo "range band fine temp freq_hz" > dco_drift.txt
+if $cal_range < 0
+  echo "dco_drift no range setting reaches 640 MHz with 3 % margin"
+else
+  foreach stage 1 2 3 4
+    alterparam rcode = $cal_range
+    alterparam bcode = $cal_band
+    alterparam fcode = $cal_fine
+    reset
+    if $stage = 3
+      option temp=-40
+    end
+    if $stage = 4
+      option temp=125
+    end
+    tran 31.25p 24n 0 31.25p
+
+    let half = v(vdd)[0]/2
+    let rise_first = 0
+    let rise_last = 0
+    meas tran rise_first when v(clk)=$&half rise=3
+    meas tran rise_last when v(clk)=$&half rise=9
+    let freq = 0
+    let finish = time[length(time) - 1]
+    if rise_last > rise_first
+      let freq = 6/(rise_last - rise_first)
+    end
+    if finish < 0.999*24n
+      let freq = 0
+    end
+    echo "dco_drift $stage $cal_range $cal_band $cal_fine $&freq"
+
+    if $stage = 1
+      let fine_target = $cal_fine + floor(63*(640e6 - freq)/($cal_fine63_hz - $cal_fine0_hz) + 0.5)
+      if fine_target < 0
+        let fine_target = 0
+      end
+      if fine_target > 63
+        let fine_target = 63
+      end
+      set cal_fine = $&fine_target
+    end
+    if $stage = 2
+      echo "$cal_range $cal_band $cal_fine corner $&freq" >> dco_drift.txt
+    end
+    if $stage = 3
+      echo "$cal_range $cal_band $cal_fine -40 $&freq" >> dco_drift.txt
+    end
+    if $stage = 4
+      echo "$cal_range $cal_band $cal_fine 125 $&freq" >> dco_drift.txt
     end
   end
 end

@@ -1,4 +1,4 @@
-"""Tuning span and band overlap from the DCO bench's table."""
+"""Tuning span, band overlap and temperature drift from the DCO bench's tables."""
 
 import sys
 from pathlib import Path
@@ -12,6 +12,14 @@ TABLE = "dco_table.txt"
 HEADER = ["range", "band", "fine", "freq_hz"]
 FINE_ENDS = (0, 63)
 RANGE_SETTINGS = (0, 1, 2, 3)
+
+DRIFT_TABLE = "dco_drift.txt"
+DRIFT_HEADER = ["range", "band", "fine", "temp", "freq_hz"]
+DRIFT_TEMPS = ("corner", "-40", "125")
+TARGET_HZ = 640e6
+
+# the corrected code lands within one or two fine steps of the target
+TARGET_TOLERANCE = 0.01
 
 
 def read_table(path):
@@ -47,6 +55,49 @@ def read_table(path):
     return table
 
 
+def read_drift(path):
+    """Read the drift table into {temp label: freq_hz}, checking that every row holds the same codes."""
+    rows = table_rows(path, DRIFT_HEADER)
+
+    points = {}
+    codes = set()
+    for number, fields in enumerate(rows, start=2):
+        if len(fields) != 5:
+            raise ValueError(f"{path}:{number}: expected 5 fields, got {len(fields)}")
+        try:
+            codes.add(tuple(int(field) for field in fields[:3]))
+            freq = float(fields[4])
+        except ValueError:
+            raise ValueError(f"{path}:{number}: cannot parse {' '.join(fields)!r}") from None
+        label = fields[3]
+        if label not in DRIFT_TEMPS:
+            raise ValueError(f"{path}:{number}: temperature {label!r} is not one of {', '.join(DRIFT_TEMPS)}")
+        if label in points:
+            raise ValueError(f"{path}:{number}: temperature {label} appears twice")
+        if not freq > 0:
+            raise ValueError(f"{path}:{number}: no frequency was measured at {label}")
+        points[label] = freq
+
+    missing = [label for label in DRIFT_TEMPS if label not in points]
+    if missing:
+        raise ValueError(f"{path}: no row at {missing[0]}, so no 640 MHz code was found or measured")
+    if len(codes) != 1:
+        raise ValueError(f"{path}: the rows hold different codes {sorted(codes)}")
+    return points
+
+
+def drift_figures(points):
+    corner = points["corner"]
+    if abs(corner / TARGET_HZ - 1) > TARGET_TOLERANCE:
+        raise ValueError(f"the calibrated code gives {corner / 1e6:.1f} MHz, not 640 MHz")
+    cold, hot = points["-40"], points["125"]
+    return {
+        "drift_pct": (hot - cold) / cold * 100,
+        "cold_mhz": cold / 1e6,
+        "hot_mhz": hot / 1e6,
+    }
+
+
 def figures(table):
     result = band_overlap(table)
     return {
@@ -56,8 +107,12 @@ def figures(table):
     }
 
 
+def all_figures(folder):
+    return {**figures(read_table(folder / TABLE)), **drift_figures(read_drift(folder / DRIFT_TABLE))}
+
+
 def main():
-    return post.run("dco_post", lambda folder: figures(read_table(folder / TABLE)))
+    return post.run("dco_post", all_figures)
 
 
 if __name__ == "__main__":

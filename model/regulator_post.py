@@ -36,7 +36,10 @@ def figures(wave):
     iload = settled("i(vload)")
 
     enable = crossings(t, wave["v(bias_en)"], vsup / 2, "rise")[0]
-    settle = settle_time_s(t, wave["v(vreg)"], vreg, SETTLE_BAND * vreg, stop=SETTLED_S[1])
+
+    # start-up ends when vreg and both bias currents have settled
+    settle = max(settle_time_s(t, wave[name], settled(name), SETTLE_BAND * abs(settled(name)), stop=SETTLED_S[1])
+                 for name in ("v(vreg)", "i(viref_reg)", "i(viref_dco)"))
 
     rail = tone_amplitude(t, wave["v(vdd)"], RIPPLE_HZ, *RIPPLE_S)
     output = tone_amplitude(t, wave["v(vreg)"], RIPPLE_HZ, *RIPPLE_S)
@@ -46,7 +49,7 @@ def figures(wave):
     return {
         "vreg_v": vreg,
         "vref_v": settled("v(iref_reg_in)"),
-        "startup_ns": (settle - enable) * 1e9,
+        "startup_us": (settle - enable) * 1e6,
         "iref_reg_ua": settled("i(viref_reg)") * 1e6,
         "iref_dco_ua": settled("i(viref_dco)") * 1e6,
         "power_mw": (-ivdd - iload) * vsup * 1e3,

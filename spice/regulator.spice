@@ -14,7 +14,7 @@ xamp_load amp_d amp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.3
 xamp_mirror amp_out amp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xamp_load
 xdegen1 amp_s1 tail vss sky130_fd_pr__res_xhigh_po w=0.35 l=6 $ about 41 kohm, trades gm for slew current
 xdegen2 amp_s2 tail vss sky130_fd_pr__res_xhigh_po w=0.35 l=6 $ matches xdegen1
-xtail tail vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=10 $ about 68 kohm, 5 uA in all to slew the compensation at start-up
+xtail tail vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=4 $ about 27 kohm, about 12 uA in all, so the compensation slews and vreg settles within 1.5 us of bias_en
 
 * compensation
 xcomp_res amp_out comp vss sky130_fd_pr__res_high_po w=0.35 l=17 $ about 20 kohm, zero below crossover down to 0.4 mA load

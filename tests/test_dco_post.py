@@ -94,14 +94,83 @@ def test_wrong_header(tmp_path):
         dco_post.read_table(path)
 
 
+def write_drift(folder, corner=640.5e6, cold=630e6, hot=642.6e6, codes=("2", "1", "33")):
+    lines = ["range band fine temp freq_hz"]
+    for label, freq in (("corner", corner), ("-40", cold), ("125", hot)):
+        lines.append(" ".join(codes) + f" {label} {freq:.12g}")
+    path = Path(folder) / dco_post.DRIFT_TABLE
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def drift(path):
+    return dco_post.drift_figures(dco_post.read_drift(path))
+
+
+def test_drift_known_answer(tmp_path):
+    values = drift(write_drift(tmp_path, cold=630e6, hot=642.6e6))
+    assert values["drift_pct"] == pytest.approx(2.0, rel=1e-9)
+    assert values["cold_mhz"] == pytest.approx(630.0, rel=1e-9)
+    assert values["hot_mhz"] == pytest.approx(642.6, rel=1e-9)
+
+
+def test_drift_sign_follows_the_ends(tmp_path):
+    assert drift(write_drift(tmp_path, cold=660e6, hot=627e6))["drift_pct"] == pytest.approx(-5.0, rel=1e-9)
+    assert drift(write_drift(tmp_path, cold=627e6, hot=660e6))["drift_pct"] == pytest.approx(100 * 33 / 627, rel=1e-9)
+
+
+def test_drift_needs_a_code_at_640_mhz(tmp_path):
+    with pytest.raises(ValueError, match="not 640 MHz"):
+        drift(write_drift(tmp_path, corner=620e6))
+
+
+def test_drift_missing_end(tmp_path):
+    path = write_drift(tmp_path)
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if " 125 " not in line) + "\n")
+    with pytest.raises(ValueError, match="no row at 125"):
+        drift(path)
+
+
+def test_drift_failed_point(tmp_path):
+    with pytest.raises(ValueError, match="no frequency"):
+        drift(write_drift(tmp_path, hot=0.0))
+
+
+def test_drift_codes_must_agree(tmp_path):
+    path = write_drift(tmp_path)
+    lines = path.read_text().splitlines()
+    lines[3] = lines[3].replace("2 1 33", "2 1 34", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="different codes"):
+        drift(path)
+
+
+def test_drift_garbled_and_missing(tmp_path):
+    path = write_drift(tmp_path)
+    path.write_text(path.read_text().replace("642600000", "64x600000"))
+    with pytest.raises(ValueError, match="cannot parse"):
+        drift(path)
+    path.unlink()
+    with pytest.raises(ValueError, match="missing"):
+        drift(path)
+
+
 def test_script_prints_figures_and_fails_without_table(tmp_path):
     write_table(tmp_path, overlaps=(36.0, 33.0, 36.0, 36.0))
+    write_drift(tmp_path)
     run = run_post("dco_post", tmp_path)
     assert run.returncode == 0, run.stderr
     printed = dict(line.split(" = ") for line in run.stdout.splitlines())
-    assert set(printed) == {"f_min_mhz", "f_max_mhz", "overlap_pct"}
+    assert set(printed) == {"f_min_mhz", "f_max_mhz", "overlap_pct", "drift_pct", "cold_mhz", "hot_mhz"}
     assert float(printed["overlap_pct"]) == pytest.approx(33.0, abs=1e-4)
+    assert float(printed["drift_pct"]) == pytest.approx(2.0, abs=1e-4)
 
+    (tmp_path / dco_post.DRIFT_TABLE).unlink()
+    run = run_post("dco_post", tmp_path)
+    assert run.returncode != 0
+    assert "missing" in run.stderr
+
+    write_drift(tmp_path)
     (tmp_path / dco_post.TABLE).unlink()
     run = run_post("dco_post", tmp_path)
     assert run.returncode != 0

@@ -2,7 +2,17 @@
 
 ## Design
 
-The bias block is a beta multiplier in weak inversion. Two NMOS devices of ratio 8 (xn1, xn2) share a PMOS mirror, and a high_po poly resistor (xrs, about 7.6 kohm) in the source of xn2 sets about 10 uA a branch at 27 °C. In weak inversion the current is the thermal voltage times ln 8 over that resistor, so it rises with absolute temperature and depends on the mobility only weakly. PMOS copies from vdd give `iref_reg` (10 uA) and `iref_dco` (20 uA). About 20 pF from the PMOS gate line (pb) to vdd holds the gate-source voltage of the output mirrors when the rail carries ripple. While the core current is below about 2 uA, a start-up device pulls pb to ground, and `bias_en` low holds the mirrors and the core off.
+The bias block is a beta multiplier in weak inversion. Two NMOS devices of ratio 8 (xn1, xn2) share a PMOS mirror, and a high_po poly resistor (xrs, about 7.6 kohm) in the source of xn2 sets about 10 uA a branch at 27 °C. In weak inversion the current is the thermal voltage times ln 8 over that resistor, so it rises with absolute temperature and depends on the mobility only weakly. A PMOS copy from vdd gives `iref_reg` (10 uA). About 20 pF from the PMOS gate line (pb) to vdd holds the gate-source voltage of the output mirrors when the rail carries ripple. The mirror devices are W/L 16 at L = 2 um, so their transconductance settles that capacitance within the start-up time. While the core current is below about 2 uA, a start-up device pulls pb to ground, and `bias_en` low holds the mirrors and the core off.
+
+The DCO current `iref_dco` is the sum of a falling and a small rising current, weighted so that the ring's frequency at fixed codes stays nearly flat over temperature. A 5 uA copy of the core flows through a wide lvt NMOS diode (xctat_diode) into four parallel PNPs (sky130_fd_pr__pnp_05v5_W3p40L3p40). An lvt follower of one sixteenth of the diode's width (xctat_follower) repeats the emitter voltage on a 38 kohm high_po resistor, less the difference of the two gate-source voltages. That difference is a PTAT step of about 0.13 V, so the resistor sees about 0.56 V at 27 °C, falling by about 1.8 mV/K, and its current falls faster than V_BE alone. The follower's drain current is mirrored 1:1 by lvt PMOS devices into `iref_dco`, and a further 1.3 uA copy of the core is added there.
+
+| Corner | `iref_dco` at -40 °C (uA) | at 125 °C (uA) |
+|---|---|---|
+| tt, 1.80 V | 20.9 | 11.9 |
+| ss, 1.71 V | 18.8 | 10.7 |
+| ff, 1.89 V | 23.9 | 13.6 |
+
+These currents are from the `regulator` bench below. Without the falling share, `iref_dco` rose from 18.0 to 26.1 uA over the same range at tt, and the ring's frequency at fixed codes rose by about 80 %. The ring alone, at a fixed reference current, runs about 50 % faster at 125 °C than at -40 °C, because its inverters are only lightly starved and their threshold falls with temperature. The falling current cancels most of that.
 
 The regulator forms its reference from `iref_reg` through a high_po resistor (about 53 kohm) in series with a diode-connected PNP (sky130_fd_pr__pnp_05v5_W3p40L3p40). The resistor voltage is the ratio of two resistors of the same poly times a PTAT voltage, so it rises with temperature at about the rate the emitter-base voltage falls, and it does not follow the resistor corner. The reference is about 1.25 V and falls by about 0.2 mV/K. An RC filter (68 kohm, 0.8 pF) takes it to a degenerated NMOS-input error amplifier with lvt PMOS loads, whose other input is `vreg` divided by about 1.11 in high_po units. The amplifier drives an NMOS stage into a PMOS diode that mirrors 1:40 into the pass device (640/1 um), so the pass gate follows vdd. The dominant pole is at the amplifier output (20 kohm in series with 15 pF), and about 270 pF of NMOS capacitance decouples `vreg`.
 
@@ -11,23 +21,24 @@ The regulator forms its reference from `iref_reg` through a high_po resistor (ab
 | `vdd`, `vss` | both | supply | tile rail and ground |
 | `bias_en` | bias | input | high enables the bias, 1.8 V CMOS |
 | `iref_reg` | bias | output | about 10 uA from vdd into the regulator reference |
-| `iref_dco` | bias | output | about 20 uA from vdd into the DCO input diode |
+| `iref_dco` | bias | output | about 17 uA at 27 °C from vdd into the DCO input diode, falling with temperature |
 | `iref` | regulator | input | reference current, the node carries the reference voltage |
 | `vreg` | regulator | output | 1.40 V for the DCO and the level shifter, up to 2 mA |
 
 ## Results
 
-The figures are schematic figures from the `regulator` bench. Its load is a high_po resistor that draws 2 mA at the high-resistance corner (1.6 mA at ss, 2.4 mA at ff). Start-up runs from `bias_en` crossing half the rail to the last exit of `vreg` from a 1 % band around its settled value. Rail rejection is the ratio of the 10 MHz components of vdd and `vreg` over eight periods of a 20 mV sine.
+The figures are schematic figures from the `regulator` bench, run by `signoff sim signoff/pll.toml regulator --corner X` at each corner and at -40 and 125 °C. Its load is a high_po resistor that draws 2 mA at the high-resistance corner (1.6 mA at ss, 2.4 mA at ff). Start-up runs from `bias_en` crossing half the rail to the last exit of `vreg`, `iref_reg` or `iref_dco` from a 1 % band around its settled value (`startup_us`, row `bias_startup`, at most 1.5 us). Rail rejection is the ratio of the 10 MHz components of vdd and `vreg` over eight periods of a 20 mV sine.
 
-| Corner | Temperature (°C) | vreg (V) | Reference (V) | iref_reg (uA) | iref_dco (uA) | Start-up (ns) | Power (mW) | Rejection at 10 MHz (dB) |
+| Corner | Temperature (°C) | vreg (V) | Reference (V) | iref_reg (uA) | iref_dco (uA) | Start-up (us) | Power (mW) | Rejection at 10 MHz (dB) |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.80 V | 27 | 1.399 | 1.248 | 10.6 | 21.3 | 1955 | 0.211 | 30.2 |
-| tt, 1.80 V | -40 | 1.413 | 1.265 | 9.0 | 18.0 | 1939 | 0.200 | 29.2 |
-| tt, 1.80 V | 125 | 1.388 | 1.231 | 13.0 | 26.1 | 1804 | 0.227 | 30.3 |
-| ss, 1.71 V | 125 | 1.373 | 1.224 | 11.6 | 23.4 | 1119 | 0.191 | 26.2 |
-| ss, 1.71 V | -40 | 1.395 | 1.257 | 8.0 | 16.0 | 2147 | 0.166 | 26.2 |
-| ff, 1.89 V | -40 | 1.430 | 1.274 | 10.4 | 20.9 | 1757 | 0.246 | 30.1 |
-| ff, 1.89 V | 125 | 1.400 | 1.235 | 14.8 | 29.8 | 1787 | 0.276 | 31.9 |
+| tt, 1.80 V | -40 | 1.418 | 1.270 | 9.1 | 20.9 | 1.22 | 0.257 | 28.9 |
+| tt, 1.80 V | 125 | 1.402 | 1.241 | 13.2 | 11.9 | 0.95 | 0.242 | 29.2 |
+| ss, 1.71 V | -40 | 1.397 | 1.261 | 8.0 | 18.8 | 1.38 | 0.215 | 25.8 |
+| ss, 1.71 V | 125 | 1.384 | 1.234 | 11.8 | 10.7 | 1.03 | 0.204 | 24.7 |
+| ff, 1.89 V | -40 | 1.438 | 1.280 | 10.5 | 23.9 | 1.09 | 0.314 | 29.7 |
+| ff, 1.89 V | 125 | 1.418 | 1.248 | 15.1 | 13.6 | 0.88 | 0.295 | 31.1 |
+
+The bench takes about 3 s of CPU a temperature point. The slowest start-up is at ss and -40 °C, where the core overshoots to about 1.4 times its final current before pb settles. The amplifier tail was raised from 5 to 12 uA for the start-up, which moved `vreg` up by 1 to 17 mV and lowered the rail rejection at ss and 125 °C from 26.2 to 24.7 dB.
 
 Two crossings were run once outside sign-off. At ff, 1.71 V and 125 °C `vreg` is 1.377 V and the rail rejection is 20.0 dB, because the pass device is in triode with 2.2 mA and 0.33 V of headroom. At ss, 1.89 V and -40 °C `vreg` is 1.418 V and the rejection is 33.2 dB.
 
@@ -49,7 +60,7 @@ The `supply` bench runs bias, regulator, DCO (band 8, fine 32, range 1) and leve
 
 - The decoupling is about 32000 um² of MOS capacitance, set by the rail rejection at ss where the pass device works in triode.
 - Rail rejection at the ff, 1.71 V, 125 °C crossing is 20.0 dB.
-- Start-up takes up to 2.15 us (ss, -40 °C) and 1.96 us at tt, against the 2 us that the sequencer waits after `bias_en`. The 20 pF on pb, needed for the supply ripple, sets most of it.
+- Rail rejection at ss and 125 °C is 24.7 dB, below the 26 dB of the supply budget, since the amplifier tail was raised for the start-up. The `supply` row is judged directly on the DCO period.
 - The regulator recovers slowly from a step of the DCO's current. In a debug run of the loop bench's transistor deck at tt, the codes stepped from the logic's reset values (band 0, range 0) to band 2, range 1 within the first 100 ns, and `vreg` fell from 1.407 V to 1.339 V over 200 ns and was back at 1.397 V only 440 ns after the start. The DCO followed it from 631 MHz to 665 MHz. A band change on a ratio write will do the same, so relock must allow for it or the regulator's loop must be made faster. The loop bench now starts with the stored codes in the operating point, so its runs begin with `vreg` settled.
 
 ## Design failures met
@@ -68,3 +79,5 @@ The `supply` bench runs bias, regulator, DCO (band 8, fine 32, range 1) and leve
 | `vreg` 30 mV high at light load | with a wide gate driver the amplifier output had to fall below the floor of the input pair | three driver units instead of eight |
 | DCO period moved by 0.63 % at tt in the `supply` bench | the drain capacitance of xn2 kept pb from following vdd (8 % short at 10 MHz), so `iref_dco` carried 1.15 % of ripple | pb capacitor to vdd raised from 1.6 pF to 20 pF, ripple on `iref_dco` 0.24 % |
 | Start-up 2.4 us at ss after the pb capacitor grew | a strong start-up device drove pb to 0.2 V, and the core and the reference then recovered from three times their current | start-up device back to w=1 |
+| Start-up 2.15 us at ss and -40 °C, against the sequencer's 2 us wait | the core's own loop settles pb with a time constant of about 0.6 us, set by 20 pF over the transconductance of a long PMOS mirror (W/L 4 at L = 4 um) in strong inversion, and the regulator's 5 uA tail slewed its compensation slowly at 125 °C | core mirrors at W/L 16 and L = 2 um, amplifier tail at about 12 uA, start-up 1.38 us at worst |
+| DCO frequency at fixed codes rose by about 80 % from -40 to 125 °C | `iref_dco` was a copy of the PTAT core, and the lightly starved ring itself speeds up with temperature | a falling V_BE/R current with a small PTAT share (see the DCO notes for the drift that remains) |

@@ -2,7 +2,7 @@
 
 ## Design
 
-The DCO is a three-stage current-starved ring on `vreg`. The 20 uA from `iref` flows into an NMOS diode (xref), whose copies form a trimmed reference of 20 uA times (1 + 0.2 `range`) in a PMOS diode (xpa). That reference feeds the base leg (four times the reference) and the six binary fine DAC cells (1/60 of the reference for one LSB), which sum into the NMOS starver reference `nbias` through NMOS switches scaled with their cells. A unity copy gives the PMOS starver reference `pbias`. Each ring stage has a PMOS and an NMOS starver at six times its reference. Because the range trim acts on the reference, it scales the ring and DAC currents together.
+The DCO is a three-stage current-starved ring on `vreg`. The current from `iref` (about 17 uA at 27 °C, falling with temperature so that the frequency at fixed codes stays nearly flat) flows into an NMOS diode (xref), whose copies form a trimmed reference of `iref` times (1 + 0.8 `range`) in a PMOS diode (xpa). That reference feeds the base leg (four times the reference) and the six binary fine DAC cells (1/60 of the reference for one LSB), which sum into the NMOS starver reference `nbias` through NMOS switches scaled with their cells. A unity copy gives the PMOS starver reference `pbias`. Each ring stage has a PMOS and an NMOS starver at six times its reference. Because the range trim acts on the reference, it scales the ring and DAC currents together.
 
 The inverter devices are much stronger than the starvers (50 um PMOS, 14 um NMOS), so the starvers set the current and the frequency follows it. The starvers are wide at low overdrive and twice the minimum length, to lower their flicker noise and keep their headroom on 1.4 V. The PMOS mirrors and starvers are pfet_01v8_lvt, because a pfet_01v8 diode needs about 1.2 V of gate drive at these currents.
 
@@ -13,15 +13,17 @@ The fine LSB, the band step and the span of one range setting are set together. 
 | Port | Direction | Description |
 |---|---|---|
 | `vreg`, `vss` | supply | 1.40 V regulated supply and ground |
-| `iref` | input | 20 uA into the NMOS reference diode |
+| `iref` | input | about 17 uA at 27 °C into the NMOS reference diode, 11 to 24 uA over temperature and corners |
 | `band3` to `band0` | input | capacitor bank code, frequency falls as it rises |
 | `fine5` to `fine0` | input | fine DAC code, frequency rises with it |
-| `range1`, `range0` | input | current trim, about 10 % a step, frequency rises with it |
+| `range1`, `range0` | input | current trim, 80 % of `iref` a step, frequency rises with it |
 | `osc` | output | buffered ring output, `vreg` swing, duty cycle about 50 % |
 
 ## Testbench
 
 The `dco` bench runs the real chain of bias, regulator, DCO and level shifter, with 250 fF on `clk_out` and the divider input inverter on `clk`. Codes are static levels through 1 kohm. For each range, band and fine end (0 and 63) the deck runs one transient from the operating point, in which `.ic` pulls `ring1` low to start the ring. The frequency is estimated from the codes already measured, and the run lasts about 10 cycles at 50 steps a cycle. The first point has no estimate and runs 20 ns at 16 ps steps. The frequency of `clk` is measured over at most 6 cycles from rise 3, and the cycle count is taken from rises 3 and 4 and the last rise, so a ring slower than its estimate gives fewer cycles rather than a failed measure. Each point appends a line to `dco_table.txt` in its run folder. The post script model/dco_post.py reads the table and prints `f_min_mhz`, `f_max_mhz` and `overlap_pct`, the least overlap of adjacent bands as a share of the band step over every range setting. It rejects a table that lacks a range setting, a band or a fine end.
+
+After the sweep, the deck finds the codes that calibration would store for 640 MHz at the corner's own temperature and measures them at -40 and 125 °C within the same run (`option temp` after each `reset`). The range is the one whose reach, from band 15 at fine 0 to band 0 at fine 63, centres 640 MHz best with at least 3 % to spare at both ends. Within it the band is the one whose interpolated fine code for 640 MHz is nearest 32. One point at that code and one correction by the band's mean fine step give the stored code, which runs within 1 % of 640 MHz. The two end points follow, and the deck writes the three to `dco_drift.txt`. The post script prints `drift_pct`, the change from -40 to 125 °C as a share of the frequency at -40 °C, with `cold_mhz` and `hot_mhz` (row `dco_drift`, ±3 %). It fails when a row is missing, when the codes differ between rows or when the stored code misses 640 MHz by more than 1 %.
 
 The window is early on purpose. When the ring starts, its load on the regulator changes, and `vreg` rises by about 18 mV over 150 ns and settles back to its operating point within about 1.5 us. With the previous DAC and fixed load, at range 1, band 2 and fine 36 (tt), the frequency read 637.9 MHz over cycles 3 to 9, 638.8 MHz over cycles 6 to 16, 649 MHz at 150 to 200 ns and 635.5 MHz after 1.5 us. The bench therefore reads about 0.4 % above the settled frequency. The offset is common to neighbouring points, so the overlap is barely affected.
 
