@@ -1,14 +1,14 @@
 * dco period moved by a 20 mV, 10 MHz sine on the tile rail, at the 640 and 320 MHz codes
 
-.param ripple=0 tripple=2u
+.param ripple=0 tripple=1u
 .param rcode=1 bcode=8 fcode=32
 .func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}
 
 * tile rail, with the sine from tripple on
 vdd vdd 0 dc {vdd} sin({vdd} {ripple} 10meg {tripple})
 
-* enables from standard-cell-like drivers
-vbias_en bias_en_drive 0 pwl(0 0 20n 0 20.1n {vdd})
+* enables through a driver impedance
+vbias_en bias_en_drive 0 {vdd}
 rbias_en bias_en_drive bias_en 1k
 vout_en out_en_drive 0 {vdd}
 rout_en out_en_drive out_en 1k
@@ -25,6 +25,9 @@ xdivider_p clk_b clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 xdivider_n clk_b clk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 cdivider_b clk_b 0 5f
 cw_clk clk 0 10f
+
+* the operating point is the ring's balanced state, so one node is pulled low to start it
+.ic v(xdco.ring1)=0
 
 * static codes through a driver impedance
 vband0 band0_drive 0 {vdd*bit(bcode, 0)}
@@ -130,16 +133,19 @@ foreach target 640 320
   end
   let step = 1/(50*$target*1e6)
   let stop = 20/($target*1e6)
+  set step_s = $&step
+  set stop_s = $&stop
 
   * highest band that still reaches the target at fine 32, one bit at a time
   set cal_band = 0
   foreach weight 8 4 2 1
     let trial = $cal_band + $weight
+    set trial_band = $&trial
     alterparam rcode = $cal_range
-    alterparam bcode = $&trial
+    alterparam bcode = $trial_band
     alterparam fcode = 32
     reset
-    tran $&step $&stop 0 $&step
+    tran $step_s $stop_s 0 $step_s
     let half = v(vdd)[0]/2
     let rise_first = 0
     let rise_next = 0
@@ -149,9 +155,9 @@ foreach target 640 320
     meas tran rise_last when v(clk)=$&half rise=last
     let cycles = floor((rise_last - rise_first)/(rise_next - rise_first) + 0.5)
     let freq = cycles/(rise_last - rise_first)
-    echo "supply_band $target $cal_range $&trial $&freq"
+    echo "supply_band $target $cal_range $trial_band $&freq"
     if freq >= $target*1e6
-      set cal_band = $&trial
+      set cal_band = $trial_band
     end
   end
 
@@ -161,7 +167,7 @@ foreach target 640 320
     alterparam bcode = $cal_band
     alterparam fcode = $fine
     reset
-    tran $&step $&stop 0 $&step
+    tran $step_s $stop_s 0 $step_s
     let half = v(vdd)[0]/2
     let rise_first = 0
     let rise_next = 0
@@ -194,12 +200,20 @@ foreach target 640 320
   alterparam fcode = $cal_fine
   alterparam ripple=0
   reset
-  tran 40p 2.6u 0 40p
-  wrdata supply_clean_$target.txt v(vdd) v(clk)
+  tran 40p 1.6u 0 40p
+  if $target = 640
+    wrdata supply_clean_640.txt v(vdd) v(clk)
+  else
+    wrdata supply_clean_320.txt v(vdd) v(clk)
+  end
   alterparam ripple=20m
   reset
-  tran 40p 2.6u 0 40p
-  wrdata supply_ripple_$target.txt v(vdd) v(clk)
+  tran 40p 1.6u 0 40p
+  if $target = 640
+    wrdata supply_ripple_640.txt v(vdd) v(clk)
+  else
+    wrdata supply_ripple_320.txt v(vdd) v(clk)
+  end
 end
 .endc
 

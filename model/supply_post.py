@@ -11,8 +11,8 @@ from model import post  # noqa: E402
 TARGETS_MHZ = (640, 320)
 COLUMNS = ["time", "v(vdd)", "v(clk)"]
 
-# the sine starts at 2 us in the rippled run
-START_S = 2e-6
+# the sine starts at 1 us in the rippled run
+START_S = 1e-6
 EDGES = 150
 AVERAGE = 4
 

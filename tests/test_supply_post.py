@@ -12,7 +12,7 @@ from tests.bench_files import run_post, write_wrdata  # noqa: E402
 
 PERIOD = 2.2e-9
 AVERAGE_CYCLES = 4
-STOP = 2.6e-6
+STOP = 1.6e-6
 
 
 def clock(rises, ramp=20e-12, period=PERIOD):
@@ -56,7 +56,7 @@ def figures(folder, clean=(), ripple=()):
 
 
 def test_known_answer(tmp_path):
-    values = figures(tmp_path, ripple=[(2.1e-6, 8.8e-12)])
+    values = figures(tmp_path, ripple=[(1.1e-6, 8.8e-12)])
     assert values["period_640_ns"] == pytest.approx(1e3 / 640, rel=1e-9)
     assert values["period_320_ns"] == pytest.approx(1e3 / 320, rel=1e-9)
     assert values["shift_320_pct"] == pytest.approx(0.0, abs=1e-9)
@@ -65,15 +65,15 @@ def test_known_answer(tmp_path):
 
 
 @pytest.mark.parametrize("ripple", [
-    [(2.1e-6, -4.4e-12), (2.2e-6, 8.8e-12)],
-    [(2.1e-6, 8.8e-12), (2.2e-6, -4.4e-12)],
+    [(1.1e-6, -4.4e-12), (1.2e-6, 8.8e-12)],
+    [(1.1e-6, 8.8e-12), (1.2e-6, -4.4e-12)],
 ])
 def test_worst_shift_in_either_order(tmp_path, ripple):
     assert figures(tmp_path, ripple=ripple)["period_shift_pct"] == pytest.approx(0.1, rel=1e-6)
 
 
 def test_edges_before_the_sine_are_ignored(tmp_path):
-    values = figures(tmp_path, ripple=[(1.0e-6, 50e-12), (1.1e-6, -50e-12)])
+    values = figures(tmp_path, ripple=[(0.5e-6, 50e-12), (0.6e-6, -50e-12)])
     assert values["period_shift_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
@@ -82,7 +82,7 @@ def test_worse_target_either_order(tmp_path, worse):
     for target in (640, 320):
         period = 1e-6 / target
         delay = (0.3 if target == worse else 0.1) / 100 * AVERAGE_CYCLES * period
-        write_target(tmp_path, target, ripple=[(2.1e-6, delay)])
+        write_target(tmp_path, target, ripple=[(1.1e-6, delay)])
     values = supply_post.target_figures(supply_post.read_runs(tmp_path))
     assert values["period_shift_pct"] == pytest.approx(0.3, rel=1e-6)
     assert values[f"shift_{worse}_pct"] == pytest.approx(0.3, rel=1e-6)
@@ -108,7 +108,7 @@ def test_too_few_edges(tmp_path):
 
 
 def test_script_prints_figures_and_fails_without_a_run(tmp_path):
-    figures(tmp_path, ripple=[(2.1e-6, 4.4e-12)])
+    figures(tmp_path, ripple=[(1.1e-6, 4.4e-12)])
     run = run_post("supply_post", tmp_path)
     assert run.returncode == 0, run.stderr
     printed = dict(line.split(" = ") for line in run.stdout.splitlines())

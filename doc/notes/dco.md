@@ -31,40 +31,41 @@ The bench took 6.2 minutes at tt, 6.0 minutes at ss and 12.9 minutes at ff, with
 
 ## Results
 
-Schematic figures from the `dco` bench under signoff at each corner (schematic netlists of bias, regulator, dco and level_shifter). Frequencies are in MHz, the fine range F is the rise from fine 0 to fine 63, and the current is drawn from `vreg` at band 0 and fine 63.
+Schematic figures from the `dco` bench, run by `signoff sim signoff/pll.toml dco --corner X --out build/signoff/dco_X` at each corner (schematic netlists of bias, regulator, dco and level_shifter, the corner's own temperature). Frequencies are in MHz, the fine range F is the rise from fine 0 to fine 63, and the current is drawn from `vreg` at band 0 and fine 63. The runs took 5.9 minutes of CPU at tt, 4.9 at ss and 10.2 at ff, with other simulations on the machine. The tt and ss runs used a deck that started each operating point with source stepping, which was then dropped because one ff point failed to converge that way. That change affects convergence only.
 
 | Corner | Range | Band 0, fine 0 to 63 | Band 15, fine 0 to 63 | F at band 0 / 15 (%) | Least overlap (%) | Current (mA) |
 |---|---|---|---|---|---|---|
-| tt | 0 | 485.6 to 552.0 | 236.4 to 271.1 | 13.7 / 14.7 | 96 | 0.75 |
-| tt | 1 | 551.7 to 626.2 | 271.9 to 311.0 | 13.5 / 14.4 | 99 | 0.87 |
-| tt | 2 | 612.5 to 693.6 | 303.6 to 347.7 | 13.2 / 14.5 | 100 | 0.97 |
-| tt | 3 | 668.9 to 755.6 | 334.5 to 381.7 | 13.0 / 14.1 | 99 | 1.08 |
-| ss | 0 | 515.1 to 578.3 | 237.4 to 270.6 | 12.3 / 14.0 | 63 | 0.84 |
-| ss | 1 | 574.5 to 642.0 | 268.9 to 305.4 | 11.8 / 13.6 | 62 | 0.95 |
-| ss | 2 | 626.5 to 697.1 | 297.0 to 336.1 | 11.3 / 13.1 | 60 | 1.06 |
-| ss | 3 | 673.5 to 745.4 | 322.9 to 363.4 | 10.7 / 12.5 | 55 | 1.15 |
-| ff | 0 | 517.0 to 589.3 | 265.3 to 304.9 | 14.0 / 14.9 | 120 | 0.74 |
-| ff | 1 | 592.9 to 676.2 | 307.2 to 352.3 | 14.0 / 14.7 | 129 | 0.86 |
-| ff | 2 | 664.5 to 757.5 | 346.0 to 397.5 | 14.0 / 14.9 | 128 | 0.98 |
-| ff | 3 | 732.0 to 833.8 | 383.6 to 440.9 | 13.9 / 14.9 | 132 | 1.09 |
+| tt | 0 | 421.5 to 479.6 | 202.6 to 232.3 | 13.8 / 14.7 | 92 | 0.64 |
+| tt | 1 | 636.1 to 719.4 | 315.4 to 360.8 | 13.1 / 14.4 | 98 | 1.02 |
+| tt | 2 | 802.5 to 898.6 | 406.6 to 460.8 | 12.0 / 13.3 | 90 | 1.33 |
+| tt | 3 | 931.7 to 1030.3 | 480.0 to 536.9 | 10.6 / 11.9 | 74 | 1.60 |
+| ss | 0 | 316.5 to 356.4 | 134.3 to 153.7 | 12.6 / 14.5 | 36 | 0.48 |
+| ss | 1 | 464.3 to 522.1 | 209.3 to 239.6 | 12.4 / 14.5 | 59 | 0.74 |
+| ss | 2 | 582.0 to 650.5 | 271.2 to 308.3 | 11.8 / 13.7 | 61 | 0.97 |
+| ss | 3 | 676.4 to 749.4 | 322.8 to 363.8 | 10.8 / 12.7 | 56 | 1.16 |
+| ff | 0 | 578.1 to 659.3 | 297.8 to 342.1 | 14.0 / 14.9 | 124 | 0.84 |
+| ff | 1 | 882.1 to 1000.6 | 466.6 to 533.9 | 13.4 / 14.4 | 130 | 1.34 |
+| ff | 2 | 1117.8 to 1253.9 | 601.5 to 681.2 | 12.2 / 13.3 | 117 | 1.77 |
+| ff | 3 | 1299.6 to 1436.6 | 708.9 to 791.2 | 10.5 / 11.6 | 94 | 2.12 |
 
-The least overlap is always between bands 0 and 1. The band step falls from 5.7 to 7.1 % at band 0 to 3.1 to 3.6 % at band 14.
-
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| `f_min_mhz` | 236.4 | 237.4 | 265.3 |
-| `f_max_mhz` | 755.6 | 745.4 | 833.8 |
-| `overlap_pct` | 96.2 | 55.0 | 120.4 |
-
-The range trim must find a setting whose band 15 at fine 0 runs below 320 MHz and whose band 0 at fine 63 runs above 640 MHz. At least one setting does so at each corner, and the table lists the one with the larger margins.
-
-| Corner | Range | Band 15, fine 0 (MHz) | Band 0, fine 63 (MHz) | Margins (%) |
+| Figure | Row | tt | ss | ff |
 |---|---|---|---|---|
-| tt | 2 | 303.6 | 693.6 | 5.4 / 8.4 |
-| ss | 2 | 297.0 | 697.1 | 7.7 / 8.9 |
-| ff | 1 | 307.2 | 676.2 | 4.2 / 5.7 |
+| `f_min_mhz` | at most 320 | 202.6 | 134.3 | 297.8 |
+| `f_max_mhz` | at least 640 | 1030.3 | 749.4 | 1436.6 |
+| `overlap_pct` | at least 25 | 73.9 | 36.0 | 93.6 |
+| `drift_pct` | -3 to 3 | -3.43 | +6.91 | -3.23 |
 
-The fine LSB at fine 0 comes from point runs of fine 0 and 1 on the same chain, each over six cycles from rise 3 at 16 ps steps.
+Every corner has a range setting that reaches 320 MHz and one that reaches 640 MHz with 3 % to spare at both ends. At ss only range 3 reaches 640 MHz, with 17 % above it at band 0, fine 63, and at ff range 0 reaches 320 MHz with 7 % below it at band 15, fine 0.
+
+The codes that the drift measurement stores for 640 MHz, and their frequency at both temperature ends, are below.
+
+| Corner | Range | Band | Fine | At the corner (MHz) | At -40 °C (MHz) | At 125 °C (MHz) | Drift (%) |
+|---|---|---|---|---|---|---|---|
+| tt (27 °C) | 2 | 5 | 26 | 639.9 | 636.2 | 614.4 | -3.43 |
+| ss (125 °C) | 3 | 2 | 44 | 639.7 | 598.3 | 639.7 | +6.91 |
+| ff (-40 °C) | 1 | 8 | 30 | 639.9 | 639.9 | 619.2 | -3.23 |
+
+The fine LSB at fine 0 below comes from point runs of fine 0 and 1 on the same chain, each over six cycles from rise 3 at 16 ps steps. They were made with the previous range trim (20 % steps) and the PTAT reference current, and have not been repeated. The DAC's share of the reference is unchanged and F at each end is within 0.3 points of the previous figures at range 0, so the LSB is expected to move little, but at band 15 it already exceeded 0.23 % then.
 
 | Corner | Range | LSB at band 0 (%) | LSB at band 15 (%) |
 |---|---|---|---|
@@ -79,26 +80,27 @@ The fine LSB at fine 0 comes from point runs of fine 0 and 1 on the same chain, 
 
 The step at the major carry (fine 31 to 32) is 0.197 % at tt, range 3, band 0, 0.218 % at tt, range 0, band 15 and 0.168 % at ss, range 3, band 0, in line with the steps beside it (0.17 % from fine 15 to 16 at ss).
 
-Near 640 MHz at tt the gain is 1.31 MHz a code (0.205 %) at range 2, band 0 and 1.22 MHz a code (0.191 %) at range 3, band 2, linear within 1 % over 8 codes. At 0.205 % a code the modulator's deterministic TIE at N = 16 is about 19 ps (2 LSB times 4.69 ns). At 640 MHz the DCO draws 0.89 mA from `vreg` at range 2, band 0 and 1.02 mA at range 3, band 2. The codes below come from the same point runs. The first row of each corner is in the range that the trim chooses, at the band whose code is nearer 32, and the other rows are alternatives.
-
-| Corner | Target | Range | Band | Fine | Frequency (MHz) |
-|---|---|---|---|---|---|
-| tt | 640 MHz | 2 | 0 | 21 | 640.6 |
-| tt | 640 MHz | 3 | 2 | 39 | 640.5 |
-| tt | 320 MHz | 2 | 15 | 22 | 319.7 |
-| ss | 640 MHz | 2 | 1 | 51 | 639.9 |
-| ss | 640 MHz | 2 | 0 | 11 | 640.0 |
-| ss | 640 MHz | 3 | 2 | 47 | 640.3 |
-| ff | 640 MHz | 1 | 0 | 36 | 640.5 |
-| ff | 640 MHz | 2 | 2 | 36 | 639.9 |
-
 ## Open points
 
-- One range setting covers 2.2 to 2.4 to 1, against 2.9 in the budget, because the binary bank has its largest fractional step at band 0 and the overlap binds there. Bands 14 and 15 overlap by 244 to 348 %, most of which is unused. A bank with equal fractional steps would need a decoder on the band code. The margins of the range trim at ff (4.2 and 5.7 %) are the smallest.
-- The extracted ring will run slower than these figures, and the range trim spans only 1.3 to 1.4 to 1. The fixed load should be revisited with the first extraction.
+- The frequency at the stored 640 MHz codes moves by -3.4 % (tt), +6.9 % (ss) and -3.2 % (ff) from -40 to 125 °C, against ±3 %. The three attempts are listed under design failures. The ss case drifts the other way from tt and ff at the same current law, so no single weighting of the rising and falling currents brings all three inside ±3 %. The best weighting found only balances them at about ±5 %.
+- One range setting covers 2.2 to 2.4 to 1, because the binary bank has its largest fractional step at band 0 and the overlap binds there. With a temperature-flat ring the process spread is no longer offset by temperature (ss is hot and ff cold), so the range trim now spans 1.9 to 2.2 to 1 in frequency (0.8 of `iref` a step), which makes the total reach 5 to 1 at tt.
+- At ss only range 3 reaches 640 MHz, with 17 % to spare. An extracted ring at 0.8 of the schematic would reach about 600 MHz there, so the fixed load must be revisited with the first extraction.
+- At ff, range 3 draws 2.1 mA from `vreg` at band 0, fine 63, above the regulator's 2 mA rating. Calibration never selects it at ff, since 640 MHz lies in range 0 or 1 there.
 - The ring start relies on `.ic` on `xdco.ring1`, which must remain a labelled net once the layout is extracted.
 
 ## Design failures
+
+**Frequency rose about 0.33 %/K at fixed codes.** The DCO current was a copy of the PTAT beta multiplier, and the ring itself, lightly starved, runs about 50 % faster at 125 °C than at -40 °C at a fixed current, because its inverters' threshold falls. The frequency at range 2, band 5, fine 26 rose by about 80 % from -40 to 125 °C at tt. The bias now gives a falling V_BE/R current with a small PTAT share (see the bias notes), and the range trim was widened from 20 % to 80 % of `iref` a step to cover the process spread that temperature no longer offsets. The drift row is not met, after these attempts:
+
+| Attempt | Change | tt | ss | ff |
+|---|---|---|---|---|
+| 1 | V_BE/R alone, 21 uA at 27 °C, previous range trim, fixed codes range 2, band 0, fine 21 (scratch deck of the same chain) | -5.8 % | -4.9 % | -0.4 % |
+| 2 | V_BE less a PTAT step over 38 kohm, plus 1.3 uA PTAT, range trim 0.8 a step, stored 640 MHz codes (`dco` bench) | -3.43 % | +6.91 % | -3.23 % |
+| 3 | as 2 with the PMOS reference mirror and the DAC twice as wide, so the mirror keeps its headroom at ss and -40 °C (scratch, range 3, band 2, fine 44 at ss and range 3, band 9, fine 32 at tt) | -4.2 % | +6.4 % | not run |
+
+Attempt 3 showed that the mirror's headroom is not the cause, and it was not kept. At ss the drift grows with the range setting (+0.8 % at range 1, band 8, +6.6 % at range 3, band 2), while at tt it falls (-3.4 % at range 2, -4.6 % at range 3). The cause of that difference has not been found.
+
+**Operating point at ff.** Starting every operating point with source stepping halved the time of an ff point, but source stepping failed at ff, range 2, band 0, fine 63 and the transient operating point that followed did not finish in three minutes. The deck keeps ngspice's default order of gmin and source stepping.
 
 **Fine LSB over budget.** With a DAC unit cell of W/L 1/3 (1/36 of the reference), the LSB at fine 0 was 0.37 to 0.42 % at tt. A cell of 2/9 alone gave 0.25 % and left 40 % overlap at ss and range 3, so the band step had to shrink with the fine range. The cell is now 1/5 and the fixed load was raised from 64 to 93 fF, which gives 0.21 to 0.24 % at tt and 55 % overlap at ss. The frequencies at fixed codes fell by 8 % (band 15) to 16 % (band 0), which the range trim takes up.
 
