@@ -1,54 +1,93 @@
 `timescale 1ns/1ps
 
 module pi_filter #(
-  parameter int KP_ACQ = 1140,
-  parameter int KP_TRACK = 6,
-  parameter int KI = 64
+  parameter int BLIND_CYCLES = 1,
+  parameter int GEAR_CYCLES = 8,
+  parameter int GEAR_CROSSINGS = 2,
+  parameter int GEAR_INTEGRAL_SHIFT = 4
 ) (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        load,
   input  logic        start,
+  input  logic        gentle,
   input  logic        up,
   input  logic [13:0] preset_word,
+  input  logic [11:0] slew_step,
+  input  logic [11:0] gentle_step,
+  input  logic [11:0] track_step,
+  input  logic [15:0] integral_step,
   output logic [13:0] word,
   output logic        running,
+  output logic        tracking,
   output logic        at_limit
 );
 
+  typedef enum logic [2:0] {
+    IDLE  = 3'd0,
+    BLIND = 3'd1,
+    SLEW  = 3'd2,
+    GEAR  = 3'd3,
+    TRACK = 3'd4
+  } phase_t;
+
   localparam logic [21:0] INTEGRAL_MAX = '1;
-  localparam logic [21:0] KI_STEP = 22'(KI);
-  localparam logic [10:0] KP_START = 11'(KP_ACQ);
-  localparam logic [10:0] KP_FINAL = 11'(KP_TRACK);
+  localparam logic signed [23:0] INTEGRAL_TOP = 24'sd4194303;
   localparam logic signed [16:0] WORD_MIN = 17'sd256;
   localparam logic signed [16:0] WORD_MAX = 17'sd15871;
   localparam logic [13:0] WORD_RESET = 14'd8192;
+  localparam logic [3:0] GEAR_LAST = 4'(GEAR_CYCLES - 1);
+  localparam logic [3:0] BLIND_LAST = 4'(BLIND_CYCLES - 1);
+  localparam logic [1:0] CROSSINGS = 2'(GEAR_CROSSINGS);
 
-  logic        tracking;
+  phase_t      phase;
   logic [21:0] integral;
-  logic [21:0] integral_next;
-  logic [10:0] kp;
-  logic [10:0] kp_now;
-  logic [3:0]  stage_count;
+  logic [11:0] kp;
+  logic [3:0]  gear_count;
+  logic [1:0]  crossings;
+  logic        gear_up;
+  logic        slew_first;
+  logic        slew_up;
+
+  logic        slew_end;
+  logic [11:0] kp_now;
+  logic [15:0] ki_now;
+  logic [1:0]  crossings_next;
   logic signed [16:0] word_sum;
   logic [13:0] word_next;
-  logic [13:0] integral_whole;
   logic [13:0] word_low;
+  logic [21:0] integral_low;
+  logic signed [23:0] integral_sum;
+  logic [21:0] integral_next;
 
-  // integral step, saturating
+  // step sizes of this edge
+  assign slew_end = (phase == SLEW) && !slew_first && (up != slew_up);
+
   always_comb begin
-    if (up)
-      integral_next = (integral > INTEGRAL_MAX - KI_STEP) ? INTEGRAL_MAX : integral + KI_STEP;
-    else
-      integral_next = (integral < KI_STEP) ? '0 : integral - KI_STEP;
+    case (phase)
+      SLEW: begin
+        kp_now = slew_end ? kp >> 1 : kp;
+        ki_now = slew_end ? 16'(kp_now) << GEAR_INTEGRAL_SHIFT : 16'd0;
+      end
+      GEAR: begin
+        kp_now = kp;
+        ki_now = 16'(kp) << GEAR_INTEGRAL_SHIFT;
+      end
+      TRACK: begin
+        kp_now = track_step;
+        ki_now = integral_step;
+      end
+      default: begin
+        kp_now = 12'd0;
+        ki_now = 16'd0;
+      end
+    endcase
   end
 
-  assign integral_whole = integral[21:8];
-
   // proportional step on the old integral, integer part held in 1..61
-  assign kp_now = start ? KP_START : kp;
-  assign word_sum = up ? $signed({3'b000, integral_whole}) + $signed({6'b000000, kp_now})
-                       : $signed({3'b000, integral_whole}) - $signed({6'b000000, kp_now});
+  assign word_sum = up ? $signed({3'b000, integral[21:8]}) + $signed({5'b00000, kp_now})
+                       : $signed({3'b000, integral[21:8]}) - $signed({5'b00000, kp_now});
+
   assign word_low = word_sum[13:0];
 
   always_comb begin
@@ -60,48 +99,106 @@ module pi_filter #(
       word_next = word_low;
   end
 
+  // integral step, saturating
+  assign integral_sum = up ? $signed({2'b00, integral}) + $signed({8'd0, ki_now})
+                           : $signed({2'b00, integral}) - $signed({8'd0, ki_now});
+
+  assign integral_low = integral_sum[21:0];
+
+  always_comb begin
+    if (integral_sum < 0)
+      integral_next = '0;
+    else if (integral_sum > INTEGRAL_TOP)
+      integral_next = INTEGRAL_MAX;
+    else
+      integral_next = integral_low;
+  end
+
+  assign crossings_next = (crossings != CROSSINGS && up != gear_up) ? crossings + 2'd1 : crossings;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      phase <= IDLE;
       integral <= {WORD_RESET, 8'h00};
       word <= WORD_RESET;
-      kp <= KP_START;
-      stage_count <= 4'd15;
-      running <= 1'b0;
-      tracking <= 1'b0;
+      kp <= '0;
+      gear_count <= '0;
+      crossings <= '0;
+      gear_up <= 1'b0;
+      slew_first <= 1'b0;
+      slew_up <= 1'b0;
     end else if (load) begin
+      phase <= IDLE;
       integral <= {preset_word, 8'h00};
       word <= preset_word;
-      kp <= KP_START;
-      stage_count <= 4'd15;
-      running <= 1'b0;
-      tracking <= 1'b0;
     end else if (start) begin
-      // the start edge is the first acquisition step
-      word <= word_next;
-      kp <= KP_START;
-      stage_count <= 4'd14;
-      running <= 1'b1;
-      tracking <= 1'b0;
-    end else if (running) begin
-      word <= word_next;
-      if (tracking)
-        integral <= integral_next;
-
-      // gear shift
-      if (!tracking) begin
-        if (stage_count != 4'd0) begin
-          stage_count <= stage_count - 4'd1;
-        end else if ((kp >> 1) > KP_FINAL) begin
-          kp <= kp >> 1;
-          stage_count <= 4'd3;
-        end else begin
-          kp <= KP_FINAL;
-          tracking <= 1'b1;
-        end
+      // the word holds on the start edge
+      crossings <= '0;
+      gear_up <= up;
+      if (gentle) begin
+        phase <= GEAR;
+        kp <= gentle_step;
+        gear_count <= GEAR_LAST;
+      end else begin
+        phase <= BLIND;
+        kp <= slew_step;
+        gear_count <= BLIND_LAST;
       end
+    end else begin
+      case (phase)
+        BLIND: begin
+          if (gear_count == 4'd0) begin
+            phase <= SLEW;
+            slew_first <= 1'b1;
+          end else begin
+            gear_count <= gear_count - 4'd1;
+          end
+        end
+        SLEW: begin
+          word <= word_next;
+          integral <= integral_next;
+          slew_first <= 1'b0;
+          if (slew_first)
+            slew_up <= up;
+          if (slew_end) begin
+            phase <= GEAR;
+            kp <= kp_now;
+            gear_count <= GEAR_LAST;
+            crossings <= '0;
+            gear_up <= up;
+          end
+        end
+        GEAR: begin
+          word <= word_next;
+          integral <= integral_next;
+          gear_up <= up;
+
+          // a gear ends after its cycles and its crossings
+          if (gear_count != 4'd0) begin
+            gear_count <= gear_count - 4'd1;
+            crossings <= crossings_next;
+          end else if (crossings_next != CROSSINGS) begin
+            crossings <= crossings_next;
+          end else if ((kp >> 1) > track_step) begin
+            kp <= kp >> 1;
+            gear_count <= GEAR_LAST;
+            crossings <= '0;
+          end else begin
+            kp <= track_step;
+            phase <= TRACK;
+          end
+        end
+        TRACK: begin
+          word <= word_next;
+          integral <= integral_next;
+        end
+        default: ;
+      endcase
     end
   end
 
+  assign running = (phase != IDLE);
+  assign tracking = (phase == TRACK);
   assign at_limit = (word[13:8] <= 6'd1) || (word[13:8] >= 6'd61);
 
 endmodule

@@ -1,0 +1,298 @@
+"""Bit-exact mirror of the reference-domain loop logic: filter, lock detector and gain trim arithmetic.
+
+tests/test_logic_mirror.py runs the same decisions through rtl/pll_logic's core in Icarus and
+through LoopLogic, and compares the word and the lock flag on every reference edge.
+"""
+
+import math
+from dataclasses import dataclass
+
+F_REF = 40e6
+T_REF = 1 / F_REF
+
+WORD_BITS = 14
+FRACTION_BITS = 8
+INTEGRAL_BITS = 22
+WORD_MIN = 1 << FRACTION_BITS
+WORD_MAX = (61 << FRACTION_BITS) | 0xFF
+INTEGRAL_MAX = (1 << INTEGRAL_BITS) - 1
+RATIOS = range(8, 17)
+
+# acquisition schedule
+BLIND_CYCLES = 1
+GEAR_CYCLES = 8
+GEAR_CROSSINGS = 2
+GEAR_INTEGRAL_SHIFT = 4
+TRACK_INTEGRAL_SHIFT = 3
+SLEW_PS = 256
+GENTLE_PS = 64
+
+# lock detector
+WINDOW = 32
+GOOD_LOW, GOOD_HIGH = 8, 24
+HOLD_LOW, HOLD_HIGH = 4, 28
+RUN_LIMIT = 16
+GOOD_WINDOWS = 2
+COUNT_BITS = 9
+COUNT_DELAY = 2
+
+# gain trim
+TRIM_CYCLES = 128
+TRIM_LOW_CODE, TRIM_HIGH_CODE = 16, 48
+TRIM_DIVIDE = 4
+TRIM_MIN, TRIM_MAX = 8, 63
+RECIPROCAL_BITS = 16
+STEP_WIDTH = 12
+TRACK_MIN = 1
+
+# rms time error at the detector behind the tracking step: modulator share at the typical
+# fine LSB (4.4 ps at N = 16, proportional to the modulator period) and the DCO's own share
+MODULATOR_SIGMA_S = 4.4e-12
+MODULATOR_SIGMA_PERIOD_S = 3 / 640e6
+DCO_SIGMA_S = 5.5e-12
+BANDWIDTH_PER_BETA_OVER_SIGMA_HZ = 5.1e6
+BANDWIDTH_HZ = 1e6
+
+
+def efm_divide(ratio):
+    return 2 if ratio <= 12 else 3
+
+
+def efm_period_s(ratio):
+    return efm_divide(ratio) / (ratio * F_REF)
+
+
+def tracking_beta_s(ratio):
+    """Proportional step in seconds a reference period that gives the target bandwidth at this ratio."""
+    modulator = MODULATOR_SIGMA_S * efm_period_s(ratio) / MODULATOR_SIGMA_PERIOD_S
+    sigma = math.hypot(modulator, DCO_SIGMA_S)
+    return sigma * BANDWIDTH_HZ / BANDWIDTH_PER_BETA_OVER_SIGMA_HZ
+
+
+def _scale(seconds, ratio):
+    # word units a reference period for a trim count of 1: seconds / T_REF * 2^18 * N
+    return round(seconds / T_REF * (1 << 18) * ratio)
+
+
+SLEW_SCALE = {n: _scale(SLEW_PS * 1e-12, n) for n in RATIOS}
+GENTLE_SCALE = {n: _scale(GENTLE_PS * 1e-12, n) for n in RATIOS}
+TRACK_SCALE = {n: _scale(tracking_beta_s(n), n) for n in RATIOS}
+RECIPROCAL = {count: ((1 << RECIPROCAL_BITS) + count // 2) // count for count in range(TRIM_MIN, TRIM_MAX + 1)}
+
+
+@dataclass(frozen=True)
+class Steps:
+    """Steps of one ratio: proportional steps in word LSBs, integral step in integral LSBs (1/256 of a word LSB)."""
+    slew: int
+    gentle: int
+    track: int
+    integral: int
+
+
+def trim_count(hz_per_code, ratio):
+    """Count difference the trim reads between fine 48 and 16 over 128 cycles at /4, for a fine gain of hz_per_code."""
+    if ratio not in RATIOS:
+        raise ValueError(f"ratio {ratio} outside 8..16")
+    if not hz_per_code > 0:
+        raise ValueError("the fine gain must be positive")
+    cycles = TRIM_CYCLES * (TRIM_HIGH_CODE - TRIM_LOW_CODE) * hz_per_code / (TRIM_DIVIDE * F_REF)
+    return int(math.floor(cycles + 0.5))
+
+
+def _scaled_step(scale, reciprocal):
+    return min((scale * reciprocal + (1 << (RECIPROCAL_BITS - 1))) >> RECIPROCAL_BITS, (1 << STEP_WIDTH) - 1)
+
+
+def trimmed_steps(trim_count, ratio):
+    """Steps the logic derives from a trim count at a ratio (counts outside 8..63 are clamped)."""
+    if ratio not in RATIOS:
+        raise ValueError(f"ratio {ratio} outside 8..16")
+    count = min(max(int(trim_count), TRIM_MIN), TRIM_MAX)
+    reciprocal = RECIPROCAL[count]
+    track = max(_scaled_step(TRACK_SCALE[ratio], reciprocal), TRACK_MIN)
+    return Steps(slew=_scaled_step(SLEW_SCALE[ratio], reciprocal),
+                 gentle=_scaled_step(GENTLE_SCALE[ratio], reciprocal),
+                 track=track,
+                 integral=track << TRACK_INTEGRAL_SHIFT)
+
+
+IDLE, BLIND, SLEW, GEAR, TRACK = range(5)
+
+
+class LoopLogic:
+    """Filter and lock detector, one call of step() a reference edge.
+
+    start() makes the next step() the start edge, on which the word holds and the windows restart;
+    a normal start ignores the decision of the edge after it, which the divider's reset made stale,
+    then slews. efm_count is the number of efm_clk edges in the reference period ending at the edge.
+    """
+
+    def __init__(self, steps, word, ratio):
+        if ratio not in RATIOS:
+            raise ValueError(f"ratio {ratio} outside 8..16")
+        if not 0 <= word < (1 << WORD_BITS):
+            raise ValueError(f"word {word} is not a 14-bit value")
+        self.steps = steps
+        self.ratio = ratio
+        self.word = int(word)
+        self.integral = int(word) << FRACTION_BITS
+        self.phase = IDLE
+        self.kp = steps.slew
+        self.gear_count = 0
+        self.slew_first = False
+        self.slew_up = False
+        self.crossings = 0
+        self.gear_up = False
+        self.pending = None
+
+        self.cycle = 0
+        self.up_count = 0
+        self.run_length = 0
+        self.last_up = False
+        self.long_run = False
+        self.good_windows = 0
+        self.count_start = 0
+        self.lock = False
+        self.counts = [0] * COUNT_DELAY
+        self.total = 0
+
+    @property
+    def tracking(self):
+        return self.phase == TRACK
+
+    @property
+    def running(self):
+        return self.phase != IDLE
+
+    def start(self, gentle=False):
+        self.pending = bool(gentle)
+
+    def load(self, word):
+        """Load a word into the filter and stop it, as a ratio write does."""
+        self.word = int(word)
+        self.integral = int(word) << FRACTION_BITS
+        self.phase = IDLE
+        self.pending = None
+        self.lock = False
+
+    def _synchronised_count(self):
+        return self.counts[0] % (1 << COUNT_BITS)
+
+    def step(self, up, efm_count):
+        up = bool(up)
+        count = self._synchronised_count()
+        self.total += int(efm_count)
+        self.counts = self.counts[1:] + [self.total]
+
+        start = self.pending is not None
+        gentle = bool(self.pending)
+        self.pending = None
+
+        at_limit = (self.word >> FRACTION_BITS) <= 1 or (self.word >> FRACTION_BITS) >= 61
+        window_end = self.running and self.cycle == WINDOW - 1
+        up_total = self.up_count + up
+        if up != self.last_up:
+            run_next = 1
+        elif self.run_length == RUN_LIMIT + 1:
+            run_next = self.run_length
+        else:
+            run_next = self.run_length + 1
+        long_next = self.long_run or run_next > RUN_LIMIT
+        delta = (count - self.count_start) % (1 << COUNT_BITS)
+        d = efm_divide(self.ratio)
+        frequency_pass = abs(delta * d - WINDOW * self.ratio) <= d
+        good = GOOD_LOW <= up_total <= GOOD_HIGH and not long_next and frequency_pass
+        bad = up_total < HOLD_LOW or up_total > HOLD_HIGH
+        restart = self.lock and ((window_end and bad) or at_limit)
+        lock_set = window_end and not restart and good and self.good_windows != 0
+
+        # lock detector
+        if start or restart or not self.running:
+            self.cycle = 0
+            self.up_count = 0
+            self.run_length = 0
+            self.last_up = False
+            self.long_run = False
+            self.good_windows = 0
+            self.count_start = count
+            self.lock = False
+        else:
+            self.cycle = (self.cycle + 1) % WINDOW
+            self.run_length = run_next
+            self.last_up = up
+            if window_end:
+                self.up_count = 0
+                self.long_run = False
+                self.count_start = count
+                self.good_windows = 0 if not good else min(self.good_windows + 1, GOOD_WINDOWS)
+                if lock_set:
+                    self.lock = True
+            else:
+                self.up_count = up_total
+                self.long_run = long_next
+
+        # filter
+        if start or restart:
+            if gentle and not restart:
+                self.phase = GEAR
+                self.kp = self.steps.gentle
+                self.gear_count = GEAR_CYCLES - 1
+                self.crossings = 0
+                self.gear_up = up
+            else:
+                self.phase = BLIND
+                self.kp = self.steps.slew
+                self.gear_count = BLIND_CYCLES - 1
+            return
+        if self.phase == IDLE:
+            return
+        if self.phase == BLIND:
+            if self.gear_count == 0:
+                self.phase = SLEW
+                self.slew_first = True
+            else:
+                self.gear_count -= 1
+            return
+
+        sign = 1 if up else -1
+        base = self.integral >> FRACTION_BITS
+        if self.phase == SLEW:
+            if self.slew_first or up == self.slew_up:
+                kp, ki = self.kp, 0
+                if self.slew_first:
+                    self.slew_up = up
+                    self.slew_first = False
+            else:
+                # first change of sign ends the slew and opens the first gear
+                kp = self.kp >> 1
+                ki = kp << GEAR_INTEGRAL_SHIFT
+                self.kp = kp
+                self.phase = GEAR
+                self.gear_count = GEAR_CYCLES - 1
+                self.crossings = 0
+                self.gear_up = up
+                self._update(base, sign, kp, ki)
+                return
+        elif self.phase == GEAR:
+            kp, ki = self.kp, self.kp << GEAR_INTEGRAL_SHIFT
+            crossings = min(self.crossings + (up != self.gear_up), GEAR_CROSSINGS)
+            self.gear_up = up
+            if self.gear_count != 0:
+                self.gear_count -= 1
+                self.crossings = crossings
+            elif crossings != GEAR_CROSSINGS:
+                self.crossings = crossings
+            elif (self.kp >> 1) > self.steps.track:
+                self.kp >>= 1
+                self.gear_count = GEAR_CYCLES - 1
+                self.crossings = 0
+            else:
+                self.kp = self.steps.track
+                self.phase = TRACK
+        else:
+            kp, ki = self.steps.track, self.steps.integral
+        self._update(base, sign, kp, ki)
+
+    def _update(self, base, sign, kp, ki):
+        self.word = min(max(base + sign * kp, WORD_MIN), WORD_MAX)
+        self.integral = min(max(self.integral + sign * ki, 0), INTEGRAL_MAX)

@@ -1,0 +1,139 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import logic_mirror as mirror  # noqa: E402
+
+EDGES = 700
+
+
+def stimulus(seed, ratio, trim, word):
+    """Decisions in runs and random stretches, efm counts near the target, starts and gentle starts."""
+    rng = np.random.default_rng(seed)
+    d = mirror.efm_divide(ratio)
+    lines = []
+    edge = 0
+    starts = {3: 0, 260: 1, 420: 0}
+    fast = 0.1 if seed % 3 == 2 else 0.0
+    phase = 0.0
+    while edge < EDGES:
+        length = int(rng.integers(1, 40))
+        if rng.random() < 0.4:
+            ups = np.full(length, rng.random() < 0.5)
+        else:
+            ups = rng.random(length) < rng.uniform(0.3, 0.7)
+        for up in ups[:EDGES - edge]:
+            phase += ratio * (1 + fast) / d
+            count = int(phase)
+            phase -= count
+            start = edge in starts
+            lines.append(f"{int(up)} {count} {int(start)} {starts.get(edge, 0)}")
+            edge += 1
+    return f"{ratio} {trim} {word}\n" + "\n".join(lines) + "\n", lines
+
+
+def mirror_run(lines, ratio, trim, word):
+    logic = mirror.LoopLogic(mirror.trimmed_steps(trim, ratio), word, ratio)
+    out = []
+    for line in lines:
+        up, count, start, gentle = (int(value) for value in line.split())
+        if start:
+            logic.start(gentle=bool(gentle))
+        logic.step(up, count)
+        out.append((logic.word, int(logic.lock), int(logic.tracking)))
+    return out
+
+
+def parse(text, kind, fields):
+    rows = []
+    done = False
+    for line in text.splitlines():
+        parts = line.split()
+        if parts and parts[0] == kind:
+            if len(parts) != fields + 1:
+                raise ValueError(f"garbled testbench line: {line!r}")
+            rows.append(tuple(int(value) for value in parts[1:]))
+        elif line.strip() == "done":
+            done = True
+    if not done or not rows:
+        raise ValueError("testbench output is incomplete")
+    return rows
+
+
+@pytest.fixture(scope="module")
+def testbench(tmp_path_factory):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        pytest.fail("Icarus Verilog (iverilog, vvp) is not installed")
+    folder = tmp_path_factory.mktemp("loop_core")
+    image = folder / "tb_loop_core.vvp"
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")) + [str(ROOT / "tb/tb_loop_core.sv")]
+    subprocess.run(["iverilog", "-g2012", "-s", "tb_loop_core", "-o", str(image), *sources],
+                   check=True, capture_output=True, text=True)
+
+    def run(*arguments):
+        result = subprocess.run(["vvp", "-n", str(image), *arguments], capture_output=True, text=True, timeout=300)
+        if result.returncode != 0:
+            raise RuntimeError(f"vvp failed: {result.stdout[-2000:]}{result.stderr[-2000:]}")
+        return result.stdout
+
+    run.folder = folder
+    return run
+
+
+CASES = [(1, 16, 38, 30 * 256 + 97), (2, 8, 19, 20 * 256 + 3), (3, 12, 27, 40 * 256 + 200),
+         (4, 13, 34, 3 * 256), (5, 16, 32, 59 * 256 + 255), (6, 10, 23, 32 * 256)]
+
+
+@pytest.mark.parametrize("seed, ratio, trim, word", CASES)
+def test_rtl_matches_mirror(testbench, seed, ratio, trim, word):
+    text, lines = stimulus(seed, ratio, trim, word)
+    path = testbench.folder / f"stimulus_{seed}.txt"
+    path.write_text(text)
+    rtl = parse(testbench(f"+stimulus={path}"), "edge", 4)
+    expected = mirror_run(lines, ratio, trim, word)
+    assert len(rtl) == len(expected)
+    for (edge, *got), want in zip(rtl, expected):
+        assert tuple(got) == want, f"edge {edge}: RTL word, lock, tracking {tuple(got)}, mirror {want}"
+
+
+def test_cases_reach_every_phase():
+    # the stimuli must take the core through slew, gears, tracking, lock and a loss of lock
+    seen = set()
+    for seed, ratio, trim, word in CASES:
+        _, lines = stimulus(seed, ratio, trim, word)
+        logic = mirror.LoopLogic(mirror.trimmed_steps(trim, ratio), word, ratio)
+        was_locked = False
+        for line in lines:
+            up, count, start, gentle = (int(value) for value in line.split())
+            if start:
+                logic.start(gentle=bool(gentle))
+            logic.step(up, count)
+            seen.add(logic.phase)
+            if logic.lock:
+                seen.add("lock")
+            if was_locked and not logic.lock:
+                seen.add("lost")
+            was_locked = logic.lock
+    assert {mirror.SLEW, mirror.GEAR, mirror.TRACK, "lock", "lost"} <= seen
+
+
+def test_step_table_matches_trimmed_steps(testbench):
+    rows = parse(testbench("+table"), "steps", 6)
+    assert len(rows) == 9 * 81
+    for ratio, count, slew, gentle, track, integral in rows:
+        steps = mirror.trimmed_steps(count, ratio)
+        assert (slew, gentle, track, integral) == (steps.slew, steps.gentle, steps.track, steps.integral), (ratio, count)
+
+
+def test_parse_rejects_garbled_and_short_output():
+    with pytest.raises(ValueError):
+        parse("edge 1 2 3\ndone\n", "edge", 4)
+    with pytest.raises(ValueError):
+        parse("edge 1 2 3 4\n", "edge", 4)
