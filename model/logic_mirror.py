@@ -33,7 +33,7 @@ GOOD_LOW, GOOD_HIGH = 8, 24
 HOLD_LOW, HOLD_HIGH = 4, 28
 RUN_LIMIT = 16
 GOOD_WINDOWS = 2
-COUNT_BITS = 9
+COUNT_BITS = 10
 COUNT_DELAY = 2
 
 # gain trim
@@ -69,14 +69,8 @@ def tracking_beta_s(ratio):
     return sigma * BANDWIDTH_HZ / BANDWIDTH_PER_BETA_OVER_SIGMA_HZ
 
 
-def _scale(seconds, ratio):
-    # word units a reference period for a trim count of 1: seconds / T_REF * 2^18 * N
-    return round(seconds / T_REF * (1 << 18) * ratio)
-
-
-SLEW_SCALE = {n: _scale(SLEW_PS * 1e-12, n) for n in RATIOS}
-GENTLE_SCALE = {n: _scale(GENTLE_PS * 1e-12, n) for n in RATIOS}
-TRACK_SCALE = {n: _scale(tracking_beta_s(n), n) for n in RATIOS}
+SLEW_UNIT = round(SLEW_PS * 1e-12 / T_REF * (1 << 18))
+TRACK_FRACTION = {n: round(tracking_beta_s(n) / (SLEW_PS * 1e-12) * (1 << 16)) for n in RATIOS}
 RECIPROCAL = {count: ((1 << RECIPROCAL_BITS) + count // 2) // count for count in range(TRIM_MIN, TRIM_MAX + 1)}
 
 
@@ -99,21 +93,18 @@ def trim_count(hz_per_code, ratio):
     return int(math.floor(cycles + 0.5))
 
 
-def _scaled_step(scale, reciprocal):
-    return min((scale * reciprocal + (1 << (RECIPROCAL_BITS - 1))) >> RECIPROCAL_BITS, (1 << STEP_WIDTH) - 1)
-
-
 def trimmed_steps(trim_count, ratio):
-    """Steps the logic derives from a trim count at a ratio (counts outside 8..63 are clamped)."""
+    """Steps the logic derives from a trim count at a ratio (counts outside 8..63 are clamped).
+
+    The slew is 256 ps a reference period, SLEW_UNIT * N / count word units, the gentle step a
+    quarter of it, and the tracking step the share of the slew that gives the target bandwidth.
+    """
     if ratio not in RATIOS:
         raise ValueError(f"ratio {ratio} outside 8..16")
     count = min(max(int(trim_count), TRIM_MIN), TRIM_MAX)
-    reciprocal = RECIPROCAL[count]
-    track = max(_scaled_step(TRACK_SCALE[ratio], reciprocal), TRACK_MIN)
-    return Steps(slew=_scaled_step(SLEW_SCALE[ratio], reciprocal),
-                 gentle=_scaled_step(GENTLE_SCALE[ratio], reciprocal),
-                 track=track,
-                 integral=track << TRACK_INTEGRAL_SHIFT)
+    slew = min((SLEW_UNIT * ratio * RECIPROCAL[count] + (1 << 15)) >> 16, (1 << STEP_WIDTH) - 1)
+    track = max((slew * TRACK_FRACTION[ratio] + (1 << 15)) >> 16, TRACK_MIN)
+    return Steps(slew=slew, gentle=slew >> 2, track=track, integral=track << TRACK_INTEGRAL_SHIFT)
 
 
 IDLE, BLIND, SLEW, GEAR, TRACK = range(5)

@@ -17,6 +17,7 @@ module loop_core #(
   input  logic [11:0]            track_step,
   input  logic [15:0]            integral_step,
   output logic [13:0]            word,
+  output logic [13:0]            settled,
   output logic                   lock,
   output logic                   lock_set,
   output logic                   lock_lost,
@@ -40,6 +41,7 @@ module loop_core #(
     .track_step    (track_step),
     .integral_step (integral_step),
     .word          (word),
+    .settled       (settled),
     .running       (running),
     .tracking      (tracking),
     .at_limit      (at_limit)

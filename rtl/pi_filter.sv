@@ -18,6 +18,7 @@ module pi_filter #(
   input  logic [11:0] track_step,
   input  logic [15:0] integral_step,
   output logic [13:0] word,
+  output logic [13:0] settled,
   output logic        running,
   output logic        tracking,
   output logic        at_limit
@@ -197,6 +198,7 @@ module pi_filter #(
     end
   end
 
+  assign settled = integral[21:8];
   assign running = (phase != IDLE);
   assign tracking = (phase == TRACK);
   assign at_limit = (word[13:8] <= 6'd1) || (word[13:8] >= 6'd61);

@@ -1,9 +1,6 @@
 `timescale 1ns/1ps
 
 module pll_logic #(
-  parameter int KP_ACQ = 1140,
-  parameter int KP_TRACK = 6,
-  parameter int KI = 64,
   parameter int STARTUP_CYCLES = 80
 ) (
   // the port keeps the name ref, which is a SystemVerilog keyword, so it is escaped
@@ -11,10 +8,9 @@ module pll_logic #(
   input  logic        efm_clk,
   input  logic        up,
   input  logic        rst_n,
-  input  logic [4:0]  ratio,
-  input  logic [3:0]  preset_band,
-  input  logic [1:0]  preset_range,
-  input  logic [13:0] preset_word,
+  input  logic        reg_write,
+  input  logic [5:0]  reg_address,
+  input  logic [31:0] reg_wdata,
   output logic        bias_en,
   output logic        out_en,
   output logic [3:0]  band,
@@ -26,20 +22,31 @@ module pll_logic #(
   output logic [1:0]  efm_sel,
   output logic        lock,
   output logic        ratio_error,
-  output logic [13:0] word
+  output logic        cal_fail,
+  output logic [13:0] word,
+  output logic [31:0] reg_rdata
 );
 
-  localparam int COUNT_WIDTH = 9;
+  localparam int COUNT_WIDTH = 10;
 
   logic ref_rst_n;
   logic efm_rst_n;
   logic load;
   logic start;
-  logic restart;
+  logic gentle;
   logic lock_set;
+  logic lock_lost;
   logic running;
-  logic at_limit;
-  logic [4:0] ratio_q;
+  logic tracking;
+  logic searching;
+  logic [13:0] preset_word;
+  logic [13:0] settled;
+  logic [4:0] loop_ratio;
+  logic [7:0] trim_count;
+  logic [11:0] slew_step;
+  logic [11:0] gentle_step;
+  logic [11:0] track_step;
+  logic [15:0] integral_step;
   logic [3:0] band_source;
   logic [1:0] range_source;
   logic [COUNT_WIDTH-1:0] efm_count;
@@ -61,59 +68,72 @@ module pll_logic #(
 
   // reference domain
   sequencer #(
-    .STARTUP_CYCLES (STARTUP_CYCLES)
+    .STARTUP_CYCLES (STARTUP_CYCLES),
+    .COUNT_WIDTH    (COUNT_WIDTH)
   ) control (
-    .clk          (\ref ),
-    .rst_n        (ref_rst_n),
-    .ratio        (ratio),
-    .preset_band  (preset_band),
-    .preset_range (preset_range),
-    .lock_set     (lock_set),
-    .bias_en      (bias_en),
-    .out_en       (out_en),
-    .div_rstb     (div_rstb),
-    .load         (load),
-    .start        (start),
-    .ratio_q      (ratio_q),
-    .ratio_error  (ratio_error),
-    .band         (band_source),
-    .range        (range_source),
-    .p            (p),
-    .ext          (ext),
-    .efm_sel      (efm_sel)
-  );
-
-  pi_filter #(
-    .KP_ACQ   (KP_ACQ),
-    .KP_TRACK (KP_TRACK),
-    .KI       (KI)
-  ) filter (
     .clk         (\ref ),
     .rst_n       (ref_rst_n),
-    .load        (load),
-    .start       (start || restart),
-    .up          (up),
-    .preset_word (preset_word),
+    .reg_write   (reg_write),
+    .reg_address (reg_address),
+    .reg_wdata   (reg_wdata),
+    .reg_rdata   (reg_rdata),
+    .efm_count   (efm_count),
     .word        (word),
-    .running     (running),
-    .at_limit    (at_limit)
+    .settled     (settled),
+    .lock        (lock),
+    .lock_set    (lock_set),
+    .tracking    (tracking),
+    .load        (load),
+    .start       (start),
+    .gentle      (gentle),
+    .preset_word (preset_word),
+    .loop_ratio  (loop_ratio),
+    .trim_count  (trim_count),
+    .bias_en     (bias_en),
+    .out_en      (out_en),
+    .div_rstb    (div_rstb),
+    .band        (band_source),
+    .range       (range_source),
+    .p           (p),
+    .ext         (ext),
+    .efm_sel     (efm_sel),
+    .ratio_error (ratio_error),
+    .cal_fail    (cal_fail),
+    .searching   (searching)
   );
 
-  lock_detect #(
+  step_table steps (
+    .trim_count    (trim_count),
+    .ratio         (loop_ratio),
+    .slew_step     (slew_step),
+    .gentle_step   (gentle_step),
+    .track_step    (track_step),
+    .integral_step (integral_step)
+  );
+
+  loop_core #(
     .COUNT_WIDTH (COUNT_WIDTH)
-  ) detector (
-    .clk       (\ref ),
-    .rst_n     (ref_rst_n),
-    .start     (start || load),
-    .running   (running),
-    .at_limit  (at_limit),
-    .up        (up),
-    .efm_count (efm_count),
-    .efm_sel   (efm_sel[0]),
-    .ratio     (ratio_q),
-    .lock      (lock),
-    .lock_set  (lock_set),
-    .restart   (restart)
+  ) core (
+    .clk           (\ref ),
+    .rst_n         (ref_rst_n),
+    .load          (load),
+    .start         (start),
+    .gentle        (gentle),
+    .up            (up),
+    .preset_word   (preset_word),
+    .efm_count     (efm_count),
+    .ratio         (loop_ratio),
+    .slew_step     (slew_step),
+    .gentle_step   (gentle_step),
+    .track_step    (track_step),
+    .integral_step (integral_step),
+    .word          (word),
+    .settled       (settled),
+    .lock          (lock),
+    .lock_set      (lock_set),
+    .lock_lost     (lock_lost),
+    .running       (running),
+    .tracking      (tracking)
   );
 
   // efm_clk domain and the crossings

@@ -1,112 +1,585 @@
 `timescale 1ns/1ps
 
 module sequencer #(
-  parameter int STARTUP_CYCLES = 80
+  parameter int STARTUP_CYCLES = 80,
+  parameter int COUNT_WIDTH = 10,
+  parameter int LOCK_TIMEOUT = 320
 ) (
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic [4:0] ratio,
-  input  logic [3:0] preset_band,
-  input  logic [1:0] preset_range,
-  input  logic       lock_set,
-  output logic       bias_en,
-  output logic       out_en,
-  output logic       div_rstb,
-  output logic       load,
-  output logic       start,
-  output logic [4:0] ratio_q,
-  output logic       ratio_error,
-  output logic [3:0] band,
-  output logic [1:0] range,
-  output logic [3:0] p,
-  output logic       ext,
-  output logic [1:0] efm_sel
+  input  logic                   clk,
+  input  logic                   rst_n,
+
+  // register port
+  input  logic                   reg_write,
+  input  logic [5:0]             reg_address,
+  input  logic [31:0]            reg_wdata,
+  output logic [31:0]            reg_rdata,
+
+  // loop core
+  input  logic [COUNT_WIDTH-1:0] efm_count,
+  input  logic [13:0]            word,
+  input  logic [13:0]            settled,
+  input  logic                   lock,
+  input  logic                   lock_set,
+  input  logic                   tracking,
+  output logic                   load,
+  output logic                   start,
+  output logic                   gentle,
+  output logic [13:0]            preset_word,
+  output logic [4:0]             loop_ratio,
+  output logic [7:0]             trim_count,
+
+  // tile
+  output logic                   bias_en,
+  output logic                   out_en,
+  output logic                   div_rstb,
+  output logic [3:0]             band,
+  output logic [1:0]             range,
+  output logic [3:0]             p,
+  output logic                   ext,
+  output logic [1:0]             efm_sel,
+  output logic                   ratio_error,
+  output logic                   cal_fail,
+  output logic                   searching
 );
 
-  typedef enum logic [1:0] {
-    WAIT  = 2'd0,
-    PAUSE = 2'd1,
-    HOLD  = 2'd2,
-    RUN   = 2'd3
+  typedef enum logic [4:0] {
+    WAIT          = 5'd0,
+    DECIDE        = 5'd1,
+    SETTLE        = 5'd2,
+    COUNT         = 5'd3,
+    RANGE_LOW     = 5'd4,
+    RANGE_HIGH    = 5'd5,
+    RANGE_CHECK   = 5'd6,
+    BAND_TRY      = 5'd7,
+    BAND_NEAR     = 5'd8,
+    BAND_NEXT     = 5'd9,
+    BAND_PICK     = 5'd10,
+    END_LOW       = 5'd11,
+    END_HIGH      = 5'd12,
+    TRIM_LOW      = 5'd13,
+    TRIM_HIGH     = 5'd14,
+    DIVIDE        = 5'd15,
+    SWITCH_FIRST  = 5'd16,
+    SWITCH_SECOND = 5'd17,
+    DIVIDER_HOLD  = 5'd18,
+    RELEASE       = 5'd19,
+    ACQUIRE       = 5'd20,
+    RUN           = 5'd21,
+    FAILED        = 5'd22
   } state_t;
 
-  localparam logic [6:0] WAIT_LAST = 7'(STARTUP_CYCLES - 1);
+  localparam logic [1:0] SELECT_BY_4 = 2'd2;
+  localparam int SETTLE_CYCLES = 6;
+  localparam int SEARCH_CYCLES = 64;
+  localparam int TRIM_CYCLES = 128;
+  localparam int SWITCH_CYCLES = 2;
 
-  state_t     state;
-  logic [6:0] wait_count;
-  logic       ratio_valid;
-  logic       ratio_write;
+  state_t state;
+  state_t after_count;
+  logic [8:0]  wait_count;
 
-  assign ratio_valid = (ratio >= 5'd8) && (ratio <= 5'd16);
-  assign ratio_write = ratio_valid && (ratio != ratio_q);
-  assign load = (state == WAIT) || ratio_write;
-  assign start = (state == HOLD) && !ratio_write;
+  // accepted ratio, control and per-ratio storage
+  logic [4:0]  ratio_q;
+  logic        calibrate_all;
+  logic [13:0] stored_word [9];
+  logic [3:0]  stored_band [9];
+  logic [1:0]  stored_range [9];
+  logic [7:0]  stored_trim [9];
+  logic [8:0]  calibrated;
+  logic [8:0]  failed;
+  logic signed [14:0] drift;
 
-  // sequence
+  // calibration and lock sequence
+  logic [4:0]  active_ratio;
+  logic [3:0]  index;
+  logic [3:0]  band_bit;
+  logic [3:0]  band_found;
+  logic [COUNT_WIDTH-1:0] count_start;
+  logic [COUNT_WIDTH-1:0] measured;
+  logic [COUNT_WIDTH-1:0] first_count;
+  logic [7:0]  cycles_left;
+  logic [1:0]  select_target;
+  logic [3:0]  band_target;
+  logic [1:0]  range_target;
+  logic [13:0] word_target;
+  logic        codes_first;
+  logic [1:0]  switch_count;
+  logic        out_on_lock;
+
+  // start word divider
+  logic [8:0]  remainder;
+  logic [22:0] quotient;
+  logic [7:0]  divisor;
+  logic [4:0]  divide_step;
+  logic [9:0]  trial;
+  logic [11:0] range_low_limit;
+  logic [11:0] range_high_limit;
+
+  logic        ratio_valid;
+  logic        ratio_write;
+  logic [3:0]  write_index;
+  logic [COUNT_WIDTH-1:0] count_now;
+  logic [11:0] search_target;
+  logic [11:0] trim_target;
+  logic signed [15:0] near_first;
+  logic signed [15:0] near_second;
+  logic [1:0]  ratio_select;
+  logic [8:0]  acquire_count;
+
+  function automatic logic [1:0] select_of(input logic [4:0] n);
+    return (n >= 5'd13) ? 2'd1 : 2'd0;
+  endfunction
+
+  function automatic logic [1:0] divide_of(input logic [1:0] select);
+    return (select == 2'd2) ? 2'd3 : (select == 2'd1) ? 2'd2 : 2'd1;
+  endfunction
+
+  function automatic logic [3:0] index_of(input logic [4:0] n);
+    return 4'(n - 5'd8);
+  endfunction
+
+  // register port
+  assign ratio_valid = (reg_wdata[4:0] >= 5'd8) && (reg_wdata[4:0] <= 5'd16);
+  assign ratio_write = reg_write && (reg_address == 6'h00) && ratio_valid && (reg_wdata[4:0] != ratio_q);
+  assign write_index = reg_address[3:0];
+
+  always_comb begin
+    reg_rdata = '0;
+    case (reg_address)
+      6'h00: reg_rdata = {23'd0, calibrate_all, 3'd0, ratio_q};
+      6'h01: reg_rdata = {25'd0, calibrated[index_of(ratio_q)], tracking, out_en, ratio_error, searching, cal_fail, lock};
+      6'h02: reg_rdata = {10'd0, range, band, 2'd0, word};
+      6'h03: reg_rdata = 32'(drift);
+      default:
+        if (reg_address >= 6'h10 && reg_address <= 6'h18)
+          reg_rdata = {calibrated[write_index], failed[write_index], 2'd0, stored_trim[write_index],
+                       stored_range[write_index], stored_band[write_index], stored_word[write_index]};
+    endcase
+  end
+
+  // measurement
+  assign count_now = efm_count - count_start;
+  assign search_target = 12'(active_ratio) << 4;
+  assign trim_target = 12'(active_ratio) << 5;
+  assign near_first = $signed({4'd0, first_count}) - $signed({4'd0, search_target});
+  assign near_second = $signed({4'd0, measured}) - $signed({4'd0, search_target});
+
+  assign ratio_select = select_of(active_ratio);
+  assign trial = {remainder, quotient[22]};
+
+  // 97 % and 103 % of the search target 16 N
+  always_comb begin
+    case (active_ratio)
+      5'd8:    {range_low_limit, range_high_limit} = {12'd124, 12'd132};
+      5'd9:    {range_low_limit, range_high_limit} = {12'd139, 12'd149};
+      5'd10:   {range_low_limit, range_high_limit} = {12'd155, 12'd165};
+      5'd11:   {range_low_limit, range_high_limit} = {12'd170, 12'd182};
+      5'd12:   {range_low_limit, range_high_limit} = {12'd186, 12'd198};
+      5'd13:   {range_low_limit, range_high_limit} = {12'd201, 12'd215};
+      5'd14:   {range_low_limit, range_high_limit} = {12'd217, 12'd231};
+      5'd15:   {range_low_limit, range_high_limit} = {12'd232, 12'd248};
+      default: {range_low_limit, range_high_limit} = {12'd248, 12'd264};
+    endcase
+  end
+  assign loop_ratio = active_ratio;
+  assign trim_count = stored_trim[index_of(active_ratio)];
+  assign gentle = 1'b0;
+  assign start = (state == RELEASE);
+  assign searching = (state >= SETTLE) && (state <= DIVIDE);
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state <= WAIT;
-      wait_count <= 7'd0;
+      after_count <= WAIT;
+      wait_count <= '0;
       bias_en <= 1'b0;
       out_en <= 1'b0;
       div_rstb <= 1'b0;
-    end else begin
-      bias_en <= 1'b1;
-      if (lock_set)
-        out_en <= 1'b1;
-
-      case (state)
-        WAIT: begin
-          if (wait_count == WAIT_LAST)
-            state <= HOLD;
-          else
-            wait_count <= wait_count + 7'd1;
-        end
-        PAUSE: begin
-          div_rstb <= 1'b0;
-          if (!ratio_write)
-            state <= HOLD;
-        end
-        HOLD: begin
-          if (ratio_write) begin
-            state <= PAUSE;
-          end else begin
-            div_rstb <= 1'b1;
-            state <= RUN;
-          end
-        end
-        RUN: begin
-          if (ratio_write)
-            state <= PAUSE;
-        end
-        default: state <= WAIT;
-      endcase
-    end
-  end
-
-  // ratio, divider controls and preset codes
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      ratio_q <= 5'd16;
-      ratio_error <= 1'b0;
+      band <= 4'd0;
+      range <= 2'd0;
       p <= 4'd0;
       ext <= 1'b0;
       efm_sel <= 2'd1;
-      band <= 4'd0;
-      range <= 2'd0;
-    end else begin
-      ratio_error <= !ratio_valid;
-      if (ratio_write) begin
-        ratio_q <= ratio;
-        p <= (ratio == 5'd16) ? 4'd0 : {1'b0, ratio[2:0]};
-        ext <= (ratio != 5'd16);
-        efm_sel <= (ratio >= 5'd13) ? 2'd1 : 2'd0;
+      ratio_error <= 1'b0;
+      cal_fail <= 1'b0;
+      ratio_q <= 5'd16;
+      calibrate_all <= 1'b1;
+      calibrated <= '0;
+      failed <= '0;
+      drift <= '0;
+      active_ratio <= 5'd16;
+      index <= '0;
+      band_bit <= '0;
+      band_found <= '0;
+      count_start <= '0;
+      measured <= '0;
+      first_count <= '0;
+      cycles_left <= '0;
+      select_target <= SELECT_BY_4;
+      band_target <= '0;
+      range_target <= '0;
+      word_target <= 14'd8192;
+      codes_first <= 1'b0;
+      switch_count <= '0;
+      out_on_lock <= 1'b0;
+      remainder <= '0;
+      quotient <= '0;
+      divisor <= '0;
+      divide_step <= '0;
+      acquire_count <= '0;
+      load <= 1'b0;
+      preset_word <= 14'd8192;
+      for (int i = 0; i < 9; i++) begin
+        stored_word[i] <= 14'd8192;
+        stored_band[i] <= 4'd0;
+        stored_range[i] <= 2'd0;
+        stored_trim[i] <= 8'd36;
       end
-      if (load) begin
-        band <= preset_band;
-        range <= preset_range;
+    end else begin
+      bias_en <= 1'b1;
+      load <= 1'b0;
+
+      // control register and restore path
+      if (reg_write && reg_address == 6'h00) begin
+        calibrate_all <= reg_wdata[8];
+        if (!ratio_valid) begin
+          ratio_error <= 1'b1;
+        end else begin
+          ratio_error <= 1'b0;
+          if (reg_wdata[4:0] != ratio_q)
+            ratio_q <= reg_wdata[4:0];
+        end
+      end
+      if (reg_write && reg_address >= 6'h10 && reg_address <= 6'h18) begin
+        stored_word[write_index] <= reg_wdata[13:0];
+        stored_band[write_index] <= reg_wdata[17:14];
+        stored_range[write_index] <= reg_wdata[19:18];
+        stored_trim[write_index] <= reg_wdata[27:20];
+        calibrated[write_index] <= reg_wdata[31];
+        failed[write_index] <= 1'b0;
+      end
+
+      // drift of the active ratio while locked
+      if (lock && state == RUN)
+        drift <= 15'($signed({1'b0, settled}) - $signed({1'b0, stored_word[index_of(active_ratio)]}));
+
+      case (state)
+        WAIT: begin
+          if (wait_count == 9'(STARTUP_CYCLES - 1))
+            state <= DECIDE;
+          else
+            wait_count <= wait_count + 9'd1;
+        end
+
+        // next ratio to calibrate, else the programmed one
+        DECIDE: begin
+              div_rstb <= 1'b0;
+          begin : pick
+            logic found;
+            found = 1'b0;
+            if (calibrate_all)
+              for (int i = 0; i < 9; i++)
+                if (!found && !calibrated[i] && !failed[i]) begin
+                  found = 1'b1;
+                  active_ratio <= 5'(i + 8);
+                end
+            if (!found && !calibrated[index_of(ratio_q)] && !failed[index_of(ratio_q)]) begin
+              found = 1'b1;
+              active_ratio <= ratio_q;
+            end
+            if (found) begin
+              out_en <= 1'b0;
+              efm_sel <= SELECT_BY_4;
+              index <= '0;
+              state <= RANGE_LOW;
+            end else if (failed[index_of(ratio_q)]) begin
+              out_en <= 1'b0;
+              state <= FAILED;
+            end else begin
+              active_ratio <= ratio_q;
+              out_on_lock <= 1'b1;
+              state <= SWITCH_FIRST;
+              select_target <= select_of(ratio_q);
+              band_target <= stored_band[index_of(ratio_q)];
+              range_target <= stored_range[index_of(ratio_q)];
+              word_target <= stored_word[index_of(ratio_q)];
+              codes_first <= divide_of(select_of(ratio_q)) < divide_of(efm_sel);
+            end
+          end
+        end
+
+        // one count of efm_clk at /4 after the codes settle
+        SETTLE: begin
+          if (cycles_left == 8'd0) begin
+            count_start <= efm_count;
+            cycles_left <= (after_count == TRIM_HIGH || after_count == DIVIDE) ? 8'(TRIM_CYCLES - 1) : 8'(SEARCH_CYCLES - 1);
+            state <= COUNT;
+          end else begin
+            cycles_left <= cycles_left - 8'd1;
+          end
+        end
+        COUNT: begin
+          if (cycles_left == 8'd0) begin
+            measured <= count_now;
+            state <= after_count;
+          end else begin
+            cycles_left <= cycles_left - 8'd1;
+          end
+        end
+
+        // range: band 15 at fine 0 and band 0 at fine 63 must hold the target 3 % inside
+        RANGE_LOW: begin
+          range <= index[1:0];
+          band <= 4'd15;
+          preset_word <= 14'd0;
+          load <= 1'b1;
+          cycles_left <= 8'(SETTLE_CYCLES);
+          after_count <= RANGE_HIGH;
+          state <= SETTLE;
+        end
+        RANGE_HIGH: begin
+          first_count <= measured;
+          band <= 4'd0;
+          preset_word <= {6'd63, 8'd0};
+          load <= 1'b1;
+          cycles_left <= 8'(SETTLE_CYCLES);
+          after_count <= RANGE_CHECK;
+          state <= SETTLE;
+        end
+        RANGE_CHECK: begin
+          if (12'(first_count) <= range_low_limit && 12'(measured) >= range_high_limit) begin
+            band_found <= '0;
+            band_bit <= 4'd8;
+            state <= BAND_TRY;
+          end else if (index == 4'd3) begin
+            cal_fail <= 1'b1;
+            failed[index_of(active_ratio)] <= 1'b1;
+            state <= DECIDE;
+          end else begin
+            index <= index + 4'd1;
+            state <= RANGE_LOW;
+          end
+        end
+
+        // band: the highest band still at or above the target, then the nearer of it and the next
+        BAND_TRY: begin
+          if (band_bit == 4'd0) begin
+            band <= band_found;
+            preset_word <= {6'd32, 8'd0};
+            load <= 1'b1;
+            cycles_left <= 8'(SETTLE_CYCLES);
+            after_count <= BAND_NEXT;
+            state <= SETTLE;
+          end else begin
+            band <= band_found | band_bit;
+            preset_word <= {6'd32, 8'd0};
+            load <= 1'b1;
+            cycles_left <= 8'(SETTLE_CYCLES);
+            after_count <= BAND_NEAR;
+            state <= SETTLE;
+          end
+        end
+        BAND_NEAR: begin
+          if (12'(measured) >= search_target)
+            band_found <= band;
+          band_bit <= band_bit >> 1;
+          state <= BAND_TRY;
+        end
+        BAND_NEXT: begin
+          first_count <= measured;
+          if (band_found == 4'd15) begin
+            state <= BAND_PICK;
+          end else begin
+            band <= band_found + 4'd1;
+            load <= 1'b1;
+            cycles_left <= 8'(SETTLE_CYCLES);
+            after_count <= BAND_PICK;
+            state <= SETTLE;
+          end
+        end
+        BAND_PICK: begin
+          if (band_found != 4'd15 && (near_second < 0 ? -near_second : near_second) < (near_first < 0 ? -near_first : near_first))
+            band <= band_found + 4'd1;
+          else
+            band <= band_found;
+          preset_word <= 14'd0;
+          load <= 1'b1;
+          cycles_left <= 8'(SETTLE_CYCLES);
+          after_count <= END_LOW;
+          state <= SETTLE;
+        end
+
+        // the target must lie within one count of the chosen band's fine range
+        END_LOW: begin
+          first_count <= measured;
+          preset_word <= {6'd63, 8'd0};
+          load <= 1'b1;
+          cycles_left <= 8'(SETTLE_CYCLES);
+          after_count <= END_HIGH;
+          state <= SETTLE;
+        end
+        END_HIGH: begin
+          if (12'(first_count) > search_target + 12'd1 || 12'(measured) + 12'd1 < search_target) begin
+            cal_fail <= 1'b1;
+            failed[index_of(active_ratio)] <= 1'b1;
+            state <= DECIDE;
+          end else begin
+            preset_word <= {6'd16, 8'd0};
+            load <= 1'b1;
+            cycles_left <= 8'(SETTLE_CYCLES);
+            after_count <= TRIM_HIGH;
+            state <= SETTLE;
+          end
+        end
+
+        // gain trim at fine 16 and 48 over 128 cycles each
+        TRIM_HIGH: begin
+          first_count <= measured;
+          preset_word <= {6'd48, 8'd0};
+          load <= 1'b1;
+          cycles_left <= 8'(SETTLE_CYCLES);
+          after_count <= DIVIDE;
+          state <= SETTLE;
+        end
+
+        // start word 16 + 32 (target - count at 16) / trim codes, by long division
+        DIVIDE: begin
+          if (divide_step == 5'd0) begin
+            if (measured <= first_count + COUNT_WIDTH'(4) || measured - first_count > COUNT_WIDTH'(255)) begin
+              cal_fail <= 1'b1;
+              failed[index_of(active_ratio)] <= 1'b1;
+              state <= DECIDE;
+            end else begin
+              divisor <= 8'(measured - first_count);
+              quotient <= 23'((12'(trim_target) + 12'(2 * (measured - first_count)) - 12'(first_count)) << 13);
+              remainder <= '0;
+              divide_step <= 5'd1;
+            end
+          end else if (divide_step <= 5'd23) begin
+            remainder <= trial[9] ? trial[8:0] - 9'(divisor) : ((trial[8:0] >= 9'(divisor)) ? trial[8:0] - 9'(divisor) : trial[8:0]);
+            quotient <= {quotient[21:0], trial[9] || trial[8:0] >= 9'(divisor)};
+            divide_step <= divide_step + 5'd1;
+          end else begin
+            divide_step <= 5'd0;
+            stored_trim[index_of(active_ratio)] <= 8'(measured - first_count);
+            stored_range[index_of(active_ratio)] <= range;
+            stored_band[index_of(active_ratio)] <= band;
+            out_on_lock <= 1'b0;
+            state <= SWITCH_FIRST;
+            select_target <= ratio_select;
+            band_target <= band;
+            range_target <= range;
+            word_target <= (quotient < 23'd12288 + 23'd1536) ? 14'd1536
+                         : (quotient > 23'd12288 + 23'd14847) ? 14'd14847 : 14'(quotient - 23'd12288);
+            codes_first <= 1'b1;
+          end
+        end
+
+        // efm_sel before the codes when efm_clk slows, after them when it speeds up
+        SWITCH_FIRST: begin
+          div_rstb <= 1'b0;
+          if (codes_first) begin
+            band <= band_target;
+            range <= range_target;
+            preset_word <= word_target;
+            load <= 1'b1;
+          end else begin
+            efm_sel <= select_target;
+          end
+          p <= (active_ratio == 5'd16) ? 4'd0 : {1'b0, active_ratio[2:0]};
+          ext <= (active_ratio != 5'd16);
+          switch_count <= 2'(SWITCH_CYCLES - 1);
+          if (select_target == efm_sel)
+            state <= DIVIDER_HOLD;
+          else
+            state <= SWITCH_SECOND;
+        end
+        SWITCH_SECOND: begin
+          if (switch_count != 2'd0) begin
+            switch_count <= switch_count - 2'd1;
+          end else begin
+            if (codes_first) begin
+              efm_sel <= select_target;
+            end else begin
+              band <= band_target;
+              range <= range_target;
+              preset_word <= word_target;
+              load <= 1'b1;
+            end
+            state <= DIVIDER_HOLD;
+          end
+        end
+        DIVIDER_HOLD: begin
+          state <= RELEASE;
+        end
+        RELEASE: begin
+          div_rstb <= 1'b1;
+          acquire_count <= '0;
+          state <= ACQUIRE;
+        end
+
+        ACQUIRE: begin
+          acquire_count <= acquire_count + 9'd1;
+          if (lock_set) begin
+            if (out_on_lock) begin
+              out_en <= 1'b1;
+              state <= RUN;
+            end else begin
+              stored_word[index_of(active_ratio)] <= settled;
+              calibrated[index_of(active_ratio)] <= 1'b1;
+              state <= DECIDE;
+            end
+          end else if (acquire_count == 9'(LOCK_TIMEOUT - 1)) begin
+            // no lock within 8 us: search again
+            out_en <= 1'b0;
+            calibrated[index_of(active_ratio)] <= 1'b0;
+            drift <= '0;
+            state <= DECIDE;
+          end
+        end
+
+        RUN: begin
+          if (!lock) begin
+            acquire_count <= '0;
+            state <= ACQUIRE;
+          end
+        end
+
+        FAILED: ;
+        default: state <= DECIDE;
+      endcase
+
+      // a valid write of a new ratio relocks from its stored word plus the drift
+      if (ratio_write && out_on_lock && state >= SWITCH_FIRST && state <= RUN) begin
+        active_ratio <= reg_wdata[4:0];
+        if (calibrated[index_of(reg_wdata[4:0])]) begin
+          select_target <= select_of(reg_wdata[4:0]);
+          band_target <= stored_band[index_of(reg_wdata[4:0])];
+          range_target <= stored_range[index_of(reg_wdata[4:0])];
+          word_target <= drift_word(stored_word[index_of(reg_wdata[4:0])], drift);
+          codes_first <= divide_of(select_of(reg_wdata[4:0])) < divide_of(efm_sel);
+          div_rstb <= 1'b0;
+          state <= SWITCH_FIRST;
+        end else begin
+          out_en <= 1'b0;
+          div_rstb <= 1'b0;
+          state <= DECIDE;
+        end
+      end else if (ratio_write && state == FAILED) begin
+        cal_fail <= 1'b0;
+        state <= DECIDE;
       end
     end
   end
+
+  function automatic logic [13:0] drift_word(input logic [13:0] stored, input logic signed [14:0] offset);
+    logic signed [15:0] sum;
+    sum = $signed({2'b00, stored}) + 16'(offset);
+    if (sum < 16'sd1536)
+      return 14'd1536;
+    if (sum > 16'sd14847)
+      return 14'd14847;
+    return sum[13:0];
+  endfunction
 
 endmodule

@@ -9,6 +9,7 @@ module pll_logic_cosim #(
   parameter int PRESET_BAND = 8,
   parameter int PRESET_RANGE = 1,
   parameter int PRESET_WORD = 32 * 256,
+  parameter int PRESET_TRIM = 38,
   parameter int STARTUP_CYCLES = 4,
   parameter real RELEASE_LATE_NS = 1.0,
   parameter logic [23:0] START_LEVELS = '0
@@ -25,13 +26,32 @@ module pll_logic_cosim #(
   logic [5:0] fine;
   logic [13:0] word;
 
+  // the stored state enters through the restore path on the first edges after the reset
+  // releases, before the start-up wait ends, so the logic locks RATIO without a search
+  logic        reg_write;
+  logic [5:0]  reg_address;
+  logic [31:0] reg_wdata;
+  logic [31:0] reg_rdata;
+  logic        cal_fail;
+  integer      restore_edges = 0;
+
+  always @(posedge ref_clock or negedge rst_n)
+    if (!rst_n) restore_edges <= 0;
+    else if (restore_edges < 8) restore_edges <= restore_edges + 1;
+
+  always @(negedge ref_clock) begin
+    reg_write <= rst_n && (restore_edges == 2 || restore_edges == 3);
+    reg_address <= (restore_edges == 2) ? 6'h00 : 6'(16 + RATIO - 8);
+    reg_wdata <= (restore_edges == 2) ? 32'(RATIO)
+               : {1'b1, 3'b000, 8'(PRESET_TRIM), 2'(PRESET_RANGE), 4'(PRESET_BAND), 14'(PRESET_WORD)};
+  end
+
   pll_logic #(.STARTUP_CYCLES(STARTUP_CYCLES)) logic_core (
     .\ref (ref_clock), .efm_clk(efm_clk), .up(up), .rst_n(rst_n),
-    .ratio(5'(RATIO)), .preset_band(4'(PRESET_BAND)), .preset_range(2'(PRESET_RANGE)),
-    .preset_word(14'(PRESET_WORD)),
+    .reg_write(reg_write), .reg_address(reg_address), .reg_wdata(reg_wdata),
     .bias_en(bias_en), .out_en(out_en), .band(band), .range(range_trim), .fine(fine),
     .p(p), .ext(ext), .div_rstb(div_rstb), .efm_sel(efm_sel), .lock(lock),
-    .ratio_error(ratio_error), .word(word)
+    .ratio_error(ratio_error), .cal_fail(cal_fail), .word(word), .reg_rdata(reg_rdata)
   );
 
   // the run starts from the stored state of a powered tile: bias on and the DCO at the stored

@@ -15,7 +15,7 @@ module tb_loop_core;
   logic [4:0]  ratio = 5'd16;
   logic [7:0]  trim_count = 8'd36;
 
-  logic [8:0]  efm_count;
+  logic [9:0]  efm_count;
   logic [11:0] slew_step, gentle_step, track_step;
   logic [15:0] integral_step;
   logic [13:0] word;
@@ -30,7 +30,7 @@ module tb_loop_core;
     .integral_step (integral_step)
   );
 
-  count_crossing #(.WIDTH(9)) counter (
+  count_crossing #(.WIDTH(10)) counter (
     .efm_clk   (efm_clk),
     .efm_rst_n (rst_n),
     .ref_clk   (ref_clk),
@@ -38,7 +38,7 @@ module tb_loop_core;
     .count     (efm_count)
   );
 
-  loop_core core (
+  loop_core #(.COUNT_WIDTH(10)) core (
     .clk           (ref_clk),
     .rst_n         (rst_n),
     .load          (load),
