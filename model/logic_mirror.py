@@ -254,10 +254,9 @@ class LoopLogic:
                     self.slew_up = up
                     self.slew_first = False
             else:
-                # first change of sign ends the slew and opens the first gear
-                kp = self.kp >> 1
+                # first change of sign ends the slew and opens the first gear at the slew step
+                kp = self.kp
                 ki = kp << GEAR_INTEGRAL_SHIFT
-                self.kp = kp
                 self.phase = GEAR
                 self.gear_count = GEAR_CYCLES - 1
                 self.crossings = 0

@@ -67,8 +67,8 @@ module pi_filter #(
   always_comb begin
     case (phase)
       SLEW: begin
-        kp_now = slew_end ? kp >> 1 : kp;
-        ki_now = slew_end ? 16'(kp_now) << GEAR_INTEGRAL_SHIFT : 16'd0;
+        kp_now = kp;
+        ki_now = slew_end ? 16'(kp) << GEAR_INTEGRAL_SHIFT : 16'd0;
       end
       GEAR: begin
         kp_now = kp;
@@ -163,7 +163,6 @@ module pi_filter #(
             slew_up <= up;
           if (slew_end) begin
             phase <= GEAR;
-            kp <= kp_now;
             gear_count <= GEAR_LAST;
             crossings <= '0;
             gear_up <= up;

@@ -116,7 +116,6 @@ module sequencer #(
   logic [11:0] range_high_limit;
 
   logic        ratio_valid;
-  logic        ratio_write;
   logic [3:0]  write_index;
   logic [COUNT_WIDTH-1:0] count_now;
   logic [11:0] search_target;
@@ -140,7 +139,6 @@ module sequencer #(
 
   // register port
   assign ratio_valid = (reg_wdata[4:0] >= 5'd8) && (reg_wdata[4:0] <= 5'd16);
-  assign ratio_write = reg_write && (reg_address == 6'h00) && ratio_valid && (reg_wdata[4:0] != ratio_q);
   assign write_index = reg_address[3:0];
 
   always_comb begin
@@ -303,7 +301,7 @@ module sequencer #(
               band_target <= stored_band[index_of(ratio_q)];
               range_target <= stored_range[index_of(ratio_q)];
               word_target <= stored_word[index_of(ratio_q)];
-              codes_first <= divide_of(select_of(ratio_q)) < divide_of(efm_sel);
+              codes_first <= divide_of(select_of(ratio_q)) <= divide_of(efm_sel);
             end
           end
         end
@@ -545,19 +543,25 @@ module sequencer #(
           end
         end
 
-        FAILED: ;
+        FAILED: begin
+          if (!failed[index_of(ratio_q)]) begin
+            cal_fail <= 1'b0;
+            state <= DECIDE;
+          end
+        end
         default: state <= DECIDE;
       endcase
 
-      // a valid write of a new ratio relocks from its stored word plus the drift
-      if (ratio_write && out_on_lock && state >= SWITCH_FIRST && state <= RUN) begin
-        active_ratio <= reg_wdata[4:0];
-        if (calibrated[index_of(reg_wdata[4:0])]) begin
-          select_target <= select_of(reg_wdata[4:0]);
-          band_target <= stored_band[index_of(reg_wdata[4:0])];
-          range_target <= stored_range[index_of(reg_wdata[4:0])];
-          word_target <= drift_word(stored_word[index_of(reg_wdata[4:0])], drift);
-          codes_first <= divide_of(select_of(reg_wdata[4:0])) < divide_of(efm_sel);
+      // a new ratio relocks from its stored word plus the drift; the accepted ratio is
+      // compared rather than the write, so a write that lands during another step is not lost
+      if (out_on_lock && active_ratio != ratio_q && state >= SWITCH_FIRST && state <= RUN) begin
+        active_ratio <= ratio_q;
+        if (calibrated[index_of(ratio_q)]) begin
+          select_target <= select_of(ratio_q);
+          band_target <= stored_band[index_of(ratio_q)];
+          range_target <= stored_range[index_of(ratio_q)];
+          word_target <= drift_word(stored_word[index_of(ratio_q)], drift);
+          codes_first <= divide_of(select_of(ratio_q)) <= divide_of(efm_sel);
           div_rstb <= 1'b0;
           state <= SWITCH_FIRST;
         end else begin
@@ -565,9 +569,6 @@ module sequencer #(
           div_rstb <= 1'b0;
           state <= DECIDE;
         end
-      end else if (ratio_write && state == FAILED) begin
-        cal_fail <= 1'b0;
-        state <= DECIDE;
       end
     end
   end

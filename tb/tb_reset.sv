@@ -6,10 +6,9 @@ module tb_reset;
   logic        efm_clk = 1'b0;
   logic        up = 1'b0;
   logic        rst_n = 1'b1;
-  logic [4:0]  ratio = 5'd16;
-  logic [3:0]  preset_band = 4'd7;
-  logic [1:0]  preset_range = 2'd1;
-  logic [13:0] preset_word = 14'd8192;
+  logic        reg_write = 1'b0;
+  logic [5:0]  reg_address = 6'h01;
+  logic [31:0] reg_wdata = '0;
 
   logic        bias_en;
   logic        out_en;
@@ -22,17 +21,18 @@ module tb_reset;
   logic [1:0]  efm_sel;
   logic        lock;
   logic        ratio_error;
+  logic        cal_fail;
   logic [13:0] word;
+  logic [31:0] reg_rdata;
 
   pll_logic dut (
     .\ref         (ref_clk),
     .efm_clk      (efm_clk),
     .up           (up),
     .rst_n        (rst_n),
-    .ratio        (ratio),
-    .preset_band  (preset_band),
-    .preset_range (preset_range),
-    .preset_word  (preset_word),
+    .reg_write    (reg_write),
+    .reg_address  (reg_address),
+    .reg_wdata    (reg_wdata),
     .bias_en      (bias_en),
     .out_en       (out_en),
     .band         (band),
@@ -44,20 +44,23 @@ module tb_reset;
     .efm_sel      (efm_sel),
     .lock         (lock),
     .ratio_error  (ratio_error),
-    .word         (word)
+    .cal_fail     (cal_fail),
+    .word         (word),
+    .reg_rdata    (reg_rdata)
   );
 
   always #12.5 ref_clk = !ref_clk;
   always #2.35 efm_clk = !efm_clk;
 
-  logic [11:0] unknown = '0;
+  logic [13:0] unknown = '0;
 
   // one bit an output, set when any of its bits is X or Z
   task automatic sample(input string when);
-    logic [11:0] now;
+    logic [13:0] now;
     now = {$isunknown(bias_en), $isunknown(out_en), $isunknown(band), $isunknown(range),
            $isunknown(fine), $isunknown(p), $isunknown(ext), $isunknown(div_rstb),
-           $isunknown(efm_sel), $isunknown(lock), $isunknown(ratio_error), $isunknown(word)};
+           $isunknown(efm_sel), $isunknown(lock), $isunknown(ratio_error), $isunknown(cal_fail),
+           $isunknown(word), $isunknown(reg_rdata)};
     if (now != '0)
       $display("unknown outputs %s: %b", when, now);
     unknown = unknown | now;
