@@ -2,7 +2,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: test pytest signoff loop loop-transistor dsm logic-bench lock clean
+.PHONY: test pytest signoff loop loop-transistor dsm logic-bench efm-timing lock clean
 
 test: pytest signoff
 
@@ -33,6 +33,22 @@ logic-bench:
 	@vvp -N build/logic/tb_reset.vvp > build/logic/tb_reset.log || true
 	@grep -E '^failures = [0-9]+$$' build/logic/tb_pll_logic.log
 	@grep -E '^reset_unknowns = [0-9]+$$' build/logic/tb_reset.log
+
+# the efm_clk domain at the slow Liberty: Yosys maps without restructuring the adders written
+# in the RTL, then OpenSTA times the unplaced netlist with ideal clocks and a 5 % late derate
+LIBERTY_SLOW := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+MAP_SCRIPT := +strash;&get,-n;&nf,-D,3600;&put;buffer,-p;upsize,-D,3600;dnsize,-D,3600
+
+efm-timing:
+	@mkdir -p build/logic
+	@test -f $(LIBERTY_SLOW) || { echo "missing $(LIBERTY_SLOW)"; exit 1; }
+	@yosys -q -l build/logic/efm_synth.log -p "read_slang rtl/*.sv --top pll_logic; synth -flatten -top pll_logic -noabc; \
+		dfflibmap -liberty $(LIBERTY_SLOW) -dont_use *lpflow* -dont_use *probe*; \
+		abc -script $(MAP_SCRIPT) -liberty $(LIBERTY_SLOW) -dont_use *lpflow* -dont_use *probe*; \
+		opt_clean; setundef -zero; hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO; \
+		write_verilog -noattr build/logic/pll_logic_slow.v"
+	@LIBERTY=$(LIBERTY_SLOW) sta -exit tb/efm_timing.tcl > build/logic/efm_timing.log
+	@grep -E '^efm_clk_setup_slack_ns = -?[0-9.]+$$' build/logic/efm_timing.log
 
 lock:
 	signoff lock

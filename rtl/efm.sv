@@ -11,6 +11,12 @@ module efm (
   localparam logic signed [9:0] A = 10'sd5;
   localparam logic signed [9:0] HALF = 10'sd128;
 
+  logic               passed_26;
+  logic               passed_77;
+  logic               passed_129;
+  logic               passed_180;
+  logic               passed_231;
+  logic        [2:0]  passed;
   logic        [7:0]  rounded;
   logic        [7:0]  scaled;
   logic        [7:0]  scaled_q;
@@ -24,10 +30,24 @@ module efm (
   logic signed [9:0]  sum_hold;
   logic signed [9:0]  sum_up;
   logic signed [9:0]  sum_up2;
-  logic signed [9:0]  sum_pick;
+  logic        [10:0] shifted;
+  logic        [10:0] next_down;
+  logic        [10:0] next_hold;
+  logic        [10:0] next_up;
+  logic        [10:0] next_up2;
+  logic        [10:0] next_pick;
 
-  // 251/256 scaling, rounded half up
-  assign rounded = 8'((16'(frac) * 16'd251 + 16'd128) >> 8);
+  // 251/256 scaling, rounded half up, as frac less the count of thresholds that 5 frac has
+  // passed (128, 384, 640, 896 and 1152), which is shorter than the multiplier; the
+  // thresholds form a thermometer code, so the count is read from it directly
+  assign passed_26 = frac >= 8'd26;
+  assign passed_77 = frac >= 8'd77;
+  assign passed_129 = frac >= 8'd129;
+  assign passed_180 = frac >= 8'd180;
+  assign passed_231 = frac >= 8'd231;
+  assign passed = {passed_180, passed_77 & !passed_180,
+                   (passed_26 & !passed_77) | (passed_129 & !passed_180) | passed_231};
+  assign rounded = frac - 8'(passed);
 
   // word 0 takes the input of word 1, because a zero input can hold the
   // modulator in a 251-step cycle once it has run with another word
@@ -38,13 +58,20 @@ module efm (
   assign dither = state[10:8];
   assign low_byte = $signed({2'b00, state[7:0]});
 
-  // sum for each possible level, selected by the level just reached
+  // all four next states in parallel, selected by the level just reached, so the select
+  // settles while the adders do
+  assign shifted = {2'b00, state[7:0], 1'b0};
+  prefix_adder add_down (.a(shifted), .b(11'(sum_down)), .sum(next_down));
+  prefix_adder add_hold (.a(shifted), .b(11'(sum_hold)), .sum(next_hold));
+  prefix_adder add_up (.a(shifted), .b(11'(sum_up)), .sum(next_up));
+  prefix_adder add_up2 (.a(shifted), .b(11'(sum_up2)), .sum(next_up2));
+
   always_comb begin
     case (dither)
-      -3'sd1:  sum_pick = sum_down;
-      3'sd1:   sum_pick = sum_up;
-      3'sd2:   sum_pick = sum_up2;
-      default: sum_pick = sum_hold;
+      -3'sd1:  next_pick = next_down;
+      3'sd1:   next_pick = next_up;
+      3'sd2:   next_pick = next_up2;
+      default: next_pick = next_hold;
     endcase
   end
 
@@ -71,8 +98,40 @@ module efm (
       sum_hold <= input_hold - low_byte;
       sum_up <= input_up - low_byte;
       sum_up2 <= input_up2 - low_byte;
-      state <= $signed({2'b00, state[7:0], 1'b0}) + 11'(sum_pick);
+      state <= next_pick;
     end
   end
+
+endmodule
+
+module prefix_adder (
+  input  logic [10:0] a,
+  input  logic [10:0] b,
+  output logic [10:0] sum
+);
+
+  // Kogge-Stone, written out because the synthesised ripple adder missed the
+  // recurrence's 3.6 ns at the slow corner
+  logic [10:0] generate_bits [5];
+  logic [10:0] propagate_bits [5];
+
+  assign generate_bits[0] = a & b;
+  assign propagate_bits[0] = a ^ b;
+
+  for (genvar level = 0; level < 4; level++) begin : prefix
+    localparam int DISTANCE = 1 << level;
+    for (genvar i = 0; i < 11; i++) begin : bit_
+      if (i < DISTANCE) begin : pass
+        assign generate_bits[level + 1][i] = generate_bits[level][i];
+        assign propagate_bits[level + 1][i] = propagate_bits[level][i];
+      end else begin : merge
+        assign generate_bits[level + 1][i] = generate_bits[level][i]
+                                           | (propagate_bits[level][i] & generate_bits[level][i - DISTANCE]);
+        assign propagate_bits[level + 1][i] = propagate_bits[level][i] & propagate_bits[level][i - DISTANCE];
+      end
+    end
+  end
+
+  assign sum = propagate_bits[0] ^ {generate_bits[4][9:0], 1'b0};
 
 endmodule

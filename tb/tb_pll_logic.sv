@@ -409,6 +409,23 @@ module tb_pll_logic;
     disable recover;
     if (!out_en || !lock) fail("no lock at N = 16 after the refused ratio");
 
+    // start from a stored calibration through the restore path, with no search
+    read_register(6'h10 + 6'd8, value);
+    apply_reset("tt", 1.0);
+    repeat (3) @(posedge ref_clk);
+    write_register(6'h00, 32'd16);
+    write_register(6'h10 + 6'd8, value);
+    fork : restored
+      @(posedge dut.control.searching);
+      @(posedge out_en);
+      #(STARTUP_CYCLES * REF_PERIOD + 8000.0);
+    join_any
+    disable restored;
+    if (dut.control.searching) fail("the restored ratio was searched");
+    if (!out_en || !lock) fail("no lock from the restored calibration");
+    else $display("restored start: out_en at %0.1f ns", $realtime);
+    check_frequency("restored start", 16);
+
     // a target beyond the DCO's reach: cal_fail, never lock, out_en low
     apply_reset("tt", 0.45);
     repeat (4) @(posedge ref_clk);
