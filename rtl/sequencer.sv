@@ -42,40 +42,55 @@ module sequencer #(
   output logic                   searching
 );
 
-  typedef enum logic [4:0] {
-    WAIT          = 5'd0,
-    DECIDE        = 5'd1,
-    SETTLE        = 5'd2,
-    COUNT         = 5'd3,
-    RANGE_LOW     = 5'd4,
-    RANGE_HIGH    = 5'd5,
-    RANGE_CHECK   = 5'd6,
-    BAND_TRY      = 5'd7,
-    BAND_NEAR     = 5'd8,
-    BAND_NEXT     = 5'd9,
-    BAND_PICK     = 5'd10,
-    END_LOW       = 5'd11,
-    END_HIGH      = 5'd12,
-    TRIM_LOW      = 5'd13,
-    TRIM_HIGH     = 5'd14,
-    DIVIDE        = 5'd15,
-    SWITCH_FIRST  = 5'd16,
-    SWITCH_SECOND = 5'd17,
-    DIVIDER_HOLD  = 5'd18,
-    RELEASE       = 5'd19,
-    ACQUIRE       = 5'd20,
-    RUN           = 5'd21,
-    FAILED        = 5'd22
+  typedef enum logic [5:0] {
+    WAIT          = 6'd0,
+    DECIDE        = 6'd1,
+    SETTLE        = 6'd2,
+    COUNT         = 6'd3,
+    RANGE_LOW     = 6'd4,
+    RANGE_HIGH    = 6'd5,
+    RANGE_CHECK   = 6'd6,
+    BAND_TRY      = 6'd7,
+    BAND_NEAR     = 6'd8,
+    BAND_NEXT     = 6'd9,
+    BAND_PICK     = 6'd10,
+    END_LOW       = 6'd11,
+    END_HIGH      = 6'd12,
+    TRIM_LOW      = 6'd13,
+    TRIM_HIGH     = 6'd14,
+    DIVIDE        = 6'd15,
+    DIV_RUN       = 6'd16,
+    START_WORD    = 6'd17,
+    PAIR_STEP     = 6'd18,
+    PAIR_STORE    = 6'd19,
+    PAIR_NEXT     = 6'd20,
+    RANGE_UP      = 6'd21,
+    RANGE_UP_DONE = 6'd22,
+    RANGE_DOWN    = 6'd23,
+    RANGE_DOWN_DONE = 6'd24,
+    SWITCH_FIRST  = 6'd32,
+    SWITCH_SECOND = 6'd33,
+    DIVIDER_HOLD  = 6'd34,
+    RELEASE       = 6'd35,
+    ACQUIRE       = 6'd36,
+    RUN           = 6'd37,
+    STEP_APPLY    = 6'd38,
+    STEP_START    = 6'd39,
+    FAILED        = 6'd40
   } state_t;
 
   localparam logic [1:0] SELECT_BY_4 = 2'd2;
   localparam int SETTLE_CYCLES = 6;
   localparam int SEARCH_CYCLES = 64;
   localparam int TRIM_CYCLES = 128;
+  localparam int PAIR_CYCLES = 256;
+  localparam logic [5:0] WHOLE_LOW = 6'd6;
+  localparam logic [5:0] WHOLE_HIGH = 6'd57;
   localparam int SWITCH_CYCLES = 2;
 
   state_t state;
   state_t after_count;
+  state_t div_return;
   logic [8:0]  wait_count;
 
   // accepted ratio, control and per-ratio storage
@@ -88,6 +103,20 @@ module sequencer #(
   logic [8:0]  calibrated;
   logic [8:0]  failed;
   logic signed [14:0] drift;
+
+  // band pair steps in words at equal frequency, measured at N = 16, and the
+  // range steps at bands 0 (up) and 15 (down)
+  logic [13:0] band_step [15];
+  logic [13:0] range_up_step;
+  logic [13:0] range_down_step;
+  logic        steps_valid;
+  logic        range_up_valid;
+  logic        range_down_valid;
+  logic signed [14:0] band_offset;
+  logic [COUNT_WIDTH-1:0] pair_previous;
+  logic [COUNT_WIDTH-1:0] pair_first;
+  logic [COUNT_WIDTH-1:0] pair_last;
+  logic [1:0]  pair_range;
 
   // calibration and lock sequence
   logic [4:0]  active_ratio;
@@ -124,6 +153,20 @@ module sequencer #(
   logic signed [15:0] near_second;
   logic [1:0]  ratio_select;
   logic [8:0]  acquire_count;
+  logic [5:0]  whole;
+  logic        step_faster;
+  logic        step_slower;
+  logic [3:0]  step_band;
+  logic [1:0]  step_range;
+  logic signed [14:0] step_shift;
+  logic        step_possible;
+  logic signed [15:0] load_sum;
+  logic signed [15:0] load_stepped;
+  logic [13:0] load_word;
+  logic [3:0]  load_stored_band;
+  logic [3:0]  load_band;
+  logic [1:0]  load_range;
+  logic signed [14:0] load_shift;
 
   function automatic logic [1:0] select_of(input logic [4:0] n);
     return (n >= 5'd13) ? 2'd1 : 2'd0;
@@ -148,8 +191,13 @@ module sequencer #(
       6'h01: reg_rdata = {25'd0, calibrated[index_of(ratio_q)], tracking, out_en, ratio_error, searching, cal_fail, lock};
       6'h02: reg_rdata = {10'd0, range, band, 2'd0, word};
       6'h03: reg_rdata = 32'(drift);
+      6'h04: reg_rdata = {16'd0, 13'd0, range_down_valid, range_up_valid, steps_valid};
+      6'h05: reg_rdata = {18'd0, range_up_step};
+      6'h06: reg_rdata = {18'd0, range_down_step};
       default:
-        if (reg_address >= 6'h10 && reg_address <= 6'h18)
+        if (reg_address >= 6'h20 && reg_address <= 6'h2e)
+          reg_rdata = {18'd0, band_step[reg_address[3:0]]};
+        else if (reg_address >= 6'h10 && reg_address <= 6'h18)
           reg_rdata = {calibrated[write_index], failed[write_index], 2'd0, stored_trim[write_index],
                        stored_range[write_index], stored_band[write_index], stored_word[write_index]};
     endcase
@@ -181,9 +229,63 @@ module sequencer #(
   end
   assign loop_ratio = active_ratio;
   assign trim_count = stored_trim[index_of(active_ratio)];
-  assign gentle = 1'b0;
-  assign start = (state == RELEASE);
-  assign searching = (state >= SETTLE) && (state <= DIVIDE);
+  assign gentle = (state == STEP_START);
+  assign start = (state == RELEASE) || (state == STEP_START);
+  assign searching = (state >= SETTLE) && (state <= RANGE_DOWN_DONE);
+
+  // band step in lock: the neighbouring band, or at band 0 or 15 the neighbouring range,
+  // with the word shifted by the stored step of that pair
+  assign whole = settled[13:8];
+  assign step_faster = whole > WHOLE_HIGH;
+  assign step_slower = whole < WHOLE_LOW;
+
+  always_comb begin
+    step_band = band;
+    step_range = range;
+    step_shift = '0;
+    step_possible = 1'b0;
+    if (step_faster) begin
+      if (band != 4'd0) begin
+        step_band = band - 4'd1;
+        step_shift = -$signed({1'b0, band_step[band - 4'd1]});
+        step_possible = 1'b1;
+      end else if (range != 2'd3 && range_up_valid) begin
+        step_range = range + 2'd1;
+        step_shift = -$signed({1'b0, range_up_step});
+        step_possible = 1'b1;
+      end
+    end else if (step_slower) begin
+      if (band != 4'd15) begin
+        step_band = band + 4'd1;
+        step_shift = $signed({1'b0, band_step[band]});
+        step_possible = 1'b1;
+      end else if (range != 2'd0 && range_down_valid) begin
+        step_range = range - 2'd1;
+        step_shift = $signed({1'b0, range_down_step});
+        step_possible = 1'b1;
+      end
+    end
+  end
+
+  // stored word plus drift for the accepted ratio, stepped to a neighbouring band where
+  // its integer part leaves 6..57
+  assign load_sum = $signed({2'b00, stored_word[index_of(ratio_q)]}) + 16'(drift);
+  assign load_stored_band = stored_band[index_of(ratio_q)];
+  assign load_range = stored_range[index_of(ratio_q)];
+  assign load_stepped = load_sum + 16'(load_shift);
+  assign load_word = (load_stepped < 16'sd1536) ? 14'd1536 : (load_stepped > 16'sd14847) ? 14'd14847 : load_stepped[13:0];
+
+  always_comb begin
+    load_band = load_stored_band;
+    load_shift = '0;
+    if (steps_valid && load_sum > 16'sd14847 && load_stored_band != 4'd0) begin
+      load_band = load_stored_band - 4'd1;
+      load_shift = -$signed({1'b0, band_step[load_stored_band - 4'd1]});
+    end else if (steps_valid && load_sum < 16'sd1536 && load_stored_band != 4'd15) begin
+      load_band = load_stored_band + 4'd1;
+      load_shift = $signed({1'b0, band_step[load_stored_band]});
+    end
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -227,6 +329,19 @@ module sequencer #(
       acquire_count <= '0;
       load <= 1'b0;
       preset_word <= 14'd8192;
+      steps_valid <= 1'b0;
+      range_up_valid <= 1'b0;
+      range_down_valid <= 1'b0;
+      range_up_step <= '0;
+      range_down_step <= '0;
+      band_offset <= '0;
+      pair_previous <= '0;
+      pair_first <= '0;
+      pair_last <= '0;
+      pair_range <= '0;
+      div_return <= WAIT;
+      for (int i = 0; i < 15; i++)
+        band_step[i] <= 14'd6144;
       for (int i = 0; i < 9; i++) begin
         stored_word[i] <= 14'd8192;
         stored_band[i] <= 4'd0;
@@ -257,9 +372,18 @@ module sequencer #(
         failed[write_index] <= 1'b0;
       end
 
-      // drift of the active ratio while locked
+      if (reg_write && reg_address >= 6'h20 && reg_address <= 6'h2e)
+        band_step[reg_address[3:0]] <= reg_wdata[13:0];
+      if (reg_write && reg_address == 6'h04)
+        {range_down_valid, range_up_valid, steps_valid} <= reg_wdata[2:0];
+      if (reg_write && reg_address == 6'h05)
+        range_up_step <= reg_wdata[13:0];
+      if (reg_write && reg_address == 6'h06)
+        range_down_step <= reg_wdata[13:0];
+
+      // drift of the active ratio while locked, less the band steps taken since its load
       if (lock && state == RUN)
-        drift <= 15'($signed({1'b0, settled}) - $signed({1'b0, stored_word[index_of(active_ratio)]}));
+        drift <= 15'($signed({1'b0, settled}) - $signed({1'b0, stored_word[index_of(active_ratio)]}) - band_offset);
 
       case (state)
         WAIT: begin
@@ -301,6 +425,7 @@ module sequencer #(
               band_target <= stored_band[index_of(ratio_q)];
               range_target <= stored_range[index_of(ratio_q)];
               word_target <= stored_word[index_of(ratio_q)];
+              band_offset <= '0;
               codes_first <= divide_of(select_of(ratio_q)) <= divide_of(efm_sel);
             end
           end
@@ -310,7 +435,12 @@ module sequencer #(
         SETTLE: begin
           if (cycles_left == 8'd0) begin
             count_start <= efm_count;
-            cycles_left <= (after_count == TRIM_HIGH || after_count == DIVIDE) ? 8'(TRIM_CYCLES - 1) : 8'(SEARCH_CYCLES - 1);
+            if (after_count == TRIM_HIGH || after_count == DIVIDE)
+              cycles_left <= 8'(TRIM_CYCLES - 1);
+            else if (after_count >= PAIR_STEP)
+              cycles_left <= 8'(PAIR_CYCLES - 1);
+            else
+              cycles_left <= 8'(SEARCH_CYCLES - 1);
             state <= COUNT;
           end else begin
             cycles_left <= cycles_left - 8'd1;
@@ -440,36 +570,147 @@ module sequencer #(
           state <= SETTLE;
         end
 
-        // start word 16 + 32 (target - count at 16) / trim codes, by long division
+        // start word 16 + 32 (target - count at 16) / trim codes
         DIVIDE: begin
-          if (divide_step == 5'd0) begin
-            if (measured <= first_count + COUNT_WIDTH'(4) || measured - first_count > COUNT_WIDTH'(255)) begin
-              cal_fail <= 1'b1;
-              failed[index_of(active_ratio)] <= 1'b1;
-              state <= DECIDE;
-            end else begin
-              divisor <= 8'(measured - first_count);
-              quotient <= 23'((12'(trim_target) + 12'(2 * (measured - first_count)) - 12'(first_count)) << 13);
-              remainder <= '0;
-              divide_step <= 5'd1;
-            end
-          end else if (divide_step <= 5'd23) begin
+          if (measured <= first_count + COUNT_WIDTH'(4) || measured - first_count > COUNT_WIDTH'(255)) begin
+            cal_fail <= 1'b1;
+            failed[index_of(active_ratio)] <= 1'b1;
+            state <= DECIDE;
+          end else begin
+            divisor <= 8'(measured - first_count);
+            quotient <= 23'((12'(trim_target) + 12'(2 * (measured - first_count)) - 12'(first_count)) << 13);
+            remainder <= '0;
+            divide_step <= 5'd1;
+            div_return <= START_WORD;
+            state <= DIV_RUN;
+          end
+        end
+
+        // long division, one quotient bit an edge
+        DIV_RUN: begin
+          if (divide_step <= 5'd23) begin
             remainder <= trial[9] ? trial[8:0] - 9'(divisor) : ((trial[8:0] >= 9'(divisor)) ? trial[8:0] - 9'(divisor) : trial[8:0]);
             quotient <= {quotient[21:0], trial[9] || trial[8:0] >= 9'(divisor)};
             divide_step <= divide_step + 5'd1;
           end else begin
             divide_step <= 5'd0;
-            stored_trim[index_of(active_ratio)] <= 8'(measured - first_count);
-            stored_range[index_of(active_ratio)] <= range;
-            stored_band[index_of(active_ratio)] <= band;
-            out_on_lock <= 1'b0;
+            state <= div_return;
+          end
+        end
+
+        START_WORD: begin
+          stored_trim[index_of(active_ratio)] <= 8'(measured - first_count);
+          stored_range[index_of(active_ratio)] <= range;
+          stored_band[index_of(active_ratio)] <= band;
+          out_on_lock <= 1'b0;
+          select_target <= ratio_select;
+          band_target <= band;
+          range_target <= range;
+          word_target <= (quotient < 23'd12288 + 23'd1536) ? 14'd1536
+                       : (quotient > 23'd12288 + 23'd14847) ? 14'd14847 : 14'(quotient - 23'd12288);
+          codes_first <= 1'b1;
+          if (active_ratio == 5'd16) begin
+            // band pair steps at N = 16, 256 cycles a band at fine 32
+            index <= '0;
+            pair_range <= range;
+            band <= 4'd0;
+            preset_word <= {6'd32, 8'd0};
+            load <= 1'b1;
+            cycles_left <= 8'(SETTLE_CYCLES);
+            after_count <= PAIR_STEP;
+            state <= SETTLE;
+          end else begin
             state <= SWITCH_FIRST;
-            select_target <= ratio_select;
-            band_target <= band;
-            range_target <= range;
-            word_target <= (quotient < 23'd12288 + 23'd1536) ? 14'd1536
-                         : (quotient > 23'd12288 + 23'd14847) ? 14'd14847 : 14'(quotient - 23'd12288);
-            codes_first <= 1'b1;
+          end
+        end
+        PAIR_STEP: begin
+          pair_previous <= measured;
+          if (index == 4'd0) begin
+            pair_first <= measured;
+            state <= PAIR_NEXT;
+          end else begin
+            if (index == 4'd15)
+              pair_last <= measured;
+            divisor <= stored_trim[8];
+            quotient <= 23'(COUNT_WIDTH'(pair_previous - measured)) << 12;
+            remainder <= '0;
+            divide_step <= 5'd1;
+            div_return <= PAIR_STORE;
+            state <= DIV_RUN;
+          end
+        end
+        PAIR_STORE: begin
+          band_step[index - 4'd1] <= (quotient > 23'd16383) ? 14'd16383 : 14'(quotient);
+          state <= PAIR_NEXT;
+        end
+        PAIR_NEXT: begin
+          if (index == 4'd15) begin
+            state <= RANGE_UP;
+          end else begin
+            index <= index + 4'd1;
+            band <= index + 4'd1;
+            load <= 1'b1;
+            cycles_left <= 8'(SETTLE_CYCLES);
+            after_count <= PAIR_STEP;
+            state <= SETTLE;
+          end
+        end
+
+        // range steps at the ends, from band 0 of the next range up and band 15 of the next down
+        RANGE_UP: begin
+          if (pair_range != 2'd3) begin
+            range <= pair_range + 2'd1;
+            band <= 4'd0;
+            load <= 1'b1;
+            cycles_left <= 8'(SETTLE_CYCLES);
+            after_count <= RANGE_UP_DONE;
+            state <= SETTLE;
+          end else begin
+            range_up_valid <= 1'b0;
+            state <= RANGE_DOWN;
+          end
+        end
+        RANGE_UP_DONE: begin
+          if (divide_step == 5'd0 && div_return != RANGE_UP_DONE) begin
+            divisor <= stored_trim[8];
+            quotient <= 23'(COUNT_WIDTH'(measured - pair_first)) << 12;
+            remainder <= '0;
+            divide_step <= 5'd1;
+            div_return <= RANGE_UP_DONE;
+            state <= DIV_RUN;
+          end else begin
+            range_up_step <= (quotient > 23'd16383) ? 14'd16383 : 14'(quotient);
+            range_up_valid <= 1'b1;
+            state <= RANGE_DOWN;
+          end
+        end
+        RANGE_DOWN: begin
+          if (pair_range != 2'd0) begin
+            range <= pair_range - 2'd1;
+            band <= 4'd15;
+            load <= 1'b1;
+            cycles_left <= 8'(SETTLE_CYCLES);
+            after_count <= RANGE_DOWN_DONE;
+            state <= SETTLE;
+          end else begin
+            range_down_valid <= 1'b0;
+            steps_valid <= 1'b1;
+            state <= SWITCH_FIRST;
+          end
+        end
+        RANGE_DOWN_DONE: begin
+          if (divide_step == 5'd0 && div_return != RANGE_DOWN_DONE) begin
+            divisor <= stored_trim[8];
+            quotient <= 23'(COUNT_WIDTH'(pair_last - measured)) << 12;
+            remainder <= '0;
+            divide_step <= 5'd1;
+            div_return <= RANGE_DOWN_DONE;
+            state <= DIV_RUN;
+          end else begin
+            range_down_step <= (quotient > 23'd16383) ? 14'd16383 : 14'(quotient);
+            range_down_valid <= 1'b1;
+            steps_valid <= 1'b1;
+            state <= SWITCH_FIRST;
           end
         end
 
@@ -540,7 +781,24 @@ module sequencer #(
           if (!lock) begin
             acquire_count <= '0;
             state <= ACQUIRE;
+          end else if (steps_valid && step_possible) begin
+            // the word loads on the next edge, and the band and range with it
+            preset_word <= drift_word(settled, step_shift);
+            load <= 1'b1;
+            band_offset <= band_offset + step_shift;
+            band_target <= step_band;
+            range_target <= step_range;
+            state <= STEP_APPLY;
           end
+        end
+        STEP_APPLY: begin
+          band <= band_target;
+          range <= range_target;
+          state <= STEP_START;
+        end
+        STEP_START: begin
+          acquire_count <= '0;
+          state <= ACQUIRE;
         end
 
         FAILED: begin
@@ -554,13 +812,14 @@ module sequencer #(
 
       // a new ratio relocks from its stored word plus the drift; the accepted ratio is
       // compared rather than the write, so a write that lands during another step is not lost
-      if (out_on_lock && active_ratio != ratio_q && state >= SWITCH_FIRST && state <= RUN) begin
+      if (out_on_lock && active_ratio != ratio_q && state >= SWITCH_FIRST && state <= STEP_START) begin
         active_ratio <= ratio_q;
         if (calibrated[index_of(ratio_q)]) begin
           select_target <= select_of(ratio_q);
-          band_target <= stored_band[index_of(ratio_q)];
-          range_target <= stored_range[index_of(ratio_q)];
-          word_target <= drift_word(stored_word[index_of(ratio_q)], drift);
+          band_target <= load_band;
+          range_target <= load_range;
+          word_target <= load_word;
+          band_offset <= load_shift;
           codes_first <= divide_of(select_of(ratio_q)) <= divide_of(efm_sel);
           div_rstb <= 1'b0;
           state <= SWITCH_FIRST;

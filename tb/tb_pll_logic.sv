@@ -311,19 +311,46 @@ module tb_pll_logic;
   endtask
 
   // ratio write while locked; lock must return within 4 us of the write
+  int ratio_now = 16;
+
   task automatic change_ratio(input int n);
     real waited;
+    int from;
+    from = ratio_now;
+    ratio_now = n;
     write_register(6'h00, 32'(n));
     wait_lock(8000.0, waited);
     if (!lock) begin
-      fail($sformatf("no relock at N = %0d", n));
+      fail($sformatf("no relock from N = %0d to %0d", from, n));
       return;
     end
     relocks++;
     if (waited > relock_max) relock_max = waited;
-    if (waited > LOCK_LIMIT) fail($sformatf("relock to N = %0d took %0.1f ns", n, waited));
+    if (waited > LOCK_LIMIT) fail($sformatf("relock from N = %0d to %0d took %0.1f ns", from, n, waited));
     repeat (2) @(posedge ref_clk);
     check_frequency("relock", n);
+  endtask
+
+  // temperature ramp in lock: the DCO drifts at DRIFT_PER_KELVIN, a stress figure well above the
+  // DCO's own, so that the ramp moves the word out of 6..57 and band steps are taken
+  localparam real DRIFT_PER_KELVIN = 0.0013;
+  localparam real RAMP_NS_PER_KELVIN = 40000.0;
+  int band_changes = 0;
+  int range_changes = 0;
+
+  always @(band) if (watch_out_en) band_changes++;
+  always @(range) if (watch_out_en) range_changes++;
+
+  task automatic ramp(input real kelvin);
+    int cycles;
+    real step;
+    cycles = int'((kelvin < 0 ? -kelvin : kelvin) * RAMP_NS_PER_KELVIN / REF_PERIOD);
+    step = kelvin * DRIFT_PER_KELVIN / cycles;
+    repeat (cycles) begin
+      @(posedge ref_clk);
+      drift = drift + step;
+    end
+    repeat (200) @(posedge ref_clk);
   endtask
 
   int current;
@@ -366,16 +393,41 @@ module tb_pll_logic;
     #1;
     if (ratio_error) fail("ratio_error not cleared by a valid write");
 
-    // drift in lock: 0.6 % warmer at N = 12, then a write to N = 16 loads the drift with the word
-    if (current != 12) change_ratio(12);
-    drift = 1.006;
-    repeat (400) @(posedge ref_clk);
-    #1;
-    if (!lock) fail("lock lost after a 0.6 % drift");
+    // 30 K ramps: warming at N = 16 takes the word below 6 at band 0, so the band steps;
+    // out_en never falls
+    if (current != 16) change_ratio(16);
+    current = 16;
+    band_changes = 0;
+    range_changes = 0;
+    ramp(30.0);
+    $display("warming 30 K: %0d band and %0d range changes, lock %0b, word %0d", band_changes, range_changes, lock, word);
+    if (band_changes + range_changes == 0) fail("no band or range step while warming 30 K");
+    if (!lock) fail("lock lost at the end of the warming ramp");
+    check_frequency("warmed", 16);
+
+    // warm, step a band, then write another ratio: the drift excludes the band steps taken
     read_register(6'h03, value);
-    $display("drift register after 0.6 %% at N = 12: %0d", $signed(value));
-    if ($signed(value) > -300 || $signed(value) < -900) fail($sformatf("drift register %0d after a 0.6 %% drift", $signed(value)));
+    $display("drift register after warming: %0d", $signed(value));
+    change_ratio(12);
+    current = 12;
+    band_changes = 0;
+    range_changes = 0;
+    ramp(-30.0);
+    $display("cooling 30 K: %0d band and %0d range changes, lock %0b, word %0d", band_changes, range_changes, lock, word);
+    if (!lock) fail("lock lost at the end of the cooling ramp");
+    check_frequency("cooled", 12);
+    drift = 1.0;
+
+    // drift in lock: 5 K (0.65 %) warmer at N = 12, then a write to N = 16 loads the drift with the word
+    if (current != 12) change_ratio(12);
+    ramp(5.0);
+    #1;
+    if (!lock) fail("lock lost after 5 K");
+    read_register(6'h03, value);
+    $display("drift register after 5 K at N = 12: %0d", $signed(value));
+    if ($signed(value) > -300 || $signed(value) < -900) fail($sformatf("drift register %0d after 5 K", $signed(value)));
     change_ratio(16);
+    ramp(-5.0);
     watch_out_en = 1'b0;
     drift = 1.0;
 

@@ -1,17 +1,19 @@
 # Loop logic
 
-The loop logic (`pll_logic`) closes the bang-bang loop between the detector's `up` decision and the DCO codes. All of it runs on the rising edge of `ref` except the code bank, the modulator (`efm`) and the `efm_clk` counter, which run on `efm_clk`. The two domains meet in two crossings only, and each domain releases its reset through its own synchroniser.
+The loop logic (`pll_logic`) closes the bang-bang loop between the detector's `up` decision and the DCO codes, calibrates every ratio from a cold start, and holds the stored calibration in a small register block. All of it runs on the rising edge of `ref` except the code bank, the modulator (`efm`) and the `efm_clk` counter, which run on `efm_clk`. The two domains meet in two crossings only, and each domain releases its reset through its own synchroniser.
 
 | Module | Clock | Contents |
 |---|---|---|
-| `pll_logic` | both | top level, port names and order of the logic contract |
-| `sequencer` | `ref` | start-up wait, divider reset, ratio check, divider controls, preset band and range, `out_en` |
-| `pi_filter` | `ref` | integral and proportional paths, gear shift, word clamp |
+| `pll_logic` | both | top level |
+| `sequencer` | `ref` | start-up wait, band search, gain trim, band pair steps, lock sequence, ratio writes, band step in lock, register block and per-ratio storage |
+| `loop_core` | `ref` | the filter and the lock detector, the part that the Python mirror reproduces |
+| `pi_filter` | `ref` | slew, geared PI and tracking, word clamp |
 | `lock_detect` | `ref` | 32-cycle windows, run length, frequency term, lock set and clear |
+| `step_table` | `ref` | proportional and integral steps from the trim count and the ratio |
 | `code_crossing` | both | toggle synchroniser and the `efm_clk` bank for band, range and fine |
-| `count_crossing` | both | 9-bit Gray count of `efm_clk` and its synchroniser into `ref` |
+| `count_crossing` | both | 10-bit Gray count of `efm_clk` and its synchroniser into `ref` |
 | `reset_sync` | either | asynchronous assertion, release two edges after `rst_n` rises |
-| `efm` | `efm_clk` | second-order error-feedback modulator (separate design) |
+| `efm` | `efm_clk` | second-order error-feedback modulator with its prefix adders |
 
 ## Ports
 
@@ -21,10 +23,9 @@ The loop logic (`pll_logic`) closes the bang-bang loop between the detector's `u
 | `efm_clk` | in | 1 | modulator clock from the divider's prescaler |
 | `up` | in | 1 | detector decision, 1 when `div` lags |
 | `rst_n` | in | 1 | asynchronous reset, active low |
-| `ratio` | in | 5 | programmed N, 8 to 16 |
-| `preset_band` | in | 4 | stored band for the programmed ratio |
-| `preset_range` | in | 2 | stored range trim |
-| `preset_word` | in | 14 | stored settled word, 6 integer and 8 fraction bits |
+| `reg_write` | in | 1 | register write strobe, sampled on `ref` |
+| `reg_address` | in | 6 | register address |
+| `reg_wdata` | in | 32 | register write data |
 | `bias_en` | out | 1 | bias enable |
 | `out_en` | out | 1 | spine clock gate |
 | `band` | out | 4 | DCO band from the `efm_clk` bank |
@@ -33,57 +34,115 @@ The loop logic (`pll_logic`) closes the bang-bang loop between the detector's `u
 | `p` | out | 4 | divider 2/3 controls |
 | `ext` | out | 1 | divider range extension |
 | `div_rstb` | out | 1 | divider reset, active low |
-| `efm_sel` | out | 2 | prescaler select |
+| `efm_sel` | out | 2 | prescaler select (0 is /2, 1 is /3, 2 is /4) |
 | `lock` | out | 1 | lock flag |
-| `ratio_error` | out | 1 | refused ratio |
+| `ratio_error` | out | 1 | last ratio write refused |
+| `cal_fail` | out | 1 | the band search could not reach the target |
 | `word` | out | 14 | present filter word |
+| `reg_rdata` | out | 32 | register read data, combinational from `reg_address` |
 
 `ref` is a SystemVerilog keyword, so the port is declared as the escaped identifier `\ref `. Its name in every tool and in VPI is `ref`, and an instance connects it as `.\ref (net)` with a space before the parenthesis.
 
-## Start-up
+## Registers
 
-Reference edges are counted from the first one after `rst_n` rises. The first two release the reset synchroniser.
+Writes take effect on the `ref` edge that samples `reg_write`. Reads are combinational.
 
-| Edge | Event |
-|---|---|
-| 3 | `bias_en` asserted, presets loaded into the filter and the code registers |
-| 3 to 82 | start-up wait of `STARTUP_CYCLES` (80), presets reloaded on every edge |
-| 82 | last wait edge, `div_rstb` still low |
-| 83 | `div_rstb` released, gear cycle 0 |
+| Address | Field | Bits | Access | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0x00 | `ratio` | 4:0 | rw | 16 | programmed N. A write outside 8 to 16 is refused, keeps the old value and sets `ratio_error` |
+| 0x00 | `calibrate_all` | 8 | rw | 1 | 1 calibrates every ratio after the start-up wait, 0 only the programmed one, when it is not calibrated |
+| 0x01 | `lock` | 0 | r | 0 | lock flag |
+| 0x01 | `cal_fail` | 1 | r | 0 | a search missed its target, cleared when another ratio is written |
+| 0x01 | `searching` | 2 | r | 0 | a search, trim or pair measurement is running |
+| 0x01 | `ratio_error` | 3 | r | 0 | the last ratio write was refused |
+| 0x01 | `out_en` | 4 | r | 0 | spine gate |
+| 0x01 | `tracking` | 5 | r | 0 | the filter is in its tracking gear |
+| 0x01 | `calibrated` | 6 | r | 0 | the programmed ratio is calibrated |
+| 0x02 | `word`, `band`, `range` | 13:0, 19:16, 21:20 | r | 8192, 0, 0 | present word and codes of the `ref` domain |
+| 0x03 | `drift` | 31:0 | r | 0 | drift register, signed word units |
+| 0x04 | `steps_valid`, `range_up_valid`, `range_down_valid` | 0, 1, 2 | rw | 0 | band pair steps and range steps present |
+| 0x05 | `range_up_step` | 13:0 | rw | 0 | word step from band 0 to band 0 of the next range up |
+| 0x06 | `range_down_step` | 13:0 | rw | 0 | word step from band 15 to band 15 of the next range down |
+| 0x10 + N − 8 | `word` | 13:0 | rw | 8192 | stored settled word of ratio N |
+| 0x10 + N − 8 | `band` | 17:14 | rw | 0 | stored band of ratio N |
+| 0x10 + N − 8 | `range` | 19:18 | rw | 0 | stored range of ratio N |
+| 0x10 + N − 8 | `trim` | 27:20 | rw | 36 | trim count of ratio N |
+| 0x10 + N − 8 | `failed` | 30 | r | 0 | the search of ratio N set `cal_fail` |
+| 0x10 + N − 8 | `calibrated` | 31 | rw | 0 | ratio N is calibrated |
+| 0x20 + b | `band_step` | 13:0 | rw | 6144 | word step between bands b and b + 1 (b = 0 to 14) |
 
-`out_en` stays low until the edge that first sets `lock` and then stays high until reset. The codes reach `band`, `range` and `fine` through the crossing, so the DCO sees the presets from the first `efm_clk` edges after edge 3. The `efm_clk` domain leaves reset only when `efm_clk` runs, and it holds band 0, range 0 and fine 32 until then.
+A write of a stored ratio (0x10 to 0x18) is the restore path. It sets the word, band, range and trim count of that ratio and its `calibrated` bit, and clears its `failed` bit, so a tile can start from a stored calibration without a search. Restored calibrations carry no band pair steps unless 0x04 to 0x06 and 0x20 to 0x2E are written as well, and without them no band step is taken in lock.
+
+## Start-up and calibration
+
+Reference edges are counted from the first one after `rst_n` rises. The first two release the reset synchroniser, `bias_en` rises on edge 3, and the start-up wait of `STARTUP_CYCLES` (80, 2 us) follows. Then the sequencer calibrates every ratio that is not calibrated (or only the programmed one when `calibrate_all` is 0), in order from N = 8, and finally locks the programmed ratio. `out_en` is low from reset and during every search, trim and pair measurement, and rises on the edge that sets `lock` for the programmed ratio.
+
+Every count is taken with `efm_sel` at /4 and the divider held in reset, six edges after the codes change, as the difference of two samples of the synchronised Gray count. The target at N is 16N over 64 cycles and 32N over 128 cycles.
+
+| Step | Codes | Cycles | Result |
+|---|---|---|---|
+| range | each range from 0: band 15 at fine 0, band 0 at fine 63 | 64 each | the first range whose band 15 count is at most 97 % of the target and whose band 0 count is at least 103 %, else `cal_fail` |
+| band | binary search at fine 32 | 64 each | the highest band still at or above the target, then the nearer of it and the next band |
+| ends | chosen band at fine 0 and 63 | 64 each | `cal_fail` unless the target lies within one count of the band's fine range |
+| trim | fine 16 and 48 | 128 each | trim count D = count at 48 − count at 16 |
+| start word | | 23 | 16 + 32 (32N − count at 16) / D codes, by long division |
+| pair steps (N = 16 only) | every band at fine 32, then band 0 of the next range up and band 15 of the next range down | 256 each | word steps (count difference × 4096 / D) |
+| lock | stored codes and start word | | the settled word (the integral's top 14 bits) when `lock` sets, stored with range, band and trim |
+
+A ratio whose search sets `cal_fail` is marked failed and never locks. When it is the programmed ratio, the sequencer waits with `out_en` low until another ratio is written.
 
 ## Filter
 
-The word W has 6 integer and 8 fraction bits, and the integral I has 8 more fraction bits. On every gear cycle, with s = +1 for `up` = 1 and s = −1 otherwise, W becomes (I >> 8) + s·KP, computed on the old I, and its integer part is held within 1 to 61. I saturates at 0 and 2^22 − 1 and moves by s·KI only in the tracking gear. Every load of the presets sets I to `preset_word` << 8 and W to `preset_word`.
+The word W has 6 integer and 8 fraction bits, and the integral I has 8 more fraction bits. On every running edge, with s = +1 for `up` = 1 and s = −1 otherwise, W becomes (I >> 8) + s·Kp computed on the old I, with its integer part held within 1 to 61, and I moves by s·Ki and saturates at 0 and 2^22 − 1. Every load sets I to the loaded word << 8 and W to the word.
 
-Gear cycle 0 is the edge that starts the gear shift (the divider release, or a restart after a loss of lock), and it already steps W with KP_ACQ. Its `up` is the decision taken while the divider was held, so it is 1 after a release.
+The acquisition starts on the edge that releases the divider (or on the edge after a loss of lock, with I kept). That edge holds the word.
 
-| Gear cycles | KP (word LSB) | Integral |
+| Phase | Kp | Ki | Ends |
+|---|---|---|---|
+| blind, 1 edge | 0 | 0 | after one edge, whose decision was taken while the divider was held |
+| slew | slew step (256 ps) | 0 | on the first decision that differs from the first slew decision |
+| gear 1 | slew step | Kp << 4 (Ki/Kp = 1/16) | after 16 edges and two changes of sign of `up` |
+| gear k + 1 | gear k's Kp >> 1 | Kp << 4 | likewise, while Kp >> 1 exceeds the tracking step |
+| tracking | tracking step | tracking step << 3 (Ki/Kp = 1/32) | |
+
+The edge on which the slew ends already uses gear 1's integral step. A gentle start, after a band step in lock, skips the blind edge and the slew and opens gear 1 at the gentle step (64 ps), so the spine moves by at most 0.5 %. Each gear ends only after `up` has changed sign twice in it, so a gear does not hand on a phase error that it has not yet crossed.
+
+### Steps from the trim
+
+The steps are set in time for each ratio. A word unit moves the detector by LSB/256 of a reference period a period, where LSB is the fine step as a share of frequency, and the trim count gives LSB = D / (1024 N). `step_table` derives the steps from the stored trim count of the active ratio, with D clamped to 8 to 63 and R = round(2^16 / D).
+
+| Step | Value (word units) | Time a reference period |
 |---|---|---|
-| 0 to 15 | 1140 | frozen |
-| 16 to 19 | 570 | frozen |
-| 20 to 23 | 285 | frozen |
-| 24 to 27 | 142 | frozen |
-| 28 to 31 | 71 | frozen |
-| 32 to 35 | 35 | frozen |
-| 36 to 39 | 17 | frozen |
-| 40 to 43 | 8 | frozen |
-| 44 on | 6 | ±64 a cycle |
+| slew | (2684 N R + 2^15) >> 16, at most 4095 | 256 ps |
+| gentle | slew >> 2 | 64 ps |
+| tracking | (slew × F(N) + 2^15) >> 16, at least 1 | β(N) |
+| integral (tracking) | tracking << 3 | |
 
-The KP parameters (`KP_ACQ`, `KP_TRACK`, `KI`) and `STARTUP_CYCLES` are parameters of `pll_logic`. The table follows from the defaults.
+F(N) is 2^16 β(N) / 256 ps, where β(N) = σ(N) / 5.1 gives a 1 MHz bandwidth for the rms detector error σ(N) of that ratio. σ(N) is the root sum of squares of the DCO's 5.5 ps and the modulator's 4.4 ps scaled by the modulator period (T_efm / 4.69 ns). F runs from 339 (N = 12) to 404 (N = 8), and the tracking step is 6 or 7 word units at the typical gain. The trim count holds the steps at their times from corner to corner, so β/σ, and the bandwidth with it, follows the DCO gain only through σ's modulator share.
 
-## Ratio writes
+| Corner (LSB) | N | D | slew | gentle | tracking | integral |
+|---|---|---|---|---|---|---|
+| tt (0.230 %) | 8 | 19 | 1130 | 282 | 7 | 56 |
+| tt | 16 | 38 | 1130 | 282 | 6 | 48 |
+| ss (0.193 %) | 16 | 32 | 1342 | 335 | 7 | 56 |
+| ff (0.248 %) | 16 | 41 | 1047 | 261 | 6 | 48 |
 
-The logic compares `ratio` with the accepted ratio on every reference edge. A value outside 8 to 16 is refused: `ratio_error` is high from the next edge for as long as the value is presented, and nothing else changes. A valid value equal to the accepted ratio does nothing. A valid new value starts the relock sequence below, and clears `ratio_error`.
+## Lock detector
 
-| Edge | Event |
-|---|---|
-| A | ratio accepted, `p`, `ext` and `efm_sel` set, presets loaded, `lock` cleared, filter stopped |
-| A + 1 | `div_rstb` low |
-| A + 2 | `div_rstb` released, gear cycle 0 |
+A window is the 32 reference edges that follow the start of an acquisition. A window is good when its count of `up` lies in 8 to 24, no run of equal decisions in it exceeds 16, and its `efm_clk` count c meets |c·d − 32N| ≤ d, where d is 2 or 3 for the ratio's prescaler. `lock` is set at the end of the second consecutive good window. Once set, it is cleared by a window whose count of `up` lies outside 4 to 28, or on any edge on which the integer part of W is 1 or less or 61 or more. That edge starts a new acquisition with the slew and I kept. Before the first lock a poor window only delays the flag. A frequency error alone never clears a set lock.
 
-A further write before the release reloads the presets and starts the sequence again. `out_en` is not touched. The preset ports must carry the stored values of the new ratio from edge A.
+## Ratio writes and drift
+
+A valid write of a new ratio is acted on from the next edge, in any state of the lock sequence or the locked state. The new ratio's stored word plus the drift register is loaded, and where the sum leaves 6 to 57 in its integer part, the neighbouring band is loaded with the word shifted by that pair's step. A ratio that is not calibrated is searched first, with `out_en` low. The drift register is the settled word of the active ratio minus its stored word minus the band steps taken since that word was loaded, and it is updated on every edge while `lock` is set.
+
+| Edge | Event (the prescaler divides more at the new ratio) | Event (it divides less or the same) |
+|---|---|---|
+| A | `efm_sel` set, `div_rstb` low, `p` and `ext` set | codes loaded, `div_rstb` low, `p` and `ext` set |
+| A + 3 | codes loaded | `efm_sel` set |
+| next | divider held | divider held |
+| next | `div_rstb` released, acquisition starts | `div_rstb` released, acquisition starts |
+
+When `efm_sel` does not change, the second step is skipped. The codes reach the DCO through the crossing within eight `efm_clk` periods, which is under two reference periods at every ratio, so two edges between the select and the codes keep `efm_clk` below 280 MHz. `out_en` is not touched by a ratio write. Without lock 8 us (320 edges) after the release, `out_en` falls, the ratio is marked not calibrated, and its search runs again.
 
 | N | `p` | `ext` | `efm_sel` |
 |---|---|---|---|
@@ -91,101 +150,164 @@ A further write before the release reloads the presets and starts the sequence a
 | 13 to 15 | N − 8 | 1 | 1 (/3) |
 | 16 | 0 | 0 | 1 (/3) |
 
-## Lock detector
+## Band step in lock
 
-A window is the 32 reference edges that follow the start of the gear shift, so window k ends on gear cycle 32k. A window is good when its count of `up` lies in 8 to 24, no run of equal decisions in it exceeds 16, and its `efm_clk` count c meets |c·d − 32N| ≤ d, where d is 2 or 3 from `efm_sel`. The count is the difference of two samples of the synchronised Gray count taken 32 edges apart, so the synchroniser delay cancels. `lock` is set at the end of the second consecutive good window, and a window that is not good resets that count.
-
-Once `lock` is set, it is cleared by a window whose count of `up` lies outside 4 to 28, or by any edge on which the integer part of W is 1 or less or 61 or more. That edge becomes gear cycle 0 of a new gear shift with I kept, and new windows start from it. Before the first lock a poor window only delays the flag, because a restart there would freeze the integral again and could keep the loop in the gears indefinitely. A frequency error alone never clears a set lock.
+While `lock` is set, an integer part of the settled word above 57 moves the DCO to the faster neighbouring band (band − 1, word − step), or at band 0 to the next range up. An integer part below 6 moves it to the slower band (band + 1, word + step), or at band 15 to the next range down. The word loads on the edge after the decision, and band and range change on the same edge, so all three cross together. The acquisition then restarts with a gentle start. `out_en` stays high, and `lock` falls and rises again after two windows. The band pair steps come from the N = 16 calibration and are used at every ratio.
 
 ## Crossings
 
 | Signals | From, to | Method | Timing to constrain |
 |---|---|---|---|
 | band, range, word | `ref` to `efm_clk` | toggle flipped on every reference edge, two synchroniser stages and an edge detector | data path within 7 ns |
-| `efm_clk` count | `efm_clk` to `ref` | 9-bit Gray count, two synchroniser stages | bus skew within 3.6 ns |
+| `efm_clk` count | `efm_clk` to `ref` | 10-bit Gray count, two synchroniser stages | bus skew within 3.6 ns |
 | `rst_n` | to each domain | asynchronous assertion, release two edges later | false path into the synchronisers |
 
-The ref-domain sources are registers that change only on reference edges, so each value is stable for 25 ns. The bank takes the fraction, and holding registers take band, range and the four fine codes, on the second `efm_clk` edge after the synchroniser captures the toggle, which is at most three `efm_clk` periods (18.75 ns at N = 8) after the reference edge. Band, range and the integer part reach the outputs together five edges later, on the edge where the modulator's output first carries the new fraction. The four possible fine codes of the new word (integer part −1 to +2, clamped to 0 to 63) are formed on the crossing path, so only a mux selected by the modulator output follows the modulator register. A registered select would take a fourth period, which at N = 8 reaches the next reference edge, so the select stays combinational and its fanout is the path to watch in the flow.
+The bank takes the fraction, and holding registers take band, range and the four fine codes, on the second `efm_clk` edge after the synchroniser captures the toggle. Band, range and the integer part reach the outputs together five edges later (`LATENCY`), on the edge where the modulator's output first carries the new fraction.
 
-The data path limit of 7 ns lies below two `efm_clk` periods at the shortest period (2 × 4.17 ns) less a setup time, and the Gray bus limit below one such period.
+## Modulator adder
 
-## Co-simulation in ngspice
+The modulator's recurrence v[n] = 2v[n−1] + S(y[n−1]) is formed as four sums in parallel, one for each level that y[n−1] can take, each a Kogge-Stone prefix adder written in the RTL (`prefix_adder`), and the level just reached selects among them. The select comes straight from the state register, so it settles while the adders do, and the loop holds one prefix adder and one 4-to-1 multiplexer. The 251/256 scaling of the fraction is formed as the fraction less the number of thresholds that five times the fraction has passed, read from a thermometer code, in place of a multiplier. Both are bit-exact with the reference (tests/test_efm_rtl.py, tests/test_efm.py).
 
-The logic is compiled for ivlng with the modulator and no testbench:
+`make efm-timing` synthesises `pll_logic` with Yosys (read_slang, `synth -noabc`, then ABC mapping to the slow sky130_fd_sc_hd Liberty, ss 100 °C 1.60 V, with buffering and gate sizing but no logic restructuring, so the prefix adders keep their form) and times it with OpenSTA at a 3.6 ns `efm_clk`, ideal clocks and a 5 % late derate. Recovery checks of the unbuffered reset tree are left to the placed flow.
+
+| Attempt | Worst `efm_clk` setup slack | Worst path |
+|---|---|---|
+| synthesised ripple adder, full ABC | −6.98 ns | recurrence (`state`) |
+| prefix adders after the select, full ABC | −3.76 ns | scaling multiplier into `scaled_q` |
+| four prefix adders before the select, no restructuring, multiplier-free scaling | −1.77 ns | scaling into `scaled_q` (the recurrence −0.93 ns) |
+
+The slack is not met. The netlist is unplaced, and every cell starts at drive 1 before ABC's sizing, so the figure is pessimistic next to a placed and repaired run, which gave about 4 ns better on the first logic. The carry-save form of the recurrence has not been tried.
+
+## Acquisition table
+
+`python3 model/acquisition.py` (about 50 s) runs the mirror in a phase-domain loop at the reference rate. The DCO is linear in the fine code with the corner's LSB (0.23 % at tt, 16 % lower at ss, 8 % higher at ff), its fine code is the integer part plus the product modulator's output on every `efm_clk` edge, and a new word reaches it eight `efm_clk` edges after the logic edge. The DCO adds a random walk of 2 ps rms a reference period (seeds 1 to 20), which gives an rms detector error of 6.4 ps at N = 16 in lock (4.5 ps without it). The steps are the trimmed steps of the corner. The first two decisions after the release are stale (`up` = 1). The lock time is the first edge on which `lock` sets with the next 32-cycle window within 0.1 % of the target frequency. A cell gives the worst of the 20 seeds in us, and /k marks k seeds that lost lock again before 8 us.
+
+| Corner, N | Word error | −3.8 ns | −2.0 ns | 0 | +2.0 ns | +3.8 ns |
+|---|---|---|---|---|---|---|
+| tt, 8 | -512 | 2.40/1 | 2.40 | 2.40 | 2.40 | 3.20/1 |
+| tt, 8 | -256 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40/1 |
+| tt, 8 | 0 | 2.40/1 | 2.40 | 2.40 | 2.40 | 2.40 |
+| tt, 8 | 256 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
+| tt, 8 | 512 | 3.20/1 | 2.40 | 2.40/1 | 2.40 | 2.40 |
+| tt, 12 | -512 | 2.40 | 2.40 | 2.40 | 2.40/1 | 3.20 |
+| tt, 12 | -256 | 2.40 | 2.40 | 2.40/1 | 2.40 | 2.40 |
+| tt, 12 | 0 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
+| tt, 12 | 256 | 2.40/1 | 2.40 | 2.40 | 2.40 | 2.40 |
+| tt, 12 | 512 | 3.20 | 2.40 | 2.40 | 2.40 | 2.40 |
+| tt, 16 | -512 | 2.40 | 2.40 | 2.40 | 2.40/1 | 3.20 |
+| tt, 16 | -256 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
+| tt, 16 | 0 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
+| tt, 16 | 256 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40/1 |
+| tt, 16 | 512 | 3.20 | 2.40 | 2.40 | 2.40 | 2.40 |
+| ss, 8 | -512 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
+| ss, 8 | -256 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40/2 |
+| ss, 8 | 0 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
+| ss, 8 | 256 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
+| ss, 8 | 512 | 2.40/1 | 2.40 | 2.40 | 2.40 | 2.40 |
+| ss, 12 | -512 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
+| ss, 12 | -256 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
+| ss, 12 | 0 | 2.40/1 | 2.40 | 2.40 | 2.40 | 2.40 |
+| ss, 12 | 256 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
+| ss, 12 | 512 | 2.40 | 2.40/1 | 2.40 | 2.40 | 2.40 |
+| ss, 16 | -512 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
+| ss, 16 | -256 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
+| ss, 16 | 0 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40/1 |
+| ss, 16 | 256 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
+| ss, 16 | 512 | 2.40 | 2.40 | 2.40 | 2.40/1 | 2.40 |
+| ff, 8 | -512 | 2.40 | 2.40/1 | 2.40 | 2.40 | 3.20 |
+| ff, 8 | -256 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
+| ff, 8 | 0 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
+| ff, 8 | 256 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
+| ff, 8 | 512 | 3.20 | 2.40 | 2.40 | 2.40 | 2.40 |
+| ff, 12 | -512 | 2.40/1 | 2.40 | 2.40 | 2.40 | 3.20 |
+| ff, 12 | -256 | 2.40 | 2.40/1 | 2.40 | 2.40 | 2.40 |
+| ff, 12 | 0 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
+| ff, 12 | 256 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
+| ff, 12 | 512 | 3.20/1 | 2.40 | 2.40 | 2.40 | 2.40 |
+| ff, 16 | -512 | 2.40 | 2.40 | 2.40 | 2.40 | 3.20 |
+| ff, 16 | -256 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
+| ff, 16 | 0 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
+| ff, 16 | 256 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
+| ff, 16 | 512 | 3.20 | 2.40 | 2.40 | 2.40 | 2.40 |
+
+Worst lock time over the table: 3.20 us, which meets 4 us. 22 of the 4500 runs lost lock again before 8 us. The loss traced (tt, N = 16, seed 10, with an earlier schedule) came from a tracking window with fewer than 4 up decisions in 32.
+
+The schedule was sized from this table. With gears of fixed length and the first gear at half the slew step, the slew ended about 1.1 ns past zero (three edges of loop delay at 256 ps plus the frequency error), and gear 1's integral wound up while its proportional step, barely above a frequency error of 115 ps a cycle, removed that phase. The table's worst entries were 7.2 us and some runs did not lock. Holding the slew step in gear 1 and ending each gear on its second change of sign brought the first lock within 3.2 us at every entry (sweep over gear lengths 3 to 12, Ki/Kp of 1/8 to 1/32 and one or two crossings, five seeds). The gears were then lengthened from 8 to 16 edges, because in the noiseless logic bench a gear of 8 edges at Kp = 18 ended on two quick crossings while its integral was still 11 word units off, so the next gear's Kp of 9 could not hold the phase, a run of 23 equal decisions spoiled two windows, and one relock (N = 11 to 8) took 4.89 us. The table is unchanged in its worst entry at 16 edges.
+
+## Co-simulation wrappers
+
+tb/pll_logic_cosim.sv (ngspice d_cosim through ivlng) and tb/settling_cosim.sv (Icarus with a behavioural oscillator) keep their parameters and vectors and add `PRESET_TRIM`, the trim count of the stored state (`trim_count` in model/logic_mirror.py). On reference edges 3 and 4 after `rst_n` rises they write the control register (ratio `RATIO`, `calibrate_all` 0) and the stored state of `RATIO` through the restore path, so the logic locks `RATIO` without a search. With `STARTUP_CYCLES` = 4 at N = 16 the divider is released on edge 10, three edges later than with the presets on ports, and the acquisition runs with the slew, the gears and tracking.
 
 ```
-iverilog -g2012 -s pll_logic -o build/logic/pll_logic.vvp rtl/*.sv
+iverilog -g2012 -s settling_cosim rtl/*.sv tb/settling_cosim.sv
+iverilog -g2012 -s pll_logic_cosim rtl/*.sv tb/pll_logic_cosim.sv
 ```
 
-ivlng takes the ports of the single top module through VPI, inputs first and then outputs, each group in declaration order. A vector port takes as many nodes as it has bits, most significant bit first. The input list therefore has 29 nodes (`ref efm_clk up rst_n ratio4..ratio0 preset_band3..0 preset_range1..0 preset_word13..0`) and the output list 38 (`bias_en out_en band3..0 range1..0 fine5..0 p3..0 ext div_rstb efm_sel1..0 lock ratio_error word13..0`). ivlng drives every input to 0 before the first event, so the logic starts in reset. No behaviour depends on `$display`. For Verilator, which reorders ports, a wrapper with one input and one output vector is needed, and it must connect the clock as `.\ref (…)`.
+## Python mirror
 
-A digital deck with `ref` at 40 MHz, `efm_clk` at 213.3 MHz, `up` alternating, N = 16 and band 2, range 1, word 8470 released `div_rstb` at 2.101 us and set `lock` and `out_en` at 3.701 us, with the word at 8475 and band 2, range 1 on the outputs.
+model/logic_mirror.py mirrors `loop_core` and `step_table` bit for bit. `LoopLogic(steps, word, ratio)` is loaded with a word, `.start(gentle=False)` makes the next `.step(up, efm_count)` the start edge, and each `.step` is one reference edge, with `efm_count` the `efm_clk` edges of the period ending at that edge (the mirror applies the synchroniser's two-edge delay). `.word`, `.lock` and `.tracking` follow the RTL on every edge. `trimmed_steps(trim_count, ratio)` returns the `Steps` that `step_table` gives, and `trim_count(hz_per_code, ratio)` is the count that the trim would read for a DCO of that fine gain. tests/test_logic_mirror.py runs six stimuli of 700 edges (decision runs and random stretches, efm counts on and 10 % off target, a normal start, a gentle start and a restart) through Icarus and the mirror and compares word, lock and tracking on every edge, and compares the step table for every ratio and trim counts 0 to 80.
 
 ## Testbenches
 
-The testbenches need `rtl/efm.sv` beside the rest of the logic.
-
 ```
-iverilog -g2012 -s tb_pll_logic -o build/logic/tb_pll_logic.vvp rtl/*.sv tb/tb_pll_logic.sv
-vvp -N build/logic/tb_pll_logic.vvp
-iverilog -g2012 -s tb_reset -o build/logic/tb_reset.vvp rtl/*.sv tb/tb_reset.sv
-vvp -N build/logic/tb_reset.vvp
+make logic-bench
 ```
 
-Each prints its figure (`failures = N`, `reset_unknowns = N`) as its last line and ends with `$stop` when the figure is not zero. `vvp -N` turns that into exit status 1. Without `-N`, vvp would wait at its interactive prompt. The plusarg `+verbose` prints every lock detector window.
+runs tb/tb_pll_logic.sv and tb/tb_reset.sv under `vvp -N`. Each prints its figure (`failures = N`, `reset_unknowns = N`) and ends with `$stop` when it is not zero.
 
-`tb_pll_logic` closes the loop around a behavioural DCO (700 MHz × (1 + 0.1 (range − 1)) × 0.955^band × (1 + 0.00225 (fine − 32))), a divider that counts N DCO edges from `div_rstb` plus 1 ns, a prescaler and a detector that sets `up` from the last `div` edge and retimes it on the falling edge of `ref`. Its cases run in order:
+`tb_pll_logic` closes the loop around a behavioural DCO whose tuning comes from the DCO bench's figures (tests/cases/dco_tt.txt, dco_ss.txt, dco_ff.txt, typed from the DCO design note's table of bands 0 and 15 at fine 0 and 63 for each range, with the period linear in band and the frequency linear in fine). Only the edges that the logic sees are made: `efm_clk` from the DCO phase advanced one prescaler period at a time, and `div` interpolated within that period, N DCO cycles apart, from 1 ns after the release. The detector decides on the nearest `div` edge to each rising edge of `ref` and retimes on the falling edge.
+
+Its cases run in order.
 
 | Case | Checks |
 |---|---|
-| acquisition at N = 16, word 4 LSB above the settled word, divider 1 ns late | bias_en and out_en during start-up, release on edge 83, W on gear cycles 0 to 63 against the KP table, I frozen to cycle 43 and stepping ±64 from 44, lock within 4 us of the release, out_en with lock, divider period within 0.1 % |
-| ratio 7 and 17 while locked | `ratio_error` set, `p`, `ext`, `efm_sel`, `div_rstb` and `lock` unchanged, error cleared by 16 |
-| ratio change to N = 12 (band 2 to 10, range 1 to 2, fine 33 to 26) | controls on edge A, one-cycle divider reset, band, range and fine on one `efm_clk` edge, every code change on an `efm_clk` edge, the same gear checks, relock within 4 us of the write |
-| DCO 0.02 % fast while locked | lock cleared, gear shift restarted with KP_ACQ, out_en kept, lock regained within 8 us |
-| wrong band, DCO 2 % slow | no lock in 8 us, the frequency term fails every window while cycle slips balance the up count in some |
-| balanced decisions at a fixed DCO frequency | no lock at 2 % slow, lock at the exact frequency |
+| cold start with the ss, ff and tt tables, N = 16 programmed, every ratio calibrated | `bias_en` after reset, no search before the 2 us wait ends, `out_en` low during every search, trim and pair measurement, `out_en` with `lock`, all nine ratios calibrated, no `cal_fail`, divider period within 0.1 % |
+| all 72 ratio changes from the tt calibration (each pair a to b, with a write of a first where needed) | lock within 4 us of every write, divider period within 0.1 % after it, `out_en` never falls |
+| 30 K warming at N = 16 (0.13 %/K, 40 us/K) | a band step taken, `lock` at the end, divider period within 0.1 %, `out_en` never falls |
+| write N = 12 after that band step, then 30 K cooling back | relock within 4 us, so the drift excludes the band step; `lock` at the end |
+| ratios 7, 17, 0 and 31 while locked | `ratio_error` set, the accepted ratio kept, `lock` and `out_en` kept, a valid write clears the error |
+| 5 K warming at N = 12, then a write to N = 16 | drift register between −300 and −900 word units, relock within 4 us |
+| write N = 12 with the DCO fixed 10 % fast | no `lock` for 8 us, then `out_en` low and a new search |
+| restart from a restored calibration (tt, N = 16, `calibrate_all` 0) | no search, `lock` and `out_en`, divider period within 0.1 % |
+| target beyond the DCO's reach (tt table at 0.45 times its frequency, `calibrate_all` 0) | `cal_fail` set, no `lock`, `out_en` low |
+| every case | no `efm_clk` period below 1/280 MHz (3.571 ns) |
 
-`tb_reset` holds every input at a known value, asserts `rst_n`, and samples all twelve outputs in reset, four reference edges after release and after the start-up wait, with `efm_clk` running.
+The ramp's 0.13 %/K is a stress figure, about four times the DCO's own drift, chosen so that 30 K of warming takes the word below 6 from the tt calibration at N = 16 (21 codes). 40 us/K keeps the drift at 33 ppm/us, half of what the tracking integral follows (one integral step a cycle, about 61 ppm/us at N = 12 and 67 ppm/us at N = 16). A first version at 0.2 %/K (50 ppm/us) lost and regained lock every 10 us on the cooling ramp at N = 12, with `out_en` high. The range step at band 0 or 15, at the ends of the range, is built but no case reaches it, because the word would have to cross a whole band's fine range in one ramp.
+
+`tb_reset` holds every input at a known value, asserts `rst_n`, and samples all fourteen outputs in reset, four reference edges after release and after the start-up wait, with `efm_clk` running.
+
+Figures of the run behind this note (`make logic-bench`, the bench's own lines):
 
 | Figure | Value |
 |---|---|
 | `failures` | 0 |
 | `reset_unknowns` | 0 |
-| lock time from the release | 4000 ns |
-| relock time from the write (N = 16 to 12) | 1650 ns |
-| relock after the 0.02 % drift, from the loss of lock | 3999 ns |
+| cold start to `out_en`, ss, ff and tt tables | about 392, 388 and 395 us after reset (nine ratios calibrated, pair steps at N = 16) |
+| slowest of 143 relocks, from the write | 2537.5 ns |
+| band and range changes while warming 30 K at N = 16 | 1 band step |
+| drift register after 5 K at N = 12 | −836 word units |
+| least `efm_clk` period | 3.788 ns (limit 3.571 ns) |
+| CPU time of the bench | 286 s with the machine at a load average of 6; an earlier version of 1.3 ms of simulated time took 13 s unloaded and 68 s under that load |
 
-The lock flag can only rise at the end of a window, so lock times are multiples of 800 ns after the release. The preset offset is a parameter (`-P tb_pll_logic.WORD_OFFSET=n`).
+The cold start's calibration, as read back from the stored registers:
 
-| Word offset (LSB) | Lock from release (ns) | Relock from write (ns) | `failures` |
-|---|---|---|---|
-| −8 | 4000 | 4050 | 1 |
-| −6 | 4000 | 4050 | 1 |
-| −4 | 1600 | 3250 | 0 |
-| −2 | 1600 | 1650 | 0 |
-| 0 | 1600 | 1650 | 0 |
-| +2 | 3200 | 1650 | 0 |
-| +4 | 4000 | 1650 | 0 |
-| +6 | 4000 | 4050 | 1 |
-| +8 | 4000 | 4050 | 1 |
+| Corner | N = 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0, 9, 33.16, 18 | 0, 6, 23.78, 19 | 0, 4, 24.65, 22 | 0, 3, 43.74, 23 | 0, 1, 26.58, 26 | 0, 0, 32.61, 26 | 1, 1, 39.13, 29 | 1, 0, 40.74, 30 | 2, 0, 21.48, 33 |
+| ss | 0, 9, 26.63, 17 | 0, 7, 37.95, 18 | 0, 5, 37.84, 21 | 0, 3, 26.42, 22 | 0, 2, 38.34, 23 | 0, 1, 44.29, 23 | 0, 0, 44.75, 25 | 1, 0, 23.82, 28 | 2, 0, 11.94, 28 |
+| ff | 0, 12, 37.70, 18 | 0, 9, 39.85, 20 | 0, 6, 29.16, 22 | 0, 4, 29.14, 24 | 0, 2, 20.35, 26 | 0, 1, 30.78, 28 | 0, 0, 37.71, 29 | 1, 1, 33.19, 32 | 1, 0, 35.61, 34 |
 
-## Synthesis and timing
+Each entry gives range, band, the settled word in codes and the trim count.
+
+## Synthesis
 
 Yosys (`read_slang`, `synth -flatten`, `dfflibmap` and `abc` on the typical sky130_fd_sc_hd Liberty with the lpflow and probe cells excluded) gives the figures below.
 
 | Netlist | Cells | Registers | Area (µm²) |
 |---|---|---|---|
-| `pll_logic` with `efm` | 1414 | 250 | 13,269 |
-| `pll_logic` with `efm` as a black box | 1058 | 193 | 9,867 |
+| `pll_logic` with `efm` | 9442 | 1074 | 78,024 |
 
-OpenSTA was run on the slow Liberty (ss, 100 °C, 1.60 V) with a 5 % late derate, ideal clocks, `ref` at 25 ns, `efm_clk` at 3.6 ns and the crossing limits above. The placed result comes from OpenROAD's `repair_design` and `repair_timing` after a global placement at 40 % utilisation.
-
-| Netlist | `efm_clk` worst slack | Worst slack outside `efm` | `ref` worst slack |
-|---|---|---|---|
-| Yosys, unsized | −8.76 ns | −2.41 ns (fine) | positive |
-| placed and repaired | −4.77 ns | +0.03 ns (fine), +0.36 ns (Gray count) | +0.70 ns |
-
-The `ref` figures assume that `up` and `ratio` arrive half a period after the edge. All 42 endpoints that still fail after repair lie in the modulator's recurrence (`state`, the four precomputed sums and the scaled fraction). The crossing meets 3.6 ns only after buffering of the select, with 30 ps to spare.
+The area is well above the plan's budget of about 0.03 mm² for the logic. The per-ratio storage with its read multiplexers, the fifteen band pair steps and the two multipliers of `step_table` take most of it. It has not been reduced.
 
 ## Design failures
 
@@ -193,26 +315,30 @@ The `ref` figures assume that `up` and `ratio` arrive half a period after the ed
 
 Icarus, Verilator and slang reject a port named `ref`, because it is a SystemVerilog keyword. The port is an escaped identifier, which keeps the contract's name for ngspice and the flow. Wrappers must write `.\ref (net)`, and `.ref(net)` is a syntax error.
 
-### Fine code path at 3.6 ns
+### Gears that wound the integral up
 
-The first bank formed `fine` as the clamped sum of the banked integer part and the dither, behind the load mux. At the slow corner that path took 5.5 ns before sizing. The four candidate codes are now formed from the incoming word on the crossing path, which has two `efm_clk` periods, and registered, so the path from the modulator register is a mux. The path still depends on buffering of the select and of the modulator output, and meets with 30 ps to spare after repair.
+The first geared schedule (gears of 8 edges, first gear at half the slew step, Ki/Kp 1/16) left the table's worst entry at 7.2 us, and the ±512 word errors with ±3.8 ns of phase did not lock within 8 us. The cause and fix are in the acquisition table section.
 
-### Acquisition restarted by its own windows
+### Loss of lock in tracking from DCO noise
 
-With the product modulator, the first tracking window after acquisition often saw a run of 20 or more equal decisions and an up count of 2. Any bad window in the tracking gear restarted the gear shift, which froze the integral again, and lock took 5.6 us. Bad windows now clear only a set lock, and lock from the same start takes 4.0 us.
+With a DCO random walk of 2 ps rms a period, 22 of 4500 table runs lost lock after it was set. The traced loss came from a window with fewer than 4 up decisions in 32. The tracking step (about 1.4 ps) is below the noise's step of 2 to 3 ps a period, so the phase wanders for tens of edges, and the hold limit of 4 to 28 is crossed now and then. The flag then falls for about 2.4 us while the gears run again. This is not fixed. The tracking step is set by the bandwidth row, and the hold limits by the plan.
 
-### Residual phase after the gear shift
+### Ratio write lost in the decision state
 
-The gears leave about 30 ps of phase error when they end, because each step lasts only four cycles against a loop delay of about two. The tracking step of 1.35 ps removes it in about 25 cycles, a run long enough to spoil a window. For preset words 6 LSB or more from the settled word, lock comes at the fifth window end, and relock from the write takes 4050 ns, above the 4 us of the specification. This is not fixed in the logic. Holding each of the last gears for more cycles, or requiring good windows only after the gears end, would change the sequence that the model mirrors and needs its agreement.
+A write that landed on the edge where the sequencer chose what to lock was taken into the ratio register but not acted on, so the tile locked the old ratio and, after a failed search, waited for ever. The sequencer now compares the accepted ratio with the active one on every edge instead of reacting to the write.
+
+### Codes skipped when the prescaler did not change
+
+When the new ratio used the same `efm_sel`, the lock sequence skipped the second step, where the codes were loaded when the select went first, and relocked on the old codes. The codes now load first whenever the prescaler divides less or the same.
+
+### Band step before the word
+
+The word loads one edge after the sequencer decides, so a band changed on the decision edge would have reached the DCO one reference period before its word, a whole band step (3 to 7 %) for 25 ns. Band and range now change on the edge on which the filter loads the word.
 
 ### Unknown test of a concatenation in Icarus
 
-In Icarus 13, `$isunknown({band, range, fine})` returned 1 with every bit known, so the testbench's DCO ran at its default frequency and never locked. Each bus is now tested on its own.
+In Icarus 13, `$isunknown({band, range, fine})` returned 1 with every bit known. Each bus is tested on its own.
 
 ### Exit status of the testbench
 
 `$fatal` gives a non-zero exit status but prints its own message after the `failures` line. The testbenches end with `$stop(0)`, which prints nothing, and run under `vvp -N`.
-
-### Integer part ahead of the dither
-
-The code bank first applied a new word's integer part on the edge that took it, while the fraction reached the `dither` output only five `efm_clk` edges later (fraction register, scaling, sums and recurrence). A word crossing an integer boundary, as a settled word does on every few decisions, then put a whole code on the DCO for five edges, about 23 ns at N = 16, or some 50 ps of phase at 0.23 % a code. The bank now holds band, range and the integer part for `LATENCY` = 5 edges after the take, so the fine code is the new integer part plus the dither of the new fraction from its first edge. A scratch testbench that crossed the boundary on every reference edge showed that `fine` minus the reference modulator's dither changed only on those edges.
