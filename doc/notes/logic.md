@@ -52,7 +52,7 @@ Writes take effect on the `ref` edge that samples `reg_write`. Reads are combina
 | 0x00 | `ratio` | 4:0 | rw | 16 | programmed N. A write outside 8 to 16 is refused, keeps the old value and sets `ratio_error` |
 | 0x00 | `calibrate_all` | 8 | rw | 1 | 1 calibrates every ratio after the start-up wait, 0 only the programmed one, when it is not calibrated |
 | 0x01 | `lock` | 0 | r | 0 | lock flag |
-| 0x01 | `cal_fail` | 1 | r | 0 | a search missed its target, cleared when another ratio is written |
+| 0x01 | `cal_fail` | 1 | r | 0 | a search missed its target, cleared when a write of a calibrated or searchable ratio ends the wait that follows a failed programmed ratio |
 | 0x01 | `searching` | 2 | r | 0 | a search, trim or pair measurement is running |
 | 0x01 | `ratio_error` | 3 | r | 0 | the last ratio write was refused |
 | 0x01 | `out_en` | 4 | r | 0 | spine gate |
@@ -77,7 +77,7 @@ A write of a stored ratio (0x10 to 0x18) is the restore path. It sets the word, 
 
 Reference edges are counted from the first one after `rst_n` rises. The first two release the reset synchroniser, `bias_en` rises on edge 3, and the start-up wait of `STARTUP_CYCLES` (80, 2 us) follows. Then the sequencer calibrates every ratio that is not calibrated (or only the programmed one when `calibrate_all` is 0), in order from N = 8, and finally locks the programmed ratio. `out_en` is low from reset and during every search, trim and pair measurement, and rises on the edge that sets `lock` for the programmed ratio.
 
-Every count is taken with `efm_sel` at /4 and the divider held in reset, six edges after the codes change, as the difference of two samples of the synchronised Gray count. The target at N is 16N over 64 cycles and 32N over 128 cycles.
+Every count is taken with `efm_sel` at /4 and the divider held in reset, after a wait of six edges for the new codes, as the difference of two samples of the synchronised Gray count. The target at N is 16N over 64 cycles and 32N over 128 cycles.
 
 | Step | Codes | Cycles | Result |
 |---|---|---|---|
@@ -95,7 +95,7 @@ A ratio whose search sets `cal_fail` is marked failed and never locks. When it i
 
 The word W has 6 integer and 8 fraction bits, and the integral I has 8 more fraction bits. On every running edge, with s = +1 for `up` = 1 and s = −1 otherwise, W becomes (I >> 8) + s·Kp computed on the old I, with its integer part held within 1 to 61, and I moves by s·Ki and saturates at 0 and 2^22 − 1. Every load sets I to the loaded word << 8 and W to the word.
 
-The acquisition starts on the edge that releases the divider (or on the edge after a loss of lock, with I kept). That edge holds the word.
+The acquisition starts on the edge that releases the divider, or on the edge on which lock is lost, with I kept. That edge holds the word.
 
 | Phase | Kp | Ki | Ends |
 |---|---|---|---|
@@ -129,20 +129,21 @@ F(N) is 2^16 β(N) / 256 ps, where β(N) = σ(N) / 5.1 gives a 1 MHz bandwidth f
 
 ## Lock detector
 
-A window is the 32 reference edges that follow the start of an acquisition. A window is good when its count of `up` lies in 8 to 24, no run of equal decisions in it exceeds 16, and its `efm_clk` count c meets |c·d − 32N| ≤ d, where d is 2 or 3 for the ratio's prescaler. `lock` is set at the end of the second consecutive good window. Once set, it is cleared by a window whose count of `up` lies outside 4 to 28, or on any edge on which the integer part of W is 1 or less or 61 or more. That edge starts a new acquisition with the slew and I kept. Before the first lock a poor window only delays the flag. A frequency error alone never clears a set lock.
+Windows are consecutive runs of 32 reference edges counted from the start of an acquisition. A window is good when its count of `up` lies in 8 to 24, no run of equal decisions ending in it exceeds 16 (a run is counted from its first decision, which may lie in the previous window), and its `efm_clk` count c meets |c·d − 32N| ≤ d, where d is 2 or 3 for the ratio's prescaler. `lock` is set at the end of the second consecutive good window. Once set, it is cleared by a window whose count of `up` lies outside 4 to 28, or on any edge on which the integer part of W is 1 or less or 61 or more. That edge starts a new acquisition with the slew and I kept. Before the first lock a poor window only delays the flag. A frequency error alone never clears a set lock.
 
 ## Ratio writes and drift
 
 A valid write of a new ratio is acted on from the next edge, in any state of the lock sequence or the locked state. The new ratio's stored word plus the drift register is loaded, and where the sum leaves 6 to 57 in its integer part, the neighbouring band is loaded with the word shifted by that pair's step. A ratio that is not calibrated is searched first, with `out_en` low. The drift register is the settled word of the active ratio minus its stored word minus the band steps taken since that word was loaded, and it is updated on every edge while `lock` is set.
 
-| Edge | Event (the prescaler divides more at the new ratio) | Event (it divides less or the same) |
+| Edge | The prescaler divides more at the new ratio | It divides less or the same |
 |---|---|---|
-| A | `efm_sel` set, `div_rstb` low, `p` and `ext` set | codes loaded, `div_rstb` low, `p` and `ext` set |
-| A + 3 | codes loaded | `efm_sel` set |
-| next | divider held | divider held |
-| next | `div_rstb` released, acquisition starts | `div_rstb` released, acquisition starts |
+| W | write accepted into `ratio` | write accepted into `ratio` |
+| W + 1 | `div_rstb` low | `div_rstb` low |
+| W + 2 | `efm_sel`, `p` and `ext` set | codes loaded, `p` and `ext` set |
+| W + 4 | codes loaded | `efm_sel` set |
+| W + 6 | `div_rstb` released, acquisition starts | `div_rstb` released, acquisition starts |
 
-When `efm_sel` does not change, the second step is skipped. The codes reach the DCO through the crossing within eight `efm_clk` periods, which is under two reference periods at every ratio, so two edges between the select and the codes keep `efm_clk` below 280 MHz. `out_en` is not touched by a ratio write. Without lock 8 us (320 edges) after the release, `out_en` falls, the ratio is marked not calibrated, and its search runs again.
+When `efm_sel` does not change, the step on W + 4 is skipped and the divider is released on W + 4. The codes reach the DCO through the crossing within eight `efm_clk` periods, which is under two reference periods at every ratio, so two edges between the select and the codes keep `efm_clk` below 280 MHz. `out_en` is not touched by a ratio write. Without lock 8 us (320 edges) after the release, `out_en` falls, the ratio is marked not calibrated, and its search runs again.
 
 | N | `p` | `ext` | `efm_sel` |
 |---|---|---|---|
@@ -172,9 +173,11 @@ The modulator's recurrence v[n] = 2v[n−1] + S(y[n−1]) is formed as four sums
 
 | Attempt | Worst `efm_clk` setup slack | Worst path |
 |---|---|---|
-| synthesised ripple adder, full ABC | −6.98 ns | recurrence (`state`) |
-| prefix adders after the select, full ABC | −3.76 ns | scaling multiplier into `scaled_q` |
-| four prefix adders before the select, no restructuring, multiplier-free scaling | −1.77 ns | scaling into `scaled_q` (the recurrence −0.93 ns) |
+| synthesised ripple adder behind the select, full ABC | −6.98 ns | recurrence (`state`) |
+| four prefix adders ahead of the select, scaling by the multiplier, full ABC | −5.31 ns | scaling multiplier into `scaled_q` |
+| the same with the scaling as a chain of subtractions, full ABC | −4.16 ns | recurrence, which ABC maps back into a ripple of majority cells |
+| the same mapped without restructuring | −3.76 ns | scaling into `scaled_q` |
+| the scaling from the thermometer code, mapped without restructuring (`make efm-timing`) | −1.77 ns | scaling into `scaled_q`, with the recurrence at −0.93 ns |
 
 The slack is not met. The netlist is unplaced, and every cell starts at drive 1 before ABC's sizing, so the figure is pessimistic next to a placed and repaired run, which gave about 4 ns better on the first logic. The carry-save form of the recurrence has not been tried.
 
@@ -273,6 +276,8 @@ Its cases run in order.
 | every case | no `efm_clk` period below 1/280 MHz (3.571 ns) |
 
 The ramp's 0.13 %/K is a stress figure, about four times the DCO's own drift, chosen so that 30 K of warming takes the word below 6 from the tt calibration at N = 16 (21 codes). 40 us/K keeps the drift at 33 ppm/us, half of what the tracking integral follows (one integral step a cycle, about 61 ppm/us at N = 12 and 67 ppm/us at N = 16). A first version at 0.2 %/K (50 ppm/us) lost and regained lock every 10 us on the cooling ramp at N = 12, with `out_en` high. The range step at band 0 or 15, at the ends of the range, is built but no case reaches it, because the word would have to cross a whole band's fine range in one ramp.
+
+The planted fault tests/faults/logic_drift_band_steps.patch leaves the band steps out of the drift register. Applied to a copy, it gave `failures = 5` in the logic bench: no relock from N = 16 to 12 after the band step of the warming ramp, `out_en` falling with it, a drift register of 3971 after 5 K, and no relock from N = 12 to 16.
 
 `tb_reset` holds every input at a known value, asserts `rst_n`, and samples all fourteen outputs in reset, four reference edges after release and after the start-up wait, with `efm_clk` running.
 
