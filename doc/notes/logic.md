@@ -127,6 +127,18 @@ F(N) is 2^16 β(N) / 256 ps, where β(N) = σ(N) / 5.1 gives a 1 MHz bandwidth f
 | ss (0.193 %) | 16 | 32 | 1342 | 335 | 7 | 56 |
 | ff (0.248 %) | 16 | 41 | 1047 | 261 | 6 | 48 |
 
+### Bandwidth against the model's definition
+
+The plan's relation BW ≈ 5.1 MHz × β/σ is the crossover of the linearized loop gain. The loop model's `bandwidth_hz` (model/loop_model.py), the −3 dB point of the closed-loop transfer, gives about twice that. With the trimmed steps and the rms detector error of the acquisition loop in lock (2 ps rms of DCO noise a period, seeds 1 to 3, 6 to 16 us, zero start error), it reads as follows (MHz, with `sync_fraction` set to eight `efm_clk` periods over a reference period).
+
+| Corner | N = 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 2.80 | 3.01 | 2.13 | 2.71 | 2.59 | 3.28 | 3.02 | 2.21 | 2.62 |
+| ss | 2.90 | 3.20 | 2.50 | 2.68 | 2.69 | 3.38 | 3.33 | 2.50 | 0.31 |
+| ff | 2.84 | 2.79 | 2.45 | 2.85 | 2.01 | 2.88 | 2.79 | 2.29 | 3.20 |
+
+The ss entry at N = 16 comes from a run that lost lock (σ 48 ps). Halving β to reach 1 MHz by this definition (tracking steps of 3 or 4 word units) left the same loop unable to follow the DCO noise: σ rose to 50 to 98 ps and most runs lost lock. The steps are therefore kept at the plan's β, and the bandwidth row waits for the model bench, which has the DCO's own noise in place of the 2 ps assumed here.
+
 ## Lock detector
 
 Windows are consecutive runs of 32 reference edges counted from the start of an acquisition. A window is good when its count of `up` lies in 8 to 24, no run of equal decisions ending in it exceeds 16 (a run is counted from its first decision, which may lie in the previous window), and its `efm_clk` count c meets |c·d − 32N| ≤ d, where d is 2 or 3 for the ratio's prescaler. `lock` is set at the end of the second consecutive good window. Once set, it is cleared by a window whose count of `up` lies outside 4 to 28, or on any edge on which the integer part of W is 1 or less or 61 or more. That edge starts a new acquisition with the slew and I kept. Before the first lock a poor window only delays the flag. A frequency error alone never clears a set lock.
