@@ -251,7 +251,7 @@ The schedule was sized from this table. With gears of fixed length and the first
 
 ## Co-simulation wrappers
 
-tb/pll_logic_cosim.sv (ngspice d_cosim through ivlng) and tb/settling_cosim.sv (Icarus with a behavioural oscillator) keep their parameters and vectors and add `PRESET_TRIM`, the trim count of the stored state (`trim_count` in model/logic_mirror.py). On reference edges 3 and 4 after `rst_n` rises they write the control register (ratio `RATIO`, `calibrate_all` 0) and the stored state of `RATIO` through the restore path, so the logic locks `RATIO` without a search. With `STARTUP_CYCLES` = 4 at N = 16 the divider is released on edge 10, three edges later than with the presets on ports, and the acquisition runs with the slew, the gears and tracking.
+tb/pll_logic_cosim.sv (ngspice d_cosim through ivlng) and tb/settling_cosim.sv (Icarus with a behavioural oscillator) keep their parameters and vectors and add `PRESET_TRIM`, the trim count of the stored state (`trim_count` in model/logic_mirror.py). On reference edges 3 and 4 after `rst_n` rises they write the control register (ratio `RATIO`, `calibrate_all` 0) and the stored state of `RATIO` through the restore path, so the logic locks `RATIO` without a search. With `STARTUP_CYCLES` = 4 at N = 16 the divider is released on edge 10, three edges later than with the presets on ports, and the acquisition runs with the slew, the gears and tracking. The first slew step is taken on the second edge after the release, one edge later than the first acquisition step of the previous logic, because the decision of the first edge after the release is ignored. In an Icarus run of tb/settling_cosim.sv with a linear 0.23 % a code period table, `PRESET_TRIM` 38 and a detector on the wrapper's own `div`, the divider was released at 237.5 ns and `lock` and `out_en` rose at 1837.5 ns.
 
 ```
 iverilog -g2012 -s settling_cosim rtl/*.sv tb/settling_cosim.sv
@@ -351,6 +351,10 @@ When the new ratio used the same `efm_sel`, the lock sequence skipped the second
 ### Band step before the word
 
 The word loads one edge after the sequencer decides, so a band changed on the decision edge would have reached the DCO one reference period before its word, a whole band step (3 to 7 %) for 25 ns. Band and range now change on the edge on which the filter loads the word.
+
+### Range step larger than the fine window
+
+At tt the range step at band 0 is about 11 % (range 1 to 2 at fine 32, 589.5 to 653.7 MHz), about 54 fine codes, while the window that triggers a step spans 6 to 57. A range step taken at 58 therefore lands at about 4, below 6, and a band step to band 1 follows at once on the next lock. The tile keeps `out_en` high through both, but lock falls twice. This was found by arithmetic on the DCO design note's figures, not in a bench run, and it is not fixed.
 
 ### Unknown test of a concatenation in Icarus
 
