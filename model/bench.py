@@ -10,9 +10,13 @@ from model.spice_run import SimulationError  # noqa: E402
 
 if __name__ == "__main__":
     mode = sys.argv[1] if len(sys.argv) > 1 else ""
-    if mode not in ("loop", "loop_transistor"):
-        sys.exit("usage: python3 model/bench.py loop|loop_transistor")
+    if mode not in ("loop", "loop_transistor", "model"):
+        sys.exit("usage: python3 model/bench.py loop|loop_transistor|model")
     try:
-        loop_bench.main(mode)
+        if mode == "model":
+            from model import model_bench
+            model_bench.main()
+        else:
+            loop_bench.main(mode)
     except (SimulationError, ValueError) as error:
         sys.exit(f"{mode} bench failed: {error}")

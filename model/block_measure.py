@@ -1,0 +1,247 @@
+"""Block simulations of the `model` bench: tuning, DAC curve, impulse sensitivity, device noise, detector."""
+
+import math
+import re
+
+import numpy as np
+
+from model import loop_bench, measure
+from model.spice_run import SimulationError, ngspice, read_columns
+
+RING_NODES = ("ring1", "ring2", "ring3")
+
+
+def _deck(corner, name, extra, control):
+    codes = "\n".join(f"v{pin} {pin}_source 0 0\nr{pin} {pin}_source {pin} 1k" for pin in loop_bench.CODE_PINS)
+    path = corner.folder / f"{name}.sp"
+    path.write_text(loop_bench.TUNING_DECK.format(includes=corner.includes(), codes=codes + "\n" + extra, points=control))
+    return path
+
+
+def _alters(corner, code):
+    return "\n".join(f"alter v{pin} = {corner.vdd * level}" for pin, level in loop_bench.code_levels(*code).items())
+
+
+# frequencies at static codes
+
+def frequencies(corner, points, estimates, name, cycles=3, skip=2, steps_a_cycle=25, slowest=0.8):
+    """Frequency of clk at each (range, band, fine), each point from its own transient sized by its estimate.
+
+    The window starts at rise `skip` after the ring is released and spans `cycles` periods. A point
+    slower than `slowest` of its estimate shows too few rises and fails the bench.
+    """
+    steps = []
+    for index, (point, estimate) in enumerate(zip(points, estimates)):
+        step = 1 / (estimate * steps_a_cycle)
+        stop = 1e-9 + (skip + cycles + 1) / (slowest * estimate)
+        steps.append(f"{_alters(corner, point)}\ntran {step:.4g} {stop:.4g} 0 {step:.4g}\n"
+                     f"meas tran period_{index} trig v(clk) val={corner.vdd / 2} rise={skip} "
+                     f"targ v(clk) val={corner.vdd / 2} rise={skip + cycles}\ndestroy all")
+    deck = _deck(corner, name, "", "\n".join(steps))
+    text = ngspice(deck, deck.with_suffix(".log"))
+    found = {int(index): float(value) for index, value in re.findall(r"(?m)^period_(\d+)\s*=\s*(\S+)", text)}
+    missing = [points[index] for index in range(len(points)) if index not in found]
+    if missing:
+        raise SimulationError(f"no period measured at {missing[:3]}; see {deck.with_suffix('.log')}")
+    return {point: cycles / found[index] for index, point in enumerate(points)}
+
+
+def tuning_table(corner):
+    """Fine 0 and 63 of every range and band, each point's estimate taken from the points already measured."""
+    table = {}
+    for range_trim in range(4):
+        ends = frequencies(corner, [(range_trim, 0, 63), (range_trim, 15, 0)],
+                           [650e6 * 1.1 ** (range_trim - 1), 300e6 * 1.1 ** (range_trim - 1)], f"tuning_ends{range_trim}",
+                           slowest=0.5)
+        top, bottom = ends[(range_trim, 0, 63)], ends[(range_trim, 15, 0)]
+        points, estimates = [], []
+        for band in range(16):
+            for fine in (0, 63):
+                if (range_trim, band, fine) in ends:
+                    continue
+                high = top * (bottom * 1.14 / top) ** (band / 15)
+                points.append((range_trim, band, fine))
+                estimates.append(high if fine == 63 else high / 1.14)
+        measured = frequencies(corner, points, estimates, f"tuning{range_trim}") | ends
+        for band in range(16):
+            table[(range_trim, band)] = (measured[(range_trim, band, 0)], measured[(range_trim, band, 63)])
+    check_table(table)
+    return table
+
+
+ANCHOR_CODES = (0, 16, 32, 48, 63)
+
+
+def dac_curve(corner, range_trim, band, low_hz, high_hz):
+    """Frequency at every fine code in one band.
+
+    The DAC's output is read as the voltage of `nbias` in the operating point of every code, which is
+    exact to well under a tenth of an LSB. Frequency transients at five codes map that voltage to
+    frequency by a quadratic. Transients at every code read 0.1 % apart from point to point, because
+    each starts the ring and the regulator afresh, and that is half an LSB.
+    """
+    lines = []
+    for code in range(64):
+        lines.append(f"{_alters(corner, (range_trim, band, code))}\nop\nprint v(xdco.nbias)\ndestroy all")
+    deck = _deck(corner, "dac_bias", "", "\n".join(lines))
+    text = ngspice(deck, deck.with_suffix(".log"))
+    bias = np.array([float(value) for value in re.findall(r"(?m)^v\(xdco\.nbias\)\s*=\s*(\S+)", text)])
+    if bias.size != 64:
+        raise SimulationError(f"nbias read at {bias.size} of 64 fine codes; see {deck.with_suffix('.log')}")
+    points = [(range_trim, band, code) for code in ANCHOR_CODES]
+    estimates = [low_hz + (high_hz - low_hz) * code / 63 for code in ANCHOR_CODES]
+    anchors = frequencies(corner, points, estimates, "dac_anchors", cycles=6, steps_a_cycle=40)
+    return frequency_from_bias(bias, [anchors[point] for point in points]), bias
+
+
+def frequency_from_bias(bias, anchor_hz):
+    """Frequency of every code from its bias voltage, by a quadratic through the anchor codes."""
+    bias = np.asarray(bias, dtype=float)
+    anchor_hz = np.asarray(anchor_hz, dtype=float)
+    if bias.shape != (64,) or anchor_hz.shape != (len(ANCHOR_CODES),):
+        raise ValueError("need 64 bias voltages and one frequency at each anchor code")
+    if not (np.all(np.isfinite(bias)) and np.all(np.isfinite(anchor_hz))):
+        raise ValueError("bias voltages and anchor frequencies must be finite")
+    fit = np.polyfit(bias[list(ANCHOR_CODES)], anchor_hz, 2)
+    return np.polyval(fit, bias)
+
+
+def check_table(table):
+    """Frequencies must rise with the fine code and fall with the band, in every range."""
+    for (range_trim, band), (low, high) in table.items():
+        if not high > low:
+            raise SimulationError(f"range {range_trim}, band {band}: fine 63 at {high / 1e6:.1f} MHz is not above fine 0")
+        if band and not high < table[(range_trim, band - 1)][1]:
+            raise SimulationError(f"range {range_trim}: band {band} is not slower than band {band - 1}")
+
+
+def cubic_fit(frequencies_hz):
+    """Coefficients a0..a3 of the DAC curve on x = (code - 31.5)/32 and y = f/f_mid - 1 over the half span."""
+    codes = np.arange(len(frequencies_hz))
+    if len(codes) != 64:
+        raise ValueError("the DAC curve needs 64 codes")
+    x = (codes - 31.5) / 32
+    middle = 0.5 * (frequencies_hz[0] + frequencies_hz[-1])
+    half_span = 0.5 * (frequencies_hz[-1] - frequencies_hz[0])
+    if not half_span > 0:
+        raise ValueError("the DAC curve does not rise from code 0 to 63")
+    y = (np.asarray(frequencies_hz) - middle) / half_span
+    return np.polyfit(x, y, 3)[::-1]
+
+
+# impulse sensitivity
+
+def impulse_sensitivity(corner, code, frequency_hz, kicks=20, charge_c=4e-15, width_s=10e-12):
+    """Shift of the ring's timing per unit charge against the phase of the kick, for every ring node.
+
+    One transient puts `kicks` charge pulses on each ring node in turn, two and a fraction periods apart,
+    and a second transient without them gives the unperturbed edges. Returns per node (phase, s/C),
+    the ring1 and ring3 waveforms over one period, and the period.
+    """
+    period = 1 / frequency_hz
+    spacing = (2 + 1 / kicks) * period
+    start = 10 * period
+    total = kicks * len(RING_NODES)
+    times = start + spacing * np.arange(total)
+    stop = times[-1] + 3 * period
+    sources = []
+    for n, node in enumerate(RING_NODES):
+        pulses = []
+        for t in times[n::len(RING_NODES)]:
+            pulses += [f"{t:.6e} 0", f"{t + 2e-12:.6e} {{amplitude}}", f"{t + 2e-12 + width_s:.6e} {{amplitude}}",
+                       f"{t + 4e-12 + width_s:.6e} 0"]
+        sources.append(f"ikick_{node} 0 xdco.{node} pwl({' '.join(pulses)})")
+    extra = "\n".join(sources) + "\n.param amplitude=0"
+    step = period / 100
+    vectors = "v(osc) v(xdco.ring1) v(xdco.ring3)"
+    control = (f"{_alters(corner, code)}\n"
+               f"tran {step:.4g} {stop:.4g} 0 {step:.4g}\nwrdata isf_still.dat {vectors}\nreset\n"
+               f"alterparam amplitude = {charge_c / (width_s + 2e-12):.6g}\nreset\n{_alters(corner, code)}\n"
+               f"tran {step:.4g} {stop:.4g} 0 {step:.4g}\nwrdata isf_kicked.dat {vectors}")
+    deck = _deck(corner, "isf", extra.replace("{amplitude}", "{amplitude}"), control)
+    ngspice(deck, deck.with_suffix(".log"))
+    still = read_columns(corner.folder / "isf_still.dat", ["osc", "ring1", "ring3"])
+    kicked = read_columns(corner.folder / "isf_kicked.dat", ["osc", "ring1", "ring3"])
+    level = float(np.median(still["osc"][still["time"] > start]))
+    return sensitivity_from_edges(measure.crossings(still["time"], still["osc"], level),
+                                  measure.crossings(kicked["time"], kicked["osc"], level),
+                                  times + 1e-12 + width_s / 2, charge_c, len(RING_NODES)), _cycle_waves(still, start, period)
+
+
+def _cycle_waves(waves, start, period):
+    time = waves["time"]
+    level = float(np.median(waves["osc"][time > start]))
+    rises = measure.crossings(time, waves["osc"], level)
+    rises = rises[rises > start]
+    phase = np.linspace(0, 1, 101)[:-1]
+    sample = rises[0] + phase * (rises[1] - rises[0])
+    return {"phase": phase, "ring1": np.interp(sample, time, waves["ring1"]), "ring3": np.interp(sample, time, waves["ring3"]),
+            "period_s": float(rises[1] - rises[0])}
+
+
+def sensitivity_from_edges(still, kicked, kick_times, charge_c, nodes):
+    """Per node, the phase of each kick (0 to 1 after a rise of the output) and the edge shift it caused per coulomb.
+
+    The shift is the step in (kicked - still) edge times across each kick, read from the edges between
+    one and two periods after it. Positive means the edges came earlier.
+    """
+    still, kicked = np.asarray(still, dtype=float), np.asarray(kicked, dtype=float)
+    kick_times = np.asarray(kick_times, dtype=float)
+    if len(kicked) != len(still):
+        raise ValueError(f"the kicked run has {len(kicked)} edges and the still run {len(still)}")
+    if charge_c == 0 or len(kick_times) < 2 * nodes:
+        raise ValueError("need a charge and at least two kicks a node")
+    period = float(np.median(np.diff(still)))
+    difference = kicked - still
+    result = {}
+    for n in range(nodes):
+        phases, shifts = [], []
+        for t in kick_times[n::nodes]:
+            before = np.nonzero(still < t)[0]
+            after = np.nonzero(still > t + period)[0]
+            if len(before) < 1 or len(after) < 1:
+                raise ValueError("a kick lies outside the run's edges")
+            phases.append((t - still[before[-1]]) / period)
+            shifts.append(-(difference[after[0]] - difference[before[-1]]) / charge_c)
+        order = np.argsort(phases)
+        result[n] = (np.array(phases)[order], np.array(shifts)[order])
+    return result
+
+
+# device noise at bias points of the cycle
+
+NOISE_FREQUENCIES = (1e4, 1e8)
+
+
+def node_noise(corner, code, levels):
+    """Noise current into ring1 at each level of ring3, from .noise of v(ring1) and the node's impedance from .ac.
+
+    ring3 is held by a source, so the ring stands still at that bias point. Returns {level: (S_i at 10 kHz,
+    S_i at 100 MHz)} in A^2/Hz.
+    """
+    extra = "vhold xdco.ring3 0 dc 0 ac 0\niprobe 0 xdco.ring1 dc 0 ac 0"
+    lines = [_alters(corner, code)]
+    for index, level in enumerate(levels):
+        for frequency in NOISE_FREQUENCIES:
+            tag = f"{index}_{int(math.log10(frequency))}"
+            lines.append(f"alter vhold dc = {level:.5f}\nalter vhold ac = 1\nalter iprobe ac = 0\n"
+                         f"noise v(xdco.ring1) vhold lin 1 {frequency:g} {frequency:g}\n"
+                         f"setplot noise1\nlet sv_{tag} = onoise_spectrum\nprint sv_{tag}\ndestroy all\n"
+                         f"alter vhold ac = 0\nalter iprobe ac = 1\n"
+                         f"ac lin 1 {frequency:g} {frequency:g}\nlet z_{tag} = abs(v(xdco.ring1))\nprint z_{tag}\ndestroy all")
+    deck = _deck(corner, "noise", extra, "\n".join(lines))
+    text = ngspice(deck, deck.with_suffix(".log"))
+    values = {name: float(value) for name, value in re.findall(r"(?m)^(sv_\S+|z_\S+)\s*=\s*(\S+)", text)}
+    result = {}
+    for index, level in enumerate(levels):
+        currents = []
+        for frequency in NOISE_FREQUENCIES:
+            tag = f"{index}_{int(math.log10(frequency))}"
+            if f"sv_{tag}" not in values or f"z_{tag}" not in values:
+                raise SimulationError(f"noise at ring3 = {level:.3f} V not measured; see {deck.with_suffix('.log')}")
+            impedance = values[f"z_{tag}"]
+            if not impedance > 0:
+                raise SimulationError(f"ring1 impedance {impedance!r} at ring3 = {level:.3f} V")
+            currents.append(values[f"sv_{tag}"] ** 2 / impedance ** 2)
+        result[level] = tuple(currents)
+    return result

@@ -1,0 +1,292 @@
+import json
+import math
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from model import block_measure, loop_bench, noise, phase_model, tones
+from model.loop_logic import LoopLogic, trim_count, trimmed_steps
+from model.loop_model import F_REF, FRACTION_BITS, bandwidth_hz, efm_divide, lsb_seconds
+from model.spice_run import SimulationError, kit_cells
+
+T_REF = 1 / F_REF
+RATIOS = range(8, 17)
+SEEDS = 20
+WARM_SEEDS = 4
+RANGE_ORDER = (1, 2, 0, 3)
+RANGE_MARGIN = 1.03
+SEARCH_CYCLES = 64
+SEARCH_DIVIDE = 4
+REALIGN_S = 0.7e-9
+# write, codes on the next efm_clk edge, divider held one cycle and released on a reference edge
+WRITE_TO_RELEASE_S = 3 * T_REF
+RELOCK_STOP_S = 10e-6
+HOLD_AFTER_LOCK_S = 1.0e-6
+# the plan's bound of 3 % over 165 K, taken for the 20 K change since calibration
+WARM_SHIFT = 0.03 * 20 / 165
+SIGMA_RUN_S = 12e-6
+NOISE_LEVELS = np.linspace(0.0, 1.4, 8)
+
+# detector offset from the bbpd block's figures at each corner, noise assumed
+DETECTOR_OFFSET_S = {"tt": 0.46e-12, "ss": -1.68e-12, "ff": 0.63e-12}
+DETECTOR_NOISE_S = 0.5e-12
+REFERENCE_JITTER_S = math.sqrt(2 * 10 ** (noise.REFERENCE_DBC / 10) * F_REF / 2) / (2 * math.pi * F_REF)
+
+
+# calibration
+
+def search(oscillator, ratio, scale=1.0):
+    """Range, band and trimmed steps for a ratio, from counts as the logic takes them."""
+    target = ratio * F_REF
+    for range_trim in RANGE_ORDER:
+        top = oscillator.frequencies(range_trim, 0, scale)[63]
+        bottom = oscillator.frequencies(range_trim, 15, scale)[0]
+        if top >= RANGE_MARGIN * target and bottom <= target / RANGE_MARGIN:
+            break
+    else:
+        raise ValueError(f"no range setting reaches {target / 1e6:.0f} MHz with 3 % margin")
+
+    counts = [math.floor(oscillator.frequencies(range_trim, band, scale)[32] * SEARCH_CYCLES * T_REF / SEARCH_DIVIDE)
+              for band in range(16)]
+    goal = SEARCH_CYCLES * ratio // SEARCH_DIVIDE
+    band = min(range(16), key=lambda b: (abs(counts[b] - goal), b))
+    span = oscillator.frequencies(range_trim, band, scale)
+    if not span[0] < target < span[63]:
+        raise ValueError(f"calibration fails at N = {ratio}: band {band} spans {span[0] / 1e6:.1f} to {span[63] / 1e6:.1f} MHz")
+    hz_per_code = (span[48] - span[16]) / 32
+    return range_trim, band, trimmed_steps(trim_count(hz_per_code, ratio), ratio)
+
+
+def noise_for(dco, corner):
+    detector = math.hypot(DETECTOR_NOISE_S, REFERENCE_JITTER_S)
+    return phase_model.Noise(white=dco["white"], flicker=dco["flicker"], detector_s=detector,
+                             offset_s=DETECTOR_OFFSET_S[corner])
+
+
+def calibrate(oscillator, shares, loop_noise):
+    """Search, trim and one lock at every ratio, storing range, band, steps and the settled word.
+
+    A ratio whose lock is not set within the run keeps the settled word at the run's end and is marked.
+    """
+    stored = {}
+    for ratio in RATIOS:
+        range_trim, band, steps = search(oscillator, ratio)
+        periods = oscillator.periods(range_trim, band)
+        word = phase_model.solved_word(periods, shares, ratio * F_REF)
+        logic = LoopLogic(steps, word, ratio)
+        logic.start()
+        run = phase_model.simulate(periods, ratio, logic, 0.0, 8e-6, loop_noise, seed=1000 + ratio,
+                                   until_locked_s=HOLD_AFTER_LOCK_S)
+        stored[ratio] = {"range": range_trim, "band": band, "steps": steps, "word": logic.settled_word,
+                         "locked": run.lock_time is not None}
+    return stored
+
+
+# relock
+
+def relock_table(oscillator, shares, stored, loop_noise, scale=1.0, seeds=SEEDS):
+    """Relock time of every ratio change for every seed, in seconds from the write (inf if none within the run)."""
+    times = {}
+    for seed in range(seeds):
+        rng = np.random.default_rng(seed)
+        drift = {}
+        for ratio in RATIOS:
+            entry = stored[ratio]
+            periods = oscillator.periods(entry["range"], entry["band"], scale)
+            logic = LoopLogic(entry["steps"], phase_model.solved_word(periods, shares, ratio * F_REF), ratio)
+            logic.start()
+            phase_model.simulate(periods, ratio, logic, 0.0, 3e-6, loop_noise, seed=seed * 100 + ratio)
+            drift[ratio] = logic.settled_word - entry["word"]
+        for old in RATIOS:
+            for new in RATIOS:
+                if new == old:
+                    continue
+                entry = stored[new]
+                periods = oscillator.periods(entry["range"], entry["band"], scale)
+                word = int(np.clip(entry["word"] + drift[old], 6 << FRACTION_BITS, (58 << FRACTION_BITS) - 1))
+                share = 1.0 if seed == 0 else rng.uniform()
+                phase = share * (REALIGN_S + float(np.mean(periods)))
+                logic = LoopLogic(entry["steps"], word, new)
+                logic.start()
+                run = phase_model.simulate(periods, new, logic, phase, RELOCK_STOP_S, loop_noise,
+                                           seed=seed * 10000 + old * 100 + new, until_locked_s=HOLD_AFTER_LOCK_S)
+                settled = phase_model.relock_time_s(run)
+                times[(old, new, seed)] = math.inf if settled is None else settled + WRITE_TO_RELEASE_S
+    return times
+
+
+def worst(times):
+    key = max(times, key=lambda k: times[k])
+    return key, times[key]
+
+
+# bandwidth and jitter
+
+def loop_figures(oscillator, shares, stored, loop_noise, ratio):
+    """Linearized loop at a ratio: steps in seconds, sigma from a long noisy run, DCO gain at the stored word."""
+    entry = stored[ratio]
+    periods = oscillator.periods(entry["range"], entry["band"])
+    frequencies = 1 / periods
+    code = entry["word"] >> FRACTION_BITS
+    gain = (frequencies[min(code + 1, 63)] - frequencies[max(code - 1, 0)]) / (min(code + 1, 63) - max(code - 1, 0))
+    logic = LoopLogic(entry["steps"], entry["word"], ratio)
+    logic.start()
+    run = phase_model.simulate(periods, ratio, logic, 0.0, SIGMA_RUN_S, loop_noise, seed=500 + ratio)
+    # a late or missing lock still gives sigma, from the second half of the run
+    start = min(run.lock_time if run.lock_time is not None else math.inf, SIGMA_RUN_S / 2)
+    tail = run.errors[int(math.ceil(max(start, 2e-6) / T_REF)):]
+    if len(tail) < 64 or not np.all(np.isfinite(tail)):
+        raise ValueError(f"too few locked cycles at N = {ratio} for sigma")
+    sigma = math.sqrt(float(np.mean((tail + loop_noise.offset_s) ** 2)) + loop_noise.detector_s ** 2)
+    frequency = ratio * F_REF
+    steps = entry["steps"]
+    t_efm = efm_divide(ratio) / frequency
+    loop = {"beta_s": lsb_seconds(steps.kp_track, gain, frequency), "alpha_s": lsb_seconds(steps.ki / 256, gain, frequency),
+            "sigma_s": sigma, "sync_fraction": phase_model.SYNC_EDGES * t_efm / T_REF}
+    loop["bandwidth_hz"] = bandwidth_hz(loop["beta_s"], loop["alpha_s"], loop["sigma_s"], loop["sync_fraction"])
+    loop["locked"] = run.lock_time is not None
+    return loop, gain, run
+
+
+def farthest_from(values, centre):
+    key = max(values, key=lambda k: (abs(values[k] - centre), k))
+    return key, values[key]
+
+
+def measure_blocks(corner):
+    """Every block simulation of the bench, as plain data."""
+    table = block_measure.tuning_table(corner)
+    range_16, band_16, _ = search(phase_model.Oscillator(table, np.arange(64) / 63), 16)
+    low, high = table[(range_16, band_16)]
+    dac, dac_bias = block_measure.dac_curve(corner, range_16, band_16, low, high)
+    shape = (dac - dac[0]) / (dac[-1] - dac[0])
+    periods = phase_model.Oscillator(table, shape).periods(range_16, band_16)
+    code = phase_model.solved_word(periods, phase_model.dither_shares(), 16 * F_REF) >> FRACTION_BITS
+    isf, cycle = block_measure.impulse_sensitivity(corner, (range_16, band_16, code), dac[code])
+    node = block_measure.node_noise(corner, (range_16, band_16, code), NOISE_LEVELS)
+    return {"corner": corner.name, "table": {f"{r},{b}": list(v) for (r, b), v in table.items()}, "dac_hz": dac.tolist(),
+            "dac_bias_v": dac_bias.tolist(), "range_16": range_16, "band_16": band_16, "code_16": code,
+            "isf": {str(n): [p.tolist(), g.tolist()] for n, (p, g) in isf.items()},
+            "cycle": {k: np.asarray(v).tolist() for k, v in cycle.items()},
+            "node_noise": [[level, *value] for level, value in node.items()]}
+
+
+def main(replay=None):
+    began = time.process_time()
+    if replay is None:
+        corner = loop_bench.Corner.from_environment()
+        kit_cells(loop_bench.KIT_CELLS, corner.folder / "kit_cells.spice")
+        blocks = measure_blocks(corner)
+        (corner.folder / "model_blocks.json").write_text(json.dumps(blocks))
+        folder = corner.folder
+    else:
+        folder = Path(replay)
+        blocks = json.loads((folder / "model_blocks.json").read_text())
+    spice_minutes = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spice_minutes = (spice_minutes.ru_utime + spice_minutes.ru_stime) / 60
+    corner_name = blocks["corner"]
+    report = []
+
+    table = {tuple(int(i) for i in key.split(",")): tuple(value) for key, value in blocks["table"].items()}
+    dac = np.array(blocks["dac_hz"])
+    if np.any(np.diff(dac) <= 0):
+        report.append(f"DAC curve not monotonic at codes {np.nonzero(np.diff(dac) <= 0)[0].tolist()}")
+    shape = (dac - dac[0]) / (dac[-1] - dac[0])
+    cubic = block_measure.cubic_fit(dac)
+    oscillator = phase_model.Oscillator(table, shape)
+    shares = phase_model.dither_shares()
+    isf = {int(n): (np.array(p), np.array(g)) for n, (p, g) in blocks["isf"].items()}
+    cycle = {k: (np.array(v) if isinstance(v, list) else v) for k, v in blocks["cycle"].items()}
+    node = {row[0]: (row[1], row[2]) for row in blocks["node_noise"]}
+    white, flicker = noise.dco_frequency_noise(isf[0], cycle, node)
+    dco = {"white": white, "flicker": flicker}
+
+    # model
+    loop_noise = noise_for(dco, corner_name)
+    stored = calibrate(oscillator, shares, loop_noise)
+    loops = {}
+    for ratio in RATIOS:
+        loops[ratio] = loop_figures(oscillator, shares, stored, loop_noise, ratio)
+    bandwidths = {ratio: loops[ratio][0]["bandwidth_hz"] for ratio in RATIOS}
+    worst_ratio, worst_bandwidth = farthest_from(bandwidths, 1e6)
+
+    loop_16, gain_16, run_16 = loops[16]
+    word_16 = stored[16]["word"]
+    modulator = {"lsb": gain_16 / (16 * F_REF), "efm_period_s": efm_divide(16) / (16 * F_REF), "cubic": tuple(cubic),
+                 "level": (word_16 / 256 - 31.5) / 32, "half_span": (dac[-1] - dac[0]) / 2 / (16 * F_REF)}
+    frequencies, densities, rms = noise.jitter_by_source(loop_16, dco, modulator, loop_noise.detector_s)
+
+    # stretch rows: dither tones and noiseless TIE at 640 MHz over every fraction
+    entry_16 = stored[16]
+    periods_16 = oscillator.periods(entry_16["range"], entry_16["band"])
+    tone_dbc, tone_frac, tone_offset = tones.largest_tone(periods_16, word_16 >> FRACTION_BITS, 16, loop_16)
+    ties = tones.tie_over_fractions(periods_16, 16, lambda word: LoopLogic(entry_16["steps"], word, 16), shares, range(256))
+    tie_frac = max(ties, key=lambda frac: (ties[frac], frac))
+
+    cold = relock_table(oscillator, shares, stored, loop_noise)
+    warm = {}
+    for sign in (1, -1):
+        shifted = relock_table(oscillator, shares, stored, loop_noise, scale=1 + sign * WARM_SHIFT, seeds=WARM_SEEDS)
+        warm.update({key + (sign,): value for key, value in shifted.items()})
+    (cold_key, cold_time), (warm_key, warm_time) = worst(cold), worst(warm)
+    misses = sum(1 for value in cold.values() if not math.isfinite(value))
+
+    # figures
+    def bounded(seconds):
+        return min(seconds, RELOCK_STOP_S + WRITE_TO_RELEASE_S) * 1e6
+
+    figures = {
+        "relock_us": bounded(cold_time),
+        "relock_warm_us": bounded(warm_time),
+        "relock_misses": misses,
+        "calibration_misses": sum(1 for entry in stored.values() if not entry["locked"]),
+        "bandwidth_mhz": worst_bandwidth / 1e6,
+        "bandwidth_min_mhz": min(bandwidths.values()) / 1e6,
+        "bandwidth_max_mhz": max(bandwidths.values()) / 1e6,
+        "rj_ps": rms["total"] * 1e12,
+        **{f"rj_{name}_ps": rms[name] * 1e12 for name in noise.SOURCES},
+        "sigma_16_ps": loop_16["sigma_s"] * 1e12,
+        "spur_dbc": tone_dbc,
+        "tie_pp_ps": ties[tie_frac] * 1e12,
+        "dco_noise_1mhz_dbc": float(noise.single_sideband_dbc(white, flicker, 16 * F_REF, [1e6])[0]),
+        "dac_a2": cubic[2], "dac_a3": cubic[3],
+    }
+
+    report.append(f"corner {corner_name}: N = 16 in range {entry_16['range']}, band {entry_16['band']}, word {word_16} "
+                  f"({word_16 / 256:.3f}); DAC curve, impulse sensitivity and noise in range {blocks['range_16']}, "
+                  f"band {blocks['band_16']}, fine {blocks['code_16']}")
+    report.append("stored state: " + "; ".join(f"N={r} range {s['range']} band {s['band']} word {s['word']} kp {s['steps'].kp_acq}/"
+                                               f"{s['steps'].kp_track} ki {s['steps'].ki}" for r, s in stored.items()))
+    report.append("bandwidth by ratio (MHz): " + ", ".join(f"{r}: {b / 1e6:.3f}" for r, b in bandwidths.items())
+                  + f"; farthest from 1 MHz at N = {worst_ratio}")
+    report.append("sigma by ratio (ps): " + ", ".join(f"{r}: {loops[r][0]['sigma_s'] * 1e12:.2f}" for r in RATIOS))
+    report.append(f"worst relock {cold_time * 1e6:.3f} us at N {cold_key[0]} to {cold_key[1]} (seed {cold_key[2]}), "
+                  f"{misses} of {len(cold)} changes without relock in {RELOCK_STOP_S * 1e6:.0f} us")
+    report.append(f"worst relock after 20 K: {warm_time * 1e6:.3f} us at N {warm_key[0]} to {warm_key[1]} (seed {warm_key[2]}, "
+                  f"shift {warm_key[3] * WARM_SHIFT * 100:+.3f} %)")
+    report.append(f"largest dither tone {tone_dbc:.1f} dBc at {tone_offset / 1e3:.1f} kHz, fraction {tone_frac}; "
+                  f"noiseless TIE {ties[tie_frac] * 1e12:.1f} ps at fraction {tie_frac}, "
+                  f"{min(ties.values()) * 1e12:.1f} ps at the best")
+    report.append(f"DCO noise: white {white:.3e} /Hz, flicker {flicker:.3e} (S_y = h/f); DAC cubic {np.round(cubic, 5).tolist()}")
+    report.append(f"cpu: {spice_minutes:.1f} minutes of simulation, {(time.process_time() - began) / 60:.1f} minutes of model")
+
+    data = {**blocks, "cubic": list(cubic), "dco": dco,
+            "noise_frequencies": frequencies.tolist(), "densities": {k: v.tolist() for k, v in densities.items()},
+            "lock_16": {"errors": np.nan_to_num(run_16.errors).tolist(), "words": run_16.words.tolist(),
+                        "locks": run_16.locks.astype(int).tolist()},
+            "figures": figures}
+    (folder / "model_data.json").write_text(json.dumps(data))
+    (folder / "model_report.txt").write_text("\n".join(report) + "\n")
+    print("\n".join(report), file=sys.stderr)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[2] if len(sys.argv) > 2 and sys.argv[1] == "--replay" else None)
+    except (SimulationError, ValueError) as error:
+        sys.exit(f"model bench failed: {error}")

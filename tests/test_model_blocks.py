@@ -1,0 +1,84 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model import block_measure as bm, model_bench as mb, phase_model as pm  # noqa: E402
+from model.loop_model import default_table  # noqa: E402
+
+PERIOD = 1.5e-9
+
+
+def edges_with_kicks(kick_times, shifts):
+    still = np.arange(200) * PERIOD
+    kicked = still.copy()
+    for t, shift in zip(kick_times, shifts):
+        kicked[still > t] -= shift
+    return still, kicked
+
+
+def test_sensitivity_known_answer_and_sign():
+    kicks = 10e-9 + np.arange(12) * 2.05 * PERIOD
+    shifts = np.where(np.arange(12) % 3 == 0, 2e-12, -1e-12)
+    still, kicked = edges_with_kicks(kicks, shifts)
+    result = bm.sensitivity_from_edges(still, kicked, kicks, 4e-15, 3)
+    assert np.allclose(result[0][1], 2e-12 / 4e-15)
+    assert np.allclose(result[1][1], -1e-12 / 4e-15)
+    assert np.all((result[0][0] >= 0) & (result[0][0] < 1))
+
+
+def test_sensitivity_rejects_garbled_edges():
+    kicks = 10e-9 + np.arange(12) * 2.05 * PERIOD
+    still, kicked = edges_with_kicks(kicks, np.zeros(12))
+    with pytest.raises(ValueError):
+        bm.sensitivity_from_edges(still, kicked[:-3], kicks, 4e-15, 3)
+    with pytest.raises(ValueError):
+        bm.sensitivity_from_edges(still, kicked, kicks[:4], 4e-15, 3)
+    with pytest.raises(ValueError):
+        bm.sensitivity_from_edges(still, kicked, kicks + 1e-6, 4e-15, 3)
+
+
+def test_cubic_fit_known_answer():
+    x = (np.arange(64) - 31.5) / 32
+    y = 0.01 + 1.0 * x + 0.02 * x ** 2 - 0.005 * x ** 3
+    frequencies = 600e6 + 40e6 * y
+    coefficients = bm.cubic_fit(frequencies)
+    span = (y[-1] - y[0]) / 2
+    middle = (y[-1] + y[0]) / 2
+    assert coefficients[1] == pytest.approx(1.0 / span, rel=1e-6)
+    assert coefficients[2] == pytest.approx(0.02 / span, rel=1e-6)
+    assert coefficients[3] == pytest.approx(-0.005 / span, rel=1e-6)
+    assert coefficients[0] == pytest.approx((0.01 - middle) / span, abs=1e-9)
+    with pytest.raises(ValueError):
+        bm.cubic_fit(frequencies[:60])
+    with pytest.raises(ValueError):
+        bm.cubic_fit(frequencies[::-1])
+
+
+def test_farthest_and_worst_pick_either_order():
+    assert mb.farthest_from({8: 0.9e6, 16: 1.3e6}, 1e6) == (16, 1.3e6)
+    assert mb.farthest_from({8: 1.3e6, 16: 0.9e6}, 1e6) == (8, 1.3e6)
+    assert mb.farthest_from({8: 0.6e6, 16: 1.3e6}, 1e6) == (8, 0.6e6)
+    assert mb.worst({(8, 9, 0): 2e-6, (9, 8, 0): 3e-6}) == ((9, 8, 0), 3e-6)
+    assert mb.worst({(8, 9, 0): 3e-6, (9, 8, 0): 2e-6}) == ((8, 9, 0), 3e-6)
+    assert mb.worst({(8, 9, 0): 3e-6, (9, 8, 0): math.inf})[1] == math.inf
+
+
+def test_search_picks_range_and_band_that_hold_the_target():
+    oscillator = pm.Oscillator(default_table(), np.arange(64) / 63)
+    for ratio in (8, 12, 16):
+        range_trim, band, steps = mb.search(oscillator, ratio)
+        span = oscillator.frequencies(range_trim, band)
+        assert span[0] < ratio * 40e6 < span[63]
+        assert 10 <= np.searchsorted(span, ratio * 40e6) <= 54
+        assert steps.kp_track >= 1
+
+
+def test_search_fails_out_of_reach():
+    table = {key: (low * 0.3, high * 0.3) for key, (low, high) in default_table().items()}
+    with pytest.raises(ValueError):
+        mb.search(pm.Oscillator(table, np.arange(64) / 63), 16)

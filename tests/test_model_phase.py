@@ -1,0 +1,145 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from model import efm, phase_model as pm  # noqa: E402
+from model.logic_stand_in import LoopLogic, Steps, trim_count, trimmed_steps  # noqa: E402
+from model.loop_model import default_table  # noqa: E402
+
+
+def oscillator():
+    return pm.Oscillator(default_table(), np.arange(64) / 63)
+
+
+# modulator
+
+def test_modulator_matches_reference():
+    rng = np.random.default_rng(3)
+    fracs = np.repeat(rng.integers(0, 256, 60), rng.integers(1, 9, 60))
+    modulator = pm.Modulator()
+    assert [modulator.step(int(frac)) for frac in fracs] == efm.product_dither(fracs).tolist()
+
+
+def test_dither_shares_give_the_fraction():
+    shares = pm.dither_shares()
+    means = shares @ np.arange(-1, 3)
+    assert np.allclose(shares.sum(axis=1), 1)
+    assert means[128] == pytest.approx(0.5, abs=0.01)
+    assert means[64] == pytest.approx(0.25, abs=0.01)
+
+
+# oscillator and word
+
+def test_oscillator_rejects_bad_shape_and_table():
+    with pytest.raises(ValueError):
+        pm.Oscillator(default_table(), np.arange(63) / 62)
+    with pytest.raises(ValueError):
+        pm.Oscillator(default_table(), np.arange(64) / 64)
+    table = default_table()
+    table[(0, 0)] = (table[(0, 0)][1], table[(0, 0)][0])
+    with pytest.raises(ValueError):
+        pm.Oscillator(table, np.arange(64) / 63)
+
+
+def test_solved_word_hits_the_target():
+    periods = oscillator().periods(1, 7)
+    shares = pm.dither_shares()
+    word = pm.solved_word(periods, shares, 640e6)
+    words, means = pm.mean_periods(periods, shares)
+    assert abs(1 / means[words == word][0] / 640e6 - 1) < 2e-5
+    with pytest.raises(ValueError):
+        pm.solved_word(periods, shares, 900e6)
+
+
+# noise synthesis
+
+def test_white_frequency_noise_variance():
+    samples = pm.Noise(white=2e-16).frequency_samples(200000, 5e-9, np.random.default_rng(1))
+    assert samples.var() == pytest.approx(2e-16 / (2 * 5e-9), rel=0.02)
+
+
+def test_flicker_variance_follows_log_span():
+    rng = np.random.default_rng(2)
+    size, period = 4096, 5e-9
+    samples = np.array([pm.Noise(flicker=1e-9).frequency_samples(size, period, rng) for _ in range(40)])
+    expected = 1e-9 * np.log(size / 2)
+    assert samples.var() == pytest.approx(expected, rel=0.15)
+
+
+# closed loop
+
+def test_locks_and_corrects_start_error_both_signs():
+    periods = oscillator().periods(1, 7)
+    word = pm.solved_word(periods, pm.dither_shares(), 640e6)
+    runs = {}
+    for start in (1e-9, -1e-9):
+        logic = LoopLogic(Steps(1140, 6, 64), word, 16)
+        logic.start()
+        runs[start] = run = pm.simulate(periods, 16, logic, start, 6e-6)
+        assert run.errors[1] == pytest.approx(start, abs=30e-12)
+        assert run.lock_time is not None and run.lock_time < 3.5e-6
+        assert np.all(np.abs(run.errors[-64:]) < 40e-12)
+    # the release edge decides up, so an early div is pushed once more before it turns
+    assert runs[1e-9].errors[4] < 1e-9 - 300e-12
+    assert runs[-1e-9].errors[6] > runs[-1e-9].errors[3] + 150e-12
+
+
+def test_simulate_rejects_bad_periods():
+    logic = LoopLogic(Steps(1140, 6, 64), 30 << 8, 16)
+    with pytest.raises(ValueError):
+        pm.simulate(np.full(63, 1.6e-9), 16, logic, 0.0, 1e-6)
+    with pytest.raises(ValueError):
+        pm.simulate(np.full(64, -1.6e-9), 16, logic, 0.0, 1e-6)
+
+
+# relock time
+
+def fake_run(div_times, locks, ratio=16):
+    return pm.Run(ratio=ratio, errors=np.zeros(len(locks)), words=np.zeros(len(locks)), locks=np.array(locks),
+                  div_times=np.array(div_times), efm_times=np.zeros(1), efm_periods=np.zeros(1), fines=np.zeros(1))
+
+
+def test_relock_time_known_answer():
+    period = pm.T_REF
+    # 0.5 % fast for the first 40 cycles, then on frequency; lock from cycle 60
+    div = np.cumsum([period / 1.005] * 40 + [period] * 200)
+    locks = [False] * 60 + [True] * 180
+    settled = pm.relock_time_s(fake_run(div, locks))
+    assert settled == pytest.approx(60 * period, rel=1e-9)
+    # lock early, frequency late: the frequency sets the time
+    locks = [False] * 10 + [True] * 230
+    settled = pm.relock_time_s(fake_run(div, locks))
+    # windows holding two or more fast periods are out, the last ending at div[45]
+    assert settled == pytest.approx(div[45], rel=1e-9)
+
+
+def test_relock_none_when_lock_lost_or_frequency_off_at_end():
+    period = pm.T_REF
+    div = np.cumsum([period] * 200)
+    assert pm.relock_time_s(fake_run(div, [True] * 199 + [False])) is None
+    off = np.cumsum([period] * 190 + [period / 1.01] * 10)
+    assert pm.relock_time_s(fake_run(off, [True] * 200)) is None
+
+
+def test_relock_rejects_garbled_run():
+    with pytest.raises(ValueError):
+        pm.relock_time_s(fake_run([1e-9, 2e-9], [True, True]))
+    with pytest.raises(ValueError):
+        pm.relock_time_s(fake_run(np.arange(20)[::-1] * 25e-9, [True] * 20))
+
+
+# stand-in logic
+
+def test_trim_count_and_steps():
+    assert trim_count(1.29e6, 16) == 33
+    fast, slow = trimmed_steps(66, 16), trimmed_steps(33, 16)
+    assert slow.kp_acq == pytest.approx(2 * fast.kp_acq, rel=0.01)
+    assert slow.kp_track >= fast.kp_track
+    with pytest.raises(ValueError):
+        trim_count(-1.0, 16)
+    with pytest.raises(ValueError):
+        trimmed_steps(33, 17)
