@@ -93,7 +93,7 @@ def lock_transient(data):
             axis.axvline(first, color="0.5", linestyle=":", linewidth=0.8)
     bottom.set_ylabel("word (fine codes)")
     bottom.set_xlabel("time from release (us)")
-    top.set_title(f"lock at N = 16 from the stored word, model alone, noisy, {data['corner']}", fontsize=9)
+    top.set_title(f"lock at N = 16 from the stored word, div 1 ns late, model alone, {data['corner']}", fontsize=9)
     footer(figure, f"model bench at {data['corner']}; the settling run of the loop bench is not plotted")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(DOC / "model_lock.png", dpi=110)

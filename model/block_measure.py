@@ -18,6 +18,16 @@ def _deck(corner, name, extra, control):
     return path
 
 
+def _run(deck, values):
+    """Run a deck that prints its values to a file of its own, since ngspice's notes can split a line of its log."""
+    path = deck.parent / values
+    path.unlink(missing_ok=True)
+    ngspice(deck, deck.with_suffix(".log"))
+    if not path.is_file():
+        raise SimulationError(f"{deck.name} wrote no {values}; see {deck.with_suffix('.log')}")
+    return path.read_text()
+
+
 def _alters(corner, code):
     return "\n".join(f"alter v{pin} = {corner.vdd * level}" for pin, level in loop_bench.code_levels(*code).items())
 
@@ -36,9 +46,10 @@ def frequencies(corner, points, estimates, name, cycles=3, skip=2, steps_a_cycle
         stop = 1e-9 + (skip + cycles + 1) / (slowest * estimate)
         steps.append(f"{_alters(corner, point)}\ntran {step:.4g} {stop:.4g} 0 {step:.4g}\n"
                      f"meas tran period_{index} trig v(clk) val={corner.vdd / 2} rise={skip} "
-                     f"targ v(clk) val={corner.vdd / 2} rise={skip + cycles}\ndestroy all")
+                     f"targ v(clk) val={corner.vdd / 2} rise={skip + cycles}\n"
+                     f"print period_{index} >> {name}.txt\ndestroy all")
     deck = _deck(corner, name, "", "\n".join(steps))
-    text = ngspice(deck, deck.with_suffix(".log"))
+    text = _run(deck, f"{name}.txt")
     found = {int(index): float(value) for index, value in re.findall(r"(?m)^period_(\d+)\s*=\s*(\S+)", text)}
     missing = [points[index] for index in range(len(points)) if index not in found]
     if missing:
@@ -82,9 +93,9 @@ def dac_curve(corner, range_trim, band, low_hz, high_hz):
     """
     lines = []
     for code in range(64):
-        lines.append(f"{_alters(corner, (range_trim, band, code))}\nop\nprint v(xdco.nbias)\ndestroy all")
+        lines.append(f"{_alters(corner, (range_trim, band, code))}\nop\nprint v(xdco.nbias) >> dac_bias.txt\ndestroy all")
     deck = _deck(corner, "dac_bias", "", "\n".join(lines))
-    text = ngspice(deck, deck.with_suffix(".log"))
+    text = _run(deck, "dac_bias.txt")
     bias = np.array([float(value) for value in re.findall(r"(?m)^v\(xdco\.nbias\)\s*=\s*(\S+)", text)])
     if bias.size != 64:
         raise SimulationError(f"nbias read at {bias.size} of 64 fine codes; see {deck.with_suffix('.log')}")
@@ -226,11 +237,11 @@ def node_noise(corner, code, levels):
             tag = f"{index}_{int(math.log10(frequency))}"
             lines.append(f"alter vhold dc = {level:.5f}\nalter vhold ac = 1\nalter iprobe ac = 0\n"
                          f"noise v(xdco.ring1) vhold lin 1 {frequency:g} {frequency:g}\n"
-                         f"setplot noise1\nlet sv_{tag} = onoise_spectrum\nprint sv_{tag}\ndestroy all\n"
+                         f"setplot noise1\nlet sv_{tag} = onoise_spectrum\nprint sv_{tag} >> noise.txt\ndestroy all\n"
                          f"alter vhold ac = 0\nalter iprobe ac = 1\n"
-                         f"ac lin 1 {frequency:g} {frequency:g}\nlet z_{tag} = abs(v(xdco.ring1))\nprint z_{tag}\ndestroy all")
+                         f"ac lin 1 {frequency:g} {frequency:g}\nlet z_{tag} = abs(v(xdco.ring1))\nprint z_{tag} >> noise.txt\ndestroy all")
     deck = _deck(corner, "noise", extra, "\n".join(lines))
-    text = ngspice(deck, deck.with_suffix(".log"))
+    text = _run(deck, "noise.txt")
     values = {name: float(value) for name, value in re.findall(r"(?m)^(sv_\S+|z_\S+)\s*=\s*(\S+)", text)}
     result = {}
     for index, level in enumerate(levels):

@@ -21,9 +21,9 @@ BANDWIDTH_FACTOR = 9.7
 DITHER_SIGMA_SHARE = 0.41
 INTEGRAL_SHARE = 8
 
-# The DCO's share of sigma is set to 30 ps, not the plan's 5.5 ps, because the flicker noise estimated
-# at tt wanders the frequency by about 0.01 %, and smaller tracking steps lose lock to it.
-DCO_SIGMA_S = 30e-12
+# The DCO's share of sigma is set to 60 ps, not the plan's 5.5 ps, because the flicker noise estimated
+# at tt wanders the frequency by about 0.03 %, and smaller tracking steps lose lock to it.
+DCO_SIGMA_S = 60e-12
 
 
 @dataclass(frozen=True)

@@ -213,7 +213,7 @@ def main(replay=None):
     bandwidths = {ratio: loops[ratio][0]["bandwidth_hz"] for ratio in RATIOS}
     worst_ratio, worst_bandwidth = farthest_from(bandwidths, 1e6)
 
-    loop_16, gain_16, run_16 = loops[16]
+    loop_16, gain_16, _ = loops[16]
     word_16 = stored[16]["word"]
     modulator = {"lsb": gain_16 / (16 * F_REF), "efm_period_s": efm_divide(16) / (16 * F_REF), "cubic": tuple(cubic),
                  "level": (word_16 / 256 - 31.5) / 32, "half_span": (dac[-1] - dac[0]) / 2 / (16 * F_REF)}
@@ -225,6 +225,11 @@ def main(replay=None):
     tone_dbc, tone_frac, tone_offset = tones.largest_tone(periods_16, word_16 >> FRACTION_BITS, 16, loop_16)
     ties = tones.tie_over_fractions(periods_16, 16, lambda word: LoopLogic(entry_16["steps"], word, 16), shares, range(256))
     tie_frac = max(ties, key=lambda frac: (ties[frac], frac))
+
+    # lock transient from the loop bench's start, 1 ns late, for the plot
+    logic = LoopLogic(entry_16["steps"], word_16, 16)
+    logic.start()
+    run_16 = phase_model.simulate(periods_16, 16, logic, 1e-9, 6e-6, loop_noise, seed=16)
 
     cold = relock_table(oscillator, shares, stored, loop_noise)
     warm = {}
@@ -252,6 +257,7 @@ def main(replay=None):
         "spur_dbc": tone_dbc,
         "tie_pp_ps": ties[tie_frac] * 1e12,
         "dco_noise_1mhz_dbc": float(noise.single_sideband_dbc(white, flicker, 16 * F_REF, [1e6])[0]),
+        "dac_reversals": int(np.sum(np.diff(dac) <= 0)),
         "dac_a2": cubic[2], "dac_a3": cubic[3],
     }
 
@@ -263,6 +269,9 @@ def main(replay=None):
     report.append("bandwidth by ratio (MHz): " + ", ".join(f"{r}: {b / 1e6:.3f}" for r, b in bandwidths.items())
                   + f"; farthest from 1 MHz at N = {worst_ratio}")
     report.append("sigma by ratio (ps): " + ", ".join(f"{r}: {loops[r][0]['sigma_s'] * 1e12:.2f}" for r in RATIOS))
+    finite = np.array([value for value in cold.values() if math.isfinite(value)])
+    report.append(f"relock within 4 us in {np.sum(finite <= 4e-6)} of {len(cold)} changes, median "
+                  f"{np.median(finite) * 1e6 if finite.size else math.nan:.2f} us")
     report.append(f"worst relock {cold_time * 1e6:.3f} us at N {cold_key[0]} to {cold_key[1]} (seed {cold_key[2]}), "
                   f"{misses} of {len(cold)} changes without relock in {RELOCK_STOP_S * 1e6:.0f} us")
     report.append(f"worst relock after 20 K: {warm_time * 1e6:.3f} us at N {warm_key[0]} to {warm_key[1]} (seed {warm_key[2]}, "

@@ -26,7 +26,9 @@ def dco_frequency_noise(sensitivity, cycle, node_noise, stages=3):
     sensitivity is (phases, s/C) of ring1, cycle maps the phase to the ring3 voltage that biases ring1's
     stage, and node_noise gives the current noise into ring1 at 10 kHz and 100 MHz for levels of ring3.
     White noise adds as the mean square of the sensitivity times the density over the cycle, flicker as
-    the square of the mean of the sensitivity times the amplitude, and the stages are taken as equal.
+    the square of the mean of the sensitivity times the amplitude. The stages are taken as equal. White
+    noise comes from each stage's own devices and adds in power over the stages, while flicker comes
+    from the bias block and the regulator, which every stage shares, and adds in amplitude.
     """
     grid = np.asarray(cycle["phase"], dtype=float)
     g = periodic_interp(*sensitivity, grid)
@@ -41,7 +43,7 @@ def dco_frequency_noise(sensitivity, cycle, node_noise, stages=3):
     white_density = np.interp(bias, levels, high)
     flicker_density = np.maximum(np.interp(bias, levels, low) - white_density, 0) * 1e4
     white = stages * float(np.mean(g ** 2 * white_density))
-    flicker = stages * float(np.mean(g * np.sqrt(flicker_density))) ** 2
+    flicker = float(stages * np.mean(g * np.sqrt(flicker_density))) ** 2
     return white, flicker
 
 

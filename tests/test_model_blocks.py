@@ -82,3 +82,35 @@ def test_search_fails_out_of_reach():
     table = {key: (low * 0.3, high * 0.3) for key, (low, high) in default_table().items()}
     with pytest.raises(ValueError):
         mb.search(pm.Oscillator(table, np.arange(64) / 63), 16)
+
+
+def test_frequency_from_bias_known_answer():
+    bias = 0.74 + 0.0002 * np.arange(64)
+    truth = 600e6 + 2e12 * (bias - 0.74) - 5e13 * (bias - 0.74) ** 2
+    anchors = truth[list(bm.ANCHOR_CODES)]
+    assert np.allclose(bm.frequency_from_bias(bias, anchors), truth, rtol=1e-9)
+    # a DAC cell of the wrong size shows as a step back in bias, and so in frequency
+    faulty = bias.copy()
+    faulty[16:32] -= 0.0002 * 8
+    curve = bm.frequency_from_bias(faulty, np.interp(faulty[list(bm.ANCHOR_CODES)], bias, truth))
+    assert np.diff(curve)[15] < 0
+
+
+def test_frequency_from_bias_rejects_bad_input():
+    with pytest.raises(ValueError):
+        bm.frequency_from_bias(np.zeros(63), np.ones(5))
+    with pytest.raises(ValueError):
+        bm.frequency_from_bias(np.full(64, np.nan), np.ones(5))
+
+
+def test_check_table_rejects_crossed_codes_and_bands():
+    table = default_table()
+    bm.check_table(table)
+    crossed = dict(table)
+    crossed[(1, 3)] = (table[(1, 3)][1], table[(1, 3)][0])
+    with pytest.raises(bm.SimulationError):
+        bm.check_table(crossed)
+    swapped = dict(table)
+    swapped[(1, 3)], swapped[(1, 4)] = table[(1, 4)], table[(1, 3)]
+    with pytest.raises(bm.SimulationError):
+        bm.check_table(swapped)

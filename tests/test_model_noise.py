@@ -44,7 +44,8 @@ def test_dco_noise_white_and_flicker_known_answer():
     flat = {level: (2e-22, 1e-22) for level in (0.0, 0.7, 1.4)}
     white, flicker = noise.dco_frequency_noise(sensitivity, cycle(), flat)
     assert white == pytest.approx(3 * 1000.0 ** 2 * 1e-22, rel=1e-9)
-    assert flicker == pytest.approx(3 * 1000.0 ** 2 * 1e-22 * 1e4, rel=1e-9)
+    # flicker is shared by the three stages, so it adds in amplitude
+    assert flicker == pytest.approx(9 * 1000.0 ** 2 * 1e-22 * 1e4, rel=1e-9)
 
 
 def test_flicker_adds_coherently_and_cancels_with_odd_sensitivity():

@@ -1,8 +1,64 @@
 # Loop model and measurements
 
-## Loop model
+## Model bench
 
-The phase-domain model (model/loop_model.py) steps the closed loop one DCO cycle at a time. The DCO frequency comes from a tuning table in the same form as the DCO bench's (fine code 0 and 63 for every range and band) and is linear in the fine code within a band. The fine code is updated on every `efm_clk` edge (every third DCO edge at N = 16) from the register bank word and the product modulator reference (`product_run` in model/efm.py). The divider gives a `div` edge every N DCO edges.
+The `model` bench (`python3 model/bench.py model`, model/model_bench.py) simulates the blocks at the corner through the netlists that signoff supplies, fits them and runs the phase-domain model (model/phase_model.py) on the result. Every block simulation uses the chain of bias, regulator, DCO and level shifter with 250 fF on `clk_out` and the divider's input inverter on `clk`, as the DCO bench does, with static codes through 1 kohm.
+
+| Simulation | What is taken |
+|---|---|
+| tuning table | frequency of `clk` at fine 0 and 63 of every range and band, each point from its own transient over 3 cycles from rise 2 at 25 steps a cycle |
+| DAC curve | `nbias` in the operating point of all 64 codes of the band chosen for N = 16, mapped to frequency by a quadratic through transients at codes 0, 16, 32, 48 and 63, then the cubic fit on x = (code - 31.5)/32 |
+| impulse sensitivity | 20 charge kicks of 4 fC on each ring node in one transient, 2.05 periods apart, against a transient without them, near 640 MHz |
+| device noise | .noise of `ring1` and its impedance from .ac with `ring3` held by a source at 8 levels from 0 to 1.4 V, at 10 kHz and 100 MHz |
+| detector | offset from the bbpd block's figures at the corner (0.46, -1.68 and 0.63 ps at tt, ss and ff), noise taken as 0.5 ps rms, not simulated |
+
+The bench exits non-zero when a simulation fails, a measure is missing, the table is not monotonic in fine code or band, or a figure cannot be formed. It writes model_blocks.json (the block data), model_data.json (block data, fits, noise densities and a lock transient) and model_report.txt in its run folder. `python3 model/model_bench.py --replay FOLDER` reruns the model alone from a run folder's model_blocks.json.
+
+## Phase-domain model
+
+The model steps the loop one `efm_clk` edge at a time. The DCO period of each fine code comes from the tuning table of its range and band and from the shape of the DAC curve, which is taken to be the same in every band because the DAC adds current and the bank adds capacitance. The product modulator is stepped on the scaling and the step of the bit-exact reference (model/efm.py), and a test holds it equal to `product_run`. A word reaches the bank on the fifth `efm_clk` edge after the reference edge that issues it, and its integer part three edges later. The divider gives a `div` edge every N DCO edges, and the detector compares the nearest `div` edge with each reference edge and adds its offset, its noise and the reference's jitter (-150 dBc/Hz, 0.35 ps). The DCO's frequency noise is added to every `efm_clk` period, white and 1/f, synthesised from the levels below.
+
+The logic is reached through model/loop_logic.py, whose one import selects the implementation. It now imports model/logic_stand_in.py, a stand-in built on the filter and lock detector of the early model, with the interface of the logic mirror (`Steps`, `trimmed_steps`, `trim_count`, `LoopLogic`). The stand-in's trim sets the acquisition step to 256 ps a cycle and the tracking step to 1/9.7 of an expected sigma (the dither's share and 60 ps for the DCO), with Ki/Kp = 1/8.
+
+Calibration follows "Tile clock generator architecture", section Sequences. Each ratio takes the first of ranges 1, 2, 0 and 3 that holds the target 3 % inside band 0 at fine 63 and band 15 at fine 0, the band whose count at fine 32 (efm_clk at /4 over 64 cycles) is nearest 16N, and the trimmed steps from the gain between fine 16 and 48. The loop then locks once from the word solved from the tuning, and the settled word is stored. The search from fine 32 to that first lock is the sequencer's and is not modelled.
+
+## Figures
+
+| Figure | Definition |
+|---|---|
+| `relock_us` | worst time from a ratio write to lock set and every 8-period mean of the `div` frequency within 0.1 %, over all 72 changes and 20 seeds, from the stored state. The new ratio's word is its stored word plus the drift (settled word of the old ratio minus its stored word), the divider is released 75 ns after the write with a phase error of (0.7 ns plus one DCO period) times a uniform draw (the whole of it for seed 0). A change without relock within 10 us counts as 10.075 us. |
+| `relock_warm_us` | the same over 4 seeds after a 20 K change since calibration, taken as the plan's bound of ±3 % over 165 K (±0.364 %) in both signs. No temperature coefficient is simulated. |
+| `relock_misses`, `calibration_misses` | changes without relock within 10 us, ratios whose calibration lock was not set |
+| `bandwidth_mhz` | the -3 dB frequency of the linearized closed loop at the ratio farthest from 1 MHz, with the detector as sqrt(2/pi)/sigma and sigma the rms time error of a 12 us noisy run of the model after lock |
+| `bandwidth_min_mhz`, `bandwidth_max_mhz` | the lowest and highest over N = 8 to 16 |
+| `rj_ps` | random jitter from 10 kHz to 20 MHz at 640 MHz, the root sum of squares of the parts below. It is an estimate from simulated sensitivities and device noise. |
+| `rj_dco_thermal_ps`, `rj_dco_flicker_ps` | DCO noise through the loop's high pass |
+| `rj_bang_bang_ps` | the detector's quantization, (pi/2 - 1) sigma^2 a decision, through the loop's low pass |
+| `rj_modulator_ps` | the modulator's shaped error and the floor that the DAC's cubic raises (Price's-theorem method, model/price.py), through the high pass |
+| `rj_reference_ps`, `rj_detector_ps` | -150 dBc/Hz on the reference and the detector's noise, through the low pass |
+| `spur_dbc` | largest tone within 1 MHz of the carrier over all 256 fractions at the integer of the N = 16 word, from one whole modulator cycle (251^2 edges) with the DAC curve, after the loop's high pass |
+| `tie_pp_ps` | peak-to-peak TIE of the DCO's edges against the ideal 640 MHz period over the last 8 us of a 12 us noiseless run, worst of the 256 fractions, each fraction set by scaling the band so that the settled word ends on it |
+| `dac_reversals` | fine codes whose DAC output does not rise above the code below |
+
+The DCO's noise comes from the impulse sensitivity g of `ring1` (edge shift per coulomb against the phase of the kick) and the current noise into `ring1` at the bias of each phase (the `ring3` level that drives that stage). White noise adds as the mean of g^2 times the density over the cycle and in power over the three stages, flicker as the square of the mean of g times its amplitude and in amplitude over the stages. A .noise breakdown at tt with `ring3` at 0.2 V puts 74 % of the 10 kHz noise in the bias block (xn1, xn2, xp1 of the beta multiplier), 26 % in the regulator's amplifier and 0.3 % in the ring, and at 100 MHz 99.8 % in the ring, so flicker is taken as shared by the stages.
+
+## Comparison with the transistor run
+
+model/compare.py gives the loop bench its agreement figure. It runs no simulator.
+
+| Function | Returns |
+|---|---|
+| `step_error_pct(errors_s, word, periods_s, ratio, steps, first_error_s=None)` | (largest gap in %, model errors in s). The model starts from the stored word, the periods {code: seconds} measured near it (linear between them and beyond), the trimmed steps and the first detector error (or `errors_s[0]`), noiseless and without offset. The gap is taken between 8-cycle means when the run holds 16 cycles or more, else cycle by cycle, and divided by the start error. |
+| `largest_gap(measured, modelled, start)` | the same gap for two sequences |
+| `period_table(periods_s)` | the period of every fine code |
+
+## Plots
+
+doc/plots.py draws doc/model_tuning.png (every band at each corner run), doc/model_phase_noise.png (L(f) by source at tt) and doc/model_lock.png (the model's lock at N = 16 from the stored word with `div` 1 ns late) from model_data.json of the runs given on its command line. The settling run of the loop bench is not plotted beside the model, because that bench takes about 24 minutes of CPU a corner.
+
+## Early loop model
+
+The early model (model/loop_model.py), which the acquisition table and the filter tests still use, steps the closed loop one DCO cycle at a time. The DCO frequency comes from a tuning table in the same form as the DCO bench's (fine code 0 and 63 for every range and band) and is linear in the fine code within a band. The fine code is updated on every `efm_clk` edge (every third DCO edge at N = 16) from the register bank word and the product modulator reference (`product_run` in model/efm.py). The divider gives a `div` edge every N DCO edges.
 
 On every rising edge of `ref` the detector compares the nearest `div` edge with the reference edge, adds its offset and optional Gaussian time noise, and decides `up`. The filter, gear shift and lock detector are a Python mirror of `pll_logic`. The decision of edge m is used by the filter on edge m + 1. The new fraction enters the modulator on the fifth `efm_clk` edge after that (toggle synchroniser and fraction register), and the integer part follows three edges later, when the modulator's output first carries the new fraction, as in the code bank of `pll_logic`. That is 37 ns at N = 16. The integral is frozen in the gears unless `gear_integral_shift` is set.
 
