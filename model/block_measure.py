@@ -91,12 +91,27 @@ def dac_curve(corner, range_trim, band, low_hz, high_hz):
     frequency by a quadratic. Transients at every code read 0.1 % apart from point to point, because
     each starts the ring and the regulator afresh, and that is half an LSB.
     """
-    lines = []
-    for code in range(64):
-        lines.append(f"{_alters(corner, (range_trim, band, code))}\nop\nprint v(xdco.nbias) >> dac_bias.txt\ndestroy all")
-    deck = _deck(corner, "dac_bias", "", "\n".join(lines))
-    text = _run(deck, "dac_bias.txt")
-    bias = np.array([float(value) for value in re.findall(r"(?m)^v\(xdco\.nbias\)\s*=\s*(\S+)", text)])
+    levels = loop_bench.code_levels(range_trim, band, 0)
+    sources = ["vcode code 0 0"]
+    for pin in loop_bench.CODE_PINS:
+        if pin.startswith("fine"):
+            weight = 1 << int(pin[4:])
+            level = f"floor((v(code) + 0.5) / {weight}) - 2 * floor((v(code) + 0.5) / {2 * weight})"
+            sources.append(f"b{pin} {pin}_source 0 v = {corner.vdd} * ({level})")
+        else:
+            sources.append(f"v{pin} {pin}_source 0 {corner.vdd * levels[pin]}")
+        sources.append(f"r{pin} {pin}_source {pin} 1k")
+    # one sweep of the code, so that each operating point starts from the last one
+    path = corner.folder / "dac_bias.sp"
+    path.write_text(loop_bench.TUNING_DECK.format(includes=corner.includes(), codes="\n".join(sources),
+                                                  points="dc vcode 0 63 1\nwrdata dac_bias.txt v(xdco.nbias)"))
+    (corner.folder / "dac_bias.txt").unlink(missing_ok=True)
+    ngspice(path, path.with_suffix(".log"))
+    table = read_columns(corner.folder / "dac_bias.txt", ["nbias"])
+    if not np.allclose(table["time"], np.arange(len(table["time"]))):
+        raise SimulationError("the code sweep of dac_bias.sp did not step 0 to 63")
+    bias = table["nbias"]
+    deck = path
     if bias.size != 64:
         raise SimulationError(f"nbias read at {bias.size} of 64 fine codes; see {deck.with_suffix('.log')}")
     points = [(range_trim, band, code) for code in ANCHOR_CODES]

@@ -7,7 +7,7 @@ the phase-domain model can run before the mirror exists. It is not held to the R
 import math
 from dataclasses import dataclass
 
-from model.loop_model import F_REF, FRACTION_BITS, Filter, Gains, LockDetector
+from model.loop_model import F_REF, Filter, Gains, LockDetector
 
 T_REF = 1 / F_REF
 TRIM_CYCLES = 128
@@ -86,10 +86,6 @@ class LoopLogic:
     @property
     def word(self):
         return self.filter.word
-
-    @property
-    def settled_word(self):
-        return self.filter.integral >> FRACTION_BITS
 
     @property
     def tracking(self):

@@ -80,7 +80,7 @@ def calibrate(oscillator, shares, loop_noise):
         logic.start()
         run = phase_model.simulate(periods, ratio, logic, 0.0, 8e-6, loop_noise, seed=1000 + ratio,
                                    until_locked_s=HOLD_AFTER_LOCK_S)
-        stored[ratio] = {"range": range_trim, "band": band, "steps": steps, "word": logic.settled_word,
+        stored[ratio] = {"range": range_trim, "band": band, "steps": steps, "word": phase_model.settled_word(run),
                          "locked": run.lock_time is not None}
     return stored
 
@@ -98,8 +98,8 @@ def relock_table(oscillator, shares, stored, loop_noise, scale=1.0, seeds=SEEDS)
             periods = oscillator.periods(entry["range"], entry["band"], scale)
             logic = LoopLogic(entry["steps"], phase_model.solved_word(periods, shares, ratio * F_REF), ratio)
             logic.start()
-            phase_model.simulate(periods, ratio, logic, 0.0, 3e-6, loop_noise, seed=seed * 100 + ratio)
-            drift[ratio] = logic.settled_word - entry["word"]
+            run = phase_model.simulate(periods, ratio, logic, 0.0, 3e-6, loop_noise, seed=seed * 100 + ratio)
+            drift[ratio] = phase_model.settled_word(run) - entry["word"]
         for old in RATIOS:
             for new in RATIOS:
                 if new == old:

@@ -147,7 +147,7 @@ def simulate(periods, ratio, logic, start_error_s, stop_s, noise=None, seed=0, u
     drift = noise.frequency_samples(edges, d * float(np.mean(periods)), rng)
     detector_noise = rng.normal(0.0, noise.detector_s, int(stop_s / T_REF) + 8) if noise.detector_s > 0 else None
 
-    word = logic.word
+    word = int(logic.word)
     start_period = np.interp(word / 256, np.arange(FINE_CODES), periods)
     time = T_REF + start_error_s - ratio * start_period
     modulator = Modulator()
@@ -163,7 +163,8 @@ def simulate(periods, ratio, logic, start_error_s, stop_s, noise=None, seed=0, u
     def reference_edge(index, up):
         nonlocal lock_time
         counted = counts.get(index - 2, 0)
-        new_word = logic.step(up, counted)
+        logic.step(up, counted)
+        new_word = int(logic.word)
         words.append(new_word)
         locks.append(bool(logic.lock))
         if logic.lock and lock_time is None:
@@ -231,6 +232,13 @@ def simulate(periods, ratio, logic, start_error_s, stop_s, noise=None, seed=0, u
 
 
 # relock
+
+def settled_word(run, cycles=32):
+    """Mean word over the run's last cycles, which the proportional step leaves balanced in lock."""
+    if len(run.words) < cycles:
+        raise ValueError(f"the run holds {len(run.words)} words, fewer than {cycles}")
+    return int(round(float(np.mean(run.words[-cycles:]))))
+
 
 def relock_time_s(run, tolerance=1e-3, average=8):
     """First time after which lock stays set and every 8-period mean of the div frequency stays within tolerance.

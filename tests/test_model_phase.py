@@ -143,3 +143,12 @@ def test_trim_count_and_steps():
         trim_count(-1.0, 16)
     with pytest.raises(ValueError):
         trimmed_steps(33, 17)
+
+
+def test_settled_word_is_the_mean_of_the_last_words():
+    run = fake_run(np.arange(100) * pm.T_REF, [True] * 100)
+    run.words = np.array([5000] * 68 + [5006, 4994] * 16)
+    assert pm.settled_word(run) == 5000
+    run.words = np.array([5000] * 10)
+    with pytest.raises(ValueError):
+        pm.settled_word(run)

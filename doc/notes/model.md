@@ -56,6 +56,42 @@ model/compare.py gives the loop bench its agreement figure. It runs no simulator
 
 doc/plots.py draws doc/model_tuning.png (every band at each corner run), doc/model_phase_noise.png (L(f) by source at tt) and doc/model_lock.png (the model's lock at N = 16 from the stored word with `div` 1 ns late) from model_data.json of the runs given on its command line. The settling run of the loop bench is not plotted beside the model, because that bench takes about 24 minutes of CPU a corner.
 
+## Results
+
+Figures of the `model` bench under `signoff sim signoff/pll.toml model --corner CORNER` on the schematic netlists, with the stand-in logic. Random jitter is an estimate from simulated sensitivities and device noise.
+
+RESULTS_TABLE
+
+## Design failures
+
+### DCO flicker noise shared by the stages
+
+The .noise breakdown at tt (one bias point, `ring3` at 0.2 V, run by hand on the bench's noise deck with per-device output) puts nearly all of the DCO's 10 kHz noise in the bias block's beta multiplier and the regulator's amplifier, which feed every stage. Taken as shared, it gives a flicker level S_y = h/f with h near 8e-9 at tt, about -88 dBc/Hz at 1 MHz, and 25 ps of the random jitter. It also wanders the frequency by about 0.03 % rms over a 10 us run, more than a tracking step of a few units can follow, so the bang-bang loop slews, sigma grows to 35 to 90 ps and lock is lost. The fix belongs to the blocks: a low-pass filter on `iref_dco` inside the DCO and less flicker in the beta multiplier and the regulator's amplifier (longer devices). No block was changed here.
+
+### Tracking step against the flicker
+
+Three settings of the stand-in's trim were run at tt with the DCO noise measured by the bench.
+
+| Attempt | Tracking step (units), Ki/Kp | Result at tt |
+|---|---|---|
+| the plan's sigma (5.5 ps for the DCO) | 3 to 4, 1/24 | N = 8, 12 and 16 only, with the first flicker estimate (stages independent, h = 2.2e-9): no lock within 8 us at any of them, sigma 26 to 350 ps |
+| 30 ps for the DCO | 15 to 17, 1/8 | whole bench: with the stages independent (h = 2.8e-9) bandwidth 0.57 to 2.18 MHz, 326 of 1440 changes without relock, 18.7 ps; with the flicker shared (h = 8.4e-9) no calibration lock at 5 ratios, bandwidth 0.30 to 1.25 MHz, 1134 changes without relock, 39.9 ps |
+| 60 ps for the DCO (kept) | 30 to 34, 1/8 | whole bench, flicker shared: every calibration lock set, bandwidth 1.16 to 2.56 MHz, 156 of 1440 changes without relock, 28.6 ps |
+
+A sweep at N = 16 with a smaller flicker level (h = 2.2e-9) gave the same picture: tracking steps of 4 and 8 units lost lock (sigma 50 to 290 ps), 16 units held it with sigma 11 to 25 ps and 1.6 to 3.7 MHz, 32 and 64 units 4 to 5.9 MHz. No step gives 0.65 to 1.35 MHz and holds lock against this flicker, so the bandwidth, relock and random jitter rows stay unmet until the DCO's flicker falls.
+
+### DAC curve from frequency transients
+
+The first DAC curve was read from a transient at every code, and the codes read 0.1 % apart from point to point (half an LSB), with one point at 852 MHz in the 640 MHz band. A single transient stepping the code read dips of 0.7 % after the major carries, because the regulator and the bias lines had not settled within a hold of ten cycles. The curve is now read from `nbias` in the operating point of every code and mapped to frequency through five transients.
+
+### Charge kicks at the wrong codes
+
+The kicked transient of the impulse sensitivity ran at 488 MHz while the still one ran at 644 MHz, because `reset` after `alterparam` also undid the `alter` of the code sources. The codes are now set again after the reset.
+
+### Values split by ngspice's notes
+
+At ss a printed value read `7Note: Starting dynamic gmin stepping`, because the notes that ngspice writes to its error stream cut into the line. Every value is now printed to a file of its own.
+
 ## Early loop model
 
 The early model (model/loop_model.py), which the acquisition table and the filter tests still use, steps the closed loop one DCO cycle at a time. The DCO frequency comes from a tuning table in the same form as the DCO bench's (fine code 0 and 63 for every range and band) and is linear in the fine code within a band. The fine code is updated on every `efm_clk` edge (every third DCO edge at N = 16) from the register bank word and the product modulator reference (`product_run` in model/efm.py). The divider gives a `div` edge every N DCO edges.
