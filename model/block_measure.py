@@ -23,7 +23,8 @@ def _run(deck, values):
     path = deck.parent / values
     path.unlink(missing_ok=True)
     ngspice(deck, deck.with_suffix(".log"))
-    if not path.is_file():
+    # a print of a missing vector leaves the file empty and ngspice's log silent
+    if not path.is_file() or not path.read_text().strip():
         raise SimulationError(f"{deck.name} wrote no {values}; see {deck.with_suffix('.log')}")
     return path.read_text()
 

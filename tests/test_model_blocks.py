@@ -114,3 +114,15 @@ def test_check_table_rejects_crossed_codes_and_bands():
     swapped[(1, 3)], swapped[(1, 4)] = table[(1, 4)], table[(1, 3)]
     with pytest.raises(bm.SimulationError):
         bm.check_table(swapped)
+
+
+def test_run_fails_without_its_values(tmp_path):
+    deck = tmp_path / "quiet.sp"
+    deck.write_text("* quiet\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
+    with pytest.raises(bm.SimulationError):
+        bm._run(deck, "values.txt")
+    deck.write_text("* broken\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(nowhere) >> values.txt\n.endc\n.end\n")
+    with pytest.raises(bm.SimulationError):
+        bm._run(deck, "values.txt")
+    deck.write_text("* good\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a) >> values.txt\n.endc\n.end\n")
+    assert "v(a) = 1.0" in bm._run(deck, "values.txt")
