@@ -133,6 +133,25 @@ def frequency_from_bias(bias, anchor_hz):
     return np.polyval(fit, bias)
 
 
+def temperature_shift(corner, code, estimate_hz, temperature, change=20.0, low=-40.0, high=125.0):
+    """Relative frequency change at one code for a temperature change of `change` kelvin, upward unless that leaves the range."""
+    other = temperature + change if temperature + change <= high else temperature - change
+    if other < low:
+        raise ValueError(f"no temperature {change} K from {temperature} lies within {low} to {high}")
+    lines = []
+    for index, level in enumerate((temperature, other)):
+        lines.append(f"option temp={level}\n{_alters(corner, code)}\n"
+                     f"tran {1 / (estimate_hz * 40):.4g} {1e-9 + 9 / (0.8 * estimate_hz):.4g} 0 {1 / (estimate_hz * 40):.4g}\n"
+                     f"meas tran period_{index} trig v(clk) val={corner.vdd / 2} rise=2 targ v(clk) val={corner.vdd / 2} rise=8\n"
+                     f"print period_{index} >> temperature.txt\ndestroy all")
+    deck = _deck(corner, "temperature", "", "\n".join(lines))
+    text = _run(deck, "temperature.txt")
+    found = dict(re.findall(r"(?m)^period_(\d)\s*=\s*(\S+)", text))
+    if set(found) != {"0", "1"}:
+        raise SimulationError(f"temperature points not measured; see {deck.with_suffix('.log')}")
+    return other - temperature, float(found["0"]) / float(found["1"]) - 1
+
+
 def check_table(table):
     """Frequencies must rise with the fine code and fall with the band, in every range."""
     for (range_trim, band), (low, high) in table.items():

@@ -1,4 +1,5 @@
 import json
+import os
 import math
 import resource
 import sys
@@ -15,7 +16,7 @@ from model.spice_run import SimulationError, kit_cells
 T_REF = 1 / F_REF
 RATIOS = range(8, 17)
 SEEDS = 20
-WARM_SEEDS = 4
+WARM_SEEDS = 20
 RANGE_ORDER = (1, 2, 0, 3)
 RANGE_MARGIN = 1.03
 SEARCH_CYCLES = 64
@@ -25,8 +26,6 @@ REALIGN_S = 0.7e-9
 WRITE_TO_RELEASE_S = 3 * T_REF
 RELOCK_STOP_S = 10e-6
 HOLD_AFTER_LOCK_S = 1.0e-6
-# the plan's bound of 3 % over 165 K, taken for the 20 K change since calibration
-WARM_SHIFT = 0.03 * 20 / 165
 SIGMA_RUN_S = 12e-6
 NOISE_LEVELS = np.linspace(0.0, 1.4, 8)
 
@@ -167,7 +166,8 @@ def measure_blocks(corner):
     code = phase_model.solved_word(periods, phase_model.dither_shares(), 16 * F_REF) >> FRACTION_BITS
     isf, cycle = block_measure.impulse_sensitivity(corner, (range_16, band_16, code), dac[code])
     node = block_measure.node_noise(corner, (range_16, band_16, code), NOISE_LEVELS)
-    return {"corner": corner.name, "table": {f"{r},{b}": list(v) for (r, b), v in table.items()}, "dac_hz": dac.tolist(),
+    change, shift = block_measure.temperature_shift(corner, (range_16, band_16, code), dac[code], float(os.environ["SIGNOFF_TEMP"]))
+    return {"temperature_change_k": change, "temperature_shift": shift, "corner": corner.name, "table": {f"{r},{b}": list(v) for (r, b), v in table.items()}, "dac_hz": dac.tolist(),
             "dac_bias_v": dac_bias.tolist(), "range_16": range_16, "band_16": band_16, "code_16": code,
             "isf": {str(n): [p.tolist(), g.tolist()] for n, (p, g) in isf.items()},
             "cycle": {k: np.asarray(v).tolist() for k, v in cycle.items()},
@@ -232,10 +232,8 @@ def main(replay=None):
     run_16 = phase_model.simulate(periods_16, 16, logic, 1e-9, 6e-6, loop_noise, seed=16)
 
     cold = relock_table(oscillator, shares, stored, loop_noise)
-    warm = {}
-    for sign in (1, -1):
-        shifted = relock_table(oscillator, shares, stored, loop_noise, scale=1 + sign * WARM_SHIFT, seeds=WARM_SEEDS)
-        warm.update({key + (sign,): value for key, value in shifted.items()})
+    warm_shift = blocks["temperature_shift"]
+    warm = relock_table(oscillator, shares, stored, loop_noise, scale=1 + warm_shift, seeds=WARM_SEEDS)
     (cold_key, cold_time), (warm_key, warm_time) = worst(cold), worst(warm)
     misses = sum(1 for value in cold.values() if not math.isfinite(value))
 
@@ -246,6 +244,7 @@ def main(replay=None):
     figures = {
         "relock_us": bounded(cold_time),
         "relock_warm_us": bounded(warm_time),
+        "dco_shift_20k_pct": warm_shift * 100,
         "relock_misses": misses,
         "calibration_misses": sum(1 for entry in stored.values() if not entry["locked"]),
         "bandwidth_mhz": worst_bandwidth / 1e6,
@@ -274,8 +273,8 @@ def main(replay=None):
                   f"{np.median(finite) * 1e6 if finite.size else math.nan:.2f} us")
     report.append(f"worst relock {cold_time * 1e6:.3f} us at N {cold_key[0]} to {cold_key[1]} (seed {cold_key[2]}), "
                   f"{misses} of {len(cold)} changes without relock in {RELOCK_STOP_S * 1e6:.0f} us")
-    report.append(f"worst relock after 20 K: {warm_time * 1e6:.3f} us at N {warm_key[0]} to {warm_key[1]} (seed {warm_key[2]}, "
-                  f"shift {warm_key[3] * WARM_SHIFT * 100:+.3f} %)")
+    report.append(f"worst relock after {blocks['temperature_change_k']:+.0f} K since calibration: {warm_time * 1e6:.3f} us at N "
+                  f"{warm_key[0]} to {warm_key[1]} (seed {warm_key[2]}), DCO frequency {warm_shift * 100:+.3f} %")
     report.append(f"largest dither tone {tone_dbc:.1f} dBc at {tone_offset / 1e3:.1f} kHz, fraction {tone_frac}; "
                   f"noiseless TIE {ties[tie_frac] * 1e12:.1f} ps at fraction {tie_frac}, "
                   f"{min(ties.values()) * 1e12:.1f} ps at the best")
