@@ -133,11 +133,17 @@ def frequency_from_bias(bias, anchor_hz):
     return np.polyval(fit, bias)
 
 
+def other_temperature(temperature, change=20.0, low=-40.0, high=125.0):
+    """The temperature `change` kelvin above, or below where above leaves the range."""
+    other = temperature + change if temperature + change <= high else temperature - change
+    if not low <= other <= high:
+        raise ValueError(f"no temperature {change} K from {temperature} lies within {low} to {high}")
+    return other
+
+
 def temperature_shift(corner, code, estimate_hz, temperature, change=20.0, low=-40.0, high=125.0):
     """Relative frequency change at one code for a temperature change of `change` kelvin, upward unless that leaves the range."""
-    other = temperature + change if temperature + change <= high else temperature - change
-    if other < low:
-        raise ValueError(f"no temperature {change} K from {temperature} lies within {low} to {high}")
+    other = other_temperature(temperature, change, low, high)
     lines = []
     for index, level in enumerate((temperature, other)):
         lines.append(f"option temp={level}\n{_alters(corner, code)}\n"

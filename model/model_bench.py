@@ -87,7 +87,11 @@ def calibrate(oscillator, shares, loop_noise):
 # relock
 
 def relock_table(oscillator, shares, stored, loop_noise, scale=1.0, seeds=SEEDS):
-    """Relock time of every ratio change for every seed, in seconds from the write (inf if none within the run)."""
+    """Relock time of every ratio change for every seed, in seconds from the write.
+
+    A change counts as infinite when it does not relock within the run, or when the old ratio's stored band
+    no longer reaches its frequency at this scale.
+    """
     times = {}
     for seed in range(seeds):
         rng = np.random.default_rng(seed)
@@ -95,13 +99,22 @@ def relock_table(oscillator, shares, stored, loop_noise, scale=1.0, seeds=SEEDS)
         for ratio in RATIOS:
             entry = stored[ratio]
             periods = oscillator.periods(entry["range"], entry["band"], scale)
-            logic = LoopLogic(entry["steps"], phase_model.solved_word(periods, shares, ratio * F_REF), ratio)
+            # a band that no longer holds the ratio needs the in-lock band step, which is not modelled
+            try:
+                word = phase_model.solved_word(periods, shares, ratio * F_REF)
+            except ValueError:
+                drift[ratio] = None
+                continue
+            logic = LoopLogic(entry["steps"], word, ratio)
             logic.start()
             run = phase_model.simulate(periods, ratio, logic, 0.0, 3e-6, loop_noise, seed=seed * 100 + ratio)
             drift[ratio] = phase_model.settled_word(run) - entry["word"]
         for old in RATIOS:
             for new in RATIOS:
                 if new == old:
+                    continue
+                if drift[old] is None:
+                    times[(old, new, seed)] = math.inf
                     continue
                 entry = stored[new]
                 periods = oscillator.periods(entry["range"], entry["band"], scale)
@@ -236,6 +249,7 @@ def main(replay=None):
     warm = relock_table(oscillator, shares, stored, loop_noise, scale=1 + warm_shift, seeds=WARM_SEEDS)
     (cold_key, cold_time), (warm_key, warm_time) = worst(cold), worst(warm)
     misses = sum(1 for value in cold.values() if not math.isfinite(value))
+    warm_misses = sum(1 for value in warm.values() if not math.isfinite(value))
 
     # figures
     def bounded(seconds):
@@ -246,6 +260,7 @@ def main(replay=None):
         "relock_warm_us": bounded(warm_time),
         "dco_shift_20k_pct": warm_shift * 100,
         "relock_misses": misses,
+        "relock_warm_misses": warm_misses,
         "calibration_misses": sum(1 for entry in stored.values() if not entry["locked"]),
         "bandwidth_mhz": worst_bandwidth / 1e6,
         "bandwidth_min_mhz": min(bandwidths.values()) / 1e6,

@@ -126,3 +126,11 @@ def test_run_fails_without_its_values(tmp_path):
         bm._run(deck, "values.txt")
     deck.write_text("* good\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a) >> values.txt\n.endc\n.end\n")
     assert "v(a) = 1.0" in bm._run(deck, "values.txt")
+
+
+def test_other_temperature_stays_in_range():
+    assert bm.other_temperature(27.0) == 47.0
+    assert bm.other_temperature(-40.0) == -20.0
+    assert bm.other_temperature(125.0) == 105.0
+    with pytest.raises(ValueError):
+        bm.other_temperature(200.0)

@@ -10,6 +10,7 @@ The `model` bench (`python3 model/bench.py model`, model/model_bench.py) simulat
 | DAC curve | `nbias` in the operating point of all 64 codes of the band chosen for N = 16, mapped to frequency by a quadratic through transients at codes 0, 16, 32, 48 and 63, then the cubic fit on x = (code - 31.5)/32 |
 | impulse sensitivity | 20 charge kicks of 4 fC on each ring node in one transient, 2.05 periods apart, against a transient without them, near 640 MHz |
 | device noise | .noise of `ring1` and its impedance from .ac with `ring3` held by a source at 8 levels from 0 to 1.4 V, at 10 kHz and 100 MHz |
+| temperature | frequency at the N = 16 code at the corner's temperature and 20 K from it, by `option temp` |
 | detector | offset from the bbpd block's figures at the corner (0.46, -1.68 and 0.63 ps at tt, ss and ff), noise taken as 0.5 ps rms, not simulated |
 
 The bench exits non-zero when a simulation fails, a measure is missing, the table is not monotonic in fine code or band, or a figure cannot be formed. It writes model_blocks.json (the block data), model_data.json (block data, fits, noise densities and a lock transient) and model_report.txt in its run folder. `python3 model/model_bench.py --replay FOLDER` reruns the model alone from a run folder's model_blocks.json.
@@ -27,7 +28,8 @@ Calibration follows "Tile clock generator architecture", section Sequences. Each
 | Figure | Definition |
 |---|---|
 | `relock_us` | worst time from a ratio write to lock set and every 8-period mean of the `div` frequency within 0.1 %, over all 72 changes and 20 seeds, from the stored state. The new ratio's word is its stored word plus the drift (settled word of the old ratio minus its stored word), the divider is released 75 ns after the write with a phase error of (0.7 ns plus one DCO period) times a uniform draw (the whole of it for seed 0). A change without relock within 10 us counts as 10.075 us. |
-| `relock_warm_us` | the same over 4 seeds after a 20 K change since calibration, taken as the plan's bound of ±3 % over 165 K (±0.364 %) in both signs. No temperature coefficient is simulated. |
+| `relock_warm_us` | the same after a 20 K change since calibration. Every DCO frequency is scaled by the shift that the bench measures at the N = 16 code 20 K above the corner's temperature (20 K below it at ss, to stay within 125 °C). Where the drift-corrected word leaves fine codes 6 to 57, the model clamps it instead of stepping the band. |
+| `dco_shift_20k_pct` | that frequency shift |
 | `relock_misses`, `calibration_misses` | changes without relock within 10 us, ratios whose calibration lock was not set |
 | `bandwidth_mhz` | the -3 dB frequency of the linearized closed loop at the ratio farthest from 1 MHz, with the detector as sqrt(2/pi)/sigma and sigma the rms time error of a 12 us noisy run of the model after lock |
 | `bandwidth_min_mhz`, `bandwidth_max_mhz` | the lowest and highest over N = 8 to 16 |
