@@ -93,7 +93,8 @@ def dac_curve(corner, range_trim, band, low_hz, high_hz):
     each starts the ring and the regulator afresh, and that is half an LSB.
     """
     levels = loop_bench.code_levels(range_trim, band, 0)
-    sources = ["vcode code 0 0"]
+    # ring3 is held low, which stops the ring and lets each point converge at ff, and nbias does not see it
+    sources = ["vcode code 0 0", "vhold xdco.ring3 0 0"]
     for pin in loop_bench.CODE_PINS:
         if pin.startswith("fine"):
             weight = 1 << int(pin[4:])
