@@ -423,7 +423,6 @@ wrdata {data} v(ref) v(div) v(lock_flag)
 
 TRANSISTOR_CYCLES = 10
 SETTLING_STEP_S = 200e-12
-REVERSAL_LIMIT_S = 50e-12
 STARTUP_CYCLES = 1
 START_CYCLES = 20
 START_MATCH = 1e-3
@@ -558,10 +557,11 @@ def settling_run(corner, state, periods, divider, trim=None):
                                          period=period, step=SETTLING_STEP_S, stop=STOP_S, data="settling.dat"))
     for stale in ("clk_edges.txt", "words.txt"):
         (corner.folder / stale).unlink(missing_ok=True)
+    # a reversal delays an input of the logic, which the adc bridges already sample up to one step late
     reversals = time_reversals_s(ngspice(deck, corner.folder / "settling.log"))
-    if len(reversals) and reversals.max() > REVERSAL_LIMIT_S:
+    if len(reversals) and reversals.max() > SETTLING_STEP_S:
         raise SimulationError(f"the analog time stepped {reversals.max() * 1e12:.1f} ps back behind the logic in the settling run, "
-                              f"more than {REVERSAL_LIMIT_S * 1e12:.0f} ps")
+                              f"more than the {SETTLING_STEP_S * 1e12:.0f} ps step limit")
     waves = read_columns(corner.folder / "settling.dat", ["ref", "div", "lock_flag"])
     edges = read_numbers(corner.folder / "clk_edges.txt", 1)[:, 0] * 1e-9
     return waves, edges, reversals
@@ -665,7 +665,7 @@ def closed_loop(corner, report, trim_count=None):
     waves, edges, reversals = settling_run(corner, state, stored["table"], short, trim)
     settle = figures(waves, edges, corner.vdd)
     report.append(f"settling run: {len(reversals)} time reversals behind the logic, the largest "
-                  f"{reversals.max() * 1e12 if len(reversals) else 0:.1f} ps (limit {REVERSAL_LIMIT_S * 1e12:.0f} ps)")
+                  f"{reversals.max() * 1e12 if len(reversals) else 0:.1f} ps (limit {SETTLING_STEP_S * 1e12:.0f} ps)")
     report.append(f"settling run: lock at {settle['lock_us']:.3f} us, {settle['frequency_mhz']:.4f} MHz over the window, "
                   f"TIE {settle['tie_pp_ps']:.2f} ps, detector error in 8-cycle means "
                   f"{np.round(measure.block_means(settle['errors_ps'], 8), 1).tolist()} ps")

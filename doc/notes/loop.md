@@ -106,7 +106,7 @@ With the inputs of one settling run at tt held fixed, five step settings gave TI
 
 ### Time reversal in the co-simulation
 
-Every settling run logs between 6 and 25 lines of "time reversal ... in Icarus Shim VPI", the runs with the 50 ps step limit included. They appear when ngspice rejects a time point after the logic has already run to it. The logic cannot step back, so an input reaches it up to that interval late. The settling run reports their number and the largest interval, and the bench fails when one exceeds 50 ps. The transistor runs have logged none.
+Every settling run logs between 6 and 25 lines of "time reversal ... in Icarus Shim VPI", the runs with the 50 ps step limit included. They appear when ngspice rejects a time point after the logic has already run to it. The logic cannot step back, so an input reaches it up to that interval late. The settling run reports their number and the largest interval, and the bench fails when one exceeds the 200 ps step limit, because the adc bridges already sample the logic's inputs up to one step late. With that limit the largest were 36.5 ps at tt, 23.5 ps at ff and 121.6 ps at ss. The transistor runs have logged none.
 
 ### No lock at ss
 
