@@ -13,7 +13,7 @@ The bench (`loop`, model/loop_bench.py) first finds the state that calibration w
 | Step | What is simulated | What is taken |
 |---|---|---|
 | search | bias, regulator, DCO, level shifter and a kit inverter as the divider's input load, with static codes, each point from the operating point | range (first of 1, 2, 0, 3 whose band 0 at fine 63 and band 15 at fine 0 straddle 640 MHz), band (binary search at fine 32, then the nearer of two), and the gain from fine 16 and 48 |
-| settled blocks | the same blocks for 1.5 us from the operating point at the code the search points to, then for 0.8 us more at each new code | every node voltage at the last instant, ring nodes included, and the frequency over the last 60 ns |
+| settled blocks | the same blocks for 1.5 us from the operating point at the code the search points to, then for 0.8 us more at each new code, band or range | every node voltage at the last instant, ring nodes included, and the frequency over the last 60 ns |
 | code periods | seven codes around the target, each for 40 cycles from the settled node voltages | the 14-bit word, solved from the periods weighted by how often the modulator visits each code |
 | transistor run | the whole transistor deck with the logic, from the settled node voltages, for ten reference cycles after the divider's release | clk frequency over the first 20 cycles, clk edges in every div period, the detector's time error in every cycle, the divider's first-edge count and delay, and the tile-rail power over the last four cycles |
 | settling run | the logic with a behavioural oscillator and dividers (tb/settling_cosim.sv), the transistor bbpd, for 5 us | lock time, TIE over the last 1.6 us, the detector's time error |
@@ -108,6 +108,17 @@ With the inputs of one settling run at tt held fixed, five step settings gave TI
 
 Every settling run logs between 6 and 25 lines of "time reversal ... in Icarus Shim VPI", the runs with the 50 ps step limit included. They appear when ngspice rejects a time point after the logic has already run to it. The logic cannot step back, so an input reaches it up to that interval late. The settling run reports their number and the largest interval, and the bench fails when one exceeds the 200 ps step limit, because the adc bridges already sample the logic's inputs up to one step late. With that limit the largest were 36.5 ps at tt, 23.5 ps at ff and 121.6 ps at ss. The transistor runs have logged none.
 
+### Range too slow at ss once settled
+
+The search picks the first range whose band 0 at fine 63 reaches 640 MHz, read from the operating point. At ss range 1 read 642.2 MHz there, but settled it gave 636.4 MHz at fine 58, short of the target within the fine codes the word may use (5 to 58). The stored state now steps the band when the settled code falls outside 5 to 58, and steps the range and searches its bands again when the band runs out. At ss it moved to range 2 and settled at band 0, fine 11 (word 3043).
+
+Two codes from the settled state, the code periods at ss read fine 11 at 638.92 MHz, while fine 11 settled for 0.8 us gave 637.85 MHz. The word at ss is therefore about 0.17 % slow once the regulator has recovered, the difference between the fast and the settled DCO gain over two codes.
+
 ### No lock at ss
 
 At ss the start error is 3.9 ns and the DCO gain 1.08 MHz a code, 16 % below the 1.29 MHz of tt, so the fixed proportional steps of the gear shift are worth less phase and leave about 0.9 ns when tracking begins. The tracking step of 1.4 ps a cycle and the integral's quarter unit a cycle do not remove that within the run, and lock is not set (settling run of the loop bench at ss, in the run of `make test` recorded in the README). The gain trim, which scales the steps with the measured DCO gain, is the fix and is not built yet.
+
+With the settled start the first detector error of the transistor run at ss is 2.8 ns instead of 3.9 ns, and the word is solved on settled periods. The settling run, rerun in a scratch folder on the inputs of the bench's run at ss, locked at 2.563 us with TIE 19.96 ps with the logic's present steps. As an experiment only, KP_ACQ, KP_TRACK and KI were scaled by the tt-to-ss gain ratio of 1.146 (1.279 against 1.116 MHz a code) to 1306, 7 and 73 through a scratch copy of the wrapper that passes them to pll_logic, and the settling run then locked at 1.763 us with TIE 22.51 ps, 640.0003 MHz over the window. No step is fixed per corner in the product. The gain trim will set them from the measured gain.
+
+The bench's own run at ss now gives `tie_pp_ps` 21.20 and lock at 2.563 us in the settling run, but `locked` is 0, because the transistor run's error rose on two of the cycles after the loop's latency (detector error 2821, 3000, 3031, 2318, 2418, 2049, 1733, 1882, 1473, 1317 and 1437 ps against a 194 ps proportional step). The DCO at the stored word settles about 0.17 % slow at ss (above), which takes 85 ps a cycle from the correction, and each code step of the proportional path gives a fast rise of frequency that the regulator then takes partly back. The correction check is kept as it stands, and the row stays unmet at ss.
+
