@@ -120,5 +120,5 @@ At ss the start error is 3.9 ns and the DCO gain 1.08 MHz a code, 16 % below the
 
 With the settled start the first detector error of the transistor run at ss is 2.8 ns instead of 3.9 ns, and the word is solved on settled periods. The settling run, rerun in a scratch folder on the inputs of the bench's run at ss, locked at 2.563 us with TIE 19.96 ps with the logic's present steps. As an experiment only, KP_ACQ, KP_TRACK and KI were scaled by the tt-to-ss gain ratio of 1.146 (1.279 against 1.116 MHz a code) to 1306, 7 and 73 through a scratch copy of the wrapper that passes them to pll_logic, and the settling run then locked at 1.763 us with TIE 22.51 ps, 640.0003 MHz over the window. No step is fixed per corner in the product. The gain trim will set them from the measured gain.
 
-The bench's own run at ss now gives `tie_pp_ps` 21.20 and lock at 2.563 us in the settling run, but `locked` is 0, because the transistor run's error rose on two of the cycles after the loop's latency (detector error 2821, 3000, 3031, 2318, 2418, 2049, 1733, 1882, 1473, 1317 and 1437 ps against a 194 ps proportional step). The DCO at the stored word settles about 0.17 % slow at ss (above), which takes 85 ps a cycle from the correction, and each code step of the proportional path gives a fast rise of frequency that the regulator then takes partly back. The correction check is kept as it stands, and the row stays unmet at ss.
+The bench's own run at ss now gives `tie_pp_ps` 21.20 and lock at 2.563 us in the settling run, but `locked` is 0, because the transistor run's error rose on two of the cycles after the loop's latency (detector error 2821, 3000, 3031, 2318, 2418, 2049, 1733, 1882, 1473, 1317 and 1437 ps against a 194 ps proportional step). The DCO at the stored word settles about 0.17 % slow at ss (above), which takes about 40 ps a cycle from the correction, and each code step of the proportional path gives a fast rise of frequency that the regulator then takes partly back. The correction check is kept as it stands, and the row stays unmet at ss.
 
