@@ -136,7 +136,7 @@ foreach target 640 320
   set step_s = $&step
   set stop_s = $&stop
 
-  * highest band that still reaches the target at fine 32, one bit at a time
+  * highest band that still reaches the target at fine 32, one bit at a time, so the target lies in it or the next
   set cal_band = 0
   foreach weight 8 4 2 1
     let trial = $cal_band + $weight
@@ -161,37 +161,54 @@ foreach target 640 320
     end
   end
 
-  * fine code between the band's ends, the lsb being a fixed share of frequency
-  foreach fine 0 63
-    alterparam rcode = $cal_range
-    alterparam bcode = $cal_band
-    alterparam fcode = $fine
-    reset
-    tran $step_s $stop_s 0 $step_s
-    let half = v(vdd)[0]/2
-    let rise_first = 0
-    let rise_next = 0
-    let rise_last = 0
-    meas tran rise_first when v(clk)=$&half rise=3
-    meas tran rise_next when v(clk)=$&half rise=4
-    meas tran rise_last when v(clk)=$&half rise=last
-    let cycles = floor((rise_last - rise_first)/(rise_next - rise_first) + 0.5)
-    let freq = cycles/(rise_last - rise_first)
-    echo "supply_fine $target $cal_range $cal_band $fine $&freq"
-    if $fine = 0
-      set fine0_hz = $&freq
-    else
-      set fine63_hz = $&freq
+  * fine code in that band and the next, the lsb being a fixed share of frequency, keeping the code nearer 32
+  set best_distance = 1000
+  set best_band = $cal_band
+  set best_fine = 32
+  foreach side 0 1
+    let candidate = $cal_band + $side
+    set candidate_band = $&candidate
+    if $candidate_band <= 15
+      foreach fine 0 63
+        alterparam rcode = $cal_range
+        alterparam bcode = $candidate_band
+        alterparam fcode = $fine
+        reset
+        tran $step_s $stop_s 0 $step_s
+        let half = v(vdd)[0]/2
+        let rise_first = 0
+        let rise_next = 0
+        let rise_last = 0
+        meas tran rise_first when v(clk)=$&half rise=3
+        meas tran rise_next when v(clk)=$&half rise=4
+        meas tran rise_last when v(clk)=$&half rise=last
+        let cycles = floor((rise_last - rise_first)/(rise_next - rise_first) + 0.5)
+        let freq = cycles/(rise_last - rise_first)
+        echo "supply_fine $target $cal_range $candidate_band $fine $&freq"
+        if $fine = 0
+          set fine0_hz = $&freq
+        else
+          set fine63_hz = $&freq
+        end
+      end
+      let fine = 63*ln($target*1e6/$fine0_hz)/ln($fine63_hz/$fine0_hz)
+      let distance = abs(fine - 32)
+      if distance < $best_distance
+        let fine = floor(fine + 0.5)
+        if fine < 0
+          let fine = 0
+        end
+        if fine > 63
+          let fine = 63
+        end
+        set best_distance = $&distance
+        set best_band = $candidate_band
+        set best_fine = $&fine
+      end
     end
   end
-  let fine = floor(63*ln($target*1e6/$fine0_hz)/ln($fine63_hz/$fine0_hz) + 0.5)
-  if fine < 0
-    let fine = 0
-  end
-  if fine > 63
-    let fine = 63
-  end
-  set cal_fine = $&fine
+  set cal_band = $best_band
+  set cal_fine = $best_fine
   echo "$target $cal_range $cal_band $cal_fine" >> supply_codes.txt
 
   * clean rail, then the sine from tripple on

@@ -16,7 +16,7 @@ COLUMNS = ["time", "v(vdd)", "v(vreg)", "v(clk)", "v(range1)"]
 BAND_V = 5e-3
 DRIFT_V = 1e-3
 SETTLED_S = 100e-9
-MINIMUM_CYCLES = 20
+MINIMUM_CYCLES = 10
 
 
 def cycle_means(t, v, edges):

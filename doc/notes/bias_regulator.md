@@ -54,23 +54,24 @@ The DCO draws about 0.8 mA at band 8, fine 32 and range 1 (tt), and at most abou
 
 ## Supply ripple
 
-The `supply` bench runs bias, regulator, DCO and level shifter with its 250 fF load at the codes that calibration would store for 640 MHz and for 320 MHz at the corner, and adds a 20 mV, 10 MHz sine to the tile rail from 1 us on. For each target it first chooses the range whose reach, from band 15 at fine 0 to band 0 at fine 63, centres the target best with 3 % to spare, then the highest band that still reaches the target at fine 32 (one bit at a time), then the fine code between that band's fine 0 and fine 63 on a log scale. The stored codes go to `supply_codes.txt`. It compares 150 edges of `clk` with and without the sine, as four-cycle period averages, and prints the worse target as `period_shift_pct` (row `supply_ripple`, at most 0.4 %). The post script fails when either target's period misses it by more than 2 %. Edges are paired by index from the same start, so the settling of `vreg` after the ring starts is common to both runs and drops out.
+The `supply` bench runs bias, regulator, DCO and level shifter with its 250 fF load at the codes that calibration would store for 640 MHz and for 320 MHz at the corner, and adds a 20 mV, 10 MHz sine to the tile rail from 1 us on. For each target it first chooses the range whose reach, from band 15 at fine 0 to band 0 at fine 63, centres the target best with 3 % to spare, then the highest band that still reaches the target at fine 32 (one bit at a time). Of that band and the next, it keeps the one whose fine code for the target, interpolated between its fine 0 and fine 63 on a log scale, is nearer 32, as calibration does. The stored codes go to `supply_codes.txt`. It compares 150 edges of `clk` with and without the sine, as four-cycle period averages, and prints the worse target as `period_shift_pct` (row `supply_ripple`, at most 0.4 %). The post script fails when either target's period misses it by more than 2 %. Edges are paired by index from the same start, so the settling of `vreg` after the ring starts is common to both runs and drops out.
 
 | Corner | 640 MHz codes (range, band, fine) | Shift (%) | 320 MHz codes | Shift (%) | CPU (min) |
 |---|---|---|---|---|---|
-| tt | 2, 5, 26 | 0.214 | 0, 5, 9 | 0.199 | 8.0 |
+| tt | 2, 5, 26 | 0.214 | 0, 5, 15 | 0.199 | 8.0 |
 
 With 1.6 pF on pb, when `iref_dco` carried 1.15 % of current ripple, the change was 0.63 % (band 8, fine 32, range 1 of the previous range trim).
 
 ## Load step
 
-The `load_step` bench runs bias, regulator, DCO and level shifter with its loads from the operating point, steps every code of the DCO together at 0.8 us from band 15, fine 0, range 0 to band 0, fine 63, range 3 (the largest change of its current, about 0.5 to 1.6 mA at tt), and back at 2.8 us, through 1 kohm with 100 ps edges. The post script model/load_step_post.py averages `vreg` over each `clk` cycle, so the ring's own ripple drops out, and takes the settled value as the mean of the last 100 ns before the next step. `recovery_ns` is the time from a step to the end of the last cycle whose mean lies more than 5 mV from that value, the worse of the two steps (row `regulator_load_step`, at most 50 ns). The script fails if fewer than 20 cycles fall in a window or if `vreg` still moves by more than 1 mV across the settled window.
+The `load_step` bench runs bias, regulator, DCO and level shifter with its loads from the operating point, steps every code of the DCO together at 0.8 us from band 15, fine 0, range 0 to band 0, fine 63, range 3 (the largest change of its current, about 0.5 to 1.6 mA at tt), and back at 2.8 us, through 1 kohm with 100 ps edges. The post script model/load_step_post.py averages `vreg` over each `clk` cycle, so the ring's own ripple drops out, and takes the settled value as the mean of the last 100 ns before the next step. `recovery_ns` is the time from a step to the end of the last cycle whose mean lies more than 5 mV from that value, the worse of the two steps (row `regulator_load_step`, at most 50 ns). The script fails if fewer than 10 cycles fall in a window or if `vreg` still moves by more than 1 mV across the settled window.
 
 | Corner | Recovery after the step up / down (ns) | Droop / overshoot (mV) | vreg light / heavy (V) | CPU (min) |
 |---|---|---|---|---|
 | tt | 1589 / 1358 | 274 / 282 | 1.421 / 1.407 | 9.0 |
+| ss | not settled 2 us after either step | 284 / 233 | about 1.40 / 1.38 | 7.6 |
 
-The row is not met. The droop comes from the 270 pF on `vreg` against a current step of about 1.1 mA before the loop, whose crossover is near 1 MHz, responds. Holding 5 mV within 50 ns would take a crossover above 100 MHz or about 11 nF on `vreg`. The three attempts below ran at tt.
+At ss `vreg` was still 14 mV below its light-load value and rising 2 us after the step down, so the post script gives no figure there. The row is not met. The droop comes from the 270 pF on `vreg` against a current step of about 1.1 mA before the loop, whose crossover is near 1 MHz, responds. Holding 5 mV within 50 ns would take a crossover above 100 MHz or about 11 nF on `vreg`. The three attempts below ran at tt.
 
 | Attempt | Change | Recovery after the step up (ns) | Droop (mV) |
 |---|---|---|---|
