@@ -251,7 +251,7 @@ The schedule was sized from this table. With gears of fixed length and the first
 
 ## Co-simulation wrappers
 
-tb/pll_logic_cosim.sv (ngspice d_cosim through ivlng) and tb/settling_cosim.sv (Icarus with a behavioural oscillator) keep their parameters and vectors and add `PRESET_TRIM`, the trim count of the stored state (`trim_count` in model/logic_mirror.py). On reference edges 3 and 4 after `rst_n` rises they write the control register (ratio `RATIO`, `calibrate_all` 0) and the stored state of `RATIO` through the restore path, so the logic locks `RATIO` without a search. With `STARTUP_CYCLES` = 4 at N = 16 the divider is released on edge 10, three edges later than with the presets on ports, and the acquisition runs with the slew, the gears and tracking. The first slew step is taken on the second edge after the release, one edge later than the first acquisition step of the previous logic, because the decision of the first edge after the release is ignored. In an Icarus run of tb/settling_cosim.sv with a linear 0.23 % a code period table, `PRESET_TRIM` 38 and a detector on the wrapper's own `div`, the divider was released at 237.5 ns and `lock` and `out_en` rose at 1837.5 ns.
+tb/pll_logic_cosim.sv (ngspice d_cosim through ivlng) and tb/settling_cosim.sv (Icarus with a behavioural oscillator) keep their parameters and vectors and add `PRESET_TRIM`, the trim count of the stored state (`trim_count` in model/logic_mirror.py). On reference edges 3 and 4 after `rst_n` rises they write the control register (ratio `RATIO`, `calibrate_all` 0) and the stored state of `RATIO` through the restore path, so the logic locks `RATIO` without a search. With `STARTUP_CYCLES` = 4 at N = 16 the divider is released on edge 10, three edges later than with the presets on ports, and the acquisition runs with the slew, the gears and tracking. The first slew step is taken on the second edge after the release, one edge later than the first acquisition step of the previous logic, because the decision of the first edge after the release is ignored. tests/test_logic_cosim.py runs tb/settling_cosim.sv in Icarus inside tb/tb_settling_cosim.sv, with a linear period table of 0.23 % a code, `PRESET_TRIM` 38 and a detector on the wrapper's own `div`. The divider was released at 237.5 ns and `lock` and `out_en` rose at 1837.5 ns. The test also compiles tb/pll_logic_cosim.sv with `PRESET_TRIM` set.
 
 ```
 iverilog -g2012 -s settling_cosim rtl/*.sv tb/settling_cosim.sv
