@@ -189,7 +189,7 @@ The modulator's recurrence v[n] = 2v[n−1] + S(y[n−1]) is formed as four sums
 | four prefix adders ahead of the select, scaling by the multiplier, full ABC | −5.31 ns | scaling multiplier into `scaled_q` |
 | the same with the scaling as a chain of subtractions, full ABC | −4.16 ns | recurrence, which ABC maps back into a ripple of majority cells |
 | the same mapped without restructuring | −3.76 ns | scaling into `scaled_q` |
-| the scaling from the thermometer code, mapped without restructuring (`make efm-timing`) | −1.77 ns | scaling into `scaled_q`, with the recurrence at −0.93 ns |
+| the scaling from the thermometer code, mapped without restructuring (`make efm-timing`) | −1.82 ns | scaling into `scaled_q`, with the recurrence at −0.94 ns |
 
 The slack is not met. The netlist is unplaced, and every cell starts at drive 1 before ABC's sizing, so the figure is pessimistic next to a placed and repaired run, which gave about 4 ns better on the first logic. The carry-save form of the recurrence has not been tried.
 
