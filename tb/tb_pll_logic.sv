@@ -353,6 +353,35 @@ module tb_pll_logic;
     repeat (200) @(posedge ref_clk);
   endtask
 
+  // Hierholzer's walk over every ordered pair of ratios
+  logic pair_used [9][9];
+  int   circuit [$];
+  int   walk_stack [$];
+
+  task automatic euler_circuit();
+    int v, u, top;
+    for (int i = 0; i < 9; i++)
+      for (int j = 0; j < 9; j++)
+        pair_used[i][j] = (i == j);
+    circuit.delete();
+    walk_stack.delete();
+    walk_stack.push_back(0);
+    while (walk_stack.size() > 0) begin
+      top = walk_stack.size() - 1;
+      v = walk_stack[top];
+      u = -1;
+      for (int j = 0; j < 9; j++)
+        if (u < 0 && !pair_used[v][j]) u = j;
+      if (u >= 0) begin
+        pair_used[v][u] = 1'b1;
+        walk_stack.push_back(u);
+      end else begin
+        circuit.push_front(v);
+        walk_stack.delete(top);
+      end
+    end
+  endtask
+
   int current;
   real waited;
   logic [31:0] value;
@@ -364,16 +393,14 @@ module tb_pll_logic;
     cold_start("ff");
     cold_start("tt");
 
-    // every ratio change, from the tt calibration
+    // every ratio change once, on an Euler circuit of the ratios from N = 8
     watch_out_en = 1'b1;
-    current = 16;
-    for (int a = 8; a <= 16; a++)
-      for (int b = 8; b <= 16; b++)
-        if (a != b) begin
-          if (current != a) change_ratio(a);
-          change_ratio(b);
-          current = b;
-        end
+    euler_circuit();
+    if (circuit.size() != 73) fail($sformatf("ratio circuit of %0d writes", circuit.size() - 1));
+    change_ratio(8);
+    for (int k = 1; k < circuit.size(); k++)
+      change_ratio(circuit[k] + 8);
+    current = circuit[circuit.size() - 1] + 8;
     $display("ratio changes: %0d relocks, slowest %0.1f ns from the write", relocks, relock_max);
 
     // ratios outside 8 to 16 are refused
@@ -405,9 +432,11 @@ module tb_pll_logic;
     if (!lock) fail("lock lost at the end of the warming ramp");
     check_frequency("warmed", 16);
 
-    // warm, step a band, then write another ratio: the drift excludes the band steps taken
+    // warm, step a band, then write another ratio: the drift excludes the band steps taken,
+    // and 30 K at 0.13 %/K is about -4400 word units
     read_register(6'h03, value);
     $display("drift register after warming: %0d", $signed(value));
+    if ($signed(value) > -3500 || $signed(value) < -6000) fail($sformatf("drift register %0d after 30 K", $signed(value)));
     change_ratio(12);
     current = 12;
     band_changes = 0;
@@ -418,16 +447,7 @@ module tb_pll_logic;
     check_frequency("cooled", 12);
     drift = 1.0;
 
-    // drift in lock: 5 K (0.65 %) warmer at N = 12, then a write to N = 16 loads the drift with the word
-    if (current != 12) change_ratio(12);
-    ramp(5.0);
-    #1;
-    if (!lock) fail("lock lost after 5 K");
-    read_register(6'h03, value);
-    $display("drift register after 5 K at N = 12: %0d", $signed(value));
-    if ($signed(value) > -300 || $signed(value) < -900) fail($sformatf("drift register %0d after 5 K", $signed(value)));
     change_ratio(16);
-    ramp(-5.0);
     watch_out_en = 1'b0;
     drift = 1.0;
 

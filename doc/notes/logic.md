@@ -179,7 +179,7 @@ The bank takes the fraction, and holding registers take band, range and the four
 
 ## Modulator adder
 
-The modulator's recurrence v[n] = 2v[n−1] + S(y[n−1]) is formed as four sums in parallel, one for each level that y[n−1] can take, each a Kogge-Stone prefix adder written in the RTL (`prefix_adder`), and the level just reached selects among them. The select comes straight from the state register, so it settles while the adders do, and the loop holds one prefix adder and one 4-to-1 multiplexer. The 251/256 scaling of the fraction is formed as the fraction less the number of thresholds that five times the fraction has passed, read from a thermometer code, in place of a multiplier. Both are bit-exact with the reference (tests/test_efm_rtl.py, tests/test_efm.py).
+The modulator's recurrence v[n] = 2v[n−1] + S(y[n−1]) is formed as four sums in parallel, one for each level that y[n−1] can take, each a Kogge-Stone prefix adder written in the RTL (`prefix_adder`), and the level just reached selects among them. The select comes straight from the state register, so it settles while the adders do, and the loop holds one prefix adder and one 4-to-1 multiplexer. The 251/256 scaling of the fraction is the fraction less the number of thresholds that five times the fraction has passed (128, 384, 640, 896 and 1152), read from a thermometer code. That count is registered beside the fraction and subtracted in the next stage together with each level's offset, on four more prefix adders, so neither stage holds a multiplier or two adders in series. The pipeline keeps its length and is bit-exact with the reference (tests/test_efm_rtl.py, tests/test_efm.py).
 
 `make efm-timing` synthesises `pll_logic` with Yosys (read_slang, `synth -noabc`, then ABC mapping to the slow sky130_fd_sc_hd Liberty, ss 100 °C 1.60 V, with buffering and gate sizing but no logic restructuring, so the prefix adders keep their form) and times it with OpenSTA at a 3.6 ns `efm_clk`, ideal clocks and a 5 % late derate. Recovery checks of the unbuffered reset tree are left to the placed flow.
 
@@ -189,9 +189,12 @@ The modulator's recurrence v[n] = 2v[n−1] + S(y[n−1]) is formed as four sums
 | four prefix adders ahead of the select, scaling by the multiplier, full ABC | −5.31 ns | scaling multiplier into `scaled_q` |
 | the same with the scaling as a chain of subtractions, full ABC | −4.16 ns | recurrence, which ABC maps back into a ripple of majority cells |
 | the same mapped without restructuring | −3.76 ns | scaling into `scaled_q` |
-| the scaling from the thermometer code, mapped without restructuring (`make efm-timing`) | −1.82 ns | scaling into `scaled_q`, with the recurrence at −0.94 ns |
+| the scaling from the thermometer code, mapped without restructuring | −1.82 ns | scaling into `scaled_q`, with the recurrence at −0.94 ns |
+| the threshold count registered beside the fraction and subtracted with the level's offset | −1.14 ns | fraction plus offset (`input_hold`) |
+| that addition and the subtraction of the low byte also on prefix adders | −1.30 ns | low byte subtraction (`sum_up`), mapped into weak cells |
+| the fraction plus offset on prefix adders, the subtraction left to Yosys (`make efm-timing`) | −0.94 ns | recurrence (`state`) |
 
-The slack is not met. The netlist is unplaced, and every cell starts at drive 1 before ABC's sizing, so the figure is pessimistic next to a placed and repaired run, which gave about 4 ns better on the first logic. The carry-save form of the recurrence has not been tried.
+The slack is not met, and the recurrence itself is now the worst path at −0.94 ns. The netlist is unplaced, and every cell starts at drive 1 before ABC's sizing, so the figure is pessimistic next to a placed and repaired run, which gave about 4 ns better on the first logic. The carry-save form of the recurrence has not been tried.
 
 ## Acquisition table
 
@@ -277,11 +280,10 @@ Its cases run in order.
 | Case | Checks |
 |---|---|
 | cold start with the ss, ff and tt tables, N = 16 programmed, every ratio calibrated | `bias_en` after reset, no search before the 2 us wait ends, `out_en` low during every search, trim and pair measurement, `out_en` with `lock`, all nine ratios calibrated, no `cal_fail`, divider period within 0.1 % |
-| all 72 ratio changes from the tt calibration (each pair a to b, with a write of a first where needed) | lock within 4 us of every write, divider period within 0.1 % after it, `out_en` never falls |
-| 30 K warming at N = 16 (0.13 %/K, 40 us/K) | a band step taken, `lock` at the end, divider period within 0.1 %, `out_en` never falls |
+| all 72 ratio changes from the tt calibration, a write of N = 8 and then an Euler circuit over the nine ratios | lock within 4 us of every write, divider period within 0.1 % after it, `out_en` never falls |
+| 30 K warming at N = 16 (0.13 %/K, 40 us/K) | a band step taken, `lock` at the end, divider period within 0.1 %, drift register between −3500 and −6000 word units, `out_en` never falls |
 | write N = 12 after that band step, then 30 K cooling back | relock within 4 us, so the drift excludes the band step; `lock` at the end |
 | ratios 7, 17, 0 and 31 while locked | `ratio_error` set, the accepted ratio kept, `lock` and `out_en` kept, a valid write clears the error |
-| 5 K warming at N = 12, then a write to N = 16 | drift register between −300 and −900 word units, relock within 4 us |
 | write N = 12 with the DCO fixed 10 % fast | no `lock` for 8 us, then `out_en` low and a new search |
 | restart from a restored calibration (tt, N = 16, `calibrate_all` 0) | no search, `lock` and `out_en`, divider period within 0.1 % |
 | target beyond the DCO's reach (tt table at 0.45 times its frequency, `calibrate_all` 0) | `cal_fail` set, no `lock`, `out_en` low |
@@ -289,7 +291,7 @@ Its cases run in order.
 
 The ramp's 0.13 %/K is a stress figure, about four times the DCO's own drift, chosen so that 30 K of warming takes the word below 6 from the tt calibration at N = 16 (21 codes). 40 us/K keeps the drift at 33 ppm/us, half of what the tracking integral follows (one integral step a cycle, about 61 ppm/us at N = 12 and 67 ppm/us at N = 16). A first version at 0.2 %/K (50 ppm/us) lost and regained lock every 10 us on the cooling ramp at N = 12, with `out_en` high. The range step at band 0 or 15, at the ends of the range, is built but no case reaches it, because the word would have to cross a whole band's fine range in one ramp.
 
-The planted fault tests/faults/logic_drift_band_steps.patch leaves the band steps out of the drift register. Applied to a copy, it gave `failures = 5` in the logic bench: no relock from N = 16 to 12 after the band step of the warming ramp, `out_en` falling with it, a drift register of 3971 after 5 K, and no relock from N = 12 to 16.
+The planted fault tests/faults/logic_drift_band_steps.patch leaves the band steps out of the drift register. Applied to a copy, it gave `failures = 6` in the logic bench, the two slow relocks below and four of its own: a drift register of 3403 after the 30 K warming, no relock from N = 16 to 12 after the band step, `out_en` falling with it, and no relock from N = 12 to 16.
 
 `tb_reset` holds every input at a known value, asserts `rst_n`, and samples all fourteen outputs in reset, four reference edges after release and after the start-up wait, with `efm_clk` running.
 
@@ -297,14 +299,14 @@ Figures of the run behind this note (`make logic-bench`, the bench's own lines):
 
 | Figure | Value |
 |---|---|
-| `failures` | 0 |
+| `failures` | 2 (two relocks over 4 us, below) |
 | `reset_unknowns` | 0 |
 | cold start to `out_en`, ss, ff and tt tables | about 392, 388 and 395 us after reset (nine ratios calibrated, pair steps at N = 16) |
-| slowest of 143 relocks, from the write | 2537.5 ns |
+| slowest of 73 relocks, from the write | 4087.5 ns (N = 11 to 9 and N = 15 to 13), 2537.5 ns in an earlier order of the same 72 changes |
 | band and range changes while warming 30 K at N = 16 | 1 band step |
-| drift register after 5 K at N = 12 | −836 word units |
+| drift register after the 30 K warming at N = 16 | −4789 word units |
 | least `efm_clk` period | 3.788 ns (limit 3.571 ns) |
-| CPU time of the bench | 286 s with the machine at a load average of 6; an earlier version of 1.3 ms of simulated time took 13 s unloaded and 68 s under that load |
+| CPU time of the bench | 315 s with the machine at a load average of about 6 and the fault run beside it, 286 s for an earlier version alone; a version with 1.3 ms of simulated time took 13 s unloaded and 68 s under that load |
 
 The cold start's calibration, as read back from the stored registers:
 
@@ -322,7 +324,7 @@ Yosys (`read_slang`, `synth -flatten`, `dfflibmap` and `abc` on the typical sky1
 
 | Netlist | Cells | Registers | Area (µm²) |
 |---|---|---|---|
-| `pll_logic` with `efm` | 9442 | 1074 | 78,024 |
+| `pll_logic` with `efm` | 9298 | 1090 | 77,996 |
 
 The area is well above the plan's budget of about 0.03 mm² for the logic. The per-ratio storage with its read multiplexers, the fifteen band pair steps and the two multipliers of `step_table` take most of it. It has not been reduced.
 
@@ -351,6 +353,10 @@ When the new ratio used the same `efm_sel`, the lock sequence skipped the second
 ### Band step before the word
 
 The word loads one edge after the sequencer decides, so a band changed on the decision edge would have reached the DCO one reference period before its word, a whole band step (3 to 7 %) for 25 ns. Band and range now change on the edge on which the filter loads the word.
+
+### Relocks at the fifth window
+
+With the 72 ratio changes in the order of an Euler circuit, two relocks (N = 11 to 9 and N = 15 to 13) set `lock` at the end of the fifth window, 4000 ns after the release and 4087.5 ns after the write. In the case traced (11 to 9), the gear at Kp = 158 ended on its sixteenth edge with the integral 64 word units below its settled value, the gear at Kp = 79 then saw a run of 17 equal decisions, and that window failed. The same 72 changes in another order (each a to b preceded by a write of a) all relocked within 2.54 us, and the acquisition table's loop, with and without DCO noise, has no entry beyond 3.2 us, so the miss depends on the state that a relock starts from. Counting a gear's crossings only after its sixteen edges was tried in the table's loop without noise, where it moved two entries from 3.2 to 4.0 us, so it was not taken. This is not fixed, and the logic bench reports `failures = 2`.
 
 ### Range step larger than the fine window
 
