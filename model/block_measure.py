@@ -11,16 +11,10 @@ from model.spice_run import SimulationError, ngspice, read_columns
 RING_NODES = ("ring1", "ring2", "ring3")
 
 
-# The chain's operating point fails plain Newton and gmin stepping at ff and then passes by source
-# stepping, so every deck goes to source stepping at once, which takes 40 % less time at tt and ff.
-OPERATING_POINT = "option noopiter gminsteps=0"
-
-
 def _deck(corner, name, extra, control):
     codes = "\n".join(f"v{pin} {pin}_source 0 0\nr{pin} {pin}_source {pin} 1k" for pin in loop_bench.CODE_PINS)
     path = corner.folder / f"{name}.sp"
-    path.write_text(loop_bench.TUNING_DECK.format(includes=corner.includes(), codes=codes + "\n" + extra,
-                                                  points=OPERATING_POINT + "\n" + control))
+    path.write_text(loop_bench.TUNING_DECK.format(includes=corner.includes(), codes=codes + "\n" + extra, points=control))
     return path
 
 
@@ -112,7 +106,7 @@ def dac_curve(corner, range_trim, band, low_hz, high_hz):
     # one sweep of the code, so that each operating point starts from the last one
     path = corner.folder / "dac_bias.sp"
     path.write_text(loop_bench.TUNING_DECK.format(includes=corner.includes(), codes="\n".join(sources),
-                                                  points=f"{OPERATING_POINT}\ndc vcode 0 63 1\nwrdata dac_bias.txt v(xdco.nbias)"))
+                                                  points="dc vcode 0 63 1\nwrdata dac_bias.txt v(xdco.nbias)"))
     (corner.folder / "dac_bias.txt").unlink(missing_ok=True)
     ngspice(path, path.with_suffix(".log"))
     table = read_columns(corner.folder / "dac_bias.txt", ["nbias"])
