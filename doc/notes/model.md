@@ -62,7 +62,35 @@ doc/plots.py draws doc/model_tuning.png (every band at each corner run), doc/mod
 
 Figures of the `model` bench under `signoff sim signoff/pll.toml model --corner CORNER` on the schematic netlists, with the stand-in logic. Random jitter is an estimate from simulated sensitivities and device noise.
 
-RESULTS_TABLE
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| `relock_us` | at most 4 us | 10.075 | 10.075 | 10.075 |
+| `relock_misses` |  | 150 | 169 | 21 |
+| `relock_warm_us` |  | 10.075 | 10.075 | 10.075 |
+| `relock_warm_misses` |  | 1440 | 1338 | 1440 |
+| `dco_shift_20k_pct` |  | +7.51 | -5.60 | +9.14 |
+| `calibration_misses` |  | 0 | 0 | 0 |
+| `bandwidth_mhz` | 0.65 to 1.35 MHz | 2.729 | 2.896 | 3.376 |
+| `bandwidth_min_mhz` |  | 0.771 | 0.789 | 2.141 |
+| `bandwidth_max_mhz` |  | 2.729 | 2.896 | 3.376 |
+| `rj_ps` | at most 15 ps (stretch 11) | 28.03 | 30.13 | 19.84 |
+| `rj_dco_thermal_ps` |  | 3.33 | 3.42 | 3.35 |
+| `rj_dco_flicker_ps` |  | 24.51 | 26.37 | 15.88 |
+| `rj_bang_bang_ps` |  | 13.16 | 14.16 | 11.38 |
+| `rj_modulator_ps` |  | 0.40 | 0.37 | 0.41 |
+| `rj_reference_ps` |  | 0.40 | 0.39 | 0.48 |
+| `rj_detector_ps` |  | 0.47 | 0.46 | 0.57 |
+| `sigma_16_ps` |  | 35.1 | 38.4 | 24.8 |
+| `dco_noise_1mhz_dbc` |  | -87.6 | -87.1 | -89.5 |
+| `spur_dbc` | stretch, at most -60 dBc | -59.1 | -59.0 | -64.3 |
+| `tie_pp_ps` | stretch, at most 40 ps | 83.1 | 83.2 | 83.3 |
+| `dac_reversals` | 0 (project row) | 0 | 0 | 0 |
+| `dac_a2` |  | -0.0297 | -0.0394 | -0.0237 |
+| `dac_a3` |  | 0.00173 | 0.00242 | 0.00127 |
+
+The worst relock is printed as 10.075 us whenever a change does not relock within the 10 us run, which happens at every corner, so `relock_us` gives no margin figure. Within 4 us relocked 600 of 1440 changes at tt, 536 at ss and 901 at ff, with medians of 4.05, 4.05 and 3.25 us (model_report.txt of each run). The DCO frequency at fixed codes moves by 7.5 % (tt), -5.6 % (ss, 20 K down from 125 °C) and 9.1 % (ff) over 20 K, so after 20 K the stored bands no longer hold most ratios, and the model, which does not step the band in lock, counts those changes as not relocked.
+
+The bench took 5.2 minutes of CPU at tt (4.4 of them in ngspice), 4.4 at ss and 13.4 at ff, where the chain's operating point needs gmin stepping at every point of the tuning table (about 4 s a point). The ff figure is over the 8 minutes set for the bench.
 
 ## Design failures
 
@@ -77,8 +105,8 @@ Three settings of the stand-in's trim were run at tt with the DCO noise measured
 | Attempt | Tracking step (units), Ki/Kp | Result at tt |
 |---|---|---|
 | the plan's sigma (5.5 ps for the DCO) | 3 to 4, 1/24 | N = 8, 12 and 16 only, with the first flicker estimate (stages independent, h = 2.2e-9): no lock within 8 us at any of them, sigma 26 to 350 ps |
-| 30 ps for the DCO | 15 to 17, 1/8 | whole bench: with the stages independent (h = 2.8e-9) bandwidth 0.57 to 2.18 MHz, 326 of 1440 changes without relock, 18.7 ps; with the flicker shared (h = 8.4e-9) no calibration lock at 5 ratios, bandwidth 0.30 to 1.25 MHz, 1134 changes without relock, 39.9 ps |
-| 60 ps for the DCO (kept) | 30 to 34, 1/8 | whole bench, flicker shared: every calibration lock set, bandwidth 1.16 to 2.56 MHz, 156 of 1440 changes without relock, 28.6 ps |
+| 30 ps for the DCO | 15 to 17, 1/8 | all ratios, on the block data of one tt run: with the stages independent (h = 2.8e-9) bandwidth 0.57 to 2.18 MHz, 326 of 1440 changes without relock, 18.7 ps; with the flicker shared (h = 8.4e-9) no calibration lock at 5 ratios, bandwidth 0.30 to 1.25 MHz, 1134 changes without relock, 39.9 ps |
+| 60 ps for the DCO (kept) | 30 to 34, 1/8 | all ratios, same block data, flicker shared: every calibration lock set, bandwidth 1.16 to 2.56 MHz, 156 of 1440 changes without relock, 28.6 ps |
 
 A sweep at N = 16 with a smaller flicker level (h = 2.2e-9) gave the same picture: tracking steps of 4 and 8 units lost lock (sigma 50 to 290 ps), 16 units held it with sigma 11 to 25 ps and 1.6 to 3.7 MHz, 32 and 64 units 4 to 5.9 MHz. No step gives 0.65 to 1.35 MHz and holds lock against this flicker, so the bandwidth, relock and random jitter rows stay unmet until the DCO's flicker falls.
 
@@ -89,6 +117,10 @@ The first DAC curve was read from a transient at every code, and the codes read 
 ### Charge kicks at the wrong codes
 
 The kicked transient of the impulse sensitivity ran at 488 MHz while the still one ran at 644 MHz, because `reset` after `alterparam` also undid the `alter` of the code sources. The codes are now set again after the reset.
+
+### Operating points by source stepping
+
+To shorten the bench at ff, every deck was sent to source stepping at once (`option noopiter gminsteps=0`), which took 40 % less time for one tuning point at tt and ff. In the code sweep of the DAC it settled on a false operating point at code 46 (`nbias` 4.6 mV high), which the `dac_monotonic` row would have caught, and it moved the flicker estimate by 12 %. The change was withdrawn, so the time at ff stays over budget.
 
 ### Values split by ngspice's notes
 
