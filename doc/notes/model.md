@@ -7,7 +7,7 @@ The `model` bench (`python3 model/bench.py model`, model/model_bench.py) simulat
 | Simulation | What is taken |
 |---|---|
 | tuning table | frequency of `clk` at fine 0 and 63 of every range and band, each point from its own transient over 3 cycles from rise 2 at 25 steps a cycle |
-| DAC curve | `nbias` in the operating point of all 64 codes of the band chosen for N = 16, mapped to frequency by a quadratic through transients at codes 0, 16, 32, 48 and 63, then the cubic fit on x = (code - 31.5)/32 |
+| DAC curve | `nbias` at all 64 codes of the band chosen for N = 16, from one DC sweep of the code with `ring3` held low, mapped to frequency by a quadratic through transients at codes 0, 16, 32, 48 and 63, then the cubic fit on x = (code - 31.5)/32 |
 | impulse sensitivity | 20 charge kicks of 4 fC on each ring node in one transient, 2.05 periods apart, against a transient without them, near 640 MHz |
 | device noise | .noise of `ring1` and its impedance from .ac with `ring3` held by a source at 8 levels from 0 to 1.4 V, at 10 kHz and 100 MHz |
 | temperature | frequency at the N = 16 code at the corner's temperature and 20 K from it, by `option temp` |
@@ -21,13 +21,13 @@ The model steps the loop one `efm_clk` edge at a time. The DCO period of each fi
 
 The logic is reached through model/loop_logic.py, whose one import selects the implementation. It now imports model/logic_stand_in.py, a stand-in built on the filter and lock detector of the early model, with the interface of the logic mirror (`Steps`, `trimmed_steps`, `trim_count`, `LoopLogic`). The stand-in's trim sets the acquisition step to 256 ps a cycle and the tracking step to 1/9.7 of an expected sigma (the dither's share and 60 ps for the DCO), with Ki/Kp = 1/8.
 
-Calibration follows "Tile clock generator architecture", section Sequences. Each ratio takes the first of ranges 1, 2, 0 and 3 that holds the target 3 % inside band 0 at fine 63 and band 15 at fine 0, the band whose count at fine 32 (efm_clk at /4 over 64 cycles) is nearest 16N, and the trimmed steps from the gain between fine 16 and 48. The loop then locks once from the word solved from the tuning, and the settled word is stored. The search from fine 32 to that first lock is the sequencer's and is not modelled.
+Calibration follows "Tile clock generator architecture", section Sequences. Each ratio takes the first of ranges 1, 2, 0 and 3 that holds the target 3 % inside band 0 at fine 63 and band 15 at fine 0, the band whose count at fine 32 (efm_clk at /4 over 64 cycles) is nearest 16N, and the trimmed steps from the gain between fine 16 and 48. The loop then locks once from the word solved from the tuning, and the mean word over the last 32 cycles of that run is stored as the settled word. The search from fine 32 to that first lock is the sequencer's and is not modelled.
 
 ## Figures
 
 | Figure | Definition |
 |---|---|
-| `relock_us` | worst time from a ratio write to lock set and every 8-period mean of the `div` frequency within 0.1 %, over all 72 changes and 20 seeds, from the stored state. The new ratio's word is its stored word plus the drift (settled word of the old ratio minus its stored word), the divider is released 75 ns after the write with a phase error of (0.7 ns plus one DCO period) times a uniform draw (the whole of it for seed 0). A change without relock within 10 us counts as 10.075 us. |
+| `relock_us` | worst time from a ratio write to lock set and every 8-period mean of the `div` frequency within 0.1 %, over all 72 changes and 20 seeds, from the stored state. The new ratio's word is its stored word plus the drift (the old ratio's settled word, from a 3 us run, minus its stored word), the divider is released 75 ns after the write with a phase error of (0.7 ns plus one DCO period) times a uniform draw (the whole of it for seed 0). A change without relock within 10 us counts as 10.075 us. |
 | `relock_warm_us` | the same after a 20 K change since calibration. Every DCO frequency is scaled by the shift that the bench measures at the N = 16 code 20 K above the corner's temperature (20 K below it at ss, to stay within 125 °C). Where the drift-corrected word leaves fine codes 6 to 57, the model clamps it instead of stepping the band. |
 | `dco_shift_20k_pct` | that frequency shift |
 | `relock_misses`, `calibration_misses` | changes without relock within 10 us, ratios whose calibration lock was not set |
