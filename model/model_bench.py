@@ -27,6 +27,7 @@ WRITE_TO_RELEASE_S = 3 * T_REF
 RELOCK_STOP_S = 10e-6
 HOLD_AFTER_LOCK_S = 1.0e-6
 SIGMA_RUN_S = 12e-6
+SIGMA_SEEDS = 3
 NOISE_LEVELS = np.linspace(0.0, 1.4, 8)
 
 # detector offset from the bbpd block's figures at each corner, noise assumed
@@ -144,14 +145,18 @@ def loop_figures(oscillator, shares, stored, loop_noise, ratio):
     frequencies = 1 / periods
     code = entry["word"] >> FRACTION_BITS
     gain = (frequencies[min(code + 1, 63)] - frequencies[max(code - 1, 0)]) / (min(code + 1, 63) - max(code - 1, 0))
-    logic = LoopLogic(entry["steps"], entry["word"], ratio)
-    logic.start()
-    run = phase_model.simulate(periods, ratio, logic, 0.0, SIGMA_RUN_S, loop_noise, seed=500 + ratio)
-    # a late or missing lock still gives sigma, from the second half of the run
-    start = min(run.lock_time if run.lock_time is not None else math.inf, SIGMA_RUN_S / 2)
-    tail = run.errors[int(math.ceil(max(start, 2e-6) / T_REF)):]
-    if len(tail) < 64 or not np.all(np.isfinite(tail)):
-        raise ValueError(f"too few locked cycles at N = {ratio} for sigma")
+    tails = []
+    for seed in range(SIGMA_SEEDS):
+        logic = LoopLogic(entry["steps"], entry["word"], ratio)
+        logic.start()
+        run = phase_model.simulate(periods, ratio, logic, 0.0, SIGMA_RUN_S, loop_noise, seed=500 + 20 * seed + ratio)
+        # a late or missing lock still gives sigma, from the second half of the run
+        start = min(run.lock_time if run.lock_time is not None else math.inf, SIGMA_RUN_S / 2)
+        tail = run.errors[int(math.ceil(max(start, 2e-6) / T_REF)):]
+        if len(tail) < 64 or not np.all(np.isfinite(tail)):
+            raise ValueError(f"too few locked cycles at N = {ratio} for sigma")
+        tails.append(tail)
+    tail = np.concatenate(tails)
     sigma = math.sqrt(float(np.mean((tail + loop_noise.offset_s) ** 2)) + loop_noise.detector_s ** 2)
     frequency = ratio * F_REF
     steps = entry["steps"]
@@ -238,6 +243,13 @@ def main(replay=None):
     tone_dbc, tone_frac, tone_offset = tones.largest_tone(periods_16, word_16 >> FRACTION_BITS, 16, loop_16)
     ties = tones.tie_over_fractions(periods_16, 16, lambda word: LoopLogic(entry_16["steps"], word, 16), shares, range(256))
     tie_frac = max(ties, key=lambda frac: (ties[frac], frac))
+    ratio_ties = {}
+    for ratio in RATIOS:
+        entry = stored[ratio]
+        found = tones.tie_over_fractions(oscillator.periods(entry["range"], entry["band"]), ratio,
+                                         lambda word, entry=entry, ratio=ratio: LoopLogic(entry["steps"], word, ratio),
+                                         shares, range(0, 256, 16))
+        ratio_ties[ratio] = max(found.values())
 
     # lock transient from the loop bench's start, 1 ns late, for the plot
     logic = LoopLogic(entry_16["steps"], word_16, 16)
@@ -293,6 +305,8 @@ def main(replay=None):
     report.append(f"largest dither tone {tone_dbc:.1f} dBc at {tone_offset / 1e3:.1f} kHz, fraction {tone_frac}; "
                   f"noiseless TIE {ties[tie_frac] * 1e12:.1f} ps at fraction {tie_frac}, "
                   f"{min(ties.values()) * 1e12:.1f} ps at the best")
+    report.append("noiseless TIE by ratio, worst of 16 fractions (ps): "
+                  + ", ".join(f"{ratio}: {value * 1e12:.1f}" for ratio, value in ratio_ties.items()))
     report.append(f"DCO noise: white {white:.3e} /Hz, flicker {flicker:.3e} (S_y = h/f); DAC cubic {np.round(cubic, 5).tolist()}")
     report.append(f"cpu: {spice_minutes:.1f} minutes of simulation, {(time.process_time() - began) / 60:.1f} minutes of model")
 
