@@ -70,27 +70,27 @@ Figures of the `model` bench under `signoff sim signoff/pll.toml model --corner 
 | `relock_warm_misses` |  | 1440 | 1338 | 1440 |
 | `dco_shift_20k_pct` |  | +7.51 | -5.60 | +9.14 |
 | `calibration_misses` |  | 0 | 0 | 0 |
-| `bandwidth_mhz` | 0.65 to 1.35 MHz | 2.729 | 2.896 | 3.376 |
-| `bandwidth_min_mhz` |  | 0.771 | 0.789 | 2.141 |
-| `bandwidth_max_mhz` |  | 2.729 | 2.896 | 3.376 |
-| `rj_ps` | at most 15 ps (stretch 11) | 28.03 | 30.13 | 19.84 |
-| `rj_dco_thermal_ps` |  | 3.33 | 3.42 | 3.35 |
-| `rj_dco_flicker_ps` |  | 24.51 | 26.37 | 15.88 |
-| `rj_bang_bang_ps` |  | 13.16 | 14.16 | 11.38 |
-| `rj_modulator_ps` |  | 0.40 | 0.37 | 0.41 |
-| `rj_reference_ps` |  | 0.40 | 0.39 | 0.48 |
-| `rj_detector_ps` |  | 0.47 | 0.46 | 0.57 |
-| `sigma_16_ps` |  | 35.1 | 38.4 | 24.8 |
+| `bandwidth_mhz` | 0.65 to 1.35 MHz | 2.823 | 2.634 | 3.487 |
+| `bandwidth_min_mhz` |  | 0.923 | 0.821 | 0.763 |
+| `bandwidth_max_mhz` |  | 2.823 | 2.634 | 3.487 |
+| `rj_ps` | at most 15 ps (stretch 11) | 26.90 | 28.98 | 21.03 |
+| `rj_dco_thermal_ps` |  | 3.27 | 3.36 | 3.42 |
+| `rj_dco_flicker_ps` |  | 23.47 | 25.31 | 16.98 |
+| `rj_bang_bang_ps` |  | 12.71 | 13.69 | 11.90 |
+| `rj_modulator_ps` |  | 0.40 | 0.37 | 0.40 |
+| `rj_reference_ps` |  | 0.41 | 0.40 | 0.45 |
+| `rj_detector_ps` |  | 0.48 | 0.47 | 0.53 |
+| `sigma_16_ps` |  | 32.8 | 36.0 | 28.0 |
 | `dco_noise_1mhz_dbc` |  | -87.6 | -87.1 | -89.5 |
-| `spur_dbc` | stretch, at most -60 dBc | -59.1 | -59.0 | -64.3 |
+| `spur_dbc` | stretch, at most -60 dBc | -60.0 | -59.8 | -62.7 |
 | `tie_pp_ps` | stretch, at most 40 ps | 83.1 | 83.2 | 83.3 |
 | `dac_reversals` | 0 (project row) | 0 | 0 | 0 |
 | `dac_a2` |  | -0.0297 | -0.0394 | -0.0237 |
 | `dac_a3` |  | 0.00173 | 0.00242 | 0.00127 |
 
-The worst relock is printed as 10.075 us whenever a change does not relock within the 10 us run, which happens at every corner, so `relock_us` gives no margin figure. Within 4 us relocked 600 of 1440 changes at tt, 536 at ss and 901 at ff, with medians of 4.05, 4.05 and 3.25 us (model_report.txt of each run). The DCO frequency at fixed codes moves by 7.5 % (tt), -5.6 % (ss, 20 K down from 125 °C) and 9.1 % (ff) over 20 K, so after 20 K the stored bands no longer hold most ratios, and the model, which does not step the band in lock, counts those changes as not relocked.
+The worst relock is printed as 10.075 us whenever a change does not relock within the 10 us run, which happens at every corner, so `relock_us` gives no margin figure. Within 4 us relocked 600 of 1440 changes at tt, 536 at ss and 901 at ff, with medians of 4.05, 4.05 and 3.25 us (model_report.txt of each run). The DCO frequency at fixed codes moves by 7.5 % (tt), -5.6 % (ss, 20 K down from 125 °C) and 9.1 % (ff) over 20 K, so after 20 K the stored bands no longer hold most ratios, and the model, which does not step the band in lock, counts those changes as not relocked. The noiseless TIE, worst of 16 fractions, is 70 to 108 ps at every ratio and corner, set by the tracking step of 30 to 34 units that the flicker forces on the stand-in's trim.
 
-The bench took 5.2 minutes of CPU at tt (4.4 of them in ngspice), 4.4 at ss and 13.4 at ff, where the chain's operating point needs gmin stepping at every point of the tuning table (about 4 s a point). The ff figure is over the 8 minutes set for the bench.
+The bench took 5.5 minutes of CPU at tt (4.4 of them in ngspice), 6.6 at ss and 14.0 at ff, where the chain's operating point needs gmin stepping at every point of the tuning table (about 4 s a point). The ss and ff figures are over the 8 minutes set for the bench.
 
 ## Design failures
 
