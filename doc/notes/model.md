@@ -90,7 +90,7 @@ Figures of the `model` bench under `signoff sim signoff/pll.toml model --corner 
 
 The worst relock is printed as 10.075 us whenever a change does not relock within the 10 us run, which happens at every corner, so `relock_us` gives no margin figure. Within 4 us relocked 600 of 1440 changes at tt, 536 at ss and 901 at ff, with medians of 4.05, 4.05 and 3.25 us (model_report.txt of each run). The DCO frequency at fixed codes moves by 7.5 % (tt), -5.6 % (ss, 20 K down from 125 °C) and 9.1 % (ff) over 20 K, so after 20 K the stored bands no longer hold most ratios, and the model, which does not step the band in lock, counts those changes as not relocked. The noiseless TIE, worst of 16 fractions, is 70 to 108 ps at every ratio and corner, set by the tracking step of 30 to 34 units that the flicker forces on the stand-in's trim.
 
-The bench took 5.5 minutes of CPU at tt (4.4 of them in ngspice), 6.6 at ss and 14.0 at ff, where the chain's operating point needs gmin stepping at every point of the tuning table (about 4 s a point). The ss and ff figures are over the 8 minutes set for the bench.
+The bench took 5.5 minutes of CPU at tt (4.4 of them in ngspice), 6.6 at ss and 14.0 at ff, where the chain's operating point needs gmin stepping at every point of the tuning table (about 4 s a point). The ff figure is over the 8 minutes set for the bench.
 
 ## Design failures
 
