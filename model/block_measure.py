@@ -1,5 +1,3 @@
-"""Block simulations of the `model` bench: tuning, DAC curve, impulse sensitivity, device noise, detector."""
-
 import math
 import re
 
