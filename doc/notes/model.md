@@ -7,7 +7,7 @@ The `model` bench (`python3 model/bench.py model`, model/model_bench.py) simulat
 | Simulation | What is taken |
 |---|---|
 | tuning table | frequency of `clk` at fine 0 and 63 of every range and band, each point from its own transient over 3 cycles from rise 2 at 25 steps a cycle |
-| DAC curve | `nbias` in the operating point of all 64 codes of the band chosen for N = 16, mapped to frequency by a quadratic through transients at codes 0, 16, 32, 48 and 63, then the cubic fit on x = (code - 31.5)/32 |
+| DAC curve | `nbias` at all 64 codes of the band chosen for N = 16, from one DC sweep of the code with `ring3` held low, mapped to frequency by a quadratic through transients at codes 0, 16, 32, 48 and 63, then the cubic fit on x = (code - 31.5)/32 |
 | impulse sensitivity | 20 charge kicks of 4 fC on each ring node in one transient, 2.05 periods apart, against a transient without them, near 640 MHz |
 | device noise | .noise of `ring1` and its impedance from .ac with `ring3` held by a source at 8 levels from 0 to 1.4 V, at 10 kHz and 100 MHz |
 | temperature | frequency at the N = 16 code at the corner's temperature and 20 K from it, by `option temp` |
@@ -21,13 +21,13 @@ The model steps the loop one `efm_clk` edge at a time. The DCO period of each fi
 
 The logic is reached through model/loop_logic.py, whose one import selects the implementation. It now imports model/logic_stand_in.py, a stand-in built on the filter and lock detector of the early model, with the interface of the logic mirror (`Steps`, `trimmed_steps`, `trim_count`, `LoopLogic`). The stand-in's trim sets the acquisition step to 256 ps a cycle and the tracking step to 1/9.7 of an expected sigma (the dither's share and 60 ps for the DCO), with Ki/Kp = 1/8.
 
-Calibration follows "Tile clock generator architecture", section Sequences. Each ratio takes the first of ranges 1, 2, 0 and 3 that holds the target 3 % inside band 0 at fine 63 and band 15 at fine 0, the band whose count at fine 32 (efm_clk at /4 over 64 cycles) is nearest 16N, and the trimmed steps from the gain between fine 16 and 48. The loop then locks once from the word solved from the tuning, and the settled word is stored. The search from fine 32 to that first lock is the sequencer's and is not modelled.
+Calibration follows "Tile clock generator architecture", section Sequences. Each ratio takes the first of ranges 1, 2, 0 and 3 that holds the target 3 % inside band 0 at fine 63 and band 15 at fine 0, the band whose count at fine 32 (efm_clk at /4 over 64 cycles) is nearest 16N, and the trimmed steps from the gain between fine 16 and 48. The loop then locks once from the word solved from the tuning, and the mean word over the last 32 cycles of that run is stored as the settled word. The search from fine 32 to that first lock is the sequencer's and is not modelled.
 
 ## Figures
 
 | Figure | Definition |
 |---|---|
-| `relock_us` | worst time from a ratio write to lock set and every 8-period mean of the `div` frequency within 0.1 %, over all 72 changes and 20 seeds, from the stored state. The new ratio's word is its stored word plus the drift (settled word of the old ratio minus its stored word), the divider is released 75 ns after the write with a phase error of (0.7 ns plus one DCO period) times a uniform draw (the whole of it for seed 0). A change without relock within 10 us counts as 10.075 us. |
+| `relock_us` | worst time from a ratio write to lock set and every 8-period mean of the `div` frequency within 0.1 %, over all 72 changes and 20 seeds, from the stored state. The new ratio's word is its stored word plus the drift (the old ratio's settled word, from a 3 us run, minus its stored word), the divider is released 75 ns after the write with a phase error of (0.7 ns plus one DCO period) times a uniform draw (the whole of it for seed 0). A change without relock within 10 us counts as 10.075 us. |
 | `relock_warm_us` | the same after a 20 K change since calibration. Every DCO frequency is scaled by the shift that the bench measures at the N = 16 code 20 K above the corner's temperature (20 K below it at ss, to stay within 125 °C). Where the drift-corrected word leaves fine codes 6 to 57, the model clamps it instead of stepping the band. |
 | `dco_shift_20k_pct` | that frequency shift |
 | `relock_misses`, `calibration_misses` | changes without relock within 10 us, ratios whose calibration lock was not set |
@@ -62,7 +62,35 @@ doc/plots.py draws doc/model_tuning.png (every band at each corner run), doc/mod
 
 Figures of the `model` bench under `signoff sim signoff/pll.toml model --corner CORNER` on the schematic netlists, with the stand-in logic. Random jitter is an estimate from simulated sensitivities and device noise.
 
-RESULTS_TABLE
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| `relock_us` | at most 4 us | 10.075 | 10.075 | 10.075 |
+| `relock_misses` |  | 150 | 169 | 21 |
+| `relock_warm_us` |  | 10.075 | 10.075 | 10.075 |
+| `relock_warm_misses` |  | 1440 | 1338 | 1440 |
+| `dco_shift_20k_pct` |  | +7.51 | -5.60 | +9.14 |
+| `calibration_misses` |  | 0 | 0 | 0 |
+| `bandwidth_mhz` | 0.65 to 1.35 MHz | 2.823 | 2.634 | 3.487 |
+| `bandwidth_min_mhz` |  | 0.923 | 0.821 | 0.763 |
+| `bandwidth_max_mhz` |  | 2.823 | 2.634 | 3.487 |
+| `rj_ps` | at most 15 ps (stretch 11) | 26.90 | 28.98 | 21.03 |
+| `rj_dco_thermal_ps` |  | 3.27 | 3.36 | 3.42 |
+| `rj_dco_flicker_ps` |  | 23.47 | 25.31 | 16.98 |
+| `rj_bang_bang_ps` |  | 12.71 | 13.69 | 11.90 |
+| `rj_modulator_ps` |  | 0.40 | 0.37 | 0.40 |
+| `rj_reference_ps` |  | 0.41 | 0.40 | 0.45 |
+| `rj_detector_ps` |  | 0.48 | 0.47 | 0.53 |
+| `sigma_16_ps` |  | 32.8 | 36.0 | 28.0 |
+| `dco_noise_1mhz_dbc` |  | -87.6 | -87.1 | -89.5 |
+| `spur_dbc` | stretch, at most -60 dBc | -60.0 | -59.8 | -62.7 |
+| `tie_pp_ps` | stretch, at most 40 ps | 83.1 | 83.2 | 83.3 |
+| `dac_reversals` | 0 (project row) | 0 | 0 | 0 |
+| `dac_a2` |  | -0.0297 | -0.0394 | -0.0237 |
+| `dac_a3` |  | 0.00173 | 0.00242 | 0.00127 |
+
+The worst relock is printed as 10.075 us whenever a change does not relock within the 10 us run, which happens at every corner, so `relock_us` gives no margin figure. Within 4 us relocked 600 of 1440 changes at tt, 536 at ss and 901 at ff, with medians of 4.05, 4.05 and 3.25 us (model_report.txt of each run). The DCO frequency at fixed codes moves by 7.5 % (tt), -5.6 % (ss, 20 K down from 125 °C) and 9.1 % (ff) over 20 K, so after 20 K the stored bands no longer hold most ratios, and the model, which does not step the band in lock, counts those changes as not relocked. The noiseless TIE, worst of 16 fractions, is 70 to 108 ps at every ratio and corner, set by the tracking step of 30 to 34 units that the flicker forces on the stand-in's trim.
+
+The bench took 5.5 minutes of CPU at tt (4.4 of them in ngspice), 6.6 at ss and 14.0 at ff, where the chain's operating point needs gmin stepping at every point of the tuning table (about 4 s a point). The ff figure is over the 8 minutes set for the bench.
 
 ## Design failures
 
@@ -77,8 +105,8 @@ Three settings of the stand-in's trim were run at tt with the DCO noise measured
 | Attempt | Tracking step (units), Ki/Kp | Result at tt |
 |---|---|---|
 | the plan's sigma (5.5 ps for the DCO) | 3 to 4, 1/24 | N = 8, 12 and 16 only, with the first flicker estimate (stages independent, h = 2.2e-9): no lock within 8 us at any of them, sigma 26 to 350 ps |
-| 30 ps for the DCO | 15 to 17, 1/8 | whole bench: with the stages independent (h = 2.8e-9) bandwidth 0.57 to 2.18 MHz, 326 of 1440 changes without relock, 18.7 ps; with the flicker shared (h = 8.4e-9) no calibration lock at 5 ratios, bandwidth 0.30 to 1.25 MHz, 1134 changes without relock, 39.9 ps |
-| 60 ps for the DCO (kept) | 30 to 34, 1/8 | whole bench, flicker shared: every calibration lock set, bandwidth 1.16 to 2.56 MHz, 156 of 1440 changes without relock, 28.6 ps |
+| 30 ps for the DCO | 15 to 17, 1/8 | all ratios, on the block data of one tt run: with the stages independent (h = 2.8e-9) bandwidth 0.57 to 2.18 MHz, 326 of 1440 changes without relock, 18.7 ps; with the flicker shared (h = 8.4e-9) no calibration lock at 5 ratios, bandwidth 0.30 to 1.25 MHz, 1134 changes without relock, 39.9 ps |
+| 60 ps for the DCO (kept) | 30 to 34, 1/8 | all ratios, same block data, flicker shared: every calibration lock set, bandwidth 1.16 to 2.56 MHz, 156 of 1440 changes without relock, 28.6 ps |
 
 A sweep at N = 16 with a smaller flicker level (h = 2.2e-9) gave the same picture: tracking steps of 4 and 8 units lost lock (sigma 50 to 290 ps), 16 units held it with sigma 11 to 25 ps and 1.6 to 3.7 MHz, 32 and 64 units 4 to 5.9 MHz. No step gives 0.65 to 1.35 MHz and holds lock against this flicker, so the bandwidth, relock and random jitter rows stay unmet until the DCO's flicker falls.
 
@@ -89,6 +117,10 @@ The first DAC curve was read from a transient at every code, and the codes read 
 ### Charge kicks at the wrong codes
 
 The kicked transient of the impulse sensitivity ran at 488 MHz while the still one ran at 644 MHz, because `reset` after `alterparam` also undid the `alter` of the code sources. The codes are now set again after the reset.
+
+### Operating points by source stepping
+
+To shorten the bench at ff, every deck was sent to source stepping at once (`option noopiter gminsteps=0`), which took 40 % less time for one tuning point at tt and ff. In the code sweep of the DAC it settled on a false operating point at code 46 (`nbias` 4.6 mV high), which the `dac_monotonic` row would have caught, and it moved the flicker estimate by 12 %. The change was withdrawn, so the time at ff stays over budget.
 
 ### Values split by ngspice's notes
 
