@@ -3,7 +3,7 @@ import math
 import numpy as np
 
 from model import measure, phase_model
-from model.loop_logic import LoopLogic
+from model.logic_mirror import LoopLogic
 
 T_REF = phase_model.T_REF
 BLOCK = 8

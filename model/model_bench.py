@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from model import block_measure, loop_bench, noise, phase_model, tones
-from model.loop_logic import LoopLogic, trim_count, trimmed_steps
+from model.logic_mirror import LoopLogic, trim_count, trimmed_steps
 from model.loop_model import F_REF, FRACTION_BITS, bandwidth_hz, efm_divide, lsb_seconds
 from model.spice_run import SimulationError, kit_cells
 
@@ -161,7 +161,7 @@ def loop_figures(oscillator, shares, stored, loop_noise, ratio):
     frequency = ratio * F_REF
     steps = entry["steps"]
     t_efm = efm_divide(ratio) / frequency
-    loop = {"beta_s": lsb_seconds(steps.kp_track, gain, frequency), "alpha_s": lsb_seconds(steps.ki / 256, gain, frequency),
+    loop = {"beta_s": lsb_seconds(steps.track, gain, frequency), "alpha_s": lsb_seconds(steps.integral / 256, gain, frequency),
             "sigma_s": sigma, "sync_fraction": phase_model.SYNC_EDGES * t_efm / T_REF}
     loop["bandwidth_hz"] = bandwidth_hz(loop["beta_s"], loop["alpha_s"], loop["sigma_s"], loop["sync_fraction"])
     loop["locked"] = run.lock_time is not None
@@ -290,8 +290,8 @@ def main(replay=None):
     report.append(f"corner {corner_name}: N = 16 in range {entry_16['range']}, band {entry_16['band']}, word {word_16} "
                   f"({word_16 / 256:.3f}); DAC curve, impulse sensitivity and noise in range {blocks['range_16']}, "
                   f"band {blocks['band_16']}, fine {blocks['code_16']}")
-    report.append("stored state: " + "; ".join(f"N={r} range {s['range']} band {s['band']} word {s['word']} kp {s['steps'].kp_acq}/"
-                                               f"{s['steps'].kp_track} ki {s['steps'].ki}" for r, s in stored.items()))
+    report.append("stored state: " + "; ".join(f"N={r} range {s['range']} band {s['band']} word {s['word']} kp {s['steps'].slew}/"
+                                               f"{s['steps'].track} integral {s['steps'].integral}" for r, s in stored.items()))
     report.append("bandwidth by ratio (MHz): " + ", ".join(f"{r}: {b / 1e6:.3f}" for r, b in bandwidths.items())
                   + f"; farthest from 1 MHz at N = {worst_ratio}")
     report.append("sigma by ratio (ps): " + ", ".join(f"{r}: {loops[r][0]['sigma_s'] * 1e12:.2f}" for r in RATIOS))

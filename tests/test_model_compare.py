@@ -7,9 +7,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model import compare  # noqa: E402
-from model.loop_logic import Steps  # noqa: E402
+from model.logic_mirror import trimmed_steps  # noqa: E402
 
-STEPS = Steps(1140, 6, 64)
+STEPS = trimmed_steps(38, 16)
 PERIODS = {code: 1 / (640e6 + (code - 21) * 1.3e6) for code in range(18, 25)}
 
 

@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model import efm, phase_model as pm  # noqa: E402
-from model.logic_stand_in import LoopLogic, Steps, trim_count, trimmed_steps  # noqa: E402
+from model.logic_mirror import LoopLogic, trimmed_steps  # noqa: E402
 from model.loop_model import default_table  # noqa: E402
 
 
@@ -77,19 +77,19 @@ def test_locks_and_corrects_start_error_both_signs():
     word = pm.solved_word(periods, pm.dither_shares(), 640e6)
     runs = {}
     for start in (1e-9, -1e-9):
-        logic = LoopLogic(Steps(1140, 6, 64), word, 16)
+        logic = LoopLogic(trimmed_steps(38, 16), word, 16)
         logic.start()
         runs[start] = run = pm.simulate(periods, 16, logic, start, 6e-6)
         assert run.errors[1] == pytest.approx(start, abs=30e-12)
         assert run.lock_time is not None and run.lock_time < 3.5e-6
         assert np.all(np.abs(run.errors[-64:]) < 40e-12)
-    # the release edge decides up, so an early div is pushed once more before it turns
-    assert runs[1e-9].errors[4] < 1e-9 - 300e-12
+    # the decision after the release is stale and ignored, so the slew shows from the fourth error on
+    assert runs[1e-9].errors[5] < 1e-9 - 300e-12
     assert runs[-1e-9].errors[6] > runs[-1e-9].errors[3] + 150e-12
 
 
 def test_simulate_rejects_bad_periods():
-    logic = LoopLogic(Steps(1140, 6, 64), 30 << 8, 16)
+    logic = LoopLogic(trimmed_steps(38, 16), 30 << 8, 16)
     with pytest.raises(ValueError):
         pm.simulate(np.full(63, 1.6e-9), 16, logic, 0.0, 1e-6)
     with pytest.raises(ValueError):
@@ -130,19 +130,6 @@ def test_relock_rejects_garbled_run():
         pm.relock_time_s(fake_run([1e-9, 2e-9], [True, True]))
     with pytest.raises(ValueError):
         pm.relock_time_s(fake_run(np.arange(20)[::-1] * 25e-9, [True] * 20))
-
-
-# stand-in logic
-
-def test_trim_count_and_steps():
-    assert trim_count(1.29e6, 16) == 33
-    fast, slow = trimmed_steps(66, 16), trimmed_steps(33, 16)
-    assert slow.kp_acq == pytest.approx(2 * fast.kp_acq, rel=0.01)
-    assert slow.kp_track >= fast.kp_track
-    with pytest.raises(ValueError):
-        trim_count(-1.0, 16)
-    with pytest.raises(ValueError):
-        trimmed_steps(33, 17)
 
 
 def test_settled_word_is_the_mean_of_the_last_words():

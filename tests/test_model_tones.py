@@ -8,7 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model import phase_model as pm, tones  # noqa: E402
-from model.logic_stand_in import LoopLogic, Steps  # noqa: E402
+from model.logic_mirror import LoopLogic, trimmed_steps  # noqa: E402
 from model.loop_model import default_table  # noqa: E402
 
 LOOP = {"beta_s": 1.5e-12, "alpha_s": 0.19e-12, "sigma_s": 15e-12, "sync_fraction": 0.56}
@@ -50,7 +50,7 @@ def test_largest_tone_same_in_either_order_and_grows_with_the_square_of_the_lsb(
 
 def test_noiseless_tie_of_the_dither_is_a_few_lsb():
     periods = pm.Oscillator(default_table(), np.arange(64) / 63).periods(1, 7)
-    ties = tones.tie_over_fractions(periods, 16, lambda word: LoopLogic(Steps(1140, 6, 64), word, 16), pm.dither_shares(),
+    ties = tones.tie_over_fractions(periods, 16, lambda word: LoopLogic(trimmed_steps(38, 16), word, 16), pm.dither_shares(),
                                     [40, 128])
     # about 2 LSB of 0.23 % times 4.69 ns plus the bang-bang limit cycle
     assert all(15e-12 < value < 45e-12 for value in ties.values())
