@@ -75,7 +75,7 @@ def test_search_picks_range_and_band_that_hold_the_target():
         span = oscillator.frequencies(range_trim, band)
         assert span[0] < ratio * 40e6 < span[63]
         assert 10 <= np.searchsorted(span, ratio * 40e6) <= 54
-        assert steps.kp_track >= 1
+        assert steps.track >= 1
 
 
 def test_search_fails_out_of_reach():
