@@ -98,7 +98,7 @@ The settled blocks add 1.5 us of the small deck. The CPU minutes by part, before
 | settling run | 2.36 | 0.65 | 2.38 | 1.23 |
 | all simulations | 22.4 | 10.6 | 27.7 | 17.0 |
 
-The CPU times were measured while other jobs shared the machine, so a run's figures vary with the load. An earlier run of this version took 6.71 minutes for the transistor run at tt and 11.31 at ff. At ff the whole deck costs 1.6 to 1.9 times as much CPU a time step as at tt, so the bench stays at about 17 minutes there, above the budget of about 12. The transistor run simulates 15 reference cycles of the whole deck, about 3.4 of them before the release, at about 0.33 to 0.45 minutes a cycle at tt and 0.62 to 0.75 at ff.
+The CPU times were measured while other jobs shared the machine, so a run's figures vary with the load. Runs of the same version on other occasions took 6.18 and 6.71 minutes for the transistor run at tt and 11.31 and 12.63 at ff, and 11.5 minutes in all at tt and 21.2 at ff in the last of them. At ss, where the stored state stepped from range 1 to range 2, the bench took 17.8 minutes. At ff the whole deck costs 1.6 to 1.9 times as much CPU a time step as at tt, so the bench takes 17 to 21 minutes there, above the budget of about 12. The transistor run simulates 15 reference cycles of the whole deck, about 3.4 of them before the release, at about 0.33 to 0.45 minutes a cycle at tt and 0.62 to 0.75 at ff.
 
 ### Settling run figures move with the step control
 
