@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import efm, measure
+from model import compare, efm, logic_mirror, measure
 from model.spice_run import (CPU_SECONDS, SimulationError, children_cpu_s, kit_cells, ngspice, read_columns, read_raw,
                               time_reversals_s)
 
@@ -19,9 +19,6 @@ REFERENCE_HZ = 40e6
 RATIO = 16
 STOP_S = 5.0e-6
 WINDOW_S = 1.6e-6
-KP_ACQ = 1140
-KP_TRACK = 6
-KI = 64
 KIT_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"]
 
 
@@ -423,7 +420,8 @@ wrdata {data} v(ref) v(div) v(lock_flag)
 
 TRANSISTOR_CYCLES = 10
 SETTLING_STEP_S = 200e-12
-STARTUP_CYCLES = 1
+# the restore path writes the stored state on the third and fourth edges, which a shorter wait would miss
+STARTUP_CYCLES = 2
 START_CYCLES = 20
 START_MATCH = 1e-3
 
@@ -639,19 +637,19 @@ def stored_report(corner, stored, report):
     return settled_hz
 
 
-def closed_loop(corner, report, trim_count=None):
+def closed_loop(corner, report):
     """Both runs of the loop bench at the corner, their figures, and the data that the model comparison
-    and the lock-transient plot read. trim_count(hz_per_code, ratio) gives the wrappers' PRESET_TRIM."""
+    and the lock-transient plot read."""
     stored = stored_state(corner, RATIO * REFERENCE_HZ)
     state = (stored["range"], stored["band"], stored["word"])
     hz_per_code = stored["hz_per_code"]
     settled_hz = stored_report(corner, stored, report)
-    trim = trim_count(hz_per_code, RATIO) if trim_count else None
-    if trim is not None:
-        report.append(f"gain trim count {trim}")
+    trim = logic_mirror.trim_count(hz_per_code, RATIO)
+    steps = logic_mirror.trimmed_steps(trim, RATIO)
+    report.append(f"gain trim count {trim}: slew {steps.slew}, tracking {steps.track}, integral {steps.integral}")
 
-    expected_step = KP_ACQ / 256 * hz_per_code / (RATIO * REFERENCE_HZ) / REFERENCE_HZ
-    stop = (STARTUP_CYCLES + 4 + TRANSISTOR_CYCLES) / REFERENCE_HZ
+    expected_step = steps.slew / 256 * hz_per_code / (RATIO * REFERENCE_HZ) / REFERENCE_HZ
+    stop = (STARTUP_CYCLES + 7 + TRANSISTOR_CYCLES) / REFERENCE_HZ
     waves = transistor_run(corner, state, stored["settled"], stop, SHORT_VECTORS, "transistor", trim)
     short = transistor_figures(waves, corner.vdd, expected_step, settled_hz)
     report.append(f"transistor run: clk {short['start_hz'] / 1e6:.4f} MHz over its first {START_CYCLES} cycles "
@@ -671,7 +669,6 @@ def closed_loop(corner, report, trim_count=None):
                   f"{np.round(measure.block_means(settle['errors_ps'], 8), 1).tolist()} ps")
 
     locked = settle["locked"] and short["count_right"] and short["sign_right"] and short["start_right"]
-    steps = {"kp_acq": KP_ACQ, "kp_track": KP_TRACK, "ki": KI}
     return {"locked": int(locked), "tie_pp_ps": settle["tie_pp_ps"], "power_mw": short["power_mw"],
             "hz_per_code": hz_per_code, "settled_hz": settled_hz,
             "comparison": {"errors_s": short["errors_ps"] * 1e-12, "word": stored["word"], "periods_s": dict(stored["periods"]),
@@ -679,12 +676,12 @@ def closed_loop(corner, report, trim_count=None):
             "words": read_words(corner.folder), "edges_s": edges}
 
 
-def whole_loop(corner, report, trim_count=None):
+def whole_loop(corner, report):
     """The whole transistor deck for the full run, from the same settled state."""
     stored = stored_state(corner, RATIO * REFERENCE_HZ)
     state = (stored["range"], stored["band"], stored["word"])
     stored_report(corner, stored, report)
-    trim = trim_count(stored["hz_per_code"], RATIO) if trim_count else None
+    trim = logic_mirror.trim_count(stored["hz_per_code"], RATIO)
     whole = whole_run_figures(transistor_run(corner, state, stored["settled"], STOP_S, LONG_VECTORS, "whole", trim), corner.vdd)
     report.append(f"whole transistor run: lock at {whole['lock_us']:.3f} us, {whole['frequency_mhz']:.4f} MHz over the window, "
                   f"TIE {whole['tie_pp_ps']:.2f} ps, power {whole['power_mw']:.3f} mW, detector error in 8-cycle means "
@@ -699,6 +696,9 @@ def main(mode):
     try:
         if mode == "loop":
             run = closed_loop(corner, report)
+            agreement, model_errors = compare.step_error_pct(**run["comparison"])
+            report.append(f"model from the transistor run's state: detector error {np.round(model_errors * 1e12, 1).tolist()} ps")
+            print(f"step_error_pct = {agreement:.3f}")
         else:
             run = whole_loop(corner, report)
         print(f"locked = {run['locked']}")
