@@ -9,10 +9,16 @@ from model.spice_run import SimulationError, ngspice, read_columns
 RING_NODES = ("ring1", "ring2", "ring3")
 
 
-def _deck(corner, name, extra, control):
+def _deck(corner, name, extra, control, klu=True):
     codes = "\n".join(f"v{pin} {pin}_source 0 0\nr{pin} {pin}_source {pin} 1k" for pin in loop_bench.CODE_PINS)
     path = corner.folder / f"{name}.sp"
-    path.write_text(loop_bench.TUNING_DECK.format(includes=corner.includes(), codes=codes + "\n" + extra, points=control))
+    text = loop_bench.TUNING_DECK.format(includes=corner.includes(), codes=codes + "\n" + extra, points=control)
+    if not klu:
+        # ngspice aborts .noise under KLU, so this deck keeps the sparse solver
+        text = text.replace(".options method=trap klu", ".options method=trap")
+        if "klu" in text:
+            raise SimulationError(f"{name}.sp still selects KLU")
+    path.write_text(text)
     return path
 
 
@@ -280,7 +286,7 @@ def node_noise(corner, code, levels):
                          f"setplot noise1\nlet sv_{tag} = onoise_spectrum\nprint sv_{tag} >> noise.txt\ndestroy all\n"
                          f"alter vhold ac = 0\nalter iprobe ac = 1\n"
                          f"ac lin 1 {frequency:g} {frequency:g}\nlet z_{tag} = abs(v(xdco.ring1))\nprint z_{tag} >> noise.txt\ndestroy all")
-    deck = _deck(corner, "noise", extra, "\n".join(lines))
+    deck = _deck(corner, "noise", extra, "\n".join(lines), klu=False)
     text = _run(deck, "noise.txt")
     values = {name: float(value) for name, value in re.findall(r"(?m)^(sv_\S+|z_\S+)\s*=\s*(\S+)", text)}
     result = {}
