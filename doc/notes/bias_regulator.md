@@ -38,7 +38,7 @@ The figures are schematic figures from the `regulator` bench, run by `signoff si
 | ff, 1.89 V | -40 | 1.438 | 1.280 | 10.5 | 23.9 | 1.09 | 0.314 | 29.7 |
 | ff, 1.89 V | 125 | 1.418 | 1.248 | 15.1 | 13.6 | 0.88 | 0.295 | 31.1 |
 
-The bench takes about 3 s of CPU a temperature point. The slowest start-up is at ss and -40 °C, where the core overshoots to about 1.4 times its final current before pb settles. The amplifier tail was raised from 5 to 12 uA for the start-up, which moved `vreg` up by 1 to 17 mV and lowered the rail rejection at ss and 125 °C from 26.2 to 24.7 dB.
+The bench takes about 3 s of CPU a temperature point. The supply bench took 9.1, 8.7 and 15.6 minutes of CPU at tt, ss and ff, and the load step bench 9.0, 7.6 and 13.7, with three other workers simulating on the machine. The slowest start-up is at ss and -40 °C, where the core overshoots to about 1.4 times its final current before pb settles. The amplifier tail was raised from 5 to 12 uA for the start-up, which moved `vreg` up by 1 to 17 mV and lowered the rail rejection at ss and 125 °C from 26.2 to 24.7 dB.
 
 Two crossings were run once outside sign-off. At ff, 1.71 V and 125 °C `vreg` is 1.377 V and the rail rejection is 20.0 dB, because the pass device is in triode with 2.2 mA and 0.33 V of headroom. At ss, 1.89 V and -40 °C `vreg` is 1.418 V and the rejection is 33.2 dB.
 
@@ -58,7 +58,9 @@ The `supply` bench runs bias, regulator, DCO and level shifter with its 250 fF l
 
 | Corner | 640 MHz codes (range, band, fine) | Shift (%) | 320 MHz codes | Shift (%) | CPU (min) |
 |---|---|---|---|---|---|
-| tt | 2, 5, 26 | 0.214 | 0, 5, 15 | 0.199 | 8.0 |
+| tt | 2, 5, 26 | 0.214 | 0, 6, 39 | 0.275 | 9.1 |
+| ss | 3, 2, 43 | 0.273 | 1, 7, 37 | 0.194 | 8.7 |
+| ff | 1, 8, 30 | 0.248 | 0, 15, 32 | 0.312 | 15.6 |
 
 With 1.6 pF on pb, when `iref_dco` carried 1.15 % of current ripple, the change was 0.63 % (band 8, fine 32, range 1 of the previous range trim).
 
@@ -70,6 +72,7 @@ The `load_step` bench runs bias, regulator, DCO and level shifter with its loads
 |---|---|---|---|---|
 | tt | 1589 / 1358 | 274 / 282 | 1.421 / 1.407 | 9.0 |
 | ss | not settled 2 us after either step | 284 / 233 | about 1.40 / 1.38 | 7.6 |
+| ff | 1442 / 813 | 266 / 314 | 1.449 / 1.438 | 13.7 |
 
 At ss `vreg` was still 14 mV below its light-load value and rising 2 us after the step down, so the post script gives no figure there. The row is not met. The droop comes from the 270 pF on `vreg` against a current step of about 1.1 mA before the loop, whose crossover is near 1 MHz, responds. Holding 5 mV within 50 ns would take a crossover above 100 MHz or about 11 nF on `vreg`. The three attempts below ran at tt.
 

@@ -27,7 +27,7 @@ After the sweep, the deck finds the codes that calibration would store for 640 M
 
 The window is early on purpose. When the ring starts, its load on the regulator changes, and `vreg` rises by about 18 mV over 150 ns and settles back to its operating point within about 1.5 us. With the previous DAC and fixed load, at range 1, band 2 and fine 36 (tt), the frequency read 637.9 MHz over cycles 3 to 9, 638.8 MHz over cycles 6 to 16, 649 MHz at 150 to 200 ns and 635.5 MHz after 1.5 us. The bench therefore reads about 0.4 % above the settled frequency. The offset is common to neighbouring points, so the overlap is barely affected.
 
-The bench took 6.2 minutes at tt, 6.0 minutes at ss and 12.9 minutes at ff, with the three corners running at once on a shared machine. At ff the operating point of the chain needs source stepping after both gmin stepping methods fail (about 3000 iterations, against 220 at tt), which doubles the time a point.
+The bench took 5.9 minutes of CPU at tt, 4.9 at ss and 10.2 at ff in its last runs, with three other workers simulating on the machine. At ff the operating point of each point needs true gmin stepping after dynamic gmin stepping fails, which doubles the time a point.
 
 ## Results
 
@@ -82,7 +82,7 @@ The step at the major carry (fine 31 to 32) is 0.197 % at tt, range 3, band 0, 0
 
 ## Open points
 
-- The frequency at the stored 640 MHz codes moves by -3.4 % (tt), +6.9 % (ss) and -3.2 % (ff) from -40 to 125 °C, against ±3 %. The three attempts are listed under design failures. The ss case drifts the other way from tt and ff at the same current law, so no single weighting of the rising and falling currents brings all three inside ±3 %. The best weighting found only balances them at about ±5 %.
+- The frequency at the stored 640 MHz codes moves by -3.4 % (tt), +6.9 % (ss) and -3.2 % (ff) from -40 to 125 °C, against ±3 %. The three attempts are listed under design failures. The ss case comes from the fine DAC's lost headroom at range 3 and -40 °C, which also breaks the band overlap at that crossing.
 - One range setting covers 2.2 to 2.4 to 1, because the binary bank has its largest fractional step at band 0 and the overlap binds there. With a temperature-flat ring the process spread is no longer offset by temperature (ss is hot and ff cold), so the range trim now spans 1.9 to 2.2 to 1 in frequency (0.8 of `iref` a step), which makes the total reach 5 to 1 at tt.
 - At ss only range 3 reaches 640 MHz, with 17 % to spare. An extracted ring at 0.8 of the schematic would reach about 600 MHz there, so the fixed load must be revisited with the first extraction.
 - At ff, range 3 draws 2.1 mA from `vreg` at band 0, fine 63, above the regulator's 2 mA rating. Calibration never selects it at ff, since 640 MHz lies in range 0 or 1 there.
@@ -98,7 +98,7 @@ The step at the major carry (fine 31 to 32) is 0.197 % at tt, range 3, band 0, 0
 | 2 | V_BE less a PTAT step over 38 kohm, plus 1.3 uA PTAT, range trim 0.8 a step, stored 640 MHz codes (`dco` bench) | -3.43 % | +6.91 % | -3.23 % |
 | 3 | as 2 with the PMOS reference mirror and the DAC twice as wide, so the mirror keeps its headroom at ss and -40 °C (scratch, range 3, band 2, fine 44 at ss and range 3, band 9, fine 32 at tt) | -4.2 % | +6.4 % | not run |
 
-Attempt 3 showed that the mirror's headroom is not the cause, and it was not kept. At ss the drift grows with the range setting (+0.8 % at range 1, band 8, +6.6 % at range 3, band 2), while at tt it falls (-3.4 % at range 2, -4.6 % at range 3). The cause of that difference has not been found.
+Attempt 3 was not kept. At ss the drift grows with the range setting (+0.8 % at range 1, band 8, +6.6 % at range 3, band 2), while at tt it falls (-3.4 % at range 2, -4.6 % at range 3). A later `dco` run at ss and -40 °C (see the crossings notes) showed the cause: the fine range shrinks to 1 % at range 3 there, because the DAC cells lose their drain headroom above `nbias` when the PMOS reference needs about 1 V of gate drive, so the stored code runs slow at -40 °C. Doubling the reference mirror's width (attempt 3) lowers that gate drive only a little. The fix, not yet made, is a lower `nbias` or DAC cells with their own headroom.
 
 **Operating point at ff.** Starting every operating point with source stepping halved the time of an ff point, but source stepping failed at ff, range 2, band 0, fine 63 and the transient operating point that followed did not finish in three minutes. The deck keeps ngspice's default order of gmin and source stepping.
 
