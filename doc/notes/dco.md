@@ -27,11 +27,11 @@ After the sweep, the deck finds the codes that calibration would store for 640 M
 
 The window is early on purpose. When the ring starts, its load on the regulator changes, and `vreg` rises by about 18 mV over 150 ns and settles back to its operating point within about 1.5 us. With the previous DAC and fixed load, at range 1, band 2 and fine 36 (tt), the frequency read 637.9 MHz over cycles 3 to 9, 638.8 MHz over cycles 6 to 16, 649 MHz at 150 to 200 ns and 635.5 MHz after 1.5 us. The bench therefore reads about 0.4 % above the settled frequency. The offset is common to neighbouring points, so the overlap is barely affected.
 
-The bench took 5.9 minutes of CPU at tt, 4.9 at ss and 10.2 at ff in its last runs, with three other workers simulating on the machine. At ff the operating point of each point needs true gmin stepping after dynamic gmin stepping fails, which doubles the time a point.
+The bench took 5.3 minutes of CPU at tt, 5.1 at ss and 10.2 at ff in its last runs, with three other workers simulating on the machine. At ff the operating point of each point needs true gmin stepping after dynamic gmin stepping fails, which doubles the time a point.
 
 ## Results
 
-Schematic figures from the `dco` bench, run by `signoff sim signoff/pll.toml dco --corner X --out build/signoff/dco_X` at each corner (schematic netlists of bias, regulator, dco and level_shifter, the corner's own temperature). Frequencies are in MHz, the fine range F is the rise from fine 0 to fine 63, and the current is drawn from `vreg` at band 0 and fine 63. The runs took 5.9 minutes of CPU at tt, 4.9 at ss and 10.2 at ff, with other simulations on the machine. The tt and ss runs used a deck that started each operating point with source stepping, which was then dropped because one ff point failed to converge that way. That change affects convergence only.
+Schematic figures from the `dco` bench, run by `signoff sim signoff/pll.toml dco --corner X --out build/signoff/dco_X` at each corner (schematic netlists of bias, regulator, dco and level_shifter, the corner's own temperature). Frequencies are in MHz, the fine range F is the rise from fine 0 to fine 63, and the current is drawn from `vreg` at band 0 and fine 63. The runs took 5.3 minutes of CPU at tt, 5.1 at ss and 10.2 at ff, with other simulations on the machine.
 
 | Corner | Range | Band 0, fine 0 to 63 | Band 15, fine 0 to 63 | F at band 0 / 15 (%) | Least overlap (%) | Current (mA) |
 |---|---|---|---|---|---|---|
@@ -52,7 +52,7 @@ Schematic figures from the `dco` bench, run by `signoff sim signoff/pll.toml dco
 |---|---|---|---|---|
 | `f_min_mhz` | at most 320 | 202.6 | 134.3 | 297.8 |
 | `f_max_mhz` | at least 640 | 1030.3 | 749.4 | 1436.6 |
-| `overlap_pct` | at least 25 | 73.9 | 36.0 | 93.6 |
+| `overlap_pct` | at least 25 | 74.2 | 36.0 | 93.6 |
 | `drift_pct` | -3 to 3 | -3.43 | +6.91 | -3.23 |
 
 Every corner has a range setting that reaches 320 MHz and one that reaches 640 MHz with 3 % to spare at both ends. At ss only range 3 reaches 640 MHz, with 17 % above it at band 0, fine 63, and at ff range 0 reaches 320 MHz with 7 % below it at band 15, fine 0.
