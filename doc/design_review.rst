@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the tile clock generator was reviewed twice before design work, each time by readers who had no part in it and were given only the requirements and the plan. Every finding is listed below with its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. A finding whose test or run is not built yet is marked pending and stands in signoff/pending.
+The plan of the tile clock generator was reviewed twice before design work and once more after the first loop, each time by readers who had no part in it and were given only the requirements and the plan. Every finding is listed below with its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. A finding whose test or run is not built yet is marked pending and stands in signoff/pending.
 
 First review
 ------------
@@ -19,12 +19,12 @@ First review
      - ``efm_clk`` taken from the 2/3 cells is not uniform at odd N, so the unshaped dither adds a random walk (TIE of 55 to 137 ps at N = 9 to 15) and the band search counts the wrong number of edges.
      - breaks TIE, bandwidth and lock at six ratios
      - A separate prescaler on ``clk`` divides by 2, 3 or 4 through a glitch-free select and clocks the modulator and the counters.
-     - Divider bench (``count_errors``, ``efm_glitches``). Pending: model TIE at every ratio, logic bench band search at every ratio.
+     - Divider bench (``count_errors``, ``efm_glitches``), logic bench cold starts that search every ratio at the tt, ss and ff tables, and the ``model`` bench's noiseless TIE at every ratio (in its report).
    * - 2
      - At N = 16 with /4 the dither alone gives 5.9 ps rms at the detector, and fractions near 1/4, 1/2 and 3/4 fold to DC, so TIE reaches 42 to 52 ps.
      - breaks TIE or bandwidth
      - /3 for N = 13 to 16 (T_efm = 4.69 ns at N = 16), tracking step set from the rms error the model produces, latency budgeted at two cycles.
-     - ``tie`` row on transistors (``loop`` bench). Pending: ``tie_long_run`` over every constant fraction in the model.
+     - ``tie`` row on transistors (``loop`` bench) and the stretch row ``tie_long_run`` over every constant fraction in the ``model`` bench.
    * - 3
      - A three- or four-operand modulator recurrence needs 3.9 to 4.7 ns at the slow corner with 5 % derate.
      - breaks ``flow_setup``
@@ -34,27 +34,27 @@ First review
      - On a ratio change the band switched on the write edge while the word arrived 19 ns later, and one 16-cycle gear could not remove the divider's restart error in 4 us.
      - breaks relock
      - Band, range and word cross together by a toggle synchroniser and load on one ``efm_clk`` edge. The divider is realigned one cycle later. Gear shift from 256 ps, halving every 4 cycles.
-     - Logic bench (one-edge update, ratio write from 16 to 12). Pending: ``relock`` row over all 72 changes.
+     - Logic bench (one-edge update, all 72 ratio changes). The ``relock`` row over all 72 changes in the ``model`` bench is pending (finding 25).
    * - 5
      - Only the integer part of the settled word was stored, leaving up to 0.23 % frequency error after a ratio change.
      - breaks relock
      - The whole 14-bit word is stored for each ratio (``preset_word``).
-     - Pending: ``relock`` row.
+     - Logic bench (restore path and stored words of every ratio). The ``relock`` row is pending (finding 25).
    * - 6
      - One fixed proportional step holds the DCO gain, but the bandwidth goes as the step over the rms detector error, which spans about 3 to 1 over ratios and corners.
      - breaks bandwidth
      - The gain trim sets the step for each ratio from the measured DCO gain and the modulator's known error at that ratio.
-     - Pending: gain trim and the ``bandwidth`` row.
+     - Gain trim built (fine 16 and 48 over 128 cycles), held bit-exact by the logic mirror. The ``bandwidth`` row is pending (finding 25).
    * - 7
      - A word left 2 codes from the fine edge by the search error is driven to the clamp by a 1 % warm-up, and lock is never regained.
      - breaks lock
      - Search over 64 cycles keeping the band whose code is nearer 32, and a new search when lock is not regained within 8 us.
-     - Pending: band search, logic bench drift and calibration-failure cases.
+     - Logic bench cases: cold start with the search at every ratio, a 30 K ramp each way, a calibration that cannot succeed (``cal_fail``, no ``lock``, ``out_en`` low), and a false lock refused at 10 % with a new search.
    * - 8
      - A search during operation tries the faster neighbour band, so the running spine sees 733 MHz.
      - breaks the output range in use
      - Glitch-free ``out_en`` on the driver, low from the start of any search or trim until lock.
-     - Level shifter bench (``runt_pulses`` with ``out_en`` toggled at several phases), logic bench (``out_en`` rises with the first lock). Pending: ``out_en`` during every search.
+     - Level shifter bench (``runt_pulses`` with ``out_en`` toggled at several phases), logic bench (``out_en`` low during every search and trim, rising with the lock of the programmed ratio).
    * - 9
      - The fine range is 63 LSBs and the MIM density rises 11.6 % at the high-capacitance corner, so the band overlap fell to 10 % at ss and one range setting covered only ±14 % of spread.
      - breaks ``band_overlap``
@@ -82,12 +82,12 @@ Second review
      - A warm-up of about 20 K in lock walks the fine code from 32 to its limit, because band and range are fixed at calibration and the bias current rises with absolute temperature. Lock clears and ``out_en`` falls for a new search inside the specified temperature range.
      - stops the tile clock
      - Before the fine code reaches its limit, the logic must move to the overlapping neighbour band with a word computed from the measured band step and gain, keeping ``out_en`` high.
-     - Pending: band step in lock and a temperature-ramp case in the logic bench.
+     - Band step in lock built. Logic bench 30 K ramps each way (band steps taken, ``out_en`` never falls).
    * - 12
      - Stored words go stale with temperature. After 3 K of warming a word written back at N = 16 is about 1 % off, the integral is frozen in the gears and tracks only 0.25 unit a cycle, so relock misses 4 us. The loop model confirms the weakness (``python3 model/acquisition.py``): from a word 5 units off lock takes 3.17 us, from 20 units 7.17 us, and from 64 units (a quarter code) the loop does not lock within 10 us.
      - breaks relock
      - On each write the stored band and word must be corrected by the active ratio's drift since calibration, and the acquisition needs a geared integral path whose damping holds over the gears. A plain geared integral, stepping by KP_now/16 or KP_now/64 in the gears, was tried in the same run and locked erratically (not even from the exact word), so it is not taken.
-     - Pending: ``relock`` row after a temperature change.
+     - Drift register and slew with geared PI built (findings 16 to 18). The ``model`` bench's relock after a 20 K change (``relock_warm_us``) is pending with the ``relock`` row.
    * - 13
      - A reference made of a PTAT current through a poly resistor rises to 1.86 V at 125 °C and falls to 1.09 V at -40 °C, so ``vreg`` leaves 1.35 to 1.45 V.
      - breaks the regulator budget and the rail rejection
@@ -97,9 +97,79 @@ Second review
      - A ratio write from 8 to 16 loads the DCO codes before ``efm_sel`` changes, so ``efm_clk`` briefly runs at 320 MHz against the logic's 3.6 ns timing. The reverse order breaks the change from 16 to 8.
      - wrong fine code while the tile is clocked
      - Going up, /3 must be selected and confirmed before the codes load. Going down, the codes load and are confirmed before /2 is selected. The logic bench must assert the minimum ``efm_clk`` period.
-     - Pending: the ratio-write sequence and its logic bench case.
+     - Ordered ratio write built. The logic bench asserts the least ``efm_clk`` period over every ratio change (3.788 ns against 3.571 ns).
    * - 15
      - Switching in 13 band units while ``osc`` is high shares charge down to 0.6 V and can put a runt pulse on the spine.
      - runt pulse on the tile clock
      - The output gate must close for a few cycles around a band change, holding the divider and ``efm_clk`` safe too.
-     - Pending: a transistor bench that changes bands at several oscillator phases.
+     - Pending: the bank switch latches and the ``band_change`` bench at eight ring phases are not built (finding 21).
+
+Third review
+------------
+
+The third review read the first loop's results against the plan. Findings 16 to 23 are its own. Items 24 to 26 are failures found while the calibration, the model and the settled start were built, kept here because they change the plan's budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - With the integral frozen in the gears, the loop locks only from a stored word within a few units (64 units not within 10 us).
+     - breaks relock
+     - A slew of 256 ps a cycle with the integral frozen until ``up`` first changes sign, then geared PI steps (Ki/Kp of 1/16 in the gears, 1/32 in tracking), each gear at least 16 edges and two sign changes of ``up``.
+     - Acquisition table (``python3 model/acquisition.py``, 20 seeds, word errors up to 512 units, phase errors up to 3.8 ns, gains of tt, ss and ff), worst entry WORST_TABLE. ``relock`` row in the ``model`` bench, pending (see 25).
+   * - 17
+     - The gears wind the integral up during the phase slew, and tracking then needs about 115 us.
+     - breaks relock
+     - As 16, the integral holds until the slew ends.
+     - Acquisition table and the logic mirror's bit-exact test against the RTL (tests/test_logic_mirror.py).
+   * - 18
+     - The drift register books a band step as drift, so a later ratio write loads a word 32 codes fast.
+     - breaks relock
+     - Drift is the settled word minus the stored word minus the band steps taken since the load, and the band step is applied at load when the sum leaves 6 to 57.
+     - Logic bench case (warm 30 K, step a band, write another ratio). Fault ``logic_drift_band_steps`` leaves the band steps out and is caught by ``logic_bench``.
+   * - 19
+     - Forming the candidate sums first does not shorten the modulator's loop, which missed 3.6 ns by 1.8 to 4.3 ns.
+     - breaks ``flow_setup``
+     - Kogge-Stone adders written in the RTL, four in parallel ahead of the level select, and the 251/256 scaling by a threshold count instead of a multiplier.
+     - ``make efm-timing`` (Yosys and OpenSTA at the slow Liberty, 5 % derate, unplaced): EFM_SLACK. Pending with ``efm_timing`` and the flow rows.
+   * - 20
+     - One range setting for all ratios leaves no margin at the end ratios, and 2 % of warming clamps the word at N = 16 with no faster band.
+     - breaks the output range in use
+     - The range is chosen and stored per ratio with 3 % margin, and the step in lock changes range at band 0 or 15.
+     - Logic bench cold starts at the tt, ss and ff tables (range per ratio). The range step in lock has no bench case yet (``logic_range_end_case``).
+   * - 21
+     - The band step in lock is larger than the gears absorb, and a gate that stops the divider leaves 6.25 ns at N = 8.
+     - loses ``lock`` and ``out_en`` at N = 8 to 11
+     - Band pair steps measured at N = 16 over 256 cycles, acquisition after an in-lock step from 64 ps a cycle, and bank switches latched per ring node while that node is low.
+     - Logic bench 30 K ramps each way (band steps taken, ``out_en`` held). Pending: the bank latches and the ``band_change`` bench (``review_band_change_runt``), refinement of the pair steps (``band_step_refinement``).
+   * - 22
+     - The DCO frequency rises about 0.33 %/K at fixed codes, so stored words go stale by 1 % in 3 K.
+     - breaks lock in use and relock
+     - The DCO current is a falling V_BE/R share from kit PNPs plus a small share of the beta multiplier's rising current, and the range trim is widened to 80 % of the reference a step.
+     - ``dco_drift`` row (``dco`` bench, stored 640 MHz codes at -40 and 125 °C): DRIFT_FIGURES, pending with three attempts in the DCO design note.
+   * - 23
+     - ``vreg`` droops 68 mV for about 400 ns after a band and range step, and the DCO runs 5 % fast meanwhile.
+     - breaks relock
+     - None yet. Halving the compensation capacitor brought the recovery at tt from 1589 to 742 ns, which is still far from 50 ns. Meeting 50 ns needs a loop crossover above 100 MHz or about 11 nF on ``vreg``.
+     - ``regulator_load_step`` row (``load_step`` bench, band, range and fine stepped together at every corner): LOAD_FIGURES, pending with three attempts in the bias and regulator note.
+   * - 24
+     - The bias took 2.15 us to start at ss and -40 °C against the sequencer's 2 us wait.
+     - ``out_en`` could rise on an unsettled DCO
+     - Wider core mirrors (L = 2 um) and a larger amplifier tail.
+     - ``bias_startup`` row (``regulator`` bench at -40 and 125 °C at every corner), met with a worst of 1.38 us at ss. Fault ``circuit_startup_kick`` (a start-up device too weak) misses it.
+   * - 25
+     - The DCO's flicker noise comes mostly from the bias block's beta multiplier and the regulator's amplifier and is common to all three stages (about -87 dBc/Hz at 1 MHz at tt). With the trimmed tracking step of about 1.4 ps the loop cannot follow the frequency wander, so the detector error grows to about 190 ps rms in the model.
+     - breaks ``random_jitter``, ``bandwidth`` and ``relock``
+     - None yet. A filter on ``iref_dco`` and longer bias and amplifier devices are the candidates.
+     - ``model`` bench (``rj_dco_flicker_ps``, ``bandwidth_mhz``, ``relock_us``), pending.
+   * - 26
+     - The loop bench read the DCO's periods within 100 ns of the operating point, where the regulator overshoots by 2 %, so the stored word at tt was 4.7 codes low and the ten-cycle transistor run started 1.5 % fast.
+     - the transistor run does not start in lock, and a search that does not wait for ``vreg`` stores words 2 % off
+     - The analog blocks are first run to their settled state at the stored codes, the codes' periods are measured from it, and the whole deck starts from its node voltages.
+     - ``loop`` bench: ``locked`` requires the first 20 cycles of the whole deck within 0.1 % of the settled frequency.
