@@ -193,8 +193,11 @@ The modulator's recurrence v[n] = 2v[n−1] + S(y[n−1]) is formed as four sums
 | the threshold count registered beside the fraction and subtracted with the level's offset | −1.14 ns | fraction plus offset (`input_hold`) |
 | that addition and the subtraction of the low byte also on prefix adders | −1.30 ns | low byte subtraction (`sum_up`), mapped into weak cells |
 | the fraction plus offset on prefix adders, the subtraction left to Yosys (`make efm-timing`) | −0.94 ns | recurrence (`state`) |
+| carry-save recurrence: the two operands registered and resolved by one prefix adder at the start of the cycle | −2.52 ns | resolution, then the subtraction of the low byte |
+| the same with the low byte subtracted in a 3:2 stage ahead of the resolving adder | −3.60 ns | resolved `dither` into the code bank's fine code sum |
+| the present form with a copy of the low byte of `state` for each adder | −0.94 ns | recurrence, from `state` bit 7 with 17 loads, because Yosys merged the copies |
 
-The slack is not met, and the recurrence itself is now the worst path at −0.94 ns. The netlist is unplaced, and every cell starts at drive 1 before ABC's sizing, so the figure is pessimistic next to a placed and repaired run, which gave about 4 ns better on the first logic. The carry-save form of the recurrence has not been tried.
+The slack is not met, and the recurrence itself is now the worst path at −0.94 ns. The netlist is unplaced, and every cell starts at drive 1 before ABC's sizing, so the figure is pessimistic next to a placed and repaired run, which gave about 4 ns better on the first logic. The carry-save form was tried in two versions, both bit-exact (tests/test_efm_rtl.py), and both were slower. It cannot take the carry resolution out of the loop, because the level that selects the next input is the top three bits of the sum and depends on the carry out of the low byte. It only moves the resolution, either in series with the subtraction of the low byte or onto `dither`, which the code bank adds to the integer part in the same cycle. The present form is kept. Its worst path starts at a drive-1 flip-flop whose clock-to-output delay is 1.66 ns under 17 loads, so buffering or sizing that register in the placed flow is the next step.
 
 ## Acquisition table
 
