@@ -26,40 +26,57 @@ The DCO's fine code is dithered by a second-order multibit error-feedback modula
 
 ## Results
 
-Every figure below comes from one run of `make test` (`signoff run signoff/pll.toml`) on a clean clone, on the schematic netlists of spice/ with junction areas and estimated wire loads. No block is drawn yet, so no figure is from an extracted layout.
+Every figure below comes from one run of `make test` (`signoff run signoff/pll.toml`) on a clean clone, on the schematic netlists of spice/ with junction areas and estimated wire loads, unless its row names another run. No block is drawn yet, so no figure is from an extracted layout. Model figures are from the phase-domain model fed by block simulations at the corner, and random jitter is an estimate from simulated sensitivities and device noise.
 
-| Row | Limit | tt | ss | ff | Bench and source |
-|---|---|---|---|---|---|
-| lowest DCO frequency | at most 320 MHz | 236.4 | 237.4 | 265.3 | `dco`, schematic |
-| highest DCO frequency | at least 640 MHz | 755.6 | 745.4 | 833.8 | `dco`, schematic |
-| band overlap | at least 25 % | 96.2 | 55.0 | 120.4 | `dco`, schematic |
-| deterministic TIE at 640 MHz | at most 40 ps | 21.2 | 367.8 (no lock) | 23.7 | `loop`, settling run |
-| lock reached and held | 1 | 1 | 0 | 1 | `loop`, settling and transistor runs |
-| tile-rail power at 640 MHz | at most 14 mW | 2.42 | | | `loop`, transistor run (analog blocks and kit drivers, logic not included) |
-| period shift from 20 mV at 10 MHz on the rail | at most 0.4 % | 0.235 | 0.114 | 0.270 | `supply`, schematic |
-| phase detector offset, 20 mismatch samples | ±10 ps | -1.73 to 5.59 | | | `bbpd`, schematic |
-| `vreg` at -40 and 125 °C | 1.35 to 1.45 V | 1.388 to 1.413 | 1.373 to 1.395 | 1.400 to 1.430 | `regulator`, schematic |
-| clk_out duty cycle at 640 MHz | 45 to 55 % | 49.9 | 49.1 | 50.6 | `level_shifter`, schematic |
-| runt pulses when gated | 0 | 0 | 0 | 0 | `level_shifter`, schematic |
-| divider and prescaler count errors, prescaler glitches | 0 | 0 | 0 | 0 | `divider`, schematic |
-| modulator cycle misses, plain and HK cycles at M = 2^9 | 0, 4, 131872229 | 0, 4, 131872229 | | | `dsm`, reference |
-| Price's-theorem floor, published case | -64 ± 0.5 dB | -64.19 | | | `dsm`, closed form |
-| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic`, Icarus |
+RESULTS_TABLE
 
-Relock, bandwidth, random jitter, the model's agreement with the transistors, the logic's flow and the stretch rows wait for the model bench and the flow, and stand in signoff/pending with the ss rows. At ss the gear shift leaves about 0.9 ns of the 3.9 ns start error, because the DCO gain there is 16 % below typical and the gain trim is not built yet, so the loop is still slewing at the end of the run.
+ANALYSIS
 
 ### The closed-loop runs
 
-The whole transistor deck (about 400 kit devices and the logic in d_cosim) runs at about 27 ms of CPU a time step at tt (a 150 ns run of it took 135 s), so the 5 us run of "Tile clock generator architecture", section Verification, at 50 steps a DCO cycle takes over an hour of CPU a corner, and more than two with 200 steps a cycle in the TIE window. That is more than 30 minutes a corner, so the `loop` bench uses the two runs that the specification allows in its place:
+The whole transistor deck (about 400 kit devices and the logic in d_cosim) costs about 27 ms of CPU a time step at tt, so the 5 us run of "Tile clock generator architecture", section Verification, takes over an hour of CPU a corner. The `loop` bench therefore uses the two runs that the specification allows in its place:
 
 | Run | Contents | Figures |
 |---|---|---|
-| transistor run | the whole transistor deck (spice/pll.spice) from the stored state, divider released 1 ns late, ten reference cycles after the release | 16 clk edges in every div period, a late `div` pulled in on every cycle after the loop's latency, by at least two proportional steps in all, `power_mw` over the last four cycles, and the divider's timing for the settling run |
+| transistor run | the whole transistor deck (spice/pll.spice) from the settled node voltages of its analog blocks at the stored codes, divider released 1 ns late, ten reference cycles after the release | clk over its first 20 cycles within 0.1 % of the settled clk, 16 clk edges in every div period, a late `div` pulled in on every cycle after the loop's latency by at least two slew steps in all, `power_mw` over the last four cycles, the divider's timing for the settling run, and the detector error of every cycle for the model comparison |
 | settling run | the product logic with a behavioural oscillator and dividers (tb/settling_cosim.sv), fitted to the DCO's periods and the divider's timing measured on transistors at the same corner, and the transistor bbpd, for 5 us | lock time, `locked` (lock set before the 1.6 us TIE window and held, on frequency, and the transistor run's checks passed), `tie_pp_ps` over the window |
 
-Both start from the state that calibration would have stored: range, band and the 14-bit word solved from the DCO's periods at the codes the modulator visits, measured on transistors at the corner. `make loop-transistor` runs the whole transistor deck for the full 5 us (bench `loop_transistor`, which no row reads).
+Both start from the state that calibration would have stored, entered through the logic's restore path: range and band from a search, the gain trim's count for the measured fine gain, and the 14-bit word solved from the DCO's periods at the codes the modulator visits. The analog blocks are first run for 1.5 us at the stored codes until the regulator settles, and the periods are measured from that settled state, because the regulator overshoots by about 2 % for over a microsecond after the operating point. `step_error_pct` is the largest gap between the model, started from the transistor run's word, periods and first detector error, and the transistor run's detector error, cycle by cycle, as a share of that first error. `make loop-transistor` runs the whole transistor deck for the full 5 us (bench `loop_transistor`, which no row reads); it has not been run yet and is listed in signoff/pending.
 
-The `loop` bench used 24.1 minutes of CPU for its simulations at tt in the run above (19.3 at ss, 30.0 at ff), as its report in the run folder records. The whole 5 us transistor run has not been run yet and is listed in signoff/pending.
+### Loop logic
+
+After the 2 us bias wait the logic calibrates every ratio (or only the programmed one): a range and band search counting `efm_clk` at /4 over 64 reference cycles, the band and range pair steps at N = 16 over 256 cycles, the gain trim (fine 16 and 48 over 128 cycles each), and one lock per ratio that stores range, band, trim count and the 14-bit word. Acquisition is a slew of 256 ps a reference cycle with the integral frozen until `up` first changes sign, then gears that halve the proportional step down to the trimmed tracking step, each lasting at least 16 edges and three sign changes of `up`, then tracking. A ratio write loads the stored state plus the drift register, orders `efm_sel` against the codes so `efm_clk` never exceeds 280 MHz, realigns the divider and runs the acquisition again. In lock the logic steps band or range when the integer part leaves 6 to 57, and a loss of lock for 8 us lowers `out_en` and searches again. The logic is described in doc/notes/logic.md.
+
+The register block is written on `ref` through `reg_write`, `reg_address` and `reg_wdata`, and read on `reg_rdata`:
+
+| Address | Field | Bits | Access | Reset | Meaning |
+|---|---|---|---|---|---|
+| 0x00 | `ratio` | 4:0 | rw | 16 | programmed N. A write outside 8 to 16 is refused, keeps the old value and sets `ratio_error` |
+| 0x00 | `calibrate_all` | 8 | rw | 1 | 1 calibrates every ratio after the start-up wait, 0 only the programmed one, when it is not calibrated |
+| 0x01 | `lock` | 0 | r | 0 | lock flag |
+| 0x01 | `cal_fail` | 1 | r | 0 | a search missed its target, cleared when a write of a calibrated or searchable ratio ends the wait that follows a failed programmed ratio |
+| 0x01 | `searching` | 2 | r | 0 | a search, trim or pair measurement is running |
+| 0x01 | `ratio_error` | 3 | r | 0 | the last ratio write was refused |
+| 0x01 | `out_en` | 4 | r | 0 | spine gate |
+| 0x01 | `tracking` | 5 | r | 0 | the filter is in its tracking gear |
+| 0x01 | `calibrated` | 6 | r | 0 | the programmed ratio is calibrated |
+| 0x02 | `word`, `band`, `range` | 13:0, 19:16, 21:20 | r | 8192, 0, 0 | present word and codes of the `ref` domain |
+| 0x03 | `drift` | 31:0 | r | 0 | drift register, signed word units |
+| 0x04 | `steps_valid`, `range_up_valid`, `range_down_valid` | 0, 1, 2 | rw | 0 | band pair steps and range steps present |
+| 0x05 | `range_up_step` | 13:0 | rw | 0 | word step from band 0 to band 0 of the next range up |
+| 0x06 | `range_down_step` | 13:0 | rw | 0 | word step from band 15 to band 15 of the next range down |
+| 0x10 + N − 8 | `word` | 13:0 | rw | 8192 | stored settled word of ratio N |
+| 0x10 + N − 8 | `band` | 17:14 | rw | 0 | stored band of ratio N |
+| 0x10 + N − 8 | `range` | 19:18 | rw | 0 | stored range of ratio N |
+| 0x10 + N − 8 | `trim` | 27:20 | rw | 36 | trim count of ratio N |
+| 0x10 + N − 8 | `failed` | 30 | r | 0 | the search of ratio N set `cal_fail` |
+| 0x10 + N − 8 | `calibrated` | 31 | rw | 0 | ratio N is calibrated |
+| 0x20 + b | `band_step` | 13:0 | rw | 6144 | word step between bands b and b + 1 (b = 0 to 14) |
+
+A write of a stored ratio (0x10 to 0x18) is the restore path. It sets the word, band, range and trim count of that ratio and its `calibrated` bit, and clears its `failed` bit, so a tile can start from a stored calibration without a search. Restored calibrations carry no band pair steps unless 0x04 to 0x06 and 0x20 to 0x2E are written as well, and without them no band step is taken in lock.
+
+
+The acquisition schedule was sized from the table of `python3 model/acquisition.py` (20 noise seeds, word errors up to ±512 units, phase errors up to 3.8 ns, the DCO gains of tt, ss and ff, N = 8, 12 and 16), whose worst entry is 4.00 us at tt, 2.40 us at ss and 3.20 us at ff with the lock flag set. `make efm-timing` synthesises the logic for the slow Liberty (sky130_fd_sc_hd, ss, 100 °C, 1.60 V) and times the `efm_clk` domain unplaced with a 5 % derate: the worst setup slack is -0.94 ns at 3.6 ns, on the modulator's recurrence.
 
 ## Commands
 
@@ -67,13 +84,17 @@ The `loop` bench used 24.1 minutes of CPU for its simulations at tt in the run a
 |---|---|
 | `make loop` | the main job: the typical-corner loop bench and its figures (`CORNER=ss` or `ff` for another corner) |
 | `make test` | the tests: pytest, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make venv` | builds build/venv from requirements.txt; `make loop` and `make test` do it first |
 | `make loop-transistor` | the whole transistor loop at one corner, for the record (hours of CPU) |
 | `make logic-bench` | the logic's self-checking bench and reset test in Icarus |
+| `make efm-timing` | synthesises the logic for the slow Liberty and prints the worst `efm_clk` setup slack |
 | `make dsm` | the modulator reference bench |
+| `python3 model/acquisition.py` | the acquisition table of the logic mirror (about a minute) |
+| `python3 doc/plots.py FOLDER ...` | the model plots in doc/ from `model` bench run folders |
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim and Icarus Verilog's ivlng, Icarus Verilog 13, Yosys (with read_slang) and Verilator for the logic, Python 3 with numpy, numba and pytest (the phase-noise model and the plots will add scipy and matplotlib when they land), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run` judges every row of signoff/pll.toml at the tt, ss and ff corners and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. .ci/run installs the Python packages into build/venv and runs `make test`.
+The project needs ngspice 45 with d_cosim and Icarus Verilog's ivlng, Icarus Verilog 13, Yosys (with read_slang) and Verilator for the logic, Python 3 with numpy, numba, matplotlib and pytest, which make installs into build/venv from requirements.txt, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff run` judges every row of signoff/pll.toml at the tt, ss and ff corners and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. .ci/run installs make, rsync and python3-venv where they are missing and runs `make test`, which builds build/venv first.
 
 ## Layout
 
@@ -85,5 +106,5 @@ The project needs ngspice 45 with d_cosim and Icarus Verilog's ivlng, Icarus Ver
 | tb/ | logic testbenches and the co-simulation wrappers |
 | model/ | the modulator reference, the loop model, the measurements and the command benches |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests |
-| doc/ | design review, design notes of each block |
+| tests/ | pytest tests, test inputs in tests/cases/, planted faults in tests/faults/ |
+| doc/ | design review, design notes of each block, model plots and their script |
