@@ -30,7 +30,7 @@ The bench writes loop_report.txt in its run folder, and the same lines to stderr
 
 ### Data for the model comparison
 
-`closed_loop(corner, report, trim_count=None)` returns the figures and, under `comparison`, the keyword arguments of the model comparison.
+`closed_loop(corner, report)` returns the figures and, under `comparison`, the keyword arguments of the model comparison.
 
 | Key | Contents |
 |---|---|
@@ -38,10 +38,10 @@ The bench writes loop_report.txt in its run folder, and the same lines to stderr
 | `word` | the stored 14-bit word |
 | `periods_s` | {fine code: period in seconds} of the seven codes measured from the settled state |
 | `ratio` | 16 |
-| `steps` | the logic's steps, {"kp_acq": 1140, "kp_track": 6, "ki": 64}, in word units (1/256 of a fine code) |
+| `steps` | the steps the logic derives from its trim count, `trimmed_steps(trim_count(hz_per_code, 16), 16)` of model/logic_mirror.py |
 | `first_error_s` | the first of `errors_s` |
 
-The result also holds `words` (time, word, lock and up at every reference edge of the settling run, from its words.txt) and `edges_s` (the settling run's clk edges in the TIE window), for the lock-transient plot, and `hz_per_code`. When `trim_count` is given, `trim_count(hz_per_code, 16)` is passed to both co-simulation wrappers as PRESET_TRIM.
+The result also holds `words` (time, word, lock and up at every reference edge of the settling run, from its words.txt) and `edges_s` (the settling run's clk edges in the TIE window), for the lock-transient plot, and `hz_per_code`. `trim_count(hz_per_code, 16)` of model/logic_mirror.py, the count the gain trim would read for the measured fine gain, is passed to both co-simulation wrappers as PRESET_TRIM, and the bench prints `step_error_pct` from `model.compare.step_error_pct` on the `comparison` values.
 
 ## Design failures
 
@@ -81,7 +81,7 @@ The bench used 22.4 minutes of CPU at tt and 27.7 at ff in runs of the previous 
 |---|---|---|
 | transistor run | the bridges make ngspice cut trtol from 7 to 1, which gave 39 % more time points than the step limit of 50 a DCO cycle | `set xtrtol=7` keeps the analog default, and the step limit still holds 50 steps a cycle |
 | transistor run | the Sparse 1.3 solver | KLU (`.options klu`), 22 % less CPU a time point |
-| transistor run | four reference cycles of start-up wait before the release, needed only while the bias started in the run | one cycle (STARTUP_CYCLES = 1 in the wrapper), as the blocks now start settled |
+| transistor run | four reference cycles of start-up wait before the release, needed only while the bias started in the run | two cycles (STARTUP_CYCLES = 2 in the wrapper), as the blocks now start settled; the restore path writes the stored state on the third and fourth reference edges, and with one cycle the sequencer decides before the state is written and starts a search |
 | search and codes | each point of the seven codes ran from the operating point, which at ff needs gmin stepping | the codes run from the settled node voltages, 40 cycles each |
 | settling run | a 50 ps step limit, although nothing analog runs between the edges | a 200 ps limit, with the truncation error setting the steps at the edges |
 
@@ -116,9 +116,9 @@ Two codes from the settled state, the code periods at ss read fine 11 at 638.92 
 
 ### No lock at ss
 
-At ss the start error is 3.9 ns and the DCO gain 1.08 MHz a code, 16 % below the 1.29 MHz of tt, so the fixed proportional steps of the gear shift are worth less phase and leave about 0.9 ns when tracking begins. The tracking step of 1.4 ps a cycle and the integral's quarter unit a cycle do not remove that within the run, and lock is not set (settling run of the loop bench at ss, in the run of `make test` recorded in the README). The gain trim, which scales the steps with the measured DCO gain, is the fix and is not built yet.
+At ss the start error is 3.9 ns and the DCO gain 1.08 MHz a code, 16 % below the 1.29 MHz of tt, so the fixed proportional steps of the gear shift are worth less phase and leave about 0.9 ns when tracking begins. The tracking step of 1.4 ps a cycle and the integral's quarter unit a cycle do not remove that within the run, and lock is not set (settling run of the loop bench at ss, in the run of `make test` recorded in the README). The gain trim, which scales the steps with the measured DCO gain, is the fix. With it and the settled start the loop locks at ss (`signoff sim signoff/pll.toml loop --corner ss`: lock at 1.838 us, TIE 25.66 ps).
 
-With the settled start the first detector error of the transistor run at ss is 2.8 ns instead of 3.9 ns, and the word is solved on settled periods. The settling run, rerun in a scratch folder on the inputs of the bench's run at ss, locked at 2.563 us with TIE 19.96 ps with the logic's present steps. As an experiment only, KP_ACQ, KP_TRACK and KI were scaled by the tt-to-ss gain ratio of 1.146 (1.279 against 1.116 MHz a code) to 1306, 7 and 73 through a scratch copy of the wrapper that passes them to pll_logic, and the settling run then locked at 1.763 us with TIE 22.51 ps, 640.0003 MHz over the window. No step is fixed per corner in the product. The gain trim will set them from the measured gain.
+With the settled start the first detector error of the transistor run at ss is 2.8 ns instead of 3.9 ns, and the word is solved on settled periods. The settling run, rerun in a scratch folder on the inputs of the bench's run at ss, locked at 2.563 us with TIE 19.96 ps with the logic's present steps. As an experiment only, KP_ACQ, KP_TRACK and KI were scaled by the tt-to-ss gain ratio of 1.146 (1.279 against 1.116 MHz a code) to 1306, 7 and 73 through a scratch copy of the wrapper that passes them to pll_logic, and the settling run then locked at 1.763 us with TIE 22.51 ps, 640.0003 MHz over the window. No step is fixed per corner in the product. The gain trim sets them from the measured gain.
 
 The bench's own run at ss now gives `tie_pp_ps` 21.20 and lock at 2.563 us in the settling run, but `locked` is 0, because the transistor run's error rose on two of the cycles after the loop's latency (detector error 2821, 3000, 3031, 2318, 2418, 2049, 1733, 1882, 1473, 1317 and 1437 ps against a 194 ps proportional step). The DCO at the stored word settles about 0.17 % slow at ss (above), which takes about 40 ps a cycle from the correction, and each code step of the proportional path gives a fast rise of frequency that the regulator then takes partly back. The correction check is kept as it stands, and the row stays unmet at ss.
 

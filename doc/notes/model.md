@@ -19,7 +19,7 @@ The bench exits non-zero when a simulation fails, a measure is missing, the tabl
 
 The model steps the loop one `efm_clk` edge at a time. The DCO period of each fine code comes from the tuning table of its range and band and from the shape of the DAC curve, which is taken to be the same in every band because the DAC adds current and the bank adds capacitance. The product modulator is stepped on the scaling and the step of the bit-exact reference (model/efm.py), and a test holds it equal to `product_run`. A word reaches the bank on the fifth `efm_clk` edge after the reference edge that issues it, and its integer part three edges later. The divider gives a `div` edge every N DCO edges, and the detector compares the nearest `div` edge with each reference edge and adds its offset, its noise and the reference's jitter (-150 dBc/Hz, 0.35 ps). The DCO's frequency noise is added to every `efm_clk` period, white and 1/f, synthesised from the levels below.
 
-The logic is reached through model/loop_logic.py, whose one import selects the implementation. It now imports model/logic_stand_in.py, a stand-in built on the filter and lock detector of the early model, with the interface of the logic mirror (`Steps`, `trimmed_steps`, `trim_count`, `LoopLogic`). The stand-in's trim sets the acquisition step to 256 ps a cycle and the tracking step to 1/9.7 of an expected sigma (the dither's share and 60 ps for the DCO), with Ki/Kp = 1/8.
+The logic is the Python mirror of the RTL's filter, lock detector and trim (model/logic_mirror.py), which tests/test_logic_mirror.py holds bit-exact to the RTL in Icarus. Its trim sets the slew to 256 ps a cycle and the tracking step from the modulator's sigma at the ratio, as the section Timing jitter and bandwidth of the architecture plans, with Ki/Kp = 1/32 in tracking.
 
 Calibration follows "Tile clock generator architecture", section Sequences. Each ratio takes the first of ranges 1, 2, 0 and 3 that holds the target 3 % inside band 0 at fine 63 and band 15 at fine 0, the band whose count at fine 32 (efm_clk at /4 over 64 cycles) is nearest 16N, and the trimmed steps from the gain between fine 16 and 48. The loop then locks once from the word solved from the tuning, and the mean word over the last 32 cycles of that run is stored as the settled word. The search from fine 32 to that first lock is the sequencer's and is not modelled.
 
