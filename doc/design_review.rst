@@ -64,7 +64,7 @@ First review
      - A 3.5 us transistor run could not hold lock, a representative TIE window and the step response, and a longer one would take 28 to 70 minutes a corner.
      - rows measure less than they claim
      - The run starts from the stored state with the divider released 1 ns late, settles, locks and holds a 1.6 us TIE window, about 5 us in all.
-     - ``lock_typical``, ``lock_every_corner`` and ``tie`` rows (``loop`` bench). The whole run takes over an hour a corner, so the bench runs the settling run on a behavioural oscillator and dividers and ten reference cycles on transistors, as the specification allows. Met at tt and ff. Pending: ss (gain trim), ``model_agreement``.
+     - ``lock_typical``, ``lock_every_corner`` and ``tie`` rows (``loop`` bench). The whole run takes over an hour a corner, so the bench runs the settling run on a behavioural oscillator and dividers and ten reference cycles on transistors, as the specification allows. With the gain trim and the settled start the loop locks at tt, ss and ff. ``model_agreement`` is met at tt and ss and missed at ff, and ``tie`` is missed at tt and ff (pending, see the ``loop`` bench's report and signoff/pending).
 
 Second review
 -------------
@@ -122,7 +122,7 @@ The third review read the first loop's results against the plan. Findings 16 to 
      - With the integral frozen in the gears, the loop locks only from a stored word within a few units (64 units not within 10 us).
      - breaks relock
      - A slew of 256 ps a cycle with the integral frozen until ``up`` first changes sign, then geared PI steps (Ki/Kp of 1/16 in the gears, 1/32 in tracking), each gear at least 16 edges and two sign changes of ``up``.
-     - Acquisition table (``python3 model/acquisition.py``, 20 seeds, word errors up to 512 units, phase errors up to 3.8 ns, gains of tt, ss and ff), worst entry WORST_TABLE. ``relock`` row in the ``model`` bench, pending (see 25).
+     - Acquisition table (``python3 model/acquisition.py``, 20 seeds, word errors up to 512 units, phase errors up to 3.8 ns, gains of tt, ss and ff), worst entry 4.00 us at tt, 2.40 us at ss and 3.20 us at ff. ``relock`` row in the ``model`` bench, pending (see 25).
    * - 17
      - The gears wind the integral up during the phase slew, and tracking then needs about 115 us.
      - breaks relock
@@ -137,7 +137,7 @@ The third review read the first loop's results against the plan. Findings 16 to 
      - Forming the candidate sums first does not shorten the modulator's loop, which missed 3.6 ns by 1.8 to 4.3 ns.
      - breaks ``flow_setup``
      - Kogge-Stone adders written in the RTL, four in parallel ahead of the level select, and the 251/256 scaling by a threshold count instead of a multiplier.
-     - ``make efm-timing`` (Yosys and OpenSTA at the slow Liberty, 5 % derate, unplaced): EFM_SLACK. Pending with ``efm_timing`` and the flow rows.
+     - ``make efm-timing`` (Yosys and OpenSTA at the slow Liberty, 5 % derate, unplaced): -0.94 ns. Two carry-save forms were tried and were slower (-2.52 and -3.60 ns), because the level that picks the next input needs the low byte's carry. Pending with ``efm_timing`` and the flow rows.
    * - 20
      - One range setting for all ratios leaves no margin at the end ratios, and 2 % of warming clamps the word at N = 16 with no faster band.
      - breaks the output range in use
@@ -152,12 +152,12 @@ The third review read the first loop's results against the plan. Findings 16 to 
      - The DCO frequency rises about 0.33 %/K at fixed codes, so stored words go stale by 1 % in 3 K.
      - breaks lock in use and relock
      - The DCO current is a falling V_BE/R share from kit PNPs plus a small share of the beta multiplier's rising current, and the range trim is widened to 80 % of the reference a step.
-     - ``dco_drift`` row (``dco`` bench, stored 640 MHz codes at -40 and 125 °C): DRIFT_FIGURES, pending with three attempts in the DCO design note.
+     - ``dco_drift`` row (``dco`` bench, stored 640 MHz codes at -40 and 125 °C): -3.43 % at tt, +6.91 % at ss and -3.23 % at ff, pending with three attempts in the DCO design note.
    * - 23
      - ``vreg`` droops 68 mV for about 400 ns after a band and range step, and the DCO runs 5 % fast meanwhile.
      - breaks relock
      - None yet. Halving the compensation capacitor brought the recovery at tt from 1589 to 742 ns, which is still far from 50 ns. Meeting 50 ns needs a loop crossover above 100 MHz or about 11 nF on ``vreg``.
-     - ``regulator_load_step`` row (``load_step`` bench, band, range and fine stepped together at every corner): LOAD_FIGURES, pending with three attempts in the bias and regulator note.
+     - ``regulator_load_step`` row (``load_step`` bench, band, range and fine stepped together at every corner): 1589 ns at tt, 1442 ns at ff and not settled within 2 us at ss, pending with three attempts in the bias and regulator note.
    * - 24
      - The bias took 2.15 us to start at ss and -40 °C against the sequencer's 2 us wait.
      - ``out_en`` could rise on an unsettled DCO
