@@ -255,6 +255,44 @@ Worst lock time over the table: 4.00 us, which meets 4 us. The worst entry of ev
 
 The schedule was sized from this table. With gears of fixed length and the first gear at half the slew step, the slew ended about 1.1 ns past zero (three edges of loop delay at 256 ps plus the frequency error), and gear 1's integral wound up while its proportional step, barely above a frequency error of 115 ps a cycle, removed that phase. The table's worst entries were 7.2 us and some runs did not lock. Holding the slew step in gear 1 and ending each gear on its second change of sign brought the first lock within 3.2 us at every entry (sweep over gear lengths 3 to 12, Ki/Kp of 1/8 to 1/32 and one or two crossings, five seeds). The gears were then lengthened from 8 to 16 edges, because in the noiseless logic bench a gear of 8 edges at Kp = 18 ended on two quick crossings while its integral was still 11 word units off, so the next gear's Kp of 9 could not hold the phase, a run of 23 equal decisions spoiled two windows, and one relock (N = 11 to 8) took 4.89 us. The table is unchanged in its worst entry at 16 edges. Ending each gear on its third change of sign instead of its second, against the slow relocks of the logic bench (see the design failures), raised the worst entry from 3.20 to 4.00 us, at tt, N = 8, word error −512 and +2.0 or +3.8 ns, where the frequency error works against the slew and the slew alone takes about 35 edges. It still meets 4 us and is the table above.
 
+### Time to the tracking gear
+
+The gears are slow to hand over to tracking. In the loop bench's settling run at tt (N = 16, 3.4 ns start error, about 1.27 MHz a code) the lock flag set at 2.64 us while the filter was still in its gears at 5 us, with the word stepping by 40 to 160 units, and the TIE over 3.4 to 5.0 us was 99 ps against the 40 ps of the `tie` row. The time from the divider release to the first edge in the tracking gear was measured in the acquisition table's loop above, with the first tracking edge of each run recorded, for start errors of ±3.4 ns, word errors of 0 and ±512 units, fine gains of 1.10, 1.27 and 1.35 MHz a code at N = 16 and the same share of frequency at N = 8 (0.55 to 0.675 MHz a code), and seeds 1 to 5. A cell gives the worst of the five seeds in us.
+
+| N, gain (MHz a code) | −512, −3.4 ns | −512, +3.4 ns | 0, −3.4 ns | 0, +3.4 ns | +512, −3.4 ns | +512, +3.4 ns |
+|---|---|---|---|---|---|---|
+| 16, 1.10 | 5.33 | 5.70 | 5.40 | 5.03 | 5.97 | 5.35 |
+| 16, 1.27 | 5.72 | 5.97 | 5.22 | 5.22 | 5.62 | 5.67 |
+| 16, 1.35 | 5.50 | 5.75 | 5.52 | 5.67 | 5.75 | 5.52 |
+| 8, 0.550 | 6.32 | 6.40 | 6.17 | 6.15 | 6.52 | 6.35 |
+| 8, 0.635 | 6.12 | 6.57 | 6.12 | 6.60 | 6.32 | 6.00 |
+| 8, 0.675 | 6.15 | 6.12 | 6.15 | 6.05 | 6.40 | 5.85 |
+
+Each gear takes 20 to 25 edges. After the slew the decisions run in stretches of about seven, the limit cycle of the loop delay, and the first stretch after each halving lasts 10 to 15 edges, because the gear changes on a change of sign, when the phase is already about three edges of the old step past zero. Eight gears from the slew step (1100 to 1500 word units) down to the tracking step (about 7) therefore take about 5 us. The tracking gear can only be entered with the integral within about one tracking step of its settled value, because the tracking integral moves by less than a quarter of a word unit a cycle. In a quartered schedule an error of 15 word units at entry gave runs of 17 to 20 equal decisions in tracking and delayed the lock flag by a window.
+
+Schedules tried in the mirror, against a target of about 2.5 us to tracking, are listed below. Figures marked full come from five seeds of the tracking measurement and from `python3 model/acquisition.py` with its 20 seeds. The others come from a sweep, with seeds 1 to 3 of the tracking measurement and the acquisition loop at tt, ss and ff, N = 8 and 16, word errors 0 and ±512, phases 0 and ±3.8 ns and seeds 1 and 2 (108 runs). None was brought into the RTL except the one marked, which was run in the logic bench and then withdrawn, because it does not reach the target.
+
+| Schedule | Worst time to tracking | Worst lock time | Runs without lock, or that lost it again |
+|---|---|---|---|
+| present: halving, gears of 16 edges and three changes of sign | 6.60 us (full) | 4.00 us (full) | 0, 49 of 4500 lost lock again |
+| Kp quartered per gear, 16 edges, three changes of sign | 5.30 us | 6.40 us | 22 of 108 |
+| halving, gears from 8 times the tracking step after gear 1 | none within 10 us | 6.40 us | 94 of 108 |
+| halving, gear ends on its third change of sign after 16 edges or at 24 edges | 5.55 us | 3.20 us | 0 |
+| same, Kp quartered | 3.15 us | 6.40 us | 55 of 108 |
+| halving, 8 edges and one change of sign | 3.98 us | 5.60 us | 0 |
+| halving, 8 edges and two changes of sign | 5.22 us | 3.20 us | 0 |
+| Kp quartered, 8 edges and two changes of sign | 3.90 us | 6.40 us | 0 |
+| Ki/Kp 1/8 in the gears, halving or quartering, 6 to 16 edges | 3.95 us, or none within 10 us | 5.60 to 6.40 us | 37 to 108 of 108 |
+| Ki geared twice as fast as Kp (Ki/Kp from 1/16 down to 1/128), quartering | 5.42 us | 6.40 us | 14 of 108 |
+| Ki/Kp 1/32 in every gear, Kp quartered, gear ends 2 or 3 edges after its second change of sign | 3.98 to 4.20 us | 6.40 us | 0 |
+| halving, 8 edges, gear ends 2 edges after its second change of sign (run in the logic bench) | 4.75 us (full) | 3.20 us (full) | 0, 22 of 4500 lost lock again |
+| Kp quartered, 8 edges, gear ends 3 edges after its second change of sign, gear 1 three changes of sign | 3.25 us (full) | none (full) | 110 of 4500 lost lock again |
+| Kp quartered, 8 edges, gear ends 2 edges after its second change of sign, last gear four changes of sign | 3.45 us (full) | none (full) | 60 of 4500 lost lock again |
+
+Ending a gear a few edges after its change of sign instead of on it changes the step about when the phase returns to zero and the integral passes its mean, which shortened the first stretch of each gear and brought the table's worst lock time from 4.00 to 3.20 us. Quartering Kp needs the integral within about a quarter of the old step at the change, which the gears' Ki/Kp of 1/16 does not give, and a smaller Ki/Kp left the frequency error of gear 1 uncaptured. Every quartered schedule spoiled windows with runs of more than 16 equal decisions in the last gear or early in tracking, and some runs did not lock within 8 us. The shortest schedule that kept the table within 4 us reached tracking within 3.5 to 4.75 us, so the target of about 2.5 us was not met and the schedule above is unchanged.
+
+The schedule that ends each gear two edges after its second change of sign, with gears of at least 8 edges, was written into `pi_filter` and the mirror and checked before it was withdrawn. The mirror stayed bit-exact (tests/test_logic_mirror.py, test_logic_acquisition.py and test_logic_cosim.py passed). `make logic-bench` gave `failures = 0` and `reset_unknowns = 0`, with the slowest of the 73 relocks at 2537.5 ns from the write and the least `efm_clk` period at 3.788 ns, in 305 s of CPU. Its acquisition table's worst entries were 3.20 us at tt, 2.40 us at ss and 3.20 us at ff. In the settling wrapper of tests/test_logic_cosim.py (1.47 MHz a code, N = 16), with the testbench copied to print the first tracking edge, the filter entered tracking 4500 ns after the divider release with the present schedule and 2875 ns after it with this one, and `lock` rose at 1837.5 ns in both. The loop bench's settling run and its TIE were not run with it.
+
 ## Co-simulation wrappers
 
 tb/pll_logic_cosim.sv (ngspice d_cosim through ivlng) and tb/settling_cosim.sv (Icarus with a behavioural oscillator) keep their parameters and vectors and add `PRESET_TRIM`, the trim count of the stored state (`trim_count` in model/logic_mirror.py). On reference edges 3 and 4 after `rst_n` rises they write the control register (ratio `RATIO`, `calibrate_all` 0) and the stored state of `RATIO` through the restore path, so the logic locks `RATIO` without a search. With `STARTUP_CYCLES` = 4 at N = 16 the divider is released on edge 10, three edges later than with the presets on ports, and the acquisition runs with the slew, the gears and tracking. The first slew step is taken on the second edge after the release, one edge later than the first acquisition step of the previous logic, because the decision of the first edge after the release is ignored. tests/test_logic_cosim.py runs tb/settling_cosim.sv in Icarus inside tb/tb_settling_cosim.sv, with a linear period table of 0.23 % a code, `PRESET_TRIM` 38 and a detector on the wrapper's own `div`. The divider was released at 237.5 ns and `lock` and `out_en` rose at 1837.5 ns. The test also compiles tb/pll_logic_cosim.sv with `PRESET_TRIM` set.
@@ -374,6 +412,10 @@ Each gear now ends only after `up` has changed sign three times in it, so it spa
 | third change of sign (taken) | worst 4.00 us, 25 of 4500 runs (20 seeds) | every relock within 2537.5 ns |
 
 With the third change of sign the whole logic bench relocks every change within 2537.5 ns of the write and reports `failures = 0`. The same 72 changes run backwards around the circuit in the shortened bench also relocked within 2537.5 ns, where the two changes of sign missed once at 4087.5 ns. Averaging the integral at the end of a gear failed because the integral is still moving towards the frequency error in the first gears, and the mean of two turns pulls it back.
+
+### Gears too slow for the tracking row
+
+In the loop bench's settling run at tt the filter was still in its gears 5 us after the release, so the word still moved by 40 to 160 units in the TIE window and the TIE was 99 ps against 40 ps. The gears that end on their third change of sign take 20 to 25 edges each, and eight of them lie between the slew step and the tracking step. Ending the gears earlier, on fewer changes of sign or on an edge count, left the integral off by more than the next gear's step and gave relocks over 4 us (4087.5 ns in the logic bench with two changes of sign) or acquisition runs that did not lock. Quartering the step per gear and starting the gears low failed in the same way. The attempts and their figures are in the acquisition table section. The best schedule that keeps every check reaches tracking within 3.5 to 4.75 us in the acquisition loop, against a target of about 2.5 us, so this is not fixed.
 
 ### Range step larger than the fine window
 
