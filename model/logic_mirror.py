@@ -20,8 +20,9 @@ RATIOS = range(8, 17)
 
 # acquisition schedule
 BLIND_CYCLES = 1
-GEAR_CYCLES = 16
-GEAR_CROSSINGS = 3
+GEAR_CYCLES = 8
+GEAR_CROSSINGS = 2
+GEAR_HOLD = 2
 GEAR_INTEGRAL_SHIFT = 4
 TRACK_INTEGRAL_SHIFT = 3
 SLEW_PS = 256
@@ -134,6 +135,7 @@ class LoopLogic:
         self.slew_up = False
         self.crossings = 0
         self.gear_up = False
+        self.ending = False
         self.pending = None
 
         self.cycle = 0
@@ -230,6 +232,7 @@ class LoopLogic:
                 self.gear_count = GEAR_CYCLES - 1
                 self.crossings = 0
                 self.gear_up = up
+                self.ending = False
             else:
                 self.phase = BLIND
                 self.kp = self.steps.slew
@@ -261,6 +264,7 @@ class LoopLogic:
                 self.gear_count = GEAR_CYCLES - 1
                 self.crossings = 0
                 self.gear_up = up
+                self.ending = False
                 self._update(base, sign, kp, ki)
                 return
         elif self.phase == GEAR:
@@ -272,10 +276,16 @@ class LoopLogic:
                 self.crossings = crossings
             elif crossings != GEAR_CROSSINGS:
                 self.crossings = crossings
+            elif not self.ending and GEAR_HOLD:
+                # the step changes a few edges after the change of sign, when the phase is back near zero
+                self.ending = True
+                self.crossings = crossings
+                self.gear_count = GEAR_HOLD - 1
             elif (self.kp >> 1) > self.steps.track:
                 self.kp >>= 1
                 self.gear_count = GEAR_CYCLES - 1
                 self.crossings = 0
+                self.ending = False
             else:
                 self.kp = self.steps.track
                 self.phase = TRACK

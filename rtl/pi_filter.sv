@@ -2,8 +2,9 @@
 
 module pi_filter #(
   parameter int BLIND_CYCLES = 1,
-  parameter int GEAR_CYCLES = 16,
-  parameter int GEAR_CROSSINGS = 3,
+  parameter int GEAR_CYCLES = 8,
+  parameter int GEAR_CROSSINGS = 2,
+  parameter int GEAR_HOLD = 2,
   parameter int GEAR_INTEGRAL_SHIFT = 4
 ) (
   input  logic        clk,
@@ -40,6 +41,7 @@ module pi_filter #(
   localparam logic [3:0] GEAR_LAST = 4'(GEAR_CYCLES - 1);
   localparam logic [3:0] BLIND_LAST = 4'(BLIND_CYCLES - 1);
   localparam logic [1:0] CROSSINGS = 2'(GEAR_CROSSINGS);
+  localparam logic [3:0] HOLD_LAST = 4'(GEAR_HOLD - 1);
 
   phase_t      phase;
   logic [21:0] integral;
@@ -47,6 +49,7 @@ module pi_filter #(
   logic [3:0]  gear_count;
   logic [1:0]  crossings;
   logic        gear_up;
+  logic        ending;
   logic        slew_first;
   logic        slew_up;
 
@@ -126,6 +129,7 @@ module pi_filter #(
       gear_count <= '0;
       crossings <= '0;
       gear_up <= 1'b0;
+      ending <= 1'b0;
       slew_first <= 1'b0;
       slew_up <= 1'b0;
     end else if (load) begin
@@ -136,6 +140,7 @@ module pi_filter #(
       // the word holds on the start edge
       crossings <= '0;
       gear_up <= up;
+      ending <= 1'b0;
       if (gentle) begin
         phase <= GEAR;
         kp <= gentle_step;
@@ -166,6 +171,7 @@ module pi_filter #(
             gear_count <= GEAR_LAST;
             crossings <= '0;
             gear_up <= up;
+            ending <= 1'b0;
           end
         end
         GEAR: begin
@@ -179,10 +185,15 @@ module pi_filter #(
             crossings <= crossings_next;
           end else if (crossings_next != CROSSINGS) begin
             crossings <= crossings_next;
+          end else if (!ending && GEAR_HOLD != 0) begin
+            ending <= 1'b1;
+            crossings <= crossings_next;
+            gear_count <= HOLD_LAST;
           end else if ((kp >> 1) > track_step) begin
             kp <= kp >> 1;
             gear_count <= GEAR_LAST;
             crossings <= '0;
+            ending <= 1'b0;
           end else begin
             kp <= track_step;
             phase <= TRACK;
