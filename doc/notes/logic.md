@@ -101,11 +101,11 @@ The acquisition starts on the edge that releases the divider, or on the edge on 
 |---|---|---|---|
 | blind, 1 edge | 0 | 0 | after one edge, whose decision was taken while the divider was held |
 | slew | slew step (256 ps) | 0 | on the first decision that differs from the first slew decision |
-| gear 1 | slew step | Kp << 4 (Ki/Kp = 1/16) | after 16 edges and three changes of sign of `up` |
+| gear 1 | slew step | Kp << 4 (Ki/Kp = 1/16) | two edges after the second change of sign of `up`, and not before its eighth edge |
 | gear k + 1 | gear k's Kp >> 1 | Kp << 4 | likewise, while Kp >> 1 exceeds the tracking step |
 | tracking | tracking step | tracking step << 3 (Ki/Kp = 1/32) | |
 
-The edge on which the slew ends already uses gear 1's integral step. A gentle start, after a band step in lock, skips the blind edge and the slew and opens gear 1 at the gentle step (64 ps), so the spine moves by at most 0.5 %. Each gear ends only after `up` has changed sign three times in it. With the loop delay of the code crossing, a gear's decisions run in stretches of about ten, so sixteen edges can end halfway through a swing of the integral. The third change of sign makes every gear span one whole swing, so the integral it hands on is settled to within that swing, and the phase error it hands on has been crossed.
+The edge on which the slew ends already uses gear 1's integral step. A gentle start, after a band step in lock, skips the blind edge and the slew and opens gear 1 at the gentle step (64 ps), so the spine moves by at most 0.5 %. Each gear ends two edges after the second change of sign of `up` in it, and lasts at least eight edges. With the loop delay of the code crossing a gear's decisions run in stretches of about seven, and a gear that ended on the change of sign itself handed on a phase already three edges of the old step past zero. Two edges later the phase is back near zero and the integral near its mean, so the first stretch of the next gear is short.
 
 ### Steps from the trim
 
@@ -205,53 +205,53 @@ The slack is not met, and the recurrence itself is now the worst path at −0.94
 
 | Corner, N | Word error | −3.8 ns | −2.0 ns | 0 | +2.0 ns | +3.8 ns |
 |---|---|---|---|---|---|---|
-| tt, 8 | -512 | 2.40 | 2.40 | 2.40 | 4.00 | 4.00 |
+| tt, 8 | -512 | 2.40 | 2.40 | 2.40 | 2.40 | 3.20 |
 | tt, 8 | -256 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
 | tt, 8 | 0 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
-| tt, 8 | 256 | 3.20 | 2.40 | 2.40 | 2.40 | 2.40 |
+| tt, 8 | 256 | 2.40 | 2.40 | 2.40 | 2.40/1 | 2.40 |
 | tt, 8 | 512 | 3.20 | 2.40 | 2.40 | 2.40 | 2.40 |
-| tt, 12 | -512 | 2.40/1 | 2.40 | 2.40 | 2.40 | 3.20 |
-| tt, 12 | -256 | 2.40 | 2.40 | 2.40 | 2.40/1 | 2.40 |
-| tt, 12 | 0 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
-| tt, 12 | 256 | 2.40 | 2.40/1 | 2.40 | 2.40 | 2.40 |
-| tt, 12 | 512 | 3.20 | 2.40 | 2.40/1 | 2.40 | 2.40/1 |
-| tt, 16 | -512 | 2.40 | 2.40 | 2.40/1 | 2.40 | 3.20 |
-| tt, 16 | -256 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
-| tt, 16 | 0 | 2.40 | 2.40/1 | 2.40/1 | 2.40 | 2.40 |
-| tt, 16 | 256 | 2.40 | 2.40 | 2.40/2 | 2.40 | 2.40 |
-| tt, 16 | 512 | 3.20 | 2.40 | 2.40 | 2.40/1 | 2.40 |
+| tt, 12 | -512 | 2.40 | 2.40 | 2.40 | 2.40 | 3.20 |
+| tt, 12 | -256 | 2.40 | 2.40/1 | 2.40 | 2.40 | 2.40 |
+| tt, 12 | 0 | 2.40 | 2.40 | 2.40 | 2.40/1 | 2.40 |
+| tt, 12 | 256 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
+| tt, 12 | 512 | 3.20 | 2.40/1 | 2.40 | 2.40 | 2.40 |
+| tt, 16 | -512 | 2.40 | 2.40 | 2.40 | 2.40 | 3.20 |
+| tt, 16 | -256 | 2.40 | 2.40/1 | 2.40 | 2.40 | 2.40 |
+| tt, 16 | 0 | 2.40 | 2.40/1 | 2.40 | 2.40 | 2.40 |
+| tt, 16 | 256 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
+| tt, 16 | 512 | 3.20 | 2.40 | 2.40 | 2.40 | 2.40 |
 | ss, 8 | -512 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
 | ss, 8 | -256 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
 | ss, 8 | 0 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
-| ss, 8 | 256 | 2.40 | 2.40 | 2.40 | 2.40/1 | 2.40 |
-| ss, 8 | 512 | 2.40/1 | 2.40 | 2.40 | 2.40 | 2.40 |
-| ss, 12 | -512 | 2.40/1 | 2.40 | 2.40 | 2.40 | 2.40 |
-| ss, 12 | -256 | 2.40/1 | 2.40 | 2.40 | 2.40/1 | 2.40 |
-| ss, 12 | 0 | 2.40 | 2.40/1 | 2.40 | 2.40 | 2.40/1 |
-| ss, 12 | 256 | 2.40 | 2.40/2 | 2.40 | 2.40 | 2.40/1 |
-| ss, 12 | 512 | 2.40 | 2.40 | 2.40 | 2.40/2 | 2.40 |
-| ss, 16 | -512 | 2.40 | 2.40/1 | 2.40/2 | 2.40/1 | 2.40 |
-| ss, 16 | -256 | 2.40 | 2.40 | 2.40/1 | 2.40 | 2.40 |
-| ss, 16 | 0 | 2.40 | 2.40 | 2.40/1 | 2.40 | 2.40 |
-| ss, 16 | 256 | 2.40 | 2.40 | 2.40/2 | 2.40 | 2.40 |
-| ss, 16 | 512 | 2.40 | 2.40 | 2.40/1 | 2.40/2 | 2.40 |
+| ss, 8 | 256 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
+| ss, 8 | 512 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
+| ss, 12 | -512 | 2.40 | 2.40/1 | 2.40 | 2.40 | 2.40/1 |
+| ss, 12 | -256 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
+| ss, 12 | 0 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
+| ss, 12 | 256 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
+| ss, 12 | 512 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
+| ss, 16 | -512 | 2.40/1 | 2.40/1 | 2.40 | 2.40 | 2.40 |
+| ss, 16 | -256 | 2.40/1 | 2.40 | 2.40 | 2.40 | 2.40 |
+| ss, 16 | 0 | 2.40/1 | 2.40 | 2.40 | 2.40 | 2.40 |
+| ss, 16 | 256 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
+| ss, 16 | 512 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
 | ff, 8 | -512 | 2.40 | 2.40 | 2.40 | 2.40 | 3.20 |
 | ff, 8 | -256 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
 | ff, 8 | 0 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
-| ff, 8 | 256 | 2.40 | 2.40 | 2.40 | 2.40/1 | 2.40 |
+| ff, 8 | 256 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
 | ff, 8 | 512 | 3.20 | 2.40 | 2.40 | 2.40 | 2.40 |
-| ff, 12 | -512 | 2.40/1 | 2.40/1 | 2.40 | 2.40 | 3.20 |
-| ff, 12 | -256 | 2.40/1 | 2.40 | 2.40 | 2.40/1 | 2.40 |
+| ff, 12 | -512 | 2.40 | 2.40 | 2.40 | 2.40/1 | 3.20/1 |
+| ff, 12 | -256 | 2.40/1 | 2.40/1 | 2.40 | 2.40 | 2.40 |
 | ff, 12 | 0 | 2.40 | 2.40/1 | 2.40 | 2.40/1 | 2.40 |
-| ff, 12 | 256 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40/1 |
-| ff, 12 | 512 | 3.20/1 | 2.40/1 | 2.40 | 2.40/1 | 2.40/1 |
-| ff, 16 | -512 | 2.40/1 | 2.40 | 2.40 | 2.40 | 3.20 |
-| ff, 16 | -256 | 2.40 | 2.40 | 2.40 | 2.40/1 | 2.40 |
+| ff, 12 | 256 | 2.40 | 2.40/1 | 2.40 | 2.40 | 2.40/1 |
+| ff, 12 | 512 | 3.20 | 2.40 | 2.40 | 2.40/1 | 2.40 |
+| ff, 16 | -512 | 2.40 | 2.40 | 2.40 | 2.40 | 3.20 |
+| ff, 16 | -256 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
 | ff, 16 | 0 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
-| ff, 16 | 256 | 2.40 | 2.40 | 2.40/1 | 2.40 | 2.40 |
-| ff, 16 | 512 | 3.20 | 2.40 | 2.40 | 2.40 | 2.40 |
+| ff, 16 | 256 | 2.40 | 2.40 | 2.40 | 2.40 | 2.40 |
+| ff, 16 | 512 | 3.20 | 2.40 | 2.40 | 2.40/1 | 2.40 |
 
-Worst lock time over the table: 4.00 us, which meets 4 us. The worst entry of every corner is 4.00 us at tt (N = 8, word error −512 with +2.0 and +3.8 ns of phase), 2.40 us at ss and 3.20 us at ff. 49 of the 4500 runs lost lock again before 8 us. The loss traced (tt, N = 16, seed 10, with an earlier schedule) came from a tracking window with fewer than 4 up decisions in 32.
+Worst lock time over the table: 3.20 us, which meets 4 us. The worst entry is 3.20 us at tt and ff (word errors of ±512 with 3.8 ns of phase against them) and 2.40 us at ss. 22 of the 4500 runs lost lock again before 8 us. The loss traced (tt, N = 16, seed 10, with an earlier schedule) came from a tracking window with fewer than 4 up decisions in 32.
 
 The schedule was sized from this table. With gears of fixed length and the first gear at half the slew step, the slew ended about 1.1 ns past zero (three edges of loop delay at 256 ps plus the frequency error), and gear 1's integral wound up while its proportional step, barely above a frequency error of 115 ps a cycle, removed that phase. The table's worst entries were 7.2 us and some runs did not lock. Holding the slew step in gear 1 and ending each gear on its second change of sign brought the first lock within 3.2 us at every entry (sweep over gear lengths 3 to 12, Ki/Kp of 1/8 to 1/32 and one or two crossings, five seeds). The gears were then lengthened from 8 to 16 edges, because in the noiseless logic bench a gear of 8 edges at Kp = 18 ended on two quick crossings while its integral was still 11 word units off, so the next gear's Kp of 9 could not hold the phase, a run of 23 equal decisions spoiled two windows, and one relock (N = 11 to 8) took 4.89 us. The table is unchanged in its worst entry at 16 edges. Ending each gear on its third change of sign instead of its second, against the slow relocks of the logic bench (see the design failures), raised the worst entry from 3.20 to 4.00 us, at tt, N = 8, word error −512 and +2.0 or +3.8 ns, where the frequency error works against the slew and the slew alone takes about 35 edges. It still meets 4 us and is the table above.
 
@@ -270,11 +270,11 @@ The gears are slow to hand over to tracking. In the loop bench's settling run at
 
 Each gear takes 20 to 25 edges. After the slew the decisions run in stretches of about seven, the limit cycle of the loop delay, and the first stretch after each halving lasts 10 to 15 edges, because the gear changes on a change of sign, when the phase is already about three edges of the old step past zero. Eight gears from the slew step (1100 to 1500 word units) down to the tracking step (about 7) therefore take about 5 us. The tracking gear can only be entered with the integral within about one tracking step of its settled value, because the tracking integral moves by less than a quarter of a word unit a cycle. In a quartered schedule an error of 15 word units at entry gave runs of 17 to 20 equal decisions in tracking and delayed the lock flag by a window.
 
-Schedules tried in the mirror, against a target of about 2.5 us to tracking, are listed below. Figures marked full come from five seeds of the tracking measurement and from `python3 model/acquisition.py` with its 20 seeds. The others come from a sweep, with seeds 1 to 3 of the tracking measurement and the acquisition loop at tt, ss and ff, N = 8 and 16, word errors 0 and ±512, phases 0 and ±3.8 ns and seeds 1 and 2 (108 runs). None was brought into the RTL except the one marked, which was run in the logic bench and then withdrawn, because it does not reach the target.
+Schedules tried in the mirror, against a target of about 2.5 us to tracking, are listed below. Figures marked full come from five seeds of the tracking measurement and from `python3 model/acquisition.py` with its 20 seeds. The others come from a sweep, with seeds 1 to 3 of the tracking measurement and the acquisition loop at tt, ss and ff, N = 8 and 16, word errors 0 and ±512, phases 0 and ±3.8 ns and seeds 1 and 2 (108 runs). The one marked taken is the present schedule.
 
 | Schedule | Worst time to tracking | Worst lock time | Runs without lock, or that lost it again |
 |---|---|---|---|
-| present: halving, gears of 16 edges and three changes of sign | 6.60 us (full) | 4.00 us (full) | 0, 49 of 4500 lost lock again |
+| previous: halving, gears of 16 edges and three changes of sign | 6.60 us (full) | 4.00 us (full) | 0, 49 of 4500 lost lock again |
 | Kp quartered per gear, 16 edges, three changes of sign | 5.30 us | 6.40 us | 22 of 108 |
 | halving, gears from 8 times the tracking step after gear 1 | none within 10 us | 6.40 us | 94 of 108 |
 | halving, gear ends on its third change of sign after 16 edges or at 24 edges | 5.55 us | 3.20 us | 0 |
@@ -285,13 +285,13 @@ Schedules tried in the mirror, against a target of about 2.5 us to tracking, are
 | Ki/Kp 1/8 in the gears, halving or quartering, 6 to 16 edges | 3.95 us, or none within 10 us | 5.60 to 6.40 us | 37 to 108 of 108 |
 | Ki geared twice as fast as Kp (Ki/Kp from 1/16 down to 1/128), quartering | 5.42 us | 6.40 us | 14 of 108 |
 | Ki/Kp 1/32 in every gear, Kp quartered, gear ends 2 or 3 edges after its second change of sign | 3.98 to 4.20 us | 6.40 us | 0 |
-| halving, 8 edges, gear ends 2 edges after its second change of sign (run in the logic bench) | 4.75 us (full) | 3.20 us (full) | 0, 22 of 4500 lost lock again |
+| halving, 8 edges, gear ends 2 edges after its second change of sign (taken) | 4.75 us (full) | 3.20 us (full) | 0, 22 of 4500 lost lock again |
 | Kp quartered, 8 edges, gear ends 3 edges after its second change of sign, gear 1 three changes of sign | 3.25 us (full) | none (full) | 110 of 4500 lost lock again |
 | Kp quartered, 8 edges, gear ends 2 edges after its second change of sign, last gear four changes of sign | 3.45 us (full) | none (full) | 60 of 4500 lost lock again |
 
-Ending a gear a few edges after its change of sign instead of on it changes the step about when the phase returns to zero and the integral passes its mean, which shortened the first stretch of each gear and brought the table's worst lock time from 4.00 to 3.20 us. Quartering Kp needs the integral within about a quarter of the old step at the change, which the gears' Ki/Kp of 1/16 does not give, and a smaller Ki/Kp left the frequency error of gear 1 uncaptured. Every quartered schedule spoiled windows with runs of more than 16 equal decisions in the last gear or early in tracking, and some runs did not lock within 8 us. The shortest schedule that kept the table within 4 us reached tracking within 3.5 to 4.75 us, so the target of about 2.5 us was not met and the schedule above is unchanged.
+Ending a gear a few edges after its change of sign instead of on it changes the step about when the phase returns to zero and the integral passes its mean, which shortened the first stretch of each gear and brought the table's worst lock time from 4.00 to 3.20 us. Quartering Kp needs the integral within about a quarter of the old step at the change, which the gears' Ki/Kp of 1/16 does not give, and a smaller Ki/Kp left the frequency error of gear 1 uncaptured. Every quartered schedule spoiled windows with runs of more than 16 equal decisions in the last gear or early in tracking, and some runs did not lock within 8 us. The shortest schedule that kept the table within 4 us reached tracking within 3.5 to 4.75 us in the acquisition loop, short of the target of about 2.5 us. It was taken, because the loop bench's settling run at tt reaches tracking before the TIE window with it.
 
-The schedule that ends each gear two edges after its second change of sign, with gears of at least 8 edges, was written into `pi_filter` and the mirror and checked before it was withdrawn. The mirror stayed bit-exact (tests/test_logic_mirror.py, test_logic_acquisition.py and test_logic_cosim.py passed). `make logic-bench` gave `failures = 0` and `reset_unknowns = 0`, with the slowest of the 73 relocks at 2537.5 ns from the write and the least `efm_clk` period at 3.788 ns, in 305 s of CPU. Its acquisition table's worst entries were 3.20 us at tt, 2.40 us at ss and 3.20 us at ff. In the settling wrapper of tests/test_logic_cosim.py (1.47 MHz a code, N = 16), with the testbench copied to print the first tracking edge, the filter entered tracking 4500 ns after the divider release with the present schedule and 2875 ns after it with this one, and `lock` rose at 1837.5 ns in both. The loop bench's settling run and its TIE were not run with it.
+The schedule that ends each gear two edges after its second change of sign, with gears of at least 8 edges, is the one in `pi_filter` and the mirror. The mirror stayed bit-exact (tests/test_logic_mirror.py, test_logic_acquisition.py and test_logic_cosim.py passed). `make logic-bench` gave `failures = 0` and `reset_unknowns = 0`, with the slowest of the 73 relocks at 2537.5 ns from the write and the least `efm_clk` period at 3.788 ns, in 305 s of CPU. Its acquisition table's worst entries were 3.20 us at tt, 2.40 us at ss and 3.20 us at ff. In the settling wrapper of tests/test_logic_cosim.py (1.47 MHz a code, N = 16), with the testbench copied to print the first tracking edge, the filter entered tracking 4500 ns after the divider release with the previous schedule and 2875 ns after it with this one, and `lock` rose at 1837.5 ns in both. In the loop bench at tt (`signoff sim signoff/pll.toml loop --corner tt`) the settling run's TIE fell from 99.4 ps with the previous schedule to 25.3 ps with this one.
 
 ## Co-simulation wrappers
 
@@ -415,7 +415,7 @@ With the third change of sign the whole logic bench relocks every change within 
 
 ### Gears too slow for the tracking row
 
-In the loop bench's settling run at tt the filter was still in its gears 5 us after the release, so the word still moved by 40 to 160 units in the TIE window and the TIE was 99 ps against 40 ps. The gears that end on their third change of sign take 20 to 25 edges each, and eight of them lie between the slew step and the tracking step. Ending the gears earlier, on fewer changes of sign or on an edge count, left the integral off by more than the next gear's step and gave relocks over 4 us (4087.5 ns in the logic bench with two changes of sign) or acquisition runs that did not lock. Quartering the step per gear and starting the gears low failed in the same way. The attempts and their figures are in the acquisition table section. The best schedule that keeps every check reaches tracking within 3.5 to 4.75 us in the acquisition loop, against a target of about 2.5 us, so this is not fixed.
+In the loop bench's settling run at tt the filter was still in its gears 5 us after the release, so the word still moved by 40 to 160 units in the TIE window and the TIE was 99 ps against 40 ps. The gears that end on their third change of sign take 20 to 25 edges each, and eight of them lie between the slew step and the tracking step. Ending the gears earlier, on fewer changes of sign or on an edge count, left the integral off by more than the next gear's step and gave relocks over 4 us (4087.5 ns in the logic bench with two changes of sign) or acquisition runs that did not lock. Quartering the step per gear and starting the gears low failed in the same way. The attempts and their figures are in the acquisition table section. The best schedule that keeps every check reaches tracking within 3.5 to 4.75 us in the acquisition loop, against a target of about 2.5 us, and the schedule that ends each gear two edges after its second change of sign was taken. With it the settling run at tt gave 25.3 ps (`signoff sim signoff/pll.toml loop --corner tt`).
 
 ### Range step larger than the fine window
 
