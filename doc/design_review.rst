@@ -173,3 +173,18 @@ The third review read the first loop's results against the plan. Findings 16 to 
      - the transistor run does not start in lock, and a search that does not wait for ``vreg`` stores words 2 % off
      - The analog blocks are first run to their settled state at the stored codes, the codes' periods are measured from it, and the whole deck starts from its node voltages.
      - ``loop`` bench: ``locked`` requires the first 20 cycles of the whole deck within 0.1 % of the settled frequency.
+   * - 27
+     - With each gear ending on the second change of sign of ``up`` and lasting 16 edges, two of the logic bench's 72 ratio changes (N = 11 to 9 and 15 to 13) set ``lock`` at the fifth window, 4087.5 ns after the write, because a gear ended halfway through a swing of its integral.
+     - breaks relock
+     - Each gear ends two edges after its second change of sign, when the phase is back near zero and the integral near its mean, and lasts at least 8 edges.
+     - Logic bench (all 72 ratio changes, slowest 2537.5 ns), acquisition table (worst 3.20 us).
+   * - 28
+     - Gears that end only on their third change of sign took about 5 us at tt in the loop bench's settling run, so the word still stepped by 40 to 160 units after the lock flag and TIE over the window was 99 ps.
+     - breaks ``tie``
+     - The gear end of finding 27, which reaches tracking about 1.6 us sooner.
+     - ``tie`` row (``loop`` bench): 25.3 ps at tt with the fix.
+   * - 29
+     - The search keeps the band whose fine code is nearer 32, which places the stored word at the binary fine DAC's midscale carry. At ff that step is about 0.4 LSB larger than its neighbours (1.83 against 1.3 to 1.4 MHz), and the dither across it wanders the phase by about 74 ps.
+     - breaks ``tie`` at ff
+     - None yet. A segmented (thermometer) DAC for the upper bits, or a search that avoids the midscale carry, are the candidates.
+     - ``tie`` row at ff (``loop`` bench), pending.
