@@ -64,7 +64,7 @@ First review
      - A 3.5 us transistor run could not hold lock, a representative TIE window and the step response, and a longer one would take 28 to 70 minutes a corner.
      - rows measure less than they claim
      - The run starts from the stored state with the divider released 1 ns late, settles, locks and holds a 1.6 us TIE window, about 5 us in all.
-     - ``lock_typical``, ``lock_every_corner`` and ``tie`` rows (``loop`` bench). The whole run takes over an hour a corner, so the bench runs the settling run on a behavioural oscillator and dividers and ten reference cycles on transistors, as the specification allows. With the gain trim and the settled start the loop locks at tt, ss and ff. ``model_agreement`` is met at tt and ss and missed at ff, and ``tie`` is missed at tt and ff (pending, see the ``loop`` bench's report and signoff/pending).
+     - ``lock_typical``, ``lock_every_corner`` and ``tie`` rows (``loop`` bench). The whole run takes over an hour a corner, so the bench runs the settling run on a behavioural oscillator and dividers and ten reference cycles on transistors, as the specification allows. With the gain trim and the settled start the loop locks at tt, ss and ff, and ``tie`` is met at every corner (25.3, 21.9 and 37.4 ps). ``model_agreement`` is met at tt and ss (18.5 and 13.3 %) and missed at ff (23.3 %, pending).
 
 Second review
 -------------
@@ -185,6 +185,6 @@ The third review read the first loop's results against the plan. Findings 16 to 
      - ``tie`` row (``loop`` bench): 25.3 ps at tt with the fix.
    * - 29
      - The search keeps the band whose fine code is nearer 32, which places the stored word at the binary fine DAC's midscale carry. At ff that step is about 0.4 LSB larger than its neighbours (1.83 against 1.3 to 1.4 MHz), and the dither across it wanders the phase by about 74 ps.
-     - breaks ``tie`` at ff
-     - None yet. A segmented (thermometer) DAC for the upper bits, or a search that avoids the midscale carry, are the candidates.
-     - ``tie`` row at ff (``loop`` bench), pending.
+     - takes most of the ``tie`` margin at ff
+     - None yet. A segmented (thermometer) DAC for the upper bits, or a search that avoids the midscale carry, are the candidates. With the gear schedule of finding 27 the TIE at ff is 37.4 ps against 40 ps (110 ps with the schedule of finding 28).
+     - ``tie`` row at ff (``loop`` bench).

@@ -26,11 +26,42 @@ The DCO's fine code is dithered by a second-order multibit error-feedback modula
 
 ## Results
 
-Every figure below comes from one run of `make test` (`signoff run signoff/pll.toml`) on a clean clone, on the schematic netlists of spice/ with junction areas and estimated wire loads, unless its row names another run. No block is drawn yet, so no figure is from an extracted layout. Model figures are from the phase-domain model fed by block simulations at the corner, and random jitter is an estimate from simulated sensitivities and device noise.
+Every figure below is from the schematic netlists of spice/ with junction areas and estimated wire loads, and the paragraph under the table names the run that made it. No block is drawn yet, so no figure is from an extracted layout. Model figures are from the phase-domain model fed by block simulations at the corner, and random jitter is an estimate from simulated sensitivities and device noise.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss | ff | Bench and source |
+|---|---|---|---|---|---|
+| lowest DCO frequency | at most 320 MHz | 202.6 | 134.3 | 297.8 | `dco`, schematic |
+| highest DCO frequency | at least 640 MHz | 1030.3 | 749.4 | 1436.6 | `dco`, schematic |
+| band overlap | at least 25 % | 74.2 | 36.0 | 93.6 | `dco`, schematic |
+| drift of the stored 640 MHz codes, -40 to 125 °C | ±3 % | -3.43 | +6.91 | -3.23 | `dco`, schematic (pending) |
+| period shift from 20 mV at 10 MHz on the rail, worse of the stored 640 and 320 MHz codes | at most 0.4 % | 0.275 | 0.273 | 0.312 | `supply`, schematic |
+| `vreg` at -40 and 125 °C | 1.35 to 1.45 V | 1.402 to 1.418 | 1.384 to 1.397 | 1.417 to 1.438 | `regulator`, schematic |
+| bias start-up from 0 V at -40 and 125 °C | at most 1.5 us | 0.95 to 1.22 | 1.03 to 1.38 | 0.88 to 1.09 | `regulator`, schematic |
+| `vreg` back within 5 mV after the largest DCO code step | at most 50 ns | 1589 | not settled in 4.8 us | 1442 | `load_step`, schematic (pending) |
+| clk_out duty cycle at 640 MHz | 45 to 55 % | 49.9 | 49.1 | 50.6 | `level_shifter`, schematic |
+| runt pulses when gated | 0 | 0 | 0 | 0 | `level_shifter`, schematic |
+| divider and prescaler count errors, prescaler glitches | 0 | 0 | 0 | 0 | `divider`, schematic |
+| phase detector offset, 20 mismatch samples | ±10 ps | -1.73 to 5.59 | | | `bbpd`, schematic |
+| lock reached and held | 1 | 1 * | 1 * | 1 * | `loop`, settling and transistor runs |
+| deterministic TIE at 640 MHz | at most 40 ps | 25.3 * | 21.9 * | 37.4 * | `loop`, settling run |
+| tile-rail power at 640 MHz | at most 14 mW | 2.60 * | | | `loop`, transistor run (analog blocks and kit drivers, logic not included) |
+| model against the transistor run, share of the start error | at most 20 % | 18.5 * | 13.3 * | 23.3 * | `loop`, model from the transistor run's state (pending at ff) |
+| worst relock over 72 ratio changes and 20 seeds | at most 4 us | none in 10 us (167 of 1440) * | none in 10 us (475 of 1440) | none in 10 us (439 of 1440) | `model` (pending) |
+| worst relock after a 20 K change since calibration | at most 4 us | none in 10 us * | none in 10 us | none in 10 us | `model` (pending) |
+| tracking bandwidth, ratio farthest from 1 MHz | 0.65 to 1.35 MHz | 0.059 * | 0.135 | 0.140 | `model` (pending) |
+| random jitter, 10 kHz to 20 MHz at 640 MHz | at most 15 ps | 1166 * | 297 | 269 | `model`, estimate from simulated sensitivities and device noise (pending) |
+| fine DAC codes not rising, 640 MHz band | 0 | 0 | 0 | 0 | `model`, schematic operating points |
+| largest dither tone within 1 MHz (stretch) | at most -60 dBc | -40.2 * | -52.5 | -49.4 | `model` |
+| TIE of a long noiseless run, worst constant fraction (stretch) | at most 40 ps | 31.6 * | 40.6 | 43.6 | `model` |
+| modulator cycle misses, plain and HK cycles at M = 2^9 | 0, 4, 131872229 | 0, 4, 131872229 | | | `dsm`, reference |
+| Price's-theorem floor, published case | -64 ± 0.5 dB | -64.19 | | | `dsm`, closed form |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 * | | | `logic`, Icarus |
+| worst lock time of the acquisition table | at most 4 us | 3.20 * | 2.40 * | 3.20 * | `python3 model/acquisition.py`, logic mirror |
+| `efm_clk` setup slack at the slow Liberty, 5 % derate, unplaced | at least 0 ns | | -0.94 | | `make efm-timing` (pending with the flow rows) |
 
-ANALYSIS
+The figures without a mark come from the clean-clone run of .ci/run on the commit before the logic's final gear schedule, which took 57.8 minutes on 8 cores while other simulations shared the machine for part of it. The gear schedule was changed after that run, because its gears reached tracking only after the TIE window. Figures marked * come from `signoff sim signoff/pll.toml BENCH --corner CORNER` runs, `make logic-bench` and `python3 model/acquisition.py` on the final logic. The blocks did not change between the two.
+
+The loop now calibrates itself, locks at tt, ss and ff with the trimmed steps and meets its TIE at every corner. The rows of the phase-domain model are not met. The DCO's flicker noise, which the model estimates from the impulse sensitivity and .noise at about -87 dBc/Hz at 1 MHz, comes mostly from the bias block's beta multiplier and the regulator's amplifier and is common to the three ring stages. The tracking step that the plan's bandwidth sets (about 1.4 ps a cycle) cannot follow the frequency wander it causes, so the model's detector error grows to hundreds of picoseconds, the linearized bandwidth falls far below 1 MHz and many relocks do not complete. The fix lies in the bias and the DCO (a filter on `iref_dco`, longer devices in the beta multiplier and the amplifier) and is not built yet. The temperature-flat DCO current brings the drift of the stored codes from about 0.33 %/K to -3.4 to +6.9 % over the range, still outside ±3 %, and the regulator does not recover from the largest code step within 50 ns. Each of these stands in signoff/pending with its reason.
 
 ### The closed-loop runs
 
@@ -43,9 +74,11 @@ The whole transistor deck (about 400 kit devices and the logic in d_cosim) costs
 
 Both start from the state that calibration would have stored, entered through the logic's restore path: range and band from a search, the gain trim's count for the measured fine gain, and the 14-bit word solved from the DCO's periods at the codes the modulator visits. The analog blocks are first run for 1.5 us at the stored codes until the regulator settles, and the periods are measured from that settled state, because the regulator overshoots by about 2 % for over a microsecond after the operating point. `step_error_pct` is the largest gap between the model, started from the transistor run's word, periods and first detector error, and the transistor run's detector error, cycle by cycle, as a share of that first error. `make loop-transistor` runs the whole transistor deck for the full 5 us (bench `loop_transistor`, which no row reads); it has not been run yet and is listed in signoff/pending.
 
+The `loop` bench used 15.9, 15.7 and 24.7 minutes of CPU for its simulations at tt, ss and ff in the clean-clone run, and 14.1, 11.5 and 18.5 in the `signoff sim` runs on the final logic, as its report in the run folder (loop_report.txt) records. The `model` bench used 6.4, 6.3 and 15.9 minutes at tt, ss and ff in the clean-clone run (model_report.txt), most of it at ff in the operating points of the tuning table.
+
 ### Loop logic
 
-After the 2 us bias wait the logic calibrates every ratio (or only the programmed one): a range and band search counting `efm_clk` at /4 over 64 reference cycles, the band and range pair steps at N = 16 over 256 cycles, the gain trim (fine 16 and 48 over 128 cycles each), and one lock per ratio that stores range, band, trim count and the 14-bit word. Acquisition is a slew of 256 ps a reference cycle with the integral frozen until `up` first changes sign, then gears that halve the proportional step down to the trimmed tracking step, each lasting at least 16 edges and three sign changes of `up`, then tracking. A ratio write loads the stored state plus the drift register, orders `efm_sel` against the codes so `efm_clk` never exceeds 280 MHz, realigns the divider and runs the acquisition again. In lock the logic steps band or range when the integer part leaves 6 to 57, and a loss of lock for 8 us lowers `out_en` and searches again. The logic is described in doc/notes/logic.md.
+After the 2 us bias wait the logic calibrates every ratio (or only the programmed one): a range and band search counting `efm_clk` at /4 over 64 reference cycles, the band and range pair steps at N = 16 over 256 cycles, the gain trim (fine 16 and 48 over 128 cycles each), and one lock per ratio that stores range, band, trim count and the 14-bit word. Acquisition is a slew of 256 ps a reference cycle with the integral frozen until `up` first changes sign, then gears that halve the proportional step down to the trimmed tracking step, each lasting at least 8 edges and ending two edges after the second sign change of `up` in it, then tracking. A ratio write loads the stored state plus the drift register, orders `efm_sel` against the codes so `efm_clk` never exceeds 280 MHz, realigns the divider and runs the acquisition again. In lock the logic steps band or range when the integer part leaves 6 to 57, and a loss of lock for 8 us lowers `out_en` and searches again. The logic is described in doc/notes/logic.md.
 
 The register block is written on `ref` through `reg_write`, `reg_address` and `reg_wdata`, and read on `reg_rdata`:
 
@@ -76,7 +109,7 @@ The register block is written on `ref` through `reg_write`, `reg_address` and `r
 A write of a stored ratio (0x10 to 0x18) is the restore path. It sets the word, band, range and trim count of that ratio and its `calibrated` bit, and clears its `failed` bit, so a tile can start from a stored calibration without a search. Restored calibrations carry no band pair steps unless 0x04 to 0x06 and 0x20 to 0x2E are written as well, and without them no band step is taken in lock.
 
 
-The acquisition schedule was sized from the table of `python3 model/acquisition.py` (20 noise seeds, word errors up to ±512 units, phase errors up to 3.8 ns, the DCO gains of tt, ss and ff, N = 8, 12 and 16), whose worst entry is 4.00 us at tt, 2.40 us at ss and 3.20 us at ff with the lock flag set. `make efm-timing` synthesises the logic for the slow Liberty (sky130_fd_sc_hd, ss, 100 °C, 1.60 V) and times the `efm_clk` domain unplaced with a 5 % derate: the worst setup slack is -0.94 ns at 3.6 ns, on the modulator's recurrence.
+The acquisition schedule was sized from the table of `python3 model/acquisition.py` (20 noise seeds, word errors up to ±512 units, phase errors up to 3.8 ns, the DCO gains of tt, ss and ff, N = 8, 12 and 16), whose worst entry is 3.20 us at tt, 2.40 us at ss and 3.20 us at ff with the lock flag set. `make efm-timing` synthesises the logic for the slow Liberty (sky130_fd_sc_hd, ss, 100 °C, 1.60 V) and times the `efm_clk` domain unplaced with a 5 % derate: the worst setup slack is -0.94 ns at 3.6 ns, on the modulator's recurrence.
 
 ## Commands
 
