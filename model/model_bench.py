@@ -163,9 +163,19 @@ def loop_figures(oscillator, shares, stored, loop_noise, ratio):
     t_efm = efm_divide(ratio) / frequency
     loop = {"beta_s": lsb_seconds(steps.track, gain, frequency), "alpha_s": lsb_seconds(steps.integral / 256, gain, frequency),
             "sigma_s": sigma, "sync_fraction": phase_model.SYNC_EDGES * t_efm / T_REF}
-    loop["bandwidth_hz"] = bandwidth_hz(loop["beta_s"], loop["alpha_s"], loop["sigma_s"], loop["sync_fraction"])
+    loop["bandwidth_hz"] = tracking_bandwidth_hz(loop)
     loop["locked"] = run.lock_time is not None
     return loop, gain, run
+
+
+def tracking_bandwidth_hz(loop):
+    """-3 dB frequency of the linearized loop; none where the DCO's gain at the stored word is not positive."""
+    if not loop["sigma_s"] > 0:
+        raise ValueError("sigma_s must be positive")
+    # a DAC that falls across the stored code turns the loop's sign there, so it tracks nothing
+    if loop["beta_s"] <= 0:
+        return 0.0
+    return bandwidth_hz(loop["beta_s"], loop["alpha_s"], loop["sigma_s"], loop["sync_fraction"])
 
 
 def farthest_from(values, centre):
@@ -229,6 +239,9 @@ def main(replay=None):
     for ratio in RATIOS:
         loops[ratio] = loop_figures(oscillator, shares, stored, loop_noise, ratio)
     bandwidths = {ratio: loops[ratio][0]["bandwidth_hz"] for ratio in RATIOS}
+    untracked = [ratio for ratio in RATIOS if bandwidths[ratio] == 0.0]
+    if untracked:
+        report.append(f"no tracking bandwidth at N = {untracked}: the DCO's gain at the stored word is not positive")
     worst_ratio, worst_bandwidth = farthest_from(bandwidths, 1e6)
 
     loop_16, gain_16, _ = loops[16]

@@ -134,3 +134,19 @@ def test_other_temperature_stays_in_range():
     assert bm.other_temperature(125.0) == 105.0
     with pytest.raises(ValueError):
         bm.other_temperature(200.0)
+
+
+# tracking bandwidth of the linearized loop
+
+def test_tracking_bandwidth_follows_the_loop_and_is_none_for_a_falling_dac():
+    from model.loop_model import bandwidth_hz
+    loop = {"beta_s": 1.4e-12, "alpha_s": 0.05e-12, "sigma_s": 7e-12, "sync_fraction": 0.56}
+    expected = bandwidth_hz(1.4e-12, 0.05e-12, 7e-12, 0.56)
+    assert mb.tracking_bandwidth_hz(loop) == pytest.approx(expected)
+    # twice the step, about twice the bandwidth
+    assert mb.tracking_bandwidth_hz(loop | {"beta_s": 2.8e-12}) > 1.7 * expected
+    assert mb.tracking_bandwidth_hz(loop | {"beta_s": -1.4e-12, "alpha_s": -0.05e-12}) == 0.0
+    with pytest.raises(ValueError):
+        mb.tracking_bandwidth_hz(loop | {"sigma_s": 0.0})
+    with pytest.raises(KeyError):
+        mb.tracking_bandwidth_hz({"beta_s": 1.4e-12})
