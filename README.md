@@ -46,20 +46,20 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 | deterministic TIE at 640 MHz | at most 40 ps | 25.3 * | 21.9 * | 37.4 * | `loop`, settling run |
 | tile-rail power at 640 MHz | at most 14 mW | 2.60 * | | | `loop`, transistor run (analog blocks and kit drivers, logic not included) |
 | model against the transistor run, share of the start error | at most 20 % | 18.5 * | 13.3 * | 23.3 * | `loop`, model from the transistor run's state (pending at ff) |
-| worst relock over 72 ratio changes and 20 seeds | at most 4 us | none in 10 us (167 of 1440) * | none in 10 us (475 of 1440) | none in 10 us (439 of 1440) | `model` (pending) |
-| worst relock after a 20 K change since calibration | at most 4 us | none in 10 us * | none in 10 us | none in 10 us | `model` (pending) |
-| tracking bandwidth, ratio farthest from 1 MHz | 0.65 to 1.35 MHz | 0.059 * | 0.135 | 0.140 | `model` (pending) |
-| random jitter, 10 kHz to 20 MHz at 640 MHz | at most 15 ps | 1166 * | 297 | 269 | `model`, estimate from simulated sensitivities and device noise (pending) |
+| worst relock over 72 ratio changes and 20 seeds | at most 4 us | none in 10 us (167 of 1440) * | none in 10 us (138 of 1440) † | none in 10 us (97 of 1440) † | `model` (pending) |
+| worst relock after a 20 K change since calibration | at most 4 us | none in 10 us (161 of 1440) * | none in 10 us (136 of 1440) † | none in 10 us (112 of 1440) † | `model` (pending) |
+| tracking bandwidth, ratio farthest from 1 MHz | 0.65 to 1.35 MHz | 0.059 * | 0.131 † | 0.132 † | `model` (pending) |
+| random jitter, 10 kHz to 20 MHz at 640 MHz | at most 15 ps | 1166 * | 317 † | 253 † | `model`, estimate from simulated sensitivities and device noise (pending) |
 | fine DAC codes not rising, 640 MHz band | 0 | 0 | 0 | 0 | `model`, schematic operating points |
-| largest dither tone within 1 MHz (stretch) | at most -60 dBc | -40.2 * | -52.5 | -49.4 | `model` |
-| TIE of a long noiseless run, worst constant fraction (stretch) | at most 40 ps | 31.6 * | 40.6 | 43.6 | `model` |
+| largest dither tone within 1 MHz (stretch) | at most -60 dBc | -40.2 * | -52.3 † | -49.5 † | `model` |
+| TIE of a long noiseless run, worst constant fraction (stretch) | at most 40 ps | 31.6 * | 26.6 † | 32.8 † | `model` |
 | modulator cycle misses, plain and HK cycles at M = 2^9 | 0, 4, 131872229 | 0, 4, 131872229 | | | `dsm`, reference |
 | Price's-theorem floor, published case | -64 ± 0.5 dB | -64.19 | | | `dsm`, closed form |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 * | | | `logic`, Icarus |
 | worst lock time of the acquisition table | at most 4 us | 3.20 * | 2.40 * | 3.20 * | `python3 model/acquisition.py`, logic mirror |
 | `efm_clk` setup slack at the slow Liberty, 5 % derate, unplaced | at least 0 ns | | -0.94 | | `make efm-timing` (pending with the flow rows) |
 
-The figures without a mark come from the clean-clone run of .ci/run on the commit before the logic's final gear schedule, which took 57.8 minutes on 8 cores while other simulations shared the machine for part of it. The gear schedule was changed after that run, because its gears reached tracking only after the TIE window. Figures marked * come from `signoff sim signoff/pll.toml BENCH --corner CORNER` runs, `make logic-bench` and `python3 model/acquisition.py` on the final logic. The blocks did not change between the two.
+The figures without a mark come from the clean-clone run of .ci/run on the commit before the logic's final gear schedule, which took 57.8 minutes on 8 cores while other simulations shared the machine for part of it. The gear schedule was changed after that run, because its gears reached tracking only after the TIE window. Figures marked * come from `signoff sim signoff/pll.toml BENCH --corner CORNER` runs, `make logic-bench` and `python3 model/acquisition.py` on the final logic. Figures marked † come from `python3 model/model_bench.py --replay FOLDER` on the final logic, which reruns the model on the block data that the clean-clone run's `model` bench simulated at that corner. The blocks did not change between the runs.
 
 The loop now calibrates itself, locks at tt, ss and ff with the trimmed steps and meets its TIE at every corner. The rows of the phase-domain model are not met. The DCO's flicker noise, which the model estimates from the impulse sensitivity and .noise at about -87 dBc/Hz at 1 MHz, comes mostly from the bias block's beta multiplier and the regulator's amplifier and is common to the three ring stages. The tracking step that the plan's bandwidth sets (about 1.4 ps a cycle) cannot follow the frequency wander it causes, so the model's detector error grows to hundreds of picoseconds, the linearized bandwidth falls far below 1 MHz and many relocks do not complete. The fix lies in the bias and the DCO (a filter on `iref_dco`, longer devices in the beta multiplier and the amplifier) and is not built yet. The temperature-flat DCO current brings the drift of the stored codes from about 0.33 %/K to -3.4 to +6.9 % over the range, still outside ±3 %, and the regulator does not recover from the largest code step within 50 ns. Each of these stands in signoff/pending with its reason.
 
