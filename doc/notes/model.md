@@ -60,7 +60,7 @@ doc/plots.py draws doc/model_tuning.png (every band at each corner run), doc/mod
 
 ## Results
 
-Figures of the `model` bench under `signoff sim signoff/pll.toml model --corner CORNER` on the schematic netlists, with the stand-in logic. Random jitter is an estimate from simulated sensitivities and device noise.
+Figures of the first version of the bench under `signoff sim signoff/pll.toml model --corner CORNER` on the schematic netlists, with a stand-in of the logic built on the early filter and with the DCO before its temperature-flat current. They are kept as the record of the tracking-step attempts below. The figures of the present design, on the logic mirror, are in the README, and the plots in doc/ were made by `python3 doc/plots.py` from the `model` bench run at tt on the present logic and from replays (`python3 model/model_bench.py --replay FOLDER`) of the clean-clone run's block data at ss and ff. Random jitter is an estimate from simulated sensitivities and device noise.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
