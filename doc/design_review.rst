@@ -157,7 +157,7 @@ The third review read the first loop's results against the plan. Findings 16 to 
      - ``vreg`` droops 68 mV for about 400 ns after a band and range step, and the DCO runs 5 % fast meanwhile.
      - breaks relock
      - None yet. Halving the compensation capacitor brought the recovery at tt from 1589 to 742 ns, which is still far from 50 ns. Meeting 50 ns needs a loop crossover above 100 MHz or about 11 nF on ``vreg``.
-     - ``regulator_load_step`` row (``load_step`` bench, band, range and fine stepped together at every corner): 1589 ns at tt, 1442 ns at ff and not settled within 2 us at ss, pending with three attempts in the bias and regulator note.
+     - ``regulator_load_step`` row (``load_step`` bench, band, range and fine stepped together at every corner): 1589 ns at tt, 1442 ns at ff and not settled by 4.8 us at ss, pending with three attempts in the bias and regulator note.
    * - 24
      - The bias took 2.15 us to start at ss and -40 °C against the sequencer's 2 us wait.
      - ``out_en`` could rise on an unsettled DCO
