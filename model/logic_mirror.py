@@ -138,16 +138,19 @@ class LoopLogic:
         self.ending = False
         self.pending = None
 
+        self._restart_windows(0)
+        self.counts = [0] * COUNT_DELAY
+        self.total = 0
+
+    def _restart_windows(self, count):
         self.cycle = 0
         self.up_count = 0
         self.run_length = 0
         self.last_up = False
         self.long_run = False
         self.good_windows = 0
-        self.count_start = 0
+        self.count_start = count
         self.lock = False
-        self.counts = [0] * COUNT_DELAY
-        self.total = 0
 
     @property
     def tracking(self):
@@ -201,14 +204,7 @@ class LoopLogic:
 
         # lock detector
         if start or restart or not self.running:
-            self.cycle = 0
-            self.up_count = 0
-            self.run_length = 0
-            self.last_up = False
-            self.long_run = False
-            self.good_windows = 0
-            self.count_start = count
-            self.lock = False
+            self._restart_windows(count)
         else:
             self.cycle = (self.cycle + 1) % WINDOW
             self.run_length = run_next
