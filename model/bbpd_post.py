@@ -26,9 +26,10 @@ LAG_S = 50e-12
 BRACKET_S = 0.05e-12
 DIGITS = 1e-5
 
-# the latch is read 12 ns after the second ref edge, power over one 40 MHz cycle
+# every run holds one ref edge, at 0.2 ns; the latch is read 12 ns after it and
+# power is taken over one 40 MHz cycle from 0.1 ns before it
 LATCH_WAIT_S = 12e-9
-POWER_WINDOW_S = (4.9e-9, 29.9e-9)
+POWER_WINDOW_S = (0.1e-9, 25.1e-9)
 
 
 def read_search(path):
@@ -103,7 +104,7 @@ def pin_figures(wave):
             raise ValueError(f"{name} has fewer than {number + 1} rising edges")
         return [r[number] for r in rises]
 
-    ref_low, ref_half, ref_high = edge("v(ref)", 1)
+    ref_low, ref_half, ref_high = edge("v(ref)", 0)
     div_low, div_half, div_high = edge("v(div)", 0)
     return {
         "offset_ps": (div_half - ref_half) * 1e12,
@@ -113,12 +114,13 @@ def pin_figures(wave):
 
 
 def resolves(wave, expect_up):
-    """True when the latch and up settle to the expected side from the opposite preset."""
+    """True when the latch and up start at the opposite preset and settle to the expected side."""
     t, vsup = wave["time"], wave["v(vdd)"][0]
-    rises = crossings(t, wave["v(ref)"], vsup / 2, "rise")
-    if rises.size < 2:
-        raise ValueError("ref has fewer than two rising edges in the resolution run")
-    check = rises[1] + LATCH_WAIT_S
+    edge = crossings(t, wave["v(ref)"], vsup / 2, "rise")[0]
+    preset = wave["v(xdut.q)"][0], wave["v(up)"][0]
+    if expect_up and max(preset) > 0.1 * vsup or not expect_up and min(preset) < 0.9 * vsup:
+        return False
+    check = edge + LATCH_WAIT_S
     if check > t[-1]:
         raise ValueError(f"the latch check at {check:g} s lies after the end of the run")
     latch = np.interp(check, t, wave["v(xdut.q)"])

@@ -55,27 +55,27 @@ def on_grid(stop, **signals):
     return columns
 
 
-def write_bench(folder, offset=4e-12, lead_settles=True, lag_settles=True, current_ua=20.0):
+def write_bench(folder, offset=4e-12, lead_settles=True, lag_settles=True, current_ua=20.0, preset=True):
     folder = Path(folder)
     write_search(folder, search())
 
-    # second ref edge at 5 ns, div crossing half swing offset later
-    ref = wave([(1e-9, REF_EDGE, 2e-9), (5e-9, REF_EDGE, 12.5e-9)], 6.5e-9)
-    div_start = 5e-9 + REF_EDGE / 2 + offset - DIV_EDGE / 2
-    div = wave([(div_start, DIV_EDGE, 3e-9)], 6.5e-9)
-    write_wrdata(folder / bbpd_post.TABLES["balance"][0], on_grid(6.5e-9, **{"v(ref)": ref, "v(div)": div}))
+    # ref edge at 0.2 ns, div crossing half swing offset later
+    ref = wave([(0.2e-9, REF_EDGE, 12.5e-9)], 1.7e-9)
+    div_start = 0.2e-9 + REF_EDGE / 2 + offset - DIV_EDGE / 2
+    div = wave([(div_start, DIV_EDGE, 3e-9)], 1.7e-9)
+    write_wrdata(folder / bbpd_post.TABLES["balance"][0], on_grid(1.7e-9, **{"v(ref)": ref, "v(div)": div}))
 
-    # latch and up settle 2 ns after the second ref edge, or stay at the preset
-    ref = wave([(1e-9, REF_EDGE, 2e-9), (5e-9, REF_EDGE, 12.5e-9)], 19e-9)
+    # latch and up start at the opposite answer and settle 2 ns after the ref edge, or stay
+    ref = wave([(0.2e-9, REF_EDGE, 12.5e-9)], 14.2e-9)
     for name, settles, high in (("lead", lead_settles, False), ("lag", lag_settles, True)):
-        final = high if settles else not high
-        level = 1.8 if final else 0.0
-        latch = (np.array([0.0, 7e-9, 7.1e-9, 19e-9]), np.array([1.8 - level, 1.8 - level, level, level]))
+        start = 1.8 * (high != preset)
+        final = 1.8 * high if settles else start
+        latch = (np.array([0.0, 2.2e-9, 2.3e-9, 14.2e-9]), np.array([start, start, final, final]))
         write_wrdata(folder / bbpd_post.TABLES[name][0],
-                     on_grid(19e-9, **{"v(ref)": ref, "v(xdut.q)": latch, "v(up)": latch}))
+                     on_grid(14.2e-9, **{"v(ref)": ref, "v(xdut.q)": latch, "v(up)": latch}))
 
     # supply current in the power window, ten times more outside
-    t = np.unique(np.concatenate([np.linspace(0, 30e-9, 3001), bbpd_post.POWER_WINDOW_S]))
+    t = np.unique(np.concatenate([np.linspace(0, 25.2e-9, 2000), bbpd_post.POWER_WINDOW_S]))
     inside = (t >= bbpd_post.POWER_WINDOW_S[0]) & (t <= bbpd_post.POWER_WINDOW_S[1])
     write_wrdata(folder / bbpd_post.TABLES["power"][0], {
         "time": t, "v(vdd)": np.full(t.size, 1.8),
@@ -184,6 +184,12 @@ def test_known_answer_and_sign(tmp_path, offset):
 @pytest.mark.parametrize("lead, lag", [(False, True), (True, False), (False, False)])
 def test_unresolved_side(tmp_path, lead, lag):
     write_bench(tmp_path, lead_settles=lead, lag_settles=lag)
+    assert figures(tmp_path)["resolve_ok"] == 0
+
+
+def test_resolution_without_its_preset(tmp_path):
+    # latch already at the answer when the run starts
+    write_bench(tmp_path, preset=False)
     assert figures(tmp_path)["resolve_ok"] == 0
 
 
