@@ -3,28 +3,37 @@ bbpd offset, resolution and power
 .param tdiv=0
 .param predecide=0
 .param period=25n
-.param settle=0
-.param tedge={200p + settle*1u}
-.param tpreset={1n + (1 - settle)*1u}
+.param tstart=200p
+.param tread=1.7n
 
-* latch, flop and slow node voltages at the end of the ref low phase, from the settle run
-.param ic_q=0 ic_qb=0 ic_sq=0 ic_sqb=0 ic_m=0 ic_mb=0 ic_mk=0
-.param ic_s=0 ic_sb=0 ic_sk=0 ic_tail=0 ic_x1=0 ic_x2=0
+* run kind: settle (preset and a ref low phase), decision (edge under test at tstart,
+* latch read at tread), or hold (the rest of that ref cycle from the decision's end)
+.param settle=0
+.param hold=0
+.param tpreset={1n + (1 - settle)*1u}
+.param tedge={tstart + (settle + hold)*1u}
+.param tref_hold={tstart + period/2 - tread + (1 - hold)*1u}
+.param tdiv_hold={tstart + tdiv + 3n - tread + (1 - hold)*1u}
+
+* latch, flop, strongarm and slow node voltages at the start of a run
+.param ic_q=0 ic_qb=0 ic_sq=0 ic_sqb=0 ic_m=0 ic_mb=0 ic_mk=0 ic_s=0
+.param ic_sb=0 ic_sk=0 ic_tail=0 ic_x1=0 ic_x2=0 ic_lead_b=0 ic_lag_b=0
 
 * supplies
 vsupply vdd 0 {vdd}
 vdut vdd_dut 0 {vdd}
 
-* ref driver: the settle run presets up with a short pulse and ends a ref low phase later,
-* the other runs start there and give the edge under test at tedge
+* ref driver, one source for each kind of run
 vref_settle ref_in ref_edge pwl(0 0 {tpreset} 0 {tpreset+100p} {settle*vdd} {tpreset+2n} {settle*vdd} {tpreset+2n+100p} 0)
-vref_source ref_edge 0 pwl(0 0 {tedge} 0 {tedge+100p} {vdd} {tedge+period/2} {vdd} {tedge+period/2+100p} 0)
+vref_source ref_edge ref_high pwl(0 0 {tedge} 0 {tedge+100p} {vdd} {tedge+period/2} {vdd} {tedge+period/2+100p} 0)
+vref_hold ref_high 0 pwl(0 {hold*vdd} {tref_hold} {hold*vdd} {tref_hold+100p} 0)
 xref_drive1 ref_in 0 0 vdd vdd ref_mid sky130_fd_sc_hd__inv_1
 xref_drive2 ref_mid 0 0 vdd vdd ref sky130_fd_sc_hd__inv_4
 
 * div driver, predecide sets its level at the preset edge
 vdiv_settle div_in div_edge pwl(0 0 {tpreset-0.5n} 0 {tpreset-0.4n} {settle*predecide*vdd} {tpreset+1n} {settle*predecide*vdd} {tpreset+1.1n} 0)
-vdiv_source div_edge 0 pwl(0 0 {tedge+tdiv} 0 {tedge+tdiv+100p} {vdd} {tedge+tdiv+3n} {vdd} {tedge+tdiv+3n+100p} 0)
+vdiv_source div_edge div_high pwl(0 0 {tedge+tdiv} 0 {tedge+tdiv+100p} {vdd} {tedge+tdiv+3n} {vdd} {tedge+tdiv+3n+100p} 0)
+vdiv_hold div_high 0 pwl(0 {hold*vdd} {tdiv_hold} {hold*vdd} {tdiv_hold+100p} 0)
 xdiv_drive1 div_in 0 0 vdd vdd div_mid sky130_fd_sc_hd__inv_1
 xdiv_drive2 div_mid 0 0 vdd vdd div sky130_fd_sc_hd__inv_4
 
@@ -40,10 +49,12 @@ cdiv_wire div 0 10f
 cup_wire up 0 10f
 
 * The tail creeps up through the input pair for the whole ref low phase and moves the offset by
-* about 0.5 ps a nanosecond at 2 ns, so every run starts from the settle run's voltages.
+* about 0.5 ps a nanosecond at 2 ns, so a decision run starts from the settle run's voltages.
+* A hold run starts from the decision run's last voltages, with a coarser step.
 .ic v(xdut.q)={ic_q} v(xdut.qb)={ic_qb} v(xdut.sq)={ic_sq} v(xdut.sqb)={ic_sqb}
 .ic v(xdut.m)={ic_m} v(xdut.mb)={ic_mb} v(xdut.mk)={ic_mk} v(xdut.s)={ic_s} v(xdut.sb)={ic_sb}
 .ic v(xdut.sk)={ic_sk} v(xdut.tail)={ic_tail} v(xdut.x1)={ic_x1} v(xdut.x2)={ic_x2}
+.ic v(xdut.lead_b)={ic_lead_b} v(xdut.lag_b)={ic_lag_b}
 
 .control
 set num_threads=1
@@ -52,7 +63,7 @@ set wr_vecnames
 option numdgt=12
 set lead = -50e-12
 set lag = 50e-12
-set held = ( q qb sq sqb m mb mk s sb sk tail x1 x2 )
+set held = ( q qb sq sqb m mb mk s sb sk tail x1 x2 lead_b lag_b )
 
 * preset to up = 1, then a whole ref low phase
 alterparam settle = 1
@@ -111,15 +122,24 @@ if ($lead_up = 0) and ($lag_up = 1)
   tran 1p 1.7n 0 1p
   wrdata bbpd_balance.txt v(vdd) v(ref) v(div)
 
-* 1 ps lead from the up = 1 preset
+* 1 ps lead from the up = 1 preset, then the rest of the cycle
   let lead_delay = $balance - 1e-12
   set lead_delay = "$&lead_delay"
   alterparam tdiv = $lead_delay
   reset
-  tran 1p 14.2n 0 1p
+  tran 1p 1.7n 0 1p
   wrdata bbpd_lead.txt v(vdd) v(ref) v(xdut.q) v(up)
+  foreach node $held
+    let state = v(xdut.$node)[length(time)-1]
+    alterparam ic_$node = $&state
+  end
+  alterparam hold = 1
+  reset
+  tran 10p 12.5n 0 10p
+  wrdata bbpd_lead_hold.txt v(vdd) v(ref) v(xdut.q) v(up)
+  alterparam hold = 0
 
-* the same settling with div high at the settle edge, so up is preset to 0
+* the same settling with div high at the preset edge, so up is preset to 0
   alterparam settle = 1
   alterparam predecide = 1
   reset
@@ -130,14 +150,6 @@ if ($lead_up = 0) and ($lag_up = 1)
   end
   alterparam settle = 0
 
-* 1 ps lag from the up = 0 preset
-  let lag_delay = $balance + 1e-12
-  set lag_delay = "$&lag_delay"
-  alterparam tdiv = $lag_delay
-  reset
-  tran 1p 14.2n 0 1p
-  wrdata bbpd_lag.txt v(vdd) v(ref) v(xdut.q) v(up)
-
 * one 40 MHz cycle with up rising
   let power_delay = $balance + 20e-12
   set power_delay = "$&power_delay"
@@ -145,6 +157,22 @@ if ($lead_up = 0) and ($lag_up = 1)
   reset
   tran 2p 25.2n 0 5p
   wrdata bbpd_power.txt v(vdd) i(vdut)
+
+* 1 ps lag from the up = 0 preset, then the rest of the cycle
+  let lag_delay = $balance + 1e-12
+  set lag_delay = "$&lag_delay"
+  alterparam tdiv = $lag_delay
+  reset
+  tran 1p 1.7n 0 1p
+  wrdata bbpd_lag.txt v(vdd) v(ref) v(xdut.q) v(up)
+  foreach node $held
+    let state = v(xdut.$node)[length(time)-1]
+    alterparam ic_$node = $&state
+  end
+  alterparam hold = 1
+  reset
+  tran 10p 12.5n 0 10p
+  wrdata bbpd_lag_hold.txt v(vdd) v(ref) v(xdut.q) v(up)
 else
   echo "bbpd: no flip between -50 ps and 50 ps of div delay (sr latch $lead_up and $lag_up)"
 end

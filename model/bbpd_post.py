@@ -16,6 +16,8 @@ TABLES = {
     "balance": ("bbpd_balance.txt", ["time", "v(vdd)", "v(ref)", "v(div)"]),
     "lead": ("bbpd_lead.txt", ["time", "v(vdd)", "v(ref)", "v(xdut.q)", "v(up)"]),
     "lag": ("bbpd_lag.txt", ["time", "v(vdd)", "v(ref)", "v(xdut.q)", "v(up)"]),
+    "lead_hold": ("bbpd_lead_hold.txt", ["time", "v(vdd)", "v(ref)", "v(xdut.q)", "v(up)"]),
+    "lag_hold": ("bbpd_lag_hold.txt", ["time", "v(vdd)", "v(ref)", "v(xdut.q)", "v(up)"]),
     "power": ("bbpd_power.txt", ["time", "v(vdd)", "i(vdut)"]),
 }
 
@@ -26,8 +28,9 @@ LAG_S = 50e-12
 BRACKET_S = 0.05e-12
 DIGITS = 1e-5
 
-# every run holds one ref edge, at 0.2 ns; the latch is read 12 ns after it and
-# power is taken over one 40 MHz cycle from 0.1 ns before it
+# the ref edge under test is at 0.2 ns; the latch is read 12 ns after it and power
+# is taken over one 40 MHz cycle from 0.1 ns before it. A resolution run goes on
+# in a hold run that starts where its decision run ended.
 LATCH_WAIT_S = 12e-9
 POWER_WINDOW_S = (0.1e-9, 25.1e-9)
 
@@ -113,6 +116,16 @@ def pin_figures(wave):
     }
 
 
+def joined(decision, hold):
+    """The decision run followed by its hold run, on one time axis."""
+    shift = decision["time"][-1]
+    step = abs(hold["v(xdut.q)"][0] - decision["v(xdut.q)"][-1])
+    if step > 0.05 * decision["v(vdd)"][0]:
+        raise ValueError(f"the hold run starts {step:.3g} V away from the latch at the end of its decision run")
+    return {name: np.concatenate([decision[name], hold[name][1:] + (shift if name == "time" else 0)])
+            for name in decision}
+
+
 def resolves(wave, expect_up):
     """True when the latch and up start at the opposite preset and settle to the expected side."""
     t, vsup = wave["time"], wave["v(vdd)"][0]
@@ -133,7 +146,9 @@ def resolves(wave, expect_up):
 def figures(record, waves):
     check_search(record)
     values = pin_figures(waves["balance"])
-    values["resolve_ok"] = int(resolves(waves["lead"], expect_up=False) and resolves(waves["lag"], expect_up=True))
+    lead = joined(waves["lead"], waves["lead_hold"])
+    lag = joined(waves["lag"], waves["lag_hold"])
+    values["resolve_ok"] = int(resolves(lead, expect_up=False) and resolves(lag, expect_up=True))
     power = waves["power"]
     current = window_mean(power["time"], power["i(vdut)"], *POWER_WINDOW_S)
     values["power_uw"] = -current * power["v(vdd)"][0] * 1e6

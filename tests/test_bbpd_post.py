@@ -55,6 +55,16 @@ def on_grid(stop, **signals):
     return columns
 
 
+def write_split(folder, name, columns, read=1.7e-9):
+    """A resolution run as the deck writes it, a decision run to read and a hold run after it."""
+    decision = columns["time"] <= read
+    hold = columns["time"] >= read
+    write_wrdata(folder / bbpd_post.TABLES[name][0], {key: value[decision] for key, value in columns.items()})
+    held = {key: value[hold] for key, value in columns.items()}
+    held["time"] = held["time"] - read
+    write_wrdata(folder / bbpd_post.TABLES[f"{name}_hold"][0], held)
+
+
 def write_bench(folder, offset=4e-12, lead_settles=True, lag_settles=True, current_ua=20.0, preset=True):
     folder = Path(folder)
     write_search(folder, search())
@@ -70,9 +80,9 @@ def write_bench(folder, offset=4e-12, lead_settles=True, lag_settles=True, curre
     for name, settles, high in (("lead", lead_settles, False), ("lag", lag_settles, True)):
         start = 1.8 * (high != preset)
         final = 1.8 * high if settles else start
-        latch = (np.array([0.0, 2.2e-9, 2.3e-9, 14.2e-9]), np.array([start, start, final, final]))
-        write_wrdata(folder / bbpd_post.TABLES[name][0],
-                     on_grid(14.2e-9, **{"v(ref)": ref, "v(xdut.q)": latch, "v(up)": latch}))
+        latch = (np.array([0.0, 1.2e-9, 1.3e-9, 14.2e-9]), np.array([start, start, final, final]))
+        columns = on_grid(14.2e-9, **{"v(ref)": ref, "v(xdut.q)": latch, "v(up)": latch})
+        write_split(folder, name, columns)
 
     # supply current in the power window, ten times more outside
     t = np.unique(np.concatenate([np.linspace(0, 25.2e-9, 2000), bbpd_post.POWER_WINDOW_S]))
@@ -185,6 +195,17 @@ def test_known_answer_and_sign(tmp_path, offset):
 def test_unresolved_side(tmp_path, lead, lag):
     write_bench(tmp_path, lead_settles=lead, lag_settles=lag)
     assert figures(tmp_path)["resolve_ok"] == 0
+
+
+def test_hold_run_that_does_not_continue(tmp_path):
+    write_bench(tmp_path)
+    path = tmp_path / bbpd_post.TABLES["lag_hold"][0]
+    lines = path.read_text().splitlines()
+    fields = lines[1].split()
+    fields[3] = "0"
+    path.write_text("\n".join([lines[0], " ".join(fields)] + lines[2:]) + "\n")
+    with pytest.raises(ValueError, match="hold run starts"):
+        figures(tmp_path)
 
 
 def test_resolution_without_its_preset(tmp_path):
