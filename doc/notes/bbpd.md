@@ -16,11 +16,13 @@ Each sense amplifier output drives two inverters into a NAND SR latch, which hol
 
 ## Testbench
 
-The `bbpd` testbench drives `ref` and `div` from PWL sources through a sky130_fd_sc_hd__inv_1 and a sky130_fd_sc_hd__inv_4. Each pin and `up` is loaded by an inv_1 input and a 10 fF wire estimate. A short first `ref` pulse presets `up`, and the `ref` edge under test is followed by a 12.5 ns high phase as at 40 MHz.
+The `bbpd` testbench drives `ref` and `div` from PWL sources through a sky130_fd_sc_hd__inv_1 and a sky130_fd_sc_hd__inv_4. Each pin and `up` is loaded by an inv_1 input and a 10 fF wire estimate. The `ref` edge under test comes after a 12.5 ns low phase and is followed by a 12.5 ns high phase, as at 40 MHz.
 
-The testbench bisects the delay of `div` between -50 ps and +50 ps in 11 steps (0.05 ps). Each step runs 6.5 ns with a 1 ps time step and reads the SR latch 1.5 ns after the edge. `offset_ps` is the time of the 50 % crossing of `div` less that of `ref`, both at the pins, at the balance point. It is positive when `div` must arrive later than `ref` to flip the decision.
+A settle run presets `up` with a short `ref` pulse, `div` low or high at its edge, and then runs the whole 12.5 ns low phase with a 10 ps step. The voltages it ends with on the SR latch, the flop, the StrongARM outputs and the slow nodes (`tail`, `x1`, `x2`, `sq`, `sqb`) are forced by `.ic` in the operating point of every later run, which starts 0.2 ns before the edge. This matters because `tail` creeps up through the input pair for the whole low phase. The offset moves by about 0.5 ps for each nanosecond of low phase near 2 ns, and 12.5 ns gives an offset about 1 ps higher than the 1.9 ns phase of the earlier testbench.
 
-`resolve_ok` is 1 when two full-cycle runs, with `div` 1 ps ahead of and 1 ps behind the balance point and `up` preset to the opposite answer, both hold the latch within 10 % of the correct rail 12 ns after the `ref` edge and give the correct `up` after retiming. `power_uw` is the block's average supply power over one 40 MHz cycle in which `up` rises.
+The testbench bisects the delay of `div` between -50 ps and +50 ps in 11 steps (0.05 ps). Each step runs 1.7 ns with a 1 ps time step and reads the SR latch 1.5 ns after the edge. `offset_ps` is the time of the 50 % crossing of `div` less that of `ref`, both at the pins, at the balance point. It is positive when `div` must arrive later than `ref` to flip the decision.
+
+`resolve_ok` is 1 when two full-cycle runs, with `div` 1 ps ahead of and 1 ps behind the balance point and `up` preset to the opposite answer, both hold the latch within 10 % of the correct rail 12 ns after the `ref` edge and give the correct `up` after retiming. Each of these runs is a 1.7 ns decision run with a 1 ps step, followed by a hold run with a 10 ps step that starts from the decision run's last voltages. `power_uw` is the block's average supply power over one 40 MHz cycle in which `up` rises.
 
 ## Results
 
@@ -46,3 +48,4 @@ The offset limit of ±10 ps is the specification's. The block budget also asks f
 | `ref` and `div` edges of 117 to 130 ps in the testbench | An inv_2 driver for the pin, the logic input and the wire. | inv_4 driver. |
 | Flip point moved by about 3 ps between a 5 ps and a 1 ps maximum time step | Numerical error of the decision at the coarser step. | 1 ps maximum step in the search and resolve runs. |
 | Search state lost after the first step | A vector made with `let` before a transient stays in the previous plot and cannot be found afterwards. | The search keeps its state in control variables (`set`). |
+| Offset about 1 ps low in every sample | The testbench decided after a 1.9 ns `ref` low phase, and `tail` was still about 66 mV below its value after the 12.5 ns phase at 40 MHz. | Every decision run starts from the voltages at the end of a full low phase. |
