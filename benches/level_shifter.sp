@@ -37,22 +37,16 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 
-* duty cycle and power at 640 MHz, gate open
-alterparam fosc=640e6
-reset
-tran 20p 32n
-wrdata level_shifter_640.txt v(vdd) v(clk_out) i(vdd) i(vreg)
-
 * duty cycle at 320 MHz
 alterparam fosc=320e6
 reset
 tran 20p 40n
 wrdata level_shifter_320.txt v(vdd) v(clk_out)
 
-* gating at 640 MHz
+* gating at 640 MHz, whose first 44 ns with the gate open give the duty cycle and power
 alterparam fosc=640e6
 reset
 tran 20p 128n
-wrdata level_shifter_gate.txt v(vdd) v(clk_out)
+wrdata level_shifter_gate.txt v(vdd) v(clk_out) i(vdd) i(vreg)
 .endc
 .end

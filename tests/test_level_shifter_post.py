@@ -33,30 +33,27 @@ def clock(period, duty, stop):
 
 def write_bench(folder, duty640=0.48, duty320=0.52, gate_widths=(0.3, 0.35), supply_ma=1.0, vreg_ma=0.5):
     folder = Path(folder)
-    t, v = clock(T640, duty640, 32e-9)
+    t, v = clock(T320, duty320, 40e-9)
+    write_wrdata(folder / level_shifter_post.TABLES["320"],
+                 {"time": t, "v(vdd)": np.full(t.size, 1.8), "v(clk_out)": v})
+
+    # the gate run: duty640 pulses, a 0.2 period runt before 40 ns and the given widths after it
+    pairs = [(rise, rise + duty640 * T640) for rise in 0.3e-9 + np.arange(60) * T640]
+    pairs[22] = (pairs[22][0], pairs[22][0] + 0.2 * T640)
+    for index, width in zip((40, 55), gate_widths):
+        pairs[index] = (pairs[index][0], pairs[index][0] + width * T640)
+    t, v = pulses(pairs, 128e-9)
+
     # the supply draws its current only from rise 10 to rise 18, ten times more outside
     rise10, rise18 = 0.3e-9 + 9 * T640, 0.3e-9 + 17 * T640
     grid = np.union1d(t, [rise10, rise18])
     t, v = grid, np.interp(grid, t, v)
     window = (t >= rise10) & (t <= rise18)
-    write_wrdata(folder / level_shifter_post.TABLES["640"], {
+    write_wrdata(folder / level_shifter_post.TABLES["gate"], {
         "time": t, "v(vdd)": np.full(t.size, 1.8), "v(clk_out)": v,
         "i(vdd)": np.where(window, -supply_ma * 1e-3, -10 * supply_ma * 1e-3),
         "i(vreg)": np.where(window, -vreg_ma * 1e-3, -10 * vreg_ma * 1e-3),
     })
-
-    t, v = clock(T320, duty320, 40e-9)
-    write_wrdata(folder / level_shifter_post.TABLES["320"],
-                 {"time": t, "v(vdd)": np.full(t.size, 1.8), "v(clk_out)": v})
-
-    # whole pulses before and after 40 ns, a 0.2 period runt before it, and the given widths after it
-    pairs = [(rise, rise + 0.5 * T640) for rise in 0.3e-9 + np.arange(60) * T640]
-    pairs[10] = (pairs[10][0], pairs[10][0] + 0.2 * T640)
-    for index, width in zip((40, 55), gate_widths):
-        pairs[index] = (pairs[index][0], pairs[index][0] + width * T640)
-    t, v = pulses(pairs, 128e-9)
-    write_wrdata(folder / level_shifter_post.TABLES["gate"],
-                 {"time": t, "v(vdd)": np.full(t.size, 1.8), "v(clk_out)": v})
 
 
 def figures(folder):
@@ -94,9 +91,10 @@ def test_no_runt_and_swapped_runs(tmp_path):
 
 def test_gate_run_without_pulses(tmp_path):
     write_bench(tmp_path)
-    t = np.linspace(0, 128e-9, 101)
-    write_wrdata(tmp_path / level_shifter_post.TABLES["gate"],
-                 {"time": t, "v(vdd)": np.full(t.size, 1.8), "v(clk_out)": np.where(t < 20e-9, 1.8 * (t > 10e-9), 0.0)})
+    t, v = clock(T640, 0.5, 40e-9)
+    write_wrdata(tmp_path / level_shifter_post.TABLES["gate"], {
+        "time": t, "v(vdd)": np.full(t.size, 1.8), "v(clk_out)": v,
+        "i(vdd)": np.zeros(t.size), "i(vreg)": np.zeros(t.size)})
     with pytest.raises(ValueError, match="not exercised"):
         figures(tmp_path)
 
@@ -104,14 +102,14 @@ def test_gate_run_without_pulses(tmp_path):
 def test_short_duty_run(tmp_path):
     write_bench(tmp_path)
     t, v = clock(T640, 0.5, 10e-9)
-    write_wrdata(tmp_path / level_shifter_post.TABLES["640"], {
+    write_wrdata(tmp_path / level_shifter_post.TABLES["gate"], {
         "time": t, "v(vdd)": np.full(t.size, 1.8), "v(clk_out)": v,
         "i(vdd)": np.zeros(t.size), "i(vreg)": np.zeros(t.size)})
     with pytest.raises(ValueError, match="rising edges"):
         figures(tmp_path)
 
 
-@pytest.mark.parametrize("name", ["640", "320", "gate"])
+@pytest.mark.parametrize("name", ["320", "gate"])
 def test_missing_run(tmp_path, name):
     write_bench(tmp_path)
     (tmp_path / level_shifter_post.TABLES[name]).unlink()
@@ -121,7 +119,7 @@ def test_missing_run(tmp_path, name):
 
 def test_missing_current(tmp_path):
     write_bench(tmp_path)
-    path = tmp_path / level_shifter_post.TABLES["640"]
+    path = tmp_path / level_shifter_post.TABLES["gate"]
     path.write_text(path.read_text().replace("i(vreg)", "i(vddx)", 1))
     with pytest.raises(ValueError, match="i\\(vreg\\)"):
         figures(tmp_path)
