@@ -211,13 +211,15 @@ foreach target 640 320
   set cal_fine = $best_fine
   echo "$target $cal_range $cal_band $cal_fine" >> supply_codes.txt
 
-  * clean rail, then the sine from tripple on
+  * clean rail, then the sine from tripple on, each to 150 edges after tripple and ten to spare
+  let final_stop = 1e-6 + 160/($target*1e6)
+  set final_stop = "$&final_stop"
   alterparam rcode = $cal_range
   alterparam bcode = $cal_band
   alterparam fcode = $cal_fine
   alterparam ripple=0
   reset
-  tran 40p 1.6u 0 40p
+  tran 40p $final_stop 0 40p
   if $target = 640
     wrdata supply_clean_640.txt v(vdd) v(clk)
   else
@@ -225,7 +227,7 @@ foreach target 640 320
   end
   alterparam ripple=20m
   reset
-  tran 40p 1.6u 0 40p
+  tran 40p $final_stop 0 40p
   if $target = 640
     wrdata supply_ripple_640.txt v(vdd) v(clk)
   else
