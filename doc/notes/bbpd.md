@@ -26,14 +26,15 @@ The testbench bisects the delay of `div` between -50 ps and +50 ps in 11 steps (
 
 ## Results
 
-All figures come from the schematic netlist with the sign-off models. The mismatch row uses the 20 fixed-seed samples at tt.
+All figures come from the schematic netlist with the sign-off models. The mismatch rows use the 20 fixed-seed samples at tt. The first row is from `signoff sim signoff/pll.toml bbpd --corner tt` with the present testbench. The other rows are from the earlier testbench, which decided after a 1.9 ns `ref` low phase and gave offsets about 1 ps lower (see the design failures below).
 
 | Corner | offset_ps | resolve_ok | power_uw | `ref` and `div` edges (10 to 90 %) |
 |---|---|---|---|---|
-| tt, no mismatch | 0.46 | 1 | 35.3 | 86 ps, 80 ps |
-| tt, 20 samples | -1.73 to 5.59 (mean 0.75, sigma 2.1) | 1 in every sample | 35.2 to 35.3 | 85 to 88 ps, 79 to 82 ps |
-| ss, 1.71 V, 125 °C | -1.68 | 1 | 33.5 | 106 ps, 99 ps |
-| ff, 1.89 V, -40 °C | 0.63 | 1 | 37.7 | 78 ps, 72 ps |
+| tt, 20 samples | -0.75 to 6.56 (mean 1.72, sigma 2.1) | 1 in every sample | 35.2 to 35.3 | 85 to 88 ps, 79 to 82 ps |
+| tt, 20 samples, earlier testbench | -1.73 to 5.59 (mean 0.75, sigma 2.1) | 1 in every sample | 35.2 to 35.3 | 85 to 88 ps, 79 to 82 ps |
+| tt, no mismatch, earlier testbench | 0.46 | 1 | 35.3 | 86 ps, 80 ps |
+| ss, 1.71 V, 125 °C, earlier testbench | -1.68 | 1 | 33.5 | 106 ps, 99 ps |
+| ff, 1.89 V, -40 °C, earlier testbench | 0.63 | 1 | 37.7 | 78 ps, 72 ps |
 
 The offset limit of ±10 ps is the specification's. The block budget also asks for a 1 ps difference resolved within 12 ns and at most 0.1 mW at 40 MHz. Note that the testbench edges at ss are slower than the 50 to 80 ps aimed for, because the inv_4 driver now sees the wider input stages.
 
