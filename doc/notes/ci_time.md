@@ -1,0 +1,62 @@
+# CI time of the block benches
+
+The block benches run at tt, ss and ff, and the `bbpd` bench runs its 20 mismatch samples at tt. In the clean-clone run of .ci/run they took about 190 run-minutes of the 8 slots (dco 30.5, supply 43.9, divider 29.0, load_step 25.2, level_shifter 8.7, bbpd 52, regulator 0.6). Three benches were changed so that they cost less without measuring anything else. Every figure keeps its corners, samples, loads, sources, measured cycles and checks.
+
+Each time below is the user CPU time that `/usr/bin/time -v` gave for `signoff sim signoff/pll.toml BENCH --corner CORNER --out build/signoff/NAME` (with `--samples 2 -j 1` for `bbpd`), on the shared 8-core machine while other simulations ran. Load alone moved the same run by up to about 20 %, so the number of time points that ngspice reports ("No. of Data Rows", summed over the runs of a bench) is given as well. The times before a change come from the same commands on an export of the commit before it.
+
+## Phase detector
+
+Every decision run of the earlier deck simulated a preset `ref` pulse, a 1.9 ns low phase and the edge under test with a 1 ps step, 6.5 ns for each of the 14 search and balance runs, and the two resolution runs went on for 19 ns at 1 ps. The deck now simulates the preset and a whole 12.5 ns low phase once with a 10 ps step, for each preset of `up`, and starts every decision run from the voltages it ends with, forced by `.ic` in the operating point. A decision run is 1.7 ns long at 1 ps. Each resolution run is such a decision run, followed by a hold run with a 10 ps step that starts from the decision run's last voltages and covers the rest of the `ref` cycle. The post script joins the two, and it also checks that the latch starts at the opposite preset and that the hold run starts where its decision run ended.
+
+| Corner | CPU before | CPU after | Time points before and after | offset_ps before | offset_ps after | Other figures |
+|---|---|---|---|---|---|---|
+| tt, samples 1 and 2 | 187 s | 68 s | 271560, 76506 | 1.648, 1.572 | 2.624, 2.548 | edges within 0.001 ps, resolve_ok 1, power_uw within 0.004 |
+| ff, samples 1 and 2 | 222 s | 86 s | 271562, 76511 | 1.625, 1.461 | 2.116, 1.998 | edges within 0.004 ps, resolve_ok 1, power_uw within 0.012 |
+| ss, samples 1 and 2 | not run | 100 s | | | 1.483, 1.425 | resolve_ok 1 |
+
+The offset moves by much more than the 0.05 ps of the search, and the earlier testbench was wrong. `tail` creeps up through the input pair during the whole `ref` low phase, so the offset depended on the length of that phase, by about 0.5 ps a nanosecond near 2 ns (1.21 ps at 1.0 ns and 1.65 ps at 1.9 ns, sample 1 at tt). The earlier testbench decided after 1.9 ns, and the loop decides after 12.5 ns. The new deck with its settle run cut to the earlier 1.9 ns low phase ends its search in exactly the earlier bracket (-5.859 to -5.811 ps of `div` delay, sample 1 at tt), so the start from the operating point changes nothing else. The 20 samples at tt (`signoff sim signoff/pll.toml bbpd --corner tt -j 1`) give -0.75 to 6.56 ps (mean 1.72 ps, sigma 2.1 ps) and resolve_ok 1 in every sample, against -1.73 to 5.59 ps (mean 0.75 ps) in the clean-clone run. They took 835 s of CPU, 42 s a sample, under a heavier load than the runs in the table.
+
+## Level shifter
+
+The gating run holds `out_en` high for its first 44 ns at 640 MHz, which already covers rises 10 to 18, where the duty cycle and power are read. The separate 32 ns run at 640 MHz was dropped, and the gating run now also writes `i(vdd)` and `i(vreg)`. The first 32 ns of both runs are the same simulation, so every figure is unchanged to the last digit.
+
+| Corner | CPU before | CPU after | Time points before and after | Figures before and after |
+|---|---|---|---|---|
+| tt | 151 s | 132 s | 11572, 9692 | duty 49.8707 %, 320 MHz duty 49.9351 %, 0.872673 mW, 0 runt pulses, 28 gated pulses, shortest 53.6861 % |
+| ff | 186 s | 136 s | 11658, 9758 | duty 50.5707 %, 320 MHz duty 50.2852 %, 0.954511 mW, 0 runt pulses, 28 gated pulses, shortest 53.5718 % |
+
+## Supply
+
+The clean and rippled runs of each target ran to 1.6 us, while the post script reads 150 edges after the sine starts at 1 us, which end near 1.24 us at 640 MHz and 1.47 us at 320 MHz. The runs now end ten target periods after the 150th edge (1.25 us and 1.5 us). The time steps up to there are those of the earlier runs.
+
+| Corner | CPU before | CPU after | Time points before and after | Figures before and after |
+|---|---|---|---|---|
+| tt | 525 s | 513 s | 202009, 177704 | shift 0.213915 % at 640 MHz, 0.274814 % at 320 MHz, periods 1.56757 ns and 3.12445 ns |
+| ff | 887 s | 1115 s | 224068, 196091 | shift 0.248289 % at 640 MHz, 0.311522 % at 320 MHz, periods 1.56927 ns and 3.12941 ns |
+
+The figures are unchanged to the last digit. The run takes about 12 % fewer time points, and the CPU times after the change were taken under a heavier load (a load average above 8), which hid that gain. A 50-step-a-cycle limit at 320 MHz (62.5 ps) was tried as well and moved the 320 MHz shift from 0.275 % to 0.451 % at tt, so the 40 ps limit stays.
+
+## Benches left as they were
+
+Divider. Its transient is limited by the truncation error, not by the step limit of 1/50 of a clk period. With a limit of 1/25 of a period the tt run took 533 s against 564 s, and `power_mw` moved from 0.4772 to 0.4668 mW, so the limit stays.
+
+Load step, DCO and supply. The chain of bias, regulator, DCO and level shifter needs about five Newton iterations a time step at every tolerance tried (a 200 ns run at the 640 MHz codes at tt: 28707 iterations as it is, 24619 with abstol 1e-10, 25076 with reltol 2e-3 and 38210 with gear integration), and its steps sit at the 40 ps limit. The supply figure also depends on how long the regulator settles before the sine starts, so that time cannot be cut. At tt the 640 MHz shift is 0.299 % with the sine from 0.5 us, 0.268 % from 0.7 us and 0.214 % from 1 us. The same runs with the KLU solver, which only changes the rounding, give 0.194 % at 1 us, so the figure carries about ±0.02 % of numerical noise.
+
+At ff the operating point of the chain fails dynamic gmin stepping before true gmin stepping converges, about 2600 Newton iterations against about 620 with `.option gminsteps=10`, to the same node voltages within 1e-8 V. That change was not made. The ring then starts differently and the tenth clk edge moves by 1.4 ps, and the DCO figures were not rerun at every corner to show that they hold.
+
+## Run-minutes
+
+The figures before are the clean-clone run's. Those after are estimates, the clean-clone minutes scaled by the CPU ratio measured here for `bbpd` and by the ratio of time points for the level shifter and supply, because load hid most of their CPU gain.
+
+| Bench | Before (tt, ss, ff) | After, estimated (tt, ss, ff) |
+|---|---|---|
+| bbpd, 20 samples at tt | 52 | 19 |
+| supply | 12.6, 11.2, 20.1 | 11.1, 9.9, 17.6 |
+| level_shifter | 2.9, 2.7, 3.1 | 2.4, 2.3, 2.6 |
+| dco | 8.0, 8.0, 14.5 | unchanged |
+| divider | 8.9, 8.0, 12.1 | unchanged |
+| load_step | 7.3, 6.4, 11.5 | unchanged |
+| regulator | 0.1 a run, 6 runs | unchanged |
+| total | about 190 | about 150 |
+
+The block benches therefore still need about 150 run-minutes against the 60 aimed for, and the supply run at ff, the DCO run at ff and the divider run at ff each stay above 12 minutes.
