@@ -2,7 +2,7 @@
 
 The block benches run at tt, ss and ff, and the `bbpd` bench runs its 20 mismatch samples at tt. In the clean-clone run of .ci/run they took about 190 run-minutes of the 8 slots (dco 30.5, supply 43.9, divider 29.0, load_step 25.2, level_shifter 8.7, bbpd 52, regulator 0.6). Three benches were changed so that they cost less without measuring anything else. Every figure keeps its corners, samples, loads, sources, measured cycles and checks.
 
-Each time below is the user CPU time that `/usr/bin/time -v` gave for `signoff sim signoff/pll.toml BENCH --corner CORNER --out build/signoff/NAME` (with `--samples 2 -j 1` for `bbpd`), on the shared 8-core machine while other simulations ran. Load alone moved the same run by up to about 20 %, so the number of time points that ngspice reports ("No. of Data Rows", summed over the runs of a bench) is given as well. The times before a change come from the same commands on an export of the commit before it.
+Each time below is the user CPU time that `/usr/bin/time -v` gave for `signoff sim signoff/pll.toml BENCH --corner CORNER --out build/signoff/NAME` (with `--samples 2 -j 1` for `bbpd`), on the shared 8-core machine while other simulations ran. Load alone moved the same run by up to about 30 %, so the number of time points that ngspice reports ("No. of Data Rows", summed over the runs of a bench) is given as well. The times before a change come from the same commands on an export of the commit before it.
 
 ## Phase detector
 
@@ -14,7 +14,7 @@ Every decision run of the earlier deck simulated a preset `ref` pulse, a 1.9 ns 
 | ff, samples 1 and 2 | 222 s | 86 s | 271562, 76511 | 1.625, 1.461 | 2.116, 1.998 | edges within 0.004 ps, resolve_ok 1, power_uw within 0.012 |
 | ss, samples 1 and 2 | not run | 100 s | | | 1.483, 1.425 | resolve_ok 1 |
 
-The offset moves by much more than the 0.05 ps of the search, and the earlier testbench was wrong. `tail` creeps up through the input pair during the whole `ref` low phase, so the offset depended on the length of that phase, by about 0.5 ps a nanosecond near 2 ns (1.21 ps at 1.0 ns and 1.65 ps at 1.9 ns, sample 1 at tt). The earlier testbench decided after 1.9 ns, and the loop decides after 12.5 ns. The new deck with its settle run cut to the earlier 1.9 ns low phase ends its search in exactly the earlier bracket (-5.859 to -5.811 ps of `div` delay, sample 1 at tt), so the start from the operating point changes nothing else. The 20 samples at tt (`signoff sim signoff/pll.toml bbpd --corner tt -j 1`) give -0.75 to 6.56 ps (mean 1.72 ps, sigma 2.1 ps) and resolve_ok 1 in every sample, against -1.73 to 5.59 ps (mean 0.75 ps) in the clean-clone run. They took 835 s of CPU, 42 s a sample, under a heavier load than the runs in the table.
+The offset moves by much more than the 0.05 ps of the search, and the earlier testbench was wrong. `tail` creeps up through the input pair during the whole `ref` low phase, so the offset depended on the length of that phase, by about 0.5 ps a nanosecond near 2 ns (1.21 ps after 1.0 ns and 1.65 ps after 1.9 ns in runs of sample 1 at tt that started from the operating point with the low phase shortened). The earlier testbench decided after 1.9 ns, and the loop decides after 12.5 ns. The new deck with its settle run cut to the earlier 1.9 ns low phase ends its search in exactly the earlier bracket (-5.859 to -5.811 ps of `div` delay, sample 1 at tt), so the start from the operating point changes nothing else. The 20 samples at tt (`signoff sim signoff/pll.toml bbpd --corner tt -j 1`) give -0.75 to 6.56 ps (mean 1.72 ps, sigma 2.1 ps) and resolve_ok 1 in every sample, against -1.73 to 5.59 ps (mean 0.75 ps) in the clean-clone run. They took 835 s of CPU, 42 s a sample, under a heavier load than the runs in the table.
 
 ## Level shifter
 
