@@ -40,23 +40,6 @@ The figures are unchanged to the last digit. The run takes about 12 % fewer time
 
 Divider. Its transient is limited by the truncation error, not by the step limit of 1/50 of a clk period. With a limit of 1/25 of a period the tt run took 533 s against 564 s, and `power_mw` moved from 0.4772 to 0.4668 mW, so the limit stays.
 
-Load step, DCO and supply. The chain of bias, regulator, DCO and level shifter needs about five Newton iterations a time step at every tolerance tried (a 200 ns run at the 640 MHz codes at tt: 28707 iterations as it is, 24619 with abstol 1e-10, 25076 with reltol 2e-3 and 38210 with gear integration), and its steps sit at the 40 ps limit. The supply figure also depends on how long the regulator settles before the sine starts, so that time cannot be cut. At tt the 640 MHz shift is 0.299 % with the sine from 0.5 us, 0.268 % from 0.7 us and 0.214 % from 1 us. The same runs with the KLU solver, which only changes the rounding, give 0.194 % at 1 us, so the figure carries about ±0.02 % of numerical noise.
+Load step, DCO and supply. The chain of bias, regulator, DCO and level shifter needs about five Newton iterations a time step at every tolerance tried (a 200 ns run at the 640 MHz codes at tt: 28707 iterations as it is, 24619 with abstol 1e-10, 25076 with reltol 2e-3 and 38210 with gear integration), and its steps sit near the 40 ps limit. The load step bench is one 4.8 us run, and its recovery figures (1589 ns after the step up and 1358 ns after the step down at tt, 559 s of CPU) need the whole of it. The supply figure also depends on how long the regulator settles before the sine starts, so that time cannot be cut. At tt the 640 MHz shift is 0.299 % with the sine from 0.5 us, 0.268 % from 0.7 us and 0.214 % from 1 us. The same runs with the KLU solver, which only changes the rounding, give 0.194 % at 1 us, so the figure carries about ±0.02 % of numerical noise.
 
-At ff the operating point of the chain fails dynamic gmin stepping before true gmin stepping converges, about 2600 Newton iterations against about 620 with `.option gminsteps=10`, to the same node voltages within 1e-8 V. That change was not made. The ring then starts differently and the tenth clk edge moves by 1.4 ps, and the DCO figures were not rerun at every corner to show that they hold.
-
-## Run-minutes
-
-The figures before are the clean-clone run's. Those after are estimates, the clean-clone minutes scaled by the CPU ratio measured here for `bbpd` and by the ratio of time points for the level shifter and supply, because load hid most of their CPU gain.
-
-| Bench | Before (tt, ss, ff) | After, estimated (tt, ss, ff) |
-|---|---|---|
-| bbpd, 20 samples at tt | 52 | 19 |
-| supply | 12.6, 11.2, 20.1 | 11.1, 9.9, 17.6 |
-| level_shifter | 2.9, 2.7, 3.1 | 2.4, 2.3, 2.6 |
-| dco | 8.0, 8.0, 14.5 | unchanged |
-| divider | 8.9, 8.0, 12.1 | unchanged |
-| load_step | 7.3, 6.4, 11.5 | unchanged |
-| regulator | 0.1 a run, 6 runs | unchanged |
-| total | about 190 | about 150 |
-
-The block benches therefore still need about 150 run-minutes against the 60 aimed for, and the supply run at ff, the DCO run at ff and the divider run at ff each stay above 12 minutes.
+At ff the operating point of the chain fails dynamic gmin stepping before true gmin stepping converges, about 2600 Newton iterations against about 620 with `.option gminsteps=10` (a 2 ns run at the supply bench's 640 MHz codes), and the node voltages agree within 1e-8 V. The option was not kept. The ring then starts differently, so the tenth clk edge moves by 1.4 ps, and in the DCO bench at ff the failing gmin steps print "out of range for ^" errors from the models, which void the run. That run took 438 s of CPU against 657 s without the option, which gave f_min 297.806 MHz, f_max 1436.63 MHz, overlap 93.6158 % and drift -3.22949 %.
