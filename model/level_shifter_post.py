@@ -37,6 +37,8 @@ def power_mw(wave, skip, cycles):
     if rises.size < skip + cycles + 1:
         raise ValueError(f"need {skip + cycles + 1} clk_out edges for the power window, got {rises.size}")
     start, stop = rises[skip], rises[skip + cycles]
+    if stop > GATE_START_S:
+        raise ValueError(f"the power window ends at {stop * 1e9:.3g} ns, after out_en starts to walk")
     current = window_mean(t, wave["i(vdd)"], start, stop) + window_mean(t, wave["i(vreg)"], start, stop)
     return -current * vsup * 1e3
 

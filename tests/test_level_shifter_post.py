@@ -109,6 +109,17 @@ def test_short_duty_run(tmp_path):
         figures(tmp_path)
 
 
+def test_power_window_into_the_gating(tmp_path):
+    # a clock at a third of the rate puts rise 18 well after 40 ns
+    write_bench(tmp_path)
+    t, v = clock(3 * T640, 0.5, 128e-9)
+    write_wrdata(tmp_path / level_shifter_post.TABLES["gate"], {
+        "time": t, "v(vdd)": np.full(t.size, 1.8), "v(clk_out)": v,
+        "i(vdd)": np.zeros(t.size), "i(vreg)": np.zeros(t.size)})
+    with pytest.raises(ValueError, match="power window"):
+        figures(tmp_path)
+
+
 @pytest.mark.parametrize("name", ["320", "gate"])
 def test_missing_run(tmp_path, name):
     write_bench(tmp_path)
