@@ -34,7 +34,7 @@ The clean and rippled runs of each target ran to 1.6 us, while the post script r
 | tt | 525 s | 513 s | 202009, 177704 | shift 0.213915 % at 640 MHz, 0.274814 % at 320 MHz, periods 1.56757 ns and 3.12445 ns |
 | ff | 887 s | 1115 s | 224068, 196091 | shift 0.248289 % at 640 MHz, 0.311522 % at 320 MHz, periods 1.56927 ns and 3.12941 ns |
 
-The figures are unchanged to the last digit. The run takes about 12 % fewer time points, and the CPU times after the change were taken under a heavier load (a load average above 8), which hid that gain. A 50-step-a-cycle limit at 320 MHz (62.5 ps) was tried as well and moved the 320 MHz shift from 0.275 % to 0.451 % at tt, so the 40 ps limit stays.
+The figures are unchanged to the last digit. The run takes about 12 % fewer time points, and the CPU times after the change were taken under a heavier load (a load average above 8), which hid that gain. A run at tt with a 62.5 ps limit at 320 MHz (50 steps a cycle), which also used `.option gminsteps=10`, gave 0.451 % at 320 MHz and 0.238 % at 640 MHz, so the 40 ps limit stays.
 
 ## Benches left as they were
 
