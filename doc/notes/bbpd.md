@@ -26,11 +26,14 @@ The testbench bisects the delay of `div` between -50 ps and +50 ps in 11 steps (
 
 ## Results
 
-All figures come from the schematic netlist with the sign-off models. The mismatch rows use the 20 fixed-seed samples at tt. The first row is from `signoff sim signoff/pll.toml bbpd --corner tt` with the present testbench. The other rows are from the earlier testbench, which decided after a 1.9 ns `ref` low phase and gave offsets about 1 ps lower (see the design failures below).
+All figures come from the schematic netlist with the sign-off models. The mismatch rows use the 20 fixed-seed samples at tt. The first row is from `signoff sim signoff/pll.toml bbpd --corner tt` with the present testbench. The next three are from the decks that this command writes for sample 1 at each corner, run by ngspice with mismatch switched off (`MC_MM_SWITCH` = 0), which gives 0.46 ps at tt for the earlier testbench as before. The other rows are from the earlier testbench, which decided after a 1.9 ns `ref` low phase and gave offsets about 1 ps lower (see the design failures below).
 
 | Corner | offset_ps | resolve_ok | power_uw | `ref` and `div` edges (10 to 90 %) |
 |---|---|---|---|---|
 | tt, 20 samples | -0.75 to 6.56 (mean 1.72, sigma 2.1) | 1 in every sample | 35.2 to 35.3 | 85 to 88 ps, 79 to 82 ps |
+| tt, no mismatch | 1.44 | 1 | 35.3 | 86 ps, 80 ps |
+| ss, 1.71 V, 125 °C, no mismatch | 0.03 | 1 | 33.5 | 106 ps, 99 ps |
+| ff, 1.89 V, -40 °C, no mismatch | 1.16 | 1 | 37.7 | 78 ps, 72 ps |
 | tt, 20 samples, earlier testbench | -1.73 to 5.59 (mean 0.75, sigma 2.1) | 1 in every sample | 35.2 to 35.3 | 85 to 88 ps, 79 to 82 ps |
 | tt, no mismatch, earlier testbench | 0.46 | 1 | 35.3 | 86 ps, 80 ps |
 | ss, 1.71 V, 125 °C, earlier testbench | -1.68 | 1 | 33.5 | 106 ps, 99 ps |
