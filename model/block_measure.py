@@ -62,16 +62,50 @@ def frequencies(corner, points, estimates, name, cycles=3, skip=2, steps_a_cycle
     return {point: cycles / found[index] for index, point in enumerate(points)}
 
 
+def ranges_in_use(ends, ratios, reference_hz, order, margin):
+    """Ranges that the calibration's search takes for some ratio, from the ends of every range.
+
+    ends maps (range, band, fine) to frequency for band 0 at fine 63 and band 15 at fine 0. Each ratio
+    takes the first range in `order` whose ends hold its target with the margin. When a ratio finds no
+    range, every range is returned, so that the search reports the miss on the whole table.
+    """
+    used = set()
+    for ratio in ratios:
+        target = ratio * reference_hz
+        for range_trim in order:
+            top, bottom = ends[(range_trim, 0, 63)], ends[(range_trim, 15, 0)]
+            if not (math.isfinite(top) and math.isfinite(bottom)):
+                raise ValueError(f"range {range_trim} has no finite end frequencies")
+            if top >= margin * target and bottom <= target / margin:
+                used.add(range_trim)
+                break
+        else:
+            return sorted(order)
+    return sorted(used)
+
+
 def tuning_table(corner):
-    """Fine 0 and 63 of every range and band, each point's estimate taken from the points already measured."""
+    """Fine 0 and 63 of bands 0 and 15 in every range, and of every band in the ranges that the calibration
+    can take, each point's estimate taken from the ends of its range.
+
+    The search reads the end bands of each range it tries, but the other bands only of the range it
+    takes, so the bands of a range that no ratio takes are not run.
+    """
+    from model import model_bench
+
+    guesses = {}
+    for range_trim in range(4):
+        guesses[(range_trim, 0, 63)] = 650e6 * 1.1 ** (range_trim - 1)
+        guesses[(range_trim, 15, 0)] = 300e6 * 1.1 ** (range_trim - 1)
+    ends = frequencies(corner, list(guesses), list(guesses.values()), "tuning_ends", slowest=0.5)
+    used = ranges_in_use(ends, model_bench.RATIOS, model_bench.F_REF, model_bench.RANGE_ORDER, model_bench.RANGE_MARGIN)
+
     table = {}
     for range_trim in range(4):
-        ends = frequencies(corner, [(range_trim, 0, 63), (range_trim, 15, 0)],
-                           [650e6 * 1.1 ** (range_trim - 1), 300e6 * 1.1 ** (range_trim - 1)], f"tuning_ends{range_trim}",
-                           slowest=0.5)
         top, bottom = ends[(range_trim, 0, 63)], ends[(range_trim, 15, 0)]
+        bands = range(16) if range_trim in used else (0, 15)
         points, estimates = [], []
-        for band in range(16):
+        for band in bands:
             for fine in (0, 63):
                 if (range_trim, band, fine) in ends:
                     continue
@@ -79,7 +113,7 @@ def tuning_table(corner):
                 points.append((range_trim, band, fine))
                 estimates.append(high if fine == 63 else high / 1.14)
         measured = frequencies(corner, points, estimates, f"tuning{range_trim}") | ends
-        for band in range(16):
+        for band in bands:
             table[(range_trim, band)] = (measured[(range_trim, band, 0)], measured[(range_trim, band, 63)])
     check_table(table)
     return table
@@ -165,11 +199,12 @@ def temperature_shift(corner, code, estimate_hz, temperature, change=20.0, low=-
 
 def check_table(table):
     """Frequencies must rise with the fine code and fall with the band, in every range."""
-    for (range_trim, band), (low, high) in table.items():
+    for (range_trim, band), (low, high) in sorted(table.items()):
         if not high > low:
             raise SimulationError(f"range {range_trim}, band {band}: fine 63 at {high / 1e6:.1f} MHz is not above fine 0")
-        if band and not high < table[(range_trim, band - 1)][1]:
-            raise SimulationError(f"range {range_trim}: band {band} is not slower than band {band - 1}")
+        below = [other for (other_range, other) in table if other_range == range_trim and other < band]
+        if below and not high < table[(range_trim, max(below))][1]:
+            raise SimulationError(f"range {range_trim}: band {band} is not slower than band {max(below)}")
 
 
 def cubic_fit(frequencies_hz):

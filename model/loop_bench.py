@@ -122,11 +122,19 @@ def mean_period(word, periods):
     return sum(weight * periods[(word >> 8) + value] for value, weight in share.items() if weight)
 
 
+SEARCH_SLOWEST = 0.7
+
+
 def search(corner, target_hz, ranges):
     """Range and band for the target from points run from the operating point: the first of ranges whose
-    band 0 at fine 63 and band 15 at fine 0 straddle the target, then the band whose fine 32 is nearest."""
+    band 0 at fine 63 and band 15 at fine 0 straddle the target, then the band whose fine 32 is nearest.
+
+    Every decision compares a point with the target, so a point below 0.7 of it is only known to be slow
+    (0 Hz) and its window ends there.
+    """
+    slowest = SEARCH_SLOWEST * target_hz
     for range_trim in ranges:
-        ends = tuning(corner, [(range_trim, 0, 63), (range_trim, 15, 0)], below_ok=True)
+        ends = tuning(corner, [(range_trim, 0, 63), (range_trim, 15, 0)], slowest_hz=slowest, below_ok=True)
         if ends[(range_trim, 0, 63)] > target_hz > ends[(range_trim, 15, 0)]:
             break
     else:
@@ -136,13 +144,14 @@ def search(corner, target_hz, ranges):
     low_band, high_band, middles = 0, 15, {}
     while low_band < high_band:
         band = (low_band + high_band + 1) // 2
-        middles.update(tuning(corner, [(range_trim, band, 32)], below_ok=True))
+        middles.update(tuning(corner, [(range_trim, band, 32)], slowest_hz=slowest, below_ok=True))
         if middles[(range_trim, band, 32)] >= target_hz:
             low_band = band
         else:
             high_band = band - 1
     candidates = [band for band in (low_band, low_band + 1) if band <= 15]
-    middles.update(tuning(corner, [(range_trim, band, 32) for band in candidates if (range_trim, band, 32) not in middles], below_ok=True))
+    middles.update(tuning(corner, [(range_trim, band, 32) for band in candidates if (range_trim, band, 32) not in middles],
+                          slowest_hz=slowest, below_ok=True))
     band = min(candidates, key=lambda band: abs(middles[(range_trim, band, 32)] - target_hz))
     return range_trim, band
 
@@ -299,7 +308,8 @@ def code_periods(corner, range_trim, band, codes, start, cycles=40):
     regulator begins at its settled level and the code step alone moves it."""
     level = corner.vdd / 2
     step = 1 / (RATIO * REFERENCE_HZ) / 50
-    stop = 2e-9 + (cycles + 3) / (0.8 * RATIO * REFERENCE_HZ)
+    # the codes lie within about 1 % of the target, so the window ends at 0.9 of it
+    stop = 2e-9 + (cycles + 3) / (0.9 * RATIO * REFERENCE_HZ)
     runs = []
     for index, code in enumerate(codes):
         alters = "\n".join(f"alter v{pin} = {corner.vdd * value}" for pin, value in code_levels(range_trim, band, code).items())

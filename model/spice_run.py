@@ -34,7 +34,10 @@ def ngspice(deck, log, steps_limit=None):
     with open(log, "w") as output:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output, stderr=subprocess.STDOUT,
                               env=environment)
-    CPU_SECONDS[deck.name] = CPU_SECONDS.get(deck.name, 0.0) + children_cpu_s() - before
+    seconds = children_cpu_s() - before
+    CPU_SECONDS[deck.name] = CPU_SECONDS.get(deck.name, 0.0) + seconds
+    with open(deck.parent / "cpu_seconds.txt", "a") as record:
+        record.write(f"{deck.name} {seconds:.2f}\n")
     text = log.read_text(errors="replace")
     fatal = FATAL.search(text)
     if done.returncode or fatal:

@@ -116,6 +116,54 @@ def test_check_table_rejects_crossed_codes_and_bands():
         bm.check_table(swapped)
 
 
+def test_check_table_takes_the_end_bands_of_a_range_alone():
+    table = default_table()
+    sparse = {key: value for key, value in table.items() if key[0] != 0 or key[1] in (0, 15)}
+    bm.check_table(sparse)
+    crossed = dict(sparse)
+    crossed[(0, 0)], crossed[(0, 15)] = sparse[(0, 15)], sparse[(0, 0)]
+    with pytest.raises(bm.SimulationError):
+        bm.check_table(crossed)
+
+
+def range_ends(spans):
+    """Ends of each range, (band 0 at fine 63, band 15 at fine 0), as the tuning table's first deck gives them."""
+    ends = {}
+    for range_trim, (top, bottom) in spans.items():
+        ends[(range_trim, 0, 63)] = top
+        ends[(range_trim, 15, 0)] = bottom
+    return ends
+
+
+def test_ranges_in_use_follow_the_search_order():
+    # range 1 holds 520 to 640 MHz with the margin, range 0 the rest
+    ends = range_ends({0: (700e6, 300e6), 1: (1000e6, 470e6), 2: (1200e6, 600e6), 3: (1400e6, 700e6)})
+    assert bm.ranges_in_use(ends, range(8, 17), 40e6, (1, 2, 0, 3), 1.03) == [0, 1]
+    # the order decides when two ranges hold a ratio
+    assert bm.ranges_in_use(ends, [16], 40e6, (2, 1, 0, 3), 1.03) == [2]
+    assert bm.ranges_in_use(ends, [16], 40e6, (1, 2, 0, 3), 1.03) == [1]
+    # 470 MHz lies within 3 % of 12 x 40 MHz, so N = 12 falls to range 0
+    assert bm.ranges_in_use(ends, [12], 40e6, (1, 2, 0, 3), 1.03) == [0]
+    assert bm.ranges_in_use(ends, [12], 40e6, (1, 2, 0, 3), 1.0) == [1]
+
+
+def test_ranges_in_use_take_every_range_when_a_ratio_finds_none():
+    ends = range_ends({0: (600e6, 300e6), 1: (620e6, 460e6), 2: (630e6, 600e6), 3: (635e6, 700e6)})
+    assert bm.ranges_in_use(ends, [8, 16], 40e6, (1, 2, 0, 3), 1.03) == [0, 1, 2, 3]
+
+
+def test_ranges_in_use_reject_missing_or_garbled_ends():
+    ends = range_ends({0: (700e6, 300e6), 1: (1000e6, 460e6), 2: (1200e6, 600e6), 3: (1400e6, 700e6)})
+    missing = dict(ends)
+    del missing[(1, 15, 0)]
+    with pytest.raises(KeyError):
+        bm.ranges_in_use(missing, [16], 40e6, (1, 2, 0, 3), 1.03)
+    garbled = dict(ends)
+    garbled[(1, 0, 63)] = math.nan
+    with pytest.raises(ValueError):
+        bm.ranges_in_use(garbled, [16], 40e6, (1, 2, 0, 3), 1.03)
+
+
 def test_run_fails_without_its_values(tmp_path):
     deck = tmp_path / "quiet.sp"
     deck.write_text("* quiet\nv1 a 0 1\nr1 a 0 1k\n.control\nop\n.endc\n.end\n")
@@ -126,6 +174,10 @@ def test_run_fails_without_its_values(tmp_path):
         bm._run(deck, "values.txt")
     deck.write_text("* good\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a) >> values.txt\n.endc\n.end\n")
     assert "v(a) = 1.0" in bm._run(deck, "values.txt")
+    # every run leaves its cpu time beside the deck
+    runs = [line.split() for line in (tmp_path / "cpu_seconds.txt").read_text().splitlines()]
+    assert [name for name, _ in runs] == ["quiet.sp"] * 3
+    assert all(float(seconds) >= 0 for _, seconds in runs)
 
 
 def test_other_temperature_stays_in_range():
