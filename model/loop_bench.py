@@ -308,7 +308,7 @@ def code_periods(corner, range_trim, band, codes, start, cycles=40):
     regulator begins at its settled level and the code step alone moves it."""
     level = corner.vdd / 2
     step = 1 / (RATIO * REFERENCE_HZ) / 50
-    # the codes lie within about 1 % of the target, so the window ends at 0.9 of it
+    # the codes lie within about 2 % of the target, so the window ends at 0.9 of it
     stop = 2e-9 + (cycles + 3) / (0.9 * RATIO * REFERENCE_HZ)
     runs = []
     for index, code in enumerate(codes):
