@@ -112,16 +112,16 @@ CI must finish within 30 minutes on 8 cores, which leaves about 9 minutes of CPU
 
 The tuning plot (doc/model_tuning.png) now shows only the end bands of the ranges no ratio takes. Every ngspice run of the benches also appends its CPU seconds to cpu_seconds.txt in its run folder.
 
-CPU minutes by part, each from `signoff sim signoff/pll.toml BENCH --corner CORNER`. The loop bench's figures before are from the clean-clone run, whose stored state and transistor run are the same as on the final logic, and the model bench's at ff from a run of the previous commit on the same day. The machine was shared with other simulations in every run, so a part that did not change still moved by 20 to 40 % between runs.
+CPU minutes by part, each from `signoff sim signoff/pll.toml BENCH --corner CORNER`. The loop bench's times before are from the clean-clone run, whose stored state and transistor run are the same as on the final logic, and the model bench's at ff from a run of the previous commit on the same day. The machine was shared with other simulations in every run, so a part that did not change still moved by 20 to 40 % between runs.
 
 | Part | loop tt before | loop tt after | loop ff before | loop ff after |
 |---|---|---|---|---|
-| range, band and gain search | 1.67 | LOOPTT_SEARCH | 2.65 | 1.33 |
-| settled blocks | 3.18 | LOOPTT_BLOCKS | 5.77 | 5.24 |
-| code periods | 1.24 | LOOPTT_CODES | 1.38 | 1.17 |
-| transistor run | 8.98 | LOOPTT_TRANSISTOR | 13.83 | 13.63 |
-| settling run | 0.85 | LOOPTT_SETTLING | 1.03 | 1.42 |
-| all simulations | 15.9 | LOOPTT_ALL | 24.7 | 22.8 |
+| range, band and gain search | 1.67 | 0.75 | 2.65 | 1.33 |
+| settled blocks | 3.18 | 2.07 | 5.77 | 5.24 |
+| code periods | 1.24 | 0.82 | 1.38 | 1.17 |
+| transistor run | 8.98 | 9.05 | 13.83 | 13.63 |
+| settling run | 0.85 | 0.95 | 1.03 | 1.42 |
+| all simulations | 15.9 | 13.7 | 24.7 | 22.8 |
 
 | Part | model tt after | model ff before | model ff after |
 |---|---|---|---|
@@ -132,7 +132,7 @@ CPU minutes by part, each from `signoff sim signoff/pll.toml BENCH --corner CORN
 | model | 0.8 | 0.9 | 1.1 |
 | all | 3.5 | 12.8 | 12.0 |
 
-The model bench at tt took 6.4 minutes in the clean-clone run, with no record by part. The figures before and after are the same: `locked` 1, `tie_pp_ps` LOOPTT_TIE and 37.362, `step_error_pct` LOOPTT_STEP and 23.347, `power_mw` LOOPTT_POWER and 3.3182 at tt and ff, and every figure of the model bench at ff (for example 97 relock misses, `rj_ps` 253.296, `spur_dbc` -49.4507, `tie_pp_ps` 32.7892) and at tt (167 misses, `rj_ps` 1166.44, `spur_dbc` -40.2188, `tie_pp_ps` 31.6166).
+The model bench at tt took 6.4 minutes in the clean-clone run, with no record by part. The figures after are those of the `signoff sim` runs on the final logic that the README quotes: `locked` 1, `tie_pp_ps` 25.336 and 37.362, `step_error_pct` 18.473 and 23.347, `power_mw` 2.5953 and 3.3182 at tt and ff, and every figure of the model bench at ff (for example 97 relock misses, `rj_ps` 253.296, `spur_dbc` -49.4507, `tie_pp_ps` 32.7892) and at tt (167 misses, `rj_ps` 1166.44, `spur_dbc` -40.2188, `tie_pp_ps` 31.6166).
 
 The model bench now meets its share at tt and misses it at ff, where the operating point of every tuning point needs gmin stepping (1.4 s of the 3.2 s of one point in a scratch run). The loop bench misses its share at every corner because of the transistor run. It simulates 475 ns, 7.5 reference cycles of them before the release while the logic restores its state, at the 50 steps a DCO cycle that frequency measurements need, which is about 17,000 time points at about 7 Newton iterations each over 783 transistors (517 in the divider). A 40 ns scratch run of the ff deck took 90 s, 42 s of it in the operating point. The following were tried on scratch decks and not taken:
 
@@ -142,11 +142,11 @@ The model bench now meets its share at tt and misses it at ff, where the operati
 | `abstol` 1e-10 or `vntol` 1e-5 on the ff deck, 40 ns | the same iterations and time |
 | `reltol` 2e-3, `chgtol` 1e-13, `itl4` 5, `gmin` 1e-15 or `trtol` 3 on the analog blocks at ff, 120 ns | at most 19 % fewer iterations, and only where fewer time points were taken, which changes the waveforms |
 | the logic replaced by constant drivers on the ff deck | the same iterations, so the co-simulation costs nothing measurable |
-| a reference at 10 ns periods for its first five edges, so the release comes 75 ns sooner | the modulator, which runs from its reset on every `efm_clk` edge, reaches the word's load in another state, so the dither after the release and every detector error change |
+| a reference at 10 ns periods for its first five edges, so the release comes 75 ns sooner (the logic alone in Icarus) | the modulator, which runs from its reset on every `efm_clk` edge, reaches the word's load in another state, so the dither after the release and every detector error change |
 | `.nodeset` of the tuning points from a neighbouring point's operating point | every point still went through gmin stepping |
 | the first settled-blocks run at 25 steps a cycle for 1.3 us, then 0.2 us at 50 (tt) | 1.37 minutes against 2.07 in the bench's run, but the clk over the last 60 ns read 67 ppm below the present run and drifted -106 ppm within it (-32 ppm now), enough to move the word by several units |
 
-The transistor run can only become shorter through the logic's start, which the restore path and the sequencer's wait set, or through fewer devices in the deck.
+The transistor run can only become shorter by changing the logic's start (the restore path and the sequencer's wait) or the devices in the deck.
 
 ### Settling run figures move with the step control
 
