@@ -132,7 +132,7 @@ CPU minutes by part, each from `signoff sim signoff/pll.toml BENCH --corner CORN
 | model | 0.8 | 0.9 | 1.1 |
 | all | 3.5 | 12.8 | 12.0 |
 
-The model bench at tt took 6.4 minutes in the clean-clone run, with no record by part. The figures after are those of the `signoff sim` runs on the final logic that the README quotes: `locked` 1, `tie_pp_ps` 25.336 and 37.362, `step_error_pct` 18.473 and 23.347, `power_mw` 2.5953 and 3.3182 at tt and ff, and every figure of the model bench at ff (for example 97 relock misses, `rj_ps` 253.296, `spur_dbc` -49.4507, `tie_pp_ps` 32.7892) and at tt (167 misses, `rj_ps` 1166.44, `spur_dbc` -40.2188, `tie_pp_ps` 31.6166).
+The model bench at tt took 6.4 minutes in the clean-clone run, with no record by part. The figures did not move. The loop bench gave `locked` 1, `tie_pp_ps` 25.336 and 37.362, `step_error_pct` 18.473 and 23.347 and `power_mw` 2.5953 and 3.3182 at tt and ff, as the `signoff sim` runs on the final logic did. The model bench gave every figure of the run of the previous commit at ff (for example 97 relock misses, `rj_ps` 253.296, `spur_dbc` -49.4507, `tie_pp_ps` 32.7892) and the README's figures at tt (167 misses, `rj_ps` 1166.44, `spur_dbc` -40.2188, `tie_pp_ps` 31.6166).
 
 The model bench now meets its share at tt and misses it at ff, where the operating point of every tuning point needs gmin stepping (1.4 s of the 3.2 s of one point in a scratch run). The loop bench misses its share at every corner because of the transistor run. It simulates 475 ns, 7.5 reference cycles of them before the release while the logic restores its state, at the 50 steps a DCO cycle that frequency measurements need, which is about 17,000 time points at about 7 Newton iterations each over 783 transistors (517 in the divider). A 40 ns scratch run of the ff deck took 90 s, 42 s of it in the operating point. The following were tried on scratch decks and not taken:
 
