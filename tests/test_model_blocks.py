@@ -147,6 +147,18 @@ def test_ranges_in_use_follow_the_search_order():
     assert bm.ranges_in_use(ends, [12], 40e6, (1, 2, 0, 3), 1.0) == [1]
 
 
+def test_ranges_in_use_are_the_ranges_the_calibration_takes():
+    for scale in (0.9, 0.95, 1.0):
+        table = {key: (low * scale, high * scale) for key, (low, high) in default_table().items()}
+        ends = {}
+        for range_trim in {key[0] for key in table}:
+            ends[(range_trim, 0, 63)] = table[(range_trim, 0)][1]
+            ends[(range_trim, 15, 0)] = table[(range_trim, 15)][0]
+        oscillator = pm.Oscillator(table, np.arange(64) / 63)
+        taken = sorted({mb.search(oscillator, ratio)[0] for ratio in mb.RATIOS})
+        assert bm.ranges_in_use(ends, mb.RATIOS, mb.F_REF, mb.RANGE_ORDER, mb.RANGE_MARGIN) == taken
+
+
 def test_ranges_in_use_take_every_range_when_a_ratio_finds_none():
     ends = range_ends({0: (600e6, 300e6), 1: (620e6, 460e6), 2: (630e6, 600e6), 3: (635e6, 700e6)})
     assert bm.ranges_in_use(ends, [8, 16], 40e6, (1, 2, 0, 3), 1.03) == [0, 1, 2, 3]
