@@ -181,4 +181,18 @@ A scratch run of the analog blocks from the bench's settled state at ff (range 1
 
 Each DAC cell is switched into `nbias` by an NMOS switch and has no path while it is off, so its drain rises to `vreg` and the cell drops into triode. When the switch closes, the charge on that drain and the change of the cell's gate charge are pushed into `nbias` and `iref_pa`. The ring then runs about 10 % fast for a few periods and about 2 % slow for some 15 ns while `iref_pa` recovers. The error grows with the number of cells that turn on, so it is largest at the major carry and small at the stored words of tt (fine 34.9) and ss (fine 53.9), where only the low bits toggle. The model takes one period for each code and cannot show it, and no change of the comparison would be a fix.
 
-The fix belongs to the DCO. A scratch copy of the DCO with a complementary switch on every cell into a diode-connected copy of the `nbias` device, driven by minimum inverters on `vreg`, cut the same excursion to 118 ps at its peak and 80 ps after 100 ns. The rest, presumably the switches' own channel charge, was not analysed further. The DCO was not changed here, so the row stays unmet at ff. The same error moves the settled word at ff away from the word solved from static code periods, and it will add to the dither's tones wherever a stored word sits near fine 16, 32 or 48.
+The fix belongs to the DCO. A scratch copy of the DCO with a complementary switch on every cell into a diode-connected copy of the `nbias` device, driven by minimum inverters on `vreg`, cut the same excursion to 118 ps at its peak and 80 ps after 100 ns. The rest, presumably the switches' own channel charge, was not analysed further.
+
+The same scratch DCO in a copy of the ff netlist, run through the loop bench by hand (`python3 model/bench.py loop` with the `SIGNOFF_` variables pointing at that copy), gave these figures:
+
+| Figure | DCO as drawn | scratch DCO with dump switches |
+|---|---|---|
+| stored word | 8245 (fine 32.207) | 8408 (fine 32.844) |
+| detector error over the first three cycles (ps) | 2966.8, 2561.4, 2281.7 | 3671.7, 3670.4, 3688.2 |
+| `step_error_pct` | 23.347 | 3.716 |
+| `locked` | 1 | 1 |
+| `tie_pp_ps` | 37.362 | 22.270 |
+| `power_mw` | 3.3182 | 3.3368 |
+| code period step from fine 31 to 32 (MHz) | 1.83 | 1.23 |
+
+The code periods are measured within 70 ns of each code step, so the larger step at the major carry at ff (design review, finding 29) came mostly from the same cause, and with the dump switches it lies among its neighbours (1.17 to 1.25 MHz). The DCO was not changed here, so the row stays unmet at ff until the DCO takes a dump path for its off cells.
