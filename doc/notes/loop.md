@@ -134,6 +134,8 @@ CPU minutes by part, each from `signoff sim signoff/pll.toml BENCH --corner CORN
 
 The model bench at tt took 6.4 minutes in the clean-clone run, with no record by part. The figures did not move. The loop bench gave `locked` 1, `tie_pp_ps` 25.336 and 37.362, `step_error_pct` 18.473 and 23.347 and `power_mw` 2.5953 and 3.3182 at tt and ff, as the `signoff sim` runs on the final logic did. The model bench gave every figure of the run of the previous commit at ff (for example 97 relock misses, `rj_ps` 253.296, `spur_dbc` -49.4507, `tie_pp_ps` 32.7892) and the README's figures at tt (167 misses, `rj_ps` 1166.44, `spur_dbc` -40.2188, `tie_pp_ps` 31.6166).
 
+At ss the loop bench took 12.6 minutes (15.7 in the clean-clone run) with the same figures (`locked` 1, `tie_pp_ps` 21.902, `step_error_pct` 13.325, `power_mw` 2.4191), and the model bench 6.4 minutes (6.3), with 100 tuning points and an impulse sensitivity run that took 1.8 minutes on the loaded machine. The block data that each model run wrote (model_blocks.json) equals the clean-clone run's in every tuning entry it keeps (36, 50 and 36 of 64 at tt, ss and ff) and in every other entry.
+
 The model bench now meets its share at tt and misses it at ff, where the operating point of every tuning point needs gmin stepping (1.4 s of the 3.2 s of one point in a scratch run). The loop bench misses its share at every corner because of the transistor run. It simulates 475 ns, 7.5 reference cycles of them before the release while the logic restores its state, at the 50 steps a DCO cycle that frequency measurements need, which is about 17,000 time points at about 7 Newton iterations each over 783 transistors (517 in the divider). A 40 ns scratch run of the ff deck took 90 s, 42 s of it in the operating point. The following were tried on scratch decks and not taken:
 
 | Attempt | Result |
