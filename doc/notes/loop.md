@@ -181,20 +181,20 @@ The stored word at ff is 8245 (fine 32.207), so the modulator's dither visits fi
 
 A scratch run of the analog blocks from the bench's settled state at ff (range 1, band 8, fine 32) measured the effect of one such visit. With fine 31 for one efm_clk period (4.69 ns) the clk edges ran up to 775 ps ahead of a run held at fine 32, and still 294 ps ahead 100 ns later. The slower code alone would have put them about 13 ps behind.
 
-Each DAC cell is switched into `nbias` by an NMOS switch and has no path while it is off, so its drain rises to `vreg` and the cell drops into triode. When the switch closes, the charge on that drain and the change of the cell's gate charge are pushed into `nbias` and `iref_pa`. The ring then runs about 10 % fast for a few periods and about 2 % slow for some 15 ns while `iref_pa` recovers. The error grows with the number of cells that turn on, so it is largest at the major carry and small at the stored words of tt (fine 34.9) and ss (fine 53.9), where only the low bits toggle. The model takes one period for each code and cannot show it, and no change of the comparison would be a fix.
+Each DAC cell is switched into `nbias` by an NMOS switch and has no path while it is off, so its drain rises to `vreg` and the cell drops into triode. When the switch closes, the charge on that drain and the change of the cell's gate charge are pushed into `nbias` and `iref_pa`. The ring then runs about 10 % fast for a few periods and about 2 % slow for some 15 ns while `iref_pa` recovers. The error grows with the number of cells that turn on, so it is largest at the major carry, but every code step that turns on a cell adds some of it. The model takes one period for each code and cannot show it, and no change of the comparison would be a fix.
 
 The fix belongs to the DCO. A scratch copy of the DCO with a complementary switch on every cell into a diode-connected copy of the `nbias` device, driven by minimum inverters on `vreg`, cut the same excursion to 118 ps at its peak and 80 ps after 100 ns. The rest, presumably the switches' own channel charge, was not analysed further.
 
-The same scratch DCO in a copy of the ff netlist, run through the loop bench by hand (`python3 model/bench.py loop` with the `SIGNOFF_` variables pointing at that copy), gave these figures:
+The same scratch DCO in a copy of the netlist of each corner, run through the loop bench by hand (`python3 model/bench.py loop` with the `SIGNOFF_` variables pointing at that copy), gave these figures:
 
-| Figure | DCO as drawn | scratch DCO with dump switches |
-|---|---|---|
-| stored word | 8245 (fine 32.207) | 8408 (fine 32.844) |
-| detector error over the first three cycles (ps) | 2966.8, 2561.4, 2281.7 | 3671.7, 3670.4, 3688.2 |
-| `step_error_pct` | 23.347 | 3.716 |
-| `locked` | 1 | 1 |
-| `tie_pp_ps` | 37.362 | 22.270 |
-| `power_mw` | 3.3182 | 3.3368 |
-| code period step from fine 31 to 32 (MHz) | 1.83 | 1.23 |
+| Figure | tt, as drawn | tt, dump switches | ff, as drawn | ff, dump switches |
+|---|---|---|---|---|
+| stored word | 8934 (fine 34.898) | 9005 (fine 35.176) | 8245 (fine 32.207) | 8408 (fine 32.844) |
+| detector error over the first three cycles (ps) | 3387.6, 3289.8, 3360.7 | 3821.0, 3807.6, 3798.9 | 2966.8, 2561.4, 2281.7 | 3671.7, 3670.4, 3688.2 |
+| `step_error_pct` | 18.473 | 3.808 | 23.347 | 3.716 |
+| `locked` | 1 | 1 | 1 | 1 |
+| `tie_pp_ps` | 25.336 | 18.740 | 37.362 | 22.270 |
+| `power_mw` | 2.5953 | 2.6015 | 3.3182 | 3.3368 |
+| code period step from fine 31 to 32 (MHz) | 2.22 | 1.22 | 1.83 | 1.23 |
 
-The code periods are measured within 70 ns of each code step, so the larger step at the major carry at ff (design review, finding 29) came mostly from the same cause, and with the dump switches it lies among its neighbours (1.17 to 1.25 MHz). The DCO was not changed here, so the row stays unmet at ff until the DCO takes a dump path for its off cells.
+The code periods are measured within 70 ns of each code step, so the larger step at the major carry at ff (design review, finding 29) came mostly from the same cause, and with the dump switches it lies among its neighbours (1.17 to 1.25 MHz). At tt the first acquisition steps and the dither turn on cells of up to 8 LSB, and the detector error there also moved by up to 583 ps a cycle against a 259 ps step, which is why tt gave 18.5 %. The DCO was not changed here, so the row stays unmet at ff until the DCO takes a dump path for its off cells.
