@@ -136,7 +136,7 @@ The model bench at tt took 6.4 minutes in the clean-clone run, with no record by
 
 At ss the loop bench took 12.6 minutes (15.7 in the clean-clone run) with the same figures (`locked` 1, `tie_pp_ps` 21.902, `step_error_pct` 13.325, `power_mw` 2.4191), and the model bench 6.4 minutes (6.3), with 100 tuning points and an impulse sensitivity run that took 1.8 minutes on the loaded machine. The block data that each model run wrote (model_blocks.json) equals the clean-clone run's in every tuning entry it keeps (36, 50 and 36 of 64 at tt, ss and ff) and in every other entry.
 
-The model bench now meets its share at tt and misses it at ss and ff. At ff the operating point of every tuning point needs gmin stepping (1.4 s of the 3.2 s of one point in a scratch run). The loop bench misses its share at every corner because of the transistor run. It simulates 475 ns, 7.5 reference cycles of them before the release while the logic restores its state, at the 50 steps a DCO cycle that frequency measurements need, which is about 17,000 time points at about 7 Newton iterations each over 783 transistors (517 in the divider). A 40 ns scratch run of the ff deck took 90 s, 42 s of it in the operating point. The following were tried on scratch decks and not taken:
+The model bench now meets its share at tt and misses it at ss and ff. At ff the operating point of every tuning point needs gmin stepping (1.4 s of the 3.2 s of one point in a scratch run). The loop bench misses its share at every corner because of the transistor run. It simulates 475 ns, 7.5 reference cycles of them before the release while the logic restores its state, at the 50 steps a DCO cycle that frequency measurements need, which is about 17,000 time points at about 7 Newton iterations each over about 780 transistors (517 of them in the divider). A 40 ns scratch run of the ff deck took 90 s, 42 s of it in the operating point. The following were tried on scratch decks and not taken:
 
 | Attempt | Result |
 |---|---|
