@@ -187,14 +187,14 @@ The fix belongs to the DCO. A scratch copy of the DCO with a complementary switc
 
 The same scratch DCO in a copy of the netlist of each corner, run through the loop bench by hand (`python3 model/bench.py loop` with the `SIGNOFF_` variables pointing at that copy), gave these figures:
 
-| Figure | tt, as drawn | tt, dump switches | ff, as drawn | ff, dump switches |
-|---|---|---|---|---|
-| stored word | 8934 (fine 34.898) | 9005 (fine 35.176) | 8245 (fine 32.207) | 8408 (fine 32.844) |
-| detector error over the first three cycles (ps) | 3387.6, 3289.8, 3360.7 | 3821.0, 3807.6, 3798.9 | 2966.8, 2561.4, 2281.7 | 3671.7, 3670.4, 3688.2 |
-| `step_error_pct` | 18.473 | 3.808 | 23.347 | 3.716 |
-| `locked` | 1 | 1 | 1 | 1 |
-| `tie_pp_ps` | 25.336 | 18.740 | 37.362 | 22.270 |
-| `power_mw` | 2.5953 | 2.6015 | 3.3182 | 3.3368 |
-| code period step from fine 31 to 32 (MHz) | 2.22 | 1.22 | 1.83 | 1.23 |
+| Figure | tt, as drawn | tt, dump switches | ss, as drawn | ss, dump switches | ff, as drawn | ff, dump switches |
+|---|---|---|---|---|---|---|
+| stored word | 8934 (fine 34.898) | 9005 (fine 35.176) | 13793 (fine 53.879) | 13714 (fine 53.570) | 8245 (fine 32.207) | 8408 (fine 32.844) |
+| detector error over the first three cycles (ps) | 3387.6, 3289.8, 3360.7 | 3821.0, 3807.6, 3798.9 | 2952.6, 2827.1, 2806.5 | 4063.3, 4050.0, 4048.9 | 2966.8, 2561.4, 2281.7 | 3671.7, 3670.4, 3688.2 |
+| `step_error_pct` | 18.473 | 3.808 | 13.325 | 9.805 | 23.347 | 3.716 |
+| `locked` | 1 | 1 | 1 | 1 | 1 | 1 |
+| `tie_pp_ps` | 25.336 | 18.740 | 21.902 | 18.898 | 37.362 | 22.270 |
+| `power_mw` | 2.5953 | 2.6015 | 2.4191 | 2.4195 | 3.3182 | 3.3368 |
+| code period step from fine 31 to 32 (MHz) | 2.22 | 1.22 | | | 1.83 | 1.23 |
 
-The code periods are measured within 70 ns of each code step, so the larger step at the major carry at ff (design review, finding 29) came mostly from the same cause, and with the dump switches it lies among its neighbours (1.17 to 1.25 MHz). At tt the first acquisition steps and the dither turn on cells of up to 8 LSB, and the detector error there also moved by up to 583 ps a cycle against a 259 ps step, which is why tt gave 18.5 %. The DCO was not changed here, so the row stays unmet at ff until the DCO takes a dump path for its off cells.
+The code periods are measured within 70 ns of each code step, so the larger step at the major carry at ff (design review, finding 29) came mostly from the same cause, and with the dump switches it lies among its neighbours (1.17 to 1.25 MHz). At tt the first acquisition steps and the dither turn on cells of up to 8 LSB, and the detector error there also moved by up to 583 ps a cycle against a 259 ps step, which is why tt gave 18.5 %. At ss the rest of the gap, 9.8 %, comes from the later cycles, where the transistor run's error falls by 130 to 200 ps a cycle against about 210 in the model, as the regulator takes back part of each proportional step. The DCO was not changed here, so the row stays unmet at ff until the DCO takes a dump path for its off cells.
