@@ -267,38 +267,60 @@ def sensitivity_from_edges(still, kicked, kick_times, charge_c, nodes):
 
 # device noise at bias points of the cycle
 
-NOISE_FREQUENCIES = (1e4, 1e8)
+NOISE_FREQUENCIES = (1e4, 1e5, 1e6, 1e7, 1e8)
 
 
 def node_noise(corner, code, levels):
     """Noise current into ring1 at each level of ring3, from .noise of v(ring1) and the node's impedance from .ac.
 
-    ring3 is held by a source, so the ring stands still at that bias point. Returns {level: (S_i at 10 kHz,
-    S_i at 100 MHz)} in A^2/Hz.
+    ring3 is held by a source, so the ring stands still at that bias point. Each level takes one noise
+    and one ac sweep over NOISE_FREQUENCIES. Returns {level: (S_i at each frequency)} in A^2/Hz.
     """
     extra = "vhold xdco.ring3 0 dc 0 ac 0\niprobe 0 xdco.ring1 dc 0 ac 0"
+    low, high = NOISE_FREQUENCIES[0], NOISE_FREQUENCIES[-1]
     lines = [_alters(corner, code)]
     for index, level in enumerate(levels):
-        for frequency in NOISE_FREQUENCIES:
-            tag = f"{index}_{int(math.log10(frequency))}"
-            lines.append(f"alter vhold dc = {level:.5f}\nalter vhold ac = 1\nalter iprobe ac = 0\n"
-                         f"noise v(xdco.ring1) vhold lin 1 {frequency:g} {frequency:g}\n"
-                         f"setplot noise1\nlet sv_{tag} = onoise_spectrum\nprint sv_{tag} >> noise.txt\ndestroy all\n"
-                         f"alter vhold ac = 0\nalter iprobe ac = 1\n"
-                         f"ac lin 1 {frequency:g} {frequency:g}\nlet z_{tag} = abs(v(xdco.ring1))\nprint z_{tag} >> noise.txt\ndestroy all")
+        noise_prints = "\n".join(f"let sv_{index}_{k} = onoise_spectrum[{k}]\nprint sv_{index}_{k} >> noise.txt\n"
+                                 f"let fn_{index}_{k} = frequency[{k}]\nprint fn_{index}_{k} >> noise.txt"
+                                 for k in range(len(NOISE_FREQUENCIES)))
+        ac_prints = "\n".join(f"let z_{index}_{k} = impedance[{k}]\nprint z_{index}_{k} >> noise.txt\n"
+                              f"let fa_{index}_{k} = real(frequency[{k}])\nprint fa_{index}_{k} >> noise.txt"
+                              for k in range(len(NOISE_FREQUENCIES)))
+        lines.append(f"alter vhold dc = {level:.5f}\nalter vhold ac = 1\nalter iprobe ac = 0\n"
+                     f"noise v(xdco.ring1) vhold dec 1 {low:g} {high:g}\nsetplot noise1\n{noise_prints}\ndestroy all\n"
+                     f"alter vhold ac = 0\nalter iprobe ac = 1\n"
+                     f"ac dec 1 {low:g} {high:g}\nlet impedance = abs(v(xdco.ring1))\n{ac_prints}\ndestroy all")
     deck = _deck(corner, "noise", extra, "\n".join(lines), klu=False)
     text = _run(deck, "noise.txt")
-    values = {name: float(value) for name, value in re.findall(r"(?m)^(sv_\S+|z_\S+)\s*=\s*(\S+)", text)}
+    values = {name: float(value) for name, value in re.findall(r"(?m)^(sv_\S+|z_\S+|fn_\S+|fa_\S+)\s*=\s*(\S+)", text)}
+    try:
+        return currents_from_values(values, levels)
+    except ValueError as error:
+        raise SimulationError(f"{error}; see {deck.with_suffix('.log')}") from None
+
+
+def currents_from_values(values, levels, frequencies=NOISE_FREQUENCIES):
+    """Current noise {level: (S_i at each frequency)} from the printed noise voltages and impedances.
+
+    values holds sv_i_k (V/sqrt(Hz)), z_i_k (ohm) and the frequencies of both sweeps, fn_i_k and fa_i_k,
+    for level i and point k, which must fall on `frequencies`.
+    """
     result = {}
     for index, level in enumerate(levels):
         currents = []
-        for frequency in NOISE_FREQUENCIES:
-            tag = f"{index}_{int(math.log10(frequency))}"
-            if f"sv_{tag}" not in values or f"z_{tag}" not in values:
-                raise SimulationError(f"noise at ring3 = {level:.3f} V not measured; see {deck.with_suffix('.log')}")
-            impedance = values[f"z_{tag}"]
-            if not impedance > 0:
-                raise SimulationError(f"ring1 impedance {impedance!r} at ring3 = {level:.3f} V")
-            currents.append(values[f"sv_{tag}"] ** 2 / impedance ** 2)
+        for k, frequency in enumerate(frequencies):
+            names = [f"{prefix}_{index}_{k}" for prefix in ("sv", "z", "fn", "fa")]
+            missing = [name for name in names if name not in values]
+            if missing:
+                raise ValueError(f"noise at ring3 = {level:.3f} V not measured ({', '.join(missing)})")
+            voltage, impedance, noise_hz, ac_hz = (values[name] for name in names)
+            for swept in (noise_hz, ac_hz):
+                if not abs(swept / frequency - 1) < 1e-3:
+                    raise ValueError(f"a sweep point at ring3 = {level:.3f} V lies at {swept:g} Hz, not {frequency:g} Hz")
+            if not (impedance > 0 and math.isfinite(impedance)):
+                raise ValueError(f"ring1 impedance {impedance!r} at ring3 = {level:.3f} V, {frequency:g} Hz")
+            if not (voltage >= 0 and math.isfinite(voltage)):
+                raise ValueError(f"noise voltage {voltage!r} at ring3 = {level:.3f} V, {frequency:g} Hz")
+            currents.append(voltage ** 2 / impedance ** 2)
         result[level] = tuple(currents)
     return result

@@ -29,6 +29,7 @@ HOLD_AFTER_LOCK_S = 1.0e-6
 SIGMA_RUN_S = 12e-6
 SIGMA_SEEDS = 3
 NOISE_LEVELS = np.linspace(0.0, 1.4, 8)
+EARLIER_NOISE_FREQUENCIES = (1e4, 1e8)
 
 # detector offset from the bbpd block's figures at each corner, noise assumed
 DETECTOR_OFFSET_S = {"tt": 0.46e-12, "ss": -1.68e-12, "ff": 0.63e-12}
@@ -62,8 +63,21 @@ def search(oscillator, ratio, scale=1.0):
 
 def noise_for(dco, corner):
     detector = math.hypot(DETECTOR_NOISE_S, REFERENCE_JITTER_S)
-    return phase_model.Noise(white=dco["white"], flicker=dco["flicker"], detector_s=detector,
-                             offset_s=DETECTOR_OFFSET_S[corner])
+    return phase_model.Noise(dco=dco, detector_s=detector, offset_s=DETECTOR_OFFSET_S[corner])
+
+
+def dco_spectrum(blocks):
+    """The DCO's Spectrum from the block data, and whether the data held the full set of noise points.
+
+    Block data of the earlier bench holds the noise at 10 kHz and 100 MHz only, and its shared part is
+    then continued as 1/f from 10 kHz.
+    """
+    isf = {int(n): (np.array(p), np.array(g)) for n, (p, g) in blocks["isf"].items()}
+    cycle = {k: (np.array(v) if isinstance(v, list) else v) for k, v in blocks["cycle"].items()}
+    frequencies = blocks.get("noise_frequencies", EARLIER_NOISE_FREQUENCIES)
+    node = {row[0]: tuple(row[1:]) for row in blocks["node_noise"]}
+    spectrum = noise.dco_frequency_noise(isf[0], cycle, node, frequencies)
+    return spectrum, tuple(frequencies) == tuple(block_measure.NOISE_FREQUENCIES)
 
 
 def calibrate(oscillator, shares, loop_noise):
@@ -199,6 +213,7 @@ def measure_blocks(corner):
             "dac_bias_v": dac_bias.tolist(), "range_16": range_16, "band_16": band_16, "code_16": code,
             "isf": {str(n): [p.tolist(), g.tolist()] for n, (p, g) in isf.items()},
             "cycle": {k: np.asarray(v).tolist() for k, v in cycle.items()},
+            "noise_frequencies": list(block_measure.NOISE_FREQUENCIES),
             "node_noise": [[level, *value] for level, value in node.items()]}
 
 
@@ -226,11 +241,9 @@ def main(replay=None):
     cubic = block_measure.cubic_fit(dac)
     oscillator = phase_model.Oscillator(table, shape)
     shares = phase_model.dither_shares()
-    isf = {int(n): (np.array(p), np.array(g)) for n, (p, g) in blocks["isf"].items()}
-    cycle = {k: (np.array(v) if isinstance(v, list) else v) for k, v in blocks["cycle"].items()}
-    node = {row[0]: (row[1], row[2]) for row in blocks["node_noise"]}
-    white, flicker = noise.dco_frequency_noise(isf[0], cycle, node)
-    dco = {"white": white, "flicker": flicker}
+    dco, full_spectrum = dco_spectrum(blocks)
+    if not full_spectrum:
+        report.append("block data with noise at 10 kHz and 100 MHz only: the shared DCO noise is continued as 1/f from 10 kHz")
 
     # model
     loop_noise = noise_for(dco, corner_name)
@@ -295,7 +308,8 @@ def main(replay=None):
         "sigma_16_ps": loop_16["sigma_s"] * 1e12,
         "spur_dbc": tone_dbc,
         "tie_pp_ps": ties[tie_frac] * 1e12,
-        "dco_noise_1mhz_dbc": float(noise.single_sideband_dbc(white, flicker, 16 * F_REF, [1e6])[0]),
+        "dco_noise_100khz_dbc": float(noise.single_sideband_dbc(dco, 16 * F_REF, [1e5])[0]),
+        "dco_noise_1mhz_dbc": float(noise.single_sideband_dbc(dco, 16 * F_REF, [1e6])[0]),
         "dac_reversals": int(np.sum(np.diff(dac) <= 0)),
         "dac_a2": cubic[2], "dac_a3": cubic[3],
     }
@@ -320,10 +334,12 @@ def main(replay=None):
                   f"{min(ties.values()) * 1e12:.1f} ps at the best")
     report.append("noiseless TIE by ratio, worst of 16 fractions (ps): "
                   + ", ".join(f"{ratio}: {value * 1e12:.1f}" for ratio, value in ratio_ties.items()))
-    report.append(f"DCO noise: white {white:.3e} /Hz, flicker {flicker:.3e} (S_y = h/f); DAC cubic {np.round(cubic, 5).tolist()}")
+    report.append(f"DCO noise S_y: own {dco.white:.3e} /Hz, shared "
+                  + ", ".join(f"{value:.3e} at {f:g} Hz" for f, value in zip(dco.frequencies, dco.shared))
+                  + f"; DAC cubic {np.round(cubic, 5).tolist()}")
     report.append(f"cpu: {spice_minutes:.1f} minutes of simulation, {(time.process_time() - began) / 60:.1f} minutes of model")
 
-    data = {**blocks, "cubic": list(cubic), "dco": dco,
+    data = {**blocks, "cubic": list(cubic), "dco": dco.as_dict(),
             "noise_frequencies": frequencies.tolist(), "densities": {k: v.tolist() for k, v in densities.items()},
             "lock_16": {"errors": np.nan_to_num(run_16.errors).tolist(), "words": run_16.words.tolist(),
                         "locks": run_16.locks.astype(int).tolist()},

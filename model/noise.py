@@ -1,4 +1,5 @@
 import math
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -20,36 +21,102 @@ def periodic_interp(phases, values, grid):
     return np.interp(grid, phases, values, period=1.0)
 
 
-def dco_frequency_noise(sensitivity, cycle, node_noise, stages=3):
-    """White level and flicker coefficient of the DCO's one-sided fractional-frequency noise.
+@dataclass(frozen=True)
+class Spectrum:
+    """One-sided fractional-frequency density of the DCO, S_y(f) in 1/Hz.
+
+    white is the stages' own noise, flat, and shared the part that every stage sees at the given
+    frequencies. The shared part is interpolated in log-log between its points and continued beyond
+    them with the slope of the end segment. A single point is continued as 1/f.
+    """
+    white: float
+    frequencies: tuple
+    shared: tuple
+
+    def __post_init__(self):
+        f, s = np.asarray(self.frequencies, dtype=float), np.asarray(self.shared, dtype=float)
+        if f.ndim != 1 or f.size < 1 or f.size != s.size:
+            raise ValueError("the shared noise needs one density at each of at least one frequency")
+        if np.any(f <= 0) or np.any(np.diff(f) <= 0) or not np.all(np.isfinite(f)):
+            raise ValueError("noise frequencies must be positive and rise")
+        if np.any(s < 0) or not np.all(np.isfinite(s)) or not (self.white >= 0 and math.isfinite(self.white)):
+            raise ValueError("noise densities must be finite and not negative")
+
+    @classmethod
+    def flicker(cls, white, h, frequencies=(1e4, 1e5, 1e6, 1e7)):
+        return cls(float(white), tuple(frequencies), tuple(h / f for f in frequencies))
+
+    def shared_density(self, frequencies_hz):
+        f = np.asarray(frequencies_hz, dtype=float)
+        if np.any(f <= 0):
+            raise ValueError("the density is defined at positive frequencies only")
+        points = np.log(np.asarray(self.frequencies, dtype=float))
+        shared = np.asarray(self.shared, dtype=float)
+        if not np.any(shared > 0):
+            return np.zeros_like(f)
+        # a point without excess sits far below the others, so the log stays finite and the segment falls steeply
+        levels = np.log(np.maximum(shared, SHARED_FLOOR * shared.max()))
+        x = np.log(f)
+        if points.size == 1:
+            return np.exp(levels[0] - (x - points[0]))
+        low_slope = (levels[1] - levels[0]) / (points[1] - points[0])
+        high_slope = (levels[-1] - levels[-2]) / (points[-1] - points[-2])
+        inside = np.interp(x, points, levels)
+        below = levels[0] + low_slope * (x - points[0])
+        above = levels[-1] + high_slope * (x - points[-1])
+        return np.exp(np.where(x < points[0], below, np.where(x > points[-1], above, inside)))
+
+    def density(self, frequencies_hz):
+        return self.white + self.shared_density(frequencies_hz)
+
+    def scaled(self, factor):
+        return Spectrum(self.white, self.frequencies, tuple(factor * value for value in self.shared))
+
+    def as_dict(self):
+        return {"white": self.white, "frequencies": list(self.frequencies), "shared": list(self.shared)}
+
+
+SHARED_FLOOR = 1e-9
+
+
+def dco_frequency_noise(sensitivity, cycle, node_noise, frequencies, stages=3):
+    """The DCO's fractional-frequency noise from ring1's impulse sensitivity and the current noise into it.
 
     sensitivity is (phases, s/C) of ring1, cycle maps the phase to the ring3 voltage that biases ring1's
-    stage, and node_noise gives the current noise into ring1 at 10 kHz and 100 MHz for levels of ring3.
-    White noise adds as the mean square of the sensitivity times the density over the cycle, flicker as
-    the square of the mean of the sensitivity times the amplitude. The stages are taken as equal. White
-    noise comes from each stage's own devices and adds in power over the stages, while flicker comes
-    from the bias block and the regulator, which every stage shares, and adds in amplitude.
+    stage, and node_noise gives the current noise into ring1 at each of `frequencies` for levels of ring3.
+    The density at the highest frequency is each stage's own noise, which adds as the mean square of the
+    sensitivity times the density over the cycle and in power over the stages. The excess over it at the
+    lower frequencies comes from the bias block and the regulator, which every stage shares, so it adds as
+    the square of the mean of the sensitivity times the amplitude and in amplitude over the stages. The
+    stages are taken as equal.
     """
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.ndim != 1 or frequencies.size < 2 or np.any(np.diff(frequencies) <= 0):
+        raise ValueError("node noise needs at least two rising frequencies")
     grid = np.asarray(cycle["phase"], dtype=float)
     g = periodic_interp(*sensitivity, grid)
     levels = np.array(sorted(node_noise))
     if levels.size < 3:
         raise ValueError("node noise needs at least three bias levels")
-    low = np.array([node_noise[level][0] for level in levels])
-    high = np.array([node_noise[level][1] for level in levels])
-    if np.any(low < 0) or np.any(high < 0) or not np.all(np.isfinite(low + high)):
+    densities = np.array([node_noise[level] for level in levels], dtype=float)
+    if densities.shape != (levels.size, frequencies.size):
+        raise ValueError(f"node noise needs a density at each of {frequencies.size} frequencies for every level")
+    if np.any(densities < 0) or not np.all(np.isfinite(densities)):
         raise ValueError("node noise densities must be finite and not negative")
     bias = np.clip(np.asarray(cycle["ring3"], dtype=float), levels[0], levels[-1])
-    white_density = np.interp(bias, levels, high)
-    flicker_density = np.maximum(np.interp(bias, levels, low) - white_density, 0) * 1e4
-    white = stages * float(np.mean(g ** 2 * white_density))
-    flicker = float(stages * np.mean(g * np.sqrt(flicker_density))) ** 2
-    return white, flicker
+    own = np.interp(bias, levels, densities[:, -1])
+    white = stages * float(np.mean(g ** 2 * own))
+    shared = []
+    for k in range(frequencies.size - 1):
+        excess = np.maximum(np.interp(bias, levels, densities[:, k]) - own, 0)
+        shared.append(float(stages * np.mean(g * np.sqrt(excess))) ** 2)
+    # the top point carries no shared part by construction, so it is left out rather than read as zero
+    return Spectrum(white, tuple(float(f) for f in frequencies[:-1]), tuple(shared))
 
 
-def single_sideband_dbc(white, flicker, carrier_hz, offsets_hz):
+def single_sideband_dbc(spectrum, carrier_hz, offsets_hz):
     offsets = np.asarray(offsets_hz, dtype=float)
-    time_density = (white + flicker / offsets) / (2 * np.pi * offsets) ** 2
+    time_density = spectrum.density(offsets) / (2 * np.pi * offsets) ** 2
     return 10 * np.log10((2 * np.pi * carrier_hz) ** 2 * time_density / 2)
 
 
@@ -69,7 +136,7 @@ def jitter_by_source(loop, dco, modulator, detector_s, points=2000):
     """Time-error densities at the output (s^2/Hz, one-sided) by source, and their rms from 10 kHz to 20 MHz.
 
     loop: beta_s, alpha_s, sigma_s, sync_fraction of the linearized loop at the ratio.
-    dco: white and flicker fractional-frequency noise.
+    dco: the DCO's Spectrum.
     modulator: lsb (fractional frequency of one fine code), efm_period_s, and cubic, level (for the floor).
     """
     f = np.logspace(math.log10(BAND_S[0]), math.log10(BAND_S[1]), points)
@@ -86,8 +153,8 @@ def jitter_by_source(loop, dco, modulator, detector_s, points=2000):
     reference = 2 * 10 ** (REFERENCE_DBC / 10) / (2 * np.pi * F_REF) ** 2
     sigma = loop["sigma_s"]
     densities = {
-        "dco_thermal": dco["white"] * integrator * high_pass,
-        "dco_flicker": dco["flicker"] / f * integrator * high_pass,
+        "dco_thermal": dco.white * integrator * high_pass,
+        "dco_flicker": dco.shared_density(f) * integrator * high_pass,
         "bang_bang": 2 * sigma ** 2 * (math.pi / 2 - 1) * T_REF * low_pass,
         "modulator": (shaped + raised) * high_pass,
         "reference": np.full_like(f, reference) * low_pass,

@@ -4,6 +4,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from model import efm
+from model.noise import Spectrum
 from model.loop_model import F_REF, FINE_MAX, FRACTION_BITS, WORD_MAX, WORD_MIN, efm_divide
 
 T_REF = 1 / F_REF
@@ -89,22 +90,22 @@ def solved_word(periods, shares, target_hz):
 
 @dataclass
 class Noise:
-    """One-sided fractional-frequency noise of the DCO (white level in 1/Hz, flicker h in S = h/f) and the detector's."""
-    white: float = 0.0
-    flicker: float = 0.0
+    """The DCO's fractional-frequency Spectrum and the detector's noise and offset."""
+    dco: Spectrum = None
     detector_s: float = 0.0
     offset_s: float = 0.0
 
     def frequency_samples(self, steps, period_s, rng):
         """Mean fractional frequency error over each of `steps` intervals of period_s."""
-        if steps <= 0:
-            return np.zeros(0)
-        samples = rng.normal(0.0, math.sqrt(self.white / (2 * period_s)), steps) if self.white > 0 else np.zeros(steps)
-        if self.flicker > 0:
-            size = 1 << max(4, math.ceil(math.log2(steps)))
-            f = np.fft.rfftfreq(size, period_s)
-            density = np.zeros_like(f)
-            density[1:] = self.flicker / f[1:] / 2
+        if steps <= 0 or self.dco is None:
+            return np.zeros(max(steps, 0))
+        white = self.dco.white
+        samples = rng.normal(0.0, math.sqrt(white / (2 * period_s)), steps) if white > 0 else np.zeros(steps)
+        size = 1 << max(4, math.ceil(math.log2(steps)))
+        f = np.fft.rfftfreq(size, period_s)
+        density = np.zeros_like(f)
+        density[1:] = self.dco.shared_density(f[1:]) / 2
+        if np.any(density > 0):
             spectrum = np.sqrt(density * size / period_s / 2) * (rng.normal(size=f.size) + 1j * rng.normal(size=f.size))
             samples += np.fft.irfft(spectrum, size)[:steps]
         return samples

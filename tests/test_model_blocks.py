@@ -150,3 +150,53 @@ def test_tracking_bandwidth_follows_the_loop_and_is_none_for_a_falling_dac():
         mb.tracking_bandwidth_hz(loop | {"sigma_s": 0.0})
     with pytest.raises(KeyError):
         mb.tracking_bandwidth_hz({"beta_s": 1.4e-12})
+
+
+# node noise from the printed values
+
+def noise_values(levels, voltage=1e-9, impedance=1e3):
+    values = {}
+    for index in range(len(levels)):
+        for k, frequency in enumerate(bm.NOISE_FREQUENCIES):
+            values |= {f"sv_{index}_{k}": voltage * (k + 1), f"z_{index}_{k}": impedance / (index + 1),
+                       f"fn_{index}_{k}": frequency, f"fa_{index}_{k}": frequency * (1 + 1e-9)}
+    return values
+
+
+def test_currents_from_values_known_answer():
+    levels = (0.0, 0.7)
+    result = bm.currents_from_values(noise_values(levels), levels)
+    assert list(result) == [0.0, 0.7]
+    assert result[0.0][0] == pytest.approx((1e-9 / 1e3) ** 2, rel=1e-12)
+    assert result[0.7][4] == pytest.approx((5e-9 / 500) ** 2, rel=1e-12)
+    assert all(len(value) == len(bm.NOISE_FREQUENCIES) for value in result.values())
+
+
+@pytest.mark.parametrize("name, value", [("sv_1_3", None), ("z_0_2", 0.0), ("fn_1_4", 1e9), ("fa_0_0", 1e5), ("sv_0_1", math.nan)])
+def test_currents_from_values_rejects_bad_values(name, value):
+    levels = (0.0, 0.7)
+    values = noise_values(levels)
+    if value is None:
+        del values[name]
+    else:
+        values[name] = value
+    with pytest.raises(ValueError):
+        bm.currents_from_values(values, levels)
+
+
+def test_dco_spectrum_reads_both_forms_of_block_data():
+    phases = (np.arange(20) / 20).tolist()
+    blocks = {"isf": {"0": [phases, [1000.0] * 20]},
+              "cycle": {"phase": (np.arange(100) / 100).tolist(), "ring3": (0.7 + 0.7 * np.cos(np.arange(100) / 100 * 2 * np.pi)).tolist()},
+              "noise_frequencies": list(bm.NOISE_FREQUENCIES),
+              "node_noise": [[level, 1e-18, 1e-19, 1e-20, 1e-21, 1e-22] for level in (0.0, 0.7, 1.4)]}
+    spectrum, full = mb.dco_spectrum(blocks)
+    assert full and len(spectrum.shared) == 4
+    assert spectrum.shared[0] == pytest.approx(9e6 * (1e-18 - 1e-22), rel=1e-9)
+    earlier = dict(blocks, node_noise=[[level, 1e-18, 1e-22] for level in (0.0, 0.7, 1.4)])
+    del earlier["noise_frequencies"]
+    spectrum, full = mb.dco_spectrum(earlier)
+    assert not full and spectrum.frequencies == (1e4,)
+    garbled = dict(blocks, node_noise=[[level, 1e-18, 1e-22] for level in (0.0, 0.7, 1.4)])
+    with pytest.raises(ValueError):
+        mb.dco_spectrum(garbled)

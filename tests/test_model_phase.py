@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from model import efm, phase_model as pm  # noqa: E402
 from model.logic_mirror import LoopLogic, trimmed_steps  # noqa: E402
 from model.loop_model import default_table  # noqa: E402
+from model.noise import Spectrum  # noqa: E402
 
 
 def oscillator():
@@ -58,16 +59,29 @@ def test_solved_word_hits_the_target():
 # noise synthesis
 
 def test_white_frequency_noise_variance():
-    samples = pm.Noise(white=2e-16).frequency_samples(200000, 5e-9, np.random.default_rng(1))
+    samples = pm.Noise(Spectrum(2e-16, (1e4,), (0.0,))).frequency_samples(200000, 5e-9, np.random.default_rng(1))
     assert samples.var() == pytest.approx(2e-16 / (2 * 5e-9), rel=0.02)
 
 
 def test_flicker_variance_follows_log_span():
     rng = np.random.default_rng(2)
     size, period = 4096, 5e-9
-    samples = np.array([pm.Noise(flicker=1e-9).frequency_samples(size, period, rng) for _ in range(40)])
+    samples = np.array([pm.Noise(Spectrum.flicker(0.0, 1e-9)).frequency_samples(size, period, rng) for _ in range(40)])
     expected = 1e-9 * np.log(size / 2)
     assert samples.var() == pytest.approx(expected, rel=0.15)
+
+
+def test_filtered_shared_noise_variance_is_its_integral():
+    # h/f to 100 kHz and 1/f^3 above: the variance is the density's integral over the synthesis grid
+    rng = np.random.default_rng(3)
+    size, period = 4096, 5e-9
+    spectrum = Spectrum(0.0, (1e4, 1e5, 1e6, 1e7), (1e-13, 1e-14, 1e-17, 1e-20))
+    samples = np.array([pm.Noise(spectrum).frequency_samples(size, period, rng) for _ in range(40)])
+    f = np.fft.rfftfreq(size, period)[1:]
+    expected = float(np.sum(spectrum.shared_density(f))) / (size * period)
+    assert samples.var() == pytest.approx(expected, rel=0.15)
+    plain = np.array([pm.Noise(Spectrum.flicker(0.0, 1e-9)).frequency_samples(size, period, rng) for _ in range(40)])
+    assert samples.var() < 0.5 * plain.var()
 
 
 # closed loop
