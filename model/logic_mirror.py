@@ -149,6 +149,7 @@ class LoopLogic:
         self.last_up = False
         self.long_run = False
         self.good_windows = 0
+        self.bad_before = False
         self.count_start = count
         self.lock = False
 
@@ -199,7 +200,7 @@ class LoopLogic:
         frequency_pass = abs(delta * d - WINDOW * self.ratio) <= d
         good = GOOD_LOW <= up_total <= GOOD_HIGH and not long_next and frequency_pass
         bad = up_total < HOLD_LOW or up_total > HOLD_HIGH
-        restart = self.lock and ((window_end and bad) or at_limit)
+        restart = self.lock and ((window_end and bad and self.bad_before) or at_limit)
         lock_set = window_end and not restart and good and self.good_windows != 0
 
         # lock detector
@@ -213,6 +214,7 @@ class LoopLogic:
                 self.up_count = 0
                 self.long_run = False
                 self.count_start = count
+                self.bad_before = bad
                 self.good_windows = 0 if not good else min(self.good_windows + 1, GOOD_WINDOWS)
                 if lock_set:
                     self.lock = True

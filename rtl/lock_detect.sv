@@ -23,6 +23,7 @@ module lock_detect #(
   logic       last_up;
   logic       long_run;
   logic [1:0] good_windows;
+  logic       bad_before;
   logic [COUNT_WIDTH-1:0] count_start;
 
   logic       window_end;
@@ -62,8 +63,10 @@ module lock_detect #(
   assign window_bad = (up_total < 6'd4) || (up_total > 6'd28);
 
   // a bad window clears only a set lock, so the acquisition that follows a
-  // restart is never cut short by its own first windows
-  assign restart = lock && ((window_end && window_bad) || at_limit);
+  // restart is never cut short by its own first windows. It takes two bad
+  // windows in a row, because a loop tracking at about 1 MHz gives a single
+  // window of more than 28 equal decisions from the DCO's own noise.
+  assign restart = lock && ((window_end && window_bad && bad_before) || at_limit);
   assign lock_set = window_end && !restart && window_good && (good_windows != 2'd0);
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -74,6 +77,7 @@ module lock_detect #(
       last_up <= 1'b0;
       long_run <= 1'b0;
       good_windows <= 2'd0;
+      bad_before <= 1'b0;
       count_start <= '0;
       lock <= 1'b0;
     end else if (start || restart || !running) begin
@@ -83,6 +87,7 @@ module lock_detect #(
       last_up <= 1'b0;
       long_run <= 1'b0;
       good_windows <= 2'd0;
+      bad_before <= 1'b0;
       count_start <= efm_count;
       lock <= 1'b0;
     end else begin
@@ -94,6 +99,7 @@ module lock_detect #(
         up_count <= 6'd0;
         long_run <= 1'b0;
         count_start <= efm_count;
+        bad_before <= window_bad;
         if (!window_good)
           good_windows <= 2'd0;
         else if (good_windows != 2'd2)

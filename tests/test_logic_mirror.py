@@ -137,3 +137,57 @@ def test_parse_rejects_garbled_and_short_output():
         parse("edge 1 2 3\ndone\n", "edge", 4)
     with pytest.raises(ValueError):
         parse("edge 1 2 3 4\n", "edge", 4)
+
+
+def second_bad_window_lines(ratio=16, trim=38, word=30 * 256):
+    """Decisions that lock, then one window of ups, a balanced window, and two bad windows in a row."""
+    logic = mirror.LoopLogic(mirror.trimmed_steps(trim, ratio), word, ratio)
+    d = mirror.efm_divide(ratio)
+    phase = 0.0
+    lines = []
+
+    def edge(up, start=False):
+        nonlocal phase
+        phase += ratio / d
+        count = int(phase)
+        phase -= count
+        if start:
+            logic.start()
+        logic.step(up, count)
+        lines.append(f"{int(up)} {count} {int(start)} 0")
+
+    edge(True, start=True)
+    while not logic.lock:
+        edge(len(lines) % 2 == 0)
+    while logic.cycle != 0:
+        edge(logic.cycle % 2 == 0)
+    marks = {"locked": len(lines)}
+    for _ in range(mirror.WINDOW):
+        edge(True)
+    marks["one bad"] = len(lines)
+    for k in range(mirror.WINDOW):
+        edge(k % 2 == 0)
+    for _ in range(mirror.WINDOW):
+        edge(True)
+    for _ in range(mirror.WINDOW - 1):
+        edge(False)
+    marks["second bad"] = len(lines)
+    edge(False)
+    for k in range(8):
+        edge(k % 2 == 0)
+    return lines, marks
+
+
+def test_lock_clears_on_the_second_bad_window_only(testbench):
+    ratio, trim, word = 16, 38, 30 * 256
+    lines, marks = second_bad_window_lines(ratio, trim, word)
+    expected = mirror_run(lines, ratio, trim, word)
+    locks = [lock for _, lock, _ in expected]
+    assert locks[marks["locked"] - 1] == 1
+    assert all(locks[marks["locked"]:marks["second bad"]])
+    assert locks[marks["second bad"]] == 0
+
+    path = testbench.folder / "stimulus_second_bad.txt"
+    path.write_text(f"{ratio} {trim} {word}\n" + "\n".join(lines) + "\n")
+    rtl = parse(testbench(f"+stimulus={path}"), "edge", 4)
+    assert [tuple(got) for _, *got in rtl] == expected
