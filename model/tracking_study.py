@@ -16,11 +16,13 @@ from model import logic_mirror, model_bench, noise, phase_model
 from model.loop_model import F_REF, efm_divide
 
 
-def what_if_spectrum(spectrum, shared_db=0.0, corner_hz=None):
-    """The shared part scaled by shared_db and, with corner_hz, rolled off by two poles at that frequency."""
+def what_if_spectrum(spectrum, shared_db=0.0, corner_hz=None, white_db=0.0):
+    """The shared part scaled by shared_db and, with corner_hz, rolled off by two poles at that frequency;
+    the white part scaled by white_db."""
     f = np.asarray(spectrum.frequencies, dtype=float)
     factor = 10 ** (shared_db / 10) * (1 / (1 + (f / corner_hz) ** 2) if corner_hz else np.ones_like(f))
-    return noise.Spectrum(spectrum.white, spectrum.frequencies, tuple(float(v) for v in np.asarray(spectrum.shared) * factor))
+    return noise.Spectrum(spectrum.white * 10 ** (white_db / 10), spectrum.frequencies,
+                          tuple(float(v) for v in np.asarray(spectrum.shared) * factor))
 
 
 def set_trim(dco_sigma_ps=None, bandwidth_per_beta_over_sigma_hz=None, integral_shift=None):
@@ -36,14 +38,14 @@ def set_trim(dco_sigma_ps=None, bandwidth_per_beta_over_sigma_hz=None, integral_
         logic_mirror.TRACK_FRACTION[ratio] = round(beta / (logic_mirror.SLEW_PS * 1e-12) * (1 << 16))
 
 
-def study(blocks, shared_db=0.0, corner_hz=None, seeds=model_bench.SEEDS, relock=True):
+def study(blocks, shared_db=0.0, corner_hz=None, seeds=model_bench.SEEDS, relock=True, white_db=0.0):
     table = {tuple(int(i) for i in key.split(",")): tuple(value) for key, value in blocks["table"].items()}
     dac = np.array(blocks["dac_hz"])
     shape = (dac - dac[0]) / (dac[-1] - dac[0])
     oscillator = phase_model.Oscillator(table, shape)
     shares = phase_model.dither_shares()
     spectrum, _ = model_bench.dco_spectrum(blocks)
-    dco = what_if_spectrum(spectrum, shared_db, corner_hz)
+    dco = what_if_spectrum(spectrum, shared_db, corner_hz, white_db)
     loop_noise = model_bench.noise_for(dco, blocks["corner"])
     stored = model_bench.calibrate(oscillator, shares, loop_noise)
     loops = {ratio: model_bench.loop_figures(oscillator, shares, stored, loop_noise, ratio) for ratio in model_bench.RATIOS}
@@ -79,6 +81,7 @@ def main():
     parser.add_argument("folder")
     parser.add_argument("--shared-db", type=float, default=0.0, help="what-if scale of the DCO's shared noise")
     parser.add_argument("--corner-hz", type=float, help="what-if two-pole roll-off of the shared noise")
+    parser.add_argument("--white-db", type=float, default=0.0, help="what-if scale of the stages' own white noise")
     parser.add_argument("--dco-sigma-ps", type=float, help="what-if DCO share of sigma in the trim target")
     parser.add_argument("--bandwidth-per-beta", type=float, help="what-if bandwidth per beta/sigma in the trim, Hz")
     parser.add_argument("--integral-shift", type=int, help="what-if Ki/Kp = 2^shift / 256 in tracking")
@@ -87,7 +90,7 @@ def main():
     arguments = parser.parse_args()
     set_trim(arguments.dco_sigma_ps, arguments.bandwidth_per_beta, arguments.integral_shift)
     blocks = json.loads((Path(arguments.folder) / "model_blocks.json").read_text())
-    result = study(blocks, arguments.shared_db, arguments.corner_hz, arguments.seeds, not arguments.no_relock)
+    result = study(blocks, arguments.shared_db, arguments.corner_hz, arguments.seeds, not arguments.no_relock, arguments.white_db)
     print(json.dumps({"corner": blocks["corner"], **vars(arguments), **result}, indent=1))
 
 

@@ -9,7 +9,7 @@ The `model` bench (`python3 model/bench.py model`, model/model_bench.py) simulat
 | tuning table | frequency of `clk` at fine 0 and 63 of every range and band, each point from its own transient over 3 cycles from rise 2 at 25 steps a cycle |
 | DAC curve | `nbias` at all 64 codes of the band chosen for N = 16, from one DC sweep of the code with `ring3` held low, mapped to frequency by a quadratic through transients at codes 0, 16, 32, 48 and 63, then the cubic fit on x = (code - 31.5)/32 |
 | impulse sensitivity | 20 charge kicks of 4 fC on each ring node in one transient, 2.05 periods apart, against a transient without them, near 640 MHz |
-| device noise | .noise of `ring1` and its impedance from .ac with `ring3` held by a source at 8 levels from 0 to 1.4 V, at 10 kHz and 100 MHz |
+| device noise | .noise of `ring1` and its impedance from .ac with `ring3` held by a source at 8 levels from 0 to 1.4 V, each a sweep of one point a decade at 10 kHz, 100 kHz, 1 MHz, 10 MHz and 100 MHz, in one deck without KLU |
 | temperature | frequency at the N = 16 code at the corner's temperature and 20 K from it, by `option temp` |
 | detector | offset from the bbpd block's figures at the corner (0.46, -1.68 and 0.63 ps at tt, ss and ff), noise taken as 0.5 ps rms, not simulated |
 
@@ -17,7 +17,7 @@ The bench exits non-zero when a simulation fails, a measure is missing, the tabl
 
 ## Phase-domain model
 
-The model steps the loop one `efm_clk` edge at a time. The DCO period of each fine code comes from the tuning table of its range and band and from the shape of the DAC curve, which is taken to be the same in every band because the DAC adds current and the bank adds capacitance. The product modulator is stepped on the scaling and the step of the bit-exact reference (model/efm.py), and a test holds it equal to `product_run`. A word reaches the bank on the fifth `efm_clk` edge after the reference edge that issues it, and its integer part three edges later. The divider gives a `div` edge every N DCO edges, and the detector compares the nearest `div` edge with each reference edge and adds its offset, its noise and the reference's jitter (-150 dBc/Hz, 0.35 ps). The DCO's frequency noise is added to every `efm_clk` period, white and 1/f, synthesised from the levels below.
+The model steps the loop one `efm_clk` edge at a time. The DCO period of each fine code comes from the tuning table of its range and band and from the shape of the DAC curve, which is taken to be the same in every band because the DAC adds current and the bank adds capacitance. The product modulator is stepped on the scaling and the step of the bit-exact reference (model/efm.py), and a test holds it equal to `product_run`. A word reaches the bank on the fifth `efm_clk` edge after the reference edge that issues it, and its integer part three edges later. The divider gives a `div` edge every N DCO edges, and the detector compares the nearest `div` edge with each reference edge and adds its offset, its noise and the reference's jitter (-150 dBc/Hz, 0.35 ps). The DCO's frequency noise is added to every `efm_clk` period. Its white part is drawn for each period, and its shared part is synthesised by an inverse FFT from the measured density below, so a density that falls faster than 1/f above a corner is followed as measured.
 
 The logic is the Python mirror of the RTL's filter, lock detector and trim (model/logic_mirror.py), which tests/test_logic_mirror.py holds bit-exact to the RTL in Icarus. Its trim sets the slew to 256 ps a cycle and the tracking step from the modulator's sigma at the ratio, as the section Timing jitter and bandwidth of the architecture plans, with Ki/Kp = 1/32 in tracking.
 
@@ -34,7 +34,8 @@ Calibration follows "Tile clock generator architecture", section Sequences. Each
 | `bandwidth_mhz` | the -3 dB frequency of the linearized closed loop at the ratio farthest from 1 MHz, with the detector as sqrt(2/pi)/sigma and sigma the rms time error of a 12 us noisy run of the model after lock |
 | `bandwidth_min_mhz`, `bandwidth_max_mhz` | the lowest and highest over N = 8 to 16 |
 | `rj_ps` | random jitter from 10 kHz to 20 MHz at 640 MHz, the root sum of squares of the parts below. It is an estimate from simulated sensitivities and device noise. |
-| `rj_dco_thermal_ps`, `rj_dco_flicker_ps` | DCO noise through the loop's high pass |
+| `rj_dco_thermal_ps`, `rj_dco_flicker_ps` | the stages' own noise and the shared part of the DCO's noise, through the loop's high pass |
+| `dco_noise_100khz_dbc`, `dco_noise_1mhz_dbc` | L(f) of the DCO alone at 640 MHz, 100 kHz and 1 MHz from the carrier |
 | `rj_bang_bang_ps` | the detector's quantization, (pi/2 - 1) sigma^2 a decision, through the loop's low pass |
 | `rj_modulator_ps` | the modulator's shaped error and the floor that the DAC's cubic raises (Price's-theorem method, model/price.py), through the high pass |
 | `rj_reference_ps`, `rj_detector_ps` | -150 dBc/Hz on the reference and the detector's noise, through the low pass |
@@ -42,7 +43,7 @@ Calibration follows "Tile clock generator architecture", section Sequences. Each
 | `tie_pp_ps` | peak-to-peak TIE of the DCO's edges against the ideal 640 MHz period over the last 8 us of a 12 us noiseless run, worst of the 256 fractions, each fraction set by scaling the band so that the settled word ends on it |
 | `dac_reversals` | fine codes whose DAC output does not rise above the code below |
 
-The DCO's noise comes from the impulse sensitivity g of `ring1` (edge shift per coulomb against the phase of the kick) and the current noise into `ring1` at the bias of each phase (the `ring3` level that drives that stage). White noise adds as the mean of g^2 times the density over the cycle and in power over the three stages, flicker as the square of the mean of g times its amplitude and in amplitude over the stages. A .noise breakdown at tt with `ring3` at 0.2 V puts 74 % of the 10 kHz noise in the bias block (xn1, xn2, xp1 of the beta multiplier), 26 % in the regulator's amplifier and 0.3 % in the ring, and at 100 MHz 99.8 % in the ring, so flicker is taken as shared by the stages.
+The DCO's noise comes from the impulse sensitivity g of `ring1` (edge shift per coulomb against the phase of the kick) and the current noise into `ring1` at the bias of each phase (the `ring3` level that drives that stage). The density at 100 MHz is taken as each stage's own noise, which is white. It adds as the mean of g^2 times the density over the cycle and in power over the three stages. The excess over it at 10 kHz, 100 kHz, 1 MHz and 10 MHz is the shared part, which adds as the square of the mean of g times its amplitude and in amplitude over the stages. The fractional-frequency density S_y(f) is the white level plus the shared part, which is interpolated in log-log between the four points and continued beyond them with the slope of the end segment (model/noise.py, `Spectrum`). A point without excess is held at 1e-9 of the largest so that the logarithm stays finite. Block data of the earlier bench holds 10 kHz and 100 MHz only, and a replay of it continues the shared part as 1/f from 10 kHz, which gives the earlier h/f figures exactly. A .noise breakdown at tt with `ring3` at 0.2 V puts 74 % of the 10 kHz noise in the bias block (xn1, xn2, xp1 of the beta multiplier), 26 % in the regulator's amplifier and 0.3 % in the ring, and at 100 MHz 99.8 % in the ring, so flicker is taken as shared by the stages.
 
 ## Comparison with the transistor run
 
@@ -109,6 +110,38 @@ Three settings of the stand-in's trim were run at tt with the DCO noise measured
 | 60 ps for the DCO (kept) | 30 to 34, 1/8 | all ratios, same block data, flicker shared: every calibration lock set, bandwidth 1.16 to 2.56 MHz, 156 of 1440 changes without relock, 28.6 ps |
 
 A sweep at N = 16 with a smaller flicker level (h = 2.2e-9) gave the same picture: tracking steps of 4 and 8 units lost lock (sigma 50 to 290 ps), 16 units held it with sigma 11 to 25 ps and 1.6 to 3.7 MHz, 32 and 64 units 4 to 5.9 MHz. No step gives 0.65 to 1.35 MHz and holds lock against this flicker, so the bandwidth, relock and random jitter rows stay unmet until the DCO's flicker falls.
+
+### DCO noise between 100 kHz and 1 MHz
+
+The bench first read the node noise at 10 kHz and 100 MHz and took the shared part as h/f through the 10 kHz point. The five-point measurement shows that this understated the noise where the loop has to follow it. On the clean-clone run's netlists at tt (`block_measure.node_noise` rerun by hand at the run's N = 16 code) the shared S_y is 9.0e-13, 2.1e-13, 3.3e-14 and 6.2e-16 /Hz at 10 kHz, 100 kHz, 1 MHz and 10 MHz, where h/f gives 9.0e-13, 9.0e-14, 9.0e-15 and 9.0e-16. At 1 MHz the measured density is 5.7 dB above the h/f estimate.
+
+The `model` bench at tt on the DCO with the filtered regulator reference and the larger bias core and amplifier (`signoff sim signoff/pll.toml model --corner tt`) gives 4.0e-14, 4.2e-14, 3.0e-14 and 6.7e-16 /Hz, or -60.6 dBc/Hz at 100 kHz and -82.1 dBc/Hz at 1 MHz. The change took 13.5 dB off at 10 kHz and 7 dB at 100 kHz, and nothing at 1 MHz. A .noise breakdown of the same deck at tt (`ring3` at 0.2 V, one point a decade with per-device output, run by hand) names the sources.
+
+| Frequency | Noise at `ring1`, V^2/Hz | Largest groups | Largest devices |
+|---|---|---|---|
+| 10 kHz | 1.34e-14 | regulator 96 % | amplifier loads and input pair |
+| 100 kHz | 1.59e-14 | regulator 60 %, DCO 39 % | amplifier loads, then the DCO's `xref`, `xpmirror`, `xnbias` |
+| 1 MHz | 5.60e-14 | DCO 68 %, regulator 27 % | `xdco.xref` 25 %, `xpmirror` 14 %, `xnbias` 13 %, `xregulator.xdrv` 9 %, `xdco.xrange` 8 % |
+| 10 MHz | 2.30e-16 | DCO 75 % | the same DCO mirror devices |
+
+The same breakdown on the clean-clone netlists gives the DCO's mirror 55 % of the 1 MHz noise, so this part was there before and was hidden by the h/f estimate. About 58 % of it is flicker of those devices. The noise at `ring1` rises from 100 kHz to 1 MHz, so the path from the mirror to the ring peaks near 1 MHz. The shared part at 100 kHz to 1 MHz must fall by about 20 dB before any tracking step holds lock (next section).
+
+### Tracking step for the lower-noise DCO
+
+The tracking step sets the bandwidth through β/σ, and σ at the detector is about 5 to 8 ps once the loop follows the DCO, most of it the modulator's. The linearized closed loop of model/loop_model.py gives a -3 dB frequency of about 8.8 MHz × β/σ at Ki/Kp = 1/32 (8.7 to 9.1 MHz over the ratios) and 10.6 MHz at 1/16. A bandwidth of 0.65 to 1.35 MHz therefore needs β of about 0.6 to 0.9 ps, three to four word units, where the plan's trim gives 1.4 ps (6 to 8 units) and 2 to 3.5 MHz. The steps were studied with `PYTHONPATH=. python3 model/tracking_study.py FOLDER`, which reruns the bench's calibration, bandwidth, jitter and relock on a run folder's block data, with what-if options that scale the shared noise (`--shared-db`), roll it off by two poles (`--corner-hz`) and change the trim target (`--dco-sigma-ps`, `--bandwidth-per-beta`, `--integral-shift`). The block data were the clean-clone run's at tt, ss and ff with the node noise rerun at five frequencies as above, and the `model` bench's own at tt on the DCO of the previous section. A ratio counts as slipping when the bench's sigma exceeds 20 ps.
+
+| Attempt | Steps (units) | Result |
+|---|---|---|
+| the plan's β, Ki/Kp 1/32, lock cleared by one bad window | 6 to 9 | with the shared noise 20 dB down and rolled off above 100 kHz: every ratio holds at tt, ss and ff, 2.2 to 3.6 MHz, 2.7 to 3.2 ps, relock within 2.48 us at tt. With it 20 dB down and not rolled off, 4 to 6 ratios slip at each corner |
+| β for about 1 MHz (`--bandwidth-per-beta 10e6` to `14e6`), Ki/Kp 1/32 to 1/8, one bad window | 2 to 4 | 3 to 6 ratios slip at tt even with the shared noise 60 dB down or removed. The stages' own white noise (1.1e-16 /Hz, a random walk of 1.2 ps rms a reference period) gives windows of more than 28 equal decisions, each of which clears the lock and restarts the slew. With the white noise 6 dB lower (`--white-db -6`) and the shared noise removed, no ratio slipped, 0.65 to 1.38 MHz at `--bandwidth-per-beta 14e6` |
+| the same with the lock cleared by the second of two bad windows in a row (taken into the logic) | 3 to 5 | `--bandwidth-per-beta 10e6`, shared noise 20 dB down and rolled off above 100 kHz: no ratio slips, 0.80 to 1.35 MHz at tt, 0.89 to 1.46 at ss, 0.91 to 1.46 at ff, 3.3 to 3.8 ps, relock within 2.48 us at tt. With it 30 dB down and not rolled off, 2 ratios slip at ss and at ff, and 20 dB down, most ratios slip |
+| the same with a tracking step of four fraction bits in the RTL and the mirror | 3.1 to 4.7 | `--bandwidth-per-beta 10e6`, 20 dB down and rolled off: 0.89 to 1.21 MHz at tt, 1.02 to 1.44 at ff, N = 9 slips at ss. The logic bench passed at a near target (`--dco-sigma-ps 4.4 --bandwidth-per-beta 8.8e6`), but at the plan's β the same logic gave one relock of 4137.5 ns (N = 9 to 13), so the fraction bits were not kept |
+| Ki/Kp 1/16 with β scaled to keep the bandwidth, four fraction bits | 2.5 to 4.3 | more ratios slip than at 1/32 in four of six cases, fewer in one |
+| the DCO of the previous section, two bad windows, integer steps | 3 to 8 | every ratio slips at the plan's β (0.14 to 0.17 MHz, 184 ps) and at `--bandwidth-per-beta 10e6` (0.07 to 0.12 MHz, 244 ps). With the shared noise 20 dB lower the plan's β holds every ratio (1.87 to 2.84 MHz, 4.7 ps) while the 1 MHz target slips at 3. With it 30 dB lower both hold, the plan's β at 2.09 to 3.71 MHz and 3.3 ps, the 1 MHz target at 0.84 to 1.19 MHz and 3.7 ps |
+
+The rows with one bad window were run with the logic as it stood before the change of the lock detector. The fraction bits were tried in the mirror and the RTL and are not in the present logic.
+
+No target gives 0.65 to 1.35 MHz at every ratio and corner and holds lock against the DCO's present noise, so the bandwidth row stays unmet. The plan's β is kept, because it holds lock at the highest noise of all the targets tried, which the relock and random jitter rows need first. The lock detector now clears the flag on the second of two bad windows in a row, which removed the slips of a tracking loop near 1 MHz and the 22 of 4500 losses of lock in the acquisition table. The 1 MHz target (`--bandwidth-per-beta 10e6`) becomes the choice once the shared noise is about 30 dB below the present DCO's at 100 kHz to 1 MHz, and four fraction bits on the tracking step would then keep its spread from ratio to ratio small.
 
 ### DAC curve from frequency transients
 
