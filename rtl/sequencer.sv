@@ -234,7 +234,10 @@ module sequencer #(
   assign searching = (state >= SETTLE) && (state <= RANGE_DOWN_DONE);
 
   // band step in lock: the neighbouring band, or at band 0 or 15 the neighbouring range,
-  // with the word shifted by the stored step of that pair
+  // with the word shifted by the stored step of that pair. A range step is about as large
+  // as the 6..57 window (about 54 codes at tt) and is measured only at the range of N = 16,
+  // so it lands near the far edge; the move therefore takes the next band of the new range
+  // as well, in one step, which puts the word near the middle.
   assign whole = settled[13:8];
   assign step_faster = whole > WHOLE_HIGH;
   assign step_slower = whole < WHOLE_LOW;
@@ -251,7 +254,8 @@ module sequencer #(
         step_possible = 1'b1;
       end else if (range != 2'd3 && range_up_valid) begin
         step_range = range + 2'd1;
-        step_shift = -$signed({1'b0, range_up_step});
+        step_band = 4'd1;
+        step_shift = $signed({1'b0, band_step[0]}) - $signed({1'b0, range_up_step});
         step_possible = 1'b1;
       end
     end else if (step_slower) begin
@@ -261,7 +265,8 @@ module sequencer #(
         step_possible = 1'b1;
       end else if (range != 2'd0 && range_down_valid) begin
         step_range = range - 2'd1;
-        step_shift = $signed({1'b0, range_down_step});
+        step_band = 4'd14;
+        step_shift = $signed({1'b0, range_down_step}) - $signed({1'b0, band_step[14]});
         step_possible = 1'b1;
       end
     end

@@ -341,10 +341,10 @@ module tb_pll_logic;
   always @(band) if (watch_out_en) band_changes++;
   always @(range) if (watch_out_en) range_changes++;
 
-  task automatic ramp(input real kelvin);
+  task automatic ramp(input real kelvin, input real ns_per_kelvin = RAMP_NS_PER_KELVIN);
     int cycles;
     real step;
-    cycles = int'((kelvin < 0 ? -kelvin : kelvin) * RAMP_NS_PER_KELVIN / REF_PERIOD);
+    cycles = int'((kelvin < 0 ? -kelvin : kelvin) * ns_per_kelvin / REF_PERIOD);
     step = kelvin * DRIFT_PER_KELVIN / cycles;
     repeat (cycles) begin
       @(posedge ref_clk);
@@ -385,6 +385,22 @@ module tb_pll_logic;
   int current;
   real waited;
   logic [31:0] value;
+  logic [31:0] stored_15, step_flags, up_step, down_step;
+  logic [31:0] pair_steps [15];
+  int   lock_falls = 0;
+  int   moves = 0;
+  real  last_move = -1.0;
+  logic watch_lock = 1'b0;
+  real  fine_15;
+
+  always @(negedge lock) if (watch_lock) lock_falls++;
+
+  // band and range that change on the same edge are one move
+  always @(band or range)
+    if (watch_lock && $realtime != last_move) begin
+      moves++;
+      last_move = $realtime;
+    end
 
   initial begin
 
@@ -483,6 +499,11 @@ module tb_pll_logic;
 
     // start from a stored calibration through the restore path, with no search
     read_register(6'h10 + 6'd8, value);
+    read_register(6'h10 + 6'd7, stored_15);
+    read_register(6'h04, step_flags);
+    read_register(6'h05, up_step);
+    read_register(6'h06, down_step);
+    for (int b = 0; b < 15; b++) read_register(6'h20 + 6'(b), pair_steps[b]);
     apply_reset("tt", 1.0);
     repeat (3) @(posedge ref_clk);
     write_register(6'h00, 32'd16);
@@ -497,6 +518,47 @@ module tb_pll_logic;
     if (!out_en || !lock) fail("no lock from the restored calibration");
     else $display("restored start: out_en at %0.1f ns", $realtime);
     check_frequency("restored start", 16);
+
+    // range step in lock: N = 15 restored at band 0 of range 1 with the DCO 3 % slow, so its
+    // word sits near 56.5, and 5 K of cooling takes it above 57. The step to range 2 is about
+    // 51 codes here, against the 2 to 3 step measured at N = 16, and must be one move that
+    // lands at least 8 codes inside 6..57. The flag's falls are printed, not checked, because
+    // lock falls and rises every 10 to 30 us on any ramp this steep.
+    apply_reset("tt", 0.97);
+    repeat (3) @(posedge ref_clk);
+    write_register(6'h00, 32'd15);
+    write_register(6'h04, step_flags);
+    write_register(6'h05, up_step);
+    write_register(6'h06, down_step);
+    for (int b = 0; b < 15; b++) write_register(6'h20 + 6'(b), pair_steps[b]);
+    fine_15 = (600.0 / scale - table_low[1][0]) / (table_high[1][0] - table_low[1][0]) * 63.0;
+    write_register(6'h10 + 6'd7, {1'b1, 3'd0, stored_15[27:20], 2'd1, 4'd0, 14'(int'(fine_15 * 256.0))});
+    fork : range_lock
+      @(posedge out_en);
+      #(STARTUP_CYCLES * REF_PERIOD + 8000.0);
+    join_any
+    disable range_lock;
+    if (!out_en || !lock) fail("no lock at N = 15 near the top of range 1");
+    else begin
+      repeat (100) @(posedge ref_clk);
+      band_changes = 0;
+      range_changes = 0;
+      lock_falls = 0;
+      moves = 0;
+      watch_out_en = 1'b1;
+      watch_lock = 1'b1;
+      ramp(-5.0, 100000.0);
+      watch_lock = 1'b0;
+      watch_out_en = 1'b0;
+      $display("range end, cooling 5 K at N = 15: %0d moves, %0d band and %0d range changes, %0d falls of lock, range %0d, band %0d, settled word %0d",
+               moves, band_changes, range_changes, lock_falls, range, band, dut.control.settled);
+      if (range != 2'd2) fail("no range step at the top of range 1");
+      if (moves != 1) fail($sformatf("%0d moves of band or range for one range step", moves));
+      if (dut.control.settled[13:8] < 6'd14 || dut.control.settled[13:8] > 6'd49)
+        fail($sformatf("settled word %0d within 8 codes of the 6..57 edges after the range step", dut.control.settled));
+      if (!lock) fail("lock lost at the end of the range step");
+      check_frequency("range step", 15);
+    end
 
     // a target beyond the DCO's reach: cal_fail, never lock, out_en low
     apply_reset("tt", 0.45);

@@ -165,7 +165,7 @@ When `efm_sel` does not change, the step on W + 4 is skipped and the divider is 
 
 ## Band step in lock
 
-While `lock` is set, an integer part of the settled word above 57 moves the DCO to the faster neighbouring band (band − 1, word − step), or at band 0 to the next range up. An integer part below 6 moves it to the slower band (band + 1, word + step), or at band 15 to the next range down. The word loads on the edge after the decision, and band and range change on the same edge, so all three cross together. The acquisition then restarts with a gentle start. `out_en` stays high, and `lock` falls and rises again after two windows. The band pair steps come from the N = 16 calibration and are used at every ratio.
+While `lock` is set, an integer part of the settled word above 57 moves the DCO to the faster neighbouring band (band − 1, word − step), or at band 0 to band 1 of the next range up. An integer part below 6 moves it to the slower band (band + 1, word + step), or at band 15 to band 14 of the next range down. A range step is about as large as the 6 to 57 window (about 54 codes at tt) and is measured only from the range of N = 16, so a move to band 0 or 15 of the new range would land near the far edge of the window or beyond it. The move to the next band of the new range shifts the word by the range step less that band's pair step, which puts it near the middle, in one move. The word loads on the edge after the decision, and band and range change on the same edge, so all three cross together. The acquisition then restarts with a gentle start. `out_en` stays high, and `lock` falls and rises again after two windows. The band pair steps come from the N = 16 calibration and are used at every ratio.
 
 ## Crossings
 
@@ -324,13 +324,14 @@ Its cases run in order.
 | all 72 ratio changes from the tt calibration, a write of N = 8 and then an Euler circuit over the nine ratios | lock within 4 us of every write, divider period within 0.1 % after it, `out_en` never falls |
 | 30 K warming at N = 16 (0.13 %/K, 40 us/K) | a band step taken, `lock` at the end, divider period within 0.1 %, drift register between −3500 and −6000 word units, `out_en` never falls |
 | write N = 12 after that band step, then 30 K cooling back | relock within 4 us, so the drift excludes the band step; `lock` at the end |
+| N = 15 restored at band 0 of range 1 with the tt table 3 % slow (word about 56.5) and the tt calibration's band pair and range steps, then 5 K of cooling at 100 us/K | one move to range 2 (band and range on the same edge), the settled word at least 8 codes inside 6 to 57 after it, `lock` at the end, divider period within 0.1 %, `out_en` never falls |
 | ratios 7, 17, 0 and 31 while locked | `ratio_error` set, the accepted ratio kept, `lock` and `out_en` kept, a valid write clears the error |
 | write N = 12 with the DCO fixed 10 % fast | no `lock` for 8 us, then `out_en` low and a new search |
 | restart from a restored calibration (tt, N = 16, `calibrate_all` 0) | no search, `lock` and `out_en`, divider period within 0.1 % |
 | target beyond the DCO's reach (tt table at 0.45 times its frequency, `calibrate_all` 0) | `cal_fail` set, no `lock`, `out_en` low |
 | every case | no `efm_clk` period below 1/280 MHz (3.571 ns) |
 
-The ramp's 0.13 %/K is a stress figure, about four times the DCO's own drift, chosen so that 30 K of warming takes the word below 6 from the tt calibration at N = 16 (21 codes). 40 us/K keeps the drift at 33 ppm/us, half of what the tracking integral follows (one integral step a cycle, about 61 ppm/us at N = 12 and 67 ppm/us at N = 16). A first version at 0.2 %/K (50 ppm/us) lost and regained lock every 10 us on the cooling ramp at N = 12, with `out_en` high. The range step at band 0 or 15, at the ends of the range, is built but no case reaches it, because the word would have to cross a whole band's fine range in one ramp.
+The ramp's 0.13 %/K is a stress figure, about four times the DCO's own drift, chosen so that 30 K of warming takes the word below 6 from the tt calibration at N = 16 (21 codes). 40 us/K keeps the drift at 33 ppm/us, half of what the tracking integral follows (one integral step a cycle, about 61 ppm/us at N = 12 and 67 ppm/us at N = 16). A first version at 0.2 %/K (50 ppm/us) lost and regained lock every 10 us on the cooling ramp at N = 12, with `out_en` high. The range step is reached by the N = 15 case, which starts near the top of band 0 through the restore path instead of ramping across a whole band.
 
 The planted fault tests/faults/logic_drift_band_steps.patch leaves the band steps out of the drift register. Applied to a copy of the tree with the gears ending on the third change of sign, it gave `failures = 4` in the logic bench, where the clean tree gives 0: a drift register of 3443 after the 30 K warming, no relock from N = 16 to 12 after the band step, `out_en` falling with it, and no relock from N = 12 to 16.
 
@@ -421,7 +422,9 @@ In the loop bench's settling run at tt the filter was still in its gears 5 us af
 
 ### Range step larger than the fine window
 
-At tt the range step at band 0 is about 11 % (range 1 to 2 at fine 32, 589.5 to 653.7 MHz), about 54 fine codes, while the window that triggers a step spans 6 to 57. A range step taken at 58 therefore lands at about 4, below 6, and a band step to band 1 follows at once on the next lock. The tile keeps `out_en` high through both, but lock falls twice. This was found by arithmetic on the DCO design note's figures, not in a bench run, and it is not fixed.
+At tt the range step at band 0 is about 11 % (range 1 to 2 at fine 32, 589.5 to 653.7 MHz), about 54 fine codes, while the window that triggers a step spans 6 to 57. The logic also applies the range step measured from the range of N = 16 (range 2 to 3 at tt, about 47 codes) to every range. A range step taken at 58 therefore landed at about 4, and a band step to band 1 followed once the loop had settled. In the logic bench's N = 15 case the old move went to range 2, band 0 with the word at 10.5 codes, the settled word fell to 1535 word units, just below 6 codes, and 5.7 us after the first move a second one went to band 1. A range move now goes to band 1 (or 14) of the new range with the band pair step taken off the range step, and the same case makes one move, to range 2, band 1 at 43.5 codes, which settles at about 38. A move to the new range's band 0 only where the range step's landing falls outside 6 to 57 was tried first and did not help, because the measured step of the other range placed the landing at 11 codes, inside the window, while the true landing was 4.
+
+Both runs showed the lock flag falling and rising every 10 to 30 us during the ramp at 100 us/K (13 ppm/us at N = 15), before and after the move, with `out_en` high throughout. The 30 K ramps at 40 us/K do the same at N = 16, every 10 us (32 falls in 10 K with the present lock detector, 47 with the lock cleared by one bad window, in a shortened run of the bench with the tt cold start only). No check counts these falls, and they are not traced. Temperature changes of the tile are far slower than these ramps.
 
 ### Unknown test of a concatenation in Icarus
 

@@ -93,6 +93,33 @@ The worst relock is printed as 10.075 us whenever a change does not relock withi
 
 The bench took 5.5 minutes of CPU at tt (4.4 of them in ngspice), 6.6 at ss and 14.0 at ff, where the chain's operating point needs gmin stepping at every point of the tuning table (about 4 s a point). The ff figure is over the 8 minutes set for the bench.
 
+### Present logic on the DCO with the filtered regulator reference
+
+The block data below were simulated by `signoff sim signoff/pll.toml model --corner CORNER` on the DCO with the filtered regulator reference and the larger bias core and amplifier, and the figures come from `python3 model/model_bench.py --replay FOLDER` on that data with the present logic (lock cleared by two bad windows). At ss the bench stopped in the impulse sensitivity, whose kicked run had 136 edges against 135 in the still run, and a rerun by hand with the same ngspice settings also read `nbias` at 0.494 V at fine 4 of the DAC sweep, against 0.724 V at its neighbours, so no ss figures are given.
+
+| Figure | Limit | tt | ff |
+|---|---|---|---|
+| `relock_us` | at most 4 us | 10.075 | 10.075 |
+| `relock_misses` |  | 151 | 60 |
+| `relock_warm_us` | at most 4 us | 10.075 | 10.075 |
+| `relock_warm_misses` |  | 157 | 56 |
+| `calibration_misses` |  | 3 | 0 |
+| `bandwidth_mhz` | 0.65 to 1.35 MHz | 0.138 | 0.135 |
+| `bandwidth_max_mhz` |  | 0.166 | 0.170 |
+| `rj_ps` | at most 15 ps | 183.8 | 133.8 |
+| `rj_dco_thermal_ps` |  | 9.83 | 7.12 |
+| `rj_dco_flicker_ps` |  | 182.9 | 132.8 |
+| `rj_bang_bang_ps` |  | 14.8 | 15.2 |
+| `rj_modulator_ps` |  | 0.42 | 0.43 |
+| `rj_reference_ps`, `rj_detector_ps` |  | 0.11, 0.13 | 0.11, 0.14 |
+| `sigma_16_ps` |  | 136.7 | 139.6 |
+| `dco_noise_100khz_dbc` |  | -60.6 | -63.4 |
+| `dco_noise_1mhz_dbc` |  | -82.1 | -84.3 |
+| `spur_dbc` | stretch, at most -60 dBc | -52.2 | -52.4 |
+| `tie_pp_ps` | stretch, at most 40 ps | 33.2 | 34.0 |
+
+The bench used 5.6 minutes of CPU in ngspice and 0.9 in the model at tt, and 17.9 and 0.8 at ff (model_report.txt). The same replay of the clean-clone run's block data with the node noise rerun at five frequencies (the DCO before the change) gives 1553 ps at tt, 581 ps at ss and 369 ps at ff, against 1166, 317 and 253 ps with its shared noise taken as h/f.
+
 ## Design failures
 
 ### DCO flicker noise shared by the stages
