@@ -6,15 +6,15 @@ xref_pnp vss vss ref_e sky130_fd_pr__pnp_05v5_W3p40L3p40 $ large emitter, low se
 xref_cap vss iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.8 pf, swamps the mirror drain coupling
 
 * reference filter
-xfilt_res iref vref vss sky130_fd_pr__res_xhigh_po w=0.35 l=2940 $ about 22 mohm, carries no dc current
-xfilt_cap vss hold vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=48 $ about 40 pf, pole near 180 hz, far below the 10 khz where the bias core's flicker set the dco's
-xfilt_connect hold connect_b vref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ keeps the capacitor off vref during precharge
-xfilt_bypass iref clean_b vref vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ shorts the filter until the capacitor has settled on the reference through xref_res
+xfilt_res iref vref vss sky130_fd_pr__res_xhigh_po w=0.35 l=950 $ about 7 mohm, no longer, since the switch junctions leak up to about 60 pa into vref at 125 c
+xfilt_cap vss hold vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=48 $ about 40 pf, pole near 570 hz, far below the 10 khz where the bias core's flicker set the dco's
+xfilt_connect hold connect_b vref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps the capacitor off vref during precharge
+xfilt_bypass iref clean_b vref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shorts the filter until the capacitor has settled on the reference through xref_res
 cw_vref vref vss 5f $ wire estimate
 
 * precharge from vreg
 * the 40 pf cannot charge from the 10 uA reference within the start-up time, so it is charged from a replica of the feedback divider, which gives the reference plus the amplifier offset without loading fb
-xprecharge replica precharge_b hold vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ wide, so the 40 pf follows the replica within about 0.3 us
+xprecharge replica precharge_b hold vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the 40 pf follows the replica within about 0.5 us
 xrep1 vreg replica vss sky130_fd_pr__res_high_po w=0.35 l=24.6 m=6 $ six copies of the divider units, about 33 ua, 0.36 % low to centre the amplifier offset of 2 to 8 mv
 xrep2 replica rep1 vss sky130_fd_pr__res_high_po w=0.35 l=20 m=6
 xrep3 rep1 rep2 vss sky130_fd_pr__res_high_po w=0.35 l=20 m=6
@@ -58,9 +58,9 @@ xamp_ref amp_d vref amp_s1 vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 
 xamp_fb amp_out fb amp_s2 vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2 $ matches xamp_ref
 xamp_load amp_d amp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ lvt, else the input pair leaves saturation at ss, 1.71 v and -40 c, and 128 um2 at the former w/l for flicker noise
 xamp_mirror amp_out amp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches xamp_load
-xdegen1 amp_s1 tail vss sky130_fd_pr__res_xhigh_po w=0.35 l=6 $ about 41 kohm, trades gm for slew current
-xdegen2 amp_s2 tail vss sky130_fd_pr__res_xhigh_po w=0.35 l=6 $ matches xdegen1
-xtail tail vss vss sky130_fd_pr__res_xhigh_po w=0.35 l=4 $ about 27 kohm, about 12 uA in all, so the compensation slews and vreg settles within 1.5 us of bias_en
+xdegen1 amp_s1 tail vss sky130_fd_pr__res_high_po w=0.35 l=43 $ about 44 kohm, trades gm for slew current, high_po because the xhigh model let the operating point converge to a false state with vreg near vdd
+xdegen2 amp_s2 tail vss sky130_fd_pr__res_high_po w=0.35 l=43 $ matches xdegen1
+xtail tail vss vss sky130_fd_pr__res_high_po w=0.35 l=28.2 $ about 27 kohm, about 12 uA in all, so the compensation slews and vreg settles within 1.5 us of bias_en
 
 * compensation
 xcomp_res amp_out comp vss sky130_fd_pr__res_high_po w=0.35 l=17 $ about 20 kohm, zero below crossover down to 0.4 mA load
