@@ -348,7 +348,8 @@ Figures of the run behind this note (`make logic-bench`, the bench's own lines):
 | band and range changes while warming 30 K at N = 16 | 1 band step |
 | drift register after the 30 K warming at N = 16 | −5002 word units |
 | least `efm_clk` period | 3.788 ns (limit 3.571 ns) |
-| CPU time of the bench | 301 s with the machine at a load average of about 6 and the fault run beside it, 277 s alone through `signoff sim signoff/pll.toml logic --corner tt`, which met `logic_bench` and `logic_reset` at 0 |
+| range step at the top of range 1 (N = 15, 5 K of cooling) | one move, to range 2, band 1, settled word 10290 (40.2 codes); the lock flag fell 23 times during the ramp |
+| CPU time of the bench | 302 s by `make logic-bench` on the present logic, with another logic bench beside it (277 s alone through `signoff sim signoff/pll.toml logic --corner tt` before the range-step case was added) |
 
 The cold start's calibration, as read back from the stored registers:
 

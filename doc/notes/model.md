@@ -95,30 +95,30 @@ The bench took 5.5 minutes of CPU at tt (4.4 of them in ngspice), 6.6 at ss and 
 
 ### Present logic on the DCO with the filtered regulator reference
 
-The block data below were simulated by `signoff sim signoff/pll.toml model --corner CORNER` on the DCO with the filtered regulator reference and the larger bias core and amplifier, and the figures come from `python3 model/model_bench.py --replay FOLDER` on that data with the present logic (lock cleared by two bad windows). At ss the bench stopped in the impulse sensitivity, whose kicked run had 136 edges against 135 in the still run, and a rerun by hand with the same ngspice settings also read `nbias` at 0.494 V at fine 4 of the DAC sweep, against 0.724 V at its neighbours, so no ss figures are given.
+The figures below come from `signoff sim signoff/pll.toml model --corner CORNER` on the present logic (lock cleared by two bad windows) and the DCO with the filtered regulator reference, the larger bias core and amplifier, and the regulator's resistors in high_po with the 7 Mohm filter resistor. The first version of that DCO, before the resistor change, stopped the bench at ss in the impulse sensitivity (136 edges in the kicked run against 135), and a rerun by hand with the same ngspice settings read `nbias` at 0.494 V at fine 4 of the DAC sweep, against 0.724 V at its neighbours. The present version runs at every corner.
 
-| Figure | Limit | tt | ff |
-|---|---|---|---|
-| `relock_us` | at most 4 us | 10.075 | 10.075 |
-| `relock_misses` |  | 151 | 60 |
-| `relock_warm_us` | at most 4 us | 10.075 | 10.075 |
-| `relock_warm_misses` |  | 157 | 56 |
-| `calibration_misses` |  | 3 | 0 |
-| `bandwidth_mhz` | 0.65 to 1.35 MHz | 0.138 | 0.135 |
-| `bandwidth_max_mhz` |  | 0.166 | 0.170 |
-| `rj_ps` | at most 15 ps | 183.8 | 133.8 |
-| `rj_dco_thermal_ps` |  | 9.83 | 7.12 |
-| `rj_dco_flicker_ps` |  | 182.9 | 132.8 |
-| `rj_bang_bang_ps` |  | 14.8 | 15.2 |
-| `rj_modulator_ps` |  | 0.42 | 0.43 |
-| `rj_reference_ps`, `rj_detector_ps` |  | 0.11, 0.13 | 0.11, 0.14 |
-| `sigma_16_ps` |  | 136.7 | 139.6 |
-| `dco_noise_100khz_dbc` |  | -60.6 | -63.4 |
-| `dco_noise_1mhz_dbc` |  | -82.1 | -84.3 |
-| `spur_dbc` | stretch, at most -60 dBc | -52.2 | -52.4 |
-| `tie_pp_ps` | stretch, at most 40 ps | 33.2 | 34.0 |
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| `relock_us` | at most 4 us | 10.075 | 10.075 | 10.075 |
+| `relock_misses` |  | 126 | 180 | 23 |
+| `relock_warm_us` | at most 4 us | 10.075 | 10.075 | 10.075 |
+| `relock_warm_misses` |  | 145 | 181 | 38 |
+| `calibration_misses` |  | 0 | 3 | 3 |
+| `bandwidth_mhz` | 0.65 to 1.35 MHz | 0.121 | 0.092 | 0.138 |
+| `bandwidth_max_mhz` |  | 0.172 | 0.152 | 0.197 |
+| `rj_ps` | at most 15 ps | 188.4 | 268.0 | 102.5 |
+| `rj_dco_thermal_ps` |  | 9.42 | 13.96 | 6.30 |
+| `rj_dco_flicker_ps` |  | 187.6 | 266.9 | 101.8 |
+| `rj_bang_bang_ps` |  | 14.4 | 20.0 | 10.8 |
+| `rj_modulator_ps` |  | 0.43 | 0.37 | 0.44 |
+| `rj_reference_ps`, `rj_detector_ps` |  | 0.11, 0.14 | 0.11, 0.13 | 0.12, 0.14 |
+| `sigma_16_ps` |  | 131.8 | 191.1 | 96.3 |
+| `dco_noise_100khz_dbc` |  | -60.1 | -58.9 | -64.4 |
+| `dco_noise_1mhz_dbc` |  | -81.9 | -81.6 | -85.7 |
+| `spur_dbc` | stretch, at most -60 dBc | -51.9 | -51.7 | -53.8 |
+| `tie_pp_ps` | stretch, at most 40 ps | 32.6 | 28.7 | 34.7 |
 
-The bench used 5.6 minutes of CPU in ngspice and 0.9 in the model at tt, and 17.9 and 0.8 at ff (model_report.txt). The same replay of the clean-clone run's block data with the node noise rerun at five frequencies (the DCO before the change) gives 1553 ps at tt, 581 ps at ss and 369 ps at ff, against 1166, 317 and 253 ps with its shared noise taken as h/f.
+The bench used 7.5 minutes of CPU in ngspice and 1.1 in the model at tt, 7.3 and 1.1 at ss, and 15.0 and 0.9 at ff (model_report.txt), with the machine loaded by other simulations. The same replay of the clean-clone run's block data with the node noise rerun at five frequencies (the DCO before these changes) gives 1553 ps at tt, 581 ps at ss and 369 ps at ff, against 1166, 317 and 253 ps with its shared noise taken as h/f.
 
 ## Design failures
 
@@ -142,7 +142,7 @@ A sweep at N = 16 with a smaller flicker level (h = 2.2e-9) gave the same pictur
 
 The bench first read the node noise at 10 kHz and 100 MHz and took the shared part as h/f through the 10 kHz point. The five-point measurement shows that this understated the noise where the loop has to follow it. On the clean-clone run's netlists at tt (`block_measure.node_noise` rerun by hand at the run's N = 16 code) the shared S_y is 9.0e-13, 2.1e-13, 3.3e-14 and 6.2e-16 /Hz at 10 kHz, 100 kHz, 1 MHz and 10 MHz, where h/f gives 9.0e-13, 9.0e-14, 9.0e-15 and 9.0e-16. At 1 MHz the measured density is 5.7 dB above the h/f estimate.
 
-The `model` bench at tt on the DCO with the filtered regulator reference and the larger bias core and amplifier (`signoff sim signoff/pll.toml model --corner tt`) gives 4.0e-14, 4.2e-14, 3.0e-14 and 6.7e-16 /Hz, or -60.6 dBc/Hz at 100 kHz and -82.1 dBc/Hz at 1 MHz. The change took 13.5 dB off at 10 kHz and 7 dB at 100 kHz, and nothing at 1 MHz. A .noise breakdown of the same deck at tt (`ring3` at 0.2 V, one point a decade with per-device output, run by hand) names the sources.
+The `model` bench at tt on the first version of the DCO with the filtered regulator reference and the larger bias core and amplifier (`signoff sim signoff/pll.toml model --corner tt`) gives 4.0e-14, 4.2e-14, 3.0e-14 and 6.7e-16 /Hz, or -60.6 dBc/Hz at 100 kHz and -82.1 dBc/Hz at 1 MHz. The change took 13.5 dB off at 10 kHz and 7 dB at 100 kHz, and nothing at 1 MHz. Its present version gives 4.8e-14, 4.8e-14, 3.1e-14 and 6.7e-16 /Hz at tt (-60.1 and -81.9 dBc/Hz). A .noise breakdown of the first version's deck at tt (`ring3` at 0.2 V, one point a decade with per-device output, run by hand) names the sources.
 
 | Frequency | Noise at `ring1`, V^2/Hz | Largest groups | Largest devices |
 |---|---|---|---|
@@ -164,7 +164,9 @@ The tracking step sets the bandwidth through β/σ, and σ at the detector is ab
 | the same with the lock cleared by the second of two bad windows in a row (taken into the logic) | 3 to 5 | `--bandwidth-per-beta 10e6`, shared noise 20 dB down and rolled off above 100 kHz: no ratio slips, 0.80 to 1.35 MHz at tt, 0.89 to 1.46 at ss, 0.91 to 1.46 at ff, 3.3 to 3.8 ps, relock within 2.48 us at tt. With it 30 dB down and not rolled off, 2 ratios slip at ss and at ff, and 20 dB down, most ratios slip |
 | the same with a tracking step of four fraction bits in the RTL and the mirror | 3.1 to 4.7 | `--bandwidth-per-beta 10e6`, 20 dB down and rolled off: 0.89 to 1.21 MHz at tt, 1.02 to 1.44 at ff, N = 9 slips at ss. The logic bench passed at a near target (`--dco-sigma-ps 4.4 --bandwidth-per-beta 8.8e6`), but at the plan's β the same logic gave one relock of 4137.5 ns (N = 9 to 13), so the fraction bits were not kept |
 | Ki/Kp 1/16 with β scaled to keep the bandwidth, four fraction bits | 2.5 to 4.3 | more ratios slip than at 1/32 in four of six cases, fewer in one |
-| the DCO of the previous section, two bad windows, integer steps | 3 to 8 | every ratio slips at the plan's β (0.14 to 0.17 MHz, 184 ps) and at `--bandwidth-per-beta 10e6` (0.07 to 0.12 MHz, 244 ps). With the shared noise 20 dB lower the plan's β holds every ratio (1.87 to 2.84 MHz, 4.7 ps) while the 1 MHz target slips at 3. With it 30 dB lower both hold, the plan's β at 2.09 to 3.71 MHz and 3.3 ps, the 1 MHz target at 0.84 to 1.19 MHz and 3.7 ps |
+| the first version of the DCO with the filtered reference (previous section), two bad windows, integer steps | 3 to 8 | every ratio slips at the plan's β (0.14 to 0.17 MHz, 184 ps) and at `--bandwidth-per-beta 10e6` (0.07 to 0.12 MHz, 244 ps). With the shared noise 20 dB lower the plan's β holds every ratio (1.87 to 2.84 MHz, 4.7 ps) while the 1 MHz target slips at 3. With it 30 dB lower both hold, the plan's β at 2.09 to 3.71 MHz and 3.3 ps, the 1 MHz target at 0.84 to 1.19 MHz and 3.7 ps |
+
+On the present version of that DCO (`signoff sim` block data at tt and ss) the picture is the same. With the shared noise 20 dB lower the plan's β holds every ratio, at 1.66 to 2.66 MHz and 4.7 ps at tt and 1.80 to 2.83 MHz and 5.3 ps at ss, while the 1 MHz target slips at 4 and 6 ratios. With it 30 dB lower the 1 MHz target holds at ss (0.85 to 1.27 MHz, 4.7 ps) and still slips at 2 ratios at tt.
 
 The rows with one bad window were run with the logic as it stood before the change of the lock detector. The fraction bits were tried in the mirror and the RTL and are not in the present logic.
 
