@@ -333,7 +333,7 @@ Its cases run in order.
 
 The ramp's 0.13 %/K is a stress figure, about four times the DCO's own drift, chosen so that 30 K of warming takes the word below 6 from the tt calibration at N = 16 (21 codes). 40 us/K keeps the drift at 33 ppm/us, half of what the tracking integral follows (one integral step a cycle, about 61 ppm/us at N = 12 and 67 ppm/us at N = 16). A first version at 0.2 %/K (50 ppm/us) lost and regained lock every 10 us on the cooling ramp at N = 12, with `out_en` high. The range step is reached by the N = 15 case, which starts near the top of band 0 through the restore path instead of ramping across a whole band.
 
-The planted fault tests/faults/logic_drift_band_steps.patch leaves the band steps out of the drift register. Applied to a copy of the tree with the gears ending on the third change of sign, it gave `failures = 4` in the logic bench, where the clean tree gives 0: a drift register of 3443 after the 30 K warming, no relock from N = 16 to 12 after the band step, `out_en` falling with it, and no relock from N = 12 to 16.
+The planted fault tests/faults/logic_drift_band_steps.patch leaves the band steps out of the drift register. Applied to a copy of the present tree, it gave `failures = 4` in the logic bench, where the clean tree gives 0: a drift register of 3446 after the 30 K warming, no relock from N = 16 to 12 after the band step, `out_en` falling with it, and no relock from N = 12 to 16.
 
 `tb_reset` holds every input at a known value, asserts `rst_n`, and samples all fourteen outputs in reset, four reference edges after release and after the start-up wait, with `efm_clk` running.
 

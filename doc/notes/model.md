@@ -13,6 +13,8 @@ The `model` bench (`python3 model/bench.py model`, model/model_bench.py) simulat
 | temperature | frequency at the N = 16 code at the corner's temperature and 20 K from it, by `option temp` |
 | detector | offset from the bbpd block's figures at the corner (0.46, -1.68 and 0.63 ps at tt, ss and ff), noise taken as 0.5 ps rms, not simulated |
 
+The noise deck takes one sweep of one point a decade per level for .noise and one for .ac, 16 operating points in all where the earlier deck with a separate analysis per frequency took 32. On the netlists of the first version of the DCO with the filtered regulator reference at ff it used 51 s of CPU, against 114 s for the earlier deck with two frequencies (both run by hand with the bench's ngspice settings).
+
 The bench exits non-zero when a simulation fails, a measure is missing, the table is not monotonic in fine code or band, or a figure cannot be formed. It writes model_blocks.json (the block data), model_data.json (block data, fits, noise densities and a lock transient) and model_report.txt in its run folder. `python3 model/model_bench.py --replay FOLDER` reruns the model alone from a run folder's model_blocks.json.
 
 ## Phase-domain model
