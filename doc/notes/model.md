@@ -172,7 +172,7 @@ On the present version of that DCO (`signoff sim` block data at tt and ss) the p
 
 The rows with one bad window were run with the logic as it stood before the change of the lock detector. The fraction bits were tried in the mirror and the RTL and are not in the present logic.
 
-No target gives 0.65 to 1.35 MHz at every ratio and corner and holds lock against the DCO's present noise, so the bandwidth row stays unmet. The plan's β is kept, because it holds lock at the highest noise of all the targets tried, which the relock and random jitter rows need first. The lock detector now clears the flag on the second of two bad windows in a row, which removed the slips of a tracking loop near 1 MHz and the 22 of 4500 losses of lock in the acquisition table. The 1 MHz target (`--bandwidth-per-beta 10e6`) becomes the choice once the shared noise is about 30 dB below the present DCO's at 100 kHz to 1 MHz, and four fraction bits on the tracking step would then keep its spread from ratio to ratio small.
+No target gives 0.65 to 1.35 MHz at every ratio and corner and holds lock against the DCO's present noise, so the bandwidth row stays unmet. The plan's β is kept, because it holds lock at the highest noise of all the targets tried, which the relock and random jitter rows need first. The lock detector now clears the flag on the second of two bad windows in a row, which removed the slips of a tracking loop near 1 MHz with the shared noise 20 dB down and rolled off, and the 22 of 4500 losses of lock in the acquisition table. The 1 MHz target (`--bandwidth-per-beta 10e6`) becomes the choice once the shared noise is about 30 dB below the present DCO's at 100 kHz to 1 MHz, and four fraction bits on the tracking step would then keep its spread from ratio to ratio small.
 
 ### DAC curve from frequency transients
 
