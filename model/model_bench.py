@@ -31,8 +31,8 @@ SIGMA_SEEDS = 3
 NOISE_LEVELS = np.linspace(0.0, 1.4, 8)
 EARLIER_NOISE_FREQUENCIES = (1e4, 1e8)
 
-# detector offset from the bbpd block's figures at each corner, noise assumed
-DETECTOR_OFFSET_S = {"tt": 0.46e-12, "ss": -1.68e-12, "ff": 0.63e-12}
+# detector offset from the bbpd bench's deck without mismatch at each corner, noise assumed
+DETECTOR_OFFSET_S = {"tt": 1.44e-12, "ss": 0.03e-12, "ff": 1.16e-12}
 DETECTOR_NOISE_S = 0.5e-12
 REFERENCE_JITTER_S = math.sqrt(2 * 10 ** (noise.REFERENCE_DBC / 10) * F_REF / 2) / (2 * math.pi * F_REF)
 

@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 module pll_logic #(
-  parameter int STARTUP_CYCLES = 80
+  parameter int STARTUP_CYCLES = 640
 ) (
   // the port keeps the name ref, which is a SystemVerilog keyword, so it is escaped
   input  logic        \ref ,

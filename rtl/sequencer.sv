@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 module sequencer #(
-  parameter int STARTUP_CYCLES = 80,
+  parameter int STARTUP_CYCLES = 640,
   parameter int COUNT_WIDTH = 10,
   parameter int LOCK_TIMEOUT = 320
 ) (
@@ -91,7 +91,7 @@ module sequencer #(
   state_t state;
   state_t after_count;
   state_t div_return;
-  logic [8:0]  wait_count;
+  logic [9:0]  wait_count;
 
   // accepted ratio, control and per-ratio storage
   logic [4:0]  ratio_q;
@@ -392,10 +392,10 @@ module sequencer #(
 
       case (state)
         WAIT: begin
-          if (wait_count == 9'(STARTUP_CYCLES - 1))
+          if (wait_count == 10'(STARTUP_CYCLES - 1))
             state <= DECIDE;
           else
-            wait_count <= wait_count + 9'd1;
+            wait_count <= wait_count + 10'd1;
         end
 
         // next ratio to calibrate, else the programmed one

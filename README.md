@@ -78,7 +78,7 @@ The `loop` bench used 15.9, 15.7 and 24.7 minutes of CPU for its simulations at 
 
 ### Loop logic
 
-After the 2 us bias wait the logic calibrates every ratio (or only the programmed one): a range and band search counting `efm_clk` at /4 over 64 reference cycles, the band and range pair steps at N = 16 over 256 cycles, the gain trim (fine 16 and 48 over 128 cycles each), and one lock per ratio that stores range, band, trim count and the 14-bit word. Acquisition is a slew of 256 ps a reference cycle with the integral frozen until `up` first changes sign, then gears that halve the proportional step down to the trimmed tracking step, each lasting at least 8 edges and ending two edges after the second sign change of `up` in it, then tracking. A ratio write loads the stored state plus the drift register, orders `efm_sel` against the codes so `efm_clk` never exceeds 280 MHz, realigns the divider and runs the acquisition again. In lock the logic steps band or range when the integer part leaves 6 to 57, and a loss of lock for 8 us lowers `out_en` and searches again. The logic is described in doc/notes/logic.md.
+After the 16 us bias wait, which covers the release of the regulator's reference filter, the logic calibrates every ratio (or only the programmed one): a range and band search counting `efm_clk` at /4 over 64 reference cycles, the band and range pair steps at N = 16 over 256 cycles, the gain trim (fine 16 and 48 over 128 cycles each), and one lock per ratio that stores range, band, trim count and the 14-bit word. Acquisition is a slew of 256 ps a reference cycle with the integral frozen until `up` first changes sign, then gears that halve the proportional step down to the trimmed tracking step, each lasting at least 8 edges and ending two edges after the second sign change of `up` in it, then tracking. A ratio write loads the stored state plus the drift register, orders `efm_sel` against the codes so `efm_clk` never exceeds 280 MHz, realigns the divider and runs the acquisition again. In lock the logic steps band or range when the integer part leaves 6 to 57, and a loss of lock for 8 us lowers `out_en` and searches again. The logic is described in doc/notes/logic.md.
 
 The register block is written on `ref` through `reg_write`, `reg_address` and `reg_wdata`, and read on `reg_rdata`:
 

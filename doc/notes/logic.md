@@ -75,7 +75,7 @@ A write of a stored ratio (0x10 to 0x18) is the restore path. It sets the word, 
 
 ## Start-up and calibration
 
-Reference edges are counted from the first one after `rst_n` rises. The first two release the reset synchroniser, `bias_en` rises on edge 3, and the start-up wait of `STARTUP_CYCLES` (80, 2 us) follows. Then the sequencer calibrates every ratio that is not calibrated (or only the programmed one when `calibrate_all` is 0), in order from N = 8, and finally locks the programmed ratio. `out_en` is low from reset and during every search, trim and pair measurement, and rises on the edge that sets `lock` for the programmed ratio.
+Reference edges are counted from the first one after `rst_n` rises. The first two release the reset synchroniser, `bias_en` rises on edge 3, and the start-up wait of `STARTUP_CYCLES` (640, 16 us) follows, which covers the start-up sequence of the regulator's reference filter. Then the sequencer calibrates every ratio that is not calibrated (or only the programmed one when `calibrate_all` is 0), in order from N = 8, and finally locks the programmed ratio. `out_en` is low from reset and during every search, trim and pair measurement, and rises on the edge that sets `lock` for the programmed ratio.
 
 Every count is taken with `efm_sel` at /4 and the divider held in reset, after a wait of six edges for the new codes, as the difference of two samples of the synchronised Gray count. The target at N is 16N over 64 cycles and 32N over 128 cycles.
 
@@ -320,7 +320,7 @@ Its cases run in order.
 
 | Case | Checks |
 |---|---|
-| cold start with the ss, ff and tt tables, N = 16 programmed, every ratio calibrated | `bias_en` after reset, no search before the 2 us wait ends, `out_en` low during every search, trim and pair measurement, `out_en` with `lock`, all nine ratios calibrated, no `cal_fail`, divider period within 0.1 % |
+| cold start with the ss, ff and tt tables, N = 16 programmed, every ratio calibrated | `bias_en` after reset, no search before the 16 us wait ends, `out_en` low during every search, trim and pair measurement, `out_en` with `lock`, all nine ratios calibrated, no `cal_fail`, divider period within 0.1 % |
 | all 72 ratio changes from the tt calibration, a write of N = 8 and then an Euler circuit over the nine ratios | lock within 4 us of every write, divider period within 0.1 % after it, `out_en` never falls |
 | 30 K warming at N = 16 (0.13 %/K, 40 us/K) | a band step taken, `lock` at the end, divider period within 0.1 %, drift register between −3500 and −6000 word units, `out_en` never falls |
 | write N = 12 after that band step, then 30 K cooling back | relock within 4 us, so the drift excludes the band step; `lock` at the end |

@@ -11,7 +11,7 @@ The `model` bench (`python3 model/bench.py model`, model/model_bench.py) simulat
 | impulse sensitivity | 20 charge kicks of 4 fC on each ring node in one transient, 2.05 periods apart, against a transient without them, near 640 MHz |
 | device noise | .noise of `ring1` and its impedance from .ac with `ring3` held by a source at 8 levels from 0 to 1.4 V, each a sweep of one point a decade at 10 kHz, 100 kHz, 1 MHz, 10 MHz and 100 MHz, in one deck without KLU |
 | temperature | frequency at the N = 16 code at the corner's temperature and 20 K from it, by `option temp` |
-| detector | offset from the bbpd block's figures at the corner (0.46, -1.68 and 0.63 ps at tt, ss and ff), noise taken as 0.5 ps rms, not simulated |
+| detector | offset of the bbpd bench's deck without mismatch at the corner (1.44, 0.03 and 1.16 ps at tt, ss and ff), noise taken as 0.5 ps rms, not simulated |
 
 The noise deck takes one sweep of one point a decade per level for .noise and one for .ac, 16 operating points in all where the earlier deck with a separate analysis per frequency took 32. On the netlists of the first version of the DCO with the filtered regulator reference at ff it used 51 s of CPU, against 114 s for the earlier deck with two frequencies (both run by hand with the bench's ngspice settings).
 
