@@ -24,6 +24,28 @@ xfine3_switch nbias fine3 fine_leg3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad
 xfine4_switch nbias fine4 fine_leg4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ scaled with its cell
 xfine5_switch nbias fine5 fine_leg5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 $ scaled with its cell
 
+* dump path
+* an off cell steers its current into a copy of xnbias, so its drain never rises to vreg and a cell turning on pushes no charge into nbias and iref_pa
+xfine0_dump ndump fine0_b fine_leg0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=1 $ as the cell's own switch
+xfine0_invp fine0_b fine0 vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2 $ minimum inverter for the complement
+xfine0_invn fine0_b fine0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter for the complement
+xfine1_dump ndump fine1_b fine_leg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ as the cell's own switch
+xfine1_invp fine1_b fine1 vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2 $ minimum inverter for the complement
+xfine1_invn fine1_b fine1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter for the complement
+xfine2_dump ndump fine2_b fine_leg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 $ as the cell's own switch
+xfine2_invp fine2_b fine2 vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2 $ minimum inverter for the complement
+xfine2_invn fine2_b fine2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter for the complement
+xfine3_dump ndump fine3_b fine_leg3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8 $ as the cell's own switch
+xfine3_invp fine3_b fine3 vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2 $ minimum inverter for the complement
+xfine3_invn fine3_b fine3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter for the complement
+xfine4_dump ndump fine4_b fine_leg4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=16 $ as the cell's own switch
+xfine4_invp fine4_b fine4 vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2 $ minimum inverter for the complement
+xfine4_invn fine4_b fine4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter for the complement
+xfine5_dump ndump fine5_b fine_leg5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32 $ as the cell's own switch
+xfine5_invp fine5_b fine5 vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2 $ minimum inverter for the complement
+xfine5_invn fine5_b fine5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter for the complement
+xdump ndump ndump vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 $ copy of xnbias, so ndump sits near nbias
+
 * starver references
 xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 $ one sixth of a ring starver
 xpmirror pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 $ unity copy into the pmos reference
