@@ -10,14 +10,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model.measure import crossings, duty_pct, pulse_widths_s, read_wrdata, window_mean  # noqa: E402
 from model import post  # noqa: E402
 
-TABLES = {"640": "level_shifter_640.txt", "320": "level_shifter_320.txt", "gate": "level_shifter_gate.txt"}
+TABLES = {"320": "level_shifter_320.txt", "gate": "level_shifter_gate.txt"}
 COLUMNS = {
-    "640": ["time", "v(vdd)", "v(clk_out)", "i(vdd)", "i(vreg)"],
     "320": ["time", "v(vdd)", "v(clk_out)"],
-    "gate": ["time", "v(vdd)", "v(clk_out)"],
+    "gate": ["time", "v(vdd)", "v(clk_out)", "i(vdd)", "i(vreg)"],
 }
 
-# rise 10 and 18 at 640 MHz, rise 5 and 9 at 320 MHz
+# rise 10 and 18 at 640 MHz, in the gate run before out_en first falls, rise 5 and 9 at 320 MHz
 SKIP_640, CYCLES_640 = 9, 8
 SKIP_320, CYCLES_320 = 4, 4
 
@@ -38,6 +37,8 @@ def power_mw(wave, skip, cycles):
     if rises.size < skip + cycles + 1:
         raise ValueError(f"need {skip + cycles + 1} clk_out edges for the power window, got {rises.size}")
     start, stop = rises[skip], rises[skip + cycles]
+    if stop > GATE_START_S:
+        raise ValueError(f"the power window ends at {stop * 1e9:.3g} ns, after out_en starts to walk")
     current = window_mean(t, wave["i(vdd)"], start, stop) + window_mean(t, wave["i(vreg)"], start, stop)
     return -current * vsup * 1e3
 
@@ -65,9 +66,9 @@ def gate_figures(wave):
 
 def figures(waves):
     values = {
-        "duty_pct": duty(waves["640"], SKIP_640, CYCLES_640),
+        "duty_pct": duty(waves["gate"], SKIP_640, CYCLES_640),
         "duty_320_pct": duty(waves["320"], SKIP_320, CYCLES_320),
-        "power_mw": power_mw(waves["640"], SKIP_640, CYCLES_640),
+        "power_mw": power_mw(waves["gate"], SKIP_640, CYCLES_640),
     }
     values.update(gate_figures(waves["gate"]))
     return values
