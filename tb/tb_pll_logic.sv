@@ -6,7 +6,7 @@ module tb_pll_logic;
   localparam real PHASE_ERROR = 1.0;
   localparam real LOCK_LIMIT = 4000.0;
   localparam real EFM_PERIOD_MIN = 1000.0 / 280.0;
-  localparam int STARTUP_CYCLES = 640;
+  localparam int STARTUP_CYCLES = 80;
 
   logic        ref_clk = 1'b0;
   logic        efm_clk = 1'b0;

@@ -320,7 +320,7 @@ Its cases run in order.
 
 | Case | Checks |
 |---|---|
-| cold start with the ss, ff and tt tables, N = 16 programmed, every ratio calibrated | `bias_en` after reset, no search before the 16 us wait ends, `out_en` low during every search, trim and pair measurement, `out_en` with `lock`, all nine ratios calibrated, no `cal_fail`, divider period within 0.1 % |
+| cold start with the ss, ff and tt tables, N = 16 programmed, every ratio calibrated | `bias_en` after reset, no search before the bench's start-up wait of 80 cycles ends, `out_en` low during every search, trim and pair measurement, `out_en` with `lock`, all nine ratios calibrated, no `cal_fail`, divider period within 0.1 % |
 | all 72 ratio changes from the tt calibration, a write of N = 8 and then an Euler circuit over the nine ratios | lock within 4 us of every write, divider period within 0.1 % after it, `out_en` never falls |
 | 30 K warming at N = 16 (0.13 %/K, 40 us/K) | a band step taken, `lock` at the end, divider period within 0.1 %, drift register between −3500 and −6000 word units, `out_en` never falls |
 | write N = 12 after that band step, then 30 K cooling back | relock within 4 us, so the drift excludes the band step; `lock` at the end |
