@@ -7,22 +7,22 @@ xoff_p pb bias_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 xoff_n nb en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the core off when disabled
 
 * beta multiplier core
-xn1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=32 $ 160 um2, deep in weak inversion, and its flicker noise reaches vreg through the regulator reference
-xn2 pb nb ns vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=256 $ eight times xn1
-xrs ns vss vss sky130_fd_pr__res_high_po w=0.35 l=5.55 $ about 7.2 kohm, same poly as the reference resistor so their ratio sets the reference, l trimmed for vref 1.25 v at tt
-xp1 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=16 $ 256 um2 for flicker noise, wide at low overdrive, so its gm settles the capacitance on pb within the start-up time
-xp2 nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=16 $ matches xp1
-xpb_cap vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=18 $ about 15 pf, with the mirror gates about 20 pf to vdd against the drain capacitance of xn2, so the output currents hold at 10 mhz rail ripple
+xn1 nb nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=8 $ wide, so the core runs in weak inversion
+xn2 pb nb ns vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=64 $ eight times xn1
+xrs ns vss vss sky130_fd_pr__res_high_po w=0.35 l=5.9 $ about 7.6 kohm, same poly as the reference resistor so their ratio sets the reference
+xp1 pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 $ wide at low overdrive, so its gm settles the 20 pf on pb within the start-up time
+xp2 nb pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 $ matches xp1
+xpb_cap vdd pb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=24 $ about 20 pf against the drain capacitance of xn2, so the output currents hold at 10 mhz rail ripple
 cw_pb pb vss 5f $ wire estimate, gate line to the output mirrors
 
 * outputs
-xout_reg iref_reg pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=16 $ unity copy, 10 uA
-xout_dco iref_dco pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 $ about 1.3 uA of rising current, the small share that centres the drift over the corners
+xout_reg iref_reg pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 $ unity copy, 10 uA
+xout_dco iref_dco pb vdd vdd sky130_fd_pr__pfet_01v8 w=5.3 l=2 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ about 1.7 uA of rising current, the small share that centres the drift over the corners, wider since the regulator amplifier changed the fall of vreg with temperature
 cw_iref_reg iref_reg vss 10f $ wire estimate, route to the regulator
 cw_iref_dco iref_dco vss 20f $ wire estimate, route to the dco
 
 * falling current, v_be across poly
-xctat_source ctat_gate pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=8 $ 5 uA copy of the core into the pnp
+xctat_source ctat_gate pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 $ 5 uA copy of the core into the pnp
 xctat_diode ctat_gate ctat_gate ctat_emitter vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=16 $ sixteen times the follower, so the poly sees v_be less a ptat step and the current falls faster
 xctat_pnp vss vss ctat_emitter sky130_fd_pr__pnp_05v5_W3p40L3p40 m=4 $ low current density lowers v_be, so ctat_gate stays below 1.4 v at ss and -40 c
 xctat_follower ctat_drain ctat_gate ctat_source vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ lvt keeps it in saturation under the pmos diode at 1.71 v
@@ -33,7 +33,7 @@ cw_ctat_drain ctat_drain vss 5f $ wire estimate
 
 * start-up
 xsu_load su en_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up of about 1 uA, l=8 because the l=20 bin fails its model check at ss and -40 c
-xsu_sense su nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=16 $ half of xn1, overpowers the pull-up once the core passes about 2 uA
+xsu_sense su nb vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=4 $ half of xn1, overpowers the pull-up once the core passes about 2 uA
 xsu_off su en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ keeps the kick off when disabled
 xsu_kick pb su vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls pb to ground, not to nb, so it cannot hold a low state, weak so pb does not overshoot
 .ends bias
