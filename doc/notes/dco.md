@@ -80,9 +80,28 @@ The fine LSB at fine 0 below comes from point runs of fine 0 and 1 on the same c
 
 The step at the major carry (fine 31 to 32) is 0.197 % at tt, range 3, band 0, 0.218 % at tt, range 0, band 15 and 0.168 % at ss, range 3, band 0, in line with the steps beside it (0.17 % from fine 15 to 16 at ss).
 
+## Shared noise
+
+The DCO's own reference path (xref, the range mirrors, xpa, xbase, xnbias, xpmirror and xpbias) carries about 0.2 % of the 10 kHz noise that the model reads, so the shared flicker was removed in the regulator and no filter was added on `iref` inside the DCO. The cause, the fix and the figures are in the notes on the DCO's shared noise. The larger regulator amplifier changed how `vreg` falls with temperature, and the rising share of `iref_dco` was widened to keep the drift of the stored codes. The `dco` bench on the present blocks (`signoff sim signoff/pll.toml dco --corner X --out build/signoff/noise_dco_X`) gives:
+
+| Figure | Row | tt | ss | ff |
+|---|---|---|---|---|
+| `f_min_mhz` | at most 320 | 204.7 | 137.6 | 298.9 |
+| `f_max_mhz` | at least 640 | 1038.6 | 761.7 | 1440.6 |
+| `overlap_pct` | at least 25 | 75.0 | 43.5 | 94.1 |
+| `drift_pct` | -3 to 3 | -3.07 | +4.69 | -2.40 |
+
+| Corner | Range | Band | Fine | At the corner (MHz) | At -40 °C (MHz) | At 125 °C (MHz) | Drift (%) |
+|---|---|---|---|---|---|---|---|
+| tt (27 °C) | 2 | 5 | 22 | 640.3 | 637.6 | 618.0 | -3.07 |
+| ss (125 °C) | 3 | 2 | 34 | 640.2 | 611.5 | 640.2 | +4.69 |
+| ff (-40 °C) | 1 | 8 | 29 | 640.4 | 640.4 | 625.1 | -2.40 |
+
+The tables under Results above are from the runs before this change.
+
 ## Open points
 
-- The frequency at the stored 640 MHz codes moves by -3.4 % (tt), +6.9 % (ss) and -3.2 % (ff) from -40 to 125 °C, against ±3 %. The three attempts are listed under design failures. The ss case comes from the fine DAC's lost headroom at range 3 and -40 °C, which also breaks the band overlap at that crossing.
+- The frequency at the stored 640 MHz codes moves by -3.07 % (tt), +4.69 % (ss) and -2.40 % (ff) from -40 to 125 °C, against ±3 % (see Shared noise). The three attempts are listed under design failures. The ss case comes from the fine DAC's lost headroom at range 3 and -40 °C, which also breaks the band overlap at that crossing.
 - One range setting covers 2.2 to 2.4 to 1, because the binary bank has its largest fractional step at band 0 and the overlap binds there. With a temperature-flat ring the process spread is no longer offset by temperature (ss is hot and ff cold), so the range trim now spans 1.9 to 2.2 to 1 in frequency (0.8 of `iref` a step), which makes the total reach 5 to 1 at tt.
 - At ss only range 3 reaches 640 MHz, with 17 % to spare. An extracted ring at 0.8 of the schematic would reach about 600 MHz there, so the fixed load must be revisited with the first extraction.
 - At ff, range 3 draws 2.1 mA from `vreg` at band 0, fine 63, above the regulator's 2 mA rating. Calibration never selects it at ff, since 640 MHz lies in range 0 or 1 there.
