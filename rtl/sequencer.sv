@@ -1,7 +1,7 @@
 `timescale 1ns/1ps
 
 module sequencer #(
-  parameter int STARTUP_CYCLES = 640,
+  parameter int STARTUP_CYCLES = 800,
   parameter int COUNT_WIDTH = 10,
   parameter int LOCK_TIMEOUT = 320
 ) (

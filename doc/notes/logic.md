@@ -75,7 +75,7 @@ A write of a stored ratio (0x10 to 0x18) is the restore path. It sets the word, 
 
 ## Start-up and calibration
 
-Reference edges are counted from the first one after `rst_n` rises. The first two release the reset synchroniser, `bias_en` rises on edge 3, and the start-up wait of `STARTUP_CYCLES` (640, 16 us) follows, which covers the start-up sequence of the regulator's reference filter. Then the sequencer calibrates every ratio that is not calibrated (or only the programmed one when `calibrate_all` is 0), in order from N = 8, and finally locks the programmed ratio. `out_en` is low from reset and during every search, trim and pair measurement, and rises on the edge that sets `lock` for the programmed ratio.
+Reference edges are counted from the first one after `rst_n` rises. The first two release the reset synchroniser, `bias_en` rises on edge 3, and the start-up wait of `STARTUP_CYCLES` (800, 20 us) follows, which covers the start-up sequence of the regulator's reference filter. Then the sequencer calibrates every ratio that is not calibrated (or only the programmed one when `calibrate_all` is 0), in order from N = 8, and finally locks the programmed ratio. `out_en` is low from reset and during every search, trim and pair measurement, and rises on the edge that sets `lock` for the programmed ratio.
 
 Every count is taken with `efm_sel` at /4 and the divider held in reset, after a wait of six edges for the new codes, as the difference of two samples of the synchronised Gray count. The target at N is 16N over 64 cycles and 32N over 128 cycles.
 
