@@ -102,12 +102,12 @@ Second review
      - Switching in 13 band units while ``osc`` is high shares charge down to 0.6 V and can put a runt pulse on the spine.
      - runt pulse on the tile clock
      - The output gate must close for a few cycles around a band change, holding the divider and ``efm_clk`` safe too.
-     - Pending: the bank switch latches and the ``band_change`` bench at eight ring phases are not built (finding 21).
+     - ``band_change_runts`` row (``band_change`` bench: band 7 to 8 and back with the 24-code pair step, eight ring phases each way, tt, ss and ff): no runt pulse on the unlatched bank, shortest pulse 40.4, 40.7 and 40.5 % of a period. The bank switch latches were run and not kept (``band_latches``, pending).
 
 Third review
 ------------
 
-The third review read the first loop's results against the plan. Findings 16 to 23 are its own. Items 24 to 26 are failures found while the calibration, the model and the settled start were built, kept here because they change the plan's budgets.
+The third review read the first loop's results against the plan. Findings 16 to 23 are its own. Items 24 to 37 are failures found while the calibration, the model, the settled start, the noise work and the faster benches were built, kept here because they change the plan's budgets or its rules.
 
 .. list-table::
    :header-rows: 1
@@ -146,8 +146,8 @@ The third review read the first loop's results against the plan. Findings 16 to 
    * - 21
      - The band step in lock is larger than the gears absorb, and a gate that stops the divider leaves 6.25 ns at N = 8.
      - loses ``lock`` and ``out_en`` at N = 8 to 11
-     - Band pair steps measured at N = 16 over 256 cycles, acquisition after an in-lock step from 64 ps a cycle, and bank switches latched per ring node while that node is low.
-     - Logic bench 30 K ramps each way (band steps taken, ``out_en`` held). Pending: the bank latches and the ``band_change`` bench (``review_band_change_runt``), refinement of the pair steps (``band_step_refinement``).
+     - Band pair steps measured at N = 16 over 256 cycles, acquisition after an in-lock step from 64 ps a cycle. The bank switches are not latched (finding 15).
+     - Logic bench 30 K ramps each way (band steps taken, ``out_en`` held), ``band_change_runts`` row. Pending: refinement of the pair steps (``band_step_refinement``) and the bank latches (``band_latches``).
    * - 22
      - The DCO frequency rises about 0.33 %/K at fixed codes, so stored words go stale by 1 % in 3 K.
      - breaks lock in use and relock
@@ -166,8 +166,8 @@ The third review read the first loop's results against the plan. Findings 16 to 
    * - 25
      - The DCO's flicker noise comes mostly from the bias block's beta multiplier and the regulator's amplifier and is common to all three stages (about -87 dBc/Hz at 1 MHz at tt). With the trimmed tracking step of about 1.4 ps the loop cannot follow the frequency wander, so the detector error grows to about 190 ps rms in the model.
      - breaks ``random_jitter``, ``bandwidth`` and ``relock``
-     - None yet. A filter on ``iref_dco`` and longer bias and amplifier devices are the candidates.
-     - ``model`` bench (``rj_dco_flicker_ps``, ``bandwidth_mhz``, ``relock_us``), pending.
+     - A 7 Mohm, 40 pF filter on the regulator reference with its own start-up sequence, and an error amplifier of 128 um2 devices, took h from 9.0e-9 to 4.9e-10 at tt. The DCO's own mirrors and the amplifier's channel noise still set the shared noise at 100 kHz to 1 MHz (finding 31).
+     - ``model`` bench (``rj_ps``, ``bandwidth_mhz``, ``relock_us``), ``reference_filter`` rows, pending.
    * - 26
      - The loop bench read the DCO's periods within 100 ns of the operating point, where the regulator overshoots by 2 %, so the stored word at tt was 4.7 codes low and the ten-cycle transistor run started 1.5 % fast.
      - the transistor run does not start in lock, and a search that does not wait for ``vreg`` stores words 2 % off
@@ -186,5 +186,45 @@ The third review read the first loop's results against the plan. Findings 16 to 
    * - 29
      - The search keeps the band whose fine code is nearer 32, which places the stored word at the binary fine DAC's midscale carry. At ff that step is about 0.4 LSB larger than its neighbours (1.83 against 1.3 to 1.4 MHz), and the dither across it wanders the phase by about 74 ps.
      - takes most of the ``tie`` margin at ff
-     - None yet. A segmented (thermometer) DAC for the upper bits, or a search that avoids the midscale carry, are the candidates. With the gear schedule of finding 27 the TIE at ff is 37.4 ps against 40 ps (110 ps with the schedule of finding 28).
+     - Mostly the dynamic error of finding 30. With the dump path the carry step at ff falls from 1.83 to 1.23 MHz (loop bench on a scratch netlist). A segmented DAC for the upper bits is the remaining candidate.
      - ``tie`` row at ff (``loop`` bench).
+   * - 30
+     - A fine DAC cell that is off has no current path, so its drain rises to ``vreg``, and a cell that turns on pushes that charge into ``nbias`` and ``iref_pa``. One dither visit to fine 31 at ff, where the stored word sits at the major carry, advanced the DCO's edges by up to 775 ps.
+     - breaks ``model_agreement`` at ff (23.3 %) and takes ``tie`` margin
+     - Every cell has a complementary switch into ``ndump``, a diode copy of ``xnbias``, driven by a minimum inverter on ``vreg``.
+     - ``model_agreement`` and ``tie`` rows (``loop`` bench at tt, ss and ff).
+   * - 31
+     - The model took the DCO's shared noise as h/f through its 10 kHz point. Measured up to 10 MHz it is 4 to 6 dB higher at 100 kHz to 1 MHz, where the loop has to follow it, and at 1 MHz it comes mostly from the DCO's own current mirror (``xref``, ``xpmirror``, ``xnbias``, ``xrange``).
+     - understates ``random_jitter`` and the wander behind ``relock`` and ``bandwidth``
+     - The ``model`` bench reads the node noise at five frequencies from 10 kHz to 100 MHz and uses the measured density, interpolated in log-log, in the synthesis and the jitter estimate.
+     - tests/test_model_noise.py (h/f known answer, a density rolled off above 100 kHz), ``model`` bench at tt, ss and ff.
+   * - 32
+     - With a tracking step near 0.8 ps the DCO's own white noise gives single windows of more than 28 equal decisions, and one such window cleared ``lock`` and restarted the slew.
+     - breaks ``bandwidth`` and ``relock`` at the 1 MHz target
+     - ``lock`` is cleared by the second of two consecutive bad windows, one window later than the plan's rule.
+     - tests/test_logic_mirror.py (RTL and mirror), acquisition table (0 of 4500 runs lose lock again), logic bench.
+   * - 33
+     - A range step in lock is about as large as the 6 to 57 window and is measured only from the range of N = 16, so a move to band 0 of the next range landed near or below 6 and a band step followed.
+     - ``lock`` falls twice for one drift
+     - The move goes to band 1 (or 14) of the new range with the pair step taken off the range step, in one move.
+     - Logic bench case at the top of range 1 (N = 15, 5 K of cooling). With the bench's start-up wait raised to the product's 800 cycles the same case took 13 moves, so the case stays listed (``logic_range_end_case``).
+   * - 34
+     - The regulator's reference filter releases its bypass up to 16.6 us after ``bias_en`` (ss, -40 °C), while calibration started after a 2 us wait and would see ``vref`` step by a few mV.
+     - calibration on an unsettled DCO
+     - The bias wait is 800 reference cycles (20 us).
+     - ``reference_filter_release`` and ``reference_filter_error`` rows (``reference_filter`` bench).
+   * - 35
+     - The ``bbpd`` bench decided after a 1.9 ns ``ref`` low phase instead of the loop's 12.5 ns, and the tail node creeps during that phase, so the offset read about 1 ps low.
+     - understated offset, row still met
+     - Every decision starts from the state at the end of a full low phase.
+     - ``bbpd_offset`` row, 20 samples.
+   * - 36
+     - The ``supply`` figure depends on when the ripple starts, because ``vreg`` is still settling at 1 us (0.299, 0.268 and 0.214 % with the sine from 0.5, 0.7 and 1 us at tt, numerical noise about 0.02 %).
+     - margin of ``supply_ripple`` uncertain
+     - None yet.
+     - ``supply`` bench, pending (``supply_settle``).
+   * - 37
+     - No tracking step gives 0.65 to 1.35 MHz at every ratio and corner and holds lock against the DCO's present shared noise. The 1 MHz target needs 0.6 to 0.9 ps, which slips unless the shared noise falls about 30 dB.
+     - breaks ``bandwidth``
+     - None. The plan's step is kept because it holds lock at the highest noise.
+     - ``model`` bench, ``model/tracking_study.py``, pending.

@@ -109,6 +109,8 @@ The tables under Results above are from the runs before this change.
 
 ## Design failures
 
+**Off DAC cells pushed charge into the mirror.** A fine DAC cell that was off had no current path, so its drain rose to `vreg`, and when its switch closed that charge went into `nbias` and `iref_pa`. The ring then ran about 10 % fast for a few periods, and at ff, where the stored word sits at the major carry, one dither visit to fine 31 moved the edges by up to 775 ps. Every cell now has a complementary switch into `ndump`, a diode copy of `xnbias`, so an off cell keeps conducting at about the voltage of `nbias`. The loop note gives the figures (section on the gap at ff).
+
 **Frequency rose about 0.33 %/K at fixed codes.** The DCO current was a copy of the PTAT beta multiplier, and the ring itself, lightly starved, runs about 50 % faster at 125 °C than at -40 °C at a fixed current, because its inverters' threshold falls. The frequency at range 2, band 5, fine 26 rose by about 80 % from -40 to 125 °C at tt. The bias now gives a falling V_BE/R current with a small PTAT share (see the bias notes), and the range trim was widened from 20 % to 80 % of `iref` a step to cover the process spread that temperature no longer offsets. The drift row is not met, after these attempts:
 
 | Attempt | Change | tt | ss | ff |

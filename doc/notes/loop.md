@@ -197,4 +197,4 @@ The same scratch DCO in a copy of the netlist of each corner, run through the lo
 | `power_mw` | 2.5953 | 2.6015 | 2.4191 | 2.4195 | 3.3182 | 3.3368 |
 | code period step from fine 31 to 32 (MHz) | 2.22 | 1.22 | | | 1.83 | 1.23 |
 
-The code periods are measured within 70 ns of each code step, so the larger step at the major carry at ff (design review, finding 29) came mostly from the same cause, and with the dump switches it lies among its neighbours (1.17 to 1.25 MHz). At tt the first acquisition steps and the dither turn on cells of up to 8 LSB, and the detector error there also moved by up to 583 ps a cycle against a 259 ps step, which is why tt gave 18.5 %. At ss the rest of the gap, 9.8 %, comes from the later cycles, where the transistor run's error falls by 130 to 200 ps a cycle against 200 to 213 ps in the model, which fits the regulator taking back part of each proportional step (see Transistor run started before the regulator settled). The DCO was not changed here, so the row stays unmet at ff until the DCO takes a dump path for its off cells.
+The code periods are measured within 70 ns of each code step, so the larger step at the major carry at ff (design review, finding 29) came mostly from the same cause, and with the dump switches it lies among its neighbours (1.17 to 1.25 MHz). At tt the first acquisition steps and the dither turn on cells of up to 8 LSB, and the detector error there also moved by up to 583 ps a cycle against a 259 ps step, which is why tt gave 18.5 %. At ss the rest of the gap, 9.8 %, comes from the later cycles, where the transistor run's error falls by 130 to 200 ps a cycle against 200 to 213 ps in the model, which fits the regulator taking back part of each proportional step (see Transistor run started before the regulator settled). The DCO now has this dump path (spice/dco.spice, `xfine0_dump` to `xfine5_dump` and `xdump`), and the clean-clone run of .ci/run gives the figures in the README.
