@@ -102,7 +102,7 @@ Second review
      - Switching in 13 band units while ``osc`` is high shares charge down to 0.6 V and can put a runt pulse on the spine.
      - runt pulse on the tile clock
      - The output gate must close for a few cycles around a band change, holding the divider and ``efm_clk`` safe too.
-     - ``band_change_runts`` row (``band_change`` bench: band 7 to 8 and back with the 24-code pair step, eight ring phases each way, tt, ss and ff): no runt pulse on the unlatched bank, shortest pulse 40.4, 40.7 and 40.5 % of a period. The bank switch latches were run and not kept (``band_latches``, pending).
+     - ``band_change_runts`` row (``band_change`` bench: band 7 to 8 and back with the 24-code pair step, eight ring phases each way, tt, ss and ff): no runt pulse on the unlatched bank, shortest pulse 44.7, 43.5 and 43.4 % of a period with the DAC dump path of finding 30 (40.4, 40.7 and 40.5 % before it). The bank switch latches were run and not kept (``band_latches``, pending).
 
 Third review
 ------------
@@ -207,7 +207,7 @@ The third review read the first loop's results against the plan. Findings 16 to 
      - A range step in lock is about as large as the 6 to 57 window and is measured only from the range of N = 16, so a move to band 0 of the next range landed near or below 6 and a band step followed.
      - ``lock`` falls twice for one drift
      - The move goes to band 1 (or 14) of the new range with the pair step taken off the range step, in one move.
-     - Logic bench case at the top of range 1 (N = 15, 5 K of cooling). With the bench's start-up wait raised to the product's 800 cycles the same case took 13 moves, so the case stays listed (``logic_range_end_case``).
+     - Logic bench case at the top of range 1 (N = 15, 5 K of cooling). With the bench's start-up wait raised to 640 cycles the same case took 13 moves, so the case stays listed (``logic_range_end_case``).
    * - 34
      - The regulator's reference filter releases its bypass up to 16.6 us after ``bias_en`` (ss, -40 °C), while calibration started after a 2 us wait and would see ``vref`` step by a few mV.
      - calibration on an unsettled DCO

@@ -47,7 +47,7 @@ def tuning(runs):
     for range_trim in range(4):
         axes[0][-1].plot([], [], color=f"C{range_trim}", label=f"range {range_trim}")
     axes[0][-1].legend(fontsize=6, loc="upper right")
-    figure.suptitle("DCO tuning, every range and band (schematic, model bench)", fontsize=9)
+    figure.suptitle("DCO tuning, every band of the ranges that calibration takes, bands 0 and 15 of the others (schematic, model bench)", fontsize=9)
     footer(figure, "tuning table and DAC curve of the model bench at " + ", ".join(data["corner"] for data in runs))
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(DOC / "model_tuning.png", dpi=110)
@@ -64,7 +64,7 @@ def phase_noise(data):
             axis.semilogx(f, 10 * np.log10((2 * np.pi * CARRIER_HZ) ** 2 * density / 2), label=name.replace("_", " "),
                           linewidth=0.9)
     axis.semilogx(f, 10 * np.log10((2 * np.pi * CARRIER_HZ) ** 2 * total / 2), color="k", label="total", linewidth=1.2)
-    axis.set_ylim(-170, -70)
+    axis.set_ylim(-170, -40)
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
     axis.grid(True, which="both", linewidth=0.3)

@@ -30,38 +30,42 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 
 | Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
-| lowest DCO frequency | at most 320 MHz | 202.6 | 134.3 | 297.8 | `dco`, schematic |
-| highest DCO frequency | at least 640 MHz | 1030.3 | 749.4 | 1436.6 | `dco`, schematic |
-| band overlap | at least 25 % | 74.2 | 36.0 | 93.6 | `dco`, schematic |
-| drift of the stored 640 MHz codes, -40 to 125 °C | ±3 % | -3.43 | +6.91 | -3.23 | `dco`, schematic (pending) |
-| period shift from 20 mV at 10 MHz on the rail, worse of the stored 640 and 320 MHz codes | at most 0.4 % | 0.275 | 0.273 | 0.312 | `supply`, schematic |
-| `vreg` at -40 and 125 °C | 1.35 to 1.45 V | 1.402 to 1.418 | 1.384 to 1.397 | 1.417 to 1.438 | `regulator`, schematic |
-| bias start-up from 0 V at -40 and 125 °C | at most 1.5 us | 0.95 to 1.22 | 1.03 to 1.38 | 0.88 to 1.09 | `regulator`, schematic |
-| `vreg` back within 5 mV after the largest DCO code step | at most 50 ns | 1589 | not settled in 4.8 us | 1442 | `load_step`, schematic (pending) |
+| lowest DCO frequency | at most 320 MHz | 204.6 | 137.9 | 299.0 | `dco`, schematic |
+| highest DCO frequency | at least 640 MHz | 1038.6 | 761.7 | 1440.5 | `dco`, schematic |
+| band overlap | at least 25 % | 71.9 | 42.2 | 92.6 | `dco`, schematic |
+| drift of the stored 640 MHz codes, -40 to 125 °C | ±3 % | -3.13 | +4.68 | -2.50 | `dco`, schematic (pending at tt and ss) |
+| period shift from 20 mV at 10 MHz on the rail, worse of the stored 640 and 320 MHz codes | at most 0.4 % | 0.350 | 0.272 | 0.249 | `supply`, schematic |
+| `vreg` at -40 and 125 °C | 1.35 to 1.45 V | 1.393 to 1.421 | 1.379 to 1.407 | 1.405 to 1.435 | `regulator`, schematic |
+| bias start-up from 0 V at -40 and 125 °C | at most 1.5 us | 1.10 to 1.21 | 1.27 to 1.48 | 0.89 to 1.02 | `regulator`, schematic |
+| reference filter bypass opened after `bias_en`, -40 and 125 °C | at most 20 us | 9.16 to 12.07 | 10.88 to 16.57 | 7.65 to 8.98 | `reference_filter`, schematic |
+| `vref` against the unfiltered reference at 20 us, -40 and 125 °C | at most 0.05 % | 0.011 | 0.019 | 0.004 | `reference_filter`, schematic |
+| `vreg` back within 5 mV after the largest DCO code step | at most 50 ns | 1581 | not settled in 4.8 us | 1434 | `load_step`, schematic (pending) |
 | clk_out duty cycle at 640 MHz | 45 to 55 % | 49.9 | 49.1 | 50.6 | `level_shifter`, schematic |
 | runt pulses when gated | 0 | 0 | 0 | 0 | `level_shifter`, schematic |
+| runt pulses on `clk_out` and `clk` at a band step, eight ring phases each way | 0 | 0 | 0 | 0 | `band_change`, schematic |
 | divider and prescaler count errors, prescaler glitches | 0 | 0 | 0 | 0 | `divider`, schematic |
-| phase detector offset, 20 mismatch samples | ±10 ps | -1.73 to 5.59 | | | `bbpd`, schematic |
-| lock reached and held | 1 | 1 * | 1 * | 1 * | `loop`, settling and transistor runs |
-| deterministic TIE at 640 MHz | at most 40 ps | 25.3 * | 21.9 * | 37.4 * | `loop`, settling run |
-| tile-rail power at 640 MHz | at most 14 mW | 2.60 * | | | `loop`, transistor run (analog blocks and kit drivers, logic not included) |
-| model against the transistor run, share of the start error | at most 20 % | 18.5 * | 13.3 * | 23.3 * | `loop`, model from the transistor run's state (pending at ff) |
-| worst relock over 72 ratio changes and 20 seeds | at most 4 us | none in 10 us (167 of 1440) * | none in 10 us (138 of 1440) † | none in 10 us (97 of 1440) † | `model` (pending) |
-| worst relock after a 20 K change since calibration | at most 4 us | none in 10 us (161 of 1440) * | none in 10 us (136 of 1440) † | none in 10 us (112 of 1440) † | `model` (pending) |
-| tracking bandwidth, ratio farthest from 1 MHz | 0.65 to 1.35 MHz | 0.059 * | 0.131 † | 0.132 † | `model` (pending) |
-| random jitter, 10 kHz to 20 MHz at 640 MHz | at most 15 ps | 1166 * | 317 † | 253 † | `model`, estimate from simulated sensitivities and device noise (pending) |
+| phase detector offset, 20 mismatch samples | ±10 ps | -0.75 to 6.56 | | | `bbpd`, schematic |
+| lock reached and held | 1 | 1 | 1 | 1 | `loop`, settling and transistor runs |
+| deterministic TIE at 640 MHz | at most 40 ps | 17.3 | 16.2 | 19.7 | `loop`, settling run |
+| tile-rail power at 640 MHz | at most 14 mW | 2.68 | | | `loop`, transistor run (analog blocks and kit drivers, logic not included) |
+| model against the transistor run, share of the start error | at most 20 % | 9.5 | 14.5 | 10.5 | `loop`, model from the transistor run's state |
+| worst relock over 72 ratio changes and 20 seeds | at most 4 us | none in 10 us (161 of 1440) | none in 10 us (157 of 1440) | none in 10 us (79 of 1440) | `model` (pending) |
+| worst relock after a 20 K change since calibration | at most 4 us | none in 10 us (155 of 1440) | none in 10 us (180 of 1440) | none in 10 us (81 of 1440) | `model` (pending) |
+| tracking bandwidth, ratio farthest from 1 MHz | 0.65 to 1.35 MHz | 0.132 | 0.087 | 0.146 | `model` (pending) |
+| random jitter, 10 kHz to 20 MHz at 640 MHz | at most 15 ps | 227 | 255 | 128 | `model`, estimate from simulated sensitivities and device noise (pending) |
+| DCO phase noise at 1 MHz, 640 MHz band | | -81.8 dBc/Hz | -81.6 dBc/Hz | -84.1 dBc/Hz | `model`, estimate from simulated sensitivities and device noise |
 | fine DAC codes not rising, 640 MHz band | 0 | 0 | 0 | 0 | `model`, schematic operating points |
-| largest dither tone within 1 MHz (stretch) | at most -60 dBc | -40.2 * | -52.3 † | -49.5 † | `model` |
-| TIE of a long noiseless run, worst constant fraction (stretch) | at most 40 ps | 31.6 * | 26.6 † | 32.8 † | `model` |
+| largest dither tone within 1 MHz (stretch) | at most -60 dBc | -51.4 | -51.7 | -52.2 | `model` |
+| TIE of a long noiseless run, worst constant fraction (stretch) | at most 40 ps | 31.1 | 27.9 | 34.4 | `model` |
 | modulator cycle misses, plain and HK cycles at M = 2^9 | 0, 4, 131872229 | 0, 4, 131872229 | | | `dsm`, reference |
 | Price's-theorem floor, published case | -64 ± 0.5 dB | -64.19 | | | `dsm`, closed form |
-| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 * | | | `logic`, Icarus |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic`, Icarus |
 | worst lock time of the acquisition table | at most 4 us | 3.20 * | 2.40 * | 3.20 * | `python3 model/acquisition.py`, logic mirror |
-| `efm_clk` setup slack at the slow Liberty, 5 % derate, unplaced | at least 0 ns | | -0.94 | | `make efm-timing` (pending with the flow rows) |
+| `efm_clk` setup slack at the slow Liberty, 5 % derate, unplaced | at least 0 ns | | -0.94 * | | `make efm-timing` (pending with the flow rows) |
 
-The figures without a mark come from the clean-clone run of .ci/run on the commit before the logic's final gear schedule, which took 57.8 minutes on 8 cores while other simulations shared the machine for part of it. The gear schedule was changed after that run, because its gears reached tracking only after the TIE window. Figures marked * come from `signoff sim signoff/pll.toml BENCH --corner CORNER` runs, `make logic-bench` and `python3 model/acquisition.py` on the final logic. Figures marked † come from `python3 model/model_bench.py --replay FOLDER` on the final logic, which reruns the model on the block data that the clean-clone run's `model` bench simulated at that corner. The blocks did not change between the runs.
+The figures without a mark come from one clean-clone run of .ci/run on the present design, which took 67.5 minutes on 8 cores (listed as ci_time in signoff/pending). Figures marked * come from `python3 model/acquisition.py` and `make efm-timing` on the present logic.
 
-The loop now calibrates itself, locks at tt, ss and ff with the trimmed steps and meets its TIE at every corner. The rows of the phase-domain model are not met. The DCO's flicker noise, which the model estimates from the impulse sensitivity and .noise at about -87 dBc/Hz at 1 MHz, comes mostly from the bias block's beta multiplier and the regulator's amplifier and is common to the three ring stages. The tracking step that the plan's bandwidth sets (about 1.4 ps a cycle) cannot follow the frequency wander it causes, so the model's detector error grows to hundreds of picoseconds, the linearized bandwidth falls far below 1 MHz and many relocks do not complete. The fix lies in the bias and the DCO (a filter on `iref_dco`, longer devices in the beta multiplier and the amplifier) and is not built yet. The temperature-flat DCO current brings the drift of the stored codes from about 0.33 %/K to -3.4 to +6.9 % over the range, still outside ±3 %, and the regulator does not recover from the largest code step within 50 ns. Each of these stands in signoff/pending with its reason.
+The loop calibrates itself, locks at tt, ss and ff with the trimmed steps, meets its TIE with at least 20 ps of margin and agrees with the model within 15 % at every corner. The rows of the phase-domain model are not met. The DCO's shared noise, which the model estimates from the impulse sensitivity and .noise at five offsets, is about -82 dBc/Hz at 1 MHz at tt. A filter on the regulator's reference took the bias block's flicker out of it (12.7 dB at 10 kHz), but between 100 kHz and 1 MHz the regulator amplifier's channel noise and the DCO's own mirrors remain, and they are common to the three ring stages. The plan's tracking step (about 1.4 ps a cycle) cannot follow the frequency wander they cause, so the model's detector error grows to hundreds of picoseconds, the linearized bandwidth falls far below 1 MHz and many relocks do not complete. The drift of the stored codes is -3.1 to +4.7 % over the temperature range, outside ±3 % at tt and ss, and the regulator does not recover from the largest code step within 50 ns. Each of these stands in signoff/pending with its reason.
 
 ### The closed-loop runs
 
@@ -74,7 +78,7 @@ The whole transistor deck (about 400 kit devices and the logic in d_cosim) costs
 
 Both start from the state that calibration would have stored, entered through the logic's restore path: range and band from a search, the gain trim's count for the measured fine gain, and the 14-bit word solved from the DCO's periods at the codes the modulator visits. The analog blocks are first run for 1.5 us at the stored codes until the regulator settles, and the periods are measured from that settled state, because the regulator overshoots by about 2 % for over a microsecond after the operating point. `step_error_pct` is the largest gap between the model, started from the transistor run's word, periods and first detector error, and the transistor run's detector error, cycle by cycle, as a share of that first error. `make loop-transistor` runs the whole transistor deck for the full 5 us (bench `loop_transistor`, which no row reads); it has not been run yet and is listed in signoff/pending.
 
-The `loop` bench used 15.9, 15.7 and 24.7 minutes of CPU for its simulations at tt, ss and ff in the clean-clone run, and 14.1, 11.5 and 18.5 in the `signoff sim` runs on the final logic, as its report in the run folder (loop_report.txt) records. The `model` bench used 6.4, 6.3 and 15.9 minutes at tt, ss and ff in the clean-clone run (model_report.txt), most of it at ff in the operating points of the tuning table.
+The `loop` bench used 20.2, 15.3 and 31.5 minutes of CPU for its simulations at tt, ss and ff in the clean-clone run (loop_report.txt in its run folder), of which the ten-cycle transistor run took 10.4, 8.2 and 13.8 minutes. The `model` bench used 6.6, 6.2 and 16.1 minutes (model_report.txt), most of it at ff in the operating points of the tuning table.
 
 ### Loop logic
 
@@ -124,6 +128,7 @@ The acquisition schedule was sized from the table of `python3 model/acquisition.
 | `make dsm` | the modulator reference bench |
 | `python3 model/acquisition.py` | the acquisition table of the logic mirror (about a minute) |
 | `python3 doc/plots.py FOLDER ...` | the model plots in doc/ from `model` bench run folders |
+| `PYTHONPATH=. python3 model/tracking_study.py FOLDER` | the tracking-step study on a `model` bench run folder, with what-if options that no bench uses |
 
 ## Tools
 

@@ -2,7 +2,7 @@
 
 ## Design
 
-The band bits drive the bank switches of the three ring nodes directly (subcircuit `dco_bank` in spice/dco.spice), so a band step lands at whatever phase of the ring the logic's edge meets. The `band_change` bench measures what that step does to `clk_out` and `clk` at eight phases each way, and the row `band_change_runts` holds it to no runt pulse. The bank met the row at tt, ss and ff, with the shortest pulse at 40.4 to 40.7 % of a period against the 40 % limit.
+The band bits drive the bank switches of the three ring nodes directly (subcircuit `dco_bank` in spice/dco.spice), so a band step lands at whatever phase of the ring the logic's edge meets. The `band_change` bench measures what that step does to `clk_out` and `clk` at eight phases each way, and the row `band_change_runts` holds it to no runt pulse. The bank met the row at tt, ss and ff. The shortest pulse was 40.4 to 40.7 % of a period against the 40 % limit before the fine DAC took its dump path, and 44.7, 43.5 and 43.4 % at tt, ss and ff with it, in the clean-clone run of .ci/run, because most of the disturbance came from the DAC's 24-code step (see Results).
 
 "Tile clock generator architecture", section Sequences, plans latches that load each node's switches only while that node is at ground, so that no charge is shared. Such latches were designed and run (section Latched bank, below). They widened the shortest pulse to 44 to 46 %, but they slowed every transient that holds the DCO by 2.3 to 2.7 times and their operating point voided the `dco` bench at ff, so the bank stays unlatched and the latches are listed as open.
 
@@ -18,7 +18,7 @@ The post script model/band_change_post.py counts runt pulses with the level shif
 
 ## Results
 
-Each run is `signoff sim signoff/pll.toml band_change --corner X` on the schematic at the corner's own temperature. The rows "unlatched" are the present bank (the bank switches driven by the band pins). The rows "latched" used spice/dco.spice with the latches of the next section. CPU times are from the runs with the latches, with other simulations on the machine.
+Each run is `signoff sim signoff/pll.toml band_change --corner X` on the schematic at the corner's own temperature. The rows "unlatched" are the present bank (the bank switches driven by the band pins). The rows "latched" used spice/dco.spice with the latches of the next section. The rows "DAC dump path" are the present DCO (design failures of the DCO note) in the clean-clone run of .ci/run. CPU times are from the runs with the latches, with other simulations on the machine.
 
 | Corner | Bank | `runt_pulses` | Shortest pulse (%) | Shortest period (%) | Longest period (%) | Largest phase gap (%) | Range | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
@@ -28,6 +28,9 @@ Each run is `signoff sim signoff/pll.toml band_change --corner X` on the schemat
 | ss | latched | 0 | 45.99 | 92.9 | 107.1 | 18.6 | 2 | 35 |
 | ff | unlatched | 0 | 40.48 | 88.3 | 105.8 | 14.1 | 1 | |
 | ff | latched | 0 | 44.03 | 89.7 | 104.9 | 14.2 | 1 | 74 |
+| tt | unlatched, DAC dump path | 0 | 44.74 | 93.6 | 102.0 | 13.3 | 1 | |
+| ss | unlatched, DAC dump path | 0 | 43.47 | 93.0 | 103.6 | 16.5 | 2 | |
+| ff | unlatched, DAC dump path | 0 | 43.39 | 90.4 | 102.9 | 14.9 | 1 | |
 
 Neither bank gave a runt at these sixteen phases, but the unlatched bank came within 0.7 % of a period of the limit at every corner, and a changed edge time or extraction could cross it. In every run the shortest pulse is a pulse of `clk` just after the first step up. With the latches it comes mostly from the fine DAC. With the band pins held at band 7 and the fine code stepping alone, the same deck gave a shortest pulse of 45.6 % and periods from 92.1 to 107.6 % at tt (a scratch run of the deck). The fine DAC's step of 24 codes shortens the next period by up to 8 %. Its cause was not analysed.
 

@@ -43,3 +43,24 @@ Divider. Its transient is limited by the truncation error, not by the step limit
 Load step, DCO and supply. The chain of bias, regulator, DCO and level shifter needs about five Newton iterations a time step at every tolerance tried (a 200 ns run at the 640 MHz codes at tt: 28707 iterations as it is, 24619 with abstol 1e-10, 25076 with reltol 2e-3 and 38210 with gear integration), and its steps sit near the 40 ps limit. The load step bench is one 4.8 us run, and its recovery figures (1589 ns after the step up and 1358 ns after the step down at tt, 559 s of CPU) need the whole of it. The supply figure also depends on how long the regulator settles before the sine starts, so that time cannot be cut. At tt the 640 MHz shift is 0.299 % with the sine from 0.5 us, 0.268 % from 0.7 us and 0.214 % from 1 us. The same runs with the KLU solver, which only changes the rounding, give 0.194 % at 1 us, so the figure carries about ±0.02 % of numerical noise.
 
 At ff the operating point of the chain fails dynamic gmin stepping before true gmin stepping converges, about 2600 Newton iterations against about 620 with `.option gminsteps=10` (a 2 ns run at the supply bench's 640 MHz codes), and the node voltages agree within 1e-8 V. The option was not kept. The ring then starts differently, so the tenth clk edge moves by 1.4 ps, and in the DCO bench at ff the failing gmin steps print "out of range for ^" errors from the models, which void the run. That run took 438 s of CPU against 657 s without the option, which gave f_min 297.806 MHz, f_max 1436.63 MHz, overlap 93.6158 % and drift -3.22949 %.
+
+## Clean-clone run
+
+One clean-clone run of .ci/run on the present design, after the noise, dump-path and bench changes, took 67.5 minutes on 8 cores: 43.7 in the spec stage and 22.0 in the faults. The run-minutes below are the wall time of each run folder, summed over corners, samples and temperatures, with 8 runs at a time.
+
+| Bench | Run-minutes |
+|---|---|
+| loop | 68.3 |
+| supply | 46.9 |
+| load_step | 40.2 |
+| divider | 33.7 |
+| dco | 33.1 |
+| model | 29.5 |
+| model fault (circuit_model_dac_cell), three corners | 27.8 |
+| bbpd, 20 samples | 16.3 |
+| level_shifter | 8.2 |
+| logic, and its fault | 5.7, 5.6 |
+| band_change, regulator, reference_filter, dsm, start-up fault | 4.1 |
+| total | about 320 |
+
+The longest single runs were the loop bench at ff (31.9 minutes), supply at ff (21.0), the loop bench at tt (20.6) and load step at ff (18.8). The faults stage runs the model bench again at three corners, two at a time, so its length is about twice the model bench at ff. The 30 minutes of the specification need about half of these run-minutes and no run over about 12 minutes.

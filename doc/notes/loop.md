@@ -110,7 +110,7 @@ CI must finish within 30 minutes on 8 cores, which leaves about 9 minutes of CPU
 | the code periods end their window at 0.9 of the target instead of 0.8 | `loop` | the codes lie within about 2 % of the target, and each period is measured over the same edges |
 | the tuning table runs every band only in the ranges that the calibration takes for some ratio, and bands 0 and 15 in the others (72 points at tt and ff, 100 at ss, instead of 128) | `model` | the search reads only the end bands of a range it does not take, so the model sees the same values |
 
-doc/plots.py, run on a new folder, draws only the end bands of the ranges that no ratio takes (doc/model_tuning.png was not redrawn). Every ngspice run of the benches also appends its CPU seconds to cpu_seconds.txt in its run folder.
+doc/plots.py, run on a new folder, draws only the end bands of the ranges that no ratio takes. Every ngspice run of the benches also appends its CPU seconds to cpu_seconds.txt in its run folder.
 
 CPU minutes by part, each from `signoff sim signoff/pll.toml BENCH --corner CORNER`. The loop bench's times before are from the clean-clone run, whose stored state and transistor run are the same as on the final logic, and the model bench's at ff from a run of the previous commit on the same day. The machine was shared with other simulations in every run, so a part that did not change still moved by 20 to 40 % between runs.
 

@@ -59,11 +59,11 @@ model/compare.py gives the loop bench its agreement figure. It runs no simulator
 
 ## Plots
 
-doc/plots.py draws doc/model_tuning.png (every band at each corner run), doc/model_phase_noise.png (L(f) by source at tt) and doc/model_lock.png (the model's lock at N = 16 from the stored word with `div` 1 ns late) from model_data.json of the runs given on its command line. The settling run of the loop bench is not plotted beside the model, because that bench takes about 24 minutes of CPU a corner.
+doc/plots.py draws doc/model_tuning.png (the bands of the model bench's tuning table at each corner run), doc/model_phase_noise.png (L(f) by source at tt) and doc/model_lock.png (the model's lock at N = 16 from the stored word with `div` 1 ns late) from model_data.json of the runs given on its command line. The settling run of the loop bench is not plotted beside the model, because that bench takes about 24 minutes of CPU a corner.
 
 ## Results
 
-Figures of the first version of the bench under `signoff sim signoff/pll.toml model --corner CORNER` on the schematic netlists, with a stand-in of the logic built on the early filter and with the DCO before its temperature-flat current. They are kept as the record of the tracking-step attempts below. The figures of the present design, on the logic mirror, are in the README, and the plots in doc/ were made by `python3 doc/plots.py` from the `model` bench run at tt on the present logic and from replays (`python3 model/model_bench.py --replay FOLDER`) of the clean-clone run's block data at ss and ff. Random jitter is an estimate from simulated sensitivities and device noise.
+Figures of the first version of the bench under `signoff sim signoff/pll.toml model --corner CORNER` on the schematic netlists, with a stand-in of the logic built on the early filter and with the DCO before its temperature-flat current. They are kept as the record of the tracking-step attempts below. The figures of the present design, on the logic mirror, are in the README, and the plots in doc/ were made by `python3 doc/plots.py` from the `model` bench folders of the clean-clone run of .ci/run at tt, ss and ff that the README's table comes from. Random jitter is an estimate from simulated sensitivities and device noise.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
