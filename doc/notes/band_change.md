@@ -40,7 +40,7 @@ In the latched bank the band bits reach the capacitor bank of each ring node thr
 
 ### DCO bench with the latches
 
-The `dco` bench was run with the latches (`signoff sim signoff/pll.toml dco --corner X`) and, at tt only, with the unlatched bank in the same session. Both took their CPU time with other simulations on the machine.
+The `dco` bench was run with the latches (`signoff sim signoff/pll.toml dco --corner X`) and, at tt only, with the unlatched bank on the same machine load. Both took their CPU time with other simulations on the machine.
 
 | Figure | Row | tt, previous | tt, latched | ss, latched | ff, latched |
 |---|---|---|---|---|---|

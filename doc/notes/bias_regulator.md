@@ -38,7 +38,7 @@ The figures are schematic figures from the `regulator` bench, run by `signoff si
 | ff, 1.89 V | -40 | 1.435 | 1.280 | 10.5 | 24.3 | 1.02 | 0.400 | 28.2 |
 | ff, 1.89 V | 125 | 1.405 | 1.247 | 15.1 | 14.2 | 0.89 | 0.370 | 30.8 |
 
-The bench takes about 3 s of CPU a temperature point. The supply bench took 9.1, 8.7 and 15.6 minutes of CPU at tt, ss and ff, and the load step bench 9.0, 7.6 and 13.7, with three other workers simulating on the machine. The slowest start-up is at ss and -40 °C, where the core overshoots to about 1.4 times its final current before pb settles. With the reference filter, whose bypass passes that overshoot to `vref`, it is 1.48 us against the 1.5 us limit. The amplifier tail was raised from 5 to 12 uA for the start-up, which moved `vreg` up by 1 to 17 mV and lowered the rail rejection at ss and 125 °C from 26.2 to 24.7 dB.
+The bench takes about 3 s of CPU a temperature point. The supply bench took 9.1, 8.7 and 15.6 minutes of CPU at tt, ss and ff, and the load step bench 9.0, 7.6 and 13.7, with other simulations sharing the machine. The slowest start-up is at ss and -40 °C, where the core overshoots to about 1.4 times its final current before pb settles. With the reference filter, whose bypass passes that overshoot to `vref`, it is 1.48 us against the 1.5 us limit. The amplifier tail was raised from 5 to 12 uA for the start-up, which moved `vreg` up by 1 to 17 mV and lowered the rail rejection at ss and 125 °C from 26.2 to 24.7 dB.
 
 Two crossings were run once outside sign-off. At ff, 1.71 V and 125 °C `vreg` is 1.377 V and the rail rejection is 20.0 dB, because the pass device is in triode with 2.2 mA and 0.33 V of headroom. At ss, 1.89 V and -40 °C `vreg` is 1.418 V and the rejection is 33.2 dB.
 

@@ -27,7 +27,7 @@ After the sweep, the deck finds the codes that calibration would store for 640 M
 
 The window is early on purpose. When the ring starts, its load on the regulator changes, and `vreg` rises by about 18 mV over 150 ns and settles back to its operating point within about 1.5 us. With the previous DAC and fixed load, at range 1, band 2 and fine 36 (tt), the frequency read 637.9 MHz over cycles 3 to 9, 638.8 MHz over cycles 6 to 16, 649 MHz at 150 to 200 ns and 635.5 MHz after 1.5 us. The bench therefore reads about 0.4 % above the settled frequency. The offset is common to neighbouring points, so the overlap is barely affected.
 
-The bench took 5.3 minutes of CPU at tt, 5.1 at ss and 10.2 at ff in its last runs, with three other workers simulating on the machine. At ff the operating point of each point needs true gmin stepping after dynamic gmin stepping fails, which doubles the time a point.
+The bench took 5.3 minutes of CPU at tt, 5.1 at ss and 10.2 at ff in its last runs, with other simulations sharing the machine. At ff the operating point of each point needs true gmin stepping after dynamic gmin stepping fails, which doubles the time a point.
 
 ## Results
 
