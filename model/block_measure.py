@@ -4,7 +4,7 @@ import re
 import numpy as np
 
 from model import loop_bench, measure
-from model.spice_run import SimulationError, ngspice, read_columns
+from model.spice_run import SimulationError, ngspice, read_columns, read_raw
 
 RING_NODES = ("ring1", "ring2", "ring3")
 
@@ -12,7 +12,7 @@ RING_NODES = ("ring1", "ring2", "ring3")
 def _deck(corner, name, extra, control, klu=True):
     codes = "\n".join(f"v{pin} {pin}_source 0 0\nr{pin} {pin}_source {pin} 1k" for pin in loop_bench.CODE_PINS)
     path = corner.folder / f"{name}.sp"
-    text = loop_bench.TUNING_DECK.format(includes=corner.includes(), codes=codes + "\n" + extra, points=control)
+    text = loop_bench.TUNING_DECK.format(includes=corner.includes(), codes=codes + "\n" + extra, points=control, nodesets="")
     if not klu:
         # ngspice aborts .noise under KLU, so this deck keeps the sparse solver
         text = text.replace(".options method=trap klu", ".options method=trap")
@@ -84,6 +84,21 @@ def ranges_in_use(ends, ratios, reference_hz, order, margin):
     return sorted(used)
 
 
+def end_guesses():
+    """Estimates of band 0 at fine 63 and band 15 at fine 0 in every range, which size the end points' runs."""
+    guesses = {}
+    for range_trim in range(4):
+        guesses[(range_trim, 0, 63)] = 650e6 * 1.1 ** (range_trim - 1)
+        guesses[(range_trim, 15, 0)] = 300e6 * 1.1 ** (range_trim - 1)
+    return guesses
+
+
+def point_estimate(top, bottom, band, fine):
+    """Estimate of fine 0 or 63 of a band from the ends of its range, which sizes the point's run."""
+    high = top * (bottom * 1.14 / top) ** (band / 15)
+    return high if fine == 63 else high / 1.14
+
+
 def tuning_table(corner):
     """Fine 0 and 63 of bands 0 and 15 in every range, and of every band in the ranges that the calibration
     can take, each point's estimate taken from the ends of its range.
@@ -93,10 +108,7 @@ def tuning_table(corner):
     """
     from model import model_bench
 
-    guesses = {}
-    for range_trim in range(4):
-        guesses[(range_trim, 0, 63)] = 650e6 * 1.1 ** (range_trim - 1)
-        guesses[(range_trim, 15, 0)] = 300e6 * 1.1 ** (range_trim - 1)
+    guesses = end_guesses()
     ends = frequencies(corner, list(guesses), list(guesses.values()), "tuning_ends", slowest=0.5)
     used = ranges_in_use(ends, model_bench.RATIOS, model_bench.F_REF, model_bench.RANGE_ORDER, model_bench.RANGE_MARGIN)
 
@@ -109,9 +121,8 @@ def tuning_table(corner):
             for fine in (0, 63):
                 if (range_trim, band, fine) in ends:
                     continue
-                high = top * (bottom * 1.14 / top) ** (band / 15)
                 points.append((range_trim, band, fine))
-                estimates.append(high if fine == 63 else high / 1.14)
+                estimates.append(point_estimate(top, bottom, band, fine))
         measured = frequencies(corner, points, estimates, f"tuning{range_trim}") | ends
         for band in bands:
             table[(range_trim, band)] = (measured[(range_trim, band, 0)], measured[(range_trim, band, 63)])
@@ -141,23 +152,40 @@ def dac_curve(corner, range_trim, band, low_hz, high_hz):
         else:
             sources.append(f"v{pin} {pin}_source 0 {corner.vdd * levels[pin]}")
         sources.append(f"r{pin} {pin}_source {pin} 1k")
-    # one sweep of the code, so that each operating point starts from the last one
+    # the operating point from scratch needs gmin stepping at ff at every code, even swept from the code
+    # before, so each code's operating point starts from the nodesets of the middle code's instead
+    start = corner.folder / "dac_start.sp"
+    start.write_text(loop_bench.TUNING_DECK.format(includes=corner.includes(), codes="\n".join(sources),
+                                                   points=f"alter vcode = 32\nop\nwrite {start.stem}.raw", nodesets=""))
+    (corner.folder / f"{start.stem}.raw").unlink(missing_ok=True)
+    ngspice(start, start.with_suffix(".log"))
+    nodesets = loop_bench.nodeset_lines(read_raw(corner.folder / f"{start.stem}.raw"), held=("code", "xdco.ring3"))
+    control = "\n".join(f"alter vcode = {code}\nop\nlet nbias_{code} = v(xdco.nbias)\nprint nbias_{code} >> dac_bias.txt\n"
+                        f"destroy all" for code in range(64))
     path = corner.folder / "dac_bias.sp"
-    path.write_text(loop_bench.TUNING_DECK.format(includes=corner.includes(), codes="\n".join(sources),
-                                                  points="dc vcode 0 63 1\nwrdata dac_bias.txt v(xdco.nbias)"))
-    (corner.folder / "dac_bias.txt").unlink(missing_ok=True)
-    ngspice(path, path.with_suffix(".log"))
-    table = read_columns(corner.folder / "dac_bias.txt", ["nbias"])
-    if not np.allclose(table["time"], np.arange(len(table["time"]))):
-        raise SimulationError("the code sweep of dac_bias.sp did not step 0 to 63")
-    bias = table["nbias"]
-    deck = path
-    if bias.size != 64:
-        raise SimulationError(f"nbias read at {bias.size} of 64 fine codes; see {deck.with_suffix('.log')}")
+    path.write_text(loop_bench.TUNING_DECK.format(includes=corner.includes(), codes="\n".join(sources), points=control,
+                                                  nodesets=nodesets))
+    bias = bias_from_text(_run(path, "dac_bias.txt"))
     points = [(range_trim, band, code) for code in ANCHOR_CODES]
     estimates = [low_hz + (high_hz - low_hz) * code / 63 for code in ANCHOR_CODES]
     anchors = frequencies(corner, points, estimates, "dac_anchors", cycles=6, steps_a_cycle=40)
     return frequency_from_bias(bias, [anchors[point] for point in points]), bias
+
+
+def bias_from_text(text):
+    """nbias at fine codes 0 to 63 from the printed values nbias_CODE = VALUE; a code missing or twice fails."""
+    found = re.findall(r"(?m)^nbias_(\d+)\s*=\s*(\S+)\s*$", text)
+    codes = [int(code) for code, _ in found]
+    if sorted(codes) != list(range(64)):
+        raise SimulationError(f"nbias read at {len(set(codes))} of 64 fine codes")
+    try:
+        values = {int(code): float(value) for code, value in found}
+    except ValueError:
+        raise SimulationError("an nbias value cannot be read") from None
+    bias = np.array([values[code] for code in range(64)])
+    if not np.all(np.isfinite(bias)):
+        raise SimulationError("an nbias value is not a number")
+    return bias
 
 
 def frequency_from_bias(bias, anchor_hz):

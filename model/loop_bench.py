@@ -61,6 +61,7 @@ xdivider_input clk 0 0 vdd vdd divider_input sky130_fd_sc_hd__inv_2
 {codes}
 * the ring's operating point is balanced, so one node is pulled low to start it
 .ic v(xdco.ring1)=0
+{nodesets}
 .options method=trap klu
 .control
 set wr_singlescale
@@ -99,7 +100,7 @@ def tuning(corner, points, cycles=8, slowest_hz=200e6, below_ok=False):
                      f"targ v(clk) val={corner.vdd / 2} rise={5 + cycles}\n"
                      f"destroy all")
     deck = corner.folder / f"tuning{len(list(corner.folder.glob('tuning*.sp')))}.sp"
-    deck.write_text(TUNING_DECK.format(includes=corner.includes(), codes=codes, points="\n".join(steps)))
+    deck.write_text(TUNING_DECK.format(includes=corner.includes(), codes=codes, points="\n".join(steps), nodesets=""))
     text = ngspice(deck, deck.with_suffix(".log"))
     found = {int(index): float(value) for index, value in re.findall(r"(?m)^period_(\d+)\s*=\s*(\S+)", text)}
     missing = [points[index] for index in range(len(points)) if index not in found]
@@ -108,6 +109,19 @@ def tuning(corner, points, cycles=8, slowest_hz=200e6, below_ok=False):
     elif missing:
         raise SimulationError(f"dco tuning measured no period at {missing[:3]}; see {deck.with_suffix('.log')}")
     return {point: cycles / found[index] for index, point in enumerate(points)}
+
+
+# operating point reuse
+
+def nodeset_lines(vectors, held=()):
+    """.nodeset of every node of the first point of a plot, except the nodes held by sources and the models' own nodes."""
+    held = set(CODE_PINS) | {"vdd", "bias_en", "out_en", *held}
+    nodes = {node_name(vector): float(values[0]) for vector, values in vectors.items()}
+    lines = [f".nodeset v({name})={value:.9g}" for name, value in sorted(nodes.items())
+             if not ("#" in name or name == "time" or name in held or name.endswith("_source"))]
+    if not lines:
+        raise SimulationError("the operating point holds no node voltages")
+    return "\n".join(lines)
 
 
 def dither_share(frac, edges=4096):

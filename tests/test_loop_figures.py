@@ -233,3 +233,15 @@ def test_time_reversals():
     assert time_reversals_s("no reversal here\n").size == 0
     with pytest.raises(SimulationError):
         time_reversals_s("Error: time reversal (4.3e-07->) in Icarus Shim VPI!\n")
+
+
+def test_nodesets_take_the_first_point_and_leave_held_nodes_out():
+    first = np.array([0.25, 0.9])
+    vectors = {"time": np.array([0.0, 1e-9]), "v(xregulator.amp_out)": first, "xdco.ring2": first + 1.0,
+               "v(vdd)": first, "v(band0)": first, "v(fine5_source)": first, "v(enable_source)": first,
+               "v(m.xdco.xin1.msky130_fd_pr__nfet_01v8#body)": first, "vdd#branch": first}
+    lines = loop_bench.nodeset_lines(vectors).splitlines()
+    assert lines == [".nodeset v(xdco.ring2)=1.25", ".nodeset v(xregulator.amp_out)=0.25"]
+    assert loop_bench.nodeset_lines(vectors, held=("xdco.ring2",)) == ".nodeset v(xregulator.amp_out)=0.25"
+    with pytest.raises(SimulationError):
+        loop_bench.nodeset_lines({"time": first, "v(vdd)": first, "v(band1)": first})

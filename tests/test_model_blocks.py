@@ -264,3 +264,18 @@ def test_dco_spectrum_reads_both_forms_of_block_data():
     garbled = dict(blocks, node_noise=[[level, 1e-18, 1e-22] for level in (0.0, 0.7, 1.4)])
     with pytest.raises(ValueError):
         mb.dco_spectrum(garbled)
+
+
+def test_bias_from_printed_values():
+    values = 0.7 + 2e-4 * np.arange(64)
+    lines = [f"nbias_{code} = {value:.9e}" for code, value in zip(range(64), values)]
+    text = "\n".join(lines[32:] + lines[:32])
+    assert np.allclose(bm.bias_from_text(text), values, rtol=0, atol=1e-12)
+    with pytest.raises(bm.SimulationError):
+        bm.bias_from_text("\n".join(lines[:63]))
+    with pytest.raises(bm.SimulationError):
+        bm.bias_from_text("\n".join(lines + lines[5:6]))
+    with pytest.raises(bm.SimulationError):
+        bm.bias_from_text("\n".join(lines[:10] + ["nbias_10 = nan"] + lines[11:]))
+    with pytest.raises(bm.SimulationError):
+        bm.bias_from_text("\n".join(lines[:10] + ["nbias_10 = 0.7x"] + lines[11:]))
