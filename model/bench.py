@@ -1,4 +1,4 @@
-"""Command benches `loop` and `loop_transistor` of signoff/pll.toml."""
+"""Command benches `loop`, `loop_transistor`, `model` and `dac` of signoff/pll.toml."""
 
 import sys
 from pathlib import Path
@@ -10,12 +10,15 @@ from model.spice_run import SimulationError  # noqa: E402
 
 if __name__ == "__main__":
     mode = sys.argv[1] if len(sys.argv) > 1 else ""
-    if mode not in ("loop", "loop_transistor", "model"):
-        sys.exit("usage: python3 model/bench.py loop|loop_transistor|model")
+    if mode not in ("loop", "loop_transistor", "model", "dac"):
+        sys.exit("usage: python3 model/bench.py loop|loop_transistor|model|dac")
     try:
         if mode == "model":
             from model import model_bench
             model_bench.main()
+        elif mode == "dac":
+            from model import model_bench
+            model_bench.dac_main()
         else:
             loop_bench.main(mode)
     except (SimulationError, ValueError) as error:

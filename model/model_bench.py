@@ -217,6 +217,80 @@ def measure_blocks(corner):
             "node_noise": [[level, *value] for level, value in node.items()]}
 
 
+# the dac bench
+
+def nearest_band(count, goal, bands=16):
+    """The band whose count lies nearest the goal, the lowest of equal ones, as the search takes it over
+    every band, for counts that never rise with the band; count(band) is read only for the bands that a
+    bisection and its neighbours need."""
+    read = {}
+
+    def value(band):
+        if band not in read:
+            read[band] = count(band)
+        return read[band]
+
+    low, high = 0, bands
+    while low < high:
+        middle = (low + high) // 2
+        if value(middle) < goal:
+            high = middle
+        else:
+            low = middle + 1
+    best = min((band for band in (low - 1, low) if 0 <= band < bands), key=lambda band: (abs(value(band) - goal), band))
+    while best > 0 and value(best - 1) == value(best):
+        best -= 1
+    return best
+
+
+def dac_blocks(corner, ratio=16):
+    """Range and band that the search takes for the ratio and the DAC curve there, from the end points of
+    the ranges in search order up to the one it takes and the bands that nearest_band reads, each run
+    with the estimate and window of the same point in the model bench."""
+    target = ratio * F_REF
+    guesses = block_measure.end_guesses()
+    for range_trim in RANGE_ORDER:
+        ends = [(range_trim, 0, 63), (range_trim, 15, 0)]
+        measured = block_measure.frequencies(corner, ends, [guesses[point] for point in ends], f"tuning_ends{range_trim}",
+                                             slowest=0.5)
+        top, bottom = measured[ends[0]], measured[ends[1]]
+        if top >= RANGE_MARGIN * target and bottom <= target / RANGE_MARGIN:
+            break
+    else:
+        raise ValueError(f"no range setting reaches {target / 1e6:.0f} MHz with 3 % margin")
+
+    table = {}
+
+    def count(band):
+        points = [(range_trim, band, fine) for fine in (0, 63) if (range_trim, band, fine) not in measured]
+        estimates = [block_measure.point_estimate(top, bottom, band, fine) for _, _, fine in points]
+        measured.update(block_measure.frequencies(corner, points, estimates, f"tuning{range_trim}_band{band}"))
+        table[(range_trim, band)] = (measured[(range_trim, band, 0)], measured[(range_trim, band, 63)])
+        middle = phase_model.Oscillator(table, np.arange(64) / 63).frequencies(range_trim, band)[32]
+        return math.floor(middle * SEARCH_CYCLES * T_REF / SEARCH_DIVIDE)
+
+    band = nearest_band(count, SEARCH_CYCLES * ratio // SEARCH_DIVIDE)
+    low, high = table[(range_trim, band)]
+    if not low < target < high:
+        raise ValueError(f"calibration fails at N = {ratio}: band {band} spans {low / 1e6:.1f} to {high / 1e6:.1f} MHz")
+    dac, bias = block_measure.dac_curve(corner, range_trim, band, low, high)
+    return range_trim, band, dac, bias
+
+
+def dac_main():
+    corner = loop_bench.Corner.from_environment()
+    kit_cells(loop_bench.KIT_CELLS, corner.folder / "kit_cells.spice")
+    range_trim, band, dac, bias = dac_blocks(corner)
+    np.savetxt(corner.folder / "dac_curve.txt", np.column_stack([np.arange(64), bias, dac]), fmt=["%d", "%.9f", "%.6f"],
+               header="fine nbias_v frequency_hz")
+    reversals = np.nonzero(np.diff(dac) <= 0)[0]
+    print(f"the search takes range {range_trim} and band {band} at 640 MHz; the DAC "
+          + (f"does not rise at codes {(reversals + 1).tolist()}" if len(reversals) else "rises at every code"), file=sys.stderr)
+    print(f"dac_range = {range_trim}")
+    print(f"dac_band = {band}")
+    print(f"dac_reversals = {len(reversals)}")
+
+
 def main(replay=None):
     began = time.process_time()
     if replay is None:

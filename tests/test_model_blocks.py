@@ -266,6 +266,28 @@ def test_dco_spectrum_reads_both_forms_of_block_data():
         mb.dco_spectrum(garbled)
 
 
+def test_nearest_band_agrees_with_every_band():
+    rng = np.random.default_rng(3)
+    cases = [[400, 380, 350, 300, 270, 257, 254, 240, 220, 200, 180, 170, 160, 150, 140, 130],
+             [400, 380, 350, 300, 270, 259, 255, 240, 220, 200, 180, 170, 160, 150, 140, 130],
+             [300, 290, 280, 270, 266, 256, 256, 256, 240, 230, 220, 210, 200, 190, 180, 170],
+             [250] * 16, [260] * 16, list(range(500, 340, -10)), list(range(200, 40, -10))]
+    cases += [sorted(rng.integers(150, 400, 16).tolist(), reverse=True) for _ in range(40)]
+    for counts in cases:
+        read = []
+        band = mb.nearest_band(lambda b: read.append(b) or counts[b], 256)
+        assert band == min(range(16), key=lambda b: (abs(counts[b] - 256), b)), counts
+        if len(set(counts)) == 16:
+            assert len(set(read)) <= 7
+
+
+def test_nearest_band_passes_a_failed_read_on():
+    def count(band):
+        raise ValueError("no period measured")
+    with pytest.raises(ValueError):
+        mb.nearest_band(count, 256)
+
+
 def test_bias_from_printed_values():
     values = 0.7 + 2e-4 * np.arange(64)
     lines = [f"nbias_{code} = {value:.9e}" for code, value in zip(range(64), values)]
