@@ -36,6 +36,32 @@ The clean and rippled runs of each target ran to 1.6 us, while the post script r
 
 The figures are unchanged to the last digit. The run takes about 12 % fewer time points, and the CPU times after the change were taken under a heavier load (a load average above 8), which hid that gain. A run at tt with a 62.5 ps limit at 320 MHz (50 steps a cycle), which also used `.option gminsteps=10`, gave 0.451 % at 320 MHz and 0.238 % at 640 MHz, so the 40 ps limit stays.
 
+## Model bench
+
+The DAC curve was read from one DC sweep of the fine code with `ring3` held low. At ff every one of the 64 points failed dynamic gmin stepping and needed true gmin stepping, although each started from the code before, and the sweep took 188 s of CPU (the run below). Raising the sweep's iteration limit (`itl2=400`) did not help and took 533 s. The deck now finds the operating point at fine 32 once, with gmin stepping, and gives its node voltages as `.nodeset` to an `op` at every code, leaving out the nodes that sources hold (`code`, `ring3`, the code pins and their sources). Newton then converges directly at every code, and the two decks take 7 s at ff. At tt one code and at ss 53 codes still fall back to gmin stepping from these nodesets, and reach the same solution. `nbias` is unchanged within the printed digits (within 0.35 nV at ff, 1.0 nV at tt and 0.43 nV at ss), so `dac_reversals`, the DAC curve and every figure that follows from it are unchanged.
+
+| Corner | CPU before | CPU after | Figures before and after |
+|---|---|---|---|
+| tt | 387 s (DAC sweep 22 s) | 373 s (5.5 s) | equal to every printed digit (`rj_ps` 227.25, `bandwidth_mhz` 0.13213, `dac_a2` -0.014848, `dac_reversals` 0) |
+| ss | 352 s (22 s) | 336 s (18 s) | equal to every printed digit (`rj_ps` 254.56, `bandwidth_mhz` 0.086871, `dac_a2` -0.03602, `dac_reversals` 0) |
+| ff | 923 s (188 s) | 766 s (6.9 s) | equal to every printed digit (`rj_ps` 128.42, `bandwidth_mhz` 0.1459, `dac_a2` -0.03367, `dac_reversals` 0) |
+
+The CPU is the user time of `signoff sim signoff/pll.toml model --corner CORNER --out build/signoff/NAME`, at tt and ss before the change on an export of the commit before it. The load average was 7 to 11 during these runs. The DAC curve moved by at most 1e-8 of its frequency and the impulse sensitivity at ff by 5e-5 of its peak, because its kicks are spaced by the period that the curve gives. One line of the report that no row reads moved more, the noiseless TIE by ratio at N = 14 and 15 at ff (33.2 and 37.0 ps before, 35.9 and 33.6 ps after), because a noiseless bang-bang run turns so small a change of the periods into other decisions.
+
+The same nodesets were tried on the operating points of the tuning points, the impulse sensitivity and the temperature points, and were not kept. Newton converged directly there too, the node voltages agreed within 0.3 uV with the gmin-stepped solution, and the tuning table took 287 s at ff against 447 s. Each of these transients starts the ring from its operating point and reads it within a few cycles, and that start amplifies the 0.3 uV. Tuning points moved by up to 0.9 %, the impulse sensitivity by 13 to 81 % of its peak, and the 20 K shift from 0.042 to 0.079 %. At ff `rj_ps` then read 136.3 ps against 128.4 ps, `bandwidth_mhz` 0.123 MHz against 0.146 MHz and `relock_warm_misses` 48 against 81. The points of the first deck, which ran without nodesets in both runs, agreed to the last digit, so the runs are repeatable and the spread is the numerical noise of a start from a slightly different operating point. It is far larger than a change of the operating point should cause, so the transients were left as they were.
+
+## DAC bench
+
+A planted fault reruns its row's bench at every corner, and the DAC fault (circuit_model_dac_cell) reran the whole model bench, about 28 run-minutes in the clean-clone run. The `dac_monotonic` row now reads `dac.dac_reversals` from a bench of its own (`python3 model/bench.py dac`), which measures only the points that the model bench's search for N = 16 reads. It runs the ends of the ranges in the search's order up to the first that holds 640 MHz with the 3 % margin, and then fine 0 and 63 of the bands that a bisection of the band counts and their neighbours need (five bands at each corner), each point with the estimate and window that the model bench gives it. It then reads the DAC curve in that band as the model bench does. Where the counts never rise with the band, the bisection takes the band that the search over all 16 takes (tests/test_model_blocks.py holds this in both orders of a near tie and on equal counts). The DAC bench does not check the bands it does not read, which the model bench still does.
+
+At every corner the DAC bench took the range and band that the model bench took, and its DAC curve equals the model bench's within 0.84 nV of `nbias` and 1e-8 of frequency. With the fault patched into a copy it reads 2 reversals at tt, ss and ff, so the row still fails under the fault. The fault was run with `signoff sim` on a patched copy, since `signoff run --only faults` would also rerun the other faults.
+
+| Corner | CPU | Range, band | `dac_reversals` | Under the fault |
+|---|---|---|---|---|
+| tt | 53 s | 1, 1 | 0 | 2 (40 s) |
+| ss | 71 s | 2, 0 | 0 | 2 (59 s) |
+| ff | 131 s | 1, 8 | 0 | 2 (114 s) |
+
 ## Benches left as they were
 
 Divider. Its transient is limited by the truncation error, not by the step limit of 1/50 of a clk period. With a limit of 1/25 of a period the tt run took 533 s against 564 s, and `power_mw` moved from 0.4772 to 0.4668 mW, so the limit stays.
@@ -64,3 +90,8 @@ One clean-clone run of .ci/run on the present design, after the noise, dump-path
 | total | about 320 |
 
 The longest single runs were the loop bench at ff (31.9 minutes), supply at ff (21.0), the loop bench at tt (20.6) and load step at ff (18.8). The faults stage runs the model bench again at three corners, two at a time, so its length is about twice the model bench at ff. The 30 minutes of the specification need about half of these run-minutes and no run over about 12 minutes.
+
+## Estimate after the DAC changes
+
+The following is estimated from the runs above and has not been measured by a clean-clone run. The model bench takes about 11 % less CPU over its three corners (1475 s against 1662 s), so about 26 of its 29.5 run-minutes remain. The DAC fault now reruns the DAC bench (about 4 run-minutes for its three corners instead of 27.8), and the DAC bench adds about 5 run-minutes to the spec stage. That gives about 300 run-minutes in all. The faults stage should shrink from 22 minutes to about the logic fault's 6, so the whole run would take about 50 minutes. The longest runs are unchanged (the loop bench at ff, supply at ff, the loop bench at tt and load step at ff), and the spec stage stays near its 43.7 minutes.
+
