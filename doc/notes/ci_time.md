@@ -54,7 +54,7 @@ The same nodesets were tried on the operating points of the tuning points, the i
 
 A planted fault reruns its row's bench at every corner, and the DAC fault (circuit_model_dac_cell) reran the whole model bench, about 28 run-minutes in the clean-clone run. The `dac_monotonic` row now reads `dac.dac_reversals` from a bench of its own (`python3 model/bench.py dac`), which measures only the points that the model bench's search for N = 16 reads. It runs the ends of the ranges in the search's order up to the first that holds 640 MHz with the 3 % margin, and then fine 0 and 63 of the bands that a bisection of the band counts and their neighbours need (five bands at each corner), each point with the estimate and window that the model bench gives it. It then reads the DAC curve in that band as the model bench does. Where the counts never rise with the band, the bisection takes the band that the search over all 16 takes (tests/test_model_blocks.py holds this in both orders of a near tie and on equal counts). The DAC bench does not check the bands it does not read, which the model bench still does.
 
-At every corner the DAC bench took the range and band that the model bench took, and its DAC curve equals the model bench's within 0.84 nV of `nbias` and 1e-8 of frequency. With the fault patched into a copy it reads 2 reversals at tt, ss and ff, so the row still fails under the fault. The fault was run with `signoff sim` on a patched copy, since `signoff run --only faults` would also rerun the other faults.
+At every corner the DAC bench took the range and band that the model bench took, and its DAC curve equals the model bench's within 0.84 nV of `nbias` and 1e-8 of frequency. With the fault patched into a copy it reads 2 reversals at tt, ss and ff, so the row still fails under the fault. The fault was run with `signoff sim` on a patched copy. `signoff run signoff/pll.toml --only faults` was started once and stopped, because after the logic and start-up faults it began a clean run of the spec rows with the DCO bench, so signoff's own fault check of the DAC bench has not been run.
 
 | Corner | CPU | Range, band | `dac_reversals` | Under the fault |
 |---|---|---|---|---|
