@@ -50,7 +50,7 @@ The CPU is the user time of `signoff sim signoff/pll.toml model --corner CORNER 
 
 The same nodesets were tried on the operating points of the tuning points, the impulse sensitivity and the temperature points, and were not kept. Newton converged directly there too, the node voltages agreed within 0.3 uV with the gmin-stepped solution, and the tuning table took 287 s at ff against 447 s. Each of these transients starts the ring from its operating point and reads it within a few cycles, and that start amplifies the 0.3 uV. Tuning points moved by up to 0.9 %, the impulse sensitivity by 13 to 81 % of its peak, and the 20 K shift from 0.042 to 0.079 %. At ff `rj_ps` then read 136.3 ps against 128.4 ps, `bandwidth_mhz` 0.123 MHz against 0.146 MHz and `relock_warm_misses` 48 against 81. The points of the first deck, which ran without nodesets in both runs, agreed to the last digit, so the runs are repeatable and the spread is the numerical noise of a start from a slightly different operating point. It is far larger than a change of the operating point should cause, so the transients were left as they were.
 
-To size that noise, the model bench was run once more at tt and ff with every deck on the sparse solver in place of KLU, which changes only the rounding (on a scratch copy, not kept). At tt 0.2 % was the largest move of a tuning point, most points did not move, and the figures moved by less than 1 % (`rj_ps` 226.35 ps, `bandwidth_mhz` 0.13307 MHz, `relock_misses` 155 against 161). At ff 39 of the 72 tuning points moved, by up to 1.5 %, and so did figures that no rounding should touch (`bandwidth_max_mhz` 0.188 MHz against 0.338 MHz, `relock_warm_misses` 65 against 81, `calibration_misses` 0 against 1, `rj_ps` 129.48 ps against 128.42 ps), while `dco_shift_20k_pct` stayed at 0.042 %. The tuning table at ff therefore carries about 1 % of numerical noise from the ring's start alone, as much as the nodesets caused, but the nodesets moved the 20 K shift far beyond it. Nodesets on the tuning table alone (about 160 s of CPU at ff) may be within the noise and were not tried for lack of time.
+To size that noise, the model bench was run once more at tt and ff with every deck on the sparse solver in place of KLU, which changes only the rounding (on a scratch copy, not kept). At tt 0.2 % was the largest move of a tuning point, most points did not move, and the figures moved by less than 1 % (`rj_ps` 226.35 ps, `bandwidth_mhz` 0.13307 MHz, `relock_misses` 155 against 161). At ff 39 of the 72 tuning points moved, by up to 1.5 %, and the figures that follow from them moved more (`bandwidth_max_mhz` 0.188 MHz against 0.338 MHz, `relock_warm_misses` 65 against 81, `calibration_misses` 0 against 1, `rj_ps` 129.48 ps against 128.42 ps), while `dco_shift_20k_pct` stayed at 0.042 %. The tuning table at ff therefore carries about 1 % of numerical noise from the ring's start alone, as much as the nodesets caused, but the nodesets moved the 20 K shift far beyond it. Nodesets on the tuning table alone (about 160 s of CPU at ff) may be within the noise and were not tried for lack of time.
 
 ## DAC bench
 
