@@ -38,14 +38,18 @@ loop-transistor: venv
 dsm: venv
 	python3 model/dsm.py
 
-# the benches exit non-zero on a failed check, so the figure lines decide; a missing line fails
+# the benches exit non-zero on a failed check, so the figure lines decide; a missing line fails.
+# The range-end case runs a second time with the product's 800-cycle start-up wait.
 logic-bench:
 	@mkdir -p build/logic
 	@iverilog -g2012 -s tb_pll_logic -o build/logic/tb_pll_logic.vvp rtl/*.sv tb/tb_pll_logic.sv
+	@iverilog -g2012 -s tb_pll_logic -P tb_pll_logic.STARTUP_CYCLES=800 -o build/logic/tb_range_end.vvp rtl/*.sv tb/tb_pll_logic.sv
 	@iverilog -g2012 -s tb_reset -o build/logic/tb_reset.vvp rtl/*.sv tb/tb_reset.sv
 	@vvp -N build/logic/tb_pll_logic.vvp > build/logic/tb_pll_logic.log || true
+	@vvp -N build/logic/tb_range_end.vvp +range_end > build/logic/tb_range_end.log || true
 	@vvp -N build/logic/tb_reset.vvp > build/logic/tb_reset.log || true
-	@grep -E '^failures = [0-9]+$$' build/logic/tb_pll_logic.log
+	@grep -hE '^failures = [0-9]+$$' build/logic/tb_pll_logic.log build/logic/tb_range_end.log \
+		| awk '{ runs++; total += $$3 } END { if (runs != 2) exit 1; print "failures = " total }'
 	@grep -E '^reset_unknowns = [0-9]+$$' build/logic/tb_reset.log
 
 # the efm_clk domain at the slow Liberty: Yosys maps without restructuring the adders written

@@ -4,7 +4,7 @@ module pi_filter #(
   parameter int BLIND_CYCLES = 1,
   parameter int GEAR_CYCLES = 8,
   parameter int GEAR_CROSSINGS = 2,
-  parameter int GEAR_HOLD = 2,
+  parameter int GEAR_HOLD = 3,
   parameter int GEAR_INTEGRAL_SHIFT = 4
 ) (
   input  logic        clk,

@@ -64,10 +64,11 @@ module sequencer #(
     PAIR_STEP     = 6'd18,
     PAIR_STORE    = 6'd19,
     PAIR_NEXT     = 6'd20,
-    RANGE_UP      = 6'd21,
-    RANGE_UP_DONE = 6'd22,
-    RANGE_DOWN    = 6'd23,
-    RANGE_DOWN_DONE = 6'd24,
+    RANGE_END     = 6'd21,
+    RANGE_END_FAST = 6'd22,
+    RANGE_END_SLOW = 6'd23,
+    RANGE_STEP    = 6'd24,
+    RANGE_STEP_STORE = 6'd25,
     SWITCH_FIRST  = 6'd32,
     SWITCH_SECOND = 6'd33,
     DIVIDER_HOLD  = 6'd34,
@@ -105,13 +106,21 @@ module sequencer #(
   logic signed [14:0] drift;
 
   // band pair steps in words at equal frequency, measured at N = 16, and the
-  // range steps at bands 0 (up) and 15 (down)
+  // range steps of every boundary, indexed by the range a move leaves: up at
+  // band 0 and down at band 15
   logic [13:0] band_step [15];
-  logic [13:0] range_up_step;
-  logic [13:0] range_down_step;
+  logic [13:0] range_up_step [4];
+  logic [13:0] range_down_step [4];
   logic        steps_valid;
-  logic        range_up_valid;
-  logic        range_down_valid;
+  logic [3:0]  range_up_valid;
+  logic [3:0]  range_down_valid;
+  logic [COUNT_WIDTH-1:0] end_fast [4];
+  logic [COUNT_WIDTH-1:0] end_slow [4];
+  logic [3:0]  end_measured;
+  logic [1:0]  boundary;
+  logic        boundary_down;
+  logic        boundary_valid;
+  logic [COUNT_WIDTH-1:0] boundary_count;
   logic signed [14:0] band_offset;
   logic [COUNT_WIDTH-1:0] pair_previous;
   logic [COUNT_WIDTH-1:0] pair_first;
@@ -191,9 +200,13 @@ module sequencer #(
       6'h01: reg_rdata = {25'd0, calibrated[index_of(ratio_q)], tracking, out_en, ratio_error, searching, cal_fail, lock};
       6'h02: reg_rdata = {10'd0, range, band, 2'd0, word};
       6'h03: reg_rdata = 32'(drift);
-      6'h04: reg_rdata = {16'd0, 13'd0, range_down_valid, range_up_valid, steps_valid};
-      6'h05: reg_rdata = {18'd0, range_up_step};
-      6'h06: reg_rdata = {18'd0, range_down_step};
+      6'h04: reg_rdata = {25'd0, range_down_valid[3:1], range_up_valid[2:0], steps_valid};
+      6'h05: reg_rdata = {18'd0, range_up_step[0]};
+      6'h06: reg_rdata = {18'd0, range_up_step[1]};
+      6'h07: reg_rdata = {18'd0, range_up_step[2]};
+      6'h08: reg_rdata = {18'd0, range_down_step[1]};
+      6'h09: reg_rdata = {18'd0, range_down_step[2]};
+      6'h0a: reg_rdata = {18'd0, range_down_step[3]};
       default:
         if (reg_address >= 6'h20 && reg_address <= 6'h2e)
           reg_rdata = {18'd0, band_step[reg_address[3:0]]};
@@ -231,13 +244,13 @@ module sequencer #(
   assign trim_count = stored_trim[index_of(active_ratio)];
   assign gentle = (state == STEP_START);
   assign start = (state == RELEASE) || (state == STEP_START);
-  assign searching = (state >= SETTLE) && (state <= RANGE_DOWN_DONE);
+  assign searching = (state >= SETTLE) && (state <= RANGE_STEP_STORE);
 
   // band step in lock: the neighbouring band, or at band 0 or 15 the neighbouring range,
   // with the word shifted by the stored step of that pair. A range step is about as large
-  // as the 6..57 window (about 54 codes at tt) and is measured only at the range of N = 16,
-  // so it lands near the far edge; the move therefore takes the next band of the new range
-  // as well, in one step, which puts the word near the middle.
+  // as the 6..57 window (about 54 codes at tt), so a move to band 0 or 15 of the new range
+  // would land near the far edge; the move takes the next band of the new range as well,
+  // in one step, which puts the word near the middle.
   assign whole = settled[13:8];
   assign step_faster = whole > WHOLE_HIGH;
   assign step_slower = whole < WHOLE_LOW;
@@ -252,10 +265,10 @@ module sequencer #(
         step_band = band - 4'd1;
         step_shift = -$signed({1'b0, band_step[band - 4'd1]});
         step_possible = 1'b1;
-      end else if (range != 2'd3 && range_up_valid) begin
+      end else if (range != 2'd3 && range_up_valid[range]) begin
         step_range = range + 2'd1;
         step_band = 4'd1;
-        step_shift = $signed({1'b0, band_step[0]}) - $signed({1'b0, range_up_step});
+        step_shift = $signed({1'b0, band_step[0]}) - $signed({1'b0, range_up_step[range]});
         step_possible = 1'b1;
       end
     end else if (step_slower) begin
@@ -263,12 +276,23 @@ module sequencer #(
         step_band = band + 4'd1;
         step_shift = $signed({1'b0, band_step[band]});
         step_possible = 1'b1;
-      end else if (range != 2'd0 && range_down_valid) begin
+      end else if (range != 2'd0 && range_down_valid[range]) begin
         step_range = range - 2'd1;
         step_band = 4'd14;
-        step_shift = $signed({1'b0, range_down_step}) - $signed({1'b0, band_step[14]});
+        step_shift = $signed({1'b0, range_down_step[range]}) - $signed({1'b0, band_step[14]});
         step_possible = 1'b1;
       end
+    end
+  end
+
+  // count difference across the boundary that a move from range `boundary` crosses
+  always_comb begin
+    if (boundary_down) begin
+      boundary_valid = (boundary != 2'd0) && end_measured[boundary] && end_measured[boundary - 2'd1];
+      boundary_count = end_slow[boundary] - end_slow[boundary - 2'd1];
+    end else begin
+      boundary_valid = (boundary != 2'd3) && end_measured[boundary] && end_measured[boundary + 2'd1];
+      boundary_count = end_fast[boundary + 2'd1] - end_fast[boundary];
     end
   end
 
@@ -335,10 +359,11 @@ module sequencer #(
       load <= 1'b0;
       preset_word <= 14'd8192;
       steps_valid <= 1'b0;
-      range_up_valid <= 1'b0;
-      range_down_valid <= 1'b0;
-      range_up_step <= '0;
-      range_down_step <= '0;
+      range_up_valid <= '0;
+      range_down_valid <= '0;
+      end_measured <= '0;
+      boundary <= '0;
+      boundary_down <= 1'b0;
       band_offset <= '0;
       pair_previous <= '0;
       pair_first <= '0;
@@ -347,6 +372,12 @@ module sequencer #(
       div_return <= WAIT;
       for (int i = 0; i < 15; i++)
         band_step[i] <= 14'd6144;
+      for (int i = 0; i < 4; i++) begin
+        range_up_step[i] <= '0;
+        range_down_step[i] <= '0;
+        end_fast[i] <= '0;
+        end_slow[i] <= '0;
+      end
       for (int i = 0; i < 9; i++) begin
         stored_word[i] <= 14'd8192;
         stored_band[i] <= 4'd0;
@@ -379,12 +410,15 @@ module sequencer #(
 
       if (reg_write && reg_address >= 6'h20 && reg_address <= 6'h2e)
         band_step[reg_address[3:0]] <= reg_wdata[13:0];
-      if (reg_write && reg_address == 6'h04)
-        {range_down_valid, range_up_valid, steps_valid} <= reg_wdata[2:0];
-      if (reg_write && reg_address == 6'h05)
-        range_up_step <= reg_wdata[13:0];
-      if (reg_write && reg_address == 6'h06)
-        range_down_step <= reg_wdata[13:0];
+      if (reg_write && reg_address == 6'h04) begin
+        steps_valid <= reg_wdata[0];
+        range_up_valid <= {1'b0, reg_wdata[3:1]};
+        range_down_valid <= {reg_wdata[6:4], 1'b0};
+      end
+      if (reg_write && reg_address >= 6'h05 && reg_address <= 6'h07)
+        range_up_step[reg_address[1:0] - 2'd1] <= reg_wdata[13:0];
+      if (reg_write && reg_address >= 6'h08 && reg_address <= 6'h0a)
+        range_down_step[reg_address[1:0] + 2'd1] <= reg_wdata[13:0];
 
       // drift of the active ratio while locked, less the band steps taken since its load
       if (lock && state == RUN)
@@ -650,7 +684,11 @@ module sequencer #(
         end
         PAIR_NEXT: begin
           if (index == 4'd15) begin
-            state <= RANGE_UP;
+            end_fast[pair_range] <= pair_first;
+            end_slow[pair_range] <= pair_last;
+            end_measured <= 4'd1 << pair_range;
+            index <= '0;
+            state <= RANGE_END;
           end else begin
             index <= index + 4'd1;
             band <= index + 4'd1;
@@ -661,61 +699,75 @@ module sequencer #(
           end
         end
 
-        // range steps at the ends, from band 0 of the next range up and band 15 of the next down
-        RANGE_UP: begin
-          if (pair_range != 2'd3) begin
-            range <= pair_range + 2'd1;
+        // band 0 and band 15 of every other range up to one above that of N = 16. Band 0 of
+        // that highest range was the fastest count before as well, so efm_clk at /4 runs no
+        // faster than it did.
+        RANGE_END: begin
+          if (index == 4'd4) begin
+            boundary <= '0;
+            boundary_down <= 1'b0;
+            state <= RANGE_STEP;
+          end else if (index[1:0] == pair_range || {2'b00, index[1:0]} > {2'b00, pair_range} + 4'd1) begin
+            index <= index + 4'd1;
+          end else begin
+            range <= index[1:0];
             band <= 4'd0;
             load <= 1'b1;
             cycles_left <= 8'(SETTLE_CYCLES);
-            after_count <= RANGE_UP_DONE;
+            after_count <= RANGE_END_FAST;
             state <= SETTLE;
-          end else begin
-            range_up_valid <= 1'b0;
-            state <= RANGE_DOWN;
           end
         end
-        RANGE_UP_DONE: begin
-          if (divide_step == 5'd0 && div_return != RANGE_UP_DONE) begin
+        RANGE_END_FAST: begin
+          end_fast[index[1:0]] <= measured;
+          band <= 4'd15;
+          load <= 1'b1;
+          cycles_left <= 8'(SETTLE_CYCLES);
+          after_count <= RANGE_END_SLOW;
+          state <= SETTLE;
+        end
+        RANGE_END_SLOW: begin
+          end_slow[index[1:0]] <= measured;
+          end_measured[index[1:0]] <= 1'b1;
+          index <= index + 4'd1;
+          state <= RANGE_END;
+        end
+
+        // word step of each boundary whose two ranges were counted
+        RANGE_STEP: begin
+          if (boundary_valid) begin
             divisor <= stored_trim[8];
-            quotient <= 23'(COUNT_WIDTH'(measured - pair_first)) << 12;
+            quotient <= 23'(boundary_count) << 12;
             remainder <= '0;
             divide_step <= 5'd1;
-            div_return <= RANGE_UP_DONE;
+            div_return <= RANGE_STEP_STORE;
             state <= DIV_RUN;
           end else begin
-            range_up_step <= (quotient > 23'd16383) ? 14'd16383 : 14'(quotient);
-            range_up_valid <= 1'b1;
-            state <= RANGE_DOWN;
+            state <= RANGE_STEP_STORE;
           end
         end
-        RANGE_DOWN: begin
-          if (pair_range != 2'd0) begin
-            range <= pair_range - 2'd1;
-            band <= 4'd15;
-            load <= 1'b1;
-            cycles_left <= 8'(SETTLE_CYCLES);
-            after_count <= RANGE_DOWN_DONE;
-            state <= SETTLE;
+        RANGE_STEP_STORE: begin
+          if (boundary_down) begin
+            range_down_valid[boundary] <= boundary_valid;
+            if (boundary_valid)
+              range_down_step[boundary] <= (quotient > 23'd16383) ? 14'd16383 : 14'(quotient);
           end else begin
-            range_down_valid <= 1'b0;
-            steps_valid <= 1'b1;
-            state <= SWITCH_FIRST;
+            range_up_valid[boundary] <= boundary_valid;
+            if (boundary_valid)
+              range_up_step[boundary] <= (quotient > 23'd16383) ? 14'd16383 : 14'(quotient);
           end
-        end
-        RANGE_DOWN_DONE: begin
-          if (divide_step == 5'd0 && div_return != RANGE_DOWN_DONE) begin
-            divisor <= stored_trim[8];
-            quotient <= 23'(COUNT_WIDTH'(pair_last - measured)) << 12;
-            remainder <= '0;
-            divide_step <= 5'd1;
-            div_return <= RANGE_DOWN_DONE;
-            state <= DIV_RUN;
+          if (boundary == 2'd3) begin
+            if (boundary_down) begin
+              steps_valid <= 1'b1;
+              state <= SWITCH_FIRST;
+            end else begin
+              boundary <= '0;
+              boundary_down <= 1'b1;
+              state <= RANGE_STEP;
+            end
           end else begin
-            range_down_step <= (quotient > 23'd16383) ? 14'd16383 : 14'(quotient);
-            range_down_valid <= 1'b1;
-            steps_valid <= 1'b1;
-            state <= SWITCH_FIRST;
+            boundary <= boundary + 2'd1;
+            state <= RANGE_STEP;
           end
         end
 

@@ -1,4 +1,4 @@
-`timescale 1ns/1ps
+`timescale 1ns/1fs
 
 module tb_pll_logic;
 
@@ -6,7 +6,7 @@ module tb_pll_logic;
   localparam real PHASE_ERROR = 1.0;
   localparam real LOCK_LIMIT = 4000.0;
   localparam real EFM_PERIOD_MIN = 1000.0 / 280.0;
-  localparam int STARTUP_CYCLES = 80;
+  parameter int STARTUP_CYCLES = 80;
 
   logic        ref_clk = 1'b0;
   logic        efm_clk = 1'b0;
@@ -113,7 +113,10 @@ module tb_pll_logic;
     return drift * code_mhz(band, range, fine);
   endfunction
 
-  // dco phase in cycles, advanced on every efm_clk edge; only efm_clk and div edges are made
+  // dco phase in cycles, advanced on every efm_clk edge; only efm_clk and div edges are made.
+  // The time precision is 1 fs because a 1 ps precision rounds each half period, which holds
+  // every fine code's frequency still for about 10 us of a ramp and then steps it by up to
+  // 200 ppm, and that alone made the lock flag fall during the ramps.
   real  cycles = 0.0;
   real  efm_time = 0.0;
   real  efm_mhz = 500.0;
@@ -385,11 +388,13 @@ module tb_pll_logic;
   int current;
   real waited;
   logic [31:0] value;
-  logic [31:0] stored_15, step_flags, up_step, down_step;
+  logic [31:0] stored_15, step_flags;
   logic [31:0] pair_steps [15];
+  logic [31:0] range_steps [6];
   int   lock_falls = 0;
   int   moves = 0;
   real  last_move = -1.0;
+  logic [13:0] landing;
   logic watch_lock = 1'b0;
   real  fine_15;
 
@@ -400,9 +405,93 @@ module tb_pll_logic;
     if (watch_lock && $realtime != last_move) begin
       moves++;
       last_move = $realtime;
+      landing = dut.control.preset_word;
     end
 
+  // ramp in lock with out_en high: every move clears lock once by design, so any other fall
+  // of the flag is a failure, and a ramp needs at most max_moves moves
+  task automatic ramp_in_lock(input string name, input real kelvin, input real ns_per_kelvin, input int max_moves);
+    band_changes = 0;
+    range_changes = 0;
+    lock_falls = 0;
+    moves = 0;
+    watch_lock = 1'b1;
+    ramp(kelvin, ns_per_kelvin);
+    watch_lock = 1'b0;
+    $display("%s: %0d moves, %0d band and %0d range changes, %0d falls of lock, range %0d, band %0d, settled word %0d",
+             name, moves, band_changes, range_changes, lock_falls, range, band, dut.control.settled);
+    if (moves > max_moves) fail($sformatf("%s: %0d moves of band or range, at most %0d", name, moves, max_moves));
+    if (lock_falls > moves) fail($sformatf("%s: %0d falls of lock beside the %0d of the moves", name, lock_falls - moves, moves));
+    if (!lock) fail($sformatf("%s: lock lost at the end", name));
+  endtask
+
+  // calibration of N = 15, the band pair steps and the range steps, from the present tt calibration
+  // Icarus writes a task's output into an array element at the wrong index inside an
+  // automatic task, so each value passes through a plain variable
+  task automatic save_steps();
+    logic [31:0] data;
+    read_register(6'h10 + 6'd7, stored_15);
+    read_register(6'h04, step_flags);
+    for (int k = 0; k < 6; k++) begin
+      read_register(6'h05 + 6'(k), data);
+      range_steps[k] = data;
+    end
+    for (int b = 0; b < 15; b++) begin
+      read_register(6'h20 + 6'(b), data);
+      pair_steps[b] = data;
+    end
+  endtask
+
+  // range step in lock: N = 15 restored at band 0 of range 1 with the DCO 3 % slow, so its
+  // word sits near 56.5, and 5 K of cooling takes it above 57. The step to range 2 is about
+  // 51 codes here and must be one move that lands at least 8 codes inside 6..57, with no
+  // fall of lock beside the move's own. settle_cycles sets the loop's state when the ramp
+  // starts.
+  task automatic range_end(input int settle_cycles);
+    string name;
+    name = $sformatf("range end, %0d-cycle start-up wait, ramp %0d cycles after out_en", STARTUP_CYCLES, settle_cycles);
+    apply_reset("tt", 0.97);
+    repeat (3) @(posedge ref_clk);
+    write_register(6'h00, 32'd15);
+    write_register(6'h04, step_flags);
+    for (int k = 0; k < 6; k++) write_register(6'h05 + 6'(k), range_steps[k]);
+    for (int b = 0; b < 15; b++) write_register(6'h20 + 6'(b), pair_steps[b]);
+    fine_15 = (600.0 / scale - table_low[1][0]) / (table_high[1][0] - table_low[1][0]) * 63.0;
+    write_register(6'h10 + 6'd7, {1'b1, 3'd0, stored_15[27:20], 2'd1, 4'd0, 14'(int'(fine_15 * 256.0))});
+    fork : range_lock
+      @(posedge out_en);
+      #(STARTUP_CYCLES * REF_PERIOD + 8000.0);
+    join_any
+    disable range_lock;
+    if (!out_en || !lock) begin
+      fail($sformatf("%s: no lock at N = 15 near the top of range 1", name));
+      return;
+    end
+    repeat (settle_cycles) @(posedge ref_clk);
+    watch_out_en = 1'b1;
+    ramp_in_lock(name, -5.0, 100000.0, 1);
+    watch_out_en = 1'b0;
+    $display("%s: landed at word %0d, settled at %0d", name, landing, dut.control.settled);
+    if (range != 2'd2) fail($sformatf("%s: no range step at the top of range 1", name));
+    if (moves != 1) fail($sformatf("%s: %0d moves of band or range for one range step", name, moves));
+    if (dut.control.settled[13:8] < 6'd14 || dut.control.settled[13:8] > 6'd49)
+      fail($sformatf("%s: settled word %0d within 8 codes of the 6..57 edges after the range step", name, dut.control.settled));
+    check_frequency("range step", 15);
+  endtask
+
   initial begin
+
+    // the range end alone, from another start-up wait
+    if ($test$plusargs("range_end")) begin
+      cold_start("tt");
+      save_steps();
+      range_end(100);
+      $display("least efm_clk period = %0.3f ns", efm_period_least);
+      $display("efm_period_violations = %0d", efm_violations);
+      $display("failures = %0d", failures);
+      if (failures != 0) $stop(0);
+      $finish;
+    end
 
     // cold start with each corner's table
     cold_start("ss");
@@ -438,14 +527,11 @@ module tb_pll_logic;
 
     // 30 K ramps: warming at N = 16 takes the word below 6 at band 0, so the band steps;
     // out_en never falls
+    // 3.9 % of drift moves the word by less than the 6..57 window, so one move is enough
     if (current != 16) change_ratio(16);
     current = 16;
-    band_changes = 0;
-    range_changes = 0;
-    ramp(30.0);
-    $display("warming 30 K: %0d band and %0d range changes, lock %0b, word %0d", band_changes, range_changes, lock, word);
-    if (band_changes + range_changes == 0) fail("no band or range step while warming 30 K");
-    if (!lock) fail("lock lost at the end of the warming ramp");
+    ramp_in_lock("warming 30 K at N = 16", 30.0, RAMP_NS_PER_KELVIN, 1);
+    if (moves == 0) fail("no band or range step while warming 30 K");
     check_frequency("warmed", 16);
 
     // warm, step a band, then write another ratio: the drift excludes the band steps taken,
@@ -455,11 +541,7 @@ module tb_pll_logic;
     if ($signed(value) > -3500 || $signed(value) < -6000) fail($sformatf("drift register %0d after 30 K", $signed(value)));
     change_ratio(12);
     current = 12;
-    band_changes = 0;
-    range_changes = 0;
-    ramp(-30.0);
-    $display("cooling 30 K: %0d band and %0d range changes, lock %0b, word %0d", band_changes, range_changes, lock, word);
-    if (!lock) fail("lock lost at the end of the cooling ramp");
+    ramp_in_lock("cooling 30 K at N = 12", -30.0, RAMP_NS_PER_KELVIN, 1);
     check_frequency("cooled", 12);
     drift = 1.0;
 
@@ -499,11 +581,7 @@ module tb_pll_logic;
 
     // start from a stored calibration through the restore path, with no search
     read_register(6'h10 + 6'd8, value);
-    read_register(6'h10 + 6'd7, stored_15);
-    read_register(6'h04, step_flags);
-    read_register(6'h05, up_step);
-    read_register(6'h06, down_step);
-    for (int b = 0; b < 15; b++) read_register(6'h20 + 6'(b), pair_steps[b]);
+    save_steps();
     apply_reset("tt", 1.0);
     repeat (3) @(posedge ref_clk);
     write_register(6'h00, 32'd16);
@@ -519,46 +597,8 @@ module tb_pll_logic;
     else $display("restored start: out_en at %0.1f ns", $realtime);
     check_frequency("restored start", 16);
 
-    // range step in lock: N = 15 restored at band 0 of range 1 with the DCO 3 % slow, so its
-    // word sits near 56.5, and 5 K of cooling takes it above 57. The step to range 2 is about
-    // 51 codes here, against the 2 to 3 step measured at N = 16, and must be one move that
-    // lands at least 8 codes inside 6..57. The flag's falls are printed, not checked, because
-    // lock falls and rises every 10 to 30 us on any ramp this steep.
-    apply_reset("tt", 0.97);
-    repeat (3) @(posedge ref_clk);
-    write_register(6'h00, 32'd15);
-    write_register(6'h04, step_flags);
-    write_register(6'h05, up_step);
-    write_register(6'h06, down_step);
-    for (int b = 0; b < 15; b++) write_register(6'h20 + 6'(b), pair_steps[b]);
-    fine_15 = (600.0 / scale - table_low[1][0]) / (table_high[1][0] - table_low[1][0]) * 63.0;
-    write_register(6'h10 + 6'd7, {1'b1, 3'd0, stored_15[27:20], 2'd1, 4'd0, 14'(int'(fine_15 * 256.0))});
-    fork : range_lock
-      @(posedge out_en);
-      #(STARTUP_CYCLES * REF_PERIOD + 8000.0);
-    join_any
-    disable range_lock;
-    if (!out_en || !lock) fail("no lock at N = 15 near the top of range 1");
-    else begin
-      repeat (100) @(posedge ref_clk);
-      band_changes = 0;
-      range_changes = 0;
-      lock_falls = 0;
-      moves = 0;
-      watch_out_en = 1'b1;
-      watch_lock = 1'b1;
-      ramp(-5.0, 100000.0);
-      watch_lock = 1'b0;
-      watch_out_en = 1'b0;
-      $display("range end, cooling 5 K at N = 15: %0d moves, %0d band and %0d range changes, %0d falls of lock, range %0d, band %0d, settled word %0d",
-               moves, band_changes, range_changes, lock_falls, range, band, dut.control.settled);
-      if (range != 2'd2) fail("no range step at the top of range 1");
-      if (moves != 1) fail($sformatf("%0d moves of band or range for one range step", moves));
-      if (dut.control.settled[13:8] < 6'd14 || dut.control.settled[13:8] > 6'd49)
-        fail($sformatf("settled word %0d within 8 codes of the 6..57 edges after the range step", dut.control.settled));
-      if (!lock) fail("lock lost at the end of the range step");
-      check_frequency("range step", 15);
-    end
+    // range step in lock
+    range_end(100);
 
     // a target beyond the DCO's reach: cal_fail, never lock, out_en low
     apply_reset("tt", 0.45);
