@@ -62,13 +62,16 @@ module sequencer #(
     DIV_RUN       = 6'd16,
     START_WORD    = 6'd17,
     PAIR_STEP     = 6'd18,
-    PAIR_STORE    = 6'd19,
     PAIR_NEXT     = 6'd20,
     RANGE_END     = 6'd21,
     RANGE_END_FAST = 6'd22,
     RANGE_END_SLOW = 6'd23,
     RANGE_STEP    = 6'd24,
     RANGE_STEP_STORE = 6'd25,
+    PAIR_SCALE    = 6'd26,
+    PAIR_SCALE_TRIM = 6'd27,
+    PAIR_SCALE_STORE = 6'd28,
+    RANGE_STEP_TRIM = 6'd29,
     SWITCH_FIRST  = 6'd32,
     SWITCH_SECOND = 6'd33,
     DIVIDER_HOLD  = 6'd34,
@@ -121,8 +124,16 @@ module sequencer #(
   logic        boundary_down;
   logic        boundary_valid;
   logic [COUNT_WIDTH-1:0] boundary_count;
+  logic [COUNT_WIDTH-1:0] pair_count [16];
+  logic [11:0] count16;
+  logic [11:0] band_fast;
+  logic [11:0] band_slow;
+  logic [11:0] base_fast;
+  logic [11:0] base_slow;
+  logic [11:0] near_count;
+  logic [11:0] far_count;
+  logic [COUNT_WIDTH-1:0] pair_difference;
   logic signed [14:0] band_offset;
-  logic [COUNT_WIDTH-1:0] pair_previous;
   logic [COUNT_WIDTH-1:0] pair_first;
   logic [COUNT_WIDTH-1:0] pair_last;
   logic [1:0]  pair_range;
@@ -145,11 +156,11 @@ module sequencer #(
   logic        out_on_lock;
 
   // start word divider
-  logic [8:0]  remainder;
+  logic [11:0] remainder;
   logic [22:0] quotient;
-  logic [7:0]  divisor;
+  logic [11:0] divisor;
   logic [4:0]  divide_step;
-  logic [9:0]  trial;
+  logic [12:0] trial;
   logic [11:0] range_low_limit;
   logic [11:0] range_high_limit;
 
@@ -244,7 +255,7 @@ module sequencer #(
   assign trim_count = stored_trim[index_of(active_ratio)];
   assign gentle = (state == STEP_START);
   assign start = (state == RELEASE) || (state == STEP_START);
-  assign searching = (state >= SETTLE) && (state <= RANGE_STEP_STORE);
+  assign searching = (state >= SETTLE) && (state <= RANGE_STEP_TRIM);
 
   // band step in lock: the neighbouring band, or at band 0 or 15 the neighbouring range,
   // with the word shifted by the stored step of that pair. A range step is about as large
@@ -285,14 +296,36 @@ module sequencer #(
     end
   end
 
+  // A step is a count difference, and the fine gain of N = 16 turns it into codes at the
+  // frequency of N = 16. Each step is therefore also divided by the mean count of its two
+  // codes over 1024, the count of N = 16, so that it holds in codes at any ratio. Counts
+  // are kept modulo 1024 and are unwrapped from that of the band of N = 16, which lies
+  // within 8 % of 1024 at fine 32.
+  function automatic logic [11:0] unwrapped(input logic [11:0] base, input logic [COUNT_WIDTH-1:0] at_base,
+                                            input logic [COUNT_WIDTH-1:0] count, input logic faster);
+    return faster ? base + 12'(COUNT_WIDTH'(count - at_base)) : base - 12'(COUNT_WIDTH'(at_base - count));
+  endfunction
+
+  always_comb begin
+    band_fast = unwrapped(count16, pair_count[band_target], pair_count[index], index <= band_target);
+    band_slow = unwrapped(count16, pair_count[band_target], pair_count[index + 4'd1], index + 4'd1 <= band_target);
+    pair_difference = pair_count[index] - pair_count[index + 4'd1];
+    base_fast = unwrapped(count16, pair_count[band_target], pair_count[0], 1'b1);
+    base_slow = unwrapped(count16, pair_count[band_target], pair_count[15], 4'd15 <= band_target);
+  end
+
   // count difference across the boundary that a move from range `boundary` crosses
   always_comb begin
     if (boundary_down) begin
       boundary_valid = (boundary != 2'd0) && end_measured[boundary] && end_measured[boundary - 2'd1];
       boundary_count = end_slow[boundary] - end_slow[boundary - 2'd1];
+      near_count = unwrapped(base_slow, end_slow[pair_range], end_slow[boundary], boundary >= pair_range);
+      far_count = unwrapped(base_slow, end_slow[pair_range], end_slow[boundary - 2'd1], boundary - 2'd1 >= pair_range);
     end else begin
       boundary_valid = (boundary != 2'd3) && end_measured[boundary] && end_measured[boundary + 2'd1];
       boundary_count = end_fast[boundary + 2'd1] - end_fast[boundary];
+      near_count = unwrapped(base_fast, end_fast[pair_range], end_fast[boundary], boundary >= pair_range);
+      far_count = unwrapped(base_fast, end_fast[pair_range], end_fast[boundary + 2'd1], boundary + 2'd1 >= pair_range);
     end
   end
 
@@ -365,7 +398,6 @@ module sequencer #(
       boundary <= '0;
       boundary_down <= 1'b0;
       band_offset <= '0;
-      pair_previous <= '0;
       pair_first <= '0;
       pair_last <= '0;
       pair_range <= '0;
@@ -378,6 +410,9 @@ module sequencer #(
         end_fast[i] <= '0;
         end_slow[i] <= '0;
       end
+      for (int i = 0; i < 16; i++)
+        pair_count[i] <= '0;
+      count16 <= '0;
       for (int i = 0; i < 9; i++) begin
         stored_word[i] <= 14'd8192;
         stored_band[i] <= 4'd0;
@@ -616,7 +651,7 @@ module sequencer #(
             failed[index_of(active_ratio)] <= 1'b1;
             state <= DECIDE;
           end else begin
-            divisor <= 8'(measured - first_count);
+            divisor <= 12'(8'(measured - first_count));
             quotient <= 23'((12'(trim_target) + 12'(2 * (measured - first_count)) - 12'(first_count)) << 13);
             remainder <= '0;
             divide_step <= 5'd1;
@@ -628,8 +663,8 @@ module sequencer #(
         // long division, one quotient bit an edge
         DIV_RUN: begin
           if (divide_step <= 5'd23) begin
-            remainder <= trial[9] ? trial[8:0] - 9'(divisor) : ((trial[8:0] >= 9'(divisor)) ? trial[8:0] - 9'(divisor) : trial[8:0]);
-            quotient <= {quotient[21:0], trial[9] || trial[8:0] >= 9'(divisor)};
+            remainder <= (trial >= {1'b0, divisor}) ? 12'(trial - {1'b0, divisor}) : trial[11:0];
+            quotient <= {quotient[21:0], trial >= {1'b0, divisor}};
             divide_step <= divide_step + 5'd1;
           end else begin
             divide_step <= 5'd0;
@@ -663,23 +698,11 @@ module sequencer #(
           end
         end
         PAIR_STEP: begin
-          pair_previous <= measured;
-          if (index == 4'd0) begin
+          pair_count[index] <= measured;
+          if (index == 4'd0)
             pair_first <= measured;
-            state <= PAIR_NEXT;
-          end else begin
-            if (index == 4'd15)
-              pair_last <= measured;
-            divisor <= stored_trim[8];
-            quotient <= 23'(COUNT_WIDTH'(pair_previous - measured)) << 12;
-            remainder <= '0;
-            divide_step <= 5'd1;
-            div_return <= PAIR_STORE;
-            state <= DIV_RUN;
-          end
-        end
-        PAIR_STORE: begin
-          band_step[index - 4'd1] <= (quotient > 23'd16383) ? 14'd16383 : 14'(quotient);
+          if (index == 4'd15)
+            pair_last <= measured;
           state <= PAIR_NEXT;
         end
         PAIR_NEXT: begin
@@ -704,9 +727,10 @@ module sequencer #(
         // faster than it did.
         RANGE_END: begin
           if (index == 4'd4) begin
-            boundary <= '0;
-            boundary_down <= 1'b0;
-            state <= RANGE_STEP;
+            count16 <= (pair_count[band_target] < COUNT_WIDTH'(512)) ? 12'(pair_count[band_target]) + 12'd1024
+                                                                   : 12'(pair_count[band_target]);
+            index <= '0;
+            state <= PAIR_SCALE;
           end else if (index[1:0] == pair_range || {2'b00, index[1:0]} > {2'b00, pair_range} + 4'd1) begin
             index <= index + 4'd1;
           end else begin
@@ -733,18 +757,55 @@ module sequencer #(
           state <= RANGE_END;
         end
 
-        // word step of each boundary whose two ranges were counted
+        // band pair steps: difference << 13 over the mean count, then << 9 over the trim count
+        PAIR_SCALE: begin
+          divisor <= 12'((13'(band_fast) + 13'(band_slow)) >> 1);
+          quotient <= 23'(pair_difference) << 13;
+          remainder <= '0;
+          divide_step <= 5'd1;
+          div_return <= PAIR_SCALE_TRIM;
+          state <= DIV_RUN;
+        end
+        PAIR_SCALE_TRIM: begin
+          divisor <= 12'(stored_trim[8]);
+          quotient <= ((quotient > 23'd16383) ? 23'd16383 : quotient) << 9;
+          remainder <= '0;
+          divide_step <= 5'd1;
+          div_return <= PAIR_SCALE_STORE;
+          state <= DIV_RUN;
+        end
+        PAIR_SCALE_STORE: begin
+          band_step[index] <= (quotient > 23'd16383) ? 14'd16383 : 14'(quotient);
+          if (index == 4'd14) begin
+            boundary <= '0;
+            boundary_down <= 1'b0;
+            state <= RANGE_STEP;
+          end else begin
+            index <= index + 4'd1;
+            state <= PAIR_SCALE;
+          end
+        end
+
+        // word step of each boundary whose two ranges were counted, scaled as the pair steps
         RANGE_STEP: begin
           if (boundary_valid) begin
-            divisor <= stored_trim[8];
-            quotient <= 23'(boundary_count) << 12;
+            divisor <= 12'((13'(near_count) + 13'(far_count)) >> 1);
+            quotient <= 23'(boundary_count) << 13;
             remainder <= '0;
             divide_step <= 5'd1;
-            div_return <= RANGE_STEP_STORE;
+            div_return <= RANGE_STEP_TRIM;
             state <= DIV_RUN;
           end else begin
             state <= RANGE_STEP_STORE;
           end
+        end
+        RANGE_STEP_TRIM: begin
+          divisor <= 12'(stored_trim[8]);
+          quotient <= ((quotient > 23'd16383) ? 23'd16383 : quotient) << 9;
+          remainder <= '0;
+          divide_step <= 5'd1;
+          div_return <= RANGE_STEP_STORE;
+          state <= DIV_RUN;
         end
         RANGE_STEP_STORE: begin
           if (boundary_down) begin

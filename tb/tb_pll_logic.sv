@@ -388,17 +388,21 @@ module tb_pll_logic;
   int current;
   real waited;
   logic [31:0] value;
-  logic [31:0] stored_15, step_flags;
+  logic [31:0] stored_15, stored_8, step_flags;
   logic [31:0] pair_steps [15];
   logic [31:0] range_steps [6];
   int   lock_falls = 0;
   int   moves = 0;
   real  last_move = -1.0;
   logic [13:0] landing;
+  logic [13:0] relocked;
   logic watch_lock = 1'b0;
   real  fine_15;
 
   always @(negedge lock) if (watch_lock) lock_falls++;
+
+  // settled word when lock returns after the first move
+  always @(posedge lock) if (watch_lock && moves == 1) relocked = dut.control.settled;
 
   // band and range that change on the same edge are one move
   always @(band or range)
@@ -425,12 +429,14 @@ module tb_pll_logic;
     if (!lock) fail($sformatf("%s: lock lost at the end", name));
   endtask
 
-  // calibration of N = 15, the band pair steps and the range steps, from the present tt calibration
+  // calibrations of N = 15 and 8, the band pair steps and the range steps, from the present tt
+  // calibration
   // Icarus writes a task's output into an array element at the wrong index inside an
   // automatic task, so each value passes through a plain variable
   task automatic save_steps();
     logic [31:0] data;
     read_register(6'h10 + 6'd7, stored_15);
+    read_register(6'h10, stored_8);
     read_register(6'h04, step_flags);
     for (int k = 0; k < 6; k++) begin
       read_register(6'h05 + 6'(k), data);
@@ -471,7 +477,7 @@ module tb_pll_logic;
     watch_out_en = 1'b1;
     ramp_in_lock(name, -5.0, 100000.0, 1);
     watch_out_en = 1'b0;
-    $display("%s: landed at word %0d, settled at %0d", name, landing, dut.control.settled);
+    $display("%s: landed at word %0d, settled at %0d when lock returned", name, landing, relocked);
     if (range != 2'd2) fail($sformatf("%s: no range step at the top of range 1", name));
     if (moves != 1) fail($sformatf("%s: %0d moves of band or range for one range step", name, moves));
     if (dut.control.settled[13:8] < 6'd14 || dut.control.settled[13:8] > 6'd49)
@@ -479,13 +485,52 @@ module tb_pll_logic;
     check_frequency("range step", 15);
   endtask
 
+  // band step in lock at N = 8: the ratio restored at its stored band and range with the
+  // table scaled so that its word sits at 57, and 3 K of cooling takes it above 57. The
+  // band pair steps are measured in the range of N = 16, at about 1.6 times the frequency
+  // of this band, and must still land the one move at least 8 codes inside 6..57.
+  task automatic band_end();
+    string name;
+    logic [3:0] band_8;
+    name = "band end at N = 8";
+    band_8 = stored_8[17:14];
+    apply_reset("tt", 1.0);
+    scale = 320.0 / code_mhz(band_8, stored_8[19:18], 57);
+    repeat (3) @(posedge ref_clk);
+    write_register(6'h00, 32'd8);
+    write_register(6'h04, step_flags);
+    for (int k = 0; k < 6; k++) write_register(6'h05 + 6'(k), range_steps[k]);
+    for (int b = 0; b < 15; b++) write_register(6'h20 + 6'(b), pair_steps[b]);
+    write_register(6'h10, {1'b1, 3'd0, stored_8[27:20], stored_8[19:18], band_8, 14'(57 * 256)});
+    fork : band_lock
+      @(posedge out_en);
+      #(STARTUP_CYCLES * REF_PERIOD + 8000.0);
+    join_any
+    disable band_lock;
+    if (!out_en || !lock) begin
+      fail($sformatf("%s: no lock near the top of band %0d", name, band_8));
+      return;
+    end
+    repeat (100) @(posedge ref_clk);
+    watch_out_en = 1'b1;
+    ramp_in_lock(name, -3.0, 100000.0, 1);
+    watch_out_en = 1'b0;
+    $display("%s: landed at word %0d, settled at %0d when lock returned", name, landing, relocked);
+    if (band != band_8 - 4'd1 || range != stored_8[19:18]) fail($sformatf("%s: no step to the faster band", name));
+    if (moves != 1) fail($sformatf("%s: %0d moves of band or range for one band step", name, moves));
+    if (dut.control.settled[13:8] < 6'd14 || dut.control.settled[13:8] > 6'd49)
+      fail($sformatf("%s: settled word %0d within 8 codes of the 6..57 edges after the band step", name, dut.control.settled));
+    check_frequency("band step", 8);
+  endtask
+
   initial begin
 
-    // the range end alone, from another start-up wait
+    // the range end and the band end at N = 8 alone, from another start-up wait, from another start-up wait
     if ($test$plusargs("range_end")) begin
       cold_start("tt");
       save_steps();
       range_end(100);
+      band_end();
       $display("least efm_clk period = %0.3f ns", efm_period_least);
       $display("efm_period_violations = %0d", efm_violations);
       $display("failures = %0d", failures);

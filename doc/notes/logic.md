@@ -60,9 +60,11 @@ Writes take effect on the `ref` edge that samples `reg_write`. Reads are combina
 | 0x01 | `calibrated` | 6 | r | 0 | the programmed ratio is calibrated |
 | 0x02 | `word`, `band`, `range` | 13:0, 19:16, 21:20 | r | 8192, 0, 0 | present word and codes of the `ref` domain |
 | 0x03 | `drift` | 31:0 | r | 0 | drift register, signed word units |
-| 0x04 | `steps_valid`, `range_up_valid`, `range_down_valid` | 0, 1, 2 | rw | 0 | band pair steps and range steps present |
-| 0x05 | `range_up_step` | 13:0 | rw | 0 | word step from band 0 to band 0 of the next range up |
-| 0x06 | `range_down_step` | 13:0 | rw | 0 | word step from band 15 to band 15 of the next range down |
+| 0x04 | `steps_valid` | 0 | rw | 0 | band pair steps present |
+| 0x04 | `range_up_valid` | 3:1 | rw | 0 | bit 1 + r: the step from range r to r + 1 is present (r = 0 to 2) |
+| 0x04 | `range_down_valid` | 6:4 | rw | 0 | bit 3 + r: the step from range r to r − 1 is present (r = 1 to 3) |
+| 0x05 + r | `range_up_step` | 13:0 | rw | 0 | word step from band 0 of range r to band 0 of range r + 1 (r = 0 to 2) |
+| 0x07 + r | `range_down_step` | 13:0 | rw | 0 | word step from band 15 of range r to band 15 of range r − 1 (r = 1 to 3) |
 | 0x10 + N − 8 | `word` | 13:0 | rw | 8192 | stored settled word of ratio N |
 | 0x10 + N − 8 | `band` | 17:14 | rw | 0 | stored band of ratio N |
 | 0x10 + N − 8 | `range` | 19:18 | rw | 0 | stored range of ratio N |
@@ -71,7 +73,7 @@ Writes take effect on the `ref` edge that samples `reg_write`. Reads are combina
 | 0x10 + N − 8 | `calibrated` | 31 | rw | 0 | ratio N is calibrated |
 | 0x20 + b | `band_step` | 13:0 | rw | 6144 | word step between bands b and b + 1 (b = 0 to 14) |
 
-A write of a stored ratio (0x10 to 0x18) is the restore path. It sets the word, band, range and trim count of that ratio and its `calibrated` bit, and clears its `failed` bit, so a tile can start from a stored calibration without a search. Restored calibrations carry no band pair steps unless 0x04 to 0x06 and 0x20 to 0x2E are written as well, and without them no band step is taken in lock.
+A write of a stored ratio (0x10 to 0x18) is the restore path. It sets the word, band, range and trim count of that ratio and its `calibrated` bit, and clears its `failed` bit, so a tile can start from a stored calibration without a search. Restored calibrations carry no band pair steps unless 0x04 to 0x0A and 0x20 to 0x2E are written as well, and without them no band step is taken in lock.
 
 ## Start-up and calibration
 
@@ -86,7 +88,10 @@ Every count is taken with `efm_sel` at /4 and the divider held in reset, after a
 | ends | chosen band at fine 0 and 63 | 64 each | `cal_fail` unless the target lies within one count of the band's fine range |
 | trim | fine 16 and 48 | 128 each | trim count D = count at 48 − count at 16 |
 | start word | | 23 | 16 + 32 (32N − count at 16) / D codes, by long division |
-| pair steps (N = 16 only) | every band at fine 32, then band 0 of the next range up and band 15 of the next range down | 256 each | word steps (count difference × 4096 / D) |
+| pair steps (N = 16 only) | every band at fine 32 | 256 each | word steps, count difference × 2^22 / (D × mean count of the two bands) |
+| range steps (N = 16 only) | band 0 and band 15 at fine 32 of every other range up to one above that of N = 16 | 256 each | word step of every boundary whose two ranges were counted, up at band 0 and down at band 15, scaled as the pair steps |
+
+A step count divided by D alone gives codes at the frequency of N = 16, and the mean count of the two bands over 1024 (the count of N = 16) turns it into codes at the band's own frequency, which holds at every ratio because a fine code is the same share of frequency in every band. Counts are kept modulo 1024 and are unwrapped from the count of the band of N = 16, which lies within 8 % of 1024 at fine 32. Each step takes two long divisions, the first by the mean count and the second by D.
 | lock | stored codes and start word | | the settled word (the integral's top 14 bits) when `lock` sets, stored with range, band and trim |
 
 A ratio whose search sets `cal_fail` is marked failed and never locks. When it is the programmed ratio, the sequencer waits with `out_en` low until another ratio is written.
@@ -101,11 +106,11 @@ The acquisition starts on the edge that releases the divider, or on the edge on 
 |---|---|---|---|
 | blind, 1 edge | 0 | 0 | after one edge, whose decision was taken while the divider was held |
 | slew | slew step (256 ps) | 0 | on the first decision that differs from the first slew decision |
-| gear 1 | slew step | Kp << 4 (Ki/Kp = 1/16) | two edges after the second change of sign of `up`, and not before its eighth edge |
+| gear 1 | slew step | Kp << 4 (Ki/Kp = 1/16) | three edges after the second change of sign of `up`, and not before its eighth edge |
 | gear k + 1 | gear k's Kp >> 1 | Kp << 4 | likewise, while Kp >> 1 exceeds the tracking step |
 | tracking | tracking step | tracking step << 3 (Ki/Kp = 1/32) | |
 
-The edge on which the slew ends already uses gear 1's integral step. A gentle start, after a band step in lock, skips the blind edge and the slew and opens gear 1 at the gentle step (64 ps), so the spine moves by at most 0.5 %. Each gear ends two edges after the second change of sign of `up` in it, and lasts at least eight edges. With the loop delay of the code crossing a gear's decisions run in stretches of about seven, and a gear that ended on the change of sign itself handed on a phase already three edges of the old step past zero. Two edges later the phase is back near zero and the integral near its mean, so the first stretch of the next gear is short.
+The edge on which the slew ends already uses gear 1's integral step. A gentle start, after a band step in lock, skips the blind edge and the slew and opens gear 1 at the gentle step (64 ps), so the spine moves by at most 0.5 %. Each gear ends three edges after the second change of sign of `up` in it, and lasts at least eight edges. With the loop delay of the code crossing a gear's decisions run in stretches of about seven, and a gear that ended on the change of sign itself handed on a phase already three edges of the old step past zero. Three edges later, the loop delay, the phase is back near zero and the integral near its mean, so the first stretch of the next gear is short. The hold was two edges until the bench's exact DCO periods showed two relocks at the fifth window (design failures, Relocks at the fifth window with exact periods).
 
 ### Steps from the trim
 
@@ -165,7 +170,7 @@ When `efm_sel` does not change, the step on W + 4 is skipped and the divider is 
 
 ## Band step in lock
 
-While `lock` is set, an integer part of the settled word above 57 moves the DCO to the faster neighbouring band (band − 1, word − step), or at band 0 to band 1 of the next range up. An integer part below 6 moves it to the slower band (band + 1, word + step), or at band 15 to band 14 of the next range down. A range step is about as large as the 6 to 57 window (about 54 codes at tt) and is measured only from the range of N = 16, so a move to band 0 or 15 of the new range would land near the far edge of the window or beyond it. The move to the next band of the new range shifts the word by the range step less that band's pair step, which puts it near the middle, in one move. The word loads on the edge after the decision, and band and range change on the same edge, so all three cross together. The acquisition then restarts with a gentle start. `out_en` stays high, and `lock` falls and rises again after two windows. The band pair steps come from the N = 16 calibration and are used at every ratio.
+While `lock` is set, an integer part of the settled word above 57 moves the DCO to the faster neighbouring band (band − 1, word − step), or at band 0 to band 1 of the next range up. An integer part below 6 moves it to the slower band (band + 1, word + step), or at band 15 to band 14 of the next range down. A range step is about as large as the 6 to 57 window (about 50 codes at tt), so a move to band 0 or 15 of the new range would land near the far edge of the window or beyond it. The move to the next band of the new range shifts the word by the step of the boundary it crosses less that band's pair step, which puts it near the middle, in one move. The word loads on the edge after the decision, and band and range change on the same edge, so all three cross together. The acquisition then restarts with a gentle start. `out_en` stays high, and `lock` falls and rises again after two windows. The band pair steps and range steps come from the N = 16 calibration and are used at every ratio.
 
 ## Crossings
 
@@ -291,7 +296,7 @@ Schedules tried in the mirror, against a target of about 2.5 us to tracking, are
 
 Ending a gear a few edges after its change of sign instead of on it changes the step about when the phase returns to zero and the integral passes its mean, which shortened the first stretch of each gear and brought the table's worst lock time from 4.00 to 3.20 us. Quartering Kp needs the integral within about a quarter of the old step at the change, which the gears' Ki/Kp of 1/16 does not give, and a smaller Ki/Kp left the frequency error of gear 1 uncaptured. Every quartered schedule spoiled windows with runs of more than 16 equal decisions in the last gear or early in tracking, and some runs did not lock within 8 us. The shortest schedule that kept the table within 4 us reached tracking within 3.5 to 4.75 us in the acquisition loop, short of the target of about 2.5 us. It was taken, because the loop bench's settling run at tt reaches tracking before the TIE window with it.
 
-The schedule that ends each gear two edges after its second change of sign, with gears of at least 8 edges, is the one in `pi_filter` and the mirror. The mirror stayed bit-exact (tests/test_logic_mirror.py, test_logic_acquisition.py and test_logic_cosim.py passed). `make logic-bench` gave `failures = 0` and `reset_unknowns = 0`, with the slowest of the 73 relocks at 2537.5 ns from the write and the least `efm_clk` period at 3.788 ns, in 305 s of CPU. Its acquisition table's worst entries were 3.20 us at tt, 2.40 us at ss and 3.20 us at ff. In the settling wrapper of tests/test_logic_cosim.py (1.47 MHz a code, N = 16), with the testbench copied to print the first tracking edge, the filter entered tracking 4500 ns after the divider release with the previous schedule and 2875 ns after it with this one, and `lock` rose at 1837.5 ns in both. In the loop bench at tt (`signoff sim signoff/pll.toml loop --corner tt`) the settling run's TIE fell from 99.4 ps with the previous schedule to 25.3 ps with this one.
+The schedule that ended each gear two edges after its second change of sign, with gears of at least 8 edges, was taken, and its hold was later raised to three edges (design failures, Relocks at the fifth window with exact periods). The mirror stayed bit-exact (tests/test_logic_mirror.py, test_logic_acquisition.py and test_logic_cosim.py passed). `make logic-bench` gave `failures = 0` and `reset_unknowns = 0`, with the slowest of the 73 relocks at 2537.5 ns from the write and the least `efm_clk` period at 3.788 ns, in 305 s of CPU. Its acquisition table's worst entries were 3.20 us at tt, 2.40 us at ss and 3.20 us at ff. In the settling wrapper of tests/test_logic_cosim.py (1.47 MHz a code, N = 16), with the testbench copied to print the first tracking edge, the filter entered tracking 4500 ns after the divider release with the previous schedule and 2875 ns after it with this one, and `lock` rose at 1837.5 ns in both. In the loop bench at tt (`signoff sim signoff/pll.toml loop --corner tt`) the settling run's TIE fell from 99.4 ps with the previous schedule to 25.3 ps with this one.
 
 ## Co-simulation wrappers
 
@@ -312,9 +317,9 @@ model/logic_mirror.py mirrors `loop_core` and `step_table` bit for bit. `LoopLog
 make logic-bench
 ```
 
-runs tb/tb_pll_logic.sv and tb/tb_reset.sv under `vvp -N`. Each prints its figure (`failures = N`, `reset_unknowns = N`) and ends with `$stop` when it is not zero.
+runs tb/tb_pll_logic.sv twice and tb/tb_reset.sv once under `vvp -N`. The first run of `tb_pll_logic` takes every case with the bench's start-up wait of 80 cycles (`STARTUP_CYCLES`, a parameter of the testbench). The second is compiled with the product's wait of 800 cycles and, with `+range_end`, runs the tt cold start, the range end and the band end only, so the range step is also taken from another state of the loop. Each run prints `failures = N` and ends with `$stop` when it is not zero, and the make target prints their sum as the bench's `failures`, or fails when either line is missing. `tb_reset` prints `reset_unknowns = N`.
 
-`tb_pll_logic` closes the loop around a behavioural DCO whose tuning comes from the DCO bench's figures (tests/cases/dco_tt.txt, dco_ss.txt, dco_ff.txt, typed from the DCO design note's table of bands 0 and 15 at fine 0 and 63 for each range, with the period linear in band and the frequency linear in fine). Only the edges that the logic sees are made: `efm_clk` from the DCO phase advanced one prescaler period at a time, and `div` interpolated within that period, N DCO cycles apart, from 1 ns after the release. The detector decides on the nearest `div` edge to each rising edge of `ref` and retimes on the falling edge.
+`tb_pll_logic` closes the loop around a behavioural DCO whose tuning comes from the DCO bench's figures (tests/cases/dco_tt.txt, dco_ss.txt, dco_ff.txt, typed from the DCO design note's table of bands 0 and 15 at fine 0 and 63 for each range, with the period linear in band and the frequency linear in fine). Only the edges that the logic sees are made: `efm_clk` from the DCO phase advanced one prescaler period at a time, and `div` interpolated within that period, N DCO cycles apart, from 1 ns after the release. The testbench runs at a time precision of 1 fs, because at 1 ps the rounded half periods held each fine code's frequency still during a ramp and then stepped it (design failures, Lock falls on the temperature ramps). The detector decides on the nearest `div` edge to each rising edge of `ref` and retimes on the falling edge.
 
 Its cases run in order.
 
@@ -322,16 +327,19 @@ Its cases run in order.
 |---|---|
 | cold start with the ss, ff and tt tables, N = 16 programmed, every ratio calibrated | `bias_en` after reset, no search before the bench's start-up wait of 80 cycles ends, `out_en` low during every search, trim and pair measurement, `out_en` with `lock`, all nine ratios calibrated, no `cal_fail`, divider period within 0.1 % |
 | all 72 ratio changes from the tt calibration, a write of N = 8 and then an Euler circuit over the nine ratios | lock within 4 us of every write, divider period within 0.1 % after it, `out_en` never falls |
-| 30 K warming at N = 16 (0.13 %/K, 40 us/K) | a band step taken, `lock` at the end, divider period within 0.1 %, drift register between −3500 and −6000 word units, `out_en` never falls |
-| write N = 12 after that band step, then 30 K cooling back | relock within 4 us, so the drift excludes the band step; `lock` at the end |
-| N = 15 restored at band 0 of range 1 with the tt table 3 % slow (word about 56.5) and the tt calibration's band pair and range steps, then 5 K of cooling at 100 us/K | one move to range 2 (band and range on the same edge), the settled word at least 8 codes inside 6 to 57 after it, `lock` at the end, divider period within 0.1 %, `out_en` never falls |
+| 30 K warming at N = 16 (0.13 %/K, 40 us/K) | one band step, no fall of `lock` beside the step's own, `lock` at the end, divider period within 0.1 %, drift register between −3500 and −6000 word units, `out_en` never falls |
+| write N = 12 after that band step, then 30 K cooling back | relock within 4 us, so the drift excludes the band step; at most one move, no fall of `lock` beside a move's own, `lock` at the end |
+| N = 15 restored at band 0 of range 1 with the tt table 3 % slow (word about 56.5) and the tt calibration's band pair and range steps, then 5 K of cooling at 100 us/K starting 100 cycles after `out_en`, in both runs | one move, to range 2 (band and range on the same edge), no fall of `lock` beside the move's own, the settled word at least 8 codes inside 6 to 57 after it, `lock` at the end, divider period within 0.1 %, `out_en` never falls |
+| N = 8 restored at its stored band and range with the tt table scaled to put the word at 57, then 3 K of cooling at 100 us/K, in the second run | one move, to the next faster band, no fall of `lock` beside the move's own, the settled word at least 8 codes inside 6 to 57 after it, `lock` at the end, divider period within 0.1 %, `out_en` never falls |
 | ratios 7, 17, 0 and 31 while locked | `ratio_error` set, the accepted ratio kept, `lock` and `out_en` kept, a valid write clears the error |
 | write N = 12 with the DCO fixed 10 % fast | no `lock` for 8 us, then `out_en` low and a new search |
 | restart from a restored calibration (tt, N = 16, `calibrate_all` 0) | no search, `lock` and `out_en`, divider period within 0.1 % |
 | target beyond the DCO's reach (tt table at 0.45 times its frequency, `calibrate_all` 0) | `cal_fail` set, no `lock`, `out_en` low |
 | every case | no `efm_clk` period below 1/280 MHz (3.571 ns) |
 
-The ramp's 0.13 %/K is a stress figure, about four times the DCO's own drift, chosen so that 30 K of warming takes the word below 6 from the tt calibration at N = 16 (21 codes). 40 us/K keeps the drift at 33 ppm/us, half of what the tracking integral follows (one integral step a cycle, about 61 ppm/us at N = 12 and 67 ppm/us at N = 16). A first version at 0.2 %/K (50 ppm/us) lost and regained lock every 10 us on the cooling ramp at N = 12, with `out_en` high. The range step is reached by the N = 15 case, which starts near the top of band 0 through the restore path instead of ramping across a whole band.
+The ramp's 0.13 %/K is a stress figure, about four times the DCO's own drift, chosen so that 30 K of warming takes the word below 6 from the tt calibration at N = 16 (21 codes). 40 us/K keeps the drift at 33 ppm/us, half of what the tracking integral follows (one integral step a cycle, about 61 ppm/us at N = 12 and 67 ppm/us at N = 16). A first version at 0.2 %/K (50 ppm/us), run at the earlier 1 ps precision, lost and regained lock every 10 us on the cooling ramp at N = 12, with `out_en` high. The range step is reached by the N = 15 case, which starts near the top of band 0 through the restore path instead of ramping across a whole band, and the N = 8 case does the same for a band step in a band far slower than those of N = 16.
+
+A ramp in lock may take at most one move, because 30 K at 0.13 %/K (3.9 %, about 20 codes) and 5 K (0.65 %) are less than the 6 to 57 window that a move lands in. Every move clears `lock` once, on the edge of the move, so the number of falls of `lock` may not exceed the number of moves.
 
 The planted fault tests/faults/logic_drift_band_steps.patch leaves the band steps out of the drift register. Applied to a copy of the present tree, it gave `failures = 4` in the logic bench, where the clean tree gives 0: a drift register of 3446 after the 30 K warming, no relock from N = 16 to 12 after the band step, `out_en` falling with it, and no relock from N = 12 to 16.
 
@@ -425,7 +433,25 @@ In the loop bench's settling run at tt the filter was still in its gears 5 us af
 
 At tt the range step at band 0 is about 11 % (range 1 to 2 at fine 32, 589.5 to 653.7 MHz), about 54 fine codes, while the window that triggers a step spans 6 to 57. The logic also applies the range step measured from the range of N = 16 (range 2 to 3 at tt, about 47 codes) to every range. A range step taken at 58 therefore landed at about 4, and a band step to band 1 followed once the loop had settled. In the logic bench's N = 15 case the old move went to range 2, band 0 with the word at 10.5 codes, the settled word fell to 1535 word units, just below 6 codes, and 5.7 us after the first move a second one went to band 1. A range move now goes to band 1 (or 14) of the new range with the band pair step taken off the range step, and the same case makes one move, to range 2, band 1 at 43.5 codes, which settles at about 38. A move to the new range's band 0 only where the range step's landing falls outside 6 to 57 was tried first and did not help, because the measured step of the other range placed the landing at 11 codes, inside the window, while the true landing was 4.
 
-Both runs showed the lock flag falling and rising every 10 to 30 us during the ramp at 100 us/K (13 ppm/us at N = 15), before and after the move, with `out_en` high throughout. The 30 K ramps at 40 us/K do the same at N = 16, every 10 us (32 falls in 10 K with the present lock detector, 47 with the lock cleared by one bad window, in a shortened run of the bench with the tt cold start only). No check counts these falls, and they are not traced. Temperature changes of the tile are far slower than these ramps.
+Both runs showed the lock flag falling and rising every 10 to 30 us during the ramp. The cause lay in the testbench and is given under Lock falls on the temperature ramps.
+
+### Range and band steps measured at another frequency
+
+With the move to band 1 of the new range, the N = 15 case made one move with the bench's 80-cycle start-up wait, but the same case with a 640-cycle wait made 13 moves and lowered `out_en`. The trace showed one range move, to range 2 and band 1 with the word at 43.95 codes, where the loop settled at 38.2 codes. The move used the range step measured from range 2 to 3 (11791 word units, 46.1 codes), while the boundary crossed lies between ranges 1 and 2 (about 52 codes at that frequency), so the word landed 5.7 codes (about 1.1 %) off. The gentle start, whose gear 1 integral moves by 21 word units a cycle, needed a first run of 112 equal decisions to remove that error and reached tracking about 8 us after the move. Lock was therefore not set when the 8 us lock timeout ran out, `out_en` fell, and the search that followed made the other 12 moves. With the 80-cycle wait the loop happened to set lock 7.2 us after the move. In the acquisition loop of model/acquisition.py (N = 15, seeds 1 to 3 and phases of −2, 0 and +2 ns) a gentle start locked within 5.6 us from word errors up to 512 units (2 codes), and 6 of the 9 runs did not lock within 12 us from 1024 units.
+
+The band pair steps had the same kind of error. A step was a frequency difference at fine 32 in the range of N = 16, converted with the fine gain of N = 16, so in codes it was the true step times the frequency of the band measured over that of N = 16. From the tt tuning table the stored step was 31.9 codes against 33.1 at N = 16, 28.1 against 31.2 at N = 12 and 12.7 against 20.0 at N = 8. A band end case at N = 8 (the word restored at 56.5 in band 9 of range 0, 3 K of cooling at 100 us/K, not a case of the bench then) moved to band 8 with the word at 43.5 codes, found no lock within 8 us, lowered `out_en` and searched again, which made 8 moves. The loop settled at 37.1 codes after the search.
+
+The N = 16 calibration now counts band 0 and band 15 at fine 32 in every other range up to one above that of N = 16 and stores a range step for every boundary whose two ranges were counted (registers 0x04 to 0x0A). A move takes the step of the boundary it crosses. Every pair and range step is divided by the mean count of its two bands over 1024 (Start-up and calibration), so it holds in codes at the band's own frequency. The count of a range above that of N = 16 is taken only at band 0 and band 15, and band 0 of that range was already counted for the old range step, so `efm_clk` at /4 runs no faster than before. RESULTS_STEPS
+
+### Lock falls on the temperature ramps
+
+The logic bench's DCO advanced its phase one prescaler period at a time, with each half period a delay rounded to the 1 ps time precision of the testbench. A half period of about 2.3 ns moves by 0.002 ps a reference cycle during the ramps, so every fine code kept its rounded period for about 10 us and then stepped by 1 ps, up to 430 ppm for that code and about 100 to 140 ppm for the mix of codes the modulator visits. The tracking integral moves by about 0.2 word units (1.5 ppm) a cycle, so each such step gave a run of 64 to 75 equal decisions, two windows with fewer than 4 `up` decisions, and a fall of `lock`. A trace of 10 K of warming at N = 16 gave 33 falls, every 8 to 12 us, each followed by 1.6 us without lock while the integral stayed flat between them. The loop itself followed the ramp. In the acquisition loop of model/acquisition.py with a continuous ramp of 32.5 ppm/us the windows held 6 to 12 `up` decisions and lock never fell.
+
+The testbench now runs at a time precision of 1 fs, which leaves a rounding of 0.5 fs a half period. The same 10 K of warming gave no fall of lock. The ramps are now checked: a ramp in lock with `out_en` high may make at most one move (3.9 % of drift is less than the 6 to 57 window), and `lock` may fall only once for each move, on the edge of the move itself.
+
+### Relocks at the fifth window with exact periods
+
+With the exact periods and the longer calibration, two of the 73 relocks (N = 11 to 9 and N = 12 to 9) set `lock` at the fifth window, 4087.5 ns after the write, against 4 us. Neither change alone did it: the old logic with the 1 fs testbench and the new logic with the 1 ps testbench both relocked every change within 2537.5 ns. The trace showed the failure mode of Relocks at the fifth window: the gear at Kp = 37 ended with the integral about 20 word units off, and the gear at Kp = 18 then needed a run of more than 16 equal decisions. A gear now ends three edges after its second change of sign instead of two, which is the loop delay, so the step halves when the integral is nearer its mean. The acquisition table is unchanged in every entry (worst 3.20 us at tt and ff, 2.40 us at ss, no run that lost lock again in 4500), the worst time from the release to the tracking gear in the acquisition loop rose from 4.78 to 4.85 us (N = 8 and 16, three gains each, word errors 0 and ±512, ±3.4 ns, seeds 1 to 5), and the logic bench relocks every change within 2537.5 ns. Gears of at least 12 edges with the old hold also relocked every change within 2537.5 ns and left the table unchanged, and were not taken because they lengthen every gear. LOOP_TIE
 
 ### Unknown test of a concatenation in Icarus
 
