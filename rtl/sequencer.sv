@@ -259,7 +259,7 @@ module sequencer #(
 
   // band step in lock: the neighbouring band, or at band 0 or 15 the neighbouring range,
   // with the word shifted by the stored step of that pair. A range step is about as large
-  // as the 6..57 window (about 54 codes at tt), so a move to band 0 or 15 of the new range
+  // as the 6..57 window (about 50 codes at tt), so a move to band 0 or 15 of the new range
   // would land near the far edge; the move takes the next band of the new range as well,
   // in one step, which puts the word near the middle.
   assign whole = settled[13:8];
@@ -298,7 +298,7 @@ module sequencer #(
 
   // A step is a count difference, and the fine gain of N = 16 turns it into codes at the
   // frequency of N = 16. Each step is therefore also divided by the mean count of its two
-  // codes over 1024, the count of N = 16, so that it holds in codes at any ratio. Counts
+  // bands over 1024, the count of N = 16, so that it holds in codes at any ratio. Counts
   // are kept modulo 1024 and are unwrapped from that of the band of N = 16, which lies
   // within 8 % of 1024 at fine 32.
   function automatic logic [11:0] unwrapped(input logic [11:0] base, input logic [COUNT_WIDTH-1:0] at_base,

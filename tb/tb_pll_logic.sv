@@ -115,8 +115,8 @@ module tb_pll_logic;
 
   // dco phase in cycles, advanced on every efm_clk edge; only efm_clk and div edges are made.
   // The time precision is 1 fs because a 1 ps precision rounds each half period, which holds
-  // every fine code's frequency still for about 10 us of a ramp and then steps it by up to
-  // 200 ppm, and that alone made the lock flag fall during the ramps.
+  // every fine code's frequency still for about 10 us of a ramp and then steps it by about
+  // 400 ppm, and that alone made the lock flag fall during the ramps.
   real  cycles = 0.0;
   real  efm_time = 0.0;
   real  efm_mhz = 500.0;
@@ -429,10 +429,9 @@ module tb_pll_logic;
     if (!lock) fail($sformatf("%s: lock lost at the end", name));
   endtask
 
-  // calibrations of N = 15 and 8, the band pair steps and the range steps, from the present tt
-  // calibration
-  // Icarus writes a task's output into an array element at the wrong index inside an
-  // automatic task, so each value passes through a plain variable
+  // stored N = 15 and 8, band pair steps and range steps of the present tt calibration. Icarus
+  // writes a task's output into an array element at the wrong index inside an automatic task,
+  // so each value passes through a plain variable.
   task automatic save_steps();
     logic [31:0] data;
     read_register(6'h10 + 6'd7, stored_15);

@@ -341,7 +341,7 @@ The ramp's 0.13 %/K is a stress figure, about four times the DCO's own drift, ch
 
 A ramp in lock may take at most one move, because 30 K at 0.13 %/K (3.9 %, about 20 codes) and 5 K (0.65 %) are less than the 6 to 57 window that a move lands in. Every move clears `lock` once, on the edge of the move, so the number of falls of `lock` may not exceed the number of moves.
 
-The planted fault tests/faults/logic_drift_band_steps.patch leaves the band steps out of the drift register. Applied to a copy of the present tree, it gave `failures = 4` in the logic bench, where the clean tree gives 0: a drift register of 3446 after the 30 K warming, no relock from N = 16 to 12 after the band step, `out_en` falling with it, and no relock from N = 12 to 16.
+The planted fault tests/faults/logic_drift_band_steps.patch leaves the band steps out of the drift register. Applied to a copy of the present tree, it gave `failures = 5` in the first run of the logic bench (the second run was not made), where the clean tree gives 0: a drift register of 3446 after the 30 K warming, no relock from N = 16 to 12 after the band step, `out_en` falling with it, 7 moves on the cooling ramp at N = 12 that followed, and no relock from N = 12 to 16.
 
 `tb_reset` holds every input at a known value, asserts `rst_n`, and samples all fourteen outputs in reset, four reference edges after release and after the start-up wait, with `efm_clk` running.
 
@@ -349,23 +349,26 @@ Figures of the run behind this note (`make logic-bench`, the bench's own lines):
 
 | Figure | Value |
 |---|---|
-| `failures` | 0 |
+| `failures` | 0 (0 in each run) |
 | `reset_unknowns` | 0 |
-| cold start to `out_en`, ss, ff and tt tables | about 392, 388 and 395 us after reset (nine ratios calibrated, pair steps at N = 16) |
-| slowest of 73 relocks, from the write | 2537.5 ns (4087.5 ns with gears ending on the second change of sign) |
-| band and range changes while warming 30 K at N = 16 | 1 band step |
-| drift register after the 30 K warming at N = 16 | −5002 word units |
-| least `efm_clk` period | 3.788 ns (limit 3.571 ns) |
-| range step at the top of range 1 (N = 15, 5 K of cooling) | one move, to range 2, band 1, settled word 10290 (40.2 codes); the lock flag fell 23 times during the ramp |
-| CPU time of the bench | 302 s by `make logic-bench` on the present logic, with another logic bench beside it (277 s alone through `signoff sim signoff/pll.toml logic --corner tt` before the range-step case was added) |
+| cold start to `out_en`, ss, ff and tt tables | about 435, 415 and 438 us after reset (nine ratios calibrated, pair and range steps at N = 16) |
+| slowest of 73 relocks, from the write | 2537.5 ns |
+| warming 30 K at N = 16 | one move (band 0 to 1), one fall of `lock`, the move's own |
+| drift register after the 30 K warming at N = 16 | −4823 word units |
+| cooling 30 K at N = 12 | no move, no fall of `lock` |
+| range end at N = 15, 80-cycle wait | one move, to range 2 and band 1, landing at 9961 word units, settled at 9799 when lock returned, one fall of `lock` |
+| range end at N = 15, 800-cycle wait | one move, to range 2 and band 1, landing at 9952 word units, settled at 9798 when lock returned, one fall of `lock` |
+| band end at N = 8, 800-cycle wait | one move, to band 8, landing at 9360 word units, settled at 9443 when lock returned, one fall of `lock` |
+| least `efm_clk` period | 3.788 ns in the first run, 3.807 ns in the second (limit 3.571 ns) |
+| CPU time of the bench | 399 s for `make -s logic-bench` (both runs and `tb_reset`), with the loop bench at ff beside it on a loaded machine, of which the second run took about 89 s (302 s for the bench before these changes) |
 
 The cold start's calibration, as read back from the stored registers:
 
 | Corner | N = 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 0, 9, 33.05, 18 | 0, 6, 23.93, 20 | 0, 4, 24.50, 22 | 0, 3, 43.43, 23 | 0, 1, 26.47, 26 | 0, 0, 32.82, 27 | 1, 1, 38.86, 29 | 1, 0, 40.53, 30 | 2, 0, 21.33, 32 |
-| ss | 0, 9, 26.75, 17 | 0, 7, 37.89, 19 | 0, 5, 37.80, 19 | 0, 3, 26.23, 21 | 0, 2, 38.00, 23 | 0, 1, 44.38, 23 | 0, 0, 44.61, 25 | 1, 0, 23.47, 27 | 2, 0, 11.89, 28 |
-| ff | 0, 12, 37.70, 18 | 0, 8, 20.85, 21 | 0, 6, 29.01, 22 | 0, 4, 28.96, 24 | 0, 2, 20.45, 27 | 0, 1, 31.08, 28 | 0, 0, 37.35, 29 | 1, 1, 33.38, 33 | 1, 0, 35.57, 35 |
+| tt | 0, 9, 33.20, 18 | 0, 6, 23.89, 20 | 0, 4, 24.67, 21 | 0, 3, 43.78, 23 | 0, 1, 26.41, 26 | 0, 0, 32.59, 27 | 1, 1, 38.98, 28 | 1, 0, 40.86, 30 | 2, 0, 21.28, 33 |
+| ss | 0, 9, 26.55, 18 | 0, 7, 37.93, 19 | 0, 5, 37.89, 19 | 0, 3, 26.62, 21 | 0, 2, 38.43, 23 | 0, 1, 44.33, 23 | 0, 0, 44.92, 26 | 1, 0, 23.70, 27 | 2, 0, 11.94, 28 |
+| ff | 0, 12, 37.68, 17 | 0, 9, 39.81, 20 | 0, 6, 29.24, 22 | 0, 4, 29.21, 24 | 0, 2, 20.45, 27 | 0, 1, 31.16, 28 | 0, 0, 37.39, 29 | 1, 1, 33.19, 33 | 1, 0, 35.68, 34 |
 
 Each entry gives range, band, the settled word in codes and the trim count.
 
@@ -377,7 +380,7 @@ Yosys (`read_slang`, `synth -flatten`, `dfflibmap` and `abc` on the typical sky1
 |---|---|---|---|
 | `pll_logic` with `efm` | 9298 | 1090 | 77,996 |
 
-The area is well above the plan's budget of about 0.03 mm² for the logic. The per-ratio storage with its read multiplexers, the fifteen band pair steps and the two multipliers of `step_table` take most of it. It has not been reduced.
+These figures predate the range steps of every boundary and the scaled steps, and synthesis was not rerun after them. The new registers (sixteen pair counts and eight range-end counts of 10 bits, six range steps, and the wider divider) add about 330 flip-flops. The area is well above the plan's budget of about 0.03 mm² for the logic. The per-ratio storage with its read multiplexers, the fifteen band pair steps and the two multipliers of `step_table` take most of it. It has not been reduced.
 
 ## Design failures
 
@@ -441,7 +444,9 @@ With the move to band 1 of the new range, the N = 15 case made one move with the
 
 The band pair steps had the same kind of error. A step was a frequency difference at fine 32 in the range of N = 16, converted with the fine gain of N = 16, so in codes it was the true step times the frequency of the band measured over that of N = 16. From the tt tuning table the stored step was 31.9 codes against 33.1 at N = 16, 28.1 against 31.2 at N = 12 and 12.7 against 20.0 at N = 8. A band end case at N = 8 (the word restored at 56.5 in band 9 of range 0, 3 K of cooling at 100 us/K, not a case of the bench then) moved to band 8 with the word at 43.5 codes, found no lock within 8 us, lowered `out_en` and searched again, which made 8 moves. The loop settled at 37.1 codes after the search.
 
-The N = 16 calibration now counts band 0 and band 15 at fine 32 in every other range up to one above that of N = 16 and stores a range step for every boundary whose two ranges were counted (registers 0x04 to 0x0A). A move takes the step of the boundary it crosses. Every pair and range step is divided by the mean count of its two bands over 1024 (Start-up and calibration), so it holds in codes at the band's own frequency. The count of a range above that of N = 16 is taken only at band 0 and band 15, and band 0 of that range was already counted for the old range step, so `efm_clk` at /4 runs no faster than before. RESULTS_STEPS
+The N = 16 calibration now counts band 0 and band 15 at fine 32 in every other range up to one above that of N = 16 and stores a range step for every boundary whose two ranges were counted (registers 0x04 to 0x0A). A move takes the step of the boundary it crosses. Every pair and range step is divided by the mean count of its two bands over 1024 (Start-up and calibration), so it holds in codes at the band's own frequency. The count of a range above that of N = 16 is taken only at band 0 and band 15, and band 0 of that range was already counted for the old range step, so `efm_clk` at /4 runs no faster than before.
+
+The first version counted the range steps per boundary without the scaling. With it the N = 15 case made one move with the 800-cycle wait and lock returned 2.4 us after the move, and the same with the ramp started 660 cycles after `out_en` instead of 100. With the scaling, the N = 15 move lands at 9961 word units (38.9 codes) with the 80-cycle wait, and at 9952 with the 800-cycle wait, where the loop had settled at 9798 when lock returned. The N = 8 case moves once, to band 8, and lands at 9360 word units, where the loop had settled at 9443. Each case makes one move and no other fall of `lock`. The extra counts and divisions lengthen the cold start by 27 to 43 us (438 us to `out_en` at tt against 395 before).
 
 ### Lock falls on the temperature ramps
 
