@@ -360,7 +360,7 @@ Figures of the run behind this note (`make logic-bench`, the bench's own lines):
 | range end at N = 15, 800-cycle wait | one move, to range 2 and band 1, landing at 9952 word units, settled at 9798 when lock returned, one fall of `lock` |
 | band end at N = 8, 800-cycle wait | one move, to band 8, landing at 9360 word units, settled at 9443 when lock returned, one fall of `lock` |
 | least `efm_clk` period | 3.788 ns in the first run, 3.807 ns in the second (limit 3.571 ns) |
-| CPU time of the bench | 399 s for `make -s logic-bench` (both runs and `tb_reset`), with the loop bench at ff beside it on a loaded machine, of which the second run took about 89 s (302 s for the bench before these changes) |
+| CPU time of the bench | 352 s for `make -s logic-bench` (both runs and `tb_reset`), with the loop bench at ff beside it on a loaded machine, of which the second run took about 89 s (302 s for the bench before these changes) |
 
 The cold start's calibration, as read back from the stored registers:
 
@@ -440,7 +440,7 @@ Both runs showed the lock flag falling and rising every 10 to 30 us during the r
 
 ### Range and band steps measured at another frequency
 
-With the move to band 1 of the new range, the N = 15 case made one move with the bench's 80-cycle start-up wait, but the same case with a 640-cycle wait made 13 moves and lowered `out_en`. The trace showed one range move, to range 2 and band 1 with the word at 43.95 codes, where the loop settled at 38.2 codes. The move used the range step measured from range 2 to 3 (11791 word units, 46.1 codes), while the boundary crossed lies between ranges 1 and 2 (about 52 codes at that frequency), so the word landed 5.7 codes (about 1.1 %) off. The gentle start, whose gear 1 integral moves by 21 word units a cycle, needed a first run of 112 equal decisions to remove that error and reached tracking about 8 us after the move. Lock was therefore not set when the 8 us lock timeout ran out, `out_en` fell, and the search that followed made the other 12 moves. With the 80-cycle wait the loop happened to set lock 7.2 us after the move. In the acquisition loop of model/acquisition.py (N = 15, seeds 1 to 3 and phases of −2, 0 and +2 ns) a gentle start locked within 5.6 us from word errors up to 512 units (2 codes), and 6 of the 9 runs did not lock within 12 us from 1024 units.
+With the move to band 1 of the new range, the N = 15 case made one move with the bench's 80-cycle start-up wait, but the same case with a 640-cycle wait made 13 moves and lowered `out_en`. The trace showed one range move, to range 2 and band 1 with the word at 43.95 codes, where the loop settled at 38.2 codes. The move used the range step measured from range 2 to 3 (11791 word units, 46.1 codes), while the boundary crossed lies between ranges 1 and 2 (about 52 codes at that frequency), so the word landed 5.7 codes (about 1.1 %) off. The gentle start, whose gear 1 integral moves by 21 word units a cycle, needed a first run of 112 equal decisions to remove that error and reached tracking about 8 us after the move. Lock was therefore not set when the 8 us lock timeout ran out, `out_en` fell, and the search that followed made the other 12 moves. With the 80-cycle wait the loop happened to set lock 7.2 us after the move. In the acquisition loop of model/acquisition.py (N = 15, 0.20 % a code, seeds 1 to 3 and phases of −2, 0 and +2 ns) a gentle start locked within 5.6 us from word errors up to 512 units (2 codes), and 6 of the 9 runs did not lock within 12 us from 1024 units.
 
 The band pair steps had the same kind of error. A step was a frequency difference at fine 32 in the range of N = 16, converted with the fine gain of N = 16, so in codes it was the true step times the frequency of the band measured over that of N = 16. From the tt tuning table the stored step was 31.9 codes against 33.1 at N = 16, 28.1 against 31.2 at N = 12 and 12.7 against 20.0 at N = 8. A band end case at N = 8 (the word restored at 56.5 in band 9 of range 0, 3 K of cooling at 100 us/K, not a case of the bench then) moved to band 8 with the word at 43.5 codes, found no lock within 8 us, lowered `out_en` and searched again, which made 8 moves. The loop settled at 37.1 codes after the search.
 
@@ -450,13 +450,13 @@ The first version counted the range steps per boundary without the scaling. With
 
 ### Lock falls on the temperature ramps
 
-The logic bench's DCO advanced its phase one prescaler period at a time, with each half period a delay rounded to the 1 ps time precision of the testbench. A half period of about 2.3 ns moves by 0.002 ps a reference cycle during the ramps, so every fine code kept its rounded period for about 10 us and then stepped by 1 ps, up to 430 ppm for that code and about 100 to 140 ppm for the mix of codes the modulator visits. The tracking integral moves by about 0.2 word units (1.5 ppm) a cycle, so each such step gave a run of 64 to 75 equal decisions, two windows with fewer than 4 `up` decisions, and a fall of `lock`. A trace of 10 K of warming at N = 16 gave 33 falls, every 8 to 12 us, each followed by 1.6 us without lock while the integral stayed flat between them. The loop itself followed the ramp. In the acquisition loop of model/acquisition.py with a continuous ramp of 32.5 ppm/us the windows held 6 to 12 `up` decisions and lock never fell.
+The logic bench's DCO advanced its phase one prescaler period at a time, with each half period a delay rounded to the 1 ps time precision of the testbench. A half period of about 2.3 ns moves by 0.002 ps a reference cycle during the ramps, so every fine code kept its rounded period for about 10 us and then stepped by 1 ps, up to 430 ppm for that code and about 100 to 140 ppm for the mix of codes the modulator visits. The tracking integral moves by about 0.2 word units (1.7 ppm) a cycle, so each such step gave a run of 64 to 75 equal decisions, two windows with fewer than 4 `up` decisions, and a fall of `lock`. A trace of 10 K of warming at N = 16 gave 33 falls, every 8 to 12 us, each followed by 1.6 us without lock. Between the falls the decisions ran balanced and the integral stayed flat, because the codes' frequencies did not move. The loop itself follows the ramp. In a copy of the acquisition loop of model/acquisition.py with a continuous ramp of 32.5 ppm/us on the DCO (N = 16, 0.20 % a code, no noise, 400 us) the windows held 6 to 12 `up` decisions and lock never fell.
 
 The testbench now runs at a time precision of 1 fs, which leaves a rounding of 0.5 fs a half period. The same 10 K of warming gave no fall of lock. The ramps are now checked: a ramp in lock with `out_en` high may make at most one move (3.9 % of drift is less than the 6 to 57 window), and `lock` may fall only once for each move, on the edge of the move itself.
 
 ### Relocks at the fifth window with exact periods
 
-With the exact periods and the longer calibration, two of the 73 relocks (N = 11 to 9 and N = 12 to 9) set `lock` at the fifth window, 4087.5 ns after the write, against 4 us. Neither change alone did it: the old logic with the 1 fs testbench and the new logic with the 1 ps testbench both relocked every change within 2537.5 ns. The trace showed the failure mode of Relocks at the fifth window: the gear at Kp = 37 ended with the integral about 20 word units off, and the gear at Kp = 18 then needed a run of more than 16 equal decisions. A gear now ends three edges after its second change of sign instead of two, which is the loop delay, so the step halves when the integral is nearer its mean. The acquisition table is unchanged in every entry (worst 3.20 us at tt and ff, 2.40 us at ss, no run that lost lock again in 4500), the worst time from the release to the tracking gear in the acquisition loop rose from 4.78 to 4.85 us (N = 8 and 16, three gains each, word errors 0 and ±512, ±3.4 ns, seeds 1 to 5), and the logic bench relocks every change within 2537.5 ns. Gears of at least 12 edges with the old hold also relocked every change within 2537.5 ns and left the table unchanged, and were not taken because they lengthen every gear. LOOP_TIE
+With the exact periods and the longer calibration, two of the 73 relocks (N = 11 to 9 and N = 12 to 9) set `lock` at the fifth window, 4087.5 ns after the write, against 4 us. Neither change alone did it: the old logic with the 1 fs testbench and the new logic with the 1 ps testbench both relocked every change within 2537.5 ns. The trace showed the failure mode of the section Relocks at the fifth window: the gear at Kp = 37 ended with the integral about 20 word units off, and the gear at Kp = 18 then needed a run of more than 16 equal decisions. A gear now ends three edges after its second change of sign instead of two, which is the loop delay, so the step halves when the integral is nearer its mean. The acquisition table is unchanged in every entry (worst 3.20 us at tt and ff, 2.40 us at ss, no run that lost lock again in 4500), the worst time from the release to the tracking gear in the acquisition loop rose from 4.78 to 4.85 us (N = 8 and 16, three gains each, word errors 0 and ±512, ±3.4 ns, seeds 1 to 5), and the logic bench relocks every change within 2537.5 ns. Gears of at least 12 edges with the old hold also relocked every change within 2537.5 ns and left the table unchanged, and were not taken because they lengthen every gear. In the loop bench at tt with the three-edge hold (`signoff sim signoff/pll.toml loop --corner tt`), the settling run set `lock` 2.638 us after the release and gave a TIE of 18.98 ps, with `model_agreement` at 9.454 %. At ff (`signoff sim signoff/pll.toml loop --corner ff`) lock set 2.638 us after the release, the TIE was 21.15 ps and `model_agreement` 10.50 %. The tt run used the logic before the step scaling, which the settling run does not reach, because it starts through the restore path.
 
 ### Unknown test of a concatenation in Icarus
 
