@@ -380,7 +380,7 @@ Yosys (`read_slang`, `synth -flatten`, `dfflibmap` and `abc` on the typical sky1
 |---|---|---|---|
 | `pll_logic` with `efm` | 9298 | 1090 | 77,996 |
 
-These figures predate the range steps of every boundary and the scaled steps, and synthesis was not rerun after them. The new registers (sixteen pair counts and eight range-end counts of 10 bits, six range steps, and the wider divider) add about 330 flip-flops. The area is well above the plan's budget of about 0.03 mm² for the logic. The per-ratio storage with its read multiplexers, the fifteen band pair steps and the two multipliers of `step_table` take most of it. It has not been reduced.
+These figures predate the range steps of every boundary and the scaled steps, and this synthesis was not rerun after them. The new registers (sixteen pair counts and eight range-end counts of 10 bits, six range steps, and the wider divider) add about 330 flip-flops, and the slow-Liberty mapping of `make efm-timing` on the present logic holds 1442 of them. Its worst `efm_clk` setup slack is unchanged at −0.943 ns. The area is well above the plan's budget of about 0.03 mm² for the logic. The per-ratio storage with its read multiplexers, the fifteen band pair steps and the two multipliers of `step_table` take most of it. It has not been reduced.
 
 ## Design failures
 
