@@ -456,7 +456,7 @@ The testbench now runs at a time precision of 1 fs, which leaves a rounding of 0
 
 ### Relocks at the fifth window with exact periods
 
-With the exact periods and the longer calibration, two of the 73 relocks (N = 11 to 9 and N = 12 to 9) set `lock` at the fifth window, 4087.5 ns after the write, against 4 us. Neither change alone did it: the old logic with the 1 fs testbench and the new logic with the 1 ps testbench both relocked every change within 2537.5 ns. The trace showed the failure mode of the section Relocks at the fifth window: the gear at Kp = 37 ended with the integral about 20 word units off, and the gear at Kp = 18 then needed a run of more than 16 equal decisions. A gear now ends three edges after its second change of sign instead of two, which is the loop delay, so the step halves when the integral is nearer its mean. The acquisition table is unchanged in every entry (worst 3.20 us at tt and ff, 2.40 us at ss, no run that lost lock again in 4500), the worst time from the release to the tracking gear in the acquisition loop rose from 4.78 to 4.85 us (N = 8 and 16, three gains each, word errors 0 and ±512, ±3.4 ns, seeds 1 to 5), and the logic bench relocks every change within 2537.5 ns. Gears of at least 12 edges with the old hold also relocked every change within 2537.5 ns and left the table unchanged, and were not taken because they lengthen every gear. In the loop bench at tt with the three-edge hold (`signoff sim signoff/pll.toml loop --corner tt`), the settling run set `lock` 2.638 us after the release and gave a TIE of 18.98 ps, with `model_agreement` at 9.454 %. At ff (`signoff sim signoff/pll.toml loop --corner ff`) lock set 2.638 us after the release, the TIE was 21.15 ps and `model_agreement` 10.50 %. The tt run used the logic before the step scaling, which the settling run does not reach, because it starts through the restore path.
+With the exact periods and the longer calibration, two of the 73 relocks (N = 11 to 9 and N = 12 to 9) set `lock` at the fifth window, 4087.5 ns after the write, against 4 us. Neither change alone did it: the old logic with the 1 fs testbench and the new logic with the 1 ps testbench both relocked every change within 2537.5 ns. The trace showed the failure mode of the section Relocks at the fifth window: the gear at Kp = 37 ended with the integral about 20 word units off, and the gear at Kp = 18 then needed a run of more than 16 equal decisions. A gear now ends three edges after its second change of sign instead of two, which is the loop delay, so the step halves when the integral is nearer its mean. The acquisition table is unchanged in every entry (worst 3.20 us at tt and ff, 2.40 us at ss, no run that lost lock again in 4500), the worst time from the release to the tracking gear in the acquisition loop rose from 4.78 to 4.85 us (N = 8 and 16, three gains each, word errors 0 and ±512, ±3.4 ns, seeds 1 to 5), and the logic bench relocks every change within 2537.5 ns. Gears of at least 12 edges with the old hold also relocked every change within 2537.5 ns and left the table unchanged, and were not taken because they lengthen every gear. In the loop bench at tt with the three-edge hold (`signoff sim signoff/pll.toml loop --corner tt`), the settling run set `lock` 2.638 us after the release and gave a TIE of 18.98 ps, with `model_agreement` at 9.454 %. At ff (`signoff sim signoff/pll.toml loop --corner ff`) lock set 2.638 us after the release, the TIE was 21.15 ps and `model_agreement` 10.50 %. At ss (`signoff sim signoff/pll.toml loop --corner ss`) the TIE was 18.53 ps and `model_agreement` 14.47 %, with `locked` = 1. The tt run used the logic before the step scaling, which the settling run does not reach, because it starts through the restore path.
 
 ### Unknown test of a concatenation in Icarus
 
