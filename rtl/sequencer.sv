@@ -62,12 +62,16 @@ module sequencer #(
     DIV_RUN       = 6'd16,
     START_WORD    = 6'd17,
     PAIR_STEP     = 6'd18,
-    PAIR_STORE    = 6'd19,
     PAIR_NEXT     = 6'd20,
-    RANGE_UP      = 6'd21,
-    RANGE_UP_DONE = 6'd22,
-    RANGE_DOWN    = 6'd23,
-    RANGE_DOWN_DONE = 6'd24,
+    RANGE_END     = 6'd21,
+    RANGE_END_FAST = 6'd22,
+    RANGE_END_SLOW = 6'd23,
+    RANGE_STEP    = 6'd24,
+    RANGE_STEP_STORE = 6'd25,
+    PAIR_SCALE    = 6'd26,
+    PAIR_SCALE_TRIM = 6'd27,
+    PAIR_SCALE_STORE = 6'd28,
+    RANGE_STEP_TRIM = 6'd29,
     SWITCH_FIRST  = 6'd32,
     SWITCH_SECOND = 6'd33,
     DIVIDER_HOLD  = 6'd34,
@@ -105,15 +109,31 @@ module sequencer #(
   logic signed [14:0] drift;
 
   // band pair steps in words at equal frequency, measured at N = 16, and the
-  // range steps at bands 0 (up) and 15 (down)
+  // range steps of every boundary, indexed by the range a move leaves: up at
+  // band 0 and down at band 15
   logic [13:0] band_step [15];
-  logic [13:0] range_up_step;
-  logic [13:0] range_down_step;
+  logic [13:0] range_up_step [4];
+  logic [13:0] range_down_step [4];
   logic        steps_valid;
-  logic        range_up_valid;
-  logic        range_down_valid;
+  logic [3:0]  range_up_valid;
+  logic [3:0]  range_down_valid;
+  logic [COUNT_WIDTH-1:0] end_fast [4];
+  logic [COUNT_WIDTH-1:0] end_slow [4];
+  logic [3:0]  end_measured;
+  logic [1:0]  boundary;
+  logic        boundary_down;
+  logic        boundary_valid;
+  logic [COUNT_WIDTH-1:0] boundary_count;
+  logic [COUNT_WIDTH-1:0] pair_count [16];
+  logic [11:0] count16;
+  logic [11:0] band_fast;
+  logic [11:0] band_slow;
+  logic [11:0] base_fast;
+  logic [11:0] base_slow;
+  logic [11:0] near_count;
+  logic [11:0] far_count;
+  logic [COUNT_WIDTH-1:0] pair_difference;
   logic signed [14:0] band_offset;
-  logic [COUNT_WIDTH-1:0] pair_previous;
   logic [COUNT_WIDTH-1:0] pair_first;
   logic [COUNT_WIDTH-1:0] pair_last;
   logic [1:0]  pair_range;
@@ -136,11 +156,11 @@ module sequencer #(
   logic        out_on_lock;
 
   // start word divider
-  logic [8:0]  remainder;
+  logic [11:0] remainder;
   logic [22:0] quotient;
-  logic [7:0]  divisor;
+  logic [11:0] divisor;
   logic [4:0]  divide_step;
-  logic [9:0]  trial;
+  logic [12:0] trial;
   logic [11:0] range_low_limit;
   logic [11:0] range_high_limit;
 
@@ -191,9 +211,13 @@ module sequencer #(
       6'h01: reg_rdata = {25'd0, calibrated[index_of(ratio_q)], tracking, out_en, ratio_error, searching, cal_fail, lock};
       6'h02: reg_rdata = {10'd0, range, band, 2'd0, word};
       6'h03: reg_rdata = 32'(drift);
-      6'h04: reg_rdata = {16'd0, 13'd0, range_down_valid, range_up_valid, steps_valid};
-      6'h05: reg_rdata = {18'd0, range_up_step};
-      6'h06: reg_rdata = {18'd0, range_down_step};
+      6'h04: reg_rdata = {25'd0, range_down_valid[3:1], range_up_valid[2:0], steps_valid};
+      6'h05: reg_rdata = {18'd0, range_up_step[0]};
+      6'h06: reg_rdata = {18'd0, range_up_step[1]};
+      6'h07: reg_rdata = {18'd0, range_up_step[2]};
+      6'h08: reg_rdata = {18'd0, range_down_step[1]};
+      6'h09: reg_rdata = {18'd0, range_down_step[2]};
+      6'h0a: reg_rdata = {18'd0, range_down_step[3]};
       default:
         if (reg_address >= 6'h20 && reg_address <= 6'h2e)
           reg_rdata = {18'd0, band_step[reg_address[3:0]]};
@@ -231,13 +255,13 @@ module sequencer #(
   assign trim_count = stored_trim[index_of(active_ratio)];
   assign gentle = (state == STEP_START);
   assign start = (state == RELEASE) || (state == STEP_START);
-  assign searching = (state >= SETTLE) && (state <= RANGE_DOWN_DONE);
+  assign searching = (state >= SETTLE) && (state <= RANGE_STEP_TRIM);
 
   // band step in lock: the neighbouring band, or at band 0 or 15 the neighbouring range,
   // with the word shifted by the stored step of that pair. A range step is about as large
-  // as the 6..57 window (about 54 codes at tt) and is measured only at the range of N = 16,
-  // so it lands near the far edge; the move therefore takes the next band of the new range
-  // as well, in one step, which puts the word near the middle.
+  // as the 6..57 window (about 50 codes at tt), so a move to band 0 or 15 of the new range
+  // would land near the far edge; the move takes the next band of the new range as well,
+  // in one step, which puts the word near the middle.
   assign whole = settled[13:8];
   assign step_faster = whole > WHOLE_HIGH;
   assign step_slower = whole < WHOLE_LOW;
@@ -252,10 +276,10 @@ module sequencer #(
         step_band = band - 4'd1;
         step_shift = -$signed({1'b0, band_step[band - 4'd1]});
         step_possible = 1'b1;
-      end else if (range != 2'd3 && range_up_valid) begin
+      end else if (range != 2'd3 && range_up_valid[range]) begin
         step_range = range + 2'd1;
         step_band = 4'd1;
-        step_shift = $signed({1'b0, band_step[0]}) - $signed({1'b0, range_up_step});
+        step_shift = $signed({1'b0, band_step[0]}) - $signed({1'b0, range_up_step[range]});
         step_possible = 1'b1;
       end
     end else if (step_slower) begin
@@ -263,12 +287,45 @@ module sequencer #(
         step_band = band + 4'd1;
         step_shift = $signed({1'b0, band_step[band]});
         step_possible = 1'b1;
-      end else if (range != 2'd0 && range_down_valid) begin
+      end else if (range != 2'd0 && range_down_valid[range]) begin
         step_range = range - 2'd1;
         step_band = 4'd14;
-        step_shift = $signed({1'b0, range_down_step}) - $signed({1'b0, band_step[14]});
+        step_shift = $signed({1'b0, range_down_step[range]}) - $signed({1'b0, band_step[14]});
         step_possible = 1'b1;
       end
+    end
+  end
+
+  // A step is a count difference, and the fine gain of N = 16 turns it into codes at the
+  // frequency of N = 16. Each step is therefore also divided by the mean count of its two
+  // bands over 1024, the count of N = 16, so that it holds in codes at any ratio. Counts
+  // are kept modulo 1024 and are unwrapped from that of the band of N = 16, which lies
+  // within 8 % of 1024 at fine 32.
+  function automatic logic [11:0] unwrapped(input logic [11:0] base, input logic [COUNT_WIDTH-1:0] at_base,
+                                            input logic [COUNT_WIDTH-1:0] count, input logic faster);
+    return faster ? base + 12'(COUNT_WIDTH'(count - at_base)) : base - 12'(COUNT_WIDTH'(at_base - count));
+  endfunction
+
+  always_comb begin
+    band_fast = unwrapped(count16, pair_count[band_target], pair_count[index], index <= band_target);
+    band_slow = unwrapped(count16, pair_count[band_target], pair_count[index + 4'd1], index + 4'd1 <= band_target);
+    pair_difference = pair_count[index] - pair_count[index + 4'd1];
+    base_fast = unwrapped(count16, pair_count[band_target], pair_count[0], 1'b1);
+    base_slow = unwrapped(count16, pair_count[band_target], pair_count[15], 4'd15 <= band_target);
+  end
+
+  // count difference across the boundary that a move from range `boundary` crosses
+  always_comb begin
+    if (boundary_down) begin
+      boundary_valid = (boundary != 2'd0) && end_measured[boundary] && end_measured[boundary - 2'd1];
+      boundary_count = end_slow[boundary] - end_slow[boundary - 2'd1];
+      near_count = unwrapped(base_slow, end_slow[pair_range], end_slow[boundary], boundary >= pair_range);
+      far_count = unwrapped(base_slow, end_slow[pair_range], end_slow[boundary - 2'd1], boundary - 2'd1 >= pair_range);
+    end else begin
+      boundary_valid = (boundary != 2'd3) && end_measured[boundary] && end_measured[boundary + 2'd1];
+      boundary_count = end_fast[boundary + 2'd1] - end_fast[boundary];
+      near_count = unwrapped(base_fast, end_fast[pair_range], end_fast[boundary], boundary >= pair_range);
+      far_count = unwrapped(base_fast, end_fast[pair_range], end_fast[boundary + 2'd1], boundary + 2'd1 >= pair_range);
     end
   end
 
@@ -335,18 +392,27 @@ module sequencer #(
       load <= 1'b0;
       preset_word <= 14'd8192;
       steps_valid <= 1'b0;
-      range_up_valid <= 1'b0;
-      range_down_valid <= 1'b0;
-      range_up_step <= '0;
-      range_down_step <= '0;
+      range_up_valid <= '0;
+      range_down_valid <= '0;
+      end_measured <= '0;
+      boundary <= '0;
+      boundary_down <= 1'b0;
       band_offset <= '0;
-      pair_previous <= '0;
       pair_first <= '0;
       pair_last <= '0;
       pair_range <= '0;
       div_return <= WAIT;
       for (int i = 0; i < 15; i++)
         band_step[i] <= 14'd6144;
+      for (int i = 0; i < 4; i++) begin
+        range_up_step[i] <= '0;
+        range_down_step[i] <= '0;
+        end_fast[i] <= '0;
+        end_slow[i] <= '0;
+      end
+      for (int i = 0; i < 16; i++)
+        pair_count[i] <= '0;
+      count16 <= '0;
       for (int i = 0; i < 9; i++) begin
         stored_word[i] <= 14'd8192;
         stored_band[i] <= 4'd0;
@@ -379,12 +445,15 @@ module sequencer #(
 
       if (reg_write && reg_address >= 6'h20 && reg_address <= 6'h2e)
         band_step[reg_address[3:0]] <= reg_wdata[13:0];
-      if (reg_write && reg_address == 6'h04)
-        {range_down_valid, range_up_valid, steps_valid} <= reg_wdata[2:0];
-      if (reg_write && reg_address == 6'h05)
-        range_up_step <= reg_wdata[13:0];
-      if (reg_write && reg_address == 6'h06)
-        range_down_step <= reg_wdata[13:0];
+      if (reg_write && reg_address == 6'h04) begin
+        steps_valid <= reg_wdata[0];
+        range_up_valid <= {1'b0, reg_wdata[3:1]};
+        range_down_valid <= {reg_wdata[6:4], 1'b0};
+      end
+      if (reg_write && reg_address >= 6'h05 && reg_address <= 6'h07)
+        range_up_step[reg_address[1:0] - 2'd1] <= reg_wdata[13:0];
+      if (reg_write && reg_address >= 6'h08 && reg_address <= 6'h0a)
+        range_down_step[reg_address[1:0] + 2'd1] <= reg_wdata[13:0];
 
       // drift of the active ratio while locked, less the band steps taken since its load
       if (lock && state == RUN)
@@ -582,7 +651,7 @@ module sequencer #(
             failed[index_of(active_ratio)] <= 1'b1;
             state <= DECIDE;
           end else begin
-            divisor <= 8'(measured - first_count);
+            divisor <= 12'(8'(measured - first_count));
             quotient <= 23'((12'(trim_target) + 12'(2 * (measured - first_count)) - 12'(first_count)) << 13);
             remainder <= '0;
             divide_step <= 5'd1;
@@ -594,8 +663,8 @@ module sequencer #(
         // long division, one quotient bit an edge
         DIV_RUN: begin
           if (divide_step <= 5'd23) begin
-            remainder <= trial[9] ? trial[8:0] - 9'(divisor) : ((trial[8:0] >= 9'(divisor)) ? trial[8:0] - 9'(divisor) : trial[8:0]);
-            quotient <= {quotient[21:0], trial[9] || trial[8:0] >= 9'(divisor)};
+            remainder <= (trial >= {1'b0, divisor}) ? 12'(trial - {1'b0, divisor}) : trial[11:0];
+            quotient <= {quotient[21:0], trial >= {1'b0, divisor}};
             divide_step <= divide_step + 5'd1;
           end else begin
             divide_step <= 5'd0;
@@ -629,28 +698,20 @@ module sequencer #(
           end
         end
         PAIR_STEP: begin
-          pair_previous <= measured;
-          if (index == 4'd0) begin
+          pair_count[index] <= measured;
+          if (index == 4'd0)
             pair_first <= measured;
-            state <= PAIR_NEXT;
-          end else begin
-            if (index == 4'd15)
-              pair_last <= measured;
-            divisor <= stored_trim[8];
-            quotient <= 23'(COUNT_WIDTH'(pair_previous - measured)) << 12;
-            remainder <= '0;
-            divide_step <= 5'd1;
-            div_return <= PAIR_STORE;
-            state <= DIV_RUN;
-          end
-        end
-        PAIR_STORE: begin
-          band_step[index - 4'd1] <= (quotient > 23'd16383) ? 14'd16383 : 14'(quotient);
+          if (index == 4'd15)
+            pair_last <= measured;
           state <= PAIR_NEXT;
         end
         PAIR_NEXT: begin
           if (index == 4'd15) begin
-            state <= RANGE_UP;
+            end_fast[pair_range] <= pair_first;
+            end_slow[pair_range] <= pair_last;
+            end_measured <= 4'd1 << pair_range;
+            index <= '0;
+            state <= RANGE_END;
           end else begin
             index <= index + 4'd1;
             band <= index + 4'd1;
@@ -661,61 +722,113 @@ module sequencer #(
           end
         end
 
-        // range steps at the ends, from band 0 of the next range up and band 15 of the next down
-        RANGE_UP: begin
-          if (pair_range != 2'd3) begin
-            range <= pair_range + 2'd1;
+        // band 0 and band 15 of every other range up to one above that of N = 16. Band 0 of
+        // that highest range was the fastest count before as well, so efm_clk at /4 runs no
+        // faster than it did.
+        RANGE_END: begin
+          if (index == 4'd4) begin
+            count16 <= (pair_count[band_target] < COUNT_WIDTH'(512)) ? 12'(pair_count[band_target]) + 12'd1024
+                                                                   : 12'(pair_count[band_target]);
+            index <= '0;
+            state <= PAIR_SCALE;
+          end else if (index[1:0] == pair_range || {2'b00, index[1:0]} > {2'b00, pair_range} + 4'd1) begin
+            index <= index + 4'd1;
+          end else begin
+            range <= index[1:0];
             band <= 4'd0;
             load <= 1'b1;
             cycles_left <= 8'(SETTLE_CYCLES);
-            after_count <= RANGE_UP_DONE;
+            after_count <= RANGE_END_FAST;
             state <= SETTLE;
-          end else begin
-            range_up_valid <= 1'b0;
-            state <= RANGE_DOWN;
           end
         end
-        RANGE_UP_DONE: begin
-          if (divide_step == 5'd0 && div_return != RANGE_UP_DONE) begin
-            divisor <= stored_trim[8];
-            quotient <= 23'(COUNT_WIDTH'(measured - pair_first)) << 12;
+        RANGE_END_FAST: begin
+          end_fast[index[1:0]] <= measured;
+          band <= 4'd15;
+          load <= 1'b1;
+          cycles_left <= 8'(SETTLE_CYCLES);
+          after_count <= RANGE_END_SLOW;
+          state <= SETTLE;
+        end
+        RANGE_END_SLOW: begin
+          end_slow[index[1:0]] <= measured;
+          end_measured[index[1:0]] <= 1'b1;
+          index <= index + 4'd1;
+          state <= RANGE_END;
+        end
+
+        // band pair steps: difference << 13 over the mean count, then << 9 over the trim count
+        PAIR_SCALE: begin
+          divisor <= 12'((13'(band_fast) + 13'(band_slow)) >> 1);
+          quotient <= 23'(pair_difference) << 13;
+          remainder <= '0;
+          divide_step <= 5'd1;
+          div_return <= PAIR_SCALE_TRIM;
+          state <= DIV_RUN;
+        end
+        PAIR_SCALE_TRIM: begin
+          divisor <= 12'(stored_trim[8]);
+          quotient <= ((quotient > 23'd16383) ? 23'd16383 : quotient) << 9;
+          remainder <= '0;
+          divide_step <= 5'd1;
+          div_return <= PAIR_SCALE_STORE;
+          state <= DIV_RUN;
+        end
+        PAIR_SCALE_STORE: begin
+          band_step[index] <= (quotient > 23'd16383) ? 14'd16383 : 14'(quotient);
+          if (index == 4'd14) begin
+            boundary <= '0;
+            boundary_down <= 1'b0;
+            state <= RANGE_STEP;
+          end else begin
+            index <= index + 4'd1;
+            state <= PAIR_SCALE;
+          end
+        end
+
+        // word step of each boundary whose two ranges were counted, scaled as the pair steps
+        RANGE_STEP: begin
+          if (boundary_valid) begin
+            divisor <= 12'((13'(near_count) + 13'(far_count)) >> 1);
+            quotient <= 23'(boundary_count) << 13;
             remainder <= '0;
             divide_step <= 5'd1;
-            div_return <= RANGE_UP_DONE;
+            div_return <= RANGE_STEP_TRIM;
             state <= DIV_RUN;
           end else begin
-            range_up_step <= (quotient > 23'd16383) ? 14'd16383 : 14'(quotient);
-            range_up_valid <= 1'b1;
-            state <= RANGE_DOWN;
+            state <= RANGE_STEP_STORE;
           end
         end
-        RANGE_DOWN: begin
-          if (pair_range != 2'd0) begin
-            range <= pair_range - 2'd1;
-            band <= 4'd15;
-            load <= 1'b1;
-            cycles_left <= 8'(SETTLE_CYCLES);
-            after_count <= RANGE_DOWN_DONE;
-            state <= SETTLE;
-          end else begin
-            range_down_valid <= 1'b0;
-            steps_valid <= 1'b1;
-            state <= SWITCH_FIRST;
-          end
+        RANGE_STEP_TRIM: begin
+          divisor <= 12'(stored_trim[8]);
+          quotient <= ((quotient > 23'd16383) ? 23'd16383 : quotient) << 9;
+          remainder <= '0;
+          divide_step <= 5'd1;
+          div_return <= RANGE_STEP_STORE;
+          state <= DIV_RUN;
         end
-        RANGE_DOWN_DONE: begin
-          if (divide_step == 5'd0 && div_return != RANGE_DOWN_DONE) begin
-            divisor <= stored_trim[8];
-            quotient <= 23'(COUNT_WIDTH'(pair_last - measured)) << 12;
-            remainder <= '0;
-            divide_step <= 5'd1;
-            div_return <= RANGE_DOWN_DONE;
-            state <= DIV_RUN;
+        RANGE_STEP_STORE: begin
+          if (boundary_down) begin
+            range_down_valid[boundary] <= boundary_valid;
+            if (boundary_valid)
+              range_down_step[boundary] <= (quotient > 23'd16383) ? 14'd16383 : 14'(quotient);
           end else begin
-            range_down_step <= (quotient > 23'd16383) ? 14'd16383 : 14'(quotient);
-            range_down_valid <= 1'b1;
-            steps_valid <= 1'b1;
-            state <= SWITCH_FIRST;
+            range_up_valid[boundary] <= boundary_valid;
+            if (boundary_valid)
+              range_up_step[boundary] <= (quotient > 23'd16383) ? 14'd16383 : 14'(quotient);
+          end
+          if (boundary == 2'd3) begin
+            if (boundary_down) begin
+              steps_valid <= 1'b1;
+              state <= SWITCH_FIRST;
+            end else begin
+              boundary <= '0;
+              boundary_down <= 1'b1;
+              state <= RANGE_STEP;
+            end
+          end else begin
+            boundary <= boundary + 2'd1;
+            state <= RANGE_STEP;
           end
         end
 
