@@ -99,9 +99,13 @@ xfm dm fin mrb mset modout vdd vss divider_dff
 xck clk ck vdd vss divider_buf
 cwck ck vss 8f $ wire estimate, clock to 14 flops
 
-* reset released on a clk edge
+* reset released while clk is low
+* the second flop acts on the falling edge, so the chain leaves reset before the rising
+* edge that starts it. released in the high phase, every flop loaded its sampled state
+* late, and at 1 GHz at ss and -40 C the next edge caught some of them half done
+xckn ck ckn vdd vss divider_inv
 xr1 vdd ck rstb vss r1 vdd vss divider_dff
-xr2 r1 ck rstb vss rr vdd vss divider_dff
+xr2 r1 ckn rstb vss rr vdd vss divider_dff
 xrrb rr rrb vdd vss divider_inv
 xr3 rrb ext rb3 vdd vss divider_nor2
 xr4 rb3 rst3 vdd vss divider_inv

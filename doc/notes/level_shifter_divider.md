@@ -31,7 +31,7 @@ Every cell swallows exactly one input period in each division when its `p` is se
 
 The end-of-cycle pulse of the first cell lasts one `clk` period. It is stretched by four flops to five periods and retimed by one more flop on `clk`, so every rising edge of `div` follows a rising edge of `clk` by one flop delay and a buffer. A detector that samples `div` at the reference edge reads a lead of up to five `clk` periods and a lag of up to N - 5 periods with the right sign. That covers the 4.5 ns plus one DCO period left after a ratio change at every ratio (6.06 ns against 7.8 ns at N = 16 and 640 MHz).
 
-`rstb` is released through a two-flop synchronizer on `clk`, so the release always lands on a `clk` edge. While it is low, the chain is held in the state that the end-of-cycle pulse leaves behind: every `a` cleared, every `b` loaded with its cell's `p`, and `m` set in cells 1 to 3 (cleared in cell 0). The first division after the release is therefore already N, and the first rising edge of `div` is launched by the (N + 1)th rising edge of `clk` after `rstb` rises. Later edges come every N rising edges. A release within a setup time of a `clk` edge can move the count by one. The ratio inputs must be changed only while `rstb` is low, because the reset state depends on them.
+`rstb` is released through two flops, the first on the rising edge of `clk` and the second on the falling edge, so the chain leaves reset while `clk` is low and starts on the next rising edge. While it is low, the chain is held in the state that the end-of-cycle pulse leaves behind: every `a` cleared, every `b` loaded with its cell's `p`, and `m` set in cells 1 to 3 (cleared in cell 0). The first division after the release is therefore already N, and when `rstb` rises while `clk` is low, the first rising edge of `div` is launched by the (N + 1)th rising edge of `clk` after it. Later edges come every N rising edges. The first flop is cleared by `rstb` and loads a 1 as soon as `rstb` rises while `clk` is high, so a release in the high phase gives the first `div` edge on the Nth rising edge, and a release near a falling edge of `clk` can land on either side. The ratio inputs must be changed only while `rstb` is low, because the reset state depends on them.
 
 The modulator clock comes from a separate prescaler on `clk`, because the 2/3 cells stretch one period in each division. Two flops (`pa`, `pb`) count with pa+ = not (pb or (pa and not sel1)) and pb+ = pa and (sel0 or sel1), and `efm_clk` is `pa`. The select inputs are retimed by one flop each. Every high and low phase of `efm_clk` lasts a whole number of `clk` periods, so a change of `efm_sel` at any moment gives no pulse shorter than one period. The code 11 divides by 4. The prescaler has no reset and keeps running while `rstb` is low.
 
