@@ -1,20 +1,96 @@
 # Corner crossings
 
-The sign-off corners pair slow devices with heat and fast devices with cold. The crossings below pair them the other way, and were run once outside CI with `signoff sim signoff/pll.toml BENCH --corner C --at temp=T [--at vdd=V]`, which keeps the corner's process and passives and changes only temperature and supply. Figures are from the schematic netlists.
+The sign-off corners pair slow devices with heat and fast devices with cold, and typical devices with typical passives. The crossings below pair them the other way (ss at -40 °C, ff at 125 °C with 1.71 V) and hold typical devices with the passives at either end. Each block's shortest bench was run once at each crossing, outside CI, on the schematic netlists.
 
-| Bench | Crossing | Command options | Figures | Rows |
+The process crossings keep the corner's process and passives (high at ss, low at ff) and move only temperature and supply:
+
+```
+signoff sim signoff/pll.toml BENCH --corner ss --at temp=-40 --out build/signoff/NAME
+signoff sim signoff/pll.toml BENCH --corner ff --at temp=125 --at vdd=1.71 --out build/signoff/NAME
+```
+
+The ss corner's own supply is 1.71 V. The `regulator` and `reference_filter` benches run at -40 and 125 °C at every corner, so their ss rows are the crossing.
+
+`signoff sim` takes temperature, supply and parameters on the command line, but not the passives. The passive corners therefore come from a scratch configuration, kept outside the tree, that includes signoff/pll.toml and adds two corners:
+
+```
+include = "signoff/pll.toml"
+
+[[corner]]
+name = "tt_high"
+process = "tt"
+vdd = 1.8
+temp = 27
+res = "high"
+cap = "high"
+
+[[corner]]
+name = "tt_low"
+process = "tt"
+vdd = 1.8
+temp = 27
+res = "low"
+cap = "low"
+```
+
+Each bench was then run with `signoff sim CONFIG BENCH --corner tt_high` (and `tt_low`). The run decks load the kit's res_high__cap_high and res_low__cap_low files. The `bbpd` bench ran with `--samples 2 -j 1`, because `signoff sim` takes no single sample, and both samples are given.
+
+## Results
+
+CPU is the user time of the whole `signoff sim` command from `/usr/bin/time`, on a machine shared with other simulations.
+
+| Bench | Crossing | Figures | Rows | CPU (s) |
 |---|---|---|---|---|
-| `regulator` | ss, 1.71 V, -40 °C | `--corner ss` (the row's own -40 °C point) | vreg 1.397 V, start-up 1.38 us, rejection 25.8 dB | met |
-| `regulator` | ff, 1.71 V, 125 °C | `--corner ff --at temp=125 --at vdd=1.71` | vreg 1.393 V, start-up 0.88 us, rejection 17.8 dB | met |
-| `level_shifter` | ss, 1.71 V, -40 °C | `--corner ss --at temp=-40` | duty 49.6 %, no runt pulse | met |
-| `level_shifter` | ff, 1.71 V, 125 °C | `--corner ff --at temp=125 --at vdd=1.71` | duty 49.6 %, no runt pulse | met |
-| `dco` | ss, 1.71 V, -40 °C | `--corner ss --at temp=-40` | `f_min_mhz` 136.7, `f_max_mhz` 680.7, `overlap_pct` -84, no range reaches 640 MHz with 3 % to spare, so no drift figure | `band_overlap` missed, `dco_drift` not measured |
-| `divider` | ss, 1.71 V, -40 °C | `--corner ss --at temp=-40` | 6 count errors at 1000 MHz, none at 250 and 640 MHz, no prescaler glitch | `divider_counts` missed |
+| `regulator` | ss, 1.71 V, -40 °C | `vreg_v` 1.397, `startup_us` 1.38, rejection 25.8 dB | met | |
+| `regulator` | ff, 1.71 V, 125 °C | `vreg_v` 1.393, `startup_us` 0.88, rejection 17.8 dB | met | |
+| `regulator` | tt, passives high, -40 and 125 °C | `vreg_v` 1.418 and 1.393, `startup_us` 1.28 and 1.14, rejection 28.6 and 30.9 dB | met | 20 |
+| `regulator` | tt, passives low, -40 and 125 °C | `vreg_v` 1.424 and 1.391, `startup_us` 1.13 and 1.04, rejection 24.6 and 26.3 dB | met | 18 |
+| `reference_filter` | tt, passives high, -40 and 125 °C | `release_us` 13.43 and 10.33, `error_pct` 0.0010 and 0.0053 | met | 18 |
+| `reference_filter` | tt, passives low, -40 and 125 °C | `release_us` 10.70 and 7.98, `error_pct` 0.0044 and 0.0446 | met | 19 |
+| `level_shifter` | ss, 1.71 V, -40 °C | `duty_pct` 49.6, no runt pulse | met | |
+| `level_shifter` | ff, 1.71 V, 125 °C | `duty_pct` 49.6, no runt pulse | met | |
+| `level_shifter` | tt, passives high | `duty_pct` 49.87, `duty_320_pct` 49.94, no runt pulse, shortest pulse 53.7 % | met | 155 |
+| `level_shifter` | tt, passives low | the same figures to the last digit | met | 152 |
+| `divider` | ss, 1.71 V, -40 °C, previous reset | `count_errors` 6, all at 1000 MHz, `f_max_ok_mhz` 640 | `divider_counts` missed | |
+| `divider` | ss, 1.71 V, -40 °C | `count_errors` 0, `f_max_ok_mhz` 1000, `efm_glitches` 0, `release_clk_edges` 17, `power_mw` 0.406 | met | 622 |
+| `divider` | ff, 1.71 V, 125 °C, previous reset | `count_errors` 0, `f_max_ok_mhz` 1000, `efm_glitches` 0, `release_clk_edges` 17, `power_mw` 0.488 | met | |
+| `divider` | ff, 1.71 V, 125 °C | `count_errors` 0, `f_max_ok_mhz` 1000, `efm_glitches` 0, `release_clk_edges` 17, `power_mw` 0.492 | met | 539 |
+| `divider` | tt, passives high | `count_errors` 0, `f_max_ok_mhz` 1000, `efm_glitches` 0, `release_clk_edges` 17, `power_mw` 0.484 | met | 727 |
+| `divider` | tt, passives low | the same figures to the last digit | met | 721 |
+| `band_change` | ss, 1.71 V, -40 °C | no runt pulse, shortest pulse 46.13 %, periods 92.5 to 103.9 %, range 2 | met | 36 |
+| `band_change` | ff, 1.71 V, 125 °C | no runt pulse, shortest pulse 40.82 %, periods 85.7 to 101.1 %, range 1 | met | 36 |
+| `band_change` | tt, passives high | no runt pulse, shortest pulse 45.61 %, periods 93.6 to 101.4 %, range 1 | met | 33 |
+| `band_change` | tt, passives low | no runt pulse, shortest pulse 44.41 %, periods 92.2 to 101.9 %, range 1 | met | 36 |
+| `bbpd` | ss, 1.71 V, -40 °C, samples 1 and 2 | `offset_ps` -11.45 and -10.85, `resolve_ok` 0, `power_uw` 30.8 | block budget missed (offset and resolution) | 99 |
+| `bbpd` | ff, 1.71 V, 125 °C, samples 1 and 2 | `offset_ps` 5.19 and 5.10, `resolve_ok` 0, `power_uw` 39.0 | block budget missed (resolution) | 92 |
+| `bbpd` | tt, passives high, samples 1 and 2 | `offset_ps` 2.62 and 2.55, `resolve_ok` 1, `power_uw` 35.3 | met | 99 |
+| `bbpd` | tt, passives low, samples 1 and 2 | the same figures to the last digit | met | 87 |
+| `dco` | ss, 1.71 V, -40 °C | `f_min_mhz` 136.7, `f_max_mhz` 680.7, `overlap_pct` -84, no drift figure | `band_overlap` missed, `dco_drift` not measured | 396 |
+
+The rows without a CPU time are from an earlier round of crossings with the same commands, whose times were not kept, except that the first divider run at ss and -40 °C took 11.2 minutes. The DCO's time is also from that round. The level shifter runs at tt used the divider with the previous reset as its load. The change does not touch the divider's clock input.
+
+The `bbpd_offset` row is judged at tt only, with 20 mismatch samples, and `resolve_ok` is not a row. They are given against the block's own budget (offset ±10 ps, a 1 ps difference resolved within 12 ns).
+
+The level shifter, the divider and the phase detector contain no kit resistor or capacitor, so the passive corners leave them where tt puts them. The bias block's resistor sets `iref`, so the passives move the regulator, the reference filter and the DCO. With low passives the reference filter's error at 125 °C is 0.0446 % against the 0.05 % of its row, eight times the figure with high passives. It was not traced further. The band change bench's shortest pulse at ff, 1.71 V and 125 °C is 40.82 %, within 0.9 % of a period of the runt limit and below the 43.4 to 44.7 % of the sign-off corners in the band change note.
 
 The rail rejection at ff, 1.71 V and 125 °C is 17.8 dB, because the pass device is in triode with 2.2 mA at 0.3 V of headroom. No row holds it, and the `supply` bench was not run at that crossing.
 
-At ss and -40 °C the DCO's fine range collapses as the range setting rises, to 1 % at range 3 (673.7 to 680.7 MHz at band 0), so adjacent bands no longer overlap. The PMOS reference at 3.4 times `iref` needs about 1 V of gate drive there, and the fine DAC cells (L = 5 um) on the same gate then lack the drain headroom above `nbias` to stay in saturation. The post script gave no figures because the drift search found no code, and the range figures above were computed from the run's table with the same script's functions. This is also the cause of the +6.9 % drift at ss, whose stored code sits in range 3. It is not mended. A lower `nbias`, or a DAC whose cells do not share the reference's gate drive, is needed. The run took 6.6 minutes of CPU.
+## Divider at 1 GHz, slow and cold
 
-At ss and -40 °C the divider miscounts at 1000 MHz and counts correctly up to 640 MHz (`f_max_ok_mhz`). The DCO there reaches about 750 MHz at band 0, fine 63 of range 3, so the divider would miscount only above the calibrated range, but the row asks for 250 to 1000 MHz. The cause has not been analysed and the divider is unchanged. The run took 11.2 minutes of CPU. The divider at ff, 1.71 V and 125 °C was not run.
+At ss, 1.71 V and -40 °C the divider with both release flops on the rising edge miscounted at 1000 MHz (6 errors) and counted correctly up to 640 MHz. The release of `rstb` reached the flops late in the high phase of the clock, and a flop released there loads the state it sampled at that edge only when the release arrives. In the N = 8 segment `a0` rose 647 ps after the edge, and the `mod1` that it clocks changed 49 ps before the next edge, too late for cell 0. In the N = 11 segment the set of `b0`, one gate behind the release, let go 50 ps before the clock fell, and `b0` settled 240 ps after the next edge. These times are from a scratch copy of the bench's deck at 1000 MHz only, with the inner nodes written out.
 
-The tt corner with passives high and then low was not run, because `signoff sim` sets only temperature, supply and parameters, and no script that sets the passives was written.
+The second release flop now acts on the falling edge, so the chain leaves reset while the clock is low and every flop changes on a clock edge. The divider bench then gives no count error at tt, ss and ff and at both process crossings, with 17 edges to the first `div` at every corner and 0.484, 0.450 and 0.534 mW at tt, ss and ff. The loop bench at tt (`signoff sim signoff/pll.toml loop --corner tt`, 1186 s of CPU) gave `locked` 1, `tie_pp_ps` 16.28, `step_error_pct` 9.73 and `power_mw` 2.682, against 17.3, 9.5 and 2.68 in the clean-clone run. The loop bench was not run at ss or ff with the new reset.
+
+## Phase detector hangs near balance
+
+At ss, 1.71 V, -40 °C and at ff, 1.71 V, 125 °C the detector does not resolve a 1 ps difference the right way. In a scratch deck made from the bench's own deck (sample 1, one continuous 14 ns run from the settled `ref` low phase, `div` 1 ps later than the balance found by the bench), the StrongARM outputs stop part way. At ff and 125 °C `lead_b` stays near 1.5 V and `lag_b` near 0.74 V from 0.6 to 2 ns, and the decision then goes to lead by 3 ns. At ss and -40 °C the outputs sit at 0.97 and 0.75 V at 1.5 ns, the SR latch follows the lag side at 2 ns, and the StrongARM goes to lead by 3 ns and takes the latch with it by 5 ns.
+
+`div` is compared with its own complement, so `div` rising turns one input device fully off during the evaluation. The side that was discharging faster then has no path to `tail`, and its cross-coupled NMOS cannot pull it down. The other side is held up by its PMOS, whose gate sits at the stalled node. The latch stays in this state until leakage or the fall of `div` ends it, so the decision for a `div` edge near the sampling instant can depend on the `div` pulse width and can reverse after the SR latch has taken it. In the same runs with `div` 2 to 10 ps later than the balance, the StrongARM settled only at 3.6 ns, after `div` fell, although the SR latch held the right answer from 1 ns. At tt (20 samples), at ss with 125 °C and at ff with -40 °C, the bench's 1 ps cases resolved (`resolve_ok` 1 in the phase detector note).
+
+The bench finds its balance from the SR latch 1.5 ns after the edge. The settled decision flips about 1 ps later, between -21.1 and -20.1 ps of `div` delay at ss and -40 °C (bench balance -22.1 ps) and between -0.5 and +0.5 ps at ff and 125 °C (bench balance -1.5 ps), so the settled offsets are about -9.9 and +6.7 ps. The offset at ss and -40 °C therefore sits at the ±10 ps limit on either reading.
+
+The block is not mended. A trial in the scratch deck added two NMOS devices (W = 0.5 um) from `x1` and `x2` to ground, switched by `ck` through two inverters, so that both sides keep a discharge path once the input pair has swapped. Every decision then settled 0.57 to 0.77 ns after the edge at both crossings, but the balance moved by about 8 to 19 ps at ff and 125 °C and by 1 to 8 ps at ss and -40 °C, because the devices switch on during the integration. A later switch-on and a new centring of the split delay (xdb3) are needed, and the detector must then be held again to the 20-sample `bbpd_offset` row at tt and to the loop bench at every corner.
+
+## DCO at ss and -40 °C
+
+At ss and -40 °C the DCO's fine range collapses as the range setting rises, to 1 % at range 3 (673.7 to 680.7 MHz at band 0), so adjacent bands no longer overlap. The PMOS reference at 3.4 times `iref` needs about 1 V of gate drive there, and the fine DAC cells (L = 5 um) on the same gate then lack the drain headroom above `nbias` to stay in saturation. The post script gave no figures because the drift search found no code, and the range figures above were computed from the run's table with the same script's functions. This is also the cause of the +6.9 % drift at ss, whose stored code sits in range 3. It is not mended. A lower `nbias`, or a DAC whose cells do not share the reference's gate drive, is needed. The DCO was not run at ff with 1.71 V and 125 °C or at the passive corners.

@@ -31,7 +31,7 @@ Every cell swallows exactly one input period in each division when its `p` is se
 
 The end-of-cycle pulse of the first cell lasts one `clk` period. It is stretched by four flops to five periods and retimed by one more flop on `clk`, so every rising edge of `div` follows a rising edge of `clk` by one flop delay and a buffer. A detector that samples `div` at the reference edge reads a lead of up to five `clk` periods and a lag of up to N - 5 periods with the right sign. That covers the 4.5 ns plus one DCO period left after a ratio change at every ratio (6.06 ns against 7.8 ns at N = 16 and 640 MHz).
 
-`rstb` is released through two flops, the first on the rising edge of `clk` and the second on the falling edge, so the chain leaves reset while `clk` is low and starts on the next rising edge. While it is low, the chain is held in the state that the end-of-cycle pulse leaves behind: every `a` cleared, every `b` loaded with its cell's `p`, and `m` set in cells 1 to 3 (cleared in cell 0). The first division after the release is therefore already N, and when `rstb` rises while `clk` is low, the first rising edge of `div` is launched by the (N + 1)th rising edge of `clk` after it. Later edges come every N rising edges. The first flop is cleared by `rstb` and loads a 1 as soon as `rstb` rises while `clk` is high, so a release in the high phase gives the first `div` edge on the Nth rising edge, and a release near a falling edge of `clk` can land on either side. The ratio inputs must be changed only while `rstb` is low, because the reset state depends on them.
+`rstb` is released through two flops, the first on the rising edge of `clk` and the second on the falling edge, so the chain leaves reset while `clk` is low and starts on the next rising edge. While it is low, the chain is held in the state that the end-of-cycle pulse leaves behind: every `a` cleared, every `b` loaded with its cell's `p`, and `m` set in cells 1 to 3 (cleared in cell 0). The first division after the release is therefore already N. The first flop is cleared by `rstb` and loads a 1 as soon as `rstb` rises while `clk` is high, so a release in the high phase starts the chain on the next rising edge, and the first rising edge of `div` is launched by the (N + 1)th rising edge of `clk` after `rstb` rises. A release in the low phase waits for the first flop's clock edge and gives the (N + 2)th. Later edges come every N rising edges. A release near a falling edge of `clk` can land on either side. In the transistor run of the loop bench at tt, `rstb` rises 191 ps before a rising edge of `clk`, and the first `div` edge follows the 18th edge. The ratio inputs must be changed only while `rstb` is low, because the reset state depends on them.
 
 The modulator clock comes from a separate prescaler on `clk`, because the 2/3 cells stretch one period in each division. Two flops (`pa`, `pb`) count with pa+ = not (pb or (pa and not sel1)) and pb+ = pa and (sel0 or sel1), and `efm_clk` is `pa`. The select inputs are retimed by one flop each. Every high and low phase of `efm_clk` lasts a whole number of `clk` periods, so a change of `efm_sel` at any moment gives no pulse shorter than one period. The code 11 divides by 4. The prescaler has no reset and keeps running while `rstb` is low.
 
@@ -77,11 +77,13 @@ Schematic netlists with junction areas and the wire estimates named in the decks
 | level_shifter.duty_320_pct | 49.94 | 49.53 | 50.29 |
 | level_shifter.runt_pulses | 0 | 0 | 0 |
 | level_shifter.power_mw | 0.86 | 0.79 | 0.94 |
-| divider.count_errors | 0 | 0 | not yet run |
-| divider.efm_glitches | 0 | 0 | not yet run |
-| divider.f_max_ok_mhz | 1000 | 1000 | not yet run |
-| divider.power_mw | 0.48 | 0.44 | not yet run |
-| divider.release_clk_edges | 17 | 17 | not yet run |
+| divider.count_errors | 0 | 0 | 0 |
+| divider.efm_glitches | 0 | 0 | 0 |
+| divider.f_max_ok_mhz | 1000 | 1000 | 1000 |
+| divider.power_mw | 0.484 | 0.450 | 0.534 |
+| divider.release_clk_edges | 17 | 17 | 17 |
+
+The divider figures are from `signoff sim signoff/pll.toml divider --corner C` on the present divider, which took 665, 530 and 936 s of CPU at tt, ss and ff on a shared machine. The level shifter figures are from earlier runs of the same bench.
 
 With a sharp clock (200 Ω, 60 ps edges) the divider still counts N = 15 correctly at 1.3 GHz at the ss corner, and the duty cycle of `clk_out` stays between 49.0 and 50.6 % from a 50 % input at the tt, ss, ff corners and at slow NMOS, fast PMOS, 1.71 V, -40 °C. The duty cycle of `clk_out` follows that of `osc`, which the ring sets.
 
@@ -94,5 +96,7 @@ With a sharp clock (200 Ω, 60 ps edges) the divider still counts N = 15 correct
 **First division after reset fixed at 8 or 16.** With every flop of the chain cleared, the end-of-cycle pulse had not yet passed through the cells, so none of them swallowed a period in the first division. The first `div` edge came on the 9th `clk` edge after the release for every ratio from 8 to 15, and on the 17th at N = 16. After a ratio change that left the divider up to seven DCO periods early. The reset now loads the state that the chain holds just as the end-of-cycle pulse leaves it (found with a cycle-level model of the chain, which gives N + 1 at every ratio from 8 to 16), and the first edge comes on the (N + 1)th `clk` edge.
 
 **Release racing the active clock edge.** The first clock buffer had three inversions, so every flop of the divider acted on the falling edge of `clk`. In the bench the release of `rstb` then fell on the active edge at 250 MHz (ff) and 1 GHz (tt), and the first-edge count moved by one in one ratio segment. The buffer is now two stages and non-inverting, so the flops act on the rising edge of `clk`, and the bench places the release a quarter period or more away from it at every test frequency.
+
+**Count errors at 1 GHz at ss, 1.71 V and -40 °C.** With both release flops on the rising edge, `rr` rose 259 to 270 ps after a rising edge of the internal clock, in its high phase. Every flop whose clock was high then loaded the state it had sampled at that edge, but only once `rr` had passed the flop's output stage, and the set and clear of the `b` flops came one and two gates later still. In the N = 8 segment `a0` rose 647 ps after the edge, so cell 1's `m` flop, clocked by it, cleared `mod1` only 49 ps before the next edge, and cell 0 sent an early end-of-cycle pulse. In the N = 11 segment the set of `b0` was released 50 ps before the clock fell, and `b0` settled 240 ps after the next edge. The bench counted 6 errors at 1000 MHz (first divisions of 6 and 14 periods at N = 8 and 16, and first edges one late at N = 11 and 15). The second release flop now acts on the falling edge, so `rr` rises in the low phase (256 ps before the rising edge at that crossing) and every flop changes only on a clock edge. A release that comes late gives the same state, because a flop released in the high phase loads what it sampled at that edge. The counts at the four ratios of the bench and the first-edge count are unchanged at tt, ss and ff, and the crossing now counts without error up to 1000 MHz.
 
 **Missing `div` edge in the bench at 250 MHz.** At N = 16 the last `div` edge measured fell after the stop time, and the stale measure counted as an error. The ratio segments are now sized from the first-edge count.
