@@ -67,7 +67,7 @@ CPU is the user time of the whole `signoff sim` command from `/usr/bin/time`, on
 | `bbpd` | tt, passives low, samples 1 and 2 | the same figures to the last digit | met | 87 |
 | `dco` | ss, 1.71 V, -40 °C | `f_min_mhz` 136.7, `f_max_mhz` 680.7, `overlap_pct` -84, no drift figure | `band_overlap` missed, `dco_drift` not measured | 396 |
 
-The rows without a CPU time are from an earlier round of crossings with the same commands, whose times were not kept, except that the first divider run at ss and -40 °C took 11.2 minutes. The DCO's time is also from that round. The level shifter runs at tt used the divider with the previous reset as its load. The change does not touch the divider's clock input.
+The rows without a CPU time are from an earlier round of crossings with the same commands, whose times were not kept, except that the first divider run at ss and -40 °C took 11.2 minutes. The DCO's time is also from that round. The level shifter runs at tt used the divider with the previous reset as its load. A run with the present divider at tt with high passives (146 s) gave the same figures to the last digit.
 
 The `bbpd_offset` row is judged at tt only, with 20 mismatch samples, and `resolve_ok` is not a row. They are given against the block's own budget (offset ±10 ps, a 1 ps difference resolved within 12 ns).
 
