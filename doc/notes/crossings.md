@@ -45,6 +45,7 @@ CPU is the user time of the whole `signoff sim` command from `/usr/bin/time`, on
 | `regulator` | ff, 1.71 V, 125 °C | `vreg_v` 1.393, `startup_us` 0.88, rejection 17.8 dB | met | |
 | `regulator` | tt, passives high, -40 and 125 °C | `vreg_v` 1.418 and 1.393, `startup_us` 1.28 and 1.14, rejection 28.6 and 30.9 dB | met | 20 |
 | `regulator` | tt, passives low, -40 and 125 °C | `vreg_v` 1.424 and 1.391, `startup_us` 1.13 and 1.04, rejection 24.6 and 26.3 dB | met | 18 |
+| `reference_filter` | ff, 1.71 V, -40 and 125 °C | `release_us` 11.04 and 7.77, `error_pct` 0.0009 and 0.0485 | met | 19 |
 | `reference_filter` | tt, passives high, -40 and 125 °C | `release_us` 13.43 and 10.33, `error_pct` 0.0010 and 0.0053 | met | 18 |
 | `reference_filter` | tt, passives low, -40 and 125 °C | `release_us` 10.70 and 7.98, `error_pct` 0.0044 and 0.0446 | met | 19 |
 | `level_shifter` | ss, 1.71 V, -40 °C | `duty_pct` 49.6, no runt pulse | met | |
@@ -71,7 +72,7 @@ The rows without a CPU time are from an earlier round of crossings with the same
 
 The `bbpd_offset` row is judged at tt only, with 20 mismatch samples, and `resolve_ok` is not a row. They are given against the block's own budget (offset ±10 ps, a 1 ps difference resolved within 12 ns).
 
-The level shifter, the divider and the phase detector contain no kit resistor or capacitor, so the passive corners leave them where tt puts them. The bias block's resistor sets `iref`, so the passives move the regulator, the reference filter and the DCO. With low passives the reference filter's error at 125 °C is 0.0446 % against the 0.05 % of its row, eight times the figure with high passives. It was not traced further. The band change bench's shortest pulse at ff, 1.71 V and 125 °C is 40.82 %, within 0.9 % of a period of the runt limit and below the 43.4 to 44.7 % of the sign-off corners in the band change note.
+The level shifter, the divider and the phase detector contain no kit resistor or capacitor, so the passive corners leave them where tt puts them. The bias block's resistor sets `iref`, so the passives move the regulator, the reference filter and the DCO. With low passives the reference filter's error at 125 °C is 0.0446 % at tt and 0.0485 % at ff with 1.71 V, against the 0.05 % of its row, and eight times the tt figure with high passives. It was not traced further, and the row has little margin there. The band change bench's shortest pulse at ff, 1.71 V and 125 °C is 40.82 %, within 0.9 % of a period of the runt limit and below the 43.4 to 44.7 % of the sign-off corners in the band change note.
 
 The rail rejection at ff, 1.71 V and 125 °C is 17.8 dB, because the pass device is in triode with 2.2 mA at 0.3 V of headroom. No row holds it, and the `supply` bench was not run at that crossing.
 
@@ -79,7 +80,7 @@ The rail rejection at ff, 1.71 V and 125 °C is 17.8 dB, because the pass device
 
 At ss, 1.71 V and -40 °C the divider with both release flops on the rising edge miscounted at 1000 MHz (6 errors) and counted correctly up to 640 MHz. The release of `rstb` reached the flops late in the high phase of the clock, and a flop released there loads the state it sampled at that edge only when the release arrives. In the N = 8 segment `a0` rose 647 ps after the edge, and the `mod1` that it clocks changed 49 ps before the next edge, too late for cell 0. In the N = 11 segment the set of `b0`, one gate behind the release, let go 50 ps before the clock fell, and `b0` settled 240 ps after the next edge. These times are from a scratch copy of the bench's deck at 1000 MHz only, with the inner nodes written out.
 
-The second release flop now acts on the falling edge, so the chain leaves reset while the clock is low and every flop changes on a clock edge. The divider bench then gives no count error at tt, ss and ff and at both process crossings, with 17 edges to the first `div` at every corner and 0.484, 0.450 and 0.534 mW at tt, ss and ff. The loop bench at tt (`signoff sim signoff/pll.toml loop --corner tt`, 1186 s of CPU) gave `locked` 1, `tie_pp_ps` 16.28, `step_error_pct` 9.73 and `power_mw` 2.682, against 17.3, 9.5 and 2.68 in the clean-clone run. The loop bench was not run at ss or ff with the new reset.
+The second release flop now acts on the falling edge, so the chain leaves reset while the clock is low and every flop changes on a clock edge. The divider bench then gives no count error at tt, ss and ff and at both process crossings, with 17 edges to the first `div` at every corner and 0.484, 0.450 and 0.534 mW at tt, ss and ff. The loop bench at tt (`signoff sim signoff/pll.toml loop --corner tt`, 1186 s of CPU) gave `locked` 1, `tie_pp_ps` 16.28, `step_error_pct` 9.73 and `power_mw` 2.682, against 17.3, 9.5 and 2.68 in the clean-clone run. At ss the loop bench (950 s of CPU) gave `locked` 1, `tie_pp_ps` 15.74, `step_error_pct` 14.42 and `power_mw` 2.486, against 16.2 and 14.5 in the clean-clone run.
 
 ## Phase detector hangs near balance
 
