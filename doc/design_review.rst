@@ -142,12 +142,12 @@ The third review read the first loop's results against the plan. Findings 16 to 
      - One range setting for all ratios leaves no margin at the end ratios, and 2 % of warming clamps the word at N = 16 with no faster band.
      - breaks the output range in use
      - The range is chosen and stored per ratio with 3 % margin, and the step in lock changes range at band 0 or 15.
-     - Logic bench cold starts at the tt, ss and ff tables (range per ratio). The range step in lock has no bench case yet (``logic_range_end_case``).
+     - Logic bench cold starts at the tt, ss and ff tables (range per ratio), and the range end case at N = 15 with the 80- and 800-cycle start-up waits (finding 40).
    * - 21
      - The band step in lock is larger than the gears absorb, and a gate that stops the divider leaves 6.25 ns at N = 8.
      - loses ``lock`` and ``out_en`` at N = 8 to 11
      - Band pair steps measured at N = 16 over 256 cycles, acquisition after an in-lock step from 64 ps a cycle. The bank switches are not latched (finding 15).
-     - Logic bench 30 K ramps each way (band steps taken, ``out_en`` held), ``band_change_runts`` row. Pending: refinement of the pair steps (``band_step_refinement``) and the bank latches (``band_latches``).
+     - Logic bench 30 K ramps each way (one move, no other fall of ``lock``, ``out_en`` held) and the band end case at N = 8 (finding 40), ``band_change_runts`` row. Pending: refinement of the pair steps (``band_step_refinement``) and the bank latches (``band_latches``).
    * - 22
      - The DCO frequency rises about 0.33 %/K at fixed codes, so stored words go stale by 1 % in 3 K.
      - breaks lock in use and relock
@@ -176,7 +176,7 @@ The third review read the first loop's results against the plan. Findings 16 to 
    * - 27
      - With each gear ending on the second change of sign of ``up`` and lasting 16 edges, two of the logic bench's 72 ratio changes (N = 11 to 9 and 15 to 13) set ``lock`` at the fifth window, 4087.5 ns after the write, because a gear ended halfway through a swing of its integral.
      - breaks relock
-     - Each gear ends two edges after its second change of sign, when the phase is back near zero and the integral near its mean, and lasts at least 8 edges.
+     - Each gear ends three edges after its second change of sign (two until finding 41), when the phase is back near zero and the integral near its mean, and lasts at least 8 edges.
      - Logic bench (all 72 ratio changes, slowest 2537.5 ns), acquisition table (worst 3.20 us).
    * - 28
      - Gears that end only on their third change of sign took about 5 us at tt in the loop bench's settling run, so the word still stepped by 40 to 160 units after the lock flag and TIE over the window was 99 ps.
@@ -207,7 +207,7 @@ The third review read the first loop's results against the plan. Findings 16 to 
      - A range step in lock is about as large as the 6 to 57 window and is measured only from the range of N = 16, so a move to band 0 of the next range landed near or below 6 and a band step followed.
      - ``lock`` falls twice for one drift
      - The move goes to band 1 (or 14) of the new range with the pair step taken off the range step, in one move.
-     - Logic bench case at the top of range 1 (N = 15, 5 K of cooling). With the bench's start-up wait raised to 640 cycles the same case took 13 moves, so the case stays listed (``logic_range_end_case``).
+     - Logic bench range end case at N = 15 with the 80- and 800-cycle start-up waits, one move each (finding 40).
    * - 34
      - The regulator's reference filter releases its bypass up to 16.6 us after ``bias_en`` (ss, -40 °C), while calibration started after a 2 us wait and would see ``vref`` step by a few mV.
      - calibration on an unsettled DCO
@@ -228,3 +228,33 @@ The third review read the first loop's results against the plan. Findings 16 to 
      - breaks ``bandwidth``
      - None. The plan's step is kept because it holds lock at the highest noise.
      - ``model`` bench, ``model/tracking_study.py``, pending.
+   * - 38
+     - The model bench's tuning, impulse-sensitivity and temperature points start the ring from its operating point. An operating point that moved by 0.3 uV moved the tuning points by up to 0.9 % and the 20 K shift from 0.042 to 0.079 %, and the sparse solver alone moved points by up to 1.5 % at ff.
+     - model figures carry numerical noise, and faster operating points are blocked
+     - None. The operating points stay as they were, so runs repeat exactly.
+     - CI time note, pending (``model_start_noise``).
+   * - 39
+     - The logic bench's DCO rounded each half period to the testbench's 1 ps precision, so on a ramp every fine code held its frequency for about 10 us and then stepped by about 430 ppm, and ``lock`` fell 33 times in 10 K at N = 16 with ``out_en`` high.
+     - the bench reported falls that the loop does not make, and no check counted them
+     - The testbench runs at 1 fs precision, and every ramp in lock is checked for at most one move and no fall of ``lock`` beside a move's own.
+     - ``logic_bench`` (30 K ramps, range end and band end cases).
+   * - 40
+     - Range moves used the step of the boundary above the range of N = 16, and every step was in codes at the frequency of N = 16. A move landed 5.7 codes off at N = 15 (range 1 to 2) and about 7 off at N = 8, the gentle start missed the 8 us time-out, ``out_en`` fell and a search followed.
+     - loses ``lock`` and ``out_en`` at the range ends and at low ratios
+     - Bands 0 and 15 are counted in every range up to one above that of N = 16, a step is stored for every boundary, and every step is scaled by the mean count of its two bands.
+     - ``logic_bench`` range end case at N = 15 with the 80- and 800-cycle waits, band end case at N = 8.
+   * - 41
+     - With exact periods in the logic bench, the relocks from N = 11 and 12 to 9 set ``lock`` at the fifth window (4087.5 ns), because the gear at Kp = 37 ended with its integral about 20 units off.
+     - breaks relock
+     - Each gear ends three edges after its second change of sign.
+     - ``logic_bench`` (slowest relock 2537.5 ns), acquisition table (3.20 us), ``tie``.
+   * - 42
+     - The divider's reset flops released the chain in the high phase of the clock, so at ss, 1.71 V and -40 °C the flops loaded their state too late and the divider miscounted 6 times at 1000 MHz.
+     - breaks ``divider_counts`` at the slow crossing
+     - The second release flop is clocked on the falling edge.
+     - ``divider_counts_cold`` row (``divider`` bench at ss and -40 °C) and ``divider_counts`` at tt, ss and ff.
+   * - 43
+     - At both process crossings the StrongARM stalls part way when ``div`` turns one input device off during evaluation, so a ``div`` edge 1 ps after balance resolves late or reversed, and the offset reads -11.4 ps at ss, 1.71 V and -40 °C.
+     - wrong or late decisions near balance, offset at the 10 ps budget at the crossing
+     - None yet. A regeneration pair switched from ``ck`` removed the stall but moved the balance by up to 19 ps.
+     - ``bbpd`` bench at the crossings (crossings note), pending (``bbpd_crossing_hang``).

@@ -524,7 +524,7 @@ module tb_pll_logic;
 
   initial begin
 
-    // the range end and the band end at N = 8 alone, from another start-up wait, from another start-up wait
+    // the range end and the band end at N = 8 alone, from another start-up wait
     if ($test$plusargs("range_end")) begin
       cold_start("tt");
       save_steps();

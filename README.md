@@ -54,7 +54,7 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 | tracking bandwidth, ratio farthest from 1 MHz | 0.65 to 1.35 MHz | 0.132 | 0.087 | 0.146 | `model` (pending) |
 | random jitter, 10 kHz to 20 MHz at 640 MHz | at most 15 ps | 227 | 255 | 128 | `model`, estimate from simulated sensitivities and device noise (pending) |
 | DCO phase noise at 1 MHz, 640 MHz band | | -81.8 dBc/Hz | -81.6 dBc/Hz | -84.1 dBc/Hz | `model`, estimate from simulated sensitivities and device noise |
-| fine DAC codes not rising, 640 MHz band | 0 | 0 | 0 | 0 | `model`, schematic operating points |
+| fine DAC codes not rising, 640 MHz band | 0 | 0 | 0 | 0 | `dac`, schematic operating points |
 | largest dither tone within 1 MHz (stretch) | at most -60 dBc | -51.4 | -51.7 | -52.2 | `model` |
 | TIE of a long noiseless run, worst constant fraction (stretch) | at most 40 ps | 31.1 | 27.9 | 34.4 | `model` |
 | modulator cycle misses, plain and HK cycles at M = 2^9 | 0, 4, 131872229 | 0, 4, 131872229 | | | `dsm`, reference |
@@ -82,7 +82,7 @@ The `loop` bench used 20.2, 15.3 and 31.5 minutes of CPU for its simulations at 
 
 ### Loop logic
 
-After the 20 us bias wait, which covers the release of the regulator's reference filter, the logic calibrates every ratio (or only the programmed one): a range and band search counting `efm_clk` at /4 over 64 reference cycles, the band and range pair steps at N = 16 over 256 cycles, the gain trim (fine 16 and 48 over 128 cycles each), and one lock per ratio that stores range, band, trim count and the 14-bit word. Acquisition is a slew of 256 ps a reference cycle with the integral frozen until `up` first changes sign, then gears that halve the proportional step down to the trimmed tracking step, each lasting at least 8 edges and ending two edges after the second sign change of `up` in it, then tracking. A ratio write loads the stored state plus the drift register, orders `efm_sel` against the codes so `efm_clk` never exceeds 280 MHz, realigns the divider and runs the acquisition again. In lock the logic steps band or range when the integer part leaves 6 to 57, and a loss of lock for 8 us lowers `out_en` and searches again. The logic is described in doc/notes/logic.md.
+After the 20 us bias wait, which covers the release of the regulator's reference filter, the logic calibrates every ratio (or only the programmed one): a range and band search counting `efm_clk` at /4 over 64 reference cycles, the band pair steps and the range steps of every boundary up to one range above that of N = 16, at N = 16 over 256 cycles and held in codes at each band's own frequency, the gain trim (fine 16 and 48 over 128 cycles each), and one lock per ratio that stores range, band, trim count and the 14-bit word. Acquisition is a slew of 256 ps a reference cycle with the integral frozen until `up` first changes sign, then gears that halve the proportional step down to the trimmed tracking step, each lasting at least 8 edges and ending three edges after the second sign change of `up` in it, then tracking. A ratio write loads the stored state plus the drift register, orders `efm_sel` against the codes so `efm_clk` never exceeds 280 MHz, realigns the divider and runs the acquisition again. In lock the logic steps band or range when the integer part leaves 6 to 57, and a loss of lock for 8 us lowers `out_en` and searches again. The logic is described in doc/notes/logic.md.
 
 The register block is written on `ref` through `reg_write`, `reg_address` and `reg_wdata`, and read on `reg_rdata`:
 
@@ -99,9 +99,11 @@ The register block is written on `ref` through `reg_write`, `reg_address` and `r
 | 0x01 | `calibrated` | 6 | r | 0 | the programmed ratio is calibrated |
 | 0x02 | `word`, `band`, `range` | 13:0, 19:16, 21:20 | r | 8192, 0, 0 | present word and codes of the `ref` domain |
 | 0x03 | `drift` | 31:0 | r | 0 | drift register, signed word units |
-| 0x04 | `steps_valid`, `range_up_valid`, `range_down_valid` | 0, 1, 2 | rw | 0 | band pair steps and range steps present |
-| 0x05 | `range_up_step` | 13:0 | rw | 0 | word step from band 0 to band 0 of the next range up |
-| 0x06 | `range_down_step` | 13:0 | rw | 0 | word step from band 15 to band 15 of the next range down |
+| 0x04 | `steps_valid` | 0 | rw | 0 | band pair steps present |
+| 0x04 | `range_up_valid` | 3:1 | rw | 0 | bit 1 + r: the step from range r to r + 1 is present (r = 0 to 2) |
+| 0x04 | `range_down_valid` | 6:4 | rw | 0 | bit 3 + r: the step from range r to r − 1 is present (r = 1 to 3) |
+| 0x05 + r | `range_up_step` | 13:0 | rw | 0 | word step from band 0 of range r to band 0 of range r + 1 (r = 0 to 2) |
+| 0x07 + r | `range_down_step` | 13:0 | rw | 0 | word step from band 15 of range r to band 15 of range r − 1 (r = 1 to 3) |
 | 0x10 + N − 8 | `word` | 13:0 | rw | 8192 | stored settled word of ratio N |
 | 0x10 + N − 8 | `band` | 17:14 | rw | 0 | stored band of ratio N |
 | 0x10 + N − 8 | `range` | 19:18 | rw | 0 | stored range of ratio N |
@@ -110,7 +112,7 @@ The register block is written on `ref` through `reg_write`, `reg_address` and `r
 | 0x10 + N − 8 | `calibrated` | 31 | rw | 0 | ratio N is calibrated |
 | 0x20 + b | `band_step` | 13:0 | rw | 6144 | word step between bands b and b + 1 (b = 0 to 14) |
 
-A write of a stored ratio (0x10 to 0x18) is the restore path. It sets the word, band, range and trim count of that ratio and its `calibrated` bit, and clears its `failed` bit, so a tile can start from a stored calibration without a search. Restored calibrations carry no band pair steps unless 0x04 to 0x06 and 0x20 to 0x2E are written as well, and without them no band step is taken in lock.
+A write of a stored ratio (0x10 to 0x18) is the restore path. It sets the word, band, range and trim count of that ratio and its `calibrated` bit, and clears its `failed` bit, so a tile can start from a stored calibration without a search. Restored calibrations carry no band pair steps unless 0x04 to 0x0A and 0x20 to 0x2E are written as well, and without them no band step is taken in lock.
 
 
 The acquisition schedule was sized from the table of `python3 model/acquisition.py` (20 noise seeds, word errors up to ±512 units, phase errors up to 3.8 ns, the DCO gains of tt, ss and ff, N = 8, 12 and 16), whose worst entry is 3.20 us at tt, 2.40 us at ss and 3.20 us at ff with the lock flag set. `make efm-timing` synthesises the logic for the slow Liberty (sky130_fd_sc_hd, ss, 100 °C, 1.60 V) and times the `efm_clk` domain unplaced with a 5 % derate: the worst setup slack is -0.94 ns at 3.6 ns, on the modulator's recurrence.
@@ -123,7 +125,7 @@ The acquisition schedule was sized from the table of `python3 model/acquisition.
 | `make test` | the tests: pytest, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make venv` | builds build/venv from requirements.txt; `make loop` and `make test` do it first |
 | `make loop-transistor` | the whole transistor loop at one corner, for the record (hours of CPU) |
-| `make logic-bench` | the logic's self-checking bench and reset test in Icarus |
+| `make logic-bench` | the logic's self-checking bench, a second run of its range and band end cases with the 800-cycle start-up wait, and the reset test in Icarus |
 | `make efm-timing` | synthesises the logic for the slow Liberty and prints the worst `efm_clk` setup slack |
 | `make dsm` | the modulator reference bench |
 | `python3 model/acquisition.py` | the acquisition table of the logic mirror (about a minute) |

@@ -7,7 +7,7 @@ The `model` bench (`python3 model/bench.py model`, model/model_bench.py) simulat
 | Simulation | What is taken |
 |---|---|
 | tuning table | frequency of `clk` at fine 0 and 63 of every range and band, each point from its own transient over 3 cycles from rise 2 at 25 steps a cycle |
-| DAC curve | `nbias` at all 64 codes of the band chosen for N = 16, from one DC sweep of the code with `ring3` held low, mapped to frequency by a quadratic through transients at codes 0, 16, 32, 48 and 63, then the cubic fit on x = (code - 31.5)/32 |
+| DAC curve | `nbias` at all 64 codes of the band chosen for N = 16, from an operating point at every code started from the nodesets of fine 32, with `ring3` held low, mapped to frequency by a quadratic through transients at codes 0, 16, 32, 48 and 63, then the cubic fit on x = (code - 31.5)/32 |
 | impulse sensitivity | 20 charge kicks of 4 fC on each ring node in one transient, 2.05 periods apart, against a transient without them, near 640 MHz |
 | device noise | .noise of `ring1` and its impedance from .ac with `ring3` held by a source at 8 levels from 0 to 1.4 V, each a sweep of one point a decade at 10 kHz, 100 kHz, 1 MHz, 10 MHz and 100 MHz, in one deck without KLU |
 | temperature | frequency at the N = 16 code at the corner's temperature and 20 K from it, by `option temp` |
@@ -43,7 +43,7 @@ Calibration follows "Tile clock generator architecture", section Sequences. Each
 | `rj_reference_ps`, `rj_detector_ps` | -150 dBc/Hz on the reference and the detector's noise, through the low pass |
 | `spur_dbc` | largest tone within 1 MHz of the carrier over all 256 fractions at the integer of the N = 16 word, from one whole modulator cycle (251^2 edges) with the DAC curve, after the loop's high pass |
 | `tie_pp_ps` | peak-to-peak TIE of the DCO's edges against the ideal 640 MHz period over the last 8 us of a 12 us noiseless run, worst of the 256 fractions, each fraction set by scaling the band so that the settled word ends on it |
-| `dac_reversals` | fine codes whose DAC output does not rise above the code below |
+| `dac_reversals` | fine codes whose DAC output does not rise above the code below. The `dac_monotonic` row reads the same figure from the `dac` bench, which measures only the tuning points of the N = 16 search and the DAC curve in its band |
 
 The DCO's noise comes from the impulse sensitivity g of `ring1` (edge shift per coulomb against the phase of the kick) and the current noise into `ring1` at the bias of each phase (the `ring3` level that drives that stage). The density at 100 MHz is taken as each stage's own noise, which is white. It adds as the mean of g^2 times the density over the cycle and in power over the three stages. The excess over it at 10 kHz, 100 kHz, 1 MHz and 10 MHz is the shared part, which adds as the square of the mean of g times its amplitude and in amplitude over the stages. The fractional-frequency density S_y(f) is the white level plus the shared part, which is interpolated in log-log between the four points and continued beyond them with the slope of the end segment (model/noise.py, `Spectrum`). A point without excess is held at 1e-9 of the largest so that the logarithm stays finite. Block data of the earlier bench holds 10 kHz and 100 MHz only, and a replay of it continues the shared part as 1/f from 10 kHz, which gives the earlier h/f figures exactly. A .noise breakdown at tt with `ring3` at 0.2 V puts 74 % of the 10 kHz noise in the bias block (xn1, xn2, xp1 of the beta multiplier), 26 % in the regulator's amplifier and 0.3 % in the ring, and at 100 MHz 99.8 % in the ring, so flicker is taken as shared by the stages.
 
