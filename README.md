@@ -44,28 +44,29 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 | runt pulses when gated | 0 | 0 | 0 | 0 | `level_shifter`, schematic |
 | runt pulses on `clk_out` and `clk` at a band step, eight ring phases each way | 0 | 0 | 0 | 0 | `band_change`, schematic |
 | divider and prescaler count errors, prescaler glitches | 0 | 0 | 0 | 0 | `divider`, schematic |
+| divider count errors at ss, 1.71 V and -40 °C | 0 | | 0 | | `divider`, schematic |
 | phase detector offset, 20 mismatch samples | ±10 ps | -0.75 to 6.56 | | | `bbpd`, schematic |
 | lock reached and held | 1 | 1 | 1 | 1 | `loop`, settling and transistor runs |
-| deterministic TIE at 640 MHz | at most 40 ps | 17.3 | 16.2 | 19.7 | `loop`, settling run |
+| deterministic TIE at 640 MHz | at most 40 ps | 22.5 | 19.0 | 17.4 | `loop`, settling run |
 | tile-rail power at 640 MHz | at most 14 mW | 2.68 | | | `loop`, transistor run (analog blocks and kit drivers, logic not included) |
-| model against the transistor run, share of the start error | at most 20 % | 9.5 | 14.5 | 10.5 | `loop`, model from the transistor run's state |
-| worst relock over 72 ratio changes and 20 seeds | at most 4 us | none in 10 us (161 of 1440) | none in 10 us (157 of 1440) | none in 10 us (79 of 1440) | `model` (pending) |
-| worst relock after a 20 K change since calibration | at most 4 us | none in 10 us (155 of 1440) | none in 10 us (180 of 1440) | none in 10 us (81 of 1440) | `model` (pending) |
-| tracking bandwidth, ratio farthest from 1 MHz | 0.65 to 1.35 MHz | 0.132 | 0.087 | 0.146 | `model` (pending) |
-| random jitter, 10 kHz to 20 MHz at 640 MHz | at most 15 ps | 227 | 255 | 128 | `model`, estimate from simulated sensitivities and device noise (pending) |
+| model against the transistor run, share of the start error | at most 20 % | 9.7 | 14.4 | 10.4 | `loop`, model from the transistor run's state |
+| worst relock over 72 ratio changes and 20 seeds | at most 4 us | none in 10 us (140 of 1440) | none in 10 us (147 of 1440) | none in 10 us (56 of 1440) | `model` (pending) |
+| worst relock after a 20 K change since calibration | at most 4 us | none in 10 us (140 of 1440) | none in 10 us (161 of 1440) | none in 10 us (54 of 1440) | `model` (pending) |
+| tracking bandwidth, ratio farthest from 1 MHz | 0.65 to 1.35 MHz | 0.116 | 0.111 | 0.140 | `model` (pending) |
+| random jitter, 10 kHz to 20 MHz at 640 MHz | at most 15 ps | 248 | 267 | 129 | `model`, estimate from simulated sensitivities and device noise (pending) |
 | DCO phase noise at 1 MHz, 640 MHz band | | -81.8 dBc/Hz | -81.6 dBc/Hz | -84.1 dBc/Hz | `model`, estimate from simulated sensitivities and device noise |
 | fine DAC codes not rising, 640 MHz band | 0 | 0 | 0 | 0 | `dac`, schematic operating points |
-| largest dither tone within 1 MHz (stretch) | at most -60 dBc | -51.4 | -51.7 | -52.2 | `model` |
-| TIE of a long noiseless run, worst constant fraction (stretch) | at most 40 ps | 31.1 | 27.9 | 34.4 | `model` |
+| largest dither tone within 1 MHz (stretch) | at most -60 dBc | -50.1 | -51.2 | -52.1 | `model` |
+| TIE of a long noiseless run, worst constant fraction (stretch) | at most 40 ps | 30.8 | 27.7 | 35.3 | `model` |
 | modulator cycle misses, plain and HK cycles at M = 2^9 | 0, 4, 131872229 | 0, 4, 131872229 | | | `dsm`, reference |
 | Price's-theorem floor, published case | -64 ± 0.5 dB | -64.19 | | | `dsm`, closed form |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic`, Icarus |
 | worst lock time of the acquisition table | at most 4 us | 3.20 * | 2.40 * | 3.20 * | `python3 model/acquisition.py`, logic mirror |
 | `efm_clk` setup slack at the slow Liberty, 5 % derate, unplaced | at least 0 ns | | -0.94 * | | `make efm-timing` (pending with the flow rows) |
 
-The figures without a mark come from one clean-clone run of .ci/run on the present design, which took 67.5 minutes on 8 cores (listed as ci_time in signoff/pending). Figures marked * come from `python3 model/acquisition.py` and `make efm-timing` on the present logic.
+The figures without a mark come from one clean-clone run of .ci/run on the present design, which took 53.7 minutes on 8 cores, 45.2 in the spec stage and 7.1 in the faults (listed as ci_time in signoff/pending). Figures marked * come from `python3 model/acquisition.py` and `make efm-timing` on the present logic.
 
-The loop calibrates itself, locks at tt, ss and ff with the trimmed steps, meets its TIE with at least 20 ps of margin and agrees with the model within 15 % at every corner. The rows of the phase-domain model are not met. The DCO's shared noise, which the model estimates from the impulse sensitivity and .noise at five offsets, is about -82 dBc/Hz at 1 MHz at tt. A filter on the regulator's reference took the bias block's flicker out of it (12.7 dB at 10 kHz), but between 100 kHz and 1 MHz the regulator amplifier's channel noise and the DCO's own mirrors remain, and they are common to the three ring stages. The plan's tracking step (about 1.4 ps a cycle) cannot follow the frequency wander they cause, so the model's detector error grows to hundreds of picoseconds, the linearized bandwidth falls far below 1 MHz and many relocks do not complete. The drift of the stored codes is -3.1 to +4.7 % over the temperature range, outside ±3 % at tt and ss, and the regulator does not recover from the largest code step within 50 ns. Each of these stands in signoff/pending with its reason.
+The loop calibrates itself, locks at tt, ss and ff with the trimmed steps, meets its TIE with at least 17 ps of margin and agrees with the model within 15 % at every corner. The rows of the phase-domain model are not met. The DCO's shared noise, which the model estimates from the impulse sensitivity and .noise at five offsets, is about -82 dBc/Hz at 1 MHz at tt. A filter on the regulator's reference took the bias block's flicker out of it (12.7 dB at 10 kHz), but between 100 kHz and 1 MHz the regulator amplifier's channel noise and the DCO's own mirrors remain, and they are common to the three ring stages. The plan's tracking step (about 1.4 ps a cycle) cannot follow the frequency wander they cause, so the model's detector error grows to hundreds of picoseconds, the linearized bandwidth falls far below 1 MHz and many relocks do not complete. The drift of the stored codes is -3.1 to +4.7 % over the temperature range, outside ±3 % at tt and ss, and the regulator does not recover from the largest code step within 50 ns. A quieter regulator amplifier and DCO reference chain were built and took the model's random jitter to 21, 56 and 32 ps at tt, ss and ff, but the closed loop lost lock on them at tt and ff, so they are not in the design (attempt 6 of the note on the DCO's shared noise). Each of these stands in signoff/pending with its reason.
 
 ### The closed-loop runs
 
@@ -78,7 +79,7 @@ The whole transistor deck (about 400 kit devices and the logic in d_cosim) costs
 
 Both start from the state that calibration would have stored, entered through the logic's restore path: range and band from a search, the gain trim's count for the measured fine gain, and the 14-bit word solved from the DCO's periods at the codes the modulator visits. The analog blocks are first run for 1.5 us at the stored codes until the regulator settles, and the periods are measured from that settled state, because the regulator overshoots by about 2 % for over a microsecond after the operating point. `step_error_pct` is the largest gap between the model, started from the transistor run's word, periods and first detector error, and the transistor run's detector error, cycle by cycle, as a share of that first error. `make loop-transistor` runs the whole transistor deck for the full 5 us (bench `loop_transistor`, which no row reads); it has not been run yet and is listed in signoff/pending.
 
-The `loop` bench used 20.2, 15.3 and 31.5 minutes of CPU for its simulations at tt, ss and ff in the clean-clone run (loop_report.txt in its run folder), of which the ten-cycle transistor run took 10.4, 8.2 and 13.8 minutes. The `model` bench used 6.6, 6.2 and 16.1 minutes (model_report.txt), most of it at ff in the operating points of the tuning table.
+The `loop` bench used 18.6, 14.0 and 31.5 minutes of CPU for its simulations at tt, ss and ff in the clean-clone run (cpu_seconds.txt in its run folder), of which the ten-cycle transistor run took 9.6, 7.7 and 14.7 minutes. The `model` bench used 4.9, 4.4 and 10.3 minutes, most of it in the tuning table's transients and the impulse sensitivity.
 
 ### Loop logic
 

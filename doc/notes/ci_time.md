@@ -97,3 +97,7 @@ The longest single runs were the loop bench at ff (31.9 minutes), supply at ff (
 
 The following is estimated from the runs above and has not been measured by a clean-clone run. The model bench takes about 11 % less CPU over its three corners (1475 s against 1662 s), so about 26 of its 29.5 run-minutes remain. The DAC fault now reruns the DAC bench (about 4 run-minutes for its three corners instead of 27.8), and the DAC bench adds about 5 run-minutes to the spec stage. That gives about 300 run-minutes in all. The faults stage should shrink from 22 minutes to about the logic fault's 6, so the whole run would take about 50 minutes. The longest runs are unchanged (the loop bench at ff, supply at ff, the loop bench at tt and load step at ff), and the spec stage stays near its 43.7 minutes.
 
+
+## Clean-clone run after the DAC changes
+
+One clean-clone run of .ci/run on the present design, with the `dac` bench, the nodeset-started DAC operating points, the logic bench's second run at the 800-cycle start-up wait and the `divider_counts_cold` row, took 53.7 minutes on 8 cores (45.2 in the spec stage, 7.1 in the faults) and 296 minutes of user CPU, against 67.5 minutes before. The faults stage fell from 22.0 to 7.1 minutes, because the DAC fault now reruns the `dac` bench (1 to 2 minutes a corner) instead of the model bench. The spec stage did not shorten. The loop bench at ff still took 31.5 minutes of simulation CPU, and the load step bench at ff started 29 minutes into the run and ran about 16 minutes, to the end of the stage.
