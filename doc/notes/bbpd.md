@@ -18,7 +18,7 @@ Each sense amplifier output drives two inverters into a NAND SR latch, which hol
 
 The `bbpd` testbench drives `ref` and `div` from PWL sources through a sky130_fd_sc_hd__inv_1 and a sky130_fd_sc_hd__inv_4. Each pin and `up` is loaded by an inv_1 input and a 10 fF wire estimate. The `ref` edge under test comes after a 12.5 ns low phase and is followed by a 12.5 ns high phase, as at 40 MHz.
 
-A settle run presets `up` with a short `ref` pulse, `div` low or high at its edge, and then runs the whole 12.5 ns low phase with a 10 ps step. The voltages it ends with on the SR latch, the flop, the StrongARM outputs and the slow nodes (`tail`, `x1`, `x2`, `sq`, `sqb`) are forced by `.ic` in the operating point of every later run, which starts 0.2 ns before the edge. This matters because `tail` creeps up through the input pair for the whole low phase. The offset moves by about 0.5 ps for each nanosecond of low phase near 2 ns, and 12.5 ns gives an offset about 1 ps higher than the 1.9 ns phase of the earlier testbench.
+A settle run presets `up` with a short `ref` pulse, `div` low or high at its edge, and then runs the whole 12.5 ns low phase with a 10 ps step. The voltages it ends with on the SR latch, the flop, the StrongARM outputs and the slow nodes (`tail`, `x1`, `x2`, `sq`, `sqb`) are forced by `.ic` in the operating point of every later run, which starts 0.2 ns before the edge. This matters because `tail` creeps up through the input pair for the whole low phase. The offset moves by about 0.5 ps for each nanosecond of low phase near 2 ns.
 
 The testbench bisects the delay of `div` between -50 ps and +50 ps in 11 steps (0.05 ps). Each step runs 1.7 ns with a 1 ps time step and reads the SR latch 1.5 ns after the edge. `offset_ps` is the time of the 50 % crossing of `div` less that of `ref`, both at the pins, at the balance point. It is positive when `div` must arrive later than `ref` to flip the decision.
 
@@ -26,7 +26,7 @@ The testbench bisects the delay of `div` between -50 ps and +50 ps in 11 steps (
 
 ## Results
 
-All figures come from the schematic netlist with the sign-off models. The mismatch rows use the 20 fixed-seed samples at tt. The first row is from `signoff sim signoff/pll.toml bbpd --corner tt` with the present testbench. The next three are from the decks that this command writes for sample 1 at each corner, run by ngspice with mismatch switched off (`MC_MM_SWITCH` = 0), which gives 0.46 ps at tt for the earlier testbench as before. The other rows are from the earlier testbench, which decided after a 1.9 ns `ref` low phase and gave offsets about 1 ps lower (see the design failures below).
+All figures come from the schematic netlist with the sign-off models. The first row is from `signoff sim signoff/pll.toml bbpd --corner tt` (20 fixed-seed mismatch samples). The others are from the decks that this command writes for sample 1 at each corner, run by ngspice with mismatch switched off (`MC_MM_SWITCH` = 0).
 
 | Corner | offset_ps | resolve_ok | power_uw | `ref` and `div` edges (10 to 90 %) |
 |---|---|---|---|---|
@@ -34,12 +34,8 @@ All figures come from the schematic netlist with the sign-off models. The mismat
 | tt, no mismatch | 1.44 | 1 | 35.3 | 86 ps, 80 ps |
 | ss, 1.71 V, 125 °C, no mismatch | 0.03 | 1 | 33.5 | 106 ps, 99 ps |
 | ff, 1.89 V, -40 °C, no mismatch | 1.16 | 1 | 37.7 | 78 ps, 72 ps |
-| tt, 20 samples, earlier testbench | -1.73 to 5.59 (mean 0.75, sigma 2.1) | 1 in every sample | 35.2 to 35.3 | 85 to 88 ps, 79 to 82 ps |
-| tt, no mismatch, earlier testbench | 0.46 | 1 | 35.3 | 86 ps, 80 ps |
-| ss, 1.71 V, 125 °C, earlier testbench | -1.68 | 1 | 33.5 | 106 ps, 99 ps |
-| ff, 1.89 V, -40 °C, earlier testbench | 0.63 | 1 | 37.7 | 78 ps, 72 ps |
 
-The offset limit of ±10 ps is the specification's. The block budget also asks for a 1 ps difference resolved within 12 ns and at most 0.1 mW at 40 MHz. Note that the testbench edges at ss are slower than the 50 to 80 ps aimed for, because the inv_4 driver now sees the wider input stages.
+The offset limit of ±10 ps is the specification's. The block budget also asks for a 1 ps difference resolved within 12 ns and at most 0.1 mW at 40 MHz. The testbench edges at ss are slower than the 50 to 80 ps aimed for, because the inv_4 driver sees the wide input stages. At both process crossings the StrongARM stalls near balance (crossings note), which stands open as `bbpd_crossing_hang`.
 
 ## Design failures
 

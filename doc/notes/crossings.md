@@ -68,7 +68,7 @@ CPU is the user time of the whole `signoff sim` command from `/usr/bin/time`, on
 | `bbpd` | tt, passives low, samples 1 and 2 | the same figures to the last digit | met | 87 |
 | `dco` | ss, 1.71 V, -40 °C | `f_min_mhz` 136.7, `f_max_mhz` 680.7, `overlap_pct` -84, no drift figure | `band_overlap` missed, `dco_drift` not measured | 396 |
 
-The rows without a CPU time are from an earlier round of crossings with the same commands, whose times were not kept, except that the first divider run at ss and -40 °C took 11.2 minutes. The DCO's time is also from that round. The level shifter runs at tt used the divider with the previous reset as its load. A run with the present divider at tt with high passives (146 s) gave the same figures to the last digit.
+The rows without a CPU time are from an earlier round of crossings with the same commands. These runs are of the blocks as they stood before the DCO's current path and the regulator were rebuilt for noise, so the DCO, regulator, reference filter, supply and band change crossings must be run again on the present blocks (listed as `corner_crossings`).
 
 The `bbpd_offset` row is judged at tt only, with 20 mismatch samples, and `resolve_ok` is not a row. They are given against the block's own budget (offset ±10 ps, a 1 ps difference resolved within 12 ns).
 
@@ -80,7 +80,7 @@ The rail rejection at ff, 1.71 V and 125 °C is 17.8 dB, because the pass device
 
 At ss, 1.71 V and -40 °C the divider with both release flops on the rising edge miscounted at 1000 MHz (6 errors) and counted correctly up to 640 MHz. The release of `rstb` reached the flops late in the high phase of the clock, and a flop released there loads the state it sampled at that edge only when the release arrives. In the N = 8 segment `a0` rose 647 ps after the edge, and the `mod1` that it clocks changed 49 ps before the next edge, too late for cell 0. In the N = 11 segment the set of `b0`, one gate behind the release, let go 50 ps before the clock fell, and `b0` settled 240 ps after the next edge. These times are from a scratch copy of the bench's deck at 1000 MHz only, with the inner nodes written out.
 
-The second release flop now acts on the falling edge, so the chain leaves reset while the clock is low and every flop changes on a clock edge. The divider bench then gives no count error at tt, ss and ff and at both process crossings, with 17 edges to the first `div` at every corner and 0.484, 0.450 and 0.534 mW at tt, ss and ff. The loop bench at tt (`signoff sim signoff/pll.toml loop --corner tt`, 1186 s of CPU) gave `locked` 1, `tie_pp_ps` 16.28, `step_error_pct` 9.73 and `power_mw` 2.682, against 17.3, 9.5 and 2.68 in the clean-clone run. At ss the loop bench (950 s of CPU) gave `locked` 1, `tie_pp_ps` 15.74, `step_error_pct` 14.42 and `power_mw` 2.486, against 16.2 and 14.5 in the clean-clone run. At ff (1994 s of CPU) it gave `locked` 1, `tie_pp_ps` 22.62, `step_error_pct` 10.43 and `power_mw` 3.431, against 19.7 and 10.5.
+The second release flop now acts on the falling edge, so the chain leaves reset while the clock is low and every flop changes on a clock edge. The divider bench then gives no count error at tt, ss and ff and at both process crossings, with 17 edges to the first `div` at every corner and 0.484, 0.450 and 0.534 mW at tt, ss and ff. The loop bench still locked at tt, ss and ff with it (`signoff sim signoff/pll.toml loop --corner X`).
 
 ## Phase detector hangs near balance
 
