@@ -8,13 +8,14 @@ xref_cap vss iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.
 * reference filter
 xfilt_res iref vref vss sky130_fd_pr__res_xhigh_po w=0.35 l=950 $ about 7 mohm, no longer, since the switch junctions leak up to about 60 pa into vref at 125 c
 xfilt_cap vss hold vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=48 $ about 40 pf, pole near 570 hz, far below the 10 khz where the bias core's flicker set the dco's
-xfilt_connect hold connect_b vref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ keeps the capacitor off vref during precharge
+xfilt_connect hold connect_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ keeps the capacitor off vref during precharge
 xfilt_bypass iref clean_b vref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shorts the filter until the capacitor has settled on the reference through xref_res
 cw_vref vref vss 5f $ wire estimate
 
 * precharge from vreg
 * the 40 pf cannot charge from the 10 uA reference within the start-up time, so it is charged from a replica of the feedback divider, which gives the reference plus the amplifier offset without loading fb
 xprecharge replica precharge_b hold vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the 40 pf follows the replica within about 0.5 us
+xfb_precharge replica precharge_b fb vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds fb on the replica, since the divider and its bypass capacitor settle over about 3 us
 xrep1 vreg replica vss sky130_fd_pr__res_high_po w=0.35 l=24.6 m=6 $ six copies of the divider units, about 33 ua, 0.36 % low to centre the amplifier offset of 2 to 8 mv
 xrep2 replica rep1 vss sky130_fd_pr__res_high_po w=0.35 l=20 m=6
 xrep3 rep1 rep2 vss sky130_fd_pr__res_high_po w=0.35 l=20 m=6
@@ -54,39 +55,39 @@ xclean_cap vss clean_b vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 p
 xinv4_n clean_b clean vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * error amplifier
-xamp_ref amp_d vref amp_s1 vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2 $ 128 um2 for offset and flicker noise, which reaches vreg unfiltered
-xamp_fb amp_out fb amp_s2 vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=2 $ matches xamp_ref
-xamp_load amp_d amp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ lvt, else the input pair leaves saturation at ss, 1.71 v and -40 c, and 128 um2 at the former w/l for flicker noise
-xamp_mirror amp_out amp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58 $ matches xamp_load
-xdegen1 amp_s1 tail vss sky130_fd_pr__res_high_po w=0.35 l=43 $ about 44 kohm, trades gm for slew current, high_po because the xhigh model let the operating point converge to a false state with vreg near vdd
-xdegen2 amp_s2 tail vss sky130_fd_pr__res_high_po w=0.35 l=43 $ matches xdegen1
-xtail tail vss vss sky130_fd_pr__res_high_po w=0.35 l=28.2 $ about 27 kohm, about 12 uA in all, so the compensation slews and vreg settles within 1.5 us of bias_en
+xamp_ref amp_d vref tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=32 $ 320 um2 in weak inversion, large gm for channel noise and large area for flicker
+xamp_fb amp_out fb tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=32 $ matches xamp_ref
+xamp_load amp_d amp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=3 $ 256 um2 in strong inversion, low gm against the pair, lvt for the pair's headroom at ss, 1.71 v and -40 c
+xamp_mirror amp_out amp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=3 $ matches xamp_load
+xtail tail vss vss sky130_fd_pr__res_high_po w=0.35 l=2 $ about 8.5 kohm, about 80 ua for the pair
 
 * compensation
-xcomp_res amp_out comp vss sky130_fd_pr__res_high_po w=0.35 l=17 $ about 20 kohm, zero below crossover down to 0.4 mA load
-xcomp_cap vss comp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=18 $ about 15 pf, small enough to slew in start-up, lvt stays inverted near 0.7 v
+xcomp_res amp_out comp vss sky130_fd_pr__res_high_po w=0.35 l=2.5 $ about 7 kohm, sets the mid-band gain and the crossover near 15 mhz
+xcomp_cap vss comp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=36 $ about 7.5 pf, zero near 3 mhz
 
 * gate driver
-xdrv pg amp_out vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=3 $ narrow, so amp_out stays clear of the input pair floor at light load
-xdrv_diode pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 1:40 with the pass device
-xpg_cap vdd pg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10 $ about 8 pf, makes pg follow vdd ripple
+xdrv pg amp_out drv_s vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ degenerated, so the gain to the pass device does not follow the load
+xdrv_res drv_s vss vss sky130_fd_pr__res_high_po w=0.35 l=3 $ about 3.5 kohm, also lifts amp_out clear of the pair's floor at light load
+xdrv_diode pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ 1:20 with the pass device, pole on pg well above the crossover
 cw_pg pg vss 20f $ wire estimate, gate line across the pass array
 
 * pass device
-xpass vreg pg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=64 $ 2 mA with 0.31 v dropout at ss, long for output resistance
+xpass vreg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=64 $ 2 mA with 0.31 v dropout at ss, long for output resistance
 
 * feedback divider
-xdiv1 vreg fb vss sky130_fd_pr__res_high_po w=0.35 l=23.8 $ 19 % above a unit, centres vreg at full load over the corners with the smaller offset of the long amplifier
-xdiv2 fb div1 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ unit of about 23 kohm, high_po for its linear model
-xdiv3 div1 div2 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ unit
-xdiv4 div2 div3 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ unit
-xdiv5 div3 div4 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ unit
-xdiv6 div4 div5 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ unit
-xdiv7 div5 div6 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ unit
-xdiv8 div6 div7 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ unit
-xdiv9 div7 div8 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ unit
-xdiv10 div8 div9 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ unit
-xdiv11 div9 vss vss sky130_fd_pr__res_high_po w=0.35 l=20 $ unit
+xdiv1 vreg fb vss sky130_fd_pr__res_high_po w=0.35 l=95.2 $ 19 % above a unit, centres vreg at full load over the corners with the smaller offset of the long amplifier
+xdiv2 fb div1 vss sky130_fd_pr__res_high_po w=0.35 l=80 $ unit of about 23 kohm, high_po for its linear model
+xdiv3 div1 div2 vss sky130_fd_pr__res_high_po w=0.35 l=80 $ unit
+xdiv4 div2 div3 vss sky130_fd_pr__res_high_po w=0.35 l=80 $ unit
+xdiv5 div3 div4 vss sky130_fd_pr__res_high_po w=0.35 l=80 $ unit
+xdiv6 div4 div5 vss sky130_fd_pr__res_high_po w=0.35 l=80 $ unit
+xdiv7 div5 div6 vss sky130_fd_pr__res_high_po w=0.35 l=80 $ unit
+xdiv8 div6 div7 vss sky130_fd_pr__res_high_po w=0.35 l=80 $ unit
+xdiv9 div7 div8 vss sky130_fd_pr__res_high_po w=0.35 l=80 $ unit
+xdiv10 div8 div9 vss sky130_fd_pr__res_high_po w=0.35 l=80 $ unit
+xdiv11 div9 vss vss sky130_fd_pr__res_high_po w=0.35 l=80 $ unit
+xdiv_cap fb vreg fb fb sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=64 $ accumulation capacitor of about 26 pf with the gate 0.15 v above its well, shorts the divider noise at fb above about 250 khz
+cw_fb fb vss 0.5p $ estimate, well junction of xdiv_cap and wire
 
 * decoupling
 xdecap vss vreg vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=320 $ about 270 pf, sets rail rejection at 10 mhz with the pass device in triode at ss
