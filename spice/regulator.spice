@@ -15,7 +15,7 @@ cw_vref vref vss 5f $ wire estimate
 * precharge from vreg
 * the 40 pf cannot charge from the 10 uA reference within the start-up time, so it is charged from a replica of the feedback divider, which gives the reference plus the amplifier offset without loading fb
 xprecharge replica precharge_b hold vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the 40 pf follows the replica within about 0.5 us
-xfb_precharge replica precharge_b fb vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds fb on the replica, since the divider and its bypass capacitor settle over about 3 us
+xfb_precharge replica precharge_b fb vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ holds fb on the replica, since the divider and its bypass capacitor settle over about 3 us
 xrep1 vreg replica vss sky130_fd_pr__res_high_po w=0.35 l=24.6 m=6 $ six copies of the divider units, about 33 ua, 0.36 % low to centre the amplifier offset of 2 to 8 mv
 xrep2 replica rep1 vss sky130_fd_pr__res_high_po w=0.35 l=20 m=6
 xrep3 rep1 rep2 vss sky130_fd_pr__res_high_po w=0.35 l=20 m=6
@@ -90,6 +90,6 @@ xdiv_cap fb vreg fb fb sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 
 cw_fb fb vss 0.5p $ estimate, well junction of xdiv_cap and wire
 
 * decoupling
-xdecap vss vreg vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=320 $ about 270 pf, sets rail rejection at 10 mhz with the pass device in triode at ss
+xdecap vss vreg vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=480 $ about 400 pf, sets rail rejection at 10 mhz, where the loop gain is near one
 cw_vreg vreg vss 50f $ wire estimate, rail to the dco
 .ends regulator
