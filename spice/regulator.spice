@@ -8,7 +8,7 @@ xref_cap vss iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.
 * reference filter
 xfilt_res iref vref vss sky130_fd_pr__res_xhigh_po w=0.35 l=950 $ about 7 mohm, no longer, since the switch junctions leak up to about 60 pa into vref at 125 c
 xfilt_cap vss hold vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=48 $ about 40 pf, pole near 570 hz, far below the 10 khz where the bias core's flicker set the dco's
-xfilt_connect hold connect_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ keeps the capacitor off vref during precharge
+xfilt_connect hold connect_b vref vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ keeps the capacitor off vref during precharge, lvt and wide since its channel noise reaches vreg unfiltered
 xfilt_bypass iref clean_b vref vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ shorts the filter until the capacitor has settled on the reference through xref_res
 cw_vref vref vss 5f $ wire estimate
 
@@ -55,28 +55,28 @@ xclean_cap vss clean_b vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 p
 xinv4_n clean_b clean vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * error amplifier
-xamp_ref amp_d vref tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=32 $ 320 um2 in weak inversion, large gm for channel noise and large area for flicker
+xamp_ref amp_d vref tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=32 $ 640 um2 near weak inversion, gm for channel noise and area for flicker, which reach vreg unfiltered
 xamp_fb amp_out fb tail vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 m=32 $ matches xamp_ref
-xamp_load amp_d amp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=3 $ 256 um2 in strong inversion, low gm against the pair, lvt for the pair's headroom at ss, 1.71 v and -40 c
+xamp_load amp_d amp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=3 $ strong inversion, a third of the pair's gm, lvt for the pair's headroom at ss, 1.71 v and -40 c, short for the mirror pole
 xamp_mirror amp_out amp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 m=3 $ matches xamp_load
-xtail tail vss vss sky130_fd_pr__res_high_po w=0.35 l=2 $ about 8.5 kohm, about 80 ua for the pair
+xtail tail vss vss sky130_fd_pr__res_high_po w=0.35 l=2 $ about 3 kohm, about 180 ua for the pair
 
 * compensation
-xcomp_res amp_out comp vss sky130_fd_pr__res_high_po w=0.35 l=2.5 $ about 7 kohm, sets the mid-band gain and the crossover near 15 mhz
-xcomp_cap vss comp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=36 $ about 7.5 pf, zero near 3 mhz
+xcomp_res amp_out comp vss sky130_fd_pr__res_high_po w=0.35 l=2.5 $ about 3.5 kohm, sets the mid-band gain and so the crossover of 8 to 16 mhz
+xcomp_cap vss comp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=36 $ about 27 pf, zero near 1.7 mhz
 
 * gate driver
 xdrv pg amp_out drv_s vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ degenerated, so the gain to the pass device does not follow the load
-xdrv_res drv_s vss vss sky130_fd_pr__res_high_po w=0.35 l=3 $ about 3.5 kohm, also lifts amp_out clear of the pair's floor at light load
-xdrv_diode pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ 1:20 with the pass device, pole on pg well above the crossover
+xdrv_res drv_s vss vss sky130_fd_pr__res_high_po w=0.35 l=3 $ about 4 kohm, also lifts amp_out clear of the pair's floor at light load
+xdrv_diode pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ 1:40 with the pass device, pole on pg near 50 mhz
 cw_pg pg vss 20f $ wire estimate, gate line across the pass array
 
 * pass device
-xpass vreg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=64 $ 2 mA with 0.31 v dropout at ss, long for output resistance
+xpass vreg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=64 $ 2 mA with 0.33 v dropout at ss, lvt and short for the pole on pg and the driver's headroom
 
 * feedback divider
-xdiv1 vreg fb vss sky130_fd_pr__res_high_po w=0.35 l=95.2 $ 19 % above a unit, centres vreg at full load over the corners with the smaller offset of the long amplifier
-xdiv2 fb div1 vss sky130_fd_pr__res_high_po w=0.35 l=80 $ unit of about 23 kohm, high_po for its linear model
+xdiv1 vreg fb vss sky130_fd_pr__res_high_po w=0.35 l=95.2 $ 19 % above a unit, centres vreg over the corners
+xdiv2 fb div1 vss sky130_fd_pr__res_high_po w=0.35 l=80 $ unit of about 81 kohm, high_po for its linear model, large since the bypass capacitor takes the noise
 xdiv3 div1 div2 vss sky130_fd_pr__res_high_po w=0.35 l=80 $ unit
 xdiv4 div2 div3 vss sky130_fd_pr__res_high_po w=0.35 l=80 $ unit
 xdiv5 div3 div4 vss sky130_fd_pr__res_high_po w=0.35 l=80 $ unit
@@ -86,7 +86,7 @@ xdiv8 div6 div7 vss sky130_fd_pr__res_high_po w=0.35 l=80 $ unit
 xdiv9 div7 div8 vss sky130_fd_pr__res_high_po w=0.35 l=80 $ unit
 xdiv10 div8 div9 vss sky130_fd_pr__res_high_po w=0.35 l=80 $ unit
 xdiv11 div9 vss vss sky130_fd_pr__res_high_po w=0.35 l=80 $ unit
-xdiv_cap fb vreg fb fb sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=64 $ accumulation capacitor of about 26 pf with the gate 0.15 v above its well, shorts the divider noise at fb above about 250 khz
+xdiv_cap fb vreg fb fb sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=64 $ about 34 pf in accumulation, gate 0.15 v above its well, shorts the divider noise at fb above about 55 khz
 cw_fb fb vss 0.5p $ estimate, well junction of xdiv_cap and wire
 
 * decoupling
