@@ -68,7 +68,7 @@ xcomp_cap vss comp vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 p
 * gate driver
 xdrv pg amp_out drv_s vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ degenerated, so the gain to the pass device does not follow the load
 xdrv_res drv_s vss vss sky130_fd_pr__res_high_po w=0.35 l=3 $ about 4 kohm, also lifts amp_out clear of the pair's floor at light load
-xdrv_diode pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ 1:40 with the pass device, pole on pg near 50 mhz
+xdrv_diode pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 $ 1:40 with the pass device, pole on pg near 30 mhz
 cw_pg pg vss 20f $ wire estimate, gate line across the pass array
 
 * pass device
