@@ -43,9 +43,9 @@ Below 100 kHz the divider (xdiv1, 39 nV/√Hz at 10 kHz at tt) and the bias core
 |---|---|---|---|---|---|---|
 | tt | 0.269 / 0.290 | 2, 5, 27 and 0, 6, 38 | 9.9 | 204 / 193 | 35.7 / 33.3 | 9.9 |
 | ss | 0.397 / 0.267 | 3, 2, 40 and 1, 7, 30 | 8.9 | 271 / 265 | 41.7 / 38.6 | 9.0 |
-| ff | 0.283 / 0.357 | 1, 8, 33 and 0, 15, 34 | 14.7 | not finished | | over 19 |
+| ff | 0.283 / 0.357 | 1, 8, 33 and 0, 15, 34 | 14.7 | 168 / 161 | 34.2 / 31.4 | 23.7 |
 
-At tt with 1 mA the regulator and bias draw 0.335 mA beyond the load (0.60 mW): about 195 uA in the amplifier, 36 uA in the replica divider, 31 uA in the driver and about 70 uA in the bias with `iref_dco`. The pair's current is set by its channel noise. The supply row at ss meets 0.4 % by 0.003 points, and the rail rejection is below the budget's 26 dB at every corner, because at 10 MHz the loop gain is near one and the rejection is the passive ratio of the pass device's output conductance to the decoupling.
+At tt with 1 mA the regulator and bias draw 0.335 mA beyond the load (0.60 mW): about 195 uA in the amplifier, 36 uA in the replica divider, 31 uA in the driver and about 70 uA in the bias with `iref_dco`. The pair's current is set by its channel noise. The CPU times were taken with the machine shared by other simulations, and the load step bench at ff exceeds the plan's 15 CPU minutes for one process. The supply row at ss meets 0.4 % by 0.003 points, and the rail rejection is below the budget's 26 dB at every corner, because at 10 MHz the loop gain is near one and the rejection is the passive ratio of the pass device's output conductance to the decoupling.
 
 ## Load step
 
