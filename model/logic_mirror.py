@@ -34,6 +34,7 @@ GOOD_LOW, GOOD_HIGH = 8, 24
 HOLD_LOW, HOLD_HIGH = 4, 28
 RUN_LIMIT = 16
 GOOD_WINDOWS = 2
+FREQUENCY_MISS = 2
 COUNT_BITS = 10
 COUNT_DELAY = 2
 
@@ -197,10 +198,14 @@ class LoopLogic:
         long_next = self.long_run or run_next > RUN_LIMIT
         delta = (count - self.count_start) % (1 << COUNT_BITS)
         d = efm_divide(self.ratio)
-        frequency_pass = abs(delta * d - WINDOW * self.ratio) <= d
+        frequency_error = abs(delta * d - WINDOW * self.ratio)
+        frequency_pass = frequency_error <= d
+        frequency_miss = frequency_error > FREQUENCY_MISS * d
         good = GOOD_LOW <= up_total <= GOOD_HIGH and not long_next and frequency_pass
         bad = up_total < HOLD_LOW or up_total > HOLD_HIGH
-        restart = self.lock and ((window_end and bad and self.bad_before) or at_limit)
+        restart = self.lock and ((window_end and ((bad and self.bad_before) or frequency_miss)) or at_limit)
+        # a miss of the count of up alone restarts the gears at the gentle step
+        restart_gentle = restart and not at_limit and not frequency_miss
         lock_set = window_end and not restart and good and self.good_windows != 0
 
         # lock detector
@@ -224,7 +229,7 @@ class LoopLogic:
 
         # filter
         if start or restart:
-            if gentle and not restart:
+            if (restart_gentle if restart else gentle):
                 self.phase = GEAR
                 self.kp = self.steps.gentle
                 self.gear_count = GEAR_CYCLES - 1

@@ -2,7 +2,9 @@
 
 import math
 import os
+import pickle
 import re
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -20,6 +22,27 @@ RATIO = 16
 STOP_S = 5.0e-6
 WINDOW_S = 1.6e-6
 KIT_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"]
+
+
+def subckt_ports(path, name):
+    """Port names of a subcircuit, continuation lines included."""
+    lines = Path(path).read_text().splitlines()
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == name:
+            ports = fields[2:]
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return [port.lower() for port in ports]
+    raise SimulationError(f"no subcircuit {name} in {path}")
+
+
+# the filter bypass pin is held low wherever the DCO has it, as in a settled tile
+DCO_BYPASS = "filter_bypass" in subckt_ports(ROOT / "spice/dco.spice", "dco")
+PLL_BYPASS = "filter_bypass" in subckt_ports(ROOT / "spice/pll.spice", "pll")
+DCO_CODES = "band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 range0 range1" + (" filter_bypass" if DCO_BYPASS else "")
 
 
 @dataclass
@@ -54,7 +77,7 @@ vout_en out_en_source 0 {{vdd}}
 rout_en out_en_source out_en 1k
 xbias vdd 0 bias_en iref_reg iref_dco bias
 xregulator vdd 0 iref_reg vreg regulator
-xdco vreg 0 iref_dco band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 range0 range1 osc dco
+xdco vreg 0 iref_dco """ + DCO_CODES + """ osc dco
 xlevel_shifter vreg vdd 0 osc out_en clk clk_out level_shifter
 xspine clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 xdivider_input clk 0 0 vdd vdd divider_input sky130_fd_sc_hd__inv_2
@@ -74,12 +97,12 @@ BLOCKS_STOP_S = 1.5e-6
 CODE_SETTLE_S = 0.8e-6
 BLOCKS_TAIL_S = 60e-9
 
-CODE_PINS = ["band0", "band1", "band2", "band3", "fine0", "fine1", "fine2", "fine3", "fine4", "fine5", "range0", "range1"]
+CODE_PINS = DCO_CODES.split()
 
 
 def code_levels(range_trim, band, fine):
     bits = {f"band{i}": band >> i & 1 for i in range(4)} | {f"fine{i}": fine >> i & 1 for i in range(6)}
-    return bits | {f"range{i}": range_trim >> i & 1 for i in range(2)}
+    return bits | {f"range{i}": range_trim >> i & 1 for i in range(2)} | ({"filter_bypass": 0} if DCO_BYPASS else {})
 
 
 def tuning(corner, points, cycles=8, slowest_hz=200e6, below_ok=False):
@@ -249,7 +272,7 @@ BLOCKS_DECK = """* analog blocks at the stored codes, run to their steady state
 .subckt analog_blocks vdd vss {pins} clk_out
 xbias vdd vss bias_en iref_reg iref_dco bias
 xregulator vdd vss iref_reg vreg regulator
-xdco vreg vss iref_dco band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 range0 range1 osc dco
+xdco vreg vss iref_dco """ + DCO_CODES + """ osc dco
 xlevel_shifter vreg vdd vss osc out_en clk clk_out level_shifter
 xdivider_input clk vss vss vdd vdd divider_input sky130_fd_sc_hd__inv_2
 .ends analog_blocks
@@ -388,9 +411,11 @@ wrdata {data} {vectors}
 """
 
 LOGIC_PINS = ["bias_en", "out_en", "band3", "band2", "band1", "band0", "range1", "range0", "fine5", "fine4", "fine3",
-              "fine2", "fine1", "fine0", "p3", "p2", "p1", "p0", "ext", "rstb", "efm_sel1", "efm_sel0", "lock", "ratio_error"]
+              "fine2", "fine1", "fine0", "p3", "p2", "p1", "p0", "ext", "rstb", "efm_sel1", "efm_sel0", "lock", "ratio_error",
+              "filter_bypass"]
 PLL_PINS = ["bias_en", "out_en", "band0", "band1", "band2", "band3", "fine0", "fine1", "fine2", "fine3", "fine4", "fine5",
-            "range0", "range1", "p0", "p1", "p2", "p3", "ext", "rstb", "efm_sel0", "efm_sel1"]
+            "range0", "range1", *(["filter_bypass"] if PLL_BYPASS else []), "p0", "p1", "p2", "p3", "ext", "rstb", "efm_sel0",
+            "efm_sel1"]
 
 
 def start_levels(range_trim, band, word):
@@ -420,7 +445,7 @@ vreset reset_source 0 pwl(0 0 2n 0 2.1n {{vdd}})
 rreset reset_source rst_n 1k
 alogic_in [ref up rst_n] [ref_d up_d rst_n_d] logic_in
 .model logic_in adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=20p fall_delay=20p
-alogic [ref_d up_d rst_n_d] [~div_d ~lock_d ~out_en_d] settling_cosim
+alogic [ref_d up_d rst_n_d] [~div_d ~lock_d ~out_en_d filter_bypass_d] settling_cosim
 alogic_out [div_d lock_d out_en_d] [div_b lock_b out_en_b] logic_out
 .model logic_out dac_bridge out_low=0 out_high={{vdd}} t_rise=80p t_fall=80p
 xdiv_driver div_b 0 0 vdd vdd div sky130_fd_sc_hd__inv_2
@@ -661,9 +686,51 @@ def stored_report(corner, stored, report):
     return settled_hz
 
 
+def run_stage(corner, name):
+    """Run one stage of the loop bench in a process of its own and return what it left."""
+    result = corner.folder / f"loop_{name}.pkl"
+    result.unlink(missing_ok=True)
+    environment = dict(os.environ, PYTHONPATH=os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])))
+    done = subprocess.run([sys.executable, "-m", "model.loop_bench", "stage", name], env=environment,
+                          capture_output=True, text=True)
+    if done.returncode or not result.is_file():
+        raise SimulationError(f"the {name} run failed: {(done.stderr or done.stdout).strip()[-600:]}")
+    with open(result, "rb") as stream:
+        return pickle.load(stream)
+
+
+def stage_main(name):
+    """One heavy run of the loop bench, from the state that the search left in the run folder."""
+    corner = Corner.from_environment()
+    with open(corner.folder / "loop_state.pkl", "rb") as stream:
+        inputs = pickle.load(stream)
+    stored, state, trim = inputs["stored"], inputs["state"], inputs["trim"]
+    if name == "transistor":
+        stop = (STARTUP_CYCLES + 7 + TRANSISTOR_CYCLES) / REFERENCE_HZ
+        waves = transistor_run(corner, state, stored["settled"], stop, SHORT_VECTORS, "transistor", trim)
+        result = transistor_figures(waves, corner.vdd, inputs["expected_step"], inputs["settled_hz"])
+    elif name == "settling":
+        with open(corner.folder / "loop_transistor.pkl", "rb") as stream:
+            short = pickle.load(stream)
+        waves, edges, reversals = settling_run(corner, state, stored["table"], short, trim)
+        result = {"settle": figures(waves, edges, corner.vdd), "edges": edges, "reversals": reversals}
+    else:
+        raise SimulationError(f"no stage {name}")
+    used = resource.getrusage(resource.RUSAGE_SELF)
+    result |= {"cpu_s": used.ru_utime + used.ru_stime + children_cpu_s(), "deck_cpu_s": dict(CPU_SECONDS)}
+    partial = corner.folder / f"loop_{name}.part"
+    with open(partial, "wb") as stream:
+        pickle.dump(result, stream)
+    partial.replace(corner.folder / f"loop_{name}.pkl")
+
+
 def closed_loop(corner, report):
     """Both runs of the loop bench at the corner, their figures, and the data that the model comparison
-    and the lock-transient plot read."""
+    and the lock-transient plot read.
+
+    The ten-cycle transistor run and the settling run each run in a process of their own. The settling
+    run takes the divider's timing from the transistor run, so it starts when that run ends.
+    """
     stored = stored_state(corner, RATIO * REFERENCE_HZ)
     state = (stored["range"], stored["band"], stored["word"])
     hz_per_code = stored["hz_per_code"]
@@ -673,9 +740,15 @@ def closed_loop(corner, report):
     report.append(f"gain trim count {trim}: slew {steps.slew}, tracking {steps.track}, integral {steps.integral}")
 
     expected_step = steps.slew / 256 * hz_per_code / (RATIO * REFERENCE_HZ) / REFERENCE_HZ
-    stop = (STARTUP_CYCLES + 7 + TRANSISTOR_CYCLES) / REFERENCE_HZ
-    waves = transistor_run(corner, state, stored["settled"], stop, SHORT_VECTORS, "transistor", trim)
-    short = transistor_figures(waves, corner.vdd, expected_step, settled_hz)
+    with open(corner.folder / "loop_state.pkl", "wb") as stream:
+        pickle.dump({"stored": stored, "state": state, "trim": trim, "expected_step": expected_step,
+                     "settled_hz": settled_hz}, stream)
+    search_cpu = resource.getrusage(resource.RUSAGE_SELF)
+    process_cpu = {"search": search_cpu.ru_utime + search_cpu.ru_stime + children_cpu_s()}
+
+    short = run_stage(corner, "transistor")
+    process_cpu["transistor"] = short["cpu_s"]
+    CPU_SECONDS.update(short["deck_cpu_s"])
     report.append(f"transistor run: clk {short['start_hz'] / 1e6:.4f} MHz over its first {START_CYCLES} cycles "
                   f"({(short['start_hz'] / settled_hz - 1) * 100:+.3f} % from the settled blocks, limit "
                   f"{START_MATCH * 100:.1f} %), {short['release_hz'] / 1e6:.4f} MHz over the {START_CYCLES} before the release")
@@ -684,13 +757,16 @@ def closed_loop(corner, report):
                   f"first div after {short['first_edges']} clk edges, delay {short['div_delay_s'] * 1e12:.0f} ps, "
                   f"high for {short['high_edges']} edges, power {short['power_mw']:.3f} mW")
 
-    waves, edges, reversals = settling_run(corner, state, stored["table"], short, trim)
-    settle = figures(waves, edges, corner.vdd)
+    settling = run_stage(corner, "settling")
+    process_cpu["settling"] = settling["cpu_s"]
+    CPU_SECONDS.update(settling["deck_cpu_s"])
+    settle, edges, reversals = settling["settle"], settling["edges"], settling["reversals"]
     report.append(f"settling run: {len(reversals)} time reversals behind the logic, the largest "
                   f"{reversals.max() * 1e12 if len(reversals) else 0:.1f} ps (limit {SETTLING_STEP_S * 1e12:.0f} ps)")
     report.append(f"settling run: lock at {settle['lock_us']:.3f} us, {settle['frequency_mhz']:.4f} MHz over the window, "
                   f"TIE {settle['tie_pp_ps']:.2f} ps, detector error in 8-cycle means "
                   f"{np.round(measure.block_means(settle['errors_ps'], 8), 1).tolist()} ps")
+    report.append("cpu time by process: " + ", ".join(f"{name} {seconds / 60:.2f} minutes" for name, seconds in process_cpu.items()))
 
     locked = settle["locked"] and short["count_right"] and short["sign_right"] and short["start_right"]
     return {"locked": int(locked), "tie_pp_ps": settle["tie_pp_ps"], "power_mw": short["power_mw"],
@@ -738,6 +814,9 @@ def main(mode):
 
 if __name__ == "__main__":
     try:
-        main(sys.argv[1] if len(sys.argv) > 1 else "loop")
+        if len(sys.argv) == 3 and sys.argv[1] == "stage":
+            stage_main(sys.argv[2])
+        else:
+            main(sys.argv[1] if len(sys.argv) > 1 else "loop")
     except (SimulationError, ValueError) as error:
         sys.exit(f"loop bench failed: {error}")

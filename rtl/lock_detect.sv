@@ -14,7 +14,8 @@ module lock_detect #(
   input  logic [4:0]             ratio,
   output logic                   lock,
   output logic                   lock_set,
-  output logic                   restart
+  output logic                   restart,
+  output logic                   restart_gentle
 );
 
   logic [4:0] cycle;
@@ -34,6 +35,7 @@ module lock_detect #(
   logic signed [12:0] freq_error;
   logic [1:0] divide;
   logic       freq_pass;
+  logic       freq_miss;
   logic       window_good;
   logic       window_bad;
 
@@ -57,16 +59,20 @@ module lock_detect #(
   always_comb begin
     freq_error = $signed({2'b00, 11'(efm_delta) * 11'(divide)}) - $signed({3'b000, ratio, 5'b00000});
     freq_pass = (freq_error <= $signed({11'd0, divide})) && (freq_error >= -$signed({11'd0, divide}));
+    freq_miss = (freq_error > $signed({10'd0, divide, 1'b0})) || (freq_error < -$signed({10'd0, divide, 1'b0}));
   end
 
   assign window_good = (up_total >= 6'd8) && (up_total <= 6'd24) && !long_next && freq_pass;
   assign window_bad = (up_total < 6'd4) || (up_total > 6'd28);
 
   // a bad window clears only a set lock, so the acquisition that follows a
-  // restart is never cut short by its own first windows. It takes two bad
-  // windows in a row, because a loop tracking at about 1 MHz gives a single
-  // window of more than 28 equal decisions from the DCO's own noise.
-  assign restart = lock && ((window_end && window_bad && bad_before) || at_limit);
+  // restart is never cut short by its own first windows. The count of up
+  // takes two bad windows in a row, because a loop tracking at about 1 MHz
+  // gives a single window of more than 28 equal decisions from the DCO's own
+  // noise. A frequency miss or the word's limit restarts from the slew, a
+  // miss of the count of up alone from the gentle gear.
+  assign restart = lock && ((window_end && ((window_bad && bad_before) || freq_miss)) || at_limit);
+  assign restart_gentle = restart && !at_limit && !freq_miss;
   assign lock_set = window_end && !restart && window_good && (good_windows != 2'd0);
 
   always_ff @(posedge clk or negedge rst_n) begin

@@ -26,14 +26,15 @@ module loop_core #(
 );
 
   logic at_limit;
+  logic lost_gentle;
 
-  // a loss of lock restarts the acquisition with the slew and the integral kept
+  // a loss of lock restarts the acquisition with the integral kept
   pi_filter filter (
     .clk           (clk),
     .rst_n         (rst_n),
     .load          (load),
     .start         (start || lock_lost),
-    .gentle        (gentle && !lock_lost),
+    .gentle        (lock_lost ? lost_gentle : gentle),
     .up            (up),
     .preset_word   (preset_word),
     .slew_step     (slew_step),
@@ -50,18 +51,19 @@ module loop_core #(
   lock_detect #(
     .COUNT_WIDTH (COUNT_WIDTH)
   ) detector (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .start     (start || load),
-    .running   (running),
-    .at_limit  (at_limit),
-    .up        (up),
-    .efm_count (efm_count),
-    .efm_sel   (ratio >= 5'd13),
-    .ratio     (ratio),
-    .lock      (lock),
-    .lock_set  (lock_set),
-    .restart   (lock_lost)
+    .clk            (clk),
+    .rst_n          (rst_n),
+    .start          (start || load),
+    .running        (running),
+    .at_limit       (at_limit),
+    .up             (up),
+    .efm_count      (efm_count),
+    .efm_sel        (ratio >= 5'd13),
+    .ratio          (ratio),
+    .lock           (lock),
+    .lock_set       (lock_set),
+    .restart        (lock_lost),
+    .restart_gentle (lost_gentle)
   );
 
 endmodule

@@ -30,6 +30,7 @@ module sequencer #(
 
   // tile
   output logic                   bias_en,
+  output logic                   filter_bypass,
   output logic                   out_en,
   output logic                   div_rstb,
   output logic [3:0]             band,
@@ -91,6 +92,7 @@ module sequencer #(
   localparam logic [5:0] WHOLE_LOW = 6'd6;
   localparam logic [5:0] WHOLE_HIGH = 6'd57;
   localparam int SWITCH_CYCLES = 2;
+  localparam int BYPASS_CYCLES = 40;
 
   state_t state;
   state_t after_count;
@@ -154,6 +156,9 @@ module sequencer #(
   logic        codes_first;
   logic [1:0]  switch_count;
   logic        out_on_lock;
+  logic        bypass_wait;
+  logic [1:0]  range_seen;
+  logic [5:0]  bypass_left;
 
   // start word divider
   logic [11:0] remainder;
@@ -256,6 +261,11 @@ module sequencer #(
   assign gentle = (state == STEP_START);
   assign start = (state == RELEASE) || (state == STEP_START);
   assign searching = (state >= SETTLE) && (state <= RANGE_STEP_TRIM);
+
+  // filter bypass through the bias wait and for 40 cycles from every change of the range
+  // register, the first of them from the comparison, so the bypass rises on the edge that
+  // moves the range and leads the range's arrival at the DCO through the code crossing
+  assign filter_bypass = bypass_wait || (range != range_seen) || (bypass_left != 6'd0);
 
   // band step in lock: the neighbouring band, or at band 0 or 15 the neighbouring range,
   // with the word shifted by the stored step of that pair. A range step is about as large
@@ -384,6 +394,9 @@ module sequencer #(
       codes_first <= 1'b0;
       switch_count <= '0;
       out_on_lock <= 1'b0;
+      bypass_wait <= 1'b0;
+      range_seen <= '0;
+      bypass_left <= '0;
       remainder <= '0;
       quotient <= '0;
       divisor <= '0;
@@ -422,6 +435,13 @@ module sequencer #(
     end else begin
       bias_en <= 1'b1;
       load <= 1'b0;
+
+      bypass_wait <= (state == WAIT) && (wait_count != 10'(STARTUP_CYCLES - 1));
+      range_seen <= range;
+      if (range != range_seen)
+        bypass_left <= 6'(BYPASS_CYCLES - 1);
+      else if (bypass_left != 6'd0)
+        bypass_left <= bypass_left - 6'd1;
 
       // control register and restore path
       if (reg_write && reg_address == 6'h00) begin

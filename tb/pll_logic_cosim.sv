@@ -12,15 +12,15 @@ module pll_logic_cosim #(
   parameter int PRESET_TRIM = 38,
   parameter int STARTUP_CYCLES = 4,
   parameter real RELEASE_LATE_NS = 1.0,
-  parameter logic [23:0] START_LEVELS = '0
+  parameter logic [24:0] START_LEVELS = '0
 ) (
   input  logic [3:0]  inputs,
-  output logic [23:0] outputs
+  output logic [24:0] outputs
 );
   logic ref_clock, efm_clk, up, rst_n;
   assign {ref_clock, efm_clk, up, rst_n} = inputs;
 
-  logic bias_en, out_en, ext, div_rstb, lock, ratio_error;
+  logic bias_en, filter_bypass, out_en, ext, div_rstb, lock, ratio_error;
   logic [3:0] band, p;
   logic [1:0] range_trim, efm_sel;
   logic [5:0] fine;
@@ -49,7 +49,7 @@ module pll_logic_cosim #(
   pll_logic #(.STARTUP_CYCLES(STARTUP_CYCLES)) logic_core (
     .\ref (ref_clock), .efm_clk(efm_clk), .up(up), .rst_n(rst_n),
     .reg_write(reg_write), .reg_address(reg_address), .reg_wdata(reg_wdata),
-    .bias_en(bias_en), .out_en(out_en), .band(band), .range(range_trim), .fine(fine),
+    .bias_en(bias_en), .filter_bypass(filter_bypass), .out_en(out_en), .band(band), .range(range_trim), .fine(fine),
     .p(p), .ext(ext), .div_rstb(div_rstb), .efm_sel(efm_sel), .lock(lock),
     .ratio_error(ratio_error), .cal_fail(cal_fail), .word(word), .reg_rdata(reg_rdata)
   );
@@ -70,5 +70,11 @@ module pll_logic_cosim #(
   assign range_out = released ? range_trim : 2'(PRESET_RANGE);
   assign fine_out = released ? fine : 6'(PRESET_WORD >> 8);
 
-  assign outputs = START_LEVELS ^ {1'b1, out_en, band_out, range_out, fine_out, p, ext, div_rstb_late, efm_sel, lock, ratio_error};
+  // the DCO holds the stored range from the start, so the bypass pulse of the logic's own load
+  // of that range is not passed on; a later range change passes its pulse
+  logic range_moved = 1'b0;
+  always @(range_trim) if (released) range_moved <= 1'b1;
+
+  assign outputs = START_LEVELS ^ {1'b1, out_en, band_out, range_out, fine_out, p, ext, div_rstb_late, efm_sel, lock,
+                                   ratio_error, range_moved && filter_bypass};
 endmodule

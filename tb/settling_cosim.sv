@@ -17,12 +17,12 @@ module settling_cosim #(
   parameter real RECORD_FROM_NS = 0.0
 ) (
   input  logic [2:0] inputs,
-  output logic [2:0] outputs
+  output logic [3:0] outputs
 );
   logic ref_clock, up, rst_n;
   assign {ref_clock, up, rst_n} = inputs;
 
-  logic bias_en, out_en, ext, div_rstb, lock, ratio_error;
+  logic bias_en, filter_bypass, out_en, ext, div_rstb, lock, ratio_error;
   logic [3:0] band, p;
   logic [1:0] range_trim, efm_sel;
   logic [5:0] fine;
@@ -52,7 +52,7 @@ module settling_cosim #(
   pll_logic #(.STARTUP_CYCLES(STARTUP_CYCLES)) logic_core (
     .\ref (ref_clock), .efm_clk(efm_clk), .up(up), .rst_n(rst_n),
     .reg_write(reg_write), .reg_address(reg_address), .reg_wdata(reg_wdata),
-    .bias_en(bias_en), .out_en(out_en), .band(band), .range(range_trim), .fine(fine),
+    .bias_en(bias_en), .filter_bypass(filter_bypass), .out_en(out_en), .band(band), .range(range_trim), .fine(fine),
     .p(p), .ext(ext), .div_rstb(div_rstb), .efm_sel(efm_sel), .lock(lock),
     .ratio_error(ratio_error), .cal_fail(cal_fail), .word(word), .reg_rdata(reg_rdata)
   );
@@ -108,5 +108,10 @@ module settling_cosim #(
   end
   always @(efm_early) efm_clk <= #(EFM_DELAY_NS) efm_early;
 
-  assign outputs = {div, lock, out_en};
+  // the oscillator starts at the stored range, so the bypass pulse of the logic's own load of
+  // that range is not passed on
+  logic range_moved = 1'b0;
+  always @(range_trim) if (div_rstb) range_moved <= 1'b1;
+
+  assign outputs = {div, lock, out_en, range_moved && filter_bypass};
 endmodule

@@ -17,6 +17,7 @@ module tb_pll_logic;
   logic [31:0] reg_wdata = '0;
 
   logic        bias_en;
+  logic        filter_bypass;
   logic        out_en;
   logic [3:0]  band;
   logic [1:0]  range;
@@ -36,27 +37,28 @@ module tb_pll_logic;
   pll_logic #(
     .STARTUP_CYCLES (STARTUP_CYCLES)
   ) dut (
-    .\ref        (ref_clk),
-    .efm_clk     (efm_clk),
-    .up          (up),
-    .rst_n       (rst_n),
-    .reg_write   (reg_write),
-    .reg_address (reg_address),
-    .reg_wdata   (reg_wdata),
-    .bias_en     (bias_en),
-    .out_en      (out_en),
-    .band        (band),
-    .range       (range),
-    .fine        (fine),
-    .p           (p),
-    .ext         (ext),
-    .div_rstb    (div_rstb),
-    .efm_sel     (efm_sel),
-    .lock        (lock),
-    .ratio_error (ratio_error),
-    .cal_fail    (cal_fail),
-    .word        (word),
-    .reg_rdata   (reg_rdata)
+    .\ref          (ref_clk),
+    .efm_clk       (efm_clk),
+    .up            (up),
+    .rst_n         (rst_n),
+    .reg_write     (reg_write),
+    .reg_address   (reg_address),
+    .reg_wdata     (reg_wdata),
+    .bias_en       (bias_en),
+    .filter_bypass (filter_bypass),
+    .out_en        (out_en),
+    .band          (band),
+    .range         (range),
+    .fine          (fine),
+    .p             (p),
+    .ext           (ext),
+    .div_rstb      (div_rstb),
+    .efm_sel       (efm_sel),
+    .lock          (lock),
+    .ratio_error   (ratio_error),
+    .cal_fail      (cal_fail),
+    .word          (word),
+    .reg_rdata     (reg_rdata)
   );
 
   task automatic fail(input string what);

@@ -11,6 +11,7 @@ module tb_reset;
   logic [31:0] reg_wdata = '0;
 
   logic        bias_en;
+  logic        filter_bypass;
   logic        out_en;
   logic [3:0]  band;
   logic [1:0]  range;
@@ -26,38 +27,39 @@ module tb_reset;
   logic [31:0] reg_rdata;
 
   pll_logic dut (
-    .\ref         (ref_clk),
-    .efm_clk      (efm_clk),
-    .up           (up),
-    .rst_n        (rst_n),
-    .reg_write    (reg_write),
-    .reg_address  (reg_address),
-    .reg_wdata    (reg_wdata),
-    .bias_en      (bias_en),
-    .out_en       (out_en),
-    .band         (band),
-    .range        (range),
-    .fine         (fine),
-    .p            (p),
-    .ext          (ext),
-    .div_rstb     (div_rstb),
-    .efm_sel      (efm_sel),
-    .lock         (lock),
-    .ratio_error  (ratio_error),
-    .cal_fail     (cal_fail),
-    .word         (word),
-    .reg_rdata    (reg_rdata)
+    .\ref          (ref_clk),
+    .efm_clk       (efm_clk),
+    .up            (up),
+    .rst_n         (rst_n),
+    .reg_write     (reg_write),
+    .reg_address   (reg_address),
+    .reg_wdata     (reg_wdata),
+    .bias_en       (bias_en),
+    .filter_bypass (filter_bypass),
+    .out_en        (out_en),
+    .band          (band),
+    .range         (range),
+    .fine          (fine),
+    .p             (p),
+    .ext           (ext),
+    .div_rstb      (div_rstb),
+    .efm_sel       (efm_sel),
+    .lock          (lock),
+    .ratio_error   (ratio_error),
+    .cal_fail      (cal_fail),
+    .word          (word),
+    .reg_rdata     (reg_rdata)
   );
 
   always #12.5 ref_clk = !ref_clk;
   always #2.35 efm_clk = !efm_clk;
 
-  logic [13:0] unknown = '0;
+  logic [14:0] unknown = '0;
 
   // one bit an output, set when any of its bits is X or Z
   task automatic sample(input string when);
-    logic [13:0] now;
-    now = {$isunknown(bias_en), $isunknown(out_en), $isunknown(band), $isunknown(range),
+    logic [14:0] now;
+    now = {$isunknown(bias_en), $isunknown(filter_bypass), $isunknown(out_en), $isunknown(band), $isunknown(range),
            $isunknown(fine), $isunknown(p), $isunknown(ext), $isunknown(div_rstb),
            $isunknown(efm_sel), $isunknown(lock), $isunknown(ratio_error), $isunknown(cal_fail),
            $isunknown(word), $isunknown(reg_rdata)};

@@ -7,10 +7,10 @@ module tb_settling_cosim;
   logic ref_clock = 1'b0;
   logic rst_n = 1'b1;
   logic up = 1'b1;
-  logic [2:0] outputs;
-  logic div, lock, out_en;
+  logic [3:0] outputs;
+  logic div, lock, out_en, filter_bypass;
 
-  assign {div, lock, out_en} = outputs;
+  assign {div, lock, out_en, filter_bypass} = outputs;
 
   // the stored state of a linear tuning table at 0.23 % a code, 640 MHz at fine 30.3
   settling_cosim #(

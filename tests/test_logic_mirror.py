@@ -191,3 +191,66 @@ def test_lock_clears_on_the_second_bad_window_only(testbench):
     path.write_text(f"{ratio} {trim} {word}\n" + "\n".join(lines) + "\n")
     rtl = parse(testbench(f"+stimulus={path}"), "edge", 4)
     assert [tuple(got) for _, *got in rtl] == expected
+
+
+def locked_then(windows, ratio=16, trim=38, word=30 * 256):
+    """Balanced decisions that lock, then one window for each (ups, extra efm counts) of windows."""
+    logic = mirror.LoopLogic(mirror.trimmed_steps(trim, ratio), word, ratio)
+    d = mirror.efm_divide(ratio)
+    phase = 0.0
+    lines = []
+    phases = []
+
+    def edge(up, extra=0, start=False):
+        nonlocal phase
+        phase += ratio / d
+        count = int(phase) + extra
+        phase -= int(phase)
+        if start:
+            logic.start()
+        logic.step(up, count)
+        lines.append(f"{int(up)} {count} {int(start)} 0")
+        phases.append((logic.phase, logic.kp, logic.lock))
+
+    edge(True, start=True)
+    while not logic.lock:
+        edge(len(lines) % 2 == 0)
+    while logic.cycle != 0:
+        edge(logic.cycle % 2 == 0)
+    ends = []
+    for ups, extra in windows:
+        for k in range(mirror.WINDOW):
+            edge(k < ups if ups in (0, mirror.WINDOW) else k % 2 == 0, extra if k == mirror.WINDOW // 2 else 0)
+        ends.append(len(lines) - 1)
+    return lines, phases, ends, logic.steps
+
+
+@pytest.mark.parametrize("extra, cleared", [(2, False), (3, True), (-2, False), (-3, True)])
+def test_frequency_miss_clears_lock_and_slews(extra, cleared):
+    # 16 N counts a window at N = 12: two counts off hold the flag, three clear it at once
+    _, phases, ends, steps = locked_then([(16, extra), (16, 0)], ratio=12, trim=27)
+    phase, kp, lock = phases[ends[0]]
+    assert lock == (not cleared)
+    if cleared:
+        assert (phase, kp) == (mirror.BLIND, steps.slew)
+
+
+def test_up_count_miss_restarts_the_gentle_gear():
+    _, phases, ends, steps = locked_then([(32, 0), (32, 0)])
+    assert phases[ends[0]][2]
+    phase, kp, lock = phases[ends[1]]
+    assert (phase, kp, lock) == (mirror.GEAR, steps.gentle, False)
+    assert steps.gentle < steps.slew
+
+
+@pytest.mark.parametrize("windows", [[(16, 3), (16, 0)], [(32, 0), (32, 0), (16, 0)], [(0, -3), (16, 0)]])
+def test_lock_rules_match_the_rtl(testbench, windows):
+    ratio, trim, word = 16, 38, 30 * 256
+    lines, _, _, _ = locked_then(windows, ratio, trim, word)
+    for k in range(8):
+        lines.append(f"{k % 2} 5 0 0")
+    expected = mirror_run(lines, ratio, trim, word)
+    path = testbench.folder / f"stimulus_rules_{len(windows)}_{windows[0][0]}.txt"
+    path.write_text(f"{ratio} {trim} {word}\n" + "\n".join(lines) + "\n")
+    rtl = parse(testbench(f"+stimulus={path}"), "edge", 4)
+    assert [tuple(got) for _, *got in rtl] == expected
