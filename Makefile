@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: test pytest signoff loop loop-transistor dsm logic-bench efm-timing venv lock clean
+.PHONY: test pytest signoff loop loop-transistor dsm logic-bench efm-timing logic-area venv lock clean
 
 test: pytest signoff
 
@@ -67,6 +67,20 @@ efm-timing:
 		write_verilog -noattr build/logic/pll_logic_slow.v"
 	@LIBERTY=$(LIBERTY_SLOW) sta -exit tb/efm_timing.tcl > build/logic/efm_timing.log
 	@grep -E '^efm_clk_setup_slack_ns = -?[0-9.]+$$' build/logic/efm_timing.log
+
+# cell area of the whole logic at the typical Liberty, before placement
+LIBERTY_TYPICAL := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+logic-area:
+	@mkdir -p build/logic
+	@test -f $(LIBERTY_TYPICAL) || { echo "missing $(LIBERTY_TYPICAL)"; exit 1; }
+	@yosys -q -l build/logic/area_synth.log -p "read_slang rtl/*.sv --top pll_logic; synth -flatten -top pll_logic; \
+		dfflibmap -liberty $(LIBERTY_TYPICAL) -dont_use *lpflow* -dont_use *probe*; \
+		abc -liberty $(LIBERTY_TYPICAL) -dont_use *lpflow* -dont_use *probe*; opt_clean; \
+		tee -q -o build/logic/area.txt stat -liberty $(LIBERTY_TYPICAL)"
+	@awk '$$NF ~ /^sky130_fd_sc_hd__(df|edf|sdf|dl)/ { flops += $$1 } \
+		/Chip area for module/ { area = $$NF; found = 1 } \
+		END { if (!found || flops == 0) exit 1; printf "flip_flops = %d\narea_um2 = %.0f\n", flops, area }' build/logic/area.txt
 
 lock:
 	signoff lock

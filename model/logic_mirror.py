@@ -78,11 +78,13 @@ RECIPROCAL = {count: ((1 << RECIPROCAL_BITS) + count // 2) // count for count in
 
 @dataclass(frozen=True)
 class Steps:
-    """Steps of one ratio: proportional steps in word LSBs, integral step in integral LSBs (1/256 of a word LSB)."""
+    """Steps of one ratio: proportional steps in word LSBs, integral step in integral LSBs (1/256 of a word LSB),
+    and the clamped trim count they come from."""
     slew: int
     gentle: int
     track: int
     integral: int
+    count: int
 
 
 def trim_count(hz_per_code, ratio):
@@ -106,10 +108,10 @@ def trimmed_steps(trim_count, ratio):
     count = min(max(int(trim_count), TRIM_MIN), TRIM_MAX)
     slew = min((SLEW_UNIT * ratio * RECIPROCAL[count] + (1 << 15)) >> 16, (1 << STEP_WIDTH) - 1)
     track = max((slew * TRACK_FRACTION[ratio] + (1 << 15)) >> 16, TRACK_MIN)
-    return Steps(slew=slew, gentle=slew >> 2, track=track, integral=track << TRACK_INTEGRAL_SHIFT)
+    return Steps(slew=slew, gentle=slew >> 2, track=track, integral=track << TRACK_INTEGRAL_SHIFT, count=count)
 
 
-IDLE, BLIND, SLEW, GEAR, TRACK = range(5)
+IDLE, BLIND, SLEW, GEAR, TRACK, HOLD = range(6)
 
 
 class LoopLogic:
@@ -198,18 +200,21 @@ class LoopLogic:
         long_next = self.long_run or run_next > RUN_LIMIT
         delta = (count - self.count_start) % (1 << COUNT_BITS)
         d = efm_divide(self.ratio)
-        frequency_error = abs(delta * d - WINDOW * self.ratio)
-        frequency_pass = frequency_error <= d
-        frequency_miss = frequency_error > FREQUENCY_MISS * d
+        count_error = delta * d - WINDOW * self.ratio
+        frequency_pass = abs(count_error) <= d
+        frequency_miss = abs(count_error) > FREQUENCY_MISS * d
         good = GOOD_LOW <= up_total <= GOOD_HIGH and not long_next and frequency_pass
         bad = up_total < HOLD_LOW or up_total > HOLD_HIGH
         restart = self.lock and ((window_end and ((bad and self.bad_before) or frequency_miss)) or at_limit)
-        # a miss of the count of up alone restarts the gears at the gentle step
+        # a miss of the count of up alone restarts the gears at the gentle step, a frequency miss
+        # holds the word on the integral for a window, whose error then moves it
         restart_gentle = restart and not at_limit and not frequency_miss
+        measure = restart and window_end and frequency_miss
+        held = self.phase == HOLD and window_end
         lock_set = window_end and not restart and good and self.good_windows != 0
 
         # lock detector
-        if start or restart or not self.running:
+        if start or restart or held or not self.running:
             self._restart_windows(count)
         else:
             self.cycle = (self.cycle + 1) % WINDOW
@@ -227,9 +232,14 @@ class LoopLogic:
                 self.up_count = up_total
                 self.long_run = long_next
 
-        # filter
-        if start or restart:
-            if (restart_gentle if restart else gentle):
+        # filter; the held window's error moves the integral by 8192 / D word units a count
+        if start or restart or held:
+            if held:
+                shift = (count_error * RECIPROCAL[self.steps.count]) >> 3
+                self.integral = min(max(self.integral - (shift << FRACTION_BITS), 0), INTEGRAL_MAX)
+            if measure:
+                self.phase = HOLD
+            elif (restart_gentle if restart else gentle and not held):
                 self.phase = GEAR
                 self.kp = self.steps.gentle
                 self.gear_count = GEAR_CYCLES - 1
@@ -242,6 +252,9 @@ class LoopLogic:
                 self.gear_count = BLIND_CYCLES - 1
             return
         if self.phase == IDLE:
+            return
+        if self.phase == HOLD:
+            self._update(self.integral >> FRACTION_BITS, 1, 0, 0)
             return
         if self.phase == BLIND:
             if self.gear_count == 0:

@@ -15,7 +15,10 @@ module lock_detect #(
   output logic                   lock,
   output logic                   lock_set,
   output logic                   restart,
-  output logic                   restart_gentle
+  output logic                   restart_gentle,
+  output logic                   restart_frequency,
+  output logic signed [12:0]     count_error,
+  output logic                   window_end
 );
 
   logic [4:0] cycle;
@@ -27,7 +30,6 @@ module lock_detect #(
   logic       bad_before;
   logic [COUNT_WIDTH-1:0] count_start;
 
-  logic       window_end;
   logic [5:0] up_total;
   logic [4:0] run_next;
   logic       long_next;
@@ -73,6 +75,8 @@ module lock_detect #(
   // miss of the count of up alone from the gentle gear.
   assign restart = lock && ((window_end && ((window_bad && bad_before) || freq_miss)) || at_limit);
   assign restart_gentle = restart && !at_limit && !freq_miss;
+  assign restart_frequency = lock && window_end && freq_miss;
+  assign count_error = freq_error;
   assign lock_set = window_end && !restart && window_good && (good_windows != 2'd0);
 
   always_ff @(posedge clk or negedge rst_n) begin

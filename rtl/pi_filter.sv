@@ -12,16 +12,19 @@ module pi_filter #(
   input  logic        load,
   input  logic        start,
   input  logic        gentle,
+  input  logic        measure,
   input  logic        up,
   input  logic [13:0] preset_word,
   input  logic [11:0] slew_step,
   input  logic [11:0] gentle_step,
   input  logic [11:0] track_step,
   input  logic [15:0] integral_step,
+  input  logic signed [31:0] integral_shift,
   output logic [13:0] word,
   output logic [13:0] settled,
   output logic        running,
   output logic        tracking,
+  output logic        holding,
   output logic        at_limit
 );
 
@@ -30,7 +33,8 @@ module pi_filter #(
     BLIND = 3'd1,
     SLEW  = 3'd2,
     GEAR  = 3'd3,
-    TRACK = 3'd4
+    TRACK = 3'd4,
+    HOLD  = 3'd5
   } phase_t;
 
   localparam logic [21:0] INTEGRAL_MAX = '1;
@@ -63,6 +67,7 @@ module pi_filter #(
   logic [21:0] integral_low;
   logic signed [23:0] integral_sum;
   logic [21:0] integral_next;
+  logic signed [32:0] integral_moved;
 
   // step sizes of this edge
   assign slew_end = (phase == SLEW) && !slew_first && (up != slew_up);
@@ -118,6 +123,8 @@ module pi_filter #(
       integral_next = integral_low;
   end
 
+  assign integral_moved = $signed({11'd0, integral}) + 33'(integral_shift);
+
   assign crossings_next = (crossings != CROSSINGS && up != gear_up) ? crossings + 2'd1 : crossings;
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -138,10 +145,18 @@ module pi_filter #(
       word <= preset_word;
     end else if (start) begin
       // the word holds on the start edge
+      if (integral_moved < 0)
+        integral <= '0;
+      else if (integral_moved > $signed({11'd0, INTEGRAL_MAX}))
+        integral <= INTEGRAL_MAX;
+      else
+        integral <= integral_moved[21:0];
       crossings <= '0;
       gear_up <= up;
       ending <= 1'b0;
-      if (gentle) begin
+      if (measure) begin
+        phase <= HOLD;
+      end else if (gentle) begin
         phase <= GEAR;
         kp <= gentle_step;
         gear_count <= GEAR_LAST;
@@ -203,6 +218,11 @@ module pi_filter #(
           word <= word_next;
           integral <= integral_next;
         end
+
+        // the word sits on the integral for a window's frequency count
+        HOLD: begin
+          word <= word_next;
+        end
         default: ;
       endcase
     end
@@ -211,6 +231,7 @@ module pi_filter #(
   assign settled = integral[21:8];
   assign running = (phase != IDLE);
   assign tracking = (phase == TRACK);
+  assign holding = (phase == HOLD);
   assign at_limit = (word[13:8] <= 6'd1) || (word[13:8] >= 6'd61);
 
 endmodule

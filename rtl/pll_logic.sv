@@ -39,6 +39,8 @@ module pll_logic #(
   logic lock_lost;
   logic running;
   logic tracking;
+  logic holding;
+  logic held;
   logic searching;
   logic [13:0] preset_word;
   logic [13:0] settled;
@@ -84,6 +86,8 @@ module pll_logic #(
     .lock          (lock),
     .lock_set      (lock_set),
     .tracking      (tracking),
+    .holding       (holding),
+    .held          (held),
     .load          (load),
     .start         (start),
     .gentle        (gentle),
@@ -129,13 +133,16 @@ module pll_logic #(
     .gentle_step   (gentle_step),
     .track_step    (track_step),
     .integral_step (integral_step),
+    .trim_count    (trim_count),
     .word          (word),
     .settled       (settled),
     .lock          (lock),
     .lock_set      (lock_set),
     .lock_lost     (lock_lost),
     .running       (running),
-    .tracking      (tracking)
+    .tracking      (tracking),
+    .holding       (holding),
+    .held          (held)
   );
 
   // efm_clk domain and the crossings

@@ -21,6 +21,8 @@ module sequencer #(
   input  logic                   lock,
   input  logic                   lock_set,
   input  logic                   tracking,
+  input  logic                   holding,
+  input  logic                   held,
   output logic                   load,
   output logic                   start,
   output logic                   gentle,
@@ -69,7 +71,6 @@ module sequencer #(
     RANGE_END_SLOW = 6'd23,
     RANGE_STEP    = 6'd24,
     RANGE_STEP_STORE = 6'd25,
-    PAIR_SCALE    = 6'd26,
     PAIR_SCALE_TRIM = 6'd27,
     PAIR_SCALE_STORE = 6'd28,
     RANGE_STEP_TRIM = 6'd29,
@@ -97,7 +98,6 @@ module sequencer #(
   state_t state;
   state_t after_count;
   state_t div_return;
-  logic [9:0]  wait_count;
 
   // accepted ratio, control and per-ratio storage
   logic [4:0]  ratio_q;
@@ -114,31 +114,21 @@ module sequencer #(
   // range steps of every boundary, indexed by the range a move leaves: up at
   // band 0 and down at band 15
   logic [13:0] band_step [15];
-  logic [13:0] range_up_step [4];
-  logic [13:0] range_down_step [4];
+  logic [13:0] range_up_step [0:2];
+  logic [13:0] range_down_step [1:3];
   logic        steps_valid;
-  logic [3:0]  range_up_valid;
-  logic [3:0]  range_down_valid;
-  logic [COUNT_WIDTH-1:0] end_fast [4];
-  logic [COUNT_WIDTH-1:0] end_slow [4];
-  logic [3:0]  end_measured;
-  logic [1:0]  boundary;
-  logic        boundary_down;
-  logic        boundary_valid;
-  logic [COUNT_WIDTH-1:0] boundary_count;
-  logic [COUNT_WIDTH-1:0] pair_count [16];
-  logic [11:0] count16;
-  logic [11:0] band_fast;
-  logic [11:0] band_slow;
+  logic [2:0]  range_up_valid;
+  logic [3:1]  range_down_valid;
+  logic signed [14:0] band_offset;
+
+  // step measurement: each step is computed as soon as both of its counts are in
+  logic [11:0] anchor;
   logic [11:0] base_fast;
   logic [11:0] base_slow;
-  logic [11:0] near_count;
-  logic [11:0] far_count;
-  logic [COUNT_WIDTH-1:0] pair_difference;
-  logic signed [14:0] band_offset;
-  logic [COUNT_WIDTH-1:0] pair_first;
-  logic [COUNT_WIDTH-1:0] pair_last;
+  logic [COUNT_WIDTH-1:0] previous_fast;
+  logic [COUNT_WIDTH-1:0] previous_slow;
   logic [1:0]  pair_range;
+  logic        boundary_down;
 
   // calibration and lock sequence
   logic [4:0]  active_ratio;
@@ -148,7 +138,8 @@ module sequencer #(
   logic [COUNT_WIDTH-1:0] count_start;
   logic [COUNT_WIDTH-1:0] measured;
   logic [COUNT_WIDTH-1:0] first_count;
-  logic [7:0]  cycles_left;
+  // one counter for the start-up wait, the counts, the divider and the lock timeout
+  logic [9:0]  cycles;
   logic [1:0]  select_target;
   logic [3:0]  band_target;
   logic [1:0]  range_target;
@@ -164,7 +155,6 @@ module sequencer #(
   logic [11:0] remainder;
   logic [22:0] quotient;
   logic [11:0] divisor;
-  logic [4:0]  divide_step;
   logic [12:0] trial;
   logic [11:0] range_low_limit;
   logic [11:0] range_high_limit;
@@ -177,7 +167,6 @@ module sequencer #(
   logic signed [15:0] near_first;
   logic signed [15:0] near_second;
   logic [1:0]  ratio_select;
-  logic [8:0]  acquire_count;
   logic [5:0]  whole;
   logic        step_faster;
   logic        step_slower;
@@ -309,35 +298,21 @@ module sequencer #(
   // A step is a count difference, and the fine gain of N = 16 turns it into codes at the
   // frequency of N = 16. Each step is therefore also divided by the mean count of its two
   // bands over 1024, the count of N = 16, so that it holds in codes at any ratio. Counts
-  // are kept modulo 1024 and are unwrapped from that of the band of N = 16, which lies
-  // within 8 % of 1024 at fine 32.
+  // are kept modulo 1024 and are unwrapped from the anchor, the trim's two 128-cycle counts
+  // of the band of N = 16, which add up to its 256-cycle count at fine 32 within a few
+  // counts. The anchor is moved 64 counts towards the slower side for a faster band and
+  // towards the faster side for a slower one, which covers that error.
   function automatic logic [11:0] unwrapped(input logic [11:0] base, input logic [COUNT_WIDTH-1:0] at_base,
                                             input logic [COUNT_WIDTH-1:0] count, input logic faster);
     return faster ? base + 12'(COUNT_WIDTH'(count - at_base)) : base - 12'(COUNT_WIDTH'(at_base - count));
   endfunction
 
-  always_comb begin
-    band_fast = unwrapped(count16, pair_count[band_target], pair_count[index], index <= band_target);
-    band_slow = unwrapped(count16, pair_count[band_target], pair_count[index + 4'd1], index + 4'd1 <= band_target);
-    pair_difference = pair_count[index] - pair_count[index + 4'd1];
-    base_fast = unwrapped(count16, pair_count[band_target], pair_count[0], 1'b1);
-    base_slow = unwrapped(count16, pair_count[band_target], pair_count[15], 4'd15 <= band_target);
-  end
-
-  // count difference across the boundary that a move from range `boundary` crosses
-  always_comb begin
-    if (boundary_down) begin
-      boundary_valid = (boundary != 2'd0) && end_measured[boundary] && end_measured[boundary - 2'd1];
-      boundary_count = end_slow[boundary] - end_slow[boundary - 2'd1];
-      near_count = unwrapped(base_slow, end_slow[pair_range], end_slow[boundary], boundary >= pair_range);
-      far_count = unwrapped(base_slow, end_slow[pair_range], end_slow[boundary - 2'd1], boundary - 2'd1 >= pair_range);
-    end else begin
-      boundary_valid = (boundary != 2'd3) && end_measured[boundary] && end_measured[boundary + 2'd1];
-      boundary_count = end_fast[boundary + 2'd1] - end_fast[boundary];
-      near_count = unwrapped(base_fast, end_fast[pair_range], end_fast[boundary], boundary >= pair_range);
-      far_count = unwrapped(base_fast, end_fast[pair_range], end_fast[boundary + 2'd1], boundary + 2'd1 >= pair_range);
-    end
-  end
+  function automatic logic [11:0] from_anchor(input logic [11:0] base, input logic [COUNT_WIDTH-1:0] count,
+                                              input logic faster);
+    logic [11:0] edge_count;
+    edge_count = faster ? base - 12'd64 : base + 12'd64;
+    return unwrapped(edge_count, edge_count[COUNT_WIDTH-1:0], count, faster);
+  endfunction
 
   // stored word plus drift for the accepted ratio, stepped to a neighbouring band where
   // its integer part leaves 6..57
@@ -363,7 +338,6 @@ module sequencer #(
     if (!rst_n) begin
       state <= WAIT;
       after_count <= WAIT;
-      wait_count <= '0;
       bias_en <= 1'b0;
       out_en <= 1'b0;
       div_rstb <= 1'b0;
@@ -386,7 +360,7 @@ module sequencer #(
       count_start <= '0;
       measured <= '0;
       first_count <= '0;
-      cycles_left <= '0;
+      cycles <= '0;
       select_target <= SELECT_BY_4;
       band_target <= '0;
       range_target <= '0;
@@ -400,32 +374,26 @@ module sequencer #(
       remainder <= '0;
       quotient <= '0;
       divisor <= '0;
-      divide_step <= '0;
-      acquire_count <= '0;
       load <= 1'b0;
       preset_word <= 14'd8192;
       steps_valid <= 1'b0;
       range_up_valid <= '0;
       range_down_valid <= '0;
-      end_measured <= '0;
-      boundary <= '0;
+      anchor <= '0;
+      base_fast <= '0;
+      base_slow <= '0;
+      previous_fast <= '0;
+      previous_slow <= '0;
       boundary_down <= 1'b0;
       band_offset <= '0;
-      pair_first <= '0;
-      pair_last <= '0;
       pair_range <= '0;
       div_return <= WAIT;
       for (int i = 0; i < 15; i++)
         band_step[i] <= 14'd6144;
-      for (int i = 0; i < 4; i++) begin
+      for (int i = 0; i < 3; i++) begin
         range_up_step[i] <= '0;
-        range_down_step[i] <= '0;
-        end_fast[i] <= '0;
-        end_slow[i] <= '0;
+        range_down_step[i + 1] <= '0;
       end
-      for (int i = 0; i < 16; i++)
-        pair_count[i] <= '0;
-      count16 <= '0;
       for (int i = 0; i < 9; i++) begin
         stored_word[i] <= 14'd8192;
         stored_band[i] <= 4'd0;
@@ -436,7 +404,7 @@ module sequencer #(
       bias_en <= 1'b1;
       load <= 1'b0;
 
-      bypass_wait <= (state == WAIT) && (wait_count != 10'(STARTUP_CYCLES - 1));
+      bypass_wait <= (state == WAIT) && (cycles != 10'(STARTUP_CYCLES - 1));
       range_seen <= range;
       if (range != range_seen)
         bypass_left <= 6'(BYPASS_CYCLES - 1);
@@ -467,13 +435,20 @@ module sequencer #(
         band_step[reg_address[3:0]] <= reg_wdata[13:0];
       if (reg_write && reg_address == 6'h04) begin
         steps_valid <= reg_wdata[0];
-        range_up_valid <= {1'b0, reg_wdata[3:1]};
-        range_down_valid <= {reg_wdata[6:4], 1'b0};
+        range_up_valid <= reg_wdata[3:1];
+        range_down_valid <= reg_wdata[6:4];
       end
       if (reg_write && reg_address >= 6'h05 && reg_address <= 6'h07)
         range_up_step[reg_address[1:0] - 2'd1] <= reg_wdata[13:0];
       if (reg_write && reg_address >= 6'h08 && reg_address <= 6'h0a)
         range_down_step[reg_address[1:0] + 2'd1] <= reg_wdata[13:0];
+
+      // the divider waits in reset through the frequency count that follows a frequency
+      // miss, and is released with the slew, as after a ratio write
+      if (holding)
+        div_rstb <= 1'b0;
+      if (held)
+        div_rstb <= 1'b1;
 
       // drift of the active ratio while locked, less the band steps taken since its load
       if (lock && state == RUN)
@@ -481,10 +456,10 @@ module sequencer #(
 
       case (state)
         WAIT: begin
-          if (wait_count == 10'(STARTUP_CYCLES - 1))
+          if (cycles == 10'(STARTUP_CYCLES - 1))
             state <= DECIDE;
           else
-            wait_count <= wait_count + 10'd1;
+            cycles <= cycles + 10'd1;
         end
 
         // next ratio to calibrate, else the programmed one
@@ -527,25 +502,25 @@ module sequencer #(
 
         // one count of efm_clk at /4 after the codes settle
         SETTLE: begin
-          if (cycles_left == 8'd0) begin
+          if (cycles == 10'd0) begin
             count_start <= efm_count;
             if (after_count == TRIM_HIGH || after_count == DIVIDE)
-              cycles_left <= 8'(TRIM_CYCLES - 1);
+              cycles <= 10'(TRIM_CYCLES - 1);
             else if (after_count >= PAIR_STEP)
-              cycles_left <= 8'(PAIR_CYCLES - 1);
+              cycles <= 10'(PAIR_CYCLES - 1);
             else
-              cycles_left <= 8'(SEARCH_CYCLES - 1);
+              cycles <= 10'(SEARCH_CYCLES - 1);
             state <= COUNT;
           end else begin
-            cycles_left <= cycles_left - 8'd1;
+            cycles <= cycles - 10'd1;
           end
         end
         COUNT: begin
-          if (cycles_left == 8'd0) begin
+          if (cycles == 10'd0) begin
             measured <= count_now;
             state <= after_count;
           end else begin
-            cycles_left <= cycles_left - 8'd1;
+            cycles <= cycles - 10'd1;
           end
         end
 
@@ -555,7 +530,7 @@ module sequencer #(
           band <= 4'd15;
           preset_word <= 14'd0;
           load <= 1'b1;
-          cycles_left <= 8'(SETTLE_CYCLES);
+          cycles <= 10'(SETTLE_CYCLES);
           after_count <= RANGE_HIGH;
           state <= SETTLE;
         end
@@ -564,7 +539,7 @@ module sequencer #(
           band <= 4'd0;
           preset_word <= {6'd63, 8'd0};
           load <= 1'b1;
-          cycles_left <= 8'(SETTLE_CYCLES);
+          cycles <= 10'(SETTLE_CYCLES);
           after_count <= RANGE_CHECK;
           state <= SETTLE;
         end
@@ -589,14 +564,14 @@ module sequencer #(
             band <= band_found;
             preset_word <= {6'd32, 8'd0};
             load <= 1'b1;
-            cycles_left <= 8'(SETTLE_CYCLES);
+            cycles <= 10'(SETTLE_CYCLES);
             after_count <= BAND_NEXT;
             state <= SETTLE;
           end else begin
             band <= band_found | band_bit;
             preset_word <= {6'd32, 8'd0};
             load <= 1'b1;
-            cycles_left <= 8'(SETTLE_CYCLES);
+            cycles <= 10'(SETTLE_CYCLES);
             after_count <= BAND_NEAR;
             state <= SETTLE;
           end
@@ -614,7 +589,7 @@ module sequencer #(
           end else begin
             band <= band_found + 4'd1;
             load <= 1'b1;
-            cycles_left <= 8'(SETTLE_CYCLES);
+            cycles <= 10'(SETTLE_CYCLES);
             after_count <= BAND_PICK;
             state <= SETTLE;
           end
@@ -626,7 +601,7 @@ module sequencer #(
             band <= band_found;
           preset_word <= 14'd0;
           load <= 1'b1;
-          cycles_left <= 8'(SETTLE_CYCLES);
+          cycles <= 10'(SETTLE_CYCLES);
           after_count <= END_LOW;
           state <= SETTLE;
         end
@@ -636,7 +611,7 @@ module sequencer #(
           first_count <= measured;
           preset_word <= {6'd63, 8'd0};
           load <= 1'b1;
-          cycles_left <= 8'(SETTLE_CYCLES);
+          cycles <= 10'(SETTLE_CYCLES);
           after_count <= END_HIGH;
           state <= SETTLE;
         end
@@ -648,7 +623,7 @@ module sequencer #(
           end else begin
             preset_word <= {6'd16, 8'd0};
             load <= 1'b1;
-            cycles_left <= 8'(SETTLE_CYCLES);
+            cycles <= 10'(SETTLE_CYCLES);
             after_count <= TRIM_HIGH;
             state <= SETTLE;
           end
@@ -659,7 +634,7 @@ module sequencer #(
           first_count <= measured;
           preset_word <= {6'd48, 8'd0};
           load <= 1'b1;
-          cycles_left <= 8'(SETTLE_CYCLES);
+          cycles <= 10'(SETTLE_CYCLES);
           after_count <= DIVIDE;
           state <= SETTLE;
         end
@@ -674,7 +649,7 @@ module sequencer #(
             divisor <= 12'(8'(measured - first_count));
             quotient <= 23'((12'(trim_target) + 12'(2 * (measured - first_count)) - 12'(first_count)) << 13);
             remainder <= '0;
-            divide_step <= 5'd1;
+            cycles <= 10'd1;
             div_return <= START_WORD;
             state <= DIV_RUN;
           end
@@ -682,12 +657,12 @@ module sequencer #(
 
         // long division, one quotient bit an edge
         DIV_RUN: begin
-          if (divide_step <= 5'd23) begin
+          if (cycles <= 10'd23) begin
             remainder <= (trial >= {1'b0, divisor}) ? 12'(trial - {1'b0, divisor}) : trial[11:0];
             quotient <= {quotient[21:0], trial >= {1'b0, divisor}};
-            divide_step <= divide_step + 5'd1;
+            cycles <= cycles + 10'd1;
           end else begin
-            divide_step <= 5'd0;
+            cycles <= 10'd0;
             state <= div_return;
           end
         end
@@ -706,148 +681,146 @@ module sequencer #(
           if (active_ratio == 5'd16) begin
             // band pair steps at N = 16, 256 cycles a band at fine 32
             index <= '0;
+            anchor <= 12'(measured) + 12'(first_count);
             pair_range <= range;
             band <= 4'd0;
             preset_word <= {6'd32, 8'd0};
             load <= 1'b1;
-            cycles_left <= 8'(SETTLE_CYCLES);
+            cycles <= 10'(SETTLE_CYCLES);
             after_count <= PAIR_STEP;
             state <= SETTLE;
           end else begin
             state <= SWITCH_FIRST;
           end
         end
+        // pair step of bands index - 1 and index: difference << 13 over the mean count,
+        // then << 9 over the trim count
         PAIR_STEP: begin
-          pair_count[index] <= measured;
+          previous_fast <= measured;
           if (index == 4'd0)
-            pair_first <= measured;
+            base_fast <= from_anchor(anchor, measured, 1'b1);
           if (index == 4'd15)
-            pair_last <= measured;
+            base_slow <= from_anchor(anchor, measured, 4'd15 <= band_target);
+          if (index == 4'd0) begin
+            state <= PAIR_NEXT;
+          end else begin
+            divisor <= 12'((13'(from_anchor(anchor, previous_fast, index - 4'd1 <= band_target))
+                          + 13'(from_anchor(anchor, measured, index <= band_target))) >> 1);
+            quotient <= 23'(COUNT_WIDTH'(previous_fast - measured)) << 13;
+            remainder <= '0;
+            cycles <= 10'd1;
+            div_return <= PAIR_SCALE_TRIM;
+            state <= DIV_RUN;
+          end
+        end
+        PAIR_SCALE_TRIM: begin
+          divisor <= 12'(stored_trim[8]);
+          quotient <= ((quotient > 23'd16383) ? 23'd16383 : quotient) << 9;
+          remainder <= '0;
+          cycles <= 10'd1;
+          div_return <= PAIR_SCALE_STORE;
+          state <= DIV_RUN;
+        end
+        PAIR_SCALE_STORE: begin
+          band_step[index - 4'd1] <= (quotient > 23'd16383) ? 14'd16383 : 14'(quotient);
           state <= PAIR_NEXT;
         end
         PAIR_NEXT: begin
           if (index == 4'd15) begin
-            end_fast[pair_range] <= pair_first;
-            end_slow[pair_range] <= pair_last;
-            end_measured <= 4'd1 << pair_range;
+            range_up_valid <= '0;
+            range_down_valid <= '0;
+            boundary_down <= 1'b0;
             index <= '0;
             state <= RANGE_END;
           end else begin
             index <= index + 4'd1;
             band <= index + 4'd1;
             load <= 1'b1;
-            cycles_left <= 8'(SETTLE_CYCLES);
+            cycles <= 10'(SETTLE_CYCLES);
             after_count <= PAIR_STEP;
             state <= SETTLE;
           end
         end
 
-        // band 0 and band 15 of every other range up to one above that of N = 16. Band 0 of
-        // that highest range was the fastest count before as well, so efm_clk at /4 runs no
-        // faster than it did.
+        // band 0 and band 15 at fine 32 of every range up to one above that of N = 16, the range
+        // of N = 16 from its pair counts. Band 0 of that highest range was the fastest count
+        // before as well, so efm_clk at /4 runs no faster than it did.
         RANGE_END: begin
-          if (index == 4'd4) begin
-            count16 <= (pair_count[band_target] < COUNT_WIDTH'(512)) ? 12'(pair_count[band_target]) + 12'd1024
-                                                                   : 12'(pair_count[band_target]);
-            index <= '0;
-            state <= PAIR_SCALE;
-          end else if (index[1:0] == pair_range || {2'b00, index[1:0]} > {2'b00, pair_range} + 4'd1) begin
-            index <= index + 4'd1;
+          if (index == 4'd4 || {2'b00, index[1:0]} > {2'b00, pair_range} + 4'd1) begin
+            steps_valid <= 1'b1;
+            state <= SWITCH_FIRST;
+          end else if (index[1:0] == pair_range) begin
+            first_count <= base_fast[COUNT_WIDTH-1:0];
+            measured <= base_slow[COUNT_WIDTH-1:0];
+            state <= RANGE_STEP;
           end else begin
             range <= index[1:0];
             band <= 4'd0;
             load <= 1'b1;
-            cycles_left <= 8'(SETTLE_CYCLES);
+            cycles <= 10'(SETTLE_CYCLES);
             after_count <= RANGE_END_FAST;
             state <= SETTLE;
           end
         end
         RANGE_END_FAST: begin
-          end_fast[index[1:0]] <= measured;
+          first_count <= measured;
           band <= 4'd15;
           load <= 1'b1;
-          cycles_left <= 8'(SETTLE_CYCLES);
+          cycles <= 10'(SETTLE_CYCLES);
           after_count <= RANGE_END_SLOW;
           state <= SETTLE;
         end
         RANGE_END_SLOW: begin
-          end_slow[index[1:0]] <= measured;
-          end_measured[index[1:0]] <= 1'b1;
-          index <= index + 4'd1;
-          state <= RANGE_END;
+          state <= RANGE_STEP;
         end
 
-        // band pair steps: difference << 13 over the mean count, then << 9 over the trim count
-        PAIR_SCALE: begin
-          divisor <= 12'((13'(band_fast) + 13'(band_slow)) >> 1);
-          quotient <= 23'(pair_difference) << 13;
-          remainder <= '0;
-          divide_step <= 5'd1;
-          div_return <= PAIR_SCALE_TRIM;
-          state <= DIV_RUN;
-        end
-        PAIR_SCALE_TRIM: begin
-          divisor <= 12'(stored_trim[8]);
-          quotient <= ((quotient > 23'd16383) ? 23'd16383 : quotient) << 9;
-          remainder <= '0;
-          divide_step <= 5'd1;
-          div_return <= PAIR_SCALE_STORE;
-          state <= DIV_RUN;
-        end
-        PAIR_SCALE_STORE: begin
-          band_step[index] <= (quotient > 23'd16383) ? 14'd16383 : 14'(quotient);
-          if (index == 4'd14) begin
-            boundary <= '0;
-            boundary_down <= 1'b0;
-            state <= RANGE_STEP;
-          end else begin
-            index <= index + 4'd1;
-            state <= PAIR_SCALE;
-          end
-        end
-
-        // word step of each boundary whose two ranges were counted, scaled as the pair steps
+        // word steps of the boundary below range index, up at band 0 and down at band 15, scaled
+        // as the pair steps; first_count and measured hold the range's band 0 and band 15 counts
         RANGE_STEP: begin
-          if (boundary_valid) begin
-            divisor <= 12'((13'(near_count) + 13'(far_count)) >> 1);
-            quotient <= 23'(boundary_count) << 13;
+          if (index == 4'd0) begin
+            previous_fast <= first_count;
+            previous_slow <= measured;
+            index <= index + 4'd1;
+            state <= RANGE_END;
+          end else begin
+            if (boundary_down) begin
+              divisor <= 12'((13'(unwrapped(base_slow, base_slow[COUNT_WIDTH-1:0], measured, index[1:0] >= pair_range))
+                            + 13'(unwrapped(base_slow, base_slow[COUNT_WIDTH-1:0], previous_slow,
+                                            index[1:0] - 2'd1 >= pair_range))) >> 1);
+              quotient <= 23'(COUNT_WIDTH'(measured - previous_slow)) << 13;
+            end else begin
+              divisor <= 12'((13'(unwrapped(base_fast, base_fast[COUNT_WIDTH-1:0], previous_fast,
+                                            index[1:0] - 2'd1 >= pair_range))
+                            + 13'(unwrapped(base_fast, base_fast[COUNT_WIDTH-1:0], first_count, index[1:0] >= pair_range))) >> 1);
+              quotient <= 23'(COUNT_WIDTH'(first_count - previous_fast)) << 13;
+            end
             remainder <= '0;
-            divide_step <= 5'd1;
+            cycles <= 10'd1;
             div_return <= RANGE_STEP_TRIM;
             state <= DIV_RUN;
-          end else begin
-            state <= RANGE_STEP_STORE;
           end
         end
         RANGE_STEP_TRIM: begin
           divisor <= 12'(stored_trim[8]);
           quotient <= ((quotient > 23'd16383) ? 23'd16383 : quotient) << 9;
           remainder <= '0;
-          divide_step <= 5'd1;
+          cycles <= 10'd1;
           div_return <= RANGE_STEP_STORE;
           state <= DIV_RUN;
         end
         RANGE_STEP_STORE: begin
           if (boundary_down) begin
-            range_down_valid[boundary] <= boundary_valid;
-            if (boundary_valid)
-              range_down_step[boundary] <= (quotient > 23'd16383) ? 14'd16383 : 14'(quotient);
+            range_down_step[index[1:0]] <= (quotient > 23'd16383) ? 14'd16383 : 14'(quotient);
+            range_down_valid[index[1:0]] <= 1'b1;
+            previous_fast <= first_count;
+            previous_slow <= measured;
+            boundary_down <= 1'b0;
+            index <= index + 4'd1;
+            state <= RANGE_END;
           end else begin
-            range_up_valid[boundary] <= boundary_valid;
-            if (boundary_valid)
-              range_up_step[boundary] <= (quotient > 23'd16383) ? 14'd16383 : 14'(quotient);
-          end
-          if (boundary == 2'd3) begin
-            if (boundary_down) begin
-              steps_valid <= 1'b1;
-              state <= SWITCH_FIRST;
-            end else begin
-              boundary <= '0;
-              boundary_down <= 1'b1;
-              state <= RANGE_STEP;
-            end
-          end else begin
-            boundary <= boundary + 2'd1;
+            range_up_step[index[1:0] - 2'd1] <= (quotient > 23'd16383) ? 14'd16383 : 14'(quotient);
+            range_up_valid[index[1:0] - 2'd1] <= 1'b1;
+            boundary_down <= 1'b1;
             state <= RANGE_STEP;
           end
         end
@@ -891,12 +864,12 @@ module sequencer #(
         end
         RELEASE: begin
           div_rstb <= 1'b1;
-          acquire_count <= '0;
+          cycles <= '0;
           state <= ACQUIRE;
         end
 
         ACQUIRE: begin
-          acquire_count <= acquire_count + 9'd1;
+          cycles <= cycles + 10'd1;
           if (lock_set) begin
             if (out_on_lock) begin
               out_en <= 1'b1;
@@ -906,7 +879,7 @@ module sequencer #(
               calibrated[index_of(active_ratio)] <= 1'b1;
               state <= DECIDE;
             end
-          end else if (acquire_count == 9'(LOCK_TIMEOUT - 1)) begin
+          end else if (cycles == 10'(LOCK_TIMEOUT - 1)) begin
             // no lock within 8 us: search again
             out_en <= 1'b0;
             calibrated[index_of(active_ratio)] <= 1'b0;
@@ -917,7 +890,7 @@ module sequencer #(
 
         RUN: begin
           if (!lock) begin
-            acquire_count <= '0;
+            cycles <= '0;
             state <= ACQUIRE;
           end else if (steps_valid && step_possible) begin
             // the word loads on the next edge, and the band and range with it
@@ -935,7 +908,7 @@ module sequencer #(
           state <= STEP_START;
         end
         STEP_START: begin
-          acquire_count <= '0;
+          cycles <= '0;
           state <= ACQUIRE;
         end
 

@@ -52,6 +52,7 @@ module tb_loop_core;
     .gentle_step   (gentle_step),
     .track_step    (track_step),
     .integral_step (integral_step),
+    .trim_count    (trim_count),
     .word          (word),
     .lock          (lock),
     .lock_set      (lock_set),

@@ -107,6 +107,14 @@ module tb_pll_logic;
     return scale * (low + (high - low) * f / 63.0);
   endfunction
 
+  // frequency of the settled word, the mean of the modulated codes
+  function automatic real word_mhz();
+    real low, high;
+    low = code_mhz(band, range, 0);
+    high = code_mhz(band, range, 63);
+    return drift * (low + (high - low) * dut.control.settled / 256.0 / 63.0);
+  endfunction
+
   function automatic real dco_mhz();
     if (fixed_mhz > 0.0)
       return fixed_mhz;
@@ -194,7 +202,8 @@ module tb_pll_logic;
   // bang-bang detector: decision on the rising edge of ref, known once the nearest div edge has
   // passed, retimed on the falling edge
   real ref_rise = 0.0;
-  always @(posedge ref_clk) ref_rise = $realtime;
+  real ref_shift = 0.0;
+  always @(posedge ref_clk) ref_rise = $realtime + ref_shift;
 
   always @(negedge ref_clk) begin
     real nearest;
@@ -211,6 +220,34 @@ module tb_pll_logic;
     if (rst_n && dut.control.searching && out_en)
       fail("out_en high during a search or trim");
   end
+
+  // filter bypass: high from bias_en to the end of the start-up wait, and for 40 reference
+  // cycles from the last change of the range register; every range change reaches the DCO
+  // inside a pulse
+  real  bypass_rise = 0.0;
+  real  range_moved_at = -1.0e12;
+  int   bypass_pulses = 0;
+  logic startup_pulse = 1'b0;
+
+  always @(dut.control.range) range_moved_at = $realtime;
+  always @(posedge filter_bypass) bypass_rise = $realtime;
+
+  always @(negedge filter_bypass)
+    if (rst_n) begin
+      if (startup_pulse) begin
+        startup_pulse = 1'b0;
+        if (($realtime - bypass_rise) / REF_PERIOD < STARTUP_CYCLES - 2.5 || ($realtime - bypass_rise) / REF_PERIOD > STARTUP_CYCLES + 0.5)
+          fail($sformatf("start-up bypass of %0.1f cycles for a %0d-cycle wait", ($realtime - bypass_rise) / REF_PERIOD, STARTUP_CYCLES));
+      end else begin
+        bypass_pulses++;
+        if (($realtime - range_moved_at) / REF_PERIOD < 39.5 || ($realtime - range_moved_at) / REF_PERIOD > 40.5)
+          fail($sformatf("bypass ended %0.1f cycles after the range change", ($realtime - range_moved_at) / REF_PERIOD));
+      end
+    end
+
+  always @(range)
+    if (rst_n && !$isunknown(range) && !filter_bypass)
+      fail("range reached the DCO with the filters not bypassed");
 
   // register port
   task automatic write_register(input logic [5:0] address, input logic [31:0] data);
@@ -250,6 +287,8 @@ module tb_pll_logic;
     scale = table_scale;
     drift = 1.0;
     fixed_mhz = 0.0;
+    ref_shift = 0.0;
+    startup_pulse = 1'b1;
     repeat (3) @(negedge ref_clk);
     rst_n = 1'b1;
   endtask
@@ -288,6 +327,7 @@ module tb_pll_logic;
     repeat (3) @(posedge ref_clk);
     #1;
     if (!bias_en) fail($sformatf("%s: bias_en low after reset", corner));
+    if (!filter_bypass) fail($sformatf("%s: filter_bypass low with bias_en high in the start-up wait", corner));
     repeat (STARTUP_CYCLES - 3) @(posedge ref_clk);
     #1;
     if (dut.control.searching) fail($sformatf("%s: search started before the 2 us wait ended", corner));
@@ -447,6 +487,11 @@ module tb_pll_logic;
       read_register(6'h20 + 6'(b), data);
       pair_steps[b] = data;
     end
+    $write("steps: flags %0d, range", step_flags[6:0]);
+    for (int k = 0; k < 6; k++) $write(" %0d", range_steps[k][13:0]);
+    $write(", band");
+    for (int b = 0; b < 15; b++) $write(" %0d", pair_steps[b][13:0]);
+    $write("\n");
   endtask
 
   // range step in lock: N = 15 restored at band 0 of range 1 with the DCO 3 % slow, so its
@@ -456,6 +501,7 @@ module tb_pll_logic;
   // starts.
   task automatic range_end(input int settle_cycles);
     string name;
+    int pulses_before;
     name = $sformatf("range end, %0d-cycle start-up wait, ramp %0d cycles after out_en", STARTUP_CYCLES, settle_cycles);
     apply_reset("tt", 0.97);
     repeat (3) @(posedge ref_clk);
@@ -476,8 +522,11 @@ module tb_pll_logic;
     end
     repeat (settle_cycles) @(posedge ref_clk);
     watch_out_en = 1'b1;
+    pulses_before = bypass_pulses;
     ramp_in_lock(name, -5.0, 100000.0, 1);
     watch_out_en = 1'b0;
+    if (bypass_pulses != pulses_before + 1)
+      fail($sformatf("%s: %0d bypass pulses for one range step", name, bypass_pulses - pulses_before));
     $display("%s: landed at word %0d, settled at %0d when lock returned", name, landing, relocked);
     if (range != 2'd2) fail($sformatf("%s: no range step at the top of range 1", name));
     if (moves != 1) fail($sformatf("%s: %0d moves of band or range for one range step", name, moves));
@@ -522,6 +571,65 @@ module tb_pll_logic;
     if (dut.control.settled[13:8] < 6'd14 || dut.control.settled[13:8] > 6'd49)
       fail($sformatf("%s: settled word %0d within 8 codes of the 6..57 edges after the band step", name, dut.control.settled));
     check_frequency("band step", 8);
+  endtask
+
+  // a 2 % step of the DCO's frequency in lock: cycle slips keep the count of up in range, so
+  // the efm_clk count must clear lock within two windows, and the slew relocks
+  task automatic frequency_step(input real factor);
+    string name;
+    real waited;
+    name = $sformatf("frequency step of %+0.1f %%", (factor - 1.0) * 100.0);
+    @(posedge ref_clk);
+    drift = drift * factor;
+    fork : step_clear
+      @(negedge lock);
+      #(2 * 32 * REF_PERIOD + 3 * REF_PERIOD);
+    join_any
+    disable step_clear;
+    if (lock) begin
+      fail($sformatf("%s: lock held for two windows", name));
+      return;
+    end
+    wait_lock(LOCK_LIMIT, waited);
+    if (!lock) fail($sformatf("%s: no relock within %0.0f ns of the fall", name, LOCK_LIMIT));
+    else $display("%s: lock cleared and regained after %0.1f ns", name, waited);
+    repeat (2) @(posedge ref_clk);
+    check_frequency(name, ratio_now);
+  endtask
+
+  // a phase wander of the reference that the tracking gear cannot follow within two windows:
+  // the count of up clears lock, and the gears restart gently, so the word's frequency stays
+  // within 0.5 % until lock returns
+  task automatic phase_wander(input real shift_ns);
+    string name;
+    real waited, target, excursion;
+    logic relocked_flag;
+    name = $sformatf("phase wander of %0.1f ns", shift_ns);
+    target = word_mhz();
+    excursion = 0.0;
+    relocked_flag = 1'b0;
+    @(posedge ref_clk);
+    ref_shift = ref_shift + shift_ns;
+    fork : wander
+      begin
+        @(negedge lock);
+        wait_lock(LOCK_LIMIT, waited);
+        relocked_flag = lock;
+      end
+      forever begin
+        @(posedge ref_clk);
+        #1;
+        if ((word_mhz() / target - 1.0) > excursion) excursion = word_mhz() / target - 1.0;
+        if ((1.0 - word_mhz() / target) > excursion) excursion = 1.0 - word_mhz() / target;
+      end
+      #(4 * 32 * REF_PERIOD + LOCK_LIMIT);
+    join_any
+    disable wander;
+    $display("%s: largest excursion of the word's frequency %0.3f %%", name, excursion * 100.0);
+    if (!relocked_flag) fail($sformatf("%s: lock not cleared and regained", name));
+    if (excursion > 0.005) fail($sformatf("%s: word frequency moved %0.3f %% before lock returned", name, excursion * 100.0));
+    repeat (2) @(posedge ref_clk);
+    check_frequency(name, ratio_now);
   endtask
 
   initial begin
@@ -642,6 +750,17 @@ module tb_pll_logic;
     if (!out_en || !lock) fail("no lock from the restored calibration");
     else $display("restored start: out_en at %0.1f ns", $realtime);
     check_frequency("restored start", 16);
+
+    // frequency steps and a phase wander in lock, out_en held
+    ratio_now = 16;
+    repeat (100) @(posedge ref_clk);
+    watch_out_en = 1'b1;
+    frequency_step(1.02);
+    frequency_step(1.0 / 1.02);
+    repeat (100) @(posedge ref_clk);
+    phase_wander(3.0);
+    phase_wander(-3.0);
+    watch_out_en = 1'b0;
 
     // range step in lock
     range_end(100);

@@ -210,7 +210,7 @@ def locked_then(windows, ratio=16, trim=38, word=30 * 256):
             logic.start()
         logic.step(up, count)
         lines.append(f"{int(up)} {count} {int(start)} 0")
-        phases.append((logic.phase, logic.kp, logic.lock))
+        phases.append((logic.phase, logic.kp, logic.lock, logic.integral))
 
     edge(True, start=True)
     while not logic.lock:
@@ -226,31 +226,45 @@ def locked_then(windows, ratio=16, trim=38, word=30 * 256):
 
 
 @pytest.mark.parametrize("extra, cleared", [(2, False), (3, True), (-2, False), (-3, True)])
-def test_frequency_miss_clears_lock_and_slews(extra, cleared):
+def test_frequency_miss_clears_lock_and_holds_a_window(extra, cleared):
     # 16 N counts a window at N = 12: two counts off hold the flag, three clear it at once
-    _, phases, ends, steps = locked_then([(16, extra), (16, 0)], ratio=12, trim=27)
-    phase, kp, lock = phases[ends[0]]
+    _, phases, ends, steps = locked_then([(16, extra), (16, 0), (16, 0)], ratio=12, trim=27)
+    phase, kp, lock, integral = phases[ends[0]]
     assert lock == (not cleared)
     if cleared:
-        assert (phase, kp) == (mirror.BLIND, steps.slew)
+        assert phase == mirror.HOLD
+        assert phases[ends[1] - 1][0] == mirror.HOLD
+        assert phases[ends[1]][:2] == (mirror.BLIND, steps.slew)
+
+
+@pytest.mark.parametrize("extra", [3, -4])
+def test_held_window_moves_the_word_by_its_count_error(extra):
+    # extra counts of efm_clk at /2 over 32 cycles at N = 12 are 2 extra / 384 of frequency, and a
+    # code of trim count 27 is 27 / (1024 * 12): 8192 * 2 * extra / 27 word units, against the sign
+    _, phases, ends, steps = locked_then([(16, 3), (16, extra), (16, 0)], ratio=12, trim=27)
+    before, after = phases[ends[1] - 1][3], phases[ends[1]][3]
+    assert steps.count == 27
+    assert phases[ends[0]][3] == phases[ends[0] - 1][3]
+    assert (after - before) / 256 == pytest.approx(-8192 * 2 * extra / 27, abs=1.0)
 
 
 def test_up_count_miss_restarts_the_gentle_gear():
     _, phases, ends, steps = locked_then([(32, 0), (32, 0)])
     assert phases[ends[0]][2]
-    phase, kp, lock = phases[ends[1]]
+    phase, kp, lock, _ = phases[ends[1]]
     assert (phase, kp, lock) == (mirror.GEAR, steps.gentle, False)
     assert steps.gentle < steps.slew
 
 
-@pytest.mark.parametrize("windows", [[(16, 3), (16, 0)], [(32, 0), (32, 0), (16, 0)], [(0, -3), (16, 0)]])
+@pytest.mark.parametrize("windows", [[(16, 3), (16, 0), (16, 0)], [(32, 0), (32, 0), (16, 0)], [(0, -3), (16, -5), (16, 0)],
+                                     [(16, 40), (16, 40), (16, 0)]])
 def test_lock_rules_match_the_rtl(testbench, windows):
     ratio, trim, word = 16, 38, 30 * 256
     lines, _, _, _ = locked_then(windows, ratio, trim, word)
     for k in range(8):
         lines.append(f"{k % 2} 5 0 0")
     expected = mirror_run(lines, ratio, trim, word)
-    path = testbench.folder / f"stimulus_rules_{len(windows)}_{windows[0][0]}.txt"
+    path = testbench.folder / ("stimulus_rules_" + "_".join(f"{ups}_{extra}" for ups, extra in windows) + ".txt")
     path.write_text(f"{ratio} {trim} {word}\n" + "\n".join(lines) + "\n")
     rtl = parse(testbench(f"+stimulus={path}"), "edge", 4)
     assert [tuple(got) for _, *got in rtl] == expected
