@@ -71,6 +71,7 @@ module sequencer #(
     RANGE_END_SLOW = 6'd23,
     RANGE_STEP    = 6'd24,
     RANGE_STEP_STORE = 6'd25,
+    PAIR_SCALE    = 6'd26,
     PAIR_SCALE_TRIM = 6'd27,
     PAIR_SCALE_STORE = 6'd28,
     RANGE_STEP_TRIM = 6'd29,
@@ -119,16 +120,24 @@ module sequencer #(
   logic        steps_valid;
   logic [2:0]  range_up_valid;
   logic [3:1]  range_down_valid;
-  logic signed [14:0] band_offset;
-
-  // step measurement: each step is computed as soon as both of its counts are in
-  logic [11:0] anchor;
+  logic [COUNT_WIDTH-1:0] end_fast [4];
+  logic [COUNT_WIDTH-1:0] end_slow [4];
+  logic [3:0]  end_measured;
+  logic [1:0]  boundary;
+  logic        boundary_down;
+  logic        boundary_valid;
+  logic [COUNT_WIDTH-1:0] boundary_count;
+  logic [COUNT_WIDTH-1:0] pair_count [16];
+  logic [11:0] count16;
+  logic [11:0] band_fast;
+  logic [11:0] band_slow;
   logic [11:0] base_fast;
   logic [11:0] base_slow;
-  logic [COUNT_WIDTH-1:0] previous_fast;
-  logic [COUNT_WIDTH-1:0] previous_slow;
+  logic [11:0] near_count;
+  logic [11:0] far_count;
+  logic [COUNT_WIDTH-1:0] pair_difference;
+  logic signed [14:0] band_offset;
   logic [1:0]  pair_range;
-  logic        boundary_down;
 
   // calibration and lock sequence
   logic [4:0]  active_ratio;
@@ -298,21 +307,38 @@ module sequencer #(
   // A step is a count difference, and the fine gain of N = 16 turns it into codes at the
   // frequency of N = 16. Each step is therefore also divided by the mean count of its two
   // bands over 1024, the count of N = 16, so that it holds in codes at any ratio. Counts
-  // are kept modulo 1024 and are unwrapped from the anchor, the trim's two 128-cycle counts
-  // of the band of N = 16, which add up to its 256-cycle count at fine 32 within a few
-  // counts. The anchor is moved 64 counts towards the slower side for a faster band and
-  // towards the faster side for a slower one, which covers that error.
+  // are kept modulo 1024 and are unwrapped from that of the band of N = 16, which lies
+  // within 8 % of 1024 at fine 32.
   function automatic logic [11:0] unwrapped(input logic [11:0] base, input logic [COUNT_WIDTH-1:0] at_base,
                                             input logic [COUNT_WIDTH-1:0] count, input logic faster);
     return faster ? base + 12'(COUNT_WIDTH'(count - at_base)) : base - 12'(COUNT_WIDTH'(at_base - count));
   endfunction
 
-  function automatic logic [11:0] from_anchor(input logic [11:0] base, input logic [COUNT_WIDTH-1:0] count,
-                                              input logic faster);
-    logic [11:0] edge_count;
-    edge_count = faster ? base - 12'd64 : base + 12'd64;
-    return unwrapped(edge_count, edge_count[COUNT_WIDTH-1:0], count, faster);
-  endfunction
+  assign count16 = (pair_count[band_target] < COUNT_WIDTH'(512)) ? 12'(pair_count[band_target]) + 12'd1024
+                                                                : 12'(pair_count[band_target]);
+
+  always_comb begin
+    band_fast = unwrapped(count16, pair_count[band_target], pair_count[index], index <= band_target);
+    band_slow = unwrapped(count16, pair_count[band_target], pair_count[index + 4'd1], index + 4'd1 <= band_target);
+    pair_difference = pair_count[index] - pair_count[index + 4'd1];
+    base_fast = unwrapped(count16, pair_count[band_target], pair_count[0], 1'b1);
+    base_slow = unwrapped(count16, pair_count[band_target], pair_count[15], 4'd15 <= band_target);
+  end
+
+  // count difference across the boundary that a move from range `boundary` crosses
+  always_comb begin
+    if (boundary_down) begin
+      boundary_valid = (boundary != 2'd0) && end_measured[boundary] && end_measured[boundary - 2'd1];
+      boundary_count = end_slow[boundary] - end_slow[boundary - 2'd1];
+      near_count = unwrapped(base_slow, end_slow[pair_range], end_slow[boundary], boundary >= pair_range);
+      far_count = unwrapped(base_slow, end_slow[pair_range], end_slow[boundary - 2'd1], boundary - 2'd1 >= pair_range);
+    end else begin
+      boundary_valid = (boundary != 2'd3) && end_measured[boundary] && end_measured[boundary + 2'd1];
+      boundary_count = end_fast[boundary + 2'd1] - end_fast[boundary];
+      near_count = unwrapped(base_fast, end_fast[pair_range], end_fast[boundary], boundary >= pair_range);
+      far_count = unwrapped(base_fast, end_fast[pair_range], end_fast[boundary + 2'd1], boundary + 2'd1 >= pair_range);
+    end
+  end
 
   // stored word plus drift for the accepted ratio, stepped to a neighbouring band where
   // its integer part leaves 6..57
@@ -379,11 +405,8 @@ module sequencer #(
       steps_valid <= 1'b0;
       range_up_valid <= '0;
       range_down_valid <= '0;
-      anchor <= '0;
-      base_fast <= '0;
-      base_slow <= '0;
-      previous_fast <= '0;
-      previous_slow <= '0;
+      end_measured <= '0;
+      boundary <= '0;
       boundary_down <= 1'b0;
       band_offset <= '0;
       pair_range <= '0;
@@ -394,6 +417,12 @@ module sequencer #(
         range_up_step[i] <= '0;
         range_down_step[i + 1] <= '0;
       end
+      for (int i = 0; i < 4; i++) begin
+        end_fast[i] <= '0;
+        end_slow[i] <= '0;
+      end
+      for (int i = 0; i < 16; i++)
+        pair_count[i] <= '0;
       for (int i = 0; i < 9; i++) begin
         stored_word[i] <= 14'd8192;
         stored_band[i] <= 4'd0;
@@ -681,7 +710,6 @@ module sequencer #(
           if (active_ratio == 5'd16) begin
             // band pair steps at N = 16, 256 cycles a band at fine 32
             index <= '0;
-            anchor <= 12'(measured) + 12'(first_count);
             pair_range <= range;
             band <= 4'd0;
             preset_word <= {6'd32, 8'd0};
@@ -693,43 +721,15 @@ module sequencer #(
             state <= SWITCH_FIRST;
           end
         end
-        // pair step of bands index - 1 and index: difference << 13 over the mean count,
-        // then << 9 over the trim count
         PAIR_STEP: begin
-          previous_fast <= measured;
-          if (index == 4'd0)
-            base_fast <= from_anchor(anchor, measured, 1'b1);
-          if (index == 4'd15)
-            base_slow <= from_anchor(anchor, measured, 4'd15 <= band_target);
-          if (index == 4'd0) begin
-            state <= PAIR_NEXT;
-          end else begin
-            divisor <= 12'((13'(from_anchor(anchor, previous_fast, index - 4'd1 <= band_target))
-                          + 13'(from_anchor(anchor, measured, index <= band_target))) >> 1);
-            quotient <= 23'(COUNT_WIDTH'(previous_fast - measured)) << 13;
-            remainder <= '0;
-            cycles <= 10'd1;
-            div_return <= PAIR_SCALE_TRIM;
-            state <= DIV_RUN;
-          end
-        end
-        PAIR_SCALE_TRIM: begin
-          divisor <= 12'(stored_trim[8]);
-          quotient <= ((quotient > 23'd16383) ? 23'd16383 : quotient) << 9;
-          remainder <= '0;
-          cycles <= 10'd1;
-          div_return <= PAIR_SCALE_STORE;
-          state <= DIV_RUN;
-        end
-        PAIR_SCALE_STORE: begin
-          band_step[index - 4'd1] <= (quotient > 23'd16383) ? 14'd16383 : 14'(quotient);
+          pair_count[index] <= measured;
           state <= PAIR_NEXT;
         end
         PAIR_NEXT: begin
           if (index == 4'd15) begin
-            range_up_valid <= '0;
-            range_down_valid <= '0;
-            boundary_down <= 1'b0;
+            end_fast[pair_range] <= pair_count[0];
+            end_slow[pair_range] <= pair_count[15];
+            end_measured <= 4'd1 << pair_range;
             index <= '0;
             state <= RANGE_END;
           end else begin
@@ -742,17 +742,15 @@ module sequencer #(
           end
         end
 
-        // band 0 and band 15 at fine 32 of every range up to one above that of N = 16, the range
-        // of N = 16 from its pair counts. Band 0 of that highest range was the fastest count
-        // before as well, so efm_clk at /4 runs no faster than it did.
+        // band 0 and band 15 of every other range up to one above that of N = 16. Band 0 of
+        // that highest range was the fastest count before as well, so efm_clk at /4 runs no
+        // faster than it did.
         RANGE_END: begin
-          if (index == 4'd4 || {2'b00, index[1:0]} > {2'b00, pair_range} + 4'd1) begin
-            steps_valid <= 1'b1;
-            state <= SWITCH_FIRST;
-          end else if (index[1:0] == pair_range) begin
-            first_count <= base_fast[COUNT_WIDTH-1:0];
-            measured <= base_slow[COUNT_WIDTH-1:0];
-            state <= RANGE_STEP;
+          if (index == 4'd4) begin
+            index <= '0;
+            state <= PAIR_SCALE;
+          end else if (index[1:0] == pair_range || {2'b00, index[1:0]} > {2'b00, pair_range} + 4'd1) begin
+            index <= index + 4'd1;
           end else begin
             range <= index[1:0];
             band <= 4'd0;
@@ -763,7 +761,7 @@ module sequencer #(
           end
         end
         RANGE_END_FAST: begin
-          first_count <= measured;
+          end_fast[index[1:0]] <= measured;
           band <= 4'd15;
           load <= 1'b1;
           cycles <= 10'(SETTLE_CYCLES);
@@ -771,33 +769,52 @@ module sequencer #(
           state <= SETTLE;
         end
         RANGE_END_SLOW: begin
-          state <= RANGE_STEP;
+          end_slow[index[1:0]] <= measured;
+          end_measured[index[1:0]] <= 1'b1;
+          index <= index + 4'd1;
+          state <= RANGE_END;
         end
 
-        // word steps of the boundary below range index, up at band 0 and down at band 15, scaled
-        // as the pair steps; first_count and measured hold the range's band 0 and band 15 counts
-        RANGE_STEP: begin
-          if (index == 4'd0) begin
-            previous_fast <= first_count;
-            previous_slow <= measured;
-            index <= index + 4'd1;
-            state <= RANGE_END;
+        // band pair steps: difference << 13 over the mean count, then << 9 over the trim count
+        PAIR_SCALE: begin
+          divisor <= 12'((13'(band_fast) + 13'(band_slow)) >> 1);
+          quotient <= 23'(pair_difference) << 13;
+          remainder <= '0;
+          cycles <= 10'd1;
+          div_return <= PAIR_SCALE_TRIM;
+          state <= DIV_RUN;
+        end
+        PAIR_SCALE_TRIM: begin
+          divisor <= 12'(stored_trim[8]);
+          quotient <= ((quotient > 23'd16383) ? 23'd16383 : quotient) << 9;
+          remainder <= '0;
+          cycles <= 10'd1;
+          div_return <= PAIR_SCALE_STORE;
+          state <= DIV_RUN;
+        end
+        PAIR_SCALE_STORE: begin
+          band_step[index] <= (quotient > 23'd16383) ? 14'd16383 : 14'(quotient);
+          if (index == 4'd14) begin
+            boundary <= '0;
+            boundary_down <= 1'b0;
+            state <= RANGE_STEP;
           end else begin
-            if (boundary_down) begin
-              divisor <= 12'((13'(unwrapped(base_slow, base_slow[COUNT_WIDTH-1:0], measured, index[1:0] >= pair_range))
-                            + 13'(unwrapped(base_slow, base_slow[COUNT_WIDTH-1:0], previous_slow,
-                                            index[1:0] - 2'd1 >= pair_range))) >> 1);
-              quotient <= 23'(COUNT_WIDTH'(measured - previous_slow)) << 13;
-            end else begin
-              divisor <= 12'((13'(unwrapped(base_fast, base_fast[COUNT_WIDTH-1:0], previous_fast,
-                                            index[1:0] - 2'd1 >= pair_range))
-                            + 13'(unwrapped(base_fast, base_fast[COUNT_WIDTH-1:0], first_count, index[1:0] >= pair_range))) >> 1);
-              quotient <= 23'(COUNT_WIDTH'(first_count - previous_fast)) << 13;
-            end
+            index <= index + 4'd1;
+            state <= PAIR_SCALE;
+          end
+        end
+
+        // word step of each boundary whose two ranges were counted, scaled as the pair steps
+        RANGE_STEP: begin
+          if (boundary_valid) begin
+            divisor <= 12'((13'(near_count) + 13'(far_count)) >> 1);
+            quotient <= 23'(boundary_count) << 13;
             remainder <= '0;
             cycles <= 10'd1;
             div_return <= RANGE_STEP_TRIM;
             state <= DIV_RUN;
+          end else begin
+            state <= RANGE_STEP_STORE;
           end
         end
         RANGE_STEP_TRIM: begin
@@ -809,18 +826,26 @@ module sequencer #(
           state <= DIV_RUN;
         end
         RANGE_STEP_STORE: begin
-          if (boundary_down) begin
-            range_down_step[index[1:0]] <= (quotient > 23'd16383) ? 14'd16383 : 14'(quotient);
-            range_down_valid[index[1:0]] <= 1'b1;
-            previous_fast <= first_count;
-            previous_slow <= measured;
-            boundary_down <= 1'b0;
-            index <= index + 4'd1;
-            state <= RANGE_END;
+          if (boundary_down && boundary != 2'd0) begin
+            range_down_valid[boundary] <= boundary_valid;
+            if (boundary_valid)
+              range_down_step[boundary] <= (quotient > 23'd16383) ? 14'd16383 : 14'(quotient);
+          end else if (!boundary_down && boundary != 2'd3) begin
+            range_up_valid[boundary] <= boundary_valid;
+            if (boundary_valid)
+              range_up_step[boundary] <= (quotient > 23'd16383) ? 14'd16383 : 14'(quotient);
+          end
+          if (boundary == 2'd3) begin
+            if (boundary_down) begin
+              steps_valid <= 1'b1;
+              state <= SWITCH_FIRST;
+            end else begin
+              boundary <= '0;
+              boundary_down <= 1'b1;
+              state <= RANGE_STEP;
+            end
           end else begin
-            range_up_step[index[1:0] - 2'd1] <= (quotient > 23'd16383) ? 14'd16383 : 14'(quotient);
-            range_up_valid[index[1:0] - 2'd1] <= 1'b1;
-            boundary_down <= 1'b1;
+            boundary <= boundary + 2'd1;
             state <= RANGE_STEP;
           end
         end
