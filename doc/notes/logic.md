@@ -1,6 +1,6 @@
 # Loop logic
 
-The loop logic (`pll_logic`) closes the bang-bang loop between the detector's `up` and the DCO codes, calibrates every ratio after power-up and holds the result in its register block, whose fields are listed in the register table of the project README. Everything runs on `ref` except the code bank, the modulator and the `efm_clk` counter, which run on `efm_clk`. The two domains meet in a toggle-synchronised code crossing and a Gray-coded count crossing, and each releases its reset through its own synchroniser.
+The loop logic (`pll_logic`) closes the bang-bang loop between the detector's `up` and the DCO codes, calibrates every ratio after power-up and holds the result in its register block, whose fields are listed in the register table of the project's description (antler-tile, section Loop logic). Everything runs on `ref` except the code bank, the modulator and the `efm_clk` counter, which run on `efm_clk`. The two domains meet in a toggle-synchronised code crossing and a Gray-coded count crossing, and each releases its reset through its own synchroniser.
 
 | Module | Clock | Contents |
 |---|---|---|
@@ -12,9 +12,9 @@ The loop logic (`pll_logic`) closes the bang-bang loop between the detector's `u
 
 ## Sequences
 
-After reset `bias_en` rises and `filter_bypass` with it, and both wait 800 reference cycles (20 us). `filter_bypass` then falls, and rises again for 40 reference cycles from every change of the range register: in the search's range trials, the range-end counts of the step measurement, a ratio write that loads another range and a range step in lock. It rises on the edge that changes the register, about eight `efm_clk` periods before the range reaches the DCO through the crossing.
+After reset `bias_en` rises, `filter_bypass` with it, and the logic waits 800 reference cycles (20 us), at whose end `filter_bypass` falls. It rises again for 40 reference cycles from every change of the range register: in the search's range trials, the range-end counts of the step measurement, a ratio write that loads another range and a range step in lock. It rises on the edge that changes the register, about eight `efm_clk` periods before the range reaches the DCO through the crossing.
 
-Each ratio is searched (range, then band by bisection, 64 cycles at /4 a count), its fine ends checked and its gain trimmed (fine 16 and 48, 128 cycles each). At N = 16 every band is counted at fine 32 over 256 cycles, and each band pair step is computed as soon as its second band is counted. Band 0 and band 15 of every range up to one above that of N = 16 are counted next, and the steps of each boundary follow as soon as both of its ranges are in. Counts are held modulo 1024 and unwrapped from an anchor, the sum of the trim's two 128-cycle counts of the band of N = 16, so only the previous count is kept. One lock per ratio stores range, band, trim count and the settled word.
+Each ratio is searched (range, then band by bisection, 64 cycles at /4 a count), its fine ends checked and its gain trimmed (fine 16 and 48, 128 cycles each). At N = 16 every band is counted at fine 32 over 256 cycles, then band 0 and band 15 of every range up to one above that of N = 16, and the band pair steps and the range steps of every boundary are computed from these counts, each divided by the mean count of its two bands and by the trim count. One lock per ratio stores range, band, trim count and the settled word. One counter serves the start-up wait, every count, the long division and the 8 us lock timeout.
 
 Acquisition is a slew of 256 ps a cycle with the integral frozen, then gears that halve the proportional step down to the trimmed tracking step, then tracking. `lock` is set after two good 32-cycle windows (8 to 24 `up`, no run over 16, `efm_clk` count within one count of 32N/d).
 
@@ -34,28 +34,29 @@ A frequency error above 1 % cannot be pulled in by the slew, whose proportional 
 | logic bench, both runs | `make logic-bench` | `failures = 0` |
 | reset test | `make logic-bench` | `reset_unknowns = 0` |
 | mirror against the RTL | `python3 -m pytest tests/test_logic_mirror.py tests/test_logic_cosim.py tests/test_logic_acquisition.py` | 33 passed |
-| acquisition table, 20 seeds | `python3 model/acquisition.py` | worst 3.20 us (tt and ff), 2.40 us at ss, 0 of 4500 runs lost lock again |
-| flip-flops and area, typical Liberty, unplaced | `make logic-area` | FLOPS flip-flops, AREA um² |
-| `efm_clk` setup slack, slow Liberty, 3.6 ns | `make efm-timing` | SLACK ns |
+| acquisition table, 20 seeds | `python3 model/acquisition.py` | worst 3.20 us at tt and ff, 2.40 us at ss, 0 of 4500 runs lost lock again |
+| flip-flops and cell area, typical Liberty (tt, 25 °C, 1.80 V), unplaced | `make logic-area` | 1364 flip-flops, 106,276 um² |
+| `efm_clk` setup slack, slow Liberty, 3.6 ns, 5 % derate | `make efm-timing` | −0.942 ns, on the modulator's recurrence |
 
 The logic bench's lock cases, at N = 16 from the tt calibration with `out_en` watched:
 
 | Case | Result |
 |---|---|
-| DCO 2 % fast, then back | `lock` cleared within two windows, regained PLUS and MINUS after the fall |
-| reference phase step of +3 ns and −3 ns | `lock` cleared by the count of `up` and regained, word frequency within WANDER % |
+| DCO 2 % fast, then back | `lock` cleared within two windows, regained 2.4 us and 3.2 us after the fall |
+| reference phase step of +3 ns and −3 ns | `lock` cleared by the count of `up` and regained, word frequency within 0.445 % |
+| all 72 ratio changes | slowest relock 2537.5 ns from the write |
 | start-up | `filter_bypass` high from `bias_en` for the 80-cycle wait of the bench (800 in the second run) |
 | every range change, including the in-lock range step | the change reaches the DCO inside a pulse that ends 40 cycles after it |
 
-Figures are from commit COMMIT.
+The figures are from commit 46ae645.
 
 ## Design failures
 
-**Frequency step in lock.** The first version of the frequency rule cleared `lock` and restarted the slew. In the logic bench a 2 % step then never relocked, and `out_en` fell after 8 us, because the slew's 1 % step cannot hold the phase against 2 % with the integral frozen. Correcting the integral by the error of the window that cleared `lock` relocked the +2 % step in 2.4 us but not the −2 % step within 4 us, since that window had seen only part of the step. The integral is now corrected from a held window of its own, and the divider is realigned at its end. Both steps relock (table above).
+**Frequency step in lock.** The first version of the frequency rule cleared `lock` and restarted the slew. In the logic bench a 2 % step then never relocked, and `out_en` fell after 8 us, because the slew's 1 % step cannot hold the phase against 2 % with the integral frozen. Correcting the integral by the error of the window that cleared `lock` relocked the +2 % step in 2.4 us but not the −2 % step within 4 us, since that window had seen only part of the step. A held window of its own then measured the whole error, but the +2 % step still relocked only after 5.0 us, because the phase had slipped through the detecting and held windows and the slew needed 48 cycles to remove it. The divider is now held in reset through that window and released with the slew, as after a ratio write, and both steps relock (table above).
 
-**Area.** The logic mapped 1388 flip-flops (101,884 um²) with sixteen pair counts and eight range-end counts kept for the step computation, copies of the first and last pair count, two range-step registers that no move or address reads, and separate counters for the start-up wait, the counts, the divider and the lock timeout. The steps are now computed as their counts arrive, the counters are one, and the unread registers are gone, which gives the figures above. The plan's 900 flip-flops are not reached, because the per-ratio state (252 bits with the valid and failed flags), the fifteen band pair steps (210) and the six range steps (84) alone hold 546 flip-flops, and the modulator and crossings about 200 more.
+**Area.** The logic mapped 1388 flip-flops (101,884 um², `make logic-area` on commit 915b67d) with copies of the first and last pair count, two range-step registers and their valid bits that no move or address reads, and separate counters for the start-up wait, the counts, the divider and the lock timeout. Removing them saved 32 flip-flops, and the frequency correction's multiplier and reciprocal table added about 5,800 um². The plan's 900 flip-flops are not reached. The per-ratio state (252 bits), the fifteen band pair steps (210), the six range steps (84) and the sixteen pair counts and eight range-end counts (240) hold 786 of them, and the modulator and crossings about 200 more.
 
-**Unwrapping from the anchor.** The pair and range steps are the same as with the stored counts to within one count of the 256-cycle counts, which move by one count with the extra cycles that the divisions now take between counts (the second run of the logic bench at tt gave band steps within 288 word units of the earlier ones, and the range-end and band-end moves landed within 1.2 codes of the settled word).
+**Steps computed as their counts arrive.** Computing each pair and range step as soon as its two counts were in, with the counts unwrapped from an anchor (the sum of the trim's two 128-cycle counts of the band of N = 16), kept only the previous count and gave 1173 flip-flops and 93,646 um² with the frequency correction (commit 7c685ca). The steps agreed with the stored-count version within one count of their 256-cycle counts. The divisions between the counts moved the calibration's timing, though, and with it the logic bench's trajectory, and one of the 73 relocks (N = 10 to 13) set `lock` at the fifth window, 4137.5 ns after the write. The gears were still running 2.9 us after the release. The change was taken back, and the relock margin of the gear schedule, which this exposed, is open.
 
 **Earlier failures.** Each was found by the logic bench (`make logic-bench`) or the acquisition table (`python3 model/acquisition.py`), and each fix was kept only when both passed again.
 
