@@ -78,7 +78,7 @@ logic-area:
 		dfflibmap -liberty $(LIBERTY_TYPICAL) -dont_use *lpflow* -dont_use *probe*; \
 		abc -liberty $(LIBERTY_TYPICAL) -dont_use *lpflow* -dont_use *probe*; opt_clean; \
 		tee -q -o build/logic/area.txt stat -liberty $(LIBERTY_TYPICAL)"
-	@awk '$$NF ~ /^sky130_fd_sc_hd__(df|edf|sdf|dl)/ { flops += $$1 } \
+	@awk '$$NF ~ /^sky130_fd_sc_hd__(df|edf|sdf|dlx|dlrt)/ { flops += $$1 } \
 		/Chip area for module/ { area = $$NF; found = 1 } \
 		END { if (!found || flops == 0) exit 1; printf "flip_flops = %d\narea_um2 = %.0f\n", flops, area }' build/logic/area.txt
 
