@@ -71,8 +71,9 @@ module lock_detect #(
   // restart is never cut short by its own first windows. The count of up
   // takes two bad windows in a row, because a loop tracking at about 1 MHz
   // gives a single window of more than 28 equal decisions from the DCO's own
-  // noise. A frequency miss or the word's limit restarts from the slew, a
-  // miss of the count of up alone from the gentle gear.
+  // noise. A miss of the count of up alone restarts the gears from the gentle
+  // step, the word's limit the slew, and a frequency miss a held frequency
+  // count ahead of the slew.
   assign restart = lock && ((window_end && ((window_bad && bad_before) || freq_miss)) || at_limit);
   assign restart_gentle = restart && !at_limit && !freq_miss;
   assign restart_frequency = lock && window_end && freq_miss;
