@@ -50,6 +50,19 @@ The logic bench's lock cases, at N = 16 from the tt calibration with `out_en` wa
 
 The figures are from commit 46ae645.
 
+## Co-simulation
+
+tb/pll_logic_cosim.sv and tb/settling_cosim.sv start from the stored state of a powered tile, with the DCO at the stored range from the first instant. They therefore pass `filter_bypass` on only after the first range change that follows the divider's release, so the pulse of the logic's own load of the stored range never reaches the DCO. The loop bench connects `filter_bypass` to the `dco` and `pll` subcircuits wherever their port lists carry it, held low in the block runs.
+
+The loop bench runs the search for the stored state, the ten-cycle transistor run and the settling run as three processes, one after another, because the settling run takes the divider's timing from the transistor run. With `/usr/bin/time -v signoff sim signoff/pll.toml loop --corner CORNER --out build/signoff/NAME` on commit e61b43b:
+
+| Corner | Search | Transistor run | Settling run | Whole bench (user) | Wall | Figures |
+|---|---|---|---|---|---|---|
+| tt | 6.66 min | 8.31 min | 0.72 min | 15.6 min | 16.9 min | locked 1, TIE 22.452 ps, 2.682 mW, step error 9.726 % |
+| ff | 11.95 min | 9.48 min | 1.35 min | 22.7 min | 23.2 min | locked 1, TIE 17.39 ps, 3.4311 mW, step error 10.434 % |
+
+The figures equal those of the clean-clone run at tt and ff. The ss corner was not run.
+
 ## Design failures
 
 **Frequency step in lock.** The first version of the frequency rule cleared `lock` and restarted the slew. In the logic bench a 2 % step then never relocked, and `out_en` fell after 8 us, because the slew's 1 % step cannot hold the phase against 2 % with the integral frozen. Correcting the integral by the error of the window that cleared `lock` relocked the +2 % step in 2.4 us but not the −2 % step within 4 us, since that window had seen only part of the step. A held window of its own then measured the whole error, but the +2 % step still relocked only after 5.0 us, because the phase had slipped through the detecting and held windows and the slew needed 48 cycles to remove it. The divider is now held in reset through that window and released with the slew, as after a ratio write, and both steps relock (table above).
