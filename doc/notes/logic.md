@@ -54,14 +54,14 @@ The figures are from commit 46ae645.
 
 tb/pll_logic_cosim.sv and tb/settling_cosim.sv start from the stored state of a powered tile, with the DCO at the stored range from the first instant. They therefore pass `filter_bypass` on only after the first range change that follows the divider's release, so the pulse of the logic's own load of the stored range never reaches the DCO. The loop bench connects `filter_bypass` to the `dco` and `pll` subcircuits wherever their port lists carry it, held low in the block runs.
 
-The loop bench runs the search for the stored state, the ten-cycle transistor run and the settling run as three processes, one after another, because the settling run takes the divider's timing from the transistor run. With `/usr/bin/time -v signoff sim signoff/pll.toml loop --corner CORNER --out build/signoff/NAME` on commit e61b43b:
+The loop bench runs the search for the stored state, the ten-cycle transistor run and the settling run as three processes, one after another, because the settling run takes the divider's timing from the transistor run. With `/usr/bin/time -v signoff sim signoff/pll.toml loop --corner CORNER --out build/signoff/NAME` on commits 46ae645 (tt) and e61b43b (ff), which hold the same logic and bench:
 
 | Corner | Search | Transistor run | Settling run | Whole bench (user) | Wall | Figures |
 |---|---|---|---|---|---|---|
 | tt | 6.66 min | 8.31 min | 0.72 min | 15.6 min | 16.9 min | locked 1, TIE 22.452 ps, 2.682 mW, step error 9.726 % |
 | ff | 11.95 min | 9.48 min | 1.35 min | 22.7 min | 23.2 min | locked 1, TIE 17.39 ps, 3.4311 mW, step error 10.434 % |
 
-The figures equal those of the clean-clone run at tt and ff. The ss corner was not run.
+The TIE, the tt power and the model agreement equal those of the clean-clone run (22.5 and 17.4 ps, 2.68 mW, 9.7 and 10.4 %). The ss corner was not run.
 
 ## Design failures
 
