@@ -12,6 +12,7 @@ module pll_logic #(
   input  logic [5:0]  reg_address,
   input  logic [31:0] reg_wdata,
   output logic        bias_en,
+  output logic        filter_bypass,
   output logic        out_en,
   output logic [3:0]  band,
   output logic [1:0]  range,
@@ -38,6 +39,8 @@ module pll_logic #(
   logic lock_lost;
   logic running;
   logic tracking;
+  logic holding;
+  logic held;
   logic searching;
   logic [13:0] preset_word;
   logic [13:0] settled;
@@ -71,35 +74,38 @@ module pll_logic #(
     .STARTUP_CYCLES (STARTUP_CYCLES),
     .COUNT_WIDTH    (COUNT_WIDTH)
   ) control (
-    .clk         (\ref ),
-    .rst_n       (ref_rst_n),
-    .reg_write   (reg_write),
-    .reg_address (reg_address),
-    .reg_wdata   (reg_wdata),
-    .reg_rdata   (reg_rdata),
-    .efm_count   (efm_count),
-    .word        (word),
-    .settled     (settled),
-    .lock        (lock),
-    .lock_set    (lock_set),
-    .tracking    (tracking),
-    .load        (load),
-    .start       (start),
-    .gentle      (gentle),
-    .preset_word (preset_word),
-    .loop_ratio  (loop_ratio),
-    .trim_count  (trim_count),
-    .bias_en     (bias_en),
-    .out_en      (out_en),
-    .div_rstb    (div_rstb),
-    .band        (band_source),
-    .range       (range_source),
-    .p           (p),
-    .ext         (ext),
-    .efm_sel     (efm_sel),
-    .ratio_error (ratio_error),
-    .cal_fail    (cal_fail),
-    .searching   (searching)
+    .clk           (\ref ),
+    .rst_n         (ref_rst_n),
+    .reg_write     (reg_write),
+    .reg_address   (reg_address),
+    .reg_wdata     (reg_wdata),
+    .reg_rdata     (reg_rdata),
+    .efm_count     (efm_count),
+    .word          (word),
+    .settled       (settled),
+    .lock          (lock),
+    .lock_set      (lock_set),
+    .tracking      (tracking),
+    .holding       (holding),
+    .held          (held),
+    .load          (load),
+    .start         (start),
+    .gentle        (gentle),
+    .preset_word   (preset_word),
+    .loop_ratio    (loop_ratio),
+    .trim_count    (trim_count),
+    .bias_en       (bias_en),
+    .filter_bypass (filter_bypass),
+    .out_en        (out_en),
+    .div_rstb      (div_rstb),
+    .band          (band_source),
+    .range         (range_source),
+    .p             (p),
+    .ext           (ext),
+    .efm_sel       (efm_sel),
+    .ratio_error   (ratio_error),
+    .cal_fail      (cal_fail),
+    .searching     (searching)
   );
 
   step_table steps (
@@ -127,13 +133,16 @@ module pll_logic #(
     .gentle_step   (gentle_step),
     .track_step    (track_step),
     .integral_step (integral_step),
+    .trim_count    (trim_count),
     .word          (word),
     .settled       (settled),
     .lock          (lock),
     .lock_set      (lock_set),
     .lock_lost     (lock_lost),
     .running       (running),
-    .tracking      (tracking)
+    .tracking      (tracking),
+    .holding       (holding),
+    .held          (held)
   );
 
   // efm_clk domain and the crossings

@@ -21,6 +21,8 @@ module sequencer #(
   input  logic                   lock,
   input  logic                   lock_set,
   input  logic                   tracking,
+  input  logic                   holding,
+  input  logic                   held,
   output logic                   load,
   output logic                   start,
   output logic                   gentle,
@@ -30,6 +32,7 @@ module sequencer #(
 
   // tile
   output logic                   bias_en,
+  output logic                   filter_bypass,
   output logic                   out_en,
   output logic                   div_rstb,
   output logic [3:0]             band,
@@ -91,11 +94,11 @@ module sequencer #(
   localparam logic [5:0] WHOLE_LOW = 6'd6;
   localparam logic [5:0] WHOLE_HIGH = 6'd57;
   localparam int SWITCH_CYCLES = 2;
+  localparam int BYPASS_CYCLES = 40;
 
   state_t state;
   state_t after_count;
   state_t div_return;
-  logic [9:0]  wait_count;
 
   // accepted ratio, control and per-ratio storage
   logic [4:0]  ratio_q;
@@ -112,11 +115,11 @@ module sequencer #(
   // range steps of every boundary, indexed by the range a move leaves: up at
   // band 0 and down at band 15
   logic [13:0] band_step [15];
-  logic [13:0] range_up_step [4];
-  logic [13:0] range_down_step [4];
+  logic [13:0] range_up_step [0:2];
+  logic [13:0] range_down_step [1:3];
   logic        steps_valid;
-  logic [3:0]  range_up_valid;
-  logic [3:0]  range_down_valid;
+  logic [2:0]  range_up_valid;
+  logic [3:1]  range_down_valid;
   logic [COUNT_WIDTH-1:0] end_fast [4];
   logic [COUNT_WIDTH-1:0] end_slow [4];
   logic [3:0]  end_measured;
@@ -134,8 +137,6 @@ module sequencer #(
   logic [11:0] far_count;
   logic [COUNT_WIDTH-1:0] pair_difference;
   logic signed [14:0] band_offset;
-  logic [COUNT_WIDTH-1:0] pair_first;
-  logic [COUNT_WIDTH-1:0] pair_last;
   logic [1:0]  pair_range;
 
   // calibration and lock sequence
@@ -146,7 +147,8 @@ module sequencer #(
   logic [COUNT_WIDTH-1:0] count_start;
   logic [COUNT_WIDTH-1:0] measured;
   logic [COUNT_WIDTH-1:0] first_count;
-  logic [7:0]  cycles_left;
+  // one counter for the start-up wait, the counts, the divider and the lock timeout
+  logic [9:0]  cycles;
   logic [1:0]  select_target;
   logic [3:0]  band_target;
   logic [1:0]  range_target;
@@ -154,12 +156,14 @@ module sequencer #(
   logic        codes_first;
   logic [1:0]  switch_count;
   logic        out_on_lock;
+  logic        bypass_wait;
+  logic [1:0]  range_seen;
+  logic [5:0]  bypass_left;
 
   // start word divider
   logic [11:0] remainder;
   logic [22:0] quotient;
   logic [11:0] divisor;
-  logic [4:0]  divide_step;
   logic [12:0] trial;
   logic [11:0] range_low_limit;
   logic [11:0] range_high_limit;
@@ -172,7 +176,6 @@ module sequencer #(
   logic signed [15:0] near_first;
   logic signed [15:0] near_second;
   logic [1:0]  ratio_select;
-  logic [8:0]  acquire_count;
   logic [5:0]  whole;
   logic        step_faster;
   logic        step_slower;
@@ -257,6 +260,11 @@ module sequencer #(
   assign start = (state == RELEASE) || (state == STEP_START);
   assign searching = (state >= SETTLE) && (state <= RANGE_STEP_TRIM);
 
+  // filter bypass through the bias wait and for 40 cycles from every change of the range
+  // register, the first of them from the comparison, so the bypass rises on the edge that
+  // moves the range and leads the range's arrival at the DCO through the code crossing
+  assign filter_bypass = bypass_wait || (range != range_seen) || (bypass_left != 6'd0);
+
   // band step in lock: the neighbouring band, or at band 0 or 15 the neighbouring range,
   // with the word shifted by the stored step of that pair. A range step is about as large
   // as the 6..57 window (about 50 codes at tt), so a move to band 0 or 15 of the new range
@@ -306,6 +314,9 @@ module sequencer #(
     return faster ? base + 12'(COUNT_WIDTH'(count - at_base)) : base - 12'(COUNT_WIDTH'(at_base - count));
   endfunction
 
+  assign count16 = (pair_count[band_target] < COUNT_WIDTH'(512)) ? 12'(pair_count[band_target]) + 12'd1024
+                                                                : 12'(pair_count[band_target]);
+
   always_comb begin
     band_fast = unwrapped(count16, pair_count[band_target], pair_count[index], index <= band_target);
     band_slow = unwrapped(count16, pair_count[band_target], pair_count[index + 4'd1], index + 4'd1 <= band_target);
@@ -353,7 +364,6 @@ module sequencer #(
     if (!rst_n) begin
       state <= WAIT;
       after_count <= WAIT;
-      wait_count <= '0;
       bias_en <= 1'b0;
       out_en <= 1'b0;
       div_rstb <= 1'b0;
@@ -376,7 +386,7 @@ module sequencer #(
       count_start <= '0;
       measured <= '0;
       first_count <= '0;
-      cycles_left <= '0;
+      cycles <= '0;
       select_target <= SELECT_BY_4;
       band_target <= '0;
       range_target <= '0;
@@ -384,11 +394,12 @@ module sequencer #(
       codes_first <= 1'b0;
       switch_count <= '0;
       out_on_lock <= 1'b0;
+      bypass_wait <= 1'b0;
+      range_seen <= '0;
+      bypass_left <= '0;
       remainder <= '0;
       quotient <= '0;
       divisor <= '0;
-      divide_step <= '0;
-      acquire_count <= '0;
       load <= 1'b0;
       preset_word <= 14'd8192;
       steps_valid <= 1'b0;
@@ -398,21 +409,20 @@ module sequencer #(
       boundary <= '0;
       boundary_down <= 1'b0;
       band_offset <= '0;
-      pair_first <= '0;
-      pair_last <= '0;
       pair_range <= '0;
       div_return <= WAIT;
       for (int i = 0; i < 15; i++)
         band_step[i] <= 14'd6144;
-      for (int i = 0; i < 4; i++) begin
+      for (int i = 0; i < 3; i++) begin
         range_up_step[i] <= '0;
-        range_down_step[i] <= '0;
+        range_down_step[i + 1] <= '0;
+      end
+      for (int i = 0; i < 4; i++) begin
         end_fast[i] <= '0;
         end_slow[i] <= '0;
       end
       for (int i = 0; i < 16; i++)
         pair_count[i] <= '0;
-      count16 <= '0;
       for (int i = 0; i < 9; i++) begin
         stored_word[i] <= 14'd8192;
         stored_band[i] <= 4'd0;
@@ -422,6 +432,13 @@ module sequencer #(
     end else begin
       bias_en <= 1'b1;
       load <= 1'b0;
+
+      bypass_wait <= (state == WAIT) && (cycles != 10'(STARTUP_CYCLES - 1));
+      range_seen <= range;
+      if (range != range_seen)
+        bypass_left <= 6'(BYPASS_CYCLES - 1);
+      else if (bypass_left != 6'd0)
+        bypass_left <= bypass_left - 6'd1;
 
       // control register and restore path
       if (reg_write && reg_address == 6'h00) begin
@@ -447,13 +464,20 @@ module sequencer #(
         band_step[reg_address[3:0]] <= reg_wdata[13:0];
       if (reg_write && reg_address == 6'h04) begin
         steps_valid <= reg_wdata[0];
-        range_up_valid <= {1'b0, reg_wdata[3:1]};
-        range_down_valid <= {reg_wdata[6:4], 1'b0};
+        range_up_valid <= reg_wdata[3:1];
+        range_down_valid <= reg_wdata[6:4];
       end
       if (reg_write && reg_address >= 6'h05 && reg_address <= 6'h07)
         range_up_step[reg_address[1:0] - 2'd1] <= reg_wdata[13:0];
       if (reg_write && reg_address >= 6'h08 && reg_address <= 6'h0a)
         range_down_step[reg_address[1:0] + 2'd1] <= reg_wdata[13:0];
+
+      // the divider waits in reset through the frequency count that follows a frequency
+      // miss, and is released with the slew, as after a ratio write
+      if (holding)
+        div_rstb <= 1'b0;
+      if (held)
+        div_rstb <= 1'b1;
 
       // drift of the active ratio while locked, less the band steps taken since its load
       if (lock && state == RUN)
@@ -461,10 +485,10 @@ module sequencer #(
 
       case (state)
         WAIT: begin
-          if (wait_count == 10'(STARTUP_CYCLES - 1))
+          if (cycles == 10'(STARTUP_CYCLES - 1))
             state <= DECIDE;
           else
-            wait_count <= wait_count + 10'd1;
+            cycles <= cycles + 10'd1;
         end
 
         // next ratio to calibrate, else the programmed one
@@ -507,25 +531,25 @@ module sequencer #(
 
         // one count of efm_clk at /4 after the codes settle
         SETTLE: begin
-          if (cycles_left == 8'd0) begin
+          if (cycles == 10'd0) begin
             count_start <= efm_count;
             if (after_count == TRIM_HIGH || after_count == DIVIDE)
-              cycles_left <= 8'(TRIM_CYCLES - 1);
+              cycles <= 10'(TRIM_CYCLES - 1);
             else if (after_count >= PAIR_STEP)
-              cycles_left <= 8'(PAIR_CYCLES - 1);
+              cycles <= 10'(PAIR_CYCLES - 1);
             else
-              cycles_left <= 8'(SEARCH_CYCLES - 1);
+              cycles <= 10'(SEARCH_CYCLES - 1);
             state <= COUNT;
           end else begin
-            cycles_left <= cycles_left - 8'd1;
+            cycles <= cycles - 10'd1;
           end
         end
         COUNT: begin
-          if (cycles_left == 8'd0) begin
+          if (cycles == 10'd0) begin
             measured <= count_now;
             state <= after_count;
           end else begin
-            cycles_left <= cycles_left - 8'd1;
+            cycles <= cycles - 10'd1;
           end
         end
 
@@ -535,7 +559,7 @@ module sequencer #(
           band <= 4'd15;
           preset_word <= 14'd0;
           load <= 1'b1;
-          cycles_left <= 8'(SETTLE_CYCLES);
+          cycles <= 10'(SETTLE_CYCLES);
           after_count <= RANGE_HIGH;
           state <= SETTLE;
         end
@@ -544,7 +568,7 @@ module sequencer #(
           band <= 4'd0;
           preset_word <= {6'd63, 8'd0};
           load <= 1'b1;
-          cycles_left <= 8'(SETTLE_CYCLES);
+          cycles <= 10'(SETTLE_CYCLES);
           after_count <= RANGE_CHECK;
           state <= SETTLE;
         end
@@ -569,14 +593,14 @@ module sequencer #(
             band <= band_found;
             preset_word <= {6'd32, 8'd0};
             load <= 1'b1;
-            cycles_left <= 8'(SETTLE_CYCLES);
+            cycles <= 10'(SETTLE_CYCLES);
             after_count <= BAND_NEXT;
             state <= SETTLE;
           end else begin
             band <= band_found | band_bit;
             preset_word <= {6'd32, 8'd0};
             load <= 1'b1;
-            cycles_left <= 8'(SETTLE_CYCLES);
+            cycles <= 10'(SETTLE_CYCLES);
             after_count <= BAND_NEAR;
             state <= SETTLE;
           end
@@ -594,7 +618,7 @@ module sequencer #(
           end else begin
             band <= band_found + 4'd1;
             load <= 1'b1;
-            cycles_left <= 8'(SETTLE_CYCLES);
+            cycles <= 10'(SETTLE_CYCLES);
             after_count <= BAND_PICK;
             state <= SETTLE;
           end
@@ -606,7 +630,7 @@ module sequencer #(
             band <= band_found;
           preset_word <= 14'd0;
           load <= 1'b1;
-          cycles_left <= 8'(SETTLE_CYCLES);
+          cycles <= 10'(SETTLE_CYCLES);
           after_count <= END_LOW;
           state <= SETTLE;
         end
@@ -616,7 +640,7 @@ module sequencer #(
           first_count <= measured;
           preset_word <= {6'd63, 8'd0};
           load <= 1'b1;
-          cycles_left <= 8'(SETTLE_CYCLES);
+          cycles <= 10'(SETTLE_CYCLES);
           after_count <= END_HIGH;
           state <= SETTLE;
         end
@@ -628,7 +652,7 @@ module sequencer #(
           end else begin
             preset_word <= {6'd16, 8'd0};
             load <= 1'b1;
-            cycles_left <= 8'(SETTLE_CYCLES);
+            cycles <= 10'(SETTLE_CYCLES);
             after_count <= TRIM_HIGH;
             state <= SETTLE;
           end
@@ -639,7 +663,7 @@ module sequencer #(
           first_count <= measured;
           preset_word <= {6'd48, 8'd0};
           load <= 1'b1;
-          cycles_left <= 8'(SETTLE_CYCLES);
+          cycles <= 10'(SETTLE_CYCLES);
           after_count <= DIVIDE;
           state <= SETTLE;
         end
@@ -654,7 +678,7 @@ module sequencer #(
             divisor <= 12'(8'(measured - first_count));
             quotient <= 23'((12'(trim_target) + 12'(2 * (measured - first_count)) - 12'(first_count)) << 13);
             remainder <= '0;
-            divide_step <= 5'd1;
+            cycles <= 10'd1;
             div_return <= START_WORD;
             state <= DIV_RUN;
           end
@@ -662,12 +686,12 @@ module sequencer #(
 
         // long division, one quotient bit an edge
         DIV_RUN: begin
-          if (divide_step <= 5'd23) begin
+          if (cycles <= 10'd23) begin
             remainder <= (trial >= {1'b0, divisor}) ? 12'(trial - {1'b0, divisor}) : trial[11:0];
             quotient <= {quotient[21:0], trial >= {1'b0, divisor}};
-            divide_step <= divide_step + 5'd1;
+            cycles <= cycles + 10'd1;
           end else begin
-            divide_step <= 5'd0;
+            cycles <= 10'd0;
             state <= div_return;
           end
         end
@@ -690,7 +714,7 @@ module sequencer #(
             band <= 4'd0;
             preset_word <= {6'd32, 8'd0};
             load <= 1'b1;
-            cycles_left <= 8'(SETTLE_CYCLES);
+            cycles <= 10'(SETTLE_CYCLES);
             after_count <= PAIR_STEP;
             state <= SETTLE;
           end else begin
@@ -699,16 +723,12 @@ module sequencer #(
         end
         PAIR_STEP: begin
           pair_count[index] <= measured;
-          if (index == 4'd0)
-            pair_first <= measured;
-          if (index == 4'd15)
-            pair_last <= measured;
           state <= PAIR_NEXT;
         end
         PAIR_NEXT: begin
           if (index == 4'd15) begin
-            end_fast[pair_range] <= pair_first;
-            end_slow[pair_range] <= pair_last;
+            end_fast[pair_range] <= pair_count[0];
+            end_slow[pair_range] <= pair_count[15];
             end_measured <= 4'd1 << pair_range;
             index <= '0;
             state <= RANGE_END;
@@ -716,7 +736,7 @@ module sequencer #(
             index <= index + 4'd1;
             band <= index + 4'd1;
             load <= 1'b1;
-            cycles_left <= 8'(SETTLE_CYCLES);
+            cycles <= 10'(SETTLE_CYCLES);
             after_count <= PAIR_STEP;
             state <= SETTLE;
           end
@@ -727,8 +747,6 @@ module sequencer #(
         // faster than it did.
         RANGE_END: begin
           if (index == 4'd4) begin
-            count16 <= (pair_count[band_target] < COUNT_WIDTH'(512)) ? 12'(pair_count[band_target]) + 12'd1024
-                                                                   : 12'(pair_count[band_target]);
             index <= '0;
             state <= PAIR_SCALE;
           end else if (index[1:0] == pair_range || {2'b00, index[1:0]} > {2'b00, pair_range} + 4'd1) begin
@@ -737,7 +755,7 @@ module sequencer #(
             range <= index[1:0];
             band <= 4'd0;
             load <= 1'b1;
-            cycles_left <= 8'(SETTLE_CYCLES);
+            cycles <= 10'(SETTLE_CYCLES);
             after_count <= RANGE_END_FAST;
             state <= SETTLE;
           end
@@ -746,7 +764,7 @@ module sequencer #(
           end_fast[index[1:0]] <= measured;
           band <= 4'd15;
           load <= 1'b1;
-          cycles_left <= 8'(SETTLE_CYCLES);
+          cycles <= 10'(SETTLE_CYCLES);
           after_count <= RANGE_END_SLOW;
           state <= SETTLE;
         end
@@ -762,7 +780,7 @@ module sequencer #(
           divisor <= 12'((13'(band_fast) + 13'(band_slow)) >> 1);
           quotient <= 23'(pair_difference) << 13;
           remainder <= '0;
-          divide_step <= 5'd1;
+          cycles <= 10'd1;
           div_return <= PAIR_SCALE_TRIM;
           state <= DIV_RUN;
         end
@@ -770,7 +788,7 @@ module sequencer #(
           divisor <= 12'(stored_trim[8]);
           quotient <= ((quotient > 23'd16383) ? 23'd16383 : quotient) << 9;
           remainder <= '0;
-          divide_step <= 5'd1;
+          cycles <= 10'd1;
           div_return <= PAIR_SCALE_STORE;
           state <= DIV_RUN;
         end
@@ -792,7 +810,7 @@ module sequencer #(
             divisor <= 12'((13'(near_count) + 13'(far_count)) >> 1);
             quotient <= 23'(boundary_count) << 13;
             remainder <= '0;
-            divide_step <= 5'd1;
+            cycles <= 10'd1;
             div_return <= RANGE_STEP_TRIM;
             state <= DIV_RUN;
           end else begin
@@ -803,16 +821,16 @@ module sequencer #(
           divisor <= 12'(stored_trim[8]);
           quotient <= ((quotient > 23'd16383) ? 23'd16383 : quotient) << 9;
           remainder <= '0;
-          divide_step <= 5'd1;
+          cycles <= 10'd1;
           div_return <= RANGE_STEP_STORE;
           state <= DIV_RUN;
         end
         RANGE_STEP_STORE: begin
-          if (boundary_down) begin
+          if (boundary_down && boundary != 2'd0) begin
             range_down_valid[boundary] <= boundary_valid;
             if (boundary_valid)
               range_down_step[boundary] <= (quotient > 23'd16383) ? 14'd16383 : 14'(quotient);
-          end else begin
+          end else if (!boundary_down && boundary != 2'd3) begin
             range_up_valid[boundary] <= boundary_valid;
             if (boundary_valid)
               range_up_step[boundary] <= (quotient > 23'd16383) ? 14'd16383 : 14'(quotient);
@@ -871,12 +889,12 @@ module sequencer #(
         end
         RELEASE: begin
           div_rstb <= 1'b1;
-          acquire_count <= '0;
+          cycles <= '0;
           state <= ACQUIRE;
         end
 
         ACQUIRE: begin
-          acquire_count <= acquire_count + 9'd1;
+          cycles <= cycles + 10'd1;
           if (lock_set) begin
             if (out_on_lock) begin
               out_en <= 1'b1;
@@ -886,7 +904,7 @@ module sequencer #(
               calibrated[index_of(active_ratio)] <= 1'b1;
               state <= DECIDE;
             end
-          end else if (acquire_count == 9'(LOCK_TIMEOUT - 1)) begin
+          end else if (cycles == 10'(LOCK_TIMEOUT - 1)) begin
             // no lock within 8 us: search again
             out_en <= 1'b0;
             calibrated[index_of(active_ratio)] <= 1'b0;
@@ -897,7 +915,7 @@ module sequencer #(
 
         RUN: begin
           if (!lock) begin
-            acquire_count <= '0;
+            cycles <= '0;
             state <= ACQUIRE;
           end else if (steps_valid && step_possible) begin
             // the word loads on the next edge, and the band and range with it
@@ -915,7 +933,7 @@ module sequencer #(
           state <= STEP_START;
         end
         STEP_START: begin
-          acquire_count <= '0;
+          cycles <= '0;
           state <= ACQUIRE;
         end
 
