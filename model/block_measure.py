@@ -1,5 +1,6 @@
 import math
 import re
+from pathlib import Path
 
 import numpy as np
 
@@ -9,10 +10,32 @@ from model.spice_run import SimulationError, ngspice, read_columns, read_raw
 RING_NODES = ("ring1", "ring2", "ring3")
 
 
+def tuning_deck(corner, codes, points, nodesets):
+    """The chain's deck of loop_bench, with the DCO's filter bypass held low where the netlist's DCO has that port."""
+    text = loop_bench.TUNING_DECK.format(includes=corner.includes(), codes=codes, points=points, nodesets=nodesets)
+    return dco_ports(text, Path(corner.netlist).read_text())
+
+
+def dco_ports(deck, netlist):
+    """The deck with `filter_bypass` tied to ground on the DCO's instance when the DCO's subcircuit has it after range1."""
+    ports = re.search(r"(?mi)^\.subckt\s+dco\s+(.*)$", netlist)
+    if not ports:
+        raise SimulationError("the netlist holds no dco subcircuit")
+    ports = ports[1].split()
+    if "filter_bypass" not in ports:
+        return deck
+    if ports[ports.index("filter_bypass") - 1] != "range1":
+        raise SimulationError("the dco's filter_bypass port does not follow range1")
+    line = re.search(r"(?m)^xdco .* range1 osc dco$", deck)
+    if not line:
+        raise SimulationError("the deck's dco instance does not end in range1 osc dco")
+    return deck.replace(line[0], line[0].replace(" range1 osc dco", " range1 0 osc dco"))
+
+
 def _deck(corner, name, extra, control, klu=True):
     codes = "\n".join(f"v{pin} {pin}_source 0 0\nr{pin} {pin}_source {pin} 1k" for pin in loop_bench.CODE_PINS)
     path = corner.folder / f"{name}.sp"
-    text = loop_bench.TUNING_DECK.format(includes=corner.includes(), codes=codes + "\n" + extra, points=control, nodesets="")
+    text = tuning_deck(corner, codes + "\n" + extra, control, "")
     if not klu:
         # ngspice aborts .noise under KLU, so this deck keeps the sparse solver
         text = text.replace(".options method=trap klu", ".options method=trap")
@@ -155,16 +178,14 @@ def dac_curve(corner, range_trim, band, low_hz, high_hz):
     # the operating point from scratch needs gmin stepping at ff at every code, even swept from the code
     # before, so each code's operating point starts from the nodesets of the middle code's instead
     start = corner.folder / "dac_start.sp"
-    start.write_text(loop_bench.TUNING_DECK.format(includes=corner.includes(), codes="\n".join(sources),
-                                                   points=f"alter vcode = 32\nop\nwrite {start.stem}.raw", nodesets=""))
+    start.write_text(tuning_deck(corner, "\n".join(sources), f"alter vcode = 32\nop\nwrite {start.stem}.raw", ""))
     (corner.folder / f"{start.stem}.raw").unlink(missing_ok=True)
     ngspice(start, start.with_suffix(".log"))
     nodesets = loop_bench.nodeset_lines(read_raw(corner.folder / f"{start.stem}.raw"), held=("code", "xdco.ring3"))
     control = "\n".join(f"alter vcode = {code}\nop\nlet nbias_{code} = v(xdco.nbias)\nprint nbias_{code} >> dac_bias.txt\n"
                         f"destroy all" for code in range(64))
     path = corner.folder / "dac_bias.sp"
-    path.write_text(loop_bench.TUNING_DECK.format(includes=corner.includes(), codes="\n".join(sources), points=control,
-                                                  nodesets=nodesets))
+    path.write_text(tuning_deck(corner, "\n".join(sources), control, nodesets))
     bias = bias_from_text(_run(path, "dac_bias.txt"))
     points = [(range_trim, band, code) for code in ANCHOR_CODES]
     estimates = [low_hz + (high_hz - low_hz) * code / 63 for code in ANCHOR_CODES]
@@ -249,6 +270,39 @@ def cubic_fit(frequencies_hz):
     return np.polyfit(x, y, 3)[::-1]
 
 
+# response to a fine-code step
+
+STEP_CODES = 8
+STEP_BEFORE_S = 0.3e-6
+STEP_AFTER_S = 1.2e-6
+
+
+def fine_step(corner, code, frequency_hz, codes=STEP_CODES, steps_a_cycle=25):
+    """Edges of clk around a step of the fine code by `codes` at STEP_BEFORE_S, through bias and regulator.
+
+    Returns the rising edges and the step time. The code's bits move together through the 1 kohm of
+    every code pin, as the logic's flops drive them.
+    """
+    range_trim, band, fine = code
+    if not 0 <= fine + codes <= 63:
+        raise ValueError(f"fine {fine} + {codes} leaves the fine range")
+    before, after = loop_bench.code_levels(range_trim, band, fine), loop_bench.code_levels(range_trim, band, fine + codes)
+    sources = []
+    for pin in loop_bench.CODE_PINS:
+        low, high = corner.vdd * before[pin], corner.vdd * after[pin]
+        sources.append(f"v{pin} {pin}_source 0 pwl(0 {low} {STEP_BEFORE_S:.6e} {low} {STEP_BEFORE_S + 50e-12:.6e} {high})")
+        sources.append(f"r{pin} {pin}_source {pin} 1k")
+    step = 1 / (frequency_hz * steps_a_cycle)
+    stop = STEP_BEFORE_S + STEP_AFTER_S
+    control = f"tran {step:.4g} {stop:.4g} 0 {step:.4g}\nwrdata fine_step.dat v(clk)"
+    path = corner.folder / "fine_step.sp"
+    path.write_text(tuning_deck(corner, "\n".join(sources), control, ""))
+    (corner.folder / "fine_step.dat").unlink(missing_ok=True)
+    ngspice(path, path.with_suffix(".log"))
+    waves = read_columns(corner.folder / "fine_step.dat", ["clk"])
+    return measure.crossings(waves["time"], waves["clk"], corner.vdd / 2), STEP_BEFORE_S
+
+
 # impulse sensitivity
 
 def impulse_sensitivity(corner, code, frequency_hz, kicks=20, charge_c=4e-15, width_s=10e-12):
@@ -256,7 +310,7 @@ def impulse_sensitivity(corner, code, frequency_hz, kicks=20, charge_c=4e-15, wi
 
     One transient puts `kicks` charge pulses on each ring node in turn, two and a fraction periods apart,
     and a second transient without them gives the unperturbed edges. Returns per node (phase, s/C),
-    the ring1 and ring3 waveforms over one period, and the period.
+    the ring node waveforms over one period, and the period.
     """
     period = 1 / frequency_hz
     spacing = (2 + 1 / kicks) * period
@@ -273,15 +327,15 @@ def impulse_sensitivity(corner, code, frequency_hz, kicks=20, charge_c=4e-15, wi
         sources.append(f"ikick_{node} 0 xdco.{node} pwl({' '.join(pulses)})")
     extra = "\n".join(sources) + "\n.param amplitude=0"
     step = period / 100
-    vectors = "v(osc) v(xdco.ring1) v(xdco.ring3)"
+    vectors = "v(osc) v(xdco.ring1) v(xdco.ring2) v(xdco.ring3)"
     control = (f"{_alters(corner, code)}\n"
                f"tran {step:.4g} {stop:.4g} 0 {step:.4g}\nwrdata isf_still.dat {vectors}\nreset\n"
                f"alterparam amplitude = {charge_c / (width_s + 2e-12):.6g}\nreset\n{_alters(corner, code)}\n"
                f"tran {step:.4g} {stop:.4g} 0 {step:.4g}\nwrdata isf_kicked.dat {vectors}")
     deck = _deck(corner, "isf", extra.replace("{amplitude}", "{amplitude}"), control)
     ngspice(deck, deck.with_suffix(".log"))
-    still = read_columns(corner.folder / "isf_still.dat", ["osc", "ring1", "ring3"])
-    kicked = read_columns(corner.folder / "isf_kicked.dat", ["osc", "ring1", "ring3"])
+    still = read_columns(corner.folder / "isf_still.dat", ["osc", *RING_NODES])
+    kicked = read_columns(corner.folder / "isf_kicked.dat", ["osc", *RING_NODES])
     level = float(np.median(still["osc"][still["time"] > start]))
     return sensitivity_from_edges(measure.crossings(still["time"], still["osc"], level),
                                   measure.crossings(kicked["time"], kicked["osc"], level),
@@ -295,7 +349,7 @@ def _cycle_waves(waves, start, period):
     rises = rises[rises > start]
     phase = np.linspace(0, 1, 101)[:-1]
     sample = rises[0] + phase * (rises[1] - rises[0])
-    return {"phase": phase, "ring1": np.interp(sample, time, waves["ring1"]), "ring3": np.interp(sample, time, waves["ring3"]),
+    return {"phase": phase, **{node: np.interp(sample, time, waves[node]) for node in RING_NODES},
             "period_s": float(rises[1] - rises[0])}
 
 
@@ -331,59 +385,139 @@ def sensitivity_from_edges(still, kicked, kick_times, charge_c, nodes):
 # device noise at bias points of the cycle
 
 NOISE_FREQUENCIES = (1e4, 1e5, 1e6, 1e7, 1e8)
+NOISE_PATHS = ("own", "shared", "vreg")
+STAGE_DEVICE = re.compile(r"^x(?:sp|ip|in|sn)([123])$|^x\w+_([123])$")
 
 
-def node_noise(corner, code, levels):
-    """Noise current into ring1 at each level of ring3, from .noise of v(ring1) and the node's impedance from .ac.
+def noise_phases(cycle, uniform=12, near=(-0.07, -0.03, 0.03, 0.07)):
+    """Phases of the cycle at which the ring is held for .noise: a uniform grid and four more around each
+    crossing of ring1, where its starvers carry the edge current."""
+    phase, ring1 = np.asarray(cycle["phase"], dtype=float), np.asarray(cycle["ring1"], dtype=float)
+    middle = 0.5 * (ring1.max() + ring1.min())
+    above = ring1 > middle
+    turns = np.nonzero(above != np.roll(above, 1))[0]
+    if len(turns) != 2:
+        raise ValueError(f"ring1 crosses its middle {len(turns)} times in one cycle, not twice")
+    chosen = set(np.round(np.arange(uniform) / uniform, 4))
+    for turn in turns:
+        chosen |= {round(float((phase[turn] + offset) % 1.0), 4) for offset in near}
+    return np.array(sorted(chosen))
 
-    ring3 is held by a source, so the ring stands still at that bias point. Each level takes one noise
-    and one ac sweep over NOISE_FREQUENCIES. Returns {level: (S_i at each frequency)} in A^2/Hz.
+
+def noise_path(vector):
+    """The path of one device's noise vector of ngspice's noise plot, or None for a part or a total.
+
+    Every device of the DCO's first stage is its own noise; the other stages reach ring1 only through
+    `vreg` and are counted there with the regulator and the level shifter. The rest of the DCO and the
+    bias block feed the shared bias lines. Bench parts are 'bench'.
     """
-    extra = "vhold xdco.ring3 0 dc 0 ac 0\niprobe 0 xdco.ring1 dc 0 ac 0"
-    low, high = NOISE_FREQUENCIES[0], NOISE_FREQUENCIES[-1]
-    lines = [_alters(corner, code)]
-    for index, level in enumerate(levels):
-        noise_prints = "\n".join(f"let sv_{index}_{k} = onoise_spectrum[{k}]\nprint sv_{index}_{k} >> noise.txt\n"
-                                 f"let fn_{index}_{k} = frequency[{k}]\nprint fn_{index}_{k} >> noise.txt"
-                                 for k in range(len(NOISE_FREQUENCIES)))
-        ac_prints = "\n".join(f"let z_{index}_{k} = impedance[{k}]\nprint z_{index}_{k} >> noise.txt\n"
-                              f"let fa_{index}_{k} = real(frequency[{k}])\nprint fa_{index}_{k} >> noise.txt"
-                              for k in range(len(NOISE_FREQUENCIES)))
-        lines.append(f"alter vhold dc = {level:.5f}\nalter vhold ac = 1\nalter iprobe ac = 0\n"
-                     f"noise v(xdco.ring1) vhold dec 1 {low:g} {high:g}\nsetplot noise1\n{noise_prints}\ndestroy all\n"
-                     f"alter vhold ac = 0\nalter iprobe ac = 1\n"
-                     f"ac dec 1 {low:g} {high:g}\nlet impedance = abs(v(xdco.ring1))\n{ac_prints}\ndestroy all")
-    deck = _deck(corner, "noise", extra, "\n".join(lines), klu=False)
-    text = _run(deck, "noise.txt")
-    values = {name: float(value) for name, value in re.findall(r"(?m)^(sv_\S+|z_\S+|fn_\S+|fa_\S+)\s*=\s*(\S+)", text)}
+    if not re.fullmatch(r"onoise[._]\S+", vector) or vector in ("onoise_spectrum", "onoise_total"):
+        return None
+    rest = vector[len("onoise."):]
+    typed = re.fullmatch(r"[a-z]\.(\S+)", rest)
+    if not typed:
+        return "bench"
+    segments = typed[1].split(".")
+    if len(segments) < 2:
+        return "bench"
+    block, instance = segments[0], segments[1]
+    if block == "xdco":
+        stage = STAGE_DEVICE.match(instance)
+        if stage:
+            return "own" if (stage[1] or stage[2]) == "1" else "vreg"
+        return "shared"
+    if block == "xbias":
+        return "shared"
+    if block in ("xregulator", "xlevel_shifter"):
+        return "vreg"
+    return "bench"
+
+
+def path_densities(vectors):
+    """Noise power density by path (V^2/Hz at each frequency) from the vectors of one noise plot.
+
+    A device's total is the vector of which no other vector is a part; the paths together must give
+    onoise_spectrum within 2 %.
+    """
+    if "onoise_spectrum" not in vectors or "frequency" not in vectors:
+        raise ValueError("the noise plot holds no onoise_spectrum or frequency")
+    names = [name for name in vectors if name.startswith("onoise") and name != "onoise_spectrum"]
+    parts = set()
+    ordered = sorted(names)
+    for index, name in enumerate(ordered):
+        for other in ordered[index + 1:]:
+            if not other.startswith(name):
+                break
+            if other[len(name)] in "._":
+                parts.add(other)
+    totals = [name for name in names if name not in parts]
+    result = {path: np.zeros(len(vectors["frequency"])) for path in (*NOISE_PATHS, "bench")}
+    for name in totals:
+        path = noise_path(name)
+        if path is None:
+            raise ValueError(f"noise vector {name} names no device")
+        result[path] += np.asarray(vectors[name], dtype=float) ** 2
+    total = np.asarray(vectors["onoise_spectrum"], dtype=float) ** 2
+    summed = sum(result.values())
+    if not np.all(np.isfinite(summed)) or np.any(np.abs(summed / total - 1) > 0.02):
+        raise ValueError(f"the devices' noise gives {np.sqrt(summed / total).round(3).tolist()} of the total")
+    return result
+
+
+def read_ascii_raw(path):
+    """Vectors of an ascii ngspice raw file of one real plot, as {name: array}."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"no raw file {path}")
+    head, marker, body = path.read_text(errors="replace").partition("Values:\n")
+    fields = dict(line.split(":", 1) for line in head.splitlines() if ":" in line and not line.startswith("\t"))
     try:
-        return currents_from_values(values, levels)
-    except ValueError as error:
-        raise SimulationError(f"{error}; see {deck.with_suffix('.log')}") from None
+        count, points = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise SimulationError(f"{path} has no variable or point count") from None
+    names = [line.split("\t")[2] for line in head.splitlines() if line.startswith("\t")]
+    tokens = body.split()
+    if not marker or len(names) != count or len(tokens) != points * (count + 1):
+        raise SimulationError(f"{path} does not hold {points} points of {count} variables")
+    try:
+        table = np.array(tokens, dtype=float).reshape(points, count + 1)[:, 1:]
+    except ValueError:
+        raise SimulationError(f"{path} holds a value that is not a number") from None
+    return {name: table[:, index] for index, name in enumerate(names)}
 
 
-def currents_from_values(values, levels, frequencies=NOISE_FREQUENCIES):
-    """Current noise {level: (S_i at each frequency)} from the printed noise voltages and impedances.
+def ring_noise(corner, code, cycle):
+    """Noise current into ring1 by path at bias points sampled from the oscillating ring.
 
-    values holds sv_i_k (V/sqrt(Hz)), z_i_k (ohm) and the frequencies of both sweeps, fn_i_k and fa_i_k,
-    for level i and point k, which must fall on `frequencies`.
+    At each phase every ring node is held by a source at its voltage in the transient, so each stage
+    carries the current of that moment of its edge, and .noise reads the current of ring1's source
+    through a current-controlled source. Returns {"phases", "frequencies", path: [[A^2/Hz] a phase]}.
     """
-    result = {}
-    for index, level in enumerate(levels):
-        currents = []
-        for k, frequency in enumerate(frequencies):
-            names = [f"{prefix}_{index}_{k}" for prefix in ("sv", "z", "fn", "fa")]
-            missing = [name for name in names if name not in values]
-            if missing:
-                raise ValueError(f"noise at ring3 = {level:.3f} V not measured ({', '.join(missing)})")
-            voltage, impedance, noise_hz, ac_hz = (values[name] for name in names)
-            for swept in (noise_hz, ac_hz):
-                if not abs(swept / frequency - 1) < 1e-3:
-                    raise ValueError(f"a sweep point at ring3 = {level:.3f} V lies at {swept:g} Hz, not {frequency:g} Hz")
-            if not (impedance > 0 and math.isfinite(impedance)):
-                raise ValueError(f"ring1 impedance {impedance!r} at ring3 = {level:.3f} V, {frequency:g} Hz")
-            if not (voltage >= 0 and math.isfinite(voltage)):
-                raise ValueError(f"noise voltage {voltage!r} at ring3 = {level:.3f} V, {frequency:g} Hz")
-            currents.append(voltage ** 2 / impedance ** 2)
-        result[level] = tuple(currents)
+    phases = noise_phases(cycle)
+    grid = np.asarray(cycle["phase"], dtype=float)
+    held = {node: np.interp(phases, grid, np.asarray(cycle[node], dtype=float), period=1.0) for node in RING_NODES}
+    extra = "\n".join(f"vhold_{node} xdco.{node} 0 dc 0{' ac 1' if node == 'ring1' else ''}" for node in RING_NODES)
+    extra += "\nhsense sense 0 vhold_ring1 1"
+    low, high = NOISE_FREQUENCIES[0], NOISE_FREQUENCIES[-1]
+    lines = [_alters(corner, code), "set filetype=ascii"]
+    for index in range(len(phases)):
+        alters = "\n".join(f"alter vhold_{node} dc = {held[node][index]:.5f}" for node in RING_NODES)
+        lines.append(f"{alters}\nnoise v(sense) vhold_ring1 dec 1 {low:g} {high:g} 1\nsetplot noise1\n"
+                     f"write ring_noise_{index}.raw\ndestroy all")
+    for index in range(len(phases)):
+        (corner.folder / f"ring_noise_{index}.raw").unlink(missing_ok=True)
+    deck = _deck(corner, "ring_noise", extra, "\n".join(lines), klu=False)
+    ngspice(deck, deck.with_suffix(".log"))
+    result = {"phases": phases.tolist(), "frequencies": list(NOISE_FREQUENCIES), **{path: [] for path in NOISE_PATHS}}
+    for index in range(len(phases)):
+        vectors = read_ascii_raw(corner.folder / f"ring_noise_{index}.raw")
+        frequencies = vectors.get("frequency")
+        if frequencies is None or not np.allclose(frequencies, NOISE_FREQUENCIES, rtol=1e-3):
+            raise SimulationError(f"ring_noise_{index}.raw is not swept at {NOISE_FREQUENCIES}")
+        try:
+            densities = path_densities(vectors)
+        except ValueError as error:
+            raise SimulationError(f"phase {phases[index]:.3f}: {error}") from None
+        for path in NOISE_PATHS:
+            result[path].append(densities[path].tolist())
     return result

@@ -28,8 +28,6 @@ RELOCK_STOP_S = 10e-6
 HOLD_AFTER_LOCK_S = 1.0e-6
 SIGMA_RUN_S = 12e-6
 SIGMA_SEEDS = 3
-NOISE_LEVELS = np.linspace(0.0, 1.4, 8)
-EARLIER_NOISE_FREQUENCIES = (1e4, 1e8)
 
 # detector offset from the bbpd bench's deck without mismatch at each corner, noise assumed
 DETECTOR_OFFSET_S = {"tt": 1.44e-12, "ss": 0.03e-12, "ff": 1.16e-12}
@@ -67,20 +65,23 @@ def noise_for(dco, corner):
 
 
 def dco_spectrum(blocks):
-    """The DCO's Spectrum from the block data, and whether the data held the full set of noise points.
-
-    Block data of the earlier bench holds the noise at 10 kHz and 100 MHz only, and its shared part is
-    then continued as 1/f from 10 kHz.
-    """
+    """The DCO's Spectrum by path and in total from the block data."""
+    if "ring_noise" not in blocks:
+        raise ValueError("the block data holds no ring noise by path; rerun the bench")
     isf = {int(n): (np.array(p), np.array(g)) for n, (p, g) in blocks["isf"].items()}
-    cycle = {k: (np.array(v) if isinstance(v, list) else v) for k, v in blocks["cycle"].items()}
-    frequencies = blocks.get("noise_frequencies", EARLIER_NOISE_FREQUENCIES)
-    node = {row[0]: tuple(row[1:]) for row in blocks["node_noise"]}
-    spectrum = noise.dco_frequency_noise(isf[0], cycle, node, frequencies)
-    return spectrum, tuple(frequencies) == tuple(block_measure.NOISE_FREQUENCIES)
+    return noise.dco_noise_by_path(isf[0], blocks["ring_noise"])
 
 
-def calibrate(oscillator, shares, loop_noise):
+def code_step_response(blocks):
+    """The DCO's response to a fine-code step, from the edges of the step's transient in the block data."""
+    if "fine_step" not in blocks:
+        raise ValueError("the block data holds no fine-code step; rerun the bench")
+    step = blocks["fine_step"]
+    times, frequencies = phase_model.step_curve(step["edges"])
+    return phase_model.fit_step_response(times, frequencies, step["step_time_s"])
+
+
+def calibrate(oscillator, shares, loop_noise, response=None):
     """Search, trim and one lock at every ratio, storing range, band, steps and the settled word.
 
     A ratio whose lock is not set within the run keeps the settled word at the run's end and is marked.
@@ -93,7 +94,7 @@ def calibrate(oscillator, shares, loop_noise):
         logic = LoopLogic(steps, word, ratio)
         logic.start()
         run = phase_model.simulate(periods, ratio, logic, 0.0, 8e-6, loop_noise, seed=1000 + ratio,
-                                   until_locked_s=HOLD_AFTER_LOCK_S)
+                                   until_locked_s=HOLD_AFTER_LOCK_S, response=response)
         stored[ratio] = {"range": range_trim, "band": band, "steps": steps, "word": phase_model.settled_word(run),
                          "locked": run.lock_time is not None}
     return stored
@@ -101,12 +102,14 @@ def calibrate(oscillator, shares, loop_noise):
 
 # relock
 
-def relock_table(oscillator, shares, stored, loop_noise, scale=1.0, seeds=SEEDS):
+def relock_table(oscillator, shares, stored, loop_noise, scale=1.0, seeds=SEEDS, drops=None, response=None):
     """Relock time of every ratio change for every seed, in seconds from the write.
 
     A change counts as infinite when it does not relock within the run, or when the old ratio's stored band
-    no longer reaches its frequency at this scale.
+    no longer reaches its frequency at this scale. The lock drops of the settling runs at each ratio are
+    added to drops[0].
     """
+    drops = [0] if drops is None else drops
     times = {}
     for seed in range(seeds):
         rng = np.random.default_rng(seed)
@@ -122,7 +125,9 @@ def relock_table(oscillator, shares, stored, loop_noise, scale=1.0, seeds=SEEDS)
                 continue
             logic = LoopLogic(entry["steps"], word, ratio)
             logic.start()
-            run = phase_model.simulate(periods, ratio, logic, 0.0, 3e-6, loop_noise, seed=seed * 100 + ratio)
+            run = phase_model.simulate(periods, ratio, logic, 0.0, 3e-6, loop_noise, seed=seed * 100 + ratio,
+                                       response=response)
+            drops[0] += lock_drops(run)
             drift[ratio] = phase_model.settled_word(run) - entry["word"]
         for old in RATIOS:
             for new in RATIOS:
@@ -139,7 +144,8 @@ def relock_table(oscillator, shares, stored, loop_noise, scale=1.0, seeds=SEEDS)
                 logic = LoopLogic(entry["steps"], word, new)
                 logic.start()
                 run = phase_model.simulate(periods, new, logic, phase, RELOCK_STOP_S, loop_noise,
-                                           seed=seed * 10000 + old * 100 + new, until_locked_s=HOLD_AFTER_LOCK_S)
+                                           seed=seed * 10000 + old * 100 + new, until_locked_s=HOLD_AFTER_LOCK_S,
+                                           response=response)
                 settled = phase_model.relock_time_s(run)
                 times[(old, new, seed)] = math.inf if settled is None else settled + WRITE_TO_RELEASE_S
     return times
@@ -152,25 +158,24 @@ def worst(times):
 
 # bandwidth and jitter
 
-def loop_figures(oscillator, shares, stored, loop_noise, ratio):
+def loop_figures(oscillator, shares, stored, loop_noise, ratio, response=None):
     """Linearized loop at a ratio: steps in seconds, sigma from a long noisy run, DCO gain at the stored word."""
     entry = stored[ratio]
     periods = oscillator.periods(entry["range"], entry["band"])
     frequencies = 1 / periods
     code = entry["word"] >> FRACTION_BITS
     gain = (frequencies[min(code + 1, 63)] - frequencies[max(code - 1, 0)]) / (min(code + 1, 63) - max(code - 1, 0))
-    tails = []
+    tails, drops = [], 0
     for seed in range(SIGMA_SEEDS):
         logic = LoopLogic(entry["steps"], entry["word"], ratio)
         logic.start()
-        run = phase_model.simulate(periods, ratio, logic, 0.0, SIGMA_RUN_S, loop_noise, seed=500 + 20 * seed + ratio)
-        # a late or missing lock still gives sigma, from the second half of the run
-        start = min(run.lock_time if run.lock_time is not None else math.inf, SIGMA_RUN_S / 2)
-        tail = run.errors[int(math.ceil(max(start, 2e-6) / T_REF)):]
-        if len(tail) < 64 or not np.all(np.isfinite(tail)):
-            raise ValueError(f"too few locked cycles at N = {ratio} for sigma")
-        tails.append(tail)
+        run = phase_model.simulate(periods, ratio, logic, 0.0, SIGMA_RUN_S, loop_noise, seed=500 + 20 * seed + ratio,
+                                   response=response)
+        tails.append(locked_errors(run, start_s=2e-6))
+        drops += lock_drops(run)
     tail = np.concatenate(tails)
+    if len(tail) < 64 or not np.all(np.isfinite(tail)):
+        raise ValueError(f"{len(tail)} locked cycles at N = {ratio}, too few for sigma")
     sigma = math.sqrt(float(np.mean((tail + loop_noise.offset_s) ** 2)) + loop_noise.detector_s ** 2)
     frequency = ratio * F_REF
     steps = entry["steps"]
@@ -179,7 +184,30 @@ def loop_figures(oscillator, shares, stored, loop_noise, ratio):
             "sigma_s": sigma, "sync_fraction": phase_model.SYNC_EDGES * t_efm / T_REF}
     loop["bandwidth_hz"] = tracking_bandwidth_hz(loop)
     loop["locked"] = run.lock_time is not None
+    loop["lock_drops"] = drops
     return loop, gain, run
+
+
+def locked_errors(run, start_s=0.0):
+    """Detector errors of the reference edges at which lock was set, from start_s on.
+
+    A stretch with a loss of lock and its reacquisition is no sample of tracking, so it is left out.
+    errors[i] is decided at reference edge i, and locks[i] is the flag on that edge.
+    """
+    errors = np.asarray(run.errors, dtype=float)
+    locks = np.asarray(run.locks, dtype=bool)[:len(errors)]
+    if len(locks) < len(errors):
+        raise ValueError("the run holds fewer lock samples than detector errors")
+    first = int(math.ceil(start_s / T_REF))
+    chosen = locks.copy()
+    chosen[:first] = False
+    return errors[chosen]
+
+
+def lock_drops(run):
+    """Times the lock flag falls within a run."""
+    locks = np.asarray(run.locks, dtype=bool)
+    return int(np.sum(locks[:-1] & ~locks[1:]))
 
 
 def tracking_bandwidth_hz(loop):
@@ -190,6 +218,14 @@ def tracking_bandwidth_hz(loop):
     if loop["beta_s"] <= 0:
         return 0.0
     return bandwidth_hz(loop["beta_s"], loop["alpha_s"], loop["sigma_s"], loop["sync_fraction"])
+
+
+def worst_fractions(ties):
+    """Worst (fraction, TIE) of every ratio, and the ratio with the worst of them, from {ratio: {fraction: TIE}}."""
+    if not ties or any(not found for found in ties.values()):
+        raise ValueError("every ratio needs the TIE of at least one fraction")
+    worst = {ratio: max(found.items(), key=lambda item: (item[1], item[0])) for ratio, found in ties.items()}
+    return worst, max(worst, key=lambda ratio: (worst[ratio][1], ratio))
 
 
 def farthest_from(values, centre):
@@ -207,14 +243,15 @@ def measure_blocks(corner):
     periods = phase_model.Oscillator(table, shape).periods(range_16, band_16)
     code = phase_model.solved_word(periods, phase_model.dither_shares(), 16 * F_REF) >> FRACTION_BITS
     isf, cycle = block_measure.impulse_sensitivity(corner, (range_16, band_16, code), dac[code])
-    node = block_measure.node_noise(corner, (range_16, band_16, code), NOISE_LEVELS)
+    ring_noise = block_measure.ring_noise(corner, (range_16, band_16, code), cycle)
+    step_edges, step_time = block_measure.fine_step(corner, (range_16, band_16, code), dac[code])
     change, shift = block_measure.temperature_shift(corner, (range_16, band_16, code), dac[code], float(os.environ["SIGNOFF_TEMP"]))
     return {"temperature_change_k": change, "temperature_shift": shift, "corner": corner.name, "table": {f"{r},{b}": list(v) for (r, b), v in table.items()}, "dac_hz": dac.tolist(),
             "dac_bias_v": dac_bias.tolist(), "range_16": range_16, "band_16": band_16, "code_16": code,
             "isf": {str(n): [p.tolist(), g.tolist()] for n, (p, g) in isf.items()},
             "cycle": {k: np.asarray(v).tolist() for k, v in cycle.items()},
-            "noise_frequencies": list(block_measure.NOISE_FREQUENCIES),
-            "node_noise": [[level, *value] for level, value in node.items()]}
+            "ring_noise": ring_noise, "fine_step": {"edges": step_edges.tolist(), "step_time_s": step_time,
+                                                    "codes": block_measure.STEP_CODES}}
 
 
 # the dac bench
@@ -315,16 +352,15 @@ def main(replay=None):
     cubic = block_measure.cubic_fit(dac)
     oscillator = phase_model.Oscillator(table, shape)
     shares = phase_model.dither_shares()
-    dco, full_spectrum = dco_spectrum(blocks)
-    if not full_spectrum:
-        report.append("block data with noise at 10 kHz and 100 MHz only: the shared DCO noise is continued as 1/f from 10 kHz")
+    dco_paths, dco = dco_spectrum(blocks)
+    response = code_step_response(blocks)
 
     # model
     loop_noise = noise_for(dco, corner_name)
-    stored = calibrate(oscillator, shares, loop_noise)
+    stored = calibrate(oscillator, shares, loop_noise, response)
     loops = {}
     for ratio in RATIOS:
-        loops[ratio] = loop_figures(oscillator, shares, stored, loop_noise, ratio)
+        loops[ratio] = loop_figures(oscillator, shares, stored, loop_noise, ratio, response)
     bandwidths = {ratio: loops[ratio][0]["bandwidth_hz"] for ratio in RATIOS}
     untracked = [ratio for ratio in RATIOS if bandwidths[ratio] == 0.0]
     if untracked:
@@ -341,24 +377,26 @@ def main(replay=None):
     entry_16 = stored[16]
     periods_16 = oscillator.periods(entry_16["range"], entry_16["band"])
     tone_dbc, tone_frac, tone_offset = tones.largest_tone(periods_16, word_16 >> FRACTION_BITS, 16, loop_16)
-    ties = tones.tie_over_fractions(periods_16, 16, lambda word: LoopLogic(entry_16["steps"], word, 16), shares, range(256))
-    tie_frac = max(ties, key=lambda frac: (ties[frac], frac))
     ratio_ties = {}
     for ratio in RATIOS:
         entry = stored[ratio]
-        found = tones.tie_over_fractions(oscillator.periods(entry["range"], entry["band"]), ratio,
-                                         lambda word, entry=entry, ratio=ratio: LoopLogic(entry["steps"], word, ratio),
-                                         shares, range(0, 256, 16))
-        ratio_ties[ratio] = max(found.values())
+        ratio_ties[ratio] = tones.tie_over_fractions(oscillator.periods(entry["range"], entry["band"]), ratio,
+                                                     lambda word, entry=entry, ratio=ratio: LoopLogic(entry["steps"], word, ratio),
+                                                     shares, range(256), response=response)
+    ties = ratio_ties[16]
+    tie_frac = max(ties, key=lambda frac: (ties[frac], frac))
+    worst_tie, tie_ratio = worst_fractions(ratio_ties)
 
     # lock transient from the loop bench's start, 1 ns late, for the plot
     logic = LoopLogic(entry_16["steps"], word_16, 16)
     logic.start()
-    run_16 = phase_model.simulate(periods_16, 16, logic, 1e-9, 6e-6, loop_noise, seed=16)
+    run_16 = phase_model.simulate(periods_16, 16, logic, 1e-9, 6e-6, loop_noise, seed=16, response=response)
 
-    cold = relock_table(oscillator, shares, stored, loop_noise)
+    drops = [sum(loops[ratio][0]["lock_drops"] for ratio in RATIOS)]
+    cold = relock_table(oscillator, shares, stored, loop_noise, drops=drops, response=response)
     warm_shift = blocks["temperature_shift"]
-    warm = relock_table(oscillator, shares, stored, loop_noise, scale=1 + warm_shift, seeds=WARM_SEEDS)
+    warm = relock_table(oscillator, shares, stored, loop_noise, scale=1 + warm_shift, seeds=WARM_SEEDS, drops=drops,
+                        response=response)
     (cold_key, cold_time), (warm_key, warm_time) = worst(cold), worst(warm)
     misses = sum(1 for value in cold.values() if not math.isfinite(value))
     warm_misses = sum(1 for value in warm.values() if not math.isfinite(value))
@@ -374,6 +412,7 @@ def main(replay=None):
         "relock_misses": misses,
         "relock_warm_misses": warm_misses,
         "calibration_misses": sum(1 for entry in stored.values() if not entry["locked"]),
+        "lock_drops": drops[0],
         "bandwidth_mhz": worst_bandwidth / 1e6,
         "bandwidth_min_mhz": min(bandwidths.values()) / 1e6,
         "bandwidth_max_mhz": max(bandwidths.values()) / 1e6,
@@ -382,9 +421,14 @@ def main(replay=None):
         "sigma_16_ps": loop_16["sigma_s"] * 1e12,
         "spur_dbc": tone_dbc,
         "tie_pp_ps": ties[tie_frac] * 1e12,
+        "tie_ratios_pp_ps": worst_tie[tie_ratio][1] * 1e12,
         "dco_noise_100khz_dbc": float(noise.single_sideband_dbc(dco, 16 * F_REF, [1e5])[0]),
         "dco_noise_1mhz_dbc": float(noise.single_sideband_dbc(dco, 16 * F_REF, [1e6])[0]),
+        **{f"pn_{path}_dbc": float(noise.single_sideband_dbc(dco_paths[path], 16 * F_REF, [1e6])[0]) for path in noise.PATHS},
+        "pn_1mhz_dbc": float(noise.single_sideband_dbc(dco, 16 * F_REF, [1e6])[0]),
         "dac_reversals": int(np.sum(np.diff(dac) <= 0)),
+        "step_share": response.share,
+        "step_tau_us": response.tau_s * 1e6,
         "dac_a2": cubic[2], "dac_a3": cubic[3],
     }
 
@@ -406,14 +450,21 @@ def main(replay=None):
     report.append(f"largest dither tone {tone_dbc:.1f} dBc at {tone_offset / 1e3:.1f} kHz, fraction {tone_frac}; "
                   f"noiseless TIE {ties[tie_frac] * 1e12:.1f} ps at fraction {tie_frac}, "
                   f"{min(ties.values()) * 1e12:.1f} ps at the best")
-    report.append("noiseless TIE by ratio, worst of 16 fractions (ps): "
-                  + ", ".join(f"{ratio}: {value * 1e12:.1f}" for ratio, value in ratio_ties.items()))
-    report.append(f"DCO noise S_y: own {dco.white:.3e} /Hz, shared "
+    report.append("noiseless TIE by ratio, worst of the 256 fractions (ps, at fraction): "
+                  + ", ".join(f"{ratio}: {value * 1e12:.1f} at {frac}" for ratio, (frac, value) in worst_tie.items())
+                  + f"; worst at N = {tie_ratio}")
+    report.append("DCO phase noise at 640 MHz by path (dBc/Hz at 100 kHz, 1 MHz, 10 MHz): " + "; ".join(
+        f"{path} " + ", ".join(f"{value:.1f}" for value in noise.single_sideband_dbc(spectrum, 16 * F_REF, [1e5, 1e6, 1e7]))
+        for path, spectrum in {**dco_paths, "total": dco}.items()))
+    report.append(f"DCO noise S_y: white {dco.white:.3e} /Hz, slow "
                   + ", ".join(f"{value:.3e} at {f:g} Hz" for f, value in zip(dco.frequencies, dco.shared))
                   + f"; DAC cubic {np.round(cubic, 5).tolist()}")
+    report.append(f"lock drops in the locked runs: {drops[0]}")
+    report.append(f"fine step of {blocks['fine_step']['codes']} codes: {response.share * 100:.1f} % of the change "
+                  f"from {phase_model.STEP_AT_ONCE_S * 1e9:.0f} ns, the rest with {response.tau_s * 1e9:.0f} ns")
     report.append(f"cpu: {spice_minutes:.1f} minutes of simulation, {(time.process_time() - began) / 60:.1f} minutes of model")
 
-    data = {**blocks, "cubic": list(cubic), "dco": dco.as_dict(),
+    data = {**blocks, "cubic": list(cubic), "dco": dco.as_dict(), "dco_paths": {path: dco_paths[path].as_dict() for path in noise.PATHS},
             "noise_frequencies": frequencies.tolist(), "densities": {k: v.tolist() for k, v in densities.items()},
             "lock_16": {"errors": np.nan_to_num(run_16.errors).tolist(), "words": run_16.words.tolist(),
                         "locks": run_16.locks.astype(int).tolist()},

@@ -79,39 +79,49 @@ class Spectrum:
 SHARED_FLOOR = 1e-9
 
 
-def dco_frequency_noise(sensitivity, cycle, node_noise, frequencies, stages=3):
-    """The DCO's fractional-frequency noise from ring1's impulse sensitivity and the current noise into it.
+PATHS = ("own", "shared", "vreg")
 
-    sensitivity is (phases, s/C) of ring1, cycle maps the phase to the ring3 voltage that biases ring1's
-    stage, and node_noise gives the current noise into ring1 at each of `frequencies` for levels of ring3.
-    The density at the highest frequency is each stage's own noise, which adds as the mean square of the
-    sensitivity times the density over the cycle and in power over the stages. The excess over it at the
-    lower frequencies comes from the bias block and the regulator, which every stage shares, so it adds as
-    the square of the mean of the sensitivity times the amplitude and in amplitude over the stages. The
-    stages are taken as equal.
+
+def dco_noise_by_path(sensitivity, samples, grid_points=200, stages=3):
+    """The DCO's fractional-frequency noise by path from ring1's impulse sensitivity and the current noise
+    into ring1 at phases of the cycle.
+
+    sensitivity is (phases, s/C) of ring1; samples holds "phases", "frequencies" and, for each path of
+    PATHS, the density in A^2/Hz at each frequency for each phase. The densities are interpolated over
+    the cycle. The stage's own noise at the highest frequency is white and folds from every harmonic, so
+    it adds as the mean of g^2 S over the cycle and in power over the stages. Its excess at lower
+    frequencies is slow, so it adds in amplitude over the cycle and in power over the stages. The shared
+    lines and `vreg` move the three stages together, so at every frequency they add in amplitude over
+    the cycle and over the stages. Every path pushes the edge that is under way, so |g| weights the
+    amplitude. Returns {path: Spectrum} and the total Spectrum.
     """
-    frequencies = np.asarray(frequencies, dtype=float)
+    frequencies = np.asarray(samples["frequencies"], dtype=float)
+    phases = np.asarray(samples["phases"], dtype=float)
     if frequencies.ndim != 1 or frequencies.size < 2 or np.any(np.diff(frequencies) <= 0):
-        raise ValueError("node noise needs at least two rising frequencies")
-    grid = np.asarray(cycle["phase"], dtype=float)
-    g = periodic_interp(*sensitivity, grid)
-    levels = np.array(sorted(node_noise))
-    if levels.size < 3:
-        raise ValueError("node noise needs at least three bias levels")
-    densities = np.array([node_noise[level] for level in levels], dtype=float)
-    if densities.shape != (levels.size, frequencies.size):
-        raise ValueError(f"node noise needs a density at each of {frequencies.size} frequencies for every level")
-    if np.any(densities < 0) or not np.all(np.isfinite(densities)):
-        raise ValueError("node noise densities must be finite and not negative")
-    bias = np.clip(np.asarray(cycle["ring3"], dtype=float), levels[0], levels[-1])
-    own = np.interp(bias, levels, densities[:, -1])
-    white = stages * float(np.mean(g ** 2 * own))
-    shared = []
-    for k in range(frequencies.size - 1):
-        excess = np.maximum(np.interp(bias, levels, densities[:, k]) - own, 0)
-        shared.append(float(stages * np.mean(g * np.sqrt(excess))) ** 2)
-    # the top point carries no shared part by construction, so it is left out rather than read as zero
-    return Spectrum(white, tuple(float(f) for f in frequencies[:-1]), tuple(shared))
+        raise ValueError("the ring noise needs at least two rising frequencies")
+    if phases.ndim != 1 or phases.size < 4 or np.any(np.diff(phases) <= 0) or phases[0] < 0 or phases[-1] >= 1:
+        raise ValueError("the ring noise needs at least four phases rising within one cycle")
+    grid = np.arange(grid_points) / grid_points
+    g = np.abs(periodic_interp(*sensitivity, grid))
+    cycle = {}
+    for path in PATHS:
+        density = np.asarray(samples[path], dtype=float)
+        if density.shape != (phases.size, frequencies.size):
+            raise ValueError(f"the {path} noise needs a density at each of {frequencies.size} frequencies for every phase")
+        if np.any(density < 0) or not np.all(np.isfinite(density)):
+            raise ValueError(f"the {path} noise densities must be finite and not negative")
+        cycle[path] = np.array([periodic_interp(phases, density[:, k], grid) for k in range(frequencies.size)])
+
+    own = cycle["own"]
+    white = stages * float(np.mean(g ** 2 * own[-1]))
+    excess = [stages * float(np.mean(g * np.sqrt(np.maximum(own[k] - own[-1], 0)))) ** 2 for k in range(frequencies.size)]
+    paths = {"own": Spectrum(white, tuple(frequencies), tuple(excess))}
+    for path in ("shared", "vreg"):
+        amplitude = [float(stages * np.mean(g * np.sqrt(cycle[path][k]))) ** 2 for k in range(frequencies.size)]
+        paths[path] = Spectrum(0.0, tuple(frequencies), tuple(amplitude))
+    total = Spectrum(white, tuple(frequencies), tuple(sum(paths[path].shared[k] for path in PATHS)
+                                                      for k in range(frequencies.size)))
+    return paths, total
 
 
 def single_sideband_dbc(spectrum, carrier_hz, offsets_hz):

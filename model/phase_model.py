@@ -86,6 +86,75 @@ def solved_word(periods, shares, target_hz):
     return int(words[best])
 
 
+# response to a code step
+
+@dataclass(frozen=True)
+class StepResponse:
+    """Share of a code step's frequency change that acts at once, and the time constant of the rest."""
+    share: float = 1.0
+    tau_s: float = 0.0
+
+    def __post_init__(self):
+        if not (0.0 <= self.share <= 1.5 and self.tau_s >= 0.0 and math.isfinite(self.tau_s)):
+            raise ValueError(f"step response share {self.share!r} or time constant {self.tau_s!r} out of range")
+
+
+STEP_AT_ONCE_S = 25e-9
+
+
+def fit_step_response(times_s, frequencies_hz, step_time_s, before_hz=None, after_hz=None):
+    """StepResponse from the DCO's frequency against time around a code step at step_time_s.
+
+    The frequency before and after is the mean over the last 100 ns before the step and the last 200 ns of
+    the record unless given. The share is the change reached from STEP_AT_ONCE_S after the step, fitted
+    with the time constant by least squares over the rest of the record, f = f1 - (1 - a) (f1 - f0) exp(-t/tau).
+    The curve can come from any bench that gives frequency against time.
+    """
+    t, f = np.asarray(times_s, dtype=float), np.asarray(frequencies_hz, dtype=float)
+    if t.ndim != 1 or t.size != f.size or t.size < 16 or np.any(np.diff(t) <= 0) or not np.all(np.isfinite(f)):
+        raise ValueError("the step needs at least 16 rising times with a finite frequency each")
+    before = t < step_time_s
+    late = t > t[-1] - 200e-9
+    if before_hz is None:
+        window = before & (t > step_time_s - 100e-9)
+        if np.sum(window) < 4:
+            raise ValueError("too few points in the 100 ns before the step")
+        before_hz = float(np.mean(f[window]))
+    if after_hz is None:
+        if np.sum(late & (t > step_time_s + STEP_AT_ONCE_S)) < 4:
+            raise ValueError("too few points in the last 200 ns after the step")
+        after_hz = float(np.mean(f[late]))
+    change = after_hz - before_hz
+    if not abs(change) > 0:
+        raise ValueError("the step does not change the frequency")
+    chosen = t >= step_time_s + STEP_AT_ONCE_S
+    if np.sum(chosen) < 8:
+        raise ValueError("too few points after the step")
+    elapsed = t[chosen] - step_time_s
+    remaining = (after_hz - f[chosen]) / change
+    best = None
+    for tau in np.logspace(-9, -5, 400):
+        shape = np.exp(-elapsed / tau)
+        lag = float(np.dot(shape, remaining) / np.dot(shape, shape))
+        residual = float(np.sum((remaining - lag * shape) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, lag, tau)
+    _, lag, tau = best
+    share = min(max(1.0 - lag, 0.0), 1.5)
+    return StepResponse(share, float(tau) if share < 1.0 else 0.0)
+
+
+def step_curve(edges_s, average=8):
+    """Frequency against time from rising edges, as means over `average` periods each."""
+    edges = np.asarray(edges_s, dtype=float)
+    if edges.ndim != 1 or edges.size < 2 * average + 1 or np.any(np.diff(edges) <= 0):
+        raise ValueError("need rising edges in order, at least two averages of them")
+    count = (edges.size - 1) // average
+    starts = edges[:count * average:average]
+    ends = edges[average:count * average + 1:average]
+    return 0.5 * (starts + ends), average / (ends - starts)
+
+
 # noise
 
 @dataclass
@@ -131,12 +200,13 @@ class Run:
         return (self.efm_times[:, None] + np.arange(d)[None, :] * self.efm_periods[:, None]).reshape(-1)
 
 
-def simulate(periods, ratio, logic, start_error_s, stop_s, noise=None, seed=0, until_locked_s=None):
+def simulate(periods, ratio, logic, start_error_s, stop_s, noise=None, seed=0, until_locked_s=None, response=None):
     """Closed loop from the reference edge that releases the divider, one efm_clk edge a step.
 
     The first div edge follows the next reference edge by start_error_s for a DCO at the start word.
     Positive time error means div lags ref (up = 1). The release edge decides up, because div was held
-    low. With until_locked_s the run ends that long after lock is first set.
+    low. With until_locked_s the run ends that long after lock is first set. A StepResponse makes part of
+    each code's frequency follow the code through a first-order lag, from the start word's settled frequency.
     """
     periods = np.asarray(periods, dtype=float)
     if periods.shape != (FINE_CODES,) or not np.all(periods > 0):
@@ -150,6 +220,8 @@ def simulate(periods, ratio, logic, start_error_s, stop_s, noise=None, seed=0, u
 
     word = int(logic.word)
     start_period = np.interp(word / 256, np.arange(FINE_CODES), periods)
+    lagging = response is not None and response.share < 1.0 and response.tau_s > 0
+    slow = 1 / start_period
     time = T_REF + start_error_s - ratio * start_period
     modulator = Modulator()
     bank_word, whole = word, word >> FRACTION_BITS
@@ -195,7 +267,13 @@ def simulate(periods, ratio, logic, start_error_s, stop_s, noise=None, seed=0, u
             pending = [entry for entry in pending if entry[2] < SYNC_EDGES]
             waiting_whole.append([WHOLE_EDGES, bank_word >> FRACTION_BITS])
         fine = min(max(whole + modulator.step(bank_word & 0xFF), 0), FINE_MAX)
-        period = periods[fine] / (1 + drift[k]) if k < len(drift) else periods[fine]
+        period = periods[fine]
+        if lagging:
+            now = 1 / period
+            slow += (now - slow) * (1 - math.exp(-d * period / response.tau_s))
+            period = 1 / (response.share * now + (1 - response.share) * slow)
+        if k < len(drift):
+            period /= 1 + drift[k]
         efm_times.append(time)
         efm_periods.append(period)
         fines.append(fine)

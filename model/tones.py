@@ -53,7 +53,7 @@ def largest_tone(periods, whole, ratio, loop, span_hz=1e6, fractions=range(256))
     return best
 
 
-def tie_over_fractions(periods, ratio, logic_factory, shares, fractions, stop_s=12e-6, window_s=8e-6):
+def tie_over_fractions(periods, ratio, logic_factory, shares, fractions, stop_s=12e-6, window_s=8e-6, response=None):
     """Noiseless closed-loop TIE for each settled fraction, the band shifted so that the target sits on that fraction."""
     target = ratio * F_REF
     base = phase_model.solved_word(periods, shares, target)
@@ -65,7 +65,7 @@ def tie_over_fractions(periods, ratio, logic_factory, shares, fractions, stop_s=
         scaled = np.asarray(periods) / scale
         logic = logic_factory(word)
         logic.start()
-        run = phase_model.simulate(scaled, ratio, logic, 0.0, stop_s)
+        run = phase_model.simulate(scaled, ratio, logic, 0.0, stop_s, response=response)
         edges = run.dco_edges()
         edges = edges[(edges > stop_s - window_s) & (edges < stop_s)]
         results[frac] = measure.tie_pp_s(edges, period=1 / target)

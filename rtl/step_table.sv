@@ -37,18 +37,18 @@ module step_table (
   assign slew_step = (slew_product[33:16] > 18'd4095) ? 12'd4095 : slew_product[27:16];
   assign gentle_step = slew_step >> 2;
 
-  // tracking step as a share of the slew, 2^16 beta / 256 ps, for 1 MHz at each ratio's noise
+  // tracking step as a share of the slew, 2^16 beta / 256 ps, for a -3 dB bandwidth of 1 MHz at each ratio
   always_comb begin
     case (ratio)
-      5'd8:    track_fraction = 9'd404;
-      5'd9:    track_fraction = 9'd380;
-      5'd10:   track_fraction = 9'd363;
-      5'd11:   track_fraction = 9'd349;
-      5'd12:   track_fraction = 9'd339;
-      5'd13:   track_fraction = 9'd387;
-      5'd14:   track_fraction = 9'd374;
-      5'd15:   track_fraction = 9'd363;
-      default: track_fraction = 9'd354;
+      5'd8:    track_fraction = 9'd228;
+      5'd9:    track_fraction = 9'd218;
+      5'd10:   track_fraction = 9'd212;
+      5'd11:   track_fraction = 9'd206;
+      5'd12:   track_fraction = 9'd202;
+      5'd13:   track_fraction = 9'd221;
+      5'd14:   track_fraction = 9'd216;
+      5'd15:   track_fraction = 9'd212;
+      default: track_fraction = 9'd208;
     endcase
   end
 

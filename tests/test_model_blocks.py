@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from model import block_measure as bm, model_bench as mb, phase_model as pm  # noqa: E402
 from model.loop_model import default_table  # noqa: E402
+from model.spice_run import SimulationError  # noqa: E402
 
 PERIOD = 1.5e-9
 
@@ -216,54 +217,96 @@ def test_tracking_bandwidth_follows_the_loop_and_is_none_for_a_falling_dac():
         mb.tracking_bandwidth_hz({"beta_s": 1.4e-12})
 
 
-# node noise from the printed values
+# ring noise by path
 
-def noise_values(levels, voltage=1e-9, impedance=1e3):
-    values = {}
-    for index in range(len(levels)):
-        for k, frequency in enumerate(bm.NOISE_FREQUENCIES):
-            values |= {f"sv_{index}_{k}": voltage * (k + 1), f"z_{index}_{k}": impedance / (index + 1),
-                       f"fn_{index}_{k}": frequency, f"fa_{index}_{k}": frequency * (1 + 1e-9)}
-    return values
+CASES = Path(__file__).resolve().parent / "cases"
 
 
-def test_currents_from_values_known_answer():
-    levels = (0.0, 0.7)
-    result = bm.currents_from_values(noise_values(levels), levels)
-    assert list(result) == [0.0, 0.7]
-    assert result[0.0][0] == pytest.approx((1e-9 / 1e3) ** 2, rel=1e-12)
-    assert result[0.7][4] == pytest.approx((5e-9 / 500) ** 2, rel=1e-12)
-    assert all(len(value) == len(bm.NOISE_FREQUENCIES) for value in result.values())
+@pytest.mark.parametrize("vector, path", [
+    ("onoise.m.xdco.xsn1.msky130_fd_pr__nfet_01v8", "own"), ("onoise.m.xdco.xip1.msky130_fd_pr__pfet_01v8", "own"),
+    ("onoise.m.xdco.xsn_1.msky130_fd_pr__nfet_01v8", "own"), ("onoise.m.xdco.xsp3.msky130_fd_pr__pfet_01v8_lvt", "vreg"),
+    ("onoise.m.xdco.xin_2.msky130_fd_pr__nfet_01v8", "vreg"), ("onoise.m.xdco.xnbias.msky130_fd_pr__nfet_01v8", "shared"),
+    ("onoise.m.xdco.xfine1.msky130_fd_pr__pfet_01v8_lvt", "shared"), ("onoise.m.xdco.xbank1.xswitch0.msky130_fd_pr__nfet_01v8", "shared"),
+    ("onoise_r.xbias.xrs.rbody", "shared"), ("onoise_q.xregulator.xref_pnp.qsky130_fd_pr__pnp_05v5_w3p40l3p40", "vreg"),
+    ("onoise.m.xlevel_shifter.xn1.msky130_fd_pr__nfet_01v8", "vreg"), ("onoise_rband0", "bench"),
+    ("onoise.m.xdivider_input.x0.msky130_fd_pr__nfet_01v8", "bench"), ("onoise_spectrum", None), ("inoise_spectrum", None)])
+def test_noise_path_of_each_device(vector, path):
+    assert bm.noise_path(vector) == path
 
 
-@pytest.mark.parametrize("name, value", [("sv_1_3", None), ("z_0_2", 0.0), ("fn_1_4", 1e9), ("fa_0_0", 1e5), ("sv_0_1", math.nan)])
-def test_currents_from_values_rejects_bad_values(name, value):
-    levels = (0.0, 0.7)
-    values = noise_values(levels)
-    if value is None:
-        del values[name]
-    else:
-        values[name] = value
+def test_path_densities_from_a_noise_plot():
+    vectors = bm.read_ascii_raw(CASES / "ring_noise.raw")
+    assert vectors["frequency"].tolist() == [1e4, 1e6]
+    densities = bm.path_densities(vectors)
+    assert densities["own"] == pytest.approx([9e-22, 3.6e-23], rel=1e-9)
+    assert densities["vreg"] == pytest.approx([1e-24 + 4e-20, 2.5e-25 + 9e-22], rel=1e-9)
+    assert densities["shared"] == pytest.approx([1.6e-19 + 1e-20, 1.6e-21 + 1e-22], rel=1e-9)
+    assert densities["bench"] == pytest.approx([1e-28, 1e-28], rel=1e-9)
+
+
+def test_path_densities_fail_on_a_missing_device(tmp_path):
+    vectors = bm.read_ascii_raw(CASES / "ring_noise.raw")
+    del vectors["onoise.m.xdco.xnbias.msky130_fd_pr__nfet_01v8"]
     with pytest.raises(ValueError):
-        bm.currents_from_values(values, levels)
+        bm.path_densities(vectors)
+    del vectors["onoise_spectrum"]
+    with pytest.raises(ValueError):
+        bm.path_densities(vectors)
 
 
-def test_dco_spectrum_reads_both_forms_of_block_data():
+def test_read_ascii_raw_rejects_short_or_garbled_files(tmp_path):
+    text = (CASES / "ring_noise.raw").read_text()
+    for bad in (text[:-40], text.replace("1.000000000000000e-06", "1.0e-0x"), text.replace("No. Points: 2", "No. Points: 3")):
+        path = tmp_path / "bad.raw"
+        path.write_text(bad)
+        with pytest.raises(SimulationError):
+            bm.read_ascii_raw(path)
+    with pytest.raises(SimulationError):
+        bm.read_ascii_raw(tmp_path / "missing.raw")
+
+
+def ring_cycle(shift=0.0):
+    phase = np.arange(100) / 100
+    return {"phase": phase, "ring1": 0.7 + 0.7 * np.cos(2 * np.pi * (phase - shift)),
+            "ring2": 0.7 + 0.7 * np.cos(2 * np.pi * (phase - shift - 1 / 3)),
+            "ring3": 0.7 + 0.7 * np.cos(2 * np.pi * (phase - shift - 2 / 3))}
+
+
+def test_noise_phases_gather_around_the_edges_of_ring1():
+    phases = bm.noise_phases(ring_cycle())
+    assert np.all(np.diff(phases) > 0) and phases[0] >= 0 and phases[-1] < 1
+    # ring1 crosses its middle at 0.25 and 0.75 of the cycle
+    for crossing in (0.25, 0.75):
+        assert np.sum(np.abs(phases - crossing) < 0.08) >= 5
+    moved = bm.noise_phases(ring_cycle(0.1))
+    assert np.sum(np.abs(moved - 0.35) < 0.08) >= 5 and np.sum(np.abs(moved - 0.85) < 0.08) >= 5
+    with pytest.raises(ValueError):
+        bm.noise_phases(ring_cycle() | {"ring1": np.full(100, 0.7)})
+
+
+NETLIST = ".subckt dco vreg vss iref band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 range0 range1{extra} osc\n.ends\n"
+DECK = "xdco vreg 0 iref_dco band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 range0 range1 osc dco\n"
+
+
+def test_dco_ports_hold_the_filter_bypass_low_where_it_exists():
+    assert bm.dco_ports(DECK, NETLIST.format(extra="")) == DECK
+    assert bm.dco_ports(DECK, NETLIST.format(extra=" filter_bypass")) == DECK.replace("range1 osc", "range1 0 osc")
+    with pytest.raises(SimulationError):
+        bm.dco_ports(DECK, NETLIST.format(extra="").replace("range0 range1", "range0 filter_bypass range1"))
+    with pytest.raises(SimulationError):
+        bm.dco_ports(DECK, ".subckt regulator a b\n.ends\n")
+
+
+def test_dco_spectrum_needs_the_ring_noise():
     phases = (np.arange(20) / 20).tolist()
-    blocks = {"isf": {"0": [phases, [1000.0] * 20]},
-              "cycle": {"phase": (np.arange(100) / 100).tolist(), "ring3": (0.7 + 0.7 * np.cos(np.arange(100) / 100 * 2 * np.pi)).tolist()},
-              "noise_frequencies": list(bm.NOISE_FREQUENCIES),
-              "node_noise": [[level, 1e-18, 1e-19, 1e-20, 1e-21, 1e-22] for level in (0.0, 0.7, 1.4)]}
-    spectrum, full = mb.dco_spectrum(blocks)
-    assert full and len(spectrum.shared) == 4
-    assert spectrum.shared[0] == pytest.approx(9e6 * (1e-18 - 1e-22), rel=1e-9)
-    earlier = dict(blocks, node_noise=[[level, 1e-18, 1e-22] for level in (0.0, 0.7, 1.4)])
-    del earlier["noise_frequencies"]
-    spectrum, full = mb.dco_spectrum(earlier)
-    assert not full and spectrum.frequencies == (1e4,)
-    garbled = dict(blocks, node_noise=[[level, 1e-18, 1e-22] for level in (0.0, 0.7, 1.4)])
+    ring_noise = {"phases": (np.arange(12) / 12).tolist(), "frequencies": list(bm.NOISE_FREQUENCIES),
+                  **{path: [[1e-22] * 5] * 12 for path in bm.NOISE_PATHS}}
+    blocks = {"isf": {"0": [phases, [1000.0] * 20]}, "ring_noise": ring_noise}
+    paths, total = mb.dco_spectrum(blocks)
+    assert total.white == pytest.approx(3e6 * 1e-22, rel=1e-9)
+    assert paths["vreg"].shared[0] == pytest.approx(9e6 * 1e-22, rel=1e-9)
     with pytest.raises(ValueError):
-        mb.dco_spectrum(garbled)
+        mb.dco_spectrum({"isf": blocks["isf"], "node_noise": []})
 
 
 def test_nearest_band_agrees_with_every_band():
@@ -301,3 +344,35 @@ def test_bias_from_printed_values():
         bm.bias_from_text("\n".join(lines[:10] + ["nbias_10 = nan"] + lines[11:]))
     with pytest.raises(bm.SimulationError):
         bm.bias_from_text("\n".join(lines[:10] + ["nbias_10 = 0.7x"] + lines[11:]))
+
+
+def test_worst_fractions_pick_the_largest_in_either_order():
+    ties = {8: {0: 30e-12, 130: 44e-12, 7: 20e-12}, 16: {208: 25e-12, 3: 10e-12}}
+    worst, ratio = mb.worst_fractions(ties)
+    assert worst == {8: (130, 44e-12), 16: (208, 25e-12)} and ratio == 8
+    swapped = {8: {0: 30e-12, 130: 24e-12}, 16: {208: 45e-12, 3: 10e-12}}
+    worst, ratio = mb.worst_fractions(swapped)
+    assert worst[8] == (0, 30e-12) and ratio == 16
+    with pytest.raises(ValueError):
+        mb.worst_fractions({8: {}})
+    with pytest.raises(ValueError):
+        mb.worst_fractions({})
+
+
+class LockRun:
+    def __init__(self, locks, errors):
+        self.locks, self.errors = locks, errors
+
+
+def test_locked_errors_and_lock_drops():
+    # locks[i] is the flag on edge i, errors[i] the decision of that edge
+    locks = [False, False, True, True, False, True, True, False, False, True]
+    errors = [5.0, 4.0, 1.0, -1.0, 300.0, 2.0, -2.0, 250.0, 100.0]
+    run = LockRun(locks, errors)
+    assert mb.locked_errors(run).tolist() == [1.0, -1.0, 2.0, -2.0]
+    assert mb.locked_errors(run, start_s=5 * 25e-9).tolist() == [2.0, -2.0]
+    assert mb.lock_drops(run) == 2
+    assert mb.lock_drops(LockRun([True] * 5, [0.0] * 4)) == 0
+    assert mb.lock_drops(LockRun([False, True, True], [0.0] * 2)) == 0
+    with pytest.raises(ValueError):
+        mb.locked_errors(LockRun([True, True], [0.0] * 3))

@@ -38,54 +38,85 @@ def test_single_sideband_of_white_frequency_noise():
     assert noise.single_sideband_dbc(flicker, 640e6, [1e6])[0] == pytest.approx(expected + 10 * math.log10(2), abs=1e-9)
 
 
-def cycle(phase_count=100):
-    phase = np.arange(phase_count) / phase_count
-    return {"phase": phase, "ring3": 0.7 + 0.7 * np.cos(2 * np.pi * phase)}
-
-
 FREQUENCIES = (1e4, 1e5, 1e6, 1e7, 1e8)
 FLAT = (np.arange(20) / 20, np.full(20, 1000.0))
+PHASES = np.arange(12) / 12
 
 
-def node_noise(current):
-    return {level: tuple(current(f) for f in FREQUENCIES) for level in (0.0, 0.7, 1.4)}
+def samples(own=lambda f: 0.0, shared=lambda f: 0.0, vreg=lambda f: 0.0, phases=PHASES):
+    return {"phases": list(phases), "frequencies": list(FREQUENCIES),
+            **{name: [[current(f) for f in FREQUENCIES] for _ in phases]
+               for name, current in (("own", own), ("shared", shared), ("vreg", vreg))}}
 
 
-def test_dco_noise_white_and_flicker_known_answer():
-    white_current, flicker_current = 1e-22, 1e-18
-    spectrum = noise.dco_frequency_noise(FLAT, cycle(), node_noise(lambda f: white_current + flicker_current * 1e4 / f),
-                                         FREQUENCIES)
-    assert spectrum.white == pytest.approx(3 * 1000.0 ** 2 * (white_current + flicker_current * 1e-4), rel=1e-9)
-    # flicker is shared by the three stages, so it adds in amplitude, and it is h/f below 1 MHz
-    h = 9 * 1000.0 ** 2 * flicker_current * 1e4
-    assert spectrum.frequencies == FREQUENCIES[:-1]
-    f = np.array([1e4, 3e4, 1e5, 1e6])
-    assert np.allclose(spectrum.shared_density(f), h / f, rtol=0.011)
-    assert spectrum.shared_density([1e4])[0] == pytest.approx(h / 1e4 * (1 - 1e-4), rel=1e-9)
-    # the earlier two-point data gives the same h, continued as 1/f
-    earlier = noise.dco_frequency_noise(FLAT, cycle(), {level: (values[0], values[-1]) for level, values in
-                                                        node_noise(lambda f: white_current + flicker_current * 1e4 / f).items()},
-                                        (1e4, 1e8))
-    assert np.allclose(earlier.shared_density([1e3, 1e5, 2e7]), h * (1 - 1e-4) / np.array([1e3, 1e5, 2e7]), rtol=1e-9)
+def test_dco_noise_by_path_known_answer():
+    white, flicker, line, supply = 1e-22, 1e-18, 4e-23, 9e-23
+    paths, total = noise.dco_noise_by_path(FLAT, samples(lambda f: white + flicker * 1e4 / f, lambda f: line, lambda f: supply))
+    # own white folds in power over the cycle and the three stages
+    top = white + flicker * 1e-4
+    assert paths["own"].white == pytest.approx(3 * 1000.0 ** 2 * top, rel=1e-9)
+    # own flicker is slow, in amplitude over the cycle and in power over the stages
+    assert paths["own"].shared[0] == pytest.approx(3 * 1000.0 ** 2 * (flicker - flicker * 1e-4), rel=1e-9)
+    assert paths["own"].shared[2] == pytest.approx(3 * 1000.0 ** 2 * (flicker * 1e-2 - flicker * 1e-4), rel=1e-9)
+    # shared lines and vreg move the stages together: nine times a stage's square
+    assert paths["shared"].shared == pytest.approx((9 * 1000.0 ** 2 * line,) * 5, rel=1e-9)
+    assert paths["vreg"].shared == pytest.approx((9 * 1000.0 ** 2 * supply,) * 5, rel=1e-9)
+    assert paths["shared"].white == 0.0 and paths["vreg"].white == 0.0
+    assert total.white == paths["own"].white
+    assert total.shared == pytest.approx([sum(paths[name].shared[k] for name in noise.PATHS) for k in range(5)], rel=1e-12)
 
 
-def test_filtered_shared_noise_shows_its_corner():
-    corner = 1e5
+def test_shared_path_is_three_times_an_independent_one():
+    density = lambda f: 1e-20 * 1e4 / f
+    paths, _ = noise.dco_noise_by_path(FLAT, samples(own=lambda f: density(f) + 1e-30, shared=density))
+    ratio = np.array(paths["shared"].shared[:2]) / np.array(paths["own"].shared[:2])
+    assert np.allclose(ratio, 3.0, rtol=2e-3)
+    assert 10 * math.log10(ratio[0]) == pytest.approx(4.77, abs=0.01)
 
-    def current(f):
-        return 1e-22 + 1e-18 * 1e4 / f / (1 + (f / corner) ** 2)
 
-    spectrum = noise.dco_frequency_noise(FLAT, cycle(), node_noise(current), FREQUENCIES)
-    shared = np.array(spectrum.shared)
-    h = 9 * 1000.0 ** 2 * 1e-18 * 1e4
-    assert shared[0] == pytest.approx(h / 1e4, rel=0.02)
-    # 1/f^3 above the corner: 30 dB a decade from 1 to 10 MHz
-    assert 10 * math.log10(shared[2] / shared[3]) == pytest.approx(30.0, abs=0.5)
-    assert spectrum.shared_density([3e6])[0] == pytest.approx(h / 3e6 / (1 + 30 ** 2), rel=0.05)
-    plain = noise.Spectrum.flicker(spectrum.white, h)
-    _, _, filtered_rms = noise.jitter_by_source(LOOP, spectrum, MODULATOR, 0.0)
-    _, _, plain_rms = noise.jitter_by_source(LOOP, plain, MODULATOR, 0.0)
-    assert filtered_rms["dco_flicker"] < 0.2 * plain_rms["dco_flicker"]
+def test_sensitivity_of_both_signs_adds_on_both_edges():
+    phases = np.arange(40) / 40
+    odd = (phases, 1000.0 * np.sin(2 * np.pi * phases))
+    paths, _ = noise.dco_noise_by_path(odd, samples(shared=lambda f: 1e-22), grid_points=4000)
+    # |g| of a sine averages 2/pi of its peak, so the edges of both signs add
+    assert paths["shared"].shared[0] == pytest.approx((3 * 1000.0 * 2 / math.pi) ** 2 * 1e-22, rel=0.01)
+    own, _ = noise.dco_noise_by_path(odd, samples(own=lambda f: 1e-22), grid_points=4000)
+    assert own["own"].white == pytest.approx(3 * 1000.0 ** 2 / 2 * 1e-22, rel=0.01)
+
+
+def test_noise_is_taken_where_the_sensitivity_is():
+    grid = np.arange(20) / 20
+    # sensitivity on the first half of the cycle only, noise on the second half only
+    sensitivity = (grid, np.where(grid < 0.45, 1000.0, 0.0))
+    phases = np.arange(24) / 24
+    apart = samples(shared=lambda f: 1e-22, phases=phases)
+    apart["shared"] = [[1e-22 if 0.55 <= phase < 0.95 else 0.0] * 5 for phase in phases]
+    paths, _ = noise.dco_noise_by_path(sensitivity, apart)
+    together = samples(shared=lambda f: 1e-22, phases=phases)
+    together["shared"] = [[1e-22 if 0.05 <= phase < 0.4 else 0.0] * 5 for phase in phases]
+    overlap, _ = noise.dco_noise_by_path(sensitivity, together)
+    assert paths["shared"].shared[0] < 0.05 * overlap["shared"].shared[0]
+
+
+@pytest.mark.parametrize("change", ["short", "negative", "nan", "phases", "few", "frequencies", "missing"])
+def test_dco_noise_by_path_rejects_bad_input(change):
+    bad = samples(lambda f: 1e-22, lambda f: 1e-22, lambda f: 1e-22)
+    if change == "short":
+        bad["own"] = [row[:4] for row in bad["own"]]
+    elif change == "negative":
+        bad["vreg"][3][2] = -1e-22
+    elif change == "nan":
+        bad["shared"][0][0] = math.nan
+    elif change == "phases":
+        bad["phases"] = bad["phases"][::-1]
+    elif change == "few":
+        bad = samples(phases=PHASES[:3])
+    elif change == "frequencies":
+        bad["frequencies"] = bad["frequencies"][::-1]
+    else:
+        del bad["vreg"]
+    with pytest.raises((ValueError, KeyError)):
+        noise.dco_noise_by_path(FLAT, bad)
 
 
 def test_spectrum_interpolates_in_log_log_and_continues_its_ends():
@@ -107,28 +138,6 @@ def test_spectrum_interpolates_in_log_log_and_continues_its_ends():
 def test_spectrum_rejects_bad_input(frequencies, shared, white):
     with pytest.raises(ValueError):
         noise.Spectrum(white, frequencies, shared)
-
-
-def test_flicker_adds_coherently_and_cancels_with_odd_sensitivity():
-    phases = np.arange(20) / 20
-    odd = (phases, 1000.0 * np.sin(2 * np.pi * phases))
-    spectrum = noise.dco_frequency_noise(odd, cycle(), node_noise(lambda f: 1e-22 + 1e-22 * 1e4 / f), FREQUENCIES)
-    assert spectrum.shared[0] < 1e-6 * spectrum.white
-    assert spectrum.white == pytest.approx(3 * 1000.0 ** 2 / 2 * 1e-22 * (1 + 1e-4), rel=0.02)
-
-
-def test_dco_noise_rejects_bad_input():
-    with pytest.raises(ValueError):
-        noise.dco_frequency_noise(FLAT, cycle(), {0.0: (1e-22,) * 5, 1.4: (1e-22,) * 5}, FREQUENCIES)
-    with pytest.raises(ValueError):
-        noise.dco_frequency_noise(FLAT, cycle(), {0.0: (1e-22,) * 5, 0.7: (1e-22, -1.0, 1e-22, 1e-22, 1e-22),
-                                                  1.4: (1e-22,) * 5}, FREQUENCIES)
-    with pytest.raises(ValueError):
-        noise.dco_frequency_noise(FLAT, cycle(), {level: (1e-22,) * 4 for level in (0.0, 0.7, 1.4)}, FREQUENCIES)
-    with pytest.raises(ValueError):
-        noise.dco_frequency_noise(FLAT, cycle(), node_noise(lambda f: 1e-22), FREQUENCIES[::-1])
-    with pytest.raises(ValueError):
-        noise.dco_frequency_noise((np.arange(20)[::-1] / 20, np.ones(20)), cycle(), node_noise(lambda f: 1.0), FREQUENCIES)
 
 
 def test_jitter_sources_follow_their_inputs():
