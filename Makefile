@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: test pytest signoff loop loop-transistor dsm logic-bench efm-timing venv lock clean
+.PHONY: test pytest signoff loop loop-transistor dsm logic-bench efm-timing noise-check venv lock clean
 
 test: pytest signoff
 
@@ -37,6 +37,11 @@ loop-transistor: venv
 
 dsm: venv
 	python3 model/dsm.py
+
+# the dac bench gives the corner's netlists and the 640 MHz code, then the check injects its noise there
+noise-check: venv
+	signoff sim signoff/pll.toml dac --corner tt --out build/signoff/noise-check-tt
+	python3 model/noise_check.py build/signoff/noise-check-tt/spec/dac/tt
 
 # the benches exit non-zero on a failed check, so the figure lines decide; a missing line fails.
 # The range-end case runs a second time with the product's 800-cycle start-up wait.

@@ -15,6 +15,11 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 DOC = Path(__file__).resolve().parent
+sys.path.insert(0, str(DOC.parent))
+
+from model.noise import Spectrum, single_sideband_dbc  # noqa: E402
+
+
 CARRIER_HZ = 640e6
 SIZE = (6.4, 4.0)
 
@@ -64,13 +69,21 @@ def phase_noise(data):
             axis.semilogx(f, 10 * np.log10((2 * np.pi * CARRIER_HZ) ** 2 * density / 2), label=name.replace("_", " "),
                           linewidth=0.9)
     axis.semilogx(f, 10 * np.log10((2 * np.pi * CARRIER_HZ) ** 2 * total / 2), color="k", label="total", linewidth=1.2)
+    # the free-running DCO by path, before the loop's high pass
+    labels = {"own": "DCO, each stage's own devices", "shared": "DCO, shared bias lines", "vreg": "DCO, vreg"}
+    for index, (path, label) in enumerate(labels.items()):
+        spectrum = Spectrum(**data["dco_paths"][path])
+        with np.errstate(divide="ignore"):
+            axis.semilogx(f, single_sideband_dbc(spectrum, CARRIER_HZ, f), linestyle="--", linewidth=0.9,
+                          color=f"C{6 + index}", label=f"{label}, free running")
     axis.set_ylim(-170, -40)
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("L(f) (dBc/Hz)")
     axis.grid(True, which="both", linewidth=0.3)
-    axis.legend(fontsize=7)
+    axis.legend(fontsize=6)
     figures = data["figures"]
-    axis.set_title(f"phase noise at 640 MHz by source, estimate, {data['corner']}: {figures['rj_ps']:.1f} ps rms", fontsize=9)
+    axis.set_title(f"phase noise at 640 MHz by source in the loop and the DCO by path, estimate, {data['corner']}: "
+                   f"{figures['rj_ps']:.1f} ps rms", fontsize=9)
     footer(figure, f"model bench at {data['corner']}, estimate from simulated sensitivities and device noise")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(DOC / "model_phase_noise.png", dpi=110)

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import numpy as np
 
-from model import loop_bench, measure
-from model.spice_run import SimulationError, ngspice, read_columns, read_raw
+from model import bbpd_post, loop_bench, measure
+from model.spice_run import SimulationError, kit_cells, ngspice, read_columns, read_raw
 
 RING_NODES = ("ring1", "ring2", "ring3")
 
@@ -273,34 +273,41 @@ def cubic_fit(frequencies_hz):
 # response to a fine-code step
 
 STEP_CODES = 8
-STEP_BEFORE_S = 0.3e-6
-STEP_AFTER_S = 1.2e-6
+STEP_BEFORE_S = 0.2e-6
+STEP_AFTER_S = 1.0e-6
 
 
-def fine_step(corner, code, frequency_hz, codes=STEP_CODES, steps_a_cycle=25):
-    """Edges of clk around a step of the fine code by `codes` at STEP_BEFORE_S, through bias and regulator.
+def fine_step(corner, code, frequency_hz, codes=STEP_CODES, steps_a_cycle=20):
+    """Edges of clk without and with a step of the fine code by `codes` at STEP_BEFORE_S, through bias and
+    regulator, from the same start.
 
-    Returns the rising edges and the step time. The code's bits move together through the 1 kohm of
-    every code pin, as the logic's flops drive them.
+    The ring and the regulator are still settling from the operating point when the step comes, so the
+    step's own response is the difference of the two runs. The code's bits move together through the
+    1 kohm of every code pin, as the logic's flops drive them. Returns both edge lists and the step time.
     """
     range_trim, band, fine = code
     if not 0 <= fine + codes <= 63:
         raise ValueError(f"fine {fine} + {codes} leaves the fine range")
     before, after = loop_bench.code_levels(range_trim, band, fine), loop_bench.code_levels(range_trim, band, fine + codes)
-    sources = []
+    sources = [".param stepping=0"]
     for pin in loop_bench.CODE_PINS:
-        low, high = corner.vdd * before[pin], corner.vdd * after[pin]
-        sources.append(f"v{pin} {pin}_source 0 pwl(0 {low} {STEP_BEFORE_S:.6e} {low} {STEP_BEFORE_S + 50e-12:.6e} {high})")
+        low, change = corner.vdd * before[pin], corner.vdd * (after[pin] - before[pin])
+        sources.append(f"v{pin} {pin}_source 0 pwl(0 {low} {STEP_BEFORE_S:.6e} {low} "
+                       f"{STEP_BEFORE_S + 50e-12:.6e} {{{low}+stepping*{change}}})")
         sources.append(f"r{pin} {pin}_source {pin} 1k")
     step = 1 / (frequency_hz * steps_a_cycle)
-    stop = STEP_BEFORE_S + STEP_AFTER_S
-    control = f"tran {step:.4g} {stop:.4g} 0 {step:.4g}\nwrdata fine_step.dat v(clk)"
+    tran = f"tran {step:.4g} {STEP_BEFORE_S + STEP_AFTER_S:.4g} 0 {step:.4g}"
+    control = f"{tran}\nwrdata fine_still.dat v(clk)\nreset\nalterparam stepping=1\nreset\n{tran}\nwrdata fine_step.dat v(clk)"
     path = corner.folder / "fine_step.sp"
     path.write_text(tuning_deck(corner, "\n".join(sources), control, ""))
-    (corner.folder / "fine_step.dat").unlink(missing_ok=True)
+    for name in ("fine_still.dat", "fine_step.dat"):
+        (corner.folder / name).unlink(missing_ok=True)
     ngspice(path, path.with_suffix(".log"))
-    waves = read_columns(corner.folder / "fine_step.dat", ["clk"])
-    return measure.crossings(waves["time"], waves["clk"], corner.vdd / 2), STEP_BEFORE_S
+    edges = []
+    for name in ("fine_still.dat", "fine_step.dat"):
+        waves = read_columns(corner.folder / name, ["clk"])
+        edges.append(measure.crossings(waves["time"], waves["clk"], corner.vdd / 2))
+    return edges[0], edges[1], STEP_BEFORE_S
 
 
 # impulse sensitivity
@@ -521,3 +528,67 @@ def ring_noise(corner, code, cycle):
         for path in NOISE_PATHS:
             result[path].append(densities[path].tolist())
     return result
+
+
+# detector offset and noise
+
+BBPD_DECK = Path(__file__).resolve().parent.parent / "benches" / "bbpd.sp"
+BBPD_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_4"]
+BALANCE_LINE = "  wrdata bbpd_balance.txt v(vdd) v(ref) v(div)\n"
+DETECTOR_NOISE_HZ = 1e9
+
+
+def detector_deck(text, includes):
+    """The bbpd bench's deck cut after its offset search and the balance run, with the corner's includes."""
+    if BALANCE_LINE not in text or "\n" not in text:
+        raise SimulationError("the bbpd deck has no balance run to stop after")
+    title, rest = text.split("\n", 1)
+    head = rest[:rest.index(BALANCE_LINE) + len(BALANCE_LINE)]
+    return f"{title}\n{includes}{head}else\n  echo \"bbpd: no flip between the search's ends\"\nend\n.endc\n.end\n"
+
+
+def detector(corner):
+    """Offset (s, div late of ref at the balance) and the rms noise (s) of the detector at the corner.
+
+    The offset is the bbpd bench's own search on one sample without mismatch. The noise is the input
+    pair's noise from .noise with ref high and div held where the two sides of the split cross, referred
+    to the div pin, taken over the bandwidth of an aperture as long as the div edge and divided by that
+    edge's slope.
+    """
+    kit_cells(BBPD_CELLS, corner.folder / "bbpd_cells.spice")
+    includes = f'.include "{corner.header}"\n.include "{corner.netlist}"\n.include "{corner.folder / "bbpd_cells.spice"}"\n'
+    deck = corner.folder / "detector.sp"
+    deck.write_text(detector_deck(BBPD_DECK.read_text(), includes))
+    (corner.folder / "bbpd_balance.txt").unlink(missing_ok=True)
+    ngspice(deck, deck.with_suffix(".log"))
+    try:
+        pins = bbpd_post.pin_figures(measure.read_wrdata(corner.folder / "bbpd_balance.txt", ["time", "v(vdd)", "v(ref)", "v(div)"]))
+    except ValueError as error:
+        raise SimulationError(f"detector balance: {error}; see {deck.with_suffix('.log')}") from None
+    edge_s = pins["div_edge_ps"] * 1e-12
+
+    held = (f"{includes}vdd vdd 0 {{vdd}}\nvref ref 0 {{vdd}}\nvdiv div 0 dc 0 ac 1\nxdut vdd 0 ref div up bbpd\n"
+            f"vlead xdut.lead_b 0 {{vdd}}\nvlag xdut.lag_b 0 {{vdd}}\n")
+    sweep = corner.folder / "detector_split.sp"
+    sweep.write_text(f"* detector split crossing\n{held}.control\nset wr_singlescale\ndc vdiv 0 {corner.vdd} 0.002\n"
+                     f"wrdata detector_split.dat v(xdut.sense) v(xdut.senseb)\n.endc\n.end\n")
+    ngspice(sweep, sweep.with_suffix(".log"))
+    split = read_columns(corner.folder / "detector_split.dat", ["sense", "senseb"])
+    level = measure.crossings(split["time"], split["sense"] - split["senseb"], 0.0, "fall" if split["sense"][0] > split["senseb"][0] else "rise")[0]
+    noise_deck = corner.folder / "detector_noise.sp"
+    noise_deck.write_text(f"* detector input pair noise\n{held}.control\nalter vdiv dc = {level:.6f}\n"
+                          f"noise v(xdut.x1, xdut.x2) vdiv dec 1 {DETECTOR_NOISE_HZ:g} {DETECTOR_NOISE_HZ:g}\n"
+                          f"setplot noise1\nlet density = inoise_spectrum\nprint density >> detector_noise.txt\n.endc\n.end\n")
+    text = _run(noise_deck, "detector_noise.txt")
+    found = re.search(r"(?m)^density\s*=\s*(\S+)", text)
+    if not found:
+        raise SimulationError(f"no input noise density in detector_noise.txt; see {noise_deck.with_suffix('.log')}")
+    return pins["offset_ps"] * 1e-12, detector_noise_s(float(found[1]), edge_s, corner.vdd)
+
+
+def detector_noise_s(density_v, edge_s, vdd):
+    """Rms time noise of a sampler whose input noise density is density_v (V/sqrt(Hz), white) over the
+    bandwidth 1/(2 t) of an aperture t as long as the 10 to 90 % edge, divided by that edge's slope."""
+    if not (density_v > 0 and edge_s > 0 and vdd > 0) or not all(map(math.isfinite, (density_v, edge_s, vdd))):
+        raise ValueError("the noise density, edge time and supply must be positive")
+    return density_v * math.sqrt(1 / (2 * edge_s)) / (0.8 * vdd / edge_s)

@@ -29,9 +29,6 @@ HOLD_AFTER_LOCK_S = 1.0e-6
 SIGMA_RUN_S = 12e-6
 SIGMA_SEEDS = 3
 
-# detector offset from the bbpd bench's deck without mismatch at each corner, noise assumed
-DETECTOR_OFFSET_S = {"tt": 1.44e-12, "ss": 0.03e-12, "ff": 1.16e-12}
-DETECTOR_NOISE_S = 0.5e-12
 REFERENCE_JITTER_S = math.sqrt(2 * 10 ** (noise.REFERENCE_DBC / 10) * F_REF / 2) / (2 * math.pi * F_REF)
 
 
@@ -59,9 +56,12 @@ def search(oscillator, ratio, scale=1.0):
     return range_trim, band, trimmed_steps(trim_count(hz_per_code, ratio), ratio)
 
 
-def noise_for(dco, corner):
-    detector = math.hypot(DETECTOR_NOISE_S, REFERENCE_JITTER_S)
-    return phase_model.Noise(dco=dco, detector_s=detector, offset_s=DETECTOR_OFFSET_S[corner])
+def noise_for(dco, detector):
+    """Loop noise from the DCO's Spectrum and the detector's measured offset and noise, with the reference's jitter."""
+    if not (detector["noise_s"] >= 0 and math.isfinite(detector["offset_s"])):
+        raise ValueError("the detector's noise and offset must be finite")
+    return phase_model.Noise(dco=dco, detector_s=math.hypot(detector["noise_s"], REFERENCE_JITTER_S),
+                             offset_s=detector["offset_s"])
 
 
 def dco_spectrum(blocks):
@@ -78,7 +78,13 @@ def code_step_response(blocks):
         raise ValueError("the block data holds no fine-code step; rerun the bench")
     step = blocks["fine_step"]
     times, frequencies = phase_model.step_curve(step["edges"])
-    return phase_model.fit_step_response(times, frequencies, step["step_time_s"])
+    still_times, still = phase_model.step_curve(step["still"])
+    inside = (times >= still_times[0]) & (times <= still_times[-1])
+    if np.sum(inside) < 0.9 * len(times):
+        raise ValueError("the run without the step does not span the run with it")
+    times, frequencies = times[inside], frequencies[inside]
+    change = frequencies - np.interp(times, still_times, still)
+    return phase_model.fit_step_response(times, change, step["step_time_s"], before_hz=0.0)
 
 
 def calibrate(oscillator, shares, loop_noise, response=None):
@@ -244,13 +250,15 @@ def measure_blocks(corner):
     code = phase_model.solved_word(periods, phase_model.dither_shares(), 16 * F_REF) >> FRACTION_BITS
     isf, cycle = block_measure.impulse_sensitivity(corner, (range_16, band_16, code), dac[code])
     ring_noise = block_measure.ring_noise(corner, (range_16, band_16, code), cycle)
-    step_edges, step_time = block_measure.fine_step(corner, (range_16, band_16, code), dac[code])
+    still_edges, step_edges, step_time = block_measure.fine_step(corner, (range_16, band_16, code), dac[code])
+    offset, detector_noise = block_measure.detector(corner)
     change, shift = block_measure.temperature_shift(corner, (range_16, band_16, code), dac[code], float(os.environ["SIGNOFF_TEMP"]))
     return {"temperature_change_k": change, "temperature_shift": shift, "corner": corner.name, "table": {f"{r},{b}": list(v) for (r, b), v in table.items()}, "dac_hz": dac.tolist(),
             "dac_bias_v": dac_bias.tolist(), "range_16": range_16, "band_16": band_16, "code_16": code,
             "isf": {str(n): [p.tolist(), g.tolist()] for n, (p, g) in isf.items()},
             "cycle": {k: np.asarray(v).tolist() for k, v in cycle.items()},
-            "ring_noise": ring_noise, "fine_step": {"edges": step_edges.tolist(), "step_time_s": step_time,
+            "ring_noise": ring_noise, "detector": {"offset_s": offset, "noise_s": detector_noise},
+            "fine_step": {"still": still_edges.tolist(), "edges": step_edges.tolist(), "step_time_s": step_time,
                                                     "codes": block_measure.STEP_CODES}}
 
 
@@ -356,7 +364,9 @@ def main(replay=None):
     response = code_step_response(blocks)
 
     # model
-    loop_noise = noise_for(dco, corner_name)
+    if "detector" not in blocks:
+        raise ValueError("the block data holds no detector offset and noise; rerun the bench")
+    loop_noise = noise_for(dco, blocks["detector"])
     stored = calibrate(oscillator, shares, loop_noise, response)
     loops = {}
     for ratio in RATIOS:
@@ -427,6 +437,8 @@ def main(replay=None):
         **{f"pn_{path}_dbc": float(noise.single_sideband_dbc(dco_paths[path], 16 * F_REF, [1e6])[0]) for path in noise.PATHS},
         "pn_1mhz_dbc": float(noise.single_sideband_dbc(dco, 16 * F_REF, [1e6])[0]),
         "dac_reversals": int(np.sum(np.diff(dac) <= 0)),
+        "detector_offset_ps": blocks["detector"]["offset_s"] * 1e12,
+        "detector_noise_ps": blocks["detector"]["noise_s"] * 1e12,
         "step_share": response.share,
         "step_tau_us": response.tau_s * 1e6,
         "dac_a2": cubic[2], "dac_a3": cubic[3],

@@ -376,3 +376,31 @@ def test_locked_errors_and_lock_drops():
     assert mb.lock_drops(LockRun([False, True, True], [0.0] * 2)) == 0
     with pytest.raises(ValueError):
         mb.locked_errors(LockRun([True, True], [0.0] * 3))
+
+
+def test_detector_deck_stops_after_the_balance_run():
+    text = bm.BBPD_DECK.read_text()
+    deck = bm.detector_deck(text, '.include "header.spice"\n')
+    assert deck.splitlines()[0] == text.splitlines()[0]
+    assert deck.splitlines()[1] == '.include "header.spice"'
+    assert bm.BALANCE_LINE in deck and "bbpd_power.txt" not in deck
+    assert deck.rstrip().endswith(".endc\n.end") and deck.count("\nend\n") == text[:text.index(bm.BALANCE_LINE)].count("\nend\n") + 1
+    with pytest.raises(SimulationError):
+        bm.detector_deck(text.replace(bm.BALANCE_LINE, ""), "")
+
+
+def test_detector_noise_referred_to_time():
+    # 10 nV/sqrt(Hz) over 1/(2 x 50 ps) is 1 mV rms, over a slope of 0.8 x 1.8 V / 50 ps
+    assert bm.detector_noise_s(10e-9, 50e-12, 1.8) == pytest.approx(1e-3 / (1.44 / 50e-12), rel=1e-9)
+    assert bm.detector_noise_s(20e-9, 50e-12, 1.8) == pytest.approx(2 * bm.detector_noise_s(10e-9, 50e-12, 1.8))
+    for bad in ((0.0, 50e-12, 1.8), (1e-8, -1.0, 1.8), (math.nan, 50e-12, 1.8)):
+        with pytest.raises(ValueError):
+            bm.detector_noise_s(*bad)
+
+
+def test_noise_for_takes_the_measured_detector():
+    found = mb.noise_for(None, {"offset_s": 1.44e-12, "noise_s": 0.03e-12})
+    assert found.offset_s == 1.44e-12
+    assert found.detector_s == pytest.approx(math.hypot(0.03e-12, mb.REFERENCE_JITTER_S), rel=1e-12)
+    with pytest.raises(ValueError):
+        mb.noise_for(None, {"offset_s": math.nan, "noise_s": 0.0})
