@@ -273,11 +273,11 @@ def cubic_fit(frequencies_hz):
 # response to a fine-code step
 
 STEP_CODES = 8
-STEP_BEFORE_S = 0.2e-6
+STEP_BEFORE_S = 0.15e-6
 STEP_AFTER_S = 1.0e-6
 
 
-def fine_step(corner, code, frequency_hz, codes=STEP_CODES, steps_a_cycle=20):
+def fine_step(corner, code, frequency_hz, codes=STEP_CODES, steps_a_cycle=12):
     """Edges of clk without and with a step of the fine code by `codes` at STEP_BEFORE_S, through bias and
     regulator, from the same start.
 

@@ -7,6 +7,8 @@ through LoopLogic, and compares the word and the lock flag on every reference ed
 import math
 from dataclasses import dataclass
 
+from model.loop_model import bandwidth_hz as closed_loop_bandwidth_hz
+
 F_REF = 40e6
 T_REF = 1 / F_REF
 
@@ -68,14 +70,12 @@ def efm_period_s(ratio):
 def beta_over_sigma(ratio, bandwidth_hz=BANDWIDTH_HZ):
     """beta/sigma whose linearized closed loop, with the integral step at 1/32 of the proportional one and
     the loop's latency at this ratio, has its -3 dB point at bandwidth_hz."""
-    from model.loop_model import bandwidth_hz as closed_bandwidth
-
     sync = SYNC_EDGES * efm_period_s(ratio) / T_REF
     integral_share = (1 << TRACK_INTEGRAL_SHIFT) / 256
     low, high = 1e-3, 1.0
     for _ in range(60):
         middle = math.sqrt(low * high)
-        if closed_bandwidth(middle, integral_share * middle, 1.0, sync) < bandwidth_hz:
+        if closed_loop_bandwidth_hz(middle, integral_share * middle, 1.0, sync) < bandwidth_hz:
             low = middle
         else:
             high = middle

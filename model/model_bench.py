@@ -171,24 +171,31 @@ def loop_figures(oscillator, shares, stored, loop_noise, ratio, response=None):
     frequencies = 1 / periods
     code = entry["word"] >> FRACTION_BITS
     gain = (frequencies[min(code + 1, 63)] - frequencies[max(code - 1, 0)]) / (min(code + 1, 63) - max(code - 1, 0))
-    tails, drops = [], 0
+    tails, halves, drops = [], [], 0
     for seed in range(SIGMA_SEEDS):
         logic = LoopLogic(entry["steps"], entry["word"], ratio)
         logic.start()
         run = phase_model.simulate(periods, ratio, logic, 0.0, SIGMA_RUN_S, loop_noise, seed=500 + 20 * seed + ratio,
                                    response=response)
         tails.append(locked_errors(run, start_s=2e-6))
-        drops += lock_drops(run)
+        halves.append(run.errors[len(run.errors) // 2:])
+        # a run that never sets lock is counted as a drop, so that a loop that cannot lock fails the row
+        drops += lock_drops(run) if run.lock_time is not None else 1
     tail = np.concatenate(tails)
-    if len(tail) < 64 or not np.all(np.isfinite(tail)):
-        raise ValueError(f"{len(tail)} locked cycles at N = {ratio}, too few for sigma")
+    tracking = len(tail) >= 64
+    if not tracking:
+        # no sample of tracking: sigma of the second halves, and no bandwidth
+        tail = np.concatenate(halves)
+    if not np.all(np.isfinite(tail)):
+        raise ValueError(f"the detector error at N = {ratio} is not finite")
     sigma = math.sqrt(float(np.mean((tail + loop_noise.offset_s) ** 2)) + loop_noise.detector_s ** 2)
     frequency = ratio * F_REF
     steps = entry["steps"]
     t_efm = efm_divide(ratio) / frequency
     loop = {"beta_s": lsb_seconds(steps.track, gain, frequency), "alpha_s": lsb_seconds(steps.integral / 256, gain, frequency),
             "sigma_s": sigma, "sync_fraction": phase_model.SYNC_EDGES * t_efm / T_REF}
-    loop["bandwidth_hz"] = tracking_bandwidth_hz(loop)
+    loop["bandwidth_hz"] = tracking_bandwidth_hz(loop) if tracking else 0.0
+    loop["tracking"] = tracking
     loop["locked"] = run.lock_time is not None
     loop["lock_drops"] = drops
     return loop, gain, run
@@ -374,7 +381,8 @@ def main(replay=None):
     bandwidths = {ratio: loops[ratio][0]["bandwidth_hz"] for ratio in RATIOS}
     untracked = [ratio for ratio in RATIOS if bandwidths[ratio] == 0.0]
     if untracked:
-        report.append(f"no tracking bandwidth at N = {untracked}: the DCO's gain at the stored word is not positive")
+        report.append(f"no tracking bandwidth at N = {untracked}: no locked stretch in the noisy runs, or the DCO's gain "
+                      "at the stored word is not positive")
     worst_ratio, worst_bandwidth = farthest_from(bandwidths, 1e6)
 
     loop_16, gain_16, _ = loops[16]

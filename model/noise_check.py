@@ -27,6 +27,7 @@ SETTLE_S = 0.3e-6
 STOP_S = 2.1e-6
 STEPS_A_CYCLE = 50
 BAND_HZ = (1e6, 10e6)
+FLOOR_HZ = (50e6, 250e6)
 SEGMENTS = 4
 TOLERANCE_DB = 3.0
 SEED = 25
@@ -81,6 +82,22 @@ def band_mean(frequencies, density, band=BAND_HZ):
     if np.sum(inside) < 3:
         raise ValueError(f"fewer than three points between {band[0]:g} and {band[1]:g} Hz")
     return float(np.mean(density[inside])), frequencies[inside]
+
+
+def injected_fluctuation(edges, quiet_edges):
+    """Fractional frequency of each period of the injected run less the quiet run's at the same time.
+
+    Both runs start from the same operating point, and the ring and the regulator are still settling over
+    the window, so the quiet run's slow glide is taken out. Returns the difference and the mean period.
+    """
+    y, period = fractional_frequency(edges)
+    quiet, _ = fractional_frequency(quiet_edges)
+    middles = 0.5 * (np.asarray(edges)[1:] + np.asarray(edges)[:-1])
+    quiet_middles = 0.5 * (np.asarray(quiet_edges)[1:] + np.asarray(quiet_edges)[:-1])
+    inside = (middles >= quiet_middles[0]) & (middles <= quiet_middles[-1])
+    if np.sum(inside) < 0.9 * len(middles):
+        raise ValueError("the quiet run does not span the injected run")
+    return y[inside] - np.interp(middles[inside], quiet_middles, quiet), period
 
 
 def agreement_db(measured, floor, estimated):
@@ -162,12 +179,13 @@ def main(folder):
     code, frequency = code_at(folder)
     isf, cycle = block_measure.impulse_sensitivity(corner, code, frequency)
 
+    # the quiet run's numerical noise is white in y, so its level well above the glide is the floor
     quiet = transient_edges(corner, code, frequency, None)
     y, period = fractional_frequency(quiet)
     f, density = one_sided_density(y, period)
-    floor, _ = band_mean(f, density)
+    floor, _ = band_mean(f, density, FLOOR_HZ)
 
-    result = {"code": code, "frequency_hz": frequency, "floor_sy": floor, "band_hz": BAND_HZ}
+    result = {"code": code, "frequency_hz": frequency, "floor_sy": floor, "band_hz": BAND_HZ, "floor_band_hz": FLOOR_HZ}
     for index, (name, node) in enumerate(INJECTIONS.items()):
         phases, transfer = transfer_samples(corner, code, cycle, node)
         unit = estimated_spectrum(isf[0], phases, transfer, 1.0)
@@ -175,7 +193,7 @@ def main(folder):
         estimate = unit.scaled(injected)
         times, values = injection_samples(injected, SEED + index)
         edges = transient_edges(corner, code, frequency, node, times, values, name=f"inject_{name}")
-        y, period = fractional_frequency(edges)
+        y, period = injected_fluctuation(edges, quiet)
         f, density = one_sided_density(y, period)
         measured, bins = band_mean(f, density)
         estimated = float(np.mean(estimate.density(bins)))

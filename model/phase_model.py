@@ -105,27 +105,26 @@ STEP_AT_ONCE_S = 25e-9
 def fit_step_response(times_s, frequencies_hz, step_time_s, before_hz=None, after_hz=None):
     """StepResponse from the DCO's frequency against time around a code step at step_time_s.
 
-    The frequency before and after is the mean over the last 100 ns before the step and the last 200 ns of
-    the record unless given. The share is the change reached from STEP_AT_ONCE_S after the step, fitted
-    with the time constant by least squares over the rest of the record, f = f1 - (1 - a) (f1 - f0) exp(-t/tau).
-    The curve can come from any bench that gives frequency against time.
+    The frequency before and after is the mean over the last 100 ns before the step and over the last
+    200 ns of the record unless given. The share is the change reached from STEP_AT_ONCE_S after the step,
+    fitted with the time constant by least squares over the rest of the record,
+    f = f1 - (1 - a) (f1 - f0) exp(-t/tau). The curve can come from any bench that gives frequency against time.
     """
     t, f = np.asarray(times_s, dtype=float), np.asarray(frequencies_hz, dtype=float)
     if t.ndim != 1 or t.size != f.size or t.size < 16 or np.any(np.diff(t) <= 0) or not np.all(np.isfinite(f)):
         raise ValueError("the step needs at least 16 rising times with a finite frequency each")
-    before = t < step_time_s
-    late = t > t[-1] - 200e-9
     if before_hz is None:
-        window = before & (t > step_time_s - 100e-9)
+        window = (t < step_time_s) & (t > step_time_s - 100e-9)
         if np.sum(window) < 4:
             raise ValueError("too few points in the 100 ns before the step")
         before_hz = float(np.mean(f[window]))
     if after_hz is None:
-        if np.sum(late & (t > step_time_s + STEP_AT_ONCE_S)) < 4:
+        late = (t > t[-1] - 200e-9) & (t > step_time_s + STEP_AT_ONCE_S)
+        if np.sum(late) < 4:
             raise ValueError("too few points in the last 200 ns after the step")
         after_hz = float(np.mean(f[late]))
     change = after_hz - before_hz
-    if not abs(change) > 0:
+    if not abs(change) > 1e-6 * abs(before_hz) + 1e-3:
         raise ValueError("the step does not change the frequency")
     chosen = t >= step_time_s + STEP_AT_ONCE_S
     if np.sum(chosen) < 8:

@@ -78,3 +78,21 @@ def test_recorded_check_agrees_within_three_db():
             nc.agreement_db(entry["measured_sy"], record["floor_sy"], entry["estimated_sy"]), abs=1e-9)
         assert abs(entry["difference_db"]) <= nc.TOLERANCE_DB
         assert entry["measured_sy"] > 10 * record["floor_sy"]
+
+
+def test_injected_fluctuation_takes_out_the_quiet_glide():
+    period = 1.5625e-9
+    count = 1200
+
+    def edges(extra):
+        y = 0.02 * np.exp(-np.arange(count) / 300) + extra
+        return np.concatenate([[0.0], np.cumsum(period / (1 + y))])
+
+    quiet = edges(0.0)
+    modulation = 1e-3 * np.sin(2 * np.pi * np.arange(count) / 100)
+    difference, mean = nc.injected_fluctuation(edges(modulation), quiet)
+    assert np.sqrt(np.mean(difference[50:-50] ** 2)) == pytest.approx(1e-3 / math.sqrt(2), rel=0.05)
+    alone, _ = nc.fractional_frequency(edges(modulation))
+    assert np.sqrt(np.mean(alone ** 2)) > 5e-3
+    with pytest.raises(ValueError):
+        nc.injected_fluctuation(edges(modulation), quiet[:300])

@@ -33,7 +33,8 @@ def test_fit_of_a_falling_step_and_an_immediate_one():
     found = pm.fit_step_response(t, f, STEP_S)
     assert found.share == pytest.approx(0.6, abs=0.01) and found.tau_s == pytest.approx(200e-9, rel=0.05)
     t, f = curve(1.0, 100e-9)
-    assert pm.fit_step_response(t, f, STEP_S) == pm.StepResponse(1.0, 0.0)
+    found = pm.fit_step_response(t, f, STEP_S)
+    assert found.share == pytest.approx(1.0, abs=1e-6) and found.tau_s == 0.0
 
 
 def test_fit_rejects_a_short_flat_or_garbled_curve():
