@@ -197,8 +197,9 @@ def main(folder):
         f, density = one_sided_density(y, period)
         measured, bins = band_mean(f, density)
         estimated = float(np.mean(estimate.density(bins)))
+        difference = agreement_db(measured, floor, estimated)
         result[name] = {"density_a2_hz": injected, "measured_sy": measured, "estimated_sy": estimated,
-                        "difference_db": agreement_db(measured, floor, estimated)}
+                        "difference_db": difference, "met": abs(difference) <= TOLERANCE_DB}
     (folder / "noise_check.json").write_text(json.dumps(result, indent=1))
     for name in INJECTIONS:
         entry = result[name]
@@ -208,7 +209,7 @@ def main(folder):
         print(f"noise_check_{name}_measured_sy = {entry['measured_sy'] - floor:.4e}")
         print(f"noise_check_{name}_estimated_sy = {entry['estimated_sy']:.4e}")
         print(f"noise_check_{name}_db = {entry['difference_db']:.2f}")
-    failed = [name for name in INJECTIONS if not abs(result[name]["difference_db"]) <= TOLERANCE_DB]
+    failed = [name for name in INJECTIONS if not result[name]["met"]]
     if failed:
         sys.exit(f"noise check: the estimate is off by more than {TOLERANCE_DB} dB for {', '.join(failed)}")
 
