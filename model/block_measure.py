@@ -273,11 +273,11 @@ def cubic_fit(frequencies_hz):
 # response to a fine-code step
 
 STEP_CODES = 8
-STEP_BEFORE_S = 0.15e-6
-STEP_AFTER_S = 1.0e-6
+STEP_BEFORE_S = 0.1e-6
+STEP_AFTER_S = 0.8e-6
 
 
-def fine_step(corner, code, frequency_hz, codes=STEP_CODES, steps_a_cycle=12):
+def fine_step(corner, code, frequency_hz, codes=STEP_CODES, steps_a_cycle=10):
     """Edges of clk without and with a step of the fine code by `codes` at STEP_BEFORE_S, through bias and
     regulator, from the same start.
 
@@ -570,7 +570,7 @@ def detector(corner):
     held = (f"{includes}vdd vdd 0 {{vdd}}\nvref ref 0 {{vdd}}\nvdiv div 0 dc 0 ac 1\nxdut vdd 0 ref div up bbpd\n"
             f"vlead xdut.lead_b 0 {{vdd}}\nvlag xdut.lag_b 0 {{vdd}}\n")
     sweep = corner.folder / "detector_split.sp"
-    sweep.write_text(f"* detector split crossing\n{held}.control\nset wr_singlescale\ndc vdiv 0 {corner.vdd} 0.002\n"
+    sweep.write_text(f"* detector split crossing\n{held}.control\nset wr_singlescale\ndc vdiv 0 {corner.vdd} 0.01\n"
                      f"wrdata detector_split.dat v(xdut.sense) v(xdut.senseb)\n.endc\n.end\n")
     ngspice(sweep, sweep.with_suffix(".log"))
     split = read_columns(corner.folder / "detector_split.dat", ["sense", "senseb"])
