@@ -26,7 +26,7 @@ GEAR_CYCLES = 8
 GEAR_CROSSINGS = 2
 GEAR_HOLD = 3
 GEAR_INTEGRAL_SHIFT = 4
-TRACK_INTEGRAL_SHIFT = 3
+TRACK_INTEGRAL_SHIFT = 4
 SLEW_PS = 256
 GENTLE_PS = 64
 
@@ -68,8 +68,8 @@ def efm_period_s(ratio):
 
 
 def beta_over_sigma(ratio, bandwidth_hz=BANDWIDTH_HZ):
-    """beta/sigma whose linearized closed loop, with the integral step at 1/32 of the proportional one and
-    the loop's latency at this ratio, has its -3 dB point at bandwidth_hz."""
+    """beta/sigma whose linearized closed loop, with the tracking Ki/Kp and the loop's latency at this ratio,
+    has its -3 dB point at bandwidth_hz."""
     sync = SYNC_EDGES * efm_period_s(ratio) / T_REF
     integral_share = (1 << TRACK_INTEGRAL_SHIFT) / 256
     low, high = 1e-3, 1.0

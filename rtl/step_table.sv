@@ -12,7 +12,7 @@ module step_table (
   localparam int TRIM_MIN = 8;
   localparam int TRIM_MAX = 63;
   localparam int SLEW_UNIT = 2684;
-  localparam int TRACK_INTEGRAL_SHIFT = 3;
+  localparam int TRACK_INTEGRAL_SHIFT = 4;
 
   logic [5:0]  count;
   logic [16:0] reciprocal;
@@ -40,15 +40,15 @@ module step_table (
   // tracking step as a share of the slew, 2^16 beta / 256 ps, for a -3 dB bandwidth of 1 MHz at each ratio
   always_comb begin
     case (ratio)
-      5'd8:    track_fraction = 9'd228;
-      5'd9:    track_fraction = 9'd218;
-      5'd10:   track_fraction = 9'd212;
-      5'd11:   track_fraction = 9'd206;
-      5'd12:   track_fraction = 9'd202;
-      5'd13:   track_fraction = 9'd221;
-      5'd14:   track_fraction = 9'd216;
-      5'd15:   track_fraction = 9'd212;
-      default: track_fraction = 9'd208;
+      5'd8:    track_fraction = 9'd190;
+      5'd9:    track_fraction = 9'd182;
+      5'd10:   track_fraction = 9'd175;
+      5'd11:   track_fraction = 9'd171;
+      5'd12:   track_fraction = 9'd167;
+      5'd13:   track_fraction = 9'd184;
+      5'd14:   track_fraction = 9'd179;
+      5'd15:   track_fraction = 9'd175;
+      default: track_fraction = 9'd172;
     endcase
   end
 

@@ -15,10 +15,12 @@ def test_tracking_share_gives_the_target_bandwidth_with_integral_and_latency(rat
     share = mirror.beta_over_sigma(ratio)
     sync = mirror.SYNC_EDGES * mirror.efm_period_s(ratio) / mirror.T_REF
     sigma = 7e-12
-    assert bandwidth_hz(share * sigma, share * sigma / 32, sigma, sync) == pytest.approx(1e6, rel=0.005)
-    # the crossover estimate of 5.1 MHz x beta/sigma would put the step 1.6 times higher
-    assert 0.09 < share < 0.13
-    assert bandwidth_hz(2 * share * sigma, share * sigma / 16, sigma, sync) > 1.6e6
+    integral = (1 << mirror.TRACK_INTEGRAL_SHIFT) / 256
+    assert integral <= 1 / 16
+    assert bandwidth_hz(share * sigma, integral * share * sigma, sigma, sync) == pytest.approx(1e6, rel=0.005)
+    # the crossover estimate of 5.1 MHz x beta/sigma would put the step nearly twice as high
+    assert 0.08 < share < 0.12
+    assert bandwidth_hz(2 * share * sigma, 2 * integral * share * sigma, sigma, sync) > 1.6e6
 
 
 def test_tracking_step_includes_its_own_limit_cycle():
