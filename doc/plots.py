@@ -82,8 +82,8 @@ def phase_noise(data):
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=6)
     figures = data["figures"]
-    axis.set_title(f"phase noise at 640 MHz by source in the loop and the DCO by path, estimate, {data['corner']}: "
-                   f"{figures['rj_ps']:.1f} ps rms", fontsize=9)
+    axis.set_title(f"L(f) at 640 MHz, {data['corner']}, estimate: loop by source, DCO by path (dashed), "
+                   f"{figures['rj_ps']:.0f} ps rms", fontsize=8)
     footer(figure, f"model bench at {data['corner']}, estimate from simulated sensitivities and device noise")
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(DOC / "model_phase_noise.png", dpi=110)

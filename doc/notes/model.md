@@ -1,41 +1,57 @@
 # Loop model
 
-The `model` bench (`python3 model/bench.py model`, model/model_bench.py) simulates the blocks at the corner through the netlists that signoff supplies, always as the chain of bias, regulator, DCO and level shifter with 250 fF on `clk_out` and the divider's input inverter on `clk`, and runs the phase-domain model (model/phase_model.py) on the result. `python3 model/model_bench.py --replay FOLDER` (with the project root on PYTHONPATH) reruns the model alone from a run folder's model_blocks.json.
+The `model` bench (`python3 model/bench.py model`) simulates the chain of bias, regulator, DCO and level shifter at the corner through the netlists that signoff supplies and runs the phase-domain model (model/phase_model.py) on the result. `python3 model/model_bench.py --replay FOLDER` (with the project root on PYTHONPATH) reruns the model alone from a run folder's model_blocks.json.
 
-| Simulation | What is taken |
-|---|---|
-| tuning table | `clk` at fine 0 and 63 of every band of the ranges that calibration can take |
-| DAC curve | `nbias` in the operating point of every fine code of the N = 16 band, mapped to frequency through five transients |
-| impulse sensitivity | 20 charge kicks of 4 fC on each ring node in one transient against a still one, and the ring's waveforms over one cycle |
-| ring noise | .noise at 20 phases of that cycle (12 spaced evenly, 8 around the edges of `ring1`), every ring node held by a source at its transient voltage, output the current of `ring1`'s source, by device |
-| fine step | `clk` without and with a step of 8 fine codes at the 640 MHz code, from the same start, through bias and regulator |
-| detector | the `bbpd` deck's offset search on one sample without mismatch, and .noise of the StrongARM's input pair |
-| temperature | frequency at the N = 16 code 20 K from the corner |
+It simulates the tuning table, the DAC curve at the N = 16 band, 20 charge kicks on each ring node for the impulse sensitivity, .noise at 20 phases of the oscillating ring (every ring node held at its transient voltage, 8 of the phases around the edges of `ring1`), a step of 8 fine codes at the 640 MHz code, run twice from the same start (without and with the step), the `bbpd` deck's offset search on one sample without mismatch with .noise of the StrongARM's input pair, and the frequency 20 K from the corner.
 
 ## Model
 
-The model steps the loop one `efm_clk` edge at a time. The DCO period of each fine code comes from the tuning table and the DAC curve. A code change acts at once with the share a of its frequency step, and the rest follows through a first-order lag of time constant tau, both fitted to the fine step (`phase_model.fit_step_response`, which takes any curve of frequency against time). The step is the difference of the two runs, because the ring and the regulator are still settling from the operating point. The modulator is the bit-exact reference, the logic is the Python mirror held bit-exact to the RTL, and the detector adds its measured offset and noise and the reference's -150 dBc/Hz.
+The model steps the loop one `efm_clk` edge at a time on the tuning table and the DAC curve. A code change acts at once with the share a of its frequency step and the rest through a first-order lag tau, both fitted to the difference of the two step runs (`phase_model.fit_step_response`, which takes any curve of frequency against time). The modulator is the bit-exact reference, the logic the Python mirror of the RTL, and the detector adds its measured offset and noise and the reference's -150 dBc/Hz.
 
-The DCO's noise is kept by path. Devices of the first stage are its own noise. The other stages reach `ring1` through `vreg` and are counted there with the regulator and the level shifter, and the rest of the DCO and the bias block make up the shared bias lines. With g the impulse sensitivity of `ring1` and S the current noise density at each phase, the own white level (100 MHz) adds as 3 mean(g² S), its excess at lower frequencies as 3 mean(|g| √S)², and each shared path as (3 mean(|g| √S))². |g| is used because every path pushes the edge under way, so the rising and falling edges add. The sum of the paths' device densities must give ngspice's total within 2 %.
+The DCO's noise into `ring1` is split by device: the first stage's own devices, `vreg` (regulator, level shifter, and the other stages, which reach `ring1` only through `vreg`) and the shared bias lines (the rest of the DCO and the bias block). The paths must sum to ngspice's total within 2 %. With g the impulse sensitivity and S the density at each phase, the own white level (100 MHz) adds as 3 mean(g² S), its excess below as 3 mean(|g| √S)², and each shared path as (3 mean(|g| √S))². |g| is used because every path pushes the edge under way.
 
-The trim sets β/σ so that the linearized closed loop, with Ki/Kp = 1/32 and the loop's latency at the ratio, has its -3 dB point at 1 MHz (β/σ = 0.100 to 0.115), and σ includes the triangle limit cycle that β drives (`logic_mirror.tracking_beta_s`), which gives 3 to 4 units at a typical fine gain. σ for the bandwidth is taken over locked reference cycles only. A noisy run that drops lock, or never sets it, adds to `lock_drops`, and a ratio without a locked stretch has no bandwidth (printed as 0).
+The trim sets β/σ so that the linearized closed loop at Ki/Kp = 1/16, with the loop's latency at the ratio, has its -3 dB point at 1 MHz (β/σ = 0.091 to 0.095), with σ iterated over the limit cycle that β drives (`logic_mirror.tracking_beta_s`). σ for the bandwidth is taken over locked cycles only. A noisy run that drops lock, or never sets it, adds to `lock_drops`, and a ratio without a locked stretch prints no bandwidth (0).
 
 ## Noise check
 
-`make noise-check` injects a seeded PWL current of known density into `nbias` and into `vreg`, sized for S_y = 1e-14 /Hz at 1 MHz by the estimate, and compares the S_y from 1 to 10 MHz of the transient (less the quiet run at the same times) with the estimate from .ac at the same held phases and the same weighting. RESULT_LINE
+`make noise-check` injects a seeded PWL current of known density into `nbias` and into `vreg`, sized for S_y = 1e-14 /Hz at 1 MHz, and compares the transient's S_y from 1 to 10 MHz (less the quiet run at the same times) with the estimate from .ac at the same held phases and weighting. At tt on the present DCO (`make noise-check`, commit f26a8ed, recorded in tests/cases/noise_check_tt.json) the estimate agrees for `nbias` and not for `vreg`.
+
+| Injection | Density | S_y from 1 to 10 MHz, transient | Estimate | Difference |
+|---|---|---|---|---|
+| `nbias` | 20.5 pA/√Hz | 1.41e-14 /Hz | 1.27e-14 /Hz | +0.5 dB |
+| `vreg` | 224 pA/√Hz | 6.05e-15 /Hz | 2.27e-15 /Hz | +4.3 dB |
+
+The quiet run's floor is 1.7e-17 /Hz. The `vreg` path therefore reads about 4 dB low. The regulator's output impedance is not the cause (a 3 MHz sine gave 256 ohm in the oscillating chain and 255 ohm with the ring held, run by hand). A current into a held node does not carry the supply's effect on the swing and on the next stage's threshold, which is the likely remainder.
 
 ## Results
 
-RESULTS
+tt and ss are `signoff sim signoff/pll.toml model --corner CORNER` at commit 40204e3. ff is the same bench at commit 31aa19c, whose simulations are those of 40204e3, with the model rerun by `--replay` at 40204e3, because 40204e3 changed only the tracking Ki/Kp. Random jitter is an estimate from simulated sensitivities and device noise.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| `relock_us` (changes without relock in 10 us) | at most 4 us | 10.075 (1185) | 10.075 (1150) | 10.075 (1142) |
+| `lock_drops` | 0 | 32 | 38 | 33 |
+| `bandwidth_mhz` (highest of the ratios) | 0.65 to 1.35 MHz | 0 (0.148) | 0 (0.139) | 0 (0.101) |
+| `rj_ps` (DCO shared part) | at most 15 ps | 3103 (3101) | 2581 (2580) | 2502 (2501) |
+| `pn_own_dbc`, `pn_shared_dbc`, `pn_vreg_dbc` | | -95.5, -77.1, -84.4 | -97.1, -77.1, -83.9 | -95.0, -77.1, -85.3 |
+| `pn_1mhz_dbc` | | -76.3 | -76.2 | -76.5 |
+| `tie_pp_ps`, `tie_ratios_pp_ps` | at most 40 ps | 21.0, 33.8 | 22.8, 44.7 | 23.6, 37.9 |
+| `spur_dbc` | at most -60 dBc | -37.2 | -39.6 | -36.0 |
+| `detector_offset_ps`, `detector_noise_ps` | | 1.44, 0.032 | 0.03, 1.22 | 1.16, 0.024 |
+| `step_share`, `step_tau_us` | | 0.73, 0.377 | 0.93, 0.227 | 0.78, 0.336 |
+
+The shared bias lines set the DCO's noise at every corner, 26 dB above the -103 dBc/Hz of the budget, and a ratio whose noisy runs never lock prints no bandwidth. The worst TIE over every ratio is at N = 8. The bench used 8.4 and 3.0 minutes of CPU in ngspice and the model at tt, 8.1 and 2.9 at ss, and 14.8 and 1.9 at ff, over the 15 minutes of one process at ff, of which the fine step took 5.6 minutes. The fine step's share moves by about 0.05 with its window and step (0.67 to 0.77 at tt in three runs). With the 1 MHz step, 162 of 4500 runs of the acquisition table (`python3 model/acquisition.py`, 2 ps of DCO jitter a period) lose lock again before 8 us, against none with the earlier step.
 
 ## Design failures
 
-**Ring held at one node.** The earlier noise deck held `ring3` at eight DC levels, which left the starvers in deep triode and saw mostly `vreg`. Holding all three nodes at their transient voltages puts the starvers on their edge currents. At tt (`signoff sim signoff/pll.toml model --corner tt`, commit 29ef0e4) the DCO moved from -81.8 dBc/Hz at 1 MHz to -76.3, with the shared bias lines at -77.1, `vreg` at -84.4 and each stage's own devices at -95.5.
+**Ring held at one node.** The earlier deck held `ring3` at DC levels, which left the starvers in deep triode. With all three nodes held at their transient voltages the DCO at tt moved from -81.8 to -76.3 dBc/Hz at 1 MHz (`signoff sim signoff/pll.toml model --corner tt`, commit 29ef0e4).
 
-**Modulator rate at N = 8.** Dividing by 3 or 4 at N = 8 moves the modulator off four times the reference but lengthens its period. On the block data of the tt run above, noiseless, without the step response and over all 256 fractions, N = 8 gave 44.1 ps at /2, 79.0 ps at /3 and 259.9 ps at /4, because the modulator's own error grows with its period (2 LSB T_efm is 43 ps at /3). The divide by 2 is kept, and the mapping in the RTL is unchanged.
+**Modulator rate at N = 8.** Dividing by 3 or 4 moves the modulator off four times the reference but lengthens its period. On the block data of the tt run of commit 915b67d, noiseless, without the step response, over all 256 fractions, N = 8 gave 44.1 ps at /2, 79.0 ps at /3 and 259.9 ps at /4 (2 LSB T_efm alone is 43 ps at /3). The divide by 2 is kept and the RTL's mapping is unchanged.
 
-**Quiet run that still settles.** The first noise check read S_y = 1.3e-13 /Hz from 1 to 10 MHz in the quiet run, above the injected level, because the frequency glides by 1.8 % over the first microsecond after the operating point. The injected runs are now taken less the quiet run at the same times, and the floor is the quiet run's level from 50 to 250 MHz (1.7e-17 /Hz).
+**Quiet run that still settles.** The first noise check read 1.3e-13 /Hz from 1 to 10 MHz without injection, because the frequency glides 1.8 % over the first microsecond. The quiet run is now subtracted, and the floor is its level from 50 to 250 MHz.
 
-**Fine step from the operating point.** A single step run read a change of -5 MHz for +8 codes, because the step came while the frequency was still settling. The step is now the difference of two runs from the same start.
+**Fine step from the operating point.** A single run read -5 MHz for +8 codes for the same reason, so the step is the difference of two runs.
 
-**Ratios that never lock.** With the step response in the loop, the tt run stopped with no locked cycle at N = 12 in its noisy runs. Such a ratio now gives no bandwidth and counts as a lock drop, so the rows fail instead of the bench.
+**Ratios that never lock.** With the step lag in the loop the tt bench stopped with no locked cycle at N = 12. Such a ratio now gives no bandwidth and counts as a drop, so the rows fail instead of the bench.
+
+**Tracking at Ki/Kp = 1/32.** With the step for 1 MHz at 1/32 (3 to 4 units) the logic bench's 30 K ramps at N = 16 and 12 dropped lock 131 and 99 times (`make logic-bench`, commit 31aa19c). At 1/16 the integral follows them and the bench passes.
