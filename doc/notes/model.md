@@ -14,7 +14,7 @@ The trim sets β/σ so that the linearized closed loop at Ki/Kp = 1/16, with the
 
 ## Noise check
 
-`make noise-check` injects a seeded PWL current of known density into `nbias` and into `vreg`, sized for S_y = 1e-14 /Hz at 1 MHz, and compares the transient's S_y from 1 to 10 MHz (less the quiet run at the same times) with the estimate from .ac at the same held phases and weighting. At tt on the present DCO (`make noise-check`, commit f26a8ed, recorded in tests/cases/noise_check_tt.json) the estimate agrees for `nbias` and not for `vreg`.
+`make noise-check` injects a seeded PWL current of known density into `nbias` and into `vreg`, sized for S_y = 1e-14 /Hz at 1 MHz, and compares the transient's S_y from 1 to 10 MHz (less the quiet run at the same times) with the estimate from .ac at the same held phases and weighting. At tt on the present DCO (`make noise-check`, commit e6d983e, recorded in tests/cases/noise_check_tt.json) the estimate agrees for `nbias` and not for `vreg`.
 
 | Injection | Density | S_y from 1 to 10 MHz, transient | Estimate | Difference |
 |---|---|---|---|---|
