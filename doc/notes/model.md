@@ -21,7 +21,7 @@ The trim sets β/σ so that the linearized closed loop at Ki/Kp = 1/16, with the
 | `nbias` | 20.5 pA/√Hz | 1.41e-14 /Hz | 1.27e-14 /Hz | +0.5 dB |
 | `vreg` | 224 pA/√Hz | 6.05e-15 /Hz | 2.27e-15 /Hz | +4.3 dB |
 
-The quiet run's floor is 1.7e-17 /Hz. The `vreg` path therefore reads about 4 dB low. The regulator's output impedance is not the cause (a 3 MHz sine gave 256 ohm in the oscillating chain and 255 ohm with the ring held, run by hand). A current into a held node does not carry the supply's effect on the swing and on the next stage's threshold, which is the likely remainder.
+The quiet run's floor is 1.7e-17 /Hz. Two more seeds of the `vreg` injection, run by hand with the same functions on the same netlists, gave +2.5 and -0.1 dB, so a 1.8 us record spreads by about ±2 dB from seed to seed, and the three together read 2.6 dB above the estimate. The `vreg` path of the estimate is therefore a few dB low. The regulator's output impedance is not the cause (a 3 MHz sine gave 256 ohm in the oscillating chain and 255 ohm with the ring held). The check needs several seeds or a longer record to resolve 3 dB.
 
 ## Results
 
@@ -40,7 +40,7 @@ tt and ss are `signoff sim signoff/pll.toml model --corner CORNER` at commit 402
 | `detector_offset_ps`, `detector_noise_ps` | | 1.44, 0.032 | 0.03, 1.22 | 1.16, 0.024 |
 | `step_share`, `step_tau_us` | | 0.73, 0.377 | 0.93, 0.227 | 0.78, 0.336 |
 
-The shared bias lines set the DCO's noise at every corner, 26 dB above the -103 dBc/Hz of the budget, and a ratio whose noisy runs never lock prints no bandwidth. The worst TIE over every ratio is at N = 8. The bench used 8.4 and 3.0 minutes of CPU in ngspice and the model at tt, 8.1 and 2.9 at ss, and 14.8 and 1.9 at ff, over the 15 minutes of one process at ff, of which the fine step took 5.6 minutes. The fine step's share moves by about 0.05 with its window and step (0.67 to 0.77 at tt in three runs). With the 1 MHz step, 162 of 4500 runs of the acquisition table (`python3 model/acquisition.py`, 2 ps of DCO jitter a period) lose lock again before 8 us, against none with the earlier step.
+The shared bias lines set the DCO's noise at every corner, 26 dB above the -103 dBc/Hz of the budget, and a ratio whose noisy runs never lock prints no bandwidth. The worst TIE over every ratio is at N = 8. The bench used 8.4 and 3.0 minutes of CPU in ngspice and the model at tt, 8.1 and 2.9 at ss, and 14.8 and 1.9 at ff, over the 15 minutes of one process at ff, of which the fine step took 5.6 minutes. The fine step's share moves with its window and time step (0.67 to 0.77 at tt in three runs, and 0.88 with trtol = 25), so its slow part is known to about a third. With the 1 MHz step, 162 of 4500 runs of the acquisition table (`python3 model/acquisition.py`, 2 ps of DCO jitter a period) lose lock again before 8 us, against none with the earlier step.
 
 ## Design failures
 
