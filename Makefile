@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: test pytest signoff loop loop-transistor dsm logic-bench efm-timing logic-area venv lock clean
+.PHONY: test pytest signoff loop loop-transistor dsm logic-bench efm-timing logic-area noise-check venv lock clean
 
 test: pytest signoff
 
