@@ -265,3 +265,22 @@ def test_a_failed_stage_raises(tmp_path, monkeypatch):
     with pytest.raises(SimulationError):
         loop_bench.run_stage(corner, "transistor")
     assert not (tmp_path / "loop_transistor.pkl").exists()
+
+
+def test_code_periods_read_each_code_and_keep_only_clk(tmp_path, monkeypatch):
+    corner = loop_bench.Corner("tt", VDD, tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    decks = []
+
+    def run(deck, log, lines):
+        decks.append(deck.read_text())
+        return lines
+
+    monkeypatch.setattr(loop_bench, "ngspice", lambda deck, log: run(deck, log, "period_0 = 8.0e-08\nperiod_1 = 6.4e-08\n"))
+    periods = loop_bench.code_periods(corner, 1, 2, [30, 31], {"xpll.vreg": 1.4}, cycles=40)
+    assert periods == pytest.approx({30: 2.0e-9, 31: 1.6e-9}, rel=1e-12)
+    control = decks[0].split(".control\n")[1]
+    assert control.startswith("save v(xpll.clk)\n") and control.count("\ntran ") == 2
+
+    monkeypatch.setattr(loop_bench, "ngspice", lambda deck, log: run(deck, log, "period_1 = 6.4e-08\n"))
+    with pytest.raises(SimulationError):
+        loop_bench.code_periods(corner, 1, 2, [30, 31], {"xpll.vreg": 1.4})
