@@ -356,8 +356,7 @@ def code_periods(corner, range_trim, band, codes, start, cycles=40):
     levels = start_levels(range_trim, band, codes[0] << 8)
     name = f"codes{len(list(corner.folder.glob('codes*.sp')))}"
     deck = corner.folder / f"{name}.sp"
-    # keeping every node of the seven runs costs about a tenth of the deck's cpu time, and only clk is read
-    deck.write_text(blocks_deck(corner, levels, start, "\n".join(["save v(xpll.clk)", *runs])))
+    deck.write_text(blocks_deck(corner, levels, start, "\n".join(runs)))
     text = ngspice(deck, deck.with_suffix(".log"))
     found = {int(index): float(value) for index, value in re.findall(r"(?m)^period_(\d+)\s*=\s*(\S+)", text)}
     missing = [codes[index] for index in range(len(codes)) if index not in found]

@@ -267,7 +267,7 @@ def test_a_failed_stage_raises(tmp_path, monkeypatch):
     assert not (tmp_path / "loop_transistor.pkl").exists()
 
 
-def test_code_periods_read_each_code_and_keep_only_clk(tmp_path, monkeypatch):
+def test_code_periods_read_each_code(tmp_path, monkeypatch):
     corner = loop_bench.Corner("tt", VDD, tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
     decks = []
 
@@ -279,7 +279,7 @@ def test_code_periods_read_each_code_and_keep_only_clk(tmp_path, monkeypatch):
     periods = loop_bench.code_periods(corner, 1, 2, [30, 31], {"xpll.vreg": 1.4}, cycles=40)
     assert periods == pytest.approx({30: 2.0e-9, 31: 1.6e-9}, rel=1e-12)
     control = decks[0].split(".control\n")[1]
-    assert control.startswith("save v(xpll.clk)\n") and control.count("\ntran ") == 2
+    assert control.count("\ntran ") == 2 and "rise=42" in control
 
     monkeypatch.setattr(loop_bench, "ngspice", lambda deck, log: run(deck, log, "period_1 = 6.4e-08\n"))
     with pytest.raises(SimulationError):
