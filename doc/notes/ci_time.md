@@ -101,3 +101,33 @@ The following is estimated from the runs above and has not been measured by a cl
 ## Clean-clone run after the DAC changes
 
 One clean-clone run of .ci/run on the present design, with the `dac` bench, the nodeset-started DAC operating points, the logic bench's second run at the 800-cycle start-up wait and the `divider_counts_cold` row, took 53.7 minutes on 8 cores (45.2 in the spec stage, 7.1 in the faults) and 296 minutes of user CPU, against 67.5 minutes before. The faults stage fell from 22.0 to 7.1 minutes, because the DAC fault now reruns the `dac` bench (1 to 2 minutes a corner) instead of the model bench. The spec stage did not shorten. The loop bench at ff still took 31.5 minutes of simulation CPU, and the load step bench at ff started 29 minutes into the run and ran about 16 minutes, to the end of the stage.
+
+## Loop bench search
+
+The search for the stored state is the first of the loop bench's three processes. In the bench's runs on commits 46ae645 (tt) and e61b43b (ff), made with `/usr/bin/time -v signoff sim signoff/pll.toml loop --corner CORNER --out build/signoff/NAME`, its decks took the CPU below (cpu_seconds.txt of the run folder).
+
+| Deck | Simulated | tt | ff |
+|---|---|---|---|
+| eight range, band and gain points, each from the operating point | 56 ns each | 59 s | 101 s |
+| analog blocks at the estimated code, from the operating point | 1.5 us | 181 s | 261 s |
+| analog blocks at the centre code | 0.8 us | 98 s | 134 s |
+| seven code periods | 77 ns each | 59 s | 93 s |
+| analog blocks at the stored word's code | 0.8 us | not run | 125 s |
+| search process | | 6.66 min | 11.95 min |
+
+The settled blocks take 70 % of the search at tt and 73 % at ff, and their time steps sit at the 31 ps limit (about 2050 points in the last 60 ns). The settles at the centre code and at the word's code could be left out only if the first settle started at the right code, which the points from the operating point cannot give, because they read up to 2 % fast.
+
+The following were measured on the bench's own decks, run alone with the start-up file that signoff writes (without it the kit models gave code periods 0.1 % apart), and none was kept:
+
+| Change | CPU | What moved |
+|---|---|---|
+| a step limit of 125 ps (four times the bench's) in the settled blocks | 16.7 s against 31.8 s for 200 ns at tt | with the first settle at that limit and its last 60 ns at 31 ps, the settled clk moved by -11 ppm at fine 30 and -27 ppm at fine 31, the code periods by -34 to +5 ppm and the word from 8069 to 8071 |
+| the points' window ending at 24 ns instead of 56 ns | 8.2 s for one point at ff, against 10.6 s in the bench run | nothing, the period is equal to the last digit |
+| only clk kept in the code period deck | 122 s against 138 s side by side at ff, no gain beyond the load's spread in the bench runs below | nothing |
+| only clk kept in a deck of two points | 30.6 s against 30.0 s at ff | nothing |
+
+A change of the settling history alone therefore moves the stored word by about two units, and the shorter windows save about 20 s at ff, less than the load moves a run. Running the seven code periods as seven processes would shorten the bench by about a minute at ff and add seven start-ups of about 2.6 s of CPU each. The search was left as it was. The bench's runs on commit a4b064b, whose code period deck kept only clk, under a load average of 5 to 7:
+
+| Corner | Search | Transistor run | Settling run | Whole bench (user) | Wall | Stored state | Figures |
+|---|---|---|---|---|---|---|---|
+| tt | 7.90 min (6.66 before) | 10.88 min (8.31) | 1.02 min (0.72) | 19.7 min (15.6) | 19.9 min (16.9) | range 1, band 1, word 8069, settled clk 639.4025 MHz, code periods equal to every printed digit | locked 1, TIE 22.452 ps, 2.682 mW, step error 9.726 %, all as before |
