@@ -126,8 +126,11 @@ The following were measured on the bench's own decks, run alone with the start-u
 | only clk kept in the code period deck | 122 s against 138 s side by side at ff, no gain beyond the load's spread in the bench runs below | nothing |
 | only clk kept in a deck of two points | 30.6 s against 30.0 s at ff | nothing |
 
-A change of the settling history alone therefore moves the stored word by about two units, and the shorter windows save about 20 s at ff, less than the load moves a run. Running the seven code periods as seven processes would shorten the bench by about a minute at ff and add seven start-ups of about 2.6 s of CPU each. The search was left as it was. The bench's runs on commit a4b064b, whose code period deck kept only clk, under a load average of 5 to 7:
+The one run with a changed settling history moved the stored word by two units, so the settles keep the bench's step limit and lengths. The shorter windows would save about 20 s at ff, less than the load moves a run. Running the seven code periods as seven processes would shorten the bench by about a minute at ff and add seven start-ups of about 2.6 s of CPU each. The search was left as it was. The bench's runs on commit a4b064b, whose code period deck kept only clk, under a load average of 3 to 8:
 
 | Corner | Search | Transistor run | Settling run | Whole bench (user) | Wall | Stored state | Figures |
 |---|---|---|---|---|---|---|---|
 | tt | 7.90 min (6.66 before) | 10.88 min (8.31) | 1.02 min (0.72) | 19.7 min (15.6) | 19.9 min (16.9) | range 1, band 1, word 8069, settled clk 639.4025 MHz, code periods equal to every printed digit | locked 1, TIE 22.452 ps, 2.682 mW, step error 9.726 %, all as before |
+| ff | 15.85 min (11.95 before) | 16.80 min (9.48) | 1.37 min (1.35) | 33.9 min (22.7) | 34.2 min (23.2) | range 1, band 8, word 7978, settled clk 640.0374 MHz, code periods equal to every printed digit | locked 1, TIE 17.39 ps, 3.4311 mW, step error 10.434 %, all as before |
+
+Every deck of these runs took 15 to 30 % more CPU than in the runs before (the settled blocks at the estimated code 218 s at tt and 338 s at ff), so the load alone took the search at ff above 15 minutes and the bench at ff to 34 minutes of wall time.
