@@ -133,4 +133,4 @@ The one run with a changed settling history moved the stored word by two units, 
 | tt | 7.90 min (6.66 before) | 10.88 min (8.31) | 1.02 min (0.72) | 19.7 min (15.6) | 19.9 min (16.9) | range 1, band 1, word 8069, settled clk 639.4025 MHz, code periods equal to every printed digit | locked 1, TIE 22.452 ps, 2.682 mW, step error 9.726 %, all as before |
 | ff | 15.85 min (11.95 before) | 16.80 min (9.48) | 1.37 min (1.35) | 33.9 min (22.7) | 34.2 min (23.2) | range 1, band 8, word 7978, settled clk 640.0374 MHz, code periods equal to every printed digit | locked 1, TIE 17.39 ps, 3.4311 mW, step error 10.434 %, all as before |
 
-Every deck of these runs took 15 to 30 % more CPU than in the runs before (the settled blocks at the estimated code 218 s at tt and 338 s at ff), so the load alone took the search at ff above 15 minutes and the bench at ff to 34 minutes of wall time.
+The decks and their results are those of the runs before, and every deck took 6 to 77 % more CPU (the settled blocks at the estimated code 218 s at tt and 338 s at ff, the transistor run at ff 1007 s against 568 s), so the load alone took the search at ff above 15 minutes and the bench at ff to 34 minutes of wall time.
