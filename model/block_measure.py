@@ -11,25 +11,8 @@ RING_NODES = ("ring1", "ring2", "ring3")
 
 
 def tuning_deck(corner, codes, points, nodesets):
-    """The chain's deck of loop_bench, with the DCO's filter bypass held low where the netlist's DCO has that port."""
-    text = loop_bench.TUNING_DECK.format(includes=corner.includes(), codes=codes, points=points, nodesets=nodesets)
-    return dco_ports(text, Path(corner.netlist).read_text())
-
-
-def dco_ports(deck, netlist):
-    """The deck with `filter_bypass` tied to ground on the DCO's instance when the DCO's subcircuit has it after range1."""
-    ports = re.search(r"(?mi)^\.subckt\s+dco\s+(.*)$", netlist)
-    if not ports:
-        raise SimulationError("the netlist holds no dco subcircuit")
-    ports = ports[1].split()
-    if "filter_bypass" not in ports:
-        return deck
-    if ports[ports.index("filter_bypass") - 1] != "range1":
-        raise SimulationError("the dco's filter_bypass port does not follow range1")
-    line = re.search(r"(?m)^xdco .* range1 osc dco$", deck)
-    if not line:
-        raise SimulationError("the deck's dco instance does not end in range1 osc dco")
-    return deck.replace(line[0], line[0].replace(" range1 osc dco", " range1 0 osc dco"))
+    """The chain's deck of loop_bench at the corner."""
+    return loop_bench.TUNING_DECK.format(includes=corner.includes(), codes=codes, points=points, nodesets=nodesets)
 
 
 def _deck(corner, name, extra, control, klu=True):

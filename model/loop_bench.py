@@ -24,25 +24,7 @@ WINDOW_S = 1.6e-6
 KIT_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2"]
 
 
-def subckt_ports(path, name):
-    """Port names of a subcircuit, continuation lines included."""
-    lines = Path(path).read_text().splitlines()
-    for index, line in enumerate(lines):
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1].lower() == name:
-            ports = fields[2:]
-            for more in lines[index + 1:]:
-                if not more.startswith("+"):
-                    break
-                ports += more[1:].split()
-            return [port.lower() for port in ports]
-    raise SimulationError(f"no subcircuit {name} in {path}")
-
-
-# the filter bypass pin is held low wherever the DCO has it, as in a settled tile
-DCO_BYPASS = "filter_bypass" in subckt_ports(ROOT / "spice/dco.spice", "dco")
-PLL_BYPASS = "filter_bypass" in subckt_ports(ROOT / "spice/pll.spice", "pll")
-DCO_CODES = "band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 range0 range1" + (" filter_bypass" if DCO_BYPASS else "")
+DCO_CODES = "band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 range0 range1"
 
 
 @dataclass
@@ -102,7 +84,7 @@ CODE_PINS = DCO_CODES.split()
 
 def code_levels(range_trim, band, fine):
     bits = {f"band{i}": band >> i & 1 for i in range(4)} | {f"fine{i}": fine >> i & 1 for i in range(6)}
-    return bits | {f"range{i}": range_trim >> i & 1 for i in range(2)} | ({"filter_bypass": 0} if DCO_BYPASS else {})
+    return bits | {f"range{i}": range_trim >> i & 1 for i in range(2)}
 
 
 def tuning(corner, points, cycles=8, slowest_hz=200e6, below_ok=False):
@@ -413,9 +395,9 @@ wrdata {data} {vectors}
 LOGIC_PINS = ["bias_en", "out_en", "band3", "band2", "band1", "band0", "range1", "range0", "fine5", "fine4", "fine3",
               "fine2", "fine1", "fine0", "p3", "p2", "p1", "p0", "ext", "rstb", "efm_sel1", "efm_sel0", "lock", "ratio_error",
               "filter_bypass"]
+# the logic's filter_bypass drives only its driver here, because this DCO has no filters to bypass
 PLL_PINS = ["bias_en", "out_en", "band0", "band1", "band2", "band3", "fine0", "fine1", "fine2", "fine3", "fine4", "fine5",
-            "range0", "range1", *(["filter_bypass"] if PLL_BYPASS else []), "p0", "p1", "p2", "p3", "ext", "rstb", "efm_sel0",
-            "efm_sel1"]
+            "range0", "range1", "p0", "p1", "p2", "p3", "ext", "rstb", "efm_sel0", "efm_sel1"]
 
 
 def start_levels(range_trim, band, word):

@@ -247,15 +247,6 @@ def test_nodesets_take_the_first_point_and_leave_held_nodes_out():
         loop_bench.nodeset_lines({"time": first, "v(vdd)": first, "v(band1)": first})
 
 
-def test_subckt_ports_read_continuation_lines():
-    path = loop_bench.ROOT / "tests/cases/subckt_ports.spice"
-    assert loop_bench.subckt_ports(path, "dco") == ["vreg", "vss", "iref", "band0", "band1", "range0", "range1",
-                                                    "filter_bypass", "osc"]
-    assert loop_bench.subckt_ports(path, "dco_bank") == ["node", "vss", "band0"]
-    with pytest.raises(SimulationError):
-        loop_bench.subckt_ports(path, "pll")
-
-
 def test_a_failed_stage_raises(tmp_path, monkeypatch):
     # the stage process finds no run folder state, so it must fail and leave no result behind
     for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):

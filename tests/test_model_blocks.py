@@ -284,19 +284,6 @@ def test_noise_phases_gather_around_the_edges_of_ring1():
         bm.noise_phases(ring_cycle() | {"ring1": np.full(100, 0.7)})
 
 
-NETLIST = ".subckt dco vreg vss iref band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 range0 range1{extra} osc\n.ends\n"
-DECK = "xdco vreg 0 iref_dco band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 range0 range1 osc dco\n"
-
-
-def test_dco_ports_hold_the_filter_bypass_low_where_it_exists():
-    assert bm.dco_ports(DECK, NETLIST.format(extra="")) == DECK
-    assert bm.dco_ports(DECK, NETLIST.format(extra=" filter_bypass")) == DECK.replace("range1 osc", "range1 0 osc")
-    with pytest.raises(SimulationError):
-        bm.dco_ports(DECK, NETLIST.format(extra="").replace("range0 range1", "range0 filter_bypass range1"))
-    with pytest.raises(SimulationError):
-        bm.dco_ports(DECK, ".subckt regulator a b\n.ends\n")
-
-
 def test_dco_spectrum_needs_the_ring_noise():
     phases = (np.arange(20) / 20).tolist()
     ring_noise = {"phases": (np.arange(12) / 12).tolist(), "frequencies": list(bm.NOISE_FREQUENCIES),
