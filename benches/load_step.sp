@@ -1,6 +1,7 @@
 * regulator load step from the largest dco code change
 
-.param tup=0.8u tdown=2.8u tedge=100p
+* vreg recovers within about 0.3 us, so each load holds for 1 us
+.param tup=0.8u tdown=1.8u tedge=100p
 
 * supply and enables
 vdd vdd 0 {vdd}
@@ -41,7 +42,7 @@ rrange1 up_drive range1 1k
 * the operating point is the ring's balanced state, so one node is pulled low to start it
 .ic v(xdco.ring1)=0
 
-.tran 30p 4.8u 0 30p
+.tran 30p 2.8u 0 30p
 
 .control
 set num_threads=1

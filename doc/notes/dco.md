@@ -31,65 +31,7 @@ The bench took 5.3 minutes of CPU at tt, 5.1 at ss and 10.2 at ff in its last ru
 
 ## Results
 
-Schematic figures from the `dco` bench, run by `signoff sim signoff/pll.toml dco --corner X --out build/signoff/dco_X` at each corner (schematic netlists of bias, regulator, dco and level_shifter, the corner's own temperature). Frequencies are in MHz, the fine range F is the rise from fine 0 to fine 63, and the current is drawn from `vreg` at band 0 and fine 63. The runs took 5.3 minutes of CPU at tt, 5.1 at ss and 10.2 at ff, with other simulations on the machine.
-
-| Corner | Range | Band 0, fine 0 to 63 | Band 15, fine 0 to 63 | F at band 0 / 15 (%) | Least overlap (%) | Current (mA) |
-|---|---|---|---|---|---|---|
-| tt | 0 | 421.5 to 479.6 | 202.6 to 232.3 | 13.8 / 14.7 | 92 | 0.64 |
-| tt | 1 | 636.1 to 719.4 | 315.4 to 360.8 | 13.1 / 14.4 | 98 | 1.02 |
-| tt | 2 | 802.5 to 898.6 | 406.6 to 460.8 | 12.0 / 13.3 | 90 | 1.33 |
-| tt | 3 | 931.7 to 1030.3 | 480.0 to 536.9 | 10.6 / 11.9 | 74 | 1.60 |
-| ss | 0 | 316.5 to 356.4 | 134.3 to 153.7 | 12.6 / 14.5 | 36 | 0.48 |
-| ss | 1 | 464.3 to 522.1 | 209.3 to 239.6 | 12.4 / 14.5 | 59 | 0.74 |
-| ss | 2 | 582.0 to 650.5 | 271.2 to 308.3 | 11.8 / 13.7 | 61 | 0.97 |
-| ss | 3 | 676.4 to 749.4 | 322.8 to 363.8 | 10.8 / 12.7 | 56 | 1.16 |
-| ff | 0 | 578.1 to 659.3 | 297.8 to 342.1 | 14.0 / 14.9 | 124 | 0.84 |
-| ff | 1 | 882.1 to 1000.6 | 466.6 to 533.9 | 13.4 / 14.4 | 130 | 1.34 |
-| ff | 2 | 1117.8 to 1253.9 | 601.5 to 681.2 | 12.2 / 13.3 | 117 | 1.77 |
-| ff | 3 | 1299.6 to 1436.6 | 708.9 to 791.2 | 10.5 / 11.6 | 94 | 2.12 |
-
-| Figure | Row | tt | ss | ff |
-|---|---|---|---|---|
-| `f_min_mhz` | at most 320 | 202.6 | 134.3 | 297.8 |
-| `f_max_mhz` | at least 640 | 1030.3 | 749.4 | 1436.6 |
-| `overlap_pct` | at least 25 | 74.2 | 36.0 | 93.6 |
-| `drift_pct` | -3 to 3 | -3.43 | +6.91 | -3.23 |
-
-Every corner has a range setting that reaches 320 MHz and one that reaches 640 MHz with 3 % to spare at both ends. At ss only range 3 reaches 640 MHz, with 17 % above it at band 0, fine 63, and at ff range 0 reaches 320 MHz with 7 % below it at band 15, fine 0.
-
-The codes that the drift measurement stores for 640 MHz, and their frequency at both temperature ends, are below.
-
-| Corner | Range | Band | Fine | At the corner (MHz) | At -40 °C (MHz) | At 125 °C (MHz) | Drift (%) |
-|---|---|---|---|---|---|---|---|
-| tt (27 °C) | 2 | 5 | 26 | 639.9 | 636.2 | 614.4 | -3.43 |
-| ss (125 °C) | 3 | 2 | 44 | 639.7 | 598.3 | 639.7 | +6.91 |
-| ff (-40 °C) | 1 | 8 | 30 | 639.9 | 639.9 | 619.2 | -3.23 |
-
-The fine LSB at fine 0 below comes from point runs of fine 0 and 1 on the same chain, each over six cycles from rise 3 at 16 ps steps. They were made with the previous range trim (20 % steps) and the PTAT reference current, and have not been repeated. The DAC's share of the reference is unchanged and F at each end is within 0.3 points of the previous figures at range 0, so the LSB is expected to move little, but at band 15 it already exceeded 0.23 % then.
-
-| Corner | Range | LSB at band 0 (%) | LSB at band 15 (%) |
-|---|---|---|---|
-| tt | 0 | 0.226 | 0.241 |
-| tt | 1 | 0.230 | 0.242 |
-| tt | 2 | 0.218 | 0.239 |
-| tt | 3 | 0.209 | 0.236 |
-| ss | 0 | 0.207 | 0.233 |
-| ss | 3 | 0.191 | 0.213 |
-| ff | 0 | 0.227 | 0.248 |
-| ff | 3 | 0.242 | 0.249 |
-
-The step at the major carry (fine 31 to 32) is 0.197 % at tt, range 3, band 0, 0.218 % at tt, range 0, band 15 and 0.168 % at ss, range 3, band 0, in line with the steps beside it (0.17 % from fine 15 to 16 at ss).
-
-## Shared noise
-
-The DCO's own reference path (xref, the range mirrors, xpa, xbase, xnbias, xpmirror and xpbias) carries about 0.2 % of the 10 kHz noise that the model reads, so the shared flicker was removed in the regulator and no filter was added on `iref` inside the DCO. The cause, the fix and the figures are in the notes on the DCO's shared noise. The larger regulator amplifier changed how `vreg` falls with temperature, and the rising share of `iref_dco` was widened to keep the drift of the stored codes. The `dco` bench on the present blocks (`signoff sim signoff/pll.toml dco --corner X --out build/signoff/noise_dco_X`) gives:
-
-| Figure | Row | tt | ss | ff |
-|---|---|---|---|---|
-| `f_min_mhz` | at most 320 | 204.7 | 137.6 | 298.9 |
-| `f_max_mhz` | at least 640 | 1038.6 | 761.7 | 1440.6 |
-| `overlap_pct` | at least 25 | 75.0 | 43.5 | 94.1 |
-| `drift_pct` | -3 to 3 | -3.07 | +4.69 | -2.40 |
+The corner figures of the `dco` bench are in the README with the run that made them. The stored 640 MHz codes and their drift, from `signoff sim signoff/pll.toml dco --corner X` after the regulator's reference filter was added (commit ea75b64 and later), are below.
 
 | Corner | Range | Band | Fine | At the corner (MHz) | At -40 °C (MHz) | At 125 °C (MHz) | Drift (%) |
 |---|---|---|---|---|---|---|---|
@@ -97,11 +39,13 @@ The DCO's own reference path (xref, the range mirrors, xpa, xbase, xnbias, xpmir
 | ss (125 °C) | 3 | 2 | 34 | 640.2 | 611.5 | 640.2 | +4.69 |
 | ff (-40 °C) | 1 | 8 | 29 | 640.4 | 640.4 | 625.1 | -2.40 |
 
-The tables under Results above are from the runs before this change.
+The fine LSB at fine 0 was 0.21 to 0.24 % at tt, 0.19 to 0.23 % at ss and 0.23 to 0.25 % at ff (point runs of fine 0 and 1 at ranges 0 and 3, bands 0 and 15, with the earlier range trim). The step at the major carry lies among its neighbours since the DAC's dump path.
+
+The DCO's own reference path carries a small share of the noise at 10 kHz but most of the shared noise at 100 kHz to 1 MHz. The note on the DCO's shared noise gives the attempts to remove it, of which the filtered current path is the latest.
 
 ## Open points
 
-- The frequency at the stored 640 MHz codes moves by -3.07 % (tt), +4.69 % (ss) and -2.40 % (ff) from -40 to 125 °C, against ±3 % (see Shared noise). The three attempts are listed under design failures. The ss case comes from the fine DAC's lost headroom at range 3 and -40 °C, which also breaks the band overlap at that crossing.
+- The frequency at the stored 640 MHz codes moves by -3.07 % (tt), +4.69 % (ss) and -2.40 % (ff) from -40 to 125 °C, against ±3 %. The three attempts are listed under design failures. The ss case comes from the fine DAC's lost headroom at range 3 and -40 °C, which also breaks the band overlap at that crossing.
 - One range setting covers 2.2 to 2.4 to 1, because the binary bank has its largest fractional step at band 0 and the overlap binds there. With a temperature-flat ring the process spread is no longer offset by temperature (ss is hot and ff cold), so the range trim now spans 1.9 to 2.2 to 1 in frequency (0.8 of `iref` a step), which makes the total reach 5 to 1 at tt.
 - At ss only range 3 reaches 640 MHz, with 17 % to spare. An extracted ring at 0.8 of the schematic would reach about 600 MHz there, so the fixed load must be revisited with the first extraction.
 - At ff, range 3 draws 2.1 mA from `vreg` at band 0, fine 63, above the regulator's 2 mA rating. Calibration never selects it at ff, since 640 MHz lies in range 0 or 1 there.
@@ -121,13 +65,13 @@ The tables under Results above are from the runs before this change.
 
 Attempt 3 was not kept. At ss the drift grows with the range setting (+0.8 % at range 1, band 8, +6.6 % at range 3, band 2), while at tt it falls (-3.4 % at range 2, -4.6 % at range 3). A later `dco` run at ss and -40 °C (see the crossings notes) showed the cause: the fine range shrinks to 1 % at range 3 there, because the DAC cells lose their drain headroom above `nbias` when the PMOS reference needs about 1 V of gate drive, so the stored code runs slow at -40 °C. Doubling the reference mirror's width (attempt 3) lowers that gate drive only a little. The fix, not yet made, is a lower `nbias` or DAC cells with their own headroom.
 
-**Operating point at ff.** Starting every operating point with source stepping halved the time of an ff point, but source stepping failed at ff, range 2, band 0, fine 63 and the transient operating point that followed did not finish in three minutes. The deck keeps ngspice's default order of gmin and source stepping.
+**Operating point at ff.** Source stepping first halved the time of an ff point but failed at range 2, band 0, fine 63, so the deck keeps ngspice's default order of gmin and source stepping.
 
 **Fine LSB over budget.** With a DAC unit cell of W/L 1/3 (1/36 of the reference), the LSB at fine 0 was 0.37 to 0.42 % at tt. A cell of 2/9 alone gave 0.25 % and left 40 % overlap at ss and range 3, so the band step had to shrink with the fine range. The cell is now 1/5 and the fixed load was raised from 64 to 93 fF, which gives 0.21 to 0.24 % at tt and 55 % overlap at ss. The frequencies at fixed codes fell by 8 % (band 15) to 16 % (band 0), which the range trim takes up.
 
-**Bench time-out at ff.** Each point ran 18 cycles at 85 % of its estimate, about 1060 steps, and the operating point at ff needs more than ten times the iterations of tt. The ff run stopped at 20 minutes in range 3. The points now run about 10 cycles, which gave 6.2 minutes at tt and 12.9 minutes at ff.
+**Bench time-out at ff.** Points of 18 cycles ran past 20 minutes at ff. They now run about 10 cycles (6.2 minutes at tt, 12.9 at ff in that run).
 
-**Bench frequency followed the regulator.** The window of cycles 6 to 16 fell inside the regulator's start-up transient, so each point read about 0.5 % above the settled frequency while the frequency still rose by 0.03 % a cycle. The window now ends at rise 9, where the reading is 0.4 % high and the rise within the window is smaller.
+**Bench frequency followed the regulator.** A window of cycles 6 to 16 lay in the regulator's start-up transient and read 0.5 % high while still rising, so the window now ends at rise 9 (0.4 % high, common to neighbouring points).
 
 **PMOS mirror out of saturation.** The first reference diode was pfet_01v8 (W/L 12, L = 1 um), which needs 1.15 V at 20 uA, so the NMOS mirror below it sat at 0.26 V in triode. The PMOS diodes, DAC cells and starvers were changed to pfet_01v8_lvt, which needs about 0.55 V.
 
