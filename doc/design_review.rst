@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the tile clock generator was reviewed twice before design work and once more after the first loop, each time by readers who had no part in it and were given only the requirements and the plan. Every finding is listed below with its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. A finding whose test or run is not built yet is marked pending and stands in signoff/pending.
+The plan of the tile clock generator was reviewed twice before design work, once after the first loop and once after the self-calibrating loop, each time by readers who had no part in it and were given only the requirements and the plan. Every finding is listed below with its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. A finding whose test or run is not built yet is marked pending and stands in signoff/pending.
 
 First review
 ------------
@@ -258,3 +258,83 @@ The third review read the first loop's results against the plan. Findings 16 to 
      - wrong or late decisions near balance, offset at the 10 ps budget at the crossing
      - None yet. A regeneration pair switched from ``ck`` removed the stall but moved the balance by up to 19 ps.
      - ``bbpd`` bench at the crossings (crossings note), pending (``bbpd_crossing_hang``).
+
+Fourth review
+-------------
+
+The fourth review read the self-calibrating loop, whose DCO was about 20 dB too noisy for the jitter, bandwidth and relock rows. Two readings of the landed design and one fresh reading of the revised plan found the faults below, listed here as 44 to 56 in the order the review gave them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 44
+     - The fine DAC summed its current at ``nbias``, the node that also carries the noise of the reference, range and diode mirrors, so the shared noise could not be filtered without filtering the code. The model gave -82 dBc/Hz at 1 MHz from 640 MHz at tt against -103 in the budget, and a gate filter in that path made the transistor loop follow a code change at a quarter of the DCO's gain and lose lock.
+     - breaks random jitter, bandwidth and relock at every corner
+     - The filtered current path of the plan (every shared line behind an RC filter near 3 kHz, fine legs in every stage steered at the drain, range upstream with a bypass) was built and run, and is not in the design: the starvers' channel charge displaced the filtered lines at every ring start and code step, so the range at ss, the supply and band change benches and the drift were lost (attempt 7 in the note on the DCO's shared noise).
+     - ``random_jitter``, ``bandwidth``, ``relock`` and ``relock_warm`` rows (``model`` bench), pending.
+   * - 45
+     - The model's noise deck held ``ring3`` at eight DC levels, where the starvers sit in deep triode, so it saw mostly ``vreg``, missed the bias path and counted each stage's own devices as common to all three.
+     - jitter and bandwidth figures wrong in both directions
+     - .noise at 20 phases of the oscillating ring, each ring node held at its voltage from the ring's own transient, split into each stage's own devices, the shared lines and ``vreg``, and weighted by the impulse sensitivity.
+     - ``make noise-check`` (a seeded injection into ``nbias`` agrees within 0.5 dB; into ``vreg`` it reads 4.3 dB above the estimate on the recorded seed, pending as ``noise_check_vreg``), model tests, and the phase noise by path in the ``model`` bench.
+   * - 46
+     - The trim's constant 5.1 MHz times β/σ is the crossover. With the integral path the -3 dB bandwidth is 1.6 to 1.65 times it, 2.1 to 2.4 MHz at β = 1.4 ps and σ = 7 ps.
+     - breaks ``bandwidth`` high even with a quiet DCO
+     - The trim's constant comes from the model's own -3 dB bandwidth at the tracking Ki/Kp of 1/16 and the loop's latency, iterated with the limit cycle that the step drives (β/σ of 0.091 to 0.095). Ki/Kp of 1/32 was tried and lost lock on the logic bench's temperature ramps.
+     - ``bandwidth`` row at the worst ratio of every corner (``model`` bench).
+   * - 47
+     - σ for the detector's gain was pooled over stretches that include a loss of lock and a 256 ps reacquisition. One seed with one lock drop gave σ = 115 ps and 0.31 MHz where the others gave 9 to 21 ps.
+     - ``bandwidth`` and ``random_jitter`` misread, the spine jumps in lock
+     - σ is taken from locked cycles only, and lock drops in the model's runs are counted and printed. A run that never locks gives no bandwidth.
+     - ``lock_drops`` row (``model`` bench, 0 at every corner).
+   * - 48
+     - ``rj_ps`` had no known-answer test of its terms, so the bang-bang and modulator densities multiplied by 4 left every model test passing.
+     - a wrong jitter figure would pass CI
+     - A known answer for every term.
+     - Known-answer tests of every term through a first-order loop, at 2 % (tests/test_jitter_terms.py).
+   * - 49
+     - The regulator's feedback divider, about 24.5 kohm at ``fb``, gives about 22 nV/√Hz at ``vreg``, -100 dBc/Hz from 640 MHz alone.
+     - breaks ``random_jitter`` and ``bandwidth``
+     - A 34 pF MOS capacitor across the divider's upper resistor and an undegenerated amplifier with input devices of 640 um² each.
+     - ``regulator_noise`` row (``regulator_noise`` bench, 8 nV/√Hz at 1 MHz at tt) and the ``vreg`` path of the model's phase noise by path.
+   * - 50
+     - The ring draws about 2.3 uA more a fine code, so with the regulator's 250 ohm and 1.5 us recovery ``vreg`` sags a quarter of a fine step for about 400 ns, and an in-lock band step dips 1.7 % against the promised 0.5 %.
+     - breaks relock and the bandwidth's trim
+     - The regulator's output impedance is at most 100 ohm from 50 kHz to 10 MHz, and the model takes the DCO's measured response to a fine-code step (a share at once and the rest with a time constant). The shunt on ``vreg`` was built with the filtered current path and is not in the design.
+     - ``regulator_impedance`` row, ``regulator_load_step`` (pending), step-response tests of the model. The ``fine_step`` bench and row wait for the filtered current path (pending).
+   * - 51
+     - A leg switched at its source moves its channel charge onto the filtered gate line, so the fine step is 27 % short for far longer than 2 us. A range trim upstream of the filters settles with their time constant, and the filters need a start-up bypass.
+     - breaks the fine step, relock and start-up
+     - Built in the filtered current path and not kept (finding 44). The logic drives ``filter_bypass`` from ``bias_en`` to the end of the 20 us wait and for 40 reference cycles from every change of the range register.
+     - ``logic_bench`` cases of the bypass at start-up and at every range change. The fine step row is pending with the current path.
+   * - 52
+     - A 2 % frequency error slips a cycle about every 50 reference cycles, so each 32-cycle window counts 7 to 25 ``up`` and ``lock`` and ``out_en`` stay high with the spine 13 MHz off.
+     - false lock in use
+     - ``lock`` is also cleared when a window's ``efm_clk`` count is more than two counts from its target. The slew alone moves the frequency by only 1 % with the integral frozen, so the word then holds the integral for one window with the divider in reset, the integral moves by that window's measured frequency error, and the divider is released with the slew. A miss of the count of ``up`` alone restarts the gears from the 64 ps step.
+     - ``logic_bench`` cases: a 2 % step in lock clears ``lock`` within two windows and relocks in 2.4 and 3.2 us without ``out_en`` falling, and a 3 ns phase step relocks with the spine within 0.45 %.
+   * - 53
+     - The logic mapped 1442 flip-flops, including 112 range-step bits that no register reads, 160 pair counters and 80 search end registers.
+     - area
+     - Registers that nothing reads are removed, and one counter serves the start-up wait, the counts, the divider and the lock time-out. The per-ratio state and the stored steps still hold 786 flip-flops.
+     - ``make logic-area``: 1364 flip-flops and 106,276 um² at the typical Liberty, unplaced, pending as ``area_report``.
+   * - 54
+     - The ``efm_clk`` loop needs 4.54 ns with setup at the slow Liberty, and the loop starts at a flip-flop with 17 loads.
+     - breaks ``flow_setup``
+     - None yet.
+     - ``make efm-timing``, and the ``flow_setup`` row once the flow is built (pending).
+   * - 55
+     - The clean-clone run of CI on an idle 8-core machine took 31.1 minutes and 166 CPU minutes, with the ff ``loop`` bench at 18.2 CPU minutes in one process, and the new benches add to both.
+     - CI over its aim, may not land on a small machine
+     - The loop bench runs its search, its transistor run and its settling run as separate processes, and the load step bench holds each load for 1 us.
+     - CI wall time and CPU in the README, pending as ``ci_time``.
+   * - 56
+     - At N = 8 the modulator runs at exactly four times the reference, so its fs/4 and fs/2 patterns fold to DC at the detector and the noiseless TIE reaches 46.9 ps at tt and 49.9 ps at ff.
+     - deterministic TIE over 40 ps at 320 MHz
+     - None. /2 is kept, because /3 and /4 gave 79.0 and 259.9 ps at tt over every fraction, the modulator's own error growing with its period.
+     - ``tie_every_ratio`` row (``model`` bench, every ratio and constant fraction, every corner).
