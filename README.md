@@ -66,7 +66,9 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 
 The figures without a mark come from one clean-clone run of .ci/run on the present design, which took 53.7 minutes on 8 cores, 45.2 in the spec stage and 7.1 in the faults (listed as ci_time in signoff/pending). Figures marked * come from `python3 model/acquisition.py` and `make efm-timing` on the present logic.
 
-The loop calibrates itself, locks at tt, ss and ff with the trimmed steps, meets its TIE with at least 17 ps of margin and agrees with the model within 15 % at every corner. The rows of the phase-domain model are not met. The DCO's shared noise, which the model estimates from the impulse sensitivity and .noise at five offsets, is about -82 dBc/Hz at 1 MHz at tt. A filter on the regulator's reference took the bias block's flicker out of it (12.7 dB at 10 kHz), but between 100 kHz and 1 MHz the regulator amplifier's channel noise and the DCO's own mirrors remain, and they are common to the three ring stages. The plan's tracking step (about 1.4 ps a cycle) cannot follow the frequency wander they cause, so the model's detector error grows to hundreds of picoseconds, the linearized bandwidth falls far below 1 MHz and many relocks do not complete. The drift of the stored codes is -3.1 to +4.7 % over the temperature range, outside ±3 % at tt and ss, and the regulator does not recover from the largest code step within 50 ns. A quieter regulator amplifier and DCO reference chain were built and took the model's random jitter to 21, 56 and 32 ps at tt, ss and ff, but the closed loop lost lock on them at tt and ff, so they are not in the design (attempt 6 of the note on the DCO's shared noise). Each of these stands in signoff/pending with its reason.
+The loop calibrates itself, locks at tt, ss and ff with the trimmed steps, meets its TIE and agrees with the model at every corner. The rows of the phase-domain model are not met. The model estimates the DCO's phase noise from .noise at 20 bias points of the oscillating ring, weighted by the impulse sensitivity and split into each stage's own devices, the shared bias lines and `vreg`. At 1 MHz from 640 MHz the shared lines give about -77 dBc/Hz at every corner (the DCO's own mirrors, because the fine DAC sums its current at `nbias`, the node that also carries their noise), against -109 in the plan's budget. The loop's tracking step cannot follow the frequency wander this causes, so lock drops in the model's noisy runs, the detector error grows to hundreds of picoseconds, some ratios give no bandwidth and most relocks do not complete.
+
+The regulator was rebuilt for noise. Its amplifier has no degeneration and large input devices, and a capacitor bypasses the upper resistor of its feedback divider, so its noise at `vreg` is 7.6 nV/√Hz at 1 MHz at tt with an output impedance of at most 62 ohm from 50 kHz to 10 MHz. It recovers from the largest code step in about 0.2 us, still outside the 50 ns of its row. The filtered current path of the plan's revision 4 (every shared line of the DCO behind an RC filter near 3 kHz, the fine legs in every stage steered at the drain, a shunt on `vreg`) was built and run, but the starvers' channel charge displaced the filtered lines at every ring start and code step, so the range at ss, the supply and band change benches and the drift were lost, and it is not in the design (attempt 7 of the note on the DCO's shared noise). Each row not met stands in signoff/pending with its reason.
 
 ### The closed-loop runs
 
@@ -83,7 +85,7 @@ The `loop` bench used 18.6, 14.0 and 31.5 minutes of CPU for its simulations at 
 
 ### Loop logic
 
-After the 20 us bias wait, which covers the release of the regulator's reference filter, the logic calibrates every ratio (or only the programmed one): a range and band search counting `efm_clk` at /4 over 64 reference cycles, the band pair steps and the range steps of every boundary up to one range above that of N = 16, at N = 16 over 256 cycles and held in codes at each band's own frequency, the gain trim (fine 16 and 48 over 128 cycles each), and one lock per ratio that stores range, band, trim count and the 14-bit word. Acquisition is a slew of 256 ps a reference cycle with the integral frozen until `up` first changes sign, then gears that halve the proportional step down to the trimmed tracking step, each lasting at least 8 edges and ending three edges after the second sign change of `up` in it, then tracking. A ratio write loads the stored state plus the drift register, orders `efm_sel` against the codes so `efm_clk` never exceeds 280 MHz, realigns the divider and runs the acquisition again. In lock the logic steps band or range when the integer part leaves 6 to 57, and a loss of lock for 8 us lowers `out_en` and searches again. The logic is described in doc/notes/logic.md.
+After the 20 us bias wait, which covers the release of the regulator's reference filter, the logic calibrates every ratio (or only the programmed one): a range and band search counting `efm_clk` at /4 over 64 reference cycles, the band pair steps and the range steps of every boundary up to one range above that of N = 16, at N = 16 over 256 cycles and held in codes at each band's own frequency, the gain trim (fine 16 and 48 over 128 cycles each), and one lock per ratio that stores range, band, trim count and the 14-bit word. Acquisition is a slew of 256 ps a reference cycle with the integral frozen until `up` first changes sign, then gears that halve the proportional step down to the trimmed tracking step, each lasting at least 8 edges and ending three edges after the second sign change of `up` in it, then tracking at Ki/Kp = 1/16. The trim sets the tracking step from the measured DCO gain with the constant that gives a -3 dB bandwidth of 1 MHz in the model. A ratio write loads the stored state plus the drift register, orders `efm_sel` against the codes so `efm_clk` never exceeds 280 MHz, realigns the divider and runs the acquisition again. In lock the logic steps band or range when the integer part leaves 6 to 57. Two windows with the count of `up` outside 4 to 28 restart the gears from the 64 ps step. A window whose `efm_clk` count is more than two counts from its target clears `lock`, and because the slew alone moves the frequency by only 1 %, the word then holds the integral for one window with the divider in reset, the integral moves by that window's frequency error, and the divider is released with the slew. A loss of lock for 8 us lowers `out_en` and searches again. `filter_bypass` is high through the 20 us bias wait and for 40 reference cycles from every change of the range register, for a DCO whose shared lines are filtered; the present DCO has no such filters and no `filter_bypass` pin. The logic is described in doc/notes/logic.md.
 
 The register block is written on `ref` through `reg_write`, `reg_address` and `reg_wdata`, and read on `reg_rdata`:
 
@@ -128,6 +130,8 @@ The acquisition schedule was sized from the table of `python3 model/acquisition.
 | `make loop-transistor` | the whole transistor loop at one corner, for the record (hours of CPU) |
 | `make logic-bench` | the logic's self-checking bench, a second run of its range and band end cases with the 800-cycle start-up wait, and the reset test in Icarus |
 | `make efm-timing` | synthesises the logic for the slow Liberty and prints the worst `efm_clk` setup slack |
+| `make logic-area` | the logic's flip-flop count and cell area at the typical Liberty, unplaced |
+| `make noise-check` | the model's DCO noise estimate against a seeded injection into `nbias` and `vreg` at tt |
 | `make dsm` | the modulator reference bench |
 | `python3 model/acquisition.py` | the acquisition table of the logic mirror (about a minute) |
 | `python3 doc/plots.py FOLDER ...` | the model plots in doc/ from `model` bench run folders |
