@@ -423,18 +423,25 @@ def table_rows(path, header):
     return lines[1:]
 
 
-def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
-
-    Returns {name: array} for the requested names; the first column is the scale.
-    """
+def read_header(path):
+    """Column names of an ngspice wrdata file written with wr_vecnames."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path} is missing")
     lines = path.read_text().splitlines()
     if not lines or not lines[0].split():
         raise ValueError(f"{path} has no header line")
-    header = lines[0].split()
+    return lines[0].split()
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns {name: array} for the requested names; the first column is the scale.
+    """
+    path = Path(path)
+    header = read_header(path)
+    lines = path.read_text().splitlines()
     missing = [name for name in names if name not in header]
     if missing:
         raise ValueError(f"{path}: no column {missing[0]!r} in header {' '.join(header)!r}")

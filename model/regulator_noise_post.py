@@ -7,7 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.measure import read_wrdata  # noqa: E402
+from model.measure import read_header, read_wrdata  # noqa: E402
 from model import post  # noqa: E402
 
 NOISE_TABLE = "regulator_noise.txt"
@@ -22,16 +22,6 @@ LISTED = 8
 
 # the device totals must add up to the total, else the table was cut or misread
 CLOSURE = 0.02
-
-
-def read_header(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path} is missing")
-    lines = path.read_text().splitlines()
-    if not lines or not lines[0].split():
-        raise ValueError(f"{path} has no header line")
-    return lines[0].split()
 
 
 def device_totals(names):
