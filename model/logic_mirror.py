@@ -7,8 +7,6 @@ through LoopLogic, and compares the word and the lock flag on every reference ed
 import math
 from dataclasses import dataclass
 
-from model.loop_model import bandwidth_hz as closed_loop_bandwidth_hz
-
 F_REF = 40e6
 T_REF = 1 / F_REF
 
@@ -26,7 +24,7 @@ GEAR_CYCLES = 8
 GEAR_CROSSINGS = 2
 GEAR_HOLD = 3
 GEAR_INTEGRAL_SHIFT = 4
-TRACK_INTEGRAL_SHIFT = 4
+TRACK_INTEGRAL_SHIFT = 3
 SLEW_PS = 256
 GENTLE_PS = 64
 
@@ -54,10 +52,8 @@ TRACK_MIN = 1
 MODULATOR_SIGMA_S = 4.4e-12
 MODULATOR_SIGMA_PERIOD_S = 3 / 640e6
 DCO_SIGMA_S = 5.5e-12
+BANDWIDTH_PER_BETA_OVER_SIGMA_HZ = 5.1e6
 BANDWIDTH_HZ = 1e6
-# the word reaches the bank on the fifth efm_clk edge, and a decision waits one reference period
-SYNC_EDGES = 5
-DECISION_DELAY = 2
 
 
 def efm_divide(ratio):
@@ -68,34 +64,11 @@ def efm_period_s(ratio):
     return efm_divide(ratio) / (ratio * F_REF)
 
 
-def beta_over_sigma(ratio, bandwidth_hz=BANDWIDTH_HZ):
-    """beta/sigma whose linearized closed loop, with the tracking Ki/Kp and the loop's latency at this ratio,
-    has its -3 dB point at bandwidth_hz."""
-    sync = SYNC_EDGES * efm_period_s(ratio) / T_REF
-    integral_share = (1 << TRACK_INTEGRAL_SHIFT) / 256
-    low, high = 1e-3, 1.0
-    for _ in range(60):
-        middle = math.sqrt(low * high)
-        if closed_loop_bandwidth_hz(middle, integral_share * middle, 1.0, sync) < bandwidth_hz:
-            low = middle
-        else:
-            high = middle
-    return math.sqrt(low * high)
-
-
 def tracking_beta_s(ratio):
-    """Proportional step in seconds a reference period that gives the target bandwidth at this ratio.
-
-    The limit cycle that the step itself drives, a triangle of 2 (D + 1) beta peak to peak, adds to
-    sigma, so beta and sigma are iterated together.
-    """
+    """Proportional step in seconds a reference period that gives the target bandwidth at this ratio."""
     modulator = MODULATOR_SIGMA_S * efm_period_s(ratio) / MODULATOR_SIGMA_PERIOD_S
-    share = beta_over_sigma(ratio)
     sigma = math.hypot(modulator, DCO_SIGMA_S)
-    for _ in range(20):
-        limit_cycle = (DECISION_DELAY + 1) * share * sigma / math.sqrt(3)
-        sigma = math.sqrt(modulator ** 2 + DCO_SIGMA_S ** 2 + limit_cycle ** 2)
-    return share * sigma
+    return sigma * BANDWIDTH_HZ / BANDWIDTH_PER_BETA_OVER_SIGMA_HZ
 
 
 SLEW_UNIT = round(SLEW_PS * 1e-12 / T_REF * (1 << 18))

@@ -12,7 +12,7 @@ module step_table (
   localparam int TRIM_MIN = 8;
   localparam int TRIM_MAX = 63;
   localparam int SLEW_UNIT = 2684;
-  localparam int TRACK_INTEGRAL_SHIFT = 4;
+  localparam int TRACK_INTEGRAL_SHIFT = 3;
 
   logic [5:0]  count;
   logic [16:0] reciprocal;
@@ -37,18 +37,18 @@ module step_table (
   assign slew_step = (slew_product[33:16] > 18'd4095) ? 12'd4095 : slew_product[27:16];
   assign gentle_step = slew_step >> 2;
 
-  // tracking step as a share of the slew, 2^16 beta / 256 ps, for a -3 dB bandwidth of 1 MHz at each ratio
+  // tracking step as a share of the slew, 2^16 beta / 256 ps, for 1 MHz at each ratio's noise
   always_comb begin
     case (ratio)
-      5'd8:    track_fraction = 9'd190;
-      5'd9:    track_fraction = 9'd182;
-      5'd10:   track_fraction = 9'd175;
-      5'd11:   track_fraction = 9'd171;
-      5'd12:   track_fraction = 9'd167;
-      5'd13:   track_fraction = 9'd184;
-      5'd14:   track_fraction = 9'd179;
-      5'd15:   track_fraction = 9'd175;
-      default: track_fraction = 9'd172;
+      5'd8:    track_fraction = 9'd404;
+      5'd9:    track_fraction = 9'd380;
+      5'd10:   track_fraction = 9'd363;
+      5'd11:   track_fraction = 9'd349;
+      5'd12:   track_fraction = 9'd339;
+      5'd13:   track_fraction = 9'd387;
+      5'd14:   track_fraction = 9'd374;
+      5'd15:   track_fraction = 9'd363;
+      default: track_fraction = 9'd354;
     endcase
   end
 

@@ -85,7 +85,7 @@ The `loop` bench used 18.6, 14.0 and 31.5 minutes of CPU for its simulations at 
 
 ### Loop logic
 
-After the 20 us bias wait, which covers the release of the regulator's reference filter, the logic calibrates every ratio (or only the programmed one): a range and band search counting `efm_clk` at /4 over 64 reference cycles, the band pair steps and the range steps of every boundary up to one range above that of N = 16, at N = 16 over 256 cycles and held in codes at each band's own frequency, the gain trim (fine 16 and 48 over 128 cycles each), and one lock per ratio that stores range, band, trim count and the 14-bit word. Acquisition is a slew of 256 ps a reference cycle with the integral frozen until `up` first changes sign, then gears that halve the proportional step down to the trimmed tracking step, each lasting at least 8 edges and ending three edges after the second sign change of `up` in it, then tracking at Ki/Kp = 1/16. The trim sets the tracking step from the measured DCO gain with the constant that gives a -3 dB bandwidth of 1 MHz in the model. A ratio write loads the stored state plus the drift register, orders `efm_sel` against the codes so `efm_clk` never exceeds 280 MHz, realigns the divider and runs the acquisition again. In lock the logic steps band or range when the integer part leaves 6 to 57. Two windows with the count of `up` outside 4 to 28 restart the gears from the 64 ps step. A window whose `efm_clk` count is more than two counts from its target clears `lock`, and because the slew alone moves the frequency by only 1 %, the word then holds the integral for one window with the divider in reset, the integral moves by that window's frequency error, and the divider is released with the slew. A loss of lock for 8 us lowers `out_en` and searches again. `filter_bypass` is high through the 20 us bias wait and for 40 reference cycles from every change of the range register, for a DCO whose shared lines are filtered; the present DCO has no such filters and no `filter_bypass` pin. The logic is described in doc/notes/logic.md.
+After the 20 us bias wait, which covers the release of the regulator's reference filter, the logic calibrates every ratio (or only the programmed one): a range and band search counting `efm_clk` at /4 over 64 reference cycles, the band pair steps and the range steps of every boundary up to one range above that of N = 16, at N = 16 over 256 cycles and held in codes at each band's own frequency, the gain trim (fine 16 and 48 over 128 cycles each), and one lock per ratio that stores range, band, trim count and the 14-bit word. Acquisition is a slew of 256 ps a reference cycle with the integral frozen until `up` first changes sign, then gears that halve the proportional step down to the trimmed tracking step, each lasting at least 8 edges and ending three edges after the second sign change of `up` in it, then tracking. A ratio write loads the stored state plus the drift register, orders `efm_sel` against the codes so `efm_clk` never exceeds 280 MHz, realigns the divider and runs the acquisition again. In lock the logic steps band or range when the integer part leaves 6 to 57. Two windows with the count of `up` outside 4 to 28 restart the gears from the 64 ps step. A window whose `efm_clk` count is more than two counts from its target clears `lock`, and because the slew alone moves the frequency by only 1 %, the word then holds the integral for one window with the divider in reset, the integral moves by that window's frequency error, and the divider is released with the slew. A loss of lock for 8 us lowers `out_en` and searches again. `filter_bypass` is high through the 20 us bias wait and for 40 reference cycles from every change of the range register, for a DCO whose shared lines are filtered; the present DCO has no such filters and no `filter_bypass` pin. The logic is described in doc/notes/logic.md.
 
 The register block is written on `ref` through `reg_write`, `reg_address` and `reg_wdata`, and read on `reg_rdata`:
 

@@ -10,7 +10,7 @@ The model steps the loop one `efm_clk` edge at a time on the tuning table and th
 
 The DCO's noise into `ring1` is split by device: the first stage's own devices, `vreg` (regulator, level shifter, and the other stages, which reach `ring1` only through `vreg`) and the shared bias lines (the rest of the DCO and the bias block). The paths must sum to ngspice's total within 2 %. With g the impulse sensitivity and S the density at each phase, the own white level (100 MHz) adds as 3 mean(g² S), its excess below as 3 mean(|g| √S)², and each shared path as (3 mean(|g| √S))². |g| is used because every path pushes the edge under way.
 
-The trim sets β/σ so that the linearized closed loop at Ki/Kp = 1/16, with the loop's latency at the ratio, has its -3 dB point at 1 MHz (β/σ = 0.091 to 0.095), with σ iterated over the limit cycle that β drives (`logic_mirror.tracking_beta_s`). σ for the bandwidth is taken over locked cycles only. A noisy run that drops lock, or never sets it, adds to `lock_drops`, and a ratio without a locked stretch prints no bandwidth (0).
+The trim holds the plan's β/σ of the crossover (5.1 MHz times β/σ for 1 MHz) at Ki/Kp = 1/8. σ for the bandwidth is taken over locked cycles only. A noisy run that drops lock, or never sets it, adds to `lock_drops`, and a ratio without a locked stretch prints no bandwidth (0).
 
 ## Noise check
 
@@ -54,4 +54,4 @@ The shared bias lines set the DCO's noise at every corner, 26 dB above the -103 
 
 **Ratios that never lock.** With the step lag in the loop the tt bench stopped with no locked cycle at N = 12. Such a ratio now gives no bandwidth and counts as a drop, so the rows fail instead of the bench.
 
-**Tracking at Ki/Kp = 1/32.** With the step for 1 MHz at 1/32 (3 to 4 units) the logic bench's 30 K ramps at N = 16 and 12 dropped lock 131 and 99 times (`make logic-bench`, commit 31aa19c). At 1/16 the integral follows them and the bench passes.
+**Trim constant from the model's own bandwidth.** The -3 dB point of the linearized loop at Ki/Kp = 1/16 with the loop's latency gives β/σ of 0.091 to 0.095, about half the step of the crossover rule (finding 46 of the design review). At Ki/Kp = 1/32 that step dropped lock 131 and 99 times on the logic bench's 30 K ramps at N = 16 and 12 (`make logic-bench`, commit 31aa19c). At 1/16 the ramps held, but on the present noisy DCO the halved step raised the loop bench's TIE at ss from 19.0 to 29.9 ps, made 162 of 4500 runs of the acquisition table lose lock again, and relocked the logic bench's 3 ns phase wander only at its 4 us limit (commit 40204e3 merged with the logic's lock rules). The crossover rule was kept until the DCO is quiet, and the constant stands in signoff/pending as `trim_constant`.
