@@ -235,7 +235,7 @@ def test_noise_path_of_each_device(vector, path):
 
 
 def test_path_densities_from_a_noise_plot():
-    vectors = bm.read_ascii_raw(CASES / "ring_noise.raw")
+    vectors = bm.read_ascii_raw(CASES / "ring_noise_raw.txt")
     assert vectors["frequency"].tolist() == [1e4, 1e6]
     densities = bm.path_densities(vectors)
     assert densities["own"] == pytest.approx([9e-22, 3.6e-23], rel=1e-9)
@@ -245,7 +245,7 @@ def test_path_densities_from_a_noise_plot():
 
 
 def test_path_densities_fail_on_a_missing_device(tmp_path):
-    vectors = bm.read_ascii_raw(CASES / "ring_noise.raw")
+    vectors = bm.read_ascii_raw(CASES / "ring_noise_raw.txt")
     del vectors["onoise.m.xdco.xnbias.msky130_fd_pr__nfet_01v8"]
     with pytest.raises(ValueError):
         bm.path_densities(vectors)
@@ -255,7 +255,7 @@ def test_path_densities_fail_on_a_missing_device(tmp_path):
 
 
 def test_read_ascii_raw_rejects_short_or_garbled_files(tmp_path):
-    text = (CASES / "ring_noise.raw").read_text()
+    text = (CASES / "ring_noise_raw.txt").read_text()
     for bad in (text[:-40], text.replace("1.000000000000000e-06", "1.0e-0x"), text.replace("No. Points: 2", "No. Points: 3")):
         path = tmp_path / "bad.raw"
         path.write_text(bad)
