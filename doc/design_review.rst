@@ -286,7 +286,7 @@ The fourth review read the self-calibrating loop, whose DCO was about 20 dB too 
    * - 46
      - The trim's constant 5.1 MHz times β/σ is the crossover. With the integral path the -3 dB bandwidth is 1.6 to 1.65 times it, 2.1 to 2.4 MHz at β = 1.4 ps and σ = 7 ps.
      - breaks ``bandwidth`` high even with a quiet DCO
-     - None yet. The constant from the model's own -3 dB bandwidth at Ki/Kp = 1/16 and the loop's latency (β/σ of 0.091 to 0.095) was built, but on the present noisy DCO the halved step raised the TIE at ss from 19.0 to 29.9 ps and slowed relocks, so the crossover rule stays until the DCO is quiet. Ki/Kp of 1/32 lost lock on the logic bench's temperature ramps.
+     - None yet. The constant from the model's own -3 dB bandwidth at Ki/Kp = 1/16 and the loop's latency (β/σ of 0.091 to 0.095) was built, but on the present noisy DCO the halved step made 162 of 4500 runs of the acquisition table lose lock again and slowed the relock after a phase wander to the logic bench's 4 us limit, so the crossover rule stays until the DCO is quiet. Ki/Kp of 1/32 lost lock on the logic bench's temperature ramps.
      - ``bandwidth`` row at the worst ratio of every corner (``model`` bench), pending with ``trim_constant``.
    * - 47
      - σ for the detector's gain was pooled over stretches that include a loss of lock and a 256 ps reacquisition. One seed with one lock drop gave σ = 115 ps and 0.31 MHz where the others gave 9 to 21 ps.

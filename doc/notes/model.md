@@ -54,4 +54,4 @@ The shared bias lines set the DCO's noise at every corner, 26 dB above the -103 
 
 **Ratios that never lock.** With the step lag in the loop the tt bench stopped with no locked cycle at N = 12. Such a ratio now gives no bandwidth and counts as a drop, so the rows fail instead of the bench.
 
-**Trim constant from the model's own bandwidth.** The -3 dB point of the linearized loop at Ki/Kp = 1/16 with the loop's latency gives β/σ of 0.091 to 0.095, about half the step of the crossover rule (finding 46 of the design review). At Ki/Kp = 1/32 that step dropped lock 131 and 99 times on the logic bench's 30 K ramps at N = 16 and 12 (`make logic-bench`, commit 31aa19c). At 1/16 the ramps held, but on the present noisy DCO the halved step raised the loop bench's TIE at ss from 19.0 to 29.9 ps, made 162 of 4500 runs of the acquisition table lose lock again, and relocked the logic bench's 3 ns phase wander only at its 4 us limit (commit 40204e3 merged with the logic's lock rules). The crossover rule was kept until the DCO is quiet, and the constant stands in signoff/pending as `trim_constant`.
+**Trim constant from the model's own bandwidth.** The -3 dB point of the linearized loop at Ki/Kp = 1/16 with the loop's latency gives β/σ of 0.091 to 0.095, about half the step of the crossover rule (finding 46 of the design review). At Ki/Kp = 1/32 that step dropped lock 131 and 99 times on the logic bench's 30 K ramps at N = 16 and 12 (`make logic-bench`, commit 31aa19c). At 1/16 the ramps held, but on the present noisy DCO the halved step made 162 of 4500 runs of the acquisition table lose lock again and relocked the logic bench's 3 ns phase wander only at its 4 us limit (commit 40204e3 merged with the logic's lock rules). The crossover rule was kept until the DCO is quiet, and the constant stands in signoff/pending as `trim_constant`.
