@@ -292,7 +292,7 @@ The fourth review read the self-calibrating loop, whose DCO was about 20 dB too 
      - σ for the detector's gain was pooled over stretches that include a loss of lock and a 256 ps reacquisition. One seed with one lock drop gave σ = 115 ps and 0.31 MHz where the others gave 9 to 21 ps.
      - ``bandwidth`` and ``random_jitter`` misread, the spine jumps in lock
      - σ is taken from locked cycles only, and lock drops in the model's runs are counted and printed. A run that never locks gives no bandwidth.
-     - ``lock_drops`` row (``model`` bench, 0 at every corner).
+     - ``lock_drops`` row (``model`` bench, 0 at every corner): 32, 31 and 28 on the present DCO, pending.
    * - 48
      - ``rj_ps`` had no known-answer test of its terms, so the bang-bang and modulator densities multiplied by 4 left every model test passing.
      - a wrong jitter figure would pass CI
@@ -337,4 +337,4 @@ The fourth review read the self-calibrating loop, whose DCO was about 20 dB too 
      - At N = 8 the modulator runs at exactly four times the reference, so its fs/4 and fs/2 patterns fold to DC at the detector and the noiseless TIE reaches 46.9 ps at tt and 49.9 ps at ff.
      - deterministic TIE over 40 ps at 320 MHz
      - None. /2 is kept, because /3 and /4 gave 79.0 and 259.9 ps at tt over every fraction, the modulator's own error growing with its period.
-     - ``tie_every_ratio`` row (``model`` bench, every ratio and constant fraction, every corner).
+     - ``tie_every_ratio`` row (``model`` bench, every ratio and constant fraction, every corner): 49.5, 48.3 and 49.5 ps at N = 8 at tt, ss and ff in the clean-clone run, pending.

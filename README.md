@@ -30,16 +30,18 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 
 | Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
-| lowest DCO frequency | at most 320 MHz | 204.6 | 137.9 | 299.0 | `dco`, schematic |
-| highest DCO frequency | at least 640 MHz | 1038.6 | 761.7 | 1440.5 | `dco`, schematic |
-| band overlap | at least 25 % | 71.9 | 42.2 | 92.6 | `dco`, schematic |
-| drift of the stored 640 MHz codes, -40 to 125 °C | ±3 % | -3.13 | +4.68 | -2.50 | `dco`, schematic (pending at tt and ss) |
-| period shift from 20 mV at 10 MHz on the rail, worse of the stored 640 and 320 MHz codes | at most 0.4 % | 0.350 | 0.272 | 0.249 | `supply`, schematic |
-| `vreg` at -40 and 125 °C | 1.35 to 1.45 V | 1.393 to 1.421 | 1.379 to 1.407 | 1.405 to 1.435 | `regulator`, schematic |
-| bias start-up from 0 V at -40 and 125 °C | at most 1.5 us | 1.10 to 1.21 | 1.27 to 1.48 | 0.89 to 1.02 | `regulator`, schematic |
-| reference filter bypass opened after `bias_en`, -40 and 125 °C | at most 20 us | 9.16 to 12.07 | 10.88 to 16.57 | 7.65 to 8.98 | `reference_filter`, schematic |
-| `vref` against the unfiltered reference at 20 us, -40 and 125 °C | at most 0.05 % | 0.011 | 0.019 | 0.004 | `reference_filter`, schematic |
-| `vreg` back within 5 mV after the largest DCO code step | at most 50 ns | 1581 | not settled in 4.8 us | 1434 | `load_step`, schematic (pending) |
+| lowest DCO frequency | at most 320 MHz | 203.7 | 137.3 | 297.3 | `dco`, schematic |
+| highest DCO frequency | at least 640 MHz | 1028.7 | 755.2 | 1426.1 | `dco`, schematic |
+| band overlap | at least 25 % | 71.1 | 41.8 | 88.8 | `dco`, schematic |
+| drift of the stored 640 MHz codes, -40 to 125 °C | ±3 % | -2.92 | +5.64 | -2.37 | `dco`, schematic (pending at ss) |
+| period shift from 20 mV at 10 MHz on the rail, worse of the stored 640 and 320 MHz codes | at most 0.4 % | 0.290 | 0.397 | 0.357 | `supply`, schematic |
+| `vreg` at -40 and 125 °C | 1.35 to 1.45 V | 1.389 to 1.419 | 1.377 to 1.406 | 1.398 to 1.431 | `regulator`, schematic |
+| bias start-up from 0 V at -40 and 125 °C | at most 1.5 us | 1.10 to 1.37 | 1.42 to 1.46 | 0.93 to 1.18 | `regulator`, schematic |
+| reference filter bypass opened after `bias_en`, -40 and 125 °C | at most 20 us | 9.20 to 12.10 | 10.93 to 16.61 | 7.69 to 8.99 | `reference_filter`, schematic |
+| `vref` against the unfiltered reference at 20 us, -40 and 125 °C | at most 0.05 % | 0.003 | 0.004 | 0.006 | `reference_filter`, schematic |
+| noise at `vreg` at 1 MHz, ring's 1 mA as load | at most 8 nV/√Hz (tt) | 7.61 | 10.77 | 5.90 | `regulator_noise`, schematic (ss and ff reported) |
+| output impedance at `vreg`, 50 kHz to 10 MHz | at most 100 ohm | 41.2 | 61.8 | 29.4 | `regulator_noise`, schematic |
+| `vreg` back within 5 mV after the largest DCO code step | at most 50 ns | 199 | 255 | 165 | `load_step`, schematic (pending) |
 | clk_out duty cycle at 640 MHz | 45 to 55 % | 49.9 | 49.1 | 50.6 | `level_shifter`, schematic |
 | runt pulses when gated | 0 | 0 | 0 | 0 | `level_shifter`, schematic |
 | runt pulses on `clk_out` and `clk` at a band step, eight ring phases each way | 0 | 0 | 0 | 0 | `band_change`, schematic |
@@ -47,24 +49,27 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 | divider count errors at ss, 1.71 V and -40 °C | 0 | | 0 | | `divider`, schematic |
 | phase detector offset, 20 mismatch samples | ±10 ps | -0.75 to 6.56 | | | `bbpd`, schematic |
 | lock reached and held | 1 | 1 | 1 | 1 | `loop`, settling and transistor runs |
-| deterministic TIE at 640 MHz | at most 40 ps | 22.5 | 19.0 | 17.4 | `loop`, settling run |
-| tile-rail power at 640 MHz | at most 14 mW | 2.68 | | | `loop`, transistor run (analog blocks and kit drivers, logic not included) |
-| model against the transistor run, share of the start error | at most 20 % | 9.7 | 14.4 | 10.4 | `loop`, model from the transistor run's state |
-| worst relock over 72 ratio changes and 20 seeds | at most 4 us | none in 10 us (140 of 1440) | none in 10 us (147 of 1440) | none in 10 us (56 of 1440) | `model` (pending) |
-| worst relock after a 20 K change since calibration | at most 4 us | none in 10 us (140 of 1440) | none in 10 us (161 of 1440) | none in 10 us (54 of 1440) | `model` (pending) |
-| tracking bandwidth, ratio farthest from 1 MHz | 0.65 to 1.35 MHz | 0.116 | 0.111 | 0.140 | `model` (pending) |
-| random jitter, 10 kHz to 20 MHz at 640 MHz | at most 15 ps | 248 | 267 | 129 | `model`, estimate from simulated sensitivities and device noise (pending) |
-| DCO phase noise at 1 MHz, 640 MHz band | | -81.8 dBc/Hz | -81.6 dBc/Hz | -84.1 dBc/Hz | `model`, estimate from simulated sensitivities and device noise |
+| deterministic TIE at 640 MHz | at most 40 ps | 22.4 | 29.8 | 24.6 | `loop`, settling run |
+| tile-rail power at 640 MHz | at most 14 mW | 3.02 | | | `loop`, transistor run (analog blocks and kit drivers, logic not included) |
+| model against the transistor run, share of the start error | at most 20 % | 5.2 | 4.2 | 0.6 | `loop`, model from the transistor run's state |
+| worst relock over 72 ratio changes and 20 seeds | at most 4 us | none in 10 us (1239 of 1440) | none in 10 us (960 of 1440) | none in 10 us (1194 of 1440) | `model` (pending) |
+| worst relock after a 20 K change since calibration | at most 4 us | none in 10 us (1257 of 1440) | none in 10 us (963 of 1440) | none in 10 us (1227 of 1440) | `model` (pending) |
+| tracking bandwidth, ratio farthest from 1 MHz | 0.65 to 1.35 MHz | 0.056 | no lock at some ratios | no lock at some ratios | `model` (pending) |
+| lock drops in the model's noisy runs | 0 | 32 | 31 | 28 | `model` (pending) |
+| random jitter, 10 kHz to 20 MHz at 640 MHz | at most 15 ps | 3427 | 1694 | 3207 | `model`, estimate from simulated sensitivities and device noise (pending) |
+| DCO phase noise at 1 MHz from 640 MHz: total, shared bias lines, each stage's own devices, `vreg` | | -75.0, -75.0, -94.5, -103.5 dBc/Hz | -77.1, -77.1, -97.4, -101.2 dBc/Hz | -75.3, -75.3, -93.9, -105.5 dBc/Hz | `model`, estimate from simulated sensitivities and device noise |
 | fine DAC codes not rising, 640 MHz band | 0 | 0 | 0 | 0 | `dac`, schematic operating points |
-| largest dither tone within 1 MHz (stretch) | at most -60 dBc | -50.1 | -51.2 | -52.1 | `model` |
-| TIE of a long noiseless run, worst constant fraction (stretch) | at most 40 ps | 30.8 | 27.7 | 35.3 | `model` |
+| noiseless TIE, worst ratio and constant fraction | at most 40 ps | 49.5 | 48.3 | 49.5 | `model` (pending, at N = 8) |
+| largest dither tone within 1 MHz (stretch) | at most -60 dBc | -40.3 | -40.5 | -36.6 | `model` |
+| TIE of a long noiseless run at N = 16, worst constant fraction (stretch) | at most 40 ps | 30.8 | 27.9 | 34.3 | `model` |
 | modulator cycle misses, plain and HK cycles at M = 2^9 | 0, 4, 131872229 | 0, 4, 131872229 | | | `dsm`, reference |
 | Price's-theorem floor, published case | -64 ± 0.5 dB | -64.19 | | | `dsm`, closed form |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic`, Icarus |
 | worst lock time of the acquisition table | at most 4 us | 3.20 * | 2.40 * | 3.20 * | `python3 model/acquisition.py`, logic mirror |
 | `efm_clk` setup slack at the slow Liberty, 5 % derate, unplaced | at least 0 ns | | -0.94 * | | `make efm-timing` (pending with the flow rows) |
+| logic flip-flops and cell area at the typical Liberty, unplaced | | 1364, 106,276 um² * | | | `make logic-area` |
 
-The figures without a mark come from one clean-clone run of .ci/run on the present design, which took 53.7 minutes on 8 cores, 45.2 in the spec stage and 7.1 in the faults (listed as ci_time in signoff/pending). Figures marked * come from `python3 model/acquisition.py` and `make efm-timing` on the present logic.
+The figures without a mark come from one clean-clone run of .ci/run on commit a99cd23 with an empty HOME, which took 45.8 minutes on 8 cores (39.0 in the spec stage, 5.0 in the faults) and 279 CPU minutes (listed as ci_time in signoff/pending). Figures marked * come from `python3 model/acquisition.py`, `make efm-timing` and `make logic-area` on the present logic.
 
 The loop calibrates itself, locks at tt, ss and ff with the trimmed steps, meets its TIE and agrees with the model at every corner. The rows of the phase-domain model are not met. The model estimates the DCO's phase noise from .noise at 20 bias points of the oscillating ring, weighted by the impulse sensitivity and split into each stage's own devices, the shared bias lines and `vreg`. At 1 MHz from 640 MHz the shared lines give about -77 dBc/Hz at every corner (the DCO's own mirrors, because the fine DAC sums its current at `nbias`, the node that also carries their noise), against -109 in the plan's budget. The loop's tracking step cannot follow the frequency wander this causes, so lock drops in the model's noisy runs, the detector error grows to hundreds of picoseconds, some ratios give no bandwidth and most relocks do not complete.
 
@@ -81,7 +86,7 @@ The whole transistor deck (about 400 kit devices and the logic in d_cosim) costs
 
 Both start from the state that calibration would have stored, entered through the logic's restore path: range and band from a search, the gain trim's count for the measured fine gain, and the 14-bit word solved from the DCO's periods at the codes the modulator visits. The analog blocks are first run for 1.5 us at the stored codes until the regulator settles, and the periods are measured from that settled state, because the regulator overshoots by about 2 % for over a microsecond after the operating point. `step_error_pct` is the largest gap between the model, started from the transistor run's word, periods and first detector error, and the transistor run's detector error, cycle by cycle, as a share of that first error. `make loop-transistor` runs the whole transistor deck for the full 5 us (bench `loop_transistor`, which no row reads); it has not been run yet and is listed in signoff/pending.
 
-The `loop` bench used 18.6, 14.0 and 31.5 minutes of CPU for its simulations at tt, ss and ff in the clean-clone run (cpu_seconds.txt in its run folder), of which the ten-cycle transistor run took 9.6, 7.7 and 14.7 minutes. The `model` bench used 4.9, 4.4 and 10.3 minutes, most of it in the tuning table's transients and the impulse sensitivity.
+The `loop` bench runs its search, its transistor run and its settling run as three processes in turn, because each takes its start from the one before. In the clean-clone run its simulations used 16.3, 14.0 and 26.7 minutes of CPU at tt, ss and ff (cpu_seconds.txt in its run folder), of which the ten-cycle transistor run took 9.2, 7.1 and 15.0 minutes. The `model` bench's simulations used 8.2, 8.3 and 19.0 minutes, most of it in the tuning table's transients, the impulse sensitivity and its own fine-step runs.
 
 ### Loop logic
 

@@ -1,14 +1,14 @@
 # Shared noise of the DCO
 
-Whatever the three ring stages share moves all of them together, so its noise is not averaged by the ring. In the present DCO the fine DAC sums its current at `nbias`, the node that also carries the noise of the reference, range and diode mirrors, so that noise cannot be filtered without filtering the code. The model's estimate by path (`signoff sim signoff/pll.toml model --corner X`, model at commit 40204e3 on the present DCO, 1 MHz from 640 MHz) is:
+Whatever the three ring stages share moves all of them together, so its noise is not averaged by the ring. In the present DCO the fine DAC sums its current at `nbias`, the node that also carries the noise of the reference, range and diode mirrors, so that noise cannot be filtered without filtering the code. The model's estimate by path (`model` bench in the clean-clone run of .ci/run on commit a99cd23, 1 MHz from 640 MHz, dBc/Hz) is:
 
-| Corner | Each stage's own devices | Shared bias lines | `vreg` | Total (dBc/Hz) |
+| Corner | Each stage's own devices | Shared bias lines | `vreg` | Total |
 |---|---|---|---|---|
-| tt | -95.5 | -77.1 | -84.4 | -76.3 |
-| ss | -97.1 | -77.1 | -83.9 | -76.2 |
-| ff | -95.0 | -77.1 | -85.3 | -76.5 |
+| tt | -94.5 | -75.0 | -103.5 | -75.0 |
+| ss | -97.4 | -77.1 | -101.2 | -77.1 |
+| ff | -93.9 | -75.3 | -105.5 | -75.2 |
 
-The shared lines are mostly the DCO's own mirror devices (xpmirror, xnbias, xref, xrange). The budget of "Tile clock generator architecture", section Timing jitter and bandwidth, is -109 for the shared lines and -103 in total, so the shared path is about 32 dB over. The regulator has since been rebuilt to 7.6 nV/√Hz at `vreg` at 1 MHz (bias and regulator note), which the `vreg` column above does not include yet.
+The shared lines are mostly the DCO's own mirror devices (xpmirror, xnbias, xref, xrange). The budget of "Tile clock generator architecture", section Timing jitter and bandwidth, is -109 for the shared lines and for `vreg` and -103 in total, so the shared path is about 34 dB over, while the rebuilt regulator has brought `vreg` to -103.5 dBc/Hz at tt.
 
 ## Attempts
 

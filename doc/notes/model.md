@@ -25,22 +25,22 @@ The quiet run's floor is 1.7e-17 /Hz. Two more seeds of the `vreg` injection, ru
 
 ## Results
 
-tt and ss are `signoff sim signoff/pll.toml model --corner CORNER` at commit 40204e3. ff is the same bench at commit 31aa19c, whose simulations are those of 40204e3, with the model rerun by `--replay` at 40204e3, because 40204e3 changed only the tracking Ki/Kp. Random jitter is an estimate from simulated sensitivities and device noise.
+The figures are from the `model` bench in the clean-clone run of .ci/run on commit a99cd23 (present DCO, rebuilt regulator, tracking step of the crossover rule). Random jitter is an estimate from simulated sensitivities and device noise.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| `relock_us` (changes without relock in 10 us) | at most 4 us | 10.075 (1185) | 10.075 (1150) | 10.075 (1142) |
-| `lock_drops` | 0 | 32 | 38 | 33 |
-| `bandwidth_mhz` (highest of the ratios) | 0.65 to 1.35 MHz | 0 (0.148) | 0 (0.139) | 0 (0.101) |
-| `rj_ps` (DCO shared part) | at most 15 ps | 3103 (3101) | 2581 (2580) | 2502 (2501) |
-| `pn_own_dbc`, `pn_shared_dbc`, `pn_vreg_dbc` | | -95.5, -77.1, -84.4 | -97.1, -77.1, -83.9 | -95.0, -77.1, -85.3 |
-| `pn_1mhz_dbc` | | -76.3 | -76.2 | -76.5 |
-| `tie_pp_ps`, `tie_ratios_pp_ps` | at most 40 ps | 21.0, 33.8 | 22.8, 44.7 | 23.6, 37.9 |
-| `spur_dbc` | at most -60 dBc | -37.2 | -39.6 | -36.0 |
+| `relock_us` (changes without relock in 10 us) | at most 4 us | 10.075 (1239) | 10.075 (960) | 10.075 (1194) |
+| `lock_drops` | 0 | 32 | 31 | 28 |
+| `bandwidth_mhz` (highest of the ratios) | 0.65 to 1.35 MHz | 0.056 (0.132) | 0 (0.153) | 0 (0.116) |
+| `rj_ps` (DCO flicker part) | at most 15 ps | 3427 (3426) | 1694 (1692) | 3207 (3205) |
+| `pn_own_dbc`, `pn_shared_dbc`, `pn_vreg_dbc` | | -94.5, -75.0, -103.5 | -97.4, -77.1, -101.2 | -93.9, -75.3, -105.5 |
+| `pn_1mhz_dbc` | | -75.0 | -77.1 | -75.2 |
+| `tie_pp_ps`, `tie_ratios_pp_ps` | at most 40 ps | 30.8, 49.5 | 27.9, 48.3 | 34.3, 49.5 |
+| `spur_dbc` | at most -60 dBc | -40.3 | -40.5 | -36.6 |
 | `detector_offset_ps`, `detector_noise_ps` | | 1.44, 0.032 | 0.03, 1.22 | 1.16, 0.024 |
-| `step_share`, `step_tau_us` | | 0.73, 0.377 | 0.93, 0.227 | 0.78, 0.336 |
+| `step_share`, `step_tau_us` | | 1.5, 0 | 1.05, 0 | 1.5, 0 |
 
-The shared bias lines set the DCO's noise at every corner, 26 dB above the -103 dBc/Hz of the budget, and a ratio whose noisy runs never lock prints no bandwidth. The worst TIE over every ratio is at N = 8. The bench used 8.4 and 3.0 minutes of CPU in ngspice and the model at tt, 8.1 and 2.9 at ss, and 14.8 and 1.9 at ff, over the 15 minutes of one process at ff, of which the fine step took 5.6 minutes. The fine step's share moves with its window and time step (0.67 to 0.77 at tt in three runs, and 0.88 with trtol = 25), so its slow part is known to about a third. With the 1 MHz step, 162 of 4500 runs of the acquisition table (`python3 model/acquisition.py`, 2 ps of DCO jitter a period) lose lock again before 8 us, against none with the earlier step.
+The shared bias lines set the DCO's noise at every corner, and a ratio whose noisy runs never lock prints no bandwidth (0). The worst noiseless TIE over every ratio is at N = 8. On the rebuilt regulator the fine step overshoots its settled change at every corner (the fit stops at its bound of 1.5 at tt and ff), which a share at once with one lag cannot hold, so the model takes the static table there (`model_step_overshoot` in signoff/pending). On the earlier regulator the same fit gave 0.73, 0.93 and 0.78 with time constants of 0.38, 0.23 and 0.34 us (commit 40204e3). The bench's simulations used 8.2, 8.3 and 19.0 minutes of CPU at tt, ss and ff, each deck in an ngspice process of its own.
 
 ## Design failures
 
