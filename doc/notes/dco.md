@@ -25,13 +25,11 @@ The `dco` bench runs the real chain of bias, regulator, DCO and level shifter, w
 
 After the sweep, the deck finds the codes that calibration would store for 640 MHz at the corner's own temperature and measures them at -40 and 125 °C within the same run (`option temp` after each `reset`). The range is the one whose reach, from band 15 at fine 0 to band 0 at fine 63, centres 640 MHz best with at least 3 % to spare at both ends. Within it the band is the one whose interpolated fine code for 640 MHz is nearest 32. One point at that code and one correction by the band's mean fine step give the stored code, which runs within 1 % of 640 MHz. The two end points follow, and the deck writes the three to `dco_drift.txt`. The post script prints `drift_pct`, the change from -40 to 125 °C as a share of the frequency at -40 °C, with `cold_mhz` and `hot_mhz` (row `dco_drift`, ±3 %). It fails when a row is missing, when the codes differ between rows or when the stored code misses 640 MHz by more than 1 %.
 
-The window is early on purpose. When the ring starts, its load on the regulator changes, and `vreg` rises by about 18 mV over 150 ns and settles back to its operating point within about 1.5 us. With the previous DAC and fixed load, at range 1, band 2 and fine 36 (tt), the frequency read 637.9 MHz over cycles 3 to 9, 638.8 MHz over cycles 6 to 16, 649 MHz at 150 to 200 ns and 635.5 MHz after 1.5 us. The bench therefore reads about 0.4 % above the settled frequency. The offset is common to neighbouring points, so the overlap is barely affected.
-
-The bench took 5.3 minutes of CPU at tt, 5.1 at ss and 10.2 at ff in its last runs, with other simulations sharing the machine. At ff the operating point of each point needs true gmin stepping after dynamic gmin stepping fails, which doubles the time a point.
+The window is early on purpose, because `vreg` rises by about 18 mV over 150 ns after the ring starts and settles within about 1.5 us, so the bench reads about 0.4 % above the settled frequency, an offset common to neighbouring points.
 
 ## Results
 
-The corner figures of the `dco` bench are in the README with the run that made them. The stored 640 MHz codes and their drift, from `signoff sim signoff/pll.toml dco --corner X` after the regulator's reference filter was added (commit ea75b64 and later), are below.
+The corner figures of the `dco` bench are in the README with the run that made them. The stored 640 MHz codes and their drift on the earlier regulator, from `signoff sim signoff/pll.toml dco --corner X` after its reference filter was added (commit ea75b64), are below. On the rebuilt regulator the drift is -2.92, +5.64 and -2.37 % (README).
 
 | Corner | Range | Band | Fine | At the corner (MHz) | At -40 °C (MHz) | At 125 °C (MHz) | Drift (%) |
 |---|---|---|---|---|---|---|---|
@@ -45,8 +43,8 @@ The DCO's own reference path carries a small share of the noise at 10 kHz but mo
 
 ## Open points
 
-- The frequency at the stored 640 MHz codes moves by -3.07 % (tt), +4.69 % (ss) and -2.40 % (ff) from -40 to 125 °C, against ±3 %. The three attempts are listed under design failures. The ss case comes from the fine DAC's lost headroom at range 3 and -40 °C, which also breaks the band overlap at that crossing.
-- One range setting covers 2.2 to 2.4 to 1, because the binary bank has its largest fractional step at band 0 and the overlap binds there. With a temperature-flat ring the process spread is no longer offset by temperature (ss is hot and ff cold), so the range trim now spans 1.9 to 2.2 to 1 in frequency (0.8 of `iref` a step), which makes the total reach 5 to 1 at tt.
+- The frequency at the stored 640 MHz codes moves by -2.92 % (tt), +5.64 % (ss) and -2.37 % (ff) from -40 to 125 °C in the clean-clone run on commit a99cd23, against ±3 %. The ss case comes from the fine DAC's lost headroom at range 3 and -40 °C, which also breaks the band overlap at that crossing.
+- One range setting covers 2.2 to 2.4 to 1, because the binary bank has its largest fractional step at band 0, so the range trim spans 1.9 to 2.2 to 1 (0.8 of `iref` a step) and the total reach is 5 to 1 at tt.
 - At ss only range 3 reaches 640 MHz, with 17 % to spare. An extracted ring at 0.8 of the schematic would reach about 600 MHz there, so the fixed load must be revisited with the first extraction.
 - At ff, range 3 draws 2.1 mA from `vreg` at band 0, fine 63, above the regulator's 2 mA rating. Calibration never selects it at ff, since 640 MHz lies in range 0 or 1 there.
 - The ring start relies on `.ic` on `xdco.ring1`, which must remain a labelled net once the layout is extracted.
@@ -63,11 +61,11 @@ The DCO's own reference path carries a small share of the noise at 10 kHz but mo
 | 2 | V_BE less a PTAT step over 38 kohm, plus 1.3 uA PTAT, range trim 0.8 a step, stored 640 MHz codes (`dco` bench) | -3.43 % | +6.91 % | -3.23 % |
 | 3 | as 2 with the PMOS reference mirror and the DAC twice as wide, so the mirror keeps its headroom at ss and -40 °C (scratch, range 3, band 2, fine 44 at ss and range 3, band 9, fine 32 at tt) | -4.2 % | +6.4 % | not run |
 
-Attempt 3 was not kept. At ss the drift grows with the range setting (+0.8 % at range 1, band 8, +6.6 % at range 3, band 2), while at tt it falls (-3.4 % at range 2, -4.6 % at range 3). A later `dco` run at ss and -40 °C (see the crossings notes) showed the cause: the fine range shrinks to 1 % at range 3 there, because the DAC cells lose their drain headroom above `nbias` when the PMOS reference needs about 1 V of gate drive, so the stored code runs slow at -40 °C. Doubling the reference mirror's width (attempt 3) lowers that gate drive only a little. The fix, not yet made, is a lower `nbias` or DAC cells with their own headroom.
+Attempt 3 was not kept, because at ss the drift grows with the range setting (+0.8 % at range 1, +6.6 % at range 3) while at tt it falls, and the cause, the fine DAC's lost headroom at range 3 when cold, is not mended by a wider mirror (crossings note).
 
 **Operating point at ff.** Source stepping first halved the time of an ff point but failed at range 2, band 0, fine 63, so the deck keeps ngspice's default order of gmin and source stepping.
 
-**Fine LSB over budget.** With a DAC unit cell of W/L 1/3 (1/36 of the reference), the LSB at fine 0 was 0.37 to 0.42 % at tt. A cell of 2/9 alone gave 0.25 % and left 40 % overlap at ss and range 3, so the band step had to shrink with the fine range. The cell is now 1/5 and the fixed load was raised from 64 to 93 fF, which gives 0.21 to 0.24 % at tt and 55 % overlap at ss. The frequencies at fixed codes fell by 8 % (band 15) to 16 % (band 0), which the range trim takes up.
+**Fine LSB over budget.** A DAC cell of W/L 1/3 gave 0.37 to 0.42 % a code at tt. The cell is now 1/5 with the fixed load raised from 64 to 93 fF, which gives 0.21 to 0.24 % at tt and 55 % overlap at ss.
 
 **Bench time-out at ff.** Points of 18 cycles ran past 20 minutes at ff. They now run about 10 cycles (6.2 minutes at tt, 12.9 at ff in that run).
 
