@@ -82,6 +82,11 @@ logic-area:
 		/Chip area for module/ { area = $$NF; found = 1 } \
 		END { if (!found || flops == 0) exit 1; printf "flip_flops = %d\narea_um2 = %.0f\n", flops, area }' build/logic/area.txt
 
+# the dac bench gives the corner's netlists and the 640 MHz code, then the check injects its noise there
+noise-check: venv
+	signoff sim signoff/pll.toml dac --corner tt --out build/signoff/noise-check-tt
+	python3 model/noise_check.py build/signoff/noise-check-tt/spec/dac/tt
+
 lock:
 	signoff lock
 

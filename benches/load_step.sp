@@ -13,7 +13,7 @@ rout_en out_en_drive out_en 1k
 * chain
 xbias vdd 0 bias_en iref_reg iref_dco bias
 xregulator vdd 0 iref_reg vreg regulator
-xdco vreg 0 iref_dco band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 range0 range1 osc dco
+xdco vreg 0 iref_dco band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 range0 range1 0 osc dco
 xlevel_shifter vreg vdd 0 osc out_en clk clk_out level_shifter
 cspine clk_out 0 250f
 

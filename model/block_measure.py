@@ -8,6 +8,8 @@ from model import bbpd_post, loop_bench, measure
 from model.spice_run import SimulationError, kit_cells, ngspice, read_columns, read_raw
 
 RING_NODES = ("ring1", "ring2", "ring3")
+# nmos starver nodes in the DAC's operating points, above the starvers' saturation voltage at every corner
+STARVER_HOLD_V = 0.35
 
 
 def tuning_deck(corner, codes, points, nodesets):
@@ -142,14 +144,20 @@ ANCHOR_CODES = (0, 16, 32, 48, 63)
 def dac_curve(corner, range_trim, band, low_hz, high_hz):
     """Frequency at every fine code in one band.
 
-    The DAC's output is read as the voltage of `nbias` in the operating point of every code, which is
-    exact to well under a tenth of an LSB. Frequency transients at five codes map that voltage to
-    frequency by a quadratic. Transients at every code read 0.1 % apart from point to point, because
-    each starts the ring and the regulator afresh, and that is half an LSB.
+    The DAC's output is read as the nmos current of the three stages in the operating point of every
+    code, with each stage's starver node held where the starvers conduct, which is exact to well under a
+    tenth of an LSB. Frequency transients at five codes map that current to frequency by a quadratic.
+    Transients at every code read 0.1 % apart from point to point, because each starts the ring and the
+    regulator afresh, and that is half an LSB.
     """
     levels = loop_bench.code_levels(range_trim, band, 0)
-    # ring3 is held low, which stops the ring and lets each point converge at ff, and nbias does not see it
+    # ring3 is held low, which stops the ring and lets each point converge at ff; the nmos starver nodes
+    # are held, so every nmos leg steered into a stage conducts whatever the stage's state, and the pmos
+    # side is left free, since holding it would load vreg with all three stages' current
+    stages = (1, 2, 3)
     sources = ["vcode code 0 0", "vhold xdco.ring3 0 0"]
+    sources += [f"vhold_sn{stage} xdco.sn{stage} 0 {STARVER_HOLD_V}" for stage in stages]
+    current = "-(" + " + ".join(f"i(vhold_sn{stage})" for stage in stages) + ")"
     for pin in loop_bench.CODE_PINS:
         if pin.startswith("fine"):
             weight = 1 << int(pin[4:])
@@ -164,8 +172,9 @@ def dac_curve(corner, range_trim, band, low_hz, high_hz):
     start.write_text(tuning_deck(corner, "\n".join(sources), f"alter vcode = 32\nop\nwrite {start.stem}.raw", ""))
     (corner.folder / f"{start.stem}.raw").unlink(missing_ok=True)
     ngspice(start, start.with_suffix(".log"))
-    nodesets = loop_bench.nodeset_lines(read_raw(corner.folder / f"{start.stem}.raw"), held=("code", "xdco.ring3"))
-    control = "\n".join(f"alter vcode = {code}\nop\nlet nbias_{code} = v(xdco.nbias)\nprint nbias_{code} >> dac_bias.txt\n"
+    held = ("code", "xdco.ring3", *(f"xdco.sn{stage}" for stage in stages))
+    nodesets = loop_bench.nodeset_lines(read_raw(corner.folder / f"{start.stem}.raw"), held=held)
+    control = "\n".join(f"alter vcode = {code}\nop\nlet stages_{code} = {current}\nprint stages_{code} >> dac_bias.txt\n"
                         f"destroy all" for code in range(64))
     path = corner.folder / "dac_bias.sp"
     path.write_text(tuning_deck(corner, "\n".join(sources), control, nodesets))
@@ -177,29 +186,30 @@ def dac_curve(corner, range_trim, band, low_hz, high_hz):
 
 
 def bias_from_text(text):
-    """nbias at fine codes 0 to 63 from the printed values nbias_CODE = VALUE; a code missing or twice fails."""
-    found = re.findall(r"(?m)^nbias_(\d+)\s*=\s*(\S+)\s*$", text)
+    """Stage current at fine codes 0 to 63 from the printed values stages_CODE = VALUE; a code missing or
+    twice fails."""
+    found = re.findall(r"(?m)^stages_(\d+)\s*=\s*(\S+)\s*$", text)
     codes = [int(code) for code, _ in found]
     if sorted(codes) != list(range(64)):
-        raise SimulationError(f"nbias read at {len(set(codes))} of 64 fine codes")
+        raise SimulationError(f"stage current read at {len(set(codes))} of 64 fine codes")
     try:
         values = {int(code): float(value) for code, value in found}
     except ValueError:
-        raise SimulationError("an nbias value cannot be read") from None
+        raise SimulationError("a stage current cannot be read") from None
     bias = np.array([values[code] for code in range(64)])
     if not np.all(np.isfinite(bias)):
-        raise SimulationError("an nbias value is not a number")
+        raise SimulationError("a stage current is not a number")
     return bias
 
 
 def frequency_from_bias(bias, anchor_hz):
-    """Frequency of every code from its bias voltage, by a quadratic through the anchor codes."""
+    """Frequency of every code from its stage current, by a quadratic through the anchor codes."""
     bias = np.asarray(bias, dtype=float)
     anchor_hz = np.asarray(anchor_hz, dtype=float)
     if bias.shape != (64,) or anchor_hz.shape != (len(ANCHOR_CODES),):
-        raise ValueError("need 64 bias voltages and one frequency at each anchor code")
+        raise ValueError("need 64 stage currents and one frequency at each anchor code")
     if not (np.all(np.isfinite(bias)) and np.all(np.isfinite(anchor_hz))):
-        raise ValueError("bias voltages and anchor frequencies must be finite")
+        raise ValueError("stage currents and anchor frequencies must be finite")
     fit = np.polyfit(bias[list(ANCHOR_CODES)], anchor_hz, 2)
     return np.polyval(fit, bias)
 

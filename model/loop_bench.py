@@ -59,7 +59,7 @@ vout_en out_en_source 0 {{vdd}}
 rout_en out_en_source out_en 1k
 xbias vdd 0 bias_en iref_reg iref_dco bias
 xregulator vdd 0 iref_reg vreg regulator
-xdco vreg 0 iref_dco """ + DCO_CODES + """ osc dco
+xdco vreg 0 iref_dco """ + DCO_CODES + """ 0 osc dco
 xlevel_shifter vreg vdd 0 osc out_en clk clk_out level_shifter
 xspine clk_out 0 sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 xdivider_input clk 0 0 vdd vdd divider_input sky130_fd_sc_hd__inv_2
@@ -254,7 +254,7 @@ BLOCKS_DECK = """* analog blocks at the stored codes, run to their steady state
 .subckt analog_blocks vdd vss {pins} clk_out
 xbias vdd vss bias_en iref_reg iref_dco bias
 xregulator vdd vss iref_reg vreg regulator
-xdco vreg vss iref_dco """ + DCO_CODES + """ osc dco
+xdco vreg vss iref_dco """ + DCO_CODES + """ 0 osc dco
 xlevel_shifter vreg vdd vss osc out_en clk clk_out level_shifter
 xdivider_input clk vss vss vdd vdd divider_input sky130_fd_sc_hd__inv_2
 .ends analog_blocks
@@ -395,9 +395,8 @@ wrdata {data} {vectors}
 LOGIC_PINS = ["bias_en", "out_en", "band3", "band2", "band1", "band0", "range1", "range0", "fine5", "fine4", "fine3",
               "fine2", "fine1", "fine0", "p3", "p2", "p1", "p0", "ext", "rstb", "efm_sel1", "efm_sel0", "lock", "ratio_error",
               "filter_bypass"]
-# the logic's filter_bypass drives only its driver here, because this DCO has no filters to bypass
 PLL_PINS = ["bias_en", "out_en", "band0", "band1", "band2", "band3", "fine0", "fine1", "fine2", "fine3", "fine4", "fine5",
-            "range0", "range1", "p0", "p1", "p2", "p3", "ext", "rstb", "efm_sel0", "efm_sel1"]
+            "range0", "range1", "p0", "p1", "p2", "p3", "ext", "rstb", "efm_sel0", "efm_sel1", "filter_bypass"]
 
 
 def start_levels(range_trim, band, word):

@@ -261,7 +261,7 @@ def measure_blocks(corner):
     offset, detector_noise = block_measure.detector(corner)
     change, shift = block_measure.temperature_shift(corner, (range_16, band_16, code), dac[code], float(os.environ["SIGNOFF_TEMP"]))
     return {"temperature_change_k": change, "temperature_shift": shift, "corner": corner.name, "table": {f"{r},{b}": list(v) for (r, b), v in table.items()}, "dac_hz": dac.tolist(),
-            "dac_bias_v": dac_bias.tolist(), "range_16": range_16, "band_16": band_16, "code_16": code,
+            "dac_stage_current_a": dac_bias.tolist(), "range_16": range_16, "band_16": band_16, "code_16": code,
             "isf": {str(n): [p.tolist(), g.tolist()] for n, (p, g) in isf.items()},
             "cycle": {k: np.asarray(v).tolist() for k, v in cycle.items()},
             "ring_noise": ring_noise, "detector": {"offset_s": offset, "noise_s": detector_noise},
@@ -333,8 +333,8 @@ def dac_main():
     corner = loop_bench.Corner.from_environment()
     kit_cells(loop_bench.KIT_CELLS, corner.folder / "kit_cells.spice")
     range_trim, band, dac, bias = dac_blocks(corner)
-    np.savetxt(corner.folder / "dac_curve.txt", np.column_stack([np.arange(64), bias, dac]), fmt=["%d", "%.9f", "%.6f"],
-               header="fine nbias_v frequency_hz")
+    np.savetxt(corner.folder / "dac_curve.txt", np.column_stack([np.arange(64), bias, dac]), fmt=["%d", "%.9e", "%.6f"],
+               header="fine stage_current_a frequency_hz")
     reversals = np.nonzero(np.diff(dac) <= 0)[0]
     print(f"the search takes range {range_trim} and band {band} at 640 MHz; the DAC "
           + (f"does not rise at codes {(reversals + 1).tolist()}" if len(reversals) else "rises at every code"), file=sys.stderr)

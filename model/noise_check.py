@@ -19,7 +19,7 @@ from model.loop_bench import KIT_CELLS, Corner  # noqa: E402
 from model.spice_run import SimulationError, kit_cells, ngspice, read_columns  # noqa: E402
 
 TARGET_HZ = 640e6
-INJECTIONS = {"nbias": "xdco.nbias", "vreg": "vreg"}
+INJECTIONS = {"nline": "xdco.nline", "vreg": "vreg"}
 # S_y at 1 MHz that the injection is sized for, about 30 dB above the transient's own numerical noise
 TARGET_SY = 1e-14
 SAMPLE_S = 1e-9

@@ -17,16 +17,15 @@ cw_pb pb vss 5f $ wire estimate, gate line to the output mirrors
 
 * outputs
 xout_reg iref_reg pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 $ unity copy, 10 uA
-xout_dco iref_dco pb vdd vdd sky130_fd_pr__pfet_01v8 w=5.3 l=2 ad=1.537 as=1.537 pd=11.18 ps=11.18 $ about 1.7 uA of rising current, the small share that centres the drift over the corners, wider since the regulator amplifier changed the fall of vreg with temperature
 cw_iref_reg iref_reg vss 10f $ wire estimate, route to the regulator
 cw_iref_dco iref_dco vss 20f $ wire estimate, route to the dco
 
 * falling current, v_be across poly
 xctat_source ctat_gate pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=2 $ 5 uA copy of the core into the pnp
-xctat_diode ctat_gate ctat_gate ctat_emitter vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=16 $ sixteen times the follower, so the poly sees v_be less a ptat step and the current falls faster
+xctat_diode ctat_gate ctat_gate ctat_emitter vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=96 $ 96 times the follower, so the poly sees v_be less a ptat step and the current falls about as fast as the ring rises with temperature
 xctat_pnp vss vss ctat_emitter sky130_fd_pr__pnp_05v5_W3p40L3p40 m=4 $ low current density lowers v_be, so ctat_gate stays below 1.4 v at ss and -40 c
 xctat_follower ctat_drain ctat_gate ctat_source vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ lvt keeps it in saturation under the pmos diode at 1.71 v
-xctat_res ctat_source vss vss sky130_fd_pr__res_high_po w=0.35 l=34 $ about 38 kohm, sets about 17 uA at 27 c
+xctat_res ctat_source vss vss sky130_fd_pr__res_high_po w=0.35 l=26 $ about 29 kohm, sets about 18 uA at 27 c
 xctat_mirror ctat_drain ctat_drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 $ lvt leaves the follower its drain headroom
 xout_ctat iref_dco ctat_drain vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 $ unity copy into the dco
 cw_ctat_drain ctat_drain vss 5f $ wire estimate

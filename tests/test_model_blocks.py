@@ -320,7 +320,7 @@ def test_nearest_band_passes_a_failed_read_on():
 
 def test_bias_from_printed_values():
     values = 0.7 + 2e-4 * np.arange(64)
-    lines = [f"nbias_{code} = {value:.9e}" for code, value in zip(range(64), values)]
+    lines = [f"stages_{code} = {value:.9e}" for code, value in zip(range(64), values)]
     text = "\n".join(lines[32:] + lines[:32])
     assert np.allclose(bm.bias_from_text(text), values, rtol=0, atol=1e-12)
     with pytest.raises(bm.SimulationError):
@@ -328,9 +328,9 @@ def test_bias_from_printed_values():
     with pytest.raises(bm.SimulationError):
         bm.bias_from_text("\n".join(lines + lines[5:6]))
     with pytest.raises(bm.SimulationError):
-        bm.bias_from_text("\n".join(lines[:10] + ["nbias_10 = nan"] + lines[11:]))
+        bm.bias_from_text("\n".join(lines[:10] + ["stages_10 = nan"] + lines[11:]))
     with pytest.raises(bm.SimulationError):
-        bm.bias_from_text("\n".join(lines[:10] + ["nbias_10 = 0.7x"] + lines[11:]))
+        bm.bias_from_text("\n".join(lines[:10] + ["stages_10 = 0.7x"] + lines[11:]))
 
 
 def test_worst_fractions_pick_the_largest_in_either_order():
