@@ -47,6 +47,8 @@ cefm efm_clk 0 20f $ logic clock root and wire estimate
 
 .tran 20p 190n
 
+.options klu
+
 .control
 set num_threads=1
 set wr_singlescale
