@@ -43,6 +43,7 @@ rrange1 up_drive range1 1k
 .ic v(xdco.ring1)=0
 
 .tran 30p 2.8u 0 30p
+.options klu
 
 .control
 set num_threads=1

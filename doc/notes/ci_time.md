@@ -50,5 +50,6 @@ The supply figure is just as sensitive. With KLU in place of the default solver 
 | 5 | KLU in the divider deck | whole bench at ff 14.7 CPU minutes against about 16.1. Its 1000 MHz run took 172.7 s against 193.8 s when both ran side by side, and 215 s against 269 s when they ran in turn. Every figure was equal (count errors 0, glitches 0, 1000 MHz, 0.53357 mW, 17 edges), with the same time points and edges within 0.0001 ps | yes |
 | 5 | KLU in the supply deck | 21.0 CPU minutes against 19.3 under a heavier load. The shift at 640 MHz moved from 0.2826 to 0.3931 % and at 320 MHz from 0.3570 to 0.3397 % | no |
 | 5 | KLU in the dco deck | 12.9 CPU minutes against 12.3 under a heavier load. `f_min_mhz` moved from 297.29 to 297.21 and other table points by up to 0.23 %, and the drift was equal | no |
+| 5 | KLU in the load step deck | side by side at ff, 11.8 CPU minutes against 13.0. `recovery_ns` was equal at 164.84 ns, `recovery_down_ns` moved from 158.47 to 158.45 ns and `overshoot_mv` from 31.398 to 31.397, and the others were equal | yes |
 
 The settled blocks take about 70 % of the loop bench's search, with their steps at the 31 ps limit, so the search shortens only with less simulated time. The divider's transient is limited by the truncation error, not by its step limit (533 s against 564 s at tt with twice the limit, with `power_mw` moving by 2 %). The chain of bias, regulator, DCO and level shifter needs about five Newton iterations a time step at every tolerance tried, and the supply figure depends on how long the regulator settles before the sine, so neither bench was shortened further.
