@@ -11,13 +11,13 @@ xrange1_switch iref_pa range1 range_leg1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 
 * gate lines
 * every device on a line is the same unit, so the starver and fine leg ratios hold at every corner
 xpa iref_pa iref_pa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20 $ a tenth of a starver, lvt keeps the mirror in saturation on 1.4 V
-xpfilter iref_pa pline vss sky130_fd_pr__res_xhigh_po w=0.35 l=27 $ about 200 kohm
-xpcap pline vreg pline pline sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=120 $ about 100 pF in accumulation, tied to vreg so the line follows the rail above its pole near 8 kHz
+xpfilter iref_pa pline vss sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ about 1 Mohm
+xpcap pline vreg pline pline sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=120 $ about 100 pF in accumulation, tied to vreg so the line follows the rail above its pole near 1.6 kHz
 xpbypass iref_pa filter_bypass pline vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ settles the line within the 1 us bypass
 xncopy nref iref_pa vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20 $ unity copy into the nmos line
 xnd nref nref vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20 $ a tenth of a starver
-xnfilter nref nline vss sky130_fd_pr__res_xhigh_po w=0.35 l=27 $ about 200 kohm
-xncap vss nline vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=120 $ about 100 pF, pole near 8 kHz
+xnfilter nref nline vss sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ about 1 Mohm
+xncap vss nline vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=120 $ about 100 pF, pole near 1.6 kHz
 xnbypass nref filter_bypass nline vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ settles the line within the 1 us bypass
 cw_pline pline vss 20f $ wire estimate, line along the ring
 cw_nline nline vss 20f $ wire estimate, line along the ring

@@ -78,9 +78,9 @@ def test_recorded_check():
             nc.agreement_db(entry["measured_sy"], record["floor_sy"], entry["estimated_sy"]), abs=1e-9)
         assert entry["met"] == (abs(entry["difference_db"]) <= nc.TOLERANCE_DB)
         assert entry["measured_sy"] > 10 * record["floor_sy"]
-    # the gate line of nbias agrees; vreg reads 4.3 dB above the estimate on the present DCO
-    assert record["nbias"]["met"] and abs(record["nbias"]["difference_db"]) < 1.0
-    assert not record["vreg"]["met"] and record["vreg"]["difference_db"] == pytest.approx(4.25, abs=0.01)
+    # vreg agrees; the nmos gate line reads 6 dB above the estimate on the present DCO
+    assert record["vreg"]["met"] and abs(record["vreg"]["difference_db"]) < 1.0
+    assert not record["nline"]["met"] and record["nline"]["difference_db"] == pytest.approx(6.05, abs=0.01)
 
 
 def test_injected_fluctuation_takes_out_the_quiet_glide():

@@ -90,7 +90,7 @@ The `loop` bench runs its search, its transistor run and its settling run as thr
 
 ### Loop logic
 
-After the 20 us bias wait, which covers the release of the regulator's reference filter, the logic calibrates every ratio (or only the programmed one): a range and band search counting `efm_clk` at /4 over 64 reference cycles, the band pair steps and the range steps of every boundary up to one range above that of N = 16, at N = 16 over 256 cycles and held in codes at each band's own frequency, the gain trim (fine 16 and 48 over 128 cycles each), and one lock per ratio that stores range, band, trim count and the 14-bit word. Acquisition is a slew of 256 ps a reference cycle with the integral frozen until `up` first changes sign, then gears that halve the proportional step down to the trimmed tracking step, each lasting at least 8 edges and ending three edges after the second sign change of `up` in it, then tracking. A ratio write loads the stored state plus the drift register, orders `efm_sel` against the codes so `efm_clk` never exceeds 280 MHz, realigns the divider and runs the acquisition again. In lock the logic steps band or range when the integer part leaves 6 to 57. Two windows with the count of `up` outside 4 to 28 restart the gears from the 64 ps step. A window whose `efm_clk` count is more than two counts from its target clears `lock`, and because the slew alone moves the frequency by only 1 %, the word then holds the integral for one window with the divider in reset, the integral moves by that window's frequency error, and the divider is released with the slew. A loss of lock for 8 us lowers `out_en` and searches again. `filter_bypass` is high through the 20 us bias wait and for 40 reference cycles from every change of the range register, for a DCO whose shared lines are filtered; the present DCO has no such filters and no `filter_bypass` pin. The logic is described in doc/notes/logic.md.
+After the 20 us bias wait, which covers the release of the regulator's reference filter, the logic calibrates every ratio (or only the programmed one): a range and band search counting `efm_clk` at /4 over 64 reference cycles, the band pair steps and the range steps of every boundary up to one range above that of N = 16, at N = 16 over 256 cycles and held in codes at each band's own frequency, the gain trim (fine 16 and 48 over 128 cycles each), and one lock per ratio that stores range, band, trim count and the 14-bit word. Acquisition is a slew of 256 ps a reference cycle with the integral frozen until `up` first changes sign, then gears that halve the proportional step down to the trimmed tracking step, each lasting at least 8 edges and ending three edges after the second sign change of `up` in it, then tracking. A ratio write loads the stored state plus the drift register, orders `efm_sel` against the codes so `efm_clk` never exceeds 280 MHz, realigns the divider and runs the acquisition again. In lock the logic steps band or range when the integer part leaves 6 to 57. Two windows with the count of `up` outside 4 to 28 restart the gears from the 64 ps step. A window whose `efm_clk` count is more than two counts from its target clears `lock`, and because the slew alone moves the frequency by only 1 %, the word then holds the integral for one window with the divider in reset, the integral moves by that window's frequency error, and the divider is released with the slew. A loss of lock for 8 us lowers `out_en` and searches again. `filter_bypass` is high through the 20 us bias wait and for 40 reference cycles from every change of the range register, and shorts the DCO's gate line filters while it is high. The logic is described in doc/notes/logic.md.
 
 The register block is written on `ref` through `reg_write`, `reg_address` and `reg_wdata`, and read on `reg_rdata`:
 
@@ -136,7 +136,7 @@ The acquisition schedule was sized from the table of `python3 model/acquisition.
 | `make logic-bench` | the logic's self-checking bench, a second run of its range and band end cases with the 800-cycle start-up wait, and the reset test in Icarus |
 | `make efm-timing` | synthesises the logic for the slow Liberty and prints the worst `efm_clk` setup slack |
 | `make logic-area` | the logic's flip-flop count and cell area at the typical Liberty, unplaced |
-| `make noise-check` | the model's DCO noise estimate against a seeded injection into `nbias` and `vreg` at tt |
+| `make noise-check` | the model's DCO noise estimate against a seeded injection into the NMOS gate line `nline` and `vreg` at tt |
 | `make dsm` | the modulator reference bench |
 | `python3 model/acquisition.py` | the acquisition table of the logic mirror (about a minute) |
 | `python3 doc/plots.py FOLDER ...` | the model plots in doc/ from `model` bench run folders |

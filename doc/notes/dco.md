@@ -2,21 +2,22 @@
 
 ## Design
 
-The DCO is a three-stage current-starved ring on `vreg`. The current from `iref` (about 17 uA at 27 °C, falling with temperature so that the frequency at fixed codes stays nearly flat) flows into an NMOS diode (xref), whose copies form a trimmed reference of `iref` times (1 + 0.8 `range`) in a PMOS diode (xpa). That reference feeds the base leg (four times the reference) and the six binary fine DAC cells (1/60 of the reference for one LSB), which sum into the NMOS starver reference `nbias` through NMOS switches scaled with their cells. A unity copy gives the PMOS starver reference `pbias`. Each ring stage has a PMOS and an NMOS starver at six times its reference. Because the range trim acts on the reference, it scales the ring and DAC currents together.
+The DCO is a three-stage current-starved ring on `vreg`. Its current path is built so that nothing the three stages share carries noise near the loop bandwidth. The current from `iref` (about 18 uA at 27 °C, falling with temperature so that the frequency at fixed codes stays nearly flat) flows into an NMOS diode (xref), whose copies of 1.6 + 2.4 `range` times `iref` are switched at their drains into the PMOS line diode (xpa). A unity PMOS copy feeds the NMOS line diode (xnd). Each diode drives its gate line (`pline`, `nline`) through 1 Mohm of xhigh_po poly into about 100 pF of MOS capacitance, so the lines' pole lies near 1.6 kHz. The PMOS line's capacitor is tied to `vreg`, so the line follows the rail above the pole and the supply does not reach the starvers' gate drive. `filter_bypass` shorts both resistors at start-up and for 40 reference cycles after a range change, when the lines must follow a new reference within 1 us.
 
-The inverter devices are much stronger than the starvers (50 um PMOS, 14 um NMOS), so the starvers set the current and the frequency follows it. The starvers are wide at low overdrive and twice the minimum length, to lower their flicker noise and keep their headroom on 1.4 V. The PMOS mirrors and starvers are pfet_01v8_lvt, because a pfet_01v8 diode needs about 1.2 V of gate drive at these currents.
+Every device on a line is one unit (NMOS W/L 1/0.6, PMOS lvt W/L 1/0.5), so the ratios hold at every corner. Each stage's starvers are 200 units, ten times their diode, and beside them sit the fine legs of bits 2 to 5 (4 to 32 units) on each line. The legs of bits 0 and 1 sit in stage 1 alone at three times their weight, which saves 40 devices and unbalances the stages by at most 4.5 %. One unit is about 0.5 % of a starver's current, which gives 0.19 to 0.25 % of frequency a code. Each leg always conducts and is steered at its drain, into its stage's starver node or into the shared `dump` node, so its channel charge and the lines' charge do not change with the code. Parked PMOS legs feed parked NMOS legs through `dump`, and a pair of diodes there carries only their mismatch, so a parked leg costs no supply current. While a leg is parked, a dummy switch whose source is drawn as large as the leg's drain node takes its place on the starver node, because the starver node's capacitance alone moves the frequency with the code (see failures).
 
-Every ring node carries a fixed MIM capacitor (6.65 by 6.65 um, 93 fF) and a bank of 1, 2, 4 and 8 MIM units (2.5 by 2.5 um, 14 fF each) switched to `vss` by NMOS devices on `band0` to `band3`. The fixed load is mostly MIM so that the band ratio tracks the MIM corner. An off plate floats between 0 V and the ring swing, so its switch never forward biases. An on plate moves by less than 30 mV. A buffer on `vreg` copies `ring3` to `osc`, and equal dummies load `ring1` and `ring2`. Wire loads are estimated at 10 fF on each ring node and on `osc`, 3 fF on each starver node and 20 fF on each bias line.
+The inverter devices are much stronger than the starvers, so the starvers set the current. The NMOS inverter device is twice minimum length, since its flicker noise on the edges was the second largest of a stage's own. The PMOS devices on the lines are pfet_01v8_lvt, because a pfet_01v8 diode needs about 1.2 V of gate drive at these currents.
 
-The fine LSB, the band step and the span of one range setting are set together. The DAC unit cell (W/L 1/5, L = 5 um) gives about 0.23 % of frequency a code at fine 0 and tt. The band overlap then binds at bands 0 and 1 at ss and range 3, where the fine range shrinks to 10.7 %. The fixed load was sized so that the band 0 step there is 6.6 %, which leaves 55 % overlap. The unit is about 0.07 of the band 0 node load, so the bank spans 2.0 to 1 in frequency and one range setting covers 2.2 to 2.4 to 1 with the fine range.
+Every ring node carries a fixed MIM capacitor (6.65 by 6.65 um, 93 fF) and a bank of 1, 2, 4 and 8 MIM units (2.35 by 2.35 um, 12 fF each) switched to `vss` by NMOS devices on `band0` to `band3`. The fixed load is mostly MIM so that the band ratio tracks the MIM corner. The unit sets a band step of about 6.6 % at ss, where the fine range is narrowest (9 % at range 0). A buffer on `vreg` copies `ring3` to `osc`, and equal dummies load `ring1` and `ring2`. Wire loads are estimated at 10 fF on each ring node and on `osc`, 5 fF on each starver node and 20 fF on each line and on `dump`.
 
 | Port | Direction | Description |
 |---|---|---|
 | `vreg`, `vss` | supply | 1.40 V regulated supply and ground |
-| `iref` | input | about 17 uA at 27 °C into the NMOS reference diode, 11 to 24 uA over temperature and corners |
+| `iref` | input | about 18 uA at 27 °C into the NMOS reference diode, falling with temperature |
 | `band3` to `band0` | input | capacitor bank code, frequency falls as it rises |
 | `fine5` to `fine0` | input | fine DAC code, frequency rises with it |
-| `range1`, `range0` | input | current trim, 80 % of `iref` a step, frequency rises with it |
+| `range1`, `range0` | input | current trim, 2.4 times `iref` a step over a base of 1.6, frequency rises with it |
+| `filter_bypass` | input | high shorts the gate line filters, at start-up and after a range change |
 | `osc` | output | buffered ring output, `vreg` swing, duty cycle about 50 % |
 
 ## Testbench
@@ -29,55 +30,37 @@ The window is early on purpose, because `vreg` rises by about 18 mV over 150 ns 
 
 ## Results
 
-The corner figures of the `dco` bench are in the README with the run that made them. The stored 640 MHz codes and their drift on the earlier regulator, from `signoff sim signoff/pll.toml dco --corner X` after its reference filter was added (commit ea75b64), are below. On the rebuilt regulator the drift is -2.92, +5.64 and -2.37 % (README).
-
-| Corner | Range | Band | Fine | At the corner (MHz) | At -40 °C (MHz) | At 125 °C (MHz) | Drift (%) |
-|---|---|---|---|---|---|---|---|
-| tt (27 °C) | 2 | 5 | 22 | 640.3 | 637.6 | 618.0 | -3.07 |
-| ss (125 °C) | 3 | 2 | 34 | 640.2 | 611.5 | 640.2 | +4.69 |
-| ff (-40 °C) | 1 | 8 | 29 | 640.4 | 640.4 | 625.1 | -2.40 |
-
-The fine LSB at fine 0 was 0.21 to 0.24 % at tt, 0.19 to 0.23 % at ss and 0.23 to 0.25 % at ff (point runs of fine 0 and 1 at ranges 0 and 3, bands 0 and 15, with the earlier range trim). The step at the major carry lies among its neighbours since the DAC's dump path.
-
-The DCO's own reference path carries a small share of the noise at 10 kHz but most of the shared noise at 100 kHz to 1 MHz. The note on the DCO's shared noise gives the attempts to remove it, of which the filtered current path is the latest.
+The corner figures of the `dco` bench are in the README with the run that made them. Scratch runs of the tuning deck on the committed design gave a fine step of 0.19 to 0.25 % a code over the 640 MHz band at tt (`dac` bench, DAC curve).
 
 ## Open points
 
-- The frequency at the stored 640 MHz codes moves by -2.92 % (tt), +5.64 % (ss) and -2.37 % (ff) from -40 to 125 °C in the clean-clone run on commit a99cd23, against ±3 %. The ss case comes from the fine DAC's lost headroom at range 3 and -40 °C, which also breaks the band overlap at that crossing.
-- One range setting covers 2.2 to 2.4 to 1, because the binary bank has its largest fractional step at band 0, so the range trim spans 1.9 to 2.2 to 1 (0.8 of `iref` a step) and the total reach is 5 to 1 at tt.
-- At ss only range 3 reaches 640 MHz, with 17 % to spare. An extracted ring at 0.8 of the schematic would reach about 600 MHz there, so the fixed load must be revisited with the first extraction.
-- At ff, range 3 draws 2.1 mA from `vreg` at band 0, fine 63, above the regulator's 2 mA rating. Calibration never selects it at ff, since 640 MHz lies in range 0 or 1 there.
+- The stored 640 MHz codes move by -0.45 % at tt and -0.44 % at ss from -40 to 125 °C (`signoff sim signoff/pll.toml dco` on the committed design), but by about +10 % at ff, where the ring at range 1 and band 8 rises faster with temperature than the bias current falls. The corners spread by some 10 %, so one bias slope cannot hold ±3 % at all three.
+- At ss the schematic reaches 782 MHz. An extracted ring at 0.8 of the schematic would barely reach 640 MHz there, so the fixed load and the range trim must be revisited with the first extraction.
 - The ring start relies on `.ic` on `xdco.ring1`, which must remain a labelled net once the layout is extracted.
 
 ## Design failures
 
-**Off DAC cells pushed charge into the mirror.** A fine DAC cell that was off had no current path, so its drain rose to `vreg`, and when its switch closed that charge went into `nbias` and `iref_pa`. The ring then ran about 10 % fast for a few periods, and at ff, where the stored word sits at the major carry, one dither visit to fine 31 moved the edges by up to 775 ps. Every cell now has a complementary switch into `ndump`, a diode copy of `xnbias`, so an off cell keeps conducting at about the voltage of `nbias`. The loop note gives the figures (section on the gap at ff).
+**Starver node capacitance moved the frequency with the code.** With the fine legs first steered at their drains, a leg's drain node joined the starver node only while the leg was on. With the legs' gates tied off in a scratch tuning deck at tt, that capacitance alone raised the frequency from fine 0 to 63 by 26 % at range 0 and 7 % at range 3, because the charge a starver node shares with the ring node speeds the edge most at low current. With the legs conducting, the fine range was 43 % at range 0 and 19 % at range 3. A dummy switch now puts an equal drain area on the starver node while its leg is parked, and the gates-off deck moves by -1.2 % and -0.4 %.
 
-**Frequency rose about 0.33 %/K at fixed codes.** The DCO current was a copy of the PTAT beta multiplier, and the ring itself, lightly starved, runs about 50 % faster at 125 °C than at -40 °C at a fixed current, because its inverters' threshold falls. The frequency at range 2, band 5, fine 26 rose by about 80 % from -40 to 125 °C at tt. The bias now gives a falling V_BE/R current with a small PTAT share (see the bias notes), and the range trim was widened from 20 % to 80 % of `iref` a step to cover the process spread that temperature no longer offsets. The drift row is not met, after these attempts:
+**Legs switched at their sources.** Switching the legs at their sources keeps the starver node's capacitance fixed with half the devices, but an 8-code step at tt settled at 0.67 % of frequency instead of about 1.6 %, and the gap closed over microseconds, because each leg's channel charge moved its filtered line. The legs are steered at their drains.
 
-| Attempt | Change | tt | ss | ff |
-|---|---|---|---|---|
-| 1 | V_BE/R alone, 21 uA at 27 °C, previous range trim, fixed codes range 2, band 0, fine 21 (scratch deck of the same chain) | -5.8 % | -4.9 % | -0.4 % |
-| 2 | V_BE less a PTAT step over 38 kohm, plus 1.3 uA PTAT, range trim 0.8 a step, stored 640 MHz codes (`dco` bench) | -3.43 % | +6.91 % | -3.23 % |
-| 3 | as 2 with the PMOS reference mirror and the DAC twice as wide, so the mirror keeps its headroom at ss and -40 °C (scratch, range 3, band 2, fine 44 at ss and range 3, band 9, fine 32 at tt) | -4.2 % | +6.4 % | not run |
+**Junction dummies stalled the transient.** Kit junction diodes in place of the dummy devices left floating nodes that made the time step collapse (three tuning points ran past 15 minutes at tt). The dummy is the steering switch's own source junction, drawn larger.
 
-Attempt 3 was not kept, because at ss the drift grows with the range setting (+0.8 % at range 1, +6.6 % at range 3) while at tt it falls, and the cause, the fine DAC's lost headroom at range 3 when cold, is not mended by a wider mirror (crossings note).
+**Narrow fine legs.** Fine legs 1 um wide beside starvers of 2.5 um fingers gave 0.37 % a code, because narrow devices carry more current per width. Every device on a line is now the same 1 um unit.
+
+**Frequency rose with temperature.** The ring runs faster when hot at a fixed current, because its devices' threshold falls, and with the starver nodes' larger capacitance the frequency follows the current only as its 0.35 to 0.5 power. With the earlier bias (V_BE less a PTAT step over 38 kohm, plus a 1.7 uA PTAT share) the stored codes drifted +10.6, +8.1 and +21.0 % at tt, ss and ff. The PTAT share is removed and the V_BE diode is 96 times the follower, so the current falls to 0.45 of its cold value at 125 °C (0.58 before), which gives -0.45 and -0.44 % at tt and ss.
+
+**Off DAC cells pushed charge into the mirror.** In the first DCO, whose DAC summed its cells at one mirror node, a cell that was off had no current path, so its drain rose to `vreg` and its charge kicked the mirror when it turned on, and the ring ran about 10 % fast for a few periods. Every fine leg now conducts in both states.
 
 **Operating point at ff.** Source stepping first halved the time of an ff point but failed at range 2, band 0, fine 63, so the deck keeps ngspice's default order of gmin and source stepping.
 
-**Fine LSB over budget.** A DAC cell of W/L 1/3 gave 0.37 to 0.42 % a code at tt. The cell is now 1/5 with the fixed load raised from 64 to 93 fF, which gives 0.21 to 0.24 % at tt and 55 % overlap at ss.
-
-**Bench time-out at ff.** Points of 18 cycles ran past 20 minutes at ff. They now run about 10 cycles (6.2 minutes at tt, 12.9 at ff in that run).
+**Bench time-out at ff.** Points of 18 cycles ran past 20 minutes at ff. They now run about 10 cycles.
 
 **Bench frequency followed the regulator.** A window of cycles 6 to 16 lay in the regulator's start-up transient and read 0.5 % high while still rising, so the window now ends at rise 9 (0.4 % high, common to neighbouring points).
 
-**PMOS mirror out of saturation.** The first reference diode was pfet_01v8 (W/L 12, L = 1 um), which needs 1.15 V at 20 uA, so the NMOS mirror below it sat at 0.26 V in triode. The PMOS diodes, DAC cells and starvers were changed to pfet_01v8_lvt, which needs about 0.55 V.
+**PMOS mirror out of saturation.** A pfet_01v8 reference diode needs 1.15 V at 20 uA, which left the NMOS mirror below it in triode. The PMOS devices are pfet_01v8_lvt, which need about 0.55 V.
 
-**Frequency barely followed the current.** With starvers as strong as the inverters, a 30 % current step moved the frequency by 7 % and the fine DAC covered only 3.7 %. The inverters were made about three times stronger than the starvers and the starver ratio was lowered, which gives an exponent of 0.6 to 0.7 between frequency and current.
-
-**Band overlap lost at ss and range 3.** With ideal supply and reference, the fine range fell from 23 % at range 0 and tt to 12 % at range 3 and ss. When the devices were split into fingers with their own junctions and the band switches widened, the band step grew and the overlap there fell to 14 %. The bank unit was reduced from 2.8 to 2.5 um, which restored 38 %. Most of that compression came from the DAC switch fault below, whose drop grew with the range current.
-
-**Fine DAC not monotonic at the major carry.** Every DAC switch was a minimum device, and the one of `fine5` dropped 0.46 V at 20 uA with its source near 0.74 V, which pushed its cell into triode. Code 32 then ran 0.8 % slower than code 30 at tt. The switches are now scaled with their cells (one minimum device per LSB), and `nbias` now rises by 0.29 to 0.35 mV at every code step from 0 to 63 (tt, range 1).
+**Frequency barely followed the current.** With starvers as strong as the inverters, a 30 % current step moved the frequency by 7 %. The inverters are about three times stronger than the starvers.
 
 **Whole divider as the clock load.** Simulating the divider on `clk` tripled the time per point. The bench loads `clk` with a copy of the divider input inverter instead.
 

@@ -14,14 +14,14 @@ The trim holds the plan's β/σ of the crossover (5.1 MHz times β/σ for 1 MHz)
 
 ## Noise check
 
-`make noise-check` injects a seeded PWL current of known density into `nbias` and into `vreg`, sized for S_y = 1e-14 /Hz at 1 MHz, and compares the transient's S_y from 1 to 10 MHz (less the quiet run at the same times) with the estimate from .ac at the same held phases and weighting. At tt on the present DCO (`make noise-check`, commit e6d983e, recorded in tests/cases/noise_check_tt.json) the estimate agrees for `nbias` and not for `vreg`.
+`make noise-check` injects a seeded PWL current of known density into the NMOS gate line `nline` and into `vreg`, sized for S_y = 1e-14 /Hz at 1 MHz, and compares the transient's S_y from 1 to 10 MHz (less the quiet run at the same times) with the estimate from .ac at the same held phases and weighting. At tt on the filtered DCO with its first line resistors of 200 kohm (the same functions on a `dac` bench folder at tt, range 1, band 2, fine 23, recorded in tests/cases/noise_check_tt.json; not yet repeated with the 1 Mohm resistors) the estimate agrees for `vreg` and not for `nline`.
 
 | Injection | Density | S_y from 1 to 10 MHz, transient | Estimate | Difference |
 |---|---|---|---|---|
-| `nbias` | 20.5 pA/√Hz | 1.41e-14 /Hz | 1.27e-14 /Hz | +0.5 dB |
-| `vreg` | 224 pA/√Hz | 6.05e-15 /Hz | 2.27e-15 /Hz | +4.3 dB |
+| `nline` | 10.1 pA/√Hz | 4.53e-15 /Hz | 1.13e-15 /Hz | +6.0 dB |
+| `vreg` | 2.8 nA/√Hz | 2.23e-14 /Hz | 2.71e-14 /Hz | -0.9 dB |
 
-The quiet run's floor is 1.7e-17 /Hz. Two more seeds of the `vreg` injection, run by hand with the same functions on the same netlists, gave +2.5 and -0.1 dB, so a 1.8 us record spreads by about ±2 dB from seed to seed, and the three together read 2.6 dB above the estimate. The `vreg` path of the estimate is therefore a few dB low. The regulator's output impedance is not the cause (a 3 MHz sine gave 256 ohm in the oscillating chain and 255 ohm with the ring held). The check needs several seeds or a longer record to resolve 3 dB.
+The quiet run's floor is 1.4e-17 /Hz. On the first DCO, whose starver reference had no filter, the same check gave +0.5 dB on that line and +4.3 dB on `vreg` (commit e6d983e). The filtered line's transfer is therefore read about 6 dB low, so the shared path's estimate of -114.6 dBc/Hz at 1 MHz (tt) may stand near -109. The cause is not traced. A single 1.8 us record spreads by about ±2 dB from seed to seed.
 
 ## Results
 
