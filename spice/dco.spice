@@ -51,23 +51,22 @@ xsn1 sn1 nline vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58
 * see no step of charge; while a leg is parked, a dummy switch whose drain is drawn as large as the leg's
 * drain node takes its place on the stage node, because that capacitance alone would move the frequency
 * with the code at low current
-* fine0 and fine1 sit in this stage alone at three times their weight, a stage mismatch of at most 4.5 %
-xfn0_1 fn0_1 nline vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3
-xfnon0_1 sn1 fine0 fn0_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=3
-xfnoff0_1 dump fine0_b fn0_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=3
-xfnds0_1 sn1 fine0_b dn0_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.65 pd=1.42 ps=6.84 m=3
-xfp0_1 fp0_1 pline vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3
-xfpon0_1 sp1 fine0_b fp0_1 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2 m=3
-xfpoff0_1 dump fine0 fp0_1 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2 m=3
-xfpds0_1 sp1 fine0 dp0_1 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=1.01 pd=2.2 ps=9.18 m=3
-xfn1_1 fn1_1 nline vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6
-xfnon1_1 sn1 fine1 fn1_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=6
-xfnoff1_1 dump fine1_b fn1_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=6
-xfnds1_1 sn1 fine1_b dn1_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.65 pd=1.42 ps=6.84 m=6
-xfp1_1 fp1_1 pline vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=6
-xfpon1_1 sp1 fine1_b fp1_1 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2 m=6
-xfpoff1_1 dump fine1 fp1_1 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2 m=6
-xfpds1_1 sp1 fine1 dp1_1 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=1.01 pd=2.2 ps=9.18 m=6
+xfn0_1 fn0_1 nline vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+xfnon0_1 sn1 fine0 fn0_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
+xfnoff0_1 dump fine0_b fn0_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
+xfnds0_1 sn1 fine0_b dn0_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.65 pd=1.42 ps=6.84 m=1
+xfp0_1 fp0_1 pline vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+xfpon0_1 sp1 fine0_b fp0_1 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2 m=1
+xfpoff0_1 dump fine0 fp0_1 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2 m=1
+xfpds0_1 sp1 fine0 dp0_1 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=1.01 pd=2.2 ps=9.18 m=1
+xfn1_1 fn1_1 nline vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xfnon1_1 sn1 fine1 fn1_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=2
+xfnoff1_1 dump fine1_b fn1_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=2
+xfnds1_1 sn1 fine1_b dn1_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.65 pd=1.42 ps=6.84 m=2
+xfp1_1 fp1_1 pline vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xfpon1_1 sp1 fine1_b fp1_1 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2 m=2
+xfpoff1_1 dump fine1 fp1_1 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2 m=2
+xfpds1_1 sp1 fine1 dp1_1 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=1.01 pd=2.2 ps=9.18 m=2
 xfn2_1 fn2_1 nline vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
 xfnon2_1 sn1 fine2 fn2_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4
 xfnoff2_1 dump fine2_b fn2_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4
@@ -109,6 +108,22 @@ xsp2 sp2 pline vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 p
 xip2 ring2 ring1 sp2 vreg sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=10 $ as stage 1
 xin2 ring2 ring1 sn2 vss sky130_fd_pr__nfet_01v8 w=7 l=0.3 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=4 $ as stage 1
 xsn2 sn2 nline vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=200 $ as stage 1
+xfn0_2 fn0_2 nline vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+xfnon0_2 sn2 fine0 fn0_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
+xfnoff0_2 dump fine0_b fn0_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
+xfnds0_2 sn2 fine0_b dn0_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.65 pd=1.42 ps=6.84 m=1
+xfp0_2 fp0_2 pline vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+xfpon0_2 sp2 fine0_b fp0_2 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2 m=1
+xfpoff0_2 dump fine0 fp0_2 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2 m=1
+xfpds0_2 sp2 fine0 dp0_2 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=1.01 pd=2.2 ps=9.18 m=1
+xfn1_2 fn1_2 nline vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xfnon1_2 sn2 fine1 fn1_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=2
+xfnoff1_2 dump fine1_b fn1_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=2
+xfnds1_2 sn2 fine1_b dn1_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.65 pd=1.42 ps=6.84 m=2
+xfp1_2 fp1_2 pline vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xfpon1_2 sp2 fine1_b fp1_2 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2 m=2
+xfpoff1_2 dump fine1 fp1_2 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2 m=2
+xfpds1_2 sp2 fine1 dp1_2 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=1.01 pd=2.2 ps=9.18 m=2
 xfn2_2 fn2_2 nline vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
 xfnon2_2 sn2 fine2 fn2_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4
 xfnoff2_2 dump fine2_b fn2_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4
@@ -150,6 +165,22 @@ xsp3 sp3 pline vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 p
 xip3 ring3 ring2 sp3 vreg sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=10 $ as stage 1
 xin3 ring3 ring2 sn3 vss sky130_fd_pr__nfet_01v8 w=7 l=0.3 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=4 $ as stage 1
 xsn3 sn3 nline vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=200 $ as stage 1
+xfn0_3 fn0_3 nline vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+xfnon0_3 sn3 fine0 fn0_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
+xfnoff0_3 dump fine0_b fn0_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
+xfnds0_3 sn3 fine0_b dn0_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.65 pd=1.42 ps=6.84 m=1
+xfp0_3 fp0_3 pline vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=1
+xfpon0_3 sp3 fine0_b fp0_3 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2 m=1
+xfpoff0_3 dump fine0 fp0_3 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2 m=1
+xfpds0_3 sp3 fine0 dp0_3 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=1.01 pd=2.2 ps=9.18 m=1
+xfn1_3 fn1_3 nline vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xfnon1_3 sn3 fine1 fn1_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=2
+xfnoff1_3 dump fine1_b fn1_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=2
+xfnds1_3 sn3 fine1_b dn1_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.65 pd=1.42 ps=6.84 m=2
+xfp1_3 fp1_3 pline vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2
+xfpon1_3 sp3 fine1_b fp1_3 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2 m=2
+xfpoff1_3 dump fine1 fp1_3 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2 m=2
+xfpds1_3 sp3 fine1 dp1_3 vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=1.01 pd=2.2 ps=9.18 m=2
 xfn2_3 fn2_3 nline vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4
 xfnon2_3 sn3 fine2 fn2_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4
 xfnoff2_3 dump fine2_b fn2_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4
