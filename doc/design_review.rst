@@ -276,13 +276,13 @@ The fourth review read the self-calibrating loop, whose DCO was about 20 dB too 
    * - 44
      - The fine DAC summed its current at ``nbias``, the node that also carries the noise of the reference, range and diode mirrors, so the shared noise could not be filtered without filtering the code. The model gave -82 dBc/Hz at 1 MHz from 640 MHz at tt against -103 in the budget, and a gate filter in that path made the transistor loop follow a code change at a quarter of the DCO's gain and lose lock.
      - breaks random jitter, bandwidth and relock at every corner
-     - The filtered current path of the plan (every shared line behind an RC filter near 3 kHz, fine legs in every stage steered at the drain, range upstream with a bypass) was built and run, and is not in the design: the starvers' channel charge displaced the filtered lines at every ring start and code step, so the range at ss, the supply and band change benches and the drift were lost (attempt 7 in the note on the DCO's shared noise).
+     - Both gate lines pass 1 Mohm into about 100 pF (a pole near 1.6 kHz) from unit diodes, the range trim scales the reference upstream with ``filter_bypass`` across the resistors, and the fine legs sit on the filtered lines in every stage, always conducting and steered at the drain, with a dummy that holds the starver node's capacitance (note on the DCO's shared noise, attempt 8)
      - ``random_jitter``, ``bandwidth``, ``relock`` and ``relock_warm`` rows (``model`` bench), pending.
    * - 45
      - The model's noise deck held ``ring3`` at eight DC levels, where the starvers sit in deep triode, so it saw mostly ``vreg``, missed the bias path and counted each stage's own devices as common to all three.
      - jitter and bandwidth figures wrong in both directions
      - .noise at 20 phases of the oscillating ring, each ring node held at its voltage from the ring's own transient, split into each stage's own devices, the shared lines and ``vreg``, and weighted by the impulse sensitivity.
-     - ``make noise-check`` (a seeded injection into ``nbias`` agrees within 0.5 dB; into ``vreg`` it reads 4.3 dB above the estimate on the recorded seed, pending as ``noise_check_vreg``), model tests, and the phase noise by path in the ``model`` bench.
+     - ``make noise-check`` (on the filtered DCO a seeded injection into ``vreg`` agrees within 0.9 dB, and into the gate line ``nline`` it reads 6.0 dB above the estimate, pending as ``noise_check_line``), model tests, and the phase noise by path in the ``model`` bench.
    * - 46
      - The trim's constant 5.1 MHz times β/σ is the crossover. With the integral path the -3 dB bandwidth is 1.6 to 1.65 times it, 2.1 to 2.4 MHz at β = 1.4 ps and σ = 7 ps.
      - breaks ``bandwidth`` high even with a quiet DCO
@@ -307,12 +307,12 @@ The fourth review read the self-calibrating loop, whose DCO was about 20 dB too 
      - The ring draws about 2.3 uA more a fine code, so with the regulator's 250 ohm and 1.5 us recovery ``vreg`` sags a quarter of a fine step for about 400 ns, and an in-lock band step dips 1.7 % against the promised 0.5 %.
      - breaks relock and the bandwidth's trim
      - The regulator's output impedance is at most 100 ohm from 50 kHz to 10 MHz, and the model takes the DCO's measured response to a fine-code step (a share at once and the rest with a time constant). The shunt on ``vreg`` was built with the filtered current path and is not in the design.
-     - ``regulator_impedance`` row, ``regulator_load_step`` (pending), step-response tests of the model. The ``fine_step`` bench and row wait for the filtered current path (pending).
+     - ``regulator_impedance`` row, ``regulator_load_step`` (pending), step-response tests of the model. The ``fine_step`` bench and row are not built yet (pending).
    * - 51
      - A leg switched at its source moves its channel charge onto the filtered gate line, so the fine step is 27 % short for far longer than 2 us. A range trim upstream of the filters settles with their time constant, and the filters need a start-up bypass.
      - breaks the fine step, relock and start-up
-     - Built in the filtered current path and not kept (finding 44). The logic drives ``filter_bypass`` from ``bias_en`` to the end of the 20 us wait and for 40 reference cycles from every change of the range register.
-     - ``logic_bench`` cases of the bypass at start-up and at every range change. The fine step row is pending with the current path.
+     - The legs are steered at their drains and the range trim sits upstream of the filters, whose resistors ``filter_bypass`` shorts. The logic drives ``filter_bypass`` from ``bias_en`` to the end of the 20 us wait and for 40 reference cycles from every change of the range register.
+     - ``logic_bench`` cases of the bypass at start-up and at every range change. The fine step row is pending.
    * - 52
      - A 2 % frequency error slips a cycle about every 50 reference cycles, so each 32-cycle window counts 7 to 25 ``up`` and ``lock`` and ``out_en`` stay high with the spine 13 MHz off.
      - false lock in use

@@ -71,9 +71,9 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 
 The figures without a mark come from one clean-clone run of .ci/run on commit a99cd23 with an empty HOME, which took 45.8 minutes on 8 cores (39.0 in the spec stage, 5.0 in the faults) and 279 CPU minutes (listed as ci_time in signoff/pending). Figures marked * come from `python3 model/acquisition.py`, `make efm-timing` and `make logic-area` on the present logic.
 
-The loop calibrates itself, locks at tt, ss and ff with the trimmed steps, meets its TIE and agrees with the model at every corner. The rows of the phase-domain model are not met. The model estimates the DCO's phase noise from .noise at 20 bias points of the oscillating ring, weighted by the impulse sensitivity and split into each stage's own devices, the shared bias lines and `vreg`. At 1 MHz from 640 MHz the shared lines give about -77 dBc/Hz at every corner (the DCO's own mirrors, because the fine DAC sums its current at `nbias`, the node that also carries their noise), against -109 in the plan's budget. The loop's tracking step cannot follow the frequency wander this causes, so lock drops in the model's noisy runs, the detector error grows to hundreds of picoseconds, some ratios give no bandwidth and most relocks do not complete.
+The DCO's current path is filtered. Both starver gate lines pass 1 Mohm into about 100 pF, a pole near 1.6 kHz, and the six fine bits act after the filters as legs on the same lines in every stage, each always conducting and steered at its drain into its stage or into a shared dump, with a dummy that keeps the stage node's capacitance independent of the code. `filter_bypass` shorts the filters at start-up and after a range change. The model estimates the DCO's phase noise from .noise at 20 bias points of the oscillating ring, weighted by the impulse sensitivity and split into each stage's own devices, the shared bias lines and `vreg`. The shared lines, which gave about -77 dBc/Hz at 1 MHz from 640 MHz in the first DCO, now lie below the other paths. The remaining noise is the flicker of each stage's own devices and of the regulator near 100 kHz, which still drops lock in some of the model's noisy runs and holds the trimmed bandwidth below its row at some ratios.
 
-The regulator was rebuilt for noise. Its amplifier has no degeneration and large input devices, and a capacitor bypasses the upper resistor of its feedback divider, so its noise at `vreg` is 7.6 nV/√Hz at 1 MHz at tt with an output impedance of at most 62 ohm from 50 kHz to 10 MHz. It recovers from the largest code step in about 0.2 us, still outside the 50 ns of its row. The filtered current path of the plan's revision 4 (every shared line of the DCO behind an RC filter near 3 kHz, the fine legs in every stage steered at the drain, a shunt on `vreg`) was built and run, but the starvers' channel charge displaced the filtered lines at every ring start and code step, so the range at ss, the supply and band change benches and the drift were lost, and it is not in the design (attempt 7 of the note on the DCO's shared noise). Each row not met stands in signoff/pending with its reason.
+The regulator was rebuilt for noise. Its amplifier has no degeneration and large input devices, and a capacitor bypasses the upper resistor of its feedback divider, so its noise at `vreg` is 7.6 nV/√Hz at 1 MHz at tt with an output impedance of at most 62 ohm from 50 kHz to 10 MHz. It recovers from the largest code step in about 0.2 us, still outside the 50 ns of its row. The shunt on `vreg` of the plan's revision 4 is not built. Each row not met stands in signoff/pending with its reason.
 
 ### The closed-loop runs
 
