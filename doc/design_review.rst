@@ -277,7 +277,7 @@ The fourth review read the self-calibrating loop, whose DCO was about 20 dB too 
      - The fine DAC summed its current at ``nbias``, the node that also carries the noise of the reference, range and diode mirrors, so the shared noise could not be filtered without filtering the code. The model gave -82 dBc/Hz at 1 MHz from 640 MHz at tt against -103 in the budget, and a gate filter in that path made the transistor loop follow a code change at a quarter of the DCO's gain and lose lock.
      - breaks random jitter, bandwidth and relock at every corner
      - Both gate lines pass 1 Mohm into about 100 pF (a pole near 1.6 kHz) from unit diodes, the range trim scales the reference upstream with ``filter_bypass`` across the resistors, and the fine legs sit on the filtered lines in every stage, always conducting and steered at the drain, with a dummy that holds the starver node's capacitance (note on the DCO's shared noise, attempt 8)
-     - ``random_jitter``, ``bandwidth``, ``relock`` and ``relock_warm`` rows (``model`` bench), pending.
+     - ``random_jitter``, ``relock`` and ``relock_warm`` rows (``model`` bench): met at tt and ss (10.5 and 11.8 ps, 2.53 and 2.50 us) in the clean-clone run on commit b3b5ca2, where the bench ran past its time-out at ff, so they stay pending; ``bandwidth`` (0.61 to 1.47 MHz) and ``lock_drops`` pending.
    * - 45
      - The model's noise deck held ``ring3`` at eight DC levels, where the starvers sit in deep triode, so it saw mostly ``vreg``, missed the bias path and counted each stage's own devices as common to all three.
      - jitter and bandwidth figures wrong in both directions

@@ -30,38 +30,38 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 
 | Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
-| lowest DCO frequency | at most 320 MHz | 203.7 | 137.3 | 297.3 | `dco`, schematic |
-| highest DCO frequency | at least 640 MHz | 1028.7 | 755.2 | 1426.1 | `dco`, schematic |
-| band overlap | at least 25 % | 71.1 | 41.8 | 88.8 | `dco`, schematic |
-| drift of the stored 640 MHz codes, -40 to 125 °C | ±3 % | -2.92 | +5.64 | -2.37 | `dco`, schematic (pending at ss) |
-| period shift from 20 mV at 10 MHz on the rail, worse of the stored 640 and 320 MHz codes | at most 0.4 % | 0.290 | 0.397 | 0.357 | `supply`, schematic |
+| lowest DCO frequency | at most 320 MHz | 202.3 | 166.5 | 292.4 | `dco`, schematic |
+| highest DCO frequency | at least 640 MHz | 1021.6 | 781.9 | 1364.5 | `dco`, schematic |
+| band overlap | at least 25 % | 139.8 | 66.1 | 182.6 | `dco`, schematic |
+| drift of the stored 640 MHz codes, -40 to 125 °C | ±3 % | -0.42 | -0.42 | +8.06 | `dco`, schematic (pending at ff) |
+| period shift from 20 mV at 10 MHz on the rail, worse of the stored 640 and 320 MHz codes | at most 0.4 % | 0.224 | 0.310 | not finished | `supply`, schematic |
 | `vreg` at -40 and 125 °C | 1.35 to 1.45 V | 1.389 to 1.419 | 1.377 to 1.406 | 1.398 to 1.431 | `regulator`, schematic |
 | bias start-up from 0 V at -40 and 125 °C | at most 1.5 us | 1.10 to 1.37 | 1.42 to 1.46 | 0.93 to 1.18 | `regulator`, schematic |
 | reference filter bypass opened after `bias_en`, -40 and 125 °C | at most 20 us | 9.20 to 12.10 | 10.93 to 16.61 | 7.69 to 8.99 | `reference_filter`, schematic |
 | `vref` against the unfiltered reference at 20 us, -40 and 125 °C | at most 0.05 % | 0.003 | 0.004 | 0.006 | `reference_filter`, schematic |
 | noise at `vreg` at 1 MHz, ring's 1 mA as load | at most 8 nV/√Hz (tt) | 7.61 | 10.77 | 5.90 | `regulator_noise`, schematic (ss and ff reported) |
 | output impedance at `vreg`, 50 kHz to 10 MHz | at most 100 ohm | 41.2 | 61.8 | 29.4 | `regulator_noise`, schematic |
-| `vreg` back within 5 mV after the largest DCO code step | at most 50 ns | 199 | 255 | 165 | `load_step`, schematic (pending) |
+| `vreg` back within 5 mV after the largest DCO code step | at most 50 ns | not finished | not finished | not finished | `load_step`, schematic (pending) |
 | clk_out duty cycle at 640 MHz | 45 to 55 % | 49.9 | 49.1 | 50.6 | `level_shifter`, schematic |
 | runt pulses when gated | 0 | 0 | 0 | 0 | `level_shifter`, schematic |
 | runt pulses on `clk_out` and `clk` at a band step, eight ring phases each way | 0 | 0 | 0 | 0 | `band_change`, schematic |
 | divider and prescaler count errors, prescaler glitches | 0 | 0 | 0 | 0 | `divider`, schematic |
 | divider count errors at ss, 1.71 V and -40 °C | 0 | | 0 | | `divider`, schematic |
 | phase detector offset, 20 mismatch samples | ±10 ps | -0.75 to 6.56 | | | `bbpd`, schematic |
-| lock reached and held | 1 | 1 | 1 | 1 | `loop`, settling and transistor runs |
-| deterministic TIE at 640 MHz | at most 40 ps | 22.4 | 29.8 | 24.6 | `loop`, settling run |
-| tile-rail power at 640 MHz | at most 14 mW | 3.02 | | | `loop`, transistor run (analog blocks and kit drivers, logic not included) |
-| model against the transistor run, share of the start error | at most 20 % | 5.2 | 4.2 | 0.6 | `loop`, model from the transistor run's state |
-| worst relock over 72 ratio changes and 20 seeds | at most 4 us | none in 10 us (1239 of 1440) | none in 10 us (960 of 1440) | none in 10 us (1194 of 1440) | `model` (pending) |
-| worst relock after a 20 K change since calibration | at most 4 us | none in 10 us (1257 of 1440) | none in 10 us (963 of 1440) | none in 10 us (1227 of 1440) | `model` (pending) |
-| tracking bandwidth, ratio farthest from 1 MHz | 0.65 to 1.35 MHz | 0.056 | no lock at some ratios | no lock at some ratios | `model` (pending) |
-| lock drops in the model's noisy runs | 0 | 32 | 31 | 28 | `model` (pending) |
-| random jitter, 10 kHz to 20 MHz at 640 MHz | at most 15 ps | 3427 | 1694 | 3207 | `model`, estimate from simulated sensitivities and device noise (pending) |
-| DCO phase noise at 1 MHz from 640 MHz: total, shared bias lines, each stage's own devices, `vreg` | | -75.0, -75.0, -94.5, -103.5 dBc/Hz | -77.1, -77.1, -97.4, -101.2 dBc/Hz | -75.3, -75.3, -93.9, -105.5 dBc/Hz | `model`, estimate from simulated sensitivities and device noise |
+| lock reached and held | 1 | 1 | 1 | not finished | `loop`, settling and transistor runs |
+| deterministic TIE at 640 MHz | at most 40 ps | 24.8 | 24.8 | not finished | `loop`, settling run |
+| tile-rail power at 640 MHz | at most 14 mW | 3.35 | | | `loop`, transistor run (analog blocks and kit drivers, logic not included) |
+| model against the transistor run, share of the start error | at most 20 % | 22.2 | 28.5 | not finished | `loop`, model from the transistor run's state |
+| worst relock over 72 ratio changes and 20 seeds | at most 4 us | 2.53 | 2.50 | not finished | `model` (pending) |
+| worst relock after a 20 K change since calibration | at most 4 us | 2.52 | 2.48 | not finished | `model` (pending) |
+| tracking bandwidth, ratio farthest from 1 MHz | 0.65 to 1.35 MHz | 0.609 | 1.473 | not finished | `model` (pending) |
+| lock drops in the model's noisy runs | 0 | 5 | 7 | not finished | `model` (pending) |
+| random jitter, 10 kHz to 20 MHz at 640 MHz | at most 15 ps | 10.5 | 11.8 | not finished | `model`, estimate from simulated sensitivities and device noise (pending) |
+| DCO phase noise at 1 MHz from 640 MHz: total, shared bias lines, each stage's own devices, `vreg` | | -97.5, -120.2, -98.7, -103.8 dBc/Hz | -97.0, -115.9, -99.2, -101.1 dBc/Hz | not finished | `model`, estimate from simulated sensitivities and device noise |
 | fine DAC codes not rising, 640 MHz band | 0 | 0 | 0 | 0 | `dac`, schematic operating points |
-| noiseless TIE, worst ratio and constant fraction | at most 40 ps | 49.5 | 48.3 | 49.5 | `model` (pending, at N = 8) |
-| largest dither tone within 1 MHz (stretch) | at most -60 dBc | -40.3 | -40.5 | -36.6 | `model` |
-| TIE of a long noiseless run at N = 16, worst constant fraction (stretch) | at most 40 ps | 30.8 | 27.9 | 34.3 | `model` |
+| noiseless TIE, worst ratio and constant fraction | at most 40 ps | 60.5 | 62.2 | not finished | `model` (pending, at N = 8) |
+| largest dither tone within 1 MHz (stretch) | at most -60 dBc | -56.2 | -60.6 | not finished | `model` |
+| TIE of a long noiseless run at N = 16, worst constant fraction (stretch) | at most 40 ps | 36.9 | 32.0 | not finished | `model` |
 | modulator cycle misses, plain and HK cycles at M = 2^9 | 0, 4, 131872229 | 0, 4, 131872229 | | | `dsm`, reference |
 | Price's-theorem floor, published case | -64 ± 0.5 dB | -64.19 | | | `dsm`, closed form |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic`, Icarus |
@@ -69,7 +69,7 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 | `efm_clk` setup slack at the slow Liberty, 5 % derate, unplaced | at least 0 ns | | -0.94 * | | `make efm-timing` (pending with the flow rows) |
 | logic flip-flops and cell area at the typical Liberty, unplaced | | 1364, 106,276 um² * | | | `make logic-area` |
 
-The figures without a mark come from one clean-clone run of .ci/run on commit a99cd23 with an empty HOME, which took 45.8 minutes on 8 cores (39.0 in the spec stage, 5.0 in the faults) and 279 CPU minutes (listed as ci_time in signoff/pending). Figures marked * come from `python3 model/acquisition.py`, `make efm-timing` and `make logic-area` on the present logic.
+The DCO, supply, loop, model and load step rows above come from the clean-clone run of .ci/run on commit b3b5ca2 with an empty HOME (the filtered DCO), read from its run folders; a cell marked "not finished" had not finished when this table was written, and at ff the `model` bench ran past its 30-minute time-out in that run, so its ff cells stay empty there (its tt and ss cells match `signoff sim` on commit aace830). The other rows, whose blocks the filtered DCO does not hold, are from the clean-clone run on commit a99cd23 (45.8 minutes, 279 CPU minutes). Figures marked * come from `python3 model/acquisition.py`, `make efm-timing` and `make logic-area` on the present logic.
 
 The DCO's current path is filtered. Both starver gate lines pass 1 Mohm into about 100 pF, a pole near 1.6 kHz, and the six fine bits act after the filters as legs on the same lines in every stage, each always conducting and steered at its drain into its stage or into a shared dump, with a dummy that keeps the stage node's capacitance independent of the code. `filter_bypass` shorts the filters at start-up and after a range change. The model estimates the DCO's phase noise from .noise at 20 bias points of the oscillating ring, weighted by the impulse sensitivity and split into each stage's own devices, the shared bias lines and `vreg`. The shared lines, which gave about -77 dBc/Hz at 1 MHz from 640 MHz in the first DCO, now lie below the other paths. The remaining noise is the flicker of each stage's own devices and of the regulator near 100 kHz, which still drops lock in some of the model's noisy runs and holds the trimmed bandwidth below its row at some ratios.
 
@@ -77,7 +77,7 @@ The regulator was rebuilt for noise. Its amplifier has no degeneration and large
 
 ### The closed-loop runs
 
-The whole transistor deck (about 400 kit devices and the logic in d_cosim) costs about 27 ms of CPU a time step at tt, so the 5 us run of "Tile clock generator architecture", section Verification, takes over an hour of CPU a corner. The `loop` bench therefore uses the two runs that the specification allows in its place:
+The whole transistor deck (about 490 kit devices and the logic in d_cosim) costs about 27 ms of CPU a time step at tt, so the 5 us run of "Tile clock generator architecture", section Verification, takes over an hour of CPU a corner. The `loop` bench therefore uses the two runs that the specification allows in its place:
 
 | Run | Contents | Figures |
 |---|---|---|

@@ -55,3 +55,7 @@ The supply figure is just as sensitive. With KLU in place of the default solver 
 | 5 | `.options gminsteps=0` in the dco deck, so that each operating point goes straight to source stepping | at ff 10.9 CPU minutes against 12.3, although under a heavier load, and every operating point converged at tt, ss and ff. `f_min_mhz` moved from 297.29 to 297.25 at ff, 203.7 to 203.6 at tt and 137.3 to 137.1 at ss (tt and ss against the clean-clone run), other table points by up to 0.19 %, and `drift_pct` at tt from -2.92 to -2.94 | no |
 
 The settled blocks take about 70 % of the loop bench's search, with their steps at the 31 ps limit, so the search shortens only with less simulated time. The divider's transient is limited by the truncation error, not by its step limit (533 s against 564 s at tt with twice the limit, with `power_mw` moving by 2 %). The chain of bias, regulator, DCO and level shifter needs about five Newton iterations a time step at every tolerance tried, and the supply figure depends on how long the regulator settles before the sine, so neither bench was shortened further.
+
+## Filtered DCO
+
+The filtered DCO holds 205 devices against about 95 in the first, most of them its fine legs, their steering switches and dummies in every stage. A tuning deck of three points at tt took 50.6 s of CPU against 37.5 s on the first DCO, run side by side. Under the load of the other benches the `dco` bench at ff took about 26 minutes and the `model` bench at ff did not finish within its 30 minutes (`signoff sim` on commit aace830). The time-outs of the benches that hold the DCO were therefore raised (`dco`, `supply` and `load_step` to 45 minutes, `band_change` and `dac` to 20, `loop` to 90), and the `model` bench keeps 30 minutes, which can run out at ff. An earlier layout that put `fine0` and `fine1` in one stage alone saved 40 devices, but its step at the carry into `fine3` raised the loop bench's TIE to 41.6 ps, so it is not kept (DCO note).
