@@ -34,34 +34,34 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 | highest DCO frequency | at least 640 MHz | 1021.6 | 781.9 | 1364.5 | `dco`, schematic |
 | band overlap | at least 25 % | 139.8 | 66.1 | 182.6 | `dco`, schematic |
 | drift of the stored 640 MHz codes, -40 to 125 °C | ±3 % | -0.42 | -0.42 | +8.06 | `dco`, schematic (pending at ff) |
-| period shift from 20 mV at 10 MHz on the rail, worse of the stored 640 and 320 MHz codes | at most 0.4 % | 0.224 | 0.310 | not finished | `supply`, schematic |
+| period shift from 20 mV at 10 MHz on the rail, worse of the stored 640 and 320 MHz codes | at most 0.4 % | 0.224 | 0.310 | 0.392 | `supply`, schematic |
 | `vreg` at -40 and 125 °C | 1.35 to 1.45 V | 1.389 to 1.419 | 1.377 to 1.406 | 1.398 to 1.431 | `regulator`, schematic |
 | bias start-up from 0 V at -40 and 125 °C | at most 1.5 us | 1.10 to 1.37 | 1.42 to 1.46 | 0.93 to 1.18 | `regulator`, schematic |
 | reference filter bypass opened after `bias_en`, -40 and 125 °C | at most 20 us | 9.20 to 12.10 | 10.93 to 16.61 | 7.69 to 8.99 | `reference_filter`, schematic |
 | `vref` against the unfiltered reference at 20 us, -40 and 125 °C | at most 0.05 % | 0.003 | 0.004 | 0.006 | `reference_filter`, schematic |
 | noise at `vreg` at 1 MHz, ring's 1 mA as load | at most 8 nV/√Hz (tt) | 7.61 | 10.77 | 5.90 | `regulator_noise`, schematic (ss and ff reported) |
 | output impedance at `vreg`, 50 kHz to 10 MHz | at most 100 ohm | 41.2 | 61.8 | 29.4 | `regulator_noise`, schematic |
-| `vreg` back within 5 mV after the largest DCO code step | at most 50 ns | not finished | not finished | not finished | `load_step`, schematic (pending) |
+| `vreg` back within 5 mV after the largest DCO code step | at most 50 ns | 0 | 73 | 0 | `load_step`, schematic (pending) |
 | clk_out duty cycle at 640 MHz | 45 to 55 % | 49.9 | 49.1 | 50.6 | `level_shifter`, schematic |
 | runt pulses when gated | 0 | 0 | 0 | 0 | `level_shifter`, schematic |
 | runt pulses on `clk_out` and `clk` at a band step, eight ring phases each way | 0 | 0 | 0 | 0 | `band_change`, schematic |
 | divider and prescaler count errors, prescaler glitches | 0 | 0 | 0 | 0 | `divider`, schematic |
 | divider count errors at ss, 1.71 V and -40 °C | 0 | | 0 | | `divider`, schematic |
 | phase detector offset, 20 mismatch samples | ±10 ps | -0.75 to 6.56 | | | `bbpd`, schematic |
-| lock reached and held | 1 | 1 | 1 | not finished | `loop`, settling and transistor runs |
-| deterministic TIE at 640 MHz | at most 40 ps | 24.8 | 24.8 | not finished | `loop`, settling run |
+| lock reached and held | 1 | 1 | 1 | 1 | `loop`, settling and transistor runs |
+| deterministic TIE at 640 MHz | at most 40 ps | 24.8 | 24.8 | 24.9 | `loop`, settling run |
 | tile-rail power at 640 MHz | at most 14 mW | 3.35 | | | `loop`, transistor run (analog blocks and kit drivers, logic not included) |
-| model against the transistor run, share of the start error | at most 20 % | 22.2 | 28.5 | not finished | `loop`, model from the transistor run's state |
-| worst relock over 72 ratio changes and 20 seeds | at most 4 us | 2.53 | 2.50 | not finished | `model` (pending) |
-| worst relock after a 20 K change since calibration | at most 4 us | 2.52 | 2.48 | not finished | `model` (pending) |
-| tracking bandwidth, ratio farthest from 1 MHz | 0.65 to 1.35 MHz | 0.609 | 1.473 | not finished | `model` (pending) |
-| lock drops in the model's noisy runs | 0 | 5 | 7 | not finished | `model` (pending) |
-| random jitter, 10 kHz to 20 MHz at 640 MHz | at most 15 ps | 10.5 | 11.8 | not finished | `model`, estimate from simulated sensitivities and device noise (pending) |
-| DCO phase noise at 1 MHz from 640 MHz: total, shared bias lines, each stage's own devices, `vreg` | | -97.5, -120.2, -98.7, -103.8 dBc/Hz | -97.0, -115.9, -99.2, -101.1 dBc/Hz | not finished | `model`, estimate from simulated sensitivities and device noise |
+| model against the transistor run, share of the start error | at most 20 % | 22.2 | 28.5 | 5.7 | `loop`, model from the transistor run's state |
+| worst relock over 72 ratio changes and 20 seeds | at most 4 us | 2.53 | 2.50 | time-out | `model` (pending) |
+| worst relock after a 20 K change since calibration | at most 4 us | 2.52 | 2.48 | time-out | `model` (pending) |
+| tracking bandwidth, ratio farthest from 1 MHz | 0.65 to 1.35 MHz | 0.609 | 1.473 | time-out | `model` (pending) |
+| lock drops in the model's noisy runs | 0 | 5 | 7 | time-out | `model` (pending) |
+| random jitter, 10 kHz to 20 MHz at 640 MHz | at most 15 ps | 10.5 | 11.8 | time-out | `model`, estimate from simulated sensitivities and device noise (pending) |
+| DCO phase noise at 1 MHz from 640 MHz: total, shared bias lines, each stage's own devices, `vreg` | | -97.5, -120.2, -98.7, -103.8 dBc/Hz | -97.0, -115.9, -99.2, -101.1 dBc/Hz | time-out | `model`, estimate from simulated sensitivities and device noise |
 | fine DAC codes not rising, 640 MHz band | 0 | 0 | 0 | 0 | `dac`, schematic operating points |
-| noiseless TIE, worst ratio and constant fraction | at most 40 ps | 60.5 | 62.2 | not finished | `model` (pending, at N = 8) |
-| largest dither tone within 1 MHz (stretch) | at most -60 dBc | -56.2 | -60.6 | not finished | `model` |
-| TIE of a long noiseless run at N = 16, worst constant fraction (stretch) | at most 40 ps | 36.9 | 32.0 | not finished | `model` |
+| noiseless TIE, worst ratio and constant fraction | at most 40 ps | 60.5 | 62.2 | time-out | `model` (pending, at N = 8) |
+| largest dither tone within 1 MHz (stretch) | at most -60 dBc | -56.2 | -60.6 | time-out | `model` |
+| TIE of a long noiseless run at N = 16, worst constant fraction (stretch) | at most 40 ps | 36.9 | 32.0 | time-out | `model` |
 | modulator cycle misses, plain and HK cycles at M = 2^9 | 0, 4, 131872229 | 0, 4, 131872229 | | | `dsm`, reference |
 | Price's-theorem floor, published case | -64 ± 0.5 dB | -64.19 | | | `dsm`, closed form |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic`, Icarus |
@@ -69,11 +69,11 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 | `efm_clk` setup slack at the slow Liberty, 5 % derate, unplaced | at least 0 ns | | -0.94 * | | `make efm-timing` (pending with the flow rows) |
 | logic flip-flops and cell area at the typical Liberty, unplaced | | 1364, 106,276 um² * | | | `make logic-area` |
 
-The DCO, supply, loop, model and load step rows above come from the clean-clone run of .ci/run on commit b3b5ca2 with an empty HOME (the filtered DCO), read from its run folders; a cell marked "not finished" had not finished when this table was written, and at ff the `model` bench ran past its 30-minute time-out in that run, so its ff cells stay empty there (its tt and ss cells match `signoff sim` on commit aace830). The other rows, whose blocks the filtered DCO does not hold, are from the clean-clone run on commit a99cd23 (45.8 minutes, 279 CPU minutes). Figures marked * come from `python3 model/acquisition.py`, `make efm-timing` and `make logic-area` on the present logic.
+The DCO, supply, loop, model and load step rows above come from the clean-clone run of .ci/run on commit b3b5ca2 with an empty HOME (the filtered DCO), read from its run folders. Its spec stage took 61.1 minutes and ended open, with every miss on the pending list. At ff the `model` bench ran past its 30-minute time-out in that run, so its ff cells read time-out. The other rows, whose benches the filtered DCO does not change, are from the clean-clone run on commit a99cd23 (45.8 minutes, 279 CPU minutes), except that the same run on b3b5ca2 also passed them. Figures marked * come from `python3 model/acquisition.py`, `make efm-timing` and `make logic-area` on the present logic.
 
 The DCO's current path is filtered. Both starver gate lines pass 1 Mohm into about 100 pF, a pole near 1.6 kHz, and the six fine bits act after the filters as legs on the same lines in every stage, each always conducting and steered at its drain into its stage or into a shared dump, with a dummy that keeps the stage node's capacitance independent of the code. `filter_bypass` shorts the filters at start-up and after a range change. The model estimates the DCO's phase noise from .noise at 20 bias points of the oscillating ring, weighted by the impulse sensitivity and split into each stage's own devices, the shared bias lines and `vreg`. The shared lines, which gave about -77 dBc/Hz at 1 MHz from 640 MHz in the first DCO, now lie below the other paths. The remaining noise is the flicker of each stage's own devices and of the regulator near 100 kHz, which still drops lock in some of the model's noisy runs and holds the trimmed bandwidth below its row at some ratios.
 
-The regulator was rebuilt for noise. Its amplifier has no degeneration and large input devices, and a capacitor bypasses the upper resistor of its feedback divider, so its noise at `vreg` is 7.6 nV/√Hz at 1 MHz at tt with an output impedance of at most 62 ohm from 50 kHz to 10 MHz. It recovers from the largest code step in about 0.2 us, still outside the 50 ns of its row. The shunt on `vreg` of the plan's revision 4 is not built. Each row not met stands in signoff/pending with its reason.
+The regulator was rebuilt for noise. Its amplifier has no degeneration and large input devices, and a capacitor bypasses the upper resistor of its feedback divider, so its noise at `vreg` is 7.6 nV/√Hz at 1 MHz at tt with an output impedance of at most 62 ohm from 50 kHz to 10 MHz. With the filtered DCO, whose parked fine legs feed each other, `vreg` stays within 5 mV of the largest code step at tt and ff and returns in 73 ns at ss, still outside the 50 ns of its row. The shunt on `vreg` of the plan's revision 4 is not built. Each row not met stands in signoff/pending with its reason.
 
 ### The closed-loop runs
 
