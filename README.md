@@ -69,7 +69,7 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 | `efm_clk` setup slack at the slow Liberty, 5 % derate, unplaced | at least 0 ns | | -0.94 * | | `make efm-timing` (pending with the flow rows) |
 | logic flip-flops and cell area at the typical Liberty, unplaced | | 1364, 106,276 um² * | | | `make logic-area` |
 
-The DCO, supply, loop, model and load step rows above come from the clean-clone run of .ci/run on commit b3b5ca2 with an empty HOME (the filtered DCO), read from its run folders. Its spec stage took 61.1 minutes and ended open, with every miss on the pending list. At ff the `model` bench ran past its 30-minute time-out in that run, so its ff cells read time-out. The other rows, whose benches the filtered DCO does not change, are from the clean-clone run on commit a99cd23 (45.8 minutes, 279 CPU minutes), except that the same run on b3b5ca2 also passed them. Figures marked * come from `python3 model/acquisition.py`, `make efm-timing` and `make logic-area` on the present logic.
+The DCO, supply, loop, model and load step rows above come from the clean-clone run of .ci/run on commit b3b5ca2 with an empty HOME (the filtered DCO), read from its run folders. It took 70.5 minutes on 8 cores and 448 CPU minutes (spec stage 61.1, faults 7.7, listed as ci_time in signoff/pending) and ended SIGNOFF OPEN, with every miss on the pending list and all three faults caught. At ff the `model` bench ran past its 30-minute time-out in that run, so its ff cells read time-out. The other rows, whose benches the filtered DCO does not change, are from the clean-clone run on commit a99cd23 (45.8 minutes, 279 CPU minutes), except that the same run on b3b5ca2 also passed them. Figures marked * come from `python3 model/acquisition.py`, `make efm-timing` and `make logic-area` on the present logic.
 
 The DCO's current path is filtered. Both starver gate lines pass 1 Mohm into about 100 pF, a pole near 1.6 kHz, and the six fine bits act after the filters as legs on the same lines in every stage, each always conducting and steered at its drain into its stage or into a shared dump, with a dummy that keeps the stage node's capacitance independent of the code. `filter_bypass` shorts the filters at start-up and after a range change. The model estimates the DCO's phase noise from .noise at 20 bias points of the oscillating ring, weighted by the impulse sensitivity and split into each stage's own devices, the shared bias lines and `vreg`. The shared lines, which gave about -77 dBc/Hz at 1 MHz from 640 MHz in the first DCO, now lie below the other paths. The remaining noise is the flicker of each stage's own devices and of the regulator near 100 kHz, which still drops lock in some of the model's noisy runs and holds the trimmed bandwidth below its row at some ratios.
 
