@@ -125,6 +125,17 @@ A write of a stored ratio (0x10 to 0x18) is the restore path. It sets the word, 
 
 The acquisition schedule was sized from the table of `python3 model/acquisition.py` (20 noise seeds, word errors up to ±512 units, phase errors up to 3.8 ns, the DCO gains of tt, ss and ff, N = 8, 12 and 16), whose worst entry is 3.20 us at tt, 2.40 us at ss and 3.20 us at ff with the lock flag set. `make efm-timing` synthesises the logic for the slow Liberty (sky130_fd_sc_hd, ss, 100 °C, 1.60 V) and times the `efm_clk` domain unplaced with a 5 % derate: the worst setup slack is -0.94 ns at 3.6 ns, on the modulator's recurrence.
 
+### Planted faults
+
+Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of the project, and the row beside it must then fail at every corner.
+
+| Fault | Slip | Row that catches it |
+|---|---|---|
+| `circuit_startup_kick` | the bias start-up kick drawn at minimum width with a long channel, so the bias settles too late at ss | `bias_startup` (`regulator` bench) |
+| `circuit_model_dac_cell` | one fine leg of stage 2 drawn with half its units | `dac_monotonic` (`dac` bench, the model's DAC curve) |
+| `circuit_line_bypass_stuck` | the gate of the NMOS gate line's bypass switch wired to `vreg`, so the line's filter is shorted | `dco_shared_noise` (`model` bench, the budget of the shared bias lines) |
+| `logic_drift_band_steps` | the drift register leaves out the band steps taken in lock, so a ratio write loads a word a band step away | `logic_bench` (`logic` bench) |
+
 ## Commands
 
 | Command | Does |
