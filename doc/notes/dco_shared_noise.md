@@ -17,3 +17,13 @@ The present DCO (attempt 8) filters both gate lines near 1.6 kHz and steers its 
 | 7 | filtered current path, 1 Mohm and 40 pF on each gate line, 480-finger starvers, parked fine legs with their drains pulled to their sources | the parked legs' channel charge and the starvers' charge at ring start displaced the lines by 6 to 7 mV, which returned only through the 1 Mohm over about 60 us, so the range at ss, the supply and band change benches and a fine step (43.9 %) were lost | no |
 | 8 | lines of 200 kohm and 100 pF from unit diodes, 200-unit starvers, fine legs that always conduct and are steered at their drains with a dummy on the starver node, bias slope retuned | shared lines -114.6 dBc/Hz at 1 MHz and -71.7 at 100 kHz at tt (`model` bench), model random jitter 22.9 ps, bandwidth 0.49 to 0.99 MHz; the ring start displaces the NMOS line by about 0.6 mV, an 8-code step lands within 10 ns | yes |
 | 8a | the line resistors 1 Mohm, pole near 1.6 kHz | shared lines -120.2 dBc/Hz at 1 MHz and -84.8 at 100 kHz, random jitter 15.2 ps, bandwidth 0.61 to 1.29 MHz, lock drops 14 to 8 (`model` bench at tt, scratch run of this netlist) | yes |
+
+## Filter faults
+
+Two slips in the NMOS line's filter were run through the `model` bench at tt on commit ae90745, each applied to a copy of the netlist. Neither moves the shared path much at 1 MHz, where the plan budgets it (-109 dBc/Hz), because the filter's work is done below the loop bandwidth. Both raise the random jitter, which is therefore the row that the planted fault `circuit_line_cap_side` must fail.
+
+| Slip | Shared lines at 100 kHz and 1 MHz (dBc/Hz) | Random jitter | Other rows |
+|---|---|---|---|
+| none | -84.8, -120.2 | 10.5 ps | lock drops 5 |
+| capacitor on the diode side of the resistor | -64.5, -109.9 | 20.7 ps | relock after 20 K 10.1 us, lock drops 27, bandwidth 0.34 MHz |
+| bypass switch's gate on `vreg`, so the resistor is shorted | -71.3, -112.5 | 16.8 ps | lock drops 15 |
