@@ -263,46 +263,6 @@ def cubic_fit(frequencies_hz):
     return np.polyfit(x, y, 3)[::-1]
 
 
-# response to a fine-code step
-
-STEP_CODES = 8
-STEP_BEFORE_S = 0.1e-6
-STEP_AFTER_S = 0.8e-6
-
-
-def fine_step(corner, code, frequency_hz, codes=STEP_CODES, steps_a_cycle=10):
-    """Edges of clk without and with a step of the fine code by `codes` at STEP_BEFORE_S, through bias and
-    regulator, from the same start.
-
-    The ring and the regulator are still settling from the operating point when the step comes, so the
-    step's own response is the difference of the two runs. The code's bits move together through the
-    1 kohm of every code pin, as the logic's flops drive them. Returns both edge lists and the step time.
-    """
-    range_trim, band, fine = code
-    if not 0 <= fine + codes <= 63:
-        raise ValueError(f"fine {fine} + {codes} leaves the fine range")
-    before, after = loop_bench.code_levels(range_trim, band, fine), loop_bench.code_levels(range_trim, band, fine + codes)
-    sources = [".param stepping=0"]
-    for pin in loop_bench.CODE_PINS:
-        low, change = corner.vdd * before[pin], corner.vdd * (after[pin] - before[pin])
-        sources.append(f"v{pin} {pin}_source 0 pwl(0 {low} {STEP_BEFORE_S:.6e} {low} "
-                       f"{STEP_BEFORE_S + 50e-12:.6e} {{{low}+stepping*{change}}})")
-        sources.append(f"r{pin} {pin}_source {pin} 1k")
-    step = 1 / (frequency_hz * steps_a_cycle)
-    tran = f"tran {step:.4g} {STEP_BEFORE_S + STEP_AFTER_S:.4g} 0 {step:.4g}"
-    control = f"{tran}\nwrdata fine_still.dat v(clk)\nreset\nalterparam stepping=1\nreset\n{tran}\nwrdata fine_step.dat v(clk)"
-    path = corner.folder / "fine_step.sp"
-    path.write_text(tuning_deck(corner, "\n".join(sources), control, ""))
-    for name in ("fine_still.dat", "fine_step.dat"):
-        (corner.folder / name).unlink(missing_ok=True)
-    ngspice(path, path.with_suffix(".log"))
-    edges = []
-    for name in ("fine_still.dat", "fine_step.dat"):
-        waves = read_columns(corner.folder / name, ["clk"])
-        edges.append(measure.crossings(waves["time"], waves["clk"], corner.vdd / 2))
-    return edges[0], edges[1], STEP_BEFORE_S
-
-
 # impulse sensitivity
 
 def impulse_sensitivity(corner, code, frequency_hz, kicks=20, charge_c=4e-15, width_s=10e-12):

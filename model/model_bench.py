@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import block_measure, loop_bench, noise, phase_model, tones
+from model import block_measure, fine_step, loop_bench, noise, phase_model, tones
 from model.logic_mirror import LoopLogic, trim_count, trimmed_steps
 from model.loop_model import F_REF, FRACTION_BITS, bandwidth_hz, efm_divide, lsb_seconds
 from model.spice_run import SimulationError, kit_cells
@@ -72,19 +72,23 @@ def dco_spectrum(blocks):
     return noise.dco_noise_by_path(isf[0], blocks["ring_noise"])
 
 
+def fine_steps(blocks):
+    """The up and the back step of the fine step bench from the block data."""
+    step = blocks.get("fine_step", {})
+    if "up" not in step or "back" not in step:
+        raise ValueError("the block data holds no up and back fine-code step; rerun the bench")
+    return fine_step.responses({name: step[name] for name in ("up", "back")}, step["edge_s"])
+
+
 def code_step_response(blocks):
-    """The DCO's response to a fine-code step, from the edges of the step's transient in the block data."""
-    if "fine_step" not in blocks:
-        raise ValueError("the block data holds no fine-code step; rerun the bench")
-    step = blocks["fine_step"]
-    times, frequencies = phase_model.step_curve(step["edges"])
-    still_times, still = phase_model.step_curve(step["still"])
-    inside = (times >= still_times[0]) & (times <= still_times[-1])
-    if np.sum(inside) < 0.9 * len(times):
-        raise ValueError("the run without the step does not span the run with it")
-    times, frequencies = times[inside], frequencies[inside]
-    change = frequencies - np.interp(times, still_times, still)
-    return phase_model.fit_step_response(times, change, step["step_time_s"], before_hz=0.0)
+    """The DCO's response to a fine-code step, fitted to the up and the back step of the fine step bench;
+    the model takes the step whose share at once lies farther from a whole step."""
+    fits = []
+    for name, measured in fine_steps(blocks).items():
+        times, frequencies = phase_model.step_curve(blocks["fine_step"][name])
+        fits.append(phase_model.fit_step_response(times, frequencies, blocks["fine_step"]["edge_s"], before_hz=measured.before_hz,
+                                                  after_hz=measured.before_hz + measured.change_hz))
+    return max(fits, key=lambda fit: abs(1.0 - fit.share))
 
 
 def calibrate(oscillator, shares, loop_noise, response=None):
@@ -257,7 +261,9 @@ def measure_blocks(corner):
     code = phase_model.solved_word(periods, phase_model.dither_shares(), 16 * F_REF) >> FRACTION_BITS
     isf, cycle = block_measure.impulse_sensitivity(corner, (range_16, band_16, code), dac[code])
     ring_noise = block_measure.ring_noise(corner, (range_16, band_16, code), cycle)
-    still_edges, step_edges, step_time = block_measure.fine_step(corner, (range_16, band_16, code), dac[code])
+    # a code within 8 of the top steps from 8 below it instead
+    step_from = min(code, 63 - fine_step.CODES)
+    step_edges = fine_step.run(corner, (range_16, band_16, step_from), dac[step_from])
     offset, detector_noise = block_measure.detector(corner)
     change, shift = block_measure.temperature_shift(corner, (range_16, band_16, code), dac[code], float(os.environ["SIGNOFF_TEMP"]))
     return {"temperature_change_k": change, "temperature_shift": shift, "corner": corner.name, "table": {f"{r},{b}": list(v) for (r, b), v in table.items()}, "dac_hz": dac.tolist(),
@@ -265,8 +271,8 @@ def measure_blocks(corner):
             "isf": {str(n): [p.tolist(), g.tolist()] for n, (p, g) in isf.items()},
             "cycle": {k: np.asarray(v).tolist() for k, v in cycle.items()},
             "ring_noise": ring_noise, "detector": {"offset_s": offset, "noise_s": detector_noise},
-            "fine_step": {"still": still_edges.tolist(), "edges": step_edges.tolist(), "step_time_s": step_time,
-                                                    "codes": block_measure.STEP_CODES}}
+            "fine_step": {**{name: edges.tolist() for name, edges in step_edges.items()}, "edge_s": fine_step.EDGE_S,
+                          "codes": fine_step.CODES, "from": step_from}}
 
 
 # the dac bench
@@ -369,6 +375,8 @@ def main(replay=None):
     shares = phase_model.dither_shares()
     dco_paths, dco = dco_spectrum(blocks)
     response = code_step_response(blocks)
+    steps = fine_steps(blocks)
+    step_name, step_worst = fine_step.worst(steps)
 
     # model
     if "detector" not in blocks:
@@ -447,6 +455,7 @@ def main(replay=None):
         "dac_reversals": int(np.sum(np.diff(dac) <= 0)),
         "detector_offset_ps": blocks["detector"]["offset_s"] * 1e12,
         "detector_noise_ps": blocks["detector"]["noise_s"] * 1e12,
+        "fine_step_pct": step_worst.gap * 100,
         "step_share": response.share,
         "step_tau_us": response.tau_s * 1e6,
         "dac_a2": cubic[2], "dac_a3": cubic[3],
@@ -480,8 +489,11 @@ def main(replay=None):
                   + ", ".join(f"{value:.3e} at {f:g} Hz" for f, value in zip(dco.frequencies, dco.shared))
                   + f"; DAC cubic {np.round(cubic, 5).tolist()}")
     report.append(f"lock drops in the locked runs: {drops[0]}")
-    report.append(f"fine step of {blocks['fine_step']['codes']} codes: {response.share * 100:.1f} % of the change "
-                  f"from {phase_model.STEP_AT_ONCE_S * 1e9:.0f} ns, the rest with {response.tau_s * 1e9:.0f} ns")
+    report.append(f"fine step of {blocks['fine_step']['codes']} codes up from fine {blocks['fine_step']['from']} and back: change "
+                  + ", ".join(f"{name} {step.change_hz / 1e6:+.3f} MHz ({step.change_hz / step.before_hz * 100:+.3f} %), "
+                              f"largest gap {step.gap * 100:.2f} % at {step.gap_at_s * 1e9:.0f} ns" for name, step in steps.items())
+                  + f"; worst {step_name}; the model takes {response.share * 100:.1f} % of the change from "
+                  f"{phase_model.STEP_AT_ONCE_S * 1e9:.0f} ns, the rest with {response.tau_s * 1e9:.0f} ns")
     report.append(f"cpu: {spice_minutes:.1f} minutes of simulation, {(time.process_time() - began) / 60:.1f} minutes of model")
 
     data = {**blocks, "cubic": list(cubic), "dco": dco.as_dict(), "dco_paths": {path: dco_paths[path].as_dict() for path in noise.PATHS},

@@ -46,6 +46,38 @@ def ngspice(deck, log, steps_limit=None):
     return text
 
 
+def ngspice_together(decks):
+    """Run decks in batch mode at once, one ngspice process each, and return their logs' texts; each
+    process's own CPU is recorded, and any ngspice failure raises."""
+    decks = [Path(deck) for deck in decks]
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    running = []
+    for deck in decks:
+        output = open(deck.with_suffix(".log"), "w")
+        running.append((deck, output, subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output,
+                                                       stderr=subprocess.STDOUT, env=environment)))
+    codes, texts = {}, []
+    for deck, output, process in running:
+        # wait4 gives this child's own CPU, which the children's total cannot split between decks
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        output.close()
+        seconds = usage.ru_utime + usage.ru_stime
+        CPU_SECONDS[deck.name] = CPU_SECONDS.get(deck.name, 0.0) + seconds
+        with open(deck.parent / "cpu_seconds.txt", "a") as record:
+            record.write(f"{deck.name} {seconds:.2f}\n")
+        codes[deck] = process.returncode
+    for deck in decks:
+        log = deck.with_suffix(".log")
+        text = log.read_text(errors="replace")
+        fatal = FATAL.search(text)
+        if codes[deck] or fatal:
+            reason = fatal[0].strip() if fatal else f"exit code {codes[deck]}"
+            raise SimulationError(f"ngspice failed on {deck.name}: {reason}; see {log}")
+        texts.append(text)
+    return texts
+
+
 def kit_cells(names, target):
     """Copy the named standard cells' transistor netlists out of the kit's library."""
     library = Path(os.environ.get("PDK_ROOT", ""), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
