@@ -2,11 +2,11 @@
 
 The `model` bench (`python3 model/bench.py model`) simulates the chain of bias, regulator, DCO and level shifter at the corner through the netlists that signoff supplies and runs the phase-domain model (model/phase_model.py) on the result. `python3 model/model_bench.py --replay FOLDER` (with the project root on PYTHONPATH) reruns the model alone from a run folder's model_blocks.json.
 
-It simulates the tuning table, the DAC curve at the N = 16 band, 20 charge kicks on each ring node for the impulse sensitivity, .noise at 20 phases of the oscillating ring (every ring node held at its transient voltage, 8 of the phases around the edges of `ring1`), a step of 8 fine codes at the 640 MHz code, run twice from the same start (without and with the step), the `bbpd` deck's offset search on one sample without mismatch with .noise of the StrongARM's input pair, and the frequency 20 K from the corner.
+It simulates the tuning table, the DAC curve at the N = 16 band, 20 charge kicks on each ring node for the impulse sensitivity, .noise at 20 phases of the oscillating ring (every ring node held at its transient voltage, 8 of the phases around the edges of `ring1`), the fine step bench at the 640 MHz code (section Fine step), the `bbpd` deck's offset search on one sample without mismatch with .noise of the StrongARM's input pair, and the frequency 20 K from the corner.
 
 ## Model
 
-The model steps the loop one `efm_clk` edge at a time on the tuning table and the DAC curve. A code change acts at once with the share a of its frequency step and the rest through a first-order lag tau, both fitted to the difference of the two step runs (`phase_model.fit_step_response`, which takes any curve of frequency against time). The modulator is the bit-exact reference, the logic the Python mirror of the RTL, and the detector adds its measured offset and noise and the reference's -150 dBc/Hz.
+The model steps the loop one `efm_clk` edge at a time on the tuning table and the DAC curve. A code change acts at once with the share a of its frequency step and the rest through a first-order lag tau, fitted to each step of the fine step bench (`phase_model.fit_step_response`, which takes any curve of frequency against time). The model takes the fit of the two whose share lies farther from 1. The modulator is the bit-exact reference, the logic the Python mirror of the RTL, and the detector adds its measured offset and noise and the reference's -150 dBc/Hz.
 
 The DCO's noise into `ring1` is split by device: the first stage's own devices, `vreg` (regulator, level shifter, and the other stages, which reach `ring1` only through `vreg`) and the shared bias lines (the rest of the DCO and the bias block). The paths must sum to ngspice's total within 2 %. With g the impulse sensitivity and S the density at each phase, the own white level (100 MHz) adds as 3 mean(g² S), its excess below as 3 mean(|g| √S)², and each shared path as (3 mean(|g| √S))². |g| is used because every path pushes the edge under way.
 
@@ -42,6 +42,35 @@ The figures are from the `model` bench in the clean-clone run of .ci/run on comm
 
 The shared bias lines set the DCO's noise at every corner, and a ratio whose noisy runs never lock prints no bandwidth (0). The worst noiseless TIE over every ratio is at N = 8. On the rebuilt regulator the fine step overshoots its settled change at every corner (the fit stops at its bound of 1.5 at tt and ff), which a share at once with one lag cannot hold, so the model takes the static table there (`model_step_overshoot` in signoff/pending). On the earlier regulator the same fit gave 0.73, 0.93 and 0.78 with time constants of 0.38, 0.23 and 0.34 us (commit 40204e3). The bench's simulations used 8.2, 8.3 and 19.0 minutes of CPU at tt, ss and ff, each deck in an ngspice process of its own.
 
+## Fine step
+
+The fine step bench (benches/fine_step.sp) runs bias, regulator, DCO and level shifter with the loads of the tuning deck at the range, band and fine code that the model bench solves for N = 16. Range and band are held, and every fine bit moves on one edge at 300 ns through the 1 kohm of its code pin. The model bench writes the codes and a time step of a twentieth of the period into the deck and runs it twice at once, each in an ngspice process of its own and from its own operating point: 8 codes up from the stored code, and back to it from the code 8 above. A stored code within 8 of the top steps from 8 below it.
+
+model/fine_step.py reads the rising edges of `osc` at the middle of its swing. The settled change is the mean frequency from 1.7 to 2 us after the edge less the mean over the 100 ns before it. `fine_step_pct` is the largest gap between any mean over eight periods lying wholly from 25 ns to 2 us after the edge and the settled frequency, as a share of the change, the worse of the two steps (row `fine_step`, at most 10 %). A change against the sign of the code step, a record that does not span its windows, or a missing step fails the bench. The model fits its share and lag to each step over whole eight-period means.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| `fine_step_pct` (up, back) | at most 10 % | 21.2 (11.8, 21.2) | not run | not run |
+
+At tt the model bench steps range 1, band 3 from fine 39 to 47 and back (`signoff sim signoff/pll.toml model --corner tt` on commit f8cc01e). The up step changes the frequency by +12.03 MHz (+1.885 %) and the back step by -11.30 MHz (-1.739 %). Both run past their settled change right after the edge, by 11.8 % and 21.2 % of it at 32 ns, and their means return to within about 4 % of the change after about 100 ns up and 300 ns back. In a scratch run of the back step that also wrote the DCO's nodes, `vreg` fell by 2.2 mV at the edge and returned over about 300 ns with the same shape as the frequency, `dump` moved by 20 mV at once, `pline` followed `vreg` and `nline` moved by less than 0.1 mV. The cause is not traced. An overshoot is not a lag, so the model's fit reads a share of 1.25 with no lag at tt.
+
+The two runs used 568 and 575 s of CPU at tt, run at once beside other work (cpu_seconds.txt of the run folder). The earlier pair's setting (a tenth of the period) took 308 s for 1 us of the still run beside the run at a twentieth, so its 1.8 us would have taken about 555 s under the same load, and the bench costs about twice that. At ff, about 1.3 times tt, each run should take about 12.5 CPU minutes, which has not been run.
+
+### Spread of the eight-period means
+
+The spread was numerical. The earlier pair of step runs used a time step of a tenth of the period and read `clk`. A still run of 1 us at tt without a step (range 1, band 2, fine 20, scratch deck of the tuning chain) gave eight-period means of `clk` spread by 0.30 % rms and 1.34 % peak to peak. The spread fell as one over the averaging length (2.07 % for single periods, 0.55 % over 4, 0.089 % over 32), which is white error on the edge times rather than a wandering frequency. The level shifter's edge is far shorter than the time step, so its crossing falls between points a median 104 ps apart. Over the same run `vreg`, `nline` and `pline` moved by less than 0.5 mV and `dump` by 1 to 3.5 mV, and the frequency glided by 0.17 % over the first 0.6 us after the ring started. That glide is physical and slow, so it sets where the code edge may fall but not the spread.
+
+| Still run, 1 us at tt | Eight-period spread, rms | Mean frequency | CPU | Kept |
+|---|---|---|---|---|
+| step of T/10, `clk` (the earlier runs) | 0.293 % | 637.50 MHz | 308 s | no |
+| step of T/10, `osc` | 0.072 % | 637.50 MHz | same run | no |
+| step of T/20, `clk` | 0.127 % | 638.27 MHz | 310 s | no |
+| step of T/20, `osc` | 0.024 % | 638.27 MHz | same run | yes |
+| step of T/40, `clk` (fine 20 of band 2) | 0.038 % | | 357 s, not beside the others | no |
+| step of T/10, reltol 1e-4 (fine 20 of band 2) | | | stopped unfinished after 272 s | no |
+
+The rows at fine 39 of band 3 (the stored code at tt) ran side by side. At a tenth of the period the ring's own solution is not converged either, since its mean frequency reads 0.12 % below that at a twentieth and its `osc` means still spread by 0.07 %. Because ngspice's error control, not the step limit, sets most time points, the finer step costs about the same CPU. The bench therefore uses a twentieth of the period and reads `osc`, whose edge is slow enough for a linear crossing.
+
 ## Design failures
 
 **Ring held at one node.** The earlier deck held `ring3` at DC levels, which left the starvers in deep triode. With all three nodes held at their transient voltages the DCO at tt moved from -81.8 to -76.3 dBc/Hz at 1 MHz (`signoff sim signoff/pll.toml model --corner tt`, commit 29ef0e4).
@@ -50,7 +79,7 @@ The shared bias lines set the DCO's noise at every corner, and a ratio whose noi
 
 **Quiet run that still settles.** The first noise check read 1.3e-13 /Hz from 1 to 10 MHz without injection, because the frequency glides 1.8 % over the first microsecond. The quiet run is now subtracted, and the floor is its level from 50 to 250 MHz.
 
-**Fine step from the operating point.** A single run read -5 MHz for +8 codes for the same reason, so the step is the difference of two runs.
+**Fine step from the operating point.** A single run read -5 MHz for +8 codes for the same reason, so the step was first taken as the difference of two runs from the same start. On the filtered DCO the ring glides by only 0.17 % after its start, so the fine step bench lets it run 300 ns before the edge and takes the settled change within each run.
 
 **Ratios that never lock.** With the step lag in the loop the tt bench stopped with no locked cycle at N = 12. Such a ratio now gives no bandwidth and counts as a drop, so the rows fail instead of the bench.
 
