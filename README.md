@@ -72,7 +72,7 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 
 The DCO, supply, loop, model and load step rows above come from the clean-clone run of .ci/run on commit b3b5ca2 with an empty HOME (the filtered DCO), read from its run folders. It took 70.5 minutes on 8 cores and 448 CPU minutes (spec stage 61.1, faults 7.7, listed as ci_time in signoff/pending) and ended SIGNOFF OPEN, with every miss on the pending list and all three faults caught. At ff the `model` bench ran past its 30-minute time-out in that run, so its ff cells read time-out. The other rows, whose benches the filtered DCO does not change, are from the clean-clone run on commit a99cd23 (45.8 minutes, 279 CPU minutes), except that the same run on b3b5ca2 also passed them. Figures marked * come from `python3 model/acquisition.py`, `make efm-timing` and `make logic-area` on the present logic. The fine step row comes from `signoff sim signoff/pll.toml model --corner tt` on commit f8cc01e, and ss and ff have not been run with the fine step bench.
 
-The model now takes its fine-step response from the fine step bench, whose steps run past their settled change for 100 to 300 ns. Its fitted share is 1.25 at tt, above a whole step, so the model applies each code change at once, where the earlier runs read 0.97 with a lag. In that same tt run the worst relock is 2.48 us (2.53 before), 2.60 us after a 20 K change (2.52), random jitter 9.99 ps (10.5), and the tracking bandwidth farthest from 1 MHz 0.498 MHz at N = 10 (0.609), with 5 lock drops as before. The table above keeps the clean-clone figures of every other model row.
+The model now takes its fine-step response from the fine step bench, whose steps run past their settled change for 100 to 300 ns, because `vreg` moves by about 2 mV with each 8-code edge and the ring follows it (a scratch run with `vreg` held by an ideal source showed no overshoot). Its fitted share is 1.25 at tt, above a whole step, so the model applies each code change at once, where the earlier runs read 0.97 with a lag. In that same tt run the worst relock is 2.48 us (2.53 before), 2.60 us after a 20 K change (2.52), random jitter 9.99 ps (10.5), and the tracking bandwidth farthest from 1 MHz 0.498 MHz at N = 10 (0.609), with 5 lock drops as before. The table above keeps the clean-clone figures of every other model row.
 
 The DCO's current path is filtered. Both starver gate lines pass 1 Mohm into about 100 pF, a pole near 1.6 kHz, and the six fine bits act after the filters as legs on the same lines in every stage, each always conducting and steered at its drain into its stage or into a shared dump, with a dummy that keeps the stage node's capacitance independent of the code. `filter_bypass` shorts the filters at start-up and after a range change. The model estimates the DCO's phase noise from .noise at 20 bias points of the oscillating ring, weighted by the impulse sensitivity and split into each stage's own devices, the shared bias lines and `vreg`. The shared lines, which gave about -77 dBc/Hz at 1 MHz from 640 MHz in the first DCO, now lie below the other paths. The remaining noise is the flicker of each stage's own devices and of the regulator near 100 kHz, which still drops lock in some of the model's noisy runs and holds the trimmed bandwidth below its row at some ratios.
 
