@@ -52,7 +52,7 @@ model/fine_step.py reads the rising edges of `osc` at the middle of its swing. T
 |---|---|---|---|---|
 | `fine_step_pct` (up, back) | at most 10 % | 21.2 (11.8, 21.2) | not run | not run |
 
-At tt the model bench steps range 1, band 3 from fine 39 to 47 and back (`signoff sim signoff/pll.toml model --corner tt` on commit f8cc01e). The up step changes the frequency by +12.03 MHz (+1.885 %) and the back step by -11.30 MHz (-1.739 %). Both run past their settled change right after the edge, by 11.8 % and 21.2 % of it at 32 ns, and their means return to within about 4 % of the change after about 100 ns up and 300 ns back. The overshoot is the regulator's. In scratch runs of both steps over 300 ns that also wrote the DCO's nodes, `vreg` rose by 2.1 mV at the up edge and fell by 2.2 mV at the back edge, then returned over about 300 ns with the same shape as the frequency, which follows it at about 0.17 % a mV. `dump` moved by about 20 mV at once, `pline` followed `vreg` and `nline` moved by less than 0.1 mV. With the regulator's output replaced by an ideal source at the same 1.404 V, the back step's first means landed within about 2 % of the change and stayed there. Why `vreg` moves with the step rather than against the added load is not traced. The shunt on `vreg` of the plan's revision 4 (`vreg_shunt` in signoff/pending) is meant to hold `vreg` at code steps and is not built. An overshoot is not a lag, so the model's fit reads a share of 1.25 with no lag at tt.
+At tt the model bench steps range 1, band 3 from fine 39 to 47 and back (`signoff sim signoff/pll.toml model --corner tt` on commit f8cc01e). The up step changes the frequency by +12.03 MHz (+1.885 %) and the back step by -11.30 MHz (-1.739 %). Both run past their settled change right after the edge, by 11.8 % and 21.2 % of it at 32 ns, and their means return to within about 4 % of the change after about 100 ns up and 300 ns back. The overshoot is the regulator's. In scratch runs of both steps over 300 ns that also wrote the DCO's nodes, `vreg` rose by 2.1 mV at the up edge and fell by 2.2 mV at the back edge, then returned over about 300 ns with the same shape as the frequency, which follows it at about 0.17 % a mV. `dump` moved by about 20 mV at once, `pline` followed `vreg` and `nline` moved by less than 0.1 mV. With the regulator's output replaced by an ideal source at the same 1.404 V, the back step's means stayed within about 4 % of the change from 10 ns on, which is the run's own noise. Why `vreg` moves with the step rather than against the added load is not traced. The shunt on `vreg` of the plan's revision 4 (`vreg_shunt` in signoff/pending) is meant to hold `vreg` at code steps and is not built. An overshoot is not a lag, so the model's fit reads a share of 1.25 with no lag at tt.
 
 The two runs used 568 and 575 s of CPU at tt, run at once beside other work (cpu_seconds.txt of the run folder). The earlier pair's setting (a tenth of the period) took 308 s for 1 us of the still run beside the run at a twentieth, so its 1.8 us would have taken about 555 s under the same load, and the bench costs about twice that. At ff, about 1.3 times tt, each run should take about 12.5 CPU minutes, which has not been run.
 
