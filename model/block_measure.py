@@ -1,5 +1,6 @@
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -120,19 +121,26 @@ def tuning_table(corner):
     ends = frequencies(corner, list(guesses), list(guesses.values()), "tuning_ends", slowest=0.5)
     used = ranges_in_use(ends, model_bench.RATIOS, model_bench.F_REF, model_bench.RANGE_ORDER, model_bench.RANGE_MARGIN)
 
-    table = {}
+    bands, runs = {}, {}
     for range_trim in range(4):
         top, bottom = ends[(range_trim, 0, 63)], ends[(range_trim, 15, 0)]
-        bands = range(16) if range_trim in used else (0, 15)
+        bands[range_trim] = range(16) if range_trim in used else (0, 15)
         points, estimates = [], []
-        for band in bands:
+        for band in bands[range_trim]:
             for fine in (0, 63):
                 if (range_trim, band, fine) in ends:
                     continue
                 points.append((range_trim, band, fine))
                 estimates.append(point_estimate(top, bottom, band, fine))
-        measured = frequencies(corner, points, estimates, f"tuning{range_trim}") | ends
-        for band in bands:
+        runs[range_trim] = (corner, points, estimates, f"tuning{range_trim}")
+
+    # the four ranges' decks are independent, so they run at once
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        results = {range_trim: pool.submit(frequencies, *arguments) for range_trim, arguments in runs.items()}
+    table = {}
+    for range_trim, result in results.items():
+        measured = result.result() | ends
+        for band in bands[range_trim]:
             table[(range_trim, band)] = (measured[(range_trim, band, 0)], measured[(range_trim, band, 63)])
     check_table(table)
     return table

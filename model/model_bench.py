@@ -4,6 +4,7 @@ import math
 import resource
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -259,13 +260,24 @@ def measure_blocks(corner):
     shape = (dac - dac[0]) / (dac[-1] - dac[0])
     periods = phase_model.Oscillator(table, shape).periods(range_16, band_16)
     code = phase_model.solved_word(periods, phase_model.dither_shares(), 16 * F_REF) >> FRACTION_BITS
-    isf, cycle = block_measure.impulse_sensitivity(corner, (range_16, band_16, code), dac[code])
-    ring_noise = block_measure.ring_noise(corner, (range_16, band_16, code), cycle)
+    def sensitivity_and_noise():
+        isf, cycle = block_measure.impulse_sensitivity(corner, (range_16, band_16, code), dac[code])
+        return isf, cycle, block_measure.ring_noise(corner, (range_16, band_16, code), cycle)
+
     # a code within 8 of the top steps from 8 below it instead
     step_from = min(code, 63 - fine_step.CODES)
-    step_edges = fine_step.run(corner, (range_16, band_16, step_from), dac[step_from])
-    offset, detector_noise = block_measure.detector(corner)
-    change, shift = block_measure.temperature_shift(corner, (range_16, band_16, code), dac[code], float(os.environ["SIGNOFF_TEMP"]))
+
+    # these decks share nothing, so they run at once
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        noise_run = pool.submit(sensitivity_and_noise)
+        step_run = pool.submit(fine_step.run, corner, (range_16, band_16, step_from), dac[step_from])
+        detector_run = pool.submit(block_measure.detector, corner)
+        temperature_run = pool.submit(block_measure.temperature_shift, corner, (range_16, band_16, code), dac[code],
+                                      float(os.environ["SIGNOFF_TEMP"]))
+    isf, cycle, ring_noise = noise_run.result()
+    step_edges = step_run.result()
+    offset, detector_noise = detector_run.result()
+    change, shift = temperature_run.result()
     return {"temperature_change_k": change, "temperature_shift": shift, "corner": corner.name, "table": {f"{r},{b}": list(v) for (r, b), v in table.items()}, "dac_hz": dac.tolist(),
             "dac_stage_current_a": dac_bias.tolist(), "range_16": range_16, "band_16": band_16, "code_16": code,
             "isf": {str(n): [p.tolist(), g.tolist()] for n, (p, g) in isf.items()},

@@ -4,6 +4,7 @@ import os
 import re
 import resource
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +20,7 @@ class SimulationError(RuntimeError):
 
 # cpu seconds of every ngspice run of this process, by deck name
 CPU_SECONDS = {}
+BOOKING = threading.Lock()
 
 
 def children_cpu_s():
@@ -30,20 +32,26 @@ def ngspice(deck, log, steps_limit=None):
     """Run a deck in batch mode in its own folder and return the log's text; any ngspice failure raises."""
     deck, log = Path(deck), Path(log)
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    before = children_cpu_s()
     with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output, stderr=subprocess.STDOUT,
-                              env=environment)
-    seconds = children_cpu_s() - before
-    CPU_SECONDS[deck.name] = CPU_SECONDS.get(deck.name, 0.0) + seconds
-    with open(deck.parent / "cpu_seconds.txt", "a") as record:
-        record.write(f"{deck.name} {seconds:.2f}\n")
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=output,
+                                   stderr=subprocess.STDOUT, env=environment)
+        # wait4 gives this child's own CPU, so decks run from several threads are booked apart
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    _book(deck, usage.ru_utime + usage.ru_stime)
     text = log.read_text(errors="replace")
     fatal = FATAL.search(text)
-    if done.returncode or fatal:
-        reason = fatal[0].strip() if fatal else f"exit code {done.returncode}"
+    if process.returncode or fatal:
+        reason = fatal[0].strip() if fatal else f"exit code {process.returncode}"
         raise SimulationError(f"ngspice failed on {deck.name}: {reason}; see {log}")
     return text
+
+
+def _book(deck, seconds):
+    with BOOKING:
+        CPU_SECONDS[deck.name] = CPU_SECONDS.get(deck.name, 0.0) + seconds
+        with open(deck.parent / "cpu_seconds.txt", "a") as record:
+            record.write(f"{deck.name} {seconds:.2f}\n")
 
 
 def ngspice_together(decks):
@@ -62,10 +70,7 @@ def ngspice_together(decks):
         _, status, usage = os.wait4(process.pid, 0)
         process.returncode = os.waitstatus_to_exitcode(status)
         output.close()
-        seconds = usage.ru_utime + usage.ru_stime
-        CPU_SECONDS[deck.name] = CPU_SECONDS.get(deck.name, 0.0) + seconds
-        with open(deck.parent / "cpu_seconds.txt", "a") as record:
-            record.write(f"{deck.name} {seconds:.2f}\n")
+        _book(deck, usage.ru_utime + usage.ru_stime)
         codes[deck] = process.returncode
     for deck in decks:
         log = deck.with_suffix(".log")
