@@ -270,6 +270,16 @@ xshunt_fine4 shunt_fine4 shunt_line vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad
 xshunt_fine4_switch vreg fine4 shunt_fine4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=38
 xshunt_fine5 shunt_fine5 shunt_line vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=76
 xshunt_fine5_switch vreg fine5 shunt_fine5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=76
+* the ring draws about 5 uA more a band step at ss as the band falls and the ring speeds up, at range 0 and 3 alike,
+* so the band shunt is switched with the band bits on the range unit, whose current does not follow the range trim
+xshunt_band0 shunt_band0 shunt_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 $ about 5 uA a band step at ss, where the range unit carries about 0.93 uA
+xshunt_band0_switch vreg band0 shunt_band0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
+xshunt_band1 shunt_band1 shunt_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10
+xshunt_band1_switch vreg band1 shunt_band1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
+xshunt_band2 shunt_band2 shunt_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20
+xshunt_band2_switch vreg band2 shunt_band2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=2
+xshunt_band3 shunt_band3 shunt_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40
+xshunt_band3_switch vreg band3 shunt_band3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4
 cw_shunt_ref shunt_ref vss 5f $ wire estimate
 cw_shunt_line shunt_line vss 5f $ wire estimate
 .ends dco
