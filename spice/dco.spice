@@ -239,7 +239,7 @@ cw_osc osc vss 10f $ wire estimate, route to the level shifter
 * shunt on vreg
 * a parked fine leg conducts all the time into the dump and a leg in its stage only while the stage switches,
 * so the ring draws less from vreg as the fine code rises and the fine shunt is switched with the fine bits themselves
-xshunt_ref_res iref shunt_ref vss sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ about 1 Mohm, keeps the bias core's noise off the range shunt
+xshunt_ref_res iref shunt_ref vss sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ about 1 Mohm, keeps the bias core's noise off the range and band shunts
 xshunt_ref_cap vss shunt_ref vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=12 $ about 10 pF, pole near 16 kHz; iref is static, so its delay matters only at start-up
 xshunt_ref_bypass iref filter_bypass shunt_ref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ settles with the lines at start-up
 xshunt_inv0_p range0_b range0 vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2
