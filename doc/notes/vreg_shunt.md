@@ -73,11 +73,11 @@ Each bench ran with `signoff sim signoff/pll.toml BENCH --corner X`. The figures
 | `load_step` | ss | cd3be96 (no band group) | 84.1 ns, droop 7.71 mV, overshoot 8.10 mV | |
 | `dco` | tt | cd3be96 (no band group) | 201.4 to 1017.0 MHz, overlap 135.8 %, drift -0.38 % | 202.3 to 1021.6 MHz, 139.8 %, -0.42 % |
 | `supply` | tt | cd3be96 (no band group) | 0.359 % (0.359 at 640 MHz, 0.268 at 320 MHz) | 0.224 % (0.182 and 0.224) |
-| `supply` | ss | c2141a0 | not finished | 0.310 % |
+| `supply` | ss | c2141a0 | 0.392 % (0.392 at 640 MHz, 0.337 at 320 MHz) | 0.310 % (0.310 and 0.268) |
 
 The load step at ff and the `dco` and `supply` benches at ss and ff were not run with the shunt, and the `dco` and `supply` benches at tt ran before the band group was added.
 
-The shunt raises the DCO's standing current at the 640 MHz codes by about 0.5 mA at tt, and the supply bench's shift at 640 MHz rose from 0.182 to 0.359 %. At 10 MHz the loop gain is near one and the rejection is the ratio of the pass device's output conductance to the decoupling, which grows with the load, but the cause of so large a rise is not traced.
+The shunt raises the DCO's standing current at the 640 MHz codes by about 0.5 mA at tt, and the supply bench's shift at 640 MHz rose from 0.182 to 0.359 % at tt and from 0.310 to 0.392 % at ss, 0.008 points inside the row's 0.4 %. At 10 MHz the loop gain is near one and the rejection is the ratio of the pass device's output conductance to the decoupling, which grows with the load, but the cause of so large a rise is not traced.
 
 ## Attempts
 
