@@ -235,53 +235,6 @@ xdummy1_n dummy1 ring1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.2
 xdummy2_p dummy2 ring2 vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same load on every ring node
 xdummy2_n dummy2 ring2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same load on every ring node
 cw_osc osc vss 10f $ wire estimate, route to the level shifter
-
-* shunt on vreg
-* a parked fine leg conducts all the time into the dump and a leg in its stage only while the stage switches,
-* so the ring draws less from vreg as the fine code rises and the fine shunt is switched with the fine bits themselves
-xshunt_ref_res iref shunt_ref vss sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ about 1 Mohm, keeps the bias core's noise off the range and band shunts
-xshunt_ref_cap vss shunt_ref vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=12 $ about 10 pF, pole near 16 kHz; iref is static, so its delay matters only at start-up
-xshunt_ref_bypass iref filter_bypass shunt_ref vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ settles with the lines at start-up
-xshunt_inv0_p range0_b range0 vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2
-xshunt_inv0_n range0_b range0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xshunt_inv1_p range1_b range1 vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2 ps=2.2
-xshunt_inv1_n range1_b range1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* the range legs' current reaches vreg twice at the code edge, through xpa and through xncopy, while the starvers follow behind the line filters;
-* the range shunt takes the edge part only, because a step sized to the settled ring would run ahead of it for the whole filter settling
-xshunt_range0 shunt_range0 shunt_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=48 $ twice xrange0, the unit of the range legs so the ratio holds at every corner
-xshunt_range0_switch vreg range0_b shunt_range0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xshunt_range1 shunt_range1 shunt_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=96 $ twice xrange1
-xshunt_range1_switch vreg range1_b shunt_range1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* a fine code moves the ring's mean current by 2.28 to 2.41 shunt units at the stored 640 MHz codes, so 2.37 units a code
-* on the legs' unit, which then follows the range trim and the corner; the shunt is switched, not steered, so its gates
-* sit on a line of their own, filtered from nref like nline, to keep their charge steps off the ring's line
-xshunt_line_res nref shunt_line vss sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ about 1 Mohm, as xnfilter
-xshunt_line_cap vss shunt_line vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=24 $ about 20 pF, pole near 8 kHz, a step of bit 5 moves the line by about 2 mV
-xshunt_line_bypass nref filter_bypass shunt_line vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follows nline through a range change
-xshunt_fine0 shunt_fine0 shunt_line vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 $ whole units, off binary in the low bits
-xshunt_fine0_switch vreg fine0 shunt_fine0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=2
-xshunt_fine1 shunt_fine1 shunt_line vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5
-xshunt_fine1_switch vreg fine1 shunt_fine1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=5
-xshunt_fine2 shunt_fine2 shunt_line vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=9
-xshunt_fine2_switch vreg fine2 shunt_fine2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=9
-xshunt_fine3 shunt_fine3 shunt_line vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=19
-xshunt_fine3_switch vreg fine3 shunt_fine3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=19
-xshunt_fine4 shunt_fine4 shunt_line vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=38
-xshunt_fine4_switch vreg fine4 shunt_fine4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=38
-xshunt_fine5 shunt_fine5 shunt_line vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.6 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=76
-xshunt_fine5_switch vreg fine5 shunt_fine5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=76
-* the ring draws about 5 uA more a band step at ss as the band falls and the ring speeds up, at range 0 and 3 alike,
-* so the band shunt is switched with the band bits on the range unit, whose current does not follow the range trim
-xshunt_band0 shunt_band0 shunt_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=5 $ about 5 uA a band step at ss, where the range unit carries about 0.93 uA
-xshunt_band0_switch vreg band0 shunt_band0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
-xshunt_band1 shunt_band1 shunt_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10
-xshunt_band1_switch vreg band1 shunt_band1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
-xshunt_band2 shunt_band2 shunt_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=20
-xshunt_band2_switch vreg band2 shunt_band2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=2
-xshunt_band3 shunt_band3 shunt_ref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40
-xshunt_band3_switch vreg band3 shunt_band3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=4
-cw_shunt_ref shunt_ref vss 5f $ wire estimate
-cw_shunt_line shunt_line vss 5f $ wire estimate
 .ends dco
 
 * binary mim bank on one ring node

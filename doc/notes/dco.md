@@ -4,7 +4,7 @@
 
 The DCO is a three-stage current-starved ring on `vreg`. Its current path is built so that nothing the three stages share carries noise near the loop bandwidth. The current from `iref` (about 18 uA at 27 °C, falling with temperature so that the frequency at fixed codes stays nearly flat) flows into an NMOS diode (xref), whose copies of 1.6 + 2.4 `range` times `iref` are switched at their drains into the PMOS line diode (xpa). A unity PMOS copy feeds the NMOS line diode (xnd). Each diode drives its gate line (`pline`, `nline`) through 1 Mohm of xhigh_po poly into about 100 pF of MOS capacitance, so the lines' pole lies near 1.6 kHz. The PMOS line's capacitor is tied to `vreg`, so the line follows the rail above the pole and the supply does not reach the starvers' gate drive. `filter_bypass` shorts both resistors at start-up and for 40 reference cycles after a range change, when the lines must follow a new reference within 1 us.
 
-Every device on a line is one unit (NMOS W/L 1/0.6, PMOS lvt W/L 1/0.5), so the ratios hold at every corner. Each stage's starvers are 200 units, ten times their diode, and beside them sit the fine legs of bits 0 to 5 (1 to 32 units) on each line. One unit is about 0.5 % of a starver's current, which gives 0.19 to 0.25 % of frequency a code. Each leg always conducts and is steered at its drain, into its stage's starver node or into the shared `dump` node, so its channel charge and the lines' charge do not change with the code. Parked PMOS legs feed parked NMOS legs through `dump`, and a pair of diodes there carries only their mismatch. A parked leg conducts from `vreg` all the time, while a leg in its stage conducts only while the stage switches, so the ring's current from `vreg` falls by 10 to 13 uA a fine code at the stored 640 MHz codes. A shunt on `vreg`, switched with the fine bits and the complement of the range bits, holds the load nearly constant (note on the shunt on `vreg`). While a leg is parked, a dummy switch whose source is drawn as large as the leg's drain node takes its place on the starver node, because the starver node's capacitance alone moves the frequency with the code (see failures).
+Every device on a line is one unit (NMOS W/L 1/0.6, PMOS lvt W/L 1/0.5), so the ratios hold at every corner. Each stage's starvers are 200 units, ten times their diode, and beside them sit the fine legs of bits 0 to 5 (1 to 32 units) on each line. One unit is about 0.5 % of a starver's current, which gives 0.19 to 0.25 % of frequency a code. Each leg always conducts and is steered at its drain, into its stage's starver node or into the shared `dump` node, so its channel charge and the lines' charge do not change with the code. Parked PMOS legs feed parked NMOS legs through `dump`, and a pair of diodes there carries only their mismatch. A parked leg conducts from `vreg` all the time, while a leg in its stage conducts only while the stage switches, so the ring's current from `vreg` falls by 10 to 13 uA a fine code at the stored 640 MHz codes. A shunt on `vreg` that would hold the load nearly constant was drawn and left out, because it cost rail rejection (note on the shunt on `vreg`). While a leg is parked, a dummy switch whose source is drawn as large as the leg's drain node takes its place on the starver node, because the starver node's capacitance alone moves the frequency with the code (see failures).
 
 The inverter devices are much stronger than the starvers, so the starvers set the current. The NMOS inverter device is twice minimum length, since its flicker noise on the edges was the second largest of a stage's own. The PMOS devices on the lines are pfet_01v8_lvt, because a pfet_01v8 diode needs about 1.2 V of gate drive at these currents.
 

@@ -1,10 +1,12 @@
 # Shunt on vreg
 
+The shunt below was drawn as a group of its own at the end of the `dco` subcircuit (commit c2141a0) and run at tt and ss. It holds `vreg` within 5 mV of the largest code step at ss, but it raised the supply bench's shift at 640 MHz from 0.310 to 0.392 % at ss against the row's 0.4 %, and ff, where the shift was already 0.392 % without it, was not run. The shunt is therefore not in the netlist until the regulator's rail rejection carries the larger load.
+
 ## Design
 
 The ring's current from `vreg` falls as the fine code rises. A parked fine leg conducts all the time, from `vreg` through its PMOS leg, the `dump` node and its NMOS leg to `vss`, while a leg in its stage conducts only while the stage switches. At the stored 640 MHz codes each fine code lowers the DCO's mean current by 10.0 to 13.4 uA (table below), about 2.3 leg units, where the first DCO's current rose by about 2.3 uA a code. The fine shunt is therefore switched with the fine bits themselves. The range trim raises the current, so the range shunt is switched with the complement of the range bits, and the band shunt with the band bits, since the ring draws more as the band falls and the ring speeds up.
 
-The shunt is a group of its own at the end of the `dco` subcircuit and uses no new port.
+The shunt uses no new port.
 
 | Group | Gate | Switched by | Units | Current at the tt 640 MHz codes (uA) |
 |---|---|---|---|---|
@@ -16,7 +18,7 @@ The fine group carries 2.37 units a code. A shunt unit, whose drain sits about 0
 
 The range group takes only the part of the range trim that reaches `vreg` at the code edge. The range legs' current flows twice from `vreg`, through xpa and through xncopy, so the group is twice xrange0 and xrange1. The starvers' share follows behind the line filters, 0.4 to 0.65 mA a range step at tt once settled, and is not compensated, because a shunt step sized to it would run ahead of the ring for the whole filter settling (about 1 us with the bypass, 100 us without). The band effect was about 72 uA from band 15 to band 0 at ss and range 3 and about the same at range 0 in the load step, so the band group is on the range unit, whose current does not follow the range trim. Both groups take their gate from `iref` behind 1 Mohm and 10 pF, so the bias core's noise does not reach `vreg` through them. `iref` is static, so the filter delays them only at start-up, where it is bypassed with the lines.
 
-With the shunt the DCO draws about 2.2 mA at the tt 640 MHz codes (1.7 mA without), which adds about 1 mW at 1.8 V.
+With the shunt the DCO would draw about 2.2 mA at the tt 640 MHz codes (1.7 mA without), which adds about 1 mW at 1.8 V.
 
 ## Current from vreg by code
 
