@@ -1,4 +1,4 @@
-* dco period moved by a 20 mV, 10 MHz sine on the tile rail, at the 640 and 320 MHz codes
+* range, band and fine code of the supply bench at 640 and 320 MHz, found at the corner
 
 .param ripple=0 tripple=1u
 .param rcode=1 bcode=8 fcode=32
@@ -210,29 +210,6 @@ foreach target 640 320
   set cal_band = $best_band
   set cal_fine = $best_fine
   echo "$target $cal_range $cal_band $cal_fine" >> supply_codes.txt
-
-  * clean rail, then the sine from tripple on, each to 150 edges after tripple and ten to spare
-  let final_stop = 1e-6 + 160/($target*1e6)
-  set final_stop = "$&final_stop"
-  alterparam rcode = $cal_range
-  alterparam bcode = $cal_band
-  alterparam fcode = $cal_fine
-  alterparam ripple=0
-  reset
-  tran 40p $final_stop 0 40p
-  if $target = 640
-    wrdata supply_clean_640.txt v(vdd) v(clk)
-  else
-    wrdata supply_clean_320.txt v(vdd) v(clk)
-  end
-  alterparam ripple=20m
-  reset
-  tran 40p $final_stop 0 40p
-  if $target = 640
-    wrdata supply_ripple_640.txt v(vdd) v(clk)
-  else
-    wrdata supply_ripple_320.txt v(vdd) v(clk)
-  end
 end
 .endc
 
