@@ -8,7 +8,6 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import supply_post  # noqa: E402
-from model.measure import read_wrdata  # noqa: E402
 from model.spice_run import SimulationError, ngspice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,28 +19,16 @@ RIPPLE = "20m"
 STEP = "40p"
 SPARE_EDGES = 10
 
-# the clean run resumes from the rippled run's state 10 ns before the sine starts, where both runs
-# are still the same. A stop on time would add a time point there, and a marker node would change
-# the solver's pivots, so the run stops on the current of a source from ground to ground, which
-# ramps with time and stamps nothing
-SNAPSHOT_S = supply_post.START_S - 10e-9
-MARKER = "isnapshot_mark 0 0 pwl(0 0 1 1)"
-
 FINAL_CONTROL = """.control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save all @isnapshot_mark[current]
-stop when @isnapshot_mark[current] > {snapshot:.6g}
 tran {step} {stop:.6g} 0 {step}
-snsave {snapshot_file}
-delete all
-resume
-wrdata {ripple} v(vdd) v(clk)
-remcirc
-snload {clean_circuit} {snapshot_file}
-resume
 wrdata {clean} v(vdd) v(clk)
+alterparam ripple={ripple_volts}
+reset
+tran {step} {stop:.6g} 0 {step}
+wrdata {ripple} v(vdd) v(clk)
 .endc
 """
 
@@ -88,28 +75,17 @@ def read_codes(path):
 
 
 def final_runs(folder, body, target, code):
-    """Rippled run at the target's codes, then the clean run from its snapshot before the sine, in one process."""
+    """Clean and rippled run at the target's codes, in one process."""
     range_code, band, fine = code
     stop = supply_post.START_S + (supply_post.EDGES + SPARE_EDGES) / (target * 1e6)
-    names = {"snapshot_file": f"supply_{target}.snap", "clean_circuit": f"supply_clean_{target}.cir",
-             "clean": f"supply_clean_{target}.txt", "ripple": f"supply_ripple_{target}.txt"}
+    names = {"clean": f"supply_clean_{target}.txt", "ripple": f"supply_ripple_{target}.txt"}
     for name in names.values():
         (folder / name).unlink(missing_ok=True)
-
-    def coded(ripple):
-        return with_parameters(body, {"ripple": ripple, "rcode": range_code, "bcode": band, "fcode": fine}) + MARKER + "\n"
-
-    (folder / names["clean_circuit"]).write_text(corner_text(f"supply at {target} MHz on a clean rail", coded(0)) + ".end\n")
-    control = FINAL_CONTROL.format(snapshot=SNAPSHOT_S, step=STEP, stop=stop, **names)
+    coded = with_parameters(body, {"ripple": 0, "rcode": range_code, "bcode": band, "fcode": fine})
+    control = FINAL_CONTROL.format(step=STEP, stop=stop, ripple_volts=RIPPLE, **names)
     deck = folder / f"supply_{target}.sp"
-    deck.write_text(corner_text(f"supply at {target} MHz with rail ripple", coded(RIPPLE) + control) + ".end\n")
+    deck.write_text(corner_text(f"supply at {target} MHz", coded + control) + ".end\n")
     ngspice(deck, deck.with_suffix(".log"))
-
-    # the clean table must continue from the snapshot
-    clean = read_wrdata(folder / names["clean"], supply_post.COLUMNS)
-    if not SNAPSHOT_S <= clean["time"][0] < supply_post.START_S:
-        raise SimulationError(f"the clean run at {target} MHz starts at {clean['time'][0] * 1e6:.4f} us, "
-                              f"not from the snapshot at {SNAPSHOT_S * 1e6:.3f} us")
 
 
 def main():

@@ -72,10 +72,6 @@ def test_supply_unknown_parameter_fails():
         supply_bench.with_parameters(body, {"gain": 1})
 
 
-def test_supply_snapshot_before_the_sine():
-    assert supply_bench.SNAPSHOT_S < supply_bench.supply_post.START_S
-
-
 @pytest.mark.parametrize("script", ["divider_bench.py", "supply_bench.py"])
 def test_bench_outside_signoff_fails(script, tmp_path):
     done = subprocess.run([sys.executable, str(ROOT / "model" / script)], env={"PATH": "/usr/bin:/bin"}, cwd=tmp_path,

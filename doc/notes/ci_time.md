@@ -30,11 +30,27 @@ The supply, divider, dco and load step benches were run at ff on commit 62a211e 
 | dco | 12.3 | 132 transients, each from its own operating point |
 | load_step | 13.0 | one ngspice process, one transient of 2.8 us |
 
-The supply bench's single process is over the limit of 15 CPU minutes at ff. Its rippled runs repeat the clean runs exactly up to the start of the sine at 1 us (the same time points and the same clk edges), so about 6 of its minutes recompute a state that is already known. ngspice 45 has `snsave` and `snload`, which could carry the clean run's state at 1 us into the rippled run, but this was not tried.
+The supply bench's single process was over the limit of 15 CPU minutes at ff. Its rippled runs repeated the clean runs exactly up to the start of the sine at 1 us (the same time points and the same clk edges), so about 6 of its minutes recomputed a state that was already known. The divider and supply benches now run their transients in processes of their own (section Divider and supply processes).
 
 At ff every operating point of the chain takes 2722 Newton iterations (about 1.5 s), because dynamic gmin stepping fails before true gmin stepping converges. With `.options gminsteps=0` it goes straight to source stepping and takes 729 iterations (0.43 s) to the same node voltages in six digits. Under KLU source stepping fails (singular matrix at `xregulator.fb`) and ngspice falls back to its transient operating point, so this option only serves decks on the default solver. On the dco bench it cut the CPU, but it moved the figures as much as a change of solver does (attempt 5), because each point reads the ring within a few cycles of its operating point.
 
 The supply figure is just as sensitive. With KLU in place of the default solver its clk edges moved by up to 18 ps, and the shift at 640 MHz went from 0.283 to 0.393 % against a limit of 0.4 %.
+
+## Divider and supply processes
+
+The `divider` and `supply` benches are commands (model/divider_bench.py and model/supply_bench.py) that run the decks in benches/ with the corner's models and cells, one ngspice process at a time, and print the figures of model/divider_post.py and model/supply_post.py.
+
+| Bench | Process | Runs |
+|---|---|---|
+| divider | `divider_250.sp`, `divider_640.sp`, `divider_1000.sp` | the deck's transient of 190 clk periods, with its sweep cut to one frequency |
+| supply | `supply_search.sp` | the range, band and fine search at 640 and 320 MHz, which writes supply_codes.txt |
+| supply | `supply_640.sp`, `supply_320.sp` | the clean and the rippled run at the target's codes |
+
+At tt, side by side with the single decks, the divider's processes took 5.3, 4.6 and 3.8 CPU minutes at -40 C, and the supply's search 5.0 of the single deck's 27.3. From the wall times at ff above, the supply's 640 MHz process should take about 10 CPU minutes at ff, its 320 MHz process about 6 and its search about 4, and the divider's largest about 6, but neither bench was run at ff in this form.
+
+The loop bench's transistor run, at 15.0 CPU minutes at ff in the clean-clone run, is not changed. Its 19 reference cycles are one transient with the logic co-simulated in d_cosim, so it cannot be cut into processes without carrying the logic's state, and the model comparison reads its detector errors.
+
+The rippled runs still repeat the clean runs up to 1 us. A snapshot (`snsave` at a stop 10 ns before the sine, `remcirc`, then `snload` of the other circuit and `resume`) saves about a sixth of the bench's CPU, but it does not give back the same runs. A `stop when time > t` condition adds a breakpoint at t, after which the steps restart small. A voltage source as the stop's time marker adds a node, which changed the default solver's pivots and moved the operating point by 2.5 uV. A PWL current source from ground to ground (`isnapshot_mark`) stamps nothing and left the first 200 time points equal to the last digit, but the resumed runs still came back within about 5 uV of the uninterrupted ones, and at 320 MHz the steps then parted at 0.991 us. The rippled edges moved by up to 8.3 ps and `shift_320_pct` from 0.2236 to 0.2257 %, so the snapshot is not kept (attempt 6 and commit b55d069). Note that in the run with the voltage marker `shift_640_pct` went from 0.1822 to 0.3698 %, so the supply figure at 640 MHz changes by about its own size with a change of a few microvolts at the start. In that run the residue of a 10 MHz sine fitted to the 4-cycle period shift was 0.096 % rms at 640 MHz and 0.023 % at 320 MHz, against sines of 0.166 and 0.174 %.
 
 ## Attempts
 
@@ -53,6 +69,10 @@ The supply figure is just as sensitive. With KLU in place of the default solver 
 | 5 | KLU in the dco deck | 12.9 CPU minutes against 12.3 under a heavier load. `f_min_mhz` moved from 297.29 to 297.21 and other table points by up to 0.23 %, and the drift was equal | no |
 | 5 | KLU in the load step deck | side by side at ff, 11.8 CPU minutes against 13.0. `recovery_ns` was equal at 164.84 ns, `recovery_down_ns` moved from 158.47 to 158.45 ns and `overshoot_mv` from 31.398 to 31.397, and the others were equal | yes |
 | 5 | `.options gminsteps=0` in the dco deck, so that each operating point goes straight to source stepping | at ff 10.9 CPU minutes against 12.3, although under a heavier load, and every operating point converged at tt, ss and ff. `f_min_mhz` moved from 297.29 to 297.25 at ff, 203.7 to 203.6 at tt and 137.3 to 137.1 at ss (tt and ss against the clean-clone run), other table points by up to 0.19 %, and `drift_pct` at tt from -2.92 to -2.94 | no |
+| 6 | divider: each test frequency in an ngspice process of its own (`divider` as a command) | side by side at tt, 26.6 CPU minutes against 26.8 for the tt and -40 C points together, the largest process 320 s (250 MHz at -40 C). Every table was equal byte for byte, and every figure with it (count errors 0, glitches 0, 1000 MHz, 0.48421 and 0.46229 mW, 17 edges); commit 454cdda | yes |
+| 6 | supply: search and each target in processes of their own, the rippled run resumed from the clean run's snapshot, with a voltage source as the stop's time marker | the marker's node moved the operating point by 2.5 uV and every time point from the 43rd on, and `shift_640_pct` went from 0.1822 to 0.3698 and `shift_320_pct` from 0.2236 to 0.2180 at tt | no |
+| 6 | supply: as above, but the stop on a current source from ground to ground, the rippled run going on in memory and the clean run resumed from its snapshot (commit b55d069) | side by side at tt, 25.5 CPU minutes against 27.3 (search 296 s, 640 MHz 560 s, 320 MHz 676 s). `period_640_ns` 1.56073, `shift_640_pct` 0.182201 against 0.1822 and `period_320_ns` 3.08435 against 3.0844 were equal, but `shift_320_pct` moved from 0.22362 to 0.225741 %, because the steps after the resume part at 320 MHz | no |
+| 6 | supply: search and each target in processes of their own, each target's clean and rippled runs in full as in the deck | the search's table and its measures were equal to the single deck's at tt, and the 640 MHz clean table, run in its own process from the same codes, was equal byte for byte; the rippled and 320 MHz tables were not compared before this was written. No CPU is saved (the same runs), and the search took 5.0 CPU minutes side by side with the deck's 27.3 | yes |
 
 The settled blocks take about 70 % of the loop bench's search, with their steps at the 31 ps limit, so the search shortens only with less simulated time. The divider's transient is limited by the truncation error, not by its step limit (533 s against 564 s at tt with twice the limit, with `power_mw` moving by 2 %). The chain of bias, regulator, DCO and level shifter needs about five Newton iterations a time step at every tolerance tried, and the supply figure depends on how long the regulator settles before the sine, so neither bench was shortened further.
 
