@@ -46,7 +46,7 @@ The `divider` and `supply` benches are commands (model/divider_bench.py and mode
 | supply | `supply_search.sp` | the range, band and fine search at 640 and 320 MHz, which writes supply_codes.txt |
 | supply | `supply_640.sp`, `supply_320.sp` | the clean and the rippled run at the target's codes |
 
-At tt, side by side with the single decks, the divider's processes took 5.3, 4.6 and 3.8 CPU minutes at -40 C, and the supply's search 5.0 of the single deck's 27.3. From the wall times at ff above, the supply's 640 MHz process should take about 10 CPU minutes at ff, its 320 MHz process about 6 and its search about 4, and the divider's largest about 6, but neither bench was run at ff in this form.
+At tt, side by side with the single decks, the divider's processes took 5.3, 4.6 and 3.8 CPU minutes at -40 C, and the supply's search 5.0 of the single deck's 27.3. At ff and -40 C (`signoff sim signoff/pll.toml divider --corner ff --at temp=-40` on commit eb1d880, beside one other run of ours and the load of other work) the divider's processes took 7.4, 5.3 and 4.0 CPU minutes, 16.7 in all, with every figure as before (count errors 0, glitches 0, 1000 MHz, 0.53357 mW, 17 edges). From the wall times at ff above, the supply's 640 MHz process should take about 10 CPU minutes at ff, its 320 MHz process about 6 and its search about 4, but the supply bench was not run at ff in this form.
 
 The loop bench's transistor run, at 15.0 CPU minutes at ff in the clean-clone run, is not changed. Its 19 reference cycles are one transient with the logic co-simulated in d_cosim, so it cannot be cut into processes without carrying the logic's state, and the model comparison reads its detector errors.
 
