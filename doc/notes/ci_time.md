@@ -46,7 +46,7 @@ The `divider` and `supply` benches are commands (model/divider_bench.py and mode
 | supply | `supply_search.sp` | the range, band and fine search at 640 and 320 MHz, which writes supply_codes.txt |
 | supply | `supply_640.sp`, `supply_320.sp` | the clean and the rippled run at the target's codes |
 
-At tt, side by side with the single decks, the divider's processes took 5.3, 4.6 and 3.8 CPU minutes at -40 C, and the supply's search 5.0 of the single deck's 27.3. At ff and -40 C (`signoff sim signoff/pll.toml divider --corner ff --at temp=-40` on commit eb1d880, beside one other run of ours and the load of other work) the divider's processes took 7.4, 5.3 and 4.0 CPU minutes, 16.7 in all, with every figure as before (count errors 0, glitches 0, 1000 MHz, 0.53357 mW, 17 edges). From the wall times at ff above, the supply's 640 MHz process should take about 10 CPU minutes at ff, its 320 MHz process about 6 and its search about 4, but the supply bench was not run at ff in this form.
+At tt, side by side with the single decks, the divider's processes took 5.3, 4.6 and 3.8 CPU minutes at -40 C, and the supply's search 5.0 of the single deck's 27.3. At ff and -40 C (`signoff sim signoff/pll.toml divider --corner ff --at temp=-40` on commit eb1d880, beside one other run of ours and the load of other work) the divider's processes took 7.4, 5.3 and 4.0 CPU minutes, 16.7 in all, with every figure as before (count errors 0, glitches 0, 1000 MHz, 0.53357 mW, 17 edges). At tt the supply's 640 MHz process took 13.7 CPU minutes under the same load. From the wall times at ff above (5.1 minutes for each 640 MHz run on a quieter machine), that process should take about 10 CPU minutes at ff, its 320 MHz process about 6 and its search about 4, but the supply bench was not run at ff in this form, and under a heavy load the 640 MHz process can come near 15.
 
 The loop bench's transistor run, at 15.0 CPU minutes at ff in the clean-clone run, is not changed. Its 19 reference cycles are one transient with the logic co-simulated in d_cosim, so it cannot be cut into processes without carrying the logic's state, and the model comparison reads its detector errors.
 
@@ -72,7 +72,7 @@ The rippled runs still repeat the clean runs up to 1 us. A snapshot (`snsave` at
 | 6 | divider: each test frequency in an ngspice process of its own (`divider` as a command) | side by side at tt, 26.6 CPU minutes against 26.8 for the tt and -40 C points together, the largest process 320 s (250 MHz at -40 C). Every table was equal byte for byte, and every figure with it (count errors 0, glitches 0, 1000 MHz, 0.48421 and 0.46229 mW, 17 edges); commit 454cdda | yes |
 | 6 | supply: search and each target in processes of their own, the rippled run resumed from the clean run's snapshot, with a voltage source as the stop's time marker | the marker's node moved the operating point by 2.5 uV and every time point from the 43rd on, and `shift_640_pct` went from 0.1822 to 0.3698 and `shift_320_pct` from 0.2236 to 0.2180 at tt | no |
 | 6 | supply: as above, but the stop on a current source from ground to ground, the rippled run going on in memory and the clean run resumed from its snapshot (commit b55d069) | side by side at tt, 25.5 CPU minutes against 27.3 (search 296 s, 640 MHz 560 s, 320 MHz 676 s). `period_640_ns` 1.56073, `shift_640_pct` 0.182201 against 0.1822 and `period_320_ns` 3.08435 against 3.0844 were equal, but `shift_320_pct` moved from 0.22362 to 0.225741 %, because the steps after the resume part at 320 MHz | no |
-| 6 | supply: search and each target in processes of their own, each target's clean and rippled runs in full as in the deck | the search's table and its measures were equal to the single deck's at tt, and the 640 MHz clean table, run in its own process from the same codes, was equal byte for byte; the rippled and 320 MHz tables were not compared before this was written. No CPU is saved (the same runs), and the search took 5.0 CPU minutes side by side with the deck's 27.3 | yes |
+| 6 | supply: search and each target in processes of their own, each target's clean and rippled runs in full as in the deck | at tt the search's table and its measures were equal to the single deck's, and the 640 MHz clean and rippled tables, run in a process of their own from the same codes (13.7 CPU minutes), were equal byte for byte, so `period_640_ns` and `shift_640_pct` are too. The 320 MHz process was not run in this form. No CPU is saved (the same runs), and the search took 5.0 CPU minutes side by side with the deck's 27.3 | yes |
 
 The settled blocks take about 70 % of the loop bench's search, with their steps at the 31 ps limit, so the search shortens only with less simulated time. The divider's transient is limited by the truncation error, not by its step limit (533 s against 564 s at tt with twice the limit, with `power_mw` moving by 2 %). The chain of bias, regulator, DCO and level shifter needs about five Newton iterations a time step at every tolerance tried, and the supply figure depends on how long the regulator settles before the sine, so neither bench was shortened further.
 
