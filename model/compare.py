@@ -44,12 +44,12 @@ def largest_gap(measured, modelled, start):
     return float(np.max(np.abs(measured - modelled)) / abs(start) * 100)
 
 
-def step_error_pct(errors_s, word, periods_s, ratio, steps, first_error_s=None):
+def step_error_pct(errors_s, word, periods_s, ratio, steps, first_error_s=None, switch_s=0.0):
     """Model against the transistor run's detector error, from the same stored word, periods and start error.
 
     errors_s holds the transistor run's detector error of every reference cycle after the divider's
-    release, the first div edge first. Returns the largest gap as a percentage of the start error and the
-    model's errors, cycle by cycle.
+    release, the first div edge first, and switch_s the DCO's delay a fine unit switched in (phase_model.simulate).
+    Returns the largest gap as a percentage of the start error and the model's errors, cycle by cycle.
     """
     errors = np.asarray(errors_s, dtype=float)
     if errors.ndim != 1 or errors.size < 2 or not np.all(np.isfinite(errors)):
@@ -58,7 +58,7 @@ def step_error_pct(errors_s, word, periods_s, ratio, steps, first_error_s=None):
     periods = period_table(periods_s)
     logic = LoopLogic(steps, int(word), int(ratio))
     logic.start()
-    run = phase_model.simulate(periods, int(ratio), logic, start, (errors.size + 3) * T_REF)
+    run = phase_model.simulate(periods, int(ratio), logic, start, (errors.size + 3) * T_REF, switch_s=float(switch_s))
     model_errors = run.errors[1:1 + errors.size]
     if model_errors.size != errors.size:
         raise ValueError(f"the model gave {model_errors.size} cycles for {errors.size}")

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import compare, efm, logic_mirror, measure
+from model import compare, efm, logic_mirror, measure, phase_model
 from model.spice_run import (CPU_SECONDS, SimulationError, children_cpu_s, kit_cells, ngspice, read_columns, read_raw,
                               time_reversals_s)
 
@@ -345,6 +345,46 @@ def code_periods(corner, range_trim, band, codes, start, cycles=40):
     if missing:
         raise SimulationError(f"no period measured at fine codes {missing}; see {deck.with_suffix('.log')}")
     return {code: found[index] / cycles for index, code in enumerate(codes)}
+
+
+def alternating_period(corner, range_trim, band, code, start, cycles=40):
+    """Mean DCO period while the fine code alternates between code and code + 1 on every efm_clk edge at
+    N = 16, from the settled node voltages start and over the same cycles as code_periods."""
+    level = corner.vdd / 2
+    step = 1 / (RATIO * REFERENCE_HZ) / 50
+    stop = 2e-9 + (cycles + 3) / (0.9 * RATIO * REFERENCE_HZ)
+    efm_period = phase_model.efm_divide(RATIO) / (RATIO * REFERENCE_HZ)
+    sources = {}
+    for bit in range(6):
+        low, high = code >> bit & 1, (code + 1) >> bit & 1
+        points = [f"0 {corner.vdd * low}"]
+        if low != high:
+            for index in range(1, int(stop / efm_period) + 2):
+                old, new = (low, high) if index % 2 else (high, low)
+                points.append(f"{index * efm_period:.6g} {corner.vdd * old} {index * efm_period + 50e-12:.6g} {corner.vdd * new}")
+        sources[f"fine{bit}"] = f"vfine{bit} fine{bit}_source 0 pwl({' '.join(points)})"
+    control = (f"tran {step:.4g} {stop:.4g} 0 {step:.4g}\n"
+               f"meas tran period_alternating trig v(xpll.clk) val={level} rise=2 targ v(xpll.clk) val={level} rise={2 + cycles}")
+    text = blocks_deck(corner, start_levels(range_trim, band, code << 8), start, control)
+    text = re.sub(r"(?m)^v(fine\d) fine\d_source 0 \S+$", lambda match: sources[match[1]], text)
+    deck = corner.folder / "alternating.sp"
+    deck.write_text(text)
+    found = re.findall(r"(?m)^period_alternating\s*=\s*(\S+)", ngspice(deck, deck.with_suffix(".log")))
+    if not found:
+        raise SimulationError(f"no period measured while the fine code alternates; see {deck.with_suffix('.log')}")
+    return float(found[0]) / cycles
+
+
+def switch_delay_s(alternating_s, low_s, high_s, code, divide):
+    """Delay that every fine unit switched in adds to its efm_clk period, from the mean period while code and
+    code + 1 alternate on every efm_clk edge against the mean of their static periods (low_s at code)."""
+    periods = [alternating_s, low_s, high_s]
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0 for value in periods):
+        raise ValueError(f"periods must be positive and finite, got {periods}")
+    if not 0 <= code < 63:
+        raise ValueError(f"code must lie in 0..62, got {code}")
+    units = phase_model.switched_units(code, code + 1) + phase_model.switched_units(code + 1, code)
+    return 2 * divide * (alternating_s - (low_s + high_s) / 2) / units
 
 
 # ten reference cycles on transistors
@@ -716,6 +756,15 @@ def closed_loop(corner, report):
     state = (stored["range"], stored["band"], stored["word"])
     hz_per_code = stored["hz_per_code"]
     settled_hz = stored_report(corner, stored, report)
+    code = stored["word"] >> 8
+    if code + 1 not in stored["periods"] or code not in stored["periods"]:
+        raise SimulationError(f"no static period at fine {code} or {code + 1}")
+    alternating = alternating_period(corner, stored["range"], stored["band"], code, stored["settled"])
+    low, high = stored["periods"][code], stored["periods"][code + 1]
+    switch_s = switch_delay_s(alternating, low, high, code, phase_model.efm_divide(RATIO))
+    report.append(f"fine {code} and {code + 1} alternating on every efm_clk edge: {1e-6 / alternating:.4f} MHz, "
+                  f"{(2 * alternating / (low + high) - 1) * 100:+.3f} % in period against their static mean, "
+                  f"{switch_s * 1e15:.1f} fs a fine unit switched in")
     trim = logic_mirror.trim_count(hz_per_code, RATIO)
     steps = logic_mirror.trimmed_steps(trim, RATIO)
     report.append(f"gain trim count {trim}: slew {steps.slew}, tracking {steps.track}, integral {steps.integral}")
@@ -753,7 +802,8 @@ def closed_loop(corner, report):
     return {"locked": int(locked), "tie_pp_ps": settle["tie_pp_ps"], "power_mw": short["power_mw"],
             "hz_per_code": hz_per_code, "settled_hz": settled_hz,
             "comparison": {"errors_s": short["errors_ps"] * 1e-12, "word": stored["word"], "periods_s": dict(stored["periods"]),
-                           "ratio": RATIO, "steps": steps, "first_error_s": short["errors_ps"][0] * 1e-12},
+                           "ratio": RATIO, "steps": steps, "first_error_s": short["errors_ps"][0] * 1e-12,
+                           "switch_s": switch_s},
             "words": read_words(corner.folder), "edges_s": edges}
 
 

@@ -199,17 +199,26 @@ class Run:
         return (self.efm_times[:, None] + np.arange(d)[None, :] * self.efm_periods[:, None]).reshape(-1)
 
 
-def simulate(periods, ratio, logic, start_error_s, stop_s, noise=None, seed=0, until_locked_s=None, response=None):
+def switched_units(old, new):
+    """Fine units switched into the stages from code old to code new; bit k carries 2**k units."""
+    return int(new) & ~int(old)
+
+
+def simulate(periods, ratio, logic, start_error_s, stop_s, noise=None, seed=0, until_locked_s=None, response=None, switch_s=0.0):
     """Closed loop from the reference edge that releases the divider, one efm_clk edge a step.
 
     The first div edge follows the next reference edge by start_error_s for a DCO at the start word.
     Positive time error means div lags ref (up = 1). The release edge decides up, because div was held
     low. With until_locked_s the run ends that long after lock is first set. A StepResponse makes part of
     each code's frequency follow the code through a first-order lag, from the start word's settled frequency.
+    switch_s lengthens an efm_clk period by that much for every fine unit switched in at its edge
+    (switched_units), the charge that a leg's drain node brings into its stage.
     """
     periods = np.asarray(periods, dtype=float)
     if periods.shape != (FINE_CODES,) or not np.all(periods > 0):
         raise ValueError("periods must hold 64 positive values")
+    if not math.isfinite(switch_s) or switch_s * 2 ** 6 / efm_divide(ratio) <= -periods.min():
+        raise ValueError(f"switch_s must be finite and leave every period positive, got {switch_s!r}")
     noise = noise or Noise()
     rng = np.random.default_rng(seed)
     d = efm_divide(ratio)
@@ -224,6 +233,7 @@ def simulate(periods, ratio, logic, start_error_s, stop_s, noise=None, seed=0, u
     time = T_REF + start_error_s - ratio * start_period
     modulator = Modulator()
     bank_word, whole = word, word >> FRACTION_BITS
+    previous_fine = whole
     pending, waiting_whole = [], []
     counts = {}
 
@@ -266,7 +276,8 @@ def simulate(periods, ratio, logic, start_error_s, stop_s, noise=None, seed=0, u
             pending = [entry for entry in pending if entry[2] < SYNC_EDGES]
             waiting_whole.append([WHOLE_EDGES, bank_word >> FRACTION_BITS])
         fine = min(max(whole + modulator.step(bank_word & 0xFF), 0), FINE_MAX)
-        period = periods[fine]
+        period = periods[fine] + switch_s * switched_units(previous_fine, fine) / d
+        previous_fine = fine
         if lagging:
             now = 1 / period
             slow += (now - slow) * (1 - math.exp(-d * period / response.tau_s))
