@@ -275,3 +275,23 @@ def test_code_periods_read_each_code(tmp_path, monkeypatch):
     monkeypatch.setattr(loop_bench, "ngspice", lambda deck, log: run(deck, log, "period_1 = 6.4e-08\n"))
     with pytest.raises(SimulationError):
         loop_bench.code_periods(corner, 1, 2, [30, 31], {"xpll.vreg": 1.4})
+
+
+def test_switch_delay_known_answer_and_sign():
+    low, high = 1 / 639.5e6, 1 / 641.0e6
+    mean = (low + high) / 2
+    # fine 39 to 40 switches in 8 units and 40 to 39 switches in 7, three DCO periods an efm_clk period
+    assert loop_bench.switch_delay_s(mean + 2.5e-12, low, high, 39, 3) == pytest.approx(1e-12)
+    assert loop_bench.switch_delay_s(mean - 2.5e-12, low, high, 39, 3) == pytest.approx(-1e-12)
+    # fine 40 to 41 switches in 1 unit and 41 to 40 none
+    assert loop_bench.switch_delay_s(mean + 2.5e-12, low, high, 40, 3) == pytest.approx(15e-12)
+    # the static periods' order does not matter
+    assert loop_bench.switch_delay_s(mean + 2.5e-12, high, low, 39, 3) == pytest.approx(1e-12)
+
+
+def test_switch_delay_rejects_bad_input():
+    for periods in ((float("nan"), 1e-9, 1e-9), (1e-9, -1e-9, 1e-9), (1e-9, 1e-9, 0.0), ("1e-9", 1e-9, 1e-9)):
+        with pytest.raises(ValueError):
+            loop_bench.switch_delay_s(*periods, 39, 3)
+    with pytest.raises(ValueError):
+        loop_bench.switch_delay_s(1e-9, 1e-9, 1e-9, 63, 3)

@@ -153,3 +153,40 @@ def test_settled_word_is_the_mean_of_the_last_words():
     run.words = np.array([5000] * 10)
     with pytest.raises(ValueError):
         pm.settled_word(run)
+
+
+# delay of switched fine units
+
+def test_switched_units_counts_only_bits_turned_on():
+    assert pm.switched_units(39, 40) == 8
+    assert pm.switched_units(40, 39) == 7
+    assert pm.switched_units(0, 63) == 63
+    assert pm.switched_units(63, 0) == 0
+
+
+def test_switch_delay_lengthens_each_efm_period_by_the_units_switched_in():
+    periods = 1 / (640e6 + (np.arange(64) - 39) * 1.5e6)
+    switch = 2e-12
+    runs = []
+    for delay in (0.0, switch):
+        logic = LoopLogic(trimmed_steps(38, 16), 39 * 256 + 99, 16)
+        logic.start()
+        runs.append(pm.simulate(periods, 16, logic, 1e-9, 0.5e-6, switch_s=delay))
+    plain, delayed = runs
+    d = pm.efm_divide(16)
+    units = np.array([pm.switched_units(old, new) for old, new in zip(np.r_[39, delayed.fines[:-1]], delayed.fines)])
+    assert units.sum() > 100
+    # efm_periods holds the DCO period within each efm_clk period
+    assert np.allclose(d * (delayed.efm_periods - periods[delayed.fines]), switch * units, rtol=0, atol=1e-18)
+    assert np.allclose(plain.efm_periods, periods[plain.fines], rtol=0, atol=1e-18)
+    # a slower dithered ring leaves div later before the loop acts
+    assert delayed.errors[2] > plain.errors[2] + 50e-12
+
+
+def test_switch_delay_must_be_a_number_that_keeps_periods_positive():
+    periods = np.full(64, 1 / 640e6)
+    for delay in (float("nan"), -1e-9):
+        logic = LoopLogic(trimmed_steps(38, 16), 39 * 256, 16)
+        logic.start()
+        with pytest.raises(ValueError):
+            pm.simulate(periods, 16, logic, 0.0, 0.1e-6, switch_s=delay)
