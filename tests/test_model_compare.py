@@ -68,5 +68,5 @@ def test_switch_delay_reaches_the_model():
     errors = np.full(10, 1e-9)
     _, plain = compare.step_error_pct(errors, 21 * 256 + 99, PERIODS, 16, STEPS)
     _, delayed = compare.step_error_pct(errors, 21 * 256 + 99, PERIODS, 16, STEPS, switch_s=2e-12)
-    # fine 21 and 22 switch in 3 units a pair of edges, so div falls about 30 ps later by the second cycle
+    # fine 21 and 22 switch in 3 units a pair of edges, so div arrives about 30 ps later by the second cycle
     assert delayed[2] > plain[2] + 20e-12
