@@ -84,7 +84,7 @@ The whole transistor deck (about 490 kit devices and the logic in d_cosim) costs
 | transistor run | the whole transistor deck (spice/pll.spice) from the settled node voltages of its analog blocks at the stored codes, divider released 1 ns late, ten reference cycles after the release | clk over its first 20 cycles within 0.1 % of the settled clk, 16 clk edges in every div period, a late `div` pulled in on every cycle after the loop's latency by at least two slew steps in all, `power_mw` over the last four cycles, the divider's timing for the settling run, and the detector error of every cycle for the model comparison |
 | settling run | the product logic with a behavioural oscillator and dividers (tb/settling_cosim.sv), fitted to the DCO's periods and the divider's timing measured on transistors at the same corner, and the transistor bbpd, for 5 us | lock time, `locked` (lock set before the 1.6 us TIE window and held, on frequency, and the transistor run's checks passed), `tie_pp_ps` over the window |
 
-Both start from the state that calibration would have stored, entered through the logic's restore path: range and band from a search, the gain trim's count for the measured fine gain, and the 14-bit word solved from the DCO's periods at the codes the modulator visits. The analog blocks are first run for 1.5 us at the stored codes until the regulator settles, and the periods are measured from that settled state, because the regulator overshoots by about 2 % for over a microsecond after the operating point. `step_error_pct` is the largest gap between the model, started from the transistor run's word, periods and first detector error, and the transistor run's detector error, cycle by cycle, as a share of that first error. `make loop-transistor` runs the whole transistor deck for the full 5 us (bench `loop_transistor`, which no row reads); it has not been run yet and is listed in signoff/pending.
+Both start from the state that calibration would have stored, entered through the logic's restore path: range and band from a search, the gain trim's count for the measured fine gain, and the 14-bit word solved from the DCO's periods at the codes the modulator visits. The analog blocks are first run for 1.5 us at the stored codes until the regulator settles, and the periods are measured from that settled state, because the regulator overshoots by about 2 % for over a microsecond after the operating point. `step_error_pct` is the largest gap between the model, started from the transistor run's word, periods and first detector error, and the transistor run's detector error, cycle by cycle, as a share of that first error. Every fine leg switched in brings its drain node's charge from `dump` into its stage, so the model lengthens each `efm_clk` period by the delay of a unit switched in times the units switched in at its edge, a delay that the bench measures with the stored fine code and the next alternating on every `efm_clk` edge. With it the model agrees within 1.55 % at tt and 18.60 % at ss (`signoff sim signoff/pll.toml loop` on commit c12d264, ff not run), against the 22.2 and 28.5 % of the table's run. `make loop-transistor` runs the whole transistor deck for the full 5 us (bench `loop_transistor`, which no row reads); it has not been run yet and is listed in signoff/pending.
 
 The `loop` bench runs its search, its transistor run and its settling run as three processes in turn, because each takes its start from the one before. In the clean-clone run its simulations used 16.3, 14.0 and 26.7 minutes of CPU at tt, ss and ff (cpu_seconds.txt in its run folder), of which the ten-cycle transistor run took 9.2, 7.1 and 15.0 minutes. The `model` bench's simulations used 8.2, 8.3 and 19.0 minutes, most of it in the tuning table's transients, the impulse sensitivity and its own fine-step runs.
 

@@ -13,10 +13,11 @@ The `loop` bench (model/loop_bench.py) finds the state that calibration would ha
 | search | bias, regulator, DCO, level shifter and the divider's input load, static codes | range, band and the fine gain from fine 16 and 48 |
 | settled blocks | the same blocks for 1.5 us at the code found, 0.8 us more at each new code | every node voltage at the last instant, and the frequency over the last 60 ns |
 | code periods | seven codes around the target, 40 cycles each from the settled state | the 14-bit word, solved from the periods weighted by the modulator's visits |
+| alternating code | the same blocks from the settled state, the stored fine code and the next alternating on every `efm_clk` edge, 40 cycles | the delay of a fine unit switched in, from the mean period against the two static periods |
 | transistor run | the whole transistor deck with the logic, from the settled node voltages, ten reference cycles after the divider's release | clk over the first 20 cycles, clk edges in every div period, the detector error of every cycle, the divider's timing, power over the last four cycles |
 | settling run | the product logic with a behavioural oscillator and dividers (tb/settling_cosim.sv) and the transistor bbpd, 5 us | lock time, TIE over the last 1.6 us, the detector error |
 
-`locked` is 1 when the settling run sets `lock` before the TIE window and holds it, its clock is within 0.1 % of 640 MHz over the window, the transistor run's clk is within 0.1 % of the settled blocks' clk, every div period holds 16 clk edges, and the transistor run corrects a late `div` in the right direction by at least two proportional steps after the loop's latency. `step_error_pct` compares the model, started from the transistor run's word, periods and first error, with the transistor run's detector error cycle by cycle. `make loop-transistor` runs the whole deck for 5 us from the same state.
+`locked` is 1 when the settling run sets `lock` before the TIE window and holds it, its clock is within 0.1 % of 640 MHz over the window, the transistor run's clk is within 0.1 % of the settled blocks' clk, every div period holds 16 clk edges, and the transistor run corrects a late `div` in the right direction by at least two proportional steps after the loop's latency. `step_error_pct` compares the model, started from the transistor run's word, periods and first error, with the transistor run's detector error cycle by cycle. The model lengthens every `efm_clk` period by the measured delay times the fine units switched in at its edge (bit k switches 2^k units), because each leg that joins its stage brings its drain node's charge from `dump` with it, so the dithered DCO runs slower than the mean of its static codes. `make loop-transistor` runs the whole deck for 5 us from the same state.
 
 ## Design failures
 
@@ -31,6 +32,7 @@ The `loop` bench (model/loop_bench.py) finds the state that calibration would ha
 | time reversals of up to 122 ps in the settling run | ngspice rejects time points after the logic has run to them | bench fails when one exceeds the 200 ps step limit; still listed as `settling_time_reversals` | |
 | no lock at ss | fixed steps worth 16 % less phase at the ss gain | gain trim of the steps from the measured gain | `signoff sim signoff/pll.toml loop --corner ss` after the trim: lock at 1.84 us |
 | detector error fell by 405 ps a cycle at ff before the logic acted, `step_error_pct` 23.3 | an off DAC cell's drain rose to `vreg`, and turning it on pushed charge into `nbias`, so the ring ran 10 % fast for a few periods | dump path for every DAC cell | the bench by hand on a patched copy: 3.7 % at ff, 3.8 % at tt |
+| detector error grew by about 340 ps over the first two cycles at tt before the slew acted, `step_error_pct` 22.2 at tt and 28.5 at ss (clean-clone run on commit b3b5ca2) | every fine leg switched in brings the charge of its drain node, parked near 0.49 V (NMOS) or 0.93 V (PMOS) on `dump`, into a starver node at 0.05 V or 1.32 V, so the modulator's dither ran the ring 0.76 % below the mean of its static periods (DCO note, parked legs) | first the legs parked on their own rails: 1.30 % at tt and dither within +0.12 %, but `vreg` after the largest code step returned in 222 ns at ss against 73, because parked legs no longer draw the current that the ring gives up, so not kept. Kept: the bench measures the delay a unit switched in and the model applies it | rails: `signoff sim signoff/pll.toml loop --corner tt` and `load_step --corner ss` on commit 9544164. Model: `signoff sim signoff/pll.toml loop` on commit c12d264, 1.55 % at tt (4.68 ps a unit) and 18.60 % at ss (3.07 ps a unit, from fine 30 and 31, which switch one unit a pair); replayed on the clean-clone run's transistor errors at tt with the delay of a scratch deck, 1.81 % |
 | loop bench at ff took 31.5 CPU minutes in one process | transistor run and settling run in one process | the two runs as separate processes | clean-clone run on commit df8a4c2 |
 
 The figures of the present design are in the README, each with the run that made it.
