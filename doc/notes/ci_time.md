@@ -73,6 +73,7 @@ The rippled runs still repeat the clean runs up to 1 us. A snapshot (`snsave` at
 | 6 | supply: search and each target in processes of their own, the rippled run resumed from the clean run's snapshot, with a voltage source as the stop's time marker | the marker's node moved the operating point by 2.5 uV and every time point from the 43rd on, and `shift_640_pct` went from 0.1822 to 0.3698 and `shift_320_pct` from 0.2236 to 0.2180 at tt | no |
 | 6 | supply: as above, but the stop on a current source from ground to ground, the rippled run going on in memory and the clean run resumed from its snapshot (commit b55d069) | side by side at tt, 25.5 CPU minutes against 27.3 (search 296 s, 640 MHz 560 s, 320 MHz 676 s). `period_640_ns` 1.56073, `shift_640_pct` 0.182201 against 0.1822 and `period_320_ns` 3.08435 against 3.0844 were equal, but `shift_320_pct` moved from 0.22362 to 0.225741 %, because the steps after the resume part at 320 MHz | no |
 | 6 | supply: search and each target in processes of their own, each target's clean and rippled runs in full as in the deck | at tt the search's table and its measures were equal to the single deck's, and the 640 MHz clean and rippled tables, run in a process of their own from the same codes (13.7 CPU minutes), were equal byte for byte, so `period_640_ns` and `shift_640_pct` are too. The 320 MHz process was not run in this form. No CPU is saved (the same runs), and the search took 5.0 CPU minutes side by side with the deck's 27.3 | yes |
+| 7 | model bench: the four ranges' tuning decks at once, then the impulse sensitivity with its noise deck, the two fine-step runs, the detector and the temperature deck at once (threads that wait on ngspice processes, each booking its own CPU) | `signoff sim model --corner tt` on commit 904e526 took 19.7 minutes of wall time and 34.3 CPU minutes under a load of 9 to 12, against 26.3 minutes of wall time for the same decks in turn under a similar load (commit f8cc01e); every figure was equal (`rj_ps` 9.993, `bandwidth_mhz` 0.4984, `fine_step_pct` 21.21) | yes |
 
 The settled blocks take about 70 % of the loop bench's search, with their steps at the 31 ps limit, so the search shortens only with less simulated time. The divider's transient is limited by the truncation error, not by its step limit (533 s against 564 s at tt with twice the limit, with `power_mw` moving by 2 %). The chain of bias, regulator, DCO and level shifter needs about five Newton iterations a time step at every tolerance tried, and the supply figure depends on how long the regulator settles before the sine, so neither bench was shortened further.
 
