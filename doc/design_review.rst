@@ -306,8 +306,8 @@ The fourth review read the self-calibrating loop, whose DCO was about 20 dB too 
    * - 50
      - The ring draws about 2.3 uA more a fine code, so with the regulator's 250 ohm and 1.5 us recovery ``vreg`` sags a quarter of a fine step for about 400 ns, and an in-lock band step dips 1.7 % against the promised 0.5 %.
      - breaks relock and the bandwidth's trim
-     - The regulator's output impedance is at most 100 ohm from 50 kHz to 10 MHz, and the model takes the DCO's measured response to a fine-code step (a share at once and the rest with a time constant). The shunt on ``vreg`` was built with the filtered current path and is not in the design.
-     - ``regulator_impedance`` row, ``regulator_load_step`` (pending), step-response tests of the model. The ``fine_step`` bench and row are not built yet (pending).
+     - The regulator's output impedance is at most 100 ohm from 50 kHz to 10 MHz, and the model takes the DCO's measured response to a fine-code step (a share at once and the rest with a time constant). A shunt on ``vreg`` switched with the codes was drawn on the filtered DCO and held ``vreg`` within 5 mV of the largest code step at ss, but it raised the supply shift at ss to 0.392 % against 0.4, so it is not in the design (note on the shunt on ``vreg``).
+     - ``regulator_impedance`` row, ``regulator_load_step`` (pending), step-response tests of the model, and the ``fine_step`` row (``model`` bench, 8 codes up and back from the N = 16 codes through bias and regulator), whose figure the model's step response reads; 21.2 % at tt against 10 %, because ``vreg`` moves about 2 mV with each edge, pending.
    * - 51
      - A leg switched at its source moves its channel charge onto the filtered gate line, so the fine step is 27 % short for far longer than 2 us. A range trim upstream of the filters settles with their time constant, and the filters need a start-up bypass.
      - breaks the fine step, relock and start-up

@@ -40,18 +40,7 @@ The corner figures of the `dco` bench are in the README with the run that made t
 
 ## Design failures
 
-**Dithered ring slower than its static codes.** A leg's drain node sits on `dump` while the leg is parked (near 0.49 V for an NMOS leg and 0.93 V for a PMOS leg at tt) and on its starver node while it is on (0.05 V and 1.32 V). Every leg that the modulator switches in brings that charge into its stage and slows the next edges, so the dithered ring runs below the mean of its static codes. Scratch decks of the bias, regulator, DCO and level shifter at tt, started from the loop bench's settled state at range 1, band 3 and run for 600 ns with the fine code from piecewise-linear sources stepped every two DCO periods (3.125 ns), gave the following, with the frequency of `clk` read from 150 ns on.
-
-| Fine code | Legs parked on `dump` (commit 79d9a01) | Legs parked on their rails (commit 9544164) |
-|---|---|---|
-| static 38, 39, 40 and 41 | 638.01, 639.50, 640.95 and 642.41 MHz | 638.61, 640.08, 641.50 and 642.95 MHz |
-| the modulator's dither at fraction 99 (38 to 41), against the mean of the static periods weighted by its visits | -0.758 % | +0.118 % |
-| 39 and 40 alternating every two DCO periods | -1.054 % | +0.143 % |
-| 40 for 37.5 % of every 100 ns, else 39 | -0.070 % | not run |
-
-The shift follows the number of units switched in a second. Scaled by the units that the dither switches in (5.4 an edge against 7.5 for the alternation), the alternation predicts -0.762 % for the dither, so the charge at the steering edges is the whole cause. It is about 4.4 ps of delay for every unit switched in. In the phase-domain model on the tt periods, extended linearly, the dithered ring's mean frequency then falls by 1.2 MHz as the word rises from 38.44 to 39.37 and by 11.2 MHz (about 7 codes) from 30.1 to 31.4, below the carry into `fine5`, so the dithered DAC is not monotonic near its large carries.
-
-One node cannot sit near both starver nodes, because the two swings add up to the distance between them at any voltage of the node. Parking each leg on its own rail (`vss` or `vreg`) left +0.12 % (about -0.6 ps a unit, a dip of 0.25 MHz below the carry into `fine5`) and brought the loop bench's model agreement to 1.30 % at tt. The `dco` bench at tt still met its rows (202.5 to 1021.6 MHz, 134.9 % overlap against 139.8, -0.47 % drift against -0.42). A parked leg then draws no current, however, so the load step bench's largest code step moved `vreg` by 25.4 mV and it returned in 222 ns at ss against 73 ns (`signoff sim signoff/pll.toml load_step --corner ss`, commit 9544164). The change is not kept. It can return once the shunt on `vreg` also carries the parked legs' current. Meanwhile the loop bench measures the delay of a unit switched in and its model applies it (loop note).
+**Dithered ring slower than its static codes.** Every fine leg switched in brings its drain node's charge from `dump` into its stage, so the dithered ring ran 0.76 % below the mean of its static codes at tt (note on the fine legs' switching charge).
 
 **Starver node capacitance moved the frequency with the code.** With the fine legs first steered at their drains, a leg's drain node joined the starver node only while the leg was on. With the legs' gates tied off in a scratch tuning deck at tt, that capacitance alone raised the frequency from fine 0 to 63 by 26 % at range 0 and 7 % at range 3, because the charge a starver node shares with the ring node speeds the edge most at low current. With the legs conducting, the fine range was 43 % at range 0 and 19 % at range 3. A dummy switch now puts an equal drain area on the starver node while its leg is parked, and the gates-off deck moves by -1.2 % and -0.4 %.
 
