@@ -34,14 +34,14 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 | highest DCO frequency | at least 640 MHz | 1021.6 | 781.9 | 1364.5 | `dco`, schematic |
 | band overlap | at least 25 % | 139.8 | 66.1 | 182.6 | `dco`, schematic |
 | drift of the stored 640 MHz codes, -40 to 125 °C | ±3 % | -0.42 | -0.42 | +8.06 | `dco`, schematic (pending at ff) |
-| period shift from 20 mV at 10 MHz on the rail, worse of the stored 640 and 320 MHz codes | at most 0.4 % | 0.224 | 0.310 | 0.392 | `supply`, schematic |
+| period shift from 20 mV at 10 MHz on the rail, worse of the stored 640 and 320 MHz codes | at most 0.4 % | 0.224 | 0.310 | time-out | `supply`, schematic (0.392 at ff in the run on b3b5ca2) |
 | `vreg` at -40 and 125 °C | 1.35 to 1.45 V | 1.389 to 1.419 | 1.377 to 1.406 | 1.398 to 1.431 | `regulator`, schematic |
 | bias start-up from 0 V at -40 and 125 °C | at most 1.5 us | 1.10 to 1.37 | 1.42 to 1.46 | 0.93 to 1.18 | `regulator`, schematic |
 | reference filter bypass opened after `bias_en`, -40 and 125 °C | at most 20 us | 9.20 to 12.10 | 10.93 to 16.61 | 7.69 to 8.99 | `reference_filter`, schematic |
 | `vref` against the unfiltered reference at 20 us, -40 and 125 °C | at most 0.05 % | 0.003 | 0.004 | 0.006 | `reference_filter`, schematic |
 | noise at `vreg` at 1 MHz, ring's 1 mA as load | at most 8 nV/√Hz (tt) | 7.61 | 10.77 | 5.90 | `regulator_noise`, schematic (ss and ff reported) |
 | output impedance at `vreg`, 50 kHz to 10 MHz | at most 100 ohm | 41.2 | 61.8 | 29.4 | `regulator_noise`, schematic |
-| `vreg` back within 5 mV after the largest DCO code step | at most 50 ns | 0 | 73 | 0 | `load_step`, schematic (pending) |
+| `vreg` back within 5 mV after the largest DCO code step | at most 50 ns | 0 | 73 | not finished | `load_step`, schematic (pending) |
 | clk_out duty cycle at 640 MHz | 45 to 55 % | 49.9 | 49.1 | 50.6 | `level_shifter`, schematic |
 | runt pulses when gated | 0 | 0 | 0 | 0 | `level_shifter`, schematic |
 | runt pulses on `clk_out` and `clk` at a band step, eight ring phases each way | 0 | 0 | 0 | 0 | `band_change`, schematic |
@@ -51,18 +51,18 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 | lock reached and held | 1 | 1 | 1 | 1 | `loop`, settling and transistor runs |
 | deterministic TIE at 640 MHz | at most 40 ps | 24.8 | 24.8 | 24.9 | `loop`, settling run |
 | tile-rail power at 640 MHz | at most 14 mW | 3.35 | | | `loop`, transistor run (analog blocks and kit drivers, logic not included) |
-| model against the transistor run, share of the start error | at most 20 % | 22.2 | 28.5 | 5.7 | `loop`, model from the transistor run's state |
-| worst relock over 72 ratio changes and 20 seeds | at most 4 us | 2.53 | 2.50 | time-out | `model` (pending) |
-| worst relock after a 20 K change since calibration | at most 4 us | 2.52 | 2.48 | time-out | `model` (pending) |
-| tracking bandwidth, ratio farthest from 1 MHz | 0.65 to 1.35 MHz | 0.609 | 1.473 | time-out | `model` (pending) |
-| lock drops in the model's noisy runs | 0 | 5 | 7 | time-out | `model` (pending) |
-| random jitter, 10 kHz to 20 MHz at 640 MHz | at most 15 ps | 10.5 | 11.8 | time-out | `model`, estimate from simulated sensitivities and device noise (pending) |
-| DCO phase noise at 1 MHz from 640 MHz: total, shared bias lines, each stage's own devices, `vreg` | | -97.5, -120.2, -98.7, -103.8 dBc/Hz | -97.0, -115.9, -99.2, -101.1 dBc/Hz | time-out | `model`, estimate from simulated sensitivities and device noise |
+| model against the transistor run, share of the start error | at most 20 % | 1.6 | 18.6 | 4.8 | `loop`, model from the transistor run's state |
+| worst relock over 72 ratio changes and 20 seeds | at most 4 us | 2.48 | 2.50 | 2.48 | `model` |
+| worst relock after a 20 K change since calibration | at most 4 us | 2.60 | 2.48 | 2.48 | `model` |
+| tracking bandwidth, ratio farthest from 1 MHz | 0.65 to 1.35 MHz | 0.498 | 1.473 | 1.258 | `model` (pending) |
+| lock drops in the model's noisy runs | 0 | 5 | 7 | 2 | `model` (pending) |
+| random jitter, 10 kHz to 20 MHz at 640 MHz | at most 15 ps | 10.0 | 11.8 | 10.2 | `model`, estimate from simulated sensitivities and device noise |
+| DCO phase noise at 1 MHz from 640 MHz: total, shared bias lines, each stage's own devices, `vreg` | shared lines at most -109 dBc/Hz | -97.5, -120.2, -98.7, -103.8 dBc/Hz | -97.0, -115.9, -99.2, -101.1 dBc/Hz | -98.4, -121.4, -99.3, -105.8 dBc/Hz | `model`, estimate from simulated sensitivities and device noise |
 | fine DAC codes not rising, 640 MHz band | 0 | 0 | 0 | 0 | `dac`, schematic operating points |
-| fine step of 8 codes up and back, largest gap of an eight-period mean from the settled change, 25 ns to 2 us after the edge | at most 10 % | 21.2 | not run | not run | `model`, fine step bench (pending) |
-| noiseless TIE, worst ratio and constant fraction | at most 40 ps | 60.5 | 62.2 | time-out | `model` (pending, at N = 8) |
-| largest dither tone within 1 MHz (stretch) | at most -60 dBc | -56.2 | -60.6 | time-out | `model` |
-| TIE of a long noiseless run at N = 16, worst constant fraction (stretch) | at most 40 ps | 36.9 | 32.0 | time-out | `model` |
+| fine step of 8 codes up and back, largest gap of an eight-period mean from the settled change, 25 ns to 2 us after the edge | at most 10 % | 21.2 | 40.2 | 10.5 | `model`, fine step bench (pending) |
+| noiseless TIE, worst ratio and constant fraction | at most 40 ps | 60.9 | 62.2 | 70.9 | `model` (pending, at N = 8) |
+| largest dither tone within 1 MHz (stretch) | at most -60 dBc | -56.4 | -60.6 | -53.5 | `model` |
+| TIE of a long noiseless run at N = 16, worst constant fraction (stretch) | at most 40 ps | 35.6 | 32.0 | 40.0 | `model` |
 | modulator cycle misses, plain and HK cycles at M = 2^9 | 0, 4, 131872229 | 0, 4, 131872229 | | | `dsm`, reference |
 | Price's-theorem floor, published case | -64 ± 0.5 dB | -64.19 | | | `dsm`, closed form |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic`, Icarus |
