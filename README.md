@@ -70,9 +70,9 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 | `efm_clk` setup slack at the slow Liberty, 5 % derate, unplaced | at least 0 ns | | -0.94 * | | `make efm-timing` (pending with the flow rows) |
 | logic flip-flops and cell area at the typical Liberty, unplaced | | 1364, 106,276 um² * | | | `make logic-area` |
 
-The DCO, supply, loop, model and load step rows above come from the clean-clone run of .ci/run on commit b3b5ca2 with an empty HOME (the filtered DCO), read from its run folders. It took 70.5 minutes on 8 cores and 448 CPU minutes (spec stage 61.1, faults 7.7, listed as ci_time in signoff/pending) and ended SIGNOFF OPEN, with every miss on the pending list and all three faults caught. At ff the `model` bench ran past its 30-minute time-out in that run, so its ff cells read time-out. The other rows, whose benches the filtered DCO does not change, are from the clean-clone run on commit a99cd23 (45.8 minutes, 279 CPU minutes), except that the same run on b3b5ca2 also passed them. Figures marked * come from `python3 model/acquisition.py`, `make efm-timing` and `make logic-area` on the present logic. The fine step row comes from `signoff sim signoff/pll.toml model --corner tt` on commit f8cc01e, and ss and ff have not been run with the fine step bench.
+The DCO, supply, loop, model, divider and load step rows above come from the clean-clone run of .ci/run on commit 13684aa with an empty HOME, read from its run folders. Its spec stage took 90.4 minutes on 8 cores (listed as ci_time in signoff/pending) and ended in error on one item alone, `supply_ripple` at ff, whose bench ran past its 60-minute time-out there (0.392 % at ff in the clean-clone run on commit b3b5ca2 with the same runs in one process), so that time-out is now 90 minutes. Every other miss was on the pending list. The other rows, whose benches have not changed since, are from the clean-clone run on commit a99cd23 (45.8 minutes, 279 CPU minutes), and the same rows passed again in this run. Figures marked * come from `python3 model/acquisition.py`, `make efm-timing` and `make logic-area` on the present logic.
 
-The model now takes its fine-step response from the fine step bench, whose steps run past their settled change for 100 to 300 ns, because `vreg` moves by about 2 mV with each 8-code edge and the ring follows it (a scratch run with `vreg` held by an ideal source showed no overshoot). Its fitted share is 1.25 at tt, above a whole step, so the model applies each code change at once, where the earlier runs read 0.97 with a lag. In that same tt run the worst relock is 2.48 us (2.53 before), 2.60 us after a 20 K change (2.52), random jitter 9.99 ps (10.5), and the tracking bandwidth farthest from 1 MHz 0.498 MHz at N = 10 (0.609), with 5 lock drops as before. The table above keeps the clean-clone figures of every other model row.
+The model takes its fine-step response from the fine step bench, whose steps run past their settled change for 100 to 300 ns, because `vreg` moves by about 2 mV with each 8-code edge and the ring follows it (a scratch run with `vreg` held by an ideal source stayed within about 4 %). Its fitted share is 1.25 at tt, above a whole step, so the model applies each code change at once.
 
 The DCO's current path is filtered. Both starver gate lines pass 1 Mohm into about 100 pF, a pole near 1.6 kHz, and the six fine bits act after the filters as legs on the same lines in every stage, each always conducting and steered at its drain into its stage or into a shared dump, with a dummy that keeps the stage node's capacitance independent of the code. `filter_bypass` shorts the filters at start-up and after a range change. The model estimates the DCO's phase noise from .noise at 20 bias points of the oscillating ring, weighted by the impulse sensitivity and split into each stage's own devices, the shared bias lines and `vreg`. The shared lines, which gave about -77 dBc/Hz at 1 MHz from 640 MHz in the first DCO, now lie below the other paths. The remaining noise is the flicker of each stage's own devices and of the regulator near 100 kHz, which still drops lock in some of the model's noisy runs and holds the trimmed bandwidth below its row at some ratios.
 
@@ -89,7 +89,7 @@ The whole transistor deck (about 490 kit devices and the logic in d_cosim) costs
 
 Both start from the state that calibration would have stored, entered through the logic's restore path: range and band from a search, the gain trim's count for the measured fine gain, and the 14-bit word solved from the DCO's periods at the codes the modulator visits. The analog blocks are first run for 1.5 us at the stored codes until the regulator settles, and the periods are measured from that settled state, because the regulator overshoots by about 2 % for over a microsecond after the operating point. `step_error_pct` is the largest gap between the model, started from the transistor run's word, periods and first detector error, and the transistor run's detector error, cycle by cycle, as a share of that first error. Every fine leg switched in brings its drain node's charge from `dump` into its stage, so the model lengthens each `efm_clk` period by the delay of a unit switched in times the units switched in at its edge, a delay that the bench measures with the stored fine code and the next alternating on every `efm_clk` edge. With it the model agrees within 1.55 % at tt and 18.60 % at ss (`signoff sim signoff/pll.toml loop` on commit c12d264, ff not run), against the 22.2 and 28.5 % of the table's run. `make loop-transistor` runs the whole transistor deck for the full 5 us (bench `loop_transistor`, which no row reads); it has not been run yet and is listed in signoff/pending.
 
-The `loop` bench runs its search, its transistor run and its settling run as three processes in turn, because each takes its start from the one before. In the clean-clone run its simulations used 16.3, 14.0 and 26.7 minutes of CPU at tt, ss and ff (cpu_seconds.txt in its run folder), of which the ten-cycle transistor run took 9.2, 7.1 and 15.0 minutes. The `model` bench's simulations used 8.2, 8.3 and 19.0 minutes, most of it in the tuning table's transients, the impulse sensitivity and its own fine-step runs. The fine step bench, which replaced those runs, adds two runs at once that used 568 and 575 s of CPU at tt on commit f8cc01e under load from other work, in which the whole `model` bench used 32.1 minutes of CPU and 26.3 minutes of wall time against its 30-minute time-out.
+The `loop` bench runs its search, its transistor run and its settling run as three processes in turn, because each takes its start from the one before. In the clean-clone run on commit 13684aa its simulations used 34.8, 30.3 and 48.0 minutes of CPU at tt, ss and ff, and the `model` bench's 33.1, 30.9 and 88.1 (cpu_seconds.txt in each run folder), most of the model's at ff in the tuning table's transients, whose operating points at ff take about four times their CPU at tt. The model bench runs its independent decks at once, among them the two runs of the fine step bench.
 
 ### Loop logic
 
