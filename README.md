@@ -70,7 +70,7 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 | `efm_clk` setup slack at the slow Liberty, 5 % derate, unplaced | at least 0 ns | | -0.94 * | | `make efm-timing` (pending with the flow rows) |
 | logic flip-flops and cell area at the typical Liberty, unplaced | | 1364, 106,276 um² * | | | `make logic-area` |
 
-The DCO, supply, loop, model, divider and load step rows above come from the clean-clone run of .ci/run on commit 13684aa with an empty HOME, read from its run folders. Its spec stage took 90.4 minutes on 8 cores (listed as ci_time in signoff/pending) and ended in error on one item alone, `supply_ripple` at ff, whose bench ran past its 60-minute time-out there (0.392 % at ff in the clean-clone run on commit b3b5ca2 with the same runs in one process), so that time-out is now 90 minutes. Every other miss was on the pending list. The other rows, whose benches have not changed since, are from the clean-clone run on commit a99cd23 (45.8 minutes, 279 CPU minutes), and the same rows passed again in this run. Figures marked * come from `python3 model/acquisition.py`, `make efm-timing` and `make logic-area` on the present logic.
+The DCO, supply, loop, model, divider and load step rows above come from the clean-clone run of .ci/run on commit 13684aa with an empty HOME, read from its run folders. It took 102.4 minutes on 8 cores and 625 CPU minutes (spec stage 90.4, faults 10.2, all three faults caught; listed as ci_time in signoff/pending) and ended SIGNOFF FAIL on one item alone, `supply_ripple` at ff, whose bench ran past its 60-minute time-out there (0.392 % at ff in the clean-clone run on commit b3b5ca2 with the same runs in one process), so that time-out is now 90 minutes. Every other miss was on the pending list. The other rows, whose benches have not changed since, are from the clean-clone run on commit a99cd23 (45.8 minutes, 279 CPU minutes), and the same rows passed again in this run. Figures marked * come from `python3 model/acquisition.py`, `make efm-timing` and `make logic-area` on the present logic.
 
 The model takes its fine-step response from the fine step bench, whose steps run past their settled change for 100 to 300 ns, because `vreg` moves by about 2 mV with each 8-code edge and the ring follows it (a scratch run with `vreg` held by an ideal source stayed within about 4 %). Its fitted share is 1.25 at tt, above a whole step, so the model applies each code change at once.
 
