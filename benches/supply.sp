@@ -1,6 +1,6 @@
-* range, band and fine code of the supply bench at 640 and 320 MHz, found at the corner
+* clk under a 20 mV, 10 MHz sine on the tile rail, at the stored codes of one target
 
-.param ripple=0 tripple=1u
+.param ripple=20m tripple=0
 .param rcode=1 bcode=8 fcode=32
 .func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}
 
@@ -60,157 +60,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-echo "target_mhz range band fine" > supply_codes.txt
-
-* reach of every range setting, band 15 at fine 0 and band 0 at fine 63
-set range_640 = -1
-set range_320 = -1
-set offset_640 = 100
-set offset_320 = 100
-alterparam ripple=0
-foreach r 0 1 2 3
-  foreach end 0 1
-    let band = 15*(1 - $end)
-    let fine = 63*$end
-    alterparam rcode = $r
-    alterparam bcode = $&band
-    alterparam fcode = $&fine
-    reset
-    tran 25p 40n 0 25p
-    let half = v(vdd)[0]/2
-    let rise_first = 0
-    let rise_next = 0
-    let rise_last = 0
-    meas tran rise_first when v(clk)=$&half rise=3
-    meas tran rise_next when v(clk)=$&half rise=4
-    meas tran rise_last when v(clk)=$&half rise=last
-    let cycles = floor((rise_last - rise_first)/(rise_next - rise_first) + 0.5)
-    let freq = cycles/(rise_last - rise_first)
-    echo "supply_reach $r $end $&freq"
-    if $end = 0
-      set bottom_hz = $&freq
-    else
-      set top_hz = $&freq
-    end
-  end
-
-  * range that centres each target best, with 3 % to spare at both ends
-  foreach target 640 320
-    let margin_high = $top_hz/($target*1e6)
-    let margin_low = $target*1e6/$bottom_hz
-    let offset = abs(ln(margin_high/margin_low))
-    let usable = 0
-    if margin_high >= 1.03
-      if margin_low >= 1.03
-        let usable = 1
-      end
-    end
-    if usable = 1
-      if $target = 640
-        if offset < $offset_640
-          set offset_640 = $&offset
-          set range_640 = $r
-        end
-      else
-        if offset < $offset_320
-          set offset_320 = $&offset
-          set range_320 = $r
-        end
-      end
-    end
-  end
-end
-
-foreach target 640 320
-  if $target = 640
-    set cal_range = $range_640
-  else
-    set cal_range = $range_320
-  end
-  if $cal_range < 0
-    echo "supply_search no range setting reaches $target MHz with 3 % margin"
-    quit 1
-  end
-  let step = 1/(50*$target*1e6)
-  let stop = 20/($target*1e6)
-  set step_s = $&step
-  set stop_s = $&stop
-
-  * highest band that still reaches the target at fine 32, one bit at a time, so the target lies in it or the next
-  set cal_band = 0
-  foreach weight 8 4 2 1
-    let trial = $cal_band + $weight
-    set trial_band = $&trial
-    alterparam rcode = $cal_range
-    alterparam bcode = $trial_band
-    alterparam fcode = 32
-    reset
-    tran $step_s $stop_s 0 $step_s
-    let half = v(vdd)[0]/2
-    let rise_first = 0
-    let rise_next = 0
-    let rise_last = 0
-    meas tran rise_first when v(clk)=$&half rise=3
-    meas tran rise_next when v(clk)=$&half rise=4
-    meas tran rise_last when v(clk)=$&half rise=last
-    let cycles = floor((rise_last - rise_first)/(rise_next - rise_first) + 0.5)
-    let freq = cycles/(rise_last - rise_first)
-    echo "supply_band $target $cal_range $trial_band $&freq"
-    if freq >= $target*1e6
-      set cal_band = $trial_band
-    end
-  end
-
-  * fine code in that band and the next, the lsb being a fixed share of frequency, keeping the code nearer 32
-  set best_distance = 1000
-  set best_band = $cal_band
-  set best_fine = 32
-  foreach side 0 1
-    let candidate = $cal_band + $side
-    set candidate_band = $&candidate
-    if $candidate_band <= 15
-      foreach fine 0 63
-        alterparam rcode = $cal_range
-        alterparam bcode = $candidate_band
-        alterparam fcode = $fine
-        reset
-        tran $step_s $stop_s 0 $step_s
-        let half = v(vdd)[0]/2
-        let rise_first = 0
-        let rise_next = 0
-        let rise_last = 0
-        meas tran rise_first when v(clk)=$&half rise=3
-        meas tran rise_next when v(clk)=$&half rise=4
-        meas tran rise_last when v(clk)=$&half rise=last
-        let cycles = floor((rise_last - rise_first)/(rise_next - rise_first) + 0.5)
-        let freq = cycles/(rise_last - rise_first)
-        echo "supply_fine $target $cal_range $candidate_band $fine $&freq"
-        if $fine = 0
-          set fine0_hz = $&freq
-        else
-          set fine63_hz = $&freq
-        end
-      end
-      let fine = 63*ln($target*1e6/$fine0_hz)/ln($fine63_hz/$fine0_hz)
-      let distance = abs(fine - 32)
-      if distance < $best_distance
-        let fine = floor(fine + 0.5)
-        if fine < 0
-          let fine = 0
-        end
-        if fine > 63
-          let fine = 63
-        end
-        set best_distance = $&distance
-        set best_band = $candidate_band
-        set best_fine = $&fine
-      end
-    end
-  end
-  set cal_band = $best_band
-  set cal_fine = $best_fine
-  echo "$target $cal_range $cal_band $cal_fine" >> supply_codes.txt
-end
+tran 20p 400n 0 20p
+wrdata supply_ripple.txt v(vdd) v(clk)
 .endc
 
 .end

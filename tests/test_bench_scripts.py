@@ -2,6 +2,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -62,7 +63,7 @@ def test_supply_circuit_sets_codes_and_ripple():
     body = supply_bench.circuit(supply_bench.DECK.read_text())
     assert ".control" not in body and ".endc" not in body and "\n.end\n" not in body
     coded = supply_bench.with_parameters(body, {"ripple": "20m", "rcode": 2, "bcode": 7, "fcode": 31})
-    assert ".param ripple=20m tripple=1u" in coded
+    assert ".param ripple=20m tripple=0" in coded
     assert ".param rcode=2 bcode=7 fcode=31" in coded
 
 
@@ -70,6 +71,50 @@ def test_supply_unknown_parameter_fails():
     body = supply_bench.circuit(supply_bench.DECK.read_text())
     with pytest.raises(SimulationError):
         supply_bench.with_parameters(body, {"gain": 1})
+
+
+class TableSearch:
+    """Frequencies of a made-up DCO: each range 1.25 times the one below, each band 0.95 of the one before,
+    fine 63 1.14 times fine 0, linear in the code; points it marks slow read 0 Hz."""
+
+    def __init__(self, base_hz=300e6, slow=()):
+        self.base_hz, self.slow, self.points = base_hz, set(slow), []
+
+    def frequency(self, range_trim, band, fine):
+        low = self.base_hz * 1.25 ** range_trim * 1.8 * 0.95 ** band
+        return low * (1 + 0.14 * fine / 63)
+
+    def frequencies(self, points, estimates, slowest):
+        assert len(points) == len(estimates)
+        self.points += points
+        return {point: 0.0 if point in self.slow else self.frequency(*point) for point in points}
+
+
+def test_supply_search_takes_the_stored_codes():
+    search = TableSearch()
+    codes = supply_bench.stored_codes(search, [640e6, 320e6])
+    for target, (range_trim, band, fine) in codes.items():
+        ends = search.frequency(range_trim, 0, 63), search.frequency(range_trim, 15, 0)
+        assert ends[0] >= 1.03 * target and ends[1] <= target / 1.03
+        earlier = supply_bench.RANGE_ORDER[:supply_bench.RANGE_ORDER.index(range_trim)]
+        for other in earlier:
+            assert not (search.frequency(other, 0, 63) >= 1.03 * target and search.frequency(other, 15, 0) <= target / 1.03)
+        middles = [abs(search.frequency(range_trim, b, 32) - target) for b in range(16)]
+        assert band == int(np.argmin(middles))
+        assert abs(search.frequency(range_trim, band, fine) - target) <= 0.5 * search.frequency(range_trim, band, 0) * 0.14 / 63
+    assert codes[640e6][0] != codes[320e6][0]
+    assert len(search.points) < 20
+
+
+def test_supply_search_without_a_range_fails():
+    with pytest.raises(SimulationError, match="no range setting reaches 640"):
+        supply_bench.stored_codes(TableSearch(base_hz=100e6), [640e6, 320e6])
+
+
+def test_supply_search_slow_point_reads_too_slow():
+    search = TableSearch(slow={(1, 0, 63)})
+    codes = supply_bench.stored_codes(search, [640e6])
+    assert codes[640e6][0] != 1
 
 
 @pytest.mark.parametrize("script", ["divider_bench.py", "supply_bench.py"])
