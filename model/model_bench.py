@@ -348,17 +348,8 @@ def dac_blocks(corner, ratio=16):
 
 
 def dac_main():
-    corner = loop_bench.Corner.from_environment()
-    kit_cells(loop_bench.KIT_CELLS, corner.folder / "kit_cells.spice")
-    range_trim, band, dac, bias = dac_blocks(corner)
-    np.savetxt(corner.folder / "dac_curve.txt", np.column_stack([np.arange(64), bias, dac]), fmt=["%d", "%.9e", "%.6f"],
-               header="fine stage_current_a frequency_hz")
-    reversals = np.nonzero(np.diff(dac) <= 0)[0]
-    print(f"the search takes range {range_trim} and band {band} at 640 MHz; the DAC "
-          + (f"does not rise at codes {(reversals + 1).tolist()}" if len(reversals) else "rises at every code"), file=sys.stderr)
-    print(f"dac_range = {range_trim}")
-    print(f"dac_band = {band}")
-    print(f"dac_reversals = {len(reversals)}")
+    from model import dac_dithered
+    dac_dithered.main()
 
 
 def main(replay=None):
