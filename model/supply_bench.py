@@ -17,7 +17,9 @@ CONTROL = re.compile(r"(?ms)^\.control\n.*?^\.endc\n")
 CODES = "supply_codes.txt"
 
 RIPPLE = "20m"
-STEPS_A_CYCLE = 80
+# clk's edge is shorter than a time step, so its crossings carry the step's interpolation error: 40 ps left
+# about 0.1 % rms in a four-cycle period at 640 MHz at tt and at 320 MHz at ff, 20 ps about 0.005 %
+STEP_S = 20e-12
 SPARE_EDGES = 6
 
 # the calibration's search: ranges in this order, 3 % to spare at both ends
@@ -186,7 +188,7 @@ def ripple_deck(folder, body, target, code):
     table = supply_post.tables(target)["ripple"]
     (folder / table).unlink(missing_ok=True)
     coded = with_parameters(body, {"ripple": RIPPLE, "tripple": 0, "rcode": range_trim, "bcode": band, "fcode": fine})
-    control = RIPPLE_CONTROL.format(step=1 / (target * 1e6 * STEPS_A_CYCLE), stop=stop, table=table)
+    control = RIPPLE_CONTROL.format(step=STEP_S, stop=stop, table=table)
     deck = folder / f"supply_{target}.sp"
     deck.write_text(corner_text(f"supply at {target} MHz", coded + control) + ".end\n")
     return deck
