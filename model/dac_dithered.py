@@ -77,6 +77,12 @@ def deepest_dip(frequencies):
     return float(falls[bottom]), bottom
 
 
+def alternation_code(code):
+    """The code just below the carry into fine3 or a higher bit that lies nearest code, so that the pair
+    alternates at least 15 units and the delay stands well above the runs' own spread."""
+    return min(max(8 * round((code + 1) / 8) - 1, 7), 55)
+
+
 def switch_delay(corner, range_trim, band, code):
     """Delay a fine unit switched in adds to its efm_clk period, from code and code + 1 static and alternating
     on every efm_clk edge at N = 16.
@@ -98,8 +104,8 @@ def main():
     kit_cells(loop_bench.KIT_CELLS, corner.folder / "kit_cells.spice")
     range_trim, band, dac, bias = model_bench.dac_blocks(corner)
     periods = 1 / dac
-    code = phase_model.solved_word(periods, phase_model.dither_shares(), RATIO * F_REF) >> FRACTION_BITS
-    code = min(code, FINE_MAX - 1)
+    stored = phase_model.solved_word(periods, phase_model.dither_shares(), RATIO * F_REF) >> FRACTION_BITS
+    code = alternation_code(stored)
     delay, alternating, static = switch_delay(corner, range_trim, band, code)
     words, dithered = dithered_frequencies(periods, delay, efm_divide(RATIO), pair_shares())
 
@@ -113,7 +119,7 @@ def main():
     report = [
         f"the search takes range {range_trim} and band {band} at 640 MHz; the static DAC "
         + (f"does not rise at codes {(static_reversals + 1).tolist()}" if len(static_reversals) else "rises at every code"),
-        f"fine {code} and {code + 1}: {static[code] * 1e12:.2f} and {static[code + 1] * 1e12:.2f} ps static, "
+        f"N = 16 at fine {stored}; fine {code} and {code + 1}: {static[code] * 1e12:.2f} and {static[code + 1] * 1e12:.2f} ps static, "
         f"{alternating * 1e12:.2f} ps alternating on every efm_clk edge, {delay * 1e12:.3f} ps a unit switched in",
         f"dithered DAC: {len(dithered_reversals)} of {len(words) - 1} word steps fall; deepest dip "
         f"{dip / 1e6:.2f} MHz at word {words[bottom]} ({words[bottom] / 256:.3f})",
@@ -124,7 +130,7 @@ def main():
     print("\n".join(report), file=sys.stderr)
     print(f"dac_range = {range_trim}")
     print(f"dac_band = {band}")
-    print(f"dac_code = {code}")
+    print(f"dac_code = {stored}")
     print(f"dac_switch_ps = {delay * 1e12:.6g}")
     print(f"dac_static_reversals = {len(static_reversals)}")
     print(f"dac_dip_mhz = {dip / 1e6:.6g}")

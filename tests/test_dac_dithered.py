@@ -113,3 +113,10 @@ def test_bad_curve_fails(values):
         dac_dithered.reversals(values)
     with pytest.raises(ValueError):
         dac_dithered.deepest_dip(values)
+
+
+@pytest.mark.parametrize("code, alternated", [(39, 39), (33, 31), (36, 39), (35, 31), (2, 7), (61, 55), (12, 15)])
+def test_alternation_code(code, alternated):
+    assert dac_dithered.alternation_code(code) == alternated
+    units = phase_model.switched_units(alternated, alternated + 1) + phase_model.switched_units(alternated + 1, alternated)
+    assert units >= 15
