@@ -135,8 +135,8 @@ Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of t
 | Fault | Slip | Row that catches it |
 |---|---|---|
 | `circuit_startup_kick` | the bias start-up kick drawn at minimum width with a long channel, so the bias settles too late at ss | `bias_startup` (`regulator` bench) |
-| `circuit_model_dac_cell` | one fine leg of stage 2 drawn with half its units | `dac_monotonic` (`dac` bench, the model's DAC curve) |
-| `circuit_line_cap_side` | the NMOS gate line's filter capacitor tied to the diode side of its resistor, so the line is unfiltered | `random_jitter` (`model` bench), run at tt only and not yet in CI (pending as fault_model_row) |
+| `circuit_model_dac_cell` | one fine leg of stage 2 drawn with half its units | `dac_static_monotonic` (`dac` bench, the DAC's operating-point curve) |
+| `circuit_line_cap_side` | the NMOS gate line's filter capacitor tied to the diode side of its resistor, so the line is unfiltered | `dco_shared_noise_100k` (`dco_noise` bench, the shared lines at 100 kHz in the model's noise estimate) |
 | `logic_drift_band_steps` | the drift register leaves out the band steps taken in lock, so a ratio write loads a word a band step away | `logic_bench` (`logic` bench) |
 
 ## Commands

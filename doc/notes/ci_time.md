@@ -74,6 +74,9 @@ The rippled runs still repeat the clean runs up to 1 us. A snapshot (`snsave` at
 | 6 | supply: as above, but the stop on a current source from ground to ground, the rippled run going on in memory and the clean run resumed from its snapshot (commit b55d069) | side by side at tt, 25.5 CPU minutes against 27.3 (search 296 s, 640 MHz 560 s, 320 MHz 676 s). `period_640_ns` 1.56073, `shift_640_pct` 0.182201 against 0.1822 and `period_320_ns` 3.08435 against 3.0844 were equal, but `shift_320_pct` moved from 0.22362 to 0.225741 %, because the steps after the resume part at 320 MHz | no |
 | 6 | supply: search and each target in processes of their own, each target's clean and rippled runs in full as in the deck | at tt the search's table and its measures were equal to the single deck's, and the 640 MHz clean and rippled tables, run in a process of their own from the same codes (13.7 CPU minutes), were equal byte for byte, so `period_640_ns` and `shift_640_pct` are too. The 320 MHz process was not run in this form. No CPU is saved (the same runs), and the search took 5.0 CPU minutes side by side with the deck's 27.3 | yes |
 | 7 | model bench: the four ranges' tuning decks at once, then the impulse sensitivity with its noise deck, the two fine-step runs, the detector and the temperature deck at once (threads that wait on ngspice processes, each booking its own CPU) | `signoff sim model --corner tt` on commit 904e526 took 19.7 minutes of wall time and 34.3 CPU minutes under a load of 9 to 12, against 26.3 minutes of wall time for the same decks in turn under a similar load (commit f8cc01e); every figure was equal (`rj_ps` 9.993, `bandwidth_mhz` 0.4984, `fine_step_pct` 21.21) | yes |
+| 8 | supply: codes by the calibration's search in seven or eight short runs of one to four points, one rippled run a target from the operating point at a 20 ps step with no clean run, the figure fitted with a drift term (supply note) | 4.0, 4.0 and 5.0 CPU minutes at tt, ss and ff (search 60, 59 and 121 s, 640 MHz process 85, 79 and 86 s, 320 MHz process 97, 100 and 94 s; `signoff sim` on commit 2012510 beside other work), against 111 CPU minutes over three corners before. `period_shift_pct` 0.194, 0.284 and 0.125 % against 0.224, 0.310 and 0.392 | yes |
+| 8 | dac: the dithered curve, with one run of two static codes and one alternating run from the operating point | 94, 99 and 257 s at tt, ss and ff against 63, 60 and 201 s for the same bench's other decks (commits 22a8a39 and f99dff5) | yes |
+| 8 | `dco_noise`: the model's DCO noise estimate as a bench of its own (narrow search, impulse sensitivity, .noise at 20 bias points), which the model-row fault reruns | 115, 115 and 188 s at tt, ss and ff, and 107, 110 and 212 s with the fault (commit 24b7694), against 33 to 88 CPU minutes a corner for a rerun of the `model` bench | yes |
 
 The settled blocks take about 70 % of the loop bench's search, with their steps at the 31 ps limit, so the search shortens only with less simulated time. The divider's transient is limited by the truncation error, not by its step limit (533 s against 564 s at tt with twice the limit, with `power_mw` moving by 2 %). The chain of bias, regulator, DCO and level shifter needs about five Newton iterations a time step at every tolerance tried, and the supply figure depends on how long the regulator settles before the sine, so neither bench was shortened further.
 

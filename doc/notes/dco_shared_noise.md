@@ -20,7 +20,7 @@ The present DCO (attempt 8) filters both gate lines near 1.6 kHz and steers its 
 
 ## Filter faults
 
-Two slips in the NMOS line's filter were run through the `model` bench at tt on commit ae90745, each applied to a copy of the netlist. The figures without a slip are from the clean-clone run on commit b3b5ca2, whose netlist is the same. Neither moves the shared path much at 1 MHz, where the plan budgets it (-109 dBc/Hz), because the filter's work is done below the loop bandwidth. Both raise the random jitter, which is therefore the row that the planted fault `circuit_line_cap_side` must fail.
+Two slips in the NMOS line's filter were run through the `model` bench at tt on commit ae90745, each applied to a copy of the netlist. The figures without a slip are from the clean-clone run on commit b3b5ca2, whose netlist is the same. Neither moves the shared path much at 1 MHz, where the plan budgets it (-109 dBc/Hz), because the filter's work is done below the loop bandwidth. Both raise the random jitter and the shared lines at 100 kHz. The planted fault `circuit_line_cap_side` (the first slip) is caught at every corner by `dco_shared_noise_100k` of the `dco_noise` bench, which gives the same estimate in about two CPU minutes (note on the DCO noise bench).
 
 | Slip | Shared lines at 100 kHz and 1 MHz (dBc/Hz) | Random jitter | Other rows |
 |---|---|---|---|
