@@ -76,7 +76,7 @@ The model takes its fine-step response from the fine step bench, whose steps run
 
 The DCO's current path is filtered. Both starver gate lines pass 1 Mohm into about 100 pF, a pole near 1.6 kHz, and the six fine bits act after the filters as legs on the same lines in every stage, each always conducting and steered at its drain into its stage or into a shared dump, with a dummy that keeps the stage node's capacitance independent of the code. `filter_bypass` shorts the filters at start-up and after a range change. The model estimates the DCO's phase noise from .noise at 20 bias points of the oscillating ring, weighted by the impulse sensitivity and split into each stage's own devices, the shared bias lines and `vreg`. The shared lines, which gave about -77 dBc/Hz at 1 MHz from 640 MHz in the first DCO, now lie below the other paths. The remaining noise is the flicker of each stage's own devices and of the regulator near 100 kHz, which still drops lock in some of the model's noisy runs and holds the trimmed bandwidth below its row at some ratios.
 
-The regulator was rebuilt for noise. Its amplifier has no degeneration and large input devices, and a capacitor bypasses the upper resistor of its feedback divider, so its noise at `vreg` is 7.6 nV/√Hz at 1 MHz at tt with an output impedance of at most 62 ohm from 50 kHz to 10 MHz. With the filtered DCO, whose parked fine legs feed each other, `vreg` stays within 5 mV of the largest code step at tt and ff and returns in 73 ns at ss, still outside the 50 ns of its row. A shunt on `vreg` switched with the codes, as in the plan's revision 4, held `vreg` within 5 mV of that step at tt and ss but raised the supply shift at 640 MHz at ss from 0.310 to 0.392 % against its 0.4 % row, so it is not in the netlist (note on the shunt on `vreg`). Each row not met stands in signoff/pending with its reason.
+The regulator was rebuilt for noise. Its amplifier has no degeneration and large input devices, and a capacitor bypasses the upper resistor of its feedback divider, so its noise at `vreg` is 7.6 nV/√Hz at 1 MHz at tt with an output impedance of at most 62 ohm from 50 kHz to 10 MHz. With the filtered DCO, whose parked fine legs feed each other, `vreg` stays within 5 mV of the largest code step at tt and ff and returns in 73 ns at ss, still outside the 50 ns of its row. A shunt on `vreg` switched with the codes, as in the plan's revision 4, held `vreg` within 5 mV of that step at tt and ss. On the fitted supply figure it raises the period shift to 0.232, 0.344 and 0.140 % at tt, ss and ff, within the 0.4 % row, but it is not in the netlist yet (note on the shunt on `vreg`). Each row not met stands in signoff/pending with its reason.
 
 ### The closed-loop runs
 

@@ -18,7 +18,7 @@ The two targets share each run of points, so the search took seven or eight shor
 
 Each target has one rippled run, with the sine from the operating point on and a time step of at most 20 ps. There is no clean run. From 150 ns on, the periods of consecutive groups of four cycles (40 groups at 640 MHz, 32 at 320 MHz) are fitted by least squares with a quadratic drift in time and the first three harmonics of 10 MHz. Each harmonic is divided by the four-cycle mean's own gain at its frequency (0.994 at 640 MHz and 0.975 at 320 MHz for the fundamental). The shift at a target is the peak of the fitted response over one ripple cycle, as a share of the mean period, plus two standard errors of that peak, taken at the peak's phase from the fit's covariance. `period_shift_pct` is the worse target. A standard error of 0.04 % or more, a tenth of the row's limit, fails the bench.
 
-The edge of `clk` is shorter than a time step, so its crossings carry the interpolation error of the step. At 40 ps the residue of the fit was about 0.1 % rms of a four-cycle period at 640 MHz (tt) and at 320 MHz (ff), where the standard error at 320 MHz reached 0.050 % and failed the bench. At 20 ps the residue is 0.008 % or less at every corner.
+The edge of `clk` is shorter than a time step, so its crossings carry the interpolation error of the step. At about 40 ps the residue was near 0.1 % rms of a four-cycle period at 640 MHz at tt (CI time note, attempt 6) and at 320 MHz at ff, where this bench with a step of 1/80 of the period (39 ps, commit 24b7694) read a standard error of 0.050 % and failed. At 20 ps the residue is 0.009 % or less at every corner.
 
 A scratch run of this bench at tt with long rippled runs (1.25 us at 640 MHz and 1.5 us at 320 MHz, the sine from the operating point) was fitted from 50 to 800 ns after the start and over 81 to 401 edges. The peak read 0.166 to 0.172 % at 640 MHz and 0.179 to 0.197 % at 320 MHz with every window, so the drift term takes up the regulator's settling after the operating point, and the fit's start at 150 ns is not critical.
 

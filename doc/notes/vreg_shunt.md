@@ -1,6 +1,6 @@
 # Shunt on vreg
 
-A shunt on `vreg` was drawn as a group of its own at the end of the `dco` subcircuit (commit c2141a0) and run at tt and ss. It holds `vreg` within 5 mV of the largest code step at ss, but it raised the supply bench's shift at 640 MHz from 0.310 to 0.392 % at ss against the row's 0.4 %, and ff, which read 0.392 % without it, was not run. The shunt is therefore not in the netlist.
+A shunt on `vreg` was drawn as a group of its own at the end of the `dco` subcircuit (commit c2141a0). It holds `vreg` within 5 mV of the largest code step at ss, where the netlist without it returns in 73 ns. On the supply bench's first figure it raised the shift at 640 MHz at ss from 0.310 to 0.392 % against the row's 0.4 %, so it was left out of the netlist. On the fitted figure (supply note) it meets the row at tt, ss and ff with at least 0.055 points to spare (section Fitted supply figure). It is still not in the netlist.
 
 ## Ring current by code
 
@@ -36,9 +36,22 @@ The fine group is switched with the fine bits, not their complement, because of 
 | `supply` | tt | cd3be96 | 0.359 % | 0.224 % |
 | `supply` | ss | c2141a0 | 0.392 % | 0.310 % |
 
-The cause of the supply shift's rise is not traced. At 10 MHz the regulator's rejection is the ratio of the pass device's output conductance to the decoupling, which grows with the load. The supply figure is also sensitive to the state it starts from (CI time note, attempt 6), so one run per corner does not separate the two.
+The cause of the supply shift's rise was not traced on that figure. At 10 MHz the regulator's rejection is the ratio of the pass device's output conductance to the decoupling, which grows with the load. The supply figure is also sensitive to the state it starts from (CI time note, attempt 6), so one run per corner does not separate the two.
 
 The regulator already has no degeneration in its amplifier (a 3 kohm tail resistor only), a 640/1 um input pair, 48/2 um lvt loads and 34 pF across the upper divider resistor. Loaded to 1.8 to 2.6 mA in scratch copies of the `regulator_noise` bench, its output impedance from 50 kHz to 10 MHz stays within 34.5, 51.8 and 24.7 ohm at tt, ss and ff.
+
+## Fitted supply figure
+
+The shunt of commit c2141a0 was applied to a scratch copy of commit 2012510 and run with `signoff sim signoff/pll.toml BENCH --corner X`. The figures without it are from the same commit (supply note).
+
+| Bench | Corner | With the shunt | Without |
+|---|---|---|---|
+| `supply` | tt | 0.232 % (640 MHz 0.207, 320 MHz 0.232) | 0.194 % (0.167, 0.194) |
+| `supply` | ss | 0.344 % (0.344, 0.274) | 0.284 % (0.284, 0.226) |
+| `supply` | ff | 0.140 % (0.140, 0.136) | 0.125 % (0.116, 0.125) |
+| `load_step` | ss | within 5 mV, droop 3.87 mV, overshoot 4.08 mV | 73.0 ns (clean-clone run on commit b3b5ca2) |
+
+Every standard error was 0.0044 % or less. The shunt raises the period's response to the ripple by 11 to 24 % at every corner and target, which the fitted figure now shows apart from the run's noise. Its standing load of about 0.5 mA lowers the regulator's rejection at 10 MHz, whose passive ratio of the pass device's output conductance to the decoupling grows with the load.
 
 ## Attempts
 
@@ -49,3 +62,4 @@ The regulator already has no degeneration in its amplifier (a 3 kohm tail resist
 | 3 | 2.37 units a code (commit cd3be96) | slope -0.26 uA a code at tt, load step at ss 84.1 ns | yes |
 | 4 | band group of 3 units a band step | dip at ss from 7.2 to 4.9 mV in a scratch copy of the load step | no |
 | 5 | band group of 5 units a band step (commit c2141a0) | load step within 5 mV at tt and ss, supply shift 0.392 % at ss | left out of the netlist |
+| 6 | attempt 5 on the fitted supply figure (commit 2012510 with the shunt in a scratch copy) | supply shift 0.232, 0.344 and 0.140 % at tt, ss and ff against 0.4, load step at ss within 5 mV | left out of the netlist, for the DCO's own landing |
