@@ -141,7 +141,7 @@ def stored_codes(search, targets_hz):
         ends.update(search.frequencies(list(estimates), list(estimates.values()), 0.5))
         top, bottom = ends[(range_trim, 0, 63)], ends[(range_trim, 15, 0)]
         for target in waiting:
-            if top >= RANGE_MARGIN * target and (bottom <= target / RANGE_MARGIN):
+            if top >= RANGE_MARGIN * target and bottom <= target / RANGE_MARGIN:
                 ranges[target] = range_trim
     missing = [target for target in targets_hz if target not in ranges]
     if missing:
@@ -153,7 +153,7 @@ def stored_codes(search, targets_hz):
     while any(low < high for low, high in bounds.values()):
         trials = {target: (low + high + 1) // 2 for target, (low, high) in bounds.items() if low < high}
         points = [(ranges[target], band, 32) for target, band in trials.items()]
-        middles.update(search.frequencies(points, [target for target in trials], 0.7))
+        middles.update(search.frequencies(points, list(trials), 0.7))
         for target, band in trials.items():
             if middles[(ranges[target], band, 32)] >= target:
                 bounds[target][0] = band
