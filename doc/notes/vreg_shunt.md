@@ -50,6 +50,7 @@ The shunt of commit c2141a0 was applied to a scratch copy of commit 2012510 and 
 | `supply` | ss | 0.344 % (0.344, 0.274) | 0.284 % (0.284, 0.226) |
 | `supply` | ff | 0.140 % (0.140, 0.136) | 0.125 % (0.116, 0.125) |
 | `load_step` | ss | within 5 mV, droop 3.87 mV, overshoot 4.08 mV | 73.0 ns (clean-clone run on commit b3b5ca2) |
+| `dco_noise` | tt | own -98.7, shared -119.1, `vreg` -103.8, total -97.5 dBc/Hz at 1 MHz (fine 40) | -98.5, -120.1, -103.7, -97.3 (fine 41) |
 
 Every standard error was 0.0044 % or less. The shunt raises the period's response to the ripple by 11 to 24 % at every corner and target, which the fitted figure now shows apart from the run's noise. Its standing load of about 0.5 mA lowers the regulator's rejection at 10 MHz, whose passive ratio of the pass device's output conductance to the decoupling grows with the load.
 
