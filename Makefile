@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: test pytest signoff loop loop-transistor dsm logic-bench efm-timing logic-area noise-check venv lock clean
+.PHONY: test pytest signoff loop loop-transistor fine-step dsm logic-bench efm-timing logic-area noise-check venv lock clean
 
 test: pytest signoff
 
@@ -34,6 +34,10 @@ loop: venv
 
 loop-transistor: venv
 	signoff sim signoff/pll.toml loop_transistor --corner $(CORNER) --out build/signoff/loop-transistor-$(CORNER)
+
+# two 2.3 us runs of the chain, about 25 CPU minutes each at ff, so no CI row reads them
+fine-step: venv
+	signoff sim signoff/pll.toml fine_step --corner $(CORNER) --out build/signoff/fine-step-$(CORNER)
 
 dsm: venv
 	python3 model/dsm.py

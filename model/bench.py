@@ -1,4 +1,4 @@
-"""Command benches `loop`, `loop_transistor`, `model` and `dac` of signoff/pll.toml."""
+"""Command benches `loop`, `loop_transistor`, `model`, `dac` and `fine_step` of signoff/pll.toml."""
 
 import sys
 from pathlib import Path
@@ -10,8 +10,8 @@ from model.spice_run import SimulationError  # noqa: E402
 
 if __name__ == "__main__":
     mode = sys.argv[1] if len(sys.argv) > 1 else ""
-    if mode not in ("loop", "loop_transistor", "model", "dac"):
-        sys.exit("usage: python3 model/bench.py loop|loop_transistor|model|dac")
+    if mode not in ("loop", "loop_transistor", "model", "dac", "fine_step"):
+        sys.exit("usage: python3 model/bench.py loop|loop_transistor|model|dac|fine_step")
     try:
         if mode == "model":
             from model import model_bench
@@ -19,6 +19,9 @@ if __name__ == "__main__":
         elif mode == "dac":
             from model import model_bench
             model_bench.dac_main()
+        elif mode == "fine_step":
+            from model import fine_step
+            fine_step.main()
         else:
             loop_bench.main(mode)
     except (SimulationError, ValueError) as error:

@@ -1,13 +1,15 @@
 """Response of the DCO's frequency to a step of the fine code, from the fine step bench."""
 
 import re
+import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from model import measure
-from model.spice_run import SimulationError, ngspice_together, read_columns
+from model import measure, phase_model
+from model.spice_run import SimulationError, children_cpu_s, kit_cells, ngspice_together, read_columns
 
 DECK = Path(__file__).resolve().parent.parent / "benches" / "fine_step.sp"
 CODES = 8
@@ -133,3 +135,45 @@ def worst(steps):
         raise ValueError("no steps")
     name = max(sorted(steps), key=lambda key: steps[key].gap)
     return name, steps[name]
+
+
+def fitted_response(edges, edge_s=EDGE_S):
+    """The model's StepResponse fitted to the up and the back step, the one whose share at once lies
+    farther from a whole step."""
+    fits = []
+    for name, measured in responses(edges, edge_s).items():
+        times, frequencies = phase_model.step_curve(edges[name])
+        fits.append(phase_model.fit_step_response(times, frequencies, edge_s, before_hz=measured.before_hz,
+                                                  after_hz=measured.before_hz + measured.change_hz))
+    return max(fits, key=lambda fit: abs(1.0 - fit.share))
+
+
+def main():
+    """The fine step bench at the corner, from the 640 MHz code of the dac bench's search and DAC curve."""
+    from model import loop_bench, model_bench
+
+    began = time.monotonic()
+    corner = loop_bench.Corner.from_environment()
+    kit_cells(loop_bench.KIT_CELLS, corner.folder / "kit_cells.spice")
+    range_trim, band, dac, _ = model_bench.dac_blocks(corner)
+    code = phase_model.solved_word(1 / dac, phase_model.dither_shares(), 16 * model_bench.F_REF) >> 8
+    # a code within 8 of the top steps from 8 below it instead
+    start = min(code, 63 - CODES)
+    edges = run(corner, (range_trim, band, start), dac[start])
+    steps = {name: np.asarray(values) for name, values in edges.items()}
+    found = responses(steps)
+    name, step = worst(found)
+    response = fitted_response(steps)
+    report = [f"corner {corner.name}: range {range_trim}, band {band}, 640 MHz code {code}, step of {CODES} codes up from "
+              f"fine {start} and back"]
+    report += [f"{key}: change {value.change_hz / 1e6:+.3f} MHz ({value.change_hz / value.before_hz * 100:+.3f} %), largest gap "
+               f"{value.gap * 100:.2f} % at {value.gap_at_s * 1e9:.0f} ns" for key, value in found.items()]
+    report.append(f"worst {name}; fitted share at once {response.share:.3f}, lag {response.tau_s * 1e9:.0f} ns")
+    report.append(f"cpu: {children_cpu_s() / 60:.1f} minutes of simulation, {time.monotonic() - began:.0f} s of wall time")
+    (corner.folder / "fine_step_report.txt").write_text("\n".join(report) + "\n")
+    print("\n".join(report), file=sys.stderr)
+    print(f"fine_step_pct = {step.gap * 100:.4g}")
+    print(f"fine_step_up_pct = {found['up'].gap * 100:.4g}")
+    print(f"fine_step_back_pct = {found['back'].gap * 100:.4g}")
+    print(f"step_share = {response.share:.4g}")
+    print(f"step_tau_us = {response.tau_s * 1e6:.4g}")

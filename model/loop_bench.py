@@ -7,6 +7,7 @@ import re
 import resource
 import subprocess
 import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -707,17 +708,32 @@ def stored_report(corner, stored, report):
     return settled_hz
 
 
+def progress(corner, name, event, wall_s, cpu_s):
+    """One line on stderr as a process of the bench starts or ends, flushed at once, so make loop shows it."""
+    print(f"loop bench, {corner.name}: {name} {event}, {wall_s:.0f} s wall, {cpu_s:.0f} s cpu", file=sys.stderr, flush=True)
+
+
+def own_cpu_s():
+    used = resource.getrusage(resource.RUSAGE_SELF)
+    return used.ru_utime + used.ru_stime + children_cpu_s()
+
+
 def run_stage(corner, name):
     """Run one stage of the loop bench in a process of its own and return what it left."""
     result = corner.folder / f"loop_{name}.pkl"
     result.unlink(missing_ok=True)
     environment = dict(os.environ, PYTHONPATH=os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])))
+    began = time.monotonic()
+    progress(corner, name, "starts", 0, 0)
     done = subprocess.run([sys.executable, "-m", "model.loop_bench", "stage", name], env=environment,
                           capture_output=True, text=True)
     if done.returncode or not result.is_file():
+        progress(corner, name, "failed", time.monotonic() - began, 0)
         raise SimulationError(f"the {name} run failed: {(done.stderr or done.stdout).strip()[-600:]}")
     with open(result, "rb") as stream:
-        return pickle.load(stream)
+        stage = pickle.load(stream)
+    progress(corner, name, "ends", time.monotonic() - began, stage["cpu_s"])
+    return stage
 
 
 def stage_main(name):
@@ -737,8 +753,7 @@ def stage_main(name):
         result = {"settle": figures(waves, edges, corner.vdd), "edges": edges, "reversals": reversals}
     else:
         raise SimulationError(f"no stage {name}")
-    used = resource.getrusage(resource.RUSAGE_SELF)
-    result |= {"cpu_s": used.ru_utime + used.ru_stime + children_cpu_s(), "deck_cpu_s": dict(CPU_SECONDS)}
+    result |= {"cpu_s": own_cpu_s(), "deck_cpu_s": dict(CPU_SECONDS)}
     partial = corner.folder / f"loop_{name}.part"
     with open(partial, "wb") as stream:
         pickle.dump(result, stream)
@@ -752,6 +767,8 @@ def closed_loop(corner, report):
     The ten-cycle transistor run and the settling run each run in a process of their own. The settling
     run takes the divider's timing from the transistor run, so it starts when that run ends.
     """
+    began = time.monotonic()
+    progress(corner, "search", "starts", 0, own_cpu_s())
     stored = stored_state(corner, RATIO * REFERENCE_HZ)
     state = (stored["range"], stored["band"], stored["word"])
     hz_per_code = stored["hz_per_code"]
@@ -773,8 +790,8 @@ def closed_loop(corner, report):
     with open(corner.folder / "loop_state.pkl", "wb") as stream:
         pickle.dump({"stored": stored, "state": state, "trim": trim, "expected_step": expected_step,
                      "settled_hz": settled_hz}, stream)
-    search_cpu = resource.getrusage(resource.RUSAGE_SELF)
-    process_cpu = {"search": search_cpu.ru_utime + search_cpu.ru_stime + children_cpu_s()}
+    process_cpu = {"search": own_cpu_s()}
+    progress(corner, "search", "ends", time.monotonic() - began, process_cpu["search"])
 
     short = run_stage(corner, "transistor")
     process_cpu["transistor"] = short["cpu_s"]
@@ -809,11 +826,16 @@ def closed_loop(corner, report):
 
 def whole_loop(corner, report):
     """The whole transistor deck for the full run, from the same settled state."""
+    began = time.monotonic()
+    progress(corner, "search", "starts", 0, own_cpu_s())
     stored = stored_state(corner, RATIO * REFERENCE_HZ)
     state = (stored["range"], stored["band"], stored["word"])
     stored_report(corner, stored, report)
     trim = logic_mirror.trim_count(stored["hz_per_code"], RATIO)
+    progress(corner, "search", "ends", time.monotonic() - began, own_cpu_s())
+    progress(corner, "whole run", "starts", time.monotonic() - began, own_cpu_s())
     whole = whole_run_figures(transistor_run(corner, state, stored["settled"], STOP_S, LONG_VECTORS, "whole", trim), corner.vdd)
+    progress(corner, "whole run", "ends", time.monotonic() - began, own_cpu_s())
     report.append(f"whole transistor run: lock at {whole['lock_us']:.3f} us, {whole['frequency_mhz']:.4f} MHz over the window, "
                   f"TIE {whole['tie_pp_ps']:.2f} ps, power {whole['power_mw']:.3f} mW, detector error in 8-cycle means "
                   f"{np.round(measure.block_means(whole['errors_ps'], 8), 1).tolist()} ps")

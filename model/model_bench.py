@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import block_measure, fine_step, loop_bench, noise, phase_model, tones
+from model import block_measure, loop_bench, noise, phase_model, tones
 from model.logic_mirror import LoopLogic, trim_count, trimmed_steps
 from model.loop_model import F_REF, FRACTION_BITS, bandwidth_hz, efm_divide, lsb_seconds
 from model.spice_run import SimulationError, kit_cells
@@ -71,25 +71,6 @@ def dco_spectrum(blocks):
         raise ValueError("the block data holds no ring noise by path; rerun the bench")
     isf = {int(n): (np.array(p), np.array(g)) for n, (p, g) in blocks["isf"].items()}
     return noise.dco_noise_by_path(isf[0], blocks["ring_noise"])
-
-
-def fine_steps(blocks):
-    """The up and the back step of the fine step bench from the block data."""
-    step = blocks.get("fine_step", {})
-    if "up" not in step or "back" not in step:
-        raise ValueError("the block data holds no up and back fine-code step; rerun the bench")
-    return fine_step.responses({name: step[name] for name in ("up", "back")}, step["edge_s"])
-
-
-def code_step_response(blocks):
-    """The DCO's response to a fine-code step, fitted to the up and the back step of the fine step bench;
-    the model takes the step whose share at once lies farther from a whole step."""
-    fits = []
-    for name, measured in fine_steps(blocks).items():
-        times, frequencies = phase_model.step_curve(blocks["fine_step"][name])
-        fits.append(phase_model.fit_step_response(times, frequencies, blocks["fine_step"]["edge_s"], before_hz=measured.before_hz,
-                                                  after_hz=measured.before_hz + measured.change_hz))
-    return max(fits, key=lambda fit: abs(1.0 - fit.share))
 
 
 def calibrate(oscillator, shares, loop_noise, response=None):
@@ -260,31 +241,25 @@ def measure_blocks(corner):
     shape = (dac - dac[0]) / (dac[-1] - dac[0])
     periods = phase_model.Oscillator(table, shape).periods(range_16, band_16)
     code = phase_model.solved_word(periods, phase_model.dither_shares(), 16 * F_REF) >> FRACTION_BITS
+
     def sensitivity_and_noise():
         isf, cycle = block_measure.impulse_sensitivity(corner, (range_16, band_16, code), dac[code])
         return isf, cycle, block_measure.ring_noise(corner, (range_16, band_16, code), cycle)
 
-    # a code within 8 of the top steps from 8 below it instead
-    step_from = min(code, 63 - fine_step.CODES)
-
     # these decks share nothing, so they run at once
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    with ThreadPoolExecutor(max_workers=3) as pool:
         noise_run = pool.submit(sensitivity_and_noise)
-        step_run = pool.submit(fine_step.run, corner, (range_16, band_16, step_from), dac[step_from])
         detector_run = pool.submit(block_measure.detector, corner)
         temperature_run = pool.submit(block_measure.temperature_shift, corner, (range_16, band_16, code), dac[code],
                                       float(os.environ["SIGNOFF_TEMP"]))
     isf, cycle, ring_noise = noise_run.result()
-    step_edges = step_run.result()
     offset, detector_noise = detector_run.result()
     change, shift = temperature_run.result()
     return {"temperature_change_k": change, "temperature_shift": shift, "corner": corner.name, "table": {f"{r},{b}": list(v) for (r, b), v in table.items()}, "dac_hz": dac.tolist(),
             "dac_stage_current_a": dac_bias.tolist(), "range_16": range_16, "band_16": band_16, "code_16": code,
             "isf": {str(n): [p.tolist(), g.tolist()] for n, (p, g) in isf.items()},
             "cycle": {k: np.asarray(v).tolist() for k, v in cycle.items()},
-            "ring_noise": ring_noise, "detector": {"offset_s": offset, "noise_s": detector_noise},
-            "fine_step": {**{name: edges.tolist() for name, edges in step_edges.items()}, "edge_s": fine_step.EDGE_S,
-                          "codes": fine_step.CODES, "from": step_from}}
+            "ring_noise": ring_noise, "detector": {"offset_s": offset, "noise_s": detector_noise}}
 
 
 # the dac bench
@@ -386,18 +361,15 @@ def main(replay=None):
     oscillator = phase_model.Oscillator(table, shape)
     shares = phase_model.dither_shares()
     dco_paths, dco = dco_spectrum(blocks)
-    response = code_step_response(blocks)
-    steps = fine_steps(blocks)
-    step_name, step_worst = fine_step.worst(steps)
 
-    # model
+    # model, each code change at once, since the fine step's fitted share runs past a whole step
     if "detector" not in blocks:
         raise ValueError("the block data holds no detector offset and noise; rerun the bench")
     loop_noise = noise_for(dco, blocks["detector"])
-    stored = calibrate(oscillator, shares, loop_noise, response)
+    stored = calibrate(oscillator, shares, loop_noise)
     loops = {}
     for ratio in RATIOS:
-        loops[ratio] = loop_figures(oscillator, shares, stored, loop_noise, ratio, response)
+        loops[ratio] = loop_figures(oscillator, shares, stored, loop_noise, ratio)
     bandwidths = {ratio: loops[ratio][0]["bandwidth_hz"] for ratio in RATIOS}
     untracked = [ratio for ratio in RATIOS if bandwidths[ratio] == 0.0]
     if untracked:
@@ -420,7 +392,7 @@ def main(replay=None):
         entry = stored[ratio]
         ratio_ties[ratio] = tones.tie_over_fractions(oscillator.periods(entry["range"], entry["band"]), ratio,
                                                      lambda word, entry=entry, ratio=ratio: LoopLogic(entry["steps"], word, ratio),
-                                                     shares, range(256), response=response)
+                                                     shares, range(256))
     ties = ratio_ties[16]
     tie_frac = max(ties, key=lambda frac: (ties[frac], frac))
     worst_tie, tie_ratio = worst_fractions(ratio_ties)
@@ -428,13 +400,12 @@ def main(replay=None):
     # lock transient from the loop bench's start, 1 ns late, for the plot
     logic = LoopLogic(entry_16["steps"], word_16, 16)
     logic.start()
-    run_16 = phase_model.simulate(periods_16, 16, logic, 1e-9, 6e-6, loop_noise, seed=16, response=response)
+    run_16 = phase_model.simulate(periods_16, 16, logic, 1e-9, 6e-6, loop_noise, seed=16)
 
     drops = [sum(loops[ratio][0]["lock_drops"] for ratio in RATIOS)]
-    cold = relock_table(oscillator, shares, stored, loop_noise, drops=drops, response=response)
+    cold = relock_table(oscillator, shares, stored, loop_noise, drops=drops)
     warm_shift = blocks["temperature_shift"]
-    warm = relock_table(oscillator, shares, stored, loop_noise, scale=1 + warm_shift, seeds=WARM_SEEDS, drops=drops,
-                        response=response)
+    warm = relock_table(oscillator, shares, stored, loop_noise, scale=1 + warm_shift, seeds=WARM_SEEDS, drops=drops)
     (cold_key, cold_time), (warm_key, warm_time) = worst(cold), worst(warm)
     misses = sum(1 for value in cold.values() if not math.isfinite(value))
     warm_misses = sum(1 for value in warm.values() if not math.isfinite(value))
@@ -467,9 +438,6 @@ def main(replay=None):
         "dac_reversals": int(np.sum(np.diff(dac) <= 0)),
         "detector_offset_ps": blocks["detector"]["offset_s"] * 1e12,
         "detector_noise_ps": blocks["detector"]["noise_s"] * 1e12,
-        "fine_step_pct": step_worst.gap * 100,
-        "step_share": response.share,
-        "step_tau_us": response.tau_s * 1e6,
         "dac_a2": cubic[2], "dac_a3": cubic[3],
     }
 
@@ -501,11 +469,6 @@ def main(replay=None):
                   + ", ".join(f"{value:.3e} at {f:g} Hz" for f, value in zip(dco.frequencies, dco.shared))
                   + f"; DAC cubic {np.round(cubic, 5).tolist()}")
     report.append(f"lock drops in the locked runs: {drops[0]}")
-    report.append(f"fine step of {blocks['fine_step']['codes']} codes up from fine {blocks['fine_step']['from']} and back: change "
-                  + ", ".join(f"{name} {step.change_hz / 1e6:+.3f} MHz ({step.change_hz / step.before_hz * 100:+.3f} %), "
-                              f"largest gap {step.gap * 100:.2f} % at {step.gap_at_s * 1e9:.0f} ns" for name, step in steps.items())
-                  + f"; worst {step_name}; the model takes {response.share * 100:.1f} % of the change from "
-                  f"{phase_model.STEP_AT_ONCE_S * 1e9:.0f} ns, the rest with {response.tau_s * 1e9:.0f} ns")
     report.append(f"cpu: {spice_minutes:.1f} minutes of simulation, {(time.process_time() - began) / 60:.1f} minutes of model")
 
     data = {**blocks, "cubic": list(cubic), "dco": dco.as_dict(), "dco_paths": {path: dco_paths[path].as_dict() for path in noise.PATHS},

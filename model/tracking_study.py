@@ -47,9 +47,8 @@ def study(blocks, shared_db=0.0, corner_hz=None, seeds=model_bench.SEEDS, relock
     _, spectrum = model_bench.dco_spectrum(blocks)
     dco = what_if_spectrum(spectrum, shared_db, corner_hz, white_db)
     loop_noise = model_bench.noise_for(dco, blocks["detector"])
-    response = model_bench.code_step_response(blocks)
-    stored = model_bench.calibrate(oscillator, shares, loop_noise, response)
-    loops = {ratio: model_bench.loop_figures(oscillator, shares, stored, loop_noise, ratio, response) for ratio in model_bench.RATIOS}
+    stored = model_bench.calibrate(oscillator, shares, loop_noise)
+    loops = {ratio: model_bench.loop_figures(oscillator, shares, stored, loop_noise, ratio) for ratio in model_bench.RATIOS}
     bandwidths = {ratio: loops[ratio][0]["bandwidth_hz"] for ratio in model_bench.RATIOS}
     sigmas = {ratio: loops[ratio][0]["sigma_s"] for ratio in model_bench.RATIOS}
 
@@ -67,9 +66,8 @@ def study(blocks, shared_db=0.0, corner_hz=None, seeds=model_bench.SEEDS, relock
               "sigma_ps": {ratio: value * 1e12 for ratio, value in sigmas.items()},
               "rj_ps": {name: value * 1e12 for name, value in rms.items()}}
     if relock:
-        cold = model_bench.relock_table(oscillator, shares, stored, loop_noise, seeds=seeds, response=response)
-        warm = model_bench.relock_table(oscillator, shares, stored, loop_noise, scale=1 + blocks["temperature_shift"], seeds=seeds,
-                                        response=response)
+        cold = model_bench.relock_table(oscillator, shares, stored, loop_noise, seeds=seeds)
+        warm = model_bench.relock_table(oscillator, shares, stored, loop_noise, scale=1 + blocks["temperature_shift"], seeds=seeds)
         for name, times in (("relock", cold), ("relock_warm", warm)):
             key, value = model_bench.worst(times)
             finite = np.array([t for t in times.values() if math.isfinite(t)])

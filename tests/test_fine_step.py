@@ -116,17 +116,14 @@ def test_deck_takes_the_code_and_fails_without_its_lines():
         fs.deck_text(template.replace(".param range_code", ".param range"), "", (1, 3, 39), 8, 640e6)
 
 
-def test_model_fits_the_step_farther_from_a_whole_one_in_both_orders():
-    from model import model_bench
-
+def test_fit_takes_the_step_farther_from_a_whole_one_in_both_orders():
     rising = [(0.0, BEFORE_HZ), (EDGE_S, BEFORE_HZ + CHANGE_HZ)]
     falling = [(0.0, BEFORE_HZ + CHANGE_HZ), (EDGE_S, BEFORE_HZ)]
     lagged = {"up": edges_of(rising, lag=(0.6, 200e-9)), "back": edges_of(falling)}
     swapped = {"up": edges_of(rising), "back": edges_of(falling, lag=(0.6, 200e-9))}
     for steps in (lagged, swapped):
-        blocks = {"fine_step": {**{name: edges.tolist() for name, edges in steps.items()}, "edge_s": EDGE_S, "codes": 8}}
-        response = model_bench.code_step_response(blocks)
+        response = fs.fitted_response(steps, EDGE_S)
         assert response.share == pytest.approx(0.6, abs=0.03)
         assert response.tau_s == pytest.approx(200e-9, rel=0.15)
     with pytest.raises(ValueError):
-        model_bench.code_step_response({"fine_step": {"up": lagged["up"].tolist(), "edge_s": EDGE_S}})
+        fs.fitted_response({"up": lagged["up"]}, EDGE_S)

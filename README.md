@@ -72,7 +72,7 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 
 The DCO, supply, loop, model, divider and load step rows above come from the clean-clone run of .ci/run on commit 13684aa with an empty HOME, read from its run folders. It took 102.4 minutes on 8 cores and 625 CPU minutes (spec stage 90.4, faults 10.2, all three faults caught; listed as ci_time in signoff/pending) and ended SIGNOFF FAIL on one item alone, `supply_ripple` at ff, whose bench ran past its 60-minute time-out there (0.392 % at ff in the clean-clone run on commit b3b5ca2 with the same runs in one process), so that time-out is now 90 minutes. Every other miss was on the pending list. The other rows, whose benches have not changed since, are from the clean-clone run on commit a99cd23 (45.8 minutes, 279 CPU minutes), and the same rows passed again in this run. Figures marked * come from `python3 model/acquisition.py`, `make efm-timing` and `make logic-area` on the present logic.
 
-The model takes its fine-step response from the fine step bench, whose steps run past their settled change for 100 to 300 ns, because `vreg` moves by about 2 mV with each 8-code edge and the ring follows it (a scratch run with `vreg` held by an ideal source stayed within about 4 %). Its fitted share is 1.25 at tt, above a whole step, so the model applies each code change at once.
+The model applies every fine-code change at once. The fine step bench's steps run past their settled change for 100 to 300 ns, because `vreg` moves by about 2 mV with each 8-code edge and the ring follows it (a scratch run with `vreg` held by an ideal source stayed within about 4 %), so its fit of a share at once and a lag stops above a whole step (1.25 at tt). The bench holds two 2.3 us runs of the chain at each corner and runs outside CI as `make fine-step CORNER=tt` (or ss, ff), with its last recorded figures under `fine_step` in signoff/pending.
 
 The DCO's current path is filtered. Both starver gate lines pass 1 Mohm into about 100 pF, a pole near 1.6 kHz, and the six fine bits act after the filters as legs on the same lines in every stage, each always conducting and steered at its drain into its stage or into a shared dump, with a dummy that keeps the stage node's capacitance independent of the code. `filter_bypass` shorts the filters at start-up and after a range change. The model estimates the DCO's phase noise from .noise at 20 bias points of the oscillating ring, weighted by the impulse sensitivity and split into each stage's own devices, the shared bias lines and `vreg`. The shared lines, which gave about -77 dBc/Hz at 1 MHz from 640 MHz in the first DCO, now lie below the other paths. The remaining noise is the flicker of each stage's own devices and of the regulator near 100 kHz, which still drops lock in some of the model's noisy runs and holds the trimmed bandwidth below its row at some ratios.
 

@@ -2,11 +2,11 @@
 
 The `model` bench (`python3 model/bench.py model`) simulates the chain of bias, regulator, DCO and level shifter at the corner through the netlists that signoff supplies and runs the phase-domain model (model/phase_model.py) on the result. `python3 model/model_bench.py --replay FOLDER` (with the project root on PYTHONPATH) reruns the model alone from a run folder's model_blocks.json.
 
-It simulates the tuning table, the DAC curve at the N = 16 band, 20 charge kicks on each ring node for the impulse sensitivity, .noise at 20 phases of the oscillating ring (every ring node held at its transient voltage, 8 of the phases around the edges of `ring1`), the fine step bench at the 640 MHz code (section Fine step), the `bbpd` deck's offset search on one sample without mismatch with .noise of the StrongARM's input pair, and the frequency 20 K from the corner.
+It simulates the tuning table, the DAC curve at the N = 16 band, 20 charge kicks on each ring node for the impulse sensitivity, .noise at 20 phases of the oscillating ring (every ring node held at its transient voltage, 8 of the phases around the edges of `ring1`), the `bbpd` deck's offset search on one sample without mismatch with .noise of the StrongARM's input pair, and the frequency 20 K from the corner.
 
 ## Model
 
-The model steps the loop one `efm_clk` edge at a time on the tuning table and the DAC curve. A code change acts at once with the share a of its frequency step and the rest through a first-order lag tau, fitted to each step of the fine step bench (`phase_model.fit_step_response`, which takes any curve of frequency against time). The model takes the fit of the two whose share lies farther from 1. The modulator is the bit-exact reference, the logic the Python mirror of the RTL, and the detector adds its measured offset and noise and the reference's -150 dBc/Hz.
+The model steps the loop one `efm_clk` edge at a time on the tuning table and the DAC curve. A code change acts at once, because the fine step bench's fit of a share at once and a first-order lag (`phase_model.fit_step_response`) stops above a whole step (section Fine step). The modulator is the bit-exact reference, the logic the Python mirror of the RTL, and the detector adds its measured offset and noise and the reference's -150 dBc/Hz.
 
 The DCO's noise into `ring1` is split by device: the first stage's own devices, `vreg` (regulator, level shifter, and the other stages, which reach `ring1` only through `vreg`) and the shared bias lines (the rest of the DCO and the bias block). The paths must sum to ngspice's total within 2 %. With g the impulse sensitivity and S the density at each phase, the own white level (100 MHz) adds as 3 mean(g² S), its excess below as 3 mean(|g| √S)², and each shared path as (3 mean(|g| √S))². |g| is used because every path pushes the edge under way.
 
@@ -44,7 +44,7 @@ The shared bias lines set the DCO's noise at every corner, and a ratio whose noi
 
 ## Fine step
 
-The model's fine-step response comes from the fine step bench, described with its figures and its spread in the note on the fine step.
+The fine step bench runs outside CI (`make fine-step`), and its figures, its fit and its spread are in the note on the fine step. Its steps run past their settled change for 100 to 300 ns with `vreg`, which is an overshoot rather than a lag, so the model takes none of it.
 
 ## Design failures
 
