@@ -29,8 +29,16 @@ signoff: venv
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
+# signoff sim prints the bench's output when it ends, so its log is followed for the bench's progress lines
+LOOP_OUT = build/signoff/loop-$(CORNER)
+
 loop: venv
-	signoff sim signoff/pll.toml loop --corner $(CORNER) --out build/signoff/loop-$(CORNER)
+	@rm -rf $(LOOP_OUT); \
+	signoff sim signoff/pll.toml loop --corner $(CORNER) --out $(LOOP_OUT) & run=$$!; \
+	log=$(LOOP_OUT)/spec/loop/$(CORNER)/command.log; \
+	while kill -0 $$run 2>/dev/null && [ ! -f $$log ]; do sleep 2; done; \
+	if [ -f $$log ]; then tail --pid=$$run -n +1 -f $$log | grep --line-buffered '^loop bench'; fi; \
+	wait $$run
 
 loop-transistor: venv
 	signoff sim signoff/pll.toml loop_transistor --corner $(CORNER) --out build/signoff/loop-transistor-$(CORNER)
