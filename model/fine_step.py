@@ -148,6 +148,16 @@ def fitted_response(edges, edge_s=EDGE_S):
     return max(fits, key=lambda fit: abs(1.0 - fit.share))
 
 
+def start_code(dac_hz, target_hz):
+    """The code whose dithered mean reaches target_hz on a DAC curve of 64 rising frequencies, and the code
+    the step starts from, 8 below it when it lies within 8 of the top."""
+    dac = np.asarray(dac_hz, dtype=float)
+    if dac.shape != (64,) or not np.all(np.isfinite(dac)) or np.any(dac <= 0) or np.any(np.diff(dac) <= 0):
+        raise ValueError("the DAC curve needs 64 positive frequencies rising with the code")
+    code = phase_model.solved_word(1 / dac, phase_model.dither_shares(), target_hz) >> 8
+    return code, min(code, 63 - CODES)
+
+
 def main():
     """The fine step bench at the corner, from the 640 MHz code of the dac bench's search and DAC curve."""
     from model import loop_bench, model_bench
@@ -156,9 +166,7 @@ def main():
     corner = loop_bench.Corner.from_environment()
     kit_cells(loop_bench.KIT_CELLS, corner.folder / "kit_cells.spice")
     range_trim, band, dac, _ = model_bench.dac_blocks(corner)
-    code = phase_model.solved_word(1 / dac, phase_model.dither_shares(), 16 * model_bench.F_REF) >> 8
-    # a code within 8 of the top steps from 8 below it instead
-    start = min(code, 63 - CODES)
+    code, start = start_code(dac, 16 * model_bench.F_REF)
     edges = run(corner, (range_trim, band, start), dac[start])
     steps = {name: np.asarray(values) for name, values in edges.items()}
     found = responses(steps)

@@ -127,3 +127,22 @@ def test_fit_takes_the_step_farther_from_a_whole_one_in_both_orders():
         assert response.tau_s == pytest.approx(200e-9, rel=0.15)
     with pytest.raises(ValueError):
         fs.fitted_response({"up": lagged["up"]}, EDGE_S)
+
+
+def test_start_code_from_the_dac_curve():
+    rising = np.linspace(600e6, 700e6, 64)
+    assert fs.start_code(rising, 640e6) == (25, 25)
+    # within 8 of the top the step starts 8 below the code
+    assert fs.start_code(np.linspace(500e6, 650e6, 64), 640e6) == (58, 55)
+
+
+@pytest.mark.parametrize("curve", [np.linspace(700e6, 600e6, 64), np.linspace(600e6, 700e6, 63),
+                                   np.where(np.arange(64) == 30, np.nan, np.linspace(600e6, 700e6, 64))])
+def test_start_code_fails_on_a_falling_short_or_garbled_curve(curve):
+    with pytest.raises(ValueError):
+        fs.start_code(curve, 640e6)
+
+
+def test_start_code_fails_out_of_reach():
+    with pytest.raises(ValueError):
+        fs.start_code(np.linspace(600e6, 700e6, 64), 720e6)
