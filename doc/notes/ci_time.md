@@ -52,6 +52,42 @@ The loop bench's transistor run, at 15.0 CPU minutes at ff in the clean-clone ru
 
 The rippled runs still repeat the clean runs up to 1 us. A snapshot (`snsave` at a stop 10 ns before the sine, `remcirc`, then `snload` of the other circuit and `resume`) saves about a sixth of the bench's CPU, but it does not give back the same runs. A `stop when time > t` condition adds a breakpoint at t, after which the steps restart small. A voltage source as the stop's time marker adds a node, which changed the default solver's pivots and moved the operating point by 2.5 uV. A PWL current source from ground to ground (`isnapshot_mark`) stamps nothing and left the first 200 time points equal to the last digit, but the resumed runs still came back within about 5 uV of the uninterrupted ones, and at 320 MHz the steps then parted at 0.991 us. The rippled edges moved by up to 8.3 ps and `shift_320_pct` from 0.2236 to 0.2257 %, so the snapshot is not kept (attempt 6 and commit b55d069). Note that in the run with the voltage marker `shift_640_pct` went from 0.1822 to 0.3698 %, so the supply figure at 640 MHz changes by about its own size with a change of a few microvolts at the start. In that run the residue of a 10 MHz sine fitted to the 4-cycle period shift was 0.096 % rms at 640 MHz and 0.023 % at 320 MHz, against sines of 0.166 and 0.174 %.
 
+## Model, loop and dac benches
+
+The `model` bench no longer runs the fine step bench, whose two runs of 2.3 us each were most of its CPU, and the model applies every fine-code change at once, as the fit of that bench already gave (share above a whole step at every corner). The fine step is a make target (`make fine-step`). The `loop` bench prints a line to stderr as each of its processes starts and ends, and `make loop` follows them. The table gives the CPU of each process from cpu_seconds.txt of its run folder, run with `signoff sim signoff/pll.toml BENCH --corner C` beside two to six other ngspice runs, on commit 91efa9c before and 7f152d8 after (the loop's processes are the same runs on both, and the model's Python part is its own process's CPU).
+
+| Bench | Corner | Process | CPU minutes before | CPU minutes after |
+|---|---|---|---|---|
+| model | ff | tuning table, DAC curve, impulse sensitivity, .noise, detector, temperature (ngspice, up to four at once) | 11.1 | 11.1 |
+| model | ff | fine step, up and back (ngspice, at once) | 10.4 and 9.4 | none |
+| model | ff | the model (Python) | 0.9 | 0.9 |
+| model | tt | ngspice runs, the model | | 4.0, 0.9 |
+| loop | ff | search, transistor run, settling run | 9.28, 9.69, 0.54 | the same runs |
+| loop | tt | search, transistor run, settling run | | 6.63, 7.08, 0.42 |
+| dac | ff | its ngspice runs, one at a time | 3.15 | 3.15 |
+| dac | tt | its ngspice runs, one at a time | | 0.97 |
+
+The fine step runs of the table were measured with `make fine-step CORNER=ff` on commit 7f152d8, which took 3.6 CPU minutes more for the `dac` bench's search and DAC curve that give its code. At ff the three benches now take about 35 CPU minutes on this load (model 12.0, loop 19.5, dac 3.2), against about 55 before, and no process takes more than 9.7. In the loaded clean-clone run the same processes took about 1.8 times as long (the transistor run 17.5 against 9.7 CPU minutes), so that run would take about 60.
+
+Every figure that a row reads was equal after the change, to the digits that the bench prints:
+
+| Figure | tt before | tt after | ff before | ff after |
+|---|---|---|---|---|
+| `relock_us` | 2.48 | 2.4751 | 2.48 | 2.4751 |
+| `relock_warm_us` | 2.60 | 2.6001 | 2.48 | 2.475 |
+| `bandwidth_mhz` | 0.498 | 0.4984 | 1.258 | 1.2584 |
+| `rj_ps` | 10.0 | 9.993 | 10.2 | 10.156 |
+| `lock_drops` | 5 | 5 | 2 | 2 |
+| `tie_ratios_pp_ps` | 60.9 | 60.894 | 70.9 | 70.865 |
+| `pn_shared_dbc` | -120.2 | -120.163 | -121.4 | -121.376 |
+| `dac_reversals` | 0 | 0 | 0 | 0 |
+| `locked` | 1 | 1 | 1 | 1 |
+| `tie_pp_ps` | 24.8 | 24.754 | 24.864 | the same run |
+| `power_mw` | 3.35 | 3.3465 | 4.4104 | the same run |
+| `step_error_pct` | 1.6 | 1.553 | 4.842 | the same run |
+
+The before figures at tt and the model's at ff are those of the clean-clone run on commit 13684aa, the loop's at ff those of `signoff sim` on commit 91efa9c. The stated tolerance is exactness to the printed digits, because the model's figures come from the same block simulations and a code change that acts at once is the same model as a fitted share of 1.14 to 1.25 with no lag (`phase_model.simulate` applies a lag only below a whole step).
+
 ## Attempts
 
 | Attempt | Change | Result | Kept |
@@ -74,6 +110,10 @@ The rippled runs still repeat the clean runs up to 1 us. A snapshot (`snsave` at
 | 6 | supply: as above, but the stop on a current source from ground to ground, the rippled run going on in memory and the clean run resumed from its snapshot (commit b55d069) | side by side at tt, 25.5 CPU minutes against 27.3 (search 296 s, 640 MHz 560 s, 320 MHz 676 s). `period_640_ns` 1.56073, `shift_640_pct` 0.182201 against 0.1822 and `period_320_ns` 3.08435 against 3.0844 were equal, but `shift_320_pct` moved from 0.22362 to 0.225741 %, because the steps after the resume part at 320 MHz | no |
 | 6 | supply: search and each target in processes of their own, each target's clean and rippled runs in full as in the deck | at tt the search's table and its measures were equal to the single deck's, and the 640 MHz clean and rippled tables, run in a process of their own from the same codes (13.7 CPU minutes), were equal byte for byte, so `period_640_ns` and `shift_640_pct` are too. The 320 MHz process was not run in this form. No CPU is saved (the same runs), and the search took 5.0 CPU minutes side by side with the deck's 27.3 | yes |
 | 7 | model bench: the four ranges' tuning decks at once, then the impulse sensitivity with its noise deck, the two fine-step runs, the detector and the temperature deck at once (threads that wait on ngspice processes, each booking its own CPU) | `signoff sim model --corner tt` on commit 904e526 took 19.7 minutes of wall time and 34.3 CPU minutes under a load of 9 to 12, against 26.3 minutes of wall time for the same decks in turn under a similar load (commit f8cc01e); every figure was equal (`rj_ps` 9.993, `bandwidth_mhz` 0.4984, `fine_step_pct` 21.21) | yes |
+| 8 | model bench without the fine step runs, every code change at once | at ff 12.0 CPU minutes against about 31.8, every figure equal (section Model, loop and dac benches) | yes |
+| 8 | loop bench's transistor run at a step limit of a 25th of the period instead of a 50th | at ff 10786 time points against 17002 but 625 s of CPU against 581 under a heavier load; the ring ran 0.086 % slower over its first 20 cycles, the first `div` came one `clk` edge later and `step_error_pct` moved from 4.84 to 14.15 % | no |
+| 8 | the DAC curve's 64 operating points on the default solver with `.options gminsteps=0` | at ff 138 s against 106 s, and the stage currents moved by up to 5e-5 of their value | no |
+| 8 | the loop bench's code periods as seven decks of one code each, so they can run at once | at tt every period equal to the printed digits; it saves wall time only, so it is not taken | no |
 
 The settled blocks take about 70 % of the loop bench's search, with their steps at the 31 ps limit, so the search shortens only with less simulated time. The divider's transient is limited by the truncation error, not by its step limit (533 s against 564 s at tt with twice the limit, with `power_mw` moving by 2 %). The chain of bias, regulator, DCO and level shifter needs about five Newton iterations a time step at every tolerance tried, and the supply figure depends on how long the regulator settles before the sine, so neither bench was shortened further.
 

@@ -25,22 +25,21 @@ The quiet run's floor is 1.4e-17 /Hz. On the first DCO, whose starver reference 
 
 ## Results
 
-The figures are from the `model` bench in the clean-clone run of .ci/run on commit a99cd23 (present DCO, rebuilt regulator, tracking step of the crossover rule). Random jitter is an estimate from simulated sensitivities and device noise.
+The figures are from `signoff sim signoff/pll.toml model` at each corner on commit 7f152d8, equal to the printed digits with those of the clean-clone run on commit 13684aa. Random jitter is an estimate from simulated sensitivities and device noise.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| `relock_us` (changes without relock in 10 us) | at most 4 us | 10.075 (1239) | 10.075 (960) | 10.075 (1194) |
-| `lock_drops` | 0 | 32 | 31 | 28 |
-| `bandwidth_mhz` (highest of the ratios) | 0.65 to 1.35 MHz | 0.056 (0.132) | 0 (0.153) | 0 (0.116) |
-| `rj_ps` (DCO flicker part) | at most 15 ps | 3427 (3426) | 1694 (1692) | 3207 (3205) |
-| `pn_own_dbc`, `pn_shared_dbc`, `pn_vreg_dbc` | | -94.5, -75.0, -103.5 | -97.4, -77.1, -101.2 | -93.9, -75.3, -105.5 |
-| `pn_1mhz_dbc` | | -75.0 | -77.1 | -75.2 |
-| `tie_pp_ps`, `tie_ratios_pp_ps` | at most 40 ps | 30.8, 49.5 | 27.9, 48.3 | 34.3, 49.5 |
-| `spur_dbc` | at most -60 dBc | -40.3 | -40.5 | -36.6 |
+| `relock_us`, `relock_warm_us` (changes without relock in 10 us) | at most 4 us | 2.475, 2.600 (0, 0) | 2.500, 2.475 (0, 0) | 2.475, 2.475 (0, 0) |
+| `lock_drops` | 0 | 5 | 7 | 2 |
+| `bandwidth_mhz` (lowest and highest of the ratios) | 0.65 to 1.35 MHz | 0.498 (0.498, 1.446) | 1.473 (0.638, 1.473) | 1.258 (0.780, 1.258) |
+| `rj_ps` (DCO flicker part) | at most 15 ps | 9.99 (8.60) | 11.75 (10.25) | 10.16 (9.06) |
+| `pn_own_dbc`, `pn_shared_dbc`, `pn_vreg_dbc` | shared at most -109 dBc/Hz | -98.7, -120.2, -103.8 | -99.2, -115.9, -101.1 | -99.3, -121.4, -105.8 |
+| `pn_1mhz_dbc` | | -97.5 | -97.0 | -98.4 |
+| `tie_pp_ps`, `tie_ratios_pp_ps` | at most 40 ps | 35.6, 60.9 | 32.0, 62.2 | 40.0, 70.9 |
+| `spur_dbc` | at most -60 dBc | -56.4 | -60.6 | -53.5 |
 | `detector_offset_ps`, `detector_noise_ps` | | 1.44, 0.032 | 0.03, 1.22 | 1.16, 0.024 |
-| `step_share`, `step_tau_us` | | 1.5, 0 | 1.05, 0 | 1.5, 0 |
 
-The shared bias lines set the DCO's noise at every corner, and a ratio whose noisy runs never lock prints no bandwidth (0). The worst noiseless TIE over every ratio is at N = 8. On the rebuilt regulator the fine step overshoots its settled change at every corner (the fit stops at its bound of 1.5 at tt and ff), which a share at once with one lag cannot hold, so the model takes the static table there (`model_step_overshoot` in signoff/pending). On the earlier regulator the same fit gave 0.73, 0.93 and 0.78 with time constants of 0.38, 0.23 and 0.34 us (commit 40204e3). The bench's simulations used 8.2, 8.3 and 19.0 minutes of CPU at tt, ss and ff, each deck in an ngspice process of its own.
+The flicker of each stage's own devices and of `vreg` sets the DCO's noise at every corner, and the worst noiseless TIE over every ratio is at N = 8. The bench's simulations used 4.0, 4.4 and 11.1 minutes of CPU at tt, ss and ff and the model 0.9 at each, with up to four decks at once (cpu_seconds.txt of each run folder).
 
 ## Fine step
 
