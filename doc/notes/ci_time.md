@@ -58,14 +58,17 @@ The `model` bench no longer runs the fine step bench, whose two runs of 2.3 us e
 
 | Bench | Corner | Process | CPU minutes before | CPU minutes after |
 |---|---|---|---|---|
-| model | ff | tuning table, DAC curve, impulse sensitivity, .noise, detector, temperature (ngspice, up to four at once) | 11.1 | 11.1 |
+| model | ff | tuning table, DAC curve, impulse sensitivity, .noise, detector, temperature (ngspice, up to four at once) | the same decks | 11.1 |
 | model | ff | fine step, up and back (ngspice, at once) | 10.4 and 9.4 | none |
-| model | ff | the model (Python) | 0.9 | 0.9 |
+| model | ff | the model (Python) | the same | 0.9 |
 | model | tt | ngspice runs, the model | | 4.0, 0.9 |
+| model | ss | ngspice runs, the model | | 4.4, 0.9 |
 | loop | ff | search, transistor run, settling run | 9.28, 9.69, 0.54 | the same runs |
 | loop | tt | search, transistor run, settling run | | 6.63, 7.08, 0.42 |
-| dac | ff | its ngspice runs, one at a time | 3.15 | 3.15 |
+| loop | ss | search, transistor run, settling run | | 7.60, 5.75, 0.50 |
+| dac | ff | its ngspice runs, one at a time | 3.15 | unchanged |
 | dac | tt | its ngspice runs, one at a time | | 0.97 |
+| dac | ss | its ngspice runs, one at a time | | 0.95 |
 
 The fine step runs of the table were measured with `make fine-step CORNER=ff` on commit 7f152d8, which took 3.6 CPU minutes more for the `dac` bench's search and DAC curve that give its code. At ff the three benches now take about 35 CPU minutes on this load (model 12.0, loop 19.5, dac 3.2), against about 55 before, and no process takes more than 9.7. In the loaded clean-clone run the same processes took about 1.8 times as long (the transistor run 17.5 against 9.7 CPU minutes), so that run would take about 60.
 
@@ -86,7 +89,7 @@ Every figure that a row reads was equal after the change, to the digits that the
 | `power_mw` | 3.35 | 3.3465 | 4.4104 | the same run |
 | `step_error_pct` | 1.6 | 1.553 | 4.842 | the same run |
 
-The before figures at tt and the model's at ff are those of the clean-clone run on commit 13684aa, the loop's at ff those of `signoff sim` on commit 91efa9c. The stated tolerance is exactness to the printed digits, because the model's figures come from the same block simulations and a code change that acts at once is the same model as a fitted share of 1.14 to 1.25 with no lag (`phase_model.simulate` applies a lag only below a whole step).
+The before figures at tt and the model's at ff are those of the clean-clone run on commit 13684aa, the loop's at ff those of `signoff sim` on commit 91efa9c. At ss every figure also matched the clean-clone run: `relock_us` 2.5001, `relock_warm_us` 2.475, `bandwidth_mhz` 1.4734, `rj_ps` 11.75, `lock_drops` 7, `tie_ratios_pp_ps` 62.238, `pn_shared_dbc` -115.943, `dac_reversals` 0, `locked` 1, `tie_pp_ps` 24.8, `power_mw` 3.0778 and `step_error_pct` 18.596. The tolerance stated for these figures is none beyond the printed digits, because the model's block simulations are the same and a code change at once is the model that a fitted share of 1.14 to 1.25 with no lag already gave (`phase_model.simulate` applies a lag only below a whole step).
 
 ## Attempts
 
