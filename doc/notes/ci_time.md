@@ -117,6 +117,7 @@ The before figures at tt and the model's at ff are those of the clean-clone run 
 | 8 | loop bench's transistor run at a step limit of a 25th of the period instead of a 50th | at ff 10786 time points against 17002 but 625 s of CPU against 581 under a heavier load; the ring ran 0.086 % slower over its first 20 cycles, the first `div` came one `clk` edge later and `step_error_pct` moved from 4.84 to 14.15 % | no |
 | 8 | the DAC curve's 64 operating points on the default solver with `.options gminsteps=0` | at ff 138 s against 106 s, and the stage currents moved by up to 5e-5 of their value | no |
 | 8 | the loop bench's code periods as seven decks of one code each, so they can run at once | at tt every period equal to the printed digits; it saves wall time only, so it is not taken | no |
+| 8 | the DAC curve's stage currents from one transient that steps the code every 2 or 5 ns, in place of 64 operating points | at ff 6 to 8 s of CPU against 106 s, but the currents at the end of each hold differed from the operating points by up to 2.5 % (code 16) and by more with the longer hold, because a node far slower than the hold moves with the code, against a smallest step of 0.38 % | no |
 
 The settled blocks take about 70 % of the loop bench's search, with their steps at the 31 ps limit, so the search shortens only with less simulated time. The divider's transient is limited by the truncation error, not by its step limit (533 s against 564 s at tt with twice the limit, with `power_mw` moving by 2 %). The chain of bias, regulator, DCO and level shifter needs about five Newton iterations a time step at every tolerance tried, and the supply figure depends on how long the regulator settles before the sine, so neither bench was shortened further.
 
