@@ -6,11 +6,14 @@ model/fine_step.py reads the rising edges of `osc` at the middle of its swing. T
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| `fine_step_pct` (up, back at tt) | at most 10 % | 21.2 (11.8, 21.2) | 40.2 | 10.5 |
+| `fine_step_pct` (up, back) | at most 10 % | 21.21 (11.81, 21.21) | 40.23 (22.70, 40.23) | 11.05 (8.06, 11.05) |
+| range, band, code | | 1, 3, 39 | 2, 1, 31 | 1, 11, 33 |
+| `step_share` (lag) | | 1.254 (0) | 1.458 (0) | 1.143 (0) |
+| CPU of the two runs | | 413 s | 369 s | 1189 s |
 
-The figures are from the model bench, which ran the step before it became a make target, in the clean-clone run of .ci/run on commit 13684aa (tt also with `signoff sim signoff/pll.toml model --corner tt` on commit f8cc01e). At tt it stepped range 1, band 3 from fine 39 to 47 and back. The up step changes the frequency by +12.03 MHz (+1.885 %) and the back step by -11.30 MHz (-1.739 %). Both run past their settled change right after the edge, by 11.8 % and 21.2 % of it at 32 ns, and their means return to within about 4 % of the change after about 100 ns up and 300 ns back. The overshoot is the regulator's. In scratch runs of both steps over 300 ns that also wrote the DCO's nodes, `vreg` rose by 2.1 mV at the up edge and fell by 2.2 mV at the back edge, then returned over about 300 ns with the same shape as the frequency, which follows it at about 0.17 % a mV. `dump` moved by about 20 mV at once, `pline` followed `vreg` and `nline` moved by less than 0.1 mV. With the regulator's output replaced by an ideal source at the same 1.404 V, the back step's means stayed within about 4 % of the change from 10 ns on, which is the run's own noise. Why `vreg` moves with the step rather than against the added load is not traced. The shunt on `vreg` of the plan's revision 4 (`vreg_shunt` in signoff/pending) is meant to hold `vreg` at code steps and is not built. An overshoot is not a lag, so the model's fit reads a share of 1.25 with no lag at tt.
+The figures are from `make fine-step` at each corner on commit 53027e8 (ff on commit 7f152d8, the same bench). At tt and ss they equal those of the model bench, which ran the step before it became a make target (clean-clone run on commit 13684aa, 21.2 and 40.2 %). At ff the DAC curve puts the code at 33 where the model's table and curve put it at 34, and the figure reads 11.05 % against the 10.5 % of the clean-clone run. At tt the up step changes the frequency by +12.03 MHz (+1.885 %) and the back step by -11.30 MHz (-1.739 %). Both run past their settled change right after the edge, by 11.8 % and 21.2 % of it at 32 ns, and their means return to within about 4 % of the change after about 100 ns up and 300 ns back. The overshoot is the regulator's. In scratch runs of both steps over 300 ns that also wrote the DCO's nodes, `vreg` rose by 2.1 mV at the up edge and fell by 2.2 mV at the back edge, then returned over about 300 ns with the same shape as the frequency, which follows it at about 0.17 % a mV. `dump` moved by about 20 mV at once, `pline` followed `vreg` and `nline` moved by less than 0.1 mV. With the regulator's output replaced by an ideal source at the same 1.404 V, the back step's means stayed within about 4 % of the change from 10 ns on, which is the run's own noise. Why `vreg` moves with the step rather than against the added load is not traced. The shunt on `vreg` of the plan's revision 4 (`vreg_shunt` in signoff/pending) is meant to hold `vreg` at code steps and is not built. An overshoot is not a lag, so the fit reads a share above 1 with no lag at every corner.
 
-The two runs used 568 and 575 s of CPU at tt, run at once beside other work (cpu_seconds.txt of the run folder). The earlier pair's setting (a tenth of the period) took 308 s for 1 us of the still run beside the run at a twentieth, so its 1.8 us would have taken about 555 s under the same load, and the bench costs about twice that. At ff, about 1.3 times tt, each run should take about 12.5 CPU minutes, which has not been run.
+The two runs used 568 and 575 s of CPU at tt on commit f8cc01e, run at once beside other work (cpu_seconds.txt of the run folder), and 206 and 207 s on commit 53027e8 under a lighter load. The earlier pair's setting (a tenth of the period) took 308 s for 1 us of the still run beside the run at a twentieth, so its 1.8 us would have taken about 555 s under the same load, and the bench costs about twice that. At ff they took 625 and 563 s.
 
 ## Spread of the eight-period means
 
