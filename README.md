@@ -89,7 +89,7 @@ The whole transistor deck (about 490 kit devices and the logic in d_cosim) costs
 
 Both start from the state that calibration would have stored, entered through the logic's restore path: range and band from a search, the gain trim's count for the measured fine gain, and the 14-bit word solved from the DCO's periods at the codes the modulator visits. The analog blocks are first run for 1.5 us at the stored codes until the regulator settles, and the periods are measured from that settled state, because the regulator overshoots by about 2 % for over a microsecond after the operating point. `step_error_pct` is the largest gap between the model, started from the transistor run's word, periods and first detector error, and the transistor run's detector error, cycle by cycle, as a share of that first error. Every fine leg switched in brings its drain node's charge from `dump` into its stage, so the model lengthens each `efm_clk` period by the delay of a unit switched in times the units switched in at its edge, a delay that the bench measures with the stored fine code and the next alternating on every `efm_clk` edge. With it the model agrees within 1.55 % at tt and 18.60 % at ss (`signoff sim signoff/pll.toml loop` on commit c12d264, ff not run), against the 22.2 and 28.5 % of the table's run. `make loop-transistor` runs the whole transistor deck for the full 5 us (bench `loop_transistor`, which no row reads); it has not been run yet and is listed in signoff/pending.
 
-The `loop` bench runs its search, its transistor run and its settling run as three processes in turn, because each takes its start from the one before, and prints a line to stderr as each starts and ends, which `make loop` shows. At ff they took 9.3, 9.7 and 0.5 minutes of CPU and the `model` bench 12.0, which runs its independent decks at once (`signoff sim` on commits 91efa9c and 7f152d8, cpu_seconds.txt in each run folder, CI time note).
+The `loop` bench runs its search, its transistor run and its settling run as three processes in turn, because each takes its start from the one before, and prints a line to stderr as each starts and ends, which `make loop` shows. At ff they took 8.1, 9.3 and 0.6 minutes of CPU and the `model` bench 12.0, which runs its independent decks at once (`signoff sim` on commit 7f152d8, cpu_seconds.txt in each run folder, CI time note).
 
 ### Loop logic
 

@@ -54,7 +54,7 @@ The rippled runs still repeat the clean runs up to 1 us. A snapshot (`snsave` at
 
 ## Model, loop and dac benches
 
-The `model` bench no longer runs the fine step bench, whose two runs of 2.3 us each were most of its CPU, and the model applies every fine-code change at once, as the fit of that bench already gave (share above a whole step at every corner). The fine step is a make target (`make fine-step`). The `loop` bench prints a line to stderr as each of its processes starts and ends, and `make loop` follows them. The table gives the CPU of each process from cpu_seconds.txt of its run folder, run with `signoff sim signoff/pll.toml BENCH --corner C` beside two to six other ngspice runs, on commit 91efa9c before and 7f152d8 after (the loop's processes are the same runs on both, and the model's Python part is its own process's CPU).
+The `model` bench no longer runs the fine step bench, whose two runs of 2.3 us each were most of its CPU, and the model applies every fine-code change at once, as the fit of that bench already gave (share above a whole step at every corner). The fine step is a make target (`make fine-step`). The `loop` bench prints a line to stderr as each of its processes starts and ends, and `make loop` follows them. The table gives the CPU of each process from cpu_seconds.txt of its run folder, run with `signoff sim signoff/pll.toml BENCH --corner C` beside two to six other ngspice runs, on commit 91efa9c before and 7f152d8 after (the loop's processes run the same decks on both, so they differ by the load alone, and the model's Python part is its own process's CPU).
 
 | Bench | Corner | Process | CPU minutes before | CPU minutes after |
 |---|---|---|---|---|
@@ -63,14 +63,14 @@ The `model` bench no longer runs the fine step bench, whose two runs of 2.3 us e
 | model | ff | the model (Python) | the same | 0.9 |
 | model | tt | ngspice runs, the model | | 4.0, 0.9 |
 | model | ss | ngspice runs, the model | | 4.4, 0.9 |
-| loop | ff | search, transistor run, settling run | 9.28, 9.69, 0.54 | the same runs |
+| loop | ff | search, transistor run, settling run | 9.28, 9.69, 0.54 | 8.12, 9.33, 0.60 |
 | loop | tt | search, transistor run, settling run | | 6.63, 7.08, 0.42 |
 | loop | ss | search, transistor run, settling run | | 7.60, 5.75, 0.50 |
 | dac | ff | its ngspice runs, one at a time | 3.15 | unchanged |
 | dac | tt | its ngspice runs, one at a time | | 0.97 |
 | dac | ss | its ngspice runs, one at a time | | 0.95 |
 
-The fine step runs of the table were measured with `make fine-step CORNER=ff` on commit 7f152d8, which took 3.6 CPU minutes more for the `dac` bench's search and DAC curve that give its code. At ff the three benches now take about 35 CPU minutes on this load (model 12.0, loop 19.5, dac 3.2), against about 55 before, and no process takes more than 9.7. In the loaded clean-clone run the same processes took about 1.8 times as long (the transistor run 17.5 against 9.7 CPU minutes), so that run would take about 60.
+The fine step runs of the table were measured with `make fine-step CORNER=ff` on commit 7f152d8, which took 3.6 CPU minutes more for the `dac` bench's search and DAC curve that give its code. At ff the three benches now take about 33 CPU minutes on this load (model 12.0, loop 18.1, dac 3.2), against about 55 before, and no process takes more than 9.7. The loop bench took 18.2 minutes of wall time at ff. In the loaded clean-clone run the same processes took about 1.8 times as long (the transistor run 17.5 against 9.7 CPU minutes), so that run would take about 60, and the loop bench at ff would come near its 30 minutes.
 
 Every figure that a row reads was equal after the change, to the digits that the bench prints:
 
@@ -85,9 +85,9 @@ Every figure that a row reads was equal after the change, to the digits that the
 | `pn_shared_dbc` | -120.2 | -120.163 | -121.4 | -121.376 |
 | `dac_reversals` | 0 | 0 | 0 | 0 |
 | `locked` | 1 | 1 | 1 | 1 |
-| `tie_pp_ps` | 24.8 | 24.754 | 24.864 | the same run |
-| `power_mw` | 3.35 | 3.3465 | 4.4104 | the same run |
-| `step_error_pct` | 1.6 | 1.553 | 4.842 | the same run |
+| `tie_pp_ps` | 24.8 | 24.754 | 24.864 | 24.864 |
+| `power_mw` | 3.35 | 3.3465 | 4.4104 | 4.4104 |
+| `step_error_pct` | 1.6 | 1.553 | 4.842 | 4.842 |
 
 The before figures at tt and the model's at ff are those of the clean-clone run on commit 13684aa, the loop's at ff those of `signoff sim` on commit 91efa9c. At ss every figure also matched the clean-clone run: `relock_us` 2.5001, `relock_warm_us` 2.475, `bandwidth_mhz` 1.4734, `rj_ps` 11.75, `lock_drops` 7, `tie_ratios_pp_ps` 62.238, `pn_shared_dbc` -115.943, `dac_reversals` 0, `locked` 1, `tie_pp_ps` 24.8, `power_mw` 3.0778 and `step_error_pct` 18.596. The tolerance stated for these figures is none beyond the printed digits, because the model's block simulations are the same and a code change at once is the model that a fitted share of 1.14 to 1.25 with no lag already gave (`phase_model.simulate` applies a lag only below a whole step).
 
