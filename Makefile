@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PIP_DISABLE_PIP_VERSION_CHECK := 1
 export PIP_NO_CACHE_DIR := 1
 
-.PHONY: test pytest signoff loop loop-transistor dsm logic-bench efm-timing logic-area noise-check venv lock clean
+.PHONY: test pytest signoff loop loop-transistor fine-step dsm logic-bench efm-timing logic-area noise-check venv lock clean
 
 test: pytest signoff
 
@@ -29,11 +29,23 @@ signoff: venv
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
+# signoff sim prints the bench's output when it ends, so its log is followed for the bench's progress lines
+LOOP_OUT = build/signoff/loop-$(CORNER)
+
 loop: venv
-	signoff sim signoff/pll.toml loop --corner $(CORNER) --out build/signoff/loop-$(CORNER)
+	@rm -rf $(LOOP_OUT); \
+	signoff sim signoff/pll.toml loop --corner $(CORNER) --out $(LOOP_OUT) & run=$$!; \
+	log=$(LOOP_OUT)/spec/loop/$(CORNER)/command.log; \
+	while kill -0 $$run 2>/dev/null && [ ! -f $$log ]; do sleep 2; done; \
+	if [ -f $$log ]; then tail --pid=$$run -n +1 -f $$log | grep --line-buffered '^loop bench'; fi; \
+	wait $$run
 
 loop-transistor: venv
 	signoff sim signoff/pll.toml loop_transistor --corner $(CORNER) --out build/signoff/loop-transistor-$(CORNER)
+
+# two 2.3 us runs of the chain, about 25 CPU minutes each at ff, so no CI row reads them
+fine-step: venv
+	signoff sim signoff/pll.toml fine_step --corner $(CORNER) --out build/signoff/fine-step-$(CORNER)
 
 dsm: venv
 	python3 model/dsm.py

@@ -116,17 +116,33 @@ def test_deck_takes_the_code_and_fails_without_its_lines():
         fs.deck_text(template.replace(".param range_code", ".param range"), "", (1, 3, 39), 8, 640e6)
 
 
-def test_model_fits_the_step_farther_from_a_whole_one_in_both_orders():
-    from model import model_bench
-
+def test_fit_takes_the_step_farther_from_a_whole_one_in_both_orders():
     rising = [(0.0, BEFORE_HZ), (EDGE_S, BEFORE_HZ + CHANGE_HZ)]
     falling = [(0.0, BEFORE_HZ + CHANGE_HZ), (EDGE_S, BEFORE_HZ)]
     lagged = {"up": edges_of(rising, lag=(0.6, 200e-9)), "back": edges_of(falling)}
     swapped = {"up": edges_of(rising), "back": edges_of(falling, lag=(0.6, 200e-9))}
     for steps in (lagged, swapped):
-        blocks = {"fine_step": {**{name: edges.tolist() for name, edges in steps.items()}, "edge_s": EDGE_S, "codes": 8}}
-        response = model_bench.code_step_response(blocks)
+        response = fs.fitted_response(steps, EDGE_S)
         assert response.share == pytest.approx(0.6, abs=0.03)
         assert response.tau_s == pytest.approx(200e-9, rel=0.15)
     with pytest.raises(ValueError):
-        model_bench.code_step_response({"fine_step": {"up": lagged["up"].tolist(), "edge_s": EDGE_S}})
+        fs.fitted_response({"up": lagged["up"]}, EDGE_S)
+
+
+def test_start_code_from_the_dac_curve():
+    rising = np.linspace(600e6, 700e6, 64)
+    assert fs.start_code(rising, 640e6) == (25, 25)
+    # within 8 of the top the step starts 8 below the code
+    assert fs.start_code(np.linspace(500e6, 650e6, 64), 640e6) == (58, 55)
+
+
+@pytest.mark.parametrize("curve", [np.linspace(700e6, 600e6, 64), np.linspace(600e6, 700e6, 63),
+                                   np.where(np.arange(64) == 30, np.nan, np.linspace(600e6, 700e6, 64))])
+def test_start_code_fails_on_a_falling_short_or_garbled_curve(curve):
+    with pytest.raises(ValueError):
+        fs.start_code(curve, 640e6)
+
+
+def test_start_code_fails_out_of_reach():
+    with pytest.raises(ValueError):
+        fs.start_code(np.linspace(600e6, 700e6, 64), 720e6)
