@@ -1,7 +1,8 @@
 * regulator load step from the largest dco code change
 
-* vreg recovers within about 0.3 us, so each load holds for 1 us
-.param tup=0.8u tdown=1.8u tedge=100p
+* vreg returns within 5 mV in under 0.1 us and within 0.5 mV by about 0.3 us, so each load holds
+* for 0.45 us
+.param tup=0.25u tdown=0.7u tedge=100p
 
 * supply and enables
 vdd vdd 0 {vdd}
@@ -13,7 +14,8 @@ rout_en out_en_drive out_en 1k
 * chain
 xbias vdd 0 bias_en iref_reg iref_dco bias
 xregulator vdd 0 iref_reg vreg regulator
-xdco vreg 0 iref_dco band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 range0 range1 0 osc dco
+vdco_probe vreg vreg_dco 0
+xdco vreg_dco 0 iref_dco band0 band1 band2 band3 fine0 fine1 fine2 fine3 fine4 fine5 range0 range1 0 osc dco
 xlevel_shifter vreg vdd 0 osc out_en clk clk_out level_shifter
 cspine clk_out 0 250f
 
@@ -39,15 +41,27 @@ rfine5 up_drive fine5 1k
 rrange0 up_drive range0 1k
 rrange1 up_drive range1 1k
 
+* The operating point holds the ring still with one node pulled low, and the running ring draws
+* more, which left vreg in a tail of about 100 ns from the regulator's compensation. This source
+* draws the difference, measured in a short first run, at the operating point only.
+istart vreg 0 pwl(0 0 1n 0)
+
 * the operating point is the ring's balanced state, so one node is pulled low to start it
 .ic v(xdco.ring1)=0
 
-.tran 30p 2.8u 0 30p
 .options klu
 
 .control
 set num_threads=1
-run
+stop when time > 10n
+tran 30p 1.15u 0 30p
+let start_current = i(vdco_probe)[0]
+meas tran running_current avg i(vdco_probe) from=4n to=10n
+let extra = running_current - start_current
+alter istart pwl = [ 0 $&extra 1n 0 ]
+destroy all
+delete all
+tran 30p 1.15u 0 30p
 set wr_singlescale
 set wr_vecnames
 option numdgt=9
