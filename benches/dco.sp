@@ -1,6 +1,6 @@
 * dco tuning table through bias, regulator and level shifter
 
-.param rcode=0 bcode=0 fcode=0
+.param rcode=0 bcode=0 fcode=63
 .func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}
 
 * supply and enables
@@ -24,19 +24,19 @@ xdivider_n clk_b clk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 cdivider_b clk_b 0 5f
 cw_clk clk 0 10f $ wire estimate, route to the divider
 
-* static codes through a driver impedance
-vband0 band0_drive 0 {vdd*bit(bcode, 0)}
-vband1 band1_drive 0 {vdd*bit(bcode, 1)}
-vband2 band2_drive 0 {vdd*bit(bcode, 2)}
-vband3 band3_drive 0 {vdd*bit(bcode, 3)}
-vfine0 fine0_drive 0 {vdd*bit(fcode, 0)}
-vfine1 fine1_drive 0 {vdd*bit(fcode, 1)}
-vfine2 fine2_drive 0 {vdd*bit(fcode, 2)}
-vfine3 fine3_drive 0 {vdd*bit(fcode, 3)}
-vfine4 fine4_drive 0 {vdd*bit(fcode, 4)}
-vfine5 fine5_drive 0 {vdd*bit(fcode, 5)}
-vrange0 range0_drive 0 {vdd*bit(rcode, 0)}
-vrange1 range1_drive 0 {vdd*bit(rcode, 1)}
+* codes through a driver impedance, set by the control section before and during each run
+vband0 band0_drive 0 pwl(0 {vdd*bit(bcode, 0)} 1 {vdd*bit(bcode, 0)})
+vband1 band1_drive 0 pwl(0 {vdd*bit(bcode, 1)} 1 {vdd*bit(bcode, 1)})
+vband2 band2_drive 0 pwl(0 {vdd*bit(bcode, 2)} 1 {vdd*bit(bcode, 2)})
+vband3 band3_drive 0 pwl(0 {vdd*bit(bcode, 3)} 1 {vdd*bit(bcode, 3)})
+vfine0 fine0_drive 0 pwl(0 {vdd*bit(fcode, 0)} 1 {vdd*bit(fcode, 0)})
+vfine1 fine1_drive 0 pwl(0 {vdd*bit(fcode, 1)} 1 {vdd*bit(fcode, 1)})
+vfine2 fine2_drive 0 pwl(0 {vdd*bit(fcode, 2)} 1 {vdd*bit(fcode, 2)})
+vfine3 fine3_drive 0 pwl(0 {vdd*bit(fcode, 3)} 1 {vdd*bit(fcode, 3)})
+vfine4 fine4_drive 0 pwl(0 {vdd*bit(fcode, 4)} 1 {vdd*bit(fcode, 4)})
+vfine5 fine5_drive 0 pwl(0 {vdd*bit(fcode, 5)} 1 {vdd*bit(fcode, 5)})
+vrange0 range0_drive 0 pwl(0 {vdd*bit(rcode, 0)} 1 {vdd*bit(rcode, 0)})
+vrange1 range1_drive 0 pwl(0 {vdd*bit(rcode, 1)} 1 {vdd*bit(rcode, 1)})
 rband0 band0_drive band0 1k
 rband1 band1_drive band1 1k
 rband2 band2_drive band2 1k
@@ -50,114 +50,193 @@ rfine5 fine5_drive fine5 1k
 rrange0 range0_drive range0 1k
 rrange1 range1_drive range1 1k
 
+* circuit temperature, so the drift runs skip an end that the corner already ran at
+btemp temp_probe 0 v=temper
+rtemp temp_probe 0 1k
+
+* The operating point holds the ring still with one node pulled low, and the running ring draws
+* about 0.2 mA more, which left vreg in a tail of about 100 ns from the regulator's compensation.
+* This source draws the difference, measured in a short first run, at the operating point only.
+istart vreg 0 pwl(0 0 1n 0)
+
 * the operating point is the ring's balanced state, so one node is pulled low to start it
 .ic v(xdco.ring1)=0
 
+* readings from settled cycles moved by at most 0.015 % on the sparse solver
+.options klu
+
 .control
-echo "range band fine freq_hz" > dco_table.txt
-set fine_ratio = 0.87
-set range_offset = 100
+set num_threads=1
+
+* Each run starts from the operating point at one range and fine end and steps the band from 0 to
+* 15 while the ring runs. A fine step from 63 to 0 draws about 0.5 mA more from vreg, which then
+* needs over 100 ns to return, so each fine end has a run of its own. A point is read on osc, whose
+* slow edges give periods within about 0.01 % of each other, from the third rise after its band
+* step (the sixth after the step to band 8, which turns every bit) to the last rise before the
+* stop; spread_pct is the change from the first to the last period of that window.
+set settle = 40n
+set drift_settle = 60n
+set probe = 10n
+set skip = 3
+set skip_all_bits = 6
+set read = 2
+set margin = 0.8
+set steps = 30
+
+echo "range band fine freq_hz spread_pct" > dco_table.txt
 set cal_range = -1
+set range_offset = 100
+set top63 = 0
+set range_ratio = 1.5
+save v(osc) v(vreg) v(vdd) v(temp_probe) i(vdco_probe)
 
 foreach r 0 1 2 3
+  foreach f 63 0
+    * the first run has the parameters' codes, the others set theirs here
+    if $top63 > 0
+      foreach k 0 1
+        let level = $supply*(floor($r/2^$k) - 2*floor($r/2^($k + 1)))
+        alter vrange$k pwl = [ 0 $&level 1 $&level ]
+      end
+      foreach k 0 1 2 3
+        alter vband$k pwl = [ 0 0 1 0 ]
+      end
+      foreach k 0 1 2 3 4 5
+        let level = $supply*(floor($f/2^$k) - 2*floor($f/2^($k + 1)))
+        alter vfine$k pwl = [ 0 $&level 1 $&level ]
+      end
+    end
+
+    * step limit from band 0 at fine 63 of this range, or of the range below times the last range
+    * step's ratio (1.5 at first, since the ratio falls from about 1.48 at ff), or up to 740 MHz
+    let tmax = 1/($steps*740e6)
+    if $f = 0
+      let tmax = 1/($steps*$top63)
+    else
+      if $top63 > 0
+        let tmax = 1/($steps*$range_ratio*$top63)
+      end
+    end
+    set tmax = "$&tmax"
+
+    * the running ring's extra current from a short first run
+    alter istart pwl = [ 0 0 1n 0 ]
+    delete all
+    stop when time > $probe
+    tran $tmax 10u 0 $tmax
+    let start_current = i(vdco_probe)[0]
+    meas tran running_current avg i(vdco_probe) from=4n to=$probe
+    let extra = running_current - start_current
+    alter istart pwl = [ 0 $&extra 1n 0 ]
+    destroy all
+
+    * settle at band 0, whose period is then taken from its last two rises
+    delete all
+    stop when time > $settle
+    tran $tmax 10u 0 $tmax
+    let supply = v(vdd)[0]
+    set supply = "$&supply"
+    let level = v(vreg)[0]/2
+    set level = "$&level"
+    let rise_last = 0
+    let rise_before = 0
+    meas tran rise_last when v(osc)=$level rise=last
+    let until = rise_last - 10p
+    meas tran rise_before when v(osc)=$level rise=last to=$&until
+    let period = rise_last - rise_before
+    set period = "$&period"
+    set estimate = $period
+    let change = time[length(time) - 1]
+    set change = "$&change"
+
+    set freqs = ( )
+    set ratio = 1.07
+    foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+      if $b > 0
+        let start = time[length(time) - 1] + 0.1n
+        let finish = start + 100p
+        foreach k 0 1 2 3
+          let old = $supply*(floor(($b - 1)/2^$k) - 2*floor(($b - 1)/2^($k + 1)))
+          let new = $supply*(floor($b/2^$k) - 2*floor($b/2^($k + 1)))
+          alter vband$k pwl = [ 0 $&old $&start $&old $&finish $&new 1 $&new ]
+        end
+        set change = "$&start"
+        let estimate = $period*$ratio
+        set estimate = "$&estimate"
+      end
+      set point_skip = $skip
+      if $b = 8
+        set point_skip = $skip_all_bits
+      end
+      let stop_at = $change + ($point_skip + $read + $margin)*$estimate
+      delete all
+      stop when time > $&stop_at
+      resume
+
+      * from rise skip after the change to the last rise before the stop
+      let now = time[length(time) - 1]
+      let rise_first = 0
+      let rise_second = 0
+      let rise_last = 0
+      let rise_before = 0
+      meas tran rise_first when v(osc)=$level rise=$point_skip from=$change
+      let after_first = rise_first + 10p
+      meas tran rise_second when v(osc)=$level rise=1 from=$&after_first
+      meas tran rise_last when v(osc)=$level rise=last from=$change to=$&now
+      let until = rise_last - 10p
+      meas tran rise_before when v(osc)=$level rise=last from=$change to=$&until
+      let cycles = floor((rise_last - rise_first)/(rise_second - rise_first) + 0.5)
+      if now < stop_at
+        let cycles = 0
+      end
+      let freq = 0
+      let spread = 100
+      if cycles >= 2
+        let freq = cycles/(rise_last - rise_first)
+        let spread = 100*((rise_last - rise_before) - (rise_second - rise_first))*freq
+      end
+      echo "$r $b $f $&freq $&spread" >> dco_table.txt
+      echo "dco_point $r $b $f $&freq $&spread $&cycles"
+      set freqs = ( $freqs $&freq )
+
+      if $b > 0
+        let ratio = 1/(freq*$period)
+        set ratio = "$&ratio"
+      end
+      let period = 1/freq
+      set period = "$&period"
+    end
+    if $f = 63
+      set fine63 = ( $freqs )
+      if $top63 > 0
+        let range_ratio = $freqs[1]/$top63
+        set range_ratio = "$&range_ratio"
+      end
+      set top63 = $freqs[1]
+    else
+      set fine0 = ( $freqs )
+    end
+    destroy all
+  end
+
+  * band of this range that reaches 640 MHz nearest fine 32
   set band_distance = 100
   set range_band = -1
   foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    foreach f 63 0
-      alterparam rcode = $r
-      alterparam bcode = $b
-      alterparam fcode = $f
-      reset
-
-      * estimate from the codes already measured
-      let estimate = 0
-      if $b = 0
-        if $f = 63
-          if $r > 0
-            let estimate = $range_top*1.1
-          end
-        else
-          let estimate = $top63*$fine_ratio
-        end
-      else
-        if $f = 63
-          let estimate = $top63*$band_ratio
-        else
-          let estimate = $top63*$last0/$last63
-        end
-      end
-
-      * 50 steps a cycle and about 10 cycles, or 20 ns for 250 MHz to 1.25 GHz when nothing is known yet
-      if estimate > 0
-        let step = 1/(50*estimate)
-        let stop = 10/estimate
-      else
-        let step = 16p
-        let stop = 20n
-      end
-      set stop_time = $&stop
-      tran $&step $&stop 0 $&step
-
-      * at most 6 cycles from rise 3, before the regulator has moved from its start-up state
-      let half = v(vdd)[0]/2
-      let rise_first = 0
-      let rise_next = 0
-      let rise_last = 0
-      meas tran rise_first when v(clk)=$&half rise=3
-      meas tran rise_next when v(clk)=$&half rise=4
-      meas tran rise_last when v(clk)=$&half rise=last
-      let cycles = floor((rise_last - rise_first)/(rise_next - rise_first) + 0.5)
-      if cycles > 6
-        meas tran rise_last when v(clk)=$&half rise=9
-        let cycles = 6
-      end
-      meas tran idco avg i(vdco_probe) from=$&rise_first to=$&rise_last
-
-      * a run that stopped early leaves the previous plot current, so its table entry is zeroed
-      let freq = 0
-      let finish = time[length(time) - 1]
-      if rise_last > rise_first
-        let freq = cycles/(rise_last - rise_first)
-      end
-      if finish < 0.999*$stop_time
-        let freq = 0
-      end
-      echo "$r $b $f $&freq" >> dco_table.txt
-      echo "dco_point $r $b $f $&freq $&idco $&cycles"
-
-      if $f = 63
-        if $b = 0
-          set range_top = $&freq
-          let ratio = 1/1.07
-        else
-          let ratio = freq/$top63
-        end
-        set band_ratio = $&ratio
-        set top63 = $&freq
-      else
-        if $b = 0
-          let ratio = freq/$top63
-          set fine_ratio = $&ratio
-        end
-        set last63 = $top63
-        set last0 = $&freq
-
-        * band of this range that reaches 640 MHz nearest fine 32
-        if freq > 0
-          let fine_target = 63*(640e6 - freq)/($top63 - freq)
-          if fine_target >= 0
-            if fine_target <= 63
-              let distance = abs(fine_target - 32)
-              if distance < $band_distance
-                let fine_target = floor(fine_target + 0.5)
-                set band_distance = $&distance
-                set range_band = $b
-                set range_fine = $&fine_target
-                set range_fine0_hz = $&freq
-                set range_fine63_hz = $top63
-              end
-            end
-          end
+    let index = $b + 1
+    let low = $fine0[$&index]
+    let high = $fine63[$&index]
+    let fine_target = 63*(640e6 - low)/(high - low)
+    if fine_target >= 0
+      if fine_target <= 63
+        let distance = abs(fine_target - 32)
+        if distance < $band_distance
+          let fine_target = floor(fine_target + 0.5)
+          set band_distance = "$&distance"
+          set range_band = $b
+          set range_fine = "$&fine_target"
+          set range_fine0_hz = "$&low"
+          set range_fine63_hz = "$&high"
         end
       end
     end
@@ -165,75 +244,156 @@ foreach r 0 1 2 3
 
   * range that centres 640 MHz best, with 3 % to spare at band 0, fine 63 and band 15, fine 0
   if $range_band >= 0
-    let margin_high = $range_top/640e6
-    let margin_low = 640e6/$last0
+    let margin_high = $fine63[1]/640e6
+    let margin_low = 640e6/$fine0[16]
     if margin_high >= 1.03
       if margin_low >= 1.03
         let offset = abs(ln(margin_high/margin_low))
         if offset < $range_offset
-          set range_offset = $&offset
+          set range_offset = "$&offset"
           set cal_range = $r
           set cal_band = $range_band
           set cal_fine = $range_fine
           set cal_fine0_hz = $range_fine0_hz
           set cal_fine63_hz = $range_fine63_hz
+          set cal_top = $fine63[1]
         end
       end
     end
   end
 end
 
-* drift of the 640 MHz codes: found at the corner's temperature, one correction, then both ends
+* drift of the 640 MHz codes: one point at the interpolated code and one after a correction by the
+* band's mean fine step at the corner's temperature, then the corrected code at -40 and 125 C, each
+* end in a run of its own unless the corner runs at it
 echo "range band fine temp freq_hz" > dco_drift.txt
 if $cal_range < 0
   echo "dco_drift no range setting reaches 640 MHz with 3 % margin"
 else
-  foreach stage 1 2 3 4
-    alterparam rcode = $cal_range
-    alterparam bcode = $cal_band
-    alterparam fcode = $cal_fine
-    reset
-    if $stage = 3
-      option temp=-40
-    end
-    if $stage = 4
-      option temp=125
-    end
-    tran 31.25p 24n 0 31.25p
-
-    let half = v(vdd)[0]/2
-    let rise_first = 0
-    let rise_last = 0
-    meas tran rise_first when v(clk)=$&half rise=3
-    meas tran rise_last when v(clk)=$&half rise=9
-    let freq = 0
-    let finish = time[length(time) - 1]
-    if rise_last > rise_first
-      let freq = 6/(rise_last - rise_first)
-    end
-    if finish < 0.999*24n
-      let freq = 0
-    end
-    echo "dco_drift $stage $cal_range $cal_band $cal_fine $&freq"
-
-    if $stage = 1
-      let fine_target = $cal_fine + floor(63*(640e6 - freq)/($cal_fine63_hz - $cal_fine0_hz) + 0.5)
-      if fine_target < 0
-        let fine_target = 0
-      end
-      if fine_target > 63
-        let fine_target = 63
-      end
-      set cal_fine = $&fine_target
-    end
+  set corner_temp = 1000
+  foreach stage 1 2 3
+    set label = corner
     if $stage = 2
-      echo "$cal_range $cal_band $cal_fine corner $&freq" >> dco_drift.txt
+      set label = -40
     end
     if $stage = 3
-      echo "$cal_range $cal_band $cal_fine -40 $&freq" >> dco_drift.txt
+      set label = 125
     end
-    if $stage = 4
-      echo "$cal_range $cal_band $cal_fine 125 $&freq" >> dco_drift.txt
+    set run_stage = 1
+    if $stage > 1
+      let away = abs($corner_temp - $label)
+      if away < 0.5
+        set run_stage = 0
+      end
+    end
+    if $run_stage = 1
+      alterparam rcode = $cal_range
+      alterparam bcode = $cal_band
+      alterparam fcode = $cal_fine
+      reset
+      if $stage > 1
+        option temp=$label
+      end
+      let tmax = 1/($steps*$cal_top)
+      set tmax = "$&tmax"
+
+      delete all
+      stop when time > $probe
+      tran $tmax 10u 0 $tmax
+      let start_current = i(vdco_probe)[0]
+      meas tran running_current avg i(vdco_probe) from=4n to=$probe
+      let extra = running_current - start_current
+      alter istart pwl = [ 0 $&extra 1n 0 ]
+      destroy all
+
+      delete all
+      stop when time > $drift_settle
+      tran $tmax 10u 0 $tmax
+      let supply = v(vdd)[0]
+      set supply = "$&supply"
+      let level = v(vreg)[0]/2
+      set level = "$&level"
+      if $stage = 1
+        let corner_temp = v(temp_probe)[0]
+        set corner_temp = "$&corner_temp"
+      end
+      let rise_last = 0
+      let rise_before = 0
+      meas tran rise_last when v(osc)=$level rise=last
+      let until = rise_last - 10p
+      meas tran rise_before when v(osc)=$level rise=last to=$&until
+      let period = rise_last - rise_before
+      set period = "$&period"
+      let change = time[length(time) - 1]
+      set change = "$&change"
+
+      set points = 1
+      if $stage = 1
+        set points = 2
+      end
+      foreach count 1 2
+        if $count <= $points
+          if $count = 2
+            let fine_target = $cal_fine + floor(63*(640e6 - $freq)/($cal_fine63_hz - $cal_fine0_hz) + 0.5)
+            if fine_target < 0
+              let fine_target = 0
+            end
+            if fine_target > 63
+              let fine_target = 63
+            end
+            let start = time[length(time) - 1] + 0.1n
+            let finish = start + 100p
+            foreach k 0 1 2 3 4 5
+              let old = $supply*(floor($cal_fine/2^$k) - 2*floor($cal_fine/2^($k + 1)))
+              let new = $supply*(floor(fine_target/2^$k) - 2*floor(fine_target/2^($k + 1)))
+              alter vfine$k pwl = [ 0 $&old $&start $&old $&finish $&new 1 $&new ]
+            end
+            set cal_fine = "$&fine_target"
+            set change = "$&start"
+            let period = 1/$freq
+            set period = "$&period"
+          end
+          let stop_at = $change + ($skip + $read + $margin)*$period
+          delete all
+          stop when time > $&stop_at
+          resume
+
+          let now = time[length(time) - 1]
+          let rise_first = 0
+          let rise_second = 0
+          let rise_last = 0
+          let rise_before = 0
+          meas tran rise_first when v(osc)=$level rise=$skip from=$change
+          let after_first = rise_first + 10p
+          meas tran rise_second when v(osc)=$level rise=1 from=$&after_first
+          meas tran rise_last when v(osc)=$level rise=last from=$change to=$&now
+          let until = rise_last - 10p
+          meas tran rise_before when v(osc)=$level rise=last from=$change to=$&until
+          let cycles = floor((rise_last - rise_first)/(rise_second - rise_first) + 0.5)
+          if now < stop_at
+            let cycles = 0
+          end
+          let freq = 0
+          let spread = 100
+          if cycles >= 2
+            let freq = cycles/(rise_last - rise_first)
+            let spread = 100*((rise_last - rise_before) - (rise_second - rise_first))*freq
+          end
+          set freq = "$&freq"
+          echo "dco_drift $label $cal_range $cal_band $cal_fine $&freq $&spread $&cycles"
+        end
+      end
+
+      echo "$cal_range $cal_band $cal_fine $label $freq" >> dco_drift.txt
+      if $stage = 1
+        foreach end_temp -40 125
+          let away = abs($corner_temp - $end_temp)
+          if away < 0.5
+            echo "$cal_range $cal_band $cal_fine $end_temp $freq" >> dco_drift.txt
+          end
+        end
+      end
+      destroy all
     end
   end
 end

@@ -9,9 +9,12 @@ from model.measure import band_overlap, table_rows  # noqa: E402
 from model import post  # noqa: E402
 
 TABLE = "dco_table.txt"
-HEADER = ["range", "band", "fine", "freq_hz"]
+HEADER = ["range", "band", "fine", "freq_hz", "spread_pct"]
 FINE_ENDS = (0, 63)
 RANGE_SETTINGS = (0, 1, 2, 3)
+
+# a point whose first and last period differ by more than this has not settled after its band step
+SPREAD_LIMIT_PCT = 0.1
 
 DRIFT_TABLE = "dco_drift.txt"
 DRIFT_HEADER = ["range", "band", "fine", "temp", "freq_hz"]
@@ -23,20 +26,26 @@ TARGET_TOLERANCE = 0.01
 
 
 def read_table(path):
-    """Read the bench table into {(range, band): (f_fine0_hz, f_fine63_hz)}."""
+    """Read the bench table into {(range, band): (f_fine0_hz, f_fine63_hz)}, every point settled."""
     rows = table_rows(path, HEADER)
 
     points = {}
     for number, fields in enumerate(rows, start=2):
-        if len(fields) != 4:
-            raise ValueError(f"{path}:{number}: expected 4 fields, got {len(fields)}")
+        if len(fields) != 5:
+            raise ValueError(f"{path}:{number}: expected 5 fields, got {len(fields)}")
         try:
             setting, band, fine = (int(field) for field in fields[:3])
-            freq = float(fields[3])
+            freq, spread = (float(field) for field in fields[3:])
         except ValueError:
             raise ValueError(f"{path}:{number}: cannot parse {' '.join(fields)!r}") from None
         if fine not in FINE_ENDS:
             raise ValueError(f"{path}:{number}: fine code {fine} is not 0 or 63")
+        if not freq > 0:
+            raise ValueError(f"{path}:{number}: range {setting}, band {band}, fine {fine} has no frequency, "
+                             "so its run stopped early")
+        if not abs(spread) <= SPREAD_LIMIT_PCT:
+            raise ValueError(f"{path}:{number}: range {setting}, band {band}, fine {fine} has not settled, "
+                             f"its period moved by {spread:g} % over the window")
         key = (setting, band, fine)
         if key in points:
             raise ValueError(f"{path}:{number}: range {setting}, band {band}, fine {fine} appears twice")

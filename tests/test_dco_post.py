@@ -10,7 +10,7 @@ from model import dco_post  # noqa: E402
 from tests.bench_files import run_post  # noqa: E402
 
 
-def write_table(folder, overlaps=(40.0, 40.0, 40.0, 40.0), top=700e6, step=0.08, span=0.15):
+def write_table(folder, overlaps=(40.0, 40.0, 40.0, 40.0), top=700e6, step=0.08, span=0.15, spread=0.02):
     """Four range settings whose bands step down by `step`, with the band 3 to 4 overlap set."""
     table = {}
     for setting in range(len(overlaps)):
@@ -25,10 +25,10 @@ def write_table(folder, overlaps=(40.0, 40.0, 40.0, 40.0), top=700e6, step=0.08,
         lower0, _ = table[(setting, 4)]
         table[(setting, 4)] = (lower0, upper0 + overlap / 100 * (upper0 - lower0))
 
-    lines = ["range band fine freq_hz"]
+    lines = ["range band fine freq_hz spread_pct"]
     for (setting, band), (f0, f63) in sorted(table.items()):
-        lines.append(f"{setting} {band} 63 {f63:.12g}")
-        lines.append(f"{setting} {band} 0 {f0:.12g}")
+        lines.append(f"{setting} {band} 63 {f63:.12g} {spread:g}")
+        lines.append(f"{setting} {band} 0 {f0:.12g} {-spread:g}")
     path = Path(folder) / dco_post.TABLE
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -58,8 +58,53 @@ def test_missing_table(tmp_path):
 
 def test_garbled_line(tmp_path):
     path = write_table(tmp_path)
-    path.write_text(path.read_text() + "1 2 zero 5e8\n")
+    path.write_text(path.read_text() + "1 2 zero 5e8 0.01\n")
     with pytest.raises(ValueError, match="cannot parse"):
+        dco_post.read_table(path)
+
+
+def test_garbled_spread(tmp_path):
+    path = write_table(tmp_path)
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].rsplit(" ", 1)[0] + " nan"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="has not settled"):
+        dco_post.read_table(path)
+
+
+def test_point_without_spread(tmp_path):
+    path = write_table(tmp_path)
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].rsplit(" ", 1)[0]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="expected 5 fields"):
+        dco_post.read_table(path)
+
+
+def test_point_of_a_run_that_stopped_early(tmp_path):
+    path = write_table(tmp_path)
+    lines = path.read_text().splitlines()
+    fields = lines[9].split()
+    lines[9] = " ".join(fields[:3] + ["0", "100"])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="has no frequency"):
+        dco_post.read_table(path)
+
+
+@pytest.mark.parametrize("spread", [0.1, -0.1, 0.0])
+def test_settled_points_pass(tmp_path, spread):
+    path = write_table(tmp_path, overlaps=(30.0, 30.0, 30.0, 30.0), spread=spread)
+    assert dco_post.figures(dco_post.read_table(path))["overlap_pct"] == pytest.approx(30.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("spread", [0.12, -0.12])
+def test_unsettled_point_fails_either_sign(tmp_path, spread):
+    path = write_table(tmp_path)
+    lines = path.read_text().splitlines()
+    lines[20] = lines[20].rsplit(" ", 1)[0] + f" {spread:g}"
+    path.write_text("\n".join(lines) + "\n")
+    setting, band, fine = lines[20].split()[:3]
+    with pytest.raises(ValueError, match=f"range {setting}, band {band}, fine {fine} has not settled"):
         dco_post.read_table(path)
 
 
@@ -89,7 +134,7 @@ def test_missing_band_fails_in_overlap(tmp_path):
 
 def test_wrong_header(tmp_path):
     path = write_table(tmp_path)
-    path.write_text("band range fine freq_hz\n" + "\n".join(path.read_text().splitlines()[1:]))
+    path.write_text("band range fine freq_hz spread_pct\n" + "\n".join(path.read_text().splitlines()[1:]))
     with pytest.raises(ValueError, match="first line"):
         dco_post.read_table(path)
 

@@ -22,11 +22,15 @@ Every ring node carries a fixed MIM capacitor (6.65 by 6.65 um, 93 fF) and a ban
 
 ## Testbench
 
-The `dco` bench runs the real chain of bias, regulator, DCO and level shifter, with 250 fF on `clk_out` and the divider input inverter on `clk`. Codes are static levels through 1 kohm. For each range, band and fine end (0 and 63) the deck runs one transient from the operating point, in which `.ic` pulls `ring1` low to start the ring. The frequency is estimated from the codes already measured, and the run lasts about 10 cycles at 50 steps a cycle. The first point has no estimate and runs 20 ns at 16 ps steps. The frequency of `clk` is measured over at most 6 cycles from rise 3, and the cycle count is taken from rises 3 and 4 and the last rise, so a ring slower than its estimate gives fewer cycles rather than a failed measure. Each point appends a line to `dco_table.txt` in its run folder. The post script model/dco_post.py reads the table and prints `f_min_mhz`, `f_max_mhz` and `overlap_pct`, the least overlap of adjacent bands as a share of the band step over every range setting. It rejects a table that lacks a range setting, a band or a fine end.
+The `dco` bench runs the real chain of bias, regulator, DCO and level shifter, with 250 fF on `clk_out` and the divider input inverter on `clk`. Codes reach the DCO through 1 kohm from sources that the control section sets before each run and moves while it runs.
 
-After the sweep, the deck finds the codes that calibration would store for 640 MHz at the corner's own temperature and measures them at -40 and 125 °C within the same run (`option temp` after each `reset`). The range is the one whose reach, from band 15 at fine 0 to band 0 at fine 63, centres 640 MHz best with at least 3 % to spare at both ends. Within it the band is the one whose interpolated fine code for 640 MHz is nearest 32. One point at that code and one correction by the band's mean fine step give the stored code, which runs within 1 % of 640 MHz. The two end points follow, and the deck writes the three to `dco_drift.txt`. The post script prints `drift_pct`, the change from -40 to 125 °C as a share of the frequency at -40 °C, with `cold_mhz` and `hot_mhz` (row `dco_drift`, ±3 %). It fails when a row is missing, when the codes differ between rows or when the stored code misses 640 MHz by more than 1 %.
+The tuning table comes from eight runs, one for each range and fine end (0 and 63). Each run starts from the operating point at band 0, in which `.ic` pulls `ring1` low to start the ring, and steps the band from 0 to 15 with 100 ps edges while the ring runs. The two fine ends have runs of their own, because a step from fine 63 to 0 draws about 0.5 mA more from `vreg`, which sags by about 19 mV and needs over 100 ns to return. The ring held still at the operating point draws about 0.2 mA less than the running ring, and the regulator then returns over a tail of about 100 ns set by its compensation zero, in which readings at range 0 at tt came out up to 0.85 % low. A first run of 10 ns therefore measures the running ring's extra current, and a current source (`istart`) draws it from `vreg` at the operating point of the run proper, fading out over its first nanosecond. The first points of a run then read about 0.1 % below those of a run settled for 300 ns, and the gap falls along the run. After 40 ns each point is read on `osc`, whose slower edges give periods within about 0.01 % of each other (those of `clk` scatter by about 0.2 %), from the third rise after its band step (the sixth after the step from band 7 to 8, which turns every bit) to the last rise before the next step, two or three cycles. `spread_pct`, the change from the first to the last period of that window, shows whether the point has settled. The step limit is a thirtieth of the period at band 0, estimated for fine 63 from the range below.
 
-The window is early on purpose, because `vreg` rises by about 18 mV over 150 ns after the ring starts and settles within about 1.5 us, so the bench reads about 0.4 % above the settled frequency, an offset common to neighbouring points.
+Each point appends its range, band, fine code, frequency and spread to `dco_table.txt`. The post script model/dco_post.py prints `f_min_mhz`, `f_max_mhz` and `overlap_pct`, the least overlap of adjacent bands as a share of the band step over every range setting. It rejects a table that lacks a range setting, a band or a fine end, a point with no frequency (a run that stopped early) and a point whose spread exceeds 0.1 %.
+
+After the table the deck finds the codes that calibration would store for 640 MHz at the corner's own temperature. The range is the one whose reach, from band 15 at fine 0 to band 0 at fine 63, centres 640 MHz best with at least 3 % to spare at both ends. Within it the band is the one whose interpolated fine code for 640 MHz is nearest 32. One point at that code and one after a correction by the band's mean fine step, in the same run, give the stored code, which runs within 1 % of 640 MHz. Each end of the temperature range then runs from its own operating point (`option temp` after a `reset`), with the same start current and 60 ns to settle, unless the corner runs at that temperature (ff at -40 °C and ss at 125 °C), whose end is the corner's own point. The deck writes the three to `dco_drift.txt`. The post script prints `drift_pct`, the change from -40 to 125 °C as a share of the frequency at -40 °C, with `cold_mhz` and `hot_mhz` (row `dco_drift`, ±3 %). It fails when a row is missing, when the codes differ between rows or when the stored code misses 640 MHz by more than 1 %.
+
+The bench's tolerance is 0.05 % on a point, which moves `overlap_pct` by about one point and `drift_pct` by about 0.1 point. At ff every point moved by at most 0.015 % on the sparse solver (KLU) and by at most 0.027 % without gmin stepping, and the deck runs on KLU with ngspice's default gmin stepping, because KLU's source stepping fails at the regulator's feedback node (CI time note).
 
 ## Results
 
@@ -60,7 +64,7 @@ The corner figures of the `dco` bench are in the README with the run that made t
 
 **Bench time-out at ff.** Points of 18 cycles ran past 20 minutes at ff. They now run about 10 cycles.
 
-**Bench frequency followed the regulator.** A window of cycles 6 to 16 lay in the regulator's start-up transient and read 0.5 % high while still rising, so the window now ends at rise 9 (0.4 % high, common to neighbouring points).
+**Bench frequency followed the regulator.** A window of cycles 6 to 16 lay in the regulator's start-up transient and read 0.5 % high while still rising. Each point then ran from its own operating point and was read at rises 3 to 9, where a sparse solver or a skipped gmin step moved it by up to 0.23 %, and at ff and 125 °C the stored code read 692.4 MHz against 697.6 MHz once settled, because `vreg` fell by about 6 mV over the first 30 ns and took about 300 ns to return. The ring held still at the operating point draws less than the running ring, and the regulator's compensation zero near 1.7 MHz sets that tail. The bench now starts each run with the running ring's current drawn by `istart` and reads points after band steps in a running ring (`signoff sim signoff/pll.toml dco --corner ff`).
 
 **PMOS mirror out of saturation.** A pfet_01v8 reference diode needs 1.15 V at 20 uA, which left the NMOS mirror below it in triode. The PMOS devices are pfet_01v8_lvt, which need about 0.55 V.
 
