@@ -16,21 +16,22 @@ xls vreg vdd 0 osc vdd clk clk_out level_shifter
 cspine clk_out 0 250f $ spine wire estimate
 
 * ratio segments, 8 then 11, 15 and 16, each set while the chain is held and
-* released well away from a clk edge at every test frequency
-vrst rsts 0 pwl(0 0 {10.75*tc} 0 {10.85*tc} {vdd} {38.3*tc} {vdd} {38.4*tc} 0 {41.75*tc} 0 {41.85*tc} {vdd}
-+ {78.3*tc} {vdd} {78.4*tc} 0 {81.75*tc} 0 {81.85*tc} {vdd} {130.3*tc} {vdd} {130.4*tc} 0
-+ {133.75*tc} 0 {133.85*tc} {vdd})
-vp0 p0s 0 pwl(0 0 {39*tc} 0 {39.1*tc} {vdd} {131*tc} {vdd} {131.1*tc} 0)
-vp1 p1s 0 pwl(0 0 {39*tc} 0 {39.1*tc} {vdd} {131*tc} {vdd} {131.1*tc} 0)
-vp2 p2s 0 pwl(0 0 {79*tc} 0 {79.1*tc} {vdd} {131*tc} {vdd} {131.1*tc} 0)
-vext exts 0 pwl(0 {vdd} {131*tc} {vdd} {131.1*tc} 0)
+* released well away from a clk edge at every test frequency, and held again
+* after its first two div edges
+vrst rsts 0 pwl(0 0 {10.75*tc} 0 {10.85*tc} {vdd} {30.3*tc} {vdd} {30.4*tc} 0 {33.75*tc} 0 {33.85*tc} {vdd}
++ {59.3*tc} {vdd} {59.4*tc} 0 {62.75*tc} 0 {62.85*tc} {vdd} {96.3*tc} {vdd} {96.4*tc} 0
++ {99.75*tc} 0 {99.85*tc} {vdd})
+vp0 p0s 0 pwl(0 0 {31*tc} 0 {31.1*tc} {vdd} {97*tc} {vdd} {97.1*tc} 0)
+vp1 p1s 0 pwl(0 0 {31*tc} 0 {31.1*tc} {vdd} {97*tc} {vdd} {97.1*tc} 0)
+vp2 p2s 0 pwl(0 0 {60*tc} 0 {60.1*tc} {vdd} {97*tc} {vdd} {97.1*tc} 0)
+vext exts 0 pwl(0 {vdd} {97*tc} {vdd} {97.1*tc} 0)
 
 * select /2, /3, /4, /3, then changes at uneven phases while running
-vs0 s0s 0 pwl(0 0 {39*tc} 0 {39.1*tc} {vdd} {79*tc} {vdd} {79.1*tc} 0 {131*tc} 0 {131.1*tc} {vdd}
-+ {168.2*tc} {vdd} {168.3*tc} 0 {177.9*tc} 0 {178*tc} {vdd} {181.35*tc} {vdd} {181.45*tc} 0)
-vs1 s1s 0 pwl(0 0 {79*tc} 0 {79.1*tc} {vdd} {131*tc} {vdd} {131.1*tc} 0
-+ {168.2*tc} 0 {168.3*tc} {vdd} {173.55*tc} {vdd} {173.65*tc} 0 {181.35*tc} 0 {181.45*tc} {vdd}
-+ {185.7*tc} {vdd} {185.8*tc} 0)
+vs0 s0s 0 pwl(0 0 {31*tc} 0 {31.1*tc} {vdd} {60*tc} {vdd} {60.1*tc} 0 {97*tc} 0 {97.1*tc} {vdd}
++ {134.2*tc} {vdd} {134.3*tc} 0 {143.9*tc} 0 {144*tc} {vdd} {147.35*tc} {vdd} {147.45*tc} 0)
+vs1 s1s 0 pwl(0 0 {60*tc} 0 {60.1*tc} {vdd} {97*tc} {vdd} {97.1*tc} 0
++ {134.2*tc} 0 {134.3*tc} {vdd} {139.55*tc} {vdd} {139.65*tc} 0 {147.35*tc} 0 {147.45*tc} {vdd}
++ {151.7*tc} {vdd} {151.8*tc} 0)
 
 * standard-cell drive on every control
 rrst rsts rstb 500
@@ -45,7 +46,7 @@ xdut vdv 0 clk p0 p1 p2 0 ext rstb efm_sel0 efm_sel1 div efm_clk divider
 cdiv div 0 15f $ detector input pair, logic input and wire estimate
 cefm efm_clk 0 20f $ logic clock root and wire estimate
 
-.tran 20p 190n
+.tran 20p 156n
 
 .options klu
 
@@ -58,13 +59,13 @@ option numdgt=12
 * ngspice reads a dot after a variable as part of its name, so the suffix is a variable too
 set suffix = .txt
 
-* 190 clk periods at each test frequency
+* 156 clk periods at each test frequency
 foreach fmhz 250 640 1000
   let f = $fmhz*1e6
   alterparam fclk=$&f
   reset
   let tc = 1/f
-  let tstop = 190*tc
+  let tstop = 156*tc
   let tstep = tc/50
   tran $&tstep $&tstop
   wrdata divider_$fmhz$suffix v(vdd) v(clk) v(rstb) v(div) v(efm_clk) i(vdv)

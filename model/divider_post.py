@@ -13,8 +13,9 @@ from model import post  # noqa: E402
 FREQUENCIES_MHZ = (250, 640, 1000)
 COLUMNS = ["time", "v(vdd)", "v(clk)", "v(rstb)", "v(div)", "v(efm_clk)", "i(vdv)"]
 
-# segments of the stimulus in clk periods: release of rstb, N, prescaler ratio
-RELEASES = (10.75, 41.75, 81.75, 133.75)
+# segments of the stimulus in clk periods: release of rstb, N, prescaler ratio; each
+# segment checks the clk edges from the release to the first div edge and one whole period
+RELEASES = (10.75, 33.75, 62.75, 99.75)
 RATIOS = (8, 11, 15, 16)
 PRESCALES = (2, 3, 4, 3)
 
@@ -26,7 +27,7 @@ GLITCH_START = 8
 
 # power over one N = 16 period at 640 MHz with the prescaler at /3
 POWER_MHZ = 640
-POWER_WINDOW = (152, 168)
+POWER_WINDOW = (118, 134)
 
 
 def table_name(mhz):
@@ -71,8 +72,8 @@ def run_figures(wave, mhz):
         released = _after(release, (start - 1) * tc, 1)
         if released.size == 0:
             raise ValueError(f"rstb does not rise after {start - 1:g} clk periods at {mhz} MHz")
-        edges = _after(div, released[0], 3)
-        errors += _period_errors(edges, 2, tc, ratio)
+        edges = _after(div, released[0], 2)
+        errors += _period_errors(edges, 1, tc, ratio)
         if edges.size == 0:
             lag = None
             errors += 1

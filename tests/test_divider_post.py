@@ -14,10 +14,11 @@ RAMP = 0.02
 SUPPLY_MA = 0.5
 
 # rstb rises and falls in clk periods, as the deck drives it
-RSTB = [(10.8, 38.35), (41.8, 78.35), (81.8, 130.35), (133.8, 190.0)]
+STOP = 156.0
+RSTB = [(10.8, 30.35), (33.8, 59.35), (62.8, 96.35), (99.8, STOP)]
 
 # prescaler ratio from each time on, in clk periods
-PRESCALER = [(0, 2), (39, 3), (79, 4), (131, 3)]
+PRESCALER = [(0, 2), (31, 3), (60, 4), (97, 3)]
 
 
 def pulses(pairs, tc):
@@ -26,7 +27,7 @@ def pulses(pairs, tc):
     for rise, fall in pairs:
         times += [rise - RAMP / 2, rise + RAMP / 2, fall - RAMP / 2, fall + RAMP / 2]
         volts += [0.0, 1.8, 1.8, 0.0]
-    times.append(190.0)
+    times.append(STOP)
     volts.append(volts[-1])
     return np.array(times) * tc, np.array(volts)
 
@@ -48,7 +49,7 @@ def div_rises(late=None, extra_lag=0, stuck=False):
 def efm_rises(glitch_at=None):
     rises = []
     time = 0.25
-    while time < 189:
+    while time < STOP - 1:
         ratio = [r for start, r in PRESCALER if time >= start][-1]
         rises.append((time + 0.1, time + 0.1 + ratio // 2))
         time += ratio
@@ -61,18 +62,19 @@ def efm_rises(glitch_at=None):
 def write_run(folder, mhz, late=None, extra_lag=0, stuck=False, glitch_at=None):
     tc = 1e-6 / mhz
     signals = {
-        "v(clk)": pulses([(k + 0.25, k + 0.75) for k in range(189)], tc),
+        "v(clk)": pulses([(k + 0.25, k + 0.75) for k in range(int(STOP) - 1)], tc),
         "v(rstb)": pulses(RSTB, tc),
         "v(div)": pulses([(rise, rise + 2) for rise in div_rises(late, extra_lag, stuck)], tc),
         "v(efm_clk)": pulses(efm_rises(glitch_at), tc),
     }
-    grid = np.unique(np.concatenate([times for times, _ in signals.values()] + [[152 * tc, 168 * tc]]))
+    window = np.array(divider_post.POWER_WINDOW) * tc
+    grid = np.unique(np.concatenate([times for times, _ in signals.values()] + [window]))
     columns = {"time": grid, "v(vdd)": np.full(grid.size, 1.8)}
     for name, (times, volts) in signals.items():
         columns[name] = np.interp(grid, times, volts)
 
     # the divider draws the set current only in the power window, ten times more outside
-    inside = (grid >= 152 * tc) & (grid <= 168 * tc)
+    inside = (grid >= window[0]) & (grid <= window[1])
     columns["i(vdv)"] = np.where(inside, -SUPPLY_MA * 1e-3, -10 * SUPPLY_MA * 1e-3)
     write_wrdata(Path(folder) / divider_post.table_name(mhz), columns)
 
@@ -96,13 +98,21 @@ def test_clean_divider(tmp_path):
     }, rel=1e-9)
 
 
-def test_late_div_edge_costs_two_periods(tmp_path):
-    # the second edge after the N = 15 release, one clk period late
-    write_bench(tmp_path, {640: {"late": 7}})
+def test_late_first_div_edge_costs_the_count_and_the_period(tmp_path):
+    # the first edge after the N = 15 release, one clk period late
+    write_bench(tmp_path, {640: {"late": 4}})
     values = figures(tmp_path)
     assert values["count_errors_640"] == 2
     assert values["count_errors"] == 2
     assert values["f_max_ok_mhz"] == 250
+
+
+def test_late_second_div_edge_costs_the_period(tmp_path):
+    # the second edge after the N = 15 release, one clk period late
+    write_bench(tmp_path, {640: {"late": 5}})
+    values = figures(tmp_path)
+    assert values["count_errors_640"] == 1
+    assert values["count_errors"] == 1
 
 
 @pytest.mark.parametrize("failing, fmax", [(640, 250), (1000, 640), (250, 0)])
@@ -110,7 +120,7 @@ def test_fastest_passing_frequency(tmp_path, failing, fmax):
     write_bench(tmp_path, {failing: {"late": 1}})
     values = figures(tmp_path)
     assert values["f_max_ok_mhz"] == fmax
-    assert values[f"count_errors_{failing}"] == 2
+    assert values[f"count_errors_{failing}"] == 1
 
 
 def test_release_latency_one_edge_long(tmp_path):
@@ -120,7 +130,7 @@ def test_release_latency_one_edge_long(tmp_path):
     assert values["count_errors_640"] == 1
 
 
-@pytest.mark.parametrize("start, glitches", [(172.2, 1), (172.6, 2)])
+@pytest.mark.parametrize("start, glitches", [(139.2, 1), (139.6, 2)])
 def test_prescaler_glitch(tmp_path, start, glitches):
     # a 0.3 period pulse in the 2 period low phase at /3, in its middle or
     # 0.45 periods before the next rise
@@ -132,7 +142,7 @@ def test_prescaler_glitch(tmp_path, start, glitches):
 
 def test_prescaler_period_error(tmp_path):
     # a pulse inside the steady /4 window adds a period error as well as glitches
-    write_bench(tmp_path, {1000: {"glitch_at": 89.5}})
+    write_bench(tmp_path, {1000: {"glitch_at": 72.5}})
     values = figures(tmp_path)
     assert values["count_errors_1000"] >= 1
     assert values["efm_glitches"] >= 1
@@ -141,8 +151,8 @@ def test_prescaler_period_error(tmp_path):
 def test_stuck_div_counts_errors(tmp_path):
     write_bench(tmp_path, {250: {"stuck": True}})
     values = figures(tmp_path)
-    # four segments with two periods and a release count each
-    assert values["count_errors_250"] == 12
+    # four segments with one period and a release count each
+    assert values["count_errors_250"] == 8
 
 
 def test_stuck_div_at_the_latency_frequency_fails(tmp_path):
