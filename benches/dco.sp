@@ -54,9 +54,9 @@ rrange1 range1_drive range1 1k
 btemp temp_probe 0 v=temper
 rtemp temp_probe 0 1k
 
-* The operating point holds the ring still with one node pulled low, and the running ring draws
-* about 0.2 mA more, which left vreg in a tail of about 100 ns from the regulator's compensation.
-* This source draws the difference, measured in a short first run, at the operating point only.
+* The running ring draws more than the ring held still at the operating point, which left vreg in a
+* tail of about 100 ns from the regulator's compensation zero. This source draws the difference,
+* measured in a short first run, at the operating point only.
 istart vreg 0 pwl(0 0 1n 0)
 
 * the operating point is the ring's balanced state, so one node is pulled low to start it
@@ -68,12 +68,13 @@ istart vreg 0 pwl(0 0 1n 0)
 .control
 set num_threads=1
 
-* Each run starts from the operating point at one range and fine end and steps the band from 0 to
-* 15 while the ring runs. A fine step from 63 to 0 draws about 0.5 mA more from vreg, which then
-* needs over 100 ns to return, so each fine end has a run of its own. A point is read on osc, whose
-* slow edges give periods within about 0.01 % of each other, from the third rise after its band
-* step (the sixth after the step to band 8, which turns every bit) to the last rise before the
-* stop; spread_pct is the change from the first to the last period of that window.
+* Each run steps the band from 0 to 15 in a running ring at one range and fine end. Each fine end
+* has a run of its own, because a step from 63 to 0 draws about 0.5 mA more and vreg needs over
+* 100 ns to return. A point is read on osc, whose slow edges scatter far less than those of clk,
+* from the third rise after its band step (the sixth after the step to band 8, which turns every
+* bit) to the last rise before the stop. Bands that switch bank units off settle more slowly at
+* ss and low frequency, so a point whose first and last period differ by more than spread_target
+* is read again over the next cycles, up to five times.
 set settle = 40n
 set drift_settle = 60n
 set probe = 10n
@@ -81,6 +82,7 @@ set skip = 3
 set skip_all_bits = 6
 set read = 2
 set margin = 0.8
+set spread_target = 0.08
 set steps = 30
 
 echo "range band fine freq_hz spread_pct" > dco_table.txt
@@ -169,31 +171,46 @@ foreach r 0 1 2 3
         set point_skip = $skip_all_bits
       end
       let stop_at = $change + ($point_skip + $read + $margin)*$estimate
-      delete all
-      stop when time > $&stop_at
-      resume
+      set anchor = $change
+      set settled = 0
+      foreach attempt 1 2 3 4 5 6
+        if $settled = 0
+          delete all
+          stop when time > $&stop_at
+          resume
 
-      * from rise skip after the change to the last rise before the stop
-      let now = time[length(time) - 1]
-      let rise_first = 0
-      let rise_second = 0
-      let rise_last = 0
-      let rise_before = 0
-      meas tran rise_first when v(osc)=$level rise=$point_skip from=$change
-      let after_first = rise_first + 10p
-      meas tran rise_second when v(osc)=$level rise=1 from=$&after_first
-      meas tran rise_last when v(osc)=$level rise=last from=$change to=$&now
-      let until = rise_last - 10p
-      meas tran rise_before when v(osc)=$level rise=last from=$change to=$&until
-      let cycles = floor((rise_last - rise_first)/(rise_second - rise_first) + 0.5)
-      if now < stop_at
-        let cycles = 0
-      end
-      let freq = 0
-      let spread = 100
-      if cycles >= 2
-        let freq = cycles/(rise_last - rise_first)
-        let spread = 100*((rise_last - rise_before) - (rise_second - rise_first))*freq
+          * from rise skip after the anchor to the last rise before the stop
+          let now = time[length(time) - 1]
+          let rise_first = 0
+          let rise_second = 0
+          let rise_last = 0
+          let rise_before = 0
+          meas tran rise_first when v(osc)=$level rise=$point_skip from=$anchor
+          let after_first = rise_first + 10p
+          meas tran rise_second when v(osc)=$level rise=1 from=$&after_first
+          meas tran rise_last when v(osc)=$level rise=last from=$anchor to=$&now
+          let until = rise_last - 10p
+          meas tran rise_before when v(osc)=$level rise=last from=$anchor to=$&until
+          let cycles = floor((rise_last - rise_first)/(rise_second - rise_first) + 0.5)
+          if now < stop_at
+            let cycles = 0
+          end
+          let freq = 0
+          let spread = 100
+          set settled = 1
+          if cycles >= 2
+            let freq = cycles/(rise_last - rise_first)
+            let spread = 100*((rise_last - rise_before) - (rise_second - rise_first))*freq
+
+            * a point still moving is read again over the next cycles
+            if abs(spread) > $spread_target
+              set settled = 0
+              set anchor = "$&now"
+              set point_skip = 1
+              let stop_at = now + ($read + 1 + $margin)/freq
+            end
+          end
+        end
       end
       echo "$r $b $f $&freq $&spread" >> dco_table.txt
       echo "dco_point $r $b $f $&freq $&spread $&cycles"

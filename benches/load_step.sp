@@ -41,9 +41,9 @@ rfine5 up_drive fine5 1k
 rrange0 up_drive range0 1k
 rrange1 up_drive range1 1k
 
-* The operating point holds the ring still with one node pulled low, and the running ring draws
-* more, which left vreg in a tail of about 100 ns from the regulator's compensation. This source
-* draws the difference, measured in a short first run, at the operating point only.
+* The running ring draws more than the ring held still at the operating point, which left vreg in a
+* tail of about 100 ns from the regulator's compensation zero. This source draws the difference,
+* measured in a short first run, at the operating point only.
 istart vreg 0 pwl(0 0 1n 0)
 
 * the operating point is the ring's balanced state, so one node is pulled low to start it

@@ -24,7 +24,7 @@ Every ring node carries a fixed MIM capacitor (6.65 by 6.65 um, 93 fF) and a ban
 
 The `dco` bench runs the real chain of bias, regulator, DCO and level shifter, with 250 fF on `clk_out` and the divider input inverter on `clk`. Codes reach the DCO through 1 kohm from sources that the control section sets before each run and moves while it runs.
 
-The tuning table comes from eight runs, one for each range and fine end (0 and 63). Each run starts from the operating point at band 0, in which `.ic` pulls `ring1` low to start the ring, and steps the band from 0 to 15 with 100 ps edges while the ring runs. The two fine ends have runs of their own, because a step from fine 63 to 0 draws about 0.5 mA more from `vreg`, which sags by about 19 mV and needs over 100 ns to return. The ring held still at the operating point draws about 0.2 mA less than the running ring, and the regulator then returns over a tail of about 100 ns set by its compensation zero, in which readings at range 0 at tt came out up to 0.85 % low. A first run of 10 ns therefore measures the running ring's extra current, and a current source (`istart`) draws it from `vreg` at the operating point of the run proper, fading out over its first nanosecond. The first points of a run then read about 0.1 % below those of a run settled for 300 ns, and the gap falls along the run. After 40 ns each point is read on `osc`, whose slower edges give periods within about 0.01 % of each other (those of `clk` scatter by about 0.2 %), from the third rise after its band step (the sixth after the step from band 7 to 8, which turns every bit) to the last rise before the next step, two or three cycles. `spread_pct`, the change from the first to the last period of that window, shows whether the point has settled. The step limit is a thirtieth of the period at band 0, estimated for fine 63 from the range below.
+The tuning table comes from eight runs, one for each range and fine end (0 and 63). Each run starts from the operating point at band 0, in which `.ic` pulls `ring1` low to start the ring, and steps the band from 0 to 15 with 100 ps edges while the ring runs. The two fine ends have runs of their own, because a step from fine 63 to 0 draws about 0.5 mA more from `vreg`, which sags by about 19 mV and needs over 100 ns to return. The ring held still at the operating point draws about 0.2 mA less than the running ring, and the regulator then returns over a tail of about 100 ns set by its compensation zero, in which readings at range 0 at tt came out up to 0.85 % low. A first run of 10 ns therefore measures the running ring's extra current, and a current source (`istart`) draws it from `vreg` at the operating point of the run proper, fading out over its first nanosecond. The first points of a run then read about 0.1 % below those of a run settled for 300 ns, and the gap falls along the run. After 40 ns each point is read on `osc`, whose slower edges give periods within about 0.01 % of each other (those of `clk` scatter by about 0.2 %), from the third rise after its band step (the sixth after the step from band 7 to 8, which turns every bit) to the last rise before the next step, two or three cycles. `spread_pct`, the change from the first to the last period of that window, shows whether the point has settled. A step that switches bank units off settles more slowly at ss and low frequency (band 12 at range 0 read 0.16 to 0.31 % of spread and 0.1 to 0.2 % high), so a point whose spread exceeds 0.08 % is read again over the next two or three cycles, up to five times. The step limit is a thirtieth of the period at band 0, estimated for fine 63 from the range below.
 
 Each point appends its range, band, fine code, frequency and spread to `dco_table.txt`. The post script model/dco_post.py prints `f_min_mhz`, `f_max_mhz` and `overlap_pct`, the least overlap of adjacent bands as a share of the band step over every range setting. It rejects a table that lacks a range setting, a band or a fine end, a point with no frequency (a run that stopped early) and a point whose spread exceeds 0.1 %.
 
