@@ -38,7 +38,7 @@ The corner figures of the `dco` bench are in the README with the run that made t
 
 ## Open points
 
-- The stored 640 MHz codes move by -0.45 % at tt and -0.44 % at ss from -40 to 125 °C, but by +8.06 % at ff, where they sit at range 1 (clean-clone run on commit b3b5ca2). The slope depends on the range, that is on the current density of the ring. A 60 ns transient of the bias, regulator, DCO and level shifter at ff on commit 79d9a01 read +7.4 % at range 1, band 11, fine 34 and -5.2 % at range 2, band 15, fine 32, while `iref` fell from 26.4 to 11.8 uA and `vreg` from 1.433 to 1.393 V. One slope of the reference therefore cannot hold every range. A base current with a steeper fall and range legs with a flatter one would give each range its own slope, but this is not built.
+- The stored 640 MHz codes move by +0.35 % at tt and +0.25 % at ss from -40 to 125 °C, but by +8.89 % at ff, where they sit at range 1 (`signoff sim signoff/pll.toml dco` on commit 71cbb73, read from settled cycles; the earlier reading within a few cycles of the operating point gave -0.42, -0.42 and +8.06 %). The slope depends on the range, that is on the current density of the ring. A 60 ns transient of the bias, regulator, DCO and level shifter at ff on commit 79d9a01 read +7.4 % at range 1, band 11, fine 34 and -5.2 % at range 2, band 15, fine 32, while `iref` fell from 26.4 to 11.8 uA and `vreg` from 1.433 to 1.393 V. One slope of the reference therefore cannot hold every range. A base current with a steeper fall and range legs with a flatter one would give each range its own slope, but this is not built.
 - At ss the schematic reaches 782 MHz. An extracted ring at 0.8 of the schematic would barely reach 640 MHz there, so the fixed load and the range trim must be revisited with the first extraction.
 - The ring start relies on `.ic` on `xdco.ring1`, which must remain a labelled net once the layout is extracted.
 
