@@ -23,11 +23,13 @@ ren ens out_en 500
 xls vreg vdd 0 osc out_en clk clk_out level_shifter
 cspine clk_out 0 250f $ spine wire estimate
 
-* next stage on clk
-xdiv vdl 0 clk vdl vdl vdl 0 vdl rstd 0 vdl div efm_clk divider
-vrstd rstd 0 pwl(0 0 5n 0 5.1n {vdd})
-cdiv div 0 10f
-cefm efm_clk 0 20f
+* next stage on clk: a copy of the divider's clock buffer, the only part of the divider that clk
+* drives, with its clock tree as wire and inputs, since the whole divider took over 90 % of the run
+xclk_p clk_mid clk vdl vdl sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xclk_n clk_mid clk 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtree_p clk_tree clk_mid vdl vdl sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xtree_n clk_tree clk_mid 0 0 sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98
+ctree clk_tree 0 20f
 
 .tran 20p 128n
 

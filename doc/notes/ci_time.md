@@ -78,6 +78,7 @@ The rippled runs still repeat the clean runs up to 1 us. A snapshot (`snsave` at
 | 8 | dco bench as above without gmin stepping, and on KLU, against the default solver with gmin stepping (commit 9eee2a1 with the start current) | at ff every point within 0.027 % without gmin stepping and within 0.015 % on KLU (rms 0.012 and 0.004 %), overlap within 0.14 points and drift within 0.003 points; 444 and 419 s against 452 s, in turn under a load of about 8 | KLU |
 | 8 | load step bench: the load steps at 0.25 and 0.7 us (1.15 us in all against 2.8), with the running ring's extra current drawn at the operating point | side by side at ff 182 s against 406 s; tt 120 s against 282 s and ss 113 s against 287 s, in turn. `recovery_ns` 0, 0 and 72.6 ns at ff, tt and ss against 0, 0 and 73.0; `droop_mv` 4.32, 5.21 and 7.49 against 4.31, 5.21 and 7.60; `overshoot_mv` 4.03, 5.01 and 7.49 against 3.85, 4.87 and 7.34, since the DCO's lines still drift after the range step and the down step leaves a slightly different current; `vreg_light_v` and `vreg_heavy_v` within 0.3 mV. Without the start current the pre-step was still 0.5 mV low at ss and `recovery_ns` read 68.9 | yes |
 | 8 | divider: one whole div period after the first edge of each ratio, 156 clk periods a frequency against 190 | side by side at ff and -40 C, 300 s against 359 s (250 MHz 122 against 157 s, 640 MHz 116 against 116 s, 1000 MHz 61 against 86 s). Count errors 0 and glitches 0 at ff, tt, ss and ss at -40 C, 1000 MHz, 17 edges; `power_mw` 0.5293 against 0.5336 at ff and 0.4803 against 0.4842 at tt, the window now after a shorter history of the select | yes |
+| 8 | level shifter bench: a copy of the divider's clock buffer with 20 fF on its output as the load on `clk`, in place of the whole divider | 4.8, 4.3 and 5.5 s against 61.5, 53.4 and 55.8 s at tt, ss and ff, side by side; `duty_pct` 49.871, 49.06 and 50.571, `duty_320_pct`, `runt_pulses` 0 and `gated_pulses` 28 equal to the last digit, `power_mw` within 0.00002 and `shortest_pulse_pct` within 0.001 | yes |
 | 8 | divider: `trtol=20` or `reltol=3e-3` on the 640 MHz process at ff | 10238 time points against 11173 for either, 100 and 95 s against 116 s under a varying load, counts and glitches still 0, `power_mw` 0.5256 and 0.5254 against 0.5293. The step count is set mostly by the clock source's breakpoints and the edges, so about 8 % is not worth a wider tolerance on power | no |
 
 The settled blocks take about 70 % of the loop bench's search, with their steps at the 31 ps limit, so the search shortens only with less simulated time. The divider's transient is limited by the truncation error, not by its step limit (533 s against 564 s at tt with twice the limit, with `power_mw` moving by 2 %). The chain of bias, regulator, DCO and level shifter needs about five Newton iterations a time step at every tolerance tried, and the supply figure depends on how long the regulator settles before the sine, so neither bench was shortened further.

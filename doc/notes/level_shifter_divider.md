@@ -54,7 +54,7 @@ The output node of a TSPC flop floats while its clock is low. The slowest flops 
 
 ## Verification
 
-Both benches run under the sign-off configuration with the models, supply and temperature of each corner. The level shifter is driven by a ring-like source (0 to 1.4 V, 120 ps edges, 1 kΩ) and loaded by the divider and the spine. The divider is driven through the level shifter from the same kind of source.
+Both benches run under the sign-off configuration with the models, supply and temperature of each corner. The level shifter is driven by a ring-like source (0 to 1.4 V, 120 ps edges, 1 kΩ) and loaded by the spine and by a copy of the divider's clock buffer with 20 fF on its output, because that buffer is all of the divider that `clk` drives and the whole divider took over 90 % of the run. The divider is driven through the level shifter from the same kind of source.
 
 | Figure | Bench | Meaning |
 |---|---|---|
