@@ -74,10 +74,10 @@ The rippled runs still repeat the clean runs up to 1 us. A snapshot (`snsave` at
 | 6 | supply: as above, but the stop on a current source from ground to ground, the rippled run going on in memory and the clean run resumed from its snapshot (commit b55d069) | side by side at tt, 25.5 CPU minutes against 27.3 (search 296 s, 640 MHz 560 s, 320 MHz 676 s). `period_640_ns` 1.56073, `shift_640_pct` 0.182201 against 0.1822 and `period_320_ns` 3.08435 against 3.0844 were equal, but `shift_320_pct` moved from 0.22362 to 0.225741 %, because the steps after the resume part at 320 MHz | no |
 | 6 | supply: search and each target in processes of their own, each target's clean and rippled runs in full as in the deck | at tt the search's table and its measures were equal to the single deck's, and the 640 MHz clean and rippled tables, run in a process of their own from the same codes (13.7 CPU minutes), were equal byte for byte, so `period_640_ns` and `shift_640_pct` are too. The 320 MHz process was not run in this form. No CPU is saved (the same runs), and the search took 5.0 CPU minutes side by side with the deck's 27.3 | yes |
 | 7 | model bench: the four ranges' tuning decks at once, then the impulse sensitivity with its noise deck, the two fine-step runs, the detector and the temperature deck at once (threads that wait on ngspice processes, each booking its own CPU) | `signoff sim model --corner tt` on commit 904e526 took 19.7 minutes of wall time and 34.3 CPU minutes under a load of 9 to 12, against 26.3 minutes of wall time for the same decks in turn under a similar load (commit f8cc01e); every figure was equal (`rj_ps` 9.993, `bandwidth_mhz` 0.4984, `fine_step_pct` 21.21) | yes |
-| 8 | dco bench: eight runs, one for each range and fine end, that step the band in a running ring, each started with the running ring's extra current drawn from `vreg` at its operating point (measured in a 10 ns first run), points read on `osc` from the third rise after each step and read again while their first and last period differ by more than 0.08 %, a step limit of a thirtieth of the period at band 0, on KLU; the drift ends run for 60 ns from their own operating points unless the corner runs at that temperature (commit 71cbb73) | `signoff sim signoff/pll.toml dco --corner ff` took 332 s of CPU against 705 s for the old deck started beside it (780 s on a quiet machine), in one process; tt 267 s and ss 264 s under a load of about 8. Figures at ff 293.06 against 292.39 MHz, 1353.8 against 1364.5 MHz, overlap 174.9 against 182.6 %, drift +8.89 against +8.06 %; tt 202.74, 1014.7, 141.4 %, +0.35 % against 202.3, 1021.6, 139.8 %, -0.42 %; ss 170.11, 779.9, 59.6 %, +0.25 % against 166.5, 781.9, 66.1 %, -0.42 %. The old points sat in the regulator's start-up tail (at ff and 125 C the stored code read 692.4 MHz against 697.6 MHz settled, and range 0 at tt read up to 0.85 % low) | yes |
+| 8 | dco bench: eight runs, one for each range and fine end, that step the band in a running ring, each started with the running ring's extra current drawn from `vreg` at its operating point (measured in a 10 ns first run), points read on `osc` from the third rise after each step and read again while their first and last period differ by more than 0.08 %, a step limit of a thirtieth of the period at band 0, on KLU; the drift ends run for 60 ns from their own operating points unless the corner runs at that temperature (commit 71cbb73) | `signoff sim signoff/pll.toml dco --corner ff` took 332 s of CPU against 705 s for the old deck started beside it (780 s on a quiet machine), in one process; at tt 243 s and at ss 264 s against 385 and 384 s for the old deck, each under a load of about 8. Figures at ff 293.06 against 292.39 MHz, 1353.8 against 1364.5 MHz, overlap 174.9 against 182.6 %, drift +8.89 against +8.06 %; tt 202.74, 1014.7, 141.4 %, +0.35 % against 202.3, 1021.6, 139.8 %, -0.42 %; ss 170.11, 779.9, 59.6 %, +0.25 % against 166.5, 781.9, 66.1 %, -0.42 %. The old points sat in the regulator's start-up tail (at ff and 125 C the stored code read 692.4 MHz against 697.6 MHz settled, and range 0 at tt read up to 0.85 % low) | yes |
 | 8 | dco bench as above without gmin stepping, and on KLU, against the default solver with gmin stepping (commit 9eee2a1 with the start current) | at ff every point within 0.027 % without gmin stepping and within 0.015 % on KLU (rms 0.012 and 0.004 %), overlap within 0.14 points and drift within 0.003 points; 444 and 419 s against 452 s, in turn under a load of about 8 | KLU |
 | 8 | load step bench: the load steps at 0.25 and 0.7 us (1.15 us in all against 2.8), with the running ring's extra current drawn at the operating point | side by side at ff 182 s against 406 s; tt 120 s against 282 s and ss 113 s against 287 s, in turn. `recovery_ns` 0, 0 and 72.6 ns at ff, tt and ss against 0, 0 and 73.0; `droop_mv` 4.32, 5.21 and 7.49 against 4.31, 5.21 and 7.60; `overshoot_mv` 4.03, 5.01 and 7.49 against 3.85, 4.87 and 7.34, since the DCO's lines still drift after the range step and the down step leaves a slightly different current; `vreg_light_v` and `vreg_heavy_v` within 0.3 mV. Without the start current the pre-step was still 0.5 mV low at ss and `recovery_ns` read 68.9 | yes |
-| 8 | divider: one whole div period after the first edge of each ratio, 156 clk periods a frequency against 190 | side by side at ff and -40 C, 300 s against 359 s (250 MHz 122 against 157 s, 640 MHz 116 against 116 s, 1000 MHz 61 against 86 s). Count errors 0 and glitches 0 at ff, tt, ss and ss at -40 C, 1000 MHz, 17 edges; `power_mw` 0.5293 against 0.5336 at ff and 0.4803 against 0.4842 at tt, the window now after a shorter history of the select | yes |
+| 8 | divider: one whole div period after the first edge of each ratio, 156 clk periods a frequency against 190 | side by side at ff and -40 C, 300 s against 359 s (250 MHz 122 against 157 s, 640 MHz 116 against 116 s, 1000 MHz 61 against 86 s); at tt, ss and ss at -40 C, in turn under loads that differed, 219, 186 and 217 s against 218, 205 and 232 s, so only the pair at ff gives a saving to trust (about 16 %, near the 18 % fewer clk periods). Count errors 0 and glitches 0 at ff, tt, ss and ss at -40 C, 1000 MHz, 17 edges; `power_mw` 0.5293 against 0.5336 at ff and 0.4803 against 0.4842 at tt, the window now after a shorter history of the select | yes |
 | 8 | level shifter bench: a copy of the divider's clock buffer with 20 fF on its output as the load on `clk`, in place of the whole divider | 4.8, 4.3 and 5.5 s against 61.5, 53.4 and 55.8 s at tt, ss and ff, side by side; `duty_pct` 49.871, 49.06 and 50.571, `duty_320_pct`, `runt_pulses` 0 and `gated_pulses` 28 equal to the last digit, `power_mw` within 0.00002 and `shortest_pulse_pct` within 0.001 | yes |
 | 8 | divider: `trtol=20` or `reltol=3e-3` on the 640 MHz process at ff | 10238 time points against 11173 for either, 100 and 95 s against 116 s under a varying load, counts and glitches still 0, `power_mw` 0.5256 and 0.5254 against 0.5293. The step count is set mostly by the clock source's breakpoints and the edges, so about 8 % is not worth a wider tolerance on power | no |
 
