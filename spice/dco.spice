@@ -3,10 +3,10 @@
 * reference and range trim
 xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 $ about 17 uA, long for matching
 xrange iref_pa iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12 $ 1.2 times the reference into the line diodes, so range 0 reaches below 320 MHz at ff
-xrange0 range_leg0 iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=36 $ 3 times the reference a step
-xrange1 range_leg1 iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=54 $ twice range0
+xrange0 range_leg0 iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=36 $ 3.6 times the reference, range 1 carries the 640 MHz code at tt
+xrange1 range_leg1 iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=54 $ 5.4 times the reference, ranges 2 and 3 reach 800 MHz at ss
 xrange0_switch iref_pa range0 range_leg0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a few mV at 40 uA
-xrange1_switch iref_pa range1 range_leg1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice range0
+xrange1_switch iref_pa range1 range_leg1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5.4 times the reference, ranges 2 and 3 reach 800 MHz at ss
 
 * gate lines
 * every device on a line is the same unit (pmos lvt 1/0.5, nmos 1/1), so the starver and fine leg ratios hold at every corner
@@ -45,14 +45,14 @@ xinv5_p fine5_b fine5 vreg vreg sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as
 xinv5_n fine5_b fine5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * stage 1
-xsp1 sp1 pline vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=340 $ lightly starved, so the nmos side sets most of the period and the fine legs act on it alone
+xsp1 sp1 pline vreg vreg sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=340 $ 1.7 times the nmos starver, so the nmos side sets most of the period; its size sets the drift over temperature
 xip1 ring1 ring3 sp1 vreg sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=10 $ strong, so the starver sets the current
 xin1 ring1 ring3 sn1 vss sky130_fd_pr__nfet_01v8 w=7 l=0.3 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=4 $ twice minimum length for its flicker on the edges
-xsn1 sn1 nline vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=200 $ long for flicker
-* each fine leg always conducts and is steered at its drain, into the stage or into the dump, so the line
-* sees no step of charge; while a leg is parked, a dummy switch whose source is drawn as large as the leg's
-* drain node takes its place on the starver node, because that capacitance alone would move the frequency
-* with the code at low current
+xsn1 sn1 nline vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=200 $ 1 um long for flicker, 200 units beside fine legs of 1 to 32
+* the fine legs sit on the nmos side only; each always conducts and is steered at its drain, into the stage
+* or into the dump, so the line sees no step of charge; a leg's drain node joins the starver node with it, so
+* the code also adds starver node capacitance, which speeds the edge most at low current and keeps the fine
+* range up at ss and in range 0, where the current alone moves the frequency least
 xfn0_1 fn0_1 nline vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfnon0_1 sn1 fine0 fn0_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
 xfnoff0_1 dump fine0_b fn0_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 m=1
