@@ -2,7 +2,7 @@
 
 * reference and range trim
 xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=10 $ about 17 uA, long for matching
-xrange iref_pa iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=12 $ 1.2 times the reference into the line diodes, so range 0 reaches below 320 MHz at ff
+xrange iref_pa iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=14 $ 1.4 times the reference into the line diodes, so range 0 reaches below 320 MHz at ff
 xrange0 range_leg0 iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=36 $ 3.6 times the reference, range 1 carries the 640 MHz code at tt
 xrange1 range_leg1 iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=54 $ 5.4 times the reference, ranges 2 and 3 reach 800 MHz at ss
 xrange0_switch iref_pa range0 range_leg0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a few mV at 40 uA

@@ -1,29 +1,30 @@
-# Shared noise of the DCO
+# Noise of the DCO
 
-Whatever the three ring stages share moves all of them together, so its noise is not averaged by the ring. In the first DCO the fine DAC summed its current at the starvers' gate reference, the node that also carried the noise of the reference, range and diode mirrors, so that noise could not be filtered without filtering the code. The shared lines gave -75.0, -77.1 and -75.3 dBc/Hz at 1 MHz from 640 MHz at tt, ss and ff in the model's estimate by path (clean-clone run of .ci/run on commit a99cd23), against -109 in the budget of "Tile clock generator architecture", section Timing jitter and bandwidth.
+Whatever the three ring stages share moves all of them together, so its noise is not averaged by the ring. In the first DCO the fine DAC summed its current at the starvers' gate reference, so the shared lines gave -75.0, -77.1 and -75.3 dBc/Hz at 1 MHz from 640 MHz at tt, ss and ff (commit a99cd23), against -109 in the budget of "Tile clock generator architecture", section Timing jitter and bandwidth. Both gate lines are now filtered near 1.6 kHz and the fine code acts after the filters, so the shared lines lie 15 to 20 dB below the other paths.
 
-The present DCO (attempt 8) filters both gate lines near 1.6 kHz and steers its fine legs at their drains in every stage, so the code acts after the filters. The DCO note describes it. The model's estimate by path is in the README with the run that made it.
-
-## Attempts
+## Shared-line attempts
 
 | Attempt | Change | Result | Kept |
 |---|---|---|---|
-| 1 | bias core four times and regulator amplifier sixteen times larger | -5 dB at 10 kHz, the bias core still dominated | amplifier only |
-| 2 | 7 Mohm, 40 pF filter on the regulator's reference, with its start-up sequence | -12.7 dB at 10 kHz, little at 1 MHz | yes |
-| 3 | amplifier degeneration 15 kohm, tail 32 uA | start-up 1.66 us at ss and -40 °C | no |
-| 4 | amplifier loads degenerated | 1.3 dB for 0.15 V of the input pair's headroom at ss and -40 °C | no |
-| 5 | 3.5 Mohm, 20 pF filter on the DCO's reference gate line | no change at 10 kHz | no |
-| 6 | lvt amplifier without degeneration, reference diode behind an 800 kohm gate filter, fourfold range copies, parked range legs | model random jitter 21, 56 and 32 ps at tt, ss and ff, but the loop bench lost lock at tt and ff: the DCO followed a code step at a quarter of its gain for 250 ns, because the fine code acted upstream of the gate filter | no |
-| 7 | filtered current path, 1 Mohm and 40 pF on each gate line, 480-finger starvers, parked fine legs with their drains pulled to their sources | the parked legs' channel charge and the starvers' charge at ring start displaced the lines by 6 to 7 mV, which returned only through the 1 Mohm over about 60 us, so the range at ss, the supply and band change benches and a fine step (43.9 %) were lost | no |
-| 8 | lines of 200 kohm and 100 pF from unit diodes, 200-unit starvers, fine legs that always conduct and are steered at their drains with a dummy on the starver node, bias slope retuned | shared lines -114.6 dBc/Hz at 1 MHz and -71.7 at 100 kHz at tt (`model` bench), model random jitter 22.9 ps, bandwidth 0.49 to 0.99 MHz; the ring start displaces the NMOS line by about 0.6 mV, an 8-code step lands within 10 ns | yes |
-| 8a | the line resistors 1 Mohm, pole near 1.6 kHz | shared lines -120.2 dBc/Hz at 1 MHz and -84.8 at 100 kHz, random jitter 15.2 ps, bandwidth 0.61 to 1.29 MHz, lock drops 14 to 8 (`model` bench at tt, scratch run of this netlist) | yes |
+| 1 to 4 | bias core and regulator amplifier enlarged, 7 Mohm and 40 pF on the regulator's reference, degeneration tried | -12.7 dB at 10 kHz from the reference filter; degeneration cost start-up or headroom at ss | reference filter and amplifier |
+| 5, 6 | filters on the reference gate line, fine code upstream of them | the DCO followed a code step at a quarter of its gain for 250 ns and the loop lost lock | no |
+| 7 | 1 Mohm and 40 pF lines, parked legs with drains pulled to their sources | parked legs' charge displaced the lines for about 60 us | no |
+| 8, 8a | unit diodes, 200-unit starvers, legs steered at their drains after the filters, lines of 1 Mohm and 100 pF | shared lines -120.2 dBc/Hz at 1 MHz, random jitter 15.2 ps, lock drops 14 to 8 | yes |
 
-## Filter faults
+Two slips of the NMOS line's filter (commit ae90745, `model` bench at tt): the capacitor on the diode side of its resistor gave -109.9 dBc/Hz at 1 MHz and random jitter 20.7 ps, the bypass gate on `vreg` -112.5 and 16.8 ps, so random jitter is the row that the planted fault `circuit_line_cap_side` fails.
 
-Two slips in the NMOS line's filter were run through the `model` bench at tt on commit ae90745, each applied to a copy of the netlist. The figures without a slip are from the clean-clone run on commit b3b5ca2, whose netlist is the same. Neither moves the shared path much at 1 MHz, where the plan budgets it (-109 dBc/Hz), because the filter's work is done below the loop bandwidth. Both raise the random jitter, which is therefore the row that the planted fault `circuit_line_cap_side` must fail.
+## Own devices and `vreg`
 
-| Slip | Shared lines at 100 kHz and 1 MHz (dBc/Hz) | Random jitter | Other rows |
-|---|---|---|---|
-| none | -84.8, -120.2 | 10.5 ps | lock drops 5 |
-| capacitor on the diode side of the resistor | -64.5, -109.9 | 20.7 ps | relock after 20 K 10.1 us, lock drops 27, bandwidth 0.34 MHz |
-| bypass switch's gate on `vreg`, so the resistor is shorted | -71.3, -112.5 | 16.8 ps | lock drops 15 |
+The plan's -103 dBc/Hz at tt (-100 at ss and ff) cannot be met by the stages alone: with the clean-clone figures (own -98.7, `vreg` -103.8, shared -120.2 dBc/Hz at tt) the `vreg` path alone adds to -103.7, so a stage 3 dB quieter (-101.7) already exceeds the total. Own -106 and `vreg` -107 give -103.4 at tt, and own -103 with `vreg` -104.5 give -100.6 at ss, so both paths must fall, the own devices by about 7 dB at tt and `vreg` by about 3.
+
+A scratch driver ran `impulse_sensitivity`, `ring_noise` and `dco_noise_by_path` at the model's 640 MHz code and ranked each device by the same rule. On the design before this change at tt (own -99.2, shared -120.6, `vreg` -104.3, total -98.0 dBc/Hz), the leaders at 1 MHz were the NMOS starver xsn1 (-103.5, flicker, -77.6 at 100 kHz), the NMOS inverter xin1 (-106.1), the regulator's input pair (-109.0 each side), the NMOS fine legs (-110.6) and the PMOS starver (-111.1). The ring's frequency rises 1.71 % for 10 mV on an ideal `vreg`.
+
+| Change (scratch, tt unless named) | own | `vreg` | total | Notes |
+|---|---|---|---|---|
+| NMOS legs only, 2 units a code, dummies | -102.7 | -104.9 | -100.6 | xin1 leads (-106.3); `vreg` 1.31 %/10 mV |
+| the same with NMOS units 1/1.2 | -101.9 | -104.9 | -100.1 | the PMOS starver rises to -107.6 as the NMOS side loses control |
+| 200, 800 fF MIM and 400 fF to `vreg` on each starver node | -101.3 to -102.3 | -102.8 to -103.9 | -98.9 to -99.8 | the fine range collapses, `vreg` sensitivity rises to 1.66 % |
+| 400-unit PMOS starvers, NMOS unit 1/1 or NMOS inverter 0.5 um | -101.4 to -102.1 | -102.5 | -98.9 to -99.2 | each lever worth 1.5 to 3.5 dB on its device; the inverter's length cost 25 % of the top frequency |
+| committed DCO (ss) | -100.8 (-101.9) | -102.0 (-100.0) | -98.3 (-97.7) | xsn1 -105.3, xin1 -107.3, regulator pair -106.8 each; `vreg` 1.51 %/10 mV |
+
+Longer NMOS units and a lightly starved PMOS side move the own noise by 1 to 3 dB, and every change that quiets the NMOS side hands the lead to another device or to `vreg`. The `vreg` path follows the ring's sensitivity (1.3 to 1.7 % for 10 mV in every variant) and the regulator's input pair; neither moved enough here, so the plan's -103 dBc/Hz is not met (pending as dco_flicker).

@@ -1,14 +1,28 @@
 # Switching charge of the fine legs
 
-A leg's drain node sits on `dump` while the leg is parked (near 0.49 V for an NMOS leg and 0.93 V for a PMOS leg at tt) and on its starver node while it is on (0.05 V and 1.32 V). Every leg that the modulator switches in brings that charge into its stage and slows the next edges, so the dithered ring runs below the mean of its static codes. Scratch decks of the bias, regulator, DCO and level shifter at tt, started from the loop bench's settled state at range 1, band 3 and run for 600 ns with the fine code from piecewise-linear sources stepped every two DCO periods (3.125 ns), gave the following, with the frequency of `clk` read from 150 ns on.
+A fine leg's drain node sits on `dump` while the leg is parked and on its starver node while it is on. Whatever charge that node carries between the two voltages enters the stage when the modulator switches the leg in and slows the next edges, so the dithered ring runs below the mean of its static codes, and in the model the dithered DAC is not monotonic near its large carries.
+
+## Before: one dump for both sides
+
+With legs on both sides parked on one `dump` (near 0.49 V for an NMOS leg and 0.93 V for a PMOS leg at tt, against starver nodes near 0.05 and 1.32 V), scratch decks of the chain at tt, stepped every two DCO periods, gave:
 
 | Fine code | Legs parked on `dump` (commit 79d9a01) | Legs parked on their rails (commit 9544164) |
 |---|---|---|
-| static 38, 39, 40 and 41 | 638.01, 639.50, 640.95 and 642.41 MHz | 638.61, 640.08, 641.50 and 642.95 MHz |
-| the modulator's dither at fraction 99 (38 to 41), against the mean of the static periods weighted by its visits | -0.758 % | +0.118 % |
+| the modulator's dither at fraction 99 (38 to 41), against the mean of its static periods | -0.758 % | +0.118 % |
 | 39 and 40 alternating every two DCO periods | -1.054 % | +0.143 % |
-| 40 for 37.5 % of every 100 ns, else 39 | -0.070 % | not run |
 
-The shift follows the number of units switched in a second. Scaled by the units that the dither switches in (5.4 an edge against 7.5 for the alternation), the alternation predicts -0.762 % for the dither, so the charge at the steering edges is the whole cause. It is about 4.4 ps of delay for every unit switched in. In the phase-domain model on the tt periods, extended linearly, the dithered ring's mean frequency then falls by 1.2 MHz as the word rises from 38.44 to 39.37 and by 11.2 MHz (about 7 codes) from 30.1 to 31.4, below the carry into `fine5`, so the dithered DAC is not monotonic near its large carries.
+That is about 4.4 ps of delay a unit switched in, and in the phase-domain model the dithered ring's mean frequency fell 11.2 MHz (about 7 codes) below the carry into `fine5`. One node cannot sit near both starver nodes. Parking each leg on its own rail left about -0.6 ps a unit, but a parked leg then drew no current, and `vreg` returned from the largest code step in 222 ns at ss against 73 (`signoff sim signoff/pll.toml load_step --corner ss`, commit 9544164), so that was not kept.
 
-One node cannot sit near both starver nodes, because the two swings add up to the distance between them at any voltage of the node. Parking each leg on its own rail (`vss` or `vreg`) left +0.12 % (about -0.6 ps a unit, a dip of 0.25 MHz below the carry into `fine5`) and brought the loop bench's model agreement to 1.30 % at tt. The `dco` bench at tt still met its rows (202.5 to 1021.6 MHz, 134.9 % overlap against 139.8, -0.47 % drift against -0.42). A parked leg then draws no current, however, so the load step bench's largest code step moved `vreg` by 25.4 mV and it returned in 222 ns at ss against 73 ns (`signoff sim signoff/pll.toml load_step --corner ss`, commit 9544164). The change is not kept. It can return once the shunt on `vreg` also carries the parked legs' current. Meanwhile the loop bench measures the delay of a unit switched in and its model applies it (loop note).
+## Now: NMOS legs, dump on a follower
+
+With the fine legs on the NMOS side only, `dump` needs to sit near one starver voltage alone. A stage's starver node rests at about 5 mV when the stage starts to fall and peaks near 0.2 V during its falling edge (47 mV mean at tt). `dump` is the source of an NMOS follower on `nline` (100 line units) with a 30-unit bleed to `vss`, so it sits at about 45 mV at tt, where a parked leg still draws about half of its current. A leg switched in now brings the charge of its drain node across about 40 mV instead of 0.44 V, and its switch's own channel charge.
+
+The delay of a unit switched in, from `alternating_period` and `switch_delay_s` of model/loop_bench.py in a scratch driver, with the fine code and the next alternating on every `efm_clk` edge at N = 16 from the settled blocks at the model's 640 MHz code at tt:
+
+| Netlist | Settle | Code | Period against the static mean | Delay a unit switched in |
+|---|---|---|---|---|
+| before (commit 91efa9c) | 1.0 us | 41 | +0.081 % | 2.51 ps |
+| NMOS legs, dummies, dump at 45 mV (scratch) | 1.0 us | 22 | +0.009 % | 0.80 ps |
+| committed (no dummies), dump at 45 mV | 1.0 us | 35 | -0.002 % | -0.03 ps |
+
+The loop bench measures the same delay at the stored code with a 1.5 us settle and applies it in its model; its figure is in the README with the run that made it.
