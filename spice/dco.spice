@@ -149,10 +149,10 @@ cw_osc osc vss 10f $ wire estimate, route to the level shifter
 
 * binary mim bank on one ring node
 .subckt dco_bank node vss band0 band1 band2 band3
-xcap0 node plate0 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=1
-xcap1 node plate1 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=2
-xcap2 node plate2 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=4
-xcap3 node plate3 sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 m=8
+xcap0 node plate0 sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25 m=1
+xcap1 node plate1 sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25 m=2
+xcap2 node plate2 sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25 m=4
+xcap3 node plate3 sky130_fd_pr__cap_mim_m3_1 w=2.25 l=2.25 m=8
 xswitch0 plate0 band0 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 m=1
 xswitch1 plate1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 m=2
 xswitch2 plate2 band2 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 m=4
