@@ -23,6 +23,9 @@ The delay of a unit switched in, from `alternating_period` and `switch_delay_s` 
 |---|---|---|---|---|
 | before (commit 91efa9c) | 1.0 us | 41 | +0.081 % | 2.51 ps |
 | NMOS legs, dummies, dump at 45 mV (scratch) | 1.0 us | 22 | +0.009 % | 0.80 ps |
+| legs on both sides as before, each side's `dump` on a follower of its own line (`dump_n` at about 45 mV, `dump_p` near `vreg`), not kept | 1.0 us | 41 | +0.020 % | 0.61 ps |
 | committed (no dummies), dump at 45 mV | 1.0 us | 35 | -0.002 % | -0.03 ps |
+| before (commit 91efa9c) | 1.5 us | 41 | +0.085 % | 2.65 ps |
+| committed | 1.5 us | 38 | +0.001 % | 0.05 ps |
 
 The loop bench measures the same delay at the stored code with a 1.5 us settle and applies it in its model; its figure is in the README with the run that made it.
