@@ -6,7 +6,7 @@ xrange iref_pa iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2
 xrange0 range_leg0 iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=36 $ 3.6 times the reference, range 1 carries the 640 MHz code at tt
 xrange1 range_leg1 iref vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=54 $ 5.4 times the reference, ranges 2 and 3 reach 800 MHz at ss
 xrange0_switch iref_pa range0 range_leg0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a few mV at 40 uA
-xrange1_switch iref_pa range1 range_leg1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 5.4 times the reference, ranges 2 and 3 reach 800 MHz at ss
+xrange1_switch iref_pa range1 range_leg1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the width of range0's switch
 
 * gate lines
 * every device on a line is the same unit (pmos lvt 1/0.5, nmos 1/1), so the starver and fine leg ratios hold at every corner
