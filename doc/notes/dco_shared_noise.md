@@ -26,6 +26,7 @@ A scratch driver ran `impulse_sensitivity`, `ring_noise` and `dco_noise_by_path`
 | 200, 800 fF MIM and 400 fF to `vreg` on each starver node | -101.3 to -102.3 | -102.8 to -103.9 | -98.9 to -99.8 | the fine range collapses, `vreg` sensitivity rises to 1.66 % |
 | 400-unit PMOS starvers, NMOS unit 1/1 or NMOS inverter 0.5 um | -101.4 to -102.1 | -102.5 | -98.9 to -99.2 | each lever worth 1.5 to 3.5 dB on its device; the inverter's length cost 25 % of the top frequency |
 | committed DCO, tt and ss (`model` bench, commit 5dec2e3) | -101.2, -99.4 | -101.8, -98.9 | -98.4, -96.1 | scratch at tt: xsn1 -105.3, xin1 -107.3, regulator pair -106.8 each; `vreg` 1.51 %/10 mV |
+| committed DCO at ff, scratch (range 0, band 0, fine 42) | -97.4 | -104.0 | -96.5 | against -99.3, -105.8, -98.4 before: 640 MHz sits at the top of range 0 at ff |
 | committed DCO with the whole ring doubled (units, inverters, MIM), scratch | -104.8 | -102.4 | -100.3 | 3.6 dB on the own devices for twice the ring current |
 | committed DCO with the regulator's input pair doubled, scratch | -101.4 | -102.3 | -98.8 | the pair is not the whole `vreg` path |
 
