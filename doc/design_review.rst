@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the tile clock generator was reviewed twice before design work, once after the first loop and once after the self-calibrating loop, each time by readers who had no part in it and were given only the requirements and the plan. Every finding is listed below with its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. A finding whose test or run is not built yet is marked pending and stands in signoff/pending.
+The plan of the tile clock generator was reviewed twice before design work, then after the first loop, the self-calibrating loop and the quiet DCO, each time by readers who had no part in it and were given only the requirements and the plan. Every finding is listed below with its failing case, its severity, the fix taken or the reason for none, and the test or run that covers it. A finding whose test or run is not built yet is marked pending and stands in signoff/pending.
 
 First review
 ------------
@@ -338,3 +338,83 @@ The fourth review read the self-calibrating loop, whose DCO was about 20 dB too 
      - deterministic TIE over 40 ps at 320 MHz
      - None. /2 is kept, because /3 and /4 gave 79.0 and 259.9 ps at tt over every fraction, the modulator's own error growing with its period.
      - ``tie_every_ratio`` row (``model`` bench, every ratio and constant fraction, every corner): 49.5, 48.3 and 49.5 ps at N = 8 at tt, ss and ff in the clean-clone run, pending.
+
+Fifth review
+------------
+
+The fifth review read the quiet DCO's sign-off, its clean-clone CI run of 91.4 minutes and 554 CPU minutes on 8 cores, the DCO, regulator and supply netlists and benches, the pending list and the notes, and one reading of the model and the logic. A fresh reading of revision 5 of the plan then found 65 to 69. They are listed here as 57 to 69 in the order the review gave them. Findings 59 to 61 and 67 belong to the loop-gain trim, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 26 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 57
+     - The sign-off took 91.4 minutes and 554 CPU minutes on 8 cores (model 123, supply 111, loop 98, dco 75, divider 47, load step 46 over three corners), with bench time-outs raised to 90 minutes instead of cut benches. A 2-core machine would need about four and a half hours against CI's 120 minutes.
+     - nothing lands on a small machine
+     - Every time-out of a CI bench is 30 minutes or less, and the benches were cut by the simulated time their rows read: the fine step is a make target, the supply figure needs one rippled run a target, the ``dco`` bench steps the band in eight running rings, the load step and the divider run shorter, and the level shifter's ``clk`` drives the divider's input buffer alone. The DCO with fewer devices was drawn and run, but it is not in the design (finding 64).
+     - The clean-clone CI time and CPU by bench, corner and process in the CI time note and the README, pending as ``ci_time`` while over budget.
+   * - 58
+     - The supply figure was the largest four-cycle period change between a rippled and a clean run, so it carried about 0.1 % rms of numerical noise, and a few microvolts at the start moved it from 0.18 to 0.37 %.
+     - the supply row judges noise, and a needed fix was refused on it
+     - The figure is the peak of the fitted periodic response (10 MHz and two harmonics with a quadratic drift, the four-cycle mean's attenuation divided out) plus two standard errors, from one rippled run a target. A standard error of 0.04 % or more fails the bench.
+     - Supply bench tests (a sine of known amplitude in noise within 5 %, a doubled amplitude read double, a missing or garbled table fails) and ``supply_ripple`` at tt, ss and ff.
+   * - 59
+     - The detector's σ runs from 10 to 26 ps by ratio and corner, so the trim's fixed β/σ spreads the bandwidth from 0.50 to 1.47 MHz and the noisy runs drop lock.
+     - breaks ``bandwidth``, lock drops
+     - A loop-gain trim in tracking that correlates ``up`` with a small LFSR sequence added to the word. Not built yet.
+     - ``bandwidth`` and ``lock_drops`` (pending).
+   * - 60
+     - The bandwidth is inferred from σ, which reads the gain low near the slew limit, where the detector's error is heavy-tailed.
+     - ``bandwidth`` misread
+     - The bandwidth measured in the model from a small injected reference-phase modulation. Not built yet.
+     - ``bandwidth`` (pending).
+   * - 61
+     - The tracking step rounds to 5 to 8 word units, and the integral ratio is 1/32 in the logic while the notes and the plan give other values.
+     - the trim cannot hold ±35 % at the low ratios
+     - Four fraction bits on the proportional step and one stated Ki/Kp. Not built yet.
+     - ``logic_bench`` and the README against the RTL, with the trim (pending as ``bandwidth``).
+   * - 62
+     - Every tuning point of the ``dco`` and ``model`` benches was read 2 to 5 cycles after its operating point while ``vreg`` still moved about 18 mV, so a sparse solver or a skipped gmin step moved points by up to 0.9 %.
+     - figures that hang on solver noise
+     - The ``dco`` and ``load_step`` benches start the ring with its running current drawn at the operating point, step the codes in one running ring and read settled cycles, and the ``dco`` bench fails a point whose periods spread by more than 0.1 %. The model bench's tuning table is still read from operating points.
+     - ``dco`` bench tests and its spread check; KLU and skipped gmin steps moved its points by at most 0.03 % at ff (CI time note). ``model_start_noise`` stays pending.
+   * - 63
+     - The circuit fault that must move a row of the model (the NMOS line's filter capacitor on the diode side) had no [[fault]] entry, because the model bench was too long to rerun at three corners.
+     - a required fault was not run
+     - The model's DCO noise estimate is a bench of its own (``dco_noise``, a narrow search, the impulse sensitivity and .noise at 20 bias points, two to four CPU minutes a corner), and the fault fails its row of the shared lines' noise at 100 kHz.
+     - ``circuit_line_cap_side`` on ``dco_shared_noise_100k``: -64.4, -66.1 and -63.7 dBc/Hz at tt, ss and ff against -79, and -84.7, -85.7 and -83.8 without it.
+   * - 64
+     - Every fine leg switched in brings its drain node's charge from the dump into its stage, about 4.5 ps of delay a unit at tt, so the dithered DAC falls below the carry into ``fine5``.
+     - a dithered DAC that is not monotonic
+     - ``dac_monotonic`` is now read on the dithered curve, from the static curve and the delay of a unit switched in, measured with the code alternating. A DCO with its fine legs on the NMOS side only and the dump held near the starver nodes by a follower on ``nline`` was drawn (124 instances against 218), but its fine step falls across the band and the model lost relock and random jitter at ss with it, so it is not in the design (DCO note).
+     - ``dac_monotonic`` on the dithered curve (pending): the present DCO falls at 2555, 6240 and 1779 of 15615 steps at tt, ss and ff.
+   * - 65
+     - The dithered DAC's falls recur every 8 codes, and a 30 K ramp in lock can walk into one, where the feedback is positive and ``lock`` falls.
+     - lock lost in use
+     - The dithered DAC held monotonic (finding 64), and a model case that ramps 30 K in lock at every ratio. The case is not built yet.
+     - ``dac_monotonic`` and ``lock_drops`` with the ramp (pending).
+   * - 66
+     - A trim that holds the gain cannot hold the margin against slewing while the DCO wanders about as far as one proportional step between 50 kHz and 1 MHz.
+     - ``bandwidth`` and ``lock_drops`` cannot both hold
+     - The DCO's phase noise budget (-103 dBc/Hz at 1 MHz at tt and -100 at every corner) is a row of its own. The present DCO misses it by about 3 to 6 dB.
+     - ``dco_noise_total`` and ``dco_noise_total_typical`` (``dco_noise`` bench, pending).
+   * - 67
+     - Calibration sets only the first step, so a ratio written later tracks at its untrimmed bandwidth for at least one window.
+     - ``bandwidth`` missed in use
+     - The trim runs at every ratio during calibration. Not built yet.
+     - ``bandwidth`` (pending).
+   * - 68
+     - The first draft of the CPU budget could not be met with the savings then measured (5 to 17 % each where about 70 % was needed), and the fine step alone needs two 2.3 us runs a corner.
+     - a budget that cannot be met is ignored
+     - The budget is priced from simulated time, and a project row whose bench cannot fit is a make target whose result is recorded (``make fine-step``).
+     - The CI time note's table by bench, corner and process; the ``fine_step`` pending row.
+   * - 69
+     - A supply residue bound stated as a share of the fitted peak would fail a better circuit, and the fitted amplitude's standard error on 37 four-cycle periods is about 0.022 points.
+     - a sound circuit fails, small margins read as real
+     - The figure is the fitted peak plus two standard errors, and the standard error is bounded at a tenth of the limit.
+     - Supply bench tests and ``supply_ripple``.
