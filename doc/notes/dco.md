@@ -58,18 +58,4 @@ The corner figures of the `dco` bench are in the README with the run that made t
 
 **Frequency rose with temperature.** The ring runs faster when hot at a fixed current, because its devices' threshold falls, and with the starver nodes' larger capacitance the frequency follows the current only as its 0.35 to 0.5 power. With the earlier bias (V_BE less a PTAT step over 38 kohm, plus a 1.7 uA PTAT share) the stored codes drifted +10.6, +8.1 and +21.0 % at tt, ss and ff. The PTAT share is removed and the V_BE diode is 96 times the follower, so the current falls to 0.45 of its cold value at 125 °C (0.58 before), which gives -0.45 and -0.44 % at tt and ss.
 
-**Off DAC cells pushed charge into the mirror.** In the first DCO, whose DAC summed its cells at one mirror node, a cell that was off had no current path, so its drain rose to `vreg` and its charge kicked the mirror when it turned on, and the ring ran about 10 % fast for a few periods. Every fine leg now conducts in both states.
-
-**Operating point at ff.** Source stepping first halved the time of an ff point but failed at range 2, band 0, fine 63, so the deck keeps ngspice's default order of gmin and source stepping.
-
-**Bench time-out at ff.** Points of 18 cycles ran past 20 minutes at ff. They now run about 10 cycles.
-
-**Bench frequency followed the regulator.** A window of cycles 6 to 16 lay in the regulator's start-up transient and read 0.5 % high while still rising. Each point then ran from its own operating point and was read at rises 3 to 9, where a sparse solver or a skipped gmin step moved it by up to 0.23 %, and at ff and 125 °C the stored code read 692.4 MHz against 697.6 MHz once settled, because `vreg` fell by about 6 mV over the first 30 ns and took about 300 ns to return. The ring held still at the operating point draws less than the running ring, and the regulator's compensation zero near 1.7 MHz sets that tail. The bench now starts each run with the running ring's current drawn by `istart` and reads points after band steps in a running ring (`signoff sim signoff/pll.toml dco --corner ff`).
-
-**PMOS mirror out of saturation.** A pfet_01v8 reference diode needs 1.15 V at 20 uA, which left the NMOS mirror below it in triode. The PMOS devices are pfet_01v8_lvt, which need about 0.55 V.
-
-**Frequency barely followed the current.** With starvers as strong as the inverters, a 30 % current step moved the frequency by 7 %. The inverters are about three times stronger than the starvers.
-
-**Whole divider as the clock load.** Simulating the divider on `clk` tripled the time per point. The bench loads `clk` with a copy of the divider input inverter instead.
-
-**Estimates lost between runs.** Vectors made by `let` belong to the current plot, so values stored before a transient are not visible after it. The running estimates are kept in control variables (`set`). A transient that stops early leaves the previous plot current, where a measure would silently succeed, so the deck checks the end time of every run and writes 0 Hz, which the post script rejects.
+**Smaller failures.** A DAC cell of the first DCO that was off had no current path, so its charge kicked the mirror when it turned on (every leg now conducts in both states). Source stepping first failed at ff at range 2, band 0, fine 63 (the default order of gmin and source stepping is kept). A window in the regulator's start-up transient read 0.5 % high, and points read within a few cycles of their operating point moved by up to 0.23 % with the solver; the bench now starts with `istart` and reads settled cycles after band steps in a running ring. A pfet_01v8 reference diode left the NMOS mirror in triode (the PMOS devices are lvt). Starvers as strong as the inverters let a 30 % current step move the frequency by 7 % (the inverters are about three times stronger). The whole divider on `clk` tripled the time per point (a copy of its input inverter loads `clk`). Vectors made by `let` are lost at the next transient, so running estimates are control variables, and a transient that stops early writes 0 Hz, which the post script rejects.
