@@ -97,7 +97,8 @@ def tuning(corner, points, cycles=8, slowest_hz=200e6, below_ok=False):
         return {}
     codes = "\n".join(f"v{pin} {pin}_source 0 0\nr{pin} {pin}_source {pin} 1k" for pin in CODE_PINS)
     step = 1 / 500e6 / 50
-    stop = 25e-9 + (cycles + 6) / slowest_hz
+    # the ring starts within about 2 ns of the operating point; a longer window only adds time points
+    stop = 10e-9 + (cycles + 6) / slowest_hz
     steps = []
     for index, (range_trim, band, fine) in enumerate(points):
         alters = "\n".join(f"alter v{pin} = {corner.vdd * level}" for pin, level in code_levels(range_trim, band, fine).items())
@@ -328,8 +329,8 @@ def code_periods(corner, range_trim, band, codes, start, cycles=40):
     regulator begins at its settled level and the code step alone moves it."""
     level = corner.vdd / 2
     step = 1 / (RATIO * REFERENCE_HZ) / 50
-    # the codes lie within about 2 % of the target, so the window ends at 0.9 of it
-    stop = 2e-9 + (cycles + 3) / (0.9 * RATIO * REFERENCE_HZ)
+    # the codes lie within about 1 % of the target, so the window ends at 0.95 of it
+    stop = 2e-9 + (cycles + 3) / (0.95 * RATIO * REFERENCE_HZ)
     runs = []
     for index, code in enumerate(codes):
         alters = "\n".join(f"alter v{pin} = {corner.vdd * value}" for pin, value in code_levels(range_trim, band, code).items())
@@ -353,7 +354,7 @@ def alternating_period(corner, range_trim, band, code, start, cycles=40):
     N = 16, from the settled node voltages start and over the same cycles as code_periods."""
     level = corner.vdd / 2
     step = 1 / (RATIO * REFERENCE_HZ) / 50
-    stop = 2e-9 + (cycles + 3) / (0.9 * RATIO * REFERENCE_HZ)
+    stop = 2e-9 + (cycles + 3) / (0.95 * RATIO * REFERENCE_HZ)
     efm_period = phase_model.efm_divide(RATIO) / (RATIO * REFERENCE_HZ)
     sources = {}
     for bit in range(6):
