@@ -128,7 +128,7 @@ The before figures at tt and the model's at ff are those of the clean-clone run 
 | 8 | level shifter bench: a copy of the divider's clock buffer with 20 fF on its output as the load on `clk`, in place of the whole divider | 4.8, 4.3 and 5.5 s against 61.5, 53.4 and 55.8 s at tt, ss and ff, side by side; `duty_pct` 49.871, 49.06 and 50.571, `duty_320_pct`, `runt_pulses` 0 and `gated_pulses` 28 equal to the last digit, `power_mw` within 0.00002 and `shortest_pulse_pct` within 0.001 | yes |
 | 8 | divider: `trtol=20` or `reltol=3e-3` on the 640 MHz process at ff | 10238 time points against 11173 for either, 100 and 95 s against 116 s under a varying load, counts and glitches still 0, `power_mw` 0.5256 and 0.5254 against 0.5293. The step count is set mostly by the clock source's breakpoints and the edges, so about 8 % is not worth a wider tolerance on power | no |
 | 9 | loop bench: the first settled run started with the running ring's extra current drawn from `vreg` at its operating point (measured in a 10 ns run through a probe source at the regulator's output), `BLOCKS_STOP_S` 0.3 us and `CODE_SETTLE_S` 0.2 us against 1.5 and 0.8 us, and the windows of the row below | search 3.00 CPU minutes at tt against 6.63 and 3.96 at ff against 8.12 (transistor run 4.73 and 10.20, settling run 0.47 and 0.62, under other loads). The extra current was +0.006 mA at tt and -0.108 mA at ff, so at tt the start current changes nothing, yet the clk frequency at fine 41 still rose by 0.15 % from the first 100 ns to the last of a 1.5 us run while `vreg` held within 0.1 mV from 200 ns on. The largest change in the settled state was on the plates of the switched-off bank 2 (51 mV in mean), so the slow drift lies in the DCO's banks, which no source at `vreg` can start. The stored word moved from 10083 to 10250 at tt and from 8822 to 8835 at ff, `tie_pp_ps` from 24.754 to 29.928 and from 24.864 to 33.466, `power_mw` from 3.3465 to 3.3187 and from 4.4104 to 4.4046, `step_error_pct` from 1.553 to 11.193 and from 4.842 to 2.999, `locked` 1 at both. ss was not run | no |
-| 9 | loop bench: the search's tuning windows end 10 ns plus 14 periods of the slowest point after the operating point instead of 25 ns, as the ring starts within 2 ns, and the code and alternating windows at 0.95 of the target instead of 0.9 | every period, trigger and target time of the tuning, code and alternating runs equal to the last digit at tt, ss and ff, since the time steps do not depend on the end of the run, except that at ss range 1's band 15 at fine 0 (299 MHz) now reads 0 Hz, below 0.7 of the target as before, so the search's choices and its stored state are equal. The figures of `signoff sim` on the change were equal at tt (1, 24.754, 3.3465, 1.553) and ff (1, 24.864, 4.4104, 4.842). The search took 7.59 CPU minutes at ff against 8.12, while its unchanged settled run took 284 s against 259 s, so about 15 % on an equal load (tuning 73 s against 112 s, code periods 85 s against 99 s). At tt the tuning took 37 s against 62 s and the search 6.28 CPU minutes against 6.63, with its transistor run at 7.69 against 7.08 on a heavier load | yes |
+| 9 | loop bench: the search's tuning windows end 10 ns plus 14 periods of the slowest point after the operating point instead of 25 ns, as the ring starts within 2 ns, and the code and alternating windows at 0.95 of the target instead of 0.9 | every period, trigger and target time of the tuning, code and alternating runs equal to the last digit at tt, ss and ff, since the time steps do not depend on the end of the run, except that at ss range 1's band 15 at fine 0 (299 MHz) now reads 0 Hz, below 0.7 of the target as before, so the search's choices and its stored state are equal. The figures of `signoff sim` on the change were equal at tt (1, 24.754, 3.3465, 1.553), ss (1, 24.8, 3.0778, 18.596) and ff (1, 24.864, 4.4104, 4.842). At ss the search took 7.27 CPU minutes against 7.60, the transistor run 4.70 against 5.75 and the settling run 0.58 against 0.50. The search took 7.59 CPU minutes at ff against 8.12, while its unchanged settled run took 284 s against 259 s, so about 15 % on an equal load (tuning 73 s against 112 s, code periods 85 s against 99 s). At tt the tuning took 37 s against 62 s and the search 6.28 CPU minutes against 6.63, with its transistor run at 7.69 against 7.08 on a heavier load | yes |
 
 The settled blocks take about 70 % of the loop bench's search, with their steps at the 31 ps limit, so the search shortens only with less simulated time. The divider's transient is limited by the truncation error, not by its step limit (533 s against 564 s at tt with twice the limit, with `power_mw` moving by 2 %). The chain of bias, regulator, DCO and level shifter needs about five Newton iterations a time step at every tolerance tried, and the supply figure depends on how long the regulator settles before the sine, so neither bench was shortened further.
 
