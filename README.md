@@ -30,18 +30,18 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 
 | Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
-| lowest DCO frequency | at most 320 MHz | 202.3 | 166.5 | 292.4 | `dco`, schematic |
-| highest DCO frequency | at least 640 MHz | 1021.6 | 781.9 | 1364.5 | `dco`, schematic |
-| band overlap | at least 25 % | 139.8 | 66.1 | 182.6 | `dco`, schematic |
-| drift of the stored 640 MHz codes, -40 to 125 °C | ±3 % | -0.42 | -0.42 | +8.06 | `dco`, schematic (pending at ff) |
-| period shift from 20 mV at 10 MHz on the rail, worse of the stored 640 and 320 MHz codes | at most 0.4 % | 0.224 | 0.310 | time-out | `supply`, schematic (0.392 at ff in the run on b3b5ca2) |
+| lowest DCO frequency | at most 320 MHz | 202.7 | 170.1 | 293.1 | `dco`, schematic |
+| highest DCO frequency | at least 640 MHz | 1014.7 | 779.9 | 1353.8 | `dco`, schematic |
+| band overlap | at least 25 % | 141.4 | 59.6 | 174.9 | `dco`, schematic |
+| drift of the stored 640 MHz codes, -40 to 125 °C | ±3 % | +0.35 | +0.25 | +8.89 | `dco`, schematic (pending at ff) |
+| period shift from 20 mV at 10 MHz on the rail, fitted peak plus two standard errors, worse of the stored 640 and 320 MHz codes | at most 0.4 % | 0.194 | 0.284 | 0.125 | `supply`, schematic |
 | `vreg` at -40 and 125 °C | 1.35 to 1.45 V | 1.389 to 1.419 | 1.377 to 1.406 | 1.398 to 1.431 | `regulator`, schematic |
-| bias start-up from 0 V at -40 and 125 °C | at most 1.5 us | 1.10 to 1.37 | 1.42 to 1.46 | 0.93 to 1.18 | `regulator`, schematic |
+| bias start-up from 0 V at -40 and 125 °C | at most 1.5 us | 1.10 to 1.37 | 1.42 to 1.46 | 0.95 to 1.17 | `regulator`, schematic |
 | reference filter bypass opened after `bias_en`, -40 and 125 °C | at most 20 us | 9.20 to 12.10 | 10.93 to 16.61 | 7.69 to 8.99 | `reference_filter`, schematic |
 | `vref` against the unfiltered reference at 20 us, -40 and 125 °C | at most 0.05 % | 0.003 | 0.004 | 0.006 | `reference_filter`, schematic |
 | noise at `vreg` at 1 MHz, ring's 1 mA as load | at most 8 nV/√Hz (tt) | 7.61 | 10.77 | 5.90 | `regulator_noise`, schematic (ss and ff reported) |
 | output impedance at `vreg`, 50 kHz to 10 MHz | at most 100 ohm | 41.2 | 61.8 | 29.4 | `regulator_noise`, schematic |
-| `vreg` back within 5 mV after the largest DCO code step | at most 50 ns | 0 | 73 | not finished | `load_step`, schematic (pending) |
+| `vreg` back within 5 mV after the largest DCO code step | at most 50 ns | 0 | 72.6 | 0 | `load_step`, schematic (pending at ss) |
 | clk_out duty cycle at 640 MHz | 45 to 55 % | 49.9 | 49.1 | 50.6 | `level_shifter`, schematic |
 | runt pulses when gated | 0 | 0 | 0 | 0 | `level_shifter`, schematic |
 | runt pulses on `clk_out` and `clk` at a band step, eight ring phases each way | 0 | 0 | 0 | 0 | `band_change`, schematic |
@@ -57,9 +57,11 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 | tracking bandwidth, ratio farthest from 1 MHz | 0.65 to 1.35 MHz | 0.498 | 1.473 | 1.258 | `model` (pending) |
 | lock drops in the model's noisy runs | 0 | 5 | 7 | 2 | `model` (pending) |
 | random jitter, 10 kHz to 20 MHz at 640 MHz | at most 15 ps | 10.0 | 11.8 | 10.2 | `model`, estimate from simulated sensitivities and device noise |
-| DCO phase noise at 1 MHz from 640 MHz: total, shared bias lines, each stage's own devices, `vreg` | shared lines at most -109 dBc/Hz | -97.5, -120.2, -98.7, -103.8 dBc/Hz | -97.0, -115.9, -99.2, -101.1 dBc/Hz | -98.4, -121.4, -99.3, -105.8 dBc/Hz | `model`, estimate from simulated sensitivities and device noise |
-| fine DAC codes not rising, 640 MHz band | 0 | 0 | 0 | 0 | `dac`, schematic operating points |
-| fine step of 8 codes up and back, largest gap of an eight-period mean from the settled change, 25 ns to 2 us after the edge | at most 10 % | 21.2 | 40.2 | 10.5 | `model`, fine step bench (pending) |
+| DCO phase noise at 1 MHz from 640 MHz: total, shared bias lines, each stage's own devices, `vreg` | total at most -103 dBc/Hz at tt and -100 at every corner, shared lines at most -109 | -97.3, -120.1, -98.5, -103.7 dBc/Hz | -96.9, -116.0, -99.0, -101.2 dBc/Hz | -98.3, -121.0, -99.3, -105.3 dBc/Hz | `dco_noise`, estimate from simulated sensitivities and device noise (total pending) |
+| DCO phase noise of the shared bias lines at 100 kHz | at most -79 dBc/Hz | -84.7 | -85.7 | -83.8 | `dco_noise`, estimate |
+| fine DAC codes not rising, 640 MHz band, operating points | 0 | 0 | 0 | 0 | `dac`, schematic |
+| steps of 1/256 code at which the dithered DAC falls, 640 MHz band | 0 | 2555 | 6240 | 1779 | `dac`, schematic operating points and the delay of a unit switched in (pending) |
+| fine step of 8 codes up and back, largest gap of an eight-period mean from the settled change, 25 ns to 2 us after the edge | at most 10 % | 21.2 * | 40.2 * | 11.1 * | `make fine-step`, outside CI (pending) |
 | noiseless TIE, worst ratio and constant fraction | at most 40 ps | 60.9 | 62.2 | 70.9 | `model` (pending, at N = 8) |
 | largest dither tone within 1 MHz (stretch) | at most -60 dBc | -56.4 | -60.6 | -53.5 | `model` |
 | TIE of a long noiseless run at N = 16, worst constant fraction (stretch) | at most 40 ps | 35.6 | 32.0 | 40.0 | `model` |
@@ -70,13 +72,17 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 | `efm_clk` setup slack at the slow Liberty, 5 % derate, unplaced | at least 0 ns | | -0.94 * | | `make efm-timing` (pending with the flow rows) |
 | logic flip-flops and cell area at the typical Liberty, unplaced | | 1364, 106,276 um² * | | | `make logic-area` |
 
-The DCO, supply, loop, model, divider and load step rows above come from the clean-clone run of .ci/run on commit 13684aa with an empty HOME, read from its run folders. It took 102.4 minutes on 8 cores and 625 CPU minutes (spec stage 90.4, faults 10.2, all three faults caught; listed as ci_time in signoff/pending) and ended SIGNOFF FAIL on one item alone, `supply_ripple` at ff, whose bench ran past its 60-minute time-out there (0.392 % at ff in the clean-clone run on commit b3b5ca2 with the same runs in one process), so that time-out is now 90 minutes. Every other miss was on the pending list. The other rows, whose benches have not changed since, are from the clean-clone run on commit a99cd23 (45.8 minutes, 279 CPU minutes), and the same rows passed again in this run. Figures marked * come from `python3 model/acquisition.py`, `make efm-timing` and `make logic-area` on the present logic.
+Every row above except those marked * comes from the clean-clone run of .ci/run on commit 7d38759 with an empty HOME, read from its run folders, and so do the noise at `vreg` at tt and the output impedance. The noise at `vreg` at ss and ff, which no row judges, is from the clean-clone run on commit a99cd23. The run took 30.5 minutes on 8 cores and 168.6 CPU minutes (spec stage 24.1, faults 5.5, all four faults caught) and ended SIGNOFF OPEN, with every miss on the pending list; the wall time is 0.5 minutes over the 30 of "Tile clock generator architecture", section Verification, and stands as ci_time in signoff/pending (CPU by bench and corner in the CI time note). Figures marked * come from `make fine-step` (commits 53027e8 and 7f152d8), `python3 model/acquisition.py`, `make efm-timing` and `make logic-area` on the present logic.
 
 The model applies every fine-code change at once. The fine step bench's steps run past their settled change for 100 to 300 ns, because `vreg` moves by about 2 mV with each 8-code edge and the ring follows it (a scratch run with `vreg` held by an ideal source stayed within about 4 %), so its fit of a share at once and a lag stops above a whole step (1.25 at tt). The bench holds two 2.3 us runs of the chain at each corner and runs outside CI as `make fine-step CORNER=tt` (or ss, ff), with its last recorded figures under `fine_step` in signoff/pending.
 
-The DCO's current path is filtered. Both starver gate lines pass 1 Mohm into about 100 pF, a pole near 1.6 kHz, and the six fine bits act after the filters as legs on the same lines in every stage, each always conducting and steered at its drain into its stage or into a shared dump, with a dummy that keeps the stage node's capacitance independent of the code. `filter_bypass` shorts the filters at start-up and after a range change. The model estimates the DCO's phase noise from .noise at 20 bias points of the oscillating ring, weighted by the impulse sensitivity and split into each stage's own devices, the shared bias lines and `vreg`. The shared lines, which gave about -77 dBc/Hz at 1 MHz from 640 MHz in the first DCO, now lie below the other paths. The remaining noise is the flicker of each stage's own devices and of the regulator near 100 kHz, which still drops lock in some of the model's noisy runs and holds the trimmed bandwidth below its row at some ratios.
+The DCO's current path is filtered. Both starver gate lines pass 1 Mohm into about 100 pF, a pole near 1.6 kHz, and the six fine bits act after the filters as legs on the same lines in every stage, each always conducting and steered at its drain into its stage or into a shared dump, with a dummy that keeps the stage node's capacitance independent of the code. `filter_bypass` shorts the filters at start-up and after a range change. The model estimates the DCO's phase noise from .noise at 20 bias points of the oscillating ring, weighted by the impulse sensitivity and split into each stage's own devices, the shared bias lines and `vreg`. The shared lines, which gave about -77 dBc/Hz at 1 MHz from 640 MHz in the first DCO, now lie below the other paths. The remaining noise is the flicker of each stage's own devices and of the regulator near 100 kHz, which still drops lock in some of the model's noisy runs and holds the trimmed bandwidth below its row at some ratios. The estimate runs as a bench of its own, `dco_noise`, which finds the N = 16 code by a narrow search and gives the paths in two to four CPU minutes a corner, so the planted fault of the NMOS line's filter is rerun at every corner. The total misses the plan's budget of -103 dBc/Hz at tt and -100 at every corner by 3 to 6 dB (pending).
 
-The regulator was rebuilt for noise. Its amplifier has no degeneration and large input devices, and a capacitor bypasses the upper resistor of its feedback divider, so its noise at `vreg` is 7.6 nV/√Hz at 1 MHz at tt with an output impedance of at most 62 ohm from 50 kHz to 10 MHz. With the filtered DCO, whose parked fine legs feed each other, `vreg` stays within 5 mV of the largest code step at tt and ff and returns in 73 ns at ss, still outside the 50 ns of its row. A shunt on `vreg` switched with the codes, as in the plan's revision 4, held `vreg` within 5 mV of that step at tt and ss. On the fitted supply figure it raises the period shift to 0.232, 0.344 and 0.140 % at tt, ss and ff, within the 0.4 % row, but it is not in the netlist yet (note on the shunt on `vreg`). Each row not met stands in signoff/pending with its reason.
+Every fine leg switched in brings its drain node's charge from the dump into its stage. The `dac` bench therefore reads the DAC twice: the static curve from the operating points of every code, and the dithered curve, the mean frequency at every 1/256 step of the word as the product's modulator drives the code, from the static curve and the delay of a unit switched in, measured with the code alternating across the carry nearest the N = 16 code. That delay is 5.0, 12.7 and 4.1 ps at tt, ss and ff, so the dithered DAC falls at thousands of steps below its large carries (`dac_monotonic`, pending). A dump held near the starver nodes by a follower on `nline` cut it to 0.20 ps, but that DCO lost other rows and is not in the design (note on the one-sided fine legs).
+
+The supply figure is the peak of the period's fitted response to the rail's 10 MHz ripple (the fundamental and two harmonics with a quadratic drift, fitted to four-cycle periods of one rippled run a target, the four-cycle mean's attenuation divided out) plus two standard errors. A standard error of 0.04 % or more, a tenth of the limit, fails the bench, so a run too noisy to judge never passes (supply note).
+
+The regulator was rebuilt for noise. Its amplifier has no degeneration and large input devices, and a capacitor bypasses the upper resistor of its feedback divider, so its noise at `vreg` is 7.6 nV/√Hz at 1 MHz at tt with an output impedance of at most 62 ohm from 50 kHz to 10 MHz. With the filtered DCO, whose parked fine legs feed each other, `vreg` stays within 5 mV of the largest code step at tt and ff and returns in 72.6 ns at ss, still outside the 50 ns of its row. A shunt on `vreg` switched with the codes, as in the plan's revision 4, held `vreg` within 5 mV of that step at tt and ss. On the fitted supply figure it raises the period shift to 0.232, 0.344 and 0.140 % at tt, ss and ff, within the 0.4 % row, but it is not in the netlist yet (note on the shunt on `vreg`). Each row not met stands in signoff/pending with its reason.
 
 ### The closed-loop runs
 
@@ -87,7 +93,7 @@ The whole transistor deck (about 490 kit devices and the logic in d_cosim) costs
 | transistor run | the whole transistor deck (spice/pll.spice) from the settled node voltages of its analog blocks at the stored codes, divider released 1 ns late, ten reference cycles after the release | clk over its first 20 cycles within 0.1 % of the settled clk, 16 clk edges in every div period, a late `div` pulled in on every cycle after the loop's latency by at least two slew steps in all, `power_mw` over the last four cycles, the divider's timing for the settling run, and the detector error of every cycle for the model comparison |
 | settling run | the product logic with a behavioural oscillator and dividers (tb/settling_cosim.sv), fitted to the DCO's periods and the divider's timing measured on transistors at the same corner, and the transistor bbpd, for 5 us | lock time, `locked` (lock set before the 1.6 us TIE window and held, on frequency, and the transistor run's checks passed), `tie_pp_ps` over the window |
 
-Both start from the state that calibration would have stored, entered through the logic's restore path: range and band from a search, the gain trim's count for the measured fine gain, and the 14-bit word solved from the DCO's periods at the codes the modulator visits. The analog blocks are first run for 1.5 us at the stored codes until the regulator settles, and the periods are measured from that settled state, because the regulator overshoots by about 2 % for over a microsecond after the operating point. `step_error_pct` is the largest gap between the model, started from the transistor run's word, periods and first detector error, and the transistor run's detector error, cycle by cycle, as a share of that first error. Every fine leg switched in brings its drain node's charge from `dump` into its stage, so the model lengthens each `efm_clk` period by the delay of a unit switched in times the units switched in at its edge, a delay that the bench measures with the stored fine code and the next alternating on every `efm_clk` edge. With it the model agrees within 1.55 % at tt and 18.60 % at ss (`signoff sim signoff/pll.toml loop` on commit c12d264, ff not run), against the 22.2 and 28.5 % of the table's run. `make loop-transistor` runs the whole transistor deck for the full 5 us (bench `loop_transistor`, which no row reads); it has not been run yet and is listed in signoff/pending.
+Both start from the state that calibration would have stored, entered through the logic's restore path: range and band from a search, the gain trim's count for the measured fine gain, and the 14-bit word solved from the DCO's periods at the codes the modulator visits. The analog blocks are first run for 1.5 us at the stored codes until the regulator settles, and the periods are measured from that settled state, because the regulator overshoots by about 2 % for over a microsecond after the operating point. `step_error_pct` is the largest gap between the model, started from the transistor run's word, periods and first detector error, and the transistor run's detector error, cycle by cycle, as a share of that first error. Every fine leg switched in brings its drain node's charge from `dump` into its stage, so the model lengthens each `efm_clk` period by the delay of a unit switched in times the units switched in at its edge, a delay that the bench measures with the stored fine code and the next alternating on every `efm_clk` edge. With it the model agrees within 1.55, 18.60 and 4.84 % at tt, ss and ff (clean-clone run on commit 7d38759), against 22.2 and 28.5 % at tt and ss without it. `make loop-transistor` runs the whole transistor deck for the full 5 us (bench `loop_transistor`, which no row reads); it has not been run yet and is listed in signoff/pending.
 
 The `loop` bench runs its search, its transistor run and its settling run as three processes in turn, because each takes its start from the one before, and prints a line to stderr as each starts and ends, which `make loop` shows. At ff they took 8.1, 9.3 and 0.6 minutes of CPU and the `model` bench 12.0, which runs its independent decks at once (`signoff sim` on commit 7f152d8, cpu_seconds.txt in each run folder, CI time note).
 
@@ -151,6 +157,7 @@ Each fault is a patch in tests/faults/ that `signoff run` applies to a copy of t
 | `make efm-timing` | synthesises the logic for the slow Liberty and prints the worst `efm_clk` setup slack |
 | `make logic-area` | the logic's flip-flop count and cell area at the typical Liberty, unplaced |
 | `make noise-check` | the model's DCO noise estimate against a seeded injection into the NMOS gate line `nline` and `vreg` at tt |
+| `make fine-step` | the fine step bench at one corner (`CORNER=ss` or `ff`), two 2.3 us runs of the chain, outside CI |
 | `make dsm` | the modulator reference bench |
 | `python3 model/acquisition.py` | the acquisition table of the logic mirror (about a minute) |
 | `python3 doc/plots.py FOLDER ...` | the model plots in doc/ from `model` bench run folders |
