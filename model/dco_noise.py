@@ -11,14 +11,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import block_measure, loop_bench, noise, phase_model  # noqa: E402
 from model.loop_model import F_REF, FRACTION_BITS  # noqa: E402
+from model.model_bench import RANGE_MARGIN, RANGE_ORDER, SEARCH_CYCLES, SEARCH_DIVIDE, nearest_band  # noqa: E402
 from model.spice_run import CPU_SECONDS, SimulationError, children_cpu_s, kit_cells, ngspice  # noqa: E402
 
 RATIO = 16
 CARRIER_HZ = RATIO * F_REF
-RANGE_ORDER = (1, 2, 0, 3)
-RANGE_MARGIN = 1.03
-SEARCH_CYCLES = 64
-SEARCH_DIVIDE = 4
 OFFSETS_HZ = (1e4, 1e5, 1e6, 1e7)
 SKIP_RISES = 2
 CYCLES = 3
@@ -52,29 +49,6 @@ def frequencies(corner, points, estimates, name, slowest):
 
 def search_count(frequency_hz):
     return math.floor(frequency_hz * SEARCH_CYCLES / F_REF / SEARCH_DIVIDE)
-
-
-def nearest_band(count, goal, bands=16):
-    """The band whose count lies nearest the goal, the lowest of equal ones, for counts that never rise
-    with the band, reading count(band) only where a bisection and its neighbours need it."""
-    read = {}
-
-    def value(band):
-        if band not in read:
-            read[band] = count(band)
-        return read[band]
-
-    low, high = 0, bands
-    while low < high:
-        middle = (low + high) // 2
-        if value(middle) < goal:
-            high = middle
-        else:
-            low = middle + 1
-    best = min((band for band in (low - 1, low) if 0 <= band < bands), key=lambda band: (abs(value(band) - goal), band))
-    while best > 0 and value(best - 1) == value(best):
-        best -= 1
-    return best
 
 
 def stored_code(corner, report):

@@ -24,7 +24,7 @@ Every ring node carries a fixed MIM capacitor (6.65 by 6.65 um, 93 fF) and a ban
 
 The `dco` bench runs the real chain of bias, regulator, DCO and level shifter, with 250 fF on `clk_out` and the divider input inverter on `clk`. Codes reach the DCO through 1 kohm from sources that the control section sets before each run and moves while it runs.
 
-The tuning table comes from eight runs, one for each range and fine end (0 and 63). Each run starts from the operating point at band 0, in which `.ic` pulls `ring1` low to start the ring, and steps the band from 0 to 15 with 100 ps edges while the ring runs. The two fine ends have runs of their own, because a step from fine 63 to 0 draws about 0.5 mA more from `vreg`, which sags by about 19 mV and needs over 100 ns to return. The ring held still at the operating point draws about 0.2 mA less than the running ring, and the regulator then returns over a tail of about 100 ns set by its compensation zero, in which readings at range 0 at tt came out up to 0.85 % low. A first run of 10 ns therefore measures the running ring's extra current, and a current source (`istart`) draws it from `vreg` at the operating point of the run proper, fading out over its first nanosecond. The first points of a run then read about 0.1 % below those of a run settled for 300 ns, and the gap falls along the run. After 40 ns each point is read on `osc`, whose slower edges give periods within about 0.01 % of each other (those of `clk` scatter by about 0.2 %), from the third rise after its band step (the sixth after the step from band 7 to 8, which turns every bit) to the last rise before the next step, two or three cycles. `spread_pct`, the change from the first to the last period of that window, shows whether the point has settled. A step that switches bank units off settles more slowly at ss and low frequency (band 12 at range 0 read 0.16 to 0.31 % of spread and 0.1 to 0.2 % high), so a point whose spread exceeds 0.08 % is read again over the next two or three cycles, up to five times. The step limit is a thirtieth of the period at band 0, estimated for fine 63 from the range below.
+The tuning table comes from eight runs, one for each range and fine end (0 and 63), because a step between the fine ends sags `vreg` by about 19 mV for over 100 ns. Each run starts from the operating point at band 0, in which `.ic` pulls `ring1` low to start the ring, and steps the band from 0 to 15 with 100 ps edges while the ring runs. The ring held still at the operating point draws about 0.2 mA less than the running ring, and the regulator then returns over a tail of about 100 ns set by its compensation zero, in which readings at range 0 at tt came out up to 0.85 % low. A first run of 10 ns therefore measures the running ring's extra current, and a current source (`istart`) draws it from `vreg` at the operating point of the run proper, fading out over its first nanosecond. After 40 ns each point is read on `osc`, whose slower edges give periods within about 0.01 % of each other, from the third rise after its band step (the sixth after the step from band 7 to 8, which turns every bit) to the last rise before the next step, two or three cycles. `spread_pct`, the change from the first to the last period of that window, shows whether the point has settled. A step that switches bank units off settles more slowly at ss and low frequency (band 12 at range 0 read 0.16 to 0.31 % of spread and 0.1 to 0.2 % high), so a point whose spread exceeds 0.08 % is read again over the next two or three cycles, up to five times. The step limit is a thirtieth of the period at band 0, estimated for fine 63 from the range below.
 
 Each point appends its range, band, fine code, frequency and spread to `dco_table.txt`. The post script model/dco_post.py prints `f_min_mhz`, `f_max_mhz` and `overlap_pct`, the least overlap of adjacent bands as a share of the band step over every range setting. It rejects a table that lacks a range setting, a band or a fine end, a point with no frequency (a run that stopped early) and a point whose spread exceeds 0.1 %.
 
@@ -34,7 +34,7 @@ The bench's tolerance is 0.05 % on a point, which moves `overlap_pct` by about o
 
 ## Results
 
-The corner figures of the `dco` bench are in the README with the run that made them. Scratch runs of the tuning deck on the committed design gave a fine step of 0.19 to 0.25 % a code over the 640 MHz band at tt (`dac` bench, DAC curve).
+The corner figures of the `dco` bench are in the README with the run that made them. The fine step is 0.19 to 0.25 % a code over the 640 MHz band at tt (`dac` bench).
 
 ## Open points
 
@@ -46,7 +46,7 @@ The corner figures of the `dco` bench are in the README with the run that made t
 
 **Dithered ring slower than its static codes.** Every fine leg switched in brings its drain node's charge from `dump` into its stage, so the dithered ring ran 0.76 % below the mean of its static codes at tt (note on the fine legs' switching charge).
 
-**Starver node capacitance moved the frequency with the code.** With the fine legs first steered at their drains, a leg's drain node joined the starver node only while the leg was on. With the legs' gates tied off in a scratch tuning deck at tt, that capacitance alone raised the frequency from fine 0 to 63 by 26 % at range 0 and 7 % at range 3, because the charge a starver node shares with the ring node speeds the edge most at low current. With the legs conducting, the fine range was 43 % at range 0 and 19 % at range 3. A dummy switch now puts an equal drain area on the starver node while its leg is parked, and the gates-off deck moves by -1.2 % and -0.4 %.
+**Starver node capacitance moved the frequency with the code.** With the legs steered at their drains, a leg's drain node joined the starver node only while the leg was on, and that capacitance alone raised the frequency from fine 0 to 63 by 26 % at range 0 and 7 % at range 3 at tt (legs' gates tied off in a scratch deck). A dummy switch now puts an equal drain area on the starver node while its leg is parked, and the same deck moves by -1.2 % and -0.4 %.
 
 **Legs switched at their sources.** Switching the legs at their sources keeps the starver node's capacitance fixed with half the devices, but an 8-code step at tt settled at 0.67 % of frequency instead of about 1.6 %, and the gap closed over microseconds, because each leg's channel charge moved its filtered line. The legs are steered at their drains.
 
@@ -56,6 +56,6 @@ The corner figures of the `dco` bench are in the README with the run that made t
 
 **Narrow fine legs.** Fine legs 1 um wide beside starvers of 2.5 um fingers gave 0.37 % a code, because narrow devices carry more current per width. Every device on a line is now the same 1 um unit.
 
-**Frequency rose with temperature.** The ring runs faster when hot at a fixed current, because its devices' threshold falls, and with the starver nodes' larger capacitance the frequency follows the current only as its 0.35 to 0.5 power. With the earlier bias (V_BE less a PTAT step over 38 kohm, plus a 1.7 uA PTAT share) the stored codes drifted +10.6, +8.1 and +21.0 % at tt, ss and ff. The PTAT share is removed and the V_BE diode is 96 times the follower, so the current falls to 0.45 of its cold value at 125 °C (0.58 before), which gives -0.45 and -0.44 % at tt and ss.
+**Frequency rose with temperature.** The ring runs faster when hot at a fixed current, and its frequency follows the current only as its 0.35 to 0.5 power, so with the earlier bias (V_BE less a PTAT step, plus a PTAT share) the stored codes drifted +10.6, +8.1 and +21.0 % at tt, ss and ff. Without the PTAT share and with the V_BE diode at 96 times the follower, the current falls to 0.45 of its cold value at 125 °C, which gives -0.45 and -0.44 % at tt and ss.
 
 **Smaller failures.** A DAC cell of the first DCO that was off had no current path, so its charge kicked the mirror when it turned on (every leg now conducts in both states). Source stepping first failed at ff at range 2, band 0, fine 63 (the default order of gmin and source stepping is kept). A window in the regulator's start-up transient read 0.5 % high, and points read within a few cycles of their operating point moved by up to 0.23 % with the solver; the bench now starts with `istart` and reads settled cycles after band steps in a running ring. A pfet_01v8 reference diode left the NMOS mirror in triode (the PMOS devices are lvt). Starvers as strong as the inverters let a 30 % current step move the frequency by 7 % (the inverters are about three times stronger). The whole divider on `clk` tripled the time per point (a copy of its input inverter loads `clk`). Vectors made by `let` are lost at the next transient, so running estimates are control variables, and a transient that stops early writes 0 Hz, which the post script rejects.
