@@ -50,10 +50,6 @@ rfine5 fine5_drive fine5 1k
 rrange0 range0_drive range0 1k
 rrange1 range1_drive range1 1k
 
-* circuit temperature, so the drift runs skip an end that the corner already ran at
-btemp temp_probe 0 v=temper
-rtemp temp_probe 0 1k
-
 * The running ring draws more than the ring held still at the operating point, which left vreg in a
 * tail of about 100 ns from the regulator's compensation zero. This source draws the difference,
 * measured in a short first run, at the operating point only.
@@ -76,7 +72,6 @@ set num_threads=1
 * ss and low frequency, so a point whose first and last period differ by more than spread_target
 * is read again over the next cycles, up to five times.
 set settle = 40n
-set drift_settle = 60n
 set probe = 10n
 set skip = 3
 set skip_all_bits = 6
@@ -86,11 +81,9 @@ set spread_target = 0.08
 set steps = 30
 
 echo "range band fine freq_hz spread_pct" > dco_table.txt
-set cal_range = -1
-set range_offset = 100
 set top63 = 0
 set range_ratio = 1.5
-save v(osc) v(vreg) v(vdd) v(temp_probe) i(vdco_probe)
+save v(osc) v(vreg) v(vdd) i(vdco_probe)
 
 foreach r 0 1 2 3
   foreach f 63 0
@@ -230,188 +223,8 @@ foreach r 0 1 2 3
         set range_ratio = "$&range_ratio"
       end
       set top63 = $freqs[1]
-    else
-      set fine0 = ( $freqs )
     end
     destroy all
-  end
-
-  * band of this range that reaches 640 MHz nearest fine 32
-  set band_distance = 100
-  set range_band = -1
-  foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let index = $b + 1
-    let low = $fine0[$&index]
-    let high = $fine63[$&index]
-    let fine_target = 63*(640e6 - low)/(high - low)
-    if fine_target >= 0
-      if fine_target <= 63
-        let distance = abs(fine_target - 32)
-        if distance < $band_distance
-          let fine_target = floor(fine_target + 0.5)
-          set band_distance = "$&distance"
-          set range_band = $b
-          set range_fine = "$&fine_target"
-          set range_fine0_hz = "$&low"
-          set range_fine63_hz = "$&high"
-        end
-      end
-    end
-  end
-
-  * range that centres 640 MHz best, with 3 % to spare at band 0, fine 63 and band 15, fine 0
-  if $range_band >= 0
-    let margin_high = $fine63[1]/640e6
-    let margin_low = 640e6/$fine0[16]
-    if margin_high >= 1.03
-      if margin_low >= 1.03
-        let offset = abs(ln(margin_high/margin_low))
-        if offset < $range_offset
-          set range_offset = "$&offset"
-          set cal_range = $r
-          set cal_band = $range_band
-          set cal_fine = $range_fine
-          set cal_fine0_hz = $range_fine0_hz
-          set cal_fine63_hz = $range_fine63_hz
-          set cal_top = $fine63[1]
-        end
-      end
-    end
-  end
-end
-
-* drift of the 640 MHz codes: one point at the interpolated code and one after a correction by the
-* band's mean fine step at the corner's temperature, then the corrected code at -40 and 125 C, each
-* end in a run of its own unless the corner runs at it
-echo "range band fine temp freq_hz" > dco_drift.txt
-if $cal_range < 0
-  echo "dco_drift no range setting reaches 640 MHz with 3 % margin"
-else
-  set corner_temp = 1000
-  foreach stage 1 2 3
-    set label = corner
-    if $stage = 2
-      set label = -40
-    end
-    if $stage = 3
-      set label = 125
-    end
-    set run_stage = 1
-    if $stage > 1
-      let away = abs($corner_temp - $label)
-      if away < 0.5
-        set run_stage = 0
-      end
-    end
-    if $run_stage = 1
-      alterparam rcode = $cal_range
-      alterparam bcode = $cal_band
-      alterparam fcode = $cal_fine
-      reset
-      if $stage > 1
-        option temp=$label
-      end
-      let tmax = 1/($steps*$cal_top)
-      set tmax = "$&tmax"
-
-      delete all
-      stop when time > $probe
-      tran $tmax 10u 0 $tmax
-      let start_current = i(vdco_probe)[0]
-      meas tran running_current avg i(vdco_probe) from=4n to=$probe
-      let extra = running_current - start_current
-      alter istart pwl = [ 0 $&extra 1n 0 ]
-      destroy all
-
-      delete all
-      stop when time > $drift_settle
-      tran $tmax 10u 0 $tmax
-      let supply = v(vdd)[0]
-      set supply = "$&supply"
-      let level = v(vreg)[0]/2
-      set level = "$&level"
-      if $stage = 1
-        let corner_temp = v(temp_probe)[0]
-        set corner_temp = "$&corner_temp"
-      end
-      let rise_last = 0
-      let rise_before = 0
-      meas tran rise_last when v(osc)=$level rise=last
-      let until = rise_last - 10p
-      meas tran rise_before when v(osc)=$level rise=last to=$&until
-      let period = rise_last - rise_before
-      set period = "$&period"
-      let change = time[length(time) - 1]
-      set change = "$&change"
-
-      set points = 1
-      if $stage = 1
-        set points = 2
-      end
-      foreach count 1 2
-        if $count <= $points
-          if $count = 2
-            let fine_target = $cal_fine + floor(63*(640e6 - $freq)/($cal_fine63_hz - $cal_fine0_hz) + 0.5)
-            if fine_target < 0
-              let fine_target = 0
-            end
-            if fine_target > 63
-              let fine_target = 63
-            end
-            let start = time[length(time) - 1] + 0.1n
-            let finish = start + 100p
-            foreach k 0 1 2 3 4 5
-              let old = $supply*(floor($cal_fine/2^$k) - 2*floor($cal_fine/2^($k + 1)))
-              let new = $supply*(floor(fine_target/2^$k) - 2*floor(fine_target/2^($k + 1)))
-              alter vfine$k pwl = [ 0 $&old $&start $&old $&finish $&new 1 $&new ]
-            end
-            set cal_fine = "$&fine_target"
-            set change = "$&start"
-            let period = 1/$freq
-            set period = "$&period"
-          end
-          let stop_at = $change + ($skip + $read + $margin)*$period
-          delete all
-          stop when time > $&stop_at
-          resume
-
-          let now = time[length(time) - 1]
-          let rise_first = 0
-          let rise_second = 0
-          let rise_last = 0
-          let rise_before = 0
-          meas tran rise_first when v(osc)=$level rise=$skip from=$change
-          let after_first = rise_first + 10p
-          meas tran rise_second when v(osc)=$level rise=1 from=$&after_first
-          meas tran rise_last when v(osc)=$level rise=last from=$change to=$&now
-          let until = rise_last - 10p
-          meas tran rise_before when v(osc)=$level rise=last from=$change to=$&until
-          let cycles = floor((rise_last - rise_first)/(rise_second - rise_first) + 0.5)
-          if now < stop_at
-            let cycles = 0
-          end
-          let freq = 0
-          let spread = 100
-          if cycles >= 2
-            let freq = cycles/(rise_last - rise_first)
-            let spread = 100*((rise_last - rise_before) - (rise_second - rise_first))*freq
-          end
-          set freq = "$&freq"
-          echo "dco_drift $label $cal_range $cal_band $cal_fine $&freq $&spread $&cycles"
-        end
-      end
-
-      echo "$cal_range $cal_band $cal_fine $label $freq" >> dco_drift.txt
-      if $stage = 1
-        foreach end_temp -40 125
-          let away = abs($corner_temp - $end_temp)
-          if away < 0.5
-            echo "$cal_range $cal_band $cal_fine $end_temp $freq" >> dco_drift.txt
-          end
-        end
-      end
-      destroy all
-    end
   end
 end
 .endc

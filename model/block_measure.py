@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import bbpd_post, loop_bench, measure
+from model import bbpd_post, logic_search, loop_bench, measure
 from model.spice_run import SimulationError, kit_cells, ngspice, read_columns, read_raw
 
 RING_NODES = ("ring1", "ring2", "ring3")
@@ -110,7 +110,7 @@ def point_estimate(top, bottom, band, fine):
 
 def tuning_table(corner):
     """Fine 0 and 63 of bands 0 and 15 in every range, and of every band in the ranges that the calibration
-    can take, each point's estimate taken from the ends of its range.
+    or the logic's search can take, each point's estimate taken from the ends of its range.
 
     The search reads the end bands of each range it tries, but the other bands only of the range it
     takes, so the bands of a range that no ratio takes are not run.
@@ -119,7 +119,10 @@ def tuning_table(corner):
 
     guesses = end_guesses()
     ends = frequencies(corner, list(guesses), list(guesses.values()), "tuning_ends", slowest=0.5)
-    used = ranges_in_use(ends, model_bench.RATIOS, model_bench.F_REF, model_bench.RANGE_ORDER, model_bench.RANGE_MARGIN)
+    used = set(ranges_in_use(ends, model_bench.RATIOS, model_bench.F_REF, model_bench.RANGE_ORDER, model_bench.RANGE_MARGIN))
+    # the logic's own order, with margins on either side of its count limits
+    for margin in (1.02, 1.04):
+        used.update(ranges_in_use(ends, model_bench.RATIOS, model_bench.F_REF, logic_search.RANGE_ORDER, margin))
 
     bands, runs = {}, {}
     for range_trim in range(4):
@@ -245,6 +248,39 @@ def temperature_shift(corner, code, estimate_hz, temperature, change=20.0, low=-
     if set(found) != {"0", "1"}:
         raise SimulationError(f"temperature points not measured; see {deck.with_suffix('.log')}")
     return other - temperature, float(found["0"]) / float(found["1"]) - 1
+
+
+def code_frequencies(corner, codes, estimates, temperatures, name="codes"):
+    """Frequency of clk at each code at each temperature, each point from its own operating point.
+
+    One deck runs every code at one temperature, and the decks run at once. Every point reads the same
+    window (rise 2 to rise 8 after the ring starts), so a shift between temperatures carries the same
+    reading error at both ends.
+    """
+    if len(codes) != len(estimates) or not codes:
+        raise ValueError("need one estimate for each code, and at least one code")
+
+    def one(index, temperature):
+        lines = []
+        for point, (code, estimate) in enumerate(zip(codes, estimates)):
+            step = 1 / (estimate * 40)
+            stop = 1e-9 + 9 / (0.5 * estimate)
+            lines.append(f"option temp={temperature}\n{_alters(corner, code)}\n"
+                         f"tran {step:.4g} {stop:.4g} 0 {step:.4g}\n"
+                         f"meas tran period_{point} trig v(clk) val={corner.vdd / 2} rise=2 "
+                         f"targ v(clk) val={corner.vdd / 2} rise=8\n"
+                         f"print period_{point} >> {name}{index}.txt\ndestroy all")
+        deck = _deck(corner, f"{name}{index}", "", "\n".join(lines))
+        text = _run(deck, f"{name}{index}.txt")
+        found = {int(point): float(value) for point, value in re.findall(r"(?m)^period_(\d+)\s*=\s*(\S+)", text)}
+        missing = [codes[point] for point in range(len(codes)) if point not in found]
+        if missing:
+            raise SimulationError(f"no period at {missing[:3]} at {temperature} C; see {deck.with_suffix('.log')}")
+        return {code: 6 / found[point] for point, code in enumerate(codes)}
+
+    with ThreadPoolExecutor(max_workers=len(temperatures)) as pool:
+        runs = {temperature: pool.submit(one, index, temperature) for index, temperature in enumerate(temperatures)}
+    return {temperature: run.result() for temperature, run in runs.items()}
 
 
 def check_table(table):

@@ -1,4 +1,4 @@
-"""Tuning span, band overlap and temperature drift from the DCO bench's tables."""
+"""Tuning span, band overlap and the temperature drift of the stored codes from the DCO bench's tables."""
 
 import sys
 from pathlib import Path
@@ -17,12 +17,10 @@ RANGE_SETTINGS = (0, 1, 2, 3)
 SPREAD_LIMIT_PCT = 0.1
 
 DRIFT_TABLE = "dco_drift.txt"
-DRIFT_HEADER = ["range", "band", "fine", "temp", "freq_hz"]
-DRIFT_TEMPS = ("corner", "-40", "125")
-TARGET_HZ = 640e6
-
-# the corrected code lands within one or two fine steps of the target
-TARGET_TOLERANCE = 0.01
+DRIFT_HEADER = ["ratio", "range", "band", "fine", "temp", "freq_hz", "spread_pct"]
+DRIFT_HEADER_LINE = " ".join(DRIFT_HEADER)
+DRIFT_TEMPS = ("-40", "125")
+RATIOS = range(8, 17)
 
 
 def read_table(path):
@@ -65,45 +63,55 @@ def read_table(path):
 
 
 def read_drift(path):
-    """Read the drift table into {temp label: freq_hz}, checking that every row holds the same codes."""
+    """Read the drift table into {ratio: (code, {temp label: freq_hz})}: every ratio at both ends, at one code,
+    every point settled."""
     rows = table_rows(path, DRIFT_HEADER)
 
     points = {}
-    codes = set()
     for number, fields in enumerate(rows, start=2):
-        if len(fields) != 5:
-            raise ValueError(f"{path}:{number}: expected 5 fields, got {len(fields)}")
+        if len(fields) != len(DRIFT_HEADER):
+            raise ValueError(f"{path}:{number}: expected {len(DRIFT_HEADER)} fields, got {len(fields)}")
         try:
-            codes.add(tuple(int(field) for field in fields[:3]))
-            freq = float(fields[4])
+            ratio, *code = (int(field) for field in fields[:4])
+            freq, spread = float(fields[5]), float(fields[6])
         except ValueError:
             raise ValueError(f"{path}:{number}: cannot parse {' '.join(fields)!r}") from None
-        label = fields[3]
+        label = fields[4]
+        if ratio not in RATIOS:
+            raise ValueError(f"{path}:{number}: ratio {ratio} outside 8..16")
         if label not in DRIFT_TEMPS:
             raise ValueError(f"{path}:{number}: temperature {label!r} is not one of {', '.join(DRIFT_TEMPS)}")
-        if label in points:
-            raise ValueError(f"{path}:{number}: temperature {label} appears twice")
         if not freq > 0:
-            raise ValueError(f"{path}:{number}: no frequency was measured at {label}")
-        points[label] = freq
+            raise ValueError(f"{path}:{number}: no frequency was measured for N = {ratio} at {label} C")
+        if not abs(spread) <= SPREAD_LIMIT_PCT:
+            raise ValueError(f"{path}:{number}: N = {ratio} at {label} C has not settled, its period moved by {spread:g} %")
+        stored, readings = points.setdefault(ratio, (tuple(code), {}))
+        if tuple(code) != stored:
+            raise ValueError(f"{path}:{number}: N = {ratio} is read at different codes {stored} and {tuple(code)}")
+        if label in readings:
+            raise ValueError(f"{path}:{number}: N = {ratio} at {label} C appears twice")
+        readings[label] = freq
 
-    missing = [label for label in DRIFT_TEMPS if label not in points]
-    if missing:
-        raise ValueError(f"{path}: no row at {missing[0]}, so no 640 MHz code was found or measured")
-    if len(codes) != 1:
-        raise ValueError(f"{path}: the rows hold different codes {sorted(codes)}")
+    for ratio in RATIOS:
+        if ratio not in points:
+            raise ValueError(f"{path}: no row for N = {ratio}, so its stored code was not measured")
+        missing = [label for label in DRIFT_TEMPS if label not in points[ratio][1]]
+        if missing:
+            raise ValueError(f"{path}: N = {ratio} has no row at {missing[0]} C")
     return points
 
 
 def drift_figures(points):
-    corner = points["corner"]
-    if abs(corner / TARGET_HZ - 1) > TARGET_TOLERANCE:
-        raise ValueError(f"the calibrated code gives {corner / 1e6:.1f} MHz, not 640 MHz")
-    cold, hot = points["-40"], points["125"]
+    """The drift from -40 to 125 C of the stored code farthest from zero, as a share of its frequency at -40 C."""
+    drifts = {ratio: (readings["125"] - readings["-40"]) / readings["-40"] * 100 for ratio, (_, readings) in points.items()}
+    worst = max(drifts, key=lambda ratio: (abs(drifts[ratio]), ratio))
+    _, readings = points[worst]
     return {
-        "drift_pct": (hot - cold) / cold * 100,
-        "cold_mhz": cold / 1e6,
-        "hot_mhz": hot / 1e6,
+        "drift_pct": drifts[worst],
+        "drift_ratio": worst,
+        "drift_spread_pct": max(drifts.values()) - min(drifts.values()),
+        "cold_mhz": readings["-40"] / 1e6,
+        "hot_mhz": readings["125"] / 1e6,
     }
 
 

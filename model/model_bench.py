@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from model import block_measure, loop_bench, noise, phase_model, tones
+from model import logic_search as searcher
 from model.logic_mirror import LoopLogic, trim_count, trimmed_steps
 from model.loop_model import F_REF, FRACTION_BITS, bandwidth_hz, efm_divide, lsb_seconds
 from model.spice_run import SimulationError, kit_cells
@@ -18,6 +19,8 @@ T_REF = 1 / F_REF
 RATIOS = range(8, 17)
 SEEDS = 20
 WARM_SEEDS = 20
+TEMPERATURE_SEEDS = 5
+TEMPERATURE_ENDS = (-40.0, 125.0)
 RANGE_ORDER = (1, 2, 0, 3)
 RANGE_MARGIN = 1.03
 SEARCH_CYCLES = 64
@@ -50,6 +53,17 @@ def search(oscillator, ratio, scale=1.0):
               for band in range(16)]
     goal = SEARCH_CYCLES * ratio // SEARCH_DIVIDE
     band = min(range(16), key=lambda b: (abs(counts[b] - goal), b))
+    return trimmed(oscillator, ratio, range_trim, band, scale)
+
+
+def logic_search(oscillator, ratio, scale=1.0):
+    """Range, band and trimmed steps for a ratio by the logic's own search (model/logic_search.py)."""
+    range_trim, band = searcher.search(lambda r, b, fine: oscillator.frequencies(r, b, scale)[fine], ratio)
+    return trimmed(oscillator, ratio, range_trim, band, scale)
+
+
+def trimmed(oscillator, ratio, range_trim, band, scale=1.0):
+    target = ratio * F_REF
     span = oscillator.frequencies(range_trim, band, scale)
     if not span[0] < target < span[63]:
         raise ValueError(f"calibration fails at N = {ratio}: band {band} spans {span[0] / 1e6:.1f} to {span[63] / 1e6:.1f} MHz")
@@ -73,14 +87,14 @@ def dco_spectrum(blocks):
     return noise.dco_noise_by_path(isf[0], blocks["ring_noise"])
 
 
-def calibrate(oscillator, shares, loop_noise, response=None):
+def calibrate(oscillator, shares, loop_noise, response=None, find=search):
     """Search, trim and one lock at every ratio, storing range, band, steps and the settled word.
 
     A ratio whose lock is not set within the run keeps the settled word at the run's end and is marked.
     """
     stored = {}
     for ratio in RATIOS:
-        range_trim, band, steps = search(oscillator, ratio)
+        range_trim, band, steps = find(oscillator, ratio)
         periods = oscillator.periods(range_trim, band)
         word = phase_model.solved_word(periods, shares, ratio * F_REF)
         logic = LoopLogic(steps, word, ratio)
@@ -246,20 +260,73 @@ def measure_blocks(corner):
         isf, cycle = block_measure.impulse_sensitivity(corner, (range_16, band_16, code), dac[code])
         return isf, cycle, block_measure.ring_noise(corner, (range_16, band_16, code), cycle)
 
+    # the codes that the logic's search stores, read at the corner's temperature and at the ends of the range
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    oscillator = phase_model.Oscillator(table, shape)
+    codes = logic_codes(oscillator)
+    points = sorted(set(codes.values()))
+    estimates = [oscillator.frequencies(r, b)[fine] for r, b, fine in points]
+    temperatures = [temperature] + [end for end in TEMPERATURE_ENDS if abs(end - temperature) > 0.5]
+
     # these decks share nothing, so they run at once
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=4) as pool:
         noise_run = pool.submit(sensitivity_and_noise)
         detector_run = pool.submit(block_measure.detector, corner)
         temperature_run = pool.submit(block_measure.temperature_shift, corner, (range_16, band_16, code), dac[code],
-                                      float(os.environ["SIGNOFF_TEMP"]))
+                                      temperature)
+        codes_run = pool.submit(block_measure.code_frequencies, corner, points, estimates, temperatures)
     isf, cycle, ring_noise = noise_run.result()
     offset, detector_noise = detector_run.result()
     change, shift = temperature_run.result()
-    return {"temperature_change_k": change, "temperature_shift": shift, "corner": corner.name, "table": {f"{r},{b}": list(v) for (r, b), v in table.items()}, "dac_hz": dac.tolist(),
+    at_temperatures = codes_run.result()
+    return {"temperature_change_k": change, "temperature_shift": shift,
+            "logic_codes": {str(ratio): list(point) for ratio, point in codes.items()},
+            "code_temperatures": [[level, [[*point, at_temperatures[level][point]] for point in points]] for level in temperatures],
+            "corner": corner.name, "table": {f"{r},{b}": list(v) for (r, b), v in table.items()}, "dac_hz": dac.tolist(),
             "dac_stage_current_a": dac_bias.tolist(), "range_16": range_16, "band_16": band_16, "code_16": code,
             "isf": {str(n): [p.tolist(), g.tolist()] for n, (p, g) in isf.items()},
             "cycle": {k: np.asarray(v).tolist() for k, v in cycle.items()},
             "ring_noise": ring_noise, "detector": {"offset_s": offset, "noise_s": detector_noise}}
+
+
+# relock after a temperature change since calibration
+
+def logic_codes(oscillator):
+    """{ratio: (range, band, fine)} that the logic's search stores, the fine code of the settled word."""
+    shares = phase_model.dither_shares()
+    codes = {}
+    for ratio in RATIOS:
+        range_trim, band = searcher.search(lambda r, b, fine: oscillator.frequencies(r, b)[fine], ratio)
+        word = phase_model.solved_word(oscillator.periods(range_trim, band), shares, ratio * F_REF)
+        codes[ratio] = (range_trim, band, word >> FRACTION_BITS)
+    return codes
+
+
+def band_shifts(code_temperatures, calibrated_at, moved_to):
+    """{(range, band): relative frequency change} from the calibration's temperature to another, each band
+    read at its stored code; a band read at two codes takes their mean."""
+    readings = {float(level): {tuple(int(x) for x in point[:3]): float(point[3]) for point in points}
+                for level, points in code_temperatures}
+    if calibrated_at not in readings or moved_to not in readings:
+        raise ValueError(f"no readings at {calibrated_at} and {moved_to} C")
+    before, after = readings[calibrated_at], readings[moved_to]
+    if set(before) != set(after):
+        raise ValueError("the two temperatures were read at different codes")
+    shifts = {}
+    for point in before:
+        if not (before[point] > 0 and after[point] > 0):
+            raise ValueError(f"no frequency at {point}")
+        shifts.setdefault(point[:2], []).append(after[point] / before[point] - 1)
+    return {band: float(np.mean(values)) for band, values in shifts.items()}
+
+
+def moved_oscillator(oscillator, shifts):
+    """The DCO with each (range, band) of shifts moved by its own share and every other band left as it was."""
+    table = dict(oscillator.table)
+    for key, shift in shifts.items():
+        low, high = table[key]
+        table[key] = (low * (1 + shift), high * (1 + shift))
+    return phase_model.Oscillator(table, oscillator.shape)
 
 
 # the dac bench
@@ -398,6 +465,22 @@ def main(replay=None):
     warm_shift = blocks["temperature_shift"]
     warm = relock_table(oscillator, shares, stored, loop_noise, scale=1 + warm_shift, seeds=WARM_SEEDS, drops=drops)
     (cold_key, cold_time), (warm_key, warm_time) = worst(cold), worst(warm)
+
+    # relock over ratio writes after the die moves to each end of the temperature range since the logic's
+    # calibration at the corner's temperature, every stored band moved by its own measured shift
+    logic_stored = calibrate(oscillator, shares, loop_noise, find=logic_search)
+    calibrated_at = float(blocks["code_temperatures"][0][0])
+    moves = {}
+    for moved_to in (float(level) for level, _ in blocks["code_temperatures"][1:]):
+        shifts = band_shifts(blocks["code_temperatures"], calibrated_at, moved_to)
+        times = relock_table(moved_oscillator(oscillator, shifts), shares, logic_stored, loop_noise,
+                             seeds=TEMPERATURE_SEEDS)
+        moves[moved_to] = (shifts, times, worst(times))
+    if not moves:
+        raise ValueError("the block data holds no temperature end other than the corner's")
+    temperature_time = max(value for _, _, (_, value) in moves.values())
+    temperature_misses = sum(1 for _, times, _ in moves.values() for value in times.values() if not math.isfinite(value))
+    temperature_slow = sum(1 for _, times, _ in moves.values() for value in times.values() if value > 4e-6)
     misses = sum(1 for value in cold.values() if not math.isfinite(value))
     warm_misses = sum(1 for value in warm.values() if not math.isfinite(value))
 
@@ -411,6 +494,10 @@ def main(replay=None):
         "dco_shift_20k_pct": warm_shift * 100,
         "relock_misses": misses,
         "relock_warm_misses": warm_misses,
+        "relock_temperature_us": bounded(temperature_time),
+        "relock_temperature_misses": temperature_misses,
+        "relock_temperature_slow": temperature_slow,
+        "stored_shift_spread_pct": max(100 * (max(shifts.values()) - min(shifts.values())) for shifts, _, _ in moves.values()),
         "calibration_misses": sum(1 for entry in stored.values() if not entry["locked"]),
         "lock_drops": drops[0],
         "bandwidth_mhz": worst_bandwidth / 1e6,
@@ -447,6 +534,14 @@ def main(replay=None):
                   f"{misses} of {len(cold)} changes without relock in {RELOCK_STOP_S * 1e6:.0f} us")
     report.append(f"worst relock after {blocks['temperature_change_k']:+.0f} K since calibration: {warm_time * 1e6:.3f} us at N "
                   f"{warm_key[0]} to {warm_key[1]} (seed {warm_key[2]}), DCO frequency {warm_shift * 100:+.3f} %")
+    report.append("logic's stored state: " + "; ".join(f"N={r} range {s['range']} band {s['band']} word {s['word']}"
+                                                       for r, s in logic_stored.items()))
+    for moved_to, (shifts, times, (key, value)) in moves.items():
+        report.append(f"calibrated at {calibrated_at:+.0f} C, moved to {moved_to:+.0f} C: shift by stored band (%) "
+                      + ", ".join(f"range {r} band {b} {100 * shift:+.2f}" for (r, b), shift in sorted(shifts.items()))
+                      + f"; worst relock {value * 1e6:.3f} us at N {key[0]} to {key[1]} (seed {key[2]}), "
+                      f"{sum(1 for t in times.values() if t > 4e-6)} of {len(times)} over 4 us, "
+                      f"{sum(1 for t in times.values() if not math.isfinite(t))} without relock")
     report.append(f"largest dither tone {tone_dbc:.1f} dBc at {tone_offset / 1e3:.1f} kHz, fraction {tone_frac}; "
                   f"noiseless TIE {ties[tie_frac] * 1e12:.1f} ps at fraction {tie_frac}, "
                   f"{min(ties.values()) * 1e12:.1f} ps at the best")

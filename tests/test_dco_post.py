@@ -139,10 +139,14 @@ def test_wrong_header(tmp_path):
         dco_post.read_table(path)
 
 
-def write_drift(folder, corner=640.5e6, cold=630e6, hot=642.6e6, codes=("2", "1", "33")):
-    lines = ["range band fine temp freq_hz"]
-    for label, freq in (("corner", corner), ("-40", cold), ("125", hot)):
-        lines.append(" ".join(codes) + f" {label} {freq:.12g}")
+def write_drift(folder, drifts=None, cold=400e6, spread=0.02):
+    """Every ratio at one code, 1 % up from -40 to 125 C unless drifts gives its own change in %."""
+    drifts = {ratio: 1.0 for ratio in range(8, 17)} | (drifts or {})
+    lines = [dco_post.DRIFT_HEADER_LINE]
+    for ratio, change in drifts.items():
+        code = f"{ratio} {0 if ratio < 13 else 1} {16 - ratio} 30"
+        lines.append(f"{code} -40 {cold:.12g} {spread:g}")
+        lines.append(f"{code} 125 {cold * (1 + change / 100):.12g} {-spread:g}")
     path = Path(folder) / dco_post.DRIFT_TABLE
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -153,38 +157,54 @@ def drift(path):
 
 
 def test_drift_known_answer(tmp_path):
-    values = drift(write_drift(tmp_path, cold=630e6, hot=642.6e6))
+    values = drift(write_drift(tmp_path, drifts={12: 2.0}, cold=630e6))
     assert values["drift_pct"] == pytest.approx(2.0, rel=1e-9)
+    assert values["drift_ratio"] == 12
+    assert values["drift_spread_pct"] == pytest.approx(1.0, rel=1e-9)
     assert values["cold_mhz"] == pytest.approx(630.0, rel=1e-9)
     assert values["hot_mhz"] == pytest.approx(642.6, rel=1e-9)
 
 
-def test_drift_sign_follows_the_ends(tmp_path):
-    assert drift(write_drift(tmp_path, cold=660e6, hot=627e6))["drift_pct"] == pytest.approx(-5.0, rel=1e-9)
-    assert drift(write_drift(tmp_path, cold=627e6, hot=660e6))["drift_pct"] == pytest.approx(100 * 33 / 627, rel=1e-9)
+@pytest.mark.parametrize("drifts", [{8: -5.0, 16: 4.0}, {8: 4.0, 16: -5.0}])
+def test_drift_worst_ratio_either_order_and_sign(tmp_path, drifts):
+    values = drift(write_drift(tmp_path, drifts=drifts))
+    worst = min(drifts, key=lambda ratio: drifts[ratio])
+    assert values["drift_pct"] == pytest.approx(-5.0, rel=1e-9)
+    assert values["drift_ratio"] == worst
+    assert values["drift_spread_pct"] == pytest.approx(9.0, rel=1e-9)
 
 
-def test_drift_needs_a_code_at_640_mhz(tmp_path):
-    with pytest.raises(ValueError, match="not 640 MHz"):
-        drift(write_drift(tmp_path, corner=620e6))
+def test_drift_missing_ratio(tmp_path):
+    path = write_drift(tmp_path)
+    path.write_text("\n".join(line for line in path.read_text().splitlines() if not line.startswith("14 ")) + "\n")
+    with pytest.raises(ValueError, match="no row for N = 14"):
+        drift(path)
 
 
 def test_drift_missing_end(tmp_path):
     path = write_drift(tmp_path)
-    path.write_text("\n".join(line for line in path.read_text().splitlines() if " 125 " not in line) + "\n")
-    with pytest.raises(ValueError, match="no row at 125"):
+    lines = path.read_text().splitlines()
+    lines = [line for line in lines if not (line.startswith("9 ") and " 125 " in line)]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(ValueError, match="N = 9 has no row at 125"):
         drift(path)
 
 
 def test_drift_failed_point(tmp_path):
     with pytest.raises(ValueError, match="no frequency"):
-        drift(write_drift(tmp_path, hot=0.0))
+        drift(write_drift(tmp_path, drifts={10: -100.0}))
+
+
+@pytest.mark.parametrize("spread", [0.5, -0.5])
+def test_drift_unsettled_point(tmp_path, spread):
+    with pytest.raises(ValueError, match="not settled"):
+        drift(write_drift(tmp_path, spread=spread))
 
 
 def test_drift_codes_must_agree(tmp_path):
     path = write_drift(tmp_path)
     lines = path.read_text().splitlines()
-    lines[3] = lines[3].replace("2 1 33", "2 1 34", 1)
+    lines[2] = lines[2].replace("8 0 8 30", "8 0 8 31", 1)
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(ValueError, match="different codes"):
         drift(path)
@@ -192,7 +212,7 @@ def test_drift_codes_must_agree(tmp_path):
 
 def test_drift_garbled_and_missing(tmp_path):
     path = write_drift(tmp_path)
-    path.write_text(path.read_text().replace("642600000", "64x600000"))
+    path.write_text(path.read_text().replace("400000000", "40x000000", 1))
     with pytest.raises(ValueError, match="cannot parse"):
         drift(path)
     path.unlink()
@@ -206,9 +226,10 @@ def test_script_prints_figures_and_fails_without_table(tmp_path):
     run = run_post("dco_post", tmp_path)
     assert run.returncode == 0, run.stderr
     printed = dict(line.split(" = ") for line in run.stdout.splitlines())
-    assert set(printed) == {"f_min_mhz", "f_max_mhz", "overlap_pct", "drift_pct", "cold_mhz", "hot_mhz"}
+    assert set(printed) == {"f_min_mhz", "f_max_mhz", "overlap_pct", "drift_pct", "drift_ratio", "drift_spread_pct",
+                            "cold_mhz", "hot_mhz"}
     assert float(printed["overlap_pct"]) == pytest.approx(33.0, abs=1e-4)
-    assert float(printed["drift_pct"]) == pytest.approx(2.0, abs=1e-4)
+    assert float(printed["drift_pct"]) == pytest.approx(1.0, abs=1e-4)
 
     (tmp_path / dco_post.DRIFT_TABLE).unlink()
     run = run_post("dco_post", tmp_path)
