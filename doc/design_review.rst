@@ -418,3 +418,8 @@ The fifth review read the quiet DCO's sign-off, its clean-clone CI run of 91.4 m
      - a sound circuit fails, small margins read as real
      - The figure is the fitted peak plus two standard errors, and the standard error is bounded at a tenth of the limit.
      - Supply bench tests and ``supply_ripple``.
+   * - 70
+     - Documents hid the DCO's range at ff and 125 °C, the start-up wait's conditions, relock's write timing, bench codes called stored and the power's undriven spine.
+     - failures read as met
+     - Stated, with codes and runs.
+     - ``corner_crossings``, ``relock`` (pending).

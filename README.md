@@ -34,7 +34,7 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 | highest DCO frequency | at least 640 MHz | 1014.7 | 779.9 | 1353.8 | `dco`, schematic |
 | band overlap | at least 25 % | 141.4 | 59.6 | 174.9 | `dco`, schematic |
 | drift of the stored 640 MHz codes, -40 to 125 °C | ±3 % | +0.35 | +0.25 | +8.89 | `dco`, schematic (pending at ff) |
-| period shift from 20 mV at 10 MHz on the rail, fitted peak plus two standard errors, worse of the stored 640 and 320 MHz codes | at most 0.4 % | 0.194 | 0.284 | 0.125 | `supply`, schematic |
+| period shift from 20 mV at 10 MHz on the rail, fitted peak plus two standard errors, worse of the bench's 640 and 320 MHz codes | at most 0.4 % | 0.194 | 0.284 | 0.125 | `supply`, schematic |
 | `vreg` at -40 and 125 °C | 1.35 to 1.45 V | 1.389 to 1.419 | 1.377 to 1.406 | 1.398 to 1.431 | `regulator`, schematic |
 | bias start-up from 0 V at -40 and 125 °C | at most 1.5 us | 1.10 to 1.37 | 1.42 to 1.46 | 0.95 to 1.17 | `regulator`, schematic |
 | reference filter bypass opened after `bias_en`, -40 and 125 °C | at most 20 us | 9.20 to 12.10 | 10.93 to 16.61 | 7.69 to 8.99 | `reference_filter`, schematic |
@@ -50,9 +50,9 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 | phase detector offset, 20 mismatch samples | ±10 ps | -0.75 to 6.56 | | | `bbpd`, schematic |
 | lock reached and held | 1 | 1 | 1 | 1 | `loop`, settling and transistor runs |
 | deterministic TIE at 640 MHz | at most 40 ps | 24.8 | 24.8 | 24.9 | `loop`, settling run |
-| tile-rail power at 640 MHz | at most 14 mW | 3.35 | | | `loop`, transistor run (analog blocks and kit drivers, logic not included) |
+| tile-rail power at 640 MHz | at most 14 mW | 3.35 | | | `loop`, transistor run (analog blocks and kit drivers, logic not included, spine not driven) |
 | model against the transistor run, share of the start error | at most 20 % | 1.6 | 18.6 | 4.8 | `loop`, model from the transistor run's state |
-| worst relock over 72 ratio changes and 20 seeds | at most 4 us | 2.48 | 2.50 | 2.48 | `model` |
+| worst relock over 72 ratio changes and 20 seeds | at most 4 us | 2.48 | 2.50 | 2.48 | `model` (pending, fails for some write timings) |
 | worst relock after a 20 K change since calibration | at most 4 us | 2.60 | 2.48 | 2.48 | `model` |
 | tracking bandwidth, ratio farthest from 1 MHz | 0.65 to 1.35 MHz | 0.498 | 1.473 | 1.258 | `model` (pending) |
 | lock drops in the model's noisy runs | 0 | 5 | 7 | 2 | `model` (pending) |
@@ -74,6 +74,10 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 
 Every row above except those marked * comes from the clean-clone run of .ci/run on commit 7d38759 with an empty HOME, read from its run folders, and so do the noise at `vreg` at tt and the output impedance. The noise at `vreg` at ss and ff, which no row judges, is from the clean-clone run on commit a99cd23. The run took 30.5 minutes on 8 cores and 168.6 CPU minutes (spec stage 24.1, faults 5.5, all four faults caught) and ended SIGNOFF OPEN, with every miss on the pending list; the wall time is 0.5 minutes over the 30 of "Tile clock generator architecture", section Verification, and stands as ci_time in signoff/pending (CPU by bench and corner in the CI time note). Figures marked * come from `make fine-step` (commits 53027e8 and 7f152d8), `python3 model/acquisition.py`, `make efm-timing` and `make logic-area` on the present logic.
 
+The sign-off corners pair ff with -40 °C. At ff and 125 °C the DCO fails the lowest DCO frequency row at 1.71 V and at 1.89 V (`dco` bench at that crossing on the present netlists). Its slowest code (range 0, band 15, fine 0) runs above 530 MHz, the bands of range 0 no longer overlap, and N = 8 to 14 cannot lock there. At tt and 125 °C the slowest code sits at the 320 MHz limit. The failure stands in signoff/pending under `corner_crossings` (crossings note).
+
+The figures of the `supply`, `dac`, `dco_noise` and `loop` benches, and the `model` bench's relock, bandwidth, jitter and TIE, are read at the code of each bench's own search, which tries the ranges in the order 1, 2, 0 and 3. The logic's search tries 0, 1, 2 and 3 and takes the first range whose band 15 at fine 0 and band 0 at fine 63 hold the ratio with about 3 % to spare, so the two do not always agree. At ff the logic stores N = 16 at range 0, band 0, where the benches take range 1, band 11, and their ff figures are not those of the stored code. At tt both take range 1, band 3 for N = 16, and the logic's fine code of about 42 lies above the benches' 39 to 41. Each bench's note names the code at which its figures were read.
+
 The model applies every fine-code change at once. The fine step bench's steps run past their settled change for 100 to 300 ns, because `vreg` moves by about 2 mV with each 8-code edge and the ring follows it (a scratch run with `vreg` held by an ideal source stayed within about 4 %), so its fit of a share at once and a lag stops above a whole step (1.25 at tt). The bench holds two 2.3 us runs of the chain at each corner and runs outside CI as `make fine-step CORNER=tt` (or ss, ff), with its last recorded figures under `fine_step` in signoff/pending.
 
 The DCO's current path is filtered. Both starver gate lines pass 1 Mohm into about 100 pF, a pole near 1.6 kHz, and the six fine bits act after the filters as legs on the same lines in every stage, each always conducting and steered at its drain into its stage or into a shared dump, with a dummy that keeps the stage node's capacitance independent of the code. `filter_bypass` shorts the filters at start-up and after a range change. The model estimates the DCO's phase noise from .noise at 20 bias points of the oscillating ring, weighted by the impulse sensitivity and split into each stage's own devices, the shared bias lines and `vreg`. The shared lines, which gave about -77 dBc/Hz at 1 MHz from 640 MHz in the first DCO, now lie below the other paths. The remaining noise is the flicker of each stage's own devices and of the regulator near 100 kHz, which still drops lock in some of the model's noisy runs and holds the trimmed bandwidth below its row at some ratios. The estimate runs as a bench of its own, `dco_noise`, which finds the N = 16 code by a narrow search and gives the paths in two to four CPU minutes a corner, so the planted fault of the NMOS line's filter is rerun at every corner. The total misses the plan's budget of -103 dBc/Hz at tt and -100 at every corner by 3 to 6 dB (pending).
@@ -90,16 +94,20 @@ The whole transistor deck (about 490 kit devices and the logic in d_cosim) costs
 
 | Run | Contents | Figures |
 |---|---|---|
-| transistor run | the whole transistor deck (spice/pll.spice) from the settled node voltages of its analog blocks at the stored codes, divider released 1 ns late, ten reference cycles after the release | clk over its first 20 cycles within 0.1 % of the settled clk, 16 clk edges in every div period, a late `div` pulled in on every cycle after the loop's latency by at least two slew steps in all, `power_mw` over the last four cycles, the divider's timing for the settling run, and the detector error of every cycle for the model comparison |
+| transistor run | the whole transistor deck (spice/pll.spice) from the settled node voltages of its analog blocks at the search's codes, divider released 1 ns late, ten reference cycles after the release | clk over its first 20 cycles within 0.1 % of the settled clk, 16 clk edges in every div period, a late `div` pulled in on every cycle after the loop's latency by at least two slew steps in all, `power_mw` over the last four cycles with the spine not driven, the divider's timing for the settling run, and the detector error of every cycle for the model comparison |
 | settling run | the product logic with a behavioural oscillator and dividers (tb/settling_cosim.sv), fitted to the DCO's periods and the divider's timing measured on transistors at the same corner, and the transistor bbpd, for 5 us | lock time, `locked` (lock set before the 1.6 us TIE window and held, on frequency, and the transistor run's checks passed), `tie_pp_ps` over the window |
 
-Both start from the state that calibration would have stored, entered through the logic's restore path: range and band from a search, the gain trim's count for the measured fine gain, and the 14-bit word solved from the DCO's periods at the codes the modulator visits. The analog blocks are first run for 1.5 us at the stored codes until the regulator settles, and the periods are measured from that settled state, because the regulator overshoots by about 2 % for over a microsecond after the operating point. `step_error_pct` is the largest gap between the model, started from the transistor run's word, periods and first detector error, and the transistor run's detector error, cycle by cycle, as a share of that first error. Every fine leg switched in brings its drain node's charge from `dump` into its stage, so the model lengthens each `efm_clk` period by the delay of a unit switched in times the units switched in at its edge, a delay that the bench measures with the stored fine code and the next alternating on every `efm_clk` edge. With it the model agrees within 1.55, 18.60 and 4.84 % at tt, ss and ff (clean-clone run on commit 7d38759), against 22.2 and 28.5 % at tt and ss without it. `make loop-transistor` runs the whole transistor deck for the full 5 us (bench `loop_transistor`, which no row reads); it has not been run yet and is listed in signoff/pending.
+Both start from a calibrated state entered through the logic's restore path: range and band from the bench's own search (ranges in the order 1, 2, 0 and 3, so range 1 at ff where the logic stores range 0), the gain trim's count for the measured fine gain, and the 14-bit word solved from the DCO's periods at the codes the modulator visits. The analog blocks are first run for 1.5 us at those codes until the regulator settles, and the periods are measured from that settled state, because the regulator overshoots by about 2 % for over a microsecond after the operating point. `step_error_pct` is the largest gap between the model, started from the transistor run's word, periods and first detector error, and the transistor run's detector error, cycle by cycle, as a share of that first error. Every fine leg switched in brings its drain node's charge from `dump` into its stage, so the model lengthens each `efm_clk` period by the delay of a unit switched in times the units switched in at its edge, a delay that the bench measures with the search's fine code and the next alternating on every `efm_clk` edge. With it the model agrees within 1.55, 18.60 and 4.84 % at tt, ss and ff (clean-clone run on commit 7d38759), against 22.2 and 28.5 % at tt and ss without it. `make loop-transistor` runs the whole transistor deck for the full 5 us (bench `loop_transistor`, which no row reads); it has not been run yet and is listed in signoff/pending.
+
+`lock` needs two 32-cycle windows, so it cannot be set within the ten reference cycles of the transistor run. `out_en`, which rises only with `lock`, is therefore low in that run, and the 250 fF spine is not driven in its `power_mw`. With the spine driven at 640 MHz, the analog blocks, the divider and the detector drew 4.06 mW at tt in a transistor run on the present netlists.
 
 The `loop` bench runs its search, its transistor run and its settling run as three processes in turn, because each takes its start from the one before, and prints a line to stderr as each starts and ends, which `make loop` shows. At ff they took 8.1, 9.3 and 0.6 minutes of CPU and the `model` bench 12.0, which runs its independent decks at once (`signoff sim` on commit 7f152d8, cpu_seconds.txt in each run folder, CI time note).
 
 ### Loop logic
 
-After the 20 us bias wait, which covers the release of the regulator's reference filter, the logic calibrates every ratio (or only the programmed one): a range and band search counting `efm_clk` at /4 over 64 reference cycles, the band pair steps and the range steps of every boundary up to one range above that of N = 16, at N = 16 over 256 cycles and held in codes at each band's own frequency, the gain trim (fine 16 and 48 over 128 cycles each), and one lock per ratio that stores range, band, trim count and the 14-bit word. Acquisition is a slew of 256 ps a reference cycle with the integral frozen until `up` first changes sign, then gears that halve the proportional step down to the trimmed tracking step, each lasting at least 8 edges and ending three edges after the second sign change of `up` in it, then tracking. A ratio write loads the stored state plus the drift register, orders `efm_sel` against the codes so `efm_clk` never exceeds 280 MHz, realigns the divider and runs the acquisition again. In lock the logic steps band or range when the integer part leaves 6 to 57. Two windows with the count of `up` outside 4 to 28 restart the gears from the 64 ps step. A window whose `efm_clk` count is more than two counts from its target clears `lock`, and because the slew alone moves the frequency by only 1 %, the word then holds the integral for one window with the divider in reset, the integral moves by that window's frequency error, and the divider is released with the slew. A loss of lock for 8 us lowers `out_en` and searches again. `filter_bypass` is high through the 20 us bias wait and for 40 reference cycles from every change of the range register, and shorts the DCO's gate line filters while it is high. The logic is described in doc/notes/logic.md.
+`bias_en` is low while `rst_n` is low and rises on the first `ref` edge after its release, and the logic then waits 20 us (800 reference cycles) for the bias and the regulator's reference filter. It then calibrates every ratio (or only the programmed one): a range and band search counting `efm_clk` at /4 over 64 reference cycles, the band pair steps and the range steps of every boundary up to one range above that of N = 16, at N = 16 over 256 cycles and held in codes at each band's own frequency, the gain trim (fine 16 and 48 over 128 cycles each), and one lock per ratio that stores range, band, trim count and the 14-bit word. Acquisition is a slew of 256 ps a reference cycle with the integral frozen until `up` first changes sign, then gears that halve the proportional step down to the trimmed tracking step, each lasting at least 8 edges and ending three edges after the second sign change of `up` in it, then tracking. A ratio write loads the stored state plus the drift register, orders `efm_sel` against the codes so `efm_clk` never exceeds 280 MHz, realigns the divider and runs the acquisition again. In lock the logic steps band or range when the integer part leaves 6 to 57. Two windows with the count of `up` outside 4 to 28 restart the gears from the 64 ps step. A window whose `efm_clk` count is more than two counts from its target clears `lock`, and because the slew alone moves the frequency by only 1 %, the word then holds the integral for one window with the divider in reset, the integral moves by that window's frequency error, and the divider is released with the slew. A loss of lock for 8 us lowers `out_en` and searches again. `filter_bypass` is high through the 20 us bias wait and for 40 reference cycles from every change of the range register, and shorts the DCO's gate line filters while it is high. The logic is described in doc/notes/logic.md.
+
+The 20 us wait covers the release of the reference filter only when `bias_en` rises after the tile rail has settled, and after `bias_en` has been low long enough for the filter to discharge. `rst_n` must therefore be released after the rail has settled, and a reset of a running tile must hold it low for that time, which a 5 us reset does not. Otherwise `vreg` is still low at the end of the wait and recovers over about a millisecond, so calibration is taken on a low `vreg` (bias and regulator note).
 
 The register block is written on `ref` through `reg_write`, `reg_address` and `reg_wdata`, and read on `reg_rdata`:
 
@@ -133,6 +141,8 @@ A write of a stored ratio (0x10 to 0x18) is the restore path. It sets the word, 
 
 
 The acquisition schedule was sized from the table of `python3 model/acquisition.py` (20 noise seeds, word errors up to ±512 units, phase errors up to 3.8 ns, the DCO gains of tt, ss and ff, N = 8, 12 and 16), whose worst entry is 3.20 us at tt, 2.40 us at ss and 3.20 us at ff with the lock flag set. `make efm-timing` synthesises the logic for the slow Liberty (sky130_fd_sc_hd, ss, 100 °C, 1.60 V) and times the `efm_clk` domain unplaced with a 5 % derate: the worst setup slack is -0.94 ns at 3.6 ns, on the modulator's recurrence.
+
+The relock row fails for some write timings. `lock` is set only at the end of a later 32-cycle window, so the relock time depends on where the write falls against the windows. The model bench's 2.48 us does not cover this. In the logic bench a shift of the calibration's timing alone moved the relock from N = 10 to 13 to 4137.5 ns, and a run of the present logic at ff took about 4.2 us for the same change. The row stands in signoff/pending as `relock` (logic note).
 
 ### Planted faults
 

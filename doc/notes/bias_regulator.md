@@ -4,7 +4,7 @@
 
 The bias block is unchanged. A beta multiplier in weak inversion (xn1, xn2 of ratio 8, xrs of about 7.6 kohm in high_po) gives `iref_reg`, about 10 uA rising with temperature, and `iref_dco` adds a falling V_BE/R current to a small copy of it, so the ring's frequency at fixed codes stays nearly flat over temperature. A weak start-up device pulls the PMOS gate line to ground until the core passes about 2 uA.
 
-The regulator holds `vreg` at 1.40 V for the DCO. Its reference is `iref_reg` through a 53 kohm high_po resistor and a diode-connected PNP (about 1.25 V), filtered by 7 Mohm and 40 pF (pole near 570 Hz). The start-up sequence of the filter is kept: a replica divider precharges the 40 pF while a bypass shorts the filter resistor, the capacitor is connected at about 3 us and the bypass opens 8 to 17 us after `bias_en`. The connect switch is now a wide lvt device (24/0.35 um), because the channel resistance of the former 2 um switch put 8 nV/√Hz on `vreg`. A second lvt switch (xfb_precharge) holds `fb` on the replica during the precharge, so the divider's bypass capacitor does not set the start-up.
+The regulator holds `vreg` at 1.40 V for the DCO. Its reference is `iref_reg` through a 53 kohm high_po resistor and a diode-connected PNP (about 1.25 V), filtered by 7 Mohm and 40 pF (pole near 570 Hz). The start-up sequence of the filter is kept: a replica divider precharges the 40 pF while a bypass shorts the filter resistor, the capacitor is connected at about 3 us and the bypass opens 8 to 17 us after `bias_en`. The release falls within the logic's 20 us wait only when `bias_en` rises after the tile rail has settled and after it has been low long enough for the filter to discharge. With vdd and `bias_en` ramped together over 100 us, `vreg` at the end of the wait was 1.21 V at ss and 1.12 V at ff and 125 °C, and after a reset that held `bias_en` low for 5 us it was 1.29 V at tt and 1.23 V at ss (runs on the present netlists). It then recovers over about a millisecond, so calibration is taken on a low `vreg`. The connect switch is now a wide lvt device (24/0.35 um), because the channel resistance of the former 2 um switch put 8 nV/√Hz on `vreg`. A second lvt switch (xfb_precharge) holds `fb` on the replica during the precharge, so the divider's bypass capacitor does not set the start-up.
 
 The error amplifier has no degeneration. Its NMOS input pair (640/1 um each, 640 um²) runs near weak inversion at about 97 uA a side (gm 2.25 mS at tt) from a 3 kohm tail resistor, into lvt PMOS mirror loads (48/2 um) with a quarter of the pair's gm. A series 3.5 kohm and 27 pF network on the amplifier output sets a flat mid-band gain above a zero near 1.7 MHz. The output drives an NMOS stage with a 4 kohm source resistor, so the current gain to the pass device does not follow the load, into an lvt PMOS diode that mirrors 1:40 into the lvt pass device (320/0.5 um). The pass device and the diode are lvt because with regular devices `pg` sat near 0.6 V and left the driver in triode at 2 mA. The divider is about 96 kohm over 810 kohm in high_po (1.5 uA), and 34 pF of PMOS capacitance in accumulation (gate on `vreg`, well on `fb`, 0.15 V apart) across its upper resistor shorts its noise at `fb` above about 55 kHz. About 400 pF of NMOS capacitance (48,000 um²) decouples `vreg`.
 
@@ -13,7 +13,7 @@ The loop crosses over well above 1 MHz, so `vreg` is a low, flat impedance acros
 | Port | Block | Direction | Description |
 |---|---|---|---|
 | `vdd`, `vss` | both | supply | tile rail and ground |
-| `bias_en` | bias | input | high enables the bias, 1.8 V CMOS |
+| `bias_en` | bias | input | high enables the bias, 1.8 V CMOS, to rise only on a settled rail with the reference filter discharged |
 | `iref_reg` | bias | output | about 10 uA into the regulator reference |
 | `iref_dco` | bias | output | about 17 uA at 27 °C into the DCO, falling with temperature |
 | `iref` | regulator | input | reference current, the node carries the reference voltage |

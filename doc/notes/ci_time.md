@@ -39,7 +39,7 @@ Figures are CPU of one bench or process, measured side by side where a saving is
 | DAC curve from operating points, `dac_monotonic` on a `dac` bench | faults stage 22.0 to 7.1 minutes | yes |
 | nodesets on the model bench's ring starts | points moved up to 0.9 % | no |
 | loop bench as three processes | each under 15 CPU minutes | yes |
-| loop bench's blocks at a 125 ps step limit | stored word moved two units | no |
+| loop bench's blocks at a 125 ps step limit | solved word moved two units | no |
 | load step holds of 1 us | 11.5 against 23.7 minutes at ff | yes |
 | KLU in the divider and load step decks | 9 to 10 % less, equal figures | yes |
 | KLU in the supply deck (old figure) | shift at 640 MHz 0.28 to 0.39 % | no |

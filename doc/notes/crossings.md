@@ -68,7 +68,7 @@ CPU is the user time of the whole `signoff sim` command from `/usr/bin/time`, on
 | `bbpd` | tt, passives low, samples 1 and 2 | the same figures to the last digit | met | 87 |
 | `dco` | ss, 1.71 V, -40 °C | `f_min_mhz` 136.7, `f_max_mhz` 680.7, `overlap_pct` -84, no drift figure | `band_overlap` missed, `dco_drift` not measured | 396 |
 
-The rows without a CPU time are from an earlier round of crossings with the same commands. These runs are of the blocks as they stood before the DCO's current path and the regulator were rebuilt for noise, so the DCO, regulator, reference filter, supply and band change crossings must be run again on the present blocks (listed as `corner_crossings`).
+The rows without a CPU time are from an earlier round of crossings with the same commands. These runs are of the blocks as they stood before the DCO's current path and the regulator were rebuilt for noise, so the regulator, reference filter, supply and band change crossings and the DCO at ss and -40 °C must be run again on the present blocks (listed as `corner_crossings`). The DCO at ff and 125 °C was run on the present netlists (section DCO at ff and 125 °C).
 
 The `bbpd_offset` row is judged at tt only, with 20 mismatch samples, and `resolve_ok` is not a row. They are given against the block's own budget (offset ±10 ps, a 1 ps difference resolved within 12 ns).
 
@@ -94,4 +94,8 @@ The block is not mended. A trial in the scratch deck added two NMOS devices (W =
 
 ## DCO at ss and -40 °C
 
-At ss and -40 °C the DCO's fine range collapses as the range setting rises, to 1 % at range 3 (673.7 to 680.7 MHz at band 0), so adjacent bands no longer overlap. The PMOS reference at 3.4 times `iref` needs about 1 V of gate drive there, and the fine DAC cells (L = 5 um) on the same gate then lack the drain headroom above `nbias` to stay in saturation. The post script gave no figures because the drift search found no code, and the range figures above were computed from the run's table with the same script's functions. This is also the cause of the +6.9 % drift at ss, whose stored code sits in range 3. It is not mended. A lower `nbias`, or a DAC whose cells do not share the reference's gate drive, is needed. The DCO was not run at ff with 1.71 V and 125 °C or at the passive corners.
+At ss and -40 °C the DCO's fine range collapses as the range setting rises, to 1 % at range 3 (673.7 to 680.7 MHz at band 0), so adjacent bands no longer overlap. The PMOS reference at 3.4 times `iref` needs about 1 V of gate drive there, and the fine DAC cells (L = 5 um) on the same gate then lack the drain headroom above `nbias` to stay in saturation. The post script gave no figures because the drift search found no code, and the range figures above were computed from the run's table with the same script's functions. This is also the cause of the +6.9 % drift at ss, whose code in the `dco` bench's search sat in range 3. It is not mended. A lower `nbias`, or a DAC whose cells do not share the reference's gate drive, is needed. The present DCO has not been run at ss and -40 °C or at the passive corners.
+
+## DCO at ff and 125 °C
+
+The `dco` bench at ff and 125 °C on the present netlists fails the `range_low` row at 1.71 V and at 1.89 V. The slowest code (range 0, band 15, fine 0) runs above 530 MHz against the 320 MHz limit, the bands of range 0 no longer overlap, and N = 8 to 14 cannot lock there. At tt and 125 °C the slowest code sits at the 320 MHz limit. The failure stands in signoff/pending under `corner_crossings`.

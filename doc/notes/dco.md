@@ -4,7 +4,7 @@
 
 The DCO is a three-stage current-starved ring on `vreg`. Its current path is built so that nothing the three stages share carries noise near the loop bandwidth. The current from `iref` (about 18 uA at 27 °C, falling with temperature so that the frequency at fixed codes stays nearly flat) flows into an NMOS diode (xref), whose copies of 1.6 + 2.4 `range` times `iref` are switched at their drains into the PMOS line diode (xpa). A unity PMOS copy feeds the NMOS line diode (xnd). Each diode drives its gate line (`pline`, `nline`) through 1 Mohm of xhigh_po poly into about 100 pF of MOS capacitance, so the lines' pole lies near 1.6 kHz. The PMOS line's capacitor is tied to `vreg`, so the line follows the rail above the pole and the supply does not reach the starvers' gate drive. `filter_bypass` shorts both resistors at start-up and for 40 reference cycles after a range change, when the lines must follow a new reference within 1 us.
 
-Every device on a line is one unit (NMOS W/L 1/0.6, PMOS lvt W/L 1/0.5), so the ratios hold at every corner. Each stage's starvers are 200 units, ten times their diode, and beside them sit the fine legs of bits 0 to 5 (1 to 32 units) on each line. One unit is about 0.5 % of a starver's current, which gives 0.19 to 0.25 % of frequency a code. Each leg always conducts and is steered at its drain, into its stage's starver node or into the shared `dump` node, so its channel charge and the lines' charge do not change with the code. Parked PMOS legs feed parked NMOS legs through `dump`, and a pair of diodes there carries only their mismatch. A parked leg conducts from `vreg` all the time, while a leg in its stage conducts only while the stage switches, so the ring's current from `vreg` falls by 10 to 13 uA a fine code at the stored 640 MHz codes. A shunt on `vreg` that would hold the load nearly constant was drawn and left out, because it cost rail rejection (note on the shunt on `vreg`). While a leg is parked, a dummy switch whose source is drawn as large as the leg's drain node takes its place on the starver node, because the starver node's capacitance alone moves the frequency with the code (see failures).
+Every device on a line is one unit (NMOS W/L 1/0.6, PMOS lvt W/L 1/0.5), so the ratios hold at every corner. Each stage's starvers are 200 units, ten times their diode, and beside them sit the fine legs of bits 0 to 5 (1 to 32 units) on each line. One unit is about 0.5 % of a starver's current, which gives 0.19 to 0.25 % of frequency a code. Each leg always conducts and is steered at its drain, into its stage's starver node or into the shared `dump` node, so its channel charge and the lines' charge do not change with the code. Parked PMOS legs feed parked NMOS legs through `dump`, and a pair of diodes there carries only their mismatch. A parked leg conducts from `vreg` all the time, while a leg in its stage conducts only while the stage switches, so the ring's current from `vreg` falls by 10 to 13 uA a fine code at the 640 MHz codes of the benches' own search (note on the shunt on `vreg`). A shunt on `vreg` that would hold the load nearly constant was drawn and left out, because it cost rail rejection (note on the shunt on `vreg`). While a leg is parked, a dummy switch whose source is drawn as large as the leg's drain node takes its place on the starver node, because the starver node's capacitance alone moves the frequency with the code (see failures).
 
 The inverter devices are much stronger than the starvers, so the starvers set the current. The NMOS inverter device is twice minimum length, since its flicker noise on the edges was the second largest of a stage's own. The PMOS devices on the lines are pfet_01v8_lvt, because a pfet_01v8 diode needs about 1.2 V of gate drive at these currents.
 
@@ -39,6 +39,7 @@ The corner figures of the `dco` bench are in the README with the run that made t
 ## Open points
 
 - The stored 640 MHz codes move by +0.35 % at tt and +0.25 % at ss from -40 to 125 °C, but by +8.89 % at ff, where they sit at range 1 (`signoff sim signoff/pll.toml dco` on commit 71cbb73, read from settled cycles; the earlier reading within a few cycles of the operating point gave -0.42, -0.42 and +8.06 %). The slope depends on the range, that is on the current density of the ring. A 60 ns transient of the bias, regulator, DCO and level shifter at ff on commit 79d9a01 read +7.4 % at range 1, band 11, fine 34 and -5.2 % at range 2, band 15, fine 32, while `iref` fell from 26.4 to 11.8 uA and `vreg` from 1.433 to 1.393 V. One slope of the reference therefore cannot hold every range. A base current with a steeper fall and range legs with a flatter one would give each range its own slope, but this is not built.
+- At ff and 125 °C, a crossing outside the sign-off corners, the `range_low` row fails at 1.71 V and at 1.89 V (`dco` bench at that crossing on the present netlists). The slowest code (range 0, band 15, fine 0) runs above 530 MHz against the 320 MHz limit, the bands of range 0 no longer overlap, and N = 8 to 14 cannot lock there. At tt and 125 °C the slowest code sits at the limit. It stands in signoff/pending under `corner_crossings`.
 - At ss the schematic reaches 782 MHz. An extracted ring at 0.8 of the schematic would barely reach 640 MHz there, so the fixed load and the range trim must be revisited with the first extraction.
 - The ring start relies on `.ic` on `xdco.ring1`, which must remain a labelled net once the layout is extracted.
 

@@ -1,6 +1,6 @@
 # DCO noise bench
 
-The `dco_noise` bench (model/dco_noise.py) gives the model's estimate of the DCO's phase noise at the code that calibration stores for N = 16, without the rest of the `model` bench, so that its rows and the planted fault of the DCO's current path can run at every corner within a few CPU minutes. It holds every block in `cell`, as the `model` bench does, and runs the tuning chain of that bench (bias, regulator, DCO, level shifter, spine capacitor and the divider's input inverter).
+The `dco_noise` bench (model/dco_noise.py) gives the model's estimate of the DCO's phase noise at the N = 16 code of its own search, without the rest of the `model` bench, so that its rows and the planted fault of the DCO's current path can run at every corner within a few CPU minutes. It holds every block in `cell`, as the `model` bench does, and runs the tuning chain of that bench (bias, regulator, DCO, level shifter, spine capacitor and the divider's input inverter).
 
 ## Code
 
@@ -12,7 +12,7 @@ The code is found with as few points as the calibration's search reads, each run
 | band | fine 32 of the bands that a bisection on the search's count (64 reference cycles of `efm_clk` at /4) and its neighbours need, the band whose count lies nearest 256 |
 | fine | fine 0 and 63 of that band, a quadratic through fine 0, 32 and 63, and the word solved with the modulator's dither shares |
 
-The `model` bench takes its code from the DAC's operating-point curve, so the two benches can differ by a code or two (fine 41 here against 39 in the model bench at tt). A first run at fine 43 (a linear fit) read every path within 0.22 dB of the run at fine 41.
+The logic's search tries range 0 first, so at ff the bench's code is not the one that the logic stores (antler-tile, section Results). The `model` bench takes its code from the DAC's operating-point curve, so the two benches can differ by a code or two (fine 41 here against 39 in the model bench at tt). A first run at fine 43 (a linear fit) read every path within 0.22 dB of the run at fine 41.
 
 ## Estimate
 

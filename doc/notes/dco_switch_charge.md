@@ -15,7 +15,7 @@ One node cannot sit near both starver nodes, because the two swings add up to th
 
 ## Dithered DAC bench
 
-The `dac` bench holds the dithered DAC to `dac_monotonic`. It takes the static curve from the DCO's operating points at every fine code in the band that the search takes for 640 MHz, as before, and measures the delay of a unit switched in from three runs of the analog blocks from their operating point, over the same 40 periods: the code just below the carry into `fine3` or a higher bit that lies nearest the N = 16 code, the code above it, and the two alternating on every `efm_clk` edge at N = 16. A pair across such a carry alternates at least 15 units, so the delay stands well above the runs' own spread. The mean frequency at every word from 1.0 to 61.996 codes then follows from the modulator's pairs of successive dither values over a whole cycle of 251² edges, each `efm_clk` period lasting three DCO periods of its code plus the delay for the units switched in at its edge. `dac_reversals` counts the steps of 1/256 code at which that mean falls. Fractions that scale to one modulator input give equal frequencies, and such flat steps are not counted. `dac_static_reversals` (row `dac_static_monotonic`) counts the static codes that do not rise.
+The `dac` bench holds the dithered DAC to `dac_monotonic`. It takes the static curve from the DCO's operating points at every fine code in the band that the model bench's search takes for 640 MHz (ranges in the order 1, 2, 0 and 3, so range 1 at ff where the logic stores range 0), and measures the delay of a unit switched in from three runs of the analog blocks from their operating point, over the same 40 periods: the code just below the carry into `fine3` or a higher bit that lies nearest the N = 16 code, the code above it, and the two alternating on every `efm_clk` edge at N = 16. A pair across such a carry alternates at least 15 units, so the delay stands well above the runs' own spread. The mean frequency at every word from 1.0 to 61.996 codes then follows from the modulator's pairs of successive dither values over a whole cycle of 251² edges, each `efm_clk` period lasting three DCO periods of its code plus the delay for the units switched in at its edge. `dac_reversals` counts the steps of 1/256 code at which that mean falls. Fractions that scale to one modulator input give equal frequencies, and such flat steps are not counted. `dac_static_reversals` (row `dac_static_monotonic`) counts the static codes that do not rise.
 
 `signoff sim signoff/pll.toml dac --corner X` on commit 22a8a39 (tt, ss) and on commit f99dff5 (ff), whose choice of the alternating pair gives the same pair at tt and ss:
 

@@ -1,6 +1,6 @@
 # Fine step
 
-The fine step bench (benches/fine_step.sp) runs bias, regulator, DCO and level shifter with the loads of the tuning deck at the 640 MHz code of the corner. Range and band are held, and every fine bit moves on one edge at 300 ns through the 1 kohm of its code pin. Its two runs hold 2.3 us of the chain each, about 25 CPU minutes at ff, so the bench is a make target outside CI, one corner a call (`make fine-step CORNER=ff`, bench `fine_step` of signoff/pll.toml, which no row reads). It takes range and band from the `dac` bench's search and solves the N = 16 code from that bench's DAC curve, then writes the codes and a time step of a twentieth of the period into the deck and runs it twice at once, each in an ngspice process of its own and from its own operating point: 8 codes up from the code, and back to it from the code 8 above. A code within 8 of the top steps from 8 below it.
+The fine step bench (benches/fine_step.sp) runs bias, regulator, DCO and level shifter with the loads of the tuning deck at the N = 16 code of the `dac` bench's search, which at ff is not the code that the logic stores (antler-tile, section Results). Range and band are held, and every fine bit moves on one edge at 300 ns through the 1 kohm of its code pin. Its two runs hold 2.3 us of the chain each, about 25 CPU minutes at ff, so the bench is a make target outside CI, one corner a call (`make fine-step CORNER=ff`, bench `fine_step` of signoff/pll.toml, which no row reads). It takes range and band from the `dac` bench's search and solves the N = 16 code from that bench's DAC curve, then writes the codes and a time step of a twentieth of the period into the deck and runs it twice at once, each in an ngspice process of its own and from its own operating point: 8 codes up from the code, and back to it from the code 8 above. A code within 8 of the top steps from 8 below it.
 
 model/fine_step.py reads the rising edges of `osc` at the middle of its swing. The settled change is the mean frequency from 1.7 to 2 us after the edge less the mean over the 100 ns before it. `fine_step_pct` is the largest gap between any mean over eight periods lying wholly from 25 ns to 2 us after the edge and the settled frequency, as a share of the change, the worse of the two steps, against the 10 % of the DCO's budget in "Tile clock generator architecture", section Block ports and budgets. A change against the sign of the code step, a record that does not span its windows, or a missing step fails the bench. The bench also fits a share at once and a lag to each step over whole eight-period means and prints the fit farther from a whole step (`step_share`, `step_tau_us`). The model no longer reads the fit and applies every code change at once, because the fit stops above a whole step.
 
@@ -28,5 +28,5 @@ The spread was numerical. The earlier pair of step runs used a time step of a te
 | step of T/40, `clk` (fine 20 of band 2) | 0.038 % | | 357 s, not beside the others | no |
 | step of T/10, reltol 1e-4 (fine 20 of band 2) | | | stopped unfinished after 272 s | no |
 
-The rows at fine 39 of band 3 (the stored code at tt) ran side by side. At a tenth of the period the ring's own solution is not converged either, since its mean frequency reads 0.12 % below that at a twentieth and its `osc` means still spread by 0.07 %. Because ngspice's error control, not the step limit, sets most time points, the finer step costs about the same CPU. The bench therefore uses a twentieth of the period and reads `osc`, whose edge is slow enough for a linear crossing.
+The rows at fine 39 of band 3 (the bench's code at tt) ran side by side. At a tenth of the period the ring's own solution is not converged either, since its mean frequency reads 0.12 % below that at a twentieth and its `osc` means still spread by 0.07 %. Because ngspice's error control, not the step limit, sets most time points, the finer step costs about the same CPU. The bench therefore uses a twentieth of the period and reads `osc`, whose edge is slow enough for a linear crossing.
 

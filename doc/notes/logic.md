@@ -12,7 +12,7 @@ The loop logic (`pll_logic`) closes the bang-bang loop between the detector's `u
 
 ## Sequences
 
-After reset `bias_en` rises, `filter_bypass` with it, and the logic waits 800 reference cycles (20 us), at whose end `filter_bypass` falls. It rises again for 40 reference cycles from every change of the range register: in the search's range trials, the range-end counts of the step measurement, a ratio write that loads another range and a range step in lock. It rises on the edge that changes the register, about eight `efm_clk` periods before the range reaches the DCO through the crossing.
+`bias_en` is low while `rst_n` is low. After reset `bias_en` rises, `filter_bypass` with it, and the logic waits 800 reference cycles (20 us), at whose end `filter_bypass` falls. The wait covers the release of the regulator's reference filter only when `rst_n` is released after the tile rail has settled and, in a reset of a running tile, after `bias_en` has been low long enough for the filter to discharge, which 5 us is not (bias and regulator note). It rises again for 40 reference cycles from every change of the range register: in the search's range trials, the range-end counts of the step measurement, a ratio write that loads another range and a range step in lock. It rises on the edge that changes the register, about eight `efm_clk` periods before the range reaches the DCO through the crossing.
 
 Each ratio is searched (range, then band by bisection, 64 cycles at /4 a count), its fine ends checked and its gain trimmed (fine 16 and 48, 128 cycles each). At N = 16 every band is counted at fine 32 over 256 cycles, then band 0 and band 15 of every range up to one above that of N = 16, and the band pair steps and the range steps of every boundary are computed from these counts, each divided by the mean count of its two bands and by the trim count. One lock per ratio stores range, band, trim count and the settled word. One counter serves the start-up wait, every count, the long division and the 8 us lock timeout.
 
@@ -50,6 +50,8 @@ The logic bench's lock cases, at N = 16 from the tt calibration with `out_en` wa
 
 The figures are from commit 46ae645.
 
+The relock time depends on where the write falls against the 32-cycle windows, because `lock` is set only at the end of a later window. A shift of the calibration's timing alone moved the relock from N = 10 to 13 to 4137.5 ns (section Design failures), and a run of the present logic at ff took about 4.2 us for the same change. The relock row therefore fails for some write timings and stands in signoff/pending as `relock`.
+
 ## Co-simulation
 
 tb/pll_logic_cosim.sv and tb/settling_cosim.sv start from the stored state of a powered tile, with the DCO at the stored range from the first instant. They therefore pass `filter_bypass` on only after the first range change that follows the divider's release, so the pulse of the logic's own load of the stored range never reaches the DCO. The present DCO has no filters, so in the loop bench the logic's `filter_bypass` drives only its standard-cell driver.
@@ -69,7 +71,7 @@ The TIE, the tt power and the model agreement equal those of the clean-clone run
 
 **Area.** The logic mapped 1388 flip-flops (101,884 um², `make logic-area` on commit 915b67d) with copies of the first and last pair count, two range-step registers and their valid bits that no move or address reads, and separate counters for the start-up wait, the counts, the divider and the lock timeout. Removing them saved 32 flip-flops, and the frequency correction's multiplier and reciprocal table added about 5,800 um². The plan's 900 flip-flops are not reached. The per-ratio state (252 bits), the fifteen band pair steps (210), the six range steps (84) and the sixteen pair counts and eight range-end counts (240) hold 786 of them, and the modulator and crossings about 200 more.
 
-**Steps computed as their counts arrive.** Computing each pair and range step as soon as its two counts were in, with the counts unwrapped from an anchor (the sum of the trim's two 128-cycle counts of the band of N = 16), kept only the previous count and gave 1173 flip-flops and 93,646 um² with the frequency correction (commit 7c685ca). The steps agreed with the stored-count version within one count of their 256-cycle counts. The divisions between the counts moved the calibration's timing, though, and with it the logic bench's trajectory, and one of the 73 relocks (N = 10 to 13) set `lock` at the fifth window, 4137.5 ns after the write. The gears were still running 2.9 us after the release. The change was taken back, and the relock margin of the gear schedule, which this exposed, is open.
+**Steps computed as their counts arrive.** Computing each pair and range step as soon as its two counts were in, with the counts unwrapped from an anchor (the sum of the trim's two 128-cycle counts of the band of N = 16), kept only the previous count and gave 1173 flip-flops and 93,646 um² with the frequency correction (commit 7c685ca). The steps agreed with the stored-count version within one count of their 256-cycle counts. The divisions between the counts moved the calibration's timing, though, and with it the logic bench's trajectory, and one of the 73 relocks (N = 10 to 13) set `lock` at the fifth window, 4137.5 ns after the write. The gears were still running 2.9 us after the release. The change was taken back, and the relock that it exposed stays open for such timings (section Verification).
 
 **Earlier failures.** Each was found by the logic bench (`make logic-bench`) or the acquisition table (`python3 model/acquisition.py`), and each fix was kept only when both passed again.
 

@@ -6,14 +6,14 @@ spice/pll.spice wires the six blocks as in the block diagram, with the logic's s
 
 ## Loop bench
 
-The `loop` bench (model/loop_bench.py) finds the state that calibration would have stored at the corner, settles the analog blocks in it, and then runs the two runs that the specification allows in place of a 5 us transistor run.
+The `loop` bench (model/loop_bench.py) finds a calibrated state at the corner by its own search, which tries the ranges in the order 1, 2, 0 and 3 and so takes range 1 at ff where the logic stores range 0 (antler-tile, section Results), settles the analog blocks in it, and then runs the two runs that the specification allows in place of a 5 us transistor run.
 
 | Step | Simulated | Taken |
 |---|---|---|
 | search | bias, regulator, DCO, level shifter and the divider's input load, static codes | range, band and the fine gain from fine 16 and 48 |
 | settled blocks | the same blocks for 1.5 us at the code found, 0.8 us more at each new code | every node voltage at the last instant, and the frequency over the last 60 ns |
 | code periods | seven codes around the target, 40 cycles each from the settled state | the 14-bit word, solved from the periods weighted by the modulator's visits |
-| alternating code | the same blocks from the settled state, the stored fine code and the next alternating on every `efm_clk` edge, 40 cycles | the delay of a fine unit switched in, from the mean period against the two static periods |
+| alternating code | the same blocks from the settled state, the fine code found and the next alternating on every `efm_clk` edge, 40 cycles | the delay of a fine unit switched in, from the mean period against the two static periods |
 | transistor run | the whole transistor deck with the logic, from the settled node voltages, ten reference cycles after the divider's release | clk over the first 20 cycles, clk edges in every div period, the detector error of every cycle, the divider's timing, power over the last four cycles |
 | settling run | the product logic with a behavioural oscillator and dividers (tb/settling_cosim.sv) and the transistor bbpd, 5 us | lock time, TIE over the last 1.6 us, the detector error |
 
@@ -25,8 +25,8 @@ The `loop` bench (model/loop_bench.py) finds the state that calibration would ha
 |---|---|---|---|
 | the whole 5 us transistor run takes over an hour a corner | about 27 ms of CPU a time step at tt | settling run and ten-cycle transistor run | a 150 ns scratch run of the deck took 135 s |
 | loop locked only from a word within a few units of the settled one | a word interpolated between fine 16 and 48 is tens of units off, because the DAC is not linear | seven codes around the target, word solved from their periods | first transistor run after the change held its error within 110 ps for five cycles |
-| DCO never oscillated in the first run | d_cosim reports outputs only after its first event, so `bias_en` was low in the operating point | `bias_en` and the stored codes set by `.ic`, bridges inverted on pins that start high | |
-| DCO drifted from 631 to 665 MHz during the run | codes stepped from reset values, `vreg` sagged 68 mV | stored codes in the operating point, held until the release | |
+| DCO never oscillated in the first run | d_cosim reports outputs only after its first event, so `bias_en` was low in the operating point | `bias_en` and the search's codes set by `.ic`, bridges inverted on pins that start high | |
+| DCO drifted from 631 to 665 MHz during the run | codes stepped from reset values, `vreg` sagged 68 mV | the search's codes in the operating point, held until the release | |
 | DCO 1.5 % fast at tt, overshoot to -1.33 ns at ss | the run started from the operating point, where the ring is still and `vreg` settles about 2 % high for over 1 us | blocks settled for 1.5 us, every node voltage taken as `.ic` | first clean-clone run; a 2 us scratch run at tt showed the overshoot |
 | settling run TIE moved by ±2 ps with the step control | a bang-bang detector decides errors of a few ps, so any change of the time points changes decisions | 200 ps step limit, kept fixed | five settings on one run at tt gave 18.9 to 22.5 ps |
 | time reversals of up to 122 ps in the settling run | ngspice rejects time points after the logic has run to them | bench fails when one exceeds the 200 ps step limit; still listed as `settling_time_reversals` | |

@@ -2,7 +2,7 @@
 
 The `model` bench (`python3 model/bench.py model`) simulates the chain of bias, regulator, DCO and level shifter at the corner through the netlists that signoff supplies and runs the phase-domain model (model/phase_model.py) on the result. `python3 model/model_bench.py --replay FOLDER` (with the project root on PYTHONPATH) reruns the model alone from a run folder's model_blocks.json.
 
-It simulates the tuning table, the DAC curve at the N = 16 band, 20 charge kicks on each ring node for the impulse sensitivity, .noise at 20 phases of the oscillating ring (every ring node held at its transient voltage, 8 of the phases around the edges of `ring1`), the `bbpd` deck's offset search on one sample without mismatch with .noise of the StrongARM's input pair, and the frequency 20 K from the corner.
+It simulates the tuning table, the DAC curve at the N = 16 band, 20 charge kicks on each ring node for the impulse sensitivity, .noise at 20 phases of the oscillating ring (every ring node held at its transient voltage, 8 of the phases around the edges of `ring1`), the `bbpd` deck's offset search on one sample without mismatch with .noise of the StrongARM's input pair, and the frequency 20 K from the corner. The calibration behind its relock, bandwidth, jitter and TIE figures tries the ranges in the order 1, 2, 0 and 3, where the logic's search tries 0 first, so at ff it reads N = 16 at range 1 where the logic stores range 0 (antler-tile, section Results).
 
 ## Model
 

@@ -1,10 +1,10 @@
 # Supply ripple
 
-The `supply` bench (model/supply_bench.py with benches/supply.sp) runs bias, regulator, DCO and level shifter with a 20 mV, 10 MHz sine on the tile rail, loaded as in the loop by 250 fF on `clk_out` and the divider's input inverter on `clk`. It reads the rising edges of `clk` at the codes that calibration stores for 640 and 320 MHz, and its figure is the period's periodic response to the ripple.
+The `supply` bench (model/supply_bench.py with benches/supply.sp) runs bias, regulator, DCO and level shifter with a 20 mV, 10 MHz sine on the tile rail, loaded as in the loop by 250 fF on `clk_out` and the divider's input inverter on `clk`. It reads the rising edges of `clk` at the 640 and 320 MHz codes of its own search, and its figure is the period's periodic response to the ripple.
 
 ## Codes
 
-The codes are found as calibration finds them, each point run from its own operating point without ripple and read over four periods after the second rise of `clk`:
+The codes are found by a search like the calibration's, each point run from its own operating point without ripple and read over four periods after the second rise of `clk`:
 
 | Step | Points |
 |---|---|
@@ -12,7 +12,7 @@ The codes are found as calibration finds them, each point run from its own opera
 | band | a bisection at fine 32 for the slowest band still at or above the target, then the nearer of it and the next band, the lower on a tie |
 | fine | fine 16 and 48 of that band, the code interpolated between them |
 
-The two targets share each run of points, so the search took seven or eight short ngspice runs at each corner. Its codes are written to supply_codes.txt.
+The two targets share each run of points, so the search took seven or eight short ngspice runs at each corner. Its codes are written to supply_codes.txt. The logic's search tries range 0 first, so at ff the bench's 640 MHz code is not the one that the logic stores (antler-tile, section Results). Whether the logic takes range 0 for N = 8 at ss, where the bench's 320 MHz code lies in range 1, has not been compared.
 
 ## Figure
 

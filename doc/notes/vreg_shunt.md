@@ -4,7 +4,7 @@ A shunt on `vreg` was drawn as a group of its own at the end of the `dco` subcir
 
 ## Ring current by code
 
-A parked fine leg conducts all the time, from `vreg` through its PMOS leg, `dump` and its NMOS leg to `vss`, while a leg in its stage conducts only while the stage switches. The ring's current from `vreg` therefore falls as the fine code rises, where the plan assumed a rise of about 2.3 uA a code. A scratch deck of bias, regulator, DCO and level shifter, one 36 ns transient a code averaged over clk rises 3 to 9, read at the stored 640 MHz codes of the clean-clone run on commit b3b5ca2:
+A parked fine leg conducts all the time, from `vreg` through its PMOS leg, `dump` and its NMOS leg to `vss`, while a leg in its stage conducts only while the stage switches. The ring's current from `vreg` therefore falls as the fine code rises, where the plan assumed a rise of about 2.3 uA a code. A scratch deck of bias, regulator, DCO and level shifter, one 36 ns transient a code averaged over clk rises 3 to 9, read at the 640 MHz codes that the benches' own search found in the clean-clone run on commit b3b5ca2:
 
 | Corner | DCO current at fine 0 and 63 (mA) | Slope (uA a code) | Leg unit (uA) |
 |---|---|---|---|
