@@ -342,7 +342,7 @@ The fourth review read the self-calibrating loop, whose DCO was about 20 dB too 
 Fifth review
 ------------
 
-The fifth review read the quiet DCO's sign-off, its clean-clone CI run of 91.4 minutes and 554 CPU minutes on 8 cores, the DCO, regulator and supply netlists and benches, the pending list and the notes, and one reading of the model and the logic. A fresh reading of revision 5 of the plan then found 65 to 69. They are listed here as 57 to 69 in the order the review gave them. Findings 59 to 61 and 67 belong to the loop-gain trim, which is not built yet.
+The fifth review read the quiet DCO's sign-off, its clean-clone CI run of 91.4 minutes and 554 CPU minutes on 8 cores, the DCO, regulator and supply netlists and benches, the pending list and the notes, and one reading of the model and the logic. A fresh reading of revision 5 of the plan then found 65 to 69. They are listed here as 57 to 69 in the order the review gave them, and 70 and 71 were found later in the project's own runs. Findings 59 to 61 and 67 belong to the loop-gain trim, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -423,3 +423,8 @@ The fifth review read the quiet DCO's sign-off, its clean-clone CI run of 91.4 m
      - failures read as met
      - Stated, with codes and runs.
      - ``corner_crossings``, ``relock`` (pending).
+   * - 71
+     - Stored codes drift apart (tt, 27 to 125 °C: range 0 +26 to +44 %, range 1 +9.5 %), so one drift register leaves ratio writes unrelocked.
+     - relock fails after warming or cooling
+     - None yet; attempts recorded.
+     - ``dco_drift``, ``relock_temperature`` (pending).

@@ -33,7 +33,7 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 | lowest DCO frequency | at most 320 MHz | 202.7 | 170.1 | 293.1 | `dco`, schematic |
 | highest DCO frequency | at least 640 MHz | 1014.7 | 779.9 | 1353.8 | `dco`, schematic |
 | band overlap | at least 25 % | 141.4 | 59.6 | 174.9 | `dco`, schematic |
-| drift of the stored 640 MHz codes, -40 to 125 °C | ±3 % | +0.35 | +0.25 | +8.89 | `dco`, schematic (pending at ff) |
+| drift from -40 to 125 °C of the codes that the logic stores, ratio farthest from zero | ±3 % | +62.0 † | | | `dco`, schematic (pending) |
 | period shift from 20 mV at 10 MHz on the rail, fitted peak plus two standard errors, worse of the bench's 640 and 320 MHz codes | at most 0.4 % | 0.194 | 0.284 | 0.125 | `supply`, schematic |
 | `vreg` at -40 and 125 °C | 1.35 to 1.45 V | 1.389 to 1.419 | 1.377 to 1.406 | 1.398 to 1.431 | `regulator`, schematic |
 | bias start-up from 0 V at -40 and 125 °C | at most 1.5 us | 1.10 to 1.37 | 1.42 to 1.46 | 0.95 to 1.17 | `regulator`, schematic |
@@ -54,6 +54,7 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 | model against the transistor run, share of the start error | at most 20 % | 1.6 | 18.6 | 4.8 | `loop`, model from the transistor run's state |
 | worst relock over 72 ratio changes and 20 seeds | at most 4 us | 2.48 | 2.50 | 2.48 | `model` (pending, fails for some write timings) |
 | worst relock after a 20 K change since calibration | at most 4 us | 2.60 | 2.48 | 2.48 | `model` |
+| worst relock after the die moves to -40 or 125 °C since calibration, the logic's codes, 5 seeds | at most 4 us | over 10 †, 690 of 720 changes without relock | | | `model` (pending) |
 | tracking bandwidth, ratio farthest from 1 MHz | 0.65 to 1.35 MHz | 0.498 | 1.473 | 1.258 | `model` (pending) |
 | lock drops in the model's noisy runs | 0 | 5 | 7 | 2 | `model` (pending) |
 | random jitter, 10 kHz to 20 MHz at 640 MHz | at most 15 ps | 10.0 | 11.8 | 10.2 | `model`, estimate from simulated sensitivities and device noise |

@@ -28,7 +28,7 @@ The tuning table comes from eight runs, one for each range and fine end (0 and 6
 
 Each point appends its range, band, fine code, frequency and spread to `dco_table.txt`. The post script model/dco_post.py prints `f_min_mhz`, `f_max_mhz` and `overlap_pct`, the least overlap of adjacent bands as a share of the band step over every range setting. It rejects a table that lacks a range setting, a band or a fine end, a point with no frequency (a run that stopped early) and a point whose spread exceeds 0.1 %.
 
-After the table the deck finds the codes that calibration would store for 640 MHz at the corner's own temperature. The range is the one whose reach, from band 15 at fine 0 to band 0 at fine 63, centres 640 MHz best with at least 3 % to spare at both ends. Within it the band is the one whose interpolated fine code for 640 MHz is nearest 32. One point at that code and one after a correction by the band's mean fine step, in the same run, give the stored code, which runs within 1 % of 640 MHz. Each end of the temperature range then runs from its own operating point (`option temp` after a `reset`), with the same start current and 60 ns to settle, unless the corner runs at that temperature (ff at -40 °C and ss at 125 °C), whose end is the corner's own point. The deck writes the three to `dco_drift.txt`. The post script prints `drift_pct`, the change from -40 to 125 °C as a share of the frequency at -40 °C, with `cold_mhz` and `hot_mhz` (row `dco_drift`, ±3 %). It fails when a row is missing, when the codes differ between rows or when the stored code misses 640 MHz by more than 1 %.
+The bench is a command (model/dco_bench.py). It runs the deck benches/dco.sp for the table, then finds the codes that the logic's search stores for every ratio at the corner's own temperature (model/logic_search.py): the first range in the order 0, 1, 2, 3 whose band 15 at fine 0 and band 0 at fine 63 hold 16 N counts within the sequencer's limits, the band whose count at fine 32 lies nearest 16 N, and the fine code interpolated between the band's fine ends. Each code is then read at -40 and at 125 °C, in one run for each range in use and each temperature. A run starts from the operating point at the range's lowest band with the same start current and 60 ns to settle, and steps to the range's other codes in the running ring, each read as a table point is. The runs write `dco_drift.txt` (ratio, range, band, fine, temperature, frequency, spread). The post script prints `drift_pct`, the change from -40 to 125 °C as a share of the frequency at -40 °C for the ratio farthest from zero, with `drift_ratio`, `cold_mhz`, `hot_mhz` and `drift_spread_pct`, the largest difference between ratios (row `dco_drift`, ±3 %). It fails when a ratio or an end is missing, when a ratio is read at two codes or when a point has not settled.
 
 The bench's tolerance is 0.05 % on a point, which moves `overlap_pct` by about one point and `drift_pct` by about 0.1 point. At ff every point moved by at most 0.015 % on the sparse solver (KLU) and by at most 0.027 % without gmin stepping, and the deck runs on KLU with ngspice's default gmin stepping, because KLU's source stepping fails at the regulator's feedback node (CI time note).
 
@@ -38,7 +38,7 @@ The corner figures of the `dco` bench are in the README with the run that made t
 
 ## Open points
 
-- The stored 640 MHz codes move by +0.35 % at tt and +0.25 % at ss from -40 to 125 °C, but by +8.89 % at ff, where they sit at range 1 (`signoff sim signoff/pll.toml dco` on commit 71cbb73, read from settled cycles; the earlier reading within a few cycles of the operating point gave -0.42, -0.42 and +8.06 %). The slope depends on the range, that is on the current density of the ring. A 60 ns transient of the bias, regulator, DCO and level shifter at ff on commit 79d9a01 read +7.4 % at range 1, band 11, fine 34 and -5.2 % at range 2, band 15, fine 32, while `iref` fell from 26.4 to 11.8 uA and `vreg` from 1.433 to 1.393 V. One slope of the reference therefore cannot hold every range. A base current with a steeper fall and range legs with a flatter one would give each range its own slope, but this is not built.
+- The codes that the logic stores move from -40 to 125 °C by very different amounts: +62.0 % at N = 8 (range 0, band 8, fine 32) and a spread of 48 points between ratios at tt (`signoff sim signoff/pll.toml dco` on commit ac942ef), so after a temperature change most ratio writes do not relock (`relock_temperature`). The cause and the attempts are in the note on relock after a temperature change.
 - At ff and 125 °C, a crossing outside the sign-off corners, the `range_low` row fails at 1.71 V and at 1.89 V (`dco` bench at that crossing on the present netlists). The slowest code (range 0, band 15, fine 0) runs above 530 MHz against the 320 MHz limit, the bands of range 0 no longer overlap, and N = 8 to 14 cannot lock there. At tt and 125 °C the slowest code sits at the limit. It stands in signoff/pending under `corner_crossings`.
 - At ss the schematic reaches 782 MHz. An extracted ring at 0.8 of the schematic would barely reach 640 MHz there, so the fixed load and the range trim must be revisited with the first extraction.
 - The ring start relies on `.ic` on `xdco.ring1`, which must remain a labelled net once the layout is extracted.
@@ -57,6 +57,6 @@ The corner figures of the `dco` bench are in the README with the run that made t
 
 **Narrow fine legs.** Fine legs 1 um wide beside starvers of 2.5 um fingers gave 0.37 % a code, because narrow devices carry more current per width. Every device on a line is now the same 1 um unit.
 
-**Frequency rose with temperature.** The ring runs faster when hot at a fixed current, and its frequency follows the current only as its 0.35 to 0.5 power, so with the earlier bias (V_BE less a PTAT step, plus a PTAT share) the stored codes drifted +10.6, +8.1 and +21.0 % at tt, ss and ff. Without the PTAT share and with the V_BE diode at 96 times the follower, the current falls to 0.45 of its cold value at 125 °C, which gives -0.45 and -0.44 % at tt and ss.
+**Frequency rose with temperature.** The ring runs faster when hot at a fixed current, and its frequency follows the current only as its 0.35 to 0.5 power, so with the earlier bias (V_BE less a PTAT step, plus a PTAT share) the bench's 640 MHz codes drifted +10.6, +8.1 and +21.0 % at tt, ss and ff. Without the PTAT share and with the V_BE diode at 96 times the follower, the current falls to 0.45 of its cold value at 125 °C, which gave -0.45 and -0.44 % at tt and ss at those codes, while the lowest range still rises (note on relock after a temperature change).
 
 **Smaller failures.** A DAC cell of the first DCO that was off had no current path, so its charge kicked the mirror when it turned on (every leg now conducts in both states). Source stepping first failed at ff at range 2, band 0, fine 63 (the default order of gmin and source stepping is kept). A window in the regulator's start-up transient read 0.5 % high, and points read within a few cycles of their operating point moved by up to 0.23 % with the solver; the bench now starts with `istart` and reads settled cycles after band steps in a running ring. A pfet_01v8 reference diode left the NMOS mirror in triode (the PMOS devices are lvt). Starvers as strong as the inverters let a 30 % current step move the frequency by 7 % (the inverters are about three times stronger). The whole divider on `clk` tripled the time per point (a copy of its input inverter loads `clk`). Vectors made by `let` are lost at the next transient, so running estimates are control variables, and a transient that stops early writes 0 Hz, which the post script rejects.
