@@ -2,18 +2,16 @@
 search stores for every ratio, read at -40 and 125 C."""
 
 import os
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import dco_post, logic_search, post  # noqa: E402
-from model.spice_run import SimulationError, ngspice, ngspice_together  # noqa: E402
+from model.spice_run import SimulationError, circuit, control, corner_text, ngspice, ngspice_together  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "dco.sp"
-CONTROL = re.compile(r"(?ms)^\.control\n.*?^\.endc\n")
 TEMPERATURES = (-40, 125)
 
 # the ring at a stored code may run up to about 1.6 times faster or slower at the other end of the
@@ -22,18 +20,6 @@ STEPS = 30
 SPEED_SPAN = 1.6
 PROBE_S = 10e-9
 SETTLE_S = 60e-9
-
-
-def corner_text(title, body):
-    return f"* {title}\n.include \"{os.environ['SIGNOFF_HEADER']}\"\n.include \"{os.environ['SIGNOFF_NETLIST']}\"\n{body}"
-
-
-def circuit(text):
-    """The deck without its title line and its control block."""
-    body = text.split("\n", 1)[1]
-    if len(CONTROL.findall(body)) != 1:
-        raise SimulationError(f"{DECK.name} holds no single control block")
-    return CONTROL.sub("", body).replace("\n.end\n", "\n")
 
 
 def stored_codes(table):
@@ -146,11 +132,11 @@ def drift_control(codes, estimates, temperature, table_name):
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    body = circuit(DECK.read_text())
+    body = circuit(DECK)
 
     # tuning table
     deck = folder / "dco_tuning.sp"
-    deck.write_text(corner_text("dco tuning table", body + CONTROL.findall(DECK.read_text().split("\n", 1)[1])[0]) + ".end\n")
+    deck.write_text(corner_text("dco tuning table", body + control(DECK)) + ".end\n")
     (folder / dco_post.TABLE).unlink(missing_ok=True)
     ngspice(deck, deck.with_suffix(".log"))
     table = dco_post.read_table(folder / dco_post.TABLE)

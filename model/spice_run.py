@@ -14,8 +14,32 @@ FATAL = re.compile(r"(?m)^.*(Timestep too small|simulation\(s\) aborted|interrup
                    r"could not find a valid modelname|no such vector|Fatal).*$", re.I)
 
 
+CONTROL = re.compile(r"(?ms)^\.control\n.*?^\.endc\n")
+
+
 class SimulationError(RuntimeError):
     pass
+
+
+def corner_text(title, body):
+    """A deck of the corner: its title, the header and netlist that signoff gives, then the body."""
+    return f"* {title}\n.include \"{os.environ['SIGNOFF_HEADER']}\"\n.include \"{os.environ['SIGNOFF_NETLIST']}\"\n{body}"
+
+
+def circuit(deck):
+    """A plain deck's circuit, without its title line and its control block."""
+    body = Path(deck).read_text().split("\n", 1)[1]
+    if len(CONTROL.findall(body)) != 1:
+        raise SimulationError(f"{Path(deck).name} holds no single control block")
+    return CONTROL.sub("", body).replace("\n.end\n", "\n")
+
+
+def control(deck):
+    """A plain deck's control block."""
+    found = CONTROL.findall(Path(deck).read_text().split("\n", 1)[1])
+    if len(found) != 1:
+        raise SimulationError(f"{Path(deck).name} holds no single control block")
+    return found[0]
 
 
 # cpu seconds of every ngspice run of this process, by deck name

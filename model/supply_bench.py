@@ -9,11 +9,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import supply_post  # noqa: E402
-from model.spice_run import SimulationError, ngspice, ngspice_together  # noqa: E402
+from model.spice_run import SimulationError, circuit, corner_text, ngspice, ngspice_together  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "supply.sp"
-CONTROL = re.compile(r"(?ms)^\.control\n.*?^\.endc\n")
 CODES = "supply_codes.txt"
 
 RIPPLE = "20m"
@@ -36,18 +35,6 @@ tran {step:.4g} {stop:.6g} 0 {step:.4g}
 wrdata {table} v(vdd) v(clk)
 .endc
 """
-
-
-def corner_text(title, body):
-    return f"* {title}\n.include \"{os.environ['SIGNOFF_HEADER']}\"\n.include \"{os.environ['SIGNOFF_NETLIST']}\"\n{body}"
-
-
-def circuit(text):
-    """The deck without its title line and its control block."""
-    body = text.split("\n", 1)[1]
-    if len(CONTROL.findall(body)) != 1:
-        raise SimulationError(f"{DECK.name} holds no single control block")
-    return CONTROL.sub("", body).replace("\n.end\n", "\n")
 
 
 def with_parameters(body, values):
@@ -200,7 +187,7 @@ def main():
     if missing:
         raise SimulationError(f"not run by signoff: {', '.join(missing)} unset")
     folder = Path(os.environ["SIGNOFF_DIR"])
-    body = circuit(DECK.read_text())
+    body = circuit(DECK)
 
     search = Search(folder, body)
     found = stored_codes(search, [target * 1e6 for target in supply_post.TARGETS_MHZ])

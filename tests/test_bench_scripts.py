@@ -60,7 +60,7 @@ def test_supply_codes_absent_fail(tmp_path):
 
 
 def test_supply_circuit_sets_codes_and_ripple():
-    body = supply_bench.circuit(supply_bench.DECK.read_text())
+    body = supply_bench.circuit(supply_bench.DECK)
     assert ".control" not in body and ".endc" not in body and "\n.end\n" not in body
     coded = supply_bench.with_parameters(body, {"ripple": "20m", "rcode": 2, "bcode": 7, "fcode": 31})
     assert ".param ripple=20m tripple=0" in coded
@@ -68,7 +68,7 @@ def test_supply_circuit_sets_codes_and_ripple():
 
 
 def test_supply_unknown_parameter_fails():
-    body = supply_bench.circuit(supply_bench.DECK.read_text())
+    body = supply_bench.circuit(supply_bench.DECK)
     with pytest.raises(SimulationError):
         supply_bench.with_parameters(body, {"gain": 1})
 
