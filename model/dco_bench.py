@@ -68,7 +68,9 @@ foreach attempt 1 2 3 4 5 6
     let until = rise_last - 10p
     meas tran rise_before when v(osc)=$level rise=last from=$anchor to=$&until
     let cycles = floor((rise_last - rise_first)/(rise_second - rise_first) + 0.5)
-    if now < stop_at
+    * the stop condition can fire a rounding error before stop_at, so only a run that ended
+    * more than a picosecond early counts as stopped
+    if now < stop_at - 1p
       let cycles = 0
     end
     let freq = 0

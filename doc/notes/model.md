@@ -2,13 +2,15 @@
 
 The `model` bench (`python3 model/bench.py model`) simulates the chain of bias, regulator, DCO and level shifter at the corner through the netlists that signoff supplies and runs the phase-domain model (model/phase_model.py) on the result. `python3 model/model_bench.py --replay FOLDER` (with the project root on PYTHONPATH) reruns the model alone from a run folder's model_blocks.json.
 
-It simulates the tuning table, the DAC curve at the N = 16 band, 20 charge kicks on each ring node for the impulse sensitivity, .noise at 20 phases of the oscillating ring (every ring node held at its transient voltage, 8 of the phases around the edges of `ring1`), the `bbpd` deck's offset search on one sample without mismatch with .noise of the StrongARM's input pair, and the frequency 20 K from the corner. The calibration behind its relock, bandwidth, jitter and TIE figures tries the ranges in the order 1, 2, 0 and 3, where the logic's search tries 0 first, so at ff it reads N = 16 at range 1 where the logic stores range 0 (antler-tile, section Results).
+It simulates the tuning table, the DAC curve at the N = 16 band, 20 charge kicks on each ring node for the impulse sensitivity, .noise at 20 phases of the oscillating ring (every ring node held at its transient voltage, 8 of the phases around the edges of `ring1`), the `bbpd` deck's offset search on one sample without mismatch with .noise of the StrongARM's input pair, the frequency 20 K from the corner, and every code that the logic's own search stores (model/logic_search.py), read at the corner's temperature and at each end of -40 to 125 °C. The calibration behind its relock, bandwidth, jitter and TIE figures tries the ranges in the order 1, 2, 0 and 3, where the logic's search tries 0 first, so at ff it reads N = 16 at range 1 where the logic stores range 0 (antler-tile, section Results).
 
 ## Model
 
 The model steps the loop one `efm_clk` edge at a time on the tuning table and the DAC curve. A code change acts at once, because the fine step bench's fit of a share at once and a first-order lag (`phase_model.fit_step_response`) stops above a whole step (section Fine step). The modulator is the bit-exact reference, the logic the Python mirror of the RTL, and the detector adds its measured offset and noise and the reference's -150 dBc/Hz.
 
 The DCO's noise into `ring1` is split by device: the first stage's own devices, `vreg` (regulator, level shifter, and the other stages, which reach `ring1` only through `vreg`) and the shared bias lines (the rest of the DCO and the bias block). The paths must sum to ngspice's total within 2 %. With g the impulse sensitivity and S the density at each phase, the own white level (100 MHz) adds as 3 mean(g² S), its excess below as 3 mean(|g| √S)², and each shared path as (3 mean(|g| √S))². |g| is used because every path pushes the edge under way.
+
+For `relock_temperature` the model calibrates a second time by the logic's own search, moves each stored band by the shift measured at its stored code to each end of the temperature range, and relocks every ratio change from the drift register learnt at the old ratio, for 5 seeds. A band that no longer holds its ratio counts as no relock, since the model does not step bands.
 
 The trim holds the plan's β/σ of the crossover (5.1 MHz times β/σ for 1 MHz) at Ki/Kp = 1/8. σ for the bandwidth is taken over locked cycles only. A noisy run that drops lock, or never sets it, adds to `lock_drops`, and a ratio without a locked stretch prints no bandwidth (0).
 
