@@ -332,7 +332,7 @@ The fourth review read the self-calibrating loop, whose DCO was about 20 dB too 
      - The clean-clone run of CI on an idle 8-core machine took 31.1 minutes and 166 CPU minutes, with the ff ``loop`` bench at 18.2 CPU minutes in one process, and the new benches add to both.
      - CI over its aim, may not land on a small machine
      - The loop bench runs its search, its transistor run and its settling run as separate processes, and the load step bench holds each load for 1 us.
-     - CI wall time and CPU in the README, pending as ``ci_time``.
+     - CI wall time and CPU in the README and the CI time note.
    * - 56
      - At N = 8 the modulator runs at exactly four times the reference, so its fs/4 and fs/2 patterns fold to DC at the detector and the noiseless TIE reaches 46.9 ps at tt and 49.9 ps at ff.
      - deterministic TIE over 40 ps at 320 MHz
@@ -357,7 +357,7 @@ The fifth review read the quiet DCO's sign-off, its clean-clone CI run of 91.4 m
      - The sign-off took 91.4 minutes and 554 CPU minutes on 8 cores (model 123, supply 111, loop 98, dco 75, divider 47, load step 46 over three corners), with bench time-outs raised to 90 minutes instead of cut benches. A 2-core machine would need about four and a half hours against CI's 120 minutes.
      - nothing lands on a small machine
      - Every time-out of a CI bench is 30 minutes or less, and the benches were cut by the simulated time their rows read: the fine step is a make target, the supply figure needs one rippled run a target, the ``dco`` bench steps the band in eight running rings, the load step and the divider run shorter, and the level shifter's ``clk`` drives the divider's input buffer alone. The DCO with fewer devices was drawn and run, but it is not in the design (finding 64).
-     - The clean-clone CI time and CPU by bench, corner and process in the CI time note and the README, pending as ``ci_time`` while over budget.
+     - The clean-clone CI time and CPU by bench, corner and process in the CI time note and the README.
    * - 58
      - The supply figure was the largest four-cycle period change between a rippled and a clean run, so it carried about 0.1 % rms of numerical noise, and a few microvolts at the start moved it from 0.18 to 0.37 %.
      - the supply row judges noise, and a needed fix was refused on it

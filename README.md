@@ -33,7 +33,7 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 | lowest DCO frequency | at most 320 MHz | 202.7 | 170.1 | 293.1 | `dco`, schematic |
 | highest DCO frequency | at least 640 MHz | 1014.7 | 779.9 | 1353.8 | `dco`, schematic |
 | band overlap | at least 25 % | 141.4 | 59.6 | 174.9 | `dco`, schematic |
-| drift from -40 to 125 °C of the codes that the logic stores, ratio farthest from zero | ±3 % | +62.0 † | | | `dco`, schematic (pending) |
+| drift from -40 to 125 °C of the codes that the logic stores, ratio farthest from zero | ±3 % | +62.0 (N = 8) | +59.0 (N = 9) | +76.4 (N = 8) | `dco`, schematic (pending) |
 | period shift from 20 mV at 10 MHz on the rail, fitted peak plus two standard errors, worse of the bench's 640 and 320 MHz codes | at most 0.4 % | 0.194 | 0.284 | 0.125 | `supply`, schematic |
 | `vreg` at -40 and 125 °C | 1.35 to 1.45 V | 1.389 to 1.419 | 1.377 to 1.406 | 1.398 to 1.431 | `regulator`, schematic |
 | bias start-up from 0 V at -40 and 125 °C | at most 1.5 us | 1.10 to 1.37 | 1.42 to 1.46 | 0.95 to 1.17 | `regulator`, schematic |
@@ -54,7 +54,7 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 | model against the transistor run, share of the start error | at most 20 % | 1.6 | 18.6 | 4.8 | `loop`, model from the transistor run's state |
 | worst relock over 72 ratio changes and 20 seeds | at most 4 us | 2.48 | 2.50 | 2.48 | `model` (pending, fails for some write timings) |
 | worst relock after a 20 K change since calibration | at most 4 us | 2.60 | 2.48 | 2.48 | `model` |
-| worst relock after the die moves to -40 or 125 °C since calibration, the logic's codes, 5 seeds | at most 4 us | over 10 †, 690 of 720 changes without relock | | | `model` (pending) |
+| changes without relock in 10 us after the die moves to -40 or 125 °C since calibration, the logic's codes, 5 seeds | none over 4 us | 690 of 720 | 360 of 360 | 360 of 360 | `model` (pending) |
 | tracking bandwidth, ratio farthest from 1 MHz | 0.65 to 1.35 MHz | 0.498 | 1.473 | 1.258 | `model` (pending) |
 | lock drops in the model's noisy runs | 0 | 5 | 7 | 2 | `model` (pending) |
 | random jitter, 10 kHz to 20 MHz at 640 MHz | at most 15 ps | 10.0 | 11.8 | 10.2 | `model`, estimate from simulated sensitivities and device noise |
@@ -73,7 +73,7 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 | `efm_clk` setup slack at the slow Liberty, 5 % derate, unplaced | at least 0 ns | | -0.94 * | | `make efm-timing` (pending with the flow rows) |
 | logic flip-flops and cell area at the typical Liberty, unplaced | | 1364, 106,276 um² * | | | `make logic-area` |
 
-Every row above except those marked * comes from the clean-clone run of .ci/run on commit 7d38759 with an empty HOME, read from its run folders, and so do the noise at `vreg` at tt and the output impedance. The noise at `vreg` at ss and ff, which no row judges, is from the clean-clone run on commit a99cd23. The run took 30.5 minutes on 8 cores and 168.6 CPU minutes (spec stage 24.1, faults 5.5, all four faults caught) and ended SIGNOFF OPEN, with every miss on the pending list; the wall time is 0.5 minutes over the 30 of "Tile clock generator architecture", section Verification, and stands as ci_time in signoff/pending (CPU by bench and corner in the CI time note). Figures marked * come from `make fine-step` (commits 53027e8 and 7f152d8), `python3 model/acquisition.py`, `make efm-timing` and `make logic-area` on the present logic.
+Every row above except those marked * comes from the clean-clone run of .ci/run on commit a1d7595 with an empty HOME, read from its run folders, and so do the noise at `vreg` at tt and the output impedance. The noise at `vreg` at ss and ff, which no row judges, is from the clean-clone run on commit a99cd23. The run took 27.4 minutes on 8 cores and 156.1 CPU minutes (spec stage 21.3, faults 5.1, all four faults caught) and ended SIGNOFF OPEN, with every miss on the pending list (CPU by bench and corner in the CI time note). Figures marked * come from `make fine-step` (commits 53027e8 and 7f152d8), `python3 model/acquisition.py`, `make efm-timing` and `make logic-area` on the present logic.
 
 The sign-off corners pair ff with -40 °C. At ff and 125 °C the DCO fails the lowest DCO frequency row at 1.71 V and at 1.89 V (`dco` bench at that crossing on the present netlists). Its slowest code (range 0, band 15, fine 0) runs above 530 MHz, the bands of range 0 no longer overlap, and N = 8 to 14 cannot lock there. At tt and 125 °C the slowest code sits at the 320 MHz limit. The failure stands in signoff/pending under `corner_crossings` (crossings note).
 

@@ -4,28 +4,25 @@
 
 ## Clean-clone run
 
-The clean-clone run of .ci/run on commit 7d38759, with an empty HOME and nothing else on the machine (`/usr/bin/time -v bash .ci/run`), took 30.5 minutes and 168.6 CPU minutes: the spec stage 24.1 minutes, the faults 5.5 and pytest with the venv about 1. It ended SIGNOFF OPEN with every fault caught. CPU minutes by bench and corner are below, from each command bench's cpu_seconds.txt and, for the plain decks, from samples of /proc every 2 s during the run (which miss at most 2 s of a process).
+The clean-clone run of .ci/run on commit a1d7595, with an empty HOME and nothing else on the machine (`/usr/bin/time -v bash .ci/run`), took 27.4 minutes and 156.1 CPU minutes: the spec stage 21.3 minutes, the faults 5.1 and pytest with the venv about 1. It ended SIGNOFF OPEN with every fault caught. CPU minutes of the command benches are from each run folder's cpu_seconds.txt, which books every ngspice process. The plain decks were not sampled in this run, and their rows are from the clean-clone run on commit 7d38759 (samples of /proc every 2 s, which miss at most 2 s of a process), whose decks are unchanged.
 
 | Bench | tt | ss | ff | Largest process |
 |---|---|---|---|---|
-| `loop` (search, transistor run, settling run) | 14.2 | 11.3 | 18.7 | transistor run at ff, 10.2 |
-| `model` (block decks, up to four at once) | 4.8 | 4.5 | 12.0 | `tuning0` at ff, 2.5 |
-| model's Python, three corners | | | | 2.6 in all |
-| `supply` (search, 640 and 320 MHz runs) | 4.6 | 4.2 | 6.3 | 320 MHz run at ff, 2.0 |
-| `dco` (one deck) | 4.4 | 4.1 | 6.2 | the ff deck, 6.2 |
-| `divider` (250, 640 and 1000 MHz runs) | 3.1 | 2.9, and 3.4 at -40 °C | 5.2 | 250 MHz at ff, 2.0 |
-| `dac` | 1.5 | 1.4 | 4.5 | DAC operating points at ff, 2.2 |
-| `dco_noise` | 2.6 | 2.5 | 3.8 | impulse sensitivity at tt, 2.0 |
-| `load_step` | 1.8 | 1.9 | 3.3 | the ff deck, 3.3 |
-| `band_change` | 0.4 | 0.4 | 0.9 | |
-| `bbpd`, 20 samples | 7.1 | | | 0.4 a sample |
-| `logic` (Icarus) | 3.2 | | | 2.6 |
+| `loop` (search, transistor run, settling run) | 11.8 | 9.4 | 15.3 | transistor run at ff, 7.9 |
+| `model` (block decks, up to four at once) | 6.2 | 5.9 | 12.3 | `tuning0` at ff, 2.3 |
+| `dco` (table, then the stored codes at -40 and 125 °C) | 4.8 | 4.6 | 6.0 | the table at ff, 4.8 |
+| `supply` (search, 640 and 320 MHz runs) | 3.8 | 3.4 | 4.7 | 320 MHz run at tt, 1.6 |
+| `divider` (250, 640 and 1000 MHz runs) | 3.2 | 2.8 | 4.8 | 250 MHz at ff, 2.1 |
+| `dac` | 1.3 | 1.4 | 4.0 | DAC operating points at ff, 1.9 |
+| `dco_noise` | 2.0 | 2.1 | 3.1 | impulse sensitivity at ss and ff, 1.5 |
+| `load_step` (run on commit 7d38759) | 1.8 | 1.9 | 3.3 | the ff deck, 3.3 |
+| `band_change` (run on commit 7d38759) | 0.4 | 0.4 | 0.9 | |
+| `bbpd`, 20 samples (run on commit 7d38759) | 7.1 | | | 0.4 a sample |
+| `logic` (Icarus, run on commit 7d38759) | 3.2 | | | 2.6 |
 | level shifter, regulator, reference filter, regulator noise, dsm | under 0.2 each | | | |
-| faults: `circuit_line_cap_side` (`dco_noise`) | 1.6 | 1.5 | 3.2 | |
-| faults: `circuit_model_dac_cell` (`dac`) | 1.2 | 1.1 | 3.9 | |
-| faults: `logic_drift_band_steps` (`logic`), `circuit_startup_kick` (`regulator`) | 2.8 in all | | | |
+| faults, all four | 5.1 minutes of wall time in all | | | |
 
-The loop bench at ff sets the spec stage, because its three processes run in turn (each takes its start from the one before). The wall time is 0.5 minutes over its limit (`ci_time`). The next lever is the DCO's device count: a DCO with its fine legs on one side cut the chain's CPU a microsecond by about a quarter, but it is not in the design (note on the one-sided fine legs).
+The loop bench at ff sets the spec stage, because its three processes run in turn (each takes its start from the one before). The model bench's Python is not in these figures.
 
 ## Attempts
 

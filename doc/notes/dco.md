@@ -38,7 +38,7 @@ The corner figures of the `dco` bench are in the README with the run that made t
 
 ## Open points
 
-- The codes that the logic stores move from -40 to 125 °C by very different amounts: +62.0 % at N = 8 (range 0, band 8, fine 32) and a spread of 48 points between ratios at tt (`signoff sim signoff/pll.toml dco` on commit ac942ef), so after a temperature change most ratio writes do not relock (`relock_temperature`). The cause and the attempts are in the note on relock after a temperature change.
+- The codes that the logic stores move from -40 to 125 °C by very different amounts: by up to +62.0, +59.0 and +76.4 % at tt, ss and ff, always at a code of range 0, with 48, 54 and 37 points between ratios (clean-clone run on commit a1d7595), so after a temperature change most ratio writes do not relock (`relock_temperature`). The cause and the attempts are in the note on relock after a temperature change.
 - At ff and 125 °C, a crossing outside the sign-off corners, the `range_low` row fails at 1.71 V and at 1.89 V (`dco` bench at that crossing on the present netlists). The slowest code (range 0, band 15, fine 0) runs above 530 MHz against the 320 MHz limit, the bands of range 0 no longer overlap, and N = 8 to 14 cannot lock there. At tt and 125 °C the slowest code sits at the limit. It stands in signoff/pending under `corner_crossings`.
 - At ss the schematic reaches 782 MHz. An extracted ring at 0.8 of the schematic would barely reach 640 MHz there, so the fixed load and the range trim must be revisited with the first extraction.
 - The ring start relies on `.ic` on `xdco.ring1`, which must remain a labelled net once the layout is extracted.

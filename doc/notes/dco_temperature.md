@@ -2,7 +2,7 @@
 
 ## Failure
 
-The logic stores each ratio's range, band and word at the calibration's temperature and corrects every ratio by one drift register learnt at the active ratio. The DCO's codes move by very different amounts with temperature, so after the die warms or cools most ratio writes start far outside the slew's 1 % and do not relock. At tt the logic stores N = 8 to 13 in range 0 and N = 14 to 16 in range 1. From 27 to 125 °C range 0 moves +26 to +44 % and range 1 about +9.5 %, and from 27 to -40 °C range 0 moves -12 to -16 % and range 1 about -3.5 % (`signoff sim signoff/pll.toml model --corner tt` on commit ac942ef). 690 of the 720 changes in `relock_temperature` do not relock within 10 us. The `dco` bench reads the same codes from -40 to 125 °C and gives +62.0 % at N = 8 with 48 points between ratios (`signoff sim signoff/pll.toml dco --corner tt` on commit ac942ef).
+The logic stores each ratio's range, band and word at the calibration's temperature and corrects every ratio by one drift register learnt at the active ratio. The DCO's codes move by very different amounts with temperature, so after the die warms or cools most ratio writes start far outside the slew's 1 % and do not relock. At tt the logic stores N = 8 to 13 in range 0 and N = 14 to 16 in range 1. From 27 to 125 °C range 0 moves +26 to +44 % and range 1 about +9.5 %, and from 27 to -40 °C range 0 moves -12 to -16 % and range 1 about -3.5 % (`signoff sim signoff/pll.toml model --corner tt` on commit ac942ef). 690 of the 720 changes in `relock_temperature` do not relock within 10 us, and at ss (calibrated at 125 °C, moved to -40 °C) and ff (at -40 °C, moved to 125 °C) none of the 360 does. At ff the logic stores every ratio in range 0, whose bands move +43 to +81 % from -40 to 125 °C. The `dco` bench reads the same codes from -40 to 125 °C and gives up to +62.0, +59.0 and +76.4 % at tt, ss and ff (clean-clone run on commit a1d7595).
 
 ## Cause
 

@@ -27,11 +27,12 @@ The quiet run's floor is 1.4e-17 /Hz. On the first DCO, whose starver reference 
 
 ## Results
 
-The figures are from `signoff sim signoff/pll.toml model` at each corner on commit 7f152d8, equal to the printed digits with those of the clean-clone run on commit 13684aa. Random jitter is an estimate from simulated sensitivities and device noise.
+The figures are from `signoff sim signoff/pll.toml model` at each corner on commit 7f152d8, equal to the printed digits with those of the clean-clone runs on commits 13684aa and a1d7595, which also gave `relock_temperature_us`. Random jitter is an estimate from simulated sensitivities and device noise.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
 | `relock_us`, `relock_warm_us` (changes without relock in 10 us) | at most 4 us | 2.475, 2.600 (0, 0) | 2.500, 2.475 (0, 0) | 2.475, 2.475 (0, 0) |
+| `relock_temperature_us`, changes without relock in 10 us after a move to each end of -40 to 125 °C | at most 4 us | 10.075, 690 of 720 | 10.075, 360 of 360 | 10.075, 360 of 360 |
 | `lock_drops` | 0 | 5 | 7 | 2 |
 | `bandwidth_mhz` (lowest and highest of the ratios) | 0.65 to 1.35 MHz | 0.498 (0.498, 1.446) | 1.473 (0.638, 1.473) | 1.258 (0.780, 1.258) |
 | `rj_ps` (DCO flicker part) | at most 15 ps | 9.99 (8.60) | 11.75 (10.25) | 10.16 (9.06) |
