@@ -48,17 +48,19 @@ def _alters(corner, code):
 
 # frequencies at static codes
 
-def frequencies(corner, points, estimates, name, cycles=3, skip=2, steps_a_cycle=25, slowest=0.8):
+def frequencies(corner, points, estimates, name, cycles=3, skip=2, steps_a_cycle=25, slowest=0.8, temperature=None):
     """Frequency of clk at each (range, band, fine), each point from its own transient sized by its estimate.
 
     The window starts at rise `skip` after the ring is released and spans `cycles` periods. A point
-    slower than `slowest` of its estimate shows too few rises and fails the bench.
+    slower than `slowest` of its estimate shows too few rises and fails the bench. A temperature, when
+    given, holds for every point.
     """
+    setting = "" if temperature is None else f"option temp={temperature}\n"
     steps = []
     for index, (point, estimate) in enumerate(zip(points, estimates)):
         step = 1 / (estimate * steps_a_cycle)
         stop = 1e-9 + (skip + cycles + 1) / (slowest * estimate)
-        steps.append(f"{_alters(corner, point)}\ntran {step:.4g} {stop:.4g} 0 {step:.4g}\n"
+        steps.append(f"{setting}{_alters(corner, point)}\ntran {step:.4g} {stop:.4g} 0 {step:.4g}\n"
                      f"meas tran period_{index} trig v(clk) val={corner.vdd / 2} rise={skip} "
                      f"targ v(clk) val={corner.vdd / 2} rise={skip + cycles}\n"
                      f"print period_{index} >> {name}.txt\ndestroy all")
@@ -67,7 +69,8 @@ def frequencies(corner, points, estimates, name, cycles=3, skip=2, steps_a_cycle
     found = {int(index): float(value) for index, value in re.findall(r"(?m)^period_(\d+)\s*=\s*(\S+)", text)}
     missing = [points[index] for index in range(len(points)) if index not in found]
     if missing:
-        raise SimulationError(f"no period measured at {missing[:3]}; see {deck.with_suffix('.log')}")
+        at = "" if temperature is None else f" at {temperature} C"
+        raise SimulationError(f"no period measured at {missing[:3]}{at}; see {deck.with_suffix('.log')}")
     return {point: cycles / found[index] for index, point in enumerate(points)}
 
 
@@ -260,26 +263,10 @@ def code_frequencies(corner, codes, estimates, temperatures, name="codes"):
     if len(codes) != len(estimates) or not codes:
         raise ValueError("need one estimate for each code, and at least one code")
 
-    def one(index, temperature):
-        lines = []
-        for point, (code, estimate) in enumerate(zip(codes, estimates)):
-            step = 1 / (estimate * 40)
-            stop = 1e-9 + 9 / (0.5 * estimate)
-            lines.append(f"option temp={temperature}\n{_alters(corner, code)}\n"
-                         f"tran {step:.4g} {stop:.4g} 0 {step:.4g}\n"
-                         f"meas tran period_{point} trig v(clk) val={corner.vdd / 2} rise=2 "
-                         f"targ v(clk) val={corner.vdd / 2} rise=8\n"
-                         f"print period_{point} >> {name}{index}.txt\ndestroy all")
-        deck = _deck(corner, f"{name}{index}", "", "\n".join(lines))
-        text = _run(deck, f"{name}{index}.txt")
-        found = {int(point): float(value) for point, value in re.findall(r"(?m)^period_(\d+)\s*=\s*(\S+)", text)}
-        missing = [codes[point] for point in range(len(codes)) if point not in found]
-        if missing:
-            raise SimulationError(f"no period at {missing[:3]} at {temperature} C; see {deck.with_suffix('.log')}")
-        return {code: 6 / found[point] for point, code in enumerate(codes)}
-
     with ThreadPoolExecutor(max_workers=len(temperatures)) as pool:
-        runs = {temperature: pool.submit(one, index, temperature) for index, temperature in enumerate(temperatures)}
+        runs = {temperature: pool.submit(frequencies, corner, codes, estimates, f"{name}{index}", cycles=6, skip=2,
+                                         steps_a_cycle=40, slowest=0.5, temperature=temperature)
+                for index, temperature in enumerate(temperatures)}
     return {temperature: run.result() for temperature, run in runs.items()}
 
 

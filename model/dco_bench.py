@@ -22,12 +22,17 @@ PROBE_S = 10e-9
 SETTLE_S = 60e-9
 
 
-def stored_codes(table):
-    """{ratio: (range, band, fine)} of the logic's search on the table, fine codes interpolated linearly."""
+def table_frequency(table):
+    """frequency(range, band, fine) from the table's fine ends, linear between them."""
     def frequency(range_trim, band, fine):
         low, high = table[(range_trim, band)]
         return low + (high - low) * fine / 63
+    return frequency
 
+
+def stored_codes(table):
+    """{ratio: (range, band, fine)} of the logic's search on the table, fine codes interpolated linearly."""
+    frequency = table_frequency(table)
     codes = {}
     for ratio in logic_search.RATIOS:
         range_trim, band = logic_search.search(frequency, ratio)
@@ -145,8 +150,7 @@ def main():
 
     # the logic's codes, read at both ends of the temperature range
     codes = stored_codes(table)
-    estimates = {ratio: table[code[:2]][0] + (table[code[:2]][1] - table[code[:2]][0]) * code[2] / 63
-                 for ratio, code in codes.items()}
+    estimates = {ratio: table_frequency(table)(*code) for ratio, code in codes.items()}
     for ratio, code in codes.items():
         print(f"N = {ratio}: range {code[0]}, band {code[1]}, fine {code[2]}, {estimates[ratio] / 1e6:.1f} MHz in the table",
               file=sys.stderr)

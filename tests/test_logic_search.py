@@ -22,7 +22,7 @@ def ladder(low_hz=300e6, step=1.07, span=0.15, range_ratio=1.3, ranges=range(4))
 
 
 def linear(table):
-    return lambda range_trim, band, fine: table[(range_trim, band)][0] + (table[(range_trim, band)][1] - table[(range_trim, band)][0]) * fine / 63
+    return dco_bench.table_frequency(table)
 
 
 def test_counts_of_the_search():

@@ -57,6 +57,6 @@ The corner figures of the `dco` bench are in the README with the run that made t
 
 **Narrow fine legs.** Fine legs 1 um wide beside starvers of 2.5 um fingers gave 0.37 % a code, because narrow devices carry more current per width. Every device on a line is now the same 1 um unit.
 
-**Frequency rose with temperature.** The ring runs faster when hot at a fixed current, and its frequency follows the current only as its 0.35 to 0.5 power, so with the earlier bias (V_BE less a PTAT step, plus a PTAT share) the bench's 640 MHz codes drifted +10.6, +8.1 and +21.0 % at tt, ss and ff. Without the PTAT share and with the V_BE diode at 96 times the follower, the current falls to 0.45 of its cold value at 125 °C, which gave -0.45 and -0.44 % at tt and ss at those codes, while the lowest range still rises (note on relock after a temperature change).
+**Frequency rose with temperature.** With the earlier bias (V_BE less a PTAT step, plus a PTAT share) the bench's 640 MHz codes drifted +10.6, +8.1 and +21.0 % at tt, ss and ff. The bias now gives a current that falls to 0.45 of its cold value at 125 °C, which holds those codes at tt and ss but not the lowest range (note on relock after a temperature change).
 
 **Smaller failures.** A DAC cell of the first DCO that was off had no current path, so its charge kicked the mirror when it turned on (every leg now conducts in both states). Source stepping first failed at ff at range 2, band 0, fine 63 (the default order of gmin and source stepping is kept). A window in the regulator's start-up transient read 0.5 % high, and points read within a few cycles of their operating point moved by up to 0.23 % with the solver; the bench now starts with `istart` and reads settled cycles after band steps in a running ring. A pfet_01v8 reference diode left the NMOS mirror in triode (the PMOS devices are lvt). Starvers as strong as the inverters let a 30 % current step move the frequency by 7 % (the inverters are about three times stronger). The whole divider on `clk` tripled the time per point (a copy of its input inverter loads `clk`). Vectors made by `let` are lost at the next transient, so running estimates are control variables, and a transient that stops early writes 0 Hz, which the post script rejects.
