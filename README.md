@@ -73,7 +73,7 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 | `efm_clk` setup slack at the slow Liberty, 5 % derate, unplaced | at least 0 ns | | -0.94 * | | `make efm-timing` (pending with the flow rows) |
 | logic flip-flops and cell area at the typical Liberty, unplaced | | 1364, 106,276 um² * | | | `make logic-area` |
 
-Every row above except those marked * comes from the clean-clone run of .ci/run on commit a1d7595 with an empty HOME, read from its run folders, and so do the noise at `vreg` at tt and the output impedance. The noise at `vreg` at ss and ff, which no row judges, is from the clean-clone run on commit a99cd23. The run took 27.4 minutes on 8 cores and 156.1 CPU minutes (spec stage 21.3, faults 5.1, all four faults caught) and ended SIGNOFF OPEN, with every miss on the pending list (CPU by bench and corner in the CI time note). Figures marked * come from `make fine-step` (commits 53027e8 and 7f152d8), `python3 model/acquisition.py`, `make efm-timing` and `make logic-area` on the present logic.
+Every row above except those marked * comes from the clean-clone run of .ci/run on commit faf0158 with an empty HOME, read from its run folders, and so do the noise at `vreg` at tt and the output impedance. The noise at `vreg` at ss and ff, which no row judges, is from the clean-clone run on commit a99cd23. The run took 27.8 minutes on 8 cores and 161.9 CPU minutes (spec stage 22.2, faults 4.6, all four faults caught, the lock comparison passed) and ended SIGNOFF OPEN, with every miss on the pending list (CPU by bench and corner in the CI time note). Figures marked * come from `make fine-step` (commits 53027e8 and 7f152d8), `python3 model/acquisition.py`, `make efm-timing` and `make logic-area` on the present logic.
 
 The sign-off corners pair ff with -40 °C. At ff and 125 °C the DCO fails the lowest DCO frequency row at 1.71 V and at 1.89 V (`dco` bench at that crossing on the present netlists). Its slowest code (range 0, band 15, fine 0) runs above 530 MHz, the bands of range 0 no longer overlap, and N = 8 to 14 cannot lock there. At tt and 125 °C the slowest code sits at the 320 MHz limit. The failure stands in signoff/pending under `corner_crossings` (crossings note).
 
