@@ -21,9 +21,10 @@ Scratch netlists from commit 3f9f44b. Chain: bias, regulator, DCO and level shif
 | inverters a fifth as wide, or LVT inverters (ideal) | slopes +18 to +45 %, or -21 to +55 % | the ring then follows its current only as its 0.04 to 0.48 power |
 | a band bank on the starver nodes too (ideal, then chain) | one power of the current over a range's bands | slopes still differ between ranges; on the chain 595 MHz at ss, 355 MHz at ff |
 | ranges as switched MIM on the ring nodes at one current (7 times the reference), starvers at a quarter of their width, no dummies, fine legs 0.42 um wide and 1.68 times as long, a quarter of the fixed MIM, band unit 1.2 times, 10 uA PTAT share (chain) | spread 0.5 and 1.7 % at tt, 1.6 % at ss, 1.3 % at ff; every corner reaches; -40 to 125 °C within -1.2 to +0.7 % at tt | +3.9 to +5.6 % at ss and -4.0 to -5.3 % at ff, because the bias current's slope changes with the corner (the ring alone at a fixed current: +17, +15 and +12 %); fine LSB 0.37 to 0.43 % against 0.26 to 0.33 % now, the legs' drain nodes moving the starver nodes' load; 1.95 to 2.39 mA from an ideal `vreg` against 1.17 to 1.52 mA |
-| the same with the dummies, longer fine legs, or fine legs on gate lines of their own at an eighth of the density (chain) | fine LSB 0.23 to 0.28 % with the dummies | spread 1.1 and 3.9 % at tt and 3.8 % at ss with the dummies; without them the LSB stays 0.35 to 0.43 % |
+| the same through the model bench at tt (`signoff sim signoff/pll.toml model --corner tt` on a scratch tree) | `relock_temperature` 11 misses and 76 slow of 720 against 690 misses; `lock_drops` 0 against 5; random jitter 8.1 against 10.0 ps; DCO phase noise at 1 MHz -100.0 against -97.3 dBc/Hz; bandwidth 0.98 to 1.31 MHz | `tie_long_run` 53.5 against 35.6 ps and the dither tone -48.0 against -56.4 dBc, from the larger fine LSB |
+| the same with the dummies, longer fine legs, or fine legs on gate lines of their own at an eighth of the density (chain) | fine LSB 0.23 to 0.28 % with the dummies | spread 0.7 to 1.1 and 3.2 to 3.9 % at tt and 3.8 % at ss with the dummies, which load the starver nodes again; without them the LSB stays 0.35 to 0.43 % |
 | the logic's range trials in the order 1, 2, 0, 3 | not run on the chain | logic bench relock from N = 9 to 14 in 4937.5 ns (`make logic-bench`) |
 
 ## What the mend needs
 
-Ranges that switch MIM at one current density, with starvers narrow enough that their nodes store little charge, bring the stored codes within about 1.5 % of each other at every corner. Three things remain: a DCO current whose temperature slope does not change with the corner, a fine DAC whose parked legs keep the starver nodes' load without adding to it, and about 0.8 mA more from `vreg`, which the regulator's 2 mA pass device must carry at ss. Until then the rows stay pending (`relock_temperature`, `dco_drift`) and the present DCO stays, since none of these copies was run through the other benches.
+Ranges that switch MIM at one current density, with starvers narrow enough that their nodes store little charge, bring the stored codes within about 1.5 % of each other at every corner. On the model it cuts the relock misses after a temperature change from 690 to 11 of 720 at tt and quiets the DCO. Three things remain: a DCO current whose temperature slope does not change with the corner, a fine DAC whose parked legs keep the starver nodes' load without adding to it (the LSB sets `tie_long_run`), and about 0.8 mA more from `vreg`, which the regulator's 2 mA pass device must carry at ss. Until then the rows stay pending (`relock_temperature`, `dco_drift`) and the present DCO stays, since none of these copies was run through the other benches.
