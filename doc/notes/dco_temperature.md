@@ -20,11 +20,11 @@ Scratch netlists from commit 3f9f44b. Chain: bias, regulator, DCO and level shif
 | a cascode between starver and switch (ideal) | power 0.31 to 0.45 | the node behind the cascode still gives its charge |
 | inverters a fifth as wide, or LVT inverters (ideal) | slopes +18 to +45 %, or -21 to +55 % | the ring then follows its current only as its 0.04 to 0.48 power |
 | a band bank on the starver nodes too (ideal, then chain) | one power of the current over a range's bands | slopes still differ between ranges; on the chain 595 MHz at ss, 355 MHz at ff |
-| ranges as switched MIM on the ring nodes at one current (7 times the reference), starvers at a quarter of their width, no dummies, fine legs 0.42 um wide and 1.68 times as long, a quarter of the fixed MIM, band unit 1.2 times, 10 uA PTAT share (chain) | spread 0.5 and 1.7 % at tt, 1.6 % at ss, 1.3 % at ff; every corner reaches; -40 to 125 °C within -1.2 to +0.7 % at tt | +3.9 to +5.6 % at ss and -4.0 to -5.3 % at ff, because the bias current's slope changes with the corner (the ring alone at a fixed current: +17, +15 and +12 %); fine LSB 0.37 to 0.43 % against 0.26 to 0.33 % now, the legs' drain nodes moving the starver nodes' load; 1.95 to 2.39 mA from an ideal `vreg` against 1.17 to 1.52 mA |
-| the same through the model bench at tt (`signoff sim signoff/pll.toml model --corner tt` on a scratch tree) | `relock_temperature` 11 misses and 76 slow of 720 against 690 misses; `lock_drops` 0 against 5; random jitter 8.1 against 10.0 ps; DCO phase noise at 1 MHz -100.0 against -97.3 dBc/Hz; bandwidth 0.98 to 1.31 MHz | `tie_long_run` 53.5 against 35.6 ps and the dither tone -48.0 against -56.4 dBc, from the larger fine LSB |
-| the same with the dummies, longer fine legs, or fine legs on gate lines of their own at an eighth of the density (chain) | fine LSB 0.23 to 0.28 % with the dummies | spread 0.7 to 1.1 and 3.2 to 3.9 % at tt and 3.8 % at ss with the dummies, which load the starver nodes again; without them the LSB stays 0.35 to 0.43 % |
+| ranges as switched MIM on the ring nodes at one current (7 times the reference), starvers at a quarter of their width, no dummies, a quarter of the fixed MIM, a 10 uA PTAT share (chain, then the model bench at tt on a scratch tree) | spread 0.5 to 1.7 % at every corner; at tt `relock_temperature` 11 misses of 720, `lock_drops` 0, DCO noise -100.0 dBc/Hz | +3.9 to +5.6 % at ss and -4.0 to -5.3 % at ff from -40 to 125 °C; fine LSB 0.37 to 0.43 % against 0.26 to 0.33 %, since the legs' drain nodes move the starver nodes' load, and `tie_long_run` 53.5 ps at tt |
+| the same with the dummies, longer fine legs, or fine legs on lines of their own (chain) | fine LSB 0.23 to 0.28 % with the dummies | spread up to 3.9 % with the dummies; LSB 0.35 % or more without |
+| the same with no fixed MIM, 50-unit starvers and the fine legs on the NMOS side only, on a line of their own (branch `dco-capacitive-ranges`, commit 1c2f265, whole sign-off run from a clean clone) | `dco_drift` -2.71, +2.91 and -6.89 % at tt, ss and ff, 0.36 % between ratios; `relock_temperature` misses 1 of 720 at tt and 15 of 360 at ss; `dac_monotonic` met; DCO noise -100.2, -98.4 and -101.8 dBc/Hz; `tie_every_ratio` 42.1 to 44.5 ps | `regulator_load_step` 158 to 219 ns at every corner (met at tt and ff before), from the parked legs' larger current; bandwidth 1.7 to 2.8 MHz (within at ff before); the `band_change` bench read no edge at ss; all 360 missed at ff, where the common drift of -6.9 % exceeds the one band step of a ratio write |
 | the logic's range trials in the order 1, 2, 0, 3 | not run on the chain | logic bench relock from N = 9 to 14 in 4937.5 ns (`make logic-bench`) |
 
 ## What the mend needs
 
-Ranges that switch MIM at one current density, with starvers narrow enough that their nodes store little charge, bring the stored codes within about 1.5 % of each other at every corner. On the model it cuts the relock misses after a temperature change from 690 to 11 of 720 at tt and quiets the DCO. Three things remain: a DCO current whose temperature slope does not change with the corner, a fine DAC whose parked legs keep the starver nodes' load without adding to it (the LSB sets `tie_long_run`), and about 0.8 mA more from `vreg`, which the regulator's 2 mA pass device must carry at ss. Until then the rows stay pending (`relock_temperature`, `dco_drift`) and the present DCO stays, since none of these copies was run through the other benches.
+Ranges that switch MIM at one current density, with starvers narrow enough that their nodes store little charge and the fine legs on the NMOS side, hold the stored codes within 0.4 % of each other at every corner (row above). Three things remain before such a DCO can replace the present one: a DCO current whose temperature slope does not change with the corner (the bias mix leaves -2.7, +2.9 and -6.9 % at tt, ss and ff), a regulator or shunt that carries the parked legs' current steps within the load step row, and a gain trim that holds the bandwidth on that fine DAC. Until then the rows stay pending (`relock_temperature`, `dco_drift`).
