@@ -6,25 +6,22 @@ The logic corrects every ratio's stored word by one drift register learnt at the
 
 ## Cause
 
-The ring runs on a current-fed supply rather than starved. A stage switches while its input is near mid-rail, because its starver node, charged to the rail while the stage is off, gives the first part of the edge; the current only sets how far the starver nodes sag (at range 0 and 125 °C `ring1` swings 0.29 to 1.03 V). With ideal `vreg` and `iref` (tt, bands 0 to 15, fine 32) the frequency follows the current as its 0.3 to 0.6 power and `vreg` strongly (1.6 to 2.1 times the frequency at 1.8 V), and at a fixed current it rises from -40 to 125 °C by +105 to +121 % at range 0, +53 to +58 % at range 1 and +30 % at range 3: the swing sits nearer the threshold at low current density. The range trim steps the density 5.5 times, so no single slope of `iref_dco` holds more than one range.
+The ring runs on a current-fed supply rather than starved. A stage switches while its input is near mid-rail, because its starver node, charged to the rail while the stage is off, gives the first part of the edge, and the current only sets how far the starver nodes sag. With ideal `vreg` and `iref` (tt, bands 0 to 15, fine 32) the frequency follows the current as its 0.3 to 0.6 power and `vreg` strongly (1.6 to 2.1 times the frequency at 1.8 V), and at a fixed current it rises from -40 to 125 °C by +105 to +121 % at range 0, +53 to +58 % at range 1 and +30 % at range 3. The range trim steps the current density 5.5 times, so no single slope of `iref_dco` holds more than one range.
 
 ## Attempts
 
-Scratch netlists from commit 3f9f44b. Chain: bias, regulator, DCO and level shifter through the model bench's measurements (tuning table, the logic's search, stored codes at 27, -40 and 125 °C). Ideal: `vreg` and `iref` ideal, tt. Spread: largest difference between ratios of the shift from 27 °C, to -40 and to 125 °C. The present DCO gives 12.4 and 34.8 % at tt.
+Scratch netlists from commit 3f9f44b. Chain: bias, regulator, DCO and level shifter through the model bench's measurements (tuning table, the logic's search, stored codes at 27, -40 and 125 °C). Ideal: `vreg` and `iref` ideal, tt. Spread: largest difference between ratios of the shift from 27 °C. The present DCO gives 12.4 % to -40 °C and 34.8 % to 125 °C at tt.
 
 | Change | Result | Not kept because |
 |---|---|---|
-| MIM load ×2 or ×3 with the currents raised, inverters ×2, PTAT shares of 5 or 10 uA in `iref_dco`, seven range plans (chain) | best: every stored code at tt within -1.8 to +1.5 % of 27 °C (spread 2.0 and 3.7 %) | every copy missed range_high at ss (565 to 627 MHz) or range_low at ff (323 to 354 MHz), or spread 6.7 to 9.4 % where it reached; 3.25 mA from an ideal `vreg` at 640 MHz against 1.17 mA |
-| no dummy switches (chain); starvers at 0.42 of their width (ideal) | range 0, band 15 to 125 °C -14.5 % against +54.4 %; power 0.42 to 0.73, slopes +20 to +64 % | range 1 spreads +6.7 to -13.5 % over its bands; the slopes still differ between ranges |
+| MIM load ×2 or ×3, currents raised, inverters ×2, PTAT shares of 5 or 10 uA, seven range plans (chain) | best: stored codes at tt within -1.8 to +1.5 % of 27 °C | range_high at ss (565 to 627 MHz) or range_low at ff (323 to 354 MHz) missed; 3.25 mA from `vreg` against 1.17 mA |
+| no dummy switches (chain); starvers at 0.42 of their width (ideal) | range 0, band 15 to 125 °C -14.5 % against +54.4 % | slopes still differ between ranges and bands |
 | switches at the rails, starvers on the ring node (ideal) | 103 MHz at range 2, band 8, against 615 | the node between switch and starver feeds the opposite edge |
-| a cascode between starver and switch (ideal) | power 0.31 to 0.45 | the node behind the cascode still gives its charge |
-| inverters a fifth as wide, or LVT inverters (ideal) | slopes +18 to +45 %, or -21 to +55 % | the ring then follows its current only as its 0.04 to 0.48 power |
-| a band bank on the starver nodes too (ideal, then chain) | one power of the current over a range's bands | slopes still differ between ranges; on the chain 595 MHz at ss, 355 MHz at ff |
-| ranges as switched MIM on the ring nodes at one current (7 times the reference), starvers at a quarter of their width, no dummies, a quarter of the fixed MIM, a 10 uA PTAT share (chain, then the model bench at tt on a scratch tree) | spread 0.5 to 1.7 % at every corner; at tt `relock_temperature` 11 misses of 720, `lock_drops` 0, DCO noise -100.0 dBc/Hz | +3.9 to +5.6 % at ss and -4.0 to -5.3 % at ff from -40 to 125 °C; fine LSB 0.37 to 0.43 % against 0.26 to 0.33 %, since the legs' drain nodes move the starver nodes' load, and `tie_long_run` 53.5 ps at tt |
-| the same with the dummies, longer fine legs, or fine legs on lines of their own (chain) | fine LSB 0.23 to 0.28 % with the dummies | spread up to 3.9 % with the dummies; LSB 0.35 % or more without |
-| the same with no fixed MIM, 50-unit starvers and the fine legs on the NMOS side only, on a line of their own (branch `dco-capacitive-ranges`, commit 1c2f265, whole sign-off run from a clean clone) | `dco_drift` -2.71, +2.91 and -6.89 % at tt, ss and ff, 0.36 % between ratios; `relock_temperature` misses 1 of 720 at tt and 15 of 360 at ss; `dac_monotonic` met; DCO noise -100.2, -98.4 and -101.8 dBc/Hz; `tie_every_ratio` 42.1 to 44.5 ps | `regulator_load_step` 158 to 219 ns at every corner (met at tt and ff before), from the parked legs' larger current; bandwidth 1.7 to 2.8 MHz (within at ff before); the `band_change` bench read no edge at ss; all 360 missed at ff, where the common drift of -6.9 % exceeds the one band step of a ratio write |
+| a cascode between starver and switch; inverters a fifth as wide or LVT (ideal) | power of the current 0.04 to 0.48 | the ring no longer follows its current |
+| ranges as switched MIM at one current density, starvers at a quarter of their width, no dummies, a 10 uA PTAT share (chain, then the model bench at tt on a scratch tree) | spread 0.5 to 1.7 % at every corner; 11 relock misses of 720 at tt | fine LSB 0.37 to 0.43 % against 0.26 to 0.33 %, since the legs' drain nodes load the starver nodes, and `tie_long_run` 53.5 ps at tt; dummies bring the LSB back but spread the codes by up to 3.9 % |
+| the same with no fixed MIM, 50-unit starvers and the fine legs on the NMOS side only, on a line of their own (branch `dco-capacitive-ranges`, commit 1c2f265, whole sign-off run from a clean clone) | `dco_drift` -2.71, +2.91 and -6.89 % at tt, ss and ff, 0.36 % between ratios; relock misses 1 of 720 at tt and 15 of 360 at ss; `dac_monotonic` met | `regulator_load_step` 158 to 219 ns at every corner, from the parked legs' larger current; bandwidth 1.7 to 2.8 MHz (within at ff before); the `band_change` bench read no edge at ss; all 360 relocks missed at ff, where the common drift of -6.9 % exceeds the one band step of a ratio write |
 | the logic's range trials in the order 1, 2, 0, 3 | not run on the chain | logic bench relock from N = 9 to 14 in 4937.5 ns (`make logic-bench`) |
 
 ## What the mend needs
 
-Ranges that switch MIM at one current density, with starvers narrow enough that their nodes store little charge and the fine legs on the NMOS side, hold the stored codes within 0.4 % of each other at every corner (row above). Three things remain before such a DCO can replace the present one: a DCO current whose temperature slope does not change with the corner (the bias mix leaves -2.7, +2.9 and -6.9 % at tt, ss and ff), a regulator or shunt that carries the parked legs' current steps within the load step row, and a gain trim that holds the bandwidth on that fine DAC. Until then the rows stay pending (`relock_temperature`, `dco_drift`).
+Ranges that switch MIM at one current density, with narrow starvers and the fine legs on the NMOS side, hold the stored codes within 0.4 % of each other at every corner. Before such a DCO replaces the present one it needs a DCO current whose temperature slope does not change with the corner, a regulator or shunt that carries the parked legs' current steps within the load step row, a gain trim that holds the bandwidth on its fine DAC, and `band_change` windows for its ranges.
