@@ -100,8 +100,8 @@ def end_guesses():
     """Estimates of band 0 at fine 63 and band 15 at fine 0 in every range, which size the end points' runs."""
     guesses = {}
     for range_trim in range(4):
-        guesses[(range_trim, 0, 63)] = 650e6 * 1.1 ** (range_trim - 1)
-        guesses[(range_trim, 15, 0)] = 300e6 * 1.1 ** (range_trim - 1)
+        guesses[(range_trim, 0, 63)] = 400e6 * 1.3 ** range_trim
+        guesses[(range_trim, 15, 0)] = 220e6 * 1.25 ** range_trim
     return guesses
 
 

@@ -57,7 +57,7 @@ def stored_code(corner, report):
     nearest the goal, and the code of the word solved from a quadratic through fine 0, 32 and 63 of that band."""
     for range_trim in RANGE_ORDER:
         ends = [(range_trim, 0, 63), (range_trim, 15, 0)]
-        guesses = [650e6 * 1.1 ** (range_trim - 1), 300e6 * 1.1 ** (range_trim - 1)]
+        guesses = [block_measure.end_guesses()[end] for end in ends]
         measured = frequencies(corner, ends, guesses, f"dco_noise_ends{range_trim}", 0.5)
         report.append(f"range {range_trim}: band 0 fine 63 {measured[ends[0]] / 1e6:.1f} MHz, "
                       f"band 15 fine 0 {measured[ends[1]] / 1e6:.1f} MHz")

@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import supply_post  # noqa: E402
+from model import block_measure, supply_post  # noqa: E402
 from model.spice_run import SimulationError, circuit, corner_text, ngspice, ngspice_together  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -111,7 +111,8 @@ class Search:
 
 
 def end_estimates(range_trim):
-    return {(range_trim, 0, 63): 650e6 * 1.1 ** (range_trim - 1), (range_trim, 15, 0): 300e6 * 1.1 ** (range_trim - 1)}
+    guesses = block_measure.end_guesses()
+    return {end: guesses[end] for end in ((range_trim, 0, 63), (range_trim, 15, 0))}
 
 
 def stored_codes(search, targets_hz):

@@ -17,6 +17,7 @@ cw_pb pb vss 5f $ wire estimate, gate line to the output mirrors
 
 * outputs
 xout_reg iref_reg pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 $ unity copy, 10 uA
+xout_ptat iref_dco pb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 m=4 $ unity copy, 10 uA of rising current into the dco
 cw_iref_reg iref_reg vss 10f $ wire estimate, route to the regulator
 cw_iref_dco iref_dco vss 20f $ wire estimate, route to the dco
 
