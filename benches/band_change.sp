@@ -36,14 +36,14 @@ xband3 state_b band3 vdd 0 band_change_driver
 xfine3 state_b fine3 vdd 0 band_change_driver
 xfine4 state_b fine4 vdd 0 band_change_driver
 
-* static codes: fine bits 0 and 2 high, 1 and 5 low, and range 1 until the control section moves it
+* static codes: fine bits 0 and 2 high, 1 and 5 low, and range 2 until the control section moves it
 vhigh high_drive 0 {vdd}
 rfine0 high_drive fine0 1k
 rfine2 high_drive fine2 1k
 rfine1 fine1 0 1k
 rfine5 fine5 0 1k
-vrange0 range0_drive 0 pwl(0 {vdd} 1 {vdd})
-vrange1 range1_drive 0 pwl(0 0 1 0)
+vrange0 range0_drive 0 pwl(0 0 1 0)
+vrange1 range1_drive 0 pwl(0 {vdd} 1 {vdd})
 rrange0 range0_drive range0 1k
 rrange1 range1_drive range1 1k
 
@@ -64,33 +64,31 @@ option numdgt=12
 
 * the run pauses before every change; the next change is placed at its phase after the last clk
 * rise, and the pause after it leaves 8 ns for the ring and the fine dac to settle
-stop when time > 22n
+stop when time > 30n
 tran 40p 400n 0 40p
 let supply = v(vdd)[0]
 let half = supply/2
 let now = time[length(time) - 1]
 
-* range 1, or the neighbour that puts band 7, fine 5 within 320 to 640 MHz
+* range 2, or the neighbour that puts band 7, fine 5 within 320 to 640 MHz
 let rise_first = 0
 let rise_last = 0
 meas tran rise_first when v(clk)=$&half rise=3
 meas tran rise_last when v(clk)=$&half rise=5
 let freq = 2/(rise_last - rise_first)
-set range = 1
+set range = 2
 if freq > 640e6
-  set range = 0
+  set range = 1
 end
 if freq < 320e6
-  set range = 2
+  set range = 3
 end
-if $range <> 1
+if $range <> 2
   let ramp_start = now + 0.5n
   let ramp_end = ramp_start + 100p
-  if $range = 0
-    alter vrange0 pwl = [ 0 $&supply $&ramp_start $&supply $&ramp_end 0 1 0 ]
-  else
-    alter vrange1 pwl = [ 0 0 $&ramp_start 0 $&ramp_end $&supply 1 $&supply ]
-    alter vrange0 pwl = [ 0 $&supply $&ramp_start $&supply $&ramp_end 0 1 0 ]
+  alter vrange0 pwl = [ 0 0 $&ramp_start 0 $&ramp_end $&supply 1 $&supply ]
+  if $range = 1
+    alter vrange1 pwl = [ 0 $&supply $&ramp_start $&supply $&ramp_end 0 1 0 ]
   end
   let resume_at = now + 15n
   delete all
@@ -102,7 +100,7 @@ echo "band_change_range $range $&freq"
 * eight steps up and eight down, each pair at the middle of the next eighth of a period
 foreach change 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let now = time[length(time) - 1]
-  let before = now - 6n
+  let before = now - 8n
   let rise_last = 0
   let rise_previous = 0
   meas tran rise_last when v(clk)=$&half rise=last from=$&before to=$&now

@@ -147,6 +147,25 @@ cw_ring3 ring3 vss 10f $ wire estimate, stage to stage and bank
 cw_sp3 sp3 vss 5f $ wire estimate
 cw_sn3 sn3 vss 5f $ wire estimate, with the fine legs
 
+* shunt on vreg
+* a parked leg draws from vreg through the dump all the time, a leg in its stage only at the edges, so the
+* ring draws about 1.85 leg units less a fine code; the shunt, switched with the fine bits, takes that back
+xshunt_filter fref shunt_line vss sky130_fd_pr__res_xhigh_po w=0.35 l=135 $ about 1 Mohm, keeps the switched gates' charge off fline
+xshunt_cap vss shunt_line vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=24 $ about 20 pF
+xshunt_bypass fref filter_bypass shunt_line vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ settles with the lines at start-up
+xshunt0 shunt0 shunt_line vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 $ fine leg units
+xshunt0_switch vreg fine0 shunt0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2
+xshunt1 shunt1 shunt_line vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
+xshunt1_switch vreg fine1 shunt1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
+xshunt2 shunt2 shunt_line vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=7
+xshunt2_switch vreg fine2 shunt2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=7
+xshunt3 shunt3 shunt_line vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
+xshunt3_switch vreg fine3 shunt3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=15
+xshunt4 shunt4 shunt_line vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=30
+xshunt4_switch vreg fine4 shunt4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=30
+xshunt5 shunt5 shunt_line vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=59
+xshunt5_switch vreg fine5 shunt5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=59
+
 * output buffer and matching dummies
 xbuffer_p osc ring3 vreg vreg sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the level shifter input
 xbuffer_n osc ring3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the level shifter input
