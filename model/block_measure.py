@@ -399,8 +399,8 @@ def noise_path(vector):
     """The path of one device's noise vector of ngspice's noise plot, or None for a part or a total.
 
     Every device of the DCO's first stage is its own noise; the other stages reach ring1 only through
-    `vreg` and are counted there with the regulator and the level shifter. The rest of the DCO and the
-    bias block feed the shared bias lines. Bench parts are 'bench'.
+    `vreg` and are counted there with the regulator, the level shifter and the DCO's shunt on `vreg`.
+    The rest of the DCO and the bias block feed the shared bias lines. Bench parts are 'bench'.
     """
     if not re.fullmatch(r"onoise[._]\S+", vector) or vector in ("onoise_spectrum", "onoise_total"):
         return None
@@ -413,6 +413,8 @@ def noise_path(vector):
         return "bench"
     block, instance = segments[0], segments[1]
     if block == "xdco":
+        if instance.startswith("xshunt"):
+            return "vreg"
         stage = STAGE_DEVICE.match(instance)
         if stage:
             return "own" if (stage[1] or stage[2]) == "1" else "vreg"

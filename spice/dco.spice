@@ -74,10 +74,10 @@ xfnoff4_1 dump fine4_b fn4_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 xfn5_1 fn5_1 fline vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
 xfnon5_1 sn1 fine5 fn5_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
 xfnoff5_1 dump fine5_b fn5_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
-xrange0_cap1 ring1 rplate0_1 sky130_fd_pr__cap_mim_m3_1 w=8.47 l=8.47 $ about 150 fF, on in ranges 0 and 2
-xrange0_switch1 rplate0_1 range0_b vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 m=12 $ rc near 10 ps
-xrange1_cap1 ring1 rplate1_1 sky130_fd_pr__cap_mim_m3_1 w=8.47 l=8.47 m=2 $ about 300 fF, on in ranges 0 and 1
-xrange1_switch1 rplate1_1 range1_b vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 m=24 $ scaled with its capacitor
+xrange0_cap_1 ring1 rplate0_1 sky130_fd_pr__cap_mim_m3_1 w=8.47 l=8.47 $ about 150 fF, on in ranges 0 and 2
+xrange0_switch_1 rplate0_1 range0_b vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 m=12 $ rc near 10 ps
+xrange1_cap_1 ring1 rplate1_1 sky130_fd_pr__cap_mim_m3_1 w=8.47 l=8.47 m=2 $ about 300 fF, on in ranges 0 and 1
+xrange1_switch_1 rplate1_1 range1_b vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 m=24 $ scaled with its capacitor
 xbank1 ring1 vss band0 band1 band2 band3 dco_bank
 cw_ring1 ring1 vss 10f $ wire estimate, stage to stage and bank
 cw_sp1 sp1 vss 5f $ wire estimate
@@ -106,10 +106,10 @@ xfnoff4_2 dump fine4_b fn4_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 xfn5_2 fn5_2 fline vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
 xfnon5_2 sn2 fine5 fn5_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
 xfnoff5_2 dump fine5_b fn5_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
-xrange0_cap2 ring2 rplate0_2 sky130_fd_pr__cap_mim_m3_1 w=8.47 l=8.47 $ about 150 fF, on in ranges 0 and 2
-xrange0_switch2 rplate0_2 range0_b vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 m=12 $ rc near 10 ps
-xrange1_cap2 ring2 rplate1_2 sky130_fd_pr__cap_mim_m3_1 w=8.47 l=8.47 m=2 $ about 300 fF, on in ranges 0 and 1
-xrange1_switch2 rplate1_2 range1_b vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 m=24 $ scaled with its capacitor
+xrange0_cap_2 ring2 rplate0_2 sky130_fd_pr__cap_mim_m3_1 w=8.47 l=8.47 $ about 150 fF, on in ranges 0 and 2
+xrange0_switch_2 rplate0_2 range0_b vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 m=12 $ rc near 10 ps
+xrange1_cap_2 ring2 rplate1_2 sky130_fd_pr__cap_mim_m3_1 w=8.47 l=8.47 m=2 $ about 300 fF, on in ranges 0 and 1
+xrange1_switch_2 rplate1_2 range1_b vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 m=24 $ scaled with its capacitor
 xbank2 ring2 vss band0 band1 band2 band3 dco_bank
 cw_ring2 ring2 vss 10f $ wire estimate, stage to stage and bank
 cw_sp2 sp2 vss 5f $ wire estimate
@@ -138,10 +138,10 @@ xfnoff4_3 dump fine4_b fn4_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218
 xfn5_3 fn5_3 fline vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
 xfnon5_3 sn3 fine5 fn5_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
 xfnoff5_3 dump fine5_b fn5_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=32
-xrange0_cap3 ring3 rplate0_3 sky130_fd_pr__cap_mim_m3_1 w=8.47 l=8.47 $ about 150 fF, on in ranges 0 and 2
-xrange0_switch3 rplate0_3 range0_b vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 m=12 $ rc near 10 ps
-xrange1_cap3 ring3 rplate1_3 sky130_fd_pr__cap_mim_m3_1 w=8.47 l=8.47 m=2 $ about 300 fF, on in ranges 0 and 1
-xrange1_switch3 rplate1_3 range1_b vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 m=24 $ scaled with its capacitor
+xrange0_cap_3 ring3 rplate0_3 sky130_fd_pr__cap_mim_m3_1 w=8.47 l=8.47 $ about 150 fF, on in ranges 0 and 2
+xrange0_switch_3 rplate0_3 range0_b vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 m=12 $ rc near 10 ps
+xrange1_cap_3 ring3 rplate1_3 sky130_fd_pr__cap_mim_m3_1 w=8.47 l=8.47 m=2 $ about 300 fF, on in ranges 0 and 1
+xrange1_switch_3 rplate1_3 range1_b vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 m=24 $ scaled with its capacitor
 xbank3 ring3 vss band0 band1 band2 band3 dco_bank
 cw_ring3 ring3 vss 10f $ wire estimate, stage to stage and bank
 cw_sp3 sp3 vss 5f $ wire estimate

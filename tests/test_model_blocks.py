@@ -229,6 +229,8 @@ CASES = Path(__file__).resolve().parent / "cases"
     ("onoise.m.xdco.xfine1.msky130_fd_pr__pfet_01v8_lvt", "shared"), ("onoise.m.xdco.xbank1.xswitch0.msky130_fd_pr__nfet_01v8", "shared"),
     ("onoise_r.xbias.xrs.rbody", "shared"), ("onoise_q.xregulator.xref_pnp.qsky130_fd_pr__pnp_05v5_w3p40l3p40", "vreg"),
     ("onoise.m.xlevel_shifter.xn1.msky130_fd_pr__nfet_01v8", "vreg"), ("onoise_rband0", "bench"),
+    ("onoise.m.xdco.xshunt5_switch.msky130_fd_pr__nfet_01v8", "vreg"), ("onoise_r.xdco.xshunt_filter.rbody", "vreg"),
+    ("onoise.m.xdco.xrange1_switch_1.msky130_fd_pr__nfet_01v8", "own"), ("onoise.m.xdco.xfine_nd.msky130_fd_pr__nfet_01v8", "shared"),
     ("onoise.m.xdivider_input.x0.msky130_fd_pr__nfet_01v8", "bench"), ("onoise_spectrum", None), ("inoise_spectrum", None)])
 def test_noise_path_of_each_device(vector, path):
     assert bm.noise_path(vector) == path
