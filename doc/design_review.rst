@@ -424,7 +424,7 @@ The fifth review read the quiet DCO's sign-off, its clean-clone CI run of 91.4 m
      - Stated, with codes and runs.
      - ``corner_crossings``, ``relock`` (pending).
    * - 71
-     - Stored codes drift apart (tt, 27 to 125 °C: range 0 +26 to +44 %, range 1 +9.5 %), so one drift register leaves ratio writes unrelocked.
+     - Stored codes drift apart with temperature (range 0 up to +44 %, range 1 +9.5 % at tt), leaving ratio writes unrelocked.
      - relock fails after warming or cooling
-     - None yet; attempts recorded.
+     - Ranges set by switched MIM at one current density.
      - ``dco_drift``, ``relock_temperature`` (pending).

@@ -2,21 +2,23 @@
 
 ## Design
 
-The DCO is a three-stage current-starved ring on `vreg`. Its current path is built so that nothing the three stages share carries noise near the loop bandwidth. The current from `iref` (about 18 uA at 27 °C, falling with temperature so that the frequency at fixed codes stays nearly flat) flows into an NMOS diode (xref), whose copies of 1.6 + 2.4 `range` times `iref` are switched at their drains into the PMOS line diode (xpa). A unity PMOS copy feeds the NMOS line diode (xnd). Each diode drives its gate line (`pline`, `nline`) through 1 Mohm of xhigh_po poly into about 100 pF of MOS capacitance, so the lines' pole lies near 1.6 kHz. The PMOS line's capacitor is tied to `vreg`, so the line follows the rail above the pole and the supply does not reach the starvers' gate drive. `filter_bypass` shorts both resistors at start-up and for 40 reference cycles after a range change, when the lines must follow a new reference within 1 us.
+The DCO is a three-stage current-starved ring on `vreg`. Its current path is built so that nothing the three stages share carries noise near the loop bandwidth. The current from `iref` (about 29 uA at 27 °C at tt, a falling share from the bias block's V_BE branch and a rising 10 uA share from its core) flows into an NMOS diode (xref). A copy of 7.2 times `iref` (xline) feeds the PMOS line diode (xpa), and a unity PMOS copy feeds the NMOS line diode (xnd). Each diode drives its gate line (`pline`, `nline`) through 1 Mohm of xhigh_po poly into about 100 pF of MOS capacitance, so the lines' pole lies near 1.6 kHz. The PMOS line's capacitor is tied to `vreg`, so the line follows the rail above the pole and the supply does not reach the starvers' gate drive. `filter_bypass` shorts the resistors at start-up and for 40 reference cycles after a range change.
 
-Every device on a line is one unit (NMOS W/L 1/0.6, PMOS lvt W/L 1/0.5), so the ratios hold at every corner. Each stage's starvers are 200 units, ten times their diode, and beside them sit the fine legs of bits 0 to 5 (1 to 32 units) on each line. One unit is about 0.5 % of a starver's current, which gives 0.19 to 0.25 % of frequency a code. Each leg always conducts and is steered at its drain, into its stage's starver node or into the shared `dump` node, so its channel charge and the lines' charge do not change with the code. Parked PMOS legs feed parked NMOS legs through `dump`, and a pair of diodes there carries only their mismatch. A parked leg conducts from `vreg` all the time, while a leg in its stage conducts only while the stage switches, so the ring's current from `vreg` falls by 10 to 13 uA a fine code at the 640 MHz codes of the benches' own search (note on the shunt on `vreg`). A shunt on `vreg` that would hold the load nearly constant was drawn and left out, because it cost rail rejection (note on the shunt on `vreg`). While a leg is parked, a dummy switch whose source is drawn as large as the leg's drain node takes its place on the starver node, because the starver node's capacitance alone moves the frequency with the code (see failures).
+Each stage's starvers are 50 units, ten times their diode (NMOS W/L 1/0.6, PMOS lvt W/L 1/0.5). The fine DAC sits on the NMOS side only. A copy of 1.8 times `iref` passes through a PMOS diode into an NMOS diode of five fine units (W/L 0.42/0.6), which drives its own line (`fline`) through 1 Mohm into about 25 pF. Each stage carries legs of 1 to 32 of those units for bits 0 to 5, about 10 uA a unit at tt. Each leg always conducts and is steered at its drain, into its stage's starver node or into the shared `dump`, so its channel charge and the line's charge do not change with the code. A PMOS diode on `vreg` (xhold_p) carries every parked leg. The fine range is 10 to 13 % of frequency, about 0.2 % a code.
 
-The inverter devices are much stronger than the starvers, so the starvers set the current. The NMOS inverter device is twice minimum length, since its flicker noise on the edges was the second largest of a stage's own. The PMOS devices on the lines are pfet_01v8_lvt, because a pfet_01v8 diode needs about 1.2 V of gate drive at these currents.
+The inverter devices are much stronger than the starvers. The NMOS inverter device is twice minimum length, since its flicker noise on the edges was the second largest of a stage's own. The PMOS devices on the lines are pfet_01v8_lvt, because a pfet_01v8 diode needs about 1.2 V of gate drive at these currents.
 
-Every ring node carries a fixed MIM capacitor (6.65 by 6.65 um, 93 fF) and a bank of 1, 2, 4 and 8 MIM units (2.35 by 2.35 um, 12 fF each) switched to `vss` by NMOS devices on `band0` to `band3`. The fixed load is mostly MIM so that the band ratio tracks the MIM corner. The unit sets a band step of about 6.6 % at ss, where the fine range is narrowest (9 % at range 0). A buffer on `vreg` copies `ring3` to `osc`, and equal dummies load `ring1` and `ring2`. Wire loads are estimated at 10 fF on each ring node and on `osc`, 5 fF on each starver node and 20 fF on each line and on `dump`.
+The range is set by capacitance, so every range runs at the same current density. Each ring node carries two MIM capacitors, 150 and 300 fF, switched to `vss` by NMOS devices on the complements of `range0` and `range1`, so ranges 0 to 3 load every node with 450, 300, 150 and 0 fF. A range set by the current would step the ring's current density, and the ring's frequency at a fixed current moves with temperature by very different amounts at different densities (note on relock after a temperature change). The band bank on every node holds 1, 2, 4 and 8 MIM units (2.57 by 2.57 um, 14 fF each) switched to `vss` by NMOS devices on `band0` to `band3`. A buffer on `vreg` copies `ring3` to `osc`, and equal dummies load `ring1` and `ring2`. Wire loads are estimated at 10 fF on each ring node and on `osc`, 5 fF on each starver node and 20 fF on each line and on `dump`.
+
+A parked leg draws from `vreg` through the dump all the time, while a leg in its stage conducts only on the stage's edges, so without a shunt the ring's current from `vreg` falls by 19.0, 14.5 and 25.1 uA a fine code at tt, ss and ff (1.2 to 1.6 mA over the DAC, at every range and band). A shunt of 2, 4, 7, 15, 30 and 59 fine units, on a filtered line of its own (`shunt_line`), is switched at its drains to `vreg` by `fine0` to `fine5`, and the DCO's current from `vreg` then stays within 0.17, 0.14 and 0.25 mA over every code (scratch decks with `vreg` ideal, on the netlist of this note). The ring's current moves by less than 0.05 mA with the range and the band.
 
 | Port | Direction | Description |
 |---|---|---|
 | `vreg`, `vss` | supply | 1.40 V regulated supply and ground |
-| `iref` | input | about 18 uA at 27 °C into the NMOS reference diode, falling with temperature |
+| `iref` | input | about 29 uA at 27 °C into the NMOS reference diode, falling with temperature |
 | `band3` to `band0` | input | capacitor bank code, frequency falls as it rises |
 | `fine5` to `fine0` | input | fine DAC code, frequency rises with it |
-| `range1`, `range0` | input | current trim, 2.4 times `iref` a step over a base of 1.6, frequency rises with it |
+| `range1`, `range0` | input | range capacitors, 150 fF a node off with `range0` and 300 fF with `range1`, frequency rises with the code |
 | `filter_bypass` | input | high shorts the gate line filters, at start-up and after a range change |
 | `osc` | output | buffered ring output, `vreg` swing, duty cycle about 50 % |
 
@@ -24,7 +26,7 @@ Every ring node carries a fixed MIM capacitor (6.65 by 6.65 um, 93 fF) and a ban
 
 The `dco` bench runs the real chain of bias, regulator, DCO and level shifter, with 250 fF on `clk_out` and the divider input inverter on `clk`. Codes reach the DCO through 1 kohm from sources that the control section sets before each run and moves while it runs.
 
-The tuning table comes from eight runs, one for each range and fine end (0 and 63), because a step between the fine ends sags `vreg` by about 19 mV for over 100 ns. Each run starts from the operating point at band 0, in which `.ic` pulls `ring1` low to start the ring, and steps the band from 0 to 15 with 100 ps edges while the ring runs. The ring held still at the operating point draws about 0.2 mA less than the running ring, and the regulator then returns over a tail of about 100 ns set by its compensation zero, in which readings at range 0 at tt came out up to 0.85 % low. A first run of 10 ns therefore measures the running ring's extra current, and a current source (`istart`) draws it from `vreg` at the operating point of the run proper, fading out over its first nanosecond. After 40 ns each point is read on `osc`, whose slower edges give periods within about 0.01 % of each other, from the third rise after its band step (the sixth after the step from band 7 to 8, which turns every bit) to the last rise before the next step, two or three cycles. `spread_pct`, the change from the first to the last period of that window, shows whether the point has settled. A step that switches bank units off settles more slowly at ss and low frequency (band 12 at range 0 read 0.16 to 0.31 % of spread and 0.1 to 0.2 % high), so a point whose spread exceeds 0.08 % is read again over the next two or three cycles, up to five times. The step limit is a thirtieth of the period at band 0, estimated for fine 63 from the range below.
+The tuning table comes from eight runs, one for each range and fine end (0 and 63). Each run starts from the operating point at band 0, in which `.ic` pulls `ring1` low to start the ring, and steps the band from 0 to 15 with 100 ps edges while the ring runs. The ring held still at the operating point draws about 0.2 mA less than the running ring, and the regulator then returns over a tail of about 100 ns set by its compensation zero, in which readings at range 0 at tt came out up to 0.85 % low. A first run of 10 ns therefore measures the running ring's extra current, and a current source (`istart`) draws it from `vreg` at the operating point of the run proper, fading out over its first nanosecond. After 40 ns each point is read on `osc`, whose slower edges give periods within about 0.01 % of each other, from the third rise after its band step (the sixth after the step from band 7 to 8, which turns every bit) to the last rise before the next step, two or three cycles. `spread_pct`, the change from the first to the last period of that window, shows whether the point has settled. A step that switches bank units off settles more slowly at ss and low frequency (band 12 at range 0 read 0.16 to 0.31 % of spread and 0.1 to 0.2 % high), so a point whose spread exceeds 0.08 % is read again over the next two or three cycles, up to five times. The step limit is a thirtieth of the period at band 0, estimated for fine 63 from the range below.
 
 Each point appends its range, band, fine code, frequency and spread to `dco_table.txt`. The post script model/dco_post.py prints `f_min_mhz`, `f_max_mhz` and `overlap_pct`, the least overlap of adjacent bands as a share of the band step over every range setting. It rejects a table that lacks a range setting, a band or a fine end, a point with no frequency (a run that stopped early) and a point whose spread exceeds 0.1 %.
 

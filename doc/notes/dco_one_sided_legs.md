@@ -1,6 +1,6 @@
 # Fine legs on the NMOS side only
 
-A DCO with fewer devices and no switching charge was drawn and run (commits 7313100 to 266860a), and it is not in the design, because the model lost relock and random jitter at ss with it.
+A DCO with fewer devices and no switching charge was drawn and run (commits 7313100 to 266860a), and it was not kept, because the model lost relock and random jitter at ss with it. The present DCO has its fine legs on the NMOS side only in another form, with the ranges set by capacitance and the legs on a line of their own (DCO note).
 
 ## The change
 

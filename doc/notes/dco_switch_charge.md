@@ -26,3 +26,7 @@ The `dac` bench holds the dithered DAC to `dac_monotonic`. It takes the static c
 | ff | range 1, band 11, fine 33 | 31 and 32 (63) | 4.13 ps | 0 | 1779 | 10.1 MHz at 31.47 | 257 s |
 
 The falling steps lie in the two codes below each carry into `fine3` and higher bits, where the dither visits the carry more often as the word rises. The delay at ss is about 2.5 times that at tt and ff. Whether it grows with the units switched at once, rather than with the corner, was not run. The same decks without the three runs of the delay took 63, 60 and 201 s. The row fails at every corner with the present DCO and stands in signoff/pending. The planted fault `circuit_model_dac_cell` (half of stage 2's `fine5` leg) is held by `dac_static_monotonic`, which passes without it and reads 1 with it at tt, ss and ff (`signoff sim` on a copy of commit f99dff5 with the patch).
+
+## NMOS-only legs
+
+The DCO now has its fine legs on the NMOS side only, with 50-unit starvers and the ranges set by capacitance (DCO note). A unit switched in delays the ring by 0.19, 0.19 and 0.07 ps at tt, ss and ff, and the dithered DAC rises at every step of 1/256 code (`signoff sim signoff/pll.toml dac` on commit 40737be).

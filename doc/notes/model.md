@@ -61,3 +61,5 @@ The fine step bench runs outside CI (`make fine-step`), and its figures, its fit
 **Ratios that never lock.** With the step lag in the loop the tt bench stopped with no locked cycle at N = 12. Such a ratio now gives no bandwidth and counts as a drop, so the rows fail instead of the bench.
 
 **Trim constant from the model's own bandwidth.** The -3 dB point of the linearized loop at Ki/Kp = 1/16 with the loop's latency gives β/σ of 0.091 to 0.095, about half the step of the crossover rule (finding 46 of the design review). At Ki/Kp = 1/32 that step dropped lock 131 and 99 times on the logic bench's 30 K ramps at N = 16 and 12 (`make logic-bench`, commit 31aa19c). At 1/16 the ramps held, but on the present noisy DCO the halved step made 162 of 4500 runs of the acquisition table lose lock again and relocked the logic bench's 3 ns phase wander only at its 4 us limit (commit 40204e3 merged with the logic's lock rules). The crossover rule was kept until the DCO is quiet, and the constant stands in signoff/pending as `trim_constant`.
+
+**Trim constant on the quiet DCO.** With the range capacitors the DCO's σ at N = 16 is 6.7 to 6.9 ps at tt and ff, and the crossover rule's steps give a bandwidth of 1.14 to 2.15 MHz at tt and 1.54 to 2.56 MHz at ff over the ratios. Lower steps let more of the DCO's flicker through, so σ grows and the bandwidth falls faster than the step. At ff, with the constant raised from 5.1 to 6.3, 7.3, 8.9 and 10.2 MHz per unit of β/σ, the bandwidth over the ratios was 1.01 to 2.09, 0.62 to 1.45, 0.43 to 0.96 and 0.38 to 0.71 MHz, and the lock drops 3, 8, 18 and 19 against 1 (`signoff sim signoff/pll.toml model --corner ff` on commit 5d9c676 with the constant changed in the mirror). No constant holds every ratio within 0.65 to 1.35 MHz, so the crossover rule is kept.

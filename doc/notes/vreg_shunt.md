@@ -1,6 +1,6 @@
 # Shunt on vreg
 
-A shunt on `vreg` was drawn as a group of its own at the end of the `dco` subcircuit (commit c2141a0). It holds `vreg` within 5 mV of the largest code step at ss, where the netlist without it returns in 73 ns. On the supply bench's first figure it raised the shift at 640 MHz at ss from 0.310 to 0.392 % against the row's 0.4 %, so it was left out of the netlist. On the fitted figure (supply note) it meets the row at tt, ss and ff with at least 0.055 points to spare (section Fitted supply figure). It is still not in the netlist.
+The DCO's shunt on `vreg` is a group of its own at the end of the `dco` subcircuit, switched at its drains by the fine bits (DCO note). With the NMOS-only fine legs it holds `vreg` within 5 mV of the largest code step at tt, ss and ff (droop 0.19, 0.26 and 0.13 mV), where the same netlist without it returns in 184, 224 and 160 ns, and the supply figure is 0.212, 0.298 and 0.160 % at tt, ss and ff (`signoff sim signoff/pll.toml load_step` and `supply`, with the shunt on commit 40737be and without it on commit e1ea40e). The sections below record the first shunt, drawn for the earlier DCO whose parked PMOS legs fed parked NMOS legs (commit c2141a0), which was left out of that netlist.
 
 ## Ring current by code
 
