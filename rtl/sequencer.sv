@@ -75,6 +75,7 @@ module sequencer #(
     PAIR_SCALE_TRIM = 6'd27,
     PAIR_SCALE_STORE = 6'd28,
     RANGE_STEP_TRIM = 6'd29,
+    LOAD_WALK     = 6'd31,
     SWITCH_FIRST  = 6'd32,
     SWITCH_SECOND = 6'd33,
     DIVIDER_HOLD  = 6'd34,
@@ -183,13 +184,16 @@ module sequencer #(
   logic [1:0]  step_range;
   logic signed [14:0] step_shift;
   logic        step_possible;
+  logic        walking;
   logic signed [15:0] load_sum;
   logic signed [15:0] load_stepped;
   logic [13:0] load_word;
-  logic [3:0]  load_stored_band;
+  logic [3:0]  load_from_band;
   logic [3:0]  load_band;
   logic [1:0]  load_range;
   logic signed [14:0] load_shift;
+  logic signed [14:0] load_offset;
+  logic        load_more;
 
   function automatic logic [1:0] select_of(input logic [4:0] n);
     return (n >= 5'd13) ? 2'd1 : 2'd0;
@@ -340,23 +344,30 @@ module sequencer #(
     end
   end
 
-  // stored word plus drift for the accepted ratio, stepped to a neighbouring band where
-  // its integer part leaves 6..57
-  assign load_sum = $signed({2'b00, stored_word[index_of(ratio_q)]}) + 16'(drift);
-  assign load_stored_band = stored_band[index_of(ratio_q)];
+  // stored word plus drift for the accepted ratio, one band step a clock toward 6..57.
+  // The write takes the first step from the stored band, and LOAD_WALK takes the rest from
+  // band_target and band_offset, so a load of one step or none costs no extra cycle. The
+  // walk stays in the stored range and stops at band 0 or 15. A write that lands during
+  // the walk starts again from its own stored band.
+  assign walking = (state == LOAD_WALK) && (active_ratio == ratio_q);
+  assign load_from_band = walking ? band_target : stored_band[index_of(ratio_q)];
   assign load_range = stored_range[index_of(ratio_q)];
+  assign load_sum = $signed({2'b00, stored_word[index_of(ratio_q)]}) + 16'(drift) + (walking ? 16'(band_offset) : 16'sd0);
   assign load_stepped = load_sum + 16'(load_shift);
+  assign load_offset = (walking ? band_offset : 15'sd0) + load_shift;
   assign load_word = (load_stepped < 16'sd1536) ? 14'd1536 : (load_stepped > 16'sd14847) ? 14'd14847 : load_stepped[13:0];
+  assign load_more = steps_valid && ((load_stepped > 16'sd14847 && load_band != 4'd0)
+                                     || (load_stepped < 16'sd1536 && load_band != 4'd15));
 
   always_comb begin
-    load_band = load_stored_band;
+    load_band = load_from_band;
     load_shift = '0;
-    if (steps_valid && load_sum > 16'sd14847 && load_stored_band != 4'd0) begin
-      load_band = load_stored_band - 4'd1;
-      load_shift = -$signed({1'b0, band_step[load_stored_band - 4'd1]});
-    end else if (steps_valid && load_sum < 16'sd1536 && load_stored_band != 4'd15) begin
-      load_band = load_stored_band + 4'd1;
-      load_shift = $signed({1'b0, band_step[load_stored_band]});
+    if (steps_valid && load_sum > 16'sd14847 && load_from_band != 4'd0) begin
+      load_band = load_from_band - 4'd1;
+      load_shift = -$signed({1'b0, band_step[load_from_band - 4'd1]});
+    end else if (steps_valid && load_sum < 16'sd1536 && load_from_band != 4'd15) begin
+      load_band = load_from_band + 4'd1;
+      load_shift = $signed({1'b0, band_step[load_from_band]});
     end
   end
 
@@ -937,6 +948,14 @@ module sequencer #(
           state <= ACQUIRE;
         end
 
+        LOAD_WALK: begin
+          band_target <= load_band;
+          word_target <= load_word;
+          band_offset <= load_offset;
+          if (!load_more)
+            state <= SWITCH_FIRST;
+        end
+
         FAILED: begin
           if (!failed[index_of(ratio_q)]) begin
             cal_fail <= 1'b0;
@@ -947,18 +966,22 @@ module sequencer #(
       endcase
 
       // a new ratio relocks from its stored word plus the drift; the accepted ratio is
-      // compared rather than the write, so a write that lands during another step is not lost
-      if (out_on_lock && active_ratio != ratio_q && state >= SWITCH_FIRST && state <= STEP_START) begin
+      // compared rather than the write, so a write that lands during another step, the
+      // band walk of an earlier write included, is not lost
+      if (out_on_lock && active_ratio != ratio_q && state >= LOAD_WALK && state <= STEP_START) begin
         active_ratio <= ratio_q;
         if (calibrated[index_of(ratio_q)]) begin
           select_target <= select_of(ratio_q);
           band_target <= load_band;
           range_target <= load_range;
           word_target <= load_word;
-          band_offset <= load_shift;
+          band_offset <= load_offset;
           codes_first <= divide_of(select_of(ratio_q)) <= divide_of(efm_sel);
           div_rstb <= 1'b0;
-          state <= SWITCH_FIRST;
+          if (load_more)
+            state <= LOAD_WALK;
+          else
+            state <= SWITCH_FIRST;
         end else begin
           out_en <= 1'b0;
           div_rstb <= 1'b0;

@@ -431,6 +431,7 @@ module tb_pll_logic;
   real waited;
   logic [31:0] value;
   logic [31:0] stored_15, stored_8, step_flags;
+  logic [31:0] stored_entries [9];
   logic [31:0] pair_steps [15];
   logic [31:0] range_steps [6];
   int   lock_falls = 0;
@@ -471,13 +472,17 @@ module tb_pll_logic;
     if (!lock) fail($sformatf("%s: lock lost at the end", name));
   endtask
 
-  // stored N = 15 and 8, band pair steps and range steps of the present tt calibration. Icarus
+  // stored entries, band pair steps and range steps of the present tt calibration. Icarus
   // writes a task's output into an array element at the wrong index inside an automatic task,
   // so each value passes through a plain variable.
   task automatic save_steps();
     logic [31:0] data;
     read_register(6'h10 + 6'd7, stored_15);
     read_register(6'h10, stored_8);
+    for (int n = 0; n < 9; n++) begin
+      read_register(6'h10 + 6'(n), data);
+      stored_entries[n] = data;
+    end
     read_register(6'h04, step_flags);
     for (int k = 0; k < 6; k++) begin
       read_register(6'h05 + 6'(k), data);
@@ -571,6 +576,63 @@ module tb_pll_logic;
     if (dut.control.settled[13:8] < 6'd14 || dut.control.settled[13:8] > 6'd49)
       fail($sformatf("%s: settled word %0d within 8 codes of the 6..57 edges after the band step", name, dut.control.settled));
     check_frequency("band step", 8);
+  endtask
+
+  // stored entry of N = n at band b of its stored range, with its own trim and the word that
+  // gives its frequency there at the calibration's table
+  function automatic logic [31:0] entry_at(input int n, input int b);
+    logic [31:0] entry;
+    real low, high;
+    entry = stored_entries[n - 8];
+    low = code_mhz(b, entry[19:18], 0);
+    high = code_mhz(b, entry[19:18], 63);
+    return {1'b1, 3'd0, entry[27:20], entry[19:18], 4'(b), 14'(int'((40.0 * n - low) / (high - low) * 63.0 * 256.0))};
+  endfunction
+
+  // band walk at a ratio write: N = from locks at its restored entry in from_band, then the
+  // DCO moves in three equal steps of 2 to 2.5 %, each of which clears lock by the frequency
+  // count and relocks from the slew. The drift register then holds about two band steps of
+  // N = to, whose write must walk `bands` bands from to_band, within its range, and relock
+  // within 4 us.
+  task automatic band_walk(input real moved, input int from, input int from_band, input int to, input int to_band,
+                           input int bands);
+    string name;
+    logic [31:0] drift_value, entry_to;
+    int walked;
+    name = $sformatf("band walk, DCO %+0.1f %% since calibration, N = %0d to %0d", (moved - 1.0) * 100.0, from, to);
+    apply_reset("tt", 1.0);
+    repeat (3) @(posedge ref_clk);
+    write_register(6'h00, 32'(from));
+    write_register(6'h04, step_flags);
+    for (int k = 0; k < 6; k++) write_register(6'h05 + 6'(k), range_steps[k]);
+    for (int b = 0; b < 15; b++) write_register(6'h20 + 6'(b), pair_steps[b]);
+    entry_to = entry_at(to, to_band);
+    write_register(6'h10 + 6'(from - 8), entry_at(from, from_band));
+    write_register(6'h10 + 6'(to - 8), entry_to);
+    fork : walk_lock
+      @(posedge out_en);
+      #(STARTUP_CYCLES * REF_PERIOD + 8000.0);
+    join_any
+    disable walk_lock;
+    if (!out_en || !lock) begin
+      fail($sformatf("%s: no lock at N = %0d", name, from));
+      return;
+    end
+    watch_out_en = 1'b1;
+    repeat (3) begin
+      @(posedge ref_clk);
+      drift = drift + (moved - 1.0) / 3.0;
+      repeat (400) @(posedge ref_clk);
+    end
+    if (!lock) fail($sformatf("%s: no lock at N = %0d after the DCO moved", name, from));
+    read_register(6'h03, drift_value);
+    ratio_now = from;
+    change_ratio(to);
+    watch_out_en = 1'b0;
+    walked = int'(band) - to_band;
+    $display("%s: drift register %0d, loaded at band %0d, %0d from the stored band", name, $signed(drift_value), band, walked);
+    if (walked != bands) fail($sformatf("%s: loaded %0d bands from the stored band, not %0d", name, walked, bands));
+    if (range != entry_to[19:18]) fail($sformatf("%s: loaded outside the stored range", name));
   endtask
 
   // a 2 % step of the DCO's frequency in lock: cycle slips keep the count of up in range, so
@@ -764,6 +826,11 @@ module tb_pll_logic;
 
     // range step in lock
     range_end(100);
+
+    // two bands walked at a write, slower after the DCO has sped up and faster after it has
+    // slowed down
+    band_walk(1.07, 9, 7, 8, 8, 2);
+    band_walk(0.94, 11, 2, 8, 10, -2);
 
     // a target beyond the DCO's reach: cal_fail, never lock, out_en low
     apply_reset("tt", 0.45);
