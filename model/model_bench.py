@@ -4,6 +4,7 @@ import math
 import resource
 import sys
 import time
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -91,6 +92,7 @@ def calibrate(oscillator, shares, loop_noise, response=None, find=search):
     """Search, trim and one lock at every ratio, storing range, band, steps and the settled word.
 
     A ratio whose lock is not set within the run keeps the settled word at the run's end and is marked.
+    N = 16 also stores the band and range steps that the logic counts in its range ("band_steps").
     """
     stored = {}
     for ratio in RATIOS:
@@ -103,38 +105,83 @@ def calibrate(oscillator, shares, loop_noise, response=None, find=search):
                                    until_locked_s=HOLD_AFTER_LOCK_S, response=response)
         stored[ratio] = {"range": range_trim, "band": band, "steps": steps, "word": phase_model.settled_word(run),
                          "locked": run.lock_time is not None}
+    stored[16]["band_steps"] = logic_band_steps(oscillator, stored[16]["range"], stored[16]["band"])
     return stored
+
+
+def logic_band_steps(oscillator, range_16, band_16):
+    """The logic's BandSteps, counted in the range of N = 16 and scaled by the trim count of its band."""
+    span = oscillator.frequencies(range_16, band_16)
+    trim = trim_count((span[48] - span[16]) / 32, 16)
+    return searcher.measured_steps(lambda r, b, fine: oscillator.frequencies(r, b)[fine], range_16, trim)
+
+
+def tracked_band(oscillator, shares, entry, ratio, steps, scale=1.0):
+    """(range, band, offset) in which the logic holds a ratio after the DCO has moved slowly since calibration.
+
+    From the stored band the logic steps in lock wherever the word leaves 6..57, and offset is the sum of the
+    steps' word shifts. Where the next step would turn back, the logic stays at the band it has. None where
+    no band holds the ratio: beyond the counted ranges, at a band that was not measured, or where the steps
+    turn back from a band that does not reach it.
+    """
+    range_trim, band, offset, direction = entry["range"], entry["band"], 0, 0
+    target = ratio * F_REF
+    for _ in range(64):
+        try:
+            periods = oscillator.periods(range_trim, band, scale)
+        except KeyError:
+            return None
+        try:
+            word = phase_model.solved_word(periods, shares, target)
+            faster, slower = word > searcher.WORD_HIGH, word < searcher.WORD_LOW
+        except ValueError:
+            word = None
+            faster = target > 1 / float(periods[32])
+            slower = not faster
+        if not (faster or slower):
+            return range_trim, band, offset
+        turn = 1 if faster else -1
+        move = searcher.lock_step(range_trim, band, faster, steps)
+        if move is None or turn == -direction:
+            return None if word is None else (range_trim, band, offset)
+        direction = turn
+        range_trim, band, shift = move
+        offset += shift
+    return None
 
 
 # relock
 
-def relock_table(oscillator, shares, stored, loop_noise, scale=1.0, seeds=SEEDS, drops=None, response=None):
+def relock_table(oscillator, shares, stored, loop_noise, scale=1.0, seeds=SEEDS, drops=None, response=None, walks=None):
     """Relock time of every ratio change for every seed, in seconds from the write.
 
-    A change counts as infinite when it does not relock within the run, or when the old ratio's stored band
-    no longer reaches its frequency at this scale. The lock drops of the settling runs at each ratio are
-    added to drops[0].
+    The old ratio settles in the band that the logic's steps in lock reach at this scale, and the drift
+    register follows from it. The write walks from the new ratio's stored band (searcher.load_walk), and each
+    band after the first costs a reference cycle. A change counts as infinite when it does not relock within
+    the run, or when the old ratio cannot be held (tracked_band). The lock drops of the settling runs at each
+    ratio are added to drops[0], and the bands walked by each write go to walks where given.
     """
     drops = [0] if drops is None else drops
+    steps = stored[16]["band_steps"]
+    places = {ratio: tracked_band(oscillator, shares, stored[ratio], ratio, steps, scale) for ratio in RATIOS}
     times = {}
     for seed in range(seeds):
         rng = np.random.default_rng(seed)
         drift = {}
         for ratio in RATIOS:
             entry = stored[ratio]
-            periods = oscillator.periods(entry["range"], entry["band"], scale)
-            # a band that no longer holds the ratio needs the in-lock band step, which is not modelled
-            try:
-                word = phase_model.solved_word(periods, shares, ratio * F_REF)
-            except ValueError:
+            if places[ratio] is None:
                 drift[ratio] = None
                 continue
+            range_trim, band, offset = places[ratio]
+            periods = oscillator.periods(range_trim, band, scale)
+            word = phase_model.solved_word(periods, shares, ratio * F_REF)
             logic = LoopLogic(entry["steps"], word, ratio)
             logic.start()
             run = phase_model.simulate(periods, ratio, logic, 0.0, 3e-6, loop_noise, seed=seed * 100 + ratio,
                                        response=response)
             drops[0] += lock_drops(run)
-            drift[ratio] = phase_model.settled_word(run) - entry["word"]
+            drift[ratio] = searcher.drift_register(phase_model.settled_word(run), entry["word"], offset)
         for old in RATIOS:
             for new in RATIOS:
                 if new == old:
@@ -143,8 +190,10 @@ def relock_table(oscillator, shares, stored, loop_noise, scale=1.0, seeds=SEEDS,
                     times[(old, new, seed)] = math.inf
                     continue
                 entry = stored[new]
-                periods = oscillator.periods(entry["range"], entry["band"], scale)
-                word = int(np.clip(entry["word"] + drift[old], 6 << FRACTION_BITS, (58 << FRACTION_BITS) - 1))
+                band, word, _, taken = searcher.load_walk(entry["word"] + drift[old], entry["band"], steps)
+                if walks is not None:
+                    walks[(old, new, seed)] = band - entry["band"]
+                periods = oscillator.periods(entry["range"], band, scale)
                 share = 1.0 if seed == 0 else rng.uniform()
                 phase = share * (REALIGN_S + float(np.mean(periods)))
                 logic = LoopLogic(entry["steps"], word, new)
@@ -153,7 +202,8 @@ def relock_table(oscillator, shares, stored, loop_noise, scale=1.0, seeds=SEEDS,
                                            seed=seed * 10000 + old * 100 + new, until_locked_s=HOLD_AFTER_LOCK_S,
                                            response=response)
                 settled = phase_model.relock_time_s(run)
-                times[(old, new, seed)] = math.inf if settled is None else settled + WRITE_TO_RELEASE_S
+                walking = max(taken - 1, 0) * T_REF
+                times[(old, new, seed)] = math.inf if settled is None else settled + WRITE_TO_RELEASE_S + walking
     return times
 
 
@@ -320,6 +370,22 @@ def band_shifts(code_temperatures, calibrated_at, moved_to):
     return {band: float(np.mean(values)) for band, values in shifts.items()}
 
 
+def every_band(shifts, table):
+    """Shift of every (range, band) of the table: a stored band's own, else linear in the band number between the
+    stored bands of its range and held beyond them, else the mean of every stored band."""
+    if not shifts:
+        raise ValueError("no stored band has a shift")
+    filled = {}
+    for range_trim, band in table:
+        known = sorted((b, shift) for (r, b), shift in shifts.items() if r == range_trim)
+        if not known:
+            filled[(range_trim, band)] = float(np.mean(list(shifts.values())))
+            continue
+        bands, values = zip(*known)
+        filled[(range_trim, band)] = float(np.interp(band, bands, values))
+    return filled
+
+
 def moved_oscillator(oscillator, shifts):
     """The DCO with each (range, band) of shifts moved by its own share and every other band left as it was."""
     table = dict(oscillator.table)
@@ -470,11 +536,13 @@ def main(replay=None):
     # calibration at the corner's temperature, every stored band moved by its own measured shift
     logic_stored = calibrate(oscillator, shares, loop_noise, find=logic_search)
     calibrated_at = float(blocks["code_temperatures"][0][0])
-    moves = {}
+    moves, walks = {}, {}
     for moved_to in (float(level) for level, _ in blocks["code_temperatures"][1:]):
         shifts = band_shifts(blocks["code_temperatures"], calibrated_at, moved_to)
-        times = relock_table(moved_oscillator(oscillator, shifts), shares, logic_stored, loop_noise,
-                             seeds=TEMPERATURE_SEEDS)
+        walks[moved_to] = {}
+        # a band that the steps in lock or the write's walk reach moves as the stored bands of its range
+        times = relock_table(moved_oscillator(oscillator, every_band(shifts, oscillator.table)), shares, logic_stored,
+                             loop_noise, seeds=TEMPERATURE_SEEDS, walks=walks[moved_to])
         moves[moved_to] = (shifts, times, worst(times))
     if not moves:
         raise ValueError("the block data holds no temperature end other than the corner's")
@@ -541,7 +609,9 @@ def main(replay=None):
                       + ", ".join(f"range {r} band {b} {100 * shift:+.2f}" for (r, b), shift in sorted(shifts.items()))
                       + f"; worst relock {value * 1e6:.3f} us at N {key[0]} to {key[1]} (seed {key[2]}), "
                       f"{sum(1 for t in times.values() if t > 4e-6)} of {len(times)} over 4 us, "
-                      f"{sum(1 for t in times.values() if not math.isfinite(t))} without relock")
+                      f"{sum(1 for t in times.values() if not math.isfinite(t))} without relock; writes by bands walked "
+                      + ", ".join(f"{bands:+d}: {count}" for bands, count in
+                                  sorted(Counter(walks[moved_to].values()).items())))
     report.append(f"largest dither tone {tone_dbc:.1f} dBc at {tone_offset / 1e3:.1f} kHz, fraction {tone_frac}; "
                   f"noiseless TIE {ties[tie_frac] * 1e12:.1f} ps at fraction {tie_frac}, "
                   f"{min(ties.values()) * 1e12:.1f} ps at the best")
