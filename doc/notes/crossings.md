@@ -68,7 +68,7 @@ CPU is the user time of the whole `signoff sim` command from `/usr/bin/time`, on
 | `bbpd` | tt, passives low, samples 1 and 2 | the same figures to the last digit | met | 87 |
 | `dco` | ss, 1.71 V, -40 °C | `f_min_mhz` 136.7, `f_max_mhz` 680.7, `overlap_pct` -84, no drift figure | `band_overlap` missed, `dco_drift` not measured | 396 |
 
-The rows without a CPU time are from an earlier round of crossings with the same commands. These runs are of the blocks as they stood before the DCO's current path and the regulator were rebuilt for noise, so the regulator, reference filter, supply and band change crossings and the DCO at ss and -40 °C must be run again on the present blocks (listed as `corner_crossings`). The DCO at ff and 125 °C was run on the present netlists (section DCO at ff and 125 °C).
+The rows without a CPU time are from an earlier round of crossings with the same commands. These runs are of the blocks as they stood before the DCO's current path and the regulator were rebuilt for noise, and the section DCO with range capacitors gives the regulator, reference filter, supply, band change and DCO crossings of the present blocks.
 
 The `bbpd_offset` row is judged at tt only, with 20 mismatch samples, and `resolve_ok` is not a row. They are given against the block's own budget (offset ±10 ps, a 1 ps difference resolved within 12 ns).
 
@@ -92,10 +92,31 @@ The bench finds its balance from the SR latch 1.5 ns after the edge. The settled
 
 The block is not mended. A trial in the scratch deck added two NMOS devices (W = 0.5 um) from `x1` and `x2` to ground, switched by `ck` through two inverters, so that both sides keep a discharge path once the input pair has swapped. Every decision then settled 0.57 to 0.77 ns after the edge at both crossings, but the balance moved by about 8 to 19 ps at ff and 125 °C and by 1 to 8 ps at ss and -40 °C, because the devices switch on during the integration. A later switch-on and a new centring of the split delay (xdb3) are needed, and the detector must then be held again to the 20-sample `bbpd_offset` row at tt and to the loop bench at every corner.
 
-## DCO at ss and -40 °C
+## DCO with range capacitors
 
-At ss and -40 °C the DCO's fine range collapses as the range setting rises, to 1 % at range 3 (673.7 to 680.7 MHz at band 0), so adjacent bands no longer overlap. The PMOS reference at 3.4 times `iref` needs about 1 V of gate drive there, and the fine DAC cells (L = 5 um) on the same gate then lack the drain headroom above `nbias` to stay in saturation. The post script gave no figures because the drift search found no code, and the range figures above were computed from the run's table with the same script's functions. This is also the cause of the +6.9 % drift at ss, whose code in the `dco` bench's search sat in range 3. It is not mended. A lower `nbias`, or a DAC whose cells do not share the reference's gate drive, is needed. The present DCO has not been run at ss and -40 °C or at the passive corners.
+The DCO whose ranges are set by capacitance was run at the crossings on commits 5d9c676 and db87bb3, whose analog netlists are the same (the passive corners through the scratch configuration above):
 
-## DCO at ff and 125 °C
+| Bench | Crossing | Figures | Rows |
+|---|---|---|---|
+| `dco` | ss, 1.71 V, -40 °C | `f_min_mhz` 145.3, `f_max_mhz` 687.7, `overlap_pct` 62.0, drift +2.87 % (N = 12) | met |
+| `dco` | ff, 1.71 V, 125 °C | `f_min_mhz` 260.6, `f_max_mhz` 1025.4, `overlap_pct` 152.2, drift -6.25 % (N = 13) | `dco_drift` missed |
+| `dco` | tt, passives high | `f_min_mhz` 171.1, `f_max_mhz` 831.4, `overlap_pct` 73.4, drift -2.35 % (N = 14) | met |
+| `dco` | tt, passives low | `f_min_mhz` 239.1, `f_max_mhz` 907.3, `overlap_pct` 150.0, drift -2.85 % (N = 15) | met |
+| `band_change` | ss, 1.71 V, -40 °C | no runt pulse, shortest pulse 45.55 %, range 3 | met |
+| `band_change` | ff, 1.71 V, 125 °C | no runt pulse, shortest pulse 49.19 %, range 2 | met |
+| `supply` | ss, 1.71 V, -40 °C | `period_shift_pct` 0.339 (640 MHz 0.327, 320 MHz 0.339) | met |
+| `supply` | ff, 1.71 V, 125 °C | `period_shift_pct` 0.349 (640 MHz 0.349, 320 MHz 0.306) | met |
+| `regulator` | ss, 1.71 V, -40 °C | `vreg_v` 1.406, `startup_us` 1.46, rejection 20.7 dB | met |
+| `regulator` | ff, 1.71 V, 125 °C | `vreg_v` 1.379, `startup_us` 1.17, rejection 15.8 dB | met |
+| `reference_filter` | ss, 1.71 V, -40 °C | `release_us` 16.61, `error_pct` 0.0023 | met |
+| `reference_filter` | ff, 1.71 V, 125 °C | `release_us` 7.81, `error_pct` 0.0066 | met |
 
-The `dco` bench at ff and 125 °C on the present netlists fails the `range_low` row at 1.71 V and at 1.89 V. The slowest code (range 0, band 15, fine 0) runs above 530 MHz against the 320 MHz limit, the bands of range 0 no longer overlap, and N = 8 to 14 cannot lock there. At tt and 125 °C the slowest code sits at the 320 MHz limit. The failure stands in signoff/pending under `corner_crossings`.
+The drift at a crossing is taken from -40 to 125 °C at the codes that the logic stores at the crossing's own temperature. The sections below describe the DCO before the range capacitors.
+
+## Earlier DCO at ss and -40 °C
+
+At ss and -40 °C the earlier DCO's fine range collapses as the range setting rises, to 1 % at range 3 (673.7 to 680.7 MHz at band 0), so adjacent bands no longer overlap. The PMOS reference at 3.4 times `iref` needs about 1 V of gate drive there, and the fine DAC cells (L = 5 um) on the same gate then lack the drain headroom above `nbias` to stay in saturation. The post script gave no figures because the drift search found no code, and the range figures above were computed from the run's table with the same script's functions. This is also the cause of the +6.9 % drift at ss, whose code in the `dco` bench's search sat in range 3. The DCO with range capacitors has no PMOS fine cells and meets its rows there.
+
+## Filtered DCO at ff and 125 °C
+
+The `dco` bench at ff and 125 °C on the filtered DCO with current ranges failed the `range_low` row at 1.71 V and at 1.89 V. Its slowest code (range 0, band 15, fine 0) ran above 530 MHz against the 320 MHz limit, the bands of range 0 no longer overlapped, and N = 8 to 14 could not lock there. At tt and 125 °C the slowest code sat at the 320 MHz limit. The DCO with range capacitors reaches 260.6 MHz there at 1.71 V.
