@@ -75,19 +75,19 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 
 Every row above except those marked * comes from the clean-clone run of .ci/run on commit faf0158 with an empty HOME, read from its run folders, and so do the noise at `vreg` at tt and the output impedance. The noise at `vreg` at ss and ff, which no row judges, is from the clean-clone run on commit a99cd23. The run took 27.8 minutes on 8 cores and 161.9 CPU minutes (spec stage 22.2, faults 4.6, all four faults caught, the lock comparison passed) and ended SIGNOFF OPEN, with every miss on the pending list (CPU by bench and corner in the CI time note). Figures marked * come from `make fine-step` (commits 53027e8 and 7f152d8), `python3 model/acquisition.py`, `make efm-timing` and `make logic-area` on the present logic.
 
-The sign-off corners pair ff with -40 °C. At ff and 125 °C the DCO fails the lowest DCO frequency row at 1.71 V and at 1.89 V (`dco` bench at that crossing on the present netlists). Its slowest code (range 0, band 15, fine 0) runs above 530 MHz, the bands of range 0 no longer overlap, and N = 8 to 14 cannot lock there. At tt and 125 °C the slowest code sits at the 320 MHz limit. The failure stands in signoff/pending under `corner_crossings` (crossings note).
+The sign-off corners pair ff with -40 °C. At the crossings (ss, 1.71 V and -40 °C, ff, 1.71 V and 125 °C, and tt with passives high and low) the DCO, band change, supply, regulator and reference filter benches meet their rows, except `dco_drift` at ff, 1.71 V and 125 °C (-6.25 %). The DCO spans 260.6 to 1025.4 MHz at ff, 1.71 V and 125 °C and 145.3 to 687.7 MHz at ss and -40 °C (crossings note, section DCO with range capacitors).
 
 The figures of the `supply`, `dac`, `dco_noise` and `loop` benches, and the `model` bench's relock, bandwidth, jitter and TIE, are read at the code of each bench's own search, which tries the ranges in the order 1, 2, 0 and 3. The logic's search tries 0, 1, 2 and 3 and takes the first range whose band 15 at fine 0 and band 0 at fine 63 hold the ratio with about 3 % to spare, so the two do not always agree. At ff the logic stores N = 16 at range 0, band 0, where the benches take range 1, band 11, and their ff figures are not those of the stored code. At tt both take range 1, band 3 for N = 16, and the logic's fine code of about 42 lies above the benches' 39 to 41. Each bench's note names the code at which its figures were read.
 
-The model applies every fine-code change at once. The fine step bench's steps run past their settled change for 100 to 300 ns, because `vreg` moves by about 2 mV with each 8-code edge and the ring follows it (a scratch run with `vreg` held by an ideal source stayed within about 4 %), so its fit of a share at once and a lag stops above a whole step (1.25 at tt). The bench holds two 2.3 us runs of the chain at each corner and runs outside CI as `make fine-step CORNER=tt` (or ss, ff), with its last recorded figures under `fine_step` in signoff/pending.
+The model applies every fine-code change at once. The fine step bench's back step runs past its settled change within about 40 ns of its edge, so its fit of a share at once and a lag stops above a whole step (1.13 at tt). The bench holds two 2.3 us runs of the chain at each corner and runs outside CI as `make fine-step CORNER=tt` (or ss, ff), with its last recorded figures under `fine_step` in signoff/pending.
 
-The DCO's current path is filtered. Both starver gate lines pass 1 Mohm into about 100 pF, a pole near 1.6 kHz, and the six fine bits act after the filters as legs on the same lines in every stage, each always conducting and steered at its drain into its stage or into a shared dump, with a dummy that keeps the stage node's capacitance independent of the code. `filter_bypass` shorts the filters at start-up and after a range change. The model estimates the DCO's phase noise from .noise at 20 bias points of the oscillating ring, weighted by the impulse sensitivity and split into each stage's own devices, the shared bias lines and `vreg`. The shared lines, which gave about -77 dBc/Hz at 1 MHz from 640 MHz in the first DCO, now lie below the other paths. The remaining noise is the flicker of each stage's own devices and of the regulator near 100 kHz, which still drops lock in some of the model's noisy runs and holds the trimmed bandwidth below its row at some ratios. The estimate runs as a bench of its own, `dco_noise`, which finds the N = 16 code by a narrow search and gives the paths in two to four CPU minutes a corner, so the planted fault of the NMOS line's filter is rerun at every corner. The total misses the plan's budget of -103 dBc/Hz at tt and -100 at every corner by 3 to 6 dB (pending).
+The DCO's current path is filtered. Both starver gate lines pass 1 Mohm into about 100 pF, a pole near 1.6 kHz, and the six fine bits act after the filters as NMOS legs on a filtered line of their own in every stage, each always conducting and steered at its drain into its stage or into a shared dump. The range is set by MIM capacitors on the ring nodes, so every range runs at the same current density and the codes that the logic stores move together with temperature (within 0.3 to 1.1 points of each other from -40 to 125 °C). A shunt on `vreg`, switched with the fine bits, draws what the parked legs no longer draw, so the regulator's load stays within 0.25 mA over every code. `filter_bypass` shorts the filters at start-up and after a range change. The model estimates the DCO's phase noise from .noise at 20 bias points of the oscillating ring, weighted by the impulse sensitivity and split into each stage's own devices, the shared bias lines and `vreg`. The remaining noise is the flicker of each stage's own devices and of the regulator near 100 kHz, which still drops lock in some of the model's noisy runs. The estimate runs as a bench of its own, `dco_noise`, which finds the N = 16 code by a narrow search and gives the paths in two to four CPU minutes a corner, so the planted fault of the NMOS line's filter is rerun at every corner. The total meets -100 dBc/Hz at tt and ff and misses it at ss, and misses the plan's -103 at tt (pending).
 
-Every fine leg switched in brings its drain node's charge from the dump into its stage. The `dac` bench therefore reads the DAC twice: the static curve from the operating points of every code, and the dithered curve, the mean frequency at every 1/256 step of the word as the product's modulator drives the code, from the static curve and the delay of a unit switched in, measured with the code alternating across the carry nearest the N = 16 code. That delay is 5.0, 12.7 and 4.1 ps at tt, ss and ff, so the dithered DAC falls at thousands of steps below its large carries (`dac_monotonic`, pending). A dump held near the starver nodes by a follower on `nline` cut it to 0.20 ps, but that DCO lost other rows and is not in the design (note on the one-sided fine legs).
+Every fine leg switched in brings its drain node's charge from the dump into its stage. The `dac` bench therefore reads the DAC twice: the static curve from the operating points of every code, and the dithered curve, the mean frequency at every 1/256 step of the word as the product's modulator drives the code, from the static curve and the delay of a unit switched in, measured with the code alternating across the carry nearest the N = 16 code. That delay is 0.19, 0.19 and 0.07 ps at tt, ss and ff, and the dithered DAC rises at every step.
 
 The supply figure is the peak of the period's fitted response to the rail's 10 MHz ripple (the fundamental and two harmonics with a quadratic drift, fitted to four-cycle periods of one rippled run a target, the four-cycle mean's attenuation divided out) plus two standard errors. A standard error of 0.04 % or more, a tenth of the limit, fails the bench, so a run too noisy to judge never passes (supply note).
 
-The regulator was rebuilt for noise. Its amplifier has no degeneration and large input devices, and a capacitor bypasses the upper resistor of its feedback divider, so its noise at `vreg` is 7.6 nV/√Hz at 1 MHz at tt with an output impedance of at most 62 ohm from 50 kHz to 10 MHz. With the filtered DCO, whose parked fine legs feed each other, `vreg` stays within 5 mV of the largest code step at tt and ff and returns in 72.6 ns at ss, still outside the 50 ns of its row. A shunt on `vreg` switched with the codes, as in the plan's revision 4, held `vreg` within 5 mV of that step at tt and ss. On the fitted supply figure it raises the period shift to 0.232, 0.344 and 0.140 % at tt, ss and ff, within the 0.4 % row, but it is not in the netlist yet (note on the shunt on `vreg`). Each row not met stands in signoff/pending with its reason.
+The regulator was rebuilt for noise. Its amplifier has no degeneration and large input devices, and a capacitor bypasses the upper resistor of its feedback divider, so its noise at `vreg` is 7.6 nV/√Hz at 1 MHz at tt with an output impedance of at most 62 ohm from 50 kHz to 10 MHz. With the DCO's shunt, `vreg` never leaves 5 mV of its settled level after the largest code step at any corner (note on the shunt on `vreg`). Each row not met stands in signoff/pending with its reason.
 
 ### The closed-loop runs
 

@@ -2,7 +2,7 @@
 
 ## Design
 
-The bias block is unchanged. A beta multiplier in weak inversion (xn1, xn2 of ratio 8, xrs of about 7.6 kohm in high_po) gives `iref_reg`, about 10 uA rising with temperature, and `iref_dco` adds a falling V_BE/R current to a small copy of it, so the ring's frequency at fixed codes stays nearly flat over temperature. A weak start-up device pulls the PMOS gate line to ground until the core passes about 2 uA.
+The bias block is unchanged. A beta multiplier in weak inversion (xn1, xn2 of ratio 8, xrs of about 7.6 kohm in high_po) gives `iref_reg`, about 10 uA rising with temperature, and `iref_dco` adds a falling V_BE/R current of about 18 uA at 27 °C to a 10 uA copy of it (xout_ptat), so that the ring's frequency at fixed codes stays within a few percent over temperature (DCO note). A weak start-up device pulls the PMOS gate line to ground until the core passes about 2 uA.
 
 The regulator holds `vreg` at 1.40 V for the DCO. Its reference is `iref_reg` through a 53 kohm high_po resistor and a diode-connected PNP (about 1.25 V), filtered by 7 Mohm and 40 pF (pole near 570 Hz). The start-up sequence of the filter is kept: a replica divider precharges the 40 pF while a bypass shorts the filter resistor, the capacitor is connected at about 3 us and the bypass opens 8 to 17 us after `bias_en`. The release falls within the logic's 20 us wait only when `bias_en` rises after the tile rail has settled and after it has been low long enough for the filter to discharge. With vdd and `bias_en` ramped together over 100 us, `vreg` at the end of the wait was 1.21 V at ss and 1.12 V at ff and 125 °C, and after a reset that held `bias_en` low for 5 us it was 1.29 V at tt and 1.23 V at ss (runs on the present netlists). It then recovers over about a millisecond, so calibration is taken on a low `vreg`. The connect switch is now a wide lvt device (24/0.35 um), because the channel resistance of the former 2 um switch put 8 nV/√Hz on `vreg`. A second lvt switch (xfb_precharge) holds `fb` on the replica during the precharge, so the divider's bypass capacitor does not set the start-up.
 
@@ -15,7 +15,7 @@ The loop crosses over well above 1 MHz, so `vreg` is a low, flat impedance acros
 | `vdd`, `vss` | both | supply | tile rail and ground |
 | `bias_en` | bias | input | high enables the bias, 1.8 V CMOS, to rise only on a settled rail with the reference filter discharged |
 | `iref_reg` | bias | output | about 10 uA into the regulator reference |
-| `iref_dco` | bias | output | about 17 uA at 27 °C into the DCO, falling with temperature |
+| `iref_dco` | bias | output | about 29 uA at 27 °C into the DCO, falling by 27 % from -40 to 125 °C |
 | `iref` | regulator | input | reference current, the node carries the reference voltage |
 | `vreg` | regulator | output | 1.40 V for the DCO and the level shifter, up to 2 mA |
 

@@ -36,29 +36,26 @@ The bench's tolerance is 0.05 % on a point, which moves `overlap_pct` by about o
 
 ## Results
 
-The corner figures of the `dco` bench are in the README with the run that made them. The fine step is 0.19 to 0.25 % a code over the 640 MHz band at tt (`dac` bench).
+The corner figures of the `dco` bench are in the README with the run that made them. A fine unit switched in delays the ring by 0.19, 0.19 and 0.07 ps at tt, ss and ff, and the static and dithered DAC rise at every code (`dac` bench on commit 40737be).
 
 ## Open points
 
-- The codes that the logic stores move from -40 to 125 °C by very different amounts: by up to +62.0, +59.0 and +76.4 % at tt, ss and ff, always at a code of range 0, with 48, 54 and 37 points between ratios (clean-clone run on commit a1d7595), so after a temperature change most ratio writes do not relock (`relock_temperature`). The cause and the attempts are in the note on relock after a temperature change.
-- At ff and 125 °C, a crossing outside the sign-off corners, the `range_low` row fails at 1.71 V and at 1.89 V (`dco` bench at that crossing on the present netlists). The slowest code (range 0, band 15, fine 0) runs above 530 MHz against the 320 MHz limit, the bands of range 0 no longer overlap, and N = 8 to 14 cannot lock there. At tt and 125 °C the slowest code sits at the limit. It stands in signoff/pending under `corner_crossings`.
-- At ss the schematic reaches 782 MHz. An extracted ring at 0.8 of the schematic would barely reach 640 MHz there, so the fixed load and the range trim must be revisited with the first extraction.
+- The codes that the logic stores move together from -40 to 125 °C, but by -2.92, +3.08 and -6.86 % at tt, ss and ff (`dco` bench on commit 5d9c676), so `dco_drift` misses at ss and ff. The ring's own rise at a fixed current and its current exponent differ by corner (note on relock after a temperature change).
+- At ss the schematic reaches 705 MHz. An extracted ring at 0.8 of the schematic would not reach 640 MHz there, so the line current and the range capacitors must be revisited with the first extraction.
 - The ring start relies on `.ic` on `xdco.ring1`, which must remain a labelled net once the layout is extracted.
 
 ## Design failures
 
 **Dithered ring slower than its static codes.** Every fine leg switched in brings its drain node's charge from `dump` into its stage, so the dithered ring ran 0.76 % below the mean of its static codes at tt (note on the fine legs' switching charge).
 
-**Starver node capacitance moved the frequency with the code.** With the legs steered at their drains, a leg's drain node joined the starver node only while the leg was on, and that capacitance alone raised the frequency from fine 0 to 63 by 26 % at range 0 and 7 % at range 3 at tt (legs' gates tied off in a scratch deck). A dummy switch now puts an equal drain area on the starver node while its leg is parked, and the same deck moves by -1.2 % and -0.4 %.
+**Starver node capacitance moved the frequency with the code.** With the legs steered at their drains, a leg's drain node joined the starver node only while the leg was on, and that capacitance alone raised the frequency from fine 0 to 63 by 26 % at range 0 and 7 % at range 3 at tt (legs' gates tied off in a scratch deck). Dummy switches with an equal drain area then held the starver node's capacitance while a leg was parked. The present DCO has no dummies: with 50-unit starvers, NMOS legs only and the range set by capacitance its static and dithered DAC rise at every code.
 
 **Legs switched at their sources.** Switching the legs at their sources keeps the starver node's capacitance fixed with half the devices, but an 8-code step at tt settled at 0.67 % of frequency instead of about 1.6 %, and the gap closed over microseconds, because each leg's channel charge moved its filtered line. The legs are steered at their drains.
 
-**Junction dummies stalled the transient.** Kit junction diodes in place of the dummy devices left floating nodes that made the time step collapse (three tuning points ran past 15 minutes at tt). The dummy is the steering switch's own source junction, drawn larger.
-
 **Low bits in one stage.** With the legs of `fine0` and `fine1` in stage 1 alone at three times their weight, to save 40 devices, the step from fine 39 to 40 at tt was 1.89 MHz among neighbours of 1.55 to 1.60 MHz, and the loop bench's TIE rose to 41.6 ps (`signoff run`, commit 7f69472). Every stage carries all six bits.
 
-**Narrow fine legs.** Fine legs 1 um wide beside starvers of 2.5 um fingers gave 0.37 % a code, because narrow devices carry more current per width. Every device on a line is now the same 1 um unit.
+**Narrow fine legs.** Fine legs 1 um wide beside starvers of 2.5 um fingers gave 0.37 % a code, because narrow devices carry more current per width. Every device on the starver lines is the same 1 um unit, and the fine legs are 0.42 um units on a line of their own.
 
-**Frequency rose with temperature.** With the earlier bias (V_BE less a PTAT step, plus a PTAT share) the bench's 640 MHz codes drifted +10.6, +8.1 and +21.0 % at tt, ss and ff. The bias now gives a current that falls to 0.45 of its cold value at 125 °C, which holds those codes at tt and ss but not the lowest range (note on relock after a temperature change).
+**Frequency rose with temperature.** With the earlier bias (V_BE less a PTAT step, plus a PTAT share) the bench's 640 MHz codes drifted +10.6, +8.1 and +21.0 % at tt, ss and ff. A current that fell to 0.45 of its cold value at 125 °C held those codes at tt and ss but not the lowest range, because the range trim stepped the ring's current density, and the codes of different ranges drifted apart by up to 54 points (note on relock after a temperature change). The ranges are now set by capacitance.
 
 **Smaller failures.** A DAC cell of the first DCO that was off had no current path, so its charge kicked the mirror when it turned on (every leg now conducts in both states). Source stepping first failed at ff at range 2, band 0, fine 63 (the default order of gmin and source stepping is kept). A window in the regulator's start-up transient read 0.5 % high, and points read within a few cycles of their operating point moved by up to 0.23 % with the solver; the bench now starts with `istart` and reads settled cycles after band steps in a running ring. A pfet_01v8 reference diode left the NMOS mirror in triode (the PMOS devices are lvt). Starvers as strong as the inverters let a 30 % current step move the frequency by 7 % (the inverters are about three times stronger). The whole divider on `clk` tripled the time per point (a copy of its input inverter loads `clk`). Vectors made by `let` are lost at the next transient, so running estimates are control variables, and a transient that stops early writes 0 Hz, which the post script rejects.
