@@ -71,7 +71,7 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic`, Icarus |
 | worst lock time of the acquisition table | at most 4 us | 3.20 * | 2.40 * | 3.20 * | `python3 model/acquisition.py`, logic mirror |
 | `efm_clk` setup slack at the slow Liberty, 5 % derate, unplaced | at least 0 ns | | -0.94 * | | `make efm-timing` (pending with the flow rows) |
-| logic flip-flops and cell area at the typical Liberty, unplaced | | 1364, 106,276 um² * | | | `make logic-area` |
+| logic flip-flops and cell area at the typical Liberty, unplaced | | 1364, 106,433 um² * | | | `make logic-area` |
 
 Every row above except those marked * comes from the clean-clone run of .ci/run on commit faf0158 with an empty HOME, read from its run folders, and so do the noise at `vreg` at tt and the output impedance. The noise at `vreg` at ss and ff, which no row judges, is from the clean-clone run on commit a99cd23. The run took 27.8 minutes on 8 cores and 161.9 CPU minutes (spec stage 22.2, faults 4.6, all four faults caught, the lock comparison passed) and ended SIGNOFF OPEN, with every miss on the pending list (CPU by bench and corner in the CI time note). Figures marked * come from `make fine-step` (commits 53027e8 and 7f152d8), `python3 model/acquisition.py`, `make efm-timing` and `make logic-area` on the present logic.
 
@@ -106,7 +106,7 @@ The `loop` bench runs its search, its transistor run and its settling run as thr
 
 ### Loop logic
 
-`bias_en` is low while `rst_n` is low and rises on the first `ref` edge after its release, and the logic then waits 20 us (800 reference cycles) for the bias and the regulator's reference filter. It then calibrates every ratio (or only the programmed one): a range and band search counting `efm_clk` at /4 over 64 reference cycles, the band pair steps and the range steps of every boundary up to one range above that of N = 16, at N = 16 over 256 cycles and held in codes at each band's own frequency, the gain trim (fine 16 and 48 over 128 cycles each), and one lock per ratio that stores range, band, trim count and the 14-bit word. Acquisition is a slew of 256 ps a reference cycle with the integral frozen until `up` first changes sign, then gears that halve the proportional step down to the trimmed tracking step, each lasting at least 8 edges and ending three edges after the second sign change of `up` in it, then tracking. A ratio write loads the stored state plus the drift register, orders `efm_sel` against the codes so `efm_clk` never exceeds 280 MHz, realigns the divider and runs the acquisition again. In lock the logic steps band or range when the integer part leaves 6 to 57. Two windows with the count of `up` outside 4 to 28 restart the gears from the 64 ps step. A window whose `efm_clk` count is more than two counts from its target clears `lock`, and because the slew alone moves the frequency by only 1 %, the word then holds the integral for one window with the divider in reset, the integral moves by that window's frequency error, and the divider is released with the slew. A loss of lock for 8 us lowers `out_en` and searches again. `filter_bypass` is high through the 20 us bias wait and for 40 reference cycles from every change of the range register, and shorts the DCO's gate line filters while it is high. The logic is described in doc/notes/logic.md.
+`bias_en` is low while `rst_n` is low and rises on the first `ref` edge after its release, and the logic then waits 20 us (800 reference cycles) for the bias and the regulator's reference filter. It then calibrates every ratio (or only the programmed one): a range and band search counting `efm_clk` at /4 over 64 reference cycles, the band pair steps and the range steps of every boundary up to one range above that of N = 16, at N = 16 over 256 cycles and held in codes at each band's own frequency, the gain trim (fine 16 and 48 over 128 cycles each), and one lock per ratio that stores range, band, trim count and the 14-bit word. Acquisition is a slew of 256 ps a reference cycle with the integral frozen until `up` first changes sign, then gears that halve the proportional step down to the trimmed tracking step, each lasting at least 8 edges and ending three edges after the second sign change of `up` in it, then tracking. A ratio write loads the stored state plus the drift register, walks one band a cycle within the stored range, each step by that pair's stored step, until the word lies within 6 to 57 or the walk reaches band 0 or 15, orders `efm_sel` against the codes so `efm_clk` never exceeds 280 MHz, realigns the divider and runs the acquisition again. In lock the logic steps band or range when the integer part leaves 6 to 57. Two windows with the count of `up` outside 4 to 28 restart the gears from the 64 ps step. A window whose `efm_clk` count is more than two counts from its target clears `lock`, and because the slew alone moves the frequency by only 1 %, the word then holds the integral for one window with the divider in reset, the integral moves by that window's frequency error, and the divider is released with the slew. A loss of lock for 8 us lowers `out_en` and searches again. `filter_bypass` is high through the 20 us bias wait and for 40 reference cycles from every change of the range register, and shorts the DCO's gate line filters while it is high. The logic is described in doc/notes/logic.md.
 
 The 20 us wait covers the release of the reference filter only when `bias_en` rises after the tile rail has settled, and after `bias_en` has been low long enough for the filter to discharge. `rst_n` must therefore be released after the rail has settled, and a reset of a running tile must hold it low for that time, which a 5 us reset does not. Otherwise `vreg` is still low at the end of the wait and recovers over about a millisecond, so calibration is taken on a low `vreg` (bias and regulator note).
 

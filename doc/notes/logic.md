@@ -16,6 +16,8 @@ The loop logic (`pll_logic`) closes the bang-bang loop between the detector's `u
 
 Each ratio is searched (range, then band by bisection, 64 cycles at /4 a count), its fine ends checked and its gain trimmed (fine 16 and 48, 128 cycles each). At N = 16 every band is counted at fine 32 over 256 cycles, then band 0 and band 15 of every range up to one above that of N = 16, and the band pair steps and the range steps of every boundary are computed from these counts, each divided by the mean count of its two bands and by the trim count. One lock per ratio stores range, band, trim count and the settled word. One counter serves the start-up wait, every count, the long division and the 8 us lock timeout.
 
+A ratio write loads the new ratio's stored range, band and word plus the drift register. Where that word leaves 6 to 57, the write takes one band step at once and then one more a reference cycle (state `LOAD_WALK`), each by that band pair's stored step, until the word lies inside or the walk reaches band 0 or 15 of the stored range. A write that lands during a walk starts again from its own stored band.
+
 Acquisition is a slew of 256 ps a cycle with the integral frozen, then gears that halve the proportional step down to the trimmed tracking step, then tracking. `lock` is set after two good 32-cycle windows (8 to 24 `up`, no run over 16, `efm_clk` count within one count of 32N/d).
 
 | Event in lock | Detected by | Then |
