@@ -30,18 +30,18 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 
 | Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
-| lowest DCO frequency | at most 320 MHz | 202.7 | 170.1 | 293.1 | `dco`, schematic |
-| highest DCO frequency | at least 640 MHz | 1014.7 | 779.9 | 1353.8 | `dco`, schematic |
-| band overlap | at least 25 % | 141.4 | 59.6 | 174.9 | `dco`, schematic |
-| drift from -40 to 125 °C of the codes that the logic stores, ratio farthest from zero | ±3 % | +62.0 (N = 8) | +59.0 (N = 9) | +76.4 (N = 8) | `dco`, schematic (pending) |
-| period shift from 20 mV at 10 MHz on the rail, fitted peak plus two standard errors, worse of the bench's 640 and 320 MHz codes | at most 0.4 % | 0.194 | 0.284 | 0.125 | `supply`, schematic |
+| lowest DCO frequency | at most 320 MHz | 202.0 | 148.9 | 287.3 | `dco`, schematic |
+| highest DCO frequency | at least 640 MHz | 866.7 | 705.4 | 1130.7 | `dco`, schematic |
+| band overlap | at least 25 % | 106.5 | 83.3 | 129.0 | `dco`, schematic |
+| drift from -40 to 125 °C of the codes that the logic stores, ratio farthest from zero | ±3 % | -2.92 (N = 16) | +3.08 (N = 14) | -6.86 (N = 14) | `dco`, schematic (pending) |
+| period shift from 20 mV at 10 MHz on the rail, fitted peak plus two standard errors, worse of the bench's 640 and 320 MHz codes | at most 0.4 % | 0.212 | 0.298 | 0.160 | `supply`, schematic |
 | `vreg` at -40 and 125 °C | 1.35 to 1.45 V | 1.389 to 1.419 | 1.377 to 1.406 | 1.398 to 1.431 | `regulator`, schematic |
-| bias start-up from 0 V at -40 and 125 °C | at most 1.5 us | 1.10 to 1.37 | 1.42 to 1.46 | 0.95 to 1.17 | `regulator`, schematic |
-| reference filter bypass opened after `bias_en`, -40 and 125 °C | at most 20 us | 9.20 to 12.10 | 10.93 to 16.61 | 7.69 to 8.99 | `reference_filter`, schematic |
+| bias start-up from 0 V at -40 and 125 °C | at most 1.5 us | 1.11 to 1.38 | 1.42 to 1.46 | 0.95 to 1.18 | `regulator`, schematic |
+| reference filter bypass opened after `bias_en`, -40 and 125 °C | at most 20 us | 9.20 to 12.10 | 10.93 to 16.61 | 7.69 to 9.00 | `reference_filter`, schematic |
 | `vref` against the unfiltered reference at 20 us, -40 and 125 °C | at most 0.05 % | 0.003 | 0.004 | 0.006 | `reference_filter`, schematic |
 | noise at `vreg` at 1 MHz, ring's 1 mA as load | at most 8 nV/√Hz (tt) | 7.61 | 10.77 | 5.90 | `regulator_noise`, schematic (ss and ff reported) |
 | output impedance at `vreg`, 50 kHz to 10 MHz | at most 100 ohm | 41.2 | 61.8 | 29.4 | `regulator_noise`, schematic |
-| `vreg` back within 5 mV after the largest DCO code step | at most 50 ns | 0 | 72.6 | 0 | `load_step`, schematic (pending at ss) |
+| `vreg` back within 5 mV after the largest DCO code step | at most 50 ns | 0 | 0 | 0 | `load_step`, schematic |
 | clk_out duty cycle at 640 MHz | 45 to 55 % | 49.9 | 49.1 | 50.6 | `level_shifter`, schematic |
 | runt pulses when gated | 0 | 0 | 0 | 0 | `level_shifter`, schematic |
 | runt pulses on `clk_out` and `clk` at a band step, eight ring phases each way | 0 | 0 | 0 | 0 | `band_change`, schematic |
@@ -49,23 +49,23 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 | divider count errors at ss, 1.71 V and -40 °C | 0 | | 0 | | `divider`, schematic |
 | phase detector offset, 20 mismatch samples | ±10 ps | -0.75 to 6.56 | | | `bbpd`, schematic |
 | lock reached and held | 1 | 1 | 1 | 1 | `loop`, settling and transistor runs |
-| deterministic TIE at 640 MHz | at most 40 ps | 24.8 | 24.8 | 24.9 | `loop`, settling run |
-| tile-rail power at 640 MHz | at most 14 mW | 3.35 | | | `loop`, transistor run (analog blocks and kit drivers, logic not included, spine not driven) |
-| model against the transistor run, share of the start error | at most 20 % | 1.6 | 18.6 | 4.8 | `loop`, model from the transistor run's state |
-| worst relock over 72 ratio changes and 20 seeds | at most 4 us | 2.48 | 2.50 | 2.48 | `model` (pending, fails for some write timings) |
-| worst relock after a 20 K change since calibration | at most 4 us | 2.60 | 2.48 | 2.48 | `model` |
-| changes without relock in 10 us after the die moves to -40 or 125 °C since calibration, the logic's codes, 5 seeds | none over 4 us | 690 of 720 | 360 of 360 | 360 of 360 | `model` (pending) |
-| tracking bandwidth, ratio farthest from 1 MHz | 0.65 to 1.35 MHz | 0.498 | 1.473 | 1.258 | `model` (pending) |
-| lock drops in the model's noisy runs | 0 | 5 | 7 | 2 | `model` (pending) |
-| random jitter, 10 kHz to 20 MHz at 640 MHz | at most 15 ps | 10.0 | 11.8 | 10.2 | `model`, estimate from simulated sensitivities and device noise |
-| DCO phase noise at 1 MHz from 640 MHz: total, shared bias lines, each stage's own devices, `vreg` | total at most -103 dBc/Hz at tt and -100 at every corner, shared lines at most -109 | -97.3, -120.1, -98.5, -103.7 dBc/Hz | -96.9, -116.0, -99.0, -101.2 dBc/Hz | -98.3, -121.0, -99.3, -105.3 dBc/Hz | `dco_noise`, estimate from simulated sensitivities and device noise (total pending) |
-| DCO phase noise of the shared bias lines at 100 kHz | at most -79 dBc/Hz | -84.7 | -85.7 | -83.8 | `dco_noise`, estimate |
+| deterministic TIE at 640 MHz | at most 40 ps | 23.2 | 18.6 | 21.1 | `loop`, settling run |
+| tile-rail power at 640 MHz | at most 14 mW | 5.68 | | | `loop`, transistor run (analog blocks and kit drivers, logic not included, spine not driven) |
+| model against the transistor run, share of the start error | at most 20 % | 3.5 | 1.5 | 3.9 | `loop`, model from the transistor run's state |
+| worst relock over 72 ratio changes and 20 seeds | at most 4 us | 2.50 | 2.48 | 2.53 | `model` (pending, fails for some write timings) |
+| worst relock after a 20 K change since calibration | at most 4 us | 2.50 | 2.50 | 3.27 | `model` |
+| changes without relock in 10 us after the die moves to -40 or 125 °C since calibration, the logic's codes, 5 seeds | none over 4 us | 3 of 720 | 10 of 360 | 156 of 360 | `model` (pending) |
+| tracking bandwidth, ratio farthest from 1 MHz | 0.65 to 1.35 MHz | 2.153 | 1.547 | 2.564 | `model` (pending) |
+| lock drops in the model's noisy runs | 0 | 2 | 6 | 1 | `model` (pending) |
+| random jitter, 10 kHz to 20 MHz at 640 MHz | at most 15 ps | 6.1 | 11.0 | 5.3 | `model`, estimate from simulated sensitivities and device noise |
+| DCO phase noise at 1 MHz from 640 MHz: total, shared bias lines, each stage's own devices, `vreg` | total at most -103 dBc/Hz at tt and -100 at every corner, shared lines at most -109 | -100.4, -117.5, -103.2, -103.9 dBc/Hz | -98.6, -114.0, -102.2, -101.3 dBc/Hz | -102.1, -120.0, -103.9, -107.1 dBc/Hz | `dco_noise`, estimate from simulated sensitivities and device noise (total pending) |
+| DCO phase noise of the shared bias lines at 100 kHz | at most -79 dBc/Hz | -89.3 | -89.2 | -88.6 | `dco_noise`, estimate |
 | fine DAC codes not rising, 640 MHz band, operating points | 0 | 0 | 0 | 0 | `dac`, schematic |
-| steps of 1/256 code at which the dithered DAC falls, 640 MHz band | 0 | 2555 | 6240 | 1779 | `dac`, schematic operating points and the delay of a unit switched in (pending) |
-| fine step of 8 codes up and back, largest gap of an eight-period mean from the settled change, 25 ns to 2 us after the edge | at most 10 % | 21.2 * | 40.2 * | 11.1 * | `make fine-step`, outside CI (pending) |
-| noiseless TIE, worst ratio and constant fraction | at most 40 ps | 60.9 | 62.2 | 70.9 | `model` (pending, at N = 8) |
-| largest dither tone within 1 MHz (stretch) | at most -60 dBc | -56.4 | -60.6 | -53.5 | `model` |
-| TIE of a long noiseless run at N = 16, worst constant fraction (stretch) | at most 40 ps | 35.6 | 32.0 | 40.0 | `model` |
+| steps of 1/256 code at which the dithered DAC falls, 640 MHz band | 0 | 0 | 0 | 0 | `dac`, schematic operating points and the delay of a unit switched in |
+| fine step of 8 codes up and back, largest gap of an eight-period mean from the settled change, 25 ns to 2 us after the edge | at most 10 % | 14.9 * | 21.8 * | 9.4 * | `make fine-step`, outside CI (pending) |
+| noiseless TIE, worst ratio and constant fraction | at most 40 ps | 46.7 | 49.9 | 43.3 | `model` (pending) |
+| largest dither tone within 1 MHz (stretch) | at most -60 dBc | -56.2 | -54.5 | -55.9 | `model` |
+| TIE of a long noiseless run at N = 16, worst constant fraction (stretch) | at most 40 ps | 28.8 | 28.4 | 33.4 | `model` |
 | modulator cycle misses, plain and HK cycles at M = 2^9 | 0, 4, 131872229 | 0, 4, 131872229 | | | `dsm`, reference |
 | Price's-theorem floor, published case | -64 ± 0.5 dB | -64.19 | | | `dsm`, closed form |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic`, Icarus |
@@ -73,11 +73,11 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 | `efm_clk` setup slack at the slow Liberty, 5 % derate, unplaced | at least 0 ns | | -0.94 * | | `make efm-timing` (pending with the flow rows) |
 | logic flip-flops and cell area at the typical Liberty, unplaced | | 1364, 106,433 um² * | | | `make logic-area` |
 
-Every row above except those marked * comes from the clean-clone run of .ci/run on commit faf0158 with an empty HOME, read from its run folders, and so do the noise at `vreg` at tt and the output impedance. The noise at `vreg` at ss and ff, which no row judges, is from the clean-clone run on commit a99cd23. The run took 27.8 minutes on 8 cores and 161.9 CPU minutes (spec stage 22.2, faults 4.6, all four faults caught, the lock comparison passed) and ended SIGNOFF OPEN, with every miss on the pending list (CPU by bench and corner in the CI time note). Figures marked * come from `make fine-step` (commits 53027e8 and 7f152d8), `python3 model/acquisition.py`, `make efm-timing` and `make logic-area` on the present logic.
+Every row above except those marked * comes from the clean-clone run of .ci/run on commit a45cb40 with an empty HOME, read from its run folders, and so do the noise at `vreg` at tt and the output impedance. The noise at `vreg` at ss and ff, which no row judges, is from `signoff sim signoff/pll.toml regulator_noise` on commit 5d9c676. The run took 29.4 minutes on 8 cores and 159.3 CPU minutes (spec stage 24.2, faults 4.1, all four faults caught, the lock comparison passed) and ended SIGNOFF OPEN, with every miss on the pending list (CPU by bench and corner in the CI time note). Figures marked * come from `make fine-step` (commit 5d9c676), `python3 model/acquisition.py`, `make efm-timing` and `make logic-area` (commit 5d5ea4e) on the present logic.
 
 The sign-off corners pair ff with -40 °C. At the crossings (ss, 1.71 V and -40 °C, ff, 1.71 V and 125 °C, and tt with passives high and low) the DCO, band change, supply, regulator and reference filter benches meet their rows, except `dco_drift` at ff, 1.71 V and 125 °C (-6.25 %). The DCO spans 260.6 to 1025.4 MHz at ff, 1.71 V and 125 °C and 145.3 to 687.7 MHz at ss and -40 °C (crossings note, section DCO with range capacitors).
 
-The figures of the `supply`, `dac`, `dco_noise` and `loop` benches, and the `model` bench's relock, bandwidth, jitter and TIE, are read at the code of each bench's own search, which tries the ranges in the order 1, 2, 0 and 3. The logic's search tries 0, 1, 2 and 3 and takes the first range whose band 15 at fine 0 and band 0 at fine 63 hold the ratio with about 3 % to spare, so the two do not always agree. At ff the logic stores N = 16 at range 0, band 0, where the benches take range 1, band 11, and their ff figures are not those of the stored code. At tt both take range 1, band 3 for N = 16, and the logic's fine code of about 42 lies above the benches' 39 to 41. Each bench's note names the code at which its figures were read.
+The figures of the `supply`, `dac`, `dco_noise` and `loop` benches, and the `model` bench's relock, bandwidth, jitter and TIE, are read at the code of each bench's own search, which tries the ranges in the order 1, 2, 0 and 3. The logic's search tries 0, 1, 2 and 3 and takes the first range whose band 15 at fine 0 and band 0 at fine 63 hold the ratio with about 3 % to spare, so the two do not always agree. For N = 16 the logic stores range 3, band 4, fine 19 at tt, where the benches take band 5 near fine 36, and both take range 3, band 1 at ss and range 2, band 2 at ff, the logic's fine code lying 9 codes above the benches' there (`dco` and `dac` benches in the clean-clone run on commit a45cb40). Each bench's note names the code at which its figures were read.
 
 The model applies every fine-code change at once. The fine step bench's back step runs past its settled change within about 40 ns of its edge, so its fit of a share at once and a lag stops above a whole step (1.13 at tt). The bench holds two 2.3 us runs of the chain at each corner and runs outside CI as `make fine-step CORNER=tt` (or ss, ff), with its last recorded figures under `fine_step` in signoff/pending.
 

@@ -4,23 +4,23 @@
 
 ## Clean-clone run
 
-The clean-clone run of .ci/run on commit faf0158, cloned beside the shared folder so that the lock comparison ran, with an empty HOME and nothing else on the machine (`/usr/bin/time -v bash .ci/run`), took 27.8 minutes and 161.9 CPU minutes: the spec stage 22.2 minutes, the faults 4.6 and pytest with the venv about 1. It ended SIGNOFF OPEN with the lock comparison passed and every fault caught. CPU minutes of the command benches are from each run folder's cpu_seconds.txt, which books every ngspice process. The plain decks were not sampled in this run, and their rows are from the clean-clone run on commit 7d38759 (samples of /proc every 2 s, which miss at most 2 s of a process), whose decks are unchanged.
+The clean-clone run of .ci/run on commit a45cb40, cloned beside the shared folder so that the lock comparison ran, with an empty HOME and nothing else on the machine (`/usr/bin/time -v bash .ci/run`), took 29.4 minutes and 159.3 CPU minutes: the spec stage 24.2 minutes, the faults 4.1 and pytest with the venv about 1. It ended SIGNOFF OPEN with the lock comparison passed and every fault caught. CPU minutes of the command benches are from each run folder's cpu_seconds.txt, which books every ngspice process. The plain decks were not sampled in this run, and their rows are from the clean-clone run on commit 7d38759 (samples of /proc every 2 s, which miss at most 2 s of a process). The wall time is within a minute of the 30 minutes allowed on 8 cores.
 
 | Bench | tt | ss | ff | Largest process |
 |---|---|---|---|---|
-| `loop` (search, transistor run, settling run) | 12.8 | 11.3 | 15.7 | transistor run at ff, 7.5 |
-| `model` (block decks, up to four at once) | 6.8 | 6.5 | 13.8 | `tuning0` at ff, 2.5 |
-| `dco` (table, then the stored codes at -40 and 125 °C) | 5.0 | 5.0 | 6.8 | the table at ff, 5.2 |
-| `supply` (search, 640 and 320 MHz runs) | 4.4 | 3.8 | 5.8 | 320 MHz run at ff, 1.8 |
-| `divider` (250, 640 and 1000 MHz runs) | 2.8 | 2.7 | 4.3 | 250 MHz at ff, 2.0 |
-| `dac` | 1.2 | 1.2 | 3.6 | DAC operating points at ff, 1.6 |
-| `dco_noise` | 1.7 | 1.8 | 3.0 | impulse sensitivity at ff, 1.4 |
+| `loop` (search, transistor run, settling run) | 13.8 | 9.3 | 18.5 | transistor run at ff, 8.8 |
+| `model` (block decks, up to four at once) | 6.6 | 4.5 | 12.3 | `tuning0` at ff, 2.2 |
+| `dco` (table, then the stored codes at -40 and 125 °C) | 4.3 | 4.1 | 7.0 | the table at ff, 5.5 |
+| `supply` (search, 640 and 320 MHz runs) | 3.6 | 3.2 | 4.6 | 320 MHz run at ff, 1.6 |
+| `divider` (250, 640 and 1000 MHz runs) | 3.4 | 3.3 | 5.2 | 250 MHz at ff, 2.3 |
+| `dac` | 1.3 | 1.2 | 2.8 | DAC operating points at ff, 0.6 |
+| `dco_noise` | 1.7 | 1.6 | 3.1 | impulse sensitivity at ff, 1.5 |
 | `load_step` (run on commit 7d38759) | 1.8 | 1.9 | 3.3 | the ff deck, 3.3 |
 | `band_change` (run on commit 7d38759) | 0.4 | 0.4 | 0.9 | |
 | `bbpd`, 20 samples (run on commit 7d38759) | 7.1 | | | 0.4 a sample |
 | `logic` (Icarus, run on commit 7d38759) | 3.2 | | | 2.6 |
 | level shifter, regulator, reference filter, regulator noise, dsm | under 0.2 each | | | |
-| faults, all four | 4.6 minutes of wall time in all | | | |
+| faults, all four | 4.1 minutes of wall time in all | | | |
 
 The loop bench at ff sets the spec stage, because its three processes run in turn (each takes its start from the one before). The model bench's Python is not in these figures.
 
