@@ -81,7 +81,7 @@ The figures of the `supply`, `dac`, `dco_noise` and `loop` benches, and the `mod
 
 The model applies every fine-code change at once. The fine step bench's back step runs past its settled change within about 40 ns of its edge, so its fit of a share at once and a lag stops above a whole step (1.13 at tt). The bench holds two 2.3 us runs of the chain at each corner and runs outside CI as `make fine-step CORNER=tt` (or ss, ff), with its last recorded figures under `fine_step` in signoff/pending.
 
-The DCO's current path is filtered. Both starver gate lines pass 1 Mohm into about 100 pF, a pole near 1.6 kHz, and the six fine bits act after the filters as NMOS legs on a filtered line of their own in every stage, each always conducting and steered at its drain into its stage or into a shared dump. The range is set by MIM capacitors on the ring nodes, so every range runs at the same current density and the codes that the logic stores move together with temperature (within 0.3 to 1.1 points of each other from -40 to 125 °C). A shunt on `vreg`, switched with the fine bits, draws what the parked legs no longer draw, so the regulator's load stays within 0.25 mA over every code. `filter_bypass` shorts the filters at start-up and after a range change. The model estimates the DCO's phase noise from .noise at 20 bias points of the oscillating ring, weighted by the impulse sensitivity and split into each stage's own devices, the shared bias lines and `vreg`. The remaining noise is the flicker of each stage's own devices and of the regulator near 100 kHz, which still drops lock in some of the model's noisy runs. The estimate runs as a bench of its own, `dco_noise`, which finds the N = 16 code by a narrow search and gives the paths in two to four CPU minutes a corner, so the planted fault of the NMOS line's filter is rerun at every corner. The total meets -100 dBc/Hz at tt and ff and misses it at ss, and misses the plan's -103 at tt (pending).
+The DCO's current path is filtered. Both starver gate lines pass 1 Mohm into about 100 pF, a pole near 1.6 kHz, and the six fine bits act after the filters as NMOS legs on a filtered line of their own in every stage, each always conducting and steered at its drain into its stage or into a shared dump. The range is set by MIM capacitors on the ring nodes, so every range runs at the same current density and the codes that the logic stores move together with temperature (within 0.3 to 1.1 points of each other from -40 to 125 °C). A shunt on `vreg`, switched with the fine bits, draws what the parked legs no longer draw, so the regulator's load stays within 0.3 mA from the slowest code to the fastest. `filter_bypass` shorts the filters at start-up and after a range change. The model estimates the DCO's phase noise from .noise at 20 bias points of the oscillating ring, weighted by the impulse sensitivity and split into each stage's own devices, the shared bias lines and `vreg`. The remaining noise is the flicker of each stage's own devices and of the regulator near 100 kHz, which still drops lock in some of the model's noisy runs. The estimate runs as a bench of its own, `dco_noise`, which finds the N = 16 code by a narrow search and gives the paths in two to four CPU minutes a corner, so the planted fault of the NMOS line's filter is rerun at every corner. The total meets -100 dBc/Hz at tt and ff and misses it at ss, and misses the plan's -103 at tt (pending).
 
 Every fine leg switched in brings its drain node's charge from the dump into its stage. The `dac` bench therefore reads the DAC twice: the static curve from the operating points of every code, and the dithered curve, the mean frequency at every 1/256 step of the word as the product's modulator drives the code, from the static curve and the delay of a unit switched in, measured with the code alternating across the carry nearest the N = 16 code. That delay is 0.19, 0.19 and 0.07 ps at tt, ss and ff, and the dithered DAC rises at every step.
 

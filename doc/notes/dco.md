@@ -10,7 +10,7 @@ The inverter devices are much stronger than the starvers. The NMOS inverter devi
 
 The range is set by capacitance, so every range runs at the same current density. Each ring node carries two MIM capacitors, 150 and 300 fF, switched to `vss` by NMOS devices on the complements of `range0` and `range1`, so ranges 0 to 3 load every node with 450, 300, 150 and 0 fF. A range set by the current would step the ring's current density, and the ring's frequency at a fixed current moves with temperature by very different amounts at different densities (note on relock after a temperature change). The band bank on every node holds 1, 2, 4 and 8 MIM units (2.57 by 2.57 um, 14 fF each) switched to `vss` by NMOS devices on `band0` to `band3`. A buffer on `vreg` copies `ring3` to `osc`, and equal dummies load `ring1` and `ring2`. Wire loads are estimated at 10 fF on each ring node and on `osc`, 5 fF on each starver node and 20 fF on each line and on `dump`.
 
-A parked leg draws from `vreg` through the dump all the time, while a leg in its stage conducts only on the stage's edges, so without a shunt the ring's current from `vreg` falls by 19.0, 14.5 and 25.1 uA a fine code at tt, ss and ff (1.2 to 1.6 mA over the DAC, at every range and band). A shunt of 2, 4, 7, 15, 30 and 59 fine units, on a filtered line of its own (`shunt_line`), is switched at its drains to `vreg` by `fine0` to `fine5`, and the DCO's current from `vreg` then stays within 0.17, 0.14 and 0.25 mA over every code (scratch decks with `vreg` ideal, on the netlist of this note). The ring's current moves by less than 0.05 mA with the range and the band.
+A parked leg draws from `vreg` through the dump all the time, while a leg in its stage conducts only on the stage's edges, so without a shunt the ring's current from `vreg` falls by 19.0, 14.5 and 25.1 uA a fine code at tt, ss and ff (0.9 to 1.6 mA over the DAC, at every range and band read). A shunt of 2, 4, 7, 15, 30 and 59 fine units, on a filtered line of its own (`shunt_line`), is switched at its drains to `vreg` by `fine0` to `fine5`, and the DCO's current from `vreg` then stays within 0.22, 0.17 and 0.29 mA over nine codes from range 0, band 15, fine 0 to range 3, band 0, fine 63 (scratch decks with `vreg` ideal, on the netlist of commit 40737be). The ring's current moves by less than 0.05 mA with the range and the band.
 
 | Port | Direction | Description |
 |---|---|---|
