@@ -276,7 +276,7 @@ The fourth review read the self-calibrating loop, whose DCO was about 20 dB too 
    * - 44
      - The fine DAC summed its current at ``nbias``, the node that also carries the noise of the reference, range and diode mirrors, so the shared noise could not be filtered without filtering the code. The model gave -82 dBc/Hz at 1 MHz from 640 MHz at tt against -103 in the budget, and a gate filter in that path made the transistor loop follow a code change at a quarter of the DCO's gain and lose lock.
      - breaks random jitter, bandwidth and relock at every corner
-     - Both gate lines pass 1 Mohm into about 100 pF (a pole near 1.6 kHz) from unit diodes, the range trim scales the reference upstream with ``filter_bypass`` across the resistors, and the fine legs sit on the filtered lines in every stage, always conducting and steered at the drain, with a dummy that holds the starver node's capacitance (note on the DCO's shared noise, attempt 8)
+     - Both gate lines pass 1 Mohm into about 100 pF (a pole near 1.6 kHz) from unit diodes, the range trim scales the reference upstream with ``filter_bypass`` across the resistors, and the fine legs sit on the filtered lines in every stage, always conducting and steered at the drain, with a dummy that holds the starver node's capacitance (note on the DCO's shared noise, attempt 8). The range trim and the dummies were later replaced by range capacitors (finding 71).
      - ``random_jitter``, ``relock`` and ``relock_warm`` rows (``model`` bench): met at tt and ss (10.5 and 11.8 ps, 2.53 and 2.50 us) in the clean-clone run on commit b3b5ca2, where the bench ran past its time-out at ff, so they stay pending; ``bandwidth`` (0.61 to 1.47 MHz) and ``lock_drops`` pending.
    * - 45
      - The model's noise deck held ``ring3`` at eight DC levels, where the starvers sit in deep triode, so it saw mostly ``vreg``, missed the bias path and counted each stage's own devices as common to all three.
@@ -306,12 +306,12 @@ The fourth review read the self-calibrating loop, whose DCO was about 20 dB too 
    * - 50
      - The ring draws about 2.3 uA more a fine code, so with the regulator's 250 ohm and 1.5 us recovery ``vreg`` sags a quarter of a fine step for about 400 ns, and an in-lock band step dips 1.7 % against the promised 0.5 %.
      - breaks relock and the bandwidth's trim
-     - The regulator's output impedance is at most 100 ohm from 50 kHz to 10 MHz, and the model takes the DCO's measured response to a fine-code step (a share at once and the rest with a time constant). A shunt on ``vreg`` switched with the codes was drawn on the filtered DCO and held ``vreg`` within 5 mV of the largest code step at ss, but it raised the supply shift at ss to 0.392 % against 0.4, so it is not in the design (note on the shunt on ``vreg``).
-     - ``regulator_impedance`` row, ``regulator_load_step`` (pending), step-response tests of the model, and the ``fine_step`` row (``model`` bench, 8 codes up and back from the N = 16 codes through bias and regulator), whose figure the model's step response reads; 21.2 % at tt against 10 %, because ``vreg`` moves about 2 mV with each edge, pending.
+     - The regulator's output impedance is at most 100 ohm from 50 kHz to 10 MHz, and the model takes the DCO's measured response to a fine-code step (a share at once and the rest with a time constant). A shunt on ``vreg`` switched with the codes was drawn on the filtered DCO and held ``vreg`` within 5 mV of the largest code step at ss, but it raised the supply shift at ss to 0.392 % against 0.4, so that form is not in the design. The DCO with range capacitors carries a shunt switched with the fine bits (note on the shunt on ``vreg``).
+     - ``regulator_impedance`` and ``regulator_load_step`` rows, step-response tests of the model, and the ``fine_step`` make target (8 codes up and back from the N = 16 codes through bias and regulator), whose figure the model's step response reads; 14.9 % at tt against 10 %, pending.
    * - 51
      - A leg switched at its source moves its channel charge onto the filtered gate line, so the fine step is 27 % short for far longer than 2 us. A range trim upstream of the filters settles with their time constant, and the filters need a start-up bypass.
      - breaks the fine step, relock and start-up
-     - The legs are steered at their drains and the range trim sits upstream of the filters, whose resistors ``filter_bypass`` shorts. The logic drives ``filter_bypass`` from ``bias_en`` to the end of the 20 us wait and for 40 reference cycles from every change of the range register.
+     - The legs are steered at their drains and the range trim sits upstream of the filters, whose resistors ``filter_bypass`` shorts. The range is now set by capacitors (finding 71), and the bypass is kept. The logic drives ``filter_bypass`` from ``bias_en`` to the end of the 20 us wait and for 40 reference cycles from every change of the range register.
      - ``logic_bench`` cases of the bypass at start-up and at every range change. The fine step row is pending.
    * - 52
      - A 2 % frequency error slips a cycle about every 50 reference cycles, so each 32-cycle window counts 7 to 25 ``up`` and ``lock`` and ``out_en`` stay high with the spine 13 MHz off.
