@@ -75,7 +75,7 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 
 Every row above except those marked * comes from the clean-clone run of .ci/run on commit a45cb40 with an empty HOME, read from its run folders, and so do the noise at `vreg` at tt and the output impedance. The noise at `vreg` at ss and ff, which no row judges, is from `signoff sim signoff/pll.toml regulator_noise` on commit 5d9c676. The run took 29.4 minutes on 8 cores and 159.3 CPU minutes (spec stage 24.2, faults 4.1, all four faults caught, the lock comparison passed) and ended SIGNOFF OPEN, with every miss on the pending list (CPU by bench and corner in the CI time note). Figures marked * come from `make fine-step` (commit 5d9c676), `python3 model/acquisition.py`, `make efm-timing` and `make logic-area` (commit 5d5ea4e) on the present logic.
 
-The sign-off corners pair ff with -40 °C. At the crossings (ss, 1.71 V and -40 °C, ff, 1.71 V and 125 °C, and tt with passives high and low) the DCO, band change, supply, regulator and reference filter benches meet their rows, except `dco_drift` at ff, 1.71 V and 125 °C (-6.25 %). The DCO spans 260.6 to 1025.4 MHz at ff, 1.71 V and 125 °C and 145.3 to 687.7 MHz at ss and -40 °C (crossings note, section DCO with range capacitors).
+The sign-off corners pair ff with -40 °C. At the crossings (ss, 1.71 V and -40 °C, ff, 1.71 V and 125 °C, and tt with passives high and low) the DCO, band change, supply, regulator and reference filter benches meet their rows, except `dco_drift` at ff, 1.71 V and 125 °C (-6.25 %). The DCO spans 260.6 to 1025.4 MHz at ff, 1.71 V and 125 °C and 145.3 to 687.7 MHz at ss and -40 °C (crossings note).
 
 The figures of the `supply`, `dac`, `dco_noise` and `loop` benches, and the `model` bench's relock, bandwidth, jitter and TIE, are read at the code of each bench's own search, which tries the ranges in the order 1, 2, 0 and 3. The logic's search tries 0, 1, 2 and 3 and takes the first range whose band 15 at fine 0 and band 0 at fine 63 hold the ratio with about 3 % to spare, so the two do not always agree. For N = 16 the logic stores range 3, band 4, fine 19 at tt, where the benches take band 5 near fine 36, and both take range 3, band 1 at ss and range 2, band 2 at ff, the logic's fine code lying 9 codes above the benches' there (`dco` and `dac` benches in the clean-clone run on commit a45cb40). Each bench's note names the code at which its figures were read.
 

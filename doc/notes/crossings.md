@@ -37,44 +37,38 @@ Each bench was then run with `signoff sim CONFIG BENCH --corner tt_high` (and `t
 
 ## Results
 
-CPU is the user time of the whole `signoff sim` command from `/usr/bin/time`, on a machine shared with other simulations.
+The DCO, band change, supply, regulator and reference filter rows at the process crossings and the DCO rows at the passive corners were run on commits 5d9c676 and db87bb3, whose analog netlists are the same. The other rows are from earlier rounds with the same commands, on blocks that these commits left unchanged, except the regulator and reference filter at the passive corners, which predate the DCO's PTAT share. The drift at a crossing is taken from -40 to 125 °C at the codes that the logic stores at the crossing's own temperature.
 
-| Bench | Crossing | Figures | Rows | CPU (s) |
-|---|---|---|---|---|
-| `regulator` | ss, 1.71 V, -40 °C | `vreg_v` 1.397, `startup_us` 1.38, rejection 25.8 dB | met | |
-| `regulator` | ff, 1.71 V, 125 °C | `vreg_v` 1.393, `startup_us` 0.88, rejection 17.8 dB | met | |
-| `regulator` | tt, passives high, -40 and 125 °C | `vreg_v` 1.418 and 1.393, `startup_us` 1.28 and 1.14, rejection 28.6 and 30.9 dB | met | 20 |
-| `regulator` | tt, passives low, -40 and 125 °C | `vreg_v` 1.424 and 1.391, `startup_us` 1.13 and 1.04, rejection 24.6 and 26.3 dB | met | 18 |
-| `reference_filter` | ff, 1.71 V, -40 and 125 °C | `release_us` 11.04 and 7.77, `error_pct` 0.0009 and 0.0485 | met | 19 |
-| `reference_filter` | tt, passives high, -40 and 125 °C | `release_us` 13.43 and 10.33, `error_pct` 0.0010 and 0.0053 | met | 18 |
-| `reference_filter` | tt, passives low, -40 and 125 °C | `release_us` 10.70 and 7.98, `error_pct` 0.0044 and 0.0446 | met | 19 |
-| `level_shifter` | ss, 1.71 V, -40 °C | `duty_pct` 49.6, no runt pulse | met | |
-| `level_shifter` | ff, 1.71 V, 125 °C | `duty_pct` 49.6, no runt pulse | met | |
-| `level_shifter` | tt, passives high | `duty_pct` 49.87, `duty_320_pct` 49.94, no runt pulse, shortest pulse 53.7 % | met | 155 |
-| `level_shifter` | tt, passives low | the same figures to the last digit | met | 152 |
-| `divider` | ss, 1.71 V, -40 °C, previous reset | `count_errors` 6, all at 1000 MHz, `f_max_ok_mhz` 640 | `divider_counts` missed | |
-| `divider` | ss, 1.71 V, -40 °C | `count_errors` 0, `f_max_ok_mhz` 1000, `efm_glitches` 0, `release_clk_edges` 17, `power_mw` 0.406 | met | 622 |
-| `divider` | ff, 1.71 V, 125 °C, previous reset | `count_errors` 0, `f_max_ok_mhz` 1000, `efm_glitches` 0, `release_clk_edges` 17, `power_mw` 0.488 | met | |
-| `divider` | ff, 1.71 V, 125 °C | `count_errors` 0, `f_max_ok_mhz` 1000, `efm_glitches` 0, `release_clk_edges` 17, `power_mw` 0.492 | met | 539 |
-| `divider` | tt, passives high | `count_errors` 0, `f_max_ok_mhz` 1000, `efm_glitches` 0, `release_clk_edges` 17, `power_mw` 0.484 | met | 727 |
-| `divider` | tt, passives low | the same figures to the last digit | met | 721 |
-| `band_change` | ss, 1.71 V, -40 °C | no runt pulse, shortest pulse 46.13 %, periods 92.5 to 103.9 %, range 2 | met | 36 |
-| `band_change` | ff, 1.71 V, 125 °C | no runt pulse, shortest pulse 40.82 %, periods 85.7 to 101.1 %, range 1 | met | 36 |
-| `band_change` | tt, passives high | no runt pulse, shortest pulse 45.61 %, periods 93.6 to 101.4 %, range 1 | met | 33 |
-| `band_change` | tt, passives low | no runt pulse, shortest pulse 44.41 %, periods 92.2 to 101.9 %, range 1 | met | 36 |
-| `bbpd` | ss, 1.71 V, -40 °C, samples 1 and 2 | `offset_ps` -11.45 and -10.85, `resolve_ok` 0, `power_uw` 30.8 | block budget missed (offset and resolution) | 99 |
-| `bbpd` | ff, 1.71 V, 125 °C, samples 1 and 2 | `offset_ps` 5.19 and 5.10, `resolve_ok` 0, `power_uw` 39.0 | block budget missed (resolution) | 92 |
-| `bbpd` | tt, passives high, samples 1 and 2 | `offset_ps` 2.62 and 2.55, `resolve_ok` 1, `power_uw` 35.3 | met | 99 |
-| `bbpd` | tt, passives low, samples 1 and 2 | the same figures to the last digit | met | 87 |
-| `dco` | ss, 1.71 V, -40 °C | `f_min_mhz` 136.7, `f_max_mhz` 680.7, `overlap_pct` -84, no drift figure | `band_overlap` missed, `dco_drift` not measured | 396 |
+| Bench | Crossing | Figures | Rows |
+|---|---|---|---|
+| `dco` | ss, 1.71 V, -40 °C | `f_min_mhz` 145.3, `f_max_mhz` 687.7, `overlap_pct` 62.0, drift +2.87 % (N = 12) | met |
+| `dco` | ff, 1.71 V, 125 °C | `f_min_mhz` 260.6, `f_max_mhz` 1025.4, `overlap_pct` 152.2, drift -6.25 % (N = 13) | `dco_drift` missed |
+| `dco` | tt, passives high | `f_min_mhz` 171.1, `f_max_mhz` 831.4, `overlap_pct` 73.4, drift -2.35 % (N = 14) | met |
+| `dco` | tt, passives low | `f_min_mhz` 239.1, `f_max_mhz` 907.3, `overlap_pct` 150.0, drift -2.85 % (N = 15) | met |
+| `band_change` | ss, 1.71 V, -40 °C | no runt pulse, shortest pulse 45.55 %, range 3 | met |
+| `band_change` | ff, 1.71 V, 125 °C | no runt pulse, shortest pulse 49.19 %, range 2 | met |
+| `supply` | ss, 1.71 V, -40 °C | `period_shift_pct` 0.339 (640 MHz 0.327, 320 MHz 0.339) | met |
+| `supply` | ff, 1.71 V, 125 °C | `period_shift_pct` 0.349 (640 MHz 0.349, 320 MHz 0.306) | met |
+| `regulator` | ss, 1.71 V, -40 °C | `vreg_v` 1.406, `startup_us` 1.46, rejection 20.7 dB | met |
+| `regulator` | ff, 1.71 V, 125 °C | `vreg_v` 1.379, `startup_us` 1.17, rejection 15.8 dB | met |
+| `regulator` | tt, passives high, -40 and 125 °C | `vreg_v` 1.418 and 1.393, `startup_us` 1.28 and 1.14, rejection 28.6 and 30.9 dB | met |
+| `regulator` | tt, passives low, -40 and 125 °C | `vreg_v` 1.424 and 1.391, `startup_us` 1.13 and 1.04, rejection 24.6 and 26.3 dB | met |
+| `reference_filter` | ss, 1.71 V, -40 °C | `release_us` 16.61, `error_pct` 0.0023 | met |
+| `reference_filter` | ff, 1.71 V, 125 °C | `release_us` 7.81, `error_pct` 0.0066 | met |
+| `reference_filter` | tt, passives high, -40 and 125 °C | `release_us` 13.43 and 10.33, `error_pct` 0.0010 and 0.0053 | met |
+| `reference_filter` | tt, passives low, -40 and 125 °C | `release_us` 10.70 and 7.98, `error_pct` 0.0044 and 0.0446 | met |
+| `level_shifter` | ss, 1.71 V, -40 °C and ff, 1.71 V, 125 °C | `duty_pct` 49.6, no runt pulse | met |
+| `level_shifter` | tt, passives high and low | `duty_pct` 49.87, `duty_320_pct` 49.94, no runt pulse, shortest pulse 53.7 % | met |
+| `divider` | ss, 1.71 V, -40 °C | `count_errors` 0, `f_max_ok_mhz` 1000, `efm_glitches` 0, `release_clk_edges` 17, `power_mw` 0.406 | met |
+| `divider` | ff, 1.71 V, 125 °C | `count_errors` 0, `f_max_ok_mhz` 1000, `efm_glitches` 0, `release_clk_edges` 17, `power_mw` 0.492 | met |
+| `divider` | tt, passives high and low | `count_errors` 0, `f_max_ok_mhz` 1000, `efm_glitches` 0, `release_clk_edges` 17, `power_mw` 0.484 | met |
+| `bbpd` | ss, 1.71 V, -40 °C, samples 1 and 2 | `offset_ps` -11.45 and -10.85, `resolve_ok` 0, `power_uw` 30.8 | block budget missed (offset and resolution) |
+| `bbpd` | ff, 1.71 V, 125 °C, samples 1 and 2 | `offset_ps` 5.19 and 5.10, `resolve_ok` 0, `power_uw` 39.0 | block budget missed (resolution) |
+| `bbpd` | tt, passives high and low, samples 1 and 2 | `offset_ps` 2.62 and 2.55, `resolve_ok` 1, `power_uw` 35.3 | met |
 
-The rows without a CPU time are from an earlier round of crossings with the same commands. These runs are of the blocks as they stood before the DCO's current path and the regulator were rebuilt for noise, and the section DCO with range capacitors gives the regulator, reference filter, supply, band change and DCO crossings of the present blocks.
+The band change bench was not run at the passive corners on the present DCO. The `bbpd_offset` row is judged at tt only, with 20 mismatch samples, and `resolve_ok` is not a row. They are given against the block's own budget (offset ±10 ps, a 1 ps difference resolved within 12 ns).
 
-The `bbpd_offset` row is judged at tt only, with 20 mismatch samples, and `resolve_ok` is not a row. They are given against the block's own budget (offset ±10 ps, a 1 ps difference resolved within 12 ns).
-
-The level shifter, the divider and the phase detector contain no kit resistor or capacitor, so the passive corners leave them where tt puts them. The bias block's resistor sets `iref`, so the passives move the regulator, the reference filter and the DCO. With low passives the reference filter's error at 125 °C is 0.0446 % at tt and 0.0485 % at ff with 1.71 V, against the 0.05 % of its row, and eight times the tt figure with high passives. It was not traced further, and the row has little margin there. The band change bench's shortest pulse at ff, 1.71 V and 125 °C is 40.82 %, within 0.9 % of a period of the runt limit and below the 43.4 to 44.7 % of the sign-off corners in the band change note.
-
-The rail rejection at ff, 1.71 V and 125 °C is 17.8 dB, because the pass device is in triode with 2.2 mA at 0.3 V of headroom. No row holds it, and the `supply` bench was not run at that crossing.
+The level shifter, the divider and the phase detector contain no kit resistor or capacitor, so the passive corners leave them where tt puts them. With low passives the reference filter's error at 125 °C is 0.0446 % at tt against the 0.05 % of its row, eight times the tt figure with high passives. It was not traced further, and the row has little margin there. The rail rejection at ff, 1.71 V and 125 °C is 15.8 dB, with 2.2 mA through the pass device at 0.33 V of headroom. No row holds it, and the supply figure there meets its row.
 
 ## Divider at 1 GHz, slow and cold
 
@@ -91,32 +85,3 @@ At ss, 1.71 V, -40 °C and at ff, 1.71 V, 125 °C the detector does not resolve 
 The bench finds its balance from the SR latch 1.5 ns after the edge. The settled decision flips about 1 ps later, between -21.1 and -20.1 ps of `div` delay at ss and -40 °C (bench balance -22.1 ps) and between -0.5 and +0.5 ps at ff and 125 °C (bench balance -1.5 ps), so the settled offsets are about -9.9 and +6.7 ps. The offset at ss and -40 °C therefore sits at the ±10 ps limit on either reading.
 
 The block is not mended. A trial in the scratch deck added two NMOS devices (W = 0.5 um) from `x1` and `x2` to ground, switched by `ck` through two inverters, so that both sides keep a discharge path once the input pair has swapped. Every decision then settled 0.57 to 0.77 ns after the edge at both crossings, but the balance moved by about 8 to 19 ps at ff and 125 °C and by 1 to 8 ps at ss and -40 °C, because the devices switch on during the integration. A later switch-on and a new centring of the split delay (xdb3) are needed, and the detector must then be held again to the 20-sample `bbpd_offset` row at tt and to the loop bench at every corner.
-
-## DCO with range capacitors
-
-The DCO whose ranges are set by capacitance was run at the crossings on commits 5d9c676 and db87bb3, whose analog netlists are the same (the passive corners through the scratch configuration above):
-
-| Bench | Crossing | Figures | Rows |
-|---|---|---|---|
-| `dco` | ss, 1.71 V, -40 °C | `f_min_mhz` 145.3, `f_max_mhz` 687.7, `overlap_pct` 62.0, drift +2.87 % (N = 12) | met |
-| `dco` | ff, 1.71 V, 125 °C | `f_min_mhz` 260.6, `f_max_mhz` 1025.4, `overlap_pct` 152.2, drift -6.25 % (N = 13) | `dco_drift` missed |
-| `dco` | tt, passives high | `f_min_mhz` 171.1, `f_max_mhz` 831.4, `overlap_pct` 73.4, drift -2.35 % (N = 14) | met |
-| `dco` | tt, passives low | `f_min_mhz` 239.1, `f_max_mhz` 907.3, `overlap_pct` 150.0, drift -2.85 % (N = 15) | met |
-| `band_change` | ss, 1.71 V, -40 °C | no runt pulse, shortest pulse 45.55 %, range 3 | met |
-| `band_change` | ff, 1.71 V, 125 °C | no runt pulse, shortest pulse 49.19 %, range 2 | met |
-| `supply` | ss, 1.71 V, -40 °C | `period_shift_pct` 0.339 (640 MHz 0.327, 320 MHz 0.339) | met |
-| `supply` | ff, 1.71 V, 125 °C | `period_shift_pct` 0.349 (640 MHz 0.349, 320 MHz 0.306) | met |
-| `regulator` | ss, 1.71 V, -40 °C | `vreg_v` 1.406, `startup_us` 1.46, rejection 20.7 dB | met |
-| `regulator` | ff, 1.71 V, 125 °C | `vreg_v` 1.379, `startup_us` 1.17, rejection 15.8 dB | met |
-| `reference_filter` | ss, 1.71 V, -40 °C | `release_us` 16.61, `error_pct` 0.0023 | met |
-| `reference_filter` | ff, 1.71 V, 125 °C | `release_us` 7.81, `error_pct` 0.0066 | met |
-
-The drift at a crossing is taken from -40 to 125 °C at the codes that the logic stores at the crossing's own temperature. The sections below describe the DCO before the range capacitors.
-
-## Earlier DCO at ss and -40 °C
-
-At ss and -40 °C the earlier DCO's fine range collapses as the range setting rises, to 1 % at range 3 (673.7 to 680.7 MHz at band 0), so adjacent bands no longer overlap. The PMOS reference at 3.4 times `iref` needs about 1 V of gate drive there, and the fine DAC cells (L = 5 um) on the same gate then lack the drain headroom above `nbias` to stay in saturation. The post script gave no figures because the drift search found no code, and the range figures above were computed from the run's table with the same script's functions. This is also the cause of the +6.9 % drift at ss, whose code in the `dco` bench's search sat in range 3. The DCO with range capacitors has no PMOS fine cells and meets its rows there.
-
-## Filtered DCO at ff and 125 °C
-
-The `dco` bench at ff and 125 °C on the filtered DCO with current ranges failed the `range_low` row at 1.71 V and at 1.89 V. Its slowest code (range 0, band 15, fine 0) ran above 530 MHz against the 320 MHz limit, the bands of range 0 no longer overlapped, and N = 8 to 14 could not lock there. At tt and 125 °C the slowest code sat at the 320 MHz limit. The DCO with range capacitors reaches 260.6 MHz there at 1.71 V.
