@@ -63,13 +63,17 @@ def logic_search(oscillator, ratio, scale=1.0):
     return trimmed(oscillator, ratio, range_trim, band, scale)
 
 
+def band_trim_count(span, ratio):
+    """The gain trim's count in a band, from its frequencies at fine 16 and 48."""
+    return trim_count((span[48] - span[16]) / 32, ratio)
+
+
 def trimmed(oscillator, ratio, range_trim, band, scale=1.0):
     target = ratio * F_REF
     span = oscillator.frequencies(range_trim, band, scale)
     if not span[0] < target < span[63]:
         raise ValueError(f"calibration fails at N = {ratio}: band {band} spans {span[0] / 1e6:.1f} to {span[63] / 1e6:.1f} MHz")
-    hz_per_code = (span[48] - span[16]) / 32
-    return range_trim, band, trimmed_steps(trim_count(hz_per_code, ratio), ratio)
+    return range_trim, band, trimmed_steps(band_trim_count(span, ratio), ratio)
 
 
 def noise_for(dco, detector):
@@ -111,8 +115,7 @@ def calibrate(oscillator, shares, loop_noise, response=None, find=search):
 
 def logic_band_steps(oscillator, range_16, band_16):
     """The logic's BandSteps, counted in the range of N = 16 and scaled by the trim count of its band."""
-    span = oscillator.frequencies(range_16, band_16)
-    trim = trim_count((span[48] - span[16]) / 32, 16)
+    trim = band_trim_count(oscillator.frequencies(range_16, band_16), 16)
     return searcher.measured_steps(lambda r, b, fine: oscillator.frequencies(r, b)[fine], range_16, trim)
 
 
