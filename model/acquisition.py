@@ -175,8 +175,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     print(f"schedule: slew {mirror.SLEW_PS} ps, blind {mirror.BLIND_CYCLES}, "
           f"gears of at least {mirror.GEAR_CYCLES} cycles ending {mirror.GEAR_HOLD} after the change of sign {mirror.GEAR_CROSSINGS}, "
-          f"Ki/Kp 1/{1 << (8 - mirror.GEAR_INTEGRAL_SHIFT)} in the gears and 1/{1 << (8 - mirror.TRACK_INTEGRAL_SHIFT)} "
-          f"in tracking, {args.seeds} seeds, DCO jitter {DCO_JITTER_S * 1e12:.0f} ps rms a period")
+          f"Ki/Kp 1/{1 << (8 - mirror.GEAR_INTEGRAL_SHIFT)} in the gears and 1/{1 << mirror.STEP_FRACTION_BITS} "
+          f"in tracking at the crossover rule's step, {args.seeds} seeds, DCO jitter {DCO_JITTER_S * 1e12:.0f} ps rms a period")
     results = table(seeds=args.seeds)
     overall = 0.0
     dropped = 0

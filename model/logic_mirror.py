@@ -55,6 +55,36 @@ DCO_SIGMA_S = 5.5e-12
 BANDWIDTH_PER_BETA_OVER_SIGMA_HZ = 5.1e6
 BANDWIDTH_HZ = 1e6
 
+# loop-gain trim
+STEP_FRACTION_BITS = 4
+STEP_BITS = 12
+TRIM_LAGS = (4, 5, 6, 7)
+LFSR_BITS = 23
+LFSR_TAPS = (23, 18)
+LFSR_SEED = 0x1F35A7
+LOOP_GAIN_BITS = 10
+LOOP_GAIN = 88
+
+
+@dataclass(frozen=True)
+class TrimMode:
+    """Sequence amplitude in word units, window in reference cycles and step shift of one trim mode."""
+    amplitude: int
+    window: int
+    shift: int
+
+    @property
+    def threshold(self):
+        """Correlation sum that a loop gain of LOOP_GAIN / 2**LOOP_GAIN_BITS a cycle gives over one window."""
+        return (LOOP_GAIN * len(TRIM_LAGS) * self.amplitude * self.window) >> LOOP_GAIN_BITS
+
+
+TRACK_TRIM = TrimMode(amplitude=1, window=1 << 18, shift=5)
+CALIBRATION_TRIM = TrimMode(amplitude=4, window=1 << 12, shift=4)
+CALIBRATION_WINDOWS = 24
+COARSE_WINDOWS = 8
+COARSE_SHIFT = 3
+
 
 def efm_divide(ratio):
     return 2 if ratio <= 12 else 3
@@ -111,6 +141,76 @@ def trimmed_steps(trim_count, ratio):
     return Steps(slew=slew, gentle=slew >> 2, track=track, integral=track << TRACK_INTEGRAL_SHIFT, count=count)
 
 
+class GainTrim:
+    """Loop-gain trim: a pseudo-random sequence of +-amplitude on the word, correlated with up at TRIM_LAGS.
+
+    The step is the tracking step with STEP_FRACTION_BITS fraction bits, held within a half and twice the
+    crossover rule's step (rule). The proportional step of an edge is its integer part plus the carry of a
+    fraction accumulator, and the integral step is the step itself, Ki/Kp = 1/16. Over each window of active edges
+    (tracking with lock, after seven applied sequence bits) the sum of kp times the disagreements of up with
+    the lagged bits estimates 4 amplitude window times the loop gain per cycle, and the step moves by 1/2**shift
+    toward the threshold of LOOP_GAIN, or by 1/2**COARSE_SHIFT while coarse is set.
+    """
+
+    def __init__(self, rule, start=0, mode=TRACK_TRIM):
+        self.rule = int(rule)
+        self.low = min(self.rule << 3, (1 << STEP_BITS) - 1)
+        self.high = min(self.rule << 5, (1 << STEP_BITS) - 1)
+        self.mode = mode
+        self.coarse = False
+        self.fraction = 0
+        self.lfsr = LFSR_SEED
+        self.windows = 0
+        self.load(start)
+
+    def load(self, start):
+        """Step from the stored value, or from the rule where none is stored, with a new window."""
+        self.step = min(self.rule << STEP_FRACTION_BITS if start == 0 else min(max(int(start), self.low), self.high),
+                        (1 << STEP_BITS) - 1)
+        self.restart()
+
+    def restart(self):
+        self.history = 0
+        self.run = 0
+        self.total = 0
+        self.count = 0
+        self.offset = 0
+
+    @property
+    def kp(self):
+        carry = (self.fraction + (self.step & ((1 << STEP_FRACTION_BITS) - 1))) >> STEP_FRACTION_BITS
+        return (self.step >> STEP_FRACTION_BITS) + carry
+
+    @property
+    def integral(self):
+        return self.step
+
+    def edge(self, up, active, kp):
+        """One reference edge: correlate, update the step at a window's end, then apply the next sequence bit."""
+        self.fraction = (self.fraction + self.step) & ((1 << STEP_FRACTION_BITS) - 1)
+        if active and self.run == len(TRIM_LAGS) + TRIM_LAGS[0] - 1:
+            disagree = sum(1 if bool(up) != bool((self.history >> (lag - 1)) & 1) else -1 for lag in TRIM_LAGS)
+            self.total += kp * disagree
+            if self.count == self.mode.window - 1:
+                move = max(self.step >> (COARSE_SHIFT if self.coarse else self.mode.shift), 1)
+                moved = self.step - move if self.total > self.mode.threshold else self.step + move
+                self.step = min(max(moved, self.low), self.high)
+                self.total = 0
+                self.count = 0
+                self.windows += 1
+            else:
+                self.count += 1
+        if active:
+            bit = ((self.lfsr >> (LFSR_TAPS[0] - 1)) ^ (self.lfsr >> (LFSR_TAPS[1] - 1))) & 1
+            self.lfsr = ((self.lfsr << 1) | bit) & ((1 << LFSR_BITS) - 1)
+            self.history = ((self.history << 1) | bit) & ((1 << (len(TRIM_LAGS) + TRIM_LAGS[0] - 1)) - 1)
+            self.run = min(self.run + 1, len(TRIM_LAGS) + TRIM_LAGS[0] - 1)
+            self.offset = self.mode.amplitude if bit else -self.mode.amplitude
+        else:
+            self.run = 0
+            self.offset = 0
+
+
 IDLE, BLIND, SLEW, GEAR, TRACK, HOLD = range(6)
 
 
@@ -122,14 +222,16 @@ class LoopLogic:
     then slews. efm_count is the number of efm_clk edges in the reference period ending at the edge.
     """
 
-    def __init__(self, steps, word, ratio):
+    def __init__(self, steps, word, ratio, trim_step=0, trim_mode=TRACK_TRIM):
         if ratio not in RATIOS:
             raise ValueError(f"ratio {ratio} outside 8..16")
         if not 0 <= word < (1 << WORD_BITS):
             raise ValueError(f"word {word} is not a 14-bit value")
         self.steps = steps
         self.ratio = ratio
-        self.word = int(word)
+        self.trim_start = int(trim_step)
+        self.trim = GainTrim(steps.track, trim_step, trim_mode)
+        self.filter_word = int(word)
         self.integral = int(word) << FRACTION_BITS
         self.phase = IDLE
         self.kp = steps.slew
@@ -157,6 +259,11 @@ class LoopLogic:
         self.lock = False
 
     @property
+    def word(self):
+        """The word at the DCO: the filter's word plus the trim's sequence."""
+        return self.filter_word + self.trim.offset
+
+    @property
     def tracking(self):
         return self.phase == TRACK
 
@@ -169,17 +276,27 @@ class LoopLogic:
 
     def load(self, word):
         """Load a word into the filter and stop it, as a ratio write does."""
-        self.word = int(word)
+        self.filter_word = int(word)
         self.integral = int(word) << FRACTION_BITS
         self.phase = IDLE
         self.pending = None
         self.lock = False
+        self.trim.load(self.trim_start)
 
     def _synchronised_count(self):
         return self.counts[0] % (1 << COUNT_BITS)
 
     def step(self, up, efm_count):
-        up = bool(up)
+        active = self.phase == TRACK and self.lock
+        starting = self.pending is not None
+        kp, integral = self.trim.kp, self.trim.integral
+        self._step(bool(up), efm_count, kp, integral)
+        if starting:
+            self.trim.load(self.trim_start)
+        else:
+            self.trim.edge(up, active, kp)
+
+    def _step(self, up, efm_count, track, integral):
         count = self._synchronised_count()
         self.total += int(efm_count)
         self.counts = self.counts[1:] + [self.total]
@@ -188,7 +305,7 @@ class LoopLogic:
         gentle = bool(self.pending)
         self.pending = None
 
-        at_limit = (self.word >> FRACTION_BITS) <= 1 or (self.word >> FRACTION_BITS) >= 61
+        at_limit = (self.filter_word >> FRACTION_BITS) <= 1 or (self.filter_word >> FRACTION_BITS) >= 61
         window_end = self.running and self.cycle == WINDOW - 1
         up_total = self.up_count + up
         if up != self.last_up:
@@ -297,18 +414,18 @@ class LoopLogic:
                 self.ending = True
                 self.crossings = crossings
                 self.gear_count = GEAR_HOLD - 1
-            elif (self.kp >> 1) > self.steps.track:
+            elif (self.kp >> 1) > track:
                 self.kp >>= 1
                 self.gear_count = GEAR_CYCLES - 1
                 self.crossings = 0
                 self.ending = False
             else:
-                self.kp = self.steps.track
+                self.kp = track
                 self.phase = TRACK
         else:
-            kp, ki = self.steps.track, self.steps.integral
+            kp, ki = track, integral
         self._update(base, sign, kp, ki)
 
     def _update(self, base, sign, kp, ki):
-        self.word = min(max(base + sign * kp, WORD_MIN), WORD_MAX)
+        self.filter_word = min(max(base + sign * kp, WORD_MIN), WORD_MAX)
         self.integral = min(max(self.integral + sign * ki, 0), INTEGRAL_MAX)

@@ -12,7 +12,8 @@ import numpy as np
 
 from model import block_measure, loop_bench, noise, phase_model, tones
 from model import logic_search as searcher
-from model.logic_mirror import LoopLogic, trim_count, trimmed_steps
+from model.logic_mirror import (CALIBRATION_TRIM, CALIBRATION_WINDOWS, COARSE_WINDOWS, STEP_FRACTION_BITS, LoopLogic,
+                                trim_count, trimmed_steps)
 from model.loop_model import F_REF, FRACTION_BITS, bandwidth_hz, efm_divide, lsb_seconds
 from model.spice_run import SimulationError, kit_cells
 
@@ -31,6 +32,7 @@ REALIGN_S = 0.7e-9
 WRITE_TO_RELEASE_S = 3 * T_REF
 RELOCK_STOP_S = 10e-6
 HOLD_AFTER_LOCK_S = 1.0e-6
+CALIBRATION_STOP_S = 3e-3
 SIGMA_RUN_S = 12e-6
 SIGMA_SEEDS = 3
 
@@ -93,9 +95,11 @@ def dco_spectrum(blocks):
 
 
 def calibrate(oscillator, shares, loop_noise, response=None, find=search):
-    """Search, trim and one lock at every ratio, storing range, band, steps and the settled word.
+    """Search, gain trim, one lock and the loop-gain trim's windows at every ratio.
 
-    A ratio whose lock is not set within the run keeps the settled word at the run's end and is marked.
+    Each ratio stores its range, band, steps, trimmed step ("trim_step") and the settled word at the end of
+    the trim's windows. A ratio whose lock is not set within the run, or whose windows do not end within
+    CALIBRATION_STOP_S, keeps what it has at the run's end and is marked.
     N = 16 also stores the band and range steps that the logic counts in its range ("band_steps").
     """
     stored = {}
@@ -103,14 +107,34 @@ def calibrate(oscillator, shares, loop_noise, response=None, find=search):
         range_trim, band, steps = find(oscillator, ratio)
         periods = oscillator.periods(range_trim, band)
         word = phase_model.solved_word(periods, shares, ratio * F_REF)
-        logic = LoopLogic(steps, word, ratio)
+        logic = LoopLogic(steps, word, ratio, trim_mode=CALIBRATION_TRIM)
         logic.start()
-        run = phase_model.simulate(periods, ratio, logic, 0.0, 8e-6, loop_noise, seed=1000 + ratio,
-                                   until_locked_s=HOLD_AFTER_LOCK_S, response=response)
+        trimmed_after = []
+        run = phase_model.simulate(periods, ratio, logic, 0.0, CALIBRATION_STOP_S, loop_noise, seed=1000 + ratio,
+                                   response=response, until=lambda logic: calibration_windows(logic.trim, trimmed_after))
+        done = len(trimmed_after) >= CALIBRATION_WINDOWS
         stored[ratio] = {"range": range_trim, "band": band, "steps": steps, "word": phase_model.settled_word(run),
-                         "locked": run.lock_time is not None}
+                         "trim_step": calibrated_step(trimmed_after) if done else logic.trim.step,
+                         "locked": run.lock_time is not None and done}
     stored[16]["band_steps"] = logic_band_steps(oscillator, stored[16]["range"], stored[16]["band"])
     return stored
+
+
+def calibration_windows(trim, trimmed_after):
+    """The sequencer's side of the calibration's trim: the coarse shift over the first windows and the step
+    after each window. True once every window has ended."""
+    while len(trimmed_after) < trim.windows:
+        trimmed_after.append(trim.step)
+    trim.coarse = trim.windows < COARSE_WINDOWS
+    return trim.windows >= CALIBRATION_WINDOWS
+
+
+def calibrated_step(trimmed_after):
+    """Stored step: the mean of the steps after the fine windows, as the sequencer sums and shifts them."""
+    fine = trimmed_after[COARSE_WINDOWS:CALIBRATION_WINDOWS]
+    if len(fine) != CALIBRATION_WINDOWS - COARSE_WINDOWS or len(fine) & (len(fine) - 1):
+        raise ValueError("the calibration's fine windows must be complete and a power of two")
+    return sum(fine) >> (len(fine).bit_length() - 1)
 
 
 def logic_band_steps(oscillator, range_16, band_16):
@@ -179,7 +203,7 @@ def relock_table(oscillator, shares, stored, loop_noise, scale=1.0, seeds=SEEDS,
             range_trim, band, offset = places[ratio]
             periods = oscillator.periods(range_trim, band, scale)
             word = phase_model.solved_word(periods, shares, ratio * F_REF)
-            logic = LoopLogic(entry["steps"], word, ratio)
+            logic = LoopLogic(entry["steps"], word, ratio, trim_step=entry["trim_step"])
             logic.start()
             run = phase_model.simulate(periods, ratio, logic, 0.0, 3e-6, loop_noise, seed=seed * 100 + ratio,
                                        response=response)
@@ -199,7 +223,7 @@ def relock_table(oscillator, shares, stored, loop_noise, scale=1.0, seeds=SEEDS,
                 periods = oscillator.periods(entry["range"], band, scale)
                 share = 1.0 if seed == 0 else rng.uniform()
                 phase = share * (REALIGN_S + float(np.mean(periods)))
-                logic = LoopLogic(entry["steps"], word, new)
+                logic = LoopLogic(entry["steps"], word, new, trim_step=entry["trim_step"])
                 logic.start()
                 run = phase_model.simulate(periods, new, logic, phase, RELOCK_STOP_S, loop_noise,
                                            seed=seed * 10000 + old * 100 + new, until_locked_s=HOLD_AFTER_LOCK_S,
@@ -226,7 +250,7 @@ def loop_figures(oscillator, shares, stored, loop_noise, ratio, response=None):
     gain = (frequencies[min(code + 1, 63)] - frequencies[max(code - 1, 0)]) / (min(code + 1, 63) - max(code - 1, 0))
     tails, halves, drops = [], [], 0
     for seed in range(SIGMA_SEEDS):
-        logic = LoopLogic(entry["steps"], entry["word"], ratio)
+        logic = LoopLogic(entry["steps"], entry["word"], ratio, trim_step=entry["trim_step"])
         logic.start()
         run = phase_model.simulate(periods, ratio, logic, 0.0, SIGMA_RUN_S, loop_noise, seed=500 + 20 * seed + ratio,
                                    response=response)
@@ -243,9 +267,9 @@ def loop_figures(oscillator, shares, stored, loop_noise, ratio, response=None):
         raise ValueError(f"the detector error at N = {ratio} is not finite")
     sigma = math.sqrt(float(np.mean((tail + loop_noise.offset_s) ** 2)) + loop_noise.detector_s ** 2)
     frequency = ratio * F_REF
-    steps = entry["steps"]
+    track = entry["trim_step"] / (1 << STEP_FRACTION_BITS)
     t_efm = efm_divide(ratio) / frequency
-    loop = {"beta_s": lsb_seconds(steps.track, gain, frequency), "alpha_s": lsb_seconds(steps.integral / 256, gain, frequency),
+    loop = {"beta_s": lsb_seconds(track, gain, frequency), "alpha_s": lsb_seconds(entry["trim_step"] / 256, gain, frequency),
             "sigma_s": sigma, "sync_fraction": phase_model.SYNC_EDGES * t_efm / T_REF}
     loop["bandwidth_hz"] = tracking_bandwidth_hz(loop) if tracking else 0.0
     loop["tracking"] = tracking
@@ -518,14 +542,15 @@ def main(replay=None):
     for ratio in RATIOS:
         entry = stored[ratio]
         ratio_ties[ratio] = tones.tie_over_fractions(oscillator.periods(entry["range"], entry["band"]), ratio,
-                                                     lambda word, entry=entry, ratio=ratio: LoopLogic(entry["steps"], word, ratio),
+                                                     lambda word, entry=entry, ratio=ratio: LoopLogic(entry["steps"], word, ratio,
+                                                                                               trim_step=entry["trim_step"]),
                                                      shares, range(256))
     ties = ratio_ties[16]
     tie_frac = max(ties, key=lambda frac: (ties[frac], frac))
     worst_tie, tie_ratio = worst_fractions(ratio_ties)
 
     # lock transient from the loop bench's start, 1 ns late, for the plot
-    logic = LoopLogic(entry_16["steps"], word_16, 16)
+    logic = LoopLogic(entry_16["steps"], word_16, 16, trim_step=entry_16["trim_step"])
     logic.start()
     run_16 = phase_model.simulate(periods_16, 16, logic, 1e-9, 6e-6, loop_noise, seed=16)
 
@@ -594,7 +619,7 @@ def main(replay=None):
                   f"({word_16 / 256:.3f}); DAC curve, impulse sensitivity and noise in range {blocks['range_16']}, "
                   f"band {blocks['band_16']}, fine {blocks['code_16']}")
     report.append("stored state: " + "; ".join(f"N={r} range {s['range']} band {s['band']} word {s['word']} kp {s['steps'].slew}/"
-                                               f"{s['steps'].track} integral {s['steps'].integral}" for r, s in stored.items()))
+                                               f"{s['steps'].track}, trimmed {s['trim_step'] / 16:.4g}" for r, s in stored.items()))
     report.append("bandwidth by ratio (MHz): " + ", ".join(f"{r}: {b / 1e6:.3f}" for r, b in bandwidths.items())
                   + f"; farthest from 1 MHz at N = {worst_ratio}")
     report.append("sigma by ratio (ps): " + ", ".join(f"{r}: {loops[r][0]['sigma_s'] * 1e12:.2f}" for r in RATIOS))

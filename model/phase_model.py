@@ -204,12 +204,14 @@ def switched_units(old, new):
     return int(new) & ~int(old)
 
 
-def simulate(periods, ratio, logic, start_error_s, stop_s, noise=None, seed=0, until_locked_s=None, response=None, switch_s=0.0):
+def simulate(periods, ratio, logic, start_error_s, stop_s, noise=None, seed=0, until_locked_s=None, response=None, switch_s=0.0,
+             until=None):
     """Closed loop from the reference edge that releases the divider, one efm_clk edge a step.
 
     The first div edge follows the next reference edge by start_error_s for a DCO at the start word.
     Positive time error means div lags ref (up = 1). The release edge decides up, because div was held
-    low. With until_locked_s the run ends that long after lock is first set. A StepResponse makes part of
+    low. With until_locked_s the run ends that long after lock is first set, and with until once until(logic)
+    holds. A StepResponse makes part of
     each code's frequency follow the code through a first-order lag, from the start word's settled frequency.
     switch_s lengthens an efm_clk period by that much for every fine unit switched in at its edge
     (switched_units), the charge that a leg's drain node brings into its stage.
@@ -258,6 +260,8 @@ def simulate(periods, ratio, logic, start_error_s, stop_s, noise=None, seed=0, u
     j, k = 0, 0
     while time < stop_s + T_REF:
         if until_locked_s is not None and lock_time is not None and time > lock_time + until_locked_s:
+            break
+        if until is not None and until(logic):
             break
 
         # efm_clk edge

@@ -1,7 +1,9 @@
 `timescale 1ns/1ps
 
 module loop_core #(
-  parameter int COUNT_WIDTH = 9
+  parameter int COUNT_WIDTH = 9,
+  parameter int TRACK_WINDOW = 1 << 18,
+  parameter int CALIBRATION_WINDOW = 1 << 12
 ) (
   input  logic                   clk,
   input  logic                   rst_n,
@@ -15,8 +17,12 @@ module loop_core #(
   input  logic [11:0]            slew_step,
   input  logic [11:0]            gentle_step,
   input  logic [11:0]            track_step,
-  input  logic [15:0]            integral_step,
   input  logic [7:0]             trim_count,
+  input  logic                   calibrating,
+  input  logic                   coarse,
+  input  logic [11:0]            trim_start,
+  output logic [11:0]            trim_step,
+  output logic                   trim_window,
   output logic [13:0]            word,
   output logic [13:0]            settled,
   output logic                   lock,
@@ -40,6 +46,10 @@ module loop_core #(
   logic [13:0] reciprocal;
   logic signed [27:0] correction;
   logic signed [31:0] integral_shift;
+  logic [13:0] filter_word;
+  logic [11:0] track_now;
+  logic [15:0] integral_now;
+  logic signed [3:0] trim_offset;
 
   // After a frequency miss the word sits on the integral for one window, and the integral
   // then moves by that window's error before the slew, because the slew's 256 ps a cycle
@@ -60,6 +70,29 @@ module loop_core #(
   assign held = holding && window_end;
   assign integral_shift = held ? -(32'(correction) <<< 8) : 32'sd0;
 
+  // loop-gain trim of the tracking step, its sequence added to the word at the DCO
+  gain_trim #(
+    .TRACK_WINDOW       (TRACK_WINDOW),
+    .CALIBRATION_WINDOW (CALIBRATION_WINDOW)
+  ) trim (
+    .clk           (clk),
+    .rst_n         (rst_n),
+    .load          (load || start),
+    .calibrating   (calibrating),
+    .coarse        (coarse),
+    .active        (tracking && lock),
+    .up            (up),
+    .rule_step     (track_step),
+    .start_step    (trim_start),
+    .track_step    (track_now),
+    .integral_step (integral_now),
+    .offset        (trim_offset),
+    .step          (trim_step),
+    .window_done   (trim_window)
+  );
+
+  assign word = filter_word + 14'(trim_offset);
+
   // a loss of lock restarts the acquisition with the integral kept
   pi_filter filter (
     .clk            (clk),
@@ -72,10 +105,10 @@ module loop_core #(
     .preset_word    (preset_word),
     .slew_step      (slew_step),
     .gentle_step    (gentle_step),
-    .track_step     (track_step),
-    .integral_step  (integral_step),
+    .track_step     (track_now),
+    .integral_step  (integral_now),
     .integral_shift (integral_shift),
-    .word           (word),
+    .word           (filter_word),
     .settled        (settled),
     .running        (running),
     .tracking       (tracking),

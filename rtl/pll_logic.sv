@@ -1,7 +1,9 @@
 `timescale 1ns/1ps
 
 module pll_logic #(
-  parameter int STARTUP_CYCLES = 800
+  parameter int STARTUP_CYCLES = 800,
+  parameter int TRACK_WINDOW = 1 << 18,
+  parameter int CALIBRATION_WINDOW = 1 << 12
 ) (
   // the port keeps the name ref, which is a SystemVerilog keyword, so it is escaped
   input  logic        \ref ,
@@ -50,6 +52,11 @@ module pll_logic #(
   logic [11:0] gentle_step;
   logic [11:0] track_step;
   logic [15:0] integral_step;
+  logic        calibrating;
+  logic        coarse;
+  logic [11:0] trim_start;
+  logic [11:0] trim_step;
+  logic        trim_window;
   logic [3:0] band_source;
   logic [1:0] range_source;
   logic [COUNT_WIDTH-1:0] efm_count;
@@ -94,6 +101,11 @@ module pll_logic #(
     .preset_word   (preset_word),
     .loop_ratio    (loop_ratio),
     .trim_count    (trim_count),
+    .calibrating   (calibrating),
+    .coarse        (coarse),
+    .trim_start    (trim_start),
+    .trim_step     (trim_step),
+    .trim_window   (trim_window),
     .bias_en       (bias_en),
     .filter_bypass (filter_bypass),
     .out_en        (out_en),
@@ -118,7 +130,9 @@ module pll_logic #(
   );
 
   loop_core #(
-    .COUNT_WIDTH (COUNT_WIDTH)
+    .COUNT_WIDTH        (COUNT_WIDTH),
+    .TRACK_WINDOW       (TRACK_WINDOW),
+    .CALIBRATION_WINDOW (CALIBRATION_WINDOW)
   ) core (
     .clk           (\ref ),
     .rst_n         (ref_rst_n),
@@ -132,8 +146,12 @@ module pll_logic #(
     .slew_step     (slew_step),
     .gentle_step   (gentle_step),
     .track_step    (track_step),
-    .integral_step (integral_step),
     .trim_count    (trim_count),
+    .calibrating   (calibrating),
+    .coarse        (coarse),
+    .trim_start    (trim_start),
+    .trim_step     (trim_step),
+    .trim_window   (trim_window),
     .word          (word),
     .settled       (settled),
     .lock          (lock),

@@ -29,6 +29,11 @@ module sequencer #(
   output logic [13:0]            preset_word,
   output logic [4:0]             loop_ratio,
   output logic [7:0]             trim_count,
+  output logic                   calibrating,
+  output logic                   coarse,
+  output logic [11:0]            trim_start,
+  input  logic [11:0]            trim_step,
+  input  logic                   trim_window,
 
   // tile
   output logic                   bias_en,
@@ -84,7 +89,8 @@ module sequencer #(
     RUN           = 6'd37,
     STEP_APPLY    = 6'd38,
     STEP_START    = 6'd39,
-    FAILED        = 6'd40
+    FAILED        = 6'd40,
+    CAL_TRIM      = 6'd41
   } state_t;
 
   localparam logic [1:0] SELECT_BY_4 = 2'd2;
@@ -96,6 +102,8 @@ module sequencer #(
   localparam logic [5:0] WHOLE_HIGH = 6'd57;
   localparam int SWITCH_CYCLES = 2;
   localparam int BYPASS_CYCLES = 40;
+  localparam int CALIBRATION_WINDOWS = 24;
+  localparam int COARSE_WINDOWS = 8;
 
   state_t state;
   state_t after_count;
@@ -108,6 +116,7 @@ module sequencer #(
   logic [3:0]  stored_band [9];
   logic [1:0]  stored_range [9];
   logic [7:0]  stored_trim [9];
+  logic [11:0] stored_step [9];
   logic [8:0]  calibrated;
   logic [8:0]  failed;
   logic signed [14:0] drift;
@@ -160,6 +169,8 @@ module sequencer #(
   logic        bypass_wait;
   logic [1:0]  range_seen;
   logic [5:0]  bypass_left;
+  logic [4:0]  trim_windows;
+  logic [15:0] trim_sum;
 
   // start word divider
   logic [11:0] remainder;
@@ -228,6 +239,8 @@ module sequencer #(
       default:
         if (reg_address >= 6'h20 && reg_address <= 6'h2e)
           reg_rdata = {18'd0, band_step[reg_address[3:0]]};
+        else if (reg_address >= 6'h30 && reg_address <= 6'h38)
+          reg_rdata = {20'd0, stored_step[write_index]};
         else if (reg_address >= 6'h10 && reg_address <= 6'h18)
           reg_rdata = {calibrated[write_index], failed[write_index], 2'd0, stored_trim[write_index],
                        stored_range[write_index], stored_band[write_index], stored_word[write_index]};
@@ -260,6 +273,9 @@ module sequencer #(
   end
   assign loop_ratio = active_ratio;
   assign trim_count = stored_trim[index_of(active_ratio)];
+  assign trim_start = stored_step[index_of(active_ratio)];
+  assign calibrating = !out_on_lock;
+  assign coarse = calibrating && (trim_windows < 5'(COARSE_WINDOWS));
   assign gentle = (state == STEP_START);
   assign start = (state == RELEASE) || (state == STEP_START);
   assign searching = (state >= SETTLE) && (state <= RANGE_STEP_TRIM);
@@ -408,6 +424,8 @@ module sequencer #(
       bypass_wait <= 1'b0;
       range_seen <= '0;
       bypass_left <= '0;
+      trim_windows <= '0;
+      trim_sum <= '0;
       remainder <= '0;
       quotient <= '0;
       divisor <= '0;
@@ -439,6 +457,7 @@ module sequencer #(
         stored_band[i] <= 4'd0;
         stored_range[i] <= 2'd0;
         stored_trim[i] <= 8'd36;
+        stored_step[i] <= '0;
       end
     end else begin
       bias_en <= 1'b1;
@@ -470,6 +489,13 @@ module sequencer #(
         calibrated[write_index] <= reg_wdata[31];
         failed[write_index] <= 1'b0;
       end
+
+      if (reg_write && reg_address >= 6'h30 && reg_address <= 6'h38)
+        stored_step[write_index] <= reg_wdata[11:0];
+
+      // the trimmed step of the active ratio, kept at every window's end
+      if (trim_window)
+        stored_step[index_of(active_ratio)] <= trim_step;
 
       if (reg_write && reg_address >= 6'h20 && reg_address <= 6'h2e)
         band_step[reg_address[3:0]] <= reg_wdata[13:0];
@@ -709,6 +735,9 @@ module sequencer #(
 
         START_WORD: begin
           stored_trim[index_of(active_ratio)] <= 8'(measured - first_count);
+          stored_step[index_of(active_ratio)] <= '0;
+          trim_windows <= '0;
+          trim_sum <= '0;
           stored_range[index_of(active_ratio)] <= range;
           stored_band[index_of(active_ratio)] <= band;
           out_on_lock <= 1'b0;
@@ -912,8 +941,7 @@ module sequencer #(
               state <= RUN;
             end else begin
               stored_word[index_of(active_ratio)] <= settled;
-              calibrated[index_of(active_ratio)] <= 1'b1;
-              state <= DECIDE;
+              state <= CAL_TRIM;
             end
           end else if (cycles == 10'(LOCK_TIMEOUT - 1)) begin
             // no lock within 8 us: search again
@@ -954,6 +982,27 @@ module sequencer #(
           band_offset <= load_offset;
           if (!load_more)
             state <= SWITCH_FIRST;
+        end
+
+        // loop-gain trim windows in lock, coarse steps first, and the mean of the steps after the
+        // fine windows stored; a loss of lock waits in ACQUIRE
+        CAL_TRIM: begin
+          if (trim_window && trim_windows == 5'(CALIBRATION_WINDOWS - 1)) begin
+            stored_word[index_of(active_ratio)] <= settled;
+            stored_step[index_of(active_ratio)] <= 12'((trim_sum + 16'(trim_step)) >> 4);
+            calibrated[index_of(active_ratio)] <= 1'b1;
+            state <= DECIDE;
+          end else begin
+            if (trim_window) begin
+              trim_windows <= trim_windows + 5'd1;
+              if (trim_windows >= 5'(COARSE_WINDOWS))
+                trim_sum <= trim_sum + 16'(trim_step);
+            end
+            if (!lock) begin
+              cycles <= '0;
+              state <= ACQUIRE;
+            end
+          end
         end
 
         FAILED: begin

@@ -14,12 +14,17 @@ module tb_loop_core;
   logic [13:0] preset_word = '0;
   logic [4:0]  ratio = 5'd16;
   logic [7:0]  trim_count = 8'd36;
+  logic        calibrating = 1'b0;
+  logic        coarse = 1'b0;
+  logic [11:0] trim_start = '0;
 
   logic [9:0]  efm_count;
   logic [11:0] slew_step, gentle_step, track_step;
   logic [15:0] integral_step;
   logic [13:0] word;
   logic        lock, lock_set, lock_lost, running, tracking;
+  logic [11:0] trim_step;
+  logic        trim_window;
 
   step_table steps (
     .trim_count    (trim_count),
@@ -38,7 +43,8 @@ module tb_loop_core;
     .count     (efm_count)
   );
 
-  loop_core #(.COUNT_WIDTH(10)) core (
+  // short trim windows, so that a stimulus of a few hundred edges ends some
+  loop_core #(.COUNT_WIDTH(10), .TRACK_WINDOW(64), .CALIBRATION_WINDOW(32)) core (
     .clk           (ref_clk),
     .rst_n         (rst_n),
     .load          (load),
@@ -51,8 +57,12 @@ module tb_loop_core;
     .slew_step     (slew_step),
     .gentle_step   (gentle_step),
     .track_step    (track_step),
-    .integral_step (integral_step),
     .trim_count    (trim_count),
+    .calibrating   (calibrating),
+    .coarse        (coarse),
+    .trim_start    (trim_start),
+    .trim_step     (trim_step),
+    .trim_window   (trim_window),
     .word          (word),
     .lock          (lock),
     .lock_set      (lock_set),
@@ -75,7 +85,8 @@ module tb_loop_core;
   endtask
 
   string path;
-  int file, code, edges, value_ratio, value_trim, value_word, value_up, value_count, value_start, value_gentle;
+  int file, code, edges, value_ratio, value_trim, value_word, value_calibrating, value_step, value_coarse, value_up, value_count,
+      value_start, value_gentle;
 
   initial begin
     if ($test$plusargs("table")) begin
@@ -93,11 +104,15 @@ module tb_loop_core;
     if (!$value$plusargs("stimulus=%s", path)) $fatal(1, "no +stimulus file");
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "cannot open %s", path);
-    code = $fscanf(file, "%d %d %d\n", value_ratio, value_trim, value_word);
-    if (code != 3) $fatal(1, "garbled stimulus header");
+    code = $fscanf(file, "%d %d %d %d %d %d\n", value_ratio, value_trim, value_word, value_calibrating, value_step,
+                   value_coarse);
+    if (code != 6) $fatal(1, "garbled stimulus header");
     ratio = 5'(value_ratio);
     trim_count = 8'(value_trim);
     preset_word = 14'(value_word);
+    calibrating = value_calibrating[0];
+    trim_start = 12'(value_step);
+    coarse = value_coarse[0];
 
     // reset, then one load edge
     #1 rst_n = 1'b0;
@@ -115,7 +130,7 @@ module tb_loop_core;
       gentle = value_gentle[0];
       efm_pulses(value_count);
       @(posedge ref_clk);
-      #0.5 $display("edge %0d %0d %0d %0d", edges, word, lock, tracking);
+      #0.5 $display("edge %0d %0d %0d %0d %0d", edges, word, lock, tracking, trim_step);
       #0.5 ;
       edges++;
     end

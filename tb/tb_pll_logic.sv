@@ -34,8 +34,11 @@ module tb_pll_logic;
 
   int failures = 0;
 
+  // trim windows of 64 and 256 cycles, so that calibration and the ramps end some
   pll_logic #(
-    .STARTUP_CYCLES (STARTUP_CYCLES)
+    .STARTUP_CYCLES     (STARTUP_CYCLES),
+    .TRACK_WINDOW       (256),
+    .CALIBRATION_WINDOW (64)
   ) dut (
     .\ref          (ref_clk),
     .efm_clk       (efm_clk),
@@ -200,24 +203,30 @@ module tb_pll_logic;
   end
 
   // bang-bang detector: decision on the rising edge of ref, known once the nearest div edge has
-  // passed, retimed on the falling edge
+  // passed, retimed on the falling edge. The decision sees 8 ps rms of white time error, about
+  // the DCO's and the reference's at the detector, because a noiseless loop's limit cycle sets a
+  // detector gain that no step changes, and the loop-gain trim would then run to a bound.
+  localparam int DETECTOR_NOISE_FS = 8000;
+  int  detector_seed = 29;
   real ref_rise = 0.0;
   real ref_shift = 0.0;
   always @(posedge ref_clk) ref_rise = $realtime + ref_shift;
 
   always @(negedge ref_clk) begin
     real nearest;
+    real noise;
     nearest = -1.0e12;
+    noise = $dist_normal(detector_seed, 0, DETECTOR_NOISE_FS) * 1.0e-6;
     foreach (div_times[i])
       if ((div_times[i] - ref_rise) < REF_PERIOD / 2.0 && (div_times[i] - ref_rise) >= -REF_PERIOD / 2.0)
         nearest = div_times[i];
-    up <= (nearest < -1.0e11) ? 1'b1 : (nearest > ref_rise);
+    up <= (nearest < -1.0e11) ? 1'b1 : (nearest + noise > ref_rise);
   end
 
   // out_en low whenever a search or trim runs, and never up before the first lock of the programmed ratio
   always @(posedge ref_clk) begin
     #1;
-    if (rst_n && dut.control.searching && out_en)
+    if (rst_n && (dut.control.searching || dut.control.calibrating) && out_en)
       fail("out_en high during a search or trim");
   end
 
@@ -321,7 +330,7 @@ module tb_pll_logic;
   // programmed ratio with out_en
   task automatic cold_start(input string corner);
     real waited, release_time;
-    logic [31:0] status, stored;
+    logic [31:0] status, stored, step;
     int calibrated_count;
     apply_reset(corner, 1.0);
     repeat (3) @(posedge ref_clk);
@@ -347,8 +356,10 @@ module tb_pll_logic;
     for (int n = 8; n <= 16; n++) begin
       read_register(6'(16 + n - 8), stored);
       calibrated_count += stored[31];
-      $display("%s N = %0d: range %0d, band %0d, word %0d, trim %0d", corner, n, stored[19:18], stored[17:14],
-               stored[13:0], stored[27:20]);
+      read_register(6'(48 + n - 8), step);
+      $display("%s N = %0d: range %0d, band %0d, word %0d, trim %0d, tracking step %0.4f", corner, n, stored[19:18],
+               stored[17:14], stored[13:0], stored[27:20], step / 16.0);
+      if (step == 0) fail($sformatf("%s: no trimmed step stored at N = %0d", corner, n));
     end
     if (calibrated_count != 9) fail($sformatf("%s: %0d ratios calibrated", corner, calibrated_count));
     check_frequency({corner, " cold start"}, 16);

@@ -13,8 +13,22 @@ from model import logic_mirror as mirror  # noqa: E402
 
 EDGES = 700
 
+# the trim windows of tb/tb_loop_core.sv
+BENCH_TRIM = {0: mirror.TrimMode(amplitude=mirror.TRACK_TRIM.amplitude, window=64, shift=mirror.TRACK_TRIM.shift),
+              1: mirror.TrimMode(amplitude=mirror.CALIBRATION_TRIM.amplitude, window=32, shift=mirror.CALIBRATION_TRIM.shift)}
 
-def stimulus(seed, ratio, trim, word):
+
+def header(ratio, trim, word, calibrating=0, start=0, coarse=0):
+    return f"{ratio} {trim} {word} {calibrating} {start} {coarse}\n"
+
+
+def bench_logic(ratio, trim, word, calibrating=0, start=0, coarse=0):
+    logic = mirror.LoopLogic(mirror.trimmed_steps(trim, ratio), word, ratio, trim_step=start, trim_mode=BENCH_TRIM[calibrating])
+    logic.trim.coarse = bool(coarse)
+    return logic
+
+
+def stimulus(seed, ratio, trim, word, calibrating=0, trim_start=0):
     """Decisions in runs and random stretches, efm counts near the target, starts and gentle starts."""
     rng = np.random.default_rng(seed)
     d = mirror.efm_divide(ratio)
@@ -36,18 +50,18 @@ def stimulus(seed, ratio, trim, word):
             start = edge in starts
             lines.append(f"{int(up)} {count} {int(start)} {starts.get(edge, 0)}")
             edge += 1
-    return f"{ratio} {trim} {word}\n" + "\n".join(lines) + "\n", lines
+    return header(ratio, trim, word, calibrating, trim_start) + "\n".join(lines) + "\n", lines
 
 
-def mirror_run(lines, ratio, trim, word):
-    logic = mirror.LoopLogic(mirror.trimmed_steps(trim, ratio), word, ratio)
+def mirror_run(lines, ratio, trim, word, calibrating=0, trim_start=0, coarse=0):
+    logic = bench_logic(ratio, trim, word, calibrating, trim_start, coarse)
     out = []
     for line in lines:
         up, count, start, gentle = (int(value) for value in line.split())
         if start:
             logic.start(gentle=bool(gentle))
         logic.step(up, count)
-        out.append((logic.word, int(logic.lock), int(logic.tracking)))
+        out.append((logic.word, int(logic.lock), int(logic.tracking), logic.trim.step))
     return out
 
 
@@ -87,28 +101,28 @@ def testbench(tmp_path_factory):
     return run
 
 
-CASES = [(1, 16, 38, 30 * 256 + 97), (2, 8, 19, 20 * 256 + 3), (3, 12, 27, 40 * 256 + 200),
-         (4, 13, 34, 3 * 256), (5, 16, 32, 59 * 256 + 255), (6, 10, 23, 32 * 256)]
+CASES = [(1, 16, 38, 30 * 256 + 97, 0, 0), (2, 8, 19, 20 * 256 + 3, 1, 0), (3, 12, 27, 40 * 256 + 200, 0, 100),
+         (4, 13, 34, 3 * 256, 1, 300), (5, 16, 32, 59 * 256 + 255, 0, 0), (6, 10, 23, 32 * 256, 1, 50)]
 
 
-@pytest.mark.parametrize("seed, ratio, trim, word", CASES)
-def test_rtl_matches_mirror(testbench, seed, ratio, trim, word):
-    text, lines = stimulus(seed, ratio, trim, word)
+@pytest.mark.parametrize("seed, ratio, trim, word, calibrating, start", CASES)
+def test_rtl_matches_mirror(testbench, seed, ratio, trim, word, calibrating, start):
+    text, lines = stimulus(seed, ratio, trim, word, calibrating, start)
     path = testbench.folder / f"stimulus_{seed}.txt"
     path.write_text(text)
-    rtl = parse(testbench(f"+stimulus={path}"), "edge", 4)
-    expected = mirror_run(lines, ratio, trim, word)
+    rtl = parse(testbench(f"+stimulus={path}"), "edge", 5)
+    expected = mirror_run(lines, ratio, trim, word, calibrating, start)
     assert len(rtl) == len(expected)
     for (edge, *got), want in zip(rtl, expected):
-        assert tuple(got) == want, f"edge {edge}: RTL word, lock, tracking {tuple(got)}, mirror {want}"
+        assert tuple(got) == want, f"edge {edge}: RTL word, lock, tracking, trim step {tuple(got)}, mirror {want}"
 
 
 def test_cases_reach_every_phase():
     # the stimuli must take the core through slew, gears, tracking, lock and a loss of lock
     seen = set()
-    for seed, ratio, trim, word in CASES:
-        _, lines = stimulus(seed, ratio, trim, word)
-        logic = mirror.LoopLogic(mirror.trimmed_steps(trim, ratio), word, ratio)
+    for seed, ratio, trim, word, calibrating, start in CASES:
+        _, lines = stimulus(seed, ratio, trim, word, calibrating, start)
+        logic = bench_logic(ratio, trim, word, calibrating, start)
         was_locked = False
         for line in lines:
             up, count, start, gentle = (int(value) for value in line.split())
@@ -134,9 +148,9 @@ def test_step_table_matches_trimmed_steps(testbench):
 
 def test_parse_rejects_garbled_and_short_output():
     with pytest.raises(ValueError):
-        parse("edge 1 2 3\ndone\n", "edge", 4)
+        parse("edge 1 2 3 4\ndone\n", "edge", 5)
     with pytest.raises(ValueError):
-        parse("edge 1 2 3 4\n", "edge", 4)
+        parse("edge 1 2 3 4 5\n", "edge", 5)
 
 
 def second_bad_window_lines(ratio=16, trim=38, word=30 * 256):
@@ -182,14 +196,14 @@ def test_lock_clears_on_the_second_bad_window_only(testbench):
     ratio, trim, word = 16, 38, 30 * 256
     lines, marks = second_bad_window_lines(ratio, trim, word)
     expected = mirror_run(lines, ratio, trim, word)
-    locks = [lock for _, lock, _ in expected]
+    locks = [lock for _, lock, _, _ in expected]
     assert locks[marks["locked"] - 1] == 1
     assert all(locks[marks["locked"]:marks["second bad"]])
     assert locks[marks["second bad"]] == 0
 
     path = testbench.folder / "stimulus_second_bad.txt"
-    path.write_text(f"{ratio} {trim} {word}\n" + "\n".join(lines) + "\n")
-    rtl = parse(testbench(f"+stimulus={path}"), "edge", 4)
+    path.write_text(header(ratio, trim, word) + "\n".join(lines) + "\n")
+    rtl = parse(testbench(f"+stimulus={path}"), "edge", 5)
     assert [tuple(got) for _, *got in rtl] == expected
 
 
@@ -265,6 +279,71 @@ def test_lock_rules_match_the_rtl(testbench, windows):
         lines.append(f"{k % 2} 5 0 0")
     expected = mirror_run(lines, ratio, trim, word)
     path = testbench.folder / ("stimulus_rules_" + "_".join(f"{ups}_{extra}" for ups, extra in windows) + ".txt")
-    path.write_text(f"{ratio} {trim} {word}\n" + "\n".join(lines) + "\n")
-    rtl = parse(testbench(f"+stimulus={path}"), "edge", 4)
+    path.write_text(header(ratio, trim, word) + "\n".join(lines) + "\n")
+    rtl = parse(testbench(f"+stimulus={path}"), "edge", 5)
     assert [tuple(got) for _, *got in rtl] == expected
+
+
+def trim_lines(calibrating, coarse=0, ratio=16, trim=38, word=30 * 256):
+    """Balanced decisions that lock, then decisions that follow the sequence four edges back, then random ones."""
+    logic = bench_logic(ratio, trim, word, calibrating, coarse=coarse)
+    rng = np.random.default_rng(7)
+    d = mirror.efm_divide(ratio)
+    phase = 0.0
+    lines, steps = [], []
+
+    def edge(up, start=False):
+        nonlocal phase
+        phase += ratio / d
+        count = int(phase)
+        phase -= count
+        if start:
+            logic.start()
+        logic.step(up, count)
+        lines.append(f"{int(up)} {count} {int(start)} 0")
+        steps.append(logic.trim.step)
+
+    edge(True, start=True)
+    while not logic.lock:
+        edge(len(lines) % 2 == 0)
+    locked = len(lines)
+    # a bit of +amplitude speeds the DCO, so a detector that sees it answers down: a high loop gain
+    for _ in range(5 * BENCH_TRIM[calibrating].window):
+        edge(not (logic.trim.history >> 3) & 1)
+    followed = len(lines)
+    for _ in range(5 * BENCH_TRIM[calibrating].window):
+        edge(bool(rng.random() < 0.5))
+    return lines, steps, locked, followed
+
+
+@pytest.mark.parametrize("calibrating, coarse", [(0, 0), (1, 0), (1, 1)])
+def test_trim_steps_both_ways_as_the_rtl(testbench, calibrating, coarse):
+    ratio, trim, word = 16, 38, 30 * 256
+    lines, steps, locked, followed = trim_lines(calibrating, coarse, ratio, trim, word)
+    rule = mirror.trimmed_steps(trim, ratio).track << mirror.STEP_FRACTION_BITS
+    assert steps[locked] == rule
+    assert steps[followed - 1] < rule
+    assert steps[-1] > steps[followed - 1]
+    # four or five windows of 1/8 steps take the step below 0.65 of the rule, of 1/16 or 1/32 not
+    assert (steps[followed - 1] < 0.65 * rule) == bool(coarse)
+    expected = mirror_run(lines, ratio, trim, word, calibrating, coarse=coarse)
+    path = testbench.folder / f"stimulus_trim_{calibrating}_{coarse}.txt"
+    path.write_text(header(ratio, trim, word, calibrating, coarse=coarse) + "\n".join(lines) + "\n")
+    rtl = parse(testbench(f"+stimulus={path}"), "edge", 5)
+    assert [tuple(got) for _, *got in rtl] == expected
+
+
+def test_trim_threshold_is_the_loop_gain_over_a_window():
+    # the loop gain a cycle over 4 lags, amplitude 4 and 4096 cycles, and over amplitude 1 and 2**18 cycles
+    gain = mirror.LOOP_GAIN / 2 ** mirror.LOOP_GAIN_BITS
+    assert mirror.CALIBRATION_TRIM.threshold == int(gain * 4 * 4 * 4096)
+    assert mirror.TRACK_TRIM.threshold == int(gain * 4 * 1 * (1 << 18))
+
+
+def test_trim_holds_its_step_within_half_and_twice_the_rule():
+    trim = mirror.GainTrim(6, start=2000)
+    assert trim.step == 6 << 5
+    trim = mirror.GainTrim(6, start=1)
+    assert trim.step == 6 << 3
+    trim = mirror.GainTrim(6)
+    assert (trim.step, trim.kp, trim.integral) == (96, 6, 96)

@@ -7,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import block_measure as bm, model_bench as mb, phase_model as pm  # noqa: E402
+from model import block_measure as bm, logic_mirror as mlogic, model_bench as mb, phase_model as pm  # noqa: E402
 from model.loop_model import default_table  # noqa: E402
 from model.spice_run import SimulationError  # noqa: E402
 
@@ -393,3 +393,30 @@ def test_noise_for_takes_the_measured_detector():
     assert found.detector_s == pytest.approx(math.hypot(0.03e-12, mb.REFERENCE_JITTER_S), rel=1e-12)
     with pytest.raises(ValueError):
         mb.noise_for(None, {"offset_s": math.nan, "noise_s": 0.0})
+
+
+def test_calibration_windows_coarse_first_and_steps_recorded():
+    trim = mlogic.GainTrim(6)
+    after = []
+    assert not mb.calibration_windows(trim, after)
+    assert trim.coarse and after == []
+    trim.windows, trim.step = 1, 84
+    mb.calibration_windows(trim, after)
+    trim.windows, trim.step = 2, 70
+    mb.calibration_windows(trim, after)
+    assert after == [84, 70] and trim.coarse
+    trim.windows = mlogic.COARSE_WINDOWS
+    mb.calibration_windows(trim, after)
+    assert len(after) == mlogic.COARSE_WINDOWS and not trim.coarse
+    trim.windows = mlogic.CALIBRATION_WINDOWS
+    assert mb.calibration_windows(trim, after)
+
+
+def test_calibrated_step_is_the_mean_of_the_fine_windows():
+    coarse = [200] * mlogic.COARSE_WINDOWS
+    fine = [90, 100] * ((mlogic.CALIBRATION_WINDOWS - mlogic.COARSE_WINDOWS) // 2)
+    assert mb.calibrated_step(coarse + fine) == 95
+    assert mb.calibrated_step(coarse + fine[::-1]) == 95
+    assert mb.calibrated_step(coarse + [97] + fine[1:]) == (sum(fine[1:]) + 97) >> 4
+    with pytest.raises(ValueError):
+        mb.calibrated_step(coarse + fine[:-1])
