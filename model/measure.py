@@ -356,6 +356,56 @@ def tone_amplitude(t, v, frequency, start, stop):
     return float(2 / (stop - start) * np.hypot(in_phase, quadrature))
 
 
+def tone_transfers(times, errors, valid, frequencies, amplitudes, phases):
+    """Closed-loop transfer at each injected tone, from a detector's time errors.
+
+    The reference is moved by the sum of amplitudes[k] sin(2 pi frequencies[k] t + phases[k]), and errors
+    are the detector's time errors (feedback minus the moved reference) at times. Only samples where valid
+    is set count. The error at a tone is -(1 - H) times the tone, so H = 1 + error / tone, each taken by
+    correlation with the tone over the same samples.
+    """
+    times = _vector("times", times, 16)
+    if valid is None or errors is None:
+        raise ValueError("errors and valid are needed")
+    valid = np.asarray(valid, dtype=bool)
+    if not (times.size == np.size(errors) == valid.size):
+        raise ValueError("times, errors and valid must have one value each per sample")
+    # invalid samples may hold no error (NaN), and count for nothing
+    errors = _vector("errors", np.where(valid, np.asarray(errors, dtype=float), 0.0), 16)
+    if np.sum(valid) < 16:
+        raise ValueError("fewer than 16 valid samples")
+    frequencies, amplitudes, phases = (np.asarray(x, dtype=float) for x in (frequencies, amplitudes, phases))
+    if not (frequencies.shape == amplitudes.shape == phases.shape) or frequencies.ndim != 1 or frequencies.size == 0:
+        raise ValueError("frequencies, amplitudes and phases must be one value each per tone")
+    if np.any(frequencies <= 0) or np.any(amplitudes <= 0) or not np.all(np.isfinite(phases)):
+        raise ValueError("tones need positive frequencies and amplitudes and finite phases")
+    t, e = times[valid], errors[valid]
+    transfers = []
+    for frequency, amplitude, phase in zip(frequencies, amplitudes, phases):
+        weight = np.exp(-2j * np.pi * frequency * t)
+        tone = amplitude * np.sin(2 * np.pi * frequency * t + phase)
+        transfers.append(1 + np.sum(e * weight) / np.sum(tone * weight))
+    return np.array(transfers)
+
+
+def minus_3db_hz(frequencies, magnitudes):
+    """First frequency, rising, at which a closed loop's magnitude falls through 1/sqrt(2), log-interpolated."""
+    frequencies = _vector("frequencies", frequencies, 2)
+    magnitudes = _vector("magnitudes", magnitudes, 2)
+    if frequencies.size != magnitudes.size or np.any(np.diff(frequencies) <= 0) or frequencies[0] <= 0:
+        raise ValueError("frequencies must rise from above zero, with one magnitude each")
+    level = 1 / np.sqrt(2)
+    if magnitudes[0] < level:
+        raise ValueError(f"the loop is below -3 dB already at {frequencies[0]:g} Hz")
+    below = np.nonzero(magnitudes < level)[0]
+    if below.size == 0:
+        raise ValueError(f"the loop stays above -3 dB up to {frequencies[-1]:g} Hz")
+    k = below[0]
+    m0, m1 = 20 * np.log10(magnitudes[k - 1]), 20 * np.log10(magnitudes[k])
+    x0, x1 = np.log10(frequencies[k - 1]), np.log10(frequencies[k])
+    return float(10 ** (x0 + (20 * np.log10(level) - m0) / (m1 - m0) * (x1 - x0)))
+
+
 # pulses and periods
 
 def pulse_widths_s(t, v, level, start=None):

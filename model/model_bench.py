@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import block_measure, loop_bench, noise, phase_model, tones
+from model import block_measure, loop_bench, measure, noise, phase_model, tones
 from model import logic_search as searcher
 from model.logic_mirror import (CALIBRATION_TRIM, CALIBRATION_WINDOWS, COARSE_WINDOWS, STEP_FRACTION_BITS, LoopLogic,
                                 trim_count, trimmed_steps)
@@ -35,6 +35,11 @@ HOLD_AFTER_LOCK_S = 1.0e-6
 CALIBRATION_STOP_S = 3e-3
 SIGMA_RUN_S = 12e-6
 SIGMA_SEEDS = 3
+# reference phase tones for the tracking bandwidth, half an octave apart, each on whole cycles of the run
+TONES_HZ = (0.5e6, 0.71e6, 1.0e6, 1.41e6, 2.0e6, 2.83e6)
+TONE_S = 2e-12
+INJECTION_CYCLES = 1 << 17
+INJECTION_SETTLE_CYCLES = 400
 
 REFERENCE_JITTER_S = math.sqrt(2 * 10 ** (noise.REFERENCE_DBC / 10) * F_REF / 2) / (2 * math.pi * F_REF)
 
@@ -278,6 +283,42 @@ def loop_figures(oscillator, shares, stored, loop_noise, ratio, response=None):
     return loop, gain, run
 
 
+def injected_tones(cycles=INJECTION_CYCLES):
+    """Frequencies on whole cycles of the run, amplitudes, Schroeder phases and the offset of every reference edge."""
+    spacing = F_REF / cycles
+    frequencies = np.array([round(f / spacing) * spacing for f in TONES_HZ])
+    count = len(frequencies)
+    phases = np.pi * np.arange(count) ** 2 / count
+    amplitudes = np.full(count, TONE_S)
+    times = np.arange(cycles + 8) * T_REF
+    offsets = np.sum(amplitudes[:, None] * np.sin(2 * np.pi * frequencies[:, None] * times[None, :] + phases[:, None]), axis=0)
+    return frequencies, amplitudes, phases, offsets
+
+
+def injected_bandwidth(oscillator, entry, ratio, loop_noise, response=None):
+    """-3 dB frequency of the reference-to-output transfer, read from tones on the reference phase in tracking.
+
+    The run starts from the ratio's stored state with its trimmed step, and counts the samples from
+    INJECTION_SETTLE_CYCLES on at which lock is set. Returns the bandwidth (0 where the tones do not bracket
+    -3 dB), the magnitude at every tone and the count of samples used.
+    """
+    frequencies, amplitudes, phases, offsets = injected_tones()
+    periods = oscillator.periods(entry["range"], entry["band"])
+    logic = LoopLogic(entry["steps"], entry["word"], ratio, trim_step=entry["trim_step"])
+    logic.start()
+    run = phase_model.simulate(periods, ratio, logic, 0.0, INJECTION_CYCLES * T_REF, loop_noise, seed=700 + ratio,
+                               response=response, reference_offsets_s=offsets)
+    count = len(run.errors)
+    valid = (np.asarray(run.locks[:count], dtype=bool) & np.isfinite(run.errors)
+             & (np.arange(count) >= INJECTION_SETTLE_CYCLES))
+    magnitudes = np.abs(measure.tone_transfers(np.arange(count) * T_REF, run.errors, valid, frequencies, amplitudes, phases))
+    try:
+        bandwidth = measure.minus_3db_hz(frequencies, magnitudes)
+    except ValueError:
+        bandwidth = 0.0
+    return bandwidth, magnitudes, int(np.sum(valid))
+
+
 def locked_errors(run, start_s=0.0):
     """Detector errors of the reference edges at which lock was set, from start_s on.
 
@@ -518,14 +559,15 @@ def main(replay=None):
         raise ValueError("the block data holds no detector offset and noise; rerun the bench")
     loop_noise = noise_for(dco, blocks["detector"])
     stored = calibrate(oscillator, shares, loop_noise)
-    loops = {}
+    loops, injected = {}, {}
     for ratio in RATIOS:
         loops[ratio] = loop_figures(oscillator, shares, stored, loop_noise, ratio)
-    bandwidths = {ratio: loops[ratio][0]["bandwidth_hz"] for ratio in RATIOS}
+        injected[ratio] = injected_bandwidth(oscillator, stored[ratio], ratio, loop_noise)
+    bandwidths = {ratio: injected[ratio][0] for ratio in RATIOS}
+    inferred = {ratio: loops[ratio][0]["bandwidth_hz"] for ratio in RATIOS}
     untracked = [ratio for ratio in RATIOS if bandwidths[ratio] == 0.0]
     if untracked:
-        report.append(f"no tracking bandwidth at N = {untracked}: no locked stretch in the noisy runs, or the DCO's gain "
-                      "at the stored word is not positive")
+        report.append(f"no tracking bandwidth at N = {untracked}: the tones do not bracket -3 dB")
     worst_ratio, worst_bandwidth = farthest_from(bandwidths, 1e6)
 
     loop_16, gain_16, _ = loops[16]
@@ -599,6 +641,8 @@ def main(replay=None):
         "bandwidth_mhz": worst_bandwidth / 1e6,
         "bandwidth_min_mhz": min(bandwidths.values()) / 1e6,
         "bandwidth_max_mhz": max(bandwidths.values()) / 1e6,
+        "bandwidth_sigma_min_mhz": min(inferred.values()) / 1e6,
+        "bandwidth_sigma_max_mhz": max(inferred.values()) / 1e6,
         "rj_ps": rms["total"] * 1e12,
         **{f"rj_{name}_ps": rms[name] * 1e12 for name in noise.SOURCES},
         "sigma_16_ps": loop_16["sigma_s"] * 1e12,
@@ -620,8 +664,13 @@ def main(replay=None):
                   f"band {blocks['band_16']}, fine {blocks['code_16']}")
     report.append("stored state: " + "; ".join(f"N={r} range {s['range']} band {s['band']} word {s['word']} kp {s['steps'].slew}/"
                                                f"{s['steps'].track}, trimmed {s['trim_step'] / 16:.4g}" for r, s in stored.items()))
-    report.append("bandwidth by ratio (MHz): " + ", ".join(f"{r}: {b / 1e6:.3f}" for r, b in bandwidths.items())
+    report.append("bandwidth by ratio from the injected tones (MHz): " + ", ".join(f"{r}: {b / 1e6:.3f}" for r, b in bandwidths.items())
                   + f"; farthest from 1 MHz at N = {worst_ratio}")
+    frequencies = injected_tones()[0]
+    report.append("closed-loop magnitude at " + ", ".join(f"{f / 1e6:.3g}" for f in frequencies) + " MHz: " + "; ".join(
+        f"N={r} " + " ".join(f"{m:.2f}" for m in injected[r][1]) + f" ({injected[r][2]} samples)" for r in RATIOS))
+    report.append("bandwidth by ratio from sigma, sqrt(2/pi)/sigma (MHz): "
+                  + ", ".join(f"{r}: {b / 1e6:.3f}" for r, b in inferred.items()))
     report.append("sigma by ratio (ps): " + ", ".join(f"{r}: {loops[r][0]['sigma_s'] * 1e12:.2f}" for r in RATIOS))
     finite = np.array([value for value in cold.values() if math.isfinite(value)])
     report.append(f"relock within 4 us in {np.sum(finite <= 4e-6)} of {len(cold)} changes, median "

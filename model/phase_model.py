@@ -205,7 +205,7 @@ def switched_units(old, new):
 
 
 def simulate(periods, ratio, logic, start_error_s, stop_s, noise=None, seed=0, until_locked_s=None, response=None, switch_s=0.0,
-             until=None):
+             until=None, reference_offsets_s=None):
     """Closed loop from the reference edge that releases the divider, one efm_clk edge a step.
 
     The first div edge follows the next reference edge by start_error_s for a DCO at the start word.
@@ -214,13 +214,19 @@ def simulate(periods, ratio, logic, start_error_s, stop_s, noise=None, seed=0, u
     holds. A StepResponse makes part of
     each code's frequency follow the code through a first-order lag, from the start word's settled frequency.
     switch_s lengthens an efm_clk period by that much for every fine unit switched in at its edge
-    (switched_units), the charge that a leg's drain node brings into its stage.
+    (switched_units), the charge that a leg's drain node brings into its stage. reference_offsets_s moves
+    reference edge k by reference_offsets_s[k], later for a positive value, to inject a phase modulation.
     """
     periods = np.asarray(periods, dtype=float)
     if periods.shape != (FINE_CODES,) or not np.all(periods > 0):
         raise ValueError("periods must hold 64 positive values")
     if not math.isfinite(switch_s) or switch_s * 2 ** 6 / efm_divide(ratio) <= -periods.min():
         raise ValueError(f"switch_s must be finite and leave every period positive, got {switch_s!r}")
+    if reference_offsets_s is not None:
+        reference_offsets_s = np.asarray(reference_offsets_s, dtype=float)
+        if (reference_offsets_s.ndim != 1 or reference_offsets_s.size < int(stop_s / T_REF) + 2
+                or not np.all(np.abs(reference_offsets_s) < T_REF / 4)):
+            raise ValueError("reference_offsets_s needs a finite offset under a quarter period for every reference edge")
     noise = noise or Noise()
     rng = np.random.default_rng(seed)
     d = efm_divide(ratio)
@@ -308,6 +314,8 @@ def simulate(periods, ratio, logic, start_error_s, stop_s, noise=None, seed=0, u
         # decide once the div edge nearest the ref edge is known
         while time > (reference + 0.5) * T_REF and reference * T_REF < stop_s:
             ref_time = reference * T_REF
+            if reference_offsets_s is not None:
+                ref_time += reference_offsets_s[reference]
             if not recent_div:
                 error = math.nan
                 up = True

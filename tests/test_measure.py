@@ -455,3 +455,78 @@ def test_read_wrdata_rejects_bad_files(tmp_path, text, match):
         path.write_text(text)
     with pytest.raises(ValueError, match=match):
         measure.read_wrdata(path, ["time", "i(vdd)"])
+
+
+def one_pole_loop(gain, frequencies, amplitudes, phases, cycles=1 << 14, period=25e-9):
+    """Reference moved by the tones; the output follows it through y[n] = (1 - gain) y[n-1] + gain x[n]."""
+    t = np.arange(cycles) * period
+    x = np.sum(amplitudes[:, None] * np.sin(2 * np.pi * frequencies[:, None] * t[None, :] + phases[:, None]), axis=0)
+    y = np.zeros(cycles)
+    for n in range(1, cycles):
+        y[n] = (1 - gain) * y[n - 1] + gain * x[n]
+    return t, y - x
+
+
+def tones(cycles=1 << 14, period=25e-9):
+    spacing = 1 / (cycles * period)
+    frequencies = np.array([round(f / spacing) * spacing for f in (0.25e6, 0.35e6, 0.5e6, 0.71e6, 1e6, 1.41e6, 2e6, 2.83e6, 4e6)])
+    return frequencies, np.full(frequencies.size, 1e-12), np.pi * np.arange(frequencies.size) ** 2 / frequencies.size
+
+
+def test_tone_transfers_and_bandwidth_of_a_one_pole_loop():
+    # |H| = 1/sqrt(2) where cos w = (1 + (1 - g)^2 - 2 g^2) / (2 (1 - g)): 1.0369 MHz at g = 0.15 and 40 MHz
+    frequencies, amplitudes, phases = tones()
+    t, errors = one_pole_loop(0.15, frequencies, amplitudes, phases)
+    valid = np.ones(t.size, dtype=bool)
+    valid[:200] = False
+    transfers = measure.tone_transfers(t, errors, valid, frequencies, amplitudes, phases)
+    w = 2 * np.pi * frequencies * 25e-9
+    exact = 0.15 / np.abs(1 - 0.85 * np.exp(-1j * w))
+    assert np.abs(transfers) == pytest.approx(exact, rel=0.01)
+    assert measure.minus_3db_hz(frequencies, np.abs(transfers)) == pytest.approx(1.0369e6, rel=0.05)
+    t, errors = one_pole_loop(0.075, frequencies, amplitudes, phases)
+    half = measure.minus_3db_hz(frequencies, np.abs(measure.tone_transfers(t, errors, valid, frequencies, amplitudes, phases)))
+    assert half == pytest.approx(0.4966e6, rel=0.05)
+
+
+def test_tone_transfers_error_sign():
+    # reference minus output instead of output minus reference gives |2 - H|, which never falls to -3 dB
+    frequencies, amplitudes, phases = tones()
+    t, errors = one_pole_loop(0.15, frequencies, amplitudes, phases)
+    magnitudes = np.abs(measure.tone_transfers(t, -errors, np.ones(t.size, dtype=bool), frequencies, amplitudes, phases))
+    with pytest.raises(ValueError):
+        measure.minus_3db_hz(frequencies, magnitudes)
+
+
+def test_tone_transfers_skip_invalid_samples_and_reject_garbled_input():
+    frequencies, amplitudes, phases = tones()
+    t, errors = one_pole_loop(0.15, frequencies, amplitudes, phases)
+    valid = np.ones(t.size, dtype=bool)
+    valid[5000:5100] = False
+    errors[5000:5100] = np.nan
+    assert np.all(np.isfinite(measure.tone_transfers(t, errors, valid, frequencies, amplitudes, phases)))
+    with pytest.raises(ValueError):
+        measure.tone_transfers(t, errors, np.ones(t.size, dtype=bool), frequencies, amplitudes, phases)
+    with pytest.raises(ValueError):
+        measure.tone_transfers(t[:-1], errors[:-1] * 0, valid, frequencies, amplitudes, phases)
+    with pytest.raises(ValueError):
+        measure.tone_transfers(t, errors, np.zeros(t.size, dtype=bool), frequencies, amplitudes, phases)
+    with pytest.raises(ValueError):
+        measure.tone_transfers(t, errors, valid, frequencies, amplitudes[:-1], phases)
+    with pytest.raises(ValueError):
+        measure.tone_transfers(t, None, valid, frequencies, amplitudes, phases)
+
+
+def test_minus_3db_takes_the_first_fall_and_rejects_what_does_not_bracket():
+    f = [1e5, 2e5, 4e5, 8e5, 1.6e6]
+    # peaking above 1 before the fall; the first fall is between 4e5 and 8e5
+    assert 4e5 < measure.minus_3db_hz(f, [1.0, 1.2, 0.9, 0.5, 0.8]) < 8e5
+    assert measure.minus_3db_hz(f, [1.0, 1.0, 1.0, 1 / np.sqrt(2) ** 2, 0.1]) == pytest.approx(4e5 * 2 ** 0.5, rel=1e-6)
+    with pytest.raises(ValueError):
+        measure.minus_3db_hz(f, [0.5, 0.4, 0.3, 0.2, 0.1])
+    with pytest.raises(ValueError):
+        measure.minus_3db_hz(f, [1.0] * 5)
+    with pytest.raises(ValueError):
+        measure.minus_3db_hz(f[::-1], [1.0, 1.0, 1.0, 0.5, 0.1])
+    with pytest.raises(ValueError):
+        measure.minus_3db_hz(f, [1.0, 1.0, 0.5])
