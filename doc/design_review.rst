@@ -44,7 +44,7 @@ First review
      - One fixed proportional step holds the DCO gain, but the bandwidth goes as the step over the rms detector error, which spans about 3 to 1 over ratios and corners.
      - breaks bandwidth
      - The gain trim sets the step for each ratio from the measured DCO gain and the modulator's known error at that ratio.
-     - Gain trim built (fine 16 and 48 over 128 cycles), held bit-exact by the logic mirror. The ``bandwidth`` row is pending (finding 25).
+     - Gain trim built (fine 16 and 48 over 128 cycles), held bit-exact by the logic mirror, and the loop-gain trim after it (finding 59). ``bandwidth`` row (``model`` bench).
    * - 7
      - A word left 2 codes from the fine edge by the search error is driven to the clamp by a 1 % warm-up, and lock is never regained.
      - breaks lock
@@ -286,8 +286,8 @@ The fourth review read the self-calibrating loop, whose DCO was about 20 dB too 
    * - 46
      - The trim's constant 5.1 MHz times β/σ is the crossover. With the integral path the -3 dB bandwidth is 1.6 to 1.65 times it, 2.1 to 2.4 MHz at β = 1.4 ps and σ = 7 ps.
      - breaks ``bandwidth`` high even with a quiet DCO
-     - None yet. The constant from the model's own -3 dB bandwidth at Ki/Kp = 1/16 and the loop's latency (β/σ of 0.091 to 0.095) was built, but on the present noisy DCO the halved step made 162 of 4500 runs of the acquisition table lose lock again and slowed the relock after a phase wander to the logic bench's 4 us limit, so the crossover rule stays until the DCO is quiet. Ki/Kp of 1/32 lost lock on the logic bench's temperature ramps.
-     - ``bandwidth`` row at the worst ratio of every corner (``model`` bench), pending with ``trim_constant``.
+     - The crossover rule sets only the start and the bounds of the loop-gain trim (finding 59), which holds the loop gain itself.
+     - ``bandwidth`` row at the worst ratio of every corner (``model`` bench).
    * - 47
      - σ for the detector's gain was pooled over stretches that include a loss of lock and a 256 ps reacquisition. One seed with one lock drop gave σ = 115 ps and 0.31 MHz where the others gave 9 to 21 ps.
      - ``bandwidth`` and ``random_jitter`` misread, the spine jumps in lock
@@ -366,18 +366,18 @@ The fifth review read the quiet DCO's sign-off, its clean-clone CI run of 91.4 m
    * - 59
      - The detector's σ runs from 10 to 26 ps by ratio and corner, so the trim's fixed β/σ spreads the bandwidth from 0.50 to 1.47 MHz and the noisy runs drop lock.
      - breaks ``bandwidth``, lock drops
-     - A loop-gain trim in tracking that correlates ``up`` with a small LFSR sequence added to the word. Not built yet.
-     - ``bandwidth`` and ``lock_drops`` (pending).
+     - A loop-gain trim that correlates ``up`` with a small LFSR sequence added to the word, in calibration and in tracking.
+     - ``bandwidth`` (``model`` bench, 0.77 to 1.10 MHz over the ratios and corners) and the trim's bit-exact tests; ``lock_drops`` pending.
    * - 60
      - The bandwidth is inferred from σ, which reads the gain low near the slew limit, where the detector's error is heavy-tailed.
      - ``bandwidth`` misread
-     - The bandwidth measured in the model from a small injected reference-phase modulation. Not built yet.
-     - ``bandwidth`` (pending).
+     - The bandwidth is read from six tones of 2 ps on the reference phase in tracking, and the figure from σ is printed beside it.
+     - ``bandwidth`` (``model`` bench) and known-answer tests of the tone transfer and the -3 dB point.
    * - 61
      - The tracking step rounds to 5 to 8 word units, and the integral ratio is 1/32 in the logic while the notes and the plan give other values.
      - the trim cannot hold ±35 % at the low ratios
-     - Four fraction bits on the proportional step and one stated Ki/Kp. Not built yet.
-     - ``logic_bench`` and the README against the RTL, with the trim (pending as ``bandwidth``).
+     - Four fraction bits on the trimmed step, dithered by an accumulator, and Ki/Kp = 1/16 in tracking.
+     - ``logic_bench``, the trim's bit-exact tests and the README against the RTL.
    * - 62
      - Every tuning point of the ``dco`` and ``model`` benches was read 2 to 5 cycles after its operating point while ``vreg`` still moved about 18 mV, so a sparse solver or a skipped gmin step moved points by up to 0.9 %.
      - figures that hang on solver noise
@@ -406,8 +406,8 @@ The fifth review read the quiet DCO's sign-off, its clean-clone CI run of 91.4 m
    * - 67
      - Calibration sets only the first step, so a ratio written later tracks at its untrimmed bandwidth for at least one window.
      - ``bandwidth`` missed in use
-     - The trim runs at every ratio during calibration. Not built yet.
-     - ``bandwidth`` (pending).
+     - The loop-gain trim runs 24 windows at every ratio during calibration and stores the mean step.
+     - ``bandwidth`` (``model`` bench, from the calibration's steps) and the logic bench's cold starts.
    * - 68
      - The first draft of the CPU budget could not be met with the savings then measured (5 to 17 % each where about 70 % was needed), and the fine step alone needs two 2.3 us runs a corner.
      - a budget that cannot be met is ignored
@@ -428,3 +428,8 @@ The fifth review read the quiet DCO's sign-off, its clean-clone CI run of 91.4 m
      - relock fails after warming or cooling
      - Ranges set by switched MIM at one current density.
      - ``dco_drift``, ``relock_temperature`` (pending).
+   * - 72
+     - On the quieter DCO the crossover rule's steps gave 1.14 to 2.56 MHz, because the rule assumed σ near 7 ps and no trim constant held every ratio.
+     - ``bandwidth`` missed at ff
+     - Loop-gain trim by correlation (finding 59).
+     - ``bandwidth`` (``model`` bench).

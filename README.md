@@ -87,6 +87,8 @@ Every fine leg switched in brings its drain node's charge from the dump into its
 
 The supply figure is the peak of the period's fitted response to the rail's 10 MHz ripple (the fundamental and two harmonics with a quadratic drift, fitted to four-cycle periods of one rippled run a target, the four-cycle mean's attenuation divided out) plus two standard errors. A standard error of 0.04 % or more, a tenth of the limit, fails the bench, so a run too noisy to judge never passes (supply note).
 
+The tracking bandwidth is held by the logic's loop-gain trim. It adds a small pseudo-random sequence to the word, correlates `up` with it four to seven reference cycles later, and moves each ratio's tracking step toward the loop gain of a 1 MHz bandwidth, first in calibration and then in use. Because the trim reads the detector's gain from the loop, a detector error that grows with the corner or the ratio is seen, which the crossover rule's fixed β/σ could not see. The model reads the bandwidth from six 2 ps tones on the reference phase, as the plan asks, and prints the figure from σ beside it. The lower steps let more of the DCO's flicker through, so the model's noisy runs drop lock more often than at the rule's steps (model note).
+
 The regulator was rebuilt for noise. Its amplifier has no degeneration and large input devices, and a capacitor bypasses the upper resistor of its feedback divider, so its noise at `vreg` is 7.6 nV/√Hz at 1 MHz at tt with an output impedance of at most 62 ohm from 50 kHz to 10 MHz. With the DCO's shunt, `vreg` never leaves 5 mV of its settled level after the largest code step at any corner (note on the shunt on `vreg`). Each row not met stands in signoff/pending with its reason.
 
 ### The closed-loop runs
@@ -98,7 +100,7 @@ The whole transistor deck (about 490 kit devices and the logic in d_cosim) costs
 | transistor run | the whole transistor deck (spice/pll.spice) from the settled node voltages of its analog blocks at the search's codes, divider released 1 ns late, ten reference cycles after the release | clk over its first 20 cycles within 0.1 % of the settled clk, 16 clk edges in every div period, a late `div` pulled in on every cycle after the loop's latency by at least two slew steps in all, `power_mw` over the last four cycles with the spine not driven, the divider's timing for the settling run, and the detector error of every cycle for the model comparison |
 | settling run | the product logic with a behavioural oscillator and dividers (tb/settling_cosim.sv), fitted to the DCO's periods and the divider's timing measured on transistors at the same corner, and the transistor bbpd, for 5 us | lock time, `locked` (lock set before the 1.6 us TIE window and held, on frequency, and the transistor run's checks passed), `tie_pp_ps` over the window |
 
-Both start from a calibrated state entered through the logic's restore path: range and band from the bench's own search (ranges in the order 1, 2, 0 and 3, so range 1 at ff where the logic stores range 0), the gain trim's count for the measured fine gain, and the 14-bit word solved from the DCO's periods at the codes the modulator visits. The analog blocks are first run for 1.5 us at those codes until the regulator settles, and the periods are measured from that settled state, because the regulator overshoots by about 2 % for over a microsecond after the operating point. `step_error_pct` is the largest gap between the model, started from the transistor run's word, periods and first detector error, and the transistor run's detector error, cycle by cycle, as a share of that first error. Every fine leg switched in brings its drain node's charge from `dump` into its stage, so the model lengthens each `efm_clk` period by the delay of a unit switched in times the units switched in at its edge, a delay that the bench measures with the search's fine code and the next alternating on every `efm_clk` edge. With it the model agrees within 1.55, 18.60 and 4.84 % at tt, ss and ff (clean-clone run on commit 7d38759), against 22.2 and 28.5 % at tt and ss without it. `make loop-transistor` runs the whole transistor deck for the full 5 us (bench `loop_transistor`, which no row reads); it has not been run yet and is listed in signoff/pending.
+Both start from a calibrated state entered through the logic's restore path: range and band from the bench's own search (ranges in the order 1, 2, 0 and 3, so range 1 at ff where the logic stores range 0), the gain trim's count for the measured fine gain, and the 14-bit word solved from the DCO's periods at the codes the modulator visits. No trimmed step is restored, so the logic tracks at the crossover rule's step with the trim's ±1-unit sequence on, and no trim window ends within the runs. The analog blocks are first run for 1.5 us at those codes until the regulator settles, and the periods are measured from that settled state, because the regulator overshoots by about 2 % for over a microsecond after the operating point. `step_error_pct` is the largest gap between the model, started from the transistor run's word, periods and first detector error, and the transistor run's detector error, cycle by cycle, as a share of that first error. Every fine leg switched in brings its drain node's charge from `dump` into its stage, so the model lengthens each `efm_clk` period by the delay of a unit switched in times the units switched in at its edge, a delay that the bench measures with the search's fine code and the next alternating on every `efm_clk` edge. With it the model agrees within 1.55, 18.60 and 4.84 % at tt, ss and ff (clean-clone run on commit 7d38759), against 22.2 and 28.5 % at tt and ss without it. `make loop-transistor` runs the whole transistor deck for the full 5 us (bench `loop_transistor`, which no row reads); it has not been run yet and is listed in signoff/pending.
 
 `lock` needs two 32-cycle windows, so it cannot be set within the ten reference cycles of the transistor run. `out_en`, which rises only with `lock`, is therefore low in that run, and the 250 fF spine is not driven in its `power_mw`. With the spine driven at 640 MHz, the analog blocks, the divider and the detector drew 4.06 mW at tt in a transistor run on the present netlists.
 
@@ -106,7 +108,7 @@ The `loop` bench runs its search, its transistor run and its settling run as thr
 
 ### Loop logic
 
-`bias_en` is low while `rst_n` is low and rises on the first `ref` edge after its release, and the logic then waits 20 us (800 reference cycles) for the bias and the regulator's reference filter. It then calibrates every ratio (or only the programmed one): a range and band search counting `efm_clk` at /4 over 64 reference cycles, the band pair steps and the range steps of every boundary up to one range above that of N = 16, at N = 16 over 256 cycles and held in codes at each band's own frequency, the gain trim (fine 16 and 48 over 128 cycles each), and one lock per ratio that stores range, band, trim count and the 14-bit word. Acquisition is a slew of 256 ps a reference cycle with the integral frozen until `up` first changes sign, then gears that halve the proportional step down to the trimmed tracking step, each lasting at least 8 edges and ending three edges after the second sign change of `up` in it, then tracking. A ratio write loads the stored state plus the drift register, walks one band a cycle within the stored range, each step by that pair's stored step, until the word lies within 6 to 57 or the walk reaches band 0 or 15, orders `efm_sel` against the codes so `efm_clk` never exceeds 280 MHz, realigns the divider and runs the acquisition again. In lock the logic steps band or range when the integer part leaves 6 to 57. Two windows with the count of `up` outside 4 to 28 restart the gears from the 64 ps step. A window whose `efm_clk` count is more than two counts from its target clears `lock`, and because the slew alone moves the frequency by only 1 %, the word then holds the integral for one window with the divider in reset, the integral moves by that window's frequency error, and the divider is released with the slew. A loss of lock for 8 us lowers `out_en` and searches again. `filter_bypass` is high through the 20 us bias wait and for 40 reference cycles from every change of the range register, and shorts the DCO's gate line filters while it is high. The logic is described in doc/notes/logic.md.
+`bias_en` is low while `rst_n` is low and rises on the first `ref` edge after its release, and the logic then waits 20 us (800 reference cycles) for the bias and the regulator's reference filter. It then calibrates every ratio (or only the programmed one): a range and band search counting `efm_clk` at /4 over 64 reference cycles, the band pair steps and the range steps of every boundary up to one range above that of N = 16, at N = 16 over 256 cycles and held in codes at each band's own frequency, the gain trim (fine 16 and 48 over 128 cycles each), and one lock per ratio followed by 24 windows of the loop-gain trim, after which range, band, trim count, trimmed tracking step and the 14-bit word are stored. Acquisition is a slew of 256 ps a reference cycle with the integral frozen until `up` first changes sign, then gears that halve the proportional step down to the trimmed tracking step, each lasting at least 8 edges and ending three edges after the second sign change of `up` in it, then tracking at Ki/Kp = 1/16. In tracking with `lock` set the loop-gain trim adds ±1 word unit from a 23-bit LFSR to the word, correlates `up` with that sequence 4 to 7 edges later, and every 2^18 locked cycles moves the step by 1/32 toward a loop gain of 88/1024 a cycle, the gain of a 1 MHz tracking bandwidth. In calibration it runs with ±4 units over 4096-cycle windows. A ratio write loads the stored state plus the drift register, walks one band a cycle within the stored range, each step by that pair's stored step, until the word lies within 6 to 57 or the walk reaches band 0 or 15, orders `efm_sel` against the codes so `efm_clk` never exceeds 280 MHz, realigns the divider and runs the acquisition again. In lock the logic steps band or range when the integer part leaves 6 to 57. Two windows with the count of `up` outside 4 to 28 restart the gears from the 64 ps step. A window whose `efm_clk` count is more than two counts from its target clears `lock`, and because the slew alone moves the frequency by only 1 %, the word then holds the integral for one window with the divider in reset, the integral moves by that window's frequency error, and the divider is released with the slew. A loss of lock for 8 us lowers `out_en` and searches again. `filter_bypass` is high through the 20 us bias wait and for 40 reference cycles from every change of the range register, and shorts the DCO's gate line filters while it is high. The logic is described in doc/notes/logic.md.
 
 The 20 us wait covers the release of the reference filter only when `bias_en` rises after the tile rail has settled, and after `bias_en` has been low long enough for the filter to discharge. `rst_n` must therefore be released after the rail has settled, and a reset of a running tile must hold it low for that time, which a 5 us reset does not. Otherwise `vreg` is still low at the end of the wait and recovers over about a millisecond, so calibration is taken on a low `vreg` (bias and regulator note).
 
@@ -137,8 +139,9 @@ The register block is written on `ref` through `reg_write`, `reg_address` and `r
 | 0x10 + N − 8 | `failed` | 30 | r | 0 | the search of ratio N set `cal_fail` |
 | 0x10 + N − 8 | `calibrated` | 31 | rw | 0 | ratio N is calibrated |
 | 0x20 + b | `band_step` | 13:0 | rw | 6144 | word step between bands b and b + 1 (b = 0 to 14) |
+| 0x30 + N − 8 | `step` | 11:0 | rw | 0 | trimmed tracking step of ratio N in word units with four fraction bits, 0 for the crossover rule's step |
 
-A write of a stored ratio (0x10 to 0x18) is the restore path. It sets the word, band, range and trim count of that ratio and its `calibrated` bit, and clears its `failed` bit, so a tile can start from a stored calibration without a search. Restored calibrations carry no band pair steps unless 0x04 to 0x0A and 0x20 to 0x2E are written as well, and without them no band step is taken in lock.
+A write of a stored ratio (0x10 to 0x18) is the restore path. It sets the word, band, range and trim count of that ratio and its `calibrated` bit, and clears its `failed` bit, so a tile can start from a stored calibration without a search. Its trimmed step (0x30 to 0x38) is restored by a write of its own, and a ratio without one starts from the crossover rule's step. Restored calibrations carry no band pair steps unless 0x04 to 0x0A and 0x20 to 0x2E are written as well, and without them no band step is taken in lock.
 
 
 The acquisition schedule was sized from the table of `python3 model/acquisition.py` (20 noise seeds, word errors up to ±512 units, phase errors up to 3.8 ns, the DCO gains of tt, ss and ff, N = 8, 12 and 16), whose worst entry is 3.20 us at tt, 2.40 us at ss and 3.20 us at ff with the lock flag set. `make efm-timing` synthesises the logic for the slow Liberty (sky130_fd_sc_hd, ss, 100 °C, 1.60 V) and times the `efm_clk` domain unplaced with a 5 % derate: the worst setup slack is -0.94 ns at 3.6 ns, on the modulator's recurrence.

@@ -5,8 +5,9 @@ The loop logic (`pll_logic`) closes the bang-bang loop between the detector's `u
 | Module | Clock | Contents |
 |---|---|---|
 | `sequencer` | `ref` | start-up wait, filter bypass, search, trim, pair and range steps, lock sequence, ratio writes, band step in lock, registers |
-| `loop_core` | `ref` | `pi_filter` and `lock_detect`, mirrored bit for bit by model/logic_mirror.py |
-| `step_table` | `ref` | proportional and integral steps from the trim count |
+| `loop_core` | `ref` | `pi_filter`, `lock_detect` and `gain_trim`, mirrored bit for bit by model/logic_mirror.py |
+| `gain_trim` | `ref` | loop-gain trim of the tracking step and its sequence on the word |
+| `step_table` | `ref` | slew, gentle and crossover-rule tracking steps from the trim count |
 | `code_crossing`, `count_crossing` | both | band, range and fine into `efm_clk`, the `efm_clk` count into `ref` |
 | `efm` | `efm_clk` | second-order error-feedback modulator |
 
@@ -14,11 +15,11 @@ The loop logic (`pll_logic`) closes the bang-bang loop between the detector's `u
 
 `bias_en` is low while `rst_n` is low. After reset `bias_en` rises, `filter_bypass` with it, and the logic waits 800 reference cycles (20 us), at whose end `filter_bypass` falls. The wait covers the release of the regulator's reference filter only when `rst_n` is released after the tile rail has settled and, in a reset of a running tile, after `bias_en` has been low long enough for the filter to discharge, which 5 us is not (bias and regulator note). It rises again for 40 reference cycles from every change of the range register: in the search's range trials, the range-end counts of the step measurement, a ratio write that loads another range and a range step in lock. It rises on the edge that changes the register, about eight `efm_clk` periods before the range reaches the DCO through the crossing.
 
-Each ratio is searched (range, then band by bisection, 64 cycles at /4 a count), its fine ends checked and its gain trimmed (fine 16 and 48, 128 cycles each). At N = 16 every band is counted at fine 32 over 256 cycles, then band 0 and band 15 of every range up to one above that of N = 16, and the band pair steps and the range steps of every boundary are computed from these counts, each divided by the mean count of its two bands and by the trim count. One lock per ratio stores range, band, trim count and the settled word. One counter serves the start-up wait, every count, the long division and the 8 us lock timeout.
+Each ratio is searched (range, then band by bisection, 64 cycles at /4 a count), its fine ends checked and its gain measured (fine 16 and 48, 128 cycles each). At N = 16 every band is counted at fine 32 over 256 cycles, then band 0 and band 15 of every range up to one above that of N = 16, and the band pair steps and the range steps of every boundary are computed from these counts, each divided by the mean count of its two bands and by the trim count. Each ratio then locks, and the loop-gain trim runs 24 windows of 4096 locked cycles (state `CAL_TRIM`), after which its range, band, trim count, trimmed step and settled word are stored. A loss of lock in these windows waits in the acquisition state and the windows go on after the relock. One counter serves the start-up wait, every count, the long division and the 8 us lock timeout.
 
 A ratio write loads the new ratio's stored range, band and word plus the drift register. Where that word leaves 6 to 57, the write takes one band step at once and then one more a reference cycle (state `LOAD_WALK`), each by that band pair's stored step, until the word lies inside or the walk reaches band 0 or 15 of the stored range. A write that lands during a walk starts again from its own stored band.
 
-Acquisition is a slew of 256 ps a cycle with the integral frozen, then gears that halve the proportional step down to the trimmed tracking step, then tracking. `lock` is set after two good 32-cycle windows (8 to 24 `up`, no run over 16, `efm_clk` count within one count of 32N/d).
+Acquisition is a slew of 256 ps a cycle with the integral frozen, then gears that halve the proportional step down to the tracking step, then tracking. `lock` is set after two good 32-cycle windows (8 to 24 `up`, no run over 16, `efm_clk` count within one count of 32N/d).
 
 | Event in lock | Detected by | Then |
 |---|---|---|
@@ -26,6 +27,17 @@ Acquisition is a slew of 256 ps a cycle with the integral frozen, then gears tha
 | `efm_clk` count more than two counts from 32N/d | one window | the word sits on the integral for one window with the divider in reset, the integral moves by that window's error (8192/D word units a count), the divider is released and the slew runs |
 | integer part of the word at 1 or 61 | one edge | slew |
 | no lock for 8 us | | `out_en` falls and the ratio is searched again |
+
+## Loop-gain trim
+
+The tracking step is held at a loop gain of 88/1024 a reference cycle, which gives a tracking bandwidth near 1 MHz. In tracking with `lock` set, `gain_trim` adds a sequence of ±A word units from a 23-bit LFSR (x^23 + x^18 + 1, fixed seed) to the filter's word, and from the seventh such edge on sums, every edge, the tracking step times the disagreements of `up` with the bits applied 4 to 7 edges before. A window's sum is 4 A W times the loop gain, so at its end the step falls by a share of itself where the sum exceeds the threshold of 88/1024 and rises otherwise. The step has four fraction bits, the proportional step of an edge is its integer part plus the carry of a 4-bit accumulator, and the integral step is the step itself in integral units (Ki/Kp = 1/16). The step stays within a half and twice the crossover rule's step from `step_table`, and loads from the stored step of the active ratio, or from the rule where none is stored, at every start and load of the filter.
+
+| Mode | Sequence | Window | Step change | Stored |
+|---|---|---|---|---|
+| calibration (`out_on_lock` low) | ±4 | 4096 locked cycles | 1/8 in the first 8 windows, then 1/16 | mean of the steps after the last 16 of 24 windows |
+| tracking | ±1 | 2^18 locked cycles | 1/32 | the step after every window |
+
+The windows are parameters of `pll_logic`, and the logic bench runs them at 64 and 256 cycles.
 
 A frequency error above 1 % cannot be pulled in by the slew, whose proportional step is 1 % of frequency with the integral frozen, and a 2 % error gives balanced decisions through its cycle slips. The held window measures the whole error even when the step arrived in the middle of the window that cleared `lock`.
 
@@ -35,9 +47,9 @@ A frequency error above 1 % cannot be pulled in by the slew, whose proportional 
 |---|---|---|
 | logic bench, both runs | `make logic-bench` | `failures = 0` |
 | reset test | `make logic-bench` | `reset_unknowns = 0` |
-| mirror against the RTL | `python3 -m pytest tests/test_logic_mirror.py tests/test_logic_cosim.py tests/test_logic_acquisition.py` | 33 passed |
-| acquisition table, 20 seeds | `python3 model/acquisition.py` | worst 3.20 us at tt and ff, 2.40 us at ss, 0 of 4500 runs lost lock again |
-| flip-flops and cell area, typical Liberty (tt, 25 °C, 1.80 V), unplaced | `make logic-area` | 1364 flip-flops, 106,276 um² |
+| mirror against the RTL | `python3 -m pytest tests/test_logic_mirror.py tests/test_logic_cosim.py tests/test_logic_acquisition.py` | 38 passed |
+| acquisition table at the crossover rule's step, 20 seeds | `python3 model/acquisition.py` | worst 3.20 us at tt and ff, 2.40 us at ss, 0 of 4500 runs lost lock again |
+| flip-flops and cell area, typical Liberty (tt, 25 °C, 1.80 V), unplaced | `make logic-area` | 1601 flip-flops, 126,076 um² |
 | `efm_clk` setup slack, slow Liberty, 3.6 ns, 5 % derate | `make efm-timing` | −0.942 ns, on the modulator's recurrence |
 
 The logic bench's lock cases, at N = 16 from the tt calibration with `out_en` watched:
@@ -45,12 +57,13 @@ The logic bench's lock cases, at N = 16 from the tt calibration with `out_en` wa
 | Case | Result |
 |---|---|
 | DCO 2 % fast, then back | `lock` cleared within two windows, regained 2.4 us and 3.2 us after the fall |
-| reference phase step of +3 ns and −3 ns | `lock` cleared by the count of `up` and regained, word frequency within 0.445 % |
+| reference phase step of +3 ns and −3 ns | `lock` cleared by the count of `up` and regained, word frequency within 0.443 % |
 | all 72 ratio changes | slowest relock 2537.5 ns from the write |
+| calibration of every ratio at tt | trimmed tracking steps of 4.06 to 9.06 word units |
 | start-up | `filter_bypass` high from `bias_en` for the 80-cycle wait of the bench (800 in the second run) |
 | every range change, including the in-lock range step | the change reaches the DCO inside a pulse that ends 40 cycles after it |
 
-The figures are from commit 46ae645.
+The figures are from commit 7982ebf, whose bench detector sees 8 ps rms of white time error.
 
 The relock time depends on where the write falls against the 32-cycle windows, because `lock` is set only at the end of a later window. A shift of the calibration's timing alone moved the relock from N = 10 to 13 to 4137.5 ns (section Design failures), and a run of the present logic at ff took about 4.2 us for the same change. The relock row therefore fails for some write timings and stands in signoff/pending as `relock`.
 
