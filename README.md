@@ -49,31 +49,31 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 | divider count errors at ss, 1.71 V and -40 °C | 0 | | 0 | | `divider`, schematic |
 | phase detector offset, 20 mismatch samples | ±10 ps | -0.75 to 6.56 | | | `bbpd`, schematic |
 | lock reached and held | 1 | 1 | 1 | 1 | `loop`, settling and transistor runs |
-| deterministic TIE at 640 MHz | at most 40 ps | 23.2 | 18.6 | 21.1 | `loop`, settling run |
+| deterministic TIE at 640 MHz | at most 40 ps | 25.1 | 18.7 | 24.6 | `loop`, settling run |
 | tile-rail power at 640 MHz | at most 14 mW | 5.68 | | | `loop`, transistor run (analog blocks and kit drivers, logic not included, spine not driven) |
 | model against the transistor run, share of the start error | at most 20 % | 3.5 | 1.5 | 3.9 | `loop`, model from the transistor run's state |
-| worst relock over 72 ratio changes and 20 seeds | at most 4 us | 2.50 | 2.48 | 2.53 | `model` (pending, fails for some write timings) |
+| worst relock over 72 ratio changes and 20 seeds | at most 4 us | 2.50 | 2.48 | 2.48 | `model` (pending, fails for some write timings) |
 | worst relock after a 20 K change since calibration | at most 4 us | 2.50 | 2.50 | 3.27 | `model` |
 | changes without relock in 10 us after the die moves to -40 or 125 °C since calibration, the logic's codes, 5 seeds | none over 4 us | 3 of 720 | 10 of 360 | 156 of 360 | `model` (pending) |
-| tracking bandwidth, ratio farthest from 1 MHz | 0.65 to 1.35 MHz | 2.153 | 1.547 | 2.564 | `model` (pending) |
-| lock drops in the model's noisy runs | 0 | 2 | 6 | 1 | `model` (pending) |
-| random jitter, 10 kHz to 20 MHz at 640 MHz | at most 15 ps | 6.1 | 11.0 | 5.3 | `model`, estimate from simulated sensitivities and device noise |
+| tracking bandwidth from tones on the reference phase, ratio farthest from 1 MHz | 0.65 to 1.35 MHz | 0.769 | 0.828 | 0.842 | `model` (0.77 to 1.10 over every ratio) |
+| lock drops in the model's noisy runs | 0 | 7 | 7 | 5 | `model` (pending) |
+| random jitter, 10 kHz to 20 MHz at 640 MHz | at most 15 ps | 8.1 | 11.0 | 8.2 | `model`, estimate from simulated sensitivities and device noise |
 | DCO phase noise at 1 MHz from 640 MHz: total, shared bias lines, each stage's own devices, `vreg` | total at most -103 dBc/Hz at tt and -100 at every corner, shared lines at most -109 | -100.4, -117.5, -103.2, -103.9 dBc/Hz | -98.6, -114.0, -102.2, -101.3 dBc/Hz | -102.1, -120.0, -103.9, -107.1 dBc/Hz | `dco_noise`, estimate from simulated sensitivities and device noise (total pending) |
 | DCO phase noise of the shared bias lines at 100 kHz | at most -79 dBc/Hz | -89.3 | -89.2 | -88.6 | `dco_noise`, estimate |
 | fine DAC codes not rising, 640 MHz band, operating points | 0 | 0 | 0 | 0 | `dac`, schematic |
 | steps of 1/256 code at which the dithered DAC falls, 640 MHz band | 0 | 0 | 0 | 0 | `dac`, schematic operating points and the delay of a unit switched in |
 | fine step of 8 codes up and back, largest gap of an eight-period mean from the settled change, 25 ns to 2 us after the edge | at most 10 % | 14.9 * | 21.8 * | 9.4 * | `make fine-step`, outside CI (pending) |
-| noiseless TIE, worst ratio and constant fraction | at most 40 ps | 46.7 | 49.9 | 43.3 | `model` (pending) |
-| largest dither tone within 1 MHz (stretch) | at most -60 dBc | -56.2 | -54.5 | -55.9 | `model` |
-| TIE of a long noiseless run at N = 16, worst constant fraction (stretch) | at most 40 ps | 28.8 | 28.4 | 33.4 | `model` |
+| noiseless TIE, worst ratio and constant fraction | at most 40 ps | 42.4 | 46.3 | 39.2 | `model` (pending) |
+| largest dither tone within 1 MHz (stretch) | at most -60 dBc | -52.6 | -53.0 | -51.4 | `model` |
+| TIE of a long noiseless run at N = 16, worst constant fraction (stretch) | at most 40 ps | 28.2 | 28.9 | 29.3 | `model` |
 | modulator cycle misses, plain and HK cycles at M = 2^9 | 0, 4, 131872229 | 0, 4, 131872229 | | | `dsm`, reference |
 | Price's-theorem floor, published case | -64 ± 0.5 dB | -64.19 | | | `dsm`, closed form |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic`, Icarus |
 | worst lock time of the acquisition table | at most 4 us | 3.20 * | 2.40 * | 3.20 * | `python3 model/acquisition.py`, logic mirror |
 | `efm_clk` setup slack at the slow Liberty, 5 % derate, unplaced | at least 0 ns | | -0.94 * | | `make efm-timing` (pending with the flow rows) |
-| logic flip-flops and cell area at the typical Liberty, unplaced | | 1364, 106,433 um² * | | | `make logic-area` |
+| logic flip-flops and cell area at the typical Liberty, unplaced | | 1601, 126,076 um² * | | | `make logic-area` |
 
-Every row above except those marked * comes from the clean-clone run of .ci/run on commit a45cb40 with an empty HOME, read from its run folders, and so do the noise at `vreg` at tt and the output impedance. The noise at `vreg` at ss and ff, which no row judges, is from `signoff sim signoff/pll.toml regulator_noise` on commit 5d9c676. The run took 29.4 minutes on 8 cores and 159.3 CPU minutes (spec stage 24.2, faults 4.1, all four faults caught, the lock comparison passed) and ended SIGNOFF OPEN, with every miss on the pending list (CPU by bench and corner in the CI time note). Figures marked * come from `make fine-step` (commit 5d9c676), `python3 model/acquisition.py`, `make efm-timing` and `make logic-area` (commit 5d5ea4e) on the present logic.
+Every row above except those marked * comes from the clean-clone run of .ci/run on commit 43bbe70 with an empty HOME, read from its run folders, and so do the noise at `vreg` at tt and the output impedance. The noise at `vreg` at ss and ff, which no row judges, is from `signoff sim signoff/pll.toml regulator_noise` on commit 5d9c676. The run took 22.5 minutes on 8 cores and 128.8 CPU minutes (spec stage 17.9, faults 3.8, all four faults caught, the lock comparison passed) and ended SIGNOFF OPEN with 37 of 46 spec items passed, every miss on the pending list (CI time note). Figures marked * come from `make fine-step` (commit 5d9c676), `python3 model/acquisition.py` (commit 7982ebf), `make efm-timing` (commit 5d5ea4e) and `make logic-area` (commit 7982ebf).
 
 The sign-off corners pair ff with -40 °C. At the crossings (ss, 1.71 V and -40 °C, ff, 1.71 V and 125 °C, and tt with passives high and low) the DCO, band change, supply, regulator and reference filter benches meet their rows, except `dco_drift` at ff, 1.71 V and 125 °C (-6.25 %). The DCO spans 260.6 to 1025.4 MHz at ff, 1.71 V and 125 °C and 145.3 to 687.7 MHz at ss and -40 °C (crossings note).
 

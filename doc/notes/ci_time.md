@@ -4,23 +4,23 @@
 
 ## Clean-clone run
 
-The clean-clone run of .ci/run on commit a45cb40, cloned beside the shared folder so that the lock comparison ran, with an empty HOME and nothing else on the machine (`/usr/bin/time -v bash .ci/run`), took 29.4 minutes and 159.3 CPU minutes: the spec stage 24.2 minutes, the faults 4.1 and pytest with the venv about 1. It ended SIGNOFF OPEN with the lock comparison passed and every fault caught. CPU minutes of the command benches are from each run folder's cpu_seconds.txt, which books every ngspice process. The plain decks were not sampled in this run, and their rows are from the clean-clone run on commit 7d38759 (samples of /proc every 2 s, which miss at most 2 s of a process). The wall time is within a minute of the 30 minutes allowed on 8 cores.
+The clean-clone run of .ci/run on commit 43bbe70, cloned beside the shared folder so that the lock comparison ran, with an empty HOME and nothing else on the machine (`/usr/bin/time -v bash .ci/run`), took 22.5 minutes and 128.8 CPU minutes: the spec stage 17.9 minutes, the faults 3.8 and pytest with the venv about 1. It ended SIGNOFF OPEN with the lock comparison passed and every fault caught. Every bench that this run shares with the run on commit a45cb40 (29.4 minutes, 159.3 CPU minutes) used 20 to 35 % less CPU on unchanged decks, so the machine ran faster than on that day, and the two totals are no measure of a change. CPU minutes of the command benches are from each run folder's cpu_seconds.txt, which books every ngspice process. The plain decks were not sampled in this run, and their rows are from the clean-clone run on commit 7d38759 (samples of /proc every 2 s, which miss at most 2 s of a process). The model bench's own Python, outside these figures, took 2.4 to 2.5 CPU minutes a corner with the loop-gain trim's calibration windows and the injected tones, against 0.9 before them.
 
 | Bench | tt | ss | ff | Largest process |
 |---|---|---|---|---|
-| `loop` (search, transistor run, settling run) | 13.8 | 9.3 | 18.5 | transistor run at ff, 8.8 |
-| `model` (block decks, up to four at once) | 6.6 | 4.5 | 12.3 | `tuning0` at ff, 2.2 |
-| `dco` (table, then the stored codes at -40 and 125 °C) | 4.3 | 4.1 | 7.0 | the table at ff, 5.5 |
-| `supply` (search, 640 and 320 MHz runs) | 3.6 | 3.2 | 4.6 | 320 MHz run at ff, 1.6 |
-| `divider` (250, 640 and 1000 MHz runs) | 3.4 | 3.3 | 5.2 | 250 MHz at ff, 2.3 |
-| `dac` | 1.3 | 1.2 | 2.8 | DAC operating points at ff, 0.6 |
-| `dco_noise` | 1.7 | 1.6 | 3.1 | impulse sensitivity at ff, 1.5 |
+| `loop` (search, transistor run, settling run) | 9.2 | 6.4 | 13.7 | transistor run at ff, 6.0 |
+| `model` (block decks, up to four at once) | 4.6 | 3.2 | 9.6 | `tuning0` at ff, 1.6 |
+| `dco` (table, then the stored codes at -40 and 125 °C) | 3.2 | 3.0 | 5.3 | the table at ff, 4.0 |
+| `supply` (search, 640 and 320 MHz runs) | 2.8 | 2.7 | 3.5 | 320 MHz run at ff, 1.1 |
+| `divider` (250, 640 and 1000 MHz runs) | 2.6 | 2.4 | 3.9 | 250 MHz at ff, 1.7 |
+| `dac` | 1.0 | 0.9 | 2.5 | DAC operating points at ff, 0.6 |
+| `dco_noise` | 1.6 | 1.5 | 2.6 | impulse sensitivity at ff, 1.1 |
 | `load_step` (run on commit 7d38759) | 1.8 | 1.9 | 3.3 | the ff deck, 3.3 |
 | `band_change` (run on commit 7d38759) | 0.4 | 0.4 | 0.9 | |
 | `bbpd`, 20 samples (run on commit 7d38759) | 7.1 | | | 0.4 a sample |
-| `logic` (Icarus, run on commit 7d38759) | 3.2 | | | 2.6 |
+| `logic` (Icarus, run on commit 7d38759; 3.4 on commit 7982ebf with the trim, timed beside other runs) | 3.2 | | | 2.6 |
 | level shifter, regulator, reference filter, regulator noise, dsm | under 0.2 each | | | |
-| faults, all four | 4.1 minutes of wall time in all | | | |
+| faults, all four | 3.8 minutes of wall time in all | | | |
 
 The loop bench at ff sets the spec stage, because its three processes run in turn (each takes its start from the one before). The model bench's Python is not in these figures.
 
