@@ -24,7 +24,6 @@ GEAR_CYCLES = 8
 GEAR_CROSSINGS = 2
 GEAR_HOLD = 3
 GEAR_INTEGRAL_SHIFT = 4
-TRACK_INTEGRAL_SHIFT = 3
 SLEW_PS = 256
 GENTLE_PS = 64
 
@@ -108,12 +107,11 @@ RECIPROCAL = {count: ((1 << RECIPROCAL_BITS) + count // 2) // count for count in
 
 @dataclass(frozen=True)
 class Steps:
-    """Steps of one ratio: proportional steps in word LSBs, integral step in integral LSBs (1/256 of a word LSB),
-    and the clamped trim count they come from."""
+    """Proportional steps of one ratio in word LSBs, the tracking step by the crossover rule, and the clamped
+    trim count they come from."""
     slew: int
     gentle: int
     track: int
-    integral: int
     count: int
 
 
@@ -131,14 +129,14 @@ def trimmed_steps(trim_count, ratio):
     """Steps the logic derives from a trim count at a ratio (counts outside 8..63 are clamped).
 
     The slew is 256 ps a reference period, SLEW_UNIT * N / count word units, the gentle step a
-    quarter of it, and the tracking step the share of the slew that gives the target bandwidth.
+    quarter of it, and the tracking step the crossover rule's share of the slew, where the loop-gain trim starts.
     """
     if ratio not in RATIOS:
         raise ValueError(f"ratio {ratio} outside 8..16")
     count = min(max(int(trim_count), TRIM_MIN), TRIM_MAX)
     slew = min((SLEW_UNIT * ratio * RECIPROCAL[count] + (1 << 15)) >> 16, (1 << STEP_WIDTH) - 1)
     track = max((slew * TRACK_FRACTION[ratio] + (1 << 15)) >> 16, TRACK_MIN)
-    return Steps(slew=slew, gentle=slew >> 2, track=track, integral=track << TRACK_INTEGRAL_SHIFT, count=count)
+    return Steps(slew=slew, gentle=slew >> 2, track=track, count=count)
 
 
 class GainTrim:

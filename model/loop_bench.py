@@ -785,7 +785,7 @@ def closed_loop(corner, report):
                   f"{switch_s * 1e15:.1f} fs a fine unit switched in")
     trim = logic_mirror.trim_count(hz_per_code, RATIO)
     steps = logic_mirror.trimmed_steps(trim, RATIO)
-    report.append(f"gain trim count {trim}: slew {steps.slew}, tracking {steps.track}, integral {steps.integral}")
+    report.append(f"gain trim count {trim}: slew {steps.slew}, crossover rule's tracking step {steps.track}")
 
     expected_step = steps.slew / 256 * hz_per_code / (RATIO * REFERENCE_HZ) / REFERENCE_HZ
     with open(corner.folder / "loop_state.pkl", "wb") as stream:

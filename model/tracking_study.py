@@ -25,14 +25,15 @@ def what_if_spectrum(spectrum, shared_db=0.0, corner_hz=None, white_db=0.0):
                           tuple(float(v) for v in np.asarray(spectrum.shared) * factor))
 
 
-def set_trim(dco_sigma_ps=None, bandwidth_per_beta_over_sigma_hz=None, integral_shift=None):
-    """Rebuild the mirror's tracking fractions for another trim target, as the study's what-if."""
+def set_trim(dco_sigma_ps=None, bandwidth_per_beta_over_sigma_hz=None, loop_gain=None):
+    """Rebuild the mirror's crossover-rule fractions, where the loop-gain trim starts, and its target, as the
+    study's what-if."""
     if dco_sigma_ps is not None:
         logic_mirror.DCO_SIGMA_S = dco_sigma_ps * 1e-12
     if bandwidth_per_beta_over_sigma_hz is not None:
         logic_mirror.BANDWIDTH_PER_BETA_OVER_SIGMA_HZ = bandwidth_per_beta_over_sigma_hz
-    if integral_shift is not None:
-        logic_mirror.TRACK_INTEGRAL_SHIFT = integral_shift
+    if loop_gain is not None:
+        logic_mirror.LOOP_GAIN = loop_gain
     for ratio in logic_mirror.RATIOS:
         beta = logic_mirror.tracking_beta_s(ratio)
         logic_mirror.TRACK_FRACTION[ratio] = round(beta / (logic_mirror.SLEW_PS * 1e-12) * (1 << 16))
@@ -49,7 +50,9 @@ def study(blocks, shared_db=0.0, corner_hz=None, seeds=model_bench.SEEDS, relock
     loop_noise = model_bench.noise_for(dco, blocks["detector"])
     stored = model_bench.calibrate(oscillator, shares, loop_noise)
     loops = {ratio: model_bench.loop_figures(oscillator, shares, stored, loop_noise, ratio) for ratio in model_bench.RATIOS}
-    bandwidths = {ratio: loops[ratio][0]["bandwidth_hz"] for ratio in model_bench.RATIOS}
+    bandwidths = {ratio: model_bench.injected_bandwidth(oscillator, stored[ratio], ratio, loop_noise)[0]
+                  for ratio in model_bench.RATIOS}
+    inferred = {ratio: loops[ratio][0]["bandwidth_hz"] for ratio in model_bench.RATIOS}
     sigmas = {ratio: loops[ratio][0]["sigma_s"] for ratio in model_bench.RATIOS}
 
     loop_16, gain_16, _ = loops[16]
@@ -60,9 +63,11 @@ def study(blocks, shared_db=0.0, corner_hz=None, seeds=model_bench.SEEDS, relock
     _, _, rms = noise.jitter_by_source(loop_16, dco, modulator, loop_noise.detector_s)
     result = {"dco_noise_100khz_dbc": float(noise.single_sideband_dbc(dco, 16 * F_REF, [1e5])[0]),
               "dco_noise_1mhz_dbc": float(noise.single_sideband_dbc(dco, 16 * F_REF, [1e6])[0]),
-              "tracking_steps": {ratio: stored[ratio]["steps"].track for ratio in model_bench.RATIOS},
+              "tracking_steps": {ratio: stored[ratio]["trim_step"] / (1 << logic_mirror.STEP_FRACTION_BITS)
+                                 for ratio in model_bench.RATIOS},
               "calibration_misses": sum(1 for entry in stored.values() if not entry["locked"]),
               "bandwidth_mhz": {ratio: value / 1e6 for ratio, value in bandwidths.items()},
+              "bandwidth_sigma_mhz": {ratio: value / 1e6 for ratio, value in inferred.items()},
               "sigma_ps": {ratio: value * 1e12 for ratio, value in sigmas.items()},
               "rj_ps": {name: value * 1e12 for name, value in rms.items()}}
     if relock:
@@ -82,13 +87,13 @@ def main():
     parser.add_argument("--shared-db", type=float, default=0.0, help="what-if scale of the DCO's shared noise")
     parser.add_argument("--corner-hz", type=float, help="what-if two-pole roll-off of the shared noise")
     parser.add_argument("--white-db", type=float, default=0.0, help="what-if scale of the stages' own white noise")
-    parser.add_argument("--dco-sigma-ps", type=float, help="what-if DCO share of sigma in the trim target")
-    parser.add_argument("--bandwidth-per-beta", type=float, help="what-if bandwidth per beta/sigma in the trim, Hz")
-    parser.add_argument("--integral-shift", type=int, help="what-if Ki/Kp = 2^shift / 256 in tracking")
+    parser.add_argument("--dco-sigma-ps", type=float, help="what-if DCO share of sigma in the crossover rule")
+    parser.add_argument("--bandwidth-per-beta", type=float, help="what-if bandwidth per beta/sigma in the rule, Hz")
+    parser.add_argument("--loop-gain", type=int, help="what-if target of the loop-gain trim, in 1/1024 a cycle")
     parser.add_argument("--seeds", type=int, default=model_bench.SEEDS)
     parser.add_argument("--no-relock", action="store_true")
     arguments = parser.parse_args()
-    set_trim(arguments.dco_sigma_ps, arguments.bandwidth_per_beta, arguments.integral_shift)
+    set_trim(arguments.dco_sigma_ps, arguments.bandwidth_per_beta, arguments.loop_gain)
     blocks = json.loads((Path(arguments.folder) / "model_blocks.json").read_text())
     result = study(blocks, arguments.shared_db, arguments.corner_hz, arguments.seeds, not arguments.no_relock, arguments.white_db)
     print(json.dumps({"corner": blocks["corner"], **vars(arguments), **result}, indent=1))

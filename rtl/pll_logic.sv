@@ -51,7 +51,6 @@ module pll_logic #(
   logic [11:0] slew_step;
   logic [11:0] gentle_step;
   logic [11:0] track_step;
-  logic [15:0] integral_step;
   logic        calibrating;
   logic        coarse;
   logic [11:0] trim_start;
@@ -125,8 +124,7 @@ module pll_logic #(
     .ratio         (loop_ratio),
     .slew_step     (slew_step),
     .gentle_step   (gentle_step),
-    .track_step    (track_step),
-    .integral_step (integral_step)
+    .track_step    (track_step)
   );
 
   loop_core #(

@@ -5,14 +5,12 @@ module step_table (
   input  logic [4:0]  ratio,
   output logic [11:0] slew_step,
   output logic [11:0] gentle_step,
-  output logic [11:0] track_step,
-  output logic [15:0] integral_step
+  output logic [11:0] track_step
 );
 
   localparam int TRIM_MIN = 8;
   localparam int TRIM_MAX = 63;
   localparam int SLEW_UNIT = 2684;
-  localparam int TRACK_INTEGRAL_SHIFT = 3;
 
   logic [5:0]  count;
   logic [16:0] reciprocal;
@@ -37,7 +35,8 @@ module step_table (
   assign slew_step = (slew_product[33:16] > 18'd4095) ? 12'd4095 : slew_product[27:16];
   assign gentle_step = slew_step >> 2;
 
-  // tracking step as a share of the slew, 2^16 beta / 256 ps, for 1 MHz at each ratio's noise
+  // crossover rule's tracking step as a share of the slew, 2^16 beta / 256 ps, where the
+  // loop-gain trim starts and around which it is bounded
   always_comb begin
     case (ratio)
       5'd8:    track_fraction = 9'd404;
@@ -54,6 +53,5 @@ module step_table (
 
   assign track_product = 21'(slew_step) * 21'(track_fraction) + 21'd32768;
   assign track_step = (track_product[20:16] == 5'd0) ? 12'd1 : 12'(track_product[20:16]);
-  assign integral_step = 16'(track_step) << TRACK_INTEGRAL_SHIFT;
 
 endmodule

@@ -20,7 +20,6 @@ module tb_loop_core;
 
   logic [9:0]  efm_count;
   logic [11:0] slew_step, gentle_step, track_step;
-  logic [15:0] integral_step;
   logic [13:0] word;
   logic        lock, lock_set, lock_lost, running, tracking;
   logic [11:0] trim_step;
@@ -31,8 +30,7 @@ module tb_loop_core;
     .ratio         (ratio),
     .slew_step     (slew_step),
     .gentle_step   (gentle_step),
-    .track_step    (track_step),
-    .integral_step (integral_step)
+    .track_step    (track_step)
   );
 
   count_crossing #(.WIDTH(10)) counter (
@@ -95,7 +93,7 @@ module tb_loop_core;
           ratio = 5'(n);
           trim_count = 8'(c);
           #1;
-          $display("steps %0d %0d %0d %0d %0d %0d", n, c, slew_step, gentle_step, track_step, integral_step);
+          $display("steps %0d %0d %0d %0d %0d", n, c, slew_step, gentle_step, track_step);
         end
       $display("done");
       $finish;

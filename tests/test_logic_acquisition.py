@@ -29,7 +29,6 @@ def test_trimmed_steps_hold_their_times(ratio, lsb):
     assert steps.slew * unit_s == pytest.approx(256e-12, rel=0.04)
     assert steps.gentle * unit_s == pytest.approx(64e-12, rel=0.04)
     assert steps.track * unit_s == pytest.approx(mirror.tracking_beta_s(ratio), rel=0.2)
-    assert steps.integral == steps.track << mirror.TRACK_INTEGRAL_SHIFT
 
 
 def test_trimmed_steps_follow_the_gain_and_clamp():

@@ -139,11 +139,11 @@ def test_cases_reach_every_phase():
 
 
 def test_step_table_matches_trimmed_steps(testbench):
-    rows = parse(testbench("+table"), "steps", 6)
+    rows = parse(testbench("+table"), "steps", 5)
     assert len(rows) == 9 * 81
-    for ratio, count, slew, gentle, track, integral in rows:
+    for ratio, count, slew, gentle, track in rows:
         steps = mirror.trimmed_steps(count, ratio)
-        assert (slew, gentle, track, integral) == (steps.slew, steps.gentle, steps.track, steps.integral), (ratio, count)
+        assert (slew, gentle, track) == (steps.slew, steps.gentle, steps.track), (ratio, count)
 
 
 def test_parse_rejects_garbled_and_short_output():
