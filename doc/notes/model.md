@@ -12,20 +12,7 @@ The DCO's noise into `ring1` is split by device: the first stage's own devices, 
 
 For `relock_temperature` the model calibrates a second time by the logic's own search, moves each stored band by the shift measured at its stored code to each end of the temperature range, and relocks every ratio change from the drift register learnt at the old ratio, for 5 seeds. A band that no longer holds its ratio counts as no relock, since the model does not step bands.
 
-The calibration runs the logic's loop-gain trim at every ratio through the mirror, as the sequencer does after that ratio's first lock, and stores the mean of the steps after its last 16 windows. Every later run starts from that stored step with the tracking sequence of ±1 unit, whose 2^18-cycle windows no run of the model reaches. The bandwidth is read in tracking from six tones of 2 ps on the reference phase (0.5 to 2.83 MHz, half an octave apart, Schroeder phases, on whole cycles of a 2^17-cycle run from the ratio's stored state), each tone's closed-loop magnitude taken by correlation over the locked samples and the -3 dB point log-interpolated. The -3 dB point of the linearized loop with the detector's gain sqrt(2/π)/σ, σ taken over locked cycles only, is printed beside it. A noisy run that drops lock, or never sets it, adds to `lock_drops`, and a ratio whose tones do not bracket -3 dB prints no bandwidth (0).
-
-## Loop-gain trim
-
-The trim adds a pseudo-random sequence of ±A word units to the word at the DCO and correlates `up` with the sequence bits of 4 to 7 reference edges before, the edges at which a word's step has reached the detector in full and the loop has not yet answered it. A bit of +A speeds the DCO, so the detector answers with fewer `up`. Over a window of W locked cycles the sum of the proportional step times the disagreements of `up` with the four lagged bits is then 4 A W times the loop gain a cycle, the product of the step, the detector's gain and the phase moved by one word unit. At each window's end the step moves by a fixed share of itself toward the sum that a loop gain of 88/1024 gives, within a half and twice the crossover rule's step. The detector's gain is read from the loop itself, so a σ that grows with the corner, the ratio or a lower step is seen.
-
-| | Calibration | Tracking |
-|---|---|---|
-| sequence | ±4 word units | ±1 word unit |
-| window | 4096 locked cycles | 2^18 locked cycles |
-| step change a window | 1/8 for 8 windows, then 1/16 for 16 | 1/32 |
-| stored | mean of the last 16 steps | the step after every window |
-
-The model runs no tracking window. Run once outside the bench, from the calibration's step at N = 16 for eight tracking windows of 2^18 cycles on the block data of section Results, the step moved from 5.69 to between 5.81 and 6.25 at tt, and from 4.94 to between 4.69 and 4.94 at ff, so the tracking trim holds the calibration's step within 10 %. Those runs dropped lock about once every 43 us. The target of 88/1024 was set on the model's bandwidth from σ at the three corners, before the tones were built. A target of 97/1024 gave 1.00 to 1.41 MHz at ff and 0.77 to 1.41 MHz at tt over the ratios (model reruns from the block data of the runs in section Results).
+The calibration runs the logic's loop-gain trim at every ratio through the mirror, as the sequencer does after that ratio's first lock, and stores the mean of the steps after its last 16 windows (loop logic note, section Loop-gain trim; its bandwidth and failures are in the note on the loop-gain trim). Every later run starts from that stored step with the tracking sequence of ±1 unit, whose 2^18-cycle windows no run of the model reaches. The bandwidth is read in tracking from six tones of 2 ps on the reference phase (0.5 to 2.83 MHz, half an octave apart, Schroeder phases, on whole cycles of a 2^17-cycle run from the ratio's stored state), each tone's closed-loop magnitude taken by correlation over the locked samples and the -3 dB point log-interpolated. The -3 dB point of the linearized loop with the detector's gain sqrt(2/π)/σ, σ taken over locked cycles only, is printed beside it. A noisy run that drops lock, or never sets it, adds to `lock_drops`, and a ratio whose tones do not bracket -3 dB prints no bandwidth (0).
 
 ## Noise check
 
@@ -40,7 +27,7 @@ The quiet run's floor is 1.4e-17 /Hz. On the first DCO, whose starver reference 
 
 ## Results
 
-The figures are from the model rerun (`python3 model/model_bench.py --replay FOLDER`) on commit 01aaaba from the block data of `signoff sim signoff/pll.toml model` at each corner on commit 7982ebf, whose block decks are those of commit f9fae2e. Random jitter is an estimate from simulated sensitivities and device noise.
+The figures are from the clean-clone run of .ci/run on commit 43bbe70, equal in every printed digit to the model reruns (`python3 model/model_bench.py --replay FOLDER`) on commit 01aaaba from the block data of `signoff sim signoff/pll.toml model` at each corner on commit 7982ebf. Random jitter is an estimate from simulated sensitivities and device noise.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
@@ -57,7 +44,7 @@ The figures are from the model rerun (`python3 model/model_bench.py --replay FOL
 | `spur_dbc` | at most -60 dBc | -52.6 | -53.0 | -51.4 |
 | `detector_offset_ps`, `detector_noise_ps` | | 1.44, 0.032 | 0.03, 1.22 | 1.16, 0.024 |
 
-The tones read the closed loop at 1.1 to 1.5 at 0.5 MHz, a peak from the loop's latency and the integral path. The bandwidth from σ spreads twice as far over the ratios, because near the slew limit the detector's error is heavy-tailed and σ reads the gain low where the tones and the trim's correlation see it on target. The lower steps let more of the DCO's flicker through, so the lock drops rose from 2, 6 and 1 at the crossover rule's steps, whose bandwidth from σ was 1.14 to 2.15, 0.61 to 1.55 and 1.54 to 2.56 MHz. The model took 2.3 to 2.4 minutes of CPU a corner.
+The tones read the closed loop at 1.1 to 1.5 at 0.5 MHz, a peak from the loop's latency and the integral path. The bandwidth from σ spreads twice as far over the ratios, because near the slew limit the detector's error is heavy-tailed and σ reads the gain low where the tones and the trim's correlation see it on target. The lower steps let more of the DCO's flicker through, so the lock drops rose from 2, 6 and 1 at the crossover rule's steps, whose bandwidth from σ was 1.14 to 2.15, 0.61 to 1.55 and 1.54 to 2.56 MHz. The model took 2.4 to 2.5 minutes of CPU a corner.
 
 ## Fine step
 
@@ -76,9 +63,3 @@ The fine step bench runs outside CI (`make fine-step`), and its figures, its fit
 **Ratios that never lock.** With the step lag in the loop the tt bench stopped with no locked cycle at N = 12. Such a ratio now gives no bandwidth and counts as a drop, so the rows fail instead of the bench.
 
 **Trim constant from the model's own bandwidth.** The -3 dB point of the linearized loop at Ki/Kp = 1/16 with the loop's latency gives β/σ of 0.091 to 0.095, about half the step of the crossover rule (finding 46 of the design review). At Ki/Kp = 1/32 that step dropped lock 131 and 99 times on the logic bench's 30 K ramps at N = 16 and 12 (`make logic-bench`, commit 31aa19c). At 1/16 the ramps held, but on the present noisy DCO the halved step made 162 of 4500 runs of the acquisition table lose lock again and relocked the logic bench's 3 ns phase wander only at its 4 us limit (commit 40204e3 merged with the logic's lock rules). The crossover rule was kept until the DCO was quiet.
-
-**Trim constant on the quiet DCO.** With the range capacitors the DCO's σ at N = 16 is 6.7 to 6.9 ps at tt and ff, and the crossover rule's steps give a bandwidth of 1.14 to 2.15 MHz at tt and 1.54 to 2.56 MHz at ff over the ratios. Lower steps let more of the DCO's flicker through, so σ grows and the bandwidth falls faster than the step. At ff, with the constant raised from 5.1 to 6.3, 7.3, 8.9 and 10.2 MHz per unit of β/σ, the bandwidth over the ratios was 1.01 to 2.09, 0.62 to 1.45, 0.43 to 0.96 and 0.38 to 0.71 MHz, and the lock drops 3, 8, 18 and 19 against 1 (`signoff sim signoff/pll.toml model --corner ff` on commit 5d9c676 with the constant changed in the mirror). No constant held every ratio within 0.65 to 1.35 MHz. The loop-gain trim now holds the bandwidth (section Loop-gain trim).
-
-**Loop-gain trim in a noiseless bench.** The logic bench's detector was noiseless, so the limit cycle set the detector's gain in proportion to the step, and the trim ran to its lower bound of half the rule at most ratios. With Ki/Kp = 1/32 the integral could then no longer follow the bench's 30 K ramps, which dropped lock 198 and 240 times beside the moves, and one relock took 4137.5 ns (`make logic-bench` with 16 calibration windows and the last step stored). The bench's detector now sees 8 ps rms of white time error, tracking runs at Ki/Kp = 1/16, whose integral slews twice as fast, and the bench passes with trimmed steps of 3.9 to 9.0 word units.
-
-**Last step stored.** Storing the step after the last of 16 calibration windows left it wandering with each window's estimate, and at ff the bandwidth from σ over the ratios spread from 0.57 to 1.26 MHz at a target of 91/1024 (model rerun from the ff block data). Steps of 1/8 in the first 8 windows and the mean of the last 16 gave 0.66 to 1.00 MHz at the same target.
