@@ -29,7 +29,7 @@ set_load 0.01 [all_outputs]
 # first stage, and the sources hold for a whole reference period, so those paths get two
 # efm_clk periods less a margin for the toggle's own path and the two trees' skew.
 set toggle_stage [get_cells -regexp {codes\.toggle_sync\[0\].*}]
-set code_bank [get_cells {codes.frac* codes.band_pending* codes.range_pending* codes.down_pending* codes.hold_pending* codes.up_pending* codes.up2_pending*}]
+set code_bank [get_cells {codes.frac* codes.band_taken* codes.range_taken* codes.whole_taken*}]
 set_max_delay 3.5 -ignore_clock_latency -from [get_clocks ref] -to $toggle_stage
 set_max_delay 6.5 -ignore_clock_latency -from [get_clocks ref] -to $code_bank
 set_false_path -hold -from [get_clocks ref] -to [concat $toggle_stage $code_bank]

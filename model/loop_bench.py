@@ -494,6 +494,8 @@ TRANSISTOR_CYCLES = 10
 SETTLING_STEP_S = 200e-12
 # the restore path writes the stored state on the third and fourth edges, which a shorter wait would miss
 STARTUP_CYCLES = 2
+# reference cycles from the end of that wait to the divider's release on the restore path
+RELEASE_CYCLES = 9
 START_CYCLES = 20
 START_MATCH = 1e-3
 
@@ -744,7 +746,7 @@ def stage_main(name):
         inputs = pickle.load(stream)
     stored, state, trim = inputs["stored"], inputs["state"], inputs["trim"]
     if name == "transistor":
-        stop = (STARTUP_CYCLES + 7 + TRANSISTOR_CYCLES) / REFERENCE_HZ
+        stop = (STARTUP_CYCLES + RELEASE_CYCLES + TRANSISTOR_CYCLES) / REFERENCE_HZ
         waves = transistor_run(corner, state, stored["settled"], stop, SHORT_VECTORS, "transistor", trim)
         result = transistor_figures(waves, corner.vdd, inputs["expected_step"], inputs["settled_hz"])
     elif name == "settling":

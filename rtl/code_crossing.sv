@@ -21,11 +21,17 @@ module code_crossing #(
   logic       toggle;
   logic [2:0] toggle_sync;
   logic       take;
+  logic [3:0] band_taken;
+  logic [1:0] range_taken;
+  logic [5:0] whole_taken;
+  logic [LATENCY-3:0][11:0] line;
+  logic [3:0] band_lined;
+  logic [1:0] range_lined;
   logic [5:0] whole;
-  logic [5:0] source_down;
-  logic [5:0] source_hold;
-  logic [5:0] source_up;
-  logic [5:0] source_up2;
+  logic [5:0] lined_down;
+  logic [5:0] lined_hold;
+  logic [5:0] lined_up;
+  logic [5:0] lined_up2;
   logic [5:0] fine_down;
   logic [5:0] fine_hold;
   logic [5:0] fine_up;
@@ -60,7 +66,10 @@ module code_crossing #(
   assign take = toggle_sync[2] ^ toggle_sync[1];
 
   // band, range and the integer part wait for the fraction to pass the modulator,
-  // so that a word crossing an integer boundary gives no transient of a whole code
+  // so that a word crossing an integer boundary gives no transient of a whole code.
+  // Each take enters a line that shifts on every efm_clk edge, because a take can follow
+  // the last one within LATENCY edges (N = 8, 9, 13 and 14, the search at /4 and a switch
+  // of efm_sel).
   always_ff @(posedge efm_clk or negedge efm_rst_n) begin
     if (!efm_rst_n)
       apply_delay <= '0;
@@ -70,14 +79,29 @@ module code_crossing #(
 
   assign apply = apply_delay[LATENCY-1];
 
-  // fine for each dither value, clamped to 0..63, formed from the source word
-  // on the crossing path, which has at least two efm_clk periods to settle,
-  // so that only a mux follows the modulator register
-  assign whole = word_source[13:8];
-  assign source_down = (whole == 6'd0) ? 6'd0 : whole - 6'd1;
-  assign source_hold = whole;
-  assign source_up = (whole == 6'd63) ? 6'd63 : whole + 6'd1;
-  assign source_up2 = (whole >= 6'd62) ? 6'd63 : whole + 6'd2;
+  always_ff @(posedge efm_clk or negedge efm_rst_n) begin
+    if (!efm_rst_n) begin
+      band_taken <= 4'd0;
+      range_taken <= 2'd0;
+      whole_taken <= 6'd32;
+      line <= {(LATENCY-2){12'd32}};
+    end else begin
+      if (take) begin
+        band_taken <= band_source;
+        range_taken <= range_source;
+        whole_taken <= word_source[13:8];
+      end
+      line <= {line[LATENCY-4:0], band_taken, range_taken, whole_taken};
+    end
+  end
+
+  // fine for each dither value, clamped to 0..63, formed a stage ahead of the
+  // pending registers, so that only a mux follows the modulator register
+  assign {band_lined, range_lined, whole} = line[LATENCY-3];
+  assign lined_down = (whole == 6'd0) ? 6'd0 : whole - 6'd1;
+  assign lined_hold = whole;
+  assign lined_up = (whole == 6'd63) ? 6'd63 : whole + 6'd1;
+  assign lined_up2 = (whole >= 6'd62) ? 6'd63 : whole + 6'd2;
 
   always_comb begin
     case (dither)
@@ -117,15 +141,15 @@ module code_crossing #(
       fine_up2 <= 6'd34;
       fine <= 6'd32;
     end else begin
-      if (take) begin
+      if (take)
         frac <= word_source[7:0];
-        band_pending <= band_source;
-        range_pending <= range_source;
-        down_pending <= source_down;
-        hold_pending <= source_hold;
-        up_pending <= source_up;
-        up2_pending <= source_up2;
-      end
+
+      band_pending <= band_lined;
+      range_pending <= range_lined;
+      down_pending <= lined_down;
+      hold_pending <= lined_hold;
+      up_pending <= lined_up;
+      up2_pending <= lined_up2;
 
       if (apply) begin
         band <= band_pending;

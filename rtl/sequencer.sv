@@ -101,6 +101,9 @@ module sequencer #(
   localparam logic [5:0] WHOLE_LOW = 6'd6;
   localparam logic [5:0] WHOLE_HIGH = 6'd57;
   localparam int SWITCH_CYCLES = 2;
+  // reference cycles from a code load to the divider's release, because the code crossing
+  // takes up to eight efm_clk periods, 75 ns at /3 of 320 MHz
+  localparam int CODE_CYCLES = 4;
   localparam int BYPASS_CYCLES = 40;
   localparam int CALIBRATION_WINDOWS = 24;
   localparam int COARSE_WINDOWS = 8;
@@ -903,11 +906,13 @@ module sequencer #(
           end
           p <= (active_ratio == 5'd16) ? 4'd0 : {1'b0, active_ratio[2:0]};
           ext <= (active_ratio != 5'd16);
-          switch_count <= 2'(SWITCH_CYCLES - 1);
-          if (select_target == efm_sel)
+          if (select_target == efm_sel) begin
+            switch_count <= 2'(CODE_CYCLES - 2);
             state <= DIVIDER_HOLD;
-          else
+          end else begin
+            switch_count <= 2'(SWITCH_CYCLES - 1);
             state <= SWITCH_SECOND;
+          end
         end
         SWITCH_SECOND: begin
           if (switch_count != 2'd0) begin
@@ -920,12 +925,16 @@ module sequencer #(
               range <= range_target;
               preset_word <= word_target;
               load <= 1'b1;
+              switch_count <= 2'(CODE_CYCLES - 2);
             end
             state <= DIVIDER_HOLD;
           end
         end
         DIVIDER_HOLD: begin
-          state <= RELEASE;
+          if (switch_count != 2'd0)
+            switch_count <= switch_count - 2'd1;
+          else
+            state <= RELEASE;
         end
         RELEASE: begin
           div_rstb <= 1'b1;

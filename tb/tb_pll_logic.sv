@@ -190,6 +190,12 @@ module tb_pll_logic;
     efm_previous = $realtime;
   end
 
+  // the codes must reach the DCO before the divider counts its first cycle
+  always @(posedge div_rstb)
+    if (band !== dut.band_source || range !== dut.range_source || dut.codes.fine_hold !== dut.word[13:8])
+      fail($sformatf("divider released at band %0d, range %0d, whole %0d against %0d, %0d, %0d", band, range,
+                     dut.codes.fine_hold, dut.band_source, dut.range_source, dut.word[13:8]));
+
   // divider released PHASE_ERROR late, counting from the dco phase at that instant
   always @(posedge div_rstb) begin
     #(PHASE_ERROR);

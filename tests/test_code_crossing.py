@@ -19,11 +19,6 @@ ACROSS = (7163, 7198)
 INSIDE = (7063, 7098)
 RATIOS = [8, 9, 10, 13, 14, 16]
 
-# listed miss code_crossing_whole in signoff/pending: a take within LATENCY edges of the
-# last one overwrites its pending codes
-OVERWRITTEN = pytest.mark.xfail(strict=True, reason="listed miss code_crossing_whole")
-OVERLAPPING = [pytest.param(ratio, marks=OVERWRITTEN) if ratio in (8, 9, 13, 14) else ratio for ratio in RATIOS]
-
 
 def alternating(words, band=12, range_=0, cycles=CYCLES, hold=HOLD):
     return [(band, range_, words[(n // hold) % 2]) for n in range(cycles)]
@@ -122,7 +117,7 @@ def crossing(tmp_path_factory):
     return run
 
 
-@pytest.mark.parametrize("ratio", OVERLAPPING)
+@pytest.mark.parametrize("ratio", RATIOS)
 def test_codes_follow_model_path(crossing, ratio):
     rows = crossing(ratio, stepping())
     band, range_, fine, _, dither = model_path(rows)
@@ -132,7 +127,6 @@ def test_codes_follow_model_path(crossing, ratio):
         assert mismatch.size == 0, f"N = {ratio}: {name} differs from the model's path at {mismatch.size} edges"
 
 
-@OVERWRITTEN
 @pytest.mark.parametrize("ratio", [8, 9, 13, 14])
 def test_whole_code_crossing_swing(crossing, ratio):
     across = fine_swing(crossing(ratio, alternating(ACROSS)))

@@ -51,8 +51,8 @@ def test_settling_wrapper_locks_from_the_restored_state(icarus, tmp_path):
     run = subprocess.run(["vvp", "-n", str(image)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stderr
     values = figures(run.stdout)
-    # rst_n rises at 2.1 ns, so edge 10 of ref is at 237.5 ns
-    assert values["release_ns"] == pytest.approx(237.5)
+    # rst_n rises at 2.1 ns, so edge 12 of ref is at 287.5 ns
+    assert values["release_ns"] == pytest.approx(287.5)
     assert "lock_ns" in values and values["lock_ns"] - values["release_ns"] <= 4000.0
     assert "end lock 1 out_en 1" in run.stdout
 
