@@ -342,7 +342,7 @@ The fourth review read the self-calibrating loop, whose DCO was about 20 dB too 
 Fifth review
 ------------
 
-The fifth review read the quiet DCO's sign-off, its clean-clone CI run of 91.4 minutes and 554 CPU minutes on 8 cores, the DCO, regulator and supply netlists and benches, the pending list and the notes, and one reading of the model and the logic. A fresh reading of revision 5 of the plan then found 65 to 69. They are listed here as 57 to 69 in the order the review gave them, and 70 and 71 were found later in the project's own runs. Findings 59 to 61 and 67 belong to the loop-gain trim, which is not built yet.
+The fifth review read the quiet DCO's sign-off, its clean-clone CI run of 91.4 minutes and 554 CPU minutes on 8 cores, the DCO, regulator and supply netlists and benches, the pending list and the notes, and one reading of the model and the logic. A fresh reading of revision 5 of the plan then found 65 to 69. They are listed here as 57 to 69 in the order the review gave them, and 70 to 73 were found later in the project's own runs. Findings 59 to 61 and 67 belong to the loop-gain trim, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -433,3 +433,8 @@ The fifth review read the quiet DCO's sign-off, its clean-clone CI run of 91.4 m
      - ``bandwidth`` missed at ff
      - Loop-gain trim by correlation (finding 59).
      - ``bandwidth`` (``model`` bench).
+   * - 73
+     - At N = 8, 9, 13 and 14 a take overwrote pending codes, so whole codes led their dither (ff, N = 8: under 0.35 MHz).
+     - ``bandwidth`` missed at ff
+     - Five-stage code line, later divider release.
+     - Code crossing test, logic bench.

@@ -75,9 +75,9 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic`, Icarus |
 | worst lock time of the acquisition table | at most 4 us | 3.20 * | 2.40 * | 3.20 * | `python3 model/acquisition.py`, logic mirror |
 | `efm_clk` setup slack at the slow Liberty, 5 % derate, unplaced | at least 0 ns | | -0.94 * | | `make efm-timing` (pending with the flow rows) |
-| logic flip-flops and cell area at the typical Liberty, unplaced | | 1601, 126,076 um² * | | | `make logic-area` |
+| logic flip-flops and cell area at the typical Liberty, unplaced | | 1649, 127,505 um² * | | | `make logic-area` |
 
-Every row above except those marked * comes from the clean-clone run of .ci/run on commit 43bbe70 with an empty HOME, read from its run folders, and so do the noise at `vreg` at tt and the output impedance. The noise at `vreg` at ss and ff, which no row judges, is from `signoff sim signoff/pll.toml regulator_noise` on commit 5d9c676. The run took 22.5 minutes on 8 cores and 128.8 CPU minutes (spec stage 17.9, faults 3.8, all four faults caught, the lock comparison passed) and ended SIGNOFF OPEN with 37 of 46 spec items passed, every miss on the pending list (CI time note). Figures marked † come from the clean-clone run on commit cb2749e, which took 36.5 minutes and 206.5 CPU minutes, over the budget of 30 and 180, with every unchanged deck using 40 to 80 % more CPU than on commit 43bbe70 (CI time note, `ci_time` in signoff/pending). Figures marked * come from `make fine-step` (commit 5d9c676), `python3 model/acquisition.py` (commit 7982ebf), `make efm-timing` (commit 5d5ea4e) and `make logic-area` (commit 7982ebf).
+Every row above except those marked * comes from the clean-clone run of .ci/run on commit 43bbe70 with an empty HOME, read from its run folders, and so do the noise at `vreg` at tt and the output impedance. The noise at `vreg` at ss and ff, which no row judges, is from `signoff sim signoff/pll.toml regulator_noise` on commit 5d9c676. The run took 22.5 minutes on 8 cores and 128.8 CPU minutes (spec stage 17.9, faults 3.8, all four faults caught, the lock comparison passed) and ended SIGNOFF OPEN with 37 of 46 spec items passed, every miss on the pending list (CI time note). Figures marked † come from the clean-clone run on commit cb2749e, which took 36.5 minutes and 206.5 CPU minutes, over the budget of 30 and 180, with every unchanged deck using 40 to 80 % more CPU than on commit 43bbe70 (CI time note, `ci_time` in signoff/pending). Figures marked * come from `make fine-step` (commit 5d9c676), `python3 model/acquisition.py` (commit 7982ebf), `make efm-timing` (commit 5d5ea4e) and `make logic-area` (commit a0ba982).
 
 The sign-off corners pair ff with -40 °C. At the crossings (ss, 1.71 V and -40 °C, ff, 1.71 V and 125 °C, and tt with passives high and low) the DCO, band change, supply, regulator and reference filter benches meet their rows, except `dco_drift` at ff, 1.71 V and 125 °C (-6.25 %). The DCO spans 260.6 to 1025.4 MHz at ff, 1.71 V and 125 °C and 145.3 to 687.7 MHz at ss and -40 °C (crossings note).
 
@@ -91,7 +91,7 @@ Every fine leg switched in brings its drain node's charge from the dump into its
 
 The supply figure is the peak of the period's fitted response to the rail's 10 MHz ripple (the fundamental and two harmonics with a quadratic drift, fitted to four-cycle periods of one rippled run a target, the four-cycle mean's attenuation divided out) plus two standard errors. A standard error of 0.04 % or more, a tenth of the limit, fails the bench, so a run too noisy to judge never passes (supply note).
 
-The tracking bandwidth is held by the logic's loop-gain trim. It adds a small pseudo-random sequence to the word, correlates `up` with it four to seven reference cycles later, and moves each ratio's tracking step toward the loop gain of a 1 MHz bandwidth, first in calibration and then in use. Because the trim reads the detector's gain from the loop, a detector error that grows with the corner or the ratio is seen, which the crossover rule's fixed β/σ could not see. The model reads the bandwidth from six 2 ps tones on the reference phase, as the plan asks, and prints the figure from σ beside it. The lower steps let more of the DCO's flicker through, so the model's noisy runs drop lock more often than at the rule's steps (model note).
+The tracking bandwidth is held by the logic's loop-gain trim. It adds a small pseudo-random sequence to the word, correlates `up` with it four to seven reference cycles later, and moves each ratio's tracking step toward the loop gain of a 1 MHz bandwidth, first in calibration and then in use. Because the trim reads the detector's gain from the loop, a detector error that grows with the corner or the ratio is seen, which the crossover rule's fixed β/σ could not see. The model reads the bandwidth from six 2 ps tones on the reference phase, as the plan asks, and prints the figure from σ beside it. The logic's code crossing applies band, range and the integer part of the word on the `efm_clk` edge at which the modulator's output first carries their fraction, as the model's code path does, so the model's figures stand for the logic (code crossing note). The lower steps let more of the DCO's flicker through, so the model's noisy runs drop lock more often than at the rule's steps (model note).
 
 The regulator was rebuilt for noise. Its amplifier has no degeneration and large input devices, and a capacitor bypasses the upper resistor of its feedback divider, so its noise at `vreg` is 7.6 nV/√Hz at 1 MHz at tt with an output impedance of at most 62 ohm from 50 kHz to 10 MHz. With the DCO's shunt, `vreg` never leaves 5 mV of its settled level after the largest code step at any corner (note on the shunt on `vreg`). Each row not met stands in signoff/pending with its reason.
 
@@ -112,7 +112,7 @@ The `loop` bench runs its search, its transistor run and its settling run as thr
 
 ### Loop logic
 
-`bias_en` is low while `rst_n` is low and rises on the first `ref` edge after its release, and the logic then waits 20 us (800 reference cycles) for the bias and the regulator's reference filter. It then calibrates every ratio (or only the programmed one): a range and band search counting `efm_clk` at /4 over 64 reference cycles, the band pair steps and the range steps of every boundary up to one range above that of N = 16, at N = 16 over 256 cycles and held in codes at each band's own frequency, the gain trim (fine 16 and 48 over 128 cycles each), and one lock per ratio followed by 24 windows of the loop-gain trim, after which range, band, trim count, trimmed tracking step and the 14-bit word are stored. Acquisition is a slew of 256 ps a reference cycle with the integral frozen until `up` first changes sign, then gears that halve the proportional step down to the trimmed tracking step, each lasting at least 8 edges and ending three edges after the second sign change of `up` in it, then tracking at Ki/Kp = 1/16. In tracking with `lock` set the loop-gain trim adds ±1 word unit from a 23-bit LFSR to the word, correlates `up` with that sequence 4 to 7 edges later, and every 2^18 locked cycles moves the step by 1/32 toward a loop gain of 88/1024 a cycle, the gain of a 1 MHz tracking bandwidth. In calibration it runs with ±4 units over 4096-cycle windows. A ratio write loads the stored state plus the drift register, walks one band a cycle within the stored range, each step by that pair's stored step, until the word lies within 6 to 57 or the walk reaches band 0 or 15, orders `efm_sel` against the codes so `efm_clk` never exceeds 280 MHz, realigns the divider and runs the acquisition again. In lock the logic steps band or range when the integer part leaves 6 to 57. Two windows with the count of `up` outside 4 to 28 restart the gears from the 64 ps step. A window whose `efm_clk` count is more than two counts from its target clears `lock`, and because the slew alone moves the frequency by only 1 %, the word then holds the integral for one window with the divider in reset, the integral moves by that window's frequency error, and the divider is released with the slew. A loss of lock for 8 us lowers `out_en` and searches again. `filter_bypass` is high through the 20 us bias wait and for 40 reference cycles from every change of the range register, and shorts the DCO's gate line filters while it is high. The logic is described in doc/notes/logic.md.
+`bias_en` is low while `rst_n` is low and rises on the first `ref` edge after its release, and the logic then waits 20 us (800 reference cycles) for the bias and the regulator's reference filter. It then calibrates every ratio (or only the programmed one): a range and band search counting `efm_clk` at /4 over 64 reference cycles, the band pair steps and the range steps of every boundary up to one range above that of N = 16, at N = 16 over 256 cycles and held in codes at each band's own frequency, the gain trim (fine 16 and 48 over 128 cycles each), and one lock per ratio followed by 24 windows of the loop-gain trim, after which range, band, trim count, trimmed tracking step and the 14-bit word are stored. Acquisition is a slew of 256 ps a reference cycle with the integral frozen until `up` first changes sign, then gears that halve the proportional step down to the trimmed tracking step, each lasting at least 8 edges and ending three edges after the second sign change of `up` in it, then tracking at Ki/Kp = 1/16. In tracking with `lock` set the loop-gain trim adds ±1 word unit from a 23-bit LFSR to the word, correlates `up` with that sequence 4 to 7 edges later, and every 2^18 locked cycles moves the step by 1/32 toward a loop gain of 88/1024 a cycle, the gain of a 1 MHz tracking bandwidth. In calibration it runs with ±4 units over 4096-cycle windows. A ratio write loads the stored state plus the drift register, walks one band a cycle within the stored range, each step by that pair's stored step, until the word lies within 6 to 57 or the walk reaches band 0 or 15, orders `efm_sel` against the codes so `efm_clk` never exceeds 280 MHz, releases the divider four reference cycles after the codes load, once they have passed the code crossing, and runs the acquisition again. In lock the logic steps band or range when the integer part leaves 6 to 57. Two windows with the count of `up` outside 4 to 28 restart the gears from the 64 ps step. A window whose `efm_clk` count is more than two counts from its target clears `lock`, and because the slew alone moves the frequency by only 1 %, the word then holds the integral for one window with the divider in reset, the integral moves by that window's frequency error, and the divider is released with the slew. A loss of lock for 8 us lowers `out_en` and searches again. `filter_bypass` is high through the 20 us bias wait and for 40 reference cycles from every change of the range register, and shorts the DCO's gate line filters while it is high. The logic is described in doc/notes/logic.md.
 
 The 20 us wait covers the release of the reference filter only when `bias_en` rises after the tile rail has settled, and after `bias_en` has been low long enough for the filter to discharge. `rst_n` must therefore be released after the rail has settled, and a reset of a running tile must hold it low for that time, which a 5 us reset does not. Otherwise `vreg` is still low at the end of the wait and recovers over about a millisecond, so calibration is taken on a low `vreg` (bias and regulator note).
 

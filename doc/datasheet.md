@@ -206,7 +206,7 @@ Registers are written on the rising edge of `ref` while `reg_write` is high. The
 
 ## Area
 
-The drawn DCO takes 145,071 um² (clean-clone run on commit cb2749e), of which the gate line filter capacitors take the lower half. The logic maps 1601 flip-flops and 126,076 um² of cells at the typical Liberty, unplaced (`make logic-area` on commit 7982ebf), and its cells take 167,743 um² at 40 % of the core once routed (`make flow` on commit 90782df). The regulator's decoupling is 400 pF (48,000 um²). No area of the other blocks and no total is reported yet (`area_report`).
+The drawn DCO takes 145,071 um² (clean-clone run on commit cb2749e), of which the gate line filter capacitors take the lower half. The logic maps 1649 flip-flops and 127,505 um² of cells at the typical Liberty, unplaced (`make logic-area` on commit a0ba982), and its cells take 167,743 um² at 40 % of the core once routed (`make flow` on commit 90782df). The regulator's decoupling is 400 pF (48,000 um²). No area of the other blocks and no total is reported yet (`area_report`).
 
 ## Plots
 

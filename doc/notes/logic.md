@@ -8,7 +8,7 @@ The loop logic (`pll_logic`) closes the bang-bang loop between the detector's `u
 | `loop_core` | `ref` | `pi_filter`, `lock_detect` and `gain_trim`, mirrored bit for bit by model/logic_mirror.py |
 | `gain_trim` | `ref` | loop-gain trim of the tracking step and its sequence on the word |
 | `step_table` | `ref` | slew, gentle and crossover-rule tracking steps from the trim count |
-| `code_crossing`, `count_crossing` | both | band, range and fine into `efm_clk`, the `efm_clk` count into `ref` |
+| `code_crossing`, `count_crossing` | both | band, range and fine into `efm_clk` through a five-stage line, the `efm_clk` count into `ref` |
 | `efm` | `efm_clk` | second-order error-feedback modulator |
 
 ## Sequences
@@ -17,7 +17,7 @@ The loop logic (`pll_logic`) closes the bang-bang loop between the detector's `u
 
 Each ratio is searched (range, then band by bisection, 64 cycles at /4 a count), its fine ends checked and its gain measured (fine 16 and 48, 128 cycles each). At N = 16 every band is counted at fine 32 over 256 cycles, then band 0 and band 15 of every range up to one above that of N = 16, and the band pair steps and the range steps of every boundary are computed from these counts, each divided by the mean count of its two bands and by the trim count. Each ratio then locks, and the loop-gain trim runs 24 windows of 4096 locked cycles (state `CAL_TRIM`), after which its range, band, trim count, trimmed step and settled word are stored. A loss of lock in these windows waits in the acquisition state and the windows go on after the relock. One counter serves the start-up wait, every count, the long division and the 8 us lock timeout.
 
-A ratio write loads the new ratio's stored range, band and word plus the drift register. Where that word leaves 6 to 57, the write takes one band step at once and then one more a reference cycle (state `LOAD_WALK`), each by that band pair's stored step, until the word lies inside or the walk reaches band 0 or 15 of the stored range. A write that lands during a walk starts again from its own stored band.
+A ratio write loads the new ratio's stored range, band and word plus the drift register. Where that word leaves 6 to 57, the write takes one band step at once and then one more a reference cycle (state `LOAD_WALK`), each by that band pair's stored step, until the word lies inside or the walk reaches band 0 or 15 of the stored range. A write that lands during a walk starts again from its own stored band. The divider is held in reset for four reference cycles after the codes load, because the code crossing takes up to eight `efm_clk` periods (75 ns at /3 of 320 MHz) and the loop must start from the new codes.
 
 Acquisition is a slew of 256 ps a cycle with the integral frozen, then gears that halve the proportional step down to the tracking step, then tracking. `lock` is set after two good 32-cycle windows (8 to 24 `up`, no run over 16, `efm_clk` count within one count of 32N/d).
 
@@ -48,8 +48,9 @@ A frequency error above 1 % cannot be pulled in by the slew, whose proportional 
 | logic bench, both runs | `make logic-bench` | `failures = 0` |
 | reset test | `make logic-bench` | `reset_unknowns = 0` |
 | mirror against the RTL | `python3 -m pytest tests/test_logic_mirror.py tests/test_logic_cosim.py tests/test_logic_acquisition.py` | 38 passed |
+| code crossing against the model's code path, N = 8 to 16 | `python3 -m pytest tests/test_code_crossing.py` | 14 passed |
 | acquisition table at the crossover rule's step, 20 seeds | `python3 model/acquisition.py` | worst 3.20 us at tt and ff, 2.40 us at ss, 0 of 4500 runs lost lock again |
-| flip-flops and cell area, typical Liberty (tt, 25 °C, 1.80 V), unplaced | `make logic-area` | 1601 flip-flops, 126,076 um² |
+| flip-flops and cell area, typical Liberty (tt, 25 °C, 1.80 V), unplaced | `make logic-area` | 1649 flip-flops, 127,505 um² |
 | `efm_clk` setup slack, slow Liberty, 3.6 ns, 5 % derate | `make efm-timing` | −0.942 ns, on the modulator's recurrence |
 
 The logic bench's lock cases, at N = 16 from the tt calibration with `out_en` watched:
@@ -57,13 +58,13 @@ The logic bench's lock cases, at N = 16 from the tt calibration with `out_en` wa
 | Case | Result |
 |---|---|
 | DCO 2 % fast, then back | `lock` cleared within two windows, regained 2.4 us and 3.2 us after the fall |
-| reference phase step of +3 ns and −3 ns | `lock` cleared by the count of `up` and regained, word frequency within 0.443 % |
-| all 72 ratio changes | slowest relock 2537.5 ns from the write |
-| calibration of every ratio at tt | trimmed tracking steps of 4.06 to 9.06 word units |
+| reference phase step of +3 ns and −3 ns | `lock` cleared by the count of `up` and regained, word frequency within 0.430 % |
+| all 72 ratio changes | slowest relock 2587.5 ns from the write |
+| calibration of every ratio at tt | trimmed tracking steps of 4.63 to 6.75 word units |
 | start-up | `filter_bypass` high from `bias_en` for the 80-cycle wait of the bench (800 in the second run) |
 | every range change, including the in-lock range step | the change reaches the DCO inside a pulse that ends 40 cycles after it |
 
-The figures are from commit 7982ebf, whose bench detector sees 8 ps rms of white time error.
+The figures are from commit a0ba982, whose bench detector sees 8 ps rms of white time error.
 
 The relock time depends on where the write falls against the 32-cycle windows, because `lock` is set only at the end of a later window. A shift of the calibration's timing alone moved the relock from N = 10 to 13 to 4137.5 ns (section Design failures), and a run of the present logic at ff took about 4.2 us for the same change. The relock row therefore fails for some write timings and stands in signoff/pending as `relock`.
 
