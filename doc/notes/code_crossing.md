@@ -22,7 +22,7 @@ A scratch Icarus testbench ran `pll_logic` at N = 8 around the ff DCO table of t
 | first | 9737, 7170 | 7.88, then its bound of 14.0 | 26.7, 24.9 ps | 0.07 to 0.20 MHz |
 | line | 9717, 9737, 7175 | 4.56 to 5.12 | 5.9 to 7.0 ps | 1.20 to 1.26 MHz |
 
-With the first crossing the word swung about 32 units every three reference cycles.
+With the first crossing the word swung about 32 units every three reference cycles. One run with the line cleared `lock` once for 64 cycles, and its rerun with another noise seed did not, so those cycles were left out of its tone fit. The cause of that fall was not traced.
 
 ## Divider release
 
