@@ -1,4 +1,3 @@
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -11,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import efm  # noqa: E402
 from model.loop_model import efm_divide  # noqa: E402
+from tests.bench_files import bench_rows, icarus_image  # noqa: E402
 
 LATENCY = 5
 CYCLES = 600
@@ -36,22 +36,8 @@ def stepping(cycles=CYCLES, seed=5):
 
 
 def parse_edges(text):
-    rows = []
-    done = False
-    for line in text.splitlines():
-        fields = line.split()
-        if fields and fields[0] == "edge":
-            if len(fields) != 10:
-                raise ValueError(f"garbled testbench line: {line!r}")
-            try:
-                rows.append([int(field) for field in fields[1:]])
-            except ValueError:
-                raise ValueError(f"garbled testbench line: {line!r}") from None
-        elif line.strip() == "done":
-            done = True
-        elif "$finish called" not in line and line.strip():
-            raise ValueError(f"unexpected testbench line: {line!r}")
-    if not done or len(rows) < 2 * LATENCY:
+    rows = bench_rows(text, "edge", 9)
+    if len(rows) < 2 * LATENCY:
         raise ValueError("testbench output is incomplete")
     return np.array(rows, dtype=np.int64)
 
@@ -94,13 +80,8 @@ def fine_swing(rows, settle=200):
 
 @pytest.fixture(scope="module")
 def crossing(tmp_path_factory):
-    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
-        pytest.fail("Icarus Verilog (iverilog, vvp) is not installed")
-    folder = tmp_path_factory.mktemp("code_crossing")
-    image = folder / "tb_code_crossing.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "rtl/code_crossing.sv"),
-                    str(ROOT / "rtl/efm.sv"), str(ROOT / "tb/tb_code_crossing.sv")],
-                   check=True, capture_output=True, text=True)
+    folder, image = icarus_image(tmp_path_factory, "tb_code_crossing",
+                                 ["rtl/code_crossing.sv", "rtl/efm.sv", "tb/tb_code_crossing.sv"])
 
     def run(ratio, entries, offset=0.37, text=None):
         path = folder / "entries.hex"

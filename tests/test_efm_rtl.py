@@ -1,4 +1,3 @@
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -10,6 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import efm  # noqa: E402
+from tests.bench_files import bench_rows, icarus_image  # noqa: E402
 
 CYCLES = 600
 CONSTANT_WORDS = [0, 1, 2, 5, 64, 65, 127, 128, 129, 200, 250, 254, 255]
@@ -26,34 +26,16 @@ def word_cases():
 
 def parse_dither(text, cases, cycles):
     dither = np.full((cases, cycles), 99, dtype=np.int64)
-    done = False
-    for line in text.splitlines():
-        fields = line.split()
-        if fields and fields[0] == "dither":
-            if len(fields) != 4:
-                raise ValueError(f"garbled testbench line: {line!r}")
-            try:
-                case, cycle, value = (int(field) for field in fields[1:])
-            except ValueError:
-                raise ValueError(f"garbled testbench line: {line!r}") from None
-            dither[case, cycle] = value
-        elif line.strip() == "done":
-            done = True
-        elif "$finish called" not in line and line.strip():
-            raise ValueError(f"unexpected testbench line: {line!r}")
-    if not done or (dither == 99).any():
+    for case, cycle, value in bench_rows(text, "dither", 3):
+        dither[case, cycle] = value
+    if (dither == 99).any():
         raise ValueError("testbench output is incomplete")
     return dither
 
 
 @pytest.fixture(scope="module")
 def simulator(tmp_path_factory):
-    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
-        pytest.fail("Icarus Verilog (iverilog, vvp) is not installed")
-    folder = tmp_path_factory.mktemp("efm_rtl")
-    image = folder / "tb_efm.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "rtl/efm.sv"),
-                    str(ROOT / "tb/tb_efm.sv")], check=True, capture_output=True, text=True)
+    folder, image = icarus_image(tmp_path_factory, "tb_efm", ["rtl/efm.sv", "tb/tb_efm.sv"])
 
     def run(cases):
         words = folder / "words.hex"
