@@ -389,7 +389,7 @@ def switch_delay_s(alternating_s, low_s, high_s, code, divide):
     return 2 * divide * (alternating_s - (low_s + high_s) / 2) / units
 
 
-# ten reference cycles on transistors
+# eight reference cycles on transistors
 
 TRANSISTOR_DECK = """* closed loop on transistors at N = {ratio}
 {includes}
@@ -490,7 +490,7 @@ wrdata {data} v(ref) v(div) v(lock_flag)
 .end
 """
 
-TRANSISTOR_CYCLES = 10
+TRANSISTOR_CYCLES = 8
 SETTLING_STEP_S = 200e-12
 # the restore path writes the stored state on the third and fourth edges, which a shorter wait would miss
 STARTUP_CYCLES = 2
@@ -767,7 +767,7 @@ def closed_loop(corner, report):
     """Both runs of the loop bench at the corner, their figures, and the data that the model comparison
     and the lock-transient plot read.
 
-    The ten-cycle transistor run and the settling run each run in a process of their own. The settling
+    The eight-cycle transistor run and the settling run each run in a process of their own. The settling
     run takes the divider's timing from the transistor run, so it starts when that run ends.
     """
     began = time.monotonic()

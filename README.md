@@ -101,12 +101,12 @@ The whole transistor deck (about 490 kit devices and the logic in d_cosim) costs
 
 | Run | Contents | Figures |
 |---|---|---|
-| transistor run | the whole transistor deck (spice/pll.spice) from the settled node voltages of its analog blocks at the search's codes, divider released 1 ns late, ten reference cycles after the release | clk over its first 20 cycles within 0.1 % of the settled clk, 16 clk edges in every div period, a late `div` pulled in on every cycle after the loop's latency by at least two slew steps in all, `power_mw` over the last four cycles with the spine not driven, the divider's timing for the settling run, and the detector error of every cycle for the model comparison |
+| transistor run | the whole transistor deck (spice/pll.spice) from the settled node voltages of its analog blocks at the search's codes, divider released 1 ns late, eight reference cycles after the release | clk over its first 20 cycles within 0.1 % of the settled clk, 16 clk edges in every div period, a late `div` pulled in on every cycle after the loop's latency by at least two slew steps in all, `power_mw` over the last four cycles with the spine not driven, the divider's timing for the settling run, and the detector error of every cycle for the model comparison |
 | settling run | the product logic with a behavioural oscillator and dividers (tb/settling_cosim.sv), fitted to the DCO's periods and the divider's timing measured on transistors at the same corner, and the transistor bbpd, for 5 us | lock time, `locked` (lock set before the 1.6 us TIE window and held, on frequency, and the transistor run's checks passed), `tie_pp_ps` over the window |
 
 Both start from a calibrated state entered through the logic's restore path: range and band from the bench's own search (ranges in the order 1, 2, 0 and 3, so range 1 at ff where the logic stores range 0), the gain trim's count for the measured fine gain, and the 14-bit word solved from the DCO's periods at the codes the modulator visits. No trimmed step is restored, so the logic tracks at the crossover rule's step with the trim's ±1-unit sequence on, and no trim window ends within the runs. The analog blocks are first run for 1.5 us at those codes until the regulator settles, and the periods are measured from that settled state, because the regulator overshoots by about 2 % for over a microsecond after the operating point. `step_error_pct` is the largest gap between the model, started from the transistor run's word, periods and first detector error, and the transistor run's detector error, cycle by cycle, as a share of that first error. Every fine leg switched in brings its drain node's charge from `dump` into its stage, so the model lengthens each `efm_clk` period by the delay of a unit switched in times the units switched in at its edge, a delay that the bench measures with the search's fine code and the next alternating on every `efm_clk` edge. With it the model agrees within 1.55, 18.60 and 4.84 % at tt, ss and ff (clean-clone run on commit 7d38759), against 22.2 and 28.5 % at tt and ss without it. `make loop-transistor` runs the whole transistor deck for the full 5 us (bench `loop_transistor`, which no row reads); it has not been run yet and is listed in signoff/pending.
 
-`lock` needs two 32-cycle windows, so it cannot be set within the ten reference cycles of the transistor run. `out_en`, which rises only with `lock`, is therefore low in that run, and the 250 fF spine is not driven in its `power_mw`. With the spine driven at 640 MHz, the analog blocks, the divider and the detector drew 4.06 mW at tt in a transistor run on the present netlists.
+`lock` needs two 32-cycle windows, so it cannot be set within the eight reference cycles of the transistor run. `out_en`, which rises only with `lock`, is therefore low in that run, and the 250 fF spine is not driven in its `power_mw`. With the spine driven at 640 MHz, the analog blocks, the divider and the detector drew 4.06 mW at tt in a transistor run on the present netlists.
 
 The `loop` bench runs its search, its transistor run and its settling run as three processes in turn, because each takes its start from the one before, and prints a line to stderr as each starts and ends, which `make loop` shows. At ff they took 8.1, 9.3 and 0.6 minutes of CPU and the `model` bench 12.0, which runs its independent decks at once (`signoff sim` on commit 7f152d8, cpu_seconds.txt in each run folder, CI time note).
 

@@ -123,7 +123,7 @@ These pending rows bear on the figures above without a row of their own in the t
 | Pending row | What is open |
 |---|---|
 | `dco_extracted_loop` | the extracted DCO does not return to the loop, so every figure except the fastest-code row is read on the schematic DCO with its estimated wire loads |
-| `loop_transistor_record` | the whole 5 us transistor loop has not been run, so lock and TIE come from the settling run and the ten-cycle transistor run |
+| `loop_transistor_record` | the whole 5 us transistor loop has not been run, so lock and TIE come from the settling run and the eight-cycle transistor run |
 | `loop_trimmed_step` | the settling and transistor runs restore no trimmed step and track at the crossover rule's step, not at the step that calibration stores |
 | `settling_time_reversals` | the settling run logs 28 to 41 time reversals of up to 82.2 ps, within its 200 ps step limit |
 | `bank_plate_drift` | the plates of switched-off capacitors float, and a shorter settle moved the TIE at tt from 24.8 to 29.9 ps |

@@ -72,7 +72,7 @@ The relock time depends on where the write falls against the 32-cycle windows, b
 
 tb/pll_logic_cosim.sv and tb/settling_cosim.sv start from the stored state of a powered tile, with the DCO at the stored range from the first instant. They therefore pass `filter_bypass` on only after the first range change that follows the divider's release, so the pulse of the logic's own load of the stored range never reaches the DCO. The present DCO has no filters, so in the loop bench the logic's `filter_bypass` drives only its standard-cell driver.
 
-The loop bench runs the search for the stored state, the ten-cycle transistor run and the settling run as three processes, one after another, because the settling run takes the divider's timing from the transistor run. With `/usr/bin/time -v signoff sim signoff/pll.toml loop --corner CORNER --out build/signoff/NAME` on commits 46ae645 (tt) and e61b43b (ff), which hold the same logic and bench:
+The loop bench runs the search for the stored state, the eight-cycle transistor run and the settling run as three processes, one after another, because the settling run takes the divider's timing from the transistor run. With `/usr/bin/time -v signoff sim signoff/pll.toml loop --corner CORNER --out build/signoff/NAME` on commits 46ae645 (tt) and e61b43b (ff), which hold the same logic and bench:
 
 | Corner | Search | Transistor run | Settling run | Whole bench (user) | Wall | Figures |
 |---|---|---|---|---|---|---|

@@ -14,7 +14,7 @@ The `loop` bench (model/loop_bench.py) finds a calibrated state at the corner by
 | settled blocks | the same blocks for 1.5 us at the code found, 0.8 us more at each new code | every node voltage at the last instant, and the frequency over the last 60 ns |
 | code periods | seven codes around the target, 40 cycles each from the settled state | the 14-bit word, solved from the periods weighted by the modulator's visits |
 | alternating code | the same blocks from the settled state, the fine code found and the next alternating on every `efm_clk` edge, 40 cycles | the delay of a fine unit switched in, from the mean period against the two static periods |
-| transistor run | the whole transistor deck with the logic, from the settled node voltages, ten reference cycles after the divider's release | clk over the first 20 cycles, clk edges in every div period, the detector error of every cycle, the divider's timing, power over the last four cycles |
+| transistor run | the whole transistor deck with the logic, from the settled node voltages, eight reference cycles after the divider's release | clk over the first 20 cycles, clk edges in every div period, the detector error of every cycle, the divider's timing, power over the last four cycles |
 | settling run | the product logic with a behavioural oscillator and dividers (tb/settling_cosim.sv) and the transistor bbpd, 5 us | lock time, TIE over the last 1.6 us, the detector error |
 
 `locked` is 1 when the settling run sets `lock` before the TIE window and holds it, its clock is within 0.1 % of 640 MHz over the window, the transistor run's clk is within 0.1 % of the settled blocks' clk, every div period holds 16 clk edges, and the transistor run corrects a late `div` in the right direction by at least two proportional steps after the loop's latency. `step_error_pct` compares the model, started from the transistor run's word, periods and first error, with the transistor run's detector error cycle by cycle. The model lengthens every `efm_clk` period by the measured delay times the fine units switched in at its edge (bit k switches 2^k units), because each leg that joins its stage brings its drain node's charge from `dump` with it, so the dithered DCO runs slower than the mean of its static codes. `make loop-transistor` runs the whole deck for 5 us from the same state.
@@ -23,7 +23,7 @@ The `loop` bench (model/loop_bench.py) finds a calibrated state at the corner by
 
 | Failure | Cause | Fix | Run |
 |---|---|---|---|
-| the whole 5 us transistor run takes over an hour a corner | about 27 ms of CPU a time step at tt | settling run and ten-cycle transistor run | a 150 ns scratch run of the deck took 135 s |
+| the whole 5 us transistor run takes over an hour a corner | about 27 ms of CPU a time step at tt | settling run and a transistor run of a few cycles | a 150 ns scratch run of the deck took 135 s |
 | loop locked only from a word within a few units of the settled one | a word interpolated between fine 16 and 48 is tens of units off, because the DAC is not linear | seven codes around the target, word solved from their periods | first transistor run after the change held its error within 110 ps for five cycles |
 | DCO never oscillated in the first run | d_cosim reports outputs only after its first event, so `bias_en` was low in the operating point | `bias_en` and the search's codes set by `.ic`, bridges inverted on pins that start high | |
 | DCO drifted from 631 to 665 MHz during the run | codes stepped from reset values, `vreg` sagged 68 mV | the search's codes in the operating point, held until the release | |
