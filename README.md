@@ -34,7 +34,7 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 |---|---|---|---|---|---|
 | lowest DCO frequency | at most 320 MHz | 202.0 | 148.9 | 287.3 | `dco`, schematic |
 | highest DCO frequency | at least 640 MHz | 866.7 | 705.4 | 1130.7 | `dco`, schematic |
-| DCO frequency at its fastest codes, drawn and extracted | at least 640 MHz | 597.3 † | 496.0 † | 760.0 † | `dco_fastest`, extracted layout (pending) |
+| DCO frequency at its fastest codes, drawn and extracted | at least 640 MHz | 597.3 | 496.0 | 760.0 | `dco_fastest`, extracted layout (pending) |
 | band overlap | at least 25 % | 106.5 | 83.3 | 129.0 | `dco`, schematic |
 | drift from -40 to 125 °C of the codes that the logic stores, ratio farthest from zero | ±3 % | -2.92 (N = 16) | +3.08 (N = 14) | -6.86 (N = 14) | `dco`, schematic (pending) |
 | period shift from 20 mV at 10 MHz on the rail, fitted peak plus two standard errors, worse of the bench's 640 and 320 MHz codes | at most 0.4 % | 0.212 | 0.298 | 0.160 | `supply`, schematic |
@@ -52,12 +52,12 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 | divider count errors at ss, 1.71 V and -40 °C | 0 | | 0 | | `divider`, schematic |
 | phase detector offset, 20 mismatch samples | ±10 ps | -0.75 to 6.56 | | | `bbpd`, schematic |
 | lock reached and held | 1 | 1 | 1 | 1 | `loop`, settling and transistor runs |
-| deterministic TIE at 640 MHz | at most 40 ps | 25.1 | 18.7 | 24.6 | `loop`, settling run |
+| deterministic TIE at 640 MHz | at most 40 ps | 19.5 | 23.2 | 32.2 | `loop`, settling run |
 | tile-rail power at 640 MHz | at most 14 mW | 5.68 | | | `loop`, transistor run (analog blocks and kit drivers, logic not included, spine not driven) |
-| model against the transistor run, share of the start error | at most 20 % | 3.5 | 1.5 | 3.9 | `loop`, model from the transistor run's state |
+| model against the transistor run, share of the start error | at most 20 % | 1.9 | 0.5 | 3.2 | `loop`, model from the transistor run's state |
 | worst relock over 72 ratio changes and 20 seeds | at most 4 us | 2.50 | 2.48 | 2.48 | `model` (pending, fails for some write timings) |
 | worst relock after a 20 K change since calibration | at most 4 us | 2.50 | 2.50 | 3.27 | `model` |
-| largest DCO frequency excursion from the divider's release after a ratio write to the relock, reference-cycle means | reported | -1.62 † (N = 10 to 8) | -1.64 † (13 to 8) | -1.69 † (15 to 9) | `model`, % |
+| largest DCO frequency excursion from the divider's release after a ratio write to the relock, reference-cycle means | reported | -1.62 (N = 10 to 8) | -1.64 (13 to 8) | -1.69 (15 to 9) | `model`, % |
 | changes without relock in 10 us after the die moves to -40 or 125 °C since calibration, the logic's codes, 5 seeds | none over 4 us | 3 of 720 | 10 of 360 | 156 of 360 | `model` (pending) |
 | tracking bandwidth from tones on the reference phase, ratio farthest from 1 MHz | 0.65 to 1.35 MHz | 0.769 | 0.828 | 0.842 | `model` (0.77 to 1.10 over every ratio) |
 | lock drops in the model's noisy runs | 0 | 7 | 7 | 5 | `model` (pending) |
@@ -77,7 +77,7 @@ Every figure below is from the schematic netlists of spice/ with junction areas 
 | `efm_clk` setup slack at the slow Liberty, 5 % derate, unplaced | at least 0 ns | | -0.94 * | | `make efm-timing` (pending with the flow rows) |
 | logic flip-flops and cell area at the typical Liberty, unplaced | | 1649, 127,505 um² * | | | `make logic-area` |
 
-Every row above except those marked * comes from the clean-clone run of .ci/run on commit 43bbe70 with an empty HOME, read from its run folders, and so do the noise at `vreg` at tt and the output impedance. The noise at `vreg` at ss and ff, which no row judges, is from `signoff sim signoff/pll.toml regulator_noise` on commit 5d9c676. The run took 22.5 minutes on 8 cores and 128.8 CPU minutes (spec stage 17.9, faults 3.8, all four faults caught, the lock comparison passed) and ended SIGNOFF OPEN with 37 of 46 spec items passed, every miss on the pending list (CI time note). Figures marked † come from the clean-clone run on commit cb2749e, which took 36.5 minutes and 206.5 CPU minutes, over the budget of 30 and 180, with every unchanged deck using 40 to 80 % more CPU than on commit 43bbe70 (CI time note, `ci_time` in signoff/pending). Figures marked * come from `make fine-step` (commit 5d9c676), `python3 model/acquisition.py` (commit 7982ebf), `make efm-timing` (commit 5d5ea4e) and `make logic-area` (commit a0ba982).
+Every row above except those marked * comes from the clean-clone run of .ci/run on commit 5379a0f with an empty HOME, read from its run folders, and so do the noise at `vreg` at tt and the output impedance. The noise at `vreg` at ss and ff, which no row judges, is from `signoff sim signoff/pll.toml regulator_noise` on commit 5d9c676. The run ended SIGNOFF OPEN on both configurations with 37 of 46 spec items of signoff/pll.toml passed, every miss on the pending list, all five faults caught and the lock comparison passed. It took 42.7 minutes on 8 cores and 231.7 CPU minutes (spec stage 33.8, faults 6.0), over the budget of 30 and 180 (CI time note, `ci_time` in signoff/pending). Figures marked * come from `make fine-step` (commit 5d9c676), `python3 model/acquisition.py` (commit 7982ebf), `make efm-timing` (commit 5d5ea4e) and `make logic-area` (commit a0ba982).
 
 The sign-off corners pair ff with -40 °C. At the crossings (ss, 1.71 V and -40 °C, ff, 1.71 V and 125 °C, and tt with passives high and low) the DCO, band change, supply, regulator and reference filter benches meet their rows, except `dco_drift` at ff, 1.71 V and 125 °C (-6.25 %). The DCO spans 260.6 to 1025.4 MHz at ff, 1.71 V and 125 °C and 145.3 to 687.7 MHz at ss and -40 °C (crossings note).
 

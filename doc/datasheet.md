@@ -77,7 +77,7 @@ The sign-off corners are these:
 | ss | ss | 1.71 V | 125 °C | high |
 | ff | ff | 1.89 V | -40 °C | low |
 
-Each limit is the specification's or, for a row of the project's own, that of the sign-off configuration. Stretch rows are marked and gate nothing. The figures are copied from the results table of the project description (antler-tile, section Results). Unless a row names another run, each comes from the clean-clone run of .ci/run on commit 43bbe70. "Schematic" means the netlists of spice/ with junction areas and estimated wire loads. "Model" means the phase-domain model fed by block simulations of the schematic at the corner. Random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. A row named in the last column stands in signoff/pending.
+Each limit is the specification's or, for a row of the project's own, that of the sign-off configuration. Stretch rows are marked and gate nothing. The figures are copied from the results table of the project description (antler-tile, section Results). Unless a row names another run, each comes from the clean-clone run of .ci/run on commit 5379a0f. "Schematic" means the netlists of spice/ with junction areas and estimated wire loads. "Model" means the phase-domain model fed by block simulations of the schematic at the corner. Random jitter and phase noise are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis and its devices are silent in transient. A row named in the last column stands in signoff/pending.
 
 | Characteristic | Limit | tt | ss | ff | Source and run | Status |
 |---|---|---|---|---|---|---|
@@ -91,18 +91,18 @@ Each limit is the specification's or, for a row of the project's own, that of th
 | ratio changes without relock in 10 us after the die moves to -40 or 125 °C since calibration, 5 seeds | none over 4 us | 3 of 720 | 10 of 360 | 156 of 360 | model | not met (`pll:spec:relock_temperature`) |
 | largest frequency excursion of the spine from the divider's release after a ratio write to the relock, reference-cycle means (%) | reported | -1.62 (N = 10 to 8) | -1.64 (13 to 8) | -1.69 (15 to 9) | model, clean-clone run on commit cb2749e | reported |
 | worst lock time of the acquisition table (us) | at most 4 | 3.20 | 2.40 | 3.20 | logic mirror, `python3 model/acquisition.py` on commit 7982ebf | met |
-| tracking bandwidth, ratio farthest from 1 MHz (MHz) | 0.65 to 1.35 | 0.769 | 0.828 | 0.842 | model, tones on the reference phase (0.77 to 1.10 over every ratio) | met (`trim_tracking_windows`) |
+| tracking bandwidth, ratio farthest from 1 MHz (MHz) | 0.65 to 1.35 | 0.769 | 0.828 | 0.842 | model, tones on the reference phase (0.77 to 1.10 over every ratio), and 1.20 to 1.26 at ff, N = 8 in a scratch Icarus run of the logic near a whole fine code (note on the code crossing) | met (`trim_tracking_windows`) |
 | lock drops in the model's noisy runs | 0 | 7 | 7 | 5 | model | not met (`pll:spec:lock_drops`) |
 | random jitter, 10 kHz to 20 MHz at 640 MHz (ps rms) | at most 15, stretch 11 | 8.1 | 11.0 | 8.2 | model, estimate from simulated sensitivities and device noise | met, stretch not met at ss (11.03 in the note on the loop model, section Results) |
 | DCO phase noise at 1 MHz from 640 MHz, total (dBc/Hz) | at most -103 at tt, -100 at every corner | -100.4 | -98.6 | -102.1 | `dco_noise` bench, estimate from simulated sensitivities and device noise | not met at tt and ss (`pll:spec:dco_noise_total_typical`, `pll:spec:dco_noise_total`, `dco_flicker`) |
 | the same by path: shared bias lines, each stage's own devices, `vreg` (dBc/Hz) | shared lines at most -109 | -117.5, -103.2, -103.9 | -114.0, -102.2, -101.3 | -120.0, -103.9, -107.1 | `dco_noise` bench, estimate | met (`noise_check_line`) |
 | DCO phase noise of the shared bias lines at 100 kHz (dBc/Hz) | at most -79 | -89.3 | -89.2 | -88.6 | `dco_noise` bench, estimate | met |
-| deterministic TIE at 640 MHz, locked (ps peak-to-peak) | at most 40 | 25.1 | 18.7 | 24.6 | `loop` bench, settling run (product logic, behavioural oscillator and dividers fitted to the schematic blocks, transistor detector, no device noise) | met (`loop_trimmed_step`, `settling_time_reversals`, `bank_plate_drift`) |
+| deterministic TIE at 640 MHz, locked (ps peak-to-peak) | at most 40 | 19.5 | 23.2 | 32.2 | `loop` bench, settling run (product logic, behavioural oscillator and dividers fitted to the schematic blocks, transistor detector, no device noise) | met (`loop_trimmed_step`, `settling_time_reversals`, `bank_plate_drift`) |
 | noiseless TIE, worst ratio and constant fraction (ps) | at most 40 | 42.4 | 46.3 | 39.2 | model | not met at tt and ss (`pll:spec:tie_every_ratio`) |
 | TIE of a long noiseless run at N = 16, worst constant fraction (ps, stretch) | at most 40 | 28.2 | 28.9 | 29.3 | model | met |
 | largest dither tone within 1 MHz (dBc, stretch) | at most -60 | -52.6 | -53.0 | -51.4 | model | not met |
 | lock reached and held on transistors | 1 | 1 | 1 | 1 | `loop` bench, settling and transistor runs | met (`loop_transistor_record`) |
-| model against the transistor run (% of the start error) | at most 20 | 3.5 | 1.5 | 3.9 | `loop` bench, model from the transistor run's state | met |
+| model against the transistor run (% of the start error) | at most 20 | 1.9 | 0.5 | 3.2 | `loop` bench, model from the transistor run's state | met |
 | period shift from 20 mV at 10 MHz on the rail, worse of 640 and 320 MHz (%) | at most 0.4 | 0.212 | 0.298 | 0.160 | schematic, `supply` bench | met on the schematic only (`dco_extracted_loop`, `rail_rejection`) |
 | tile-rail power at 640 MHz (mW) | at most 14 at tt | 5.68 | | | `loop` bench, transistor run (analog blocks and kit drivers, logic not included, spine not driven) | met without the logic and the spine |
 | `clk_out` duty cycle at 640 MHz into 250 fF (%) | 45 to 55 | 49.9 | 49.1 | 50.6 | schematic, `level_shifter` bench | met |
@@ -116,7 +116,7 @@ Each limit is the specification's or, for a row of the project's own, that of th
 | phase detector offset, untrimmed, 20 mismatch samples (ps) | ±10 | -0.75 to 6.56 | | | schematic, `bbpd` bench | met (`bbpd_crossing_hang`) |
 | fine step of 8 codes, largest gap of an eight-period mean from the settled change (%) | at most 10 | 14.9 | 21.8 | 9.4 | schematic, `make fine-step` on commit 5d9c676, outside CI | not met at tt and ss (`fine_step`) |
 
-The clean-clone run on commit 43bbe70 ended SIGNOFF OPEN with 37 of 46 specification items passed, every miss on the pending list, and so did the run on commit cb2749e, whose failing rows read the same figures. The deterministic TIE comes from a run without device noise and is not random jitter.
+The clean-clone run on commit 5379a0f ended SIGNOFF OPEN with 37 of 46 specification items passed and every miss on the pending list. The deterministic TIE comes from a run without device noise and is not random jitter.
 
 These pending rows bear on the figures above without a row of their own in the table:
 

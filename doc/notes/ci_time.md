@@ -4,24 +4,24 @@
 
 ## Clean-clone run
 
-The clean-clone run of .ci/run on commit cb2749e, cloned beside the shared folder so that the lock comparison ran, with an empty HOME and nothing else on the machine (`/usr/bin/time -v bash .ci/run`), took 36.5 minutes and 206.5 CPU minutes, over the budget of 30 minutes and 180 CPU minutes. It ended SIGNOFF OPEN on both configurations, with the lock comparison passed and every fault caught. signoff/dco.toml, which draws, checks and simulates the DCO's layout, took about 1.5 minutes of wall time before signoff/pll.toml (its three `dco_fastest` runs 1.5 CPU minutes, DRC, LVS and extraction under a minute, the layout fault 17 s), and pytest with the venv about 1.5. The spec stage of signoff/pll.toml took 29.3 minutes and its faults 4.9.
+The clean-clone run of .ci/run on commit 5379a0f, cloned beside the shared folder so that the lock comparison ran, with an empty HOME and nothing else on the machine (`/usr/bin/time -v bash .ci/run`), took 42.7 minutes and 231.7 CPU minutes, over the budget of 30 minutes and 180 CPU minutes. It ended SIGNOFF OPEN on both configurations, with the lock comparison passed and every fault caught. pytest, `make layout` and signoff/dco.toml took about 3 minutes before signoff/pll.toml, whose spec stage took 33.8 minutes and its faults 6.0.
 
-No deck of signoff/pll.toml changed since the clean-clone run on commit 43bbe70 (22.5 minutes and 128.8 CPU minutes), and every row that fails read the same figure in both runs, yet every bench used 40 to 80 % more CPU in this one. The same `dco_fastest` run took 22.9 CPU seconds alone on the machine after CI and 27 to 33 s within it. The difference is the machine's, but the budget is missed on the figures of this run, and the row `ci_time` in signoff/pending says so. CPU minutes are from each run folder's cpu_seconds.txt, which books every ngspice process. The model bench's own Python is not in these figures.
+The run on commit 43bbe70 took 22.5 minutes and 128.8 CPU minutes with the same decks of every bench but `loop`, and every failing row read the same figure in both runs, yet every bench used 35 to 120 % more CPU in this one (about twice as much in the `model`, `dco` and `divider` benches). The same loop bench at tt took 9.5 CPU minutes in its transistor run alone on the machine and 9.4 within CI, and 8.9 alone with two cycles more, so the CPU of one deck varies by 10 to 20 % from run to run here (scratch runs of `signoff sim signoff/pll.toml loop --corner tt` on commits a0ba982 and 5379a0f). The budget is missed on the figures of this run, and the row `ci_time` in signoff/pending says so. CPU minutes are from each run folder's cpu_seconds.txt, which books every ngspice process. The model bench's own Python is not in these figures.
 
 | Bench | tt | ss | ff | Largest process |
 |---|---|---|---|---|
-| `loop` (search, transistor run, settling run) | 16.6 | 11.4 | 21.5 | transistor run at ff, 10.5 |
-| `model` (block decks, up to four at once) | 8.7 | 5.8 | 16.8 | `tuning0` at ff, 2.9 |
-| `dco` (table, then the stored codes at -40 and 125 °C) | 5.8 | 5.4 | 8.6 | the table at ff, 7.1 |
-| `divider` (250, 640 and 1000 MHz runs) | 5.0 | 4.3 | 7.0 | 250 MHz at ff, 3.1 |
-| `supply` (search, 640 and 320 MHz runs) | 4.0 | 3.5 | 4.7 | 320 MHz run at ff, 1.5 |
-| `dac` | 1.8 | 1.5 | 3.4 | |
-| `dco_noise` | 2.0 | 1.8 | 3.5 | |
-| `dco_fastest` (signoff/dco.toml, extracted DCO) | 0.5 | 0.5 | 0.6 | |
+| `loop` (search, transistor run, settling run) | 19.0 | 13.9 | 24.4 | transistor run at ff, 11.9 |
+| `model` (block decks, up to four at once) | 10.1 | 6.8 | 18.3 | `tuning0` at ff, 3.3 |
+| `dco` (table, then the stored codes at -40 and 125 °C) | 6.4 | 6.1 | 10.0 | the table at ff, 7.8 |
+| `divider` (250, 640 and 1000 MHz runs) | 5.5 | 4.6 | 6.9 | 250 MHz at ff, 3.1 |
+| `supply` (search, 640 and 320 MHz runs) | 5.1 | 4.5 | 5.5 | 320 MHz run at ff, 1.8 |
+| `dac` | 1.7 | 1.5 | 3.4 | |
+| `dco_noise` | 2.2 | 2.1 | 3.5 | |
+| `dco_fastest` (signoff/dco.toml, extracted DCO) | 0.8 | 0.6 | 0.7 | |
 | `load_step`, `band_change`, `bbpd` with 20 samples, `logic`, level shifter, regulator, reference filter, regulator noise, dsm | not sampled in this run; 1.8 to 3.3, 0.4 to 0.9, 7.1, 3.2 and under 0.2 each on commit 7d38759 | | | |
-| faults, all four of signoff/pll.toml | 4.9 minutes of wall time in all | | | |
+| faults, all four of signoff/pll.toml | 6.0 minutes of wall time in all | | | |
 
-The loop bench at ff sets the spec stage, because its three processes run in turn (each takes its start from the one before). The model bench's Python is not in these figures.
+The loop bench at ff sets the spec stage, because its three processes run in turn (each takes its start from the one before). Its transistor run ends eight reference cycles after the divider's release. With ten, the clean-clone run on commit f047274 took 15.1 CPU minutes in that process at ff, over the 15 of one process, because the logic now releases the divider two reference cycles later and the run had been lengthened by two cycles to keep ten after the release.
 
 ## Attempts
 
