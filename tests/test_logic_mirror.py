@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import logic_mirror as mirror  # noqa: E402
+from tests.bench_files import bench_rows  # noqa: E402
 
 EDGES = 700
 
@@ -66,17 +67,8 @@ def mirror_run(lines, ratio, trim, word, calibrating=0, trim_start=0, coarse=0):
 
 
 def parse(text, kind, fields):
-    rows = []
-    done = False
-    for line in text.splitlines():
-        parts = line.split()
-        if parts and parts[0] == kind:
-            if len(parts) != fields + 1:
-                raise ValueError(f"garbled testbench line: {line!r}")
-            rows.append(tuple(int(value) for value in parts[1:]))
-        elif line.strip() == "done":
-            done = True
-    if not done or not rows:
+    rows = [tuple(row) for row in bench_rows(text, kind, fields)]
+    if not rows:
         raise ValueError("testbench output is incomplete")
     return rows
 
